@@ -1,0 +1,21 @@
+* zupathcheck arc: @CELL@
+.include "@MODELCARD@"
+.include "@NETLIST@"
+.temp @TEMP@
+* Source stepping finds the operating point; gmin stepping left BUFx8_R's
+* first stage at 50 mV with its input low
+.options gminsteps=0
+.param vsupply=@VDD@ slew=20p rampr='slew*@RAMP_RISE@' rampf='slew*@RAMP_FALL@' ta=5p tb=100p
+@PARAMS@
+
+vdd vdd 0 'vsupply'
+vss vss 0 0
+@SOURCES@
+xdut @PORTS@ @CELL@
+@LOADS@
+
+.control
+@SECTIONS@
+quit
+.endc
+.end

@@ -1,0 +1,296 @@
+# SPICE deck assembly
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+DECK_FOLDER = Path(__file__).resolve().parent.parent / "decks"
+
+# First window after an edge, before any point of the section has been measured
+FIRST_WINDOW = 3e-9
+WINDOW_FLOOR = 20e-12
+EDGE_START = 5e-12
+# The last settle check sits just inside the stop time, which meas cannot reach
+STOP_GUARD = 1e-13
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    vdd: float
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_low_rise: float
+    slew_high_rise: float
+    slew_low_fall: float
+    slew_high_fall: float
+    derate: float
+
+    @classmethod
+    def from_facts(cls, facts):
+        return cls(
+            vdd=facts.nom_voltage,
+            input_rise=facts.input_threshold_pct_rise / 100,
+            input_fall=facts.input_threshold_pct_fall / 100,
+            output_rise=facts.output_threshold_pct_rise / 100,
+            output_fall=facts.output_threshold_pct_fall / 100,
+            slew_low_rise=facts.slew_lower_threshold_pct_rise / 100,
+            slew_high_rise=facts.slew_upper_threshold_pct_rise / 100,
+            slew_low_fall=facts.slew_lower_threshold_pct_fall / 100,
+            slew_high_fall=facts.slew_upper_threshold_pct_fall / 100,
+            derate=facts.slew_derate,
+        )
+
+    # A table slew times the derate is the time between the slew thresholds
+    @property
+    def ramp_rise(self):
+        return self.derate / (self.slew_high_rise - self.slew_low_rise)
+
+    @property
+    def ramp_fall(self):
+        return self.derate / (self.slew_high_fall - self.slew_low_fall)
+
+
+@dataclass
+class Bench:
+    """One cell's circuit as ngspice sees it."""
+    cell: str
+    ports: list
+    inputs: list
+    outputs: list
+    netlist: Path
+    model_card: Path
+    temperature: float
+    thresholds: Thresholds
+
+
+def node(port):
+    return port.lower()
+
+
+def instance_ports(ports):
+    return " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, node(port)) for port in ports)
+
+
+def fill(template, fields):
+    text = (DECK_FOLDER / template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise DeckError(f"{template}: unfilled fields {sorted(set(left))}")
+    return text
+
+
+def common_fields(bench):
+    th = bench.thresholds
+    return {
+        "CELL": bench.cell,
+        "MODELCARD": bench.model_card,
+        "NETLIST": bench.netlist.name,
+        "TEMP": f"{bench.temperature:g}",
+        "VDD": f"{th.vdd:g}",
+        "RAMP_RISE": f"{th.ramp_rise:.9g}",
+        "RAMP_FALL": f"{th.ramp_fall:.9g}",
+        "PORTS": instance_ports(bench.ports),
+    }
+
+
+def input_sources(bench, switching=True):
+    """A PWL source per input; levels come from parameters so one deck serves every arc."""
+    params = []
+    sources = []
+    for pin in bench.inputs:
+        name = node(pin)
+        params.append(f".param lo_{name}=0 hi_{name}=0")
+        if switching:
+            sources.append(
+                f"v{name} {name} 0 pwl(0 'lo_{name}' 'ta' 'lo_{name}' 'ta+rampr' 'hi_{name}' "
+                f"'tb' 'hi_{name}' 'tb+rampf' 'lo_{name}')")
+        else:
+            sources.append(f"v{name} {name} 0 'lo_{name}'")
+    return "\n".join(params), "\n".join(sources)
+
+
+def output_loads(bench, parameter=None):
+    lines = []
+    for pin in bench.outputs:
+        name = node(pin)
+        value = parameter or f"cl_{name}"
+        lines.append(f"c{name} {name} 0 '{value}'")
+    params = "" if parameter else "\n".join(f".param cl_{node(pin)}=0" for pin in bench.outputs)
+    return params, "\n".join(lines)
+
+
+def side_levels(bench, arc):
+    """alterparam lines that tie the side inputs and make the arc's pin switch."""
+    vdd = bench.thresholds.vdd
+    lines = []
+    for pin in bench.inputs:
+        name = node(pin)
+        if pin == arc.pin:
+            low, high = 0.0, vdd
+        else:
+            low = high = vdd if arc.levels[pin] else 0.0
+        lines.append(f"alterparam lo_{name}={low:g}")
+        lines.append(f"alterparam hi_{name}={high:g}")
+    return lines
+
+
+# Output edge of each input edge
+
+def output_edges(sense):
+    return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+
+
+def _delay_meas(name, pin, output, input_edge, output_edge, th, occurrence=1):
+    vin = th.vdd * (th.input_rise if input_edge == "rise" else th.input_fall)
+    vout = th.vdd * (th.output_rise if output_edge == "rise" else th.output_fall)
+    return (f"meas tran {name} trig v({node(pin)}) val={vin:.6g} {input_edge}={occurrence} "
+            f"targ v({node(output)}) val={vout:.6g} {output_edge}={occurrence}")
+
+
+def _slew_meas(name, output, edge, th, occurrence=1):
+    if edge == "rise":
+        low, high = th.slew_low_rise * th.vdd, th.slew_high_rise * th.vdd
+        return (f"meas tran {name} trig v({node(output)}) val={low:.6g} rise={occurrence} "
+                f"targ v({node(output)}) val={high:.6g} rise={occurrence}")
+    low, high = th.slew_low_fall * th.vdd, th.slew_high_fall * th.vdd
+    return (f"meas tran {name} trig v({node(output)}) val={high:.6g} fall={occurrence} "
+            f"targ v({node(output)}) val={low:.6g} fall={occurrence}")
+
+
+ARC_FIELDS = ("delay_first", "slew_first", "delay_second", "slew_second", "settled_first", "settled_second",
+              "settled_start")
+
+
+def arc_section(sid, bench, arc, points, tstep, tmax):
+    """Delay and slew of both edges of one arc at every (slew, load) point, in the order given.
+
+    Each point's window after an edge follows the transition measured at the point before
+    it, scaled by the load ratio, so a small point is not simulated over a large point's time.
+    """
+    th = bench.thresholds
+    load = f"cl_{node(arc.output)}"
+    first_edge, second_edge = output_edges(arc.sense)
+    lines = [f"* section {sid}: {arc.label}"]
+    lines += side_levels(bench, arc)
+    for pin in bench.outputs:
+        if pin != arc.output:
+            lines.append(f"alterparam cl_{node(pin)}=0")
+    previous = None
+    row_start = None
+    for index, (slew, cap) in enumerate(points):
+        ramp_rise = slew * th.ramp_rise
+        ramp_fall = slew * th.ramp_fall
+        if previous is None:
+            window = f"{FIRST_WINDOW:.6g}"
+        elif slew == previous[0]:
+            window = f"{cap / previous[1]:.6g}*est + {WINDOW_FLOOR:.6g}"
+        else:
+            window = f"{cap / row_start[1]:.6g}*estrow + {max(ramp_rise, ramp_fall):.6g} + {WINDOW_FLOOR:.6g}"
+        lines += [
+            f"* point {index}: slew {slew:.6g} load {cap:.6g}",
+            f"alterparam slew={slew:.6g}",
+            f"alterparam {load}={cap:.6g}",
+            f"let win = {window}",
+            f"let tbv = {EDGE_START:.6g} + {ramp_rise:.6g} + win",
+            f"let tsv = tbv + {ramp_fall:.6g} + win",
+            'set tbs = "$&tbv"',
+            'set tss = "$&tsv"',
+            f"let tev = tsv - {STOP_GUARD:.6g}",
+            'set tes = "$&tev"',
+            "alterparam tb=$tbs",
+            "reset",
+            f"tran {tstep:.6g} $tss 0 {tmax:.6g}",
+            _delay_meas("dfirst", arc.pin, arc.output, "rise", first_edge, th),
+            _slew_meas("sfirst", arc.output, first_edge, th),
+            _delay_meas("dsecond", arc.pin, arc.output, "fall", second_edge, th),
+            _slew_meas("ssecond", arc.output, second_edge, th),
+            f"meas tran vfirst find v({node(arc.output)}) at=$tbs",
+            f"meas tran vsecond find v({node(arc.output)}) at=$tes",
+            f"meas tran vstart find v({node(arc.output)}) at={EDGE_START:.6g}",
+            f'echo "{sid},{index},$&dfirst,$&sfirst,$&dsecond,$&ssecond,$&vfirst,$&vsecond,$&vstart" >> results.csv',
+            "let est = dfirst + 2*sfirst + dsecond + 2*ssecond",
+        ]
+        if row_start is None or slew != row_start[0]:
+            lines.append("let estrow = est")
+            row_start = (slew, cap)
+        previous = (slew, cap)
+    return "\n".join(lines)
+
+
+def truth_section(sid, bench):
+    vdd = bench.thresholds.vdd
+    lines = [f"* section {sid}: truth table"]
+    count = 2 ** len(bench.inputs)
+    for index in range(count):
+        bits = [(index >> (len(bench.inputs) - 1 - k)) & 1 for k in range(len(bench.inputs))]
+        for pin, bit in zip(bench.inputs, bits):
+            lines.append(f"alterparam lo_{node(pin)}={vdd if bit else 0:g}")
+        lines += ["reset", "op"]
+        fields = []
+        for pin in bench.outputs:
+            lines.append(f"let out_{node(pin)} = v({node(pin)})")
+            fields.append(f"$&out_{node(pin)}")
+        lines.append(f'echo "{sid},{index},{",".join(fields)}" >> results.csv')
+    return "\n".join(lines)
+
+
+CHARGE_FIELDS = ("charge_rise", "charge_fall", "charge_rise_swing", "charge_fall_swing",
+                 "settled_first", "settled_second")
+
+
+def _charge_lines(sid, index, source, output, slew, th, window):
+    """Charge from the start of each edge to the input's delay threshold, and over the whole edge."""
+    ramp_rise = slew * th.ramp_rise
+    ramp_fall = slew * th.ramp_fall
+    ta = EDGE_START
+    tb = ta + ramp_rise + window
+    tstop = tb + ramp_fall + window
+    rise_end = ta + ramp_rise * th.input_rise
+    fall_end = tb + ramp_fall * (1 - th.input_fall)
+    settle = (f"meas tran vfirst find v({node(output)}) at={tb:.6g}\n"
+              f"meas tran vsecond find v({node(output)}) at={tstop - STOP_GUARD:.6g}")
+    return [
+        f"alterparam slew={slew:.6g}",
+        f"alterparam tb={tb:.6g}",
+        "reset",
+        f"tran {{TSTEP}} {tstop:.6g} 0 {{TMAX}}",
+        f"meas tran qrise integ i({source}) from={ta:.6g} to={rise_end:.6g}",
+        f"meas tran qfall integ i({source}) from={tb:.6g} to={fall_end:.6g}",
+        f"meas tran qriseall integ i({source}) from={ta:.6g} to={tb:.6g}",
+        f"meas tran qfallall integ i({source}) from={tb:.6g} to={tstop:.6g}",
+        settle,
+        f'echo "{sid},{index},$&qrise,$&qfall,$&qriseall,$&qfallall,$&vfirst,$&vsecond" >> results.csv',
+    ]
+
+
+def pincap_section(sid, bench, arc, slew, cstd, window, tstep, tmax):
+    lines = [f"* section {sid}: charge into {arc.label}"]
+    lines += side_levels(bench, arc)
+    lines.append(f"alterparam cstd={cstd:.6g}")
+    body = _charge_lines(sid, 0, f"v{node(arc.pin)}", arc.output, slew, bench.thresholds, window)
+    lines += [line.replace("{TSTEP}", f"{tstep:.6g}").replace("{TMAX}", f"{tmax:.6g}") for line in body]
+    return "\n".join(lines)
+
+
+STDLOAD_FIELDS = CHARGE_FIELDS + ("slew_rise", "slew_fall")
+
+
+def stdload_section(sid, bench, slew, cstd, window, tstep, tmax):
+    th = bench.thresholds
+    lines = [f"* section {sid}: standard load at slew {slew:.6g}", f"alterparam cstd={cstd:.6g}"]
+    body = _charge_lines(sid, 0, "vin", "yref", slew, th, window)
+    body = [line.replace("{TSTEP}", f"{tstep:.6g}").replace("{TMAX}", f"{tmax:.6g}") for line in body]
+    echo = body.pop()
+    lines += body
+    lines.append(_slew_meas("srise", "yref", "rise", th))
+    lines.append(_slew_meas("sfall", "yref", "fall", th))
+    lines.append(echo.replace('" >> results.csv', ',$&srise,$&sfall" >> results.csv'))
+    return "\n".join(lines)
