@@ -1,0 +1,42 @@
+# zupathcheck
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CORNER ?= tt
+CELLS ?= INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R
+FLAVOURS ?= R
+
+.PHONY: all lib stdload cells merge test signoff sample clean
+
+all: lib
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e ".[test]"
+	touch $@
+
+lib: $(VENV)/.installed
+	$(PY) -m zupathcheck --corner $(CORNER) build $(CELLS)
+
+stdload: $(VENV)/.installed
+	$(PY) -m zupathcheck --corner $(CORNER) stdload --flavour $(FLAVOURS)
+
+cells: $(VENV)/.installed
+	$(PY) -m zupathcheck --corner $(CORNER) cells $(CELLS)
+
+merge: $(VENV)/.installed
+	$(PY) -m zupathcheck --corner $(CORNER) merge $(CELLS)
+
+test: lib
+	$(PY) -m pytest -q
+
+signoff: lib
+	signoff run signoff/zupathcheck.toml
+
+sample: lib
+	signoff run signoff/sample.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,449 @@
+# Characterisation flow
+
+import csv
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, grid, kit, liberty, logic, verilog
+from .measure import Job, MeasureError, Section, run_jobs
+
+REFERENCE_CELL = "INVx1_ASAP7_75t_{flavour}"
+# Four INVx1 inputs make one standard load
+STANDARD_LOAD_INVERTERS = 4
+REFERENCE_RUNS = 5
+REFERENCE_TOLERANCE = 0.005
+# Largest timestep, from the comparison against a 0.2 ps step in the README
+TIME_STEP = 1e-12
+# Window after each edge of the charge decks, long enough for one standard load
+CHARGE_WINDOW = 300e-12
+SETTLE_FRACTION = 0.02
+FEMTO = 1e-15
+PICO = 1e-12
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Context:
+    build: Path
+    corner: str
+    flavour: str
+    facts: object
+    thresholds: decks.Thresholds
+    netlist: Path
+    model_card: Path
+    osdi: Path
+    flow_home: Path
+    subckts: dict
+
+    def bench(self, cell):
+        subckt = self.subckts[cell]
+        directions = kit.pin_directions(subckt)
+        inputs = [p for p in subckt.ports if directions[p] == "input"]
+        outputs = [p for p in subckt.ports if directions[p] == "output"]
+        return decks.Bench(cell, list(subckt.ports), inputs, outputs, self.netlist, self.model_card,
+                           self.facts.nom_temperature, self.thresholds)
+
+    def job(self, name, template, bench, sections, params="", sources="", loads="", extra=None):
+        fields = decks.common_fields(bench)
+        fields.update({"PARAMS": params, "SOURCES": sources, "LOADS": loads})
+        fields.update(extra or {})
+        return Job(f"{self.corner}_{name}", template, fields, sections,
+                   [self.netlist, self.model_card, self.osdi], self.osdi)
+
+    @property
+    def reference_cell(self):
+        return REFERENCE_CELL.format(flavour=self.flavour)
+
+
+def flavour_of(cell):
+    match = re.search(r"_ASAP7_75t_(R|L|SL)$", cell)
+    if not match:
+        raise CharacteriseError(f"{cell}: not an ASAP7 7.5-track cell name")
+    return match.group(1)
+
+
+def footprint(cell):
+    base = cell.split("_ASAP7")[0]
+    return re.sub(r"x(p)?\d+$", "", base)
+
+
+def context(build, corner, flavour, cells):
+    pdk_root, flow_home = kit.kit_roots()
+    facts = kit.header_facts(flow_home, flavour, corner)
+    names = sorted(set(cells) | {REFERENCE_CELL.format(flavour=flavour)})
+    cdl = kit.cdl_file(pdk_root, flavour)
+    subckts = {cell: kit.read_subckt(cdl, cell) for cell in names}
+    netlist = Path(build) / "netlist" / f"{flavour}.sp"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    text = "".join(kit.ngspice_subckt(subckts[cell]) + "\n" for cell in names)
+    if not netlist.is_file() or netlist.read_text() != text:
+        netlist.write_text(text)
+    return Context(Path(build), corner, flavour, facts, decks.Thresholds.from_facts(facts), netlist,
+                   kit.model_card(pdk_root, corner), kit.osdi_model(pdk_root), flow_home, subckts)
+
+
+# Truth tables
+
+def truth_tables(ctx, cells):
+    jobs = []
+    for cell in cells:
+        bench = ctx.bench(cell)
+        params, sources = decks.input_sources(bench, switching=False)
+        count = 2 ** len(bench.inputs)
+        section = Section(decks.truth_section("@SID@", bench), tuple(bench.outputs), f"{cell} truth table",
+                          [f"vector {i}" for i in range(count)])
+        jobs.append(ctx.job(f"{cell}_truth", "truth.sp", bench, [section], params, sources))
+    results = run_jobs(jobs, ctx.build)
+    found = {}
+    for cell, (rows,) in zip(cells, results):
+        bench = ctx.bench(cell)
+        table = logic.read_levels(cell, bench.inputs, bench.outputs, rows.tolist(), ctx.thresholds.vdd)
+        found[cell] = logic.cell_logic(cell, bench.inputs, bench.outputs, table)
+    return found
+
+
+# Reference slew and standard load
+
+def solve_reference(simulate, start, runs=REFERENCE_RUNS, tolerance=REFERENCE_TOLERANCE):
+    """Find the slew that INVx1 gives into one standard load from a ramp of that slew.
+
+    simulate(slew, cstd) returns (output slew, standard load measured at that slew). Each run
+    takes the last run's output slew and load, and the first run has no load behind the four inverters.
+    """
+    history = []
+    slew, cstd = start, 0.0
+    for run in range(1, runs + 1):
+        output, measured = simulate(slew, cstd)
+        if not (output > 0 and measured > 0):
+            raise CharacteriseError(f"reference run {run}: slew {output} and load {measured} must be positive")
+        history.append((slew, cstd, output, measured))
+        if abs(output - slew) <= tolerance * slew and abs(measured - cstd) <= tolerance * measured:
+            return {"slew": slew, "cstd": measured, "runs": run, "history": history}
+        slew, cstd = output, measured
+    raise CharacteriseError(
+        f"reference slew did not settle within {runs} runs: " +
+        ", ".join(f"{s * 1e12:.3f} ps -> {o * 1e12:.3f} ps" for s, _, o, _ in history))
+
+
+def charge_capacitance(row, th, fields=decks.CHARGE_FIELDS):
+    """Pin capacitance from charge: to the delay threshold, and over the whole swing, in farads."""
+    values = dict(zip(fields, row))
+    vdd = th.vdd
+    return {
+        "rise": -values["charge_rise"] / (vdd * th.input_rise),
+        "fall": values["charge_fall"] / (vdd * (1 - th.input_fall)),
+        "rise_swing": -values["charge_rise_swing"] / vdd,
+        "fall_swing": values["charge_fall_swing"] / vdd,
+    }
+
+
+def check_settled(row, fields, first_high, label, vdd):
+    values = dict(zip(fields, row))
+    for name, high in (("settled_first", first_high), ("settled_second", not first_high),
+                       ("settled_start", not first_high)):
+        if name not in values:
+            continue
+        target = vdd if high else 0.0
+        if abs(values[name] - target) > SETTLE_FRACTION * vdd:
+            raise CharacteriseError(f"{label}: output at {values[name]:.4f} V, not settled to {target:g} V "
+                                    f"at the {name.split('_')[1]} check")
+
+
+def parallel_inverters(bench, driver, prefix):
+    """The standard load: four INVx1 on one node, each output loaded by the last standard load."""
+    lines = []
+    for copy in range(STANDARD_LOAD_INVERTERS):
+        nodes = {"VDD": "vdd", "VSS": "vss"}
+        for pin in bench.inputs:
+            nodes[pin] = driver
+        for pin in bench.outputs:
+            nodes[pin] = f"{prefix}{copy}"
+        lines.append(f"x{prefix}{copy} {' '.join(nodes[p] for p in bench.ports)} {bench.cell}")
+        lines.append(f"c{prefix}{copy} {prefix}{copy} 0 'cstd'")
+    return "\n".join(lines)
+
+
+def reference_bench_line(bench):
+    nodes = {"VDD": "vdd", "VSS": "vss"}
+    for pin in bench.inputs:
+        nodes[pin] = "aref"
+    for pin in bench.outputs:
+        nodes[pin] = "yref"
+    return f"xref {' '.join(nodes[p] for p in bench.ports)} {bench.cell}\n" + parallel_inverters(bench, "yref", "fanout")
+
+
+def reference(ctx):
+    """Reference slew and standard load of the flavour, stored in build/ref."""
+    bench = ctx.bench(ctx.reference_cell)
+    th = ctx.thresholds
+    runs = []
+
+    def simulate(slew, cstd):
+        text = decks.stdload_section("@SID@", bench, slew, cstd, CHARGE_WINDOW, TIME_STEP, TIME_STEP)
+        section = Section(text, decks.STDLOAD_FIELDS, f"{bench.cell} standard load",
+                          [f"slew {slew * 1e12:.4g} ps"])
+        job = ctx.job(f"{ctx.flavour}_stdload_{len(runs)}", "stdload.sp", bench, [section],
+                      loads=parallel_inverters(bench, "a", "load"), extra={"REFERENCE": reference_bench_line(bench)})
+        row = run_jobs([job], ctx.build)[0][0][0]
+        check_settled(row, decks.STDLOAD_FIELDS, False, f"{bench.cell} reference", th.vdd)
+        caps = charge_capacitance(row, th)
+        values = dict(zip(decks.STDLOAD_FIELDS, row))
+        output = (values["slew_rise"] + values["slew_fall"]) / 2 / th.derate
+        runs.append({"slew_ps": slew / PICO, "cstd_in_ff": cstd / FEMTO, "output_slew_ps": output / PICO,
+                     "load_rise_ff": caps["rise"] / FEMTO, "load_fall_ff": caps["fall"] / FEMTO})
+        return output, max(caps["rise"], caps["fall"])
+
+    slews, _ = kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, bench.cell)
+    start = float(min(slews)) * ctx.facts.time_scale
+    found = solve_reference(simulate, start)
+    result = {"flavour": ctx.flavour, "corner": ctx.corner,
+              "reference_slew_ps": found["slew"] / PICO,
+              "standard_load_ff": found["cstd"] / FEMTO,
+              "inverters": STANDARD_LOAD_INVERTERS, "runs": runs}
+    path = ctx.build / "ref" / ctx.corner / f"{ctx.flavour}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=2) + "\n")
+    return result
+
+
+def load_reference(build, corner, flavour):
+    path = Path(build) / "ref" / corner / f"{flavour}.json"
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing: run the standard-load step (make stdload) first")
+    return json.loads(path.read_text())
+
+
+# Pin capacitance
+
+def pin_capacitance(ctx, cells, logics, ref):
+    slew = ref["reference_slew_ps"] * PICO
+    cstd = ref["standard_load_ff"] * FEMTO
+    jobs, plans = [], []
+    for cell in cells:
+        bench = ctx.bench(cell)
+        params, sources = decks.input_sources(bench)
+        states = {}
+        for arc in logics[cell].arcs:
+            states.setdefault((arc.pin, arc.side), arc)
+        sections = [Section(decks.pincap_section("@SID@", bench, arc, slew, cstd, CHARGE_WINDOW,
+                                                 TIME_STEP, TIME_STEP),
+                            decks.CHARGE_FIELDS, f"{cell} charge {arc.label}", ["reference slew"])
+                    for arc in states.values()]
+        _, loads = decks.output_loads(bench, parameter="cstd")
+        jobs.append(ctx.job(f"{cell}_pincap", "pincap.sp", bench, sections, params, sources, loads))
+        plans.append((cell, list(states.values())))
+    results = run_jobs(jobs, ctx.build)
+    found = {}
+    for (cell, arcs), rows in zip(plans, results):
+        pins = {}
+        for arc, section_rows in zip(arcs, rows):
+            row = section_rows[0]
+            first_high = arc.sense == "positive_unate"
+            check_settled(row, decks.CHARGE_FIELDS, first_high, f"{cell} charge {arc.label}", ctx.thresholds.vdd)
+            caps = charge_capacitance(row, ctx.thresholds)
+            for edge in ("rise", "fall"):
+                value = caps[edge] / FEMTO
+                swing = caps[edge + "_swing"] / FEMTO
+                if value <= 0:
+                    raise CharacteriseError(f"{cell} {arc.label}: {edge} capacitance {value:.4g} is not positive")
+                best = pins.get((arc.pin, edge))
+                if best is None or value > best["cap_ff"]:
+                    pins[(arc.pin, edge)] = {"cell": cell, "pin": arc.pin, "edge": edge,
+                                             "side_state": arc.when or "-", "cap_ff": value,
+                                             "cap_std_loads": value / ref["standard_load_ff"],
+                                             "whole_swing_ff": swing, "ratio": swing / value}
+        found[cell] = pins
+    return found
+
+
+# Arcs over the grid
+
+class ArcGrid:
+    def __init__(self, arc, slews, loads):
+        self.arc = arc
+        self.slews = list(slews)
+        self.loads = list(loads)
+        self.measured = {}
+        self.misses = []
+        self.rounds = 0
+
+    def wanted(self):
+        points = [(s, c) for s in self.slews for c in self.loads]
+        points += [(s, c) for s in grid.midpoints(self.slews) for c in grid.midpoints(self.loads)]
+        return sorted(p for p in set(points) if p not in self.measured)
+
+    def tables(self):
+        return {name: np.array([[self.measured[(s, c)][name] for c in self.loads] for s in self.slews])
+                for name in liberty.TABLES}
+
+
+def arc_values(row, arc, th, time_scale):
+    """The four table values of one point, in library time units."""
+    values = dict(zip(decks.ARC_FIELDS, row))
+    first, second = decks.output_edges(arc.sense)
+    result = {}
+    for edge, delay, slew in ((first, "delay_first", "slew_first"), (second, "delay_second", "slew_second")):
+        result[f"cell_{edge}"] = values[delay] / time_scale
+        result[f"{edge}_transition"] = values[slew] / th.derate / time_scale
+    return result
+
+
+def characterise_arcs(ctx, cells, logics, ref):
+    """Run every arc on its grid and midpoints, refining the axes where interpolation misses."""
+    ts, cs = ctx.facts.time_scale, ctx.facts.cap_scale
+    states = {}
+    for cell in cells:
+        slews, loads = kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell)
+        axis = grid.slew_axis(slews, ref["reference_slew_ps"] * PICO / ts)
+        states[cell] = [ArcGrid(arc, axis, loads) for arc in logics[cell].arcs]
+    for round_number in range(grid.REFINE_ROUNDS + 1):
+        jobs, plans = [], []
+        for cell in cells:
+            bench = ctx.bench(cell)
+            params, sources = decks.input_sources(bench)
+            load_params, loads = decks.output_loads(bench)
+            sections, owners = [], []
+            for state in states[cell]:
+                if state.misses and state.rounds > round_number:
+                    continue
+                points = state.wanted()
+                if not points:
+                    continue
+                text = decks.arc_section("@SID@", bench, state.arc, [(s * ts, c * cs) for s, c in points],
+                                         TIME_STEP, TIME_STEP)
+                sections.append(Section(text, decks.ARC_FIELDS, f"{cell} {state.arc.label}",
+                                        [f"slew {s:g} load {c:g}" for s, c in points]))
+                owners.append((state, points))
+            if sections:
+                jobs.append(ctx.job(f"{cell}_arcs_r{round_number}", "arc.sp", bench, sections,
+                                    params + "\n" + load_params, sources, loads))
+                plans.append(owners)
+        if not jobs:
+            break
+        results = run_jobs(jobs, ctx.build)
+        for owners, rows in zip(plans, results):
+            for (state, points), section_rows in zip(owners, rows):
+                for point, row in zip(points, section_rows):
+                    first_high = state.arc.sense == "positive_unate"
+                    check_settled(row, decks.ARC_FIELDS, first_high,
+                                  f"{state.arc.cell} {state.arc.label} {point}", ctx.thresholds.vdd)
+                    state.measured[point] = arc_values(row, state.arc, ctx.thresholds, ts)
+        pending = False
+        for cell in cells:
+            for state in states[cell]:
+                misses = grid.midpoint_misses(state.slews, state.loads, state.tables(), state.measured,
+                                              grid.MIDPOINT_FLOOR_PS * PICO / ts)
+                state.misses = misses
+                if misses and round_number < grid.REFINE_ROUNDS:
+                    state.slews, state.loads = grid.refined_axes(state.slews, state.loads, misses)
+                    state.rounds = round_number + 1
+                    pending = True
+        if not pending:
+            break
+    return states
+
+
+# Cell views
+
+def cell_record(ctx, cell, logic_, pins, states):
+    area = kit.cell_area(ctx.flow_home, ctx.flavour, cell)
+    bench = ctx.bench(cell)
+    kit_loads = kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell)[1]
+    inputs = [{"name": pin,
+               "rise_capacitance": pins[(pin, "rise")]["cap_ff"] * FEMTO / ctx.facts.cap_scale,
+               "fall_capacitance": pins[(pin, "fall")]["cap_ff"] * FEMTO / ctx.facts.cap_scale}
+              for pin in bench.inputs]
+    outputs = [{"name": pin, "function": logic_.functions[pin], "max_capacitance": max(kit_loads)}
+               for pin in bench.outputs]
+    timing = []
+    for state in states:
+        tables = state.tables()
+        arc = state.arc
+        timing.append({"output": arc.output, "related_pin": arc.pin, "timing_sense": arc.sense,
+                       "when": arc.when, "index_1": state.slews, "index_2": state.loads,
+                       **{name: tables[name].tolist() for name in liberty.TABLES}})
+    return {"name": cell, "area": area, "footprint": footprint(cell), "inputs": inputs,
+            "outputs": outputs, "timing": timing}
+
+
+def specify_paths(record, slew, load):
+    """Verilog path delays: each arc's tables at the reference slew and one standard load.
+
+    A point outside the index is moved to its nearest edge (BUFx8's first load is 5.76 fF), so
+    that no path delay comes from extrapolation.
+    """
+    paths = []
+    for arc in record["timing"]:
+        point = (min(max(slew, arc["index_1"][0]), arc["index_1"][-1]),
+                 min(max(load, arc["index_2"][0]), arc["index_2"][-1]))
+        rise, fall = (grid.interpolate(arc["index_1"], arc["index_2"], arc[name], *point)
+                      for name in ("cell_rise", "cell_fall"))
+        paths.append((arc["related_pin"], arc["output"], arc.get("when"), rise, fall))
+    return paths
+
+
+def write_cell(ctx, record, logic_, ref):
+    folder = ctx.build / "cells" / ctx.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    text = liberty.cell_text(record)
+    problems = liberty.check_cell_text(text, record)
+    if problems:
+        raise CharacteriseError("Liberty read-back: " + "; ".join(problems))
+    (folder / f"{record['name']}.lib").write_text(text)
+    (folder / f"{record['name']}.json").write_text(json.dumps(record) + "\n")
+    verilog_folder = ctx.build / "verilog"
+    verilog_folder.mkdir(parents=True, exist_ok=True)
+    slew = ref["reference_slew_ps"] * PICO / ctx.facts.time_scale
+    load = ref["standard_load_ff"] * FEMTO / ctx.facts.cap_scale
+    verilog.write_module(verilog_folder / f"{record['name']}.v", record["name"], logic_.outputs,
+                         logic_.inputs, logic_.functions, specify_paths(record, slew, load),
+                         f"{ctx.facts.time_unit}/1fs")
+
+
+PIN_COLUMNS = ("cell", "pin", "edge", "side_state", "cap_ff", "cap_std_loads", "whole_swing_ff", "ratio")
+
+
+def write_pins(ctx, pins):
+    folder = ctx.build / "report" / "pins"
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, rows in pins.items():
+        with open(folder / f"{cell}.csv", "w", newline="") as handle:
+            writer = csv.DictWriter(handle, PIN_COLUMNS)
+            writer.writeheader()
+            for key in sorted(rows):
+                writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in rows[key].items()})
+
+
+def characterise(build, corner, cells):
+    """Characterise cells of one flavour and corner; return the cells left out, with reasons."""
+    flavours = {flavour_of(cell) for cell in cells}
+    if len(flavours) != 1:
+        raise CharacteriseError(f"cells of one flavour at a time, got {sorted(flavours)}")
+    flavour = flavours.pop()
+    ctx = context(build, corner, flavour, cells)
+    ref = load_reference(build, corner, flavour)
+    logics = truth_tables(ctx, cells)
+    pins = pin_capacitance(ctx, cells, logics, ref)
+    write_pins(ctx, pins)
+    states = characterise_arcs(ctx, cells, logics, ref)
+    left_out = {}
+    for cell in cells:
+        misses = [(state.arc, state.misses) for state in states[cell] if state.misses]
+        stale = ctx.build / "cells" / corner / f"{cell}.lib"
+        if misses:
+            worst = max((m for _, found in misses for m in found), key=lambda m: abs(m[3] - m[4]))
+            left_out[cell] = (f"{len(misses)} arcs miss midpoints after {grid.REFINE_ROUNDS} rounds; worst "
+                              f"{worst[2]} at slew {worst[0]:.4g} load {worst[1]:.4g}: "
+                              f"table {worst[3]:.4g} against {worst[4]:.4g}")
+            stale.unlink(missing_ok=True)
+            continue
+        write_cell(ctx, cell_record(ctx, cell, logics[cell], pins[cell], states[cell]), logics[cell], ref)
+    return left_out

@@ -1,0 +1,134 @@
+# Command line
+
+import argparse
+import csv
+import json
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from . import characterise as flow
+from . import kit, liberty
+
+TOOLS = ("ngspice", "sta", "yosys")
+DEFAULT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R")
+
+
+class SetupError(Exception):
+    pass
+
+
+def require_tools(names=TOOLS):
+    missing = [name for name in names if shutil.which(name) is None]
+    if missing:
+        raise SetupError(f"required tool not found on PATH: {', '.join(missing)}")
+    kit.kit_roots()
+
+
+def library_name(flavour, corner):
+    return f"zupathcheck_asap7_{flavour}_{corner}"
+
+
+def library_path(build, flavour, corner):
+    return Path(build) / "lib" / corner / f"{library_name(flavour, corner)}.lib"
+
+
+def merge(build, corner, flavour, cells):
+    """Merge the header facts and the written cells of one flavour and corner into one library."""
+    build = Path(build)
+    _, flow_home = kit.kit_roots()
+    facts = kit.header_facts(flow_home, flavour, corner)
+    folder = build / "cells" / corner
+    present = [cell for cell in cells if (folder / f"{cell}.lib").is_file()]
+    absent = [cell for cell in cells if cell not in present]
+    if not present:
+        raise SetupError(f"no written cell of flavour {flavour} at {corner} among {', '.join(cells)}")
+    records = [json.loads((folder / f"{cell}.json").read_text()) for cell in present]
+    texts = [(folder / f"{cell}.lib").read_text() for cell in present]
+    text = liberty.library_text(library_name(flavour, corner), facts.header_text, records, texts)
+    problems = liberty.check_library(text, records)
+    if problems:
+        raise SetupError("merged library read-back: " + "; ".join(problems))
+    path = library_path(build, flavour, corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    rows = []
+    for cell in present:
+        with open(build / "report" / "pins" / f"{cell}.csv", newline="") as handle:
+            rows += list(csv.DictReader(handle))
+    report = build / "report" / f"pins_{flavour}_{corner}.csv"
+    with open(report, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, flow.PIN_COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return path, absent
+
+
+def _cells_by_flavour(cells):
+    grouped = {}
+    for cell in cells:
+        grouped.setdefault(flow.flavour_of(cell), []).append(cell)
+    return grouped
+
+
+def command_stdload(args):
+    for flavour in args.flavour:
+        ctx = flow.context(args.build, args.corner, flavour, [])
+        ref = flow.reference(ctx)
+        print(f"standard load {flavour} {args.corner}: {ref['standard_load_ff']:.4f} fF, "
+              f"reference slew {ref['reference_slew_ps']:.3f} ps after {len(ref['runs'])} runs")
+
+
+def command_cells(args):
+    left_out = {}
+    for flavour, cells in _cells_by_flavour(args.cells).items():
+        if args.stdload or not (Path(args.build) / "ref" / args.corner / f"{flavour}.json").is_file():
+            ref = flow.reference(flow.context(args.build, args.corner, flavour, []))
+            print(f"standard load {flavour}: {ref['standard_load_ff']:.4f} fF, "
+                  f"reference slew {ref['reference_slew_ps']:.3f} ps")
+        started = time.time()
+        left_out.update(flow.characterise(args.build, args.corner, cells))
+        print(f"characterised {len(cells)} cells of {flavour} at {args.corner} "
+              f"in {(time.time() - started) / 60:.1f} min")
+    for cell, reason in left_out.items():
+        print(f"left out {cell}: {reason}")
+    return left_out
+
+
+def command_merge(args):
+    for flavour, cells in _cells_by_flavour(args.cells).items():
+        path, absent = merge(args.build, args.corner, flavour, cells)
+        print(f"wrote {path}")
+        for cell in absent:
+            print(f"not in {path.name}: {cell} (left out, see signoff/pending)")
+
+
+def command_build(args):
+    require_tools()
+    command_cells(args)
+    command_merge(args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="zupathcheck")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    commands = parser.add_subparsers(dest="command", required=True)
+    stdload = commands.add_parser("stdload", help="reference slew and standard load")
+    stdload.add_argument("--flavour", nargs="+", default=["R"], choices=sorted(kit.FLAVOURS))
+    stdload.set_defaults(run=command_stdload)
+    for name, run, text in (("cells", command_cells, "characterise cells and write their views"),
+                            ("merge", command_merge, "merge written cells into one library a flavour"),
+                            ("build", command_build, "characterise and merge")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
+        sub.add_argument("--stdload", action="store_true", help="measure the standard load again")
+        sub.set_defaults(run=run)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (SetupError, kit.KitError, flow.CharacteriseError, flow.MeasureError, liberty.LibertyError) as error:
+        print(f"zupathcheck: {error}", file=sys.stderr)
+        return 1
+    return 0

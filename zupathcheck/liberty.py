@@ -1,0 +1,194 @@
+# Liberty writer and read-back
+
+import math
+
+from liberty.parser import parse_liberty
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DIGITS = 6
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.{DIGITS}g}"
+
+
+def _index(values):
+    return '"' + ", ".join(number(v) for v in values) + '"'
+
+
+def template_name(arc):
+    return f"delay_template_{len(arc['index_1'])}x{len(arc['index_2'])}"
+
+
+def table_text(name, arc, indent):
+    pad = " " * indent
+    rows = [", ".join(number(v) for v in row) for row in arc[name]]
+    values = (", \\\n" + pad + "  ").join(f'"{row}"' for row in rows)
+    return (f"{pad}{name} ({template_name(arc)}) {{\n"
+            f"{pad}  index_1 ({_index(arc['index_1'])});\n"
+            f"{pad}  index_2 ({_index(arc['index_2'])});\n"
+            f"{pad}  values ( \\\n{pad}  {values} \\\n{pad}  );\n"
+            f"{pad}}}\n")
+
+
+def cell_text(cell):
+    lines = [f"  cell ({cell['name']}) {{",
+             f"    area : {number(cell['area'])};",
+             f'    cell_footprint : "{cell["footprint"]}";',
+             "    pg_pin (VDD) {", "      direction : input;", "      pg_type : primary_power;",
+             '      voltage_name : "VDD";', "    }",
+             "    pg_pin (VSS) {", "      direction : input;", "      pg_type : primary_ground;",
+             '      voltage_name : "VSS";', "    }"]
+    for pin in cell["inputs"]:
+        lines += [f"    pin ({pin['name']}) {{",
+                  "      direction : input;",
+                  "      related_ground_pin : VSS;",
+                  "      related_power_pin : VDD;",
+                  f"      capacitance : {number(max(pin['rise_capacitance'], pin['fall_capacitance']))};",
+                  f"      rise_capacitance : {number(pin['rise_capacitance'])};",
+                  f"      fall_capacitance : {number(pin['fall_capacitance'])};",
+                  "    }"]
+    text = "\n".join(lines) + "\n"
+    for pin in cell["outputs"]:
+        text += (f"    pin ({pin['name']}) {{\n"
+                 "      direction : output;\n"
+                 f'      function : "{pin["function"]}";\n'
+                 "      related_ground_pin : VSS;\n"
+                 "      related_power_pin : VDD;\n"
+                 f"      max_capacitance : {number(pin['max_capacitance'])};\n")
+        for arc in cell["timing"]:
+            if arc["output"] != pin["name"]:
+                continue
+            text += ("      timing () {\n"
+                     f'        related_pin : "{arc["related_pin"]}";\n'
+                     f"        timing_sense : {arc['timing_sense']};\n"
+                     "        timing_type : combinational;\n")
+            if arc.get("when"):
+                text += f'        when : "{arc["when"]}";\n'
+            for name in TABLES:
+                text += table_text(name, arc, 8)
+            text += "      }\n"
+        text += "    }\n"
+    return text + "  }\n"
+
+
+def templates_text(cells):
+    shapes = {}
+    for cell in cells:
+        for arc in cell["timing"]:
+            shapes.setdefault(template_name(arc), arc)
+    text = ""
+    for name, arc in sorted(shapes.items()):
+        text += (f"  lu_table_template ({name}) {{\n"
+                 "    variable_1 : input_net_transition;\n"
+                 "    variable_2 : total_output_net_capacitance;\n"
+                 f"    index_1 ({_index(arc['index_1'])});\n"
+                 f"    index_2 ({_index(arc['index_2'])});\n"
+                 "  }\n")
+    return text
+
+
+def library_text(name, header, cells, cell_texts):
+    """A whole library: the kit's header facts, the table templates, then each cell as written."""
+    body = "\n".join("  " + line.strip() if line.strip() else "" for line in header.strip("\n").splitlines())
+    return f"library ({name}) {{\n{body}\n" + templates_text(cells) + "".join(cell_texts) + "}\n"
+
+
+# Read-back
+
+def _close(left, right):
+    return math.isclose(float(left), float(right), rel_tol=2 * 10 ** (1 - DIGITS), abs_tol=1e-12)
+
+
+def _attribute(group, name):
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        raise LibertyError(f"{group.group_name} {group.args}: {len(values)} values of {name}")
+    value = values[0]
+    return str(value).strip('"') if not isinstance(value, (int, float)) else value
+
+
+def check_cell(parsed, cell):
+    """Compare one parsed cell group with what was meant to be written; return the problems."""
+    problems = []
+    where = cell["name"]
+
+    def expect(condition, message):
+        if not condition:
+            problems.append(f"{where}: {message}")
+
+    try:
+        expect(_close(_attribute(parsed, "area"), cell["area"]), "area differs")
+        expect(_attribute(parsed, "cell_footprint") == cell["footprint"], "cell_footprint differs")
+        pins = {str(group.args[0]).strip('"'): group for group in parsed.get_groups("pin")}
+        expect(sorted(pins) == sorted([p["name"] for p in cell["inputs"] + cell["outputs"]]),
+               f"pins {sorted(pins)} differ")
+        for pin in cell["inputs"]:
+            group = pins.get(pin["name"])
+            if group is None:
+                continue
+            expect(_attribute(group, "direction") == "input", f"{pin['name']} is not an input")
+            for key in ("rise_capacitance", "fall_capacitance"):
+                expect(_close(_attribute(group, key), pin[key]), f"{pin['name']} {key} differs")
+            expect(_close(_attribute(group, "capacitance"),
+                          max(pin["rise_capacitance"], pin["fall_capacitance"])),
+                   f"{pin['name']} capacitance differs")
+        for pin in cell["outputs"]:
+            group = pins.get(pin["name"])
+            if group is None:
+                continue
+            expect(_attribute(group, "direction") == "output", f"{pin['name']} is not an output")
+            expect(not group.get_attributes("capacitance"), f"output {pin['name']} carries a capacitance")
+            expect(_attribute(group, "function") == pin["function"], f"{pin['name']} function differs")
+            written = group.get_groups("timing")
+            meant = [arc for arc in cell["timing"] if arc["output"] == pin["name"]]
+            expect(len(written) == len(meant), f"{pin['name']}: {len(written)} timing groups, meant {len(meant)}")
+            for timing, arc in zip(written, meant):
+                label = f"{pin['name']} arc {arc['related_pin']} when {arc.get('when')}"
+                expect(_attribute(timing, "related_pin") == arc["related_pin"], f"{label}: related_pin differs")
+                expect(_attribute(timing, "timing_sense") == arc["timing_sense"], f"{label}: timing_sense differs")
+                expect(_attribute(timing, "timing_type") == "combinational", f"{label}: timing_type differs")
+                when = timing.get_attributes("when")
+                expect((str(when[0]).strip('"') if when else None) == arc.get("when"), f"{label}: when differs")
+                for name in TABLES:
+                    tables = timing.get_groups(name)
+                    if len(tables) != 1:
+                        problems.append(f"{where}: {label}: {len(tables)} {name} tables")
+                        continue
+                    table = tables[0]
+                    for axis in ("index_1", "index_2"):
+                        got = [float(v) for v in table.get_array(axis).flatten()]
+                        expect(len(got) == len(arc[axis]) and all(map(_close, got, arc[axis])),
+                               f"{label}: {name} {axis} differs")
+                    values = table.get_array("values")
+                    meant_values = arc[name]
+                    same = (values.shape == (len(meant_values), len(meant_values[0]))
+                            and all(_close(a, b) for a, b in zip(values.flatten(),
+                                                                  [v for row in meant_values for v in row])))
+                    expect(same, f"{label}: {name} values differ")
+    except (LibertyError, KeyError, IndexError, ValueError) as error:
+        problems.append(f"{where}: cannot read back: {error}")
+    return problems
+
+
+def check_library(text, cells):
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        return [f"liberty-parser cannot read the library: {error}"]
+    parsed = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
+    problems = []
+    if sorted(parsed) != sorted(cell["name"] for cell in cells):
+        problems.append(f"cells {sorted(parsed)} differ from {sorted(c['name'] for c in cells)}")
+    for cell in cells:
+        if cell["name"] in parsed:
+            problems += check_cell(parsed[cell["name"]], cell)
+    return problems
+
+
+def check_cell_text(text, cell):
+    return check_library("library (readback) {\n" + text + "}\n", [cell])
