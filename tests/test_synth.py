@@ -1,0 +1,435 @@
+# Mapping tests for the small design
+
+import os
+import re
+import signal
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MAP_SCRIPT = ROOT / "synth" / "map.sh"
+LIBRARY_ROOT = ROOT / "build" / "lib"
+SYNTH_ROOT = ROOT / "build" / "synth"
+NETLIST_NAME = "small_mapped.v"
+LOG_NAME = "yosys.log"
+MAPPING_SUFFIX = "_abc.lib"
+TIED_SUFFIX = "_TIED"
+TIED_INSTANCE_PREFIX = "tied_nand_"
+TIME_LIMIT = 20
+
+# Print this ABC warning but do not count it, because scorr gives it for any design without registers
+IGNORED_WARNINGS = (re.compile(r"ABC: Warning: The network is combinational"),)
+WARNING_TOPICS = ("liberty", "abc", "map")
+
+# Explain the ABC failures that a cell set alone can cause
+ABC_HINTS = (
+    (
+        re.compile(r"Nf_ManCutMatch|Could not match"),
+        "ABC found no cell for a two-input node, because the library has no two-input "
+        "AND, NAND, OR or NOR cell and no OAI21 cell to tie as a NAND",
+    ),
+    (
+        re.compile(r"ABC failed with status B"),
+        "ABC crashed, as it does when the library lacks an inverter or a buffer",
+    ),
+)
+
+INSTANCE_PATTERN = re.compile(r"^\s*\\?(\S+)\s+\\?\S+\s*\(\s*$", re.MULTILINE)
+INSTANCE_BLOCK_PATTERN = re.compile(r"^\s*\\?(\S+)\s+\\?(\S+)\s*\(\s*\n(.*?)\);", re.MULTILINE | re.DOTALL)
+CONNECTION_PATTERN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
+ABC_RESULT_PATTERN = re.compile(r"^ABC RESULTS:\s+(\S+) cells:\s+(\d+)\s*$", re.MULTILINE)
+CELL_PATTERN = re.compile(r'\bcell\s*\(\s*"?([^"\s)]+)"?\s*\)')
+STAT_CELLS_PATTERN = re.compile(r"^\s*(\d+)\s+(?:[\d.]+\s+)?cells\s*$", re.MULTILINE)
+WARNING_PATTERN = re.compile(r"(?<![\w/.-])warnings?\b", re.IGNORECASE)
+
+MADE_UP_CELLS = {
+    "INVx1_ASAP7_75t_R": (["A"], {"Y": "!A"}, 0.044),
+    "BUFx8_ASAP7_75t_R": (["A"], {"Y": "A"}, 0.117),
+    "OAI21xp5_ASAP7_75t_R": (["A1", "A2", "B"], {"Y": "(!A1 * !A2) + (!B)"}, 0.058),
+    "NAND2xp33_ASAP7_75t_R": (["A", "B"], {"Y": "!(A B)"}, 0.044),
+    "AOI21xp5_ASAP7_75t_R": (["A1", "A2", "B"], {"Y": "!((A1 * A2) + B)"}, 0.058),
+}
+
+
+@dataclass
+class MapResult:
+    library: Path
+    out_dir: Path
+    returncode: int | None
+    output: str
+    log: str
+    netlist: str | None
+    seconds: float
+
+    @property
+    def mapping_library(self):
+        return self.out_dir / (self.library.stem + MAPPING_SUFFIX)
+
+
+def nldm_libraries():
+    """Return every NLDM library under build/lib, leaving out generic_cmos ones."""
+    found = sorted(LIBRARY_ROOT.glob("*/*.lib"))
+    return [path for path in found if not path.name.endswith("_linear.lib")]
+
+
+def map_design(library, out_dir, time_limit=TIME_LIMIT):
+    """Run synth/map.sh for one library and collect what it left in out_dir."""
+    library = Path(library).resolve()
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    netlist_path = out_dir / NETLIST_NAME
+    log_path = out_dir / LOG_NAME
+
+    # Remove results of an earlier run so that a failed run cannot pass on them
+    netlist_path.unlink(missing_ok=True)
+    log_path.unlink(missing_ok=True)
+
+    start = time.monotonic()
+    process = subprocess.Popen(
+        ["sh", str(MAP_SCRIPT), str(library), str(out_dir)],
+        stdin=subprocess.DEVNULL,
+        env={**os.environ, "PYTHON": sys.executable},
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+        start_new_session=True,
+    )
+    try:
+        output, _ = process.communicate(timeout=time_limit)
+        returncode = process.returncode
+    except subprocess.TimeoutExpired:
+        # Stop the whole group, because yosys-abc outlives its parent
+        os.killpg(process.pid, signal.SIGKILL)
+        output, _ = process.communicate()
+        output += f"\nstopped after {time_limit} s\n"
+        returncode = None
+    seconds = time.monotonic() - start
+
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    netlist = netlist_path.read_text(errors="replace") if netlist_path.exists() else None
+    return MapResult(library, out_dir, returncode, output, log, netlist, seconds)
+
+
+def library_cells(text):
+    """Return the cell names defined in Liberty text."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    return set(CELL_PATTERN.findall(text))
+
+
+def netlist_cells(text):
+    """Return the type of every instance in a netlist from write_verilog."""
+    return INSTANCE_PATTERN.findall(text)
+
+
+def netlist_instances(text):
+    """Return (type, name, connections) of every instance in a netlist from write_verilog."""
+    return [
+        (cell, name, dict(CONNECTION_PATTERN.findall(body)))
+        for cell, name, body in INSTANCE_BLOCK_PATTERN.findall(text)
+    ]
+
+
+def library_warnings(log, libraries, cells):
+    """Split the warnings that concern the libraries into counted and ignored lines."""
+    names = {*cells}
+    for library in libraries:
+        names |= {library.name, str(library)}
+    counted = []
+    ignored = []
+    for line in dict.fromkeys(log.splitlines()):
+        if not WARNING_PATTERN.search(line):
+            continue
+        lowered = line.lower()
+        if not (any(name in line for name in names) or any(topic in lowered for topic in WARNING_TOPICS)):
+            continue
+        if any(pattern.search(line) for pattern in IGNORED_WARNINGS):
+            ignored.append(line.strip())
+        else:
+            counted.append(line.strip())
+    return counted, ignored
+
+
+def check_mapping(result, library):
+    """Return the problems found in one mapping run, an empty list when it is clean."""
+    library = Path(library)
+    problems = []
+
+    # Check the yosys run
+    if result.returncode is None:
+        problems.append(f"yosys did not finish within {TIME_LIMIT} s")
+    elif result.returncode != 0:
+        problems.append(f"yosys exited with status {result.returncode}")
+    if result.returncode != 0:
+        errors = [
+            line.strip()
+            for line in dict.fromkeys((result.log + "\n" + result.output).splitlines())
+            if re.search(r"ERROR|Error:|Assertion|cmd error", line)
+        ]
+        problems.extend(errors)
+        for pattern, hint in ABC_HINTS:
+            if any(pattern.search(line) for line in errors):
+                problems.append(hint)
+
+    # Read the library cells
+    try:
+        cells = library_cells(library.read_text(errors="replace"))
+    except OSError as error:
+        problems.append(f"cannot read library: {error}")
+        cells = set()
+    if not cells:
+        problems.append("no cell groups found in the library")
+
+    # Check the mapped netlist
+    if result.netlist is None:
+        problems.append(f"no mapped netlist {NETLIST_NAME} was written")
+    else:
+        instances = netlist_cells(result.netlist)
+        if not instances:
+            problems.append("the mapped netlist instantiates no cell")
+        internal = sorted({name for name in instances if name.startswith("$")})
+        if internal:
+            problems.append(f"unmapped internal cells left: {', '.join(internal)}")
+        foreign = sorted({name for name in instances if not name.startswith("$")} - cells)
+        if foreign:
+            problems.append(f"cells not defined in the library: {', '.join(foreign)}")
+        counts = STAT_CELLS_PATTERN.findall(result.log)
+        if not counts:
+            problems.append("no cell count from stat in the yosys log")
+        elif int(counts[-1]) != len(instances):
+            problems.append(
+                f"netlist has {len(instances)} instances but stat reports {counts[-1]} cells"
+            )
+
+    # Check warnings about the written and the mapping library
+    libraries = [library]
+    named_cells = set(cells)
+    if result.mapping_library.exists():
+        libraries.append(result.mapping_library)
+        named_cells |= library_cells(result.mapping_library.read_text(errors="replace"))
+    counted, ignored = library_warnings(result.log + "\n" + result.output, libraries, named_cells)
+    for line in ignored:
+        print(f"  ignored: {line}")
+    for line in counted:
+        print(f"  warning: {line}")
+        problems.append(f"warning: {line}")
+    return problems
+
+
+def check_tied_replacement(result, library):
+    """Return the problems found with the tied NAND cells of one mapping run."""
+    problems = []
+    if result.returncode != 0 or result.netlist is None:
+        return [f"mapping failed with status {result.returncode}"]
+    if not result.mapping_library.exists():
+        return [f"no mapping library {result.mapping_library.name} was written"]
+
+    # Find the tied cell and its OAI21 cell
+    written = library_cells(library.read_text(errors="replace"))
+    extra = sorted(library_cells(result.mapping_library.read_text(errors="replace")) - written)
+    if len(extra) != 1 or not extra[0].endswith(TIED_SUFFIX):
+        return [f"mapping library adds {extra or 'no cell'}, not one tied cell"]
+    tied = extra[0]
+    oai21 = tied.removesuffix(TIED_SUFFIX)
+    if oai21 not in written:
+        return [f"{oai21} is not in the written library"]
+
+    # Count what ABC placed
+    placed = {cell: int(count) for cell, count in ABC_RESULT_PATTERN.findall(result.log)}
+    print(f"  ABC placed {placed.get(tied, 0)} {tied} and {placed.get(oai21, 0)} {oai21}")
+    if not placed.get(tied):
+        problems.append(f"ABC placed no {tied}, so the replacement was not exercised")
+
+    # Check the replacement instances
+    instances = netlist_instances(result.netlist)
+    left = [name for cell, name, _ in instances if cell == tied]
+    if left:
+        problems.append(f"{tied} left in the netlist: {', '.join(left)}")
+    replaced = [entry for entry in instances if entry[1].startswith(TIED_INSTANCE_PREFIX)]
+    if len(replaced) != placed.get(tied, 0):
+        problems.append(f"{len(replaced)} replaced instances for {placed.get(tied, 0)} placed {tied}")
+    for cell, name, pins in replaced:
+        if cell != oai21:
+            problems.append(f"{name} is a {cell}, not {oai21}")
+        elif pins.get("A1") is None or pins.get("A1") != pins.get("A2"):
+            problems.append(f"{name} has A1 on {pins.get('A1')} and A2 on {pins.get('A2')}")
+    oai21_count = sum(1 for cell, _, _ in instances if cell == oai21)
+    expected = placed.get(oai21, 0) + placed.get(tied, 0)
+    if oai21_count != expected:
+        problems.append(f"netlist has {oai21_count} {oai21}, ABC placed {expected} with the tied ones")
+    return problems
+
+
+def report(result, problems):
+    instances = netlist_cells(result.netlist or "")
+    summary = {name: instances.count(name) for name in sorted(set(instances))}
+    print(f"mapped onto {result.library.name} in {result.seconds:.1f} s: {summary}")
+    for problem in problems:
+        print(f"  problem: {problem}")
+
+
+def write_library(path, cell_names, garble=False):
+    """Write a small made-up NLDM library holding the named cells."""
+    values = '"10, 20, 60", "15, 30, 70", "30, 40, 90"'
+    lines = [
+        "library (made_up_R_tt) {",
+        "  delay_model : table_lookup;",
+        '  time_unit : "1ps";',
+        "  capacitive_load_unit (1, ff);",
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        "  nom_voltage : 0.7;",
+        "  nom_temperature : 25;",
+        "  nom_process : 1;",
+        "  lu_table_template (delay_3x3) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        '    index_1 ("5, 50, 200");',
+        '    index_2 ("0.5, 4, 40");',
+        "  }",
+    ]
+    for name in cell_names:
+        inputs, functions, area = MADE_UP_CELLS[name]
+        lines += [f"  cell ({name}) {{", f"    area : {area};"]
+        for pin in inputs:
+            lines += [f"    pin ({pin}) {{", "      direction : input;", "      capacitance : 0.6;", "    }"]
+        for output, function in functions.items():
+            lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";']
+            for pin in inputs:
+                lines += ["      timing () {", f'        related_pin : "{pin}";']
+                for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    lines += [f"        {table} (delay_3x3) {{", f"          values ({values});", "        }"]
+                lines.append("      }")
+            lines.append("    }")
+        lines.append("  }")
+    lines.append("}")
+    text = "\n".join(lines) + "\n"
+
+    # Drop the closing brace of the first pin group to garble it
+    if garble:
+        text = text.replace("      capacitance : 0.6;\n    }\n", "      capacitance : 0.6;\n", 1)
+    Path(path).write_text(text)
+    return Path(path)
+
+
+@pytest.mark.parametrize(
+    "library",
+    nldm_libraries() or [None],
+    ids=lambda path: f"{path.parent.name}/{path.name}" if path else "no-library",
+)
+def test_mapping_onto_built_library(library):
+    if library is None:
+        pytest.fail(f"no NLDM library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
+    out_dir = SYNTH_ROOT / library.parent.name / library.stem
+    result = map_design(library, out_dir)
+    problems = check_mapping(result, library)
+    report(result, problems)
+    assert not problems, "\n".join(problems)
+
+
+def test_mapping_onto_made_up_library(tmp_path):
+    library = write_library(tmp_path / "made_up_R_tt.lib", MADE_UP_CELLS)
+    result = map_design(library, tmp_path / "out")
+    problems = check_mapping(result, library)
+    report(result, problems)
+    assert problems == []
+    assert set(netlist_cells(result.netlist)) <= set(MADE_UP_CELLS)
+
+
+def test_library_without_two_input_gate_fails(tmp_path):
+    cells = ["INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "AOI21xp5_ASAP7_75t_R"]
+    library = write_library(tmp_path / "made_up_R_tt.lib", cells)
+    result = map_design(library, tmp_path / "out")
+    problems = check_mapping(result, library)
+    report(result, problems)
+    assert any("exited with status" in problem for problem in problems)
+    assert any("no mapped netlist" in problem for problem in problems)
+    assert any("two-input" in problem for problem in problems)
+    assert not (tmp_path / "out" / ("made_up_R_tt" + MAPPING_SUFFIX)).exists()
+
+
+def test_oai21_library_maps_with_tied_cell(tmp_path):
+    cells = ["INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R"]
+    library = write_library(tmp_path / "made_up_R_tt.lib", cells)
+    result = map_design(library, tmp_path / "out")
+    problems = check_mapping(result, library) + check_tied_replacement(result, library)
+    report(result, problems)
+    assert problems == []
+    assert set(netlist_cells(result.netlist)) <= set(cells)
+
+
+@pytest.mark.parametrize(
+    "library",
+    nldm_libraries() or [None],
+    ids=lambda path: f"{path.parent.name}/{path.name}" if path else "no-library",
+)
+def test_tied_cells_are_replaced(library):
+    if library is None:
+        pytest.fail(f"no NLDM library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
+    out_dir = SYNTH_ROOT / library.parent.name / library.stem
+    result = map_design(library, out_dir)
+    problems = check_tied_replacement(result, library)
+    report(result, problems)
+    assert not problems, "\n".join(problems)
+
+
+def test_garbled_library_fails(tmp_path):
+    library = write_library(tmp_path / "made_up_R_tt.lib", MADE_UP_CELLS, garble=True)
+    result = map_design(library, tmp_path / "out")
+    problems = check_mapping(result, library)
+    report(result, problems)
+    assert any("exited with status" in problem for problem in problems)
+    assert any("liberty" in problem.lower() for problem in problems)
+
+
+def test_library_warnings_are_counted(tmp_path):
+    library = write_library(tmp_path / "made_up_R_tt.lib", MADE_UP_CELLS)
+    netlist = "module small_logic(x, a);\n  INVx1_ASAP7_75t_R _1_ (\n    .A(a),\n    .Y(x)\n  );\nendmodule\n"
+    log = "\n".join([
+        "1. Executing Liberty frontend: " + str(library),
+        'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").',
+        'ABC: Warning: Detected 1 multi-output cells (for example, "FAx1_ASAP7_75t_R").',
+        "Warning: Found unsupported expression in NAND2xp33_ASAP7_75t_R.",
+        "Warning: Wire small_logic.n is used but has no driver.",
+        "       1    0.044 cells",
+    ])
+    result = MapResult(library, tmp_path, 0, "", log, netlist, 0.0)
+    problems = check_mapping(result, library)
+    report(result, problems)
+    assert problems == [
+        'warning: ABC: Warning: Detected 1 multi-output cells (for example, "FAx1_ASAP7_75t_R").',
+        "warning: Warning: Found unsupported expression in NAND2xp33_ASAP7_75t_R.",
+    ]
+
+
+def test_mapping_library_warnings_are_counted(tmp_path):
+    library = write_library(tmp_path / "made_up_R_tt.lib", MADE_UP_CELLS)
+    mapping_library = tmp_path / ("made_up_R_tt" + MAPPING_SUFFIX)
+    mapping_library.write_text("library (made_up_R_tt_abc) {\n  cell (OAI21xp5_ASAP7_75t_R_TIED) {\n  }\n}\n")
+    netlist = "module small_logic(x, a);\n  INVx1_ASAP7_75t_R _1_ (\n    .A(a),\n    .Y(x)\n  );\nendmodule\n"
+    log = f"Warning: Ignoring pg_pin groups in {mapping_library.name}.\n       1    0.044 cells\n"
+    result = MapResult(library, tmp_path, 0, "", log, netlist, 0.0)
+    problems = check_mapping(result, library)
+    report(result, problems)
+    assert problems == [f"warning: Warning: Ignoring pg_pin groups in {mapping_library.name}."]
+
+
+def test_foreign_and_internal_cells_are_reported(tmp_path):
+    library = write_library(tmp_path / "made_up_R_tt.lib", MADE_UP_CELLS)
+    netlist = (
+        "module small_logic(x, a, b);\n"
+        "  output x;\n  input a;\n  input b;\n  wire n;\n"
+        "  INVx1_nokit _1_ (\n    .A(a),\n    .Y(n)\n  );\n"
+        "  \\$_AND_  _2_ (\n    .A(n),\n    .B(b),\n    .Y(x)\n  );\n"
+        "endmodule\n"
+    )
+    result = MapResult(library, tmp_path, 0, "", "       2 cells\n", netlist, 0.0)
+    problems = check_mapping(result, library)
+    report(result, problems)
+    assert any("INVx1_nokit" in problem for problem in problems)
+    assert any("$_AND_" in problem for problem in problems)
+    assert len(problems) == 2

@@ -1,0 +1,62 @@
+# Synthesis check
+
+The small design in `small.v` (module `small_logic`) is an and-or-invert network with six inputs and four outputs. It has no constants, flip-flops or tri-states, so any library with a working set of combinational cells can realise it. Mapping it with Yosys and ABC shows that a library written by the kit can be read and used by a synthesis tool.
+
+## Running the mapping
+
+You map the design onto one Liberty file with `map.sh`, giving the library and an output folder under `build/`:
+
+```sh
+synth/map.sh build/lib/tt/zupathcheck_asap7_R_tt.lib build/synth/tt/zupathcheck_asap7_R_tt
+```
+
+The script first writes a mapping library for ABC (see below). Yosys then runs `read_liberty -lib` on the written library, `synth`, `abc -liberty` on the mapping library, a `techmap` that turns the extra cell back into its OAI21 cell, `opt_clean`, `check -assert` and `stat -liberty` on the written library. These files are left in the output folder:
+
+| File | Contents |
+| --- | --- |
+| `small_mapped.v` | mapped netlist from `write_verilog -noattr -noexpr` |
+| `yosys.log` | full Yosys log, including the ABC output and the cell statistics |
+| `<library>_abc.lib` | mapping library, the written library plus the tied NAND2 cell |
+| `tied_nand_map.v` | techmap module that replaces the tied NAND2 cell |
+
+`tied_nand.py` is run with `$PYTHON`, or with `python3` when that is unset, and needs only the standard library.
+
+Yosys is run with `TMPDIR=/tmp`, because ABC hangs when its temporary folder has a long path and TERM is unset or dumb.
+
+## Checking every library
+
+`tests/test_synth.py` maps the design onto every NLDM library under `build/lib/*/` (files ending in `_linear.lib` are skipped) and fails unless:
+
+- Yosys exits with status 0 within 20 s,
+- the netlist instantiates at least one cell, and only cells that the written library defines,
+- no internal `$` cell is left unmapped,
+- the log has no warning that names the written or the mapping library file, one of their cells, Liberty, ABC or mapping.
+
+The ABC warning "The network is combinational" is printed but not counted, because `scorr` gives it for any design without registers. Every other warning counts, including "Detected N multi-output cells", which ABC gives when a library holds a cell such as `FAx1`.
+
+A second test maps each library again and checks the tied NAND2 cells. No instance of the extra cell may be left, and every instance named `tied_nand_N` must be the OAI21 cell with A1 and A2 on the same net. Their number must equal the count of tied cells that ABC reports.
+
+The test fails when no library has been built. Run `make` first.
+
+## Cells that ABC needs
+
+ABC covers the design with single-output cells and must find a match for every two-input node. The library must therefore contain an inverter, a buffer and at least one two-input AND, NAND, OR or NOR cell (for example `NAND2xp33`). Complex cells such as `OAI21xp5` and `AOI22xp5` are used once the two-input cell is present. Without a two-input cell ABC stops with an assertion in `Nf_ManCutMatch`, and a library without an inverter or a buffer makes ABC crash.
+
+## Tied NAND2 cell
+
+The written libraries hold `INVx1`, `BUFx8` and `OAI21xp5` and no two-input cell yet. ABC is therefore given a mapping library that adds one cell, an OAI21 with A1 and A2 tied together. With A on both tied pins, the OAI21 function `(!B) + (!A1 * !A2)` becomes the NAND2 function `!(A * B)`.
+
+`tied_nand.py` finds the first OAI21 cell of the library (a name starting with `OAI21` and ending in `_ASAP7_75t_R`, `_L` or `_SL`), copies its group and edits the copy:
+
+| Item | Taken from the OAI21 cell |
+| --- | --- |
+| name | cell name with `_TIED` appended, for example `OAI21xp5_ASAP7_75t_R_TIED` |
+| area | area of the cell |
+| pin A | pin A1, including its capacitance |
+| pin B | pin B |
+| arc from A | arc from A1, without its `when` condition |
+| arc from B | arc from B with `when : "A1 * A2"`, without the condition |
+
+The arc from B is the one with A1 and A2 high, because that is the only side state that a tied input can reach. The footprint is dropped and `_abc` is appended to the library name. Note that the tied input really loads its net with the capacitance of A1 and A2 together, so ABC sees about half the load on A. This affects only the choice of cells made by ABC, because `stat` and any later timing use the written library.
+
+After ABC, each tied cell is renamed `tied_nand_N` and replaced by the real OAI21 cell with A1 and A2 both on the net of A. The tied cell never reaches the final netlist, which is checked against the written library alone. When the written library has no OAI21 cell, neither file is written, ABC is given the written library unchanged and fails as described above.
