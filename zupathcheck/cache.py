@@ -1,6 +1,7 @@
 # Results cache
 
 import hashlib
+import math
 import os
 import subprocess
 from functools import lru_cache
@@ -24,15 +25,10 @@ def ngspice_version():
 
 
 def file_digest(path):
+    """SHA-256 of a file's content, read afresh, because a copy can keep its size and time."""
     path = Path(path)
     if not path.is_file():
         raise CacheError(f"included file {path} is missing")
-    stat = path.stat()
-    return _digest(str(path), stat.st_size, stat.st_mtime_ns)
-
-
-@lru_cache(maxsize=None)
-def _digest(path, size, mtime):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
         for block in iter(lambda: handle.read(1 << 20), b""):
@@ -40,14 +36,17 @@ def _digest(path, size, mtime):
     return digest.hexdigest()
 
 
-def section_key(common, section, included):
-    """SHA-256 of a section, the deck around it, every included file and the ngspice version."""
+def section_key(common, section, included, digests=None):
+    """SHA-256 of a section, the deck around it, every included file and the ngspice version.
+
+    digests: the included files' digests, where the caller has them already.
+    """
     digest = hashlib.sha256()
     for part in (ngspice_version(), common, section):
         digest.update(part.encode())
         digest.update(b"\0")
-    for path in sorted(str(p) for p in included):
-        digest.update(file_digest(path).encode())
+    for value in sorted(digests if digests is not None else (file_digest(p) for p in included)):
+        digest.update(value.encode())
     return digest.hexdigest()
 
 
@@ -64,7 +63,7 @@ class Cache:
         if not path.is_file():
             return None
         lines = [line for line in path.read_text().splitlines() if line.strip()]
-        if len(lines) != rows or not all(_complete(line, width) for line in lines):
+        if len(lines) != rows or not all(_complete(line, width, index) for index, line in enumerate(lines)):
             return None
         return lines
 
@@ -76,12 +75,12 @@ class Cache:
         os.replace(temporary, path)
 
 
-def _complete(line, width):
+def _complete(line, width, index):
     fields = line.split(",")
     if len(fields) != width:
         return False
     try:
-        [float(field) for field in fields]
+        values = [float(field) for field in fields]
     except ValueError:
         return False
-    return True
+    return values[0] == index and all(math.isfinite(value) for value in values)

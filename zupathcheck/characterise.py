@@ -37,26 +37,35 @@ class Context:
     flavour: str
     facts: object
     thresholds: decks.Thresholds
-    netlist: Path
     model_card: Path
     osdi: Path
     flow_home: Path
     subckts: dict
 
-    def bench(self, cell):
+    def netlist(self, cells):
+        """The converted subcircuits of exactly these cells, so a deck's key holds no other cell."""
+        names = sorted(set(cells))
+        path = self.build / "netlist" / self.flavour / ("+".join(names) + ".sp")
+        text = "".join(kit.ngspice_subckt(self.subckts[cell]) + "\n" for cell in names)
+        if not path.is_file() or path.read_text() != text:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+        return path
+
+    def bench(self, cell, also=()):
         subckt = self.subckts[cell]
         directions = kit.pin_directions(subckt)
         inputs = [p for p in subckt.ports if directions[p] == "input"]
         outputs = [p for p in subckt.ports if directions[p] == "output"]
-        return decks.Bench(cell, list(subckt.ports), inputs, outputs, self.netlist, self.model_card,
-                           self.facts.nom_temperature, self.thresholds)
+        return decks.Bench(cell, list(subckt.ports), inputs, outputs, self.netlist([cell, *also]),
+                           self.model_card, self.facts.nom_temperature, self.thresholds)
 
     def job(self, name, template, bench, sections, params="", sources="", loads="", extra=None):
         fields = decks.common_fields(bench)
         fields.update({"PARAMS": params, "SOURCES": sources, "LOADS": loads})
         fields.update(extra or {})
         return Job(f"{self.corner}_{name}", template, fields, sections,
-                   [self.netlist, self.model_card, self.osdi], self.osdi)
+                   [bench.netlist, self.model_card, self.osdi], self.osdi)
 
     @property
     def reference_cell(self):
@@ -81,12 +90,7 @@ def context(build, corner, flavour, cells):
     names = sorted(set(cells) | {REFERENCE_CELL.format(flavour=flavour)})
     cdl = kit.cdl_file(pdk_root, flavour)
     subckts = {cell: kit.read_subckt(cdl, cell) for cell in names}
-    netlist = Path(build) / "netlist" / f"{flavour}.sp"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    text = "".join(kit.ngspice_subckt(subckts[cell]) + "\n" for cell in names)
-    if not netlist.is_file() or netlist.read_text() != text:
-        netlist.write_text(text)
-    return Context(Path(build), corner, flavour, facts, decks.Thresholds.from_facts(facts), netlist,
+    return Context(Path(build), corner, flavour, facts, decks.Thresholds.from_facts(facts),
                    kit.model_card(pdk_root, corner), kit.osdi_model(pdk_root), flow_home, subckts)
 
 
@@ -125,7 +129,7 @@ def solve_reference(simulate, start, runs=REFERENCE_RUNS, tolerance=REFERENCE_TO
         if not (output > 0 and measured > 0):
             raise CharacteriseError(f"reference run {run}: slew {output} and load {measured} must be positive")
         history.append((slew, cstd, output, measured))
-        if abs(output - slew) <= tolerance * slew and abs(measured - cstd) <= tolerance * measured:
+        if abs(output - slew) <= tolerance * slew and abs(measured - cstd) <= tolerance * cstd:
             return {"slew": slew, "cstd": measured, "runs": run, "history": history}
         slew, cstd = output, measured
     raise CharacteriseError(
@@ -146,13 +150,15 @@ def charge_capacitance(row, th, fields=decks.CHARGE_FIELDS):
 
 
 def check_settled(row, fields, first_high, label, vdd):
+    if len(row) != len(fields):
+        raise CharacteriseError(f"{label}: {len(row)} values, expected {len(fields)}")
     values = dict(zip(fields, row))
     for name, high in (("settled_first", first_high), ("settled_second", not first_high),
                        ("settled_start", not first_high)):
         if name not in values:
             continue
         target = vdd if high else 0.0
-        if abs(values[name] - target) > SETTLE_FRACTION * vdd:
+        if not abs(values[name] - target) <= SETTLE_FRACTION * vdd:
             raise CharacteriseError(f"{label}: output at {values[name]:.4f} V, not settled to {target:g} V "
                                     f"at the {name.split('_')[1]} check")
 
@@ -243,25 +249,35 @@ def pin_capacitance(ctx, cells, logics, ref):
     results = run_jobs(jobs, ctx.build)
     found = {}
     for (cell, arcs), rows in zip(plans, results):
-        pins = {}
+        measured = []
         for arc, section_rows in zip(arcs, rows):
             row = section_rows[0]
             first_high = arc.sense == "positive_unate"
             check_settled(row, decks.CHARGE_FIELDS, first_high, f"{cell} charge {arc.label}", ctx.thresholds.vdd)
-            caps = charge_capacitance(row, ctx.thresholds)
-            for edge in ("rise", "fall"):
-                value = caps[edge] / FEMTO
-                swing = caps[edge + "_swing"] / FEMTO
-                if value <= 0:
-                    raise CharacteriseError(f"{cell} {arc.label}: {edge} capacitance {value:.4g} is not positive")
-                best = pins.get((arc.pin, edge))
-                if best is None or value > best["cap_ff"]:
-                    pins[(arc.pin, edge)] = {"cell": cell, "pin": arc.pin, "edge": edge,
-                                             "side_state": arc.when or "-", "cap_ff": value,
-                                             "cap_std_loads": value / ref["standard_load_ff"],
-                                             "whole_swing_ff": swing, "ratio": swing / value}
-        found[cell] = pins
+            measured.append((arc, charge_capacitance(row, ctx.thresholds)))
+        found[cell] = largest_side_states(cell, measured, ref["standard_load_ff"])
     return found
+
+
+def largest_side_states(cell, measured, standard_load_ff):
+    """Per pin and input edge, the side state that draws the most charge to the delay threshold.
+
+    measured: (arc, capacitances in farads from charge_capacitance) per side state.
+    """
+    pins = {}
+    for arc, caps in measured:
+        for edge in ("rise", "fall"):
+            value = caps[edge] / FEMTO
+            swing = caps[edge + "_swing"] / FEMTO
+            if not value > 0:
+                raise CharacteriseError(f"{cell} {arc.label}: {edge} capacitance {value:.4g} fF is not positive")
+            best = pins.get((arc.pin, edge))
+            if best is None or value > best["cap_ff"]:
+                pins[(arc.pin, edge)] = {"cell": cell, "pin": arc.pin, "edge": edge,
+                                         "side_state": arc.when or "-", "cap_ff": value,
+                                         "cap_std_loads": value / standard_load_ff,
+                                         "whole_swing_ff": swing, "ratio": swing / value}
+    return pins
 
 
 # Arcs over the grid
@@ -427,12 +443,18 @@ def characterise(build, corner, cells):
     flavours = {flavour_of(cell) for cell in cells}
     if len(flavours) != 1:
         raise CharacteriseError(f"cells of one flavour at a time, got {sorted(flavours)}")
+    # Import here, because the fanout check builds on this module
+    from . import fanout
+
     flavour = flavours.pop()
     ctx = context(build, corner, flavour, cells)
     ref = load_reference(build, corner, flavour)
-    logics = truth_tables(ctx, cells)
+    logics = truth_tables(ctx, sorted(set(cells) | {ctx.reference_cell}))
     pins = pin_capacitance(ctx, cells, logics, ref)
     write_pins(ctx, pins)
+    for cell in cells:
+        fanout.write(fanout.check(ctx, logics, {cell: pins[cell]}, ref),
+                     ctx.build / "report" / "fanout" / f"{cell}.csv")
     states = characterise_arcs(ctx, cells, logics, ref)
     left_out = {}
     for cell in cells:

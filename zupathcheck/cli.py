@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import characterise as flow
-from . import kit, liberty
+from . import fanout, kit, liberty
 
 TOOLS = ("ngspice", "sta", "yosys")
 DEFAULT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R")
@@ -53,15 +53,15 @@ def merge(build, corner, flavour, cells):
     path = library_path(build, flavour, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
-    rows = []
-    for cell in present:
-        with open(build / "report" / "pins" / f"{cell}.csv", newline="") as handle:
-            rows += list(csv.DictReader(handle))
-    report = build / "report" / f"pins_{flavour}_{corner}.csv"
-    with open(report, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, flow.PIN_COLUMNS)
-        writer.writeheader()
-        writer.writerows(rows)
+    for folder_name, columns in (("pins", flow.PIN_COLUMNS), ("fanout", fanout.COLUMNS)):
+        rows = []
+        for cell in present:
+            with open(build / "report" / folder_name / f"{cell}.csv", newline="") as handle:
+                rows += list(csv.DictReader(handle))
+        with open(build / "report" / f"{folder_name}_{flavour}_{corner}.csv", "w", newline="") as handle:
+            writer = csv.DictWriter(handle, columns)
+            writer.writeheader()
+            writer.writerows(rows)
     return path, absent
 
 
@@ -104,6 +104,23 @@ def command_merge(args):
             print(f"not in {path.name}: {cell} (left out, see signoff/pending)")
 
 
+def command_timestep(args):
+    from . import timestep
+    rows = timestep.compare(args.build, args.corner, args.cells)
+    path = Path(args.build) / "report" / f"timestep_{args.corner}.csv"
+    timestep.write(rows, path)
+    print(f"{'cell':22} {'load':>7} {'step':>5} {'worst delay':>12} {'worst slew':>11}")
+    for cell in args.cells:
+        for step in sorted({row["step_ps"] for row in rows}):
+            for load in sorted({row["load"] for row in rows if row["cell"] == cell}):
+                chosen = [r for r in rows if r["cell"] == cell and r["step_ps"] == step and r["load"] == load]
+                delay = max((r for r in chosen if r["table"].startswith("cell_")), key=lambda r: abs(r["error"]))
+                slew = max((r for r in chosen if r["table"].endswith("transition")), key=lambda r: abs(r["error"]))
+                print(f"{cell:22} {load:7.4g} {step:5.2g} {delay['error']:+8.3f} ps {slew['error']:+8.3f} ps")
+    print(f"wrote {path}; largest step within {timestep.STEP_PCT}% or {timestep.STEP_FLOOR_PS} ps: "
+          f"{timestep.largest_step(rows)} ps")
+
+
 def command_build(args):
     require_tools()
     command_cells(args)
@@ -120,7 +137,8 @@ def main(argv=None):
     stdload.set_defaults(run=command_stdload)
     for name, run, text in (("cells", command_cells, "characterise cells and write their views"),
                             ("merge", command_merge, "merge written cells into one library a flavour"),
-                            ("build", command_build, "characterise and merge")):
+                            ("build", command_build, "characterise and merge"),
+                            ("timestep", command_timestep, "compare largest timesteps against 0.2 ps")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
         sub.add_argument("--stdload", action="store_true", help="measure the standard load again")

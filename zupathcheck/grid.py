@@ -64,6 +64,8 @@ def midpoint_misses(slews, loads, tables, measured, floor=MIDPOINT_FLOOR_PS):
     floor: the absolute bound in the same time unit.
     Returns a list of (slew, load, name, predicted, simulated).
     """
+    if len(slews) < 2 or len(loads) < 2:
+        raise GridError(f"an index of {len(slews)} slews and {len(loads)} loads has no midpoint")
     found = []
     for slew in midpoints(slews):
         for load in midpoints(loads):
@@ -72,6 +74,8 @@ def midpoint_misses(slews, loads, tables, measured, floor=MIDPOINT_FLOOR_PS):
             for name, table in tables.items():
                 predicted = interpolate(slews, loads, table, slew, load)
                 simulated = measured[(slew, load)][name]
+                if not (math.isfinite(simulated) and math.isfinite(predicted)):
+                    raise GridError(f"{name} at midpoint ({slew:.4g}, {load:.4g}) is not finite")
                 if miss(predicted, simulated, floor_ps=floor) > 0:
                     found.append((slew, load, name, predicted, simulated))
     return found

@@ -170,7 +170,7 @@ def check_cell(parsed, cell):
                             and all(_close(a, b) for a, b in zip(values.flatten(),
                                                                   [v for row in meant_values for v in row])))
                     expect(same, f"{label}: {name} values differ")
-    except (LibertyError, KeyError, IndexError, ValueError) as error:
+    except (LibertyError, KeyError, IndexError, ValueError, TypeError, AttributeError) as error:
         problems.append(f"{where}: cannot read back: {error}")
     return problems
 

@@ -1,6 +1,7 @@
 # ngspice runs and their results
 
 import io
+import math
 import os
 import shutil
 import subprocess
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .cache import Cache, section_key
+from .cache import Cache, file_digest, section_key
 from .decks import fill
 
 # Most result rows in one control script; a section is never split
@@ -59,10 +60,13 @@ def parse_rows(text, section, width=None):
         try:
             index = int(parts[0])
         except ValueError:
-            problems.append(f"unreadable row {line!r}")
+            problems.append(f"{section.label}: unreadable row {line!r}")
             continue
         if not 0 <= index < section.rows:
-            problems.append(f"row for unknown point {index}")
+            problems.append(f"{section.label}: row for unknown point {index}")
+            continue
+        if index in rows:
+            problems.append(f"{section.label} point {index}: a second row")
             continue
         values = parts[1:]
         where = f"{section.label} point {index} ({section.points[index]})"
@@ -74,9 +78,14 @@ def parse_rows(text, section, width=None):
             problems.append(f"{where}: measure failed: {', '.join(failed)}")
             continue
         try:
-            rows[index] = [float(value) for value in values]
+            numbers = [float(value) for value in values]
         except ValueError:
             problems.append(f"{where}: unreadable value in {line!r}")
+            continue
+        if not all(math.isfinite(number) for number in numbers):
+            problems.append(f"{where}: value not finite in {line!r}")
+            continue
+        rows[index] = numbers
     missing = [index for index in range(section.rows) if index not in rows]
     for index in missing:
         if not any(f"point {index} " in problem for problem in problems):
@@ -129,7 +138,8 @@ def run_jobs(jobs, build, workers=None):
     chunks = []
     for number, job in enumerate(jobs):
         common = fill(job.template, {**job.fields, "SECTIONS": ""})
-        job.keys = [section_key(common, section.text, job.included) for section in job.sections]
+        digests = [file_digest(path) for path in job.included]
+        job.keys = [section_key(common, section.text, job.included, digests) for section in job.sections]
         pending = []
         for position, (key, section) in enumerate(zip(job.keys, job.sections)):
             lines = cache.get(key, section.rows, len(section.fields) + 1)

@@ -1,0 +1,204 @@
+# Characterisation helper tests
+
+import pytest
+
+from zupathcheck import characterise as flow
+from zupathcheck.characterise import CharacteriseError
+from zupathcheck.decks import ARC_FIELDS, CHARGE_FIELDS, Thresholds
+from zupathcheck.logic import Arc
+
+VDD = 0.7
+TH = Thresholds(vdd=VDD, input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
+                slew_low_rise=0.1, slew_high_rise=0.9, slew_low_fall=0.1, slew_high_fall=0.9, derate=1.0)
+
+
+def scripted(results):
+    """A simulate function that returns the given (output slew, load) pairs in turn and logs its calls."""
+    calls = []
+
+    def simulate(slew, cstd):
+        calls.append((slew, cstd))
+        return results[len(calls) - 1]
+
+    return simulate, calls
+
+
+# Reference slew
+
+SETTLING = [(12.0, 1.0), (12.5, 1.05), (12.55, 1.052)]
+
+
+def test_reference_settles_and_counts_runs():
+    simulate, calls = scripted(SETTLING + [(99.0, 9.0)])
+    found = flow.solve_reference(simulate, 10.0, runs=5, tolerance=0.01)
+    assert calls == [(10.0, 0.0), (12.0, 1.0), (12.5, 1.05)]
+    assert (found["slew"], found["cstd"], found["runs"]) == (12.5, 1.052, 3)
+    assert len(found["history"]) == 3
+
+
+def test_reference_settles_at_the_last_run():
+    simulate, _ = scripted(SETTLING)
+    assert flow.solve_reference(simulate, 10.0, runs=3, tolerance=0.01)["runs"] == 3
+
+
+def test_reference_one_run_short_is_refused():
+    simulate, _ = scripted(SETTLING)
+    with pytest.raises(CharacteriseError, match="did not settle within 2 runs"):
+        flow.solve_reference(simulate, 10.0, runs=2, tolerance=0.01)
+
+
+# A 1% tolerance on 12.5 and 1.05, with margins that hold on either the old or new value
+@pytest.mark.parametrize("last, settles", [
+    ((12.61, 1.059), True),
+    ((12.64, 1.059), False),
+    ((12.61, 1.0625), False),
+    ((12.39, 1.041), True),
+    ((12.36, 1.041), False),
+    ((12.39, 1.0375), False),
+], ids=["inside", "slew-past", "load-past", "inside-below", "slew-past-below", "load-past-below"])
+def test_reference_tolerance_bound(last, settles):
+    simulate, _ = scripted([(12.0, 1.0), (12.5, 1.05), last])
+    if settles:
+        assert flow.solve_reference(simulate, 10.0, runs=3, tolerance=0.01)["runs"] == 3
+    else:
+        with pytest.raises(CharacteriseError, match="did not settle"):
+            flow.solve_reference(simulate, 10.0, runs=3, tolerance=0.01)
+
+
+@pytest.mark.parametrize("result", [(0.0, 1.0), (12.0, 0.0), (-12.0, 1.0), (12.0, -1.0), (float("nan"), 1.0)],
+                         ids=["zero-slew", "zero-load", "negative-slew", "negative-load", "nan-slew"])
+def test_reference_non_positive_is_refused(result):
+    simulate, _ = scripted([(12.0, 1.0), result])
+    with pytest.raises(CharacteriseError, match="reference run 2"):
+        flow.solve_reference(simulate, 10.0, runs=5, tolerance=0.01)
+
+
+# Largest side state
+
+A1_LOW = Arc("OAI21xp5_ASAP7_75t_R", "B", "Y", (("A1", 0), ("A2", 1)), "negative_unate")
+A1_HIGH = Arc("OAI21xp5_ASAP7_75t_R", "B", "Y", (("A1", 1), ("A2", 1)), "negative_unate")
+
+
+def caps(rise_ff, fall_ff, rise_swing_ff, fall_swing_ff):
+    return {"rise": rise_ff * 1e-15, "fall": fall_ff * 1e-15,
+            "rise_swing": rise_swing_ff * 1e-15, "fall_swing": fall_swing_ff * 1e-15}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["first-larger-fall", "second-larger-fall"])
+def test_largest_side_state_per_edge(order):
+    measured = [(A1_LOW, caps(0.50, 0.64, 0.60, 0.80)), (A1_HIGH, caps(0.56, 0.58, 0.70, 0.72))][::order]
+    pins = flow.largest_side_states("OAI21xp5_ASAP7_75t_R", measured, standard_load_ff=2.0)
+    assert sorted(pins) == [("B", "fall"), ("B", "rise")]
+
+    rise, fall = pins[("B", "rise")], pins[("B", "fall")]
+    assert rise["side_state"] == "A1 * A2" and fall["side_state"] == "!A1 * A2"
+    assert rise["cap_ff"] == pytest.approx(0.56) and fall["cap_ff"] == pytest.approx(0.64)
+    assert rise["cap_std_loads"] == pytest.approx(0.56 / 2.0) and fall["cap_std_loads"] == pytest.approx(0.32)
+    assert rise["whole_swing_ff"] == pytest.approx(0.70) and rise["ratio"] == pytest.approx(0.70 / 0.56)
+    assert fall["ratio"] == pytest.approx(0.80 / 0.64)
+
+
+def test_single_input_side_state_is_a_dash():
+    arc = Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate")
+    pins = flow.largest_side_states("INVx1_ASAP7_75t_R", [(arc, caps(0.5, 0.6, 0.7, 0.8))], 2.0)
+    assert {row["side_state"] for row in pins.values()} == {"-"}
+
+
+@pytest.mark.parametrize("bad", [(0.0, 0.6), (0.5, -0.01), (float("nan"), 0.6)], ids=["zero", "negative", "nan"])
+def test_non_positive_capacitance_is_refused(bad):
+    measured = [(A1_LOW, caps(0.5, 0.6, 0.7, 0.8)), (A1_HIGH, caps(*bad, 0.7, 0.8))]
+    with pytest.raises(CharacteriseError, match="is not positive"):
+        flow.largest_side_states("OAI21xp5_ASAP7_75t_R", measured, 2.0)
+
+
+# Charge to capacitance
+
+def charge_row(rise, fall, rise_swing, fall_swing):
+    return (rise, fall, rise_swing, fall_swing, 0.0, VDD)
+
+
+def test_rise_charge_to_threshold():
+    found = flow.charge_capacitance(charge_row(-0.35e-15, 0.35e-15, -0.7e-15, 0.7e-15), TH)
+    assert found["rise"] == pytest.approx(1e-15, rel=1e-12)
+
+
+def test_fall_charge_sign():
+    found = flow.charge_capacitance(charge_row(-0.35e-15, 0.42e-15, -0.7e-15, 0.7e-15), TH)
+    assert found["fall"] == pytest.approx(0.42e-15 / 0.35, rel=1e-12)
+
+
+def test_whole_swing_divides_by_vdd():
+    found = flow.charge_capacitance(charge_row(-0.35e-15, 0.35e-15, -0.84e-15, 0.91e-15), TH)
+    assert found["rise_swing"] == pytest.approx(1.2e-15, rel=1e-12)
+    assert found["fall_swing"] == pytest.approx(1.3e-15, rel=1e-12)
+
+
+def test_uneven_thresholds_use_the_swing_to_each_threshold():
+    th = Thresholds(vdd=VDD, input_rise=0.4, input_fall=0.3, output_rise=0.5, output_fall=0.5,
+                    slew_low_rise=0.1, slew_high_rise=0.9, slew_low_fall=0.1, slew_high_fall=0.9, derate=1.0)
+    found = flow.charge_capacitance(charge_row(-0.28e-15, 0.49e-15, -0.7e-15, 0.7e-15), th)
+    assert found["rise"] == pytest.approx(1e-15, rel=1e-12)
+    assert found["fall"] == pytest.approx(1e-15, rel=1e-12)
+
+
+def test_short_charge_row_is_refused():
+    with pytest.raises(KeyError):
+        flow.charge_capacitance((-0.35e-15, 0.35e-15, -0.7e-15), TH)
+
+
+# Settle checks
+
+SETTLE_TARGETS = {"settled_first": True, "settled_second": False, "settled_start": False}
+
+
+def arc_row(first_high, **changes):
+    values = dict.fromkeys(ARC_FIELDS, 1e-11)
+    for name, high in SETTLE_TARGETS.items():
+        values[name] = VDD if high == first_high else 0.0
+    values.update(changes)
+    return tuple(values[name] for name in ARC_FIELDS)
+
+
+@pytest.mark.parametrize("first_high", [True, False], ids=["first-high", "first-low"])
+@pytest.mark.parametrize("name", list(SETTLE_TARGETS))
+def test_settle_band(name, first_high):
+    target = VDD if SETTLE_TARGETS[name] == first_high else 0.0
+    inward = -1 if target else 1
+    flow.check_settled(arc_row(first_high, **{name: target + inward * 0.013}), ARC_FIELDS, first_high, "A->Y", VDD)
+    with pytest.raises(CharacteriseError, match=name.split("_")[1]):
+        flow.check_settled(arc_row(first_high, **{name: target + inward * 0.015}), ARC_FIELDS, first_high,
+                           "A->Y", VDD)
+
+
+def test_settle_beyond_the_rail_is_refused():
+    with pytest.raises(CharacteriseError, match="first"):
+        flow.check_settled(arc_row(True, settled_first=VDD + 0.015), ARC_FIELDS, True, "A->Y", VDD)
+
+
+def test_short_settle_row_is_refused():
+    row = (-0.35e-15, 0.35e-15, -0.7e-15, 0.7e-15, 0.0)
+    with pytest.raises(CharacteriseError):
+        flow.check_settled(row, CHARGE_FIELDS, False, "A->Y", VDD)
+
+
+def test_nan_settle_value_is_refused():
+    with pytest.raises(CharacteriseError):
+        flow.check_settled(arc_row(True, settled_second=float("nan")), ARC_FIELDS, True, "A->Y", VDD)
+
+
+# Names
+
+@pytest.mark.parametrize("cell, base, flavour", [
+    ("OAI21xp5_ASAP7_75t_R", "OAI21", "R"),
+    ("INVx1_ASAP7_75t_SL", "INV", "SL"),
+    ("BUFx8_ASAP7_75t_L", "BUF", "L"),
+])
+def test_footprint_and_flavour(cell, base, flavour):
+    assert flow.footprint(cell) == base
+    assert flow.flavour_of(cell) == flavour
+
+
+@pytest.mark.parametrize("cell", ["nokit", "INVx1_ASAP7_75t_X", "INVx1_ASAP7_75t_R_x", "INVx1_ASAP7_6t_R", ""])
+def test_bad_cell_name_is_refused(cell):
+    with pytest.raises(CharacteriseError, match="not an ASAP7 7.5-track cell name"):
+        flow.flavour_of(cell)

@@ -1,0 +1,162 @@
+# Index grid tests
+
+import math
+
+import numpy as np
+import pytest
+
+from zupathcheck import grid
+from zupathcheck.grid import GridError
+
+SLEWS = [5.0, 10.0, 20.0]
+LOADS = [1.0, 2.0, 4.0, 8.0]
+
+
+def curved(slew, load):
+    return 3 * slew + 7 * load + 0.5 * slew * load + slew * slew
+
+
+def flat(slew, load):
+    return 2 + 3 * slew + 5 * load + 0.5 * slew * load
+
+
+def table_of(function, slews=SLEWS, loads=LOADS):
+    return np.array([[function(s, c) for c in loads] for s in slews])
+
+
+def bilinear(s0, s1, c0, c1, function, slew, load):
+    """Bilinear value from the four corners of one cell, written out term by term."""
+    u = (slew - s0) / (s1 - s0)
+    v = (load - c0) / (c1 - c0)
+    return (function(s0, c0) * (1 - u) * (1 - v) + function(s1, c0) * u * (1 - v)
+            + function(s0, c1) * (1 - u) * v + function(s1, c1) * u * v)
+
+
+# Interpolation
+
+def test_corners_all_differ():
+    values = table_of(curved).flatten()
+    assert len(set(values)) == values.size
+
+
+def test_on_grid_points_are_exact():
+    table = table_of(curved)
+    for slew in SLEWS:
+        for load in LOADS:
+            assert grid.interpolate(SLEWS, LOADS, table, slew, load) == pytest.approx(curved(slew, load), abs=1e-12)
+
+
+@pytest.mark.parametrize("slew, load, cell", [
+    (7.0, 3.0, (5.0, 10.0, 2.0, 4.0)),
+    (15.0, 1.5, (10.0, 20.0, 1.0, 2.0)),
+    (6.0, 6.5, (5.0, 10.0, 4.0, 8.0)),
+    (17.0, 5.0, (10.0, 20.0, 4.0, 8.0)),
+], ids=["inner", "last-slew-interval", "last-load-interval", "last-in-both"])
+def test_off_grid_in_both_axes(slew, load, cell):
+    got = grid.interpolate(SLEWS, LOADS, table_of(curved), slew, load)
+    assert got == pytest.approx(bilinear(*cell, curved, slew, load), rel=1e-12)
+
+    # Check the known error of the squared slew term, (s - s0)(s1 - s)
+    s0, s1 = cell[0], cell[1]
+    assert got - curved(slew, load) == pytest.approx((slew - s0) * (s1 - slew), rel=1e-9)
+
+
+@pytest.mark.parametrize("slew, load, cell", [
+    (30.0, 12.0, (10.0, 20.0, 4.0, 8.0)),
+    (25.0, 3.0, (10.0, 20.0, 2.0, 4.0)),
+    (2.0, 0.5, (5.0, 10.0, 1.0, 2.0)),
+], ids=["past-both", "past-slew", "below-both"])
+def test_beyond_the_index_extends_straight_lines(slew, load, cell):
+    got = grid.interpolate(SLEWS, LOADS, table_of(curved), slew, load)
+    assert got == pytest.approx(bilinear(*cell, curved, slew, load), rel=1e-12)
+
+
+@pytest.mark.parametrize("shape", [(4, 3), (3, 3), (12,)])
+def test_table_that_does_not_fit_is_refused(shape):
+    with pytest.raises(GridError, match="does not fit"):
+        grid.interpolate(SLEWS, LOADS, np.ones(shape), 7.0, 3.0)
+
+
+def test_garbled_table_is_refused():
+    with pytest.raises(ValueError):
+        grid.interpolate(SLEWS, LOADS, [["x"] * 4] * 3, 7.0, 3.0)
+
+
+# Miss bound
+
+@pytest.mark.parametrize("predicted, simulated, missed", [
+    (102.51, 100.0, True), (102.49, 100.0, False),
+    (97.49, 100.0, True), (97.51, 100.0, False),
+    (11.01, 10.0, True), (10.99, 10.0, False),
+    (8.99, 10.0, True), (9.01, 10.0, False),
+], ids=["pct-over", "pct-inside", "pct-under", "pct-inside-under",
+        "floor-over", "floor-inside", "floor-under", "floor-inside-under"])
+def test_miss_bound(predicted, simulated, missed):
+    assert (grid.miss(predicted, simulated) > 0) is missed
+
+
+# Midpoint checks
+
+def midpoint_values(function, slews=SLEWS, loads=LOADS):
+    return {(math.sqrt(a * b), math.sqrt(c * d)): {"cell_rise": function(math.sqrt(a * b), math.sqrt(c * d))}
+            for a, b in zip(slews, slews[1:]) for c, d in zip(loads, loads[1:])}
+
+
+def test_bilinear_table_has_no_misses():
+    measured = midpoint_values(flat)
+    assert grid.midpoint_misses(SLEWS, LOADS, {"cell_rise": table_of(flat)}, measured) == []
+
+
+def test_planted_miss_is_found():
+    measured = midpoint_values(flat)
+    point = (math.sqrt(10.0 * 20.0), math.sqrt(2.0 * 4.0))
+    truth = flat(*point)
+    measured[point]["cell_rise"] = truth + 5.0
+    found = grid.midpoint_misses(SLEWS, LOADS, {"cell_rise": table_of(flat)}, measured)
+    assert len(found) == 1
+    slew, load, name, predicted, simulated = found[0]
+    assert (slew, load, name) == (*point, "cell_rise")
+    assert predicted == pytest.approx(truth) and simulated == truth + 5.0
+
+
+def test_unsimulated_midpoint_is_refused():
+    measured = midpoint_values(flat)
+    del measured[(math.sqrt(5.0 * 10.0), math.sqrt(4.0 * 8.0))]
+    with pytest.raises(GridError, match="was not simulated"):
+        grid.midpoint_misses(SLEWS, LOADS, {"cell_rise": table_of(flat)}, measured)
+
+
+def test_nan_simulation_is_not_a_pass():
+    measured = midpoint_values(flat)
+    measured[(math.sqrt(5.0 * 10.0), math.sqrt(1.0 * 2.0))]["cell_rise"] = float("nan")
+    with pytest.raises(GridError):
+        grid.midpoint_misses(SLEWS, LOADS, {"cell_rise": table_of(flat)}, measured)
+
+
+def test_single_value_axis_cannot_pass():
+    table = np.array([[flat(s, 1.0)] for s in SLEWS])
+    with pytest.raises(GridError):
+        grid.midpoint_misses(SLEWS, [1.0], {"cell_rise": table}, {})
+
+
+# Axes
+
+def test_refined_axes_take_the_missed_midpoints():
+    misses = [(7.0, 3.0, "cell_rise", 1.0, 2.0), (7.0, 6.0, "cell_fall", 1.0, 2.0)]
+    slews, loads = grid.refined_axes(SLEWS, LOADS, misses)
+    assert slews == [5.0, 7.0, 10.0, 20.0]
+    assert loads == [1.0, 2.0, 3.0, 4.0, 6.0, 8.0]
+
+
+def test_reference_slew_is_placed_in_order():
+    assert grid.slew_axis([20, 5, 10], 12.5) == [5.0, 10.0, 12.5, 20.0]
+    assert grid.slew_axis([5, 10, 20], 2.0) == [2.0, 5.0, 10.0, 20.0]
+
+
+def test_reference_slew_already_present_is_not_repeated():
+    assert grid.slew_axis([5.0, 10.0, 20.0], 10.0) == [5.0, 10.0, 20.0]
+    assert grid.slew_axis([5.0, 10.0, 20.0], 10.0 * (1 + 1e-9)) == [5.0, 10.0, 20.0]
+
+
+def test_midpoints_are_geometric_means():
+    assert grid.midpoints([1.0, 4.0, 16.0, 25.0]) == pytest.approx([2.0, 8.0, 20.0])

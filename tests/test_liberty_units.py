@@ -1,0 +1,136 @@
+# Liberty writer and read-back tests
+
+import copy
+
+import pytest
+
+from zupathcheck import liberty
+
+INDEX_1 = [5.0, 10.0]
+INDEX_2 = [0.72, 1.44, 2.88]
+
+
+def table(base):
+    return [[base + 1.5 * i + 0.25 * j + 0.01 * i * j for j in range(3)] for i in range(2)]
+
+
+def arc(pin, when, base):
+    return {"output": "Y", "related_pin": pin, "timing_sense": "negative_unate", "when": when,
+            "index_1": INDEX_1, "index_2": INDEX_2,
+            "cell_rise": table(base), "cell_fall": table(base + 3),
+            "rise_transition": table(base + 6), "fall_transition": table(base + 9)}
+
+
+@pytest.fixture
+def record():
+    return {"name": "OAI21xp5_ASAP7_75t_R", "area": 0.08748, "footprint": "OAI21",
+            "inputs": [{"name": "A1", "rise_capacitance": 0.52, "fall_capacitance": 0.61},
+                       {"name": "A2", "rise_capacitance": 0.55, "fall_capacitance": 0.58},
+                       {"name": "B", "rise_capacitance": 0.63, "fall_capacitance": 0.6}],
+            "outputs": [{"name": "Y", "function": "(!B) + (!A1 * !A2)", "max_capacitance": 46.08}],
+            "timing": [arc("A1", "!A2 * B", 10.0), arc("B", "A1 * A2", 20.0)]}
+
+
+def edited(text, old, new):
+    assert text.count(old) >= 1, old
+    return text.replace(old, new, 1)
+
+
+def without_first_timing(text):
+    start = text.index("      timing () {")
+    return text[:start] + text[text.index("      timing () {", start + 1):]
+
+
+def test_clean_read_back(record):
+    assert liberty.check_cell_text(liberty.cell_text(record), record) == []
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ('"10, 10.25, 10.5"', '"10, 10.75, 10.5"', "A1 when !A2 * B: cell_rise values differ"),
+    ("rise_capacitance : 0.52", "rise_capacitance : 0.53", "A1 rise_capacitance differs"),
+    ("capacitance : 0.61", "capacitance : 0.62", "A1 capacitance differs"),
+    ('when : "!A2 * B"', 'when : "A2 * B"', "when differs"),
+    ("timing_sense : negative_unate", "timing_sense : positive_unate", "timing_sense differs"),
+    ('related_pin : "B"', 'related_pin : "A2"', "arc B when A1 * A2: related_pin differs"),
+    ('index_2 ("0.72, 1.44, 2.88")', 'index_2 ("0.72, 1.44, 3.6")', "cell_rise index_2 differs"),
+    ("area : 0.08748", "area : 0.08", "area differs"),
+    ('function : "(!B) + (!A1 * !A2)"', 'function : "(!B) + (!A1 * A2)"', "Y function differs"),
+], ids=["table-entry", "rise-capacitance", "capacitance", "when", "sense", "related-pin", "index", "area",
+        "function"])
+def test_changed_text_is_reported(record, old, new, problem):
+    text = edited(liberty.cell_text(record), old, new)
+    problems = liberty.check_cell_text(text, record)
+    assert any(problem in line for line in problems), problems
+
+
+def test_missing_when_is_reported(record):
+    text = edited(liberty.cell_text(record), '        when : "!A2 * B";\n', "")
+    assert any("when differs" in line for line in liberty.check_cell_text(text, record))
+
+
+def test_missing_timing_group_is_reported(record):
+    problems = liberty.check_cell_text(without_first_timing(liberty.cell_text(record)), record)
+    assert "OAI21xp5_ASAP7_75t_R: Y: 1 timing groups, meant 2" in problems
+
+
+def test_swapped_tables_in_the_record_are_reported(record):
+    text = liberty.cell_text(record)
+    timing = record["timing"][1]
+    timing["cell_rise"], timing["cell_fall"] = timing["cell_fall"], timing["cell_rise"]
+    problems = liberty.check_cell_text(text, record)
+    assert any("arc B when A1 * A2: cell_rise values differ" in line for line in problems), problems
+    assert any("arc B when A1 * A2: cell_fall values differ" in line for line in problems), problems
+
+
+# Written values carry six digits, so the read-back allows 2e-5 of relative error
+@pytest.mark.parametrize("new, reported", [("10.2503", True), ("10.2497", True), ("10.2501", False)],
+                         ids=["above", "below", "inside"])
+def test_read_back_tolerance(record, new, reported):
+    text = edited(liberty.cell_text(record), '"10, 10.25, 10.5"', f'"10, {new}, 10.5"')
+    assert bool(liberty.check_cell_text(text, record)) is reported
+
+
+def test_single_input_arc_has_no_when(record):
+    inverter = copy.deepcopy(record)
+    inverter.update(name="INVx1_ASAP7_75t_R", footprint="INV", inputs=record["inputs"][:1])
+    inverter["outputs"][0]["function"] = "(!A1)"
+    inverter["timing"] = [arc("A1", None, 10.0)]
+    text = liberty.cell_text(inverter)
+    assert "when" not in text
+    assert liberty.check_cell_text(text, inverter) == []
+
+
+# Garbled text
+
+def cut_half(text):
+    return text[:len(text) // 2]
+
+
+def bad_number(text):
+    return edited(text, '"10, 10.25, 10.5"', '"10, x, 10.5"')
+
+
+def short_row(text):
+    return edited(text, '"10, 10.25, 10.5"', '"10, 10.25"')
+
+
+def no_area(text):
+    return edited(text, "    area : 0.08748;\n", "")
+
+
+def no_values(text):
+    return edited(text, "values ( \\", "valuez ( \\")
+
+
+def no_index(text):
+    return edited(text, 'index_1 ("5, 10");\n', "")
+
+
+@pytest.mark.parametrize("garble", [
+    cut_half, bad_number, short_row, no_area, lambda text: "garbage", lambda text: "",
+    no_values,
+    no_index,
+], ids=["cut", "bad-number", "short-row", "no-area", "garbage", "empty", "no-values", "no-index"])
+def test_garbled_text_is_a_problem(record, garble):
+    problems = liberty.check_cell_text(garble(liberty.cell_text(record)), record)
+    assert problems
