@@ -7,7 +7,7 @@ CORNER ?= tt
 CELLS ?= INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R
 FLAVOURS ?= R
 
-.PHONY: all lib stdload cells merge test signoff sample clean
+.PHONY: all lib stdload cells merge test test-stdload signoff sample clean
 
 all: lib
 
@@ -40,3 +40,6 @@ sample: lib
 
 clean:
 	rm -rf build
+
+test-stdload: $(VENV)/.installed
+	$(PY) -m pytest -q tests/test_build.py -k quarter_standard_load

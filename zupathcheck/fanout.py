@@ -12,7 +12,7 @@ FANOUT_PCT = 3.0
 # Pins whose whole-swing charge exceeds this ratio need the fanout run to back the written value
 SWING_RATIO = 1.35
 COLUMNS = ("cell", "pin", "edge", "side_state", "ratio", "fanout", "capacitance_ff", "real_ps", "capacitor_ps",
-           "error_pct")
+           "error_pct", "input_slew_ps", "real_slew_ps")
 
 
 def chosen_pins(cell, pins):
@@ -76,7 +76,9 @@ def check(ctx, logics, pins, ref):
         found.append({"cell": row["cell"], "pin": row["pin"], "edge": row["edge"],
                       "side_state": row["side_state"], "ratio": row["ratio"], "fanout": FANOUT,
                       "capacitance_ff": row["cap_ff"], "real_ps": real[name], "capacitor_ps": lumped[name],
-                      "error_pct": 100 * (lumped[name] - real[name]) / real[name]})
+                      "error_pct": 100 * (lumped[name] - real[name]) / real[name],
+                      "input_slew_ps": ref["reference_slew_ps"],
+                      "real_slew_ps": real[f"{row['edge']}_transition"]})
     return found
 
 

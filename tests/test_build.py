@@ -1,0 +1,203 @@
+# Checks on the built views
+
+import csv
+import json
+import re
+from bisect import bisect_right
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+STANDARD_LOAD_SHARE = 0.25
+STANDARD_LOAD_PCT = 2.0
+FANOUT_PCT = 3.0
+SWING_RATIO = 1.35
+REFERENCE_SLEW_PCT = 1.0
+PICO = 1e-12
+
+
+def libraries():
+    found = [path for path in sorted(BUILD.glob("lib/*/*.lib")) if not path.name.endswith("_linear.lib")]
+    if not found:
+        pytest.fail("no library under build/lib: run make first")
+    return found
+
+
+def flavour_corner(library):
+    match = re.fullmatch(r"zupathcheck_asap7_(R|L|SL)_(tt|ff|ss)\.lib", library.name)
+    assert match, f"{library.name} is not a zupathcheck library name"
+    return match.groups()
+
+
+def read_csv(path):
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing: run make first")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        pytest.fail(f"{path.relative_to(ROOT)} has no rows")
+    return rows
+
+
+def reference(flavour, corner):
+    path = BUILD / "ref" / corner / f"{flavour}.json"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing: run make stdload first")
+    return json.loads(path.read_text())
+
+
+def quarter_problems(pins, standard_load_ff, flavour):
+    """INVx1's written capacitance against a quarter of the standard load."""
+    cell = f"INVx1_ASAP7_75t_{flavour}"
+    caps = [float(row["cap_ff"]) for row in pins if row["cell"] == cell]
+    if len(caps) != 2:
+        return [f"{cell}: {len(caps)} pin rows, expected rise and fall"]
+    share = max(caps) / standard_load_ff
+    print(f"{cell} pin A: {max(caps):.4f} fF = {share:.4f} standard loads of {standard_load_ff:.4f} fF")
+    if not abs(share - STANDARD_LOAD_SHARE) <= STANDARD_LOAD_SHARE * STANDARD_LOAD_PCT / 100:
+        return [f"{cell} pin A is {share:.4f} standard loads, not {STANDARD_LOAD_SHARE} within {STANDARD_LOAD_PCT}%"]
+    return []
+
+
+def test_invx1_pin_is_a_quarter_standard_load():
+    problems = []
+    for library in libraries():
+        flavour, corner = flavour_corner(library)
+        pins = read_csv(BUILD / "report" / f"pins_{flavour}_{corner}.csv")
+        problems += quarter_problems(pins, reference(flavour, corner)["standard_load_ff"], flavour)
+    assert not problems, "; ".join(problems)
+
+
+@pytest.mark.parametrize("share, ok", [(0.25, True), (0.2549, True), (0.2551, False), (0.2449, False),
+                                       (1.0, False)])
+def test_quarter_check_limits(share, ok):
+    pins = [{"cell": "INVx1_ASAP7_75t_R", "cap_ff": str(share * 0.5)},
+            {"cell": "INVx1_ASAP7_75t_R", "cap_ff": str(share * 0.5 * 0.99)}]
+    assert (not quarter_problems(pins, 0.5, "R")) == ok
+
+
+def test_quarter_check_needs_both_edges():
+    assert quarter_problems([{"cell": "INVx1_ASAP7_75t_R", "cap_ff": "0.25"}], 1.0, "R")
+
+
+def fanout_problems(fanout, pins, flavour, slew_ps):
+    problems = []
+    inverter = f"INVx1_ASAP7_75t_{flavour}"
+    edges = {row["edge"] for row in fanout if row["cell"] == inverter}
+    if edges != {"rise", "fall"}:
+        problems.append(f"{inverter}: fanout runs for {sorted(edges)}, expected rise and fall")
+    for row in fanout:
+        error = float(row["error_pct"])
+        print(f"{row['cell']} {row['pin']} {row['edge']}: real {row['real_ps']} ps, "
+              f"capacitor {row['capacitor_ps']} ps ({error:+.2f}%)")
+        if not abs(error) <= FANOUT_PCT:
+            problems.append(f"{row['cell']} {row['pin']} {row['edge']}: written capacitance "
+                            f"{error:+.2f}% off real fanout")
+    covered = {(row["cell"], row["pin"], row["edge"]) for row in fanout}
+    for row in pins:
+        if float(row["ratio"]) > SWING_RATIO and (row["cell"], row["pin"], row["edge"]) not in covered:
+            problems.append(f"{row['cell']} {row['pin']} {row['edge']}: whole-swing ratio {row['ratio']} "
+                            f"has no fanout run")
+    slews = [float(row["real_slew_ps"]) for row in fanout if row["cell"] == inverter]
+    if len(slews) == 2:
+        mean = sum(slews) / 2
+        if not abs(mean - slew_ps) <= slew_ps * REFERENCE_SLEW_PCT / 100:
+            problems.append(f"{inverter} into four real inputs gives {mean:.3f} ps, reference slew {slew_ps:.3f} ps")
+    return problems
+
+
+def test_written_capacitance_drives_like_real_fanout():
+    problems = []
+    for library in libraries():
+        flavour, corner = flavour_corner(library)
+        fanout = read_csv(BUILD / "report" / f"fanout_{flavour}_{corner}.csv")
+        pins = read_csv(BUILD / "report" / f"pins_{flavour}_{corner}.csv")
+        problems += fanout_problems(fanout, pins, flavour, reference(flavour, corner)["reference_slew_ps"])
+    assert not problems, "; ".join(problems)
+
+
+def fanout_row(cell, edge, error, slew="10"):
+    return {"cell": cell, "pin": "A", "edge": edge, "error_pct": str(error), "real_ps": "8", "capacitor_ps": "8",
+            "real_slew_ps": slew}
+
+
+@pytest.mark.parametrize("error, ok", [(2.99, True), (-2.99, True), (3.01, False), (-3.01, False)])
+def test_fanout_check_limits(error, ok):
+    fanout = [fanout_row("INVx1_ASAP7_75t_R", "rise", error), fanout_row("INVx1_ASAP7_75t_R", "fall", 0.0)]
+    assert (not fanout_problems(fanout, [], "R", 10.0)) == ok
+
+
+def test_fanout_check_needs_a_run_for_each_high_ratio_pin():
+    fanout = [fanout_row("INVx1_ASAP7_75t_R", "rise", 0), fanout_row("INVx1_ASAP7_75t_R", "fall", 0)]
+    pins = [{"cell": "OAI21xp5_ASAP7_75t_R", "pin": "A", "edge": "fall", "ratio": "1.36"}]
+    assert fanout_problems(fanout, pins, "R", 10.0)
+    assert fanout_problems(fanout[:1], [], "R", 10.0)
+
+
+def test_fanout_check_compares_reference_slew():
+    fanout = [fanout_row("INVx1_ASAP7_75t_R", "rise", 0, "12"), fanout_row("INVx1_ASAP7_75t_R", "fall", 0, "8.19")]
+    assert not fanout_problems(fanout, [], "R", 10.1)
+    assert fanout_problems(fanout, [], "R", 9.9)
+
+
+# Verilog path delays
+
+def bilinear(rows, columns, table, row, column):
+    i = min(max(bisect_right(rows, row) - 1, 0), len(rows) - 2)
+    j = min(max(bisect_right(columns, column) - 1, 0), len(columns) - 2)
+    u = (row - rows[i]) / (rows[i + 1] - rows[i])
+    v = (column - columns[j]) / (columns[j + 1] - columns[j])
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
+            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+SPECIFY = re.compile(r"^\s*(?:if \((?P<condition>.*)\) )?\((?P<pin>\w+) => (?P<output>\w+)\) = "
+                     r"\((?P<rise>[-\d.]+), (?P<fall>[-\d.]+)\);", re.MULTILINE)
+
+
+def test_verilog_delays_are_the_tables_at_the_reference_point():
+    checked = 0
+    for library in libraries():
+        flavour, corner = flavour_corner(library)
+        ref = reference(flavour, corner)
+        parsed = parse_liberty(library.read_text())
+        assert parsed.get_attributes("time_unit")[0] in ("1ps", '"1ps"'), "the check reads the tables in ps"
+        for cell in parsed.get_groups("cell"):
+            name = str(cell.args[0])
+            text = (BUILD / "verilog" / f"{name}.v").read_text()
+            delays = SPECIFY.findall(text)
+            timing = [(pin, group) for pin in cell.get_groups("pin") for group in pin.get_groups("timing")]
+            assert len(delays) == len(timing), f"{name}: {len(delays)} path delays for {len(timing)} arcs"
+            for (condition, pin, output, rise, fall), (out_pin, group) in zip(delays, timing):
+                assert pin == str(group.get_attributes("related_pin")[0]).strip('"')
+                assert output == str(out_pin.args[0])
+                for value, table_name in ((rise, "cell_rise"), (fall, "cell_fall")):
+                    table = group.get_groups(table_name)[0]
+                    slews = list(table.get_array("index_1").flatten())
+                    loads = list(table.get_array("index_2").flatten())
+                    slew = min(max(ref["reference_slew_ps"], slews[0]), slews[-1])
+                    load = min(max(ref["standard_load_ff"], loads[0]), loads[-1])
+                    expected = bilinear(slews, loads, table.get_array("values").tolist(), slew, load)
+                    assert abs(float(value) - expected) <= 1e-3 + 1e-5 * expected, \
+                        f"{name} {pin} {table_name}: Verilog {value} ps, table {expected:.4f} ps"
+                    checked += 1
+    print(f"{checked} Verilog path delays match their tables")
+    assert checked
+
+
+def test_outputs_carry_no_capacitance_and_multi_input_arcs_have_when():
+    for library in libraries():
+        parsed = parse_liberty(library.read_text())
+        for cell in parsed.get_groups("cell"):
+            pins = cell.get_groups("pin")
+            inputs = [pin for pin in pins if str(pin.get_attributes("direction")[0]) == "input"]
+            for pin in pins:
+                if str(pin.get_attributes("direction")[0]) != "output":
+                    continue
+                assert not pin.get_attributes("capacitance"), f"{cell.args[0]} {pin.args[0]} has a capacitance"
+                for group in pin.get_groups("timing"):
+                    if len(inputs) > 1:
+                        assert group.get_attributes("when"), f"{cell.args[0]}: an arc without when"
