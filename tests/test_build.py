@@ -66,7 +66,7 @@ def test_invx1_pin_is_a_quarter_standard_load():
     problems = []
     for library in libraries():
         flavour, corner = flavour_corner(library)
-        pins = read_csv(BUILD / "report" / f"pins_{flavour}_{corner}.csv")
+        pins = read_csv(BUILD / "report" / "pins.csv")
         problems += quarter_problems(pins, reference(flavour, corner)["standard_load_ff"], flavour)
     assert not problems, "; ".join(problems)
 
@@ -113,8 +113,8 @@ def test_written_capacitance_drives_like_real_fanout():
     problems = []
     for library in libraries():
         flavour, corner = flavour_corner(library)
-        fanout = read_csv(BUILD / "report" / f"fanout_{flavour}_{corner}.csv")
-        pins = read_csv(BUILD / "report" / f"pins_{flavour}_{corner}.csv")
+        fanout = read_csv(BUILD / "report" / "fanout.csv")
+        pins = read_csv(BUILD / "report" / "pins.csv")
         problems += fanout_problems(fanout, pins, flavour, reference(flavour, corner)["reference_slew_ps"])
     assert not problems, "; ".join(problems)
 

@@ -202,3 +202,49 @@ def test_footprint_and_flavour(cell, base, flavour):
 def test_bad_cell_name_is_refused(cell):
     with pytest.raises(CharacteriseError, match="not an ASAP7 7.5-track cell name"):
         flow.flavour_of(cell)
+
+
+# Grid refinement rounds
+
+def planted_measure(function):
+    def measure(requests, round_number):
+        for state, points in requests:
+            for slew, load in points:
+                value = function(slew, load)
+                state.measured[(slew, load)] = {name: value for name in ("cell_rise", "cell_fall",
+                                                                         "rise_transition", "fall_transition")}
+    return measure
+
+
+def refinement_arc():
+    return flow.ArcGrid(Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate"), [5.0, 20.0, 80.0, 320.0],
+                        [1.0, 4.0, 16.0])
+
+
+def test_bilinear_arc_needs_no_round():
+    state = refinement_arc()
+    flow.refine([state], planted_measure(lambda s, c: 10 + 0.5 * s + 4 * c + 0.01 * s * c), 1.0)
+    assert state.rounds == 0 and not state.misses
+
+
+def test_curved_arc_settles_within_the_rounds():
+    state = refinement_arc()
+    flow.refine([state], planted_measure(lambda s, c: 10 + 0.002 * s * s + 4 * c), 1.0)
+    print(f"settled after {state.rounds} rounds on {len(state.slews)} slews")
+    assert not state.misses and 1 <= state.rounds <= 3
+
+
+def test_arc_missing_after_the_last_round_keeps_its_misses():
+    # A step at 100 ps cannot be met by adding midpoints three times
+    state = refinement_arc()
+    flow.refine([state], planted_measure(lambda s, c: 10 + (200.0 if s > 100 else 0.0) + 4 * c), 1.0)
+    assert state.rounds == 3 and state.misses
+
+
+def test_one_round_fewer_leaves_a_miss_that_one_more_round_clears():
+    curve = lambda s, c: 10 + 0.002 * s * s + 4 * c
+    needed = refinement_arc()
+    flow.refine([needed], planted_measure(curve), 1.0)
+    short = refinement_arc()
+    flow.refine([short], planted_measure(curve), 1.0, rounds=needed.rounds - 1)
+    assert short.misses and not needed.misses

@@ -312,6 +312,29 @@ def arc_values(row, arc, th, time_scale):
     return result
 
 
+def refine(states, measure, floor, rounds=grid.REFINE_ROUNDS):
+    """Measure every arc on its grid and midpoints, adding index values where interpolation misses.
+
+    measure(requests, round_number) fills state.measured for each (state, points) request.
+    An arc that still misses after the last round keeps its misses.
+    """
+    for round_number in range(rounds + 1):
+        requests = [(state, state.wanted()) for state in states]
+        requests = [(state, points) for state, points in requests if points]
+        if requests:
+            measure(requests, round_number)
+        pending = False
+        for state in states:
+            state.misses = grid.midpoint_misses(state.slews, state.loads, state.tables(), state.measured, floor)
+            if state.misses and round_number < rounds:
+                state.slews, state.loads = grid.refined_axes(state.slews, state.loads, state.misses)
+                state.rounds = round_number + 1
+                pending = True
+        if not pending:
+            break
+    return states
+
+
 def characterise_arcs(ctx, cells, logics, ref):
     """Run every arc on its grid and midpoints, refining the axes where interpolation misses."""
     ts, cs = ctx.facts.time_scale, ctx.facts.cap_scale
@@ -320,50 +343,35 @@ def characterise_arcs(ctx, cells, logics, ref):
         slews, loads = kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell)
         axis = grid.slew_axis(slews, ref["reference_slew_ps"] * PICO / ts)
         states[cell] = [ArcGrid(arc, axis, loads) for arc in logics[cell].arcs]
-    for round_number in range(grid.REFINE_ROUNDS + 1):
+
+    def measure(requests, round_number):
         jobs, plans = [], []
         for cell in cells:
+            owners = [(state, points) for state, points in requests if state.arc.cell == cell]
+            if not owners:
+                continue
             bench = ctx.bench(cell)
             params, sources = decks.input_sources(bench)
             load_params, loads = decks.output_loads(bench)
-            sections, owners = [], []
-            for state in states[cell]:
-                if state.misses and state.rounds > round_number:
-                    continue
-                points = state.wanted()
-                if not points:
-                    continue
+            sections = []
+            for state, points in owners:
                 text = decks.arc_section("@SID@", bench, state.arc, [(s * ts, c * cs) for s, c in points],
                                          TIME_STEP, TIME_STEP)
                 sections.append(Section(text, decks.ARC_FIELDS, f"{cell} {state.arc.label}",
                                         [f"slew {s:g} load {c:g}" for s, c in points]))
-                owners.append((state, points))
-            if sections:
-                jobs.append(ctx.job(f"{cell}_arcs_r{round_number}", "arc.sp", bench, sections,
-                                    params + "\n" + load_params, sources, loads))
-                plans.append(owners)
-        if not jobs:
-            break
-        results = run_jobs(jobs, ctx.build)
-        for owners, rows in zip(plans, results):
+            jobs.append(ctx.job(f"{cell}_arcs_r{round_number}", "arc.sp", bench, sections,
+                                params + "\n" + load_params, sources, loads))
+            plans.append(owners)
+        for owners, rows in zip(plans, run_jobs(jobs, ctx.build)):
             for (state, points), section_rows in zip(owners, rows):
                 for point, row in zip(points, section_rows):
                     first_high = state.arc.sense == "positive_unate"
                     check_settled(row, decks.ARC_FIELDS, first_high,
                                   f"{state.arc.cell} {state.arc.label} {point}", ctx.thresholds.vdd)
                     state.measured[point] = arc_values(row, state.arc, ctx.thresholds, ts)
-        pending = False
-        for cell in cells:
-            for state in states[cell]:
-                misses = grid.midpoint_misses(state.slews, state.loads, state.tables(), state.measured,
-                                              grid.MIDPOINT_FLOOR_PS * PICO / ts)
-                state.misses = misses
-                if misses and round_number < grid.REFINE_ROUNDS:
-                    state.slews, state.loads = grid.refined_axes(state.slews, state.loads, misses)
-                    state.rounds = round_number + 1
-                    pending = True
-        if not pending:
-            break
+
+    everything = [state for cell in cells for state in states[cell]]
+    refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
     return states
 
 

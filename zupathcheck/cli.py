@@ -53,12 +53,14 @@ def merge(build, corner, flavour, cells):
     path = library_path(build, flavour, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+    # Gather the reports of every written cell of the corner
+    written = sorted(path.stem for path in folder.glob("*.lib"))
     for folder_name, columns in (("pins", flow.PIN_COLUMNS), ("fanout", fanout.COLUMNS)):
         rows = []
-        for cell in present:
+        for cell in written:
             with open(build / "report" / folder_name / f"{cell}.csv", newline="") as handle:
                 rows += list(csv.DictReader(handle))
-        with open(build / "report" / f"{folder_name}_{flavour}_{corner}.csv", "w", newline="") as handle:
+        with open(build / "report" / f"{folder_name}.csv", "w", newline="") as handle:
             writer = csv.DictWriter(handle, columns)
             writer.writeheader()
             writer.writerows(rows)

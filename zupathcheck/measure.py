@@ -15,7 +15,7 @@ from .cache import Cache, file_digest, section_key
 from .decks import fill
 
 # Most result rows in one control script; a section is never split
-POINTS_PER_DECK = 400
+POINTS_PER_DECK = 100
 
 
 class MeasureError(Exception):

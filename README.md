@@ -1,0 +1,147 @@
+# zupathcheck
+
+zupathcheck characterises ASAP7 standard cells in ngspice from the kit's plain CDL netlists and writes NLDM Liberty and Verilog views for them. Every table value, pin capacitance and standard load comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header facts and each cell's index values. The libraries are judged by `signoff`, which simulates them again and compares them with the kit's own tables.
+
+The cells built so far are INVx1, BUFx8 and OAI21xp5 in the R flavour at the TT corner. Everything of the plan that is not built yet stands in `signoff/pending`.
+
+## Setting up
+
+You need these tools on PATH and these two variables set:
+
+| name | what it is |
+|---|---|
+| `ngspice` | the circuit simulator (ngspice 45 with OSDI) |
+| `sta` | OpenSTA |
+| `yosys` | Yosys, for the mapping test |
+| `signoff` | the project's sign-off command |
+| `$PDK_ROOT` | the folder that holds `asap7/` (netlists, model cards, `bsimcmg.osdi`) |
+| `$FLOW_HOME` | the flow folder that holds `platforms/asap7/` (shipped Liberty and LEF) |
+
+A missing tool or variable stops the run with a message that names it. Python 3.11 is needed to create the virtual environment.
+
+Two commands cover normal work, and both create the virtual environment `.venv` on first use:
+
+```sh
+make        # characterise every built cell (ASAP7, TT) and merge the libraries
+make test   # build if needed, then run the tests
+```
+
+`signoff` is a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+```sh
+signoff run signoff/sample.toml    # the CI sample
+make signoff                       # the full library of 21 cells
+```
+
+Other targets are `make stdload` (reference slew and standard load only), `make cells CELLS="..."`, `make merge` and `make clean`. `python -m zupathcheck timestep` repeats the timestep comparison below.
+
+## Outputs
+
+| file | contents |
+|---|---|
+| `build/lib/tt/zupathcheck_asap7_R_tt.lib` | the merged NLDM library of one flavour and corner |
+| `build/cells/tt/<cell>.lib` | one cell group, as written before merging |
+| `build/verilog/<cell>.v` | the cell's module with its function and path delays |
+| `build/ref/tt/R.json` | reference slew and standard load, with every iteration |
+| `build/report/pins.csv` | pin capacitance per pin and input edge |
+| `build/report/fanout.csv` | the written capacitance against real fanout |
+| `build/report/timestep_tt.csv` | the timestep comparison |
+
+Only sources, small reports and the samples in `doc/` are committed. Results, run folders and the cache stay in `build/`.
+
+## Method
+
+### Header facts
+
+The units, delay and slew thresholds, slew derate and nominal voltage, temperature and process are read with liberty-parser from the shipped INVBUF, AO, OA and SIMPLE files of the flavour and corner. Links among those files are resolved first. The values that the measurements use must agree exactly across the four files, and a missing or differing one stops the run. Every name and the rest of the header (voltage map, operating conditions, pin voltage groups) are taken from the INVBUF file and written back unchanged. The kit's driver waveform is not copied, because every measurement here uses a straight ramp. At TT the thresholds are 50% for delay and 10% to 90% for slew, with a derate of 1.
+
+### Logic and arcs
+
+The truth table of each cell comes from one DC deck that steps every input vector, with each output read against half the supply. An output that is not within 10% of a rail stops the run. Pin directions come from the netlist. The function is written as a minimal sum of products with the operators of Characterizing Cells and Writing a Technology Library File, section 3.3, Table 1, or as an XOR form where that is shorter. Each side state that makes an output depend on an input is an arc of its own, with its `when` string and `timing_sense`. A cell with more than one input has no arc without `when`. A multi-output cell is swept one output at a time with the other outputs unloaded.
+
+The operating point is found by source stepping (`.options gminsteps=0`). With ngspice's default gmin stepping, BUFx8_R's first stage settled at 50 mV with its input low, which gave a wrong truth table. Every transient also checks that the output sits at its rail before the first edge, after it, and at the end of the run.
+
+### Decks
+
+`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. The time after each edge follows the transition measured at the point before, scaled by the load ratio. Each point writes one line to `results.csv`. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in.
+
+Each run has its own folder under `build/runs/`. A pool of `nproc` workers runs the scripts, and a script holds at most 100 points.
+
+### Cache
+
+Each arc's section of a control script is keyed by the SHA-256 of the section, the rest of the deck, the content of every included file (netlist, model card, OSDI binary) and the ngspice version. Only sections whose key is not in `build/cache/` go into the next script. A results entry is written to a temporary name and renamed when complete, and an entry with a missing or damaged row is not a hit.
+
+### Timestep
+
+The largest timestep is 1 ps. It was chosen by `python -m zupathcheck timestep` on 2026-12-19, which runs the first arc of each cell at the smallest slew index (5 ps) and at the smallest, middle and largest load index with each candidate step, against the same points at 0.2 ps. A step passes when every delay and slew lies within 0.5% or 0.2 ps of the 0.2 ps run, a tenth of the arc bound. The worst errors were:
+
+| largest step | INVx1 delay | INVx1 slew | BUFx8 delay | BUFx8 slew | OAI21xp5 delay | OAI21xp5 slew |
+|---|---|---|---|---|---|---|
+| 0.5 ps | -0.006 ps | +0.020 ps | -0.005 ps | +0.019 ps | -0.005 ps | +0.010 ps |
+| 1 ps | -0.028 ps | +0.101 ps | -0.024 ps | +0.085 ps | -0.026 ps | +0.047 ps |
+| 2 ps | -0.105 ps | +0.203 ps | -0.108 ps | +0.351 ps | -0.094 ps | +0.224 ps |
+| 4 ps | -0.275 ps | +0.961 ps | -0.270 ps | +1.320 ps | -0.139 ps | +0.718 ps |
+
+The slew error at 2 ps is largest at the smallest load (0.72 fF for INVx1 and 5.76 fF for BUFx8), where the output edge is shortest.
+
+### Reference slew and standard load
+
+The standard load is the input capacitance of four INVx1 of the same flavour, measured as one charge on four parallel inputs. The reference slew is the slew that INVx1 gives when it drives one standard load (four real INVx1 inputs) from a ramp of that same slew. Both come from one iteration of at most five runs. Each run drives the four inverters and the reference inverter with a ramp of the last run's output slew, and the outputs of the four inverters carry the last run's standard load. The first run starts at the smallest slew index with those outputs unloaded. The iteration stops when the output slew and the standard load each move by at most 0.5%.
+
+In the build of 2026-12-19 (`make`), the R flavour at TT settled after four runs at a reference slew of 11.37 ps and a standard load of 0.9926 fF.
+
+### Pin capacitance
+
+Pin capacitance is the charge drawn from the input source from the start of the edge to the input's delay threshold, divided by the voltage step to that threshold. It is measured on the rising and on the falling edge, at the reference slew, with each output loaded by one standard load, in every side state that sensitises the pin. The largest side state is written as `rise_capacitance` and `fall_capacitance`, and their larger value as `capacitance`. The charge after the threshold is left out, because that Miller charge does not slow the driver's delay. The charge over the whole swing is reported beside it. Output pins carry no capacitance.
+
+A second simulation checks the written value: INVx1 driving four real copies of the pin (side inputs tied, outputs loaded by one standard load) against the same INVx1 driving four times the written capacitance. The delays must agree within 3%. This runs for INVx1 and for every pin whose whole-swing ratio is above 1.35. The build of 2026-12-19 gave:
+
+| pin | edge | capacitance | whole swing | ratio | four real pins | capacitor | error |
+|---|---|---|---|---|---|---|---|
+| INVx1 A | rise | 0.2460 fF | 0.3255 fF | 1.32 | 8.559 ps | 8.547 ps | -0.14% |
+| INVx1 A | fall | 0.2482 fF | 0.3255 fF | 1.31 | 7.783 ps | 7.782 ps | -0.02% |
+| OAI21xp5 A1 (!A2 * B) | fall | 0.2355 fF | 0.3194 fF | 1.36 | 7.578 ps | 7.607 ps | +0.38% |
+| OAI21xp5 A2 (!A1 * B) | rise | 0.2378 fF | 0.3256 fF | 1.37 | 8.401 ps | 8.414 ps | +0.16% |
+| OAI21xp5 A2 (!A1 * B) | fall | 0.2392 fF | 0.3254 fF | 1.36 | 7.623 ps | 7.658 ps | +0.47% |
+
+INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. The same fanout run also checks the reference slew through a different deck: INVx1 into four real inputs gives a mean of 11.33 ps against 11.37 ps.
+
+### Grid
+
+Each cell uses the shipped index values of its own tables (slews 5 to 320 ps, loads scaled to the drive), with the reference slew added to the slew axis. After the grid, every arc is run at the geometric midpoint of every interval, the last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. In the build of 2026-12-19 one round sufficed: INVx1 and all five OAI21xp5 arcs grew to 10 slews by 10 or 11 loads, and BUFx8 kept its 8 by 7 grid.
+
+### Liberty and Verilog
+
+Each cell is written to `build/cells/<corner>/<cell>.lib` with `area` from the kit LEF, `cell_footprint` (the name without drive and flavour, such as `OAI21`), the pins and their capacitances, the `function`, and one `timing` group per arc with `related_pin`, `timing_sense`, `timing_type : combinational`, `when` and the four tables. `make` merges the header and the cells of one flavour and corner into one library. Every written cell and every merged library is read back with liberty-parser and compared with what was meant.
+
+`build/verilog/<cell>.v` holds the tutorial's interface module (section 6) with a continuous assignment of the function and a `specify` block. Each path delay is the arc's `cell_rise` and `cell_fall` at the reference slew and one standard load, with the point moved to the nearest index edge where it lies outside the table (BUFx8's first load is 5.76 fF). `tests/test_build.py` checks each path delay against the tables.
+
+Yosys maps the small design in `synth/` onto every written library with `abc -liberty` (see `synth/README.md`). ABC needs a two-input cell, which the libraries do not hold yet, so the mapping library adds a NAND made of OAI21xp5 with A1 and A2 tied, and techmap turns it back into OAI21xp5 before the netlist is checked.
+
+## Results
+
+`signoff run signoff/sample.toml` on the build of 2026-12-19 ended in SIGNOFF PASS. The three cells passed `logic`, `liberty`, `arcs` (61 items) and `reference`, and both faults were caught.
+
+| figure | value |
+|---|---|
+| kit median error, TT, plain netlist (`reference`) | 5.48% |
+| worst arc error in `arcs` | -2.18% (-1.05 ps), OAI21xp5 B to Y rise slew with A1 * !A2, between points |
+| largest absolute arc error in `arcs` | -2.05 ps on 298.9 ps (-0.69%), OAI21xp5 A2 to Y rise slew, between points |
+| INVx1 pin | 0.2500 standard loads |
+
+## Faults
+
+Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project.
+
+| fault | build in the copy | caught by |
+|---|---|---|
+| rise and fall swapped on OAI21xp5 | rewrite OAI21xp5's Liberty from the cache and merge | `arcs` |
+| standard load counted as one inverter | `make stdload` | `make test-stdload` (INVx1 at 0.25 standard loads) |
+
+## Tests
+
+`make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping). A check that cannot run fails. The tests that read `build/` fail when nothing is built.
+
+## CI
+
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step.
