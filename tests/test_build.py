@@ -201,3 +201,12 @@ def test_outputs_carry_no_capacitance_and_multi_input_arcs_have_when():
                 for group in pin.get_groups("timing"):
                     if len(inputs) > 1:
                         assert group.get_attributes("when"), f"{cell.args[0]}: an arc without when"
+
+
+def test_bilinear_of_this_file():
+    # 3 x 3 table with every entry different; checks off the grid and in the last interval
+    rows, columns = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    table = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [7.0, 11.0, 20.0]]
+    assert bilinear(rows, columns, table, 1.5, 15.0) == pytest.approx((1 + 2 + 3 + 5) / 4)
+    assert bilinear(rows, columns, table, 3.0, 30.0) == pytest.approx((5 + 9 + 11 + 20) / 4)
+    assert bilinear(rows, columns, table, 4.0, 25.0) == pytest.approx(11 + (20 - 11) * 0.25)

@@ -248,3 +248,15 @@ def test_one_round_fewer_leaves_a_miss_that_one_more_round_clears():
     short = refinement_arc()
     flow.refine([short], planted_measure(curve), 1.0, rounds=needed.rounds - 1)
     assert short.misses and not needed.misses
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_miss_is_the_largest_relative_miss(order):
+    small = (10.0, 1.0, "cell_rise", 10.5, 10.0)
+    large = (20.0, 2.0, "cell_fall", 13.0, 10.0)
+    assert flow.worst_miss([small, large][::order]) == large
+
+
+def test_worst_miss_needs_a_miss():
+    with pytest.raises(CharacteriseError):
+        flow.worst_miss([])

@@ -446,6 +446,13 @@ def write_pins(ctx, pins):
                 writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in rows[key].items()})
 
 
+def worst_miss(misses):
+    """The midpoint miss farthest from its simulation, relative to the simulated value."""
+    if not misses:
+        raise CharacteriseError("no midpoint miss to report")
+    return max(misses, key=lambda m: abs(m[3] - m[4]) / abs(m[4]) if m[4] else float("inf"))
+
+
 def characterise(build, corner, cells):
     """Characterise cells of one flavour and corner; return the cells left out, with reasons."""
     flavours = {flavour_of(cell) for cell in cells}
@@ -469,7 +476,7 @@ def characterise(build, corner, cells):
         misses = [(state.arc, state.misses) for state in states[cell] if state.misses]
         stale = ctx.build / "cells" / corner / f"{cell}.lib"
         if misses:
-            worst = max((m for _, found in misses for m in found), key=lambda m: abs(m[3] - m[4]))
+            worst = worst_miss([m for _, found in misses for m in found])
             left_out[cell] = (f"{len(misses)} arcs miss midpoints after {grid.REFINE_ROUNDS} rounds; worst "
                               f"{worst[2]} at slew {worst[0]:.4g} load {worst[1]:.4g}: "
                               f"table {worst[3]:.4g} against {worst[4]:.4g}")

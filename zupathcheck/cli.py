@@ -10,6 +10,10 @@ from pathlib import Path
 
 from . import characterise as flow
 from . import fanout, kit, liberty
+from .cache import CacheError
+from .decks import DeckError
+from .grid import GridError
+from .logic import LogicError
 
 TOOLS = ("ngspice", "sta", "yosys")
 DEFAULT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R")
@@ -148,7 +152,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (SetupError, kit.KitError, flow.CharacteriseError, flow.MeasureError, liberty.LibertyError) as error:
+    except (SetupError, kit.KitError, flow.CharacteriseError, flow.MeasureError, liberty.LibertyError,
+            CacheError, DeckError, GridError, LogicError) as error:
         print(f"zupathcheck: {error}", file=sys.stderr)
         return 1
     return 0

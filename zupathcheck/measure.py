@@ -165,7 +165,7 @@ def run_jobs(jobs, build, workers=None):
         return number, group, _run_chunk(folder, job, [job.sections[p] for p in group])
 
     problems = []
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=workers or worker_count()) as pool:
         for outcome in pool.map(_guard(work), enumerate(chunks)):
             if isinstance(outcome, Exception):
                 problems.append(str(outcome))
@@ -184,6 +184,11 @@ def run_jobs(jobs, build, workers=None):
         raise MeasureError("\n".join(problems))
     return [[results[(number, position)] for position in range(len(job.sections))]
             for number, job in enumerate(jobs)]
+
+
+def worker_count():
+    """One worker per core this process may use, which is what nproc reports."""
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def _guard(function):
