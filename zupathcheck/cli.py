@@ -89,10 +89,10 @@ def command_stdload(args):
 def command_cells(args):
     left_out = {}
     for flavour, cells in _cells_by_flavour(args.cells).items():
-        if args.stdload or not (Path(args.build) / "ref" / args.corner / f"{flavour}.json").is_file():
-            ref = flow.reference(flow.context(args.build, args.corner, flavour, []))
-            print(f"standard load {flavour}: {ref['standard_load_ff']:.4f} fF, "
-                  f"reference slew {ref['reference_slew_ps']:.3f} ps")
+        # Repeat the reference runs, which come from the cache unless a deck or model changed
+        ref = flow.reference(flow.context(args.build, args.corner, flavour, []))
+        print(f"standard load {flavour}: {ref['standard_load_ff']:.4f} fF, "
+              f"reference slew {ref['reference_slew_ps']:.3f} ps")
         started = time.time()
         left_out.update(flow.characterise(args.build, args.corner, cells))
         print(f"characterised {len(cells)} cells of {flavour} at {args.corner} "
@@ -147,7 +147,6 @@ def main(argv=None):
                             ("timestep", command_timestep, "compare largest timesteps against 0.2 ps")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
-        sub.add_argument("--stdload", action="store_true", help="measure the standard load again")
         sub.set_defaults(run=run)
     args = parser.parse_args(argv)
     try:

@@ -137,7 +137,7 @@ def run_jobs(jobs, build, workers=None):
     results = {}
     chunks = []
     for number, job in enumerate(jobs):
-        common = fill(job.template, {**job.fields, "SECTIONS": ""})
+        common = _spiceinit(job.osdi) + fill(job.template, {**job.fields, "SECTIONS": ""})
         digests = [file_digest(path) for path in job.included]
         job.keys = [section_key(common, section.text, job.included, digests) for section in job.sections]
         pending = []

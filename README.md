@@ -69,7 +69,7 @@ Each run has its own folder under `build/runs/`. A pool of `nproc` workers runs 
 
 ### Cache
 
-Each arc's section of a control script is keyed by the SHA-256 of the section, the rest of the deck, the content of every included file (netlist, model card, OSDI binary) and the ngspice version. Only sections whose key is not in `build/cache/` go into the next script. A results entry is written to a temporary name and renamed when complete, and an entry with a missing or damaged row is not a hit.
+Each arc's section of a control script is keyed by the SHA-256 of the section, the rest of the deck and its `.spiceinit`, the content of every included file (netlist, model card, OSDI binary) and the ngspice version. Only sections whose key is not in `build/cache/` go into the next script. A results entry is written to a temporary name and renamed when complete, and an entry with a missing or damaged row is not a hit.
 
 ### Timestep
 
