@@ -144,13 +144,13 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-19) took 4.9 minutes:
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-19) took 5.1 minutes:
 
 | step | minutes |
 |---|---|
 | install | 0.1 |
-| environment | 0.7 |
+| environment | 0.8 |
 | characterise sample | 3.5 |
-| tests | 0.1 |
+| tests | 0.2 |
 | unmet figures | 0.0 |
-| signoff sample (with both faults) | 0.4 |
+| signoff sample (with both faults) | 0.5 |
