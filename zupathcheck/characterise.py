@@ -2,7 +2,6 @@
 
 import csv
 import json
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
