@@ -434,15 +434,27 @@ def write_cell(ctx, record, logic_, ref):
 PIN_COLUMNS = ("cell", "pin", "edge", "side_state", "cap_ff", "cap_std_loads", "whole_swing_ff", "ratio")
 
 
+def write_rows(rows, path, columns):
+    """One CSV report, floats to six digits."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, columns)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in row.items()})
+
+
+def by_flavour(cells):
+    grouped = {}
+    for cell in cells:
+        grouped.setdefault(flavour_of(cell), []).append(cell)
+    return grouped
+
+
 def write_pins(ctx, pins):
-    folder = ctx.build / "report" / "pins"
-    folder.mkdir(parents=True, exist_ok=True)
     for cell, rows in pins.items():
-        with open(folder / f"{cell}.csv", "w", newline="") as handle:
-            writer = csv.DictWriter(handle, PIN_COLUMNS)
-            writer.writeheader()
-            for key in sorted(rows):
-                writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in rows[key].items()})
+        write_rows([rows[key] for key in sorted(rows)], ctx.build / "report" / "pins" / f"{cell}.csv", PIN_COLUMNS)
 
 
 def worst_miss(misses):
@@ -467,8 +479,8 @@ def characterise(build, corner, cells):
     pins = pin_capacitance(ctx, cells, logics, ref)
     write_pins(ctx, pins)
     for cell in cells:
-        fanout.write(fanout.check(ctx, logics, {cell: pins[cell]}, ref),
-                     ctx.build / "report" / "fanout" / f"{cell}.csv")
+        write_rows(fanout.check(ctx, logics, {cell: pins[cell]}, ref),
+                   ctx.build / "report" / "fanout" / f"{cell}.csv", fanout.COLUMNS)
     states = characterise_arcs(ctx, cells, logics, ref)
     left_out = {}
     for cell in cells:

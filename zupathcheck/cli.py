@@ -64,18 +64,8 @@ def merge(build, corner, flavour, cells):
         for cell in written:
             with open(build / "report" / folder_name / f"{cell}.csv", newline="") as handle:
                 rows += list(csv.DictReader(handle))
-        with open(build / "report" / f"{folder_name}.csv", "w", newline="") as handle:
-            writer = csv.DictWriter(handle, columns)
-            writer.writeheader()
-            writer.writerows(rows)
+        flow.write_rows(rows, build / "report" / f"{folder_name}.csv", columns)
     return path, absent
-
-
-def _cells_by_flavour(cells):
-    grouped = {}
-    for cell in cells:
-        grouped.setdefault(flow.flavour_of(cell), []).append(cell)
-    return grouped
 
 
 def command_stdload(args):
@@ -88,7 +78,7 @@ def command_stdload(args):
 
 def command_cells(args):
     left_out = {}
-    for flavour, cells in _cells_by_flavour(args.cells).items():
+    for flavour, cells in flow.by_flavour(args.cells).items():
         # Repeat the reference runs, which come from the cache unless a deck or model changed
         ref = flow.reference(flow.context(args.build, args.corner, flavour, []))
         print(f"standard load {flavour}: {ref['standard_load_ff']:.4f} fF, "
@@ -103,7 +93,7 @@ def command_cells(args):
 
 
 def command_merge(args):
-    for flavour, cells in _cells_by_flavour(args.cells).items():
+    for flavour, cells in flow.by_flavour(args.cells).items():
         path, absent = merge(args.build, args.corner, flavour, cells)
         print(f"wrote {path}")
         for cell in absent:
@@ -114,7 +104,7 @@ def command_timestep(args):
     from . import timestep
     rows = timestep.compare(args.build, args.corner, args.cells)
     path = Path(args.build) / "report" / f"timestep_{args.corner}.csv"
-    timestep.write(rows, path)
+    flow.write_rows(rows, path, list(rows[0]))
     print(f"{'cell':22} {'load':>7} {'step':>5} {'worst delay':>12} {'worst slew':>11}")
     for cell in args.cells:
         for step in sorted({row["step_ps"] for row in rows}):

@@ -1,8 +1,5 @@
 # Pin capacitance against real fanout
 
-import csv
-from pathlib import Path
-
 from . import characterise as flow
 from . import decks
 from .measure import Section, run_jobs
@@ -84,13 +81,3 @@ def check(ctx, logics, pins, ref):
 
 def misses(rows):
     return [row for row in rows if abs(row["error_pct"]) > FANOUT_PCT]
-
-
-def write(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in row.items()})

@@ -1,8 +1,5 @@
 # Timestep comparison
 
-import csv
-from pathlib import Path
-
 from . import characterise as flow
 from . import decks, kit
 from .measure import Section, run_jobs
@@ -18,7 +15,7 @@ PICO = 1e-12
 def compare(build, corner, cells):
     """Delay and slew of each cell's first arc at its smallest slew and three loads, per largest step."""
     rows = []
-    for flavour, group in _by_flavour(cells).items():
+    for flavour, group in flow.by_flavour(cells).items():
         ctx = flow.context(build, corner, flavour, group)
         logics = flow.truth_tables(ctx, group)
         jobs, plans = [], []
@@ -65,20 +62,3 @@ def largest_step(rows):
             break
         chosen = step
     return chosen
-
-
-def write(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, list(rows[0]))
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in row.items()})
-
-
-def _by_flavour(cells):
-    grouped = {}
-    for cell in cells:
-        grouped.setdefault(flow.flavour_of(cell), []).append(cell)
-    return grouped
