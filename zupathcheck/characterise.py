@@ -334,9 +334,39 @@ def refine(states, measure, floor, rounds=grid.REFINE_ROUNDS):
     return states
 
 
+def measure_arcs(ctx, requests, tag):
+    """Delay and slew of each (arc, points) request, points in library units; one dict a request."""
+    ts, cs = ctx.facts.time_scale, ctx.facts.cap_scale
+    jobs, plans = [], []
+    for cell in sorted({arc.cell for arc, _ in requests}):
+        owners = [number for number, (arc, _) in enumerate(requests) if arc.cell == cell]
+        bench = ctx.bench(cell)
+        params, sources = decks.input_sources(bench)
+        load_params, loads = decks.output_loads(bench)
+        sections = []
+        for arc, points in (requests[number] for number in owners):
+            text = decks.arc_section("@SID@", bench, arc, [(s * ts, c * cs) for s, c in points],
+                                     TIME_STEP, TIME_STEP)
+            sections.append(Section(text, decks.ARC_FIELDS, f"{cell} {arc.label}",
+                                    [f"slew {s:g} load {c:g}" for s, c in points]))
+        jobs.append(ctx.job(f"{cell}_{tag}", "arc.sp", bench, sections, params + "\n" + load_params,
+                            sources, loads))
+        plans.append(owners)
+    found = [None] * len(requests)
+    for owners, rows in zip(plans, run_jobs(jobs, ctx.build)):
+        for number, section_rows in zip(owners, rows):
+            arc, points = requests[number]
+            found[number] = {}
+            for point, row in zip(points, section_rows):
+                check_settled(row, decks.ARC_FIELDS, arc.sense == "positive_unate",
+                              f"{arc.cell} {arc.label} {point}", ctx.thresholds.vdd)
+                found[number][point] = arc_values(row, arc, ctx.thresholds, ts)
+    return found
+
+
 def characterise_arcs(ctx, cells, logics, ref):
     """Run every arc on its grid and midpoints, refining the axes where interpolation misses."""
-    ts, cs = ctx.facts.time_scale, ctx.facts.cap_scale
+    ts = ctx.facts.time_scale
     states = {}
     for cell in cells:
         slews, loads = kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell)
@@ -344,30 +374,9 @@ def characterise_arcs(ctx, cells, logics, ref):
         states[cell] = [ArcGrid(arc, axis, loads) for arc in logics[cell].arcs]
 
     def measure(requests, round_number):
-        jobs, plans = [], []
-        for cell in cells:
-            owners = [(state, points) for state, points in requests if state.arc.cell == cell]
-            if not owners:
-                continue
-            bench = ctx.bench(cell)
-            params, sources = decks.input_sources(bench)
-            load_params, loads = decks.output_loads(bench)
-            sections = []
-            for state, points in owners:
-                text = decks.arc_section("@SID@", bench, state.arc, [(s * ts, c * cs) for s, c in points],
-                                         TIME_STEP, TIME_STEP)
-                sections.append(Section(text, decks.ARC_FIELDS, f"{cell} {state.arc.label}",
-                                        [f"slew {s:g} load {c:g}" for s, c in points]))
-            jobs.append(ctx.job(f"{cell}_arcs_r{round_number}", "arc.sp", bench, sections,
-                                params + "\n" + load_params, sources, loads))
-            plans.append(owners)
-        for owners, rows in zip(plans, run_jobs(jobs, ctx.build)):
-            for (state, points), section_rows in zip(owners, rows):
-                for point, row in zip(points, section_rows):
-                    first_high = state.arc.sense == "positive_unate"
-                    check_settled(row, decks.ARC_FIELDS, first_high,
-                                  f"{state.arc.cell} {state.arc.label} {point}", ctx.thresholds.vdd)
-                    state.measured[point] = arc_values(row, state.arc, ctx.thresholds, ts)
+        values = measure_arcs(ctx, [(state.arc, points) for state, points in requests], f"arcs_r{round_number}")
+        for (state, _), measured in zip(requests, values):
+            state.measured.update(measured)
 
     everything = [state for cell in cells for state in states[cell]]
     refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
