@@ -8,6 +8,9 @@ class LogicError(Exception):
     pass
 
 
+SENSES = ("positive_unate", "negative_unate")
+
+
 @dataclass(frozen=True)
 class Arc:
     cell: str

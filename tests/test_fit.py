@@ -1,0 +1,274 @@
+# Model fit tests
+
+import math
+
+import numpy as np
+import pytest
+
+from zupathcheck import fit
+from zupathcheck.fit import FitError, Term
+
+REFERENCE = 11.0
+SLEWS = [5.0, REFERENCE, 20.0, 40.0, 80.0, 160.0, 320.0]
+LOADS = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0]
+TERM = Term(slope=0.35, bend=0.02, bend_load=0.3, power=0.6, fade=0.001)
+
+
+def surface(intercept, resistance, term, slews=SLEWS, loads=LOADS):
+    return np.array([[intercept + resistance * c + float(term.value(s - REFERENCE, c)) for c in loads]
+                     for s in slews])
+
+
+def timing(pin="A", output="Y", sense="negative_unate", when=None, intercept=4.0, resistance=3.5):
+    arc = {"related_pin": pin, "output": output, "timing_sense": sense, "when": when,
+           "index_1": SLEWS, "index_2": LOADS}
+    for edge, shift in (("rise", 0.5), ("fall", 0.0)):
+        arc[f"cell_{edge}"] = surface(intercept + shift, resistance + shift, TERM).tolist()
+        arc[f"{edge}_transition"] = surface(2 * intercept, 2 * resistance, TERM).tolist()
+    return arc
+
+
+def record(name, arcs, pins=("A",), cap=0.25):
+    return {"name": name, "inputs": [{"name": pin, "rise_capacitance": cap, "fall_capacitance": cap}
+                                     for pin in pins], "timing": arcs}
+
+
+# Bounds and classes
+
+@pytest.mark.parametrize("asked, ok", [((10.0, 4.0), True), ((10.01, 4.0), False), ((10.0, 4.01), False),
+                                       ((5.0, 2.0), True), ((4.99, 2.0), False), ((5.0, 1.99), False)])
+def test_class_bound_limits(asked, ok):
+    print(f"class bound {asked}: {'accepted' if ok else 'refused'}")
+    if ok:
+        assert fit.class_bound("inverting", {"inverting": asked}) == asked
+    else:
+        with pytest.raises(FitError, match="inverting"):
+            fit.class_bound("inverting", {"inverting": asked})
+
+
+def test_class_without_a_wider_bound_takes_the_arc_bound():
+    assert fit.class_bound("parity", {}) == (fit.BOUND_PCT, fit.BOUND_PS)
+
+
+def test_written_class_bounds_stay_within_the_limit():
+    for klass in fit.CLASSES:
+        pct, ps = fit.class_bound(klass)
+        print(f"{klass}: {pct:g}% or {ps:g} ps")
+        assert pct <= fit.CLASS_LIMIT_PCT and ps <= fit.CLASS_LIMIT_PS
+
+
+def test_unknown_class_is_refused():
+    with pytest.raises(FitError, match="unknown arc class"):
+        fit.class_bound("tristate")
+
+
+def test_bound_is_the_larger_of_percent_and_floor():
+    assert fit.bound(5, 2, 100.0) == pytest.approx(5.0)
+    assert fit.bound(5, 2, 10.0) == pytest.approx(2.0)
+    assert fit.bound(5, 2, -100.0) == pytest.approx(5.0)
+
+
+def test_arc_classes():
+    inverter = timing()
+    buffer = timing(sense="positive_unate")
+    assert fit.arc_class(inverter, [inverter]) == "inverting"
+    assert fit.arc_class(buffer, [buffer]) == "buffering"
+    first = timing(when="B")
+    second = timing(sense="positive_unate", when="!B")
+    assert fit.arc_class(first, [first, second]) == "parity"
+    assert fit.arc_class(second, [second, first]) == "parity"
+
+
+def test_other_pins_do_not_make_an_arc_parity():
+    first = timing(pin="A", when="B")
+    other = timing(pin="B", sense="positive_unate", when="A")
+    assert fit.arc_class(first, [first, other]) == "inverting"
+
+
+def test_non_unate_sense_has_no_class():
+    with pytest.raises(FitError, match="no class"):
+        arc = timing(sense="non_unate")
+        fit.arc_class(arc, [arc])
+
+
+# Fits
+
+def test_line_recovers_intercept_and_slope():
+    intercept, slope = fit.fit_line(LOADS, [4.0 + 3.5 * c for c in LOADS], "line")
+    assert intercept == pytest.approx(4.0, abs=1e-6)
+    assert slope == pytest.approx(3.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("loads, values", [([1.0], [2.0]), ([1.0, 1.0], [2.0, 3.0]), ([1.0, 2.0], [2.0])])
+def test_line_needs_two_loads(loads, values):
+    with pytest.raises(FitError, match="two loads"):
+        fit.fit_line(loads, values, "INVx1 A rise delay")
+
+
+@pytest.mark.parametrize("hold", [True, False])
+def test_surface_recovers_a_table_of_its_own_form(hold):
+    table = surface(4.0, 3.5, TERM)
+    intercept, resistance, term = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", hold)
+    print(f"intercept {intercept:.4f} resistance {resistance:.4f} slope {term.slope:.4f}")
+    fitted = surface(intercept, resistance, term)
+    assert np.max(np.abs(fitted - table)) < 0.01
+    assert intercept == pytest.approx(4.0, abs=0.05)
+    assert resistance == pytest.approx(3.5, abs=0.01)
+
+
+@pytest.mark.parametrize("hold", [True, False])
+def test_surface_predicts_off_the_grid(hold):
+    table = surface(4.0, 3.5, TERM)
+    intercept, resistance, term = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", hold)
+    for slew, load in ((56.6, 2.83), (226.0, 11.3), (400.0, 20.0)):
+        expected = 4.0 + 3.5 * load + float(TERM.value(slew - REFERENCE, load))
+        got = intercept + resistance * load + float(term.value(slew - REFERENCE, load))
+        assert got == pytest.approx(expected, abs=0.1)
+
+
+def test_surface_needs_the_reference_slew_on_its_axis():
+    slews = [s for s in SLEWS if s != REFERENCE]
+    table = surface(4.0, 3.5, TERM, slews=slews)
+    with pytest.raises(FitError, match="reference slew"):
+        fit.fit_surface(slews, LOADS, table, REFERENCE, "OAI21xp5 B rise delay", True)
+
+
+def test_surface_refuses_a_table_of_the_wrong_shape():
+    with pytest.raises(FitError, match="shape"):
+        fit.fit_surface(SLEWS, LOADS, surface(4.0, 3.5, TERM)[:-1], REFERENCE, "surface", True)
+
+
+def test_surface_refuses_a_value_that_is_not_finite():
+    table = surface(4.0, 3.5, TERM)
+    table[2, 3] = math.nan
+    with pytest.raises(FitError, match="not finite"):
+        fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", False)
+
+
+def test_fit_that_does_not_converge_names_the_arc(monkeypatch):
+    monkeypatch.setattr(fit, "MAX_EVALUATIONS", 2)
+    with pytest.raises(FitError, match="OAI21xp5 B rise delay.*did not converge"):
+        fit.fit_surface(SLEWS, LOADS, surface(4.0, 3.5, TERM), REFERENCE, "OAI21xp5 B rise delay", False)
+
+
+def test_held_line_is_the_reference_row_line():
+    table = surface(4.0, 3.5, TERM)
+    table[SLEWS.index(REFERENCE)] += 0.5
+    intercept, resistance, _ = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", True)
+    assert intercept == pytest.approx(4.5, abs=1e-6)
+    assert resistance == pytest.approx(3.5, abs=1e-6)
+
+
+def test_term_is_zero_at_the_reference_and_odd_in_slew():
+    assert float(TERM.value(0.0, 3.0)) == 0.0
+    assert float(TERM.value(5.0, 3.0)) == pytest.approx(-float(TERM.value(-5.0, 3.0)))
+
+
+def test_term_slope_at_the_reference():
+    step = 1e-4
+    slope = (float(TERM.value(step, 2.0)) - float(TERM.value(-step, 2.0))) / (2 * step)
+    assert slope == pytest.approx(TERM.slope / (1 + TERM.fade * 2.0), rel=1e-3)
+
+
+# Effort
+
+def flavour_records():
+    inverter = record("INVx1_ASAP7_75t_R", [timing(intercept=4.0, resistance=3.6)], cap=0.25)
+    gate = record("NAND2xp5_ASAP7_75t_R", [timing(pin="A", when="B", intercept=5.0, resistance=6.0)],
+                  pins=("A", "B"), cap=0.3)
+    return [inverter, gate]
+
+
+def test_tau_is_the_inverter_mean_slope_in_electrical_effort():
+    models = fit.fit_records(flavour_records(), REFERENCE, "R")
+    inverter = [m for m in models if m.cell.startswith("INVx1")]
+    expected = sum(m.resistance_kohm for m in inverter) / 2 * 0.25
+    print(f"tau {models[0].tau_ps:.4f} ps against {expected:.4f} ps")
+    assert models[0].tau_ps == pytest.approx(expected, rel=1e-9)
+    assert inverter[0].g_mean == pytest.approx(1.0, abs=1e-9)
+
+
+def test_effort_form_equals_the_linear_form():
+    for model in fit.fit_records(flavour_records(), REFERENCE, "R"):
+        for slew, load in ((REFERENCE, 1.0), (80.0, 7.0)):
+            assert model.effort_delay(slew, load) == pytest.approx(model.delay(slew, load), rel=1e-9)
+
+
+def test_g_and_p_of_a_gate():
+    models = fit.fit_records(flavour_records(), REFERENCE, "R")
+    gate = [m for m in models if m.cell.startswith("NAND2")]
+    for model in gate:
+        assert model.g == pytest.approx(model.resistance_kohm * 0.3 / model.tau_ps)
+        assert model.p == pytest.approx(model.intrinsic_ps / model.tau_ps)
+    assert gate[0].g_mean == pytest.approx((gate[0].g + gate[1].g) / 2)
+    assert gate[0].p_mean == pytest.approx((gate[0].p + gate[1].p) / 2)
+
+
+def test_missing_inverter_means_no_tau():
+    with pytest.raises(FitError, match="no fit of INVx1_ASAP7_75t_R.*no tau for the R flavour"):
+        fit.fit_records(flavour_records()[1:], REFERENCE, "R")
+
+
+def test_inverter_of_another_flavour_gives_no_tau():
+    with pytest.raises(FitError, match="INVx1_ASAP7_75t_L"):
+        fit.fit_records(flavour_records(), REFERENCE, "L")
+
+
+def test_non_positive_tau_is_refused():
+    with pytest.raises(FitError, match="not positive"):
+        fit.add_effort([], 0.0)
+
+
+# Models file
+
+def test_models_file_reads_back(tmp_path):
+    models = fit.fit_records(flavour_records(), REFERENCE, "R")
+    path = tmp_path / "R.csv"
+    fit.write_models(models, path)
+    again = fit.read_models(path)
+    assert [m.arc_key + (m.edge,) for m in again] == [m.arc_key + (m.edge,) for m in models]
+    for left, right in zip(models, again):
+        assert right.delay(60.0, 3.0) == pytest.approx(left.delay(60.0, 3.0), rel=1e-6)
+        assert right.slew(60.0, 3.0) == pytest.approx(left.slew(60.0, 3.0), rel=1e-6)
+
+
+def garble(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("intrinsic_ps", "intrinsic", "header"),
+    ("negative_unate,rise", "negative_unate,up", "edge"),
+    ("negative_unate,rise", "sideways,rise", "timing sense"),
+    (",inverting,", ",", "fields"),
+])
+def test_garbled_models_file_is_refused(tmp_path, old, new, message):
+    path = tmp_path / "R.csv"
+    fit.write_models(fit.fit_records(flavour_records(), REFERENCE, "R"), path)
+    garble(path, old, new)
+    with pytest.raises(FitError, match=message):
+        fit.read_models(path)
+
+
+@pytest.mark.parametrize("value, message", [("4.1x", "not a number"), ("nan", "not finite"), ("", "not a number")])
+def test_unreadable_model_figure_is_refused(tmp_path, value, message):
+    path = tmp_path / "R.csv"
+    fit.write_models(fit.fit_records(flavour_records(), REFERENCE, "R"), path)
+    lines = path.read_text().splitlines()
+    fields = lines[1].split(",")
+    fields[fit.COLUMNS.index("intrinsic_ps")] = value
+    lines[1] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FitError, match=f"line 2: intrinsic_ps .*{message}"):
+        fit.read_models(path)
+
+
+def test_missing_or_empty_models_file_is_refused(tmp_path):
+    with pytest.raises(FitError, match="missing"):
+        fit.read_models(tmp_path / "R.csv")
+    path = tmp_path / "R.csv"
+    path.write_text(",".join(fit.COLUMNS) + "\n")
+    with pytest.raises(FitError, match="no model"):
+        fit.read_models(path)

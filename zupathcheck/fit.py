@@ -1,0 +1,340 @@
+# Linear and effort models
+
+import csv
+import math
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import lmfit
+import numpy as np
+
+from . import logic
+
+# Arc bound, and the widest that a class bound may be
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+CLASS_LIMIT_PCT = 10.0
+CLASS_LIMIT_PS = 4.0
+CLASSES = ("inverting", "buffering", "parity")
+# Class bounds beyond the arc bound, each with its measured reason in the README
+CLASS_BOUNDS = {"inverting": (10.0, 4.0)}
+# The fit raises each error over its bound to this power, which brings it close to minimax
+RESIDUAL_POWER = 4
+MAX_EVALUATIONS = 20000
+EDGES = ("rise", "fall")
+REFERENCE_CELL = "INVx1_ASAP7_75t_{flavour}"
+
+
+class FitError(Exception):
+    pass
+
+
+def bound(pct, ps, simulated):
+    return max(abs(simulated) * pct / 100, ps)
+
+
+def class_bound(klass, bounds=None):
+    """The (percent, ps) bound of an arc class, refusing one wider than the class limit."""
+    if klass not in CLASSES:
+        raise FitError(f"unknown arc class {klass!r}")
+    pct, ps = (CLASS_BOUNDS if bounds is None else bounds).get(klass, (BOUND_PCT, BOUND_PS))
+    if pct > CLASS_LIMIT_PCT or ps > CLASS_LIMIT_PS:
+        raise FitError(f"class bound of {klass} arcs ({pct:g}% or {ps:g} ps) is wider than "
+                       f"{CLASS_LIMIT_PCT:g}% or {CLASS_LIMIT_PS:g} ps")
+    if pct < BOUND_PCT or ps < BOUND_PS:
+        raise FitError(f"class bound of {klass} arcs ({pct:g}% or {ps:g} ps) is below the arc bound")
+    return pct, ps
+
+
+def arc_class(timing, arcs):
+    """parity when the pin drives the output with both senses, else by the arc's own sense.
+
+    arcs: every timing arc of the cell, as dicts with related_pin, output and timing_sense.
+    """
+    senses = {arc["timing_sense"] for arc in arcs
+              if arc["related_pin"] == timing["related_pin"] and arc["output"] == timing["output"]}
+    if senses == {"positive_unate", "negative_unate"}:
+        return "parity"
+    if timing["timing_sense"] == "negative_unate":
+        return "inverting"
+    if timing["timing_sense"] == "positive_unate":
+        return "buffering"
+    raise FitError(f"{timing['related_pin']} to {timing['output']}: no class for {timing['timing_sense']}")
+
+
+# Slew term
+
+@dataclass(frozen=True)
+class Term:
+    """k x / ((1 + bend |x| / (C + bend_load))^power (1 + fade C)) with x = s_in - s_ref."""
+    slope: float
+    bend: float
+    bend_load: float
+    power: float
+    fade: float
+
+    def value(self, x, load):
+        x = np.asarray(x, float)
+        load = np.asarray(load, float)
+        knee = (1 + self.bend * np.abs(x) / (load + self.bend_load)) ** self.power
+        return self.slope * x / (knee * (1 + self.fade * load))
+
+
+def _weights(values):
+    return 1 / np.maximum(np.abs(values) * BOUND_PCT / 100, BOUND_PS)
+
+
+def _check(result, label):
+    values = [p.value for p in result.params.values()]
+    if not result.success or not all(math.isfinite(v) for v in values):
+        raise FitError(f"{label}: fit did not converge ({result.message})")
+    return result.params
+
+
+def fit_line(loads, values, label):
+    """Intercept and slope of values against load, each point weighted by its bound."""
+    loads = np.asarray(loads, float)
+    values = np.asarray(values, float)
+    if len(loads) != len(values) or len(set(loads.tolist())) < 2:
+        raise FitError(f"{label}: a line needs two loads and a value for each")
+    weights = _weights(values)
+    params = lmfit.Parameters()
+    params.add("intercept", value=float(values[0]))
+    params.add("slope", value=float((values[-1] - values[0]) / (loads[-1] - loads[0])))
+    result = lmfit.minimize(lambda p: (p["intercept"] + p["slope"] * loads - values) * weights, params,
+                            method="leastsq", max_nfev=MAX_EVALUATIONS)
+    params = _check(result, label)
+    return params["intercept"].value, params["slope"].value
+
+
+def fit_surface(slews, loads, table, reference, label, hold_line):
+    """Line in load at the reference slew plus the slew term, over the whole table.
+
+    The line comes from the reference row alone. With hold_line it stays, else it is only the start
+    of a fit of line and term together. Returns (intercept, slope, term).
+    """
+    slew_grid, load_grid = np.meshgrid(np.asarray(slews, float), np.asarray(loads, float), indexing="ij")
+    values = np.asarray(table, float)
+    if values.shape != slew_grid.shape:
+        raise FitError(f"{label}: table shape {values.shape} does not fit its index")
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{label}: table value not finite")
+    row = reference_row(slews, reference, label)
+    intercept, slope = fit_line(loads, values[row], f"{label} at the reference slew")
+    x = slew_grid - reference
+    weights = _weights(values)
+    params = lmfit.Parameters()
+    params.add("intercept", value=intercept, vary=not hold_line)
+    params.add("resistance", value=slope, vary=not hold_line)
+    params.add("slope", value=0.2)
+    params.add("bend", value=0.01, min=0)
+    params.add("bend_load", value=0.5, min=0)
+    params.add("power", value=1.0, min=0)
+    params.add("fade", value=0.01, min=0)
+
+    def term(p):
+        return Term(p["slope"].value, p["bend"].value, p["bend_load"].value, p["power"].value, p["fade"].value)
+
+    def residual(p, power):
+        model = p["intercept"].value + p["resistance"].value * load_grid + term(p).value(x, load_grid)
+        error = (model - values) * weights
+        return (np.sign(error) * np.abs(error) ** power).ravel()
+
+    # Fit by least squares first, then from there with the raised errors
+    for power in (1, RESIDUAL_POWER):
+        result = lmfit.minimize(residual, params, method="least_squares", max_nfev=MAX_EVALUATIONS,
+                                args=(power,))
+        params = _check(result, label)
+    return params["intercept"].value, params["resistance"].value, term(params)
+
+
+# Arc models
+
+@dataclass
+class EdgeModel:
+    cell: str
+    pin: str
+    output: str
+    when: str
+    sense: str
+    edge: str
+    klass: str
+    intrinsic_ps: float
+    resistance_kohm: float
+    slope: float
+    bend_ff_per_ps: float
+    bend_load_ff: float
+    bend_power: float
+    fade_per_ff: float
+    slew_intercept_ps: float
+    slew_resistance_kohm: float
+    slew_slope: float
+    slew_bend_ff_per_ps: float
+    slew_bend_load_ff: float
+    slew_bend_power: float
+    slew_fade_per_ff: float
+    reference_slew_ps: float
+    pin_cap_ff: float
+    tau_ps: float = math.nan
+    g: float = math.nan
+    p: float = math.nan
+    g_mean: float = math.nan
+    p_mean: float = math.nan
+
+    @property
+    def label(self):
+        return f"{self.cell} {self.pin} to {self.output}" + (f" ({self.when})" if self.when else "")
+
+    @property
+    def arc_key(self):
+        return (self.cell, self.pin, self.output, self.when)
+
+    @property
+    def delay_term(self):
+        return Term(self.slope, self.bend_ff_per_ps, self.bend_load_ff, self.bend_power, self.fade_per_ff)
+
+    @property
+    def slew_term(self):
+        return Term(self.slew_slope, self.slew_bend_ff_per_ps, self.slew_bend_load_ff, self.slew_bend_power,
+                    self.slew_fade_per_ff)
+
+    def delay(self, slew_ps, load_ff):
+        term = self.delay_term
+        return (self.intrinsic_ps + self.resistance_kohm * np.asarray(load_ff, float)
+                + term.value(np.asarray(slew_ps, float) - self.reference_slew_ps, load_ff))
+
+    def slew(self, slew_ps, load_ff):
+        term = self.slew_term
+        return (self.slew_intercept_ps + self.slew_resistance_kohm * np.asarray(load_ff, float)
+                + term.value(np.asarray(slew_ps, float) - self.reference_slew_ps, load_ff))
+
+    def effort_delay(self, slew_ps, load_ff):
+        """tau (g h + p) plus the slew term, which equals delay() once g and p are set."""
+        h = np.asarray(load_ff, float) / self.pin_cap_ff
+        term = self.delay_term
+        return (self.tau_ps * (self.g * h + self.p)
+                + term.value(np.asarray(slew_ps, float) - self.reference_slew_ps, load_ff))
+
+
+COLUMNS = tuple(f.name for f in fields(EdgeModel))
+TEXT_COLUMNS = ("cell", "pin", "output", "when", "sense", "edge", "klass")
+
+
+def reference_row(slews, reference, label):
+    """Index of the reference slew on an arc's slew axis."""
+    for index, slew in enumerate(slews):
+        if math.isclose(slew, reference, rel_tol=1e-6):
+            return index
+    raise FitError(f"{label}: reference slew {reference:.4g} ps is not on the slew axis")
+
+
+def fit_arc(record, timing, reference_ps, time_ps, cap_ff):
+    """Both output edges of one timing arc; index values are scaled to ps and fF."""
+    slews = [s * time_ps for s in timing["index_1"]]
+    loads = [c * cap_ff for c in timing["index_2"]]
+    pins = {pin["name"]: pin for pin in record["inputs"]}
+    pin = pins[timing["related_pin"]]
+    pin_cap = max(pin["rise_capacitance"], pin["fall_capacitance"]) * cap_ff
+    klass = arc_class(timing, record["timing"])
+    when = timing.get("when") or ""
+    label = f"{record['name']} {timing['related_pin']} to {timing['output']}" + (f" ({when})" if when else "")
+    models = []
+    for edge in EDGES:
+        delay = np.asarray(timing[f"cell_{edge}"], float) * time_ps
+        slew = np.asarray(timing[f"{edge}_transition"], float) * time_ps
+        # Hold the delay line, so intrinsic and resistance are the reference row's own
+        d0, resistance, term = fit_surface(slews, loads, delay, reference_ps, f"{label} {edge} delay", True)
+        s0, slew_resistance, slew_term = fit_surface(slews, loads, slew, reference_ps, f"{label} {edge} slew",
+                                                     False)
+        models.append(EdgeModel(
+            record["name"], timing["related_pin"], timing["output"], when, timing["timing_sense"], edge, klass,
+            d0, resistance, term.slope, term.bend, term.bend_load, term.power, term.fade,
+            s0, slew_resistance, slew_term.slope, slew_term.bend, slew_term.bend_load, slew_term.power,
+            slew_term.fade, reference_ps, pin_cap))
+    return models
+
+
+def tau(models, flavour):
+    """tau from INVx1: the mean of its rise and fall delay slopes against electrical effort."""
+    cell = REFERENCE_CELL.format(flavour=flavour)
+    found = [model for model in models if model.cell == cell]
+    if sorted(model.edge for model in found) != sorted(EDGES):
+        raise FitError(f"no fit of {cell} on both edges, so there is no tau for the {flavour} flavour: "
+                       f"characterise {cell} with the other cells")
+    return sum(model.resistance_kohm * model.pin_cap_ff for model in found) / len(found)
+
+
+def add_effort(models, tau_ps):
+    """g and p per arc and edge, and their rise and fall mean per input."""
+    if not tau_ps > 0:
+        raise FitError(f"tau {tau_ps:.4g} ps is not positive")
+    for model in models:
+        model.tau_ps = tau_ps
+        model.g = model.resistance_kohm * model.pin_cap_ff / tau_ps
+        model.p = model.intrinsic_ps / tau_ps
+    inputs = {}
+    for model in models:
+        inputs.setdefault((model.cell, model.pin, model.output), []).append(model)
+    for group in inputs.values():
+        g_mean = sum(model.g for model in group) / len(group)
+        p_mean = sum(model.p for model in group) / len(group)
+        for model in group:
+            model.g_mean, model.p_mean = g_mean, p_mean
+    return models
+
+
+def fit_records(records, reference_ps, flavour, time_ps=1.0, cap_ff=1.0):
+    """Every arc and edge of the written cells of one flavour, with tau from its INVx1."""
+    models = []
+    for record in records:
+        for timing in record["timing"]:
+            models += fit_arc(record, timing, reference_ps, time_ps, cap_ff)
+    return add_effort(models, tau(models, flavour))
+
+
+# Models file
+
+def write_models(models, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for model in models:
+            writer.writerow([getattr(model, name) if name in TEXT_COLUMNS else f"{getattr(model, name):.9g}"
+                             for name in COLUMNS])
+
+
+def read_models(path):
+    """Read a models file back, refusing a missing column, an unreadable number or a bad edge or class."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path} is missing: run make models")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or tuple(header) != COLUMNS:
+            raise FitError(f"{path}: header {header} is not {list(COLUMNS)}")
+        models = []
+        for number, row in enumerate(reader, start=2):
+            if len(row) != len(COLUMNS):
+                raise FitError(f"{path} line {number}: {len(row)} fields, expected {len(COLUMNS)}")
+            values = {}
+            for name, text in zip(COLUMNS, row):
+                if name in TEXT_COLUMNS:
+                    values[name] = text
+                    continue
+                try:
+                    values[name] = float(text)
+                except ValueError:
+                    raise FitError(f"{path} line {number}: {name} {text!r} is not a number") from None
+                if not math.isfinite(values[name]):
+                    raise FitError(f"{path} line {number}: {name} is not finite")
+            if values["edge"] not in EDGES or values["klass"] not in CLASSES:
+                raise FitError(f"{path} line {number}: edge {values['edge']!r} or class {values['klass']!r} unknown")
+            if values["sense"] not in logic.SENSES:
+                raise FitError(f"{path} line {number}: timing sense {values['sense']!r} unknown")
+            models.append(EdgeModel(**values))
+    if not models:
+        raise FitError(f"{path} holds no model")
+    return models
