@@ -7,7 +7,7 @@ CORNER ?= tt
 CELLS ?= INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R
 FLAVOURS ?= R
 
-.PHONY: all lib stdload cells merge test test-stdload signoff sample clean
+.PHONY: all lib models stdload cells merge test test-stdload signoff sample clean
 
 all: lib
 
@@ -20,6 +20,9 @@ $(VENV)/.installed: pyproject.toml
 lib: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) build $(CELLS)
 
+models: lib
+	$(PY) -m zupathcheck --corner $(CORNER) models $(CELLS)
+
 stdload: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) stdload --flavour $(FLAVOURS)
 
@@ -29,7 +32,7 @@ cells: $(VENV)/.installed
 merge: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) merge $(CELLS)
 
-test: lib
+test: models
 	$(PY) -m pytest -q
 
 signoff: lib
@@ -41,5 +44,8 @@ sample: lib
 clean:
 	rm -rf build
 
-test-stdload: $(VENV)/.installed
+test-models: lib
+	$(PY) -m zupathcheck --corner $(CORNER) models $(CELLS)
+
+stdload: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_build.py -k quarter_standard_load

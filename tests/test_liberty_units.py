@@ -134,3 +134,67 @@ def no_index(text):
 def test_garbled_text_is_a_problem(record, garble):
     problems = liberty.check_cell_text(garble(liberty.cell_text(record)), record)
     assert problems
+
+
+# Linear library
+
+HEADER = "  delay_model : table_lookup;\n  time_unit : \"1ps\";\n  pulling_resistance_unit : \"1kohm\";\n"
+
+
+def linear_arcs():
+    return [{"output": "Y", "related_pin": "A1", "timing_sense": "negative_unate", "when": "!A2 * B",
+             "intrinsic_rise": 6.1, "intrinsic_fall": 5.2, "resistance_rise": 8.3, "resistance_fall": 6.4,
+             "slope_rise": 0.31, "slope_fall": 0.27},
+            {"output": "Y", "related_pin": "B", "timing_sense": "negative_unate", "when": "A1 * A2",
+             "intrinsic_rise": 5.9, "intrinsic_fall": 5.4, "resistance_rise": 4.1, "resistance_fall": 4.7,
+             "slope_rise": 0.38, "slope_fall": 0.32}]
+
+
+def linear_text(record, arcs):
+    cell = liberty.linear_cell_text(record, arcs)
+    return liberty.linear_library_text("linear", liberty.linear_header(HEADER), [cell])
+
+
+def test_linear_library_reads_back(record):
+    text = linear_text(record, linear_arcs())
+    print(text)
+    assert "delay_model : generic_cmos;" in text
+    assert "cell_rise" not in text and "lu_table_template" not in text
+    assert liberty.check_linear_library(text, {record["name"]: linear_arcs()}) == []
+
+
+def test_linear_timing_sits_in_its_output_pin(record):
+    text = linear_text(record, linear_arcs())
+    output = text.index("pin (Y)")
+    assert text.index("intrinsic_rise : 6.1") > output
+    assert text.index("fall_resistance : 6.4") > text.index("intrinsic_fall : 5.2") > output
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("intrinsic_rise : 6.1;", "intrinsic_rise : 6.2;", "intrinsic_rise differs"),
+    ("fall_resistance : 6.4;", "rise_resistance : 6.4;", "cannot read back"),
+    ("slope_fall : 0.32;", "slope_fall : 0.23;", "slope_fall differs"),
+    ('when : "A1 * A2";', 'when : "!A1 * A2";', "timing groups"),
+    ("generic_cmos", "table_lookup", "generic_cmos"),
+])
+def test_linear_read_back_finds_each_change(record, old, new, problem):
+    text = edited(linear_text(record, linear_arcs()), old, new)
+    problems = liberty.check_linear_library(text, {record["name"]: linear_arcs()})
+    assert any(problem in p for p in problems), problems
+
+
+def test_garbled_linear_library_is_refused(record):
+    text = linear_text(record, linear_arcs()).replace("intrinsic_rise : 6.1;", "intrinsic_rise : 6.1 {", 1)
+    assert liberty.check_linear_library(text, {record["name"]: linear_arcs()})
+
+
+def test_linear_header_needs_the_table_delay_model():
+    with pytest.raises(liberty.LibertyError, match="delay_model"):
+        liberty.linear_header("  time_unit : \"1ps\";\n")
+
+
+def test_linear_arcs_need_their_output_pin(record):
+    arcs = linear_arcs()
+    arcs[0]["output"] = "Z"
+    with pytest.raises(liberty.LibertyError, match="no output pin"):
+        liberty.linear_cell_text(record, arcs)

@@ -66,8 +66,11 @@ def test_accuracy_waivers_are_found(key):
     "zupathcheck:liberty:XNOR2xp5_ASAP7_75t_R/tt/present",
     "zupathcheck:arcs:OAI21xp5_ASAP7_75t_R/tt/capacitance/A1",
     "plan:models:linear",
+    "plan:models:INVx1_ASAP7_75t_R/A/-",
+    "plan:models:OAI21xp5_ASAP7_75t_R/B/A1*!A2",
 ])
 def test_other_rows_pass(key):
+    assert read_rows(f"{key} a reason\n") == [(key, "a reason")]
     assert waivers([(key, "a reason")]) == []
 
 

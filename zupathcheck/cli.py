@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import characterise as flow
-from . import fanout, kit, liberty
+from . import fanout, fit, kit, liberty, models, playback
 from .cache import CacheError
 from .decks import DeckError
 from .grid import GridError
@@ -117,6 +117,23 @@ def command_timestep(args):
           f"{timestep.largest_step(rows)} ps")
 
 
+def command_models(args):
+    started = time.time()
+    rows = []
+    for flavour, cells in flow.by_flavour(args.cells).items():
+        found, left_out, largest = models.run(args.build, args.corner, cells)
+        rows += found
+        print(f"largest slew that a path stage of {flavour} reaches: {largest:.1f} ps")
+        print(f"wrote {models.models_path(args.build, args.corner, flavour)} and "
+              f"{models.linear_path(args.build, args.corner, flavour)}")
+        for row in left_out.values():
+            print(f"left out of the models: {playback.describe(row)}")
+    print(f"fitted and played back {len({(r['cell'], r['pin'], r['when']) for r in rows})} arcs at "
+          f"{len(rows) // 4} points in {(time.time() - started) / 60:.1f} min")
+    for klass, row in playback.worst_by_class(rows).items():
+        print(f"worst playback error, {klass} arcs: {playback.describe(row)}")
+
+
 def command_build(args):
     require_tools()
     command_cells(args)
@@ -134,6 +151,7 @@ def main(argv=None):
     for name, run, text in (("cells", command_cells, "characterise cells and write their views"),
                             ("merge", command_merge, "merge written cells into one library a flavour"),
                             ("build", command_build, "characterise and merge"),
+                            ("models", command_models, "fit the models and play them back in ngspice"),
                             ("timestep", command_timestep, "compare largest timesteps against 0.2 ps")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
@@ -142,7 +160,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (SetupError, kit.KitError, flow.CharacteriseError, flow.MeasureError, liberty.LibertyError,
-            CacheError, DeckError, GridError, LogicError) as error:
+            CacheError, DeckError, GridError, LogicError, fit.FitError) as error:
         print(f"zupathcheck: {error}", file=sys.stderr)
         return 1
     return 0

@@ -192,3 +192,96 @@ def check_library(text, cells):
 
 def check_cell_text(text, cell):
     return check_library("library (readback) {\n" + text + "}\n", [cell])
+
+
+# Linear library
+
+LINEAR_ATTRIBUTES = {"intrinsic": "intrinsic_{edge}", "resistance": "{edge}_resistance", "slope": "slope_{edge}"}
+
+
+def linear_header(header):
+    """The table library's header with the generic_cmos delay model."""
+    if header.count("delay_model : table_lookup;") != 1:
+        raise LibertyError("header does not hold exactly one 'delay_model : table_lookup;'")
+    return header.replace("delay_model : table_lookup;", "delay_model : generic_cmos;")
+
+
+def linear_cell_text(cell, arcs):
+    """A cell with its pins from the table cell and one timing group per modelled arc.
+
+    arcs: dicts with output, related_pin, timing_sense, when and, per output edge, intrinsic,
+    resistance and slope in library units.
+    """
+    text = cell_text({**cell, "timing": []})
+    lines = text.splitlines(keepends=True)
+    groups = {}
+    for arc in arcs:
+        group = ("      timing () {\n"
+                 f'        related_pin : "{arc["related_pin"]}";\n'
+                 f"        timing_sense : {arc['timing_sense']};\n"
+                 "        timing_type : combinational;\n")
+        if arc.get("when"):
+            group += f'        when : "{arc["when"]}";\n'
+        for edge in ("rise", "fall"):
+            for key, name in LINEAR_ATTRIBUTES.items():
+                group += f"        {name.format(edge=edge)} : {number(arc[key + '_' + edge])};\n"
+        group += "      }\n"
+        groups.setdefault(arc["output"], []).append(group)
+    result = []
+    current = None
+    for line in lines:
+        stripped = line.strip()
+        if stripped.startswith("pin (") and stripped.endswith("{"):
+            current = stripped[len("pin ("):stripped.index(")")]
+        if line == "    }\n" and current in groups:
+            result += groups.pop(current)
+            current = None
+        result.append(line)
+    if groups:
+        raise LibertyError(f"{cell['name']}: no output pin for arcs of {sorted(groups)}")
+    return "".join(result)
+
+
+def linear_library_text(name, header, cell_texts):
+    body = "\n".join("  " + line.strip() if line.strip() else "" for line in header.strip("\n").splitlines())
+    return f"library ({name}) {{\n{body}\n" + "".join(cell_texts) + "}\n"
+
+
+def check_linear_library(text, cells):
+    """Read a linear library back; cells maps each name to its arcs as given to linear_cell_text."""
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        return [f"liberty-parser cannot read the linear library: {error}"]
+    problems = []
+    if _attribute(library, "delay_model") != "generic_cmos":
+        problems.append("delay_model is not generic_cmos")
+    parsed = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
+    if sorted(parsed) != sorted(cells):
+        problems.append(f"cells {sorted(parsed)} differ from {sorted(cells)}")
+    for name, arcs in cells.items():
+        if name not in parsed:
+            continue
+        try:
+            written = {}
+            for pin in parsed[name].get_groups("pin"):
+                for timing in pin.get_groups("timing"):
+                    when = timing.get_attributes("when")
+                    key = (str(pin.args[0]).strip('"'), _attribute(timing, "related_pin"),
+                           str(when[0]).strip('"') if when else "")
+                    written[key] = timing
+            meant = {(arc["output"], arc["related_pin"], arc.get("when") or ""): arc for arc in arcs}
+            if sorted(written) != sorted(meant):
+                problems.append(f"{name}: timing groups {sorted(written)} differ from {sorted(meant)}")
+                continue
+            for key, arc in meant.items():
+                timing = written[key]
+                if _attribute(timing, "timing_sense") != arc["timing_sense"]:
+                    problems.append(f"{name} {key}: timing_sense differs")
+                for edge in ("rise", "fall"):
+                    for attribute, pattern in LINEAR_ATTRIBUTES.items():
+                        if not _close(_attribute(timing, pattern.format(edge=edge)), arc[f"{attribute}_{edge}"]):
+                            problems.append(f"{name} {key}: {pattern.format(edge=edge)} differs")
+        except (LibertyError, ValueError, TypeError, AttributeError) as error:
+            problems.append(f"{name}: cannot read back: {error}")
+    return problems

@@ -1,0 +1,65 @@
+# Planted faults in the model fits
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+FAULTS = ROOT / "tests" / "faults"
+
+# Refit the built tables in a copy of the package and judge it on the recorded playback runs
+JUDGE = """
+import csv, importlib.util, json, sys
+from pathlib import Path
+# Load the package from the copy, ahead of the editable install
+package = Path(sys.argv[2]) / "zupathcheck"
+spec = importlib.util.spec_from_file_location("zupathcheck", package / "__init__.py",
+                                              submodule_search_locations=[str(package)])
+sys.modules["zupathcheck"] = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(sys.modules["zupathcheck"])
+from zupathcheck import fit, playback
+assert Path(fit.__file__).parent == package, fit.__file__
+build = Path(sys.argv[1])
+records = [json.loads(p.read_text()) for p in sorted((build / "cells" / "tt").glob("*_R.json"))]
+reference = json.loads((build / "ref" / "tt" / "R.json").read_text())["reference_slew_ps"]
+models = {m.arc_key + (m.edge,): m for m in fit.fit_records(records, reference, "R")}
+misses = 0
+with open(build / "report" / "playback" / "tt_R.csv", newline="") as handle:
+    for row in csv.DictReader(handle):
+        m = models[(row["cell"], row["pin"], row["output"], row["when"], row["edge"])]
+        slew, load = float(row["slew_ps"]), float(row["load_ff"])
+        predicted = float(m.delay(slew, load) if row["quantity"] == "delay" else m.slew(slew, load))
+        misses += not playback.within(predicted, float(row["ngspice_ps"]), *fit.class_bound(m.klass))
+print(misses)
+"""
+
+
+def judged(tmp_path, patch=None):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "zupathcheck", copy / "zupathcheck")
+    if patch:
+        done = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    for needed in ("cells/tt", "ref/tt/R.json", "report/playback/tt_R.csv"):
+        if not (BUILD / needed).exists():
+            pytest.fail(f"build/{needed} is missing: run make models first")
+    done = subprocess.run([sys.executable, "-c", JUDGE, str(BUILD), str(copy)], capture_output=True, text=True,
+                          timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return int(done.stdout.split()[-1])
+
+
+def test_unpatched_copy_passes_the_playback_gate(tmp_path):
+    misses = judged(tmp_path)
+    print(f"unpatched fits: {misses} playback values past their bound")
+    assert misses == 0
+
+
+def test_swapped_delay_edges_fail_the_playback_gate(tmp_path):
+    misses = judged(tmp_path, "fit_delay_edges_swapped.patch")
+    print(f"fits with swapped delay edges: {misses} playback values past their bound")
+    assert misses > 0

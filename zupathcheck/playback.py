@@ -1,0 +1,111 @@
+# Model playback against ngspice
+
+import math
+
+from . import fit, grid
+
+# Playback beyond the last load index, as a factor of it
+BEYOND = 1.25
+# Most fanout pins a path stage drives besides its wire
+FANOUT_LIMIT = 4
+REACH_ROUNDS = 20
+REACH_SETTLED = 0.005
+COLUMNS = ("cell", "pin", "output", "when", "edge", "klass", "quantity", "slew_ps", "load_ff", "model_ps",
+           "ngspice_ps", "error_ps", "error_pct", "bound_pct", "bound_ps", "ratio")
+QUANTITIES = ("delay", "slew")
+
+
+def reach(records, rounds=REACH_ROUNDS):
+    """The largest slew that a path stage reaches, in library units.
+
+    A stage drives at most its largest load index as wire plus four of the largest input pins. The
+    first stage sees at most the largest index slew, and each later stage the slew of the stage
+    before, so the slew grows stage by stage until it settles. Tables are extrapolated past
+    their index.
+    """
+    pins = [max(pin["rise_capacitance"], pin["fall_capacitance"]) for record in records
+            for pin in record["inputs"]]
+    arcs = [timing for record in records for timing in record["timing"]]
+    if not pins or not arcs:
+        raise fit.FitError("no written cell to find the slews that path stages reach")
+    slew = max(timing["index_1"][-1] for timing in arcs)
+    for _ in range(rounds):
+        found = max(grid.interpolate(timing["index_1"], timing["index_2"], timing[name], slew,
+                                     timing["index_2"][-1] + FANOUT_LIMIT * max(pins))
+                    for timing in arcs for name in ("rise_transition", "fall_transition"))
+        found = max(found, slew)
+        if found <= slew * (1 + REACH_SETTLED):
+            return found
+        slew = found
+    raise fit.FitError(f"the slew that path stages reach did not settle within {rounds} stages: {slew:.4g}")
+
+
+def points(timing, largest_slew):
+    """Slews and loads no fit saw: every interval's geometric midpoint, the largest slew a path stage
+    reaches where that lies past the index, and one load past the last index value."""
+    slews = grid.midpoints(timing["index_1"])
+    if largest_slew > timing["index_1"][-1]:
+        slews.append(largest_slew)
+    loads = grid.midpoints(timing["index_2"]) + [timing["index_2"][-1] * BEYOND]
+    return [(slew, load) for slew in slews for load in loads]
+
+
+def within(model_ps, ngspice_ps, pct, ps):
+    return abs(model_ps - ngspice_ps) <= fit.bound(pct, ps, ngspice_ps)
+
+
+def compare(model, measured, time_ps=1.0, cap_ff=1.0, bounds=None):
+    """One row per point and quantity; measured maps (slew, load) in library units to table values."""
+    pct, ps = fit.class_bound(model.klass, bounds)
+    rows = []
+    for (slew, load), values in sorted(measured.items()):
+        slew_ps, load_ff = slew * time_ps, load * cap_ff
+        for quantity, predicted, name in (("delay", model.delay(slew_ps, load_ff), f"cell_{model.edge}"),
+                                          ("slew", model.slew(slew_ps, load_ff), f"{model.edge}_transition")):
+            simulated = values[name] * time_ps
+            predicted = float(predicted)
+            if not (math.isfinite(predicted) and math.isfinite(simulated)):
+                raise fit.FitError(f"{model.label} {model.edge} {quantity} at {slew_ps:.4g} ps and "
+                                   f"{load_ff:.4g} fF is not finite")
+            error = predicted - simulated
+            rows.append({"cell": model.cell, "pin": model.pin, "output": model.output, "when": model.when,
+                         "edge": model.edge, "klass": model.klass, "quantity": quantity,
+                         "slew_ps": slew_ps, "load_ff": load_ff, "model_ps": predicted, "ngspice_ps": simulated,
+                         "error_ps": error, "error_pct": 100 * error / simulated if simulated else math.inf,
+                         "bound_pct": pct, "bound_ps": ps,
+                         "ratio": abs(error) / fit.bound(pct, ps, simulated)})
+    return rows
+
+
+def worst(rows):
+    """The row farthest past its bound."""
+    if not rows:
+        raise fit.FitError("no playback row to judge")
+    return max(rows, key=lambda row: row["ratio"])
+
+
+def verdicts(rows):
+    """Per arc (both edges, delay and slew): its worst row and whether it stays within its bound."""
+    arcs = {}
+    for row in rows:
+        arcs.setdefault((row["cell"], row["pin"], row["output"], row["when"]), []).append(row)
+    found = {}
+    for key, group in arcs.items():
+        row = worst(group)
+        found[key] = (row, within(row["model_ps"], row["ngspice_ps"], row["bound_pct"], row["bound_ps"]))
+    return found
+
+
+def worst_by_class(rows):
+    """The worst row of each arc class that has rows."""
+    classes = {}
+    for row in rows:
+        classes.setdefault(row["klass"], []).append(row)
+    return {klass: worst(group) for klass, group in sorted(classes.items())}
+
+
+def describe(row):
+    when = f" ({row['when']})" if row["when"] else ""
+    return (f"{row['quantity']} {row['edge']} {row['error_pct']:+.2f}% ({row['error_ps']:+.2f} ps) at "
+            f"{row['slew_ps']:.4g} ps and {row['load_ff']:.4g} fF, bound {row['bound_pct']:g}% or "
+            f"{row['bound_ps']:g} ps; {row['cell']} {row['pin']} to {row['output']}{when}")
