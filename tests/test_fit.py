@@ -272,3 +272,33 @@ def test_missing_or_empty_models_file_is_refused(tmp_path):
     path.write_text(",".join(fit.COLUMNS) + "\n")
     with pytest.raises(FitError, match="no model"):
         fit.read_models(path)
+
+
+# Fitting window
+
+def test_whole_window_fits_a_table_of_the_term_form():
+    worst = fit.window_errors(flavour_records()[:1], REFERENCE, None)
+    print({quantity: round(found[0], 4) for quantity, found in worst.items()})
+    assert sorted(worst) == ["delay", "slew"]
+    assert all(found[0] < 0.05 for found in worst.values())
+
+
+def test_plain_term_misses_a_bent_table():
+    records = flavour_records()[:1]
+    whole = fit.window_errors(records, REFERENCE, None)["delay"][0]
+    plain = fit.window_errors(records, REFERENCE, None, plain=True)["delay"]
+    print(f"bent term {whole:.3f}, plain term {plain[0]:.3f} at {plain[2]:g} ps and {plain[3]:g} fF")
+    assert plain[0] > 1 > whole
+
+
+def test_narrow_window_is_judged_beyond_its_slews():
+    records = flavour_records()[:1]
+    for arc in records[0]["timing"]:
+        for name in ("cell_rise", "cell_fall"):
+            arc[name] = [[value + 1e-4 * (slew - REFERENCE) ** 2 for value in row]
+                         for slew, row in zip(SLEWS, arc[name])]
+    narrow = fit.window_errors(records, REFERENCE, 40.0)["delay"]
+    whole = fit.window_errors(records, REFERENCE, None)["delay"]
+    print(f"up to 40 ps: {narrow[0]:.3f} at {narrow[2]:g} ps; whole table {whole[0]:.3f}")
+    assert narrow[2] > 40.0
+    assert narrow[0] > whole[0]

@@ -134,6 +134,20 @@ def command_models(args):
         print(f"worst playback error, {klass} arcs: {playback.describe(row)}")
 
 
+def command_windows(args):
+    print(f"{'term':6} {'fitted slews':>13} {'quantity':8} {'worst':>6}  where")
+    for flavour, cells in flow.by_flavour(args.cells).items():
+        records = models.written_records(args.build, args.corner, cells)
+        reference = flow.load_reference(args.build, args.corner, flavour)["reference_slew_ps"]
+        for plain in (True, False):
+            for largest in fit.WINDOWS:
+                found = fit.window_errors(records, reference, largest, plain)
+                for quantity, (ratio, label, slew, load) in sorted(found.items()):
+                    window = "all" if largest is None else f"up to {largest:g} ps"
+                    print(f"{'plain' if plain else 'bent':6} {window:>13} {quantity:8} {ratio:6.2f}  "
+                          f"{label} at {slew:.4g} ps and {load:.4g} fF")
+
+
 def command_build(args):
     require_tools()
     command_cells(args)
@@ -152,6 +166,7 @@ def main(argv=None):
                             ("merge", command_merge, "merge written cells into one library a flavour"),
                             ("build", command_build, "characterise and merge"),
                             ("models", command_models, "fit the models and play them back in ngspice"),
+                            ("windows", command_windows, "compare fitting windows on the written tables"),
                             ("timestep", command_timestep, "compare largest timesteps against 0.2 ps")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))

@@ -21,6 +21,8 @@ CLASS_BOUNDS = {"inverting": (10.0, 4.0)}
 # The fit raises each error over its bound to this power, which brings it close to minimax
 RESIDUAL_POWER = 4
 MAX_EVALUATIONS = 20000
+# Candidate fitting windows by their largest slew in ps, None for the whole table
+WINDOWS = (40.0, 80.0, None)
 EDGES = ("rise", "fall")
 REFERENCE_CELL = "INVx1_ASAP7_75t_{flavour}"
 
@@ -107,11 +109,12 @@ def fit_line(loads, values, label):
     return params["intercept"].value, params["slope"].value
 
 
-def fit_surface(slews, loads, table, reference, label, hold_line):
+def fit_surface(slews, loads, table, reference, label, hold_line, plain=False):
     """Line in load at the reference slew plus the slew term, over the whole table.
 
     The line comes from the reference row alone. With hold_line it stays, else it is only the start
-    of a fit of line and term together. Returns (intercept, slope, term).
+    of a fit of line and term together. plain keeps the term a straight k x, as the plan first had it.
+    Returns (intercept, slope, term).
     """
     slew_grid, load_grid = np.meshgrid(np.asarray(slews, float), np.asarray(loads, float), indexing="ij")
     values = np.asarray(table, float)
@@ -127,10 +130,10 @@ def fit_surface(slews, loads, table, reference, label, hold_line):
     params.add("intercept", value=intercept, vary=not hold_line)
     params.add("resistance", value=slope, vary=not hold_line)
     params.add("slope", value=0.2)
-    params.add("bend", value=0.01, min=0)
-    params.add("bend_load", value=0.5, min=0)
-    params.add("power", value=1.0, min=0)
-    params.add("fade", value=0.01, min=0)
+    params.add("bend", value=0.0 if plain else 0.01, min=0, vary=not plain)
+    params.add("bend_load", value=0.5, min=0, vary=not plain)
+    params.add("power", value=1.0, min=0, vary=not plain)
+    params.add("fade", value=0.0 if plain else 0.01, min=0, vary=not plain)
 
     def term(p):
         return Term(p["slope"].value, p["bend"].value, p["bend_load"].value, p["power"].value, p["fade"].value)
@@ -290,6 +293,35 @@ def fit_records(records, reference_ps, flavour, time_ps=1.0, cap_ff=1.0):
         for timing in record["timing"]:
             models += fit_arc(record, timing, reference_ps, time_ps, cap_ff)
     return add_effort(models, tau(models, flavour))
+
+
+# Fitting window
+
+def window_errors(records, reference_ps, largest_slew, plain=False, time_ps=1.0, cap_ff=1.0):
+    """Fit each table on its slews up to largest_slew (None for all) and judge it on every point.
+
+    Returns, for delay and for slew, the worst error over the arc bound and where it lies.
+    """
+    worst = {}
+    for record in records:
+        for timing in record["timing"]:
+            slews = np.asarray(timing["index_1"], float) * time_ps
+            loads = np.asarray(timing["index_2"], float) * cap_ff
+            kept = slews <= (np.inf if largest_slew is None else largest_slew * (1 + 1e-9))
+            for quantity, pattern, hold in (("delay", "cell_{}", True), ("slew", "{}_transition", False)):
+                for edge in EDGES:
+                    table = np.asarray(timing[pattern.format(edge)], float) * time_ps
+                    label = f"{record['name']} {timing['related_pin']} {edge} {quantity}"
+                    intercept, slope, term = fit_surface(slews[kept], loads, table[kept], reference_ps, label,
+                                                         hold, plain)
+                    slew_grid, load_grid = np.meshgrid(slews, loads, indexing="ij")
+                    model = intercept + slope * load_grid + term.value(slew_grid - reference_ps, load_grid)
+                    ratio = np.abs(model - table) / np.maximum(np.abs(table) * BOUND_PCT / 100, BOUND_PS)
+                    index = np.unravel_index(np.argmax(ratio), ratio.shape)
+                    if ratio[index] > worst.get(quantity, (-1.0,))[0]:
+                        worst[quantity] = (float(ratio[index]), label, float(slews[index[0]]),
+                                           float(loads[index[1]]))
+    return worst
 
 
 # Models file
