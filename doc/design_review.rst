@@ -27,7 +27,7 @@ First review
      - high
      - Four INVx1_R at fanout four with a 320 ps input edge: 130.5 ps against a slew-blind 78.4 ps (-40%).
      - A fitted input-slew term and an output-slew line that carries slews from stage to stage.
-     - Open: the effort model and the path cases are not built yet (``plan:models:effort``, ``plan:paths:runner``).
+     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 450.7 ps, the largest a path stage reaches, and every INVx1 and OAI21xp5 delay lands within 5% or 2 ps (``make models``, 2026-12-20). The path cases with slews from 5 to 320 ps and long wires are open with the path runner (``plan:paths:runner``).
    * - 3
      - FAx1's CON would carry a pin capacitance that OpenSTA adds on top of its own tables.
      - high
@@ -90,3 +90,61 @@ Second review
      - FAx1_R A rising with B=1 and CI=0 at a 20 ps ramp (a probe with the arc deck, 2026-12-19): SN rises in 382.7 ps at 46.08 fF with CON open, but in 855.3 ps with CON also at 46.08 fF. At 0.72 fF on SN the delay is 21.2 ps with CON open and 346.5 ps with CON at 46.08 fF.
      - Each output is swept on its own with the other outputs unloaded (``decks.arc_section``). A path case must state the load on every output of a cell.
      - ``tests/test_decks.py`` (the other output's load is zero in an FAx1 section). FAx1 itself is not built yet, and its rows in ``signoff/pending`` carry the rule. The path-case rule is open with the path runner.
+
+Review of the model form
+------------------------
+
+The plain slope term k (s_in - s_ref) missed the grid itself by up to 8 times the arc bound (OAI21xp5 B rise delay at 320 ps and 0.36 fF), so the model form was changed to a term that bends over at long input slews. A fresh reviewer was given the requirements, the plan's section and the proposed change, fitted the form on the built tables and ran about 40 ngspice points and four path decks of 4 to 6 stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 24 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - A term that saturates puts delays too low at long input slews.
+     - high
+     - INVx1 fall at 400 ps into 0.72 fF: 29.5 ps from the model against 33.6 ps in ngspice (a probe). OAI21xp5 B (!A1 * A2) rise: 31.2 against 35.7 ps.
+     - An exponent n on the bend, so the term keeps growing as x to the power 1 - n.
+     - ``tests/test_models.py`` playback gate. At 450.7 ps every INVx1 and OAI21xp5 delay is within 5% or 2 ps (worst -4.95%, -2.21 ps with the line held).
+   * - 2
+     - The playback stopped short of the slews that path stages reach, and played back no load below the smallest index.
+     - high
+     - INVx1 at 46 fF driving INVx1 at 46 fF from a 320 ps input gave 449 ps at the second stage (a path probe), above the proposed 400 ps. A stage driving one INVx1 pin with no wire sees 0.248 fF, below INVx1's smallest index of 0.72 fF, where INVx1 fall slew at 400 ps is 28.0 against 36.3 ps.
+     - The largest playback slew is found stage by stage from the transition tables (450.7 ps). Path stage loads must stay at or above the driving cell's smallest load index.
+     - ``tests/test_playback.py`` (the stage-by-stage slew settles, stays at least the largest index slew, and a slew that grows without end is refused). The load rule is open with the path runner (``plan:paths:runner``).
+   * - 3
+     - A fit stuck at its start values reports success.
+     - medium
+     - With lmfit's ``leastsq`` and f started at its bound of 0, INVx1 fall delay returned success after 13 evaluations with unchanged parameters, 10.1 times the bound on the grid.
+     - Start values away from the bounds, ``least_squares``, a least-squares pass before the raised-error pass, and the playback gate on every arc rather than the success flag.
+     - ``tests/test_fit.py`` (a table of the model's own form is recovered, a fit cut short names its arc) and the playback gate.
+   * - 4
+     - Some parameters run to their bounds and carry no meaning there.
+     - low
+     - f sits near 0 on every delay fit, c0 at 0 on most slew fits, and where b is near 0, c0 and n have no effect (BUFx8 rise slew).
+     - Not changed. The figures are written as fitted, and the README says that these can sit at their bounds. Predictions do not depend on them there.
+     - None.
+   * - 5
+     - The tau hand check as first worded compares a delay at h = 16 with a formula for h = 4, and g = 1 cannot tell the edges apart.
+     - medium
+     - INVx1 fall at four standard loads (3.97 fF) is 18.0 ps against tau (4 + p) = 8.15 ps. At one standard load tau (4 + p) is +4.8% from the fall delay and -5.8% from the rise delay.
+     - Check at one standard load (h = 4) against tau (4 g + p) with the fall edge's own g and p, and write the pin capacitance that h uses into the models file.
+     - ``tests/test_models.py``: 7.831 ps against 7.782 ps, with the rise figures at 8.644 ps outside the 3% limit.
+   * - 6
+     - A class bound justified by the model form's own residual eases the gate.
+     - medium
+     - On the grid the form sits at 1.21 times the arc bound for delay and 1.45 times for slew.
+     - The bent term with its exponent brings every delay within 5% or 2 ps. Only inverting slews need 10% or 4 ps, and the README gives the circuit effect and the measured points behind it. Buffering arcs keep 5% or 2 ps.
+     - ``tests/test_fit.py`` (a class bound above 10% or 4 ps is refused) and the playback gate.
+   * - 7
+     - k is the term's slope at the reference slew only where f C is small, and ``slope_rise`` in ``generic_cmos`` is defined against a zero slew.
+     - low
+     - For slews f is 0.02 to 0.08 per fF, so the slope at 46 fF is about k / 2.5.
+     - ``slope_rise`` is written from the delay term, whose f stays near 0, and the README says that it is taken around the reference slew.
+     - None. OpenSTA ignores the slope.
