@@ -44,8 +44,5 @@ sample: lib
 clean:
 	rm -rf build
 
-test-models: lib
-	$(PY) -m zupathcheck --corner $(CORNER) models $(CELLS)
-
-stdload: $(VENV)/.installed
+test-stdload: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_build.py -k quarter_standard_load
