@@ -210,13 +210,14 @@ One test case is a listed miss, which is reported as `xfailed` and does not fail
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-19) took 5.1 minutes:
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step, and the models step prints the worst playback error of each arc class. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at the commit that restored `make test-stdload`) took 8.3 minutes:
 
 | step | minutes |
 |---|---|
 | install | 0.1 |
-| environment | 0.8 |
-| characterise sample | 3.5 |
-| tests | 0.2 |
+| environment | 0.9 |
+| characterise sample | 3.4 |
+| fits and playback | 2.3 |
+| tests | 1.0 |
 | unmet figures | 0.0 |
-| signoff sample (with both faults) | 0.5 |
+| signoff sample (with both faults) | 0.6 |
