@@ -141,9 +141,9 @@ def test_opensta_reads_the_linear_library_as_intrinsic_plus_resistance_times_loa
     arrivals = sta_arrivals(library, cell, 20.0, load, tmp_path)
     for edge in ("rise", "fall"):
         m = model(cell, "A", "", edge)
-        by_hand = m.intrinsic_ps + m.resistance_kohm * load
-        print(f"{edge}: OpenSTA {arrivals[edge]:.4f} ps, intrinsic plus resistance times load {by_hand:.4f} ps")
-        assert arrivals[edge] == pytest.approx(by_hand, abs=0.001)
+        formula = m.intrinsic_ps + m.resistance_kohm * load
+        print(f"{edge}: OpenSTA {arrivals[edge]:.4f} ps, intrinsic plus resistance times load {formula:.4f} ps")
+        assert arrivals[edge] == pytest.approx(formula, abs=0.001)
         other = model(cell, "A", "", "fall" if edge == "rise" else "rise")
         assert arrivals[edge] != pytest.approx(other.intrinsic_ps + other.resistance_kohm * load, abs=0.05)
 
@@ -190,11 +190,11 @@ def test_g_of_oai21_input_b_against_two_direct_delays():
     loads = (2.0, 6.0)
     low, high = direct(cell, "B", when, [(fall.reference_slew_ps, load) for load in loads])
     effort = (loads[1] - loads[0]) / fall.pin_cap_ff
-    by_hand = (high["cell_fall"] - low["cell_fall"]) / effort / fall.tau_ps
-    print(f"OAI21xp5 B ({when}) fall: g by hand {by_hand:.4f}, fitted {fall.g:.4f}, rise {rise.g:.4f}")
-    assert within_pct(fall.g, by_hand, HAND_PCT)
-    assert not within_pct(rise.g, by_hand, HAND_PCT)
-    assert not within_pct(2 * fall.g, by_hand, HAND_PCT)
+    direct_value = (high["cell_fall"] - low["cell_fall"]) / effort / fall.tau_ps
+    print(f"OAI21xp5 B ({when}) fall: g from direct runs {direct_value:.4f}, fitted {fall.g:.4f}, rise {rise.g:.4f}")
+    assert within_pct(fall.g, direct_value, HAND_PCT)
+    assert not within_pct(rise.g, direct_value, HAND_PCT)
+    assert not within_pct(2 * fall.g, direct_value, HAND_PCT)
 
 
 def test_resistance_against_two_direct_runs():
@@ -202,12 +202,12 @@ def test_resistance_against_two_direct_runs():
     fall, rise = model(cell, "A", "", "fall"), model(cell, "A", "", "rise")
     loads = (3.0, 9.0)
     low, high = direct(cell, "A", "", [(fall.reference_slew_ps, load) for load in loads])
-    by_hand = (high["cell_fall"] - low["cell_fall"]) / (loads[1] - loads[0])
-    print(f"INVx1 fall_resistance: by hand {by_hand:.4f} kohm, fitted {fall.resistance_kohm:.4f} kohm, "
+    direct_value = (high["cell_fall"] - low["cell_fall"]) / (loads[1] - loads[0])
+    print(f"INVx1 fall_resistance: from direct runs {direct_value:.4f} kohm, fitted {fall.resistance_kohm:.4f} kohm, "
           f"rise_resistance {rise.resistance_kohm:.4f} kohm")
-    assert within_pct(fall.resistance_kohm, by_hand, HAND_PCT)
-    assert not within_pct(rise.resistance_kohm, by_hand, HAND_PCT)
-    assert not within_pct(2 * fall.resistance_kohm, by_hand, HAND_PCT)
+    assert within_pct(fall.resistance_kohm, direct_value, HAND_PCT)
+    assert not within_pct(rise.resistance_kohm, direct_value, HAND_PCT)
+    assert not within_pct(2 * fall.resistance_kohm, direct_value, HAND_PCT)
 
 
 def slope_check():
@@ -217,22 +217,22 @@ def slope_check():
     load = 2.0
     slews = (fall.reference_slew_ps, fall.reference_slew_ps + SLOPE_STEP_PS)
     first, second = direct(cell, "B", when, [(slew, load) for slew in slews])
-    by_hand = (second["cell_fall"] - first["cell_fall"]) / SLOPE_STEP_PS
+    direct_value = (second["cell_fall"] - first["cell_fall"]) / SLOPE_STEP_PS
     fitted = float(fall.delay(slews[1], load) - fall.delay(slews[0], load)) / SLOPE_STEP_PS
     swapped = float(rise.delay(slews[1], load) - rise.delay(slews[0], load)) / SLOPE_STEP_PS
-    print(f"OAI21xp5 B ({when}) fall slope over {SLOPE_STEP_PS:g} ps: by hand {by_hand:.4f}, model {fitted:.4f} "
+    print(f"OAI21xp5 B ({when}) fall slope over {SLOPE_STEP_PS:g} ps: from direct runs {direct_value:.4f}, model {fitted:.4f} "
           f"(k = {fall.slope:.4f}), rise {swapped:.4f}")
-    return by_hand, fitted, swapped
+    return direct_value, fitted, swapped
 
 
 @pytest.mark.xfail(strict=True, reason=SLOPE_MISS)
 def test_slope_term_against_two_direct_runs_at_two_slews():
-    by_hand, fitted, _ = slope_check()
-    assert within_pct(fitted, by_hand, SLOPE_PCT)
+    direct_value, fitted, _ = slope_check()
+    assert within_pct(fitted, direct_value, SLOPE_PCT)
 
 
 def test_slope_term_tells_a_swapped_edge_and_a_factor_of_two():
-    by_hand, fitted, swapped = slope_check()
-    error = abs(fitted - by_hand)
-    assert abs(swapped - by_hand) > 3 * error
-    assert abs(2 * fitted - by_hand) > 3 * error
+    direct_value, fitted, swapped = slope_check()
+    error = abs(fitted - direct_value)
+    assert abs(swapped - direct_value) > 3 * error
+    assert abs(2 * fitted - direct_value) > 3 * error

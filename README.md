@@ -156,7 +156,7 @@ The linear library holds `intrinsic_rise`, `rise_resistance` and `slope_rise` (k
 
 One point of each reported figure is checked against a second simulation in `tests/test_models.py`:
 
-| figure | second simulation | fitted | by hand | other edge |
+| figure | second simulation | fitted | from the direct runs | other edge |
 |---|---|---|---|---|
 | tau | INVx1 fall delay at h = 4 (one standard load) against tau (4 g + p) | 7.831 ps | 7.782 ps | 8.644 ps |
 | g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2476 | 1.2478 | 1.0889 |
