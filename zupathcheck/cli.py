@@ -128,7 +128,7 @@ def command_models(args):
               f"{models.linear_path(args.build, args.corner, flavour)}")
         for row in left_out.values():
             print(f"left out of the models: {playback.describe(row)}")
-    print(f"fitted and played back {len({(r['cell'], r['pin'], r['when']) for r in rows})} arcs at "
+    print(f"fitted and played back {len({(r['cell'], r['pin'], r['output'], r['when']) for r in rows})} arcs at "
           f"{len(rows) // 4} points in {(time.time() - started) / 60:.1f} min")
     for klass, row in playback.worst_by_class(rows).items():
         print(f"worst playback error, {klass} arcs: {playback.describe(row)}")

@@ -9,6 +9,7 @@ import lmfit
 import numpy as np
 
 from . import logic
+from .characterise import REFERENCE_CELL
 
 # Arc bound, and the widest that a class bound may be
 BOUND_PCT = 5.0
@@ -24,7 +25,6 @@ MAX_EVALUATIONS = 20000
 # Candidate fitting windows by their largest slew in ps, None for the whole table
 WINDOWS = (40.0, 80.0, None)
 EDGES = ("rise", "fall")
-REFERENCE_CELL = "INVx1_ASAP7_75t_{flavour}"
 
 
 class FitError(Exception):

@@ -92,10 +92,13 @@ def templates_text(cells):
     return text
 
 
+def _header_body(header):
+    return "\n".join("  " + line.strip() if line.strip() else "" for line in header.strip("\n").splitlines())
+
+
 def library_text(name, header, cells, cell_texts):
     """A whole library: the kit's header facts, the table templates, then each cell as written."""
-    body = "\n".join("  " + line.strip() if line.strip() else "" for line in header.strip("\n").splitlines())
-    return f"library ({name}) {{\n{body}\n" + templates_text(cells) + "".join(cell_texts) + "}\n"
+    return f"library ({name}) {{\n{_header_body(header)}\n" + templates_text(cells) + "".join(cell_texts) + "}\n"
 
 
 # Read-back
@@ -243,8 +246,7 @@ def linear_cell_text(cell, arcs):
 
 
 def linear_library_text(name, header, cell_texts):
-    body = "\n".join("  " + line.strip() if line.strip() else "" for line in header.strip("\n").splitlines())
-    return f"library ({name}) {{\n{body}\n" + "".join(cell_texts) + "}\n"
+    return f"library ({name}) {{\n{_header_body(header)}\n" + "".join(cell_texts) + "}\n"
 
 
 def check_linear_library(text, cells):

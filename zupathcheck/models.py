@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from . import characterise as flow
-from . import fit, kit, liberty, playback
+from . import fit, liberty, playback
 
 LEFT_OUT_COLUMNS = ("cell", "pin", "output", "when", "quantity", "edge", "error_pct", "error_ps", "slew_ps",
                     "load_ff", "bound_pct", "bound_ps")
@@ -43,7 +43,7 @@ def arc_of(logic_, timing):
 
 def linear_arcs(record, models, scales):
     """Linear figures of each modelled arc of one cell, in library units."""
-    time_ps, cap_ff, kohm = scales
+    time_ps, kohm = scales
     found = {}
     for model in models:
         if model.cell != record["name"]:
@@ -58,13 +58,12 @@ def linear_arcs(record, models, scales):
 
 def write_linear(build, corner, flavour, facts, records, models):
     time_ps = facts.time_scale / flow.PICO
-    cap_ff = facts.cap_scale / flow.FEMTO
     # Library resistance unit in kilohm, since ps over fF is a kilohm
     kohm = facts.resistance_scale / 1e3
     cells = {}
     texts = []
     for record in records:
-        arcs = linear_arcs(record, models, (time_ps, cap_ff, kohm))
+        arcs = linear_arcs(record, models, (time_ps, kohm))
         if arcs:
             cells[record["name"]] = arcs
             texts.append(liberty.linear_cell_text(record, arcs))

@@ -12,7 +12,6 @@ REACH_ROUNDS = 20
 REACH_SETTLED = 0.005
 COLUMNS = ("cell", "pin", "output", "when", "edge", "klass", "quantity", "slew_ps", "load_ff", "model_ps",
            "ngspice_ps", "error_ps", "error_pct", "bound_pct", "bound_ps", "ratio")
-QUANTITIES = ("delay", "slew")
 
 
 def reach(records, rounds=REACH_ROUNDS):
