@@ -201,22 +201,22 @@ class EdgeModel:
         return Term(self.slew_slope, self.slew_bend_ff_per_ps, self.slew_bend_load_ff, self.slew_bend_power,
                     self.slew_fade_per_ff)
 
+    def _surface(self, line, term, slew_ps, load_ff):
+        load = np.asarray(load_ff, float)
+        return line(load) + term.value(np.asarray(slew_ps, float) - self.reference_slew_ps, load)
+
     def delay(self, slew_ps, load_ff):
-        term = self.delay_term
-        return (self.intrinsic_ps + self.resistance_kohm * np.asarray(load_ff, float)
-                + term.value(np.asarray(slew_ps, float) - self.reference_slew_ps, load_ff))
+        return self._surface(lambda load: self.intrinsic_ps + self.resistance_kohm * load, self.delay_term,
+                             slew_ps, load_ff)
 
     def slew(self, slew_ps, load_ff):
-        term = self.slew_term
-        return (self.slew_intercept_ps + self.slew_resistance_kohm * np.asarray(load_ff, float)
-                + term.value(np.asarray(slew_ps, float) - self.reference_slew_ps, load_ff))
+        return self._surface(lambda load: self.slew_intercept_ps + self.slew_resistance_kohm * load,
+                             self.slew_term, slew_ps, load_ff)
 
     def effort_delay(self, slew_ps, load_ff):
         """tau (g h + p) plus the slew term, which equals delay() once g and p are set."""
-        h = np.asarray(load_ff, float) / self.pin_cap_ff
-        term = self.delay_term
-        return (self.tau_ps * (self.g * h + self.p)
-                + term.value(np.asarray(slew_ps, float) - self.reference_slew_ps, load_ff))
+        return self._surface(lambda load: self.tau_ps * (self.g * load / self.pin_cap_ff + self.p),
+                             self.delay_term, slew_ps, load_ff)
 
 
 COLUMNS = tuple(f.name for f in fields(EdgeModel))
