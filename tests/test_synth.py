@@ -13,14 +13,20 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 MAP_SCRIPT = ROOT / "synth" / "map.sh"
+PROVE_SCRIPT = ROOT / "synth" / "prove.sh"
 LIBRARY_ROOT = ROOT / "build" / "lib"
 SYNTH_ROOT = ROOT / "build" / "synth"
+VERILOG_ROOT = ROOT / "build" / "verilog"
 NETLIST_NAME = "small_mapped.v"
 LOG_NAME = "yosys.log"
 MAPPING_SUFFIX = "_abc.lib"
 TIED_SUFFIX = "_TIED"
 TIED_INSTANCE_PREFIX = "tied_nand_"
 TIME_LIMIT = 20
+PROOF_LOG_NAME = "prove.log"
+PROOF_TIME_LIMIT = 60
+PROOF_SUCCESS = "SAT proof finished - no model found: SUCCESS!"
+PROOF_FAILURE = "SAT proof finished - model found: FAIL!"
 
 # Print this ABC warning but do not count it, because scorr gives it for any design without registers
 IGNORED_WARNINGS = (re.compile(r"ABC: Warning: The network is combinational"),)
@@ -46,6 +52,7 @@ ABC_RESULT_PATTERN = re.compile(r"^ABC RESULTS:\s+(\S+) cells:\s+(\d+)\s*$", re.
 CELL_PATTERN = re.compile(r'\bcell\s*\(\s*"?([^"\s)]+)"?\s*\)')
 STAT_CELLS_PATTERN = re.compile(r"^\s*(\d+)\s+(?:[\d.]+\s+)?cells\s*$", re.MULTILINE)
 WARNING_PATTERN = re.compile(r"(?<![\w/.-])warnings?\b", re.IGNORECASE)
+MODULE_READ_PATTERN = re.compile(r"^Generating RTLIL representation for module `\\(\S+)'", re.MULTILINE)
 
 MADE_UP_CELLS = {
     "INVx1_ASAP7_75t_R": (["A"], {"Y": "!A"}, 0.044),
@@ -71,6 +78,15 @@ class MapResult:
         return self.out_dir / (self.library.stem + MAPPING_SUFFIX)
 
 
+@dataclass
+class ProofResult:
+    netlist: Path
+    returncode: int | None
+    output: str
+    log: str
+    seconds: float
+
+
 def nldm_libraries():
     """Return every NLDM library under build/lib, leaving out generic_cmos ones."""
     found = sorted(LIBRARY_ROOT.glob("*/*.lib"))
@@ -89,9 +105,17 @@ def map_design(library, out_dir, time_limit=TIME_LIMIT):
     netlist_path.unlink(missing_ok=True)
     log_path.unlink(missing_ok=True)
 
+    returncode, output, seconds = run_script([MAP_SCRIPT, library, out_dir], time_limit)
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    netlist = netlist_path.read_text(errors="replace") if netlist_path.exists() else None
+    return MapResult(library, out_dir, returncode, output, log, netlist, seconds)
+
+
+def run_script(command, time_limit):
+    """Run a shell script and return its status (None after a time-out), output and run time."""
     start = time.monotonic()
     process = subprocess.Popen(
-        ["sh", str(MAP_SCRIPT), str(library), str(out_dir)],
+        ["sh", *(str(part) for part in command)],
         stdin=subprocess.DEVNULL,
         env={**os.environ, "PYTHON": sys.executable},
         stdout=subprocess.PIPE,
@@ -108,11 +132,19 @@ def map_design(library, out_dir, time_limit=TIME_LIMIT):
         output, _ = process.communicate()
         output += f"\nstopped after {time_limit} s\n"
         returncode = None
-    seconds = time.monotonic() - start
+    return returncode, output, time.monotonic() - start
 
+
+def prove_design(netlist, verilog_dir, out_dir, time_limit=PROOF_TIME_LIMIT):
+    """Run synth/prove.sh on one mapped netlist and collect its log."""
+    netlist = Path(netlist).resolve()
+    out_dir = Path(out_dir).resolve()
+    log_path = out_dir / PROOF_LOG_NAME
+    log_path.unlink(missing_ok=True)
+
+    returncode, output, seconds = run_script([PROVE_SCRIPT, netlist, Path(verilog_dir).resolve(), out_dir], time_limit)
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    netlist = netlist_path.read_text(errors="replace") if netlist_path.exists() else None
-    return MapResult(library, out_dir, returncode, output, log, netlist, seconds)
+    return ProofResult(netlist, returncode, output, log, seconds)
 
 
 def library_cells(text):
@@ -262,6 +294,54 @@ def check_tied_replacement(result, library):
     if oai21_count != expected:
         problems.append(f"netlist has {oai21_count} {oai21}, ABC placed {expected} with the tied ones")
     return problems
+
+
+def check_proof(result):
+    """Return the problems found in one proof run, an empty list when the proof holds."""
+    problems = []
+    if result.returncode is None:
+        problems.append(f"prove.sh did not finish within {PROOF_TIME_LIMIT} s")
+    elif result.returncode != 0:
+        problems.append(f"prove.sh exited with status {result.returncode}")
+        problems.extend(
+            line.strip()
+            for line in dict.fromkeys(result.output.splitlines())
+            if "ERROR" in line or (line.startswith("prove.sh:") and "proving" not in line)
+        )
+    if PROOF_SUCCESS not in result.log:
+        problems.append(f"no successful SAT proof in {PROOF_LOG_NAME}")
+    return problems
+
+
+def report_proof(result, problems):
+    print(f"proof of {result.netlist.name} in {result.seconds:.1f} s, status {result.returncode}")
+    for line in result.output.splitlines():
+        print(f"  {line}")
+    for problem in problems:
+        print(f"  problem: {problem}")
+
+
+def first_library():
+    libraries = nldm_libraries()
+    if not libraries:
+        pytest.fail(f"no NLDM library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
+    return libraries[0]
+
+
+def mapped_netlist(out_dir):
+    """Map the design onto the first built library and return the netlist path and its cell types."""
+    result = map_design(first_library(), out_dir)
+    assert result.returncode == 0 and result.netlist is not None, result.output
+    return out_dir / NETLIST_NAME, sorted(set(netlist_cells(result.netlist)))
+
+
+def copy_cell_modules(folder):
+    modules = sorted(VERILOG_ROOT.glob("*.v"))
+    assert modules, f"no cell modules under {VERILOG_ROOT.relative_to(ROOT)}, run make first"
+    folder.mkdir(parents=True)
+    for module in modules:
+        (folder / module.name).write_text(module.read_text())
+    return folder
 
 
 def report(result, problems):
@@ -433,3 +513,89 @@ def test_foreign_and_internal_cells_are_reported(tmp_path):
     assert any("INVx1_nokit" in problem for problem in problems)
     assert any("$_AND_" in problem for problem in problems)
     assert len(problems) == 2
+
+
+@pytest.mark.parametrize(
+    "library",
+    nldm_libraries() or [None],
+    ids=lambda path: f"{path.parent.name}/{path.name}" if path else "no-library",
+)
+def test_mapped_design_equals_source(library):
+    if library is None:
+        pytest.fail(f"no NLDM library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
+    out_dir = SYNTH_ROOT / library.parent.name / library.stem
+    mapping = map_design(library, out_dir)
+    assert mapping.returncode == 0 and mapping.netlist is not None, mapping.output
+    result = prove_design(out_dir / NETLIST_NAME, VERILOG_ROOT, out_dir)
+    problems = check_proof(result)
+
+    # Compare the cell modules read with the cells used
+    read = set(MODULE_READ_PATTERN.findall(result.log)) - {"small_logic"}
+    used = set(netlist_cells(mapping.netlist))
+    if read != used:
+        problems.append(f"cell modules read {sorted(read)}, cells used {sorted(used)}")
+    report_proof(result, problems)
+    assert not problems, "\n".join(problems)
+
+
+def test_wrong_cell_function_fails(tmp_path):
+    netlist, cells = mapped_netlist(tmp_path / "out")
+    verilog_dir = copy_cell_modules(tmp_path / "verilog")
+
+    # Swap AND for OR in the OAI21 function
+    oai21 = [cell for cell in cells if cell.startswith("OAI21")]
+    assert oai21, f"the mapped netlist uses no OAI21 cell: {cells}"
+    module = verilog_dir / f"{oai21[0]}.v"
+    text = module.read_text()
+    planted = re.sub(r"(assign\s+Y\s*=[^;]*?)&", r"\1|", text, count=1)
+    assert planted != text, f"no & in the assign of {module.name}"
+    module.write_text(planted)
+
+    result = prove_design(netlist, verilog_dir, tmp_path / "proof")
+    problems = check_proof(result)
+    report_proof(result, problems)
+    assert result.returncode not in (0, None)
+    assert PROOF_FAILURE in result.log
+    assert "differs from" in result.output
+
+
+def test_cell_without_module_fails(tmp_path):
+    netlist, cells = mapped_netlist(tmp_path / "out")
+    verilog_dir = copy_cell_modules(tmp_path / "verilog")
+    (verilog_dir / f"{cells[0]}.v").unlink()
+
+    result = prove_design(netlist, verilog_dir, tmp_path / "proof")
+    problems = check_proof(result)
+    report_proof(result, problems)
+    assert result.returncode not in (0, None)
+    assert f"no Verilog module for cell {cells[0]}" in result.output
+    assert PROOF_SUCCESS not in result.log
+
+
+def test_garbled_netlist_fails(tmp_path):
+    netlist, _ = mapped_netlist(tmp_path / "out")
+
+    # Drop the closing bracket of the first instance
+    text = netlist.read_text()
+    garbled = text.replace("\n  );\n", "\n", 1)
+    assert garbled != text
+    netlist.write_text(garbled)
+
+    result = prove_design(netlist, VERILOG_ROOT, tmp_path / "proof")
+    problems = check_proof(result)
+    report_proof(result, problems)
+    assert result.returncode not in (0, None)
+    assert "syntax error" in result.output
+    assert PROOF_SUCCESS not in result.log
+
+
+def test_netlist_with_own_cell_module_fails(tmp_path):
+    netlist, cells = mapped_netlist(tmp_path / "out")
+    module = (VERILOG_ROOT / f"{cells[0]}.v").read_text()
+    netlist.write_text(netlist.read_text() + module)
+
+    result = prove_design(netlist, VERILOG_ROOT, tmp_path / "proof")
+    problems = check_proof(result)
+    report_proof(result, problems)
+    assert result.returncode not in (0, None)
+    assert "no other module" in result.output

@@ -38,6 +38,39 @@ A second test maps each library again and checks the tied NAND2 cells. No instan
 
 The test fails when no library has been built. Run `make` first.
 
+## Proving the mapped netlist
+
+You prove that a mapped netlist has the function of `small.v` with `prove.sh`, giving the netlist, the folder of cell modules written by the kit and an output folder:
+
+```sh
+synth/prove.sh build/synth/tt/zupathcheck_asap7_R_tt/small_mapped.v build/verilog build/synth/tt/zupathcheck_asap7_R_tt
+```
+
+Every cell instance takes its function from the continuous `assign` in `<cell>.v` in the cell module folder, and only the cells that the netlist uses are read. Yosys reads `small.v` as the gold module and the netlist as the gate module, and `hierarchy -check -libdir` reads the cell modules. Both modules are then flattened and checked with `check -assert`. `miter -equiv -flatten -make_assert` builds a miter from them and `sat -verify -prove-asserts` proves it for every input value. The design is combinational, so this proof is complete. The full Yosys log is written to `prove.log` in the output folder, and the script exits with status 0 only when the log reports "SAT proof finished - no model found: SUCCESS!".
+
+The cell modules are read without `-specify`, so their `specify` blocks are skipped. With `-specify` Yosys turns the timing paths into `$specify2` cells, for which `sat` has no model. Yosys is run with `-e '.'`, which makes every warning an error, because an implicitly declared wire or a skipped construct in a cell module could change its function unnoticed. Note that `hierarchy -libdir` keeps quotes as part of the folder name, so the folder is given unquoted and its path must not contain blanks or quotes.
+
+The proof fails, with a non-zero status and one of these messages, when:
+
+| Cause | Message from `prove.sh` |
+| --- | --- |
+| a used cell has no module in the folder | `no Verilog module for cell <cell> in <folder>` |
+| a cell function differs from the source | `<netlist> differs from <source>`, with the counterexample in `prove.log` |
+| the netlist defines a module besides `small_logic` | `<netlist> must define module small_logic and no other module` |
+| the netlist holds internal Yosys cells such as `$_AND_` | `<netlist> holds unmapped internal cells` |
+| a cell module stays a blackbox after flattening | `a cell module was not flattened, it may be a blackbox` |
+| the solver has no answer within 30 s | `the proof was not decided within 30 s` |
+| Yosys stops on a syntax error, a warning or a failed check | `yosys failed with status <N>`, after the Yosys error line |
+
+`tests/test_synth.py` maps the design onto every built NLDM library and proves each netlist against `build/verilog`. Each proof must succeed within 60 s, and the cell modules read must be the cells that the netlist uses. Four more tests work on temporary copies and must see the proof fail with its message:
+
+- the OAI21 module with the first `&` of its `assign` changed to `|`,
+- the module of a used cell removed,
+- the netlist with the closing bracket of its first instance removed,
+- the netlist with a copy of a cell module appended.
+
+These tests also fail when no library has been built.
+
 ## Cells that ABC needs
 
 ABC covers the design with single-output cells and must find a match for every two-input node. The library must therefore contain an inverter, a buffer and at least one two-input AND, NAND, OR or NOR cell (for example `NAND2xp33`). Complex cells such as `OAI21xp5` and `AOI22xp5` are used once the two-input cell is present. Without a two-input cell ABC stops with an assertion in `Nf_ManCutMatch`, and a library without an inverter or a buffer makes ABC crash.
