@@ -7,7 +7,7 @@ CORNER ?= tt
 CELLS ?= INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R
 FLAVOURS ?= R
 
-.PHONY: all lib models stdload cells merge test test-stdload signoff sample clean
+.PHONY: all lib models report stdload cells merge test test-stdload signoff sample clean
 
 all: lib
 
@@ -23,6 +23,9 @@ lib: $(VENV)/.installed
 models: lib
 	$(PY) -m zupathcheck --corner $(CORNER) models $(CELLS)
 
+report: models
+	$(PY) -m zupathcheck --corner $(CORNER) report
+
 stdload: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) stdload --flavour $(FLAVOURS)
 
@@ -32,7 +35,7 @@ cells: $(VENV)/.installed
 merge: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) merge $(CELLS)
 
-test: models
+test: report
 	$(PY) -m pytest -q
 
 signoff: lib

@@ -4,13 +4,14 @@ import argparse
 import csv
 import json
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
 
 from . import characterise as flow
-from . import fanout, fit, kit, liberty, models, playback
-from .cache import CacheError
+from . import fanout, fit, kit, liberty, models, paths, playback, report
+from .cache import CacheError, ngspice_version
 from .decks import DeckError
 from .grid import GridError
 from .logic import LogicError
@@ -30,14 +31,6 @@ def require_tools(names=TOOLS):
     kit.kit_roots()
 
 
-def library_name(flavour, corner):
-    return f"zupathcheck_asap7_{flavour}_{corner}"
-
-
-def library_path(build, flavour, corner):
-    return Path(build) / "lib" / corner / f"{library_name(flavour, corner)}.lib"
-
-
 def merge(build, corner, flavour, cells):
     """Merge the header facts and the written cells of one flavour and corner into one library."""
     build = Path(build)
@@ -50,11 +43,11 @@ def merge(build, corner, flavour, cells):
         raise SetupError(f"no written cell of flavour {flavour} at {corner} among {', '.join(cells)}")
     records = [json.loads((folder / f"{cell}.json").read_text()) for cell in present]
     texts = [(folder / f"{cell}.lib").read_text() for cell in present]
-    text = liberty.library_text(library_name(flavour, corner), facts.header_text, records, texts)
+    text = liberty.library_text(models.library_name(flavour, corner), facts.header_text, records, texts)
     problems = liberty.check_library(text, records)
     if problems:
         raise SetupError("merged library read-back: " + "; ".join(problems))
-    path = library_path(build, flavour, corner)
+    path = models.library_path(build, flavour, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     # Gather the reports of every written cell of the corner
@@ -148,6 +141,55 @@ def command_windows(args):
                           f"{label} at {slew:.4g} ps and {load:.4g} fF")
 
 
+def playback_rows(build, corner, flavours):
+    rows = []
+    for flavour in flavours:
+        path = models.playback_path(build, corner, flavour)
+        if not path.is_file():
+            raise SetupError(f"{path} is missing: run make models")
+        with open(path, newline="") as handle:
+            rows += list(csv.DictReader(handle))
+    return rows
+
+
+def command_report(args):
+    require_tools()
+    started = time.time()
+    cases = paths.read_cases(args.cases)
+    print(f"running {len(cases)} path cases from {args.cases}")
+    results = paths.run(args.build, args.corner, cases)
+    flavours = sorted({flavour for result in results for flavour in result["flavours"].split()})
+    bounds = paths.path_bounds(results, playback_rows(args.build, args.corner, flavours))
+    paths.apply_bounds(results, bounds)
+    sta = subprocess.run(["sta", "-version"], capture_output=True, text=True).stdout.strip()
+    run_line = (f"Made on {time.strftime('%Y-%m-%d')} by `python -m zupathcheck report` (make report) at "
+                f"{args.corner.upper()} from {len(cases)} cases in tests/cases, with {ngspice_version()} and "
+                f"OpenSTA {sta}.")
+    path = report.write(results, bounds, args.build, paths.PENDING, run_line)
+
+    # Print each path and the worst of each figure
+    for result in results:
+        figures = " ".join(f"{name} {result[f'{name}_pct']:+6.2f}%" if result[f"{name}_pct"] is not None
+                           else f"{name} blocked" for name in report.FIGURES)
+        print(f"{result['case']:20} ngspice {result['ngspice_ps']:8.2f} ps  {figures}"
+              + (f"  blocked by {result['blocked_by']}" if result["blocked_by"] else ""))
+    for klass, bound in bounds.items():
+        print(f"path bound of {klass} arcs: {bound['bound_pct']:.2f}% ({bound['playback_pct']:g}% played back, "
+              f"{bound['waveform_pct']:+.2f}% waveform at {bound['case']} stage {bound['stage']})")
+    unblocked = [result for result in results if not result["blocked_by"]]
+    for klass in bounds:
+        members = [result for result in unblocked if klass in result["classes"].split()]
+        for name in report.FIGURES:
+            worst = paths.worst(members, f"{name}_pct")
+            print(f"worst path with {klass} stages, {report.TITLES[name]}: {worst[f'{name}_pct']:+.2f}% "
+                  f"({worst['case']})")
+    print(f"wrote {path} in {(time.time() - started) / 60:.1f} min")
+    missed = paths.misses(results)
+    if missed:
+        raise paths.PathError("paths past their gate: " + "; ".join(
+            f"{case} {figure} {error:+.2f}% against {bound:.2f}%" for case, figure, error, bound in missed))
+
+
 def command_build(args):
     require_tools()
     command_cells(args)
@@ -171,11 +213,14 @@ def main(argv=None):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
         sub.set_defaults(run=run)
+    sub = commands.add_parser("report", help="run the path cases and write the correlation report")
+    sub.add_argument("--cases", type=Path, default=paths.CASE_FOLDER)
+    sub.set_defaults(run=command_report)
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (SetupError, kit.KitError, flow.CharacteriseError, flow.MeasureError, liberty.LibertyError,
-            CacheError, DeckError, GridError, LogicError, fit.FitError) as error:
+            CacheError, DeckError, GridError, LogicError, fit.FitError, paths.PathError) as error:
         print(f"zupathcheck: {error}", file=sys.stderr)
         return 1
     return 0

@@ -148,14 +148,14 @@ def output_edges(sense):
     return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
 
 
-def _delay_meas(name, pin, output, input_edge, output_edge, th, occurrence=1):
+def delay_meas(name, pin, output, input_edge, output_edge, th, occurrence=1):
     vin = th.vdd * (th.input_rise if input_edge == "rise" else th.input_fall)
     vout = th.vdd * (th.output_rise if output_edge == "rise" else th.output_fall)
     return (f"meas tran {name} trig v({node(pin)}) val={vin:.6g} {input_edge}={occurrence} "
             f"targ v({node(output)}) val={vout:.6g} {output_edge}={occurrence}")
 
 
-def _slew_meas(name, output, edge, th, occurrence=1):
+def slew_meas(name, output, edge, th, occurrence=1):
     if edge == "rise":
         low, high = th.slew_low_rise * th.vdd, th.slew_high_rise * th.vdd
         return (f"meas tran {name} trig v({node(output)}) val={low:.6g} rise={occurrence} "
@@ -208,10 +208,10 @@ def arc_section(sid, bench, arc, points, tstep, tmax):
             "alterparam tb=$tbs",
             "reset",
             f"tran {tstep:.6g} $tss 0 {tmax:.6g}",
-            _delay_meas("dfirst", arc.pin, arc.output, "rise", first_edge, th),
-            _slew_meas("sfirst", arc.output, first_edge, th),
-            _delay_meas("dsecond", arc.pin, arc.output, "fall", second_edge, th),
-            _slew_meas("ssecond", arc.output, second_edge, th),
+            delay_meas("dfirst", arc.pin, arc.output, "rise", first_edge, th),
+            slew_meas("sfirst", arc.output, first_edge, th),
+            delay_meas("dsecond", arc.pin, arc.output, "fall", second_edge, th),
+            slew_meas("ssecond", arc.output, second_edge, th),
             f"meas tran vfirst find v({node(arc.output)}) at=$tbs",
             f"meas tran vsecond find v({node(arc.output)}) at=$tes",
             f"meas tran vstart find v({node(arc.output)}) at={EDGE_START:.6g}",
@@ -290,7 +290,7 @@ def stdload_section(sid, bench, slew, cstd, window, tstep, tmax):
     body = [line.replace("{TSTEP}", f"{tstep:.6g}").replace("{TMAX}", f"{tmax:.6g}") for line in body]
     echo = body.pop()
     lines += body
-    lines.append(_slew_meas("srise", "yref", "rise", th))
-    lines.append(_slew_meas("sfall", "yref", "fall", th))
+    lines.append(slew_meas("srise", "yref", "rise", th))
+    lines.append(slew_meas("sfall", "yref", "fall", th))
     lines.append(echo.replace('" >> results.csv', ',$&srise,$&sfall" >> results.csv'))
     return "\n".join(lines)

@@ -514,6 +514,11 @@ def _find_cell(files: dict[str, Path], cell: str) -> tuple[Path, str]:
     return path, text[start:end]
 
 
+def shipped_file(flow_home, flavour, corner, cell) -> Path:
+    """The shipped library file of the flavour and corner that holds the cell."""
+    return _find_cell(library_files(flow_home, flavour, corner), cell_name(cell, flavour))[0]
+
+
 def _axis(table, template, key: str, where: str) -> tuple[float, ...]:
     values = table.get_attributes(key)
     if not values and template is not None:

@@ -10,6 +10,14 @@ LEFT_OUT_COLUMNS = ("cell", "pin", "output", "when", "quantity", "edge", "error_
                     "load_ff", "bound_pct", "bound_ps")
 
 
+def library_name(flavour, corner):
+    return f"zupathcheck_asap7_{flavour}_{corner}"
+
+
+def library_path(build, flavour, corner):
+    return Path(build) / "lib" / corner / f"{library_name(flavour, corner)}.lib"
+
+
 def models_path(build, corner, flavour):
     return Path(build) / "models" / corner / f"{flavour}.csv"
 

@@ -1,0 +1,46 @@
+# Six INVx1 at fanout four with no wire, the case of design-review finding 4
+name = "fo4_inverters"
+input_slew_ps = 10.0
+input_edge = "rise"
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]

@@ -1,0 +1,420 @@
+# Path cases, runner and gates
+
+import csv
+import math
+from pathlib import Path
+
+import pytest
+
+from zupathcheck import fit, grid, measure, paths, report
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+REPORT = BUILD / "report"
+
+CASE = """
+name = "{name}"
+input_slew_ps = 20.0
+input_edge = "rise"
+{stages}
+"""
+INVERTER = """
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {{}}
+wire_ff = 1.0
+fanout = [{fanout}]
+"""
+ONE = '{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}'
+
+
+def case_text(count, name="probe", last_fanout=ONE):
+    stages = [INVERTER.format(fanout="") for _ in range(count - 1)] + [INVERTER.format(fanout=last_fanout)]
+    return CASE.format(name=name, stages="".join(stages))
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return paths.Cells(BUILD, "tt").load(["INVx1_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R"])
+
+
+def replaced(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+# Case files
+
+@pytest.mark.parametrize("count", [4, 8])
+def test_stage_counts_at_the_limits_are_read(count):
+    assert len(paths.parse_case(case_text(count), "probe").stages) == count
+
+
+@pytest.mark.parametrize("count", [3, 9])
+def test_stage_counts_past_the_limits_are_rejected(count):
+    with pytest.raises(paths.PathError, match=f"case probe: {count} stages"):
+        paths.parse_case(case_text(count), "probe")
+
+
+def test_garbled_case_is_rejected():
+    with pytest.raises(paths.PathError, match="case probe: not readable TOML"):
+        paths.parse_case(case_text(4)[:-40], "probe")
+
+
+def test_name_must_match_the_file():
+    with pytest.raises(paths.PathError, match="must equal the file name"):
+        paths.parse_case(case_text(4, name="other"), "probe")
+
+
+def test_missing_key_names_the_stage():
+    text = replaced(case_text(4), "wire_ff = 1.0\n", "")
+    with pytest.raises(paths.PathError, match="case probe stage 1: missing \\['wire_ff'\\]"):
+        paths.parse_case(text, "probe")
+
+
+def test_side_level_other_than_zero_or_one_is_rejected():
+    text = replaced(case_text(4), "sides = {}", "sides = {B = 2}")
+    with pytest.raises(paths.PathError, match="case probe stage 1: side B = 2"):
+        paths.parse_case(text, "probe")
+
+
+@pytest.mark.parametrize("fanout, count", [("", 0), (", ".join([ONE] * 5), 5)])
+def test_fanout_past_the_limits_is_rejected(fanout, count):
+    with pytest.raises(paths.PathError, match=f"case probe stage 4: {count} input pins"):
+        paths.parse_case(case_text(4, last_fanout=fanout), "probe")
+
+
+def test_missing_case_file_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="is missing"):
+        paths.read_case(tmp_path / "absent.toml")
+
+
+def test_empty_case_folder_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="no path case"):
+        paths.read_cases(tmp_path)
+
+
+def test_committed_cases_are_read():
+    cases = paths.read_cases()
+    print(f"{len(cases)} committed cases")
+    assert len(cases) >= 20
+
+
+# Cases against the kit
+
+def checked(cells, text):
+    return paths.check_case(paths.parse_case(text, "probe"), cells)
+
+
+def oai_stage(sides, pin="B"):
+    return ("\n[[stage]]\ncell = \"OAI21xp5_ASAP7_75t_R\"\n"
+            f"input = \"{pin}\"\nsides = {sides}\nwire_ff = 1.0\nfanout = []\n")
+
+
+def test_edges_follow_the_senses(cells):
+    text = case_text(4)
+    text = text.replace(INVERTER.format(fanout=""), oai_stage("{A1 = 1, A2 = 0}"), 1)
+    plan = checked(cells, text)
+    assert plan.edges == ["fall", "rise", "fall", "rise"]
+    assert plan.arcs[0].when == "A1 * !A2"
+
+
+def test_unknown_cell_is_rejected_with_its_stage(cells):
+    text = case_text(4).replace("INVx1_ASAP7_75t_R", "NOPE2xp5_ASAP7_75t_R", 2)
+    missing = paths.Cells(BUILD, "tt").load(["NOPE2xp5_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+    with pytest.raises(paths.PathError, match="case probe stage 1: NOPE2xp5_ASAP7_75t_R is not a kit cell"):
+        checked(missing, text)
+
+
+def test_unknown_pin_is_rejected_with_its_stage(cells):
+    text = replaced(case_text(4), 'input = "A"', 'input = "Z"')
+    with pytest.raises(paths.PathError, match="case probe stage 1: INVx1_ASAP7_75t_R has no input Z"):
+        checked(cells, text)
+
+
+def test_side_state_that_does_not_sensitise_is_rejected(cells):
+    text = case_text(4).replace(INVERTER.format(fanout=""), oai_stage("{A1 = 0, A2 = 0}"), 1)
+    with pytest.raises(paths.PathError, match="case probe stage 1: side state A1=0, A2=0 does not sensitise"):
+        checked(cells, text)
+
+
+def test_side_state_must_tie_every_other_input(cells):
+    text = case_text(4).replace(INVERTER.format(fanout=""), oai_stage("{A1 = 1}"), 1)
+    with pytest.raises(paths.PathError, match="case probe stage 1: sides \\['A1'\\] must tie exactly"):
+        checked(cells, text)
+
+
+def test_wire_past_the_largest_load_index_is_rejected(cells):
+    text = replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 46.09")
+    with pytest.raises(paths.PathError, match="case probe stage 1: wire 46.09 fF is past"):
+        checked(cells, text)
+
+
+def test_input_slew_past_the_index_is_rejected(cells):
+    text = replaced(case_text(4), "input_slew_ps = 20.0", "input_slew_ps = 320.5")
+    with pytest.raises(paths.PathError, match="case probe stage 1: input slew 320.5 ps is outside"):
+        checked(cells, text)
+
+
+def test_load_below_the_smallest_index_is_rejected(cells):
+    plan = checked(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0"))
+    caps = {("INVx1_ASAP7_75t_R", "A"): 0.248}
+    with pytest.raises(paths.PathError, match="case probe stage 1: load 0.248 fF is below"):
+        paths.check_loads(plan, caps, {"INVx1_ASAP7_75t_R": 0.72})
+    paths.check_loads(plan, caps, {"INVx1_ASAP7_75t_R": 0.248})
+
+
+def test_deck_and_netlist_carry_the_case_loads(cells):
+    text = case_text(4).replace(INVERTER.format(fanout=""), oai_stage("{A1 = 1, A2 = 0}"), 1)
+    plan = checked(cells, text)
+    cells.standard_loads = {"R": 0.99}
+    deck = "\n".join(paths.circuit_lines(plan, cells))
+    netlist = paths.verilog_text(plan, cells)
+    constraints = paths.constraints_text(plan, cells, 1e-12, 1e-15)
+    assert "xs1 vdd vss n0 vdd vss n1 OAI21xp5_ASAP7_75t_R" in deck
+    assert ".A1(1'b1), .A2(1'b0), .B(n0), .Y(n1)" in netlist
+    for number in range(1, 5):
+        assert f"cw{number} n{number} 0 1f" in deck
+        assert f"set_load 1 [get_nets n{number}]" in constraints
+    assert "cf4_0_y f4_0_y 0 0.99f" in deck and "set_load 0.99 [get_nets f4_0_y]" in constraints
+
+
+# ngspice results
+
+def test_missing_stage_output_fails(cells):
+    plan = checked(cells, case_text(4))
+    names = paths.fields_of(1, 4)
+    row = [1e-11, 1e-11, 0.7, 0.0] * 4
+    with pytest.raises(paths.PathError, match="13 values from ngspice, expected 16"):
+        paths.read_transient(plan, row[:13], cells.context("INVx1_ASAP7_75t_R").thresholds)
+    section = measure.Section("", names, "case probe from stage 1", ["slew 20 ps rise"])
+    line = "0," + ",".join("" if name == "arrival_3" else "1e-11" for name in names)
+    with pytest.raises(measure.MeasureError, match="case probe from stage 1 point 0 .*measure failed: arrival_3"):
+        measure.parse_rows(line, section)
+
+
+def test_output_that_does_not_switch_fails(cells):
+    plan = checked(cells, case_text(4))
+    th = cells.context("INVx1_ASAP7_75t_R").thresholds
+    row = [1e-11, 1e-11, th.vdd, 0.0, 2e-11, 1e-11, 0.0, th.vdd] * 2
+    paths.read_transient(plan, row, th)
+    row[3] = 0.3
+    with pytest.raises(paths.PathError, match="case probe stage 1: output at 0.3000 V, not at 0 V at the end check"):
+        paths.read_transient(plan, row, th)
+
+
+# OpenSTA logs
+
+STA_LOG = """stage_pin s1/Y
+ r 10.00000:10.50000 f 9.00000:9.25000
+s1/Y ^ 4.00000:4.50000 v 3.00000:3.75000
+zupathcheck: done
+"""
+
+
+def test_sta_log_gives_late_arrivals_and_slews():
+    found = paths.read_sta_log(STA_LOG, ["s1/Y"])
+    assert found["s1/Y"]["arrival"] == {"rise": 10.5, "fall": 9.25}
+    assert found["s1/Y"]["slew"] == {"rise": 4.5, "fall": 3.75}
+
+
+def test_sta_log_with_a_warning_fails():
+    log = "Warning 1212: lib/x.lib line 3, timing group from output port.\n" + STA_LOG
+    with pytest.raises(paths.PathError, match="Warning 1212"):
+        paths.read_sta_log(log, ["s1/Y"])
+    assert paths.read_sta_log(log, ["s1/Y"], allowed=["lib/x.lib"])
+
+
+@pytest.mark.parametrize("log, message", [
+    (STA_LOG.replace("zupathcheck: done\n", ""), "stopped before the end"),
+    (STA_LOG.replace(" r 10.00000:10.50000 f 9.00000:9.25000\n", ""), "no arrival or slew for s1/Y"),
+    ("Error: cannot read file lib.lib.\n" + STA_LOG, "cannot read file"),
+])
+def test_garbled_or_short_sta_log_fails(log, message):
+    with pytest.raises(paths.PathError, match=message):
+        paths.read_sta_log(log, ["s1/Y"])
+
+
+def test_sta_without_a_library_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="OpenSTA exited"):
+        paths.sta_run(tmp_path, [tmp_path / "absent.lib"], "module path_probe (n0);\n  input n0;\nendmodule\n",
+                      "path_probe", "set stage_pins {}\n")
+
+
+# Gates
+
+def result(name, project, effort, bound=15.0, blocked=""):
+    return {"case": name, "blocked_by": blocked, "project_pct": project, "effort_pct": effort,
+            "effort_bound_pct": bound}
+
+
+def test_path_just_past_the_project_gate_fails():
+    assert paths.misses([result("inside", 10.0, 0.0)]) == []
+    assert paths.misses([result("past", -10.01, 0.0)]) == [("past", "project", -10.01, 10.0)]
+
+
+def test_path_just_past_its_effort_bound_fails():
+    assert paths.misses([result("past", 0.0, 15.01)]) == [("past", "effort", 15.01, 15.0)]
+
+
+def test_blocked_path_is_not_gated():
+    assert paths.misses([result("blocked", None, None, None, "zupathcheck:liberty:X/tt/present")]) == []
+
+
+@pytest.mark.parametrize("first, second", [(-9.0, 4.0), (4.0, -9.0)])
+def test_worst_path_is_the_largest_error_in_either_order(first, second):
+    rows = [result("a", first, 0.0), result("b", second, 0.0), result("c", None, None)]
+    assert paths.worst(rows, "project_pct")["project_pct"] == -9.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(paths.PathError, match="no path has"):
+        paths.worst([result("c", None, None)], "project_pct")
+
+
+def playback_row(klass, error_ps, ngspice_ps=100.0):
+    return {"klass": klass, "quantity": "delay", "error_ps": error_ps, "ngspice_ps": ngspice_ps}
+
+
+def test_class_delay_bound_is_the_arc_bound_while_every_delay_meets_it():
+    assert paths.class_delay_pct([playback_row("inverting", 5.0)], "inverting") == fit.BOUND_PCT
+    assert paths.class_delay_pct([playback_row("inverting", 5.01)], "inverting") == fit.CLASS_BOUNDS["inverting"][0]
+    with pytest.raises(paths.PathError, match="no played-back delay"):
+        paths.class_delay_pct([playback_row("inverting", 1.0)], "buffering")
+
+
+def stage_row(case, number, waveform, klass="inverting"):
+    return {"case": case, "stage": number, "klass": klass, "waveform_pct": waveform}
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -6.0), (-6.0, 3.0)])
+def test_path_bound_takes_the_largest_waveform_effect_in_either_order(first, second):
+    results = [{"blocked_by": "", "rows": [stage_row("a", 1, first), stage_row("a", 2, second)]}]
+    bounds = paths.path_bounds(results, [playback_row("inverting", 1.0)])
+    assert bounds["inverting"]["bound_pct"] == pytest.approx(11.0)
+
+
+def test_path_bound_past_the_limit_fails():
+    results = [{"blocked_by": "", "rows": [stage_row("a", 1, 15.01)]}]
+    with pytest.raises(paths.PathError, match="past 20%"):
+        paths.path_bounds(results, [playback_row("inverting", 1.0)])
+    results = [{"blocked_by": "", "rows": [stage_row("a", 1, 15.0)]}]
+    assert paths.path_bounds(results, [playback_row("inverting", 1.0)])["inverting"]["bound_pct"] == 20.0
+
+
+def test_class_without_a_stage_run_alone_has_no_bound():
+    results = [{"blocked_by": "", "rows": [{"case": "a", "stage": 1, "klass": "buffering"}]}]
+    with pytest.raises(paths.PathError, match="no stage of a buffering arc was run alone"):
+        paths.path_bounds(results, [playback_row("buffering", 1.0)])
+
+
+def test_left_out_cell_blocks_its_paths(cells):
+    text = case_text(4).replace(INVERTER.format(fanout=""), oai_stage("{A1 = 1, A2 = 0}"), 1)
+    plan = checked(cells, text)
+    inverter = {("INVx1_ASAP7_75t_R", "A", "Y", "", edge): None for edge in ("rise", "fall")}
+    views = paths.Views({"INVx1_ASAP7_75t_R": {}}, inverter, {}, {paths.cell_row("OAI21xp5_ASAP7_75t_R", "tt")}, {})
+    assert paths.blocked_by(plan, views, "tt") == ["zupathcheck:liberty:OAI21xp5_ASAP7_75t_R/tt/present"]
+    views.pending = set()
+    with pytest.raises(paths.PathError, match="OAI21xp5_ASAP7_75t_R/tt/present is not written and not in"):
+        paths.blocked_by(plan, views, "tt")
+
+
+def test_left_out_model_blocks_its_paths(cells):
+    plan = checked(cells, case_text(4))
+    views = paths.Views({"INVx1_ASAP7_75t_R": {}}, {}, {}, {"plan:models:INVx1_ASAP7_75t_R/A/-"}, {})
+    assert paths.blocked_by(plan, views, "tt") == ["plan:models:INVx1_ASAP7_75t_R/A/-"]
+
+
+# Histograms
+
+def test_histogram_bins_at_their_edges():
+    edges = report.bin_edges()
+    assert report.histogram([-20.01, -20.0, -0.01, 0.0, 19.99, 20.0], edges) == (
+        [1, 1] + [0] * 8 + [1, 1] + [0] * 8 + [1, 1])
+
+
+def test_histogram_refuses_a_value_that_is_not_finite():
+    with pytest.raises(paths.PathError, match="not finite"):
+        report.histogram([math.nan])
+
+
+def test_missing_stage_csv_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="is missing"):
+        report.read_stage_rows(tmp_path / "stages.csv")
+    (tmp_path / "stages.csv").write_text("case,stage\nx,1\n")
+    with pytest.raises(paths.PathError, match="columns"):
+        report.read_stage_rows(tmp_path / "stages.csv")
+
+
+# The built report
+
+def built_rows(name):
+    path = REPORT / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make report")
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def test_blocked_case_was_simulated_and_reported_as_blocked():
+    rows = {row["case"]: row for row in built_rows("paths.csv")}
+    blocked = rows["blocked_aoi22"]
+    print(f"blocked_aoi22: ngspice {blocked['ngspice_ps']} ps, blocked by {blocked['blocked_by']}")
+    assert blocked["blocked_by"] == "zupathcheck:liberty:AOI22xp5_ASAP7_75t_R/tt/present"
+    assert float(blocked["ngspice_ps"]) > 0 and float(blocked["shipped_ps"]) > 0
+    assert blocked["project_ps"] == "" and blocked["effort_ps"] == ""
+
+
+def test_path_delay_equals_the_sum_of_its_stages_run_alone():
+    row = {row["case"]: row for row in built_rows("paths.csv")}[paths.SUM_CASE]
+    difference = float(row["alone_pct"])
+    print(f"{paths.SUM_CASE}: ngspice {row['ngspice_ps']} ps, stages alone {row['alone_ps']} ps, "
+          f"{difference:+.2f}%")
+    assert abs(difference) <= paths.SUM_PCT
+
+
+def test_histogram_count_matches_the_stage_csv():
+    rows = report.read_stage_rows(REPORT / "stages.csv")
+    chosen = [row for row in rows if row["flavour"] == "R" and row["klass"] == "inverting" and row["project_pct"]]
+    counted = sum(1 for row in chosen if -2.0 <= float(row["project_pct"]) < 0.0)
+    text = (REPORT / "correlation.md").read_text()
+    block = text.split("R inverting, OpenSTA, project Liberty")[1].split("```")[1]
+    line = next(line for line in block.splitlines() if line.strip().startswith("-2 to +0 %"))
+    print(f"R inverting project stages between -2% and 0%: {counted} in the CSV, line {line.strip()!r}")
+    assert int(line.split("%")[1].split()[0]) == counted
+
+
+def test_project_stage_delay_equals_its_table_at_the_stage_load():
+    # First stage of the FO4 chain: an ideal ramp at the case slew into four INVx1 pins, interpolated here
+    import json
+    record = json.loads((BUILD / "cells" / "tt" / "INVx1_ASAP7_75t_R.json").read_text())
+    pin = next(entry for entry in record["inputs"] if entry["name"] == "A")
+    timing = record["timing"][0]
+    load = 4 * pin["fall_capacitance"]
+    expected = grid.interpolate(timing["index_1"], timing["index_2"], timing["cell_fall"], 10.0, load)
+    other = grid.interpolate(timing["index_1"], timing["index_2"], timing["cell_rise"], 10.0, 4 * pin["rise_capacitance"])
+    row = next(row for row in report.read_stage_rows(REPORT / "stages.csv")
+               if row["case"] == "fo4_inverters" and row["stage"] == "1")
+    print(f"fo4_inverters stage 1: OpenSTA {row['project_delay_ps']} ps, table {expected:.4f} ps, "
+          f"other edge {other:.4f} ps")
+    assert row["edge"] == "fall"
+    assert float(row["project_delay_ps"]) == pytest.approx(expected, rel=2e-3)
+    assert abs(other - expected) > 2e-3 * expected
+
+
+def test_effort_stage_delay_equals_tau_times_effort_plus_slew_term():
+    models = {(m.cell, m.pin, m.edge): m for m in fit.read_models(BUILD / "models" / "tt" / "R.csv")}
+    row = next(row for row in report.read_stage_rows(REPORT / "stages.csv")
+               if row["case"] == "fo4_inverters" and row["stage"] == "1")
+    model = models[("INVx1_ASAP7_75t_R", "A", "fall")]
+    load = float(row["load_ff"])
+    x = 10.0 - model.reference_slew_ps
+    knee = (1 + model.bend_ff_per_ps * abs(x) / (load + model.bend_load_ff)) ** model.bend_power
+    expected = (model.tau_ps * (model.g * load / model.pin_cap_ff + model.p)
+                + model.slope * x / (knee * (1 + model.fade_per_ff * load)))
+    other = models[("INVx1_ASAP7_75t_R", "A", "rise")]
+    print(f"fo4_inverters stage 1: effort {row['effort_delay_ps']} ps, formula {expected:.4f} ps, "
+          f"rise model {float(other.delay(10.0, load)):.4f} ps")
+    assert float(row["effort_delay_ps"]) == pytest.approx(expected, rel=1e-4)
+    assert abs(float(other.delay(10.0, load)) - expected) > 1e-2 * expected

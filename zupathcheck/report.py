@@ -1,0 +1,248 @@
+# Correlation report
+
+import csv
+import math
+from pathlib import Path
+
+from . import characterise as flow
+from . import paths
+
+FIGURES = ("project", "shipped", "linear", "effort")
+TITLES = {"project": "OpenSTA, project Liberty", "shipped": "OpenSTA, shipped Liberty",
+          "linear": "OpenSTA, linear library", "effort": "effort model"}
+PATH_COLUMNS = ("case", "flavours", "classes", "stages", "input_slew_ps", "input_edge", "blocked_by", "ngspice_ps",
+                "project_ps", "project_pct", "shipped_ps", "shipped_pct", "linear_ps", "linear_pct", "effort_ps",
+                "effort_pct", "effort_bound_pct", "alone_ps", "alone_pct")
+STAGE_COLUMNS = ("case", "stage", "cell", "flavour", "pin", "output", "when", "sense", "edge", "klass", "wire_ff",
+                 "fanout", "load_ff", "ngspice_delay_ps", "ngspice_slew_ps", "project_delay_ps", "project_pct",
+                 "project_slew_ps", "shipped_delay_ps", "shipped_pct", "linear_delay_ps", "linear_pct",
+                 "effort_delay_ps", "effort_pct", "effort_slew_ps", "alone_delay_ps", "waveform_pct")
+# Histogram bins of stage delay error in percent; the outer bins are open
+BIN_PCT = 2.0
+BIN_RANGE = 20.0
+BAR = 40
+
+
+def report_folder(build):
+    return Path(build) / "report"
+
+
+def write_csv(results, build):
+    folder = report_folder(build)
+    flow.write_rows([{name: result.get(name) for name in PATH_COLUMNS} for result in results],
+                    folder / "paths.csv", PATH_COLUMNS)
+    flow.write_rows([{name: row.get(name) for name in STAGE_COLUMNS} for result in results for row in result["rows"]],
+                    folder / "stages.csv", STAGE_COLUMNS)
+    return folder / "paths.csv", folder / "stages.csv"
+
+
+def read_stage_rows(path):
+    """Stage rows back from stages.csv, numbers as floats and empty fields as None."""
+    path = Path(path)
+    if not path.is_file():
+        raise paths.PathError(f"{path} is missing: run make report")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != STAGE_COLUMNS:
+            raise paths.PathError(f"{path}: columns {reader.fieldnames} are not {list(STAGE_COLUMNS)}")
+        return list(reader)
+
+
+# Histograms
+
+def bin_edges():
+    count = int(round(2 * BIN_RANGE / BIN_PCT))
+    return [-BIN_RANGE + index * BIN_PCT for index in range(count + 1)]
+
+
+def bin_index(value, edges):
+    """0 for the open bin below the first edge, len(edges) for the open bin past the last."""
+    if not math.isfinite(value):
+        raise paths.PathError(f"error {value} is not finite")
+    for index, edge in enumerate(edges):
+        if value < edge:
+            return index
+    return len(edges)
+
+
+def histogram(values, edges=None):
+    edges = bin_edges() if edges is None else edges
+    counts = [0] * (len(edges) + 1)
+    for value in values:
+        counts[bin_index(value, edges)] += 1
+    return counts
+
+
+def bin_label(index, edges):
+    if index == 0:
+        return f"below {edges[0]:+g}"
+    if index == len(edges):
+        return f"{edges[-1]:+g} and up"
+    return f"{edges[index - 1]:+g} to {edges[index]:+g}"
+
+
+def groups(rows):
+    """Stage rows by flavour and arc class."""
+    found = {}
+    for row in rows:
+        found.setdefault((row["flavour"], row["klass"]), []).append(row)
+    return dict(sorted(found.items()))
+
+
+def text_histograms(rows):
+    edges = bin_edges()
+    lines = []
+    for (flavour, klass), members in groups(rows).items():
+        for figure in FIGURES:
+            values = [float(row[f"{figure}_pct"]) for row in members if row.get(f"{figure}_pct") not in (None, "")]
+            if not values:
+                continue
+            counts = histogram(values, edges)
+            largest = max(counts)
+            lines += [f"{flavour} {klass}, {TITLES[figure]}, {len(values)} stages", "```"]
+            for index, count in enumerate(counts):
+                bar = "#" * (round(BAR * count / largest) if largest else 0)
+                lines.append(f"{bin_label(index, edges):>16} % {count:4d} {bar}")
+            lines += ["```", ""]
+    return lines
+
+
+def png_histograms(rows, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    edges = [-BIN_RANGE - BIN_PCT] + bin_edges() + [BIN_RANGE + BIN_PCT]
+    for (flavour, klass), members in groups(rows).items():
+        figure_, axes = pyplot.subplots(figsize=(7, 4))
+        for figure in FIGURES:
+            values = [float(row[f"{figure}_pct"]) for row in members if row.get(f"{figure}_pct") not in (None, "")]
+            if values:
+                clipped = [min(max(value, edges[0] + 0.5), edges[-1] - 0.5) for value in values]
+                axes.hist(clipped, bins=edges, histtype="step", linewidth=1.5, label=TITLES[figure])
+        axes.set_xlabel("stage delay error against ngspice (%), outer bins open")
+        axes.set_ylabel("stages")
+        axes.set_title(f"{flavour} flavour, {klass} arcs")
+        axes.legend(fontsize=8)
+        path = folder / f"{flavour}_{klass}.png"
+        figure_.tight_layout()
+        figure_.savefig(path, dpi=100)
+        pyplot.close(figure_)
+        written.append(path)
+    return written
+
+
+# Markdown
+
+def _value(value, digits=2, sign=False):
+    if value is None or value == "":
+        return "blocked"
+    return f"{float(value):+.{digits}f}" if sign else f"{float(value):.{digits}f}"
+
+
+def gate_lines(results, bounds):
+    unblocked = [result for result in results if not result["blocked_by"]]
+    lines = ["| figure | bound | worst path | error | verdict |", "|---|---|---|---|---|"]
+    project = paths.worst(unblocked, "project_pct")
+    lines.append(f"| {TITLES['project']} | {paths.STA_BOUND_PCT:g}% | {project['case']} | "
+                 f"{project['project_pct']:+.2f}% | {'pass' if paths.within(project['project_pct'], paths.STA_BOUND_PCT) else 'FAIL'} |")
+    for klass, bound in bounds.items():
+        members = [result for result in unblocked if klass in result["classes"].split()]
+        worst = paths.worst(members, "effort_pct")
+        ok = all(paths.within(result["effort_pct"], result["effort_bound_pct"]) for result in members)
+        lines.append(f"| {TITLES['effort']}, paths with {klass} stages | {worst['effort_bound_pct']:.2f}% "
+                     f"(largest class bound) | {worst['case']} | {worst['effort_pct']:+.2f}% | "
+                     f"{'pass' if ok else 'FAIL'} |")
+    for figure in ("shipped", "linear"):
+        worst = paths.worst(unblocked, f"{figure}_pct")
+        lines.append(f"| {TITLES[figure]} | reported | {worst['case']} | {worst[f'{figure}_pct']:+.2f}% | - |")
+    return lines
+
+
+def bound_lines(bounds):
+    lines = ["| class | path bound | played-back delay bound | worst waveform effect | where | stages run alone |",
+             "|---|---|---|---|---|---|"]
+    for klass, bound in bounds.items():
+        lines.append(f"| {klass} | {bound['bound_pct']:.2f}% | {bound['playback_pct']:g}% | "
+                     f"{bound['waveform_pct']:+.2f}% | {bound['case']} stage {bound['stage']} | {bound['stages']} |")
+    return lines
+
+
+def path_lines(results):
+    lines = ["| case | flavours | classes | stages | input | ngspice ps | project ps | % | shipped ps | % | "
+             "linear ps | % | effort ps | % | effort bound | blocked by |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        cells = [result["case"], result["flavours"], result["classes"], str(result["stages"]),
+                 f"{result['input_slew_ps']:g} ps {result['input_edge']}", f"{result['ngspice_ps']:.2f}"]
+        for figure in FIGURES:
+            cells += [_value(result[f"{figure}_ps"]), _value(result[f"{figure}_pct"], sign=True)]
+        cells.append(_value(result["effort_bound_pct"]) + ("%" if result["effort_bound_pct"] else ""))
+        cells.append(result["blocked_by"] or "-")
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def stage_lines(results):
+    lines = ["| case | stage | arc | edge | load fF | ngspice ps | project % | shipped % | linear % | effort % | "
+             "slew ngspice / project / effort ps | waveform % |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for row in result["rows"]:
+            arc = f"{row['cell']} {row['pin']} to {row['output']}" + (f" ({row['when']})" if row["when"] else "")
+            slews = " / ".join(_value(row.get(name), 1) for name in ("ngspice_slew_ps", "project_slew_ps",
+                                                                     "effort_slew_ps"))
+            load = _value(row.get("load_ff"), 2) if row.get("load_ff") is not None else f"{row['wire_ff']:g} + pins"
+            cells = [row["case"], str(row["stage"]), arc, row["edge"], load, f"{row['ngspice_delay_ps']:.2f}"]
+            cells += [_value(row.get(f"{figure}_pct"), sign=True) for figure in FIGURES]
+            cells += [slews, _value(row["waveform_pct"], sign=True) if "waveform_pct" in row else "-"]
+            lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def second_lines(results):
+    lines = ["| case | ngspice path ps | sum of stages run alone ps | difference | limit |", "|---|---|---|---|---|"]
+    for result in results:
+        if result.get("alone_ps") is not None:
+            limit = f"{paths.SUM_PCT:g}%" if result["case"] == paths.SUM_CASE else "reported"
+            lines.append(f"| {result['case']} | {result['ngspice_ps']:.2f} | {result['alone_ps']:.2f} | "
+                         f"{result['alone_pct']:+.2f}% | {limit} |")
+    return lines
+
+
+def markdown(results, bounds, pending_text, run_line, histograms, pngs):
+    blocked = [result for result in results if result["blocked_by"]]
+    lines = ["# Path correlation", "",
+             f"{run_line} Each path was simulated in ngspice at transistor level and timed by OpenSTA on three "
+             "libraries. The effort model predicted it stage by stage from the case's input slew. Errors are "
+             "against ngspice, and a stage's delay is the difference of the arrivals at its input and output.", "",
+             "## Gates", ""] + gate_lines(results, bounds) + [
+             "", "## Class bounds", "",
+             "A class's path bound is the delay bound that its played-back delays meet, plus the largest change in a "
+             "stage's delay when that stage is driven by a straight ramp of the slew that reached it instead of by "
+             "the real waveform inside its path. The chosen cases were run stage by stage to measure it.", ""
+             ] + bound_lines(bounds) + [
+             "", "## Second simulation", ""] + second_lines(results) + [
+             "", "## Paths", ""] + path_lines(results) + [""]
+    if blocked:
+        lines += ["Blocked paths were simulated, but OpenSTA on the project's libraries and the effort model cannot "
+                  "time them until their row in the list of unmet figures is closed.", ""]
+    lines += ["## Stages", ""] + stage_lines(results) + [
+              "", "## Histograms", "",
+              f"Stage delay errors per flavour and arc class, in bins of {BIN_PCT:g}%. The PNG files are "
+              + ", ".join(f"`histograms/{path.name}`" for path in pngs) + " under this report's folder.", ""] + histograms + [
+              "## Unmet figures", "", "```"] + pending_text.strip().splitlines() + ["```", ""]
+    return "\n".join(lines)
+
+
+def write(results, bounds, build, pending_path, run_line):
+    write_csv(results, build)
+    folder = report_folder(build)
+    rows = [row for result in results for row in result["rows"]]
+    pngs = png_histograms(rows, folder / "histograms")
+    text = markdown(results, bounds, Path(pending_path).read_text(), run_line, text_histograms(rows), pngs)
+    path = folder / "correlation.md"
+    path.write_text(text)
+    return path
