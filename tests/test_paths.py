@@ -145,6 +145,29 @@ def test_side_state_must_tie_every_other_input(cells):
         checked(cells, text)
 
 
+def full_adder_stage(extra):
+    return ('\n[[stage]]\ncell = "FAx1_ASAP7_75t_R"\ninput = "A"\nsides = {B = 1, CI = 0}\nwire_ff = 1.0\n'
+            f"fanout = []\n{extra}")
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("", "FAx1_ASAP7_75t_R has outputs CON, SN; name the one the path takes"),
+    ('output = "SN"\n', "loads_ff must state the load on exactly \\['CON'\\]"),
+    ('output = "SN"\nloads_ff = {SN = 1.0}\n', "loads_ff must state the load on exactly \\['CON'\\]"),
+])
+def test_multi_output_stage_must_state_every_output_load(extra, message):
+    adder = paths.Cells(BUILD, "tt").load(["FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+    text = case_text(4).replace(INVERTER.format(fanout=""), full_adder_stage(extra), 1)
+    with pytest.raises(paths.PathError, match=f"case probe stage 1: {message}"):
+        checked(adder, text)
+    stated = case_text(4).replace(INVERTER.format(fanout=""),
+                                  full_adder_stage('output = "SN"\nloads_ff = {CON = 2.0}\n'), 1)
+    plan = checked(adder, stated)
+    adder.standard_loads = {"R": 0.99}
+    assert "cl1_con n1_con 0 2f" in "\n".join(paths.circuit_lines(plan, adder))
+    assert "set_load 2 [get_nets n1_con]" in paths.constraints_text(plan, adder, 1e-12, 1e-15)
+
+
 def test_wire_past_the_largest_load_index_is_rejected(cells):
     text = replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 46.09")
     with pytest.raises(paths.PathError, match="case probe stage 1: wire 46.09 fF is past"):
@@ -418,3 +441,26 @@ def test_effort_stage_delay_equals_tau_times_effort_plus_slew_term():
           f"rise model {float(other.delay(10.0, load)):.4f} ps")
     assert float(row["effort_delay_ps"]) == pytest.approx(expected, rel=1e-4)
     assert abs(float(other.delay(10.0, load)) - expected) > 1e-2 * expected
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: OpenSTA 3.1.0 propagates the largest slew over every when "
+                                        "arc of the pin, also the arcs that the tied side inputs disable")
+def test_sta_slew_comes_from_the_arc_of_the_tied_state(cells, tmp_path):
+    import json
+    stages = [INVERTER.format(fanout=""), oai_stage("{A1 = 0, A2 = 1}"), INVERTER.format(fanout=""),
+              INVERTER.format(fanout=ONE)]
+    plan = checked(cells, CASE.format(name="probe", stages="".join(stages)))
+    assert [stage.cell[:5] for stage in plan.case.stages] == ["INVx1", "OAI21", "INVx1", "INVx1"]
+    cells.standard_loads = {"R": 0.9926}
+    library = BUILD / "lib" / "tt" / "zupathcheck_asap7_R_tt.lib"
+    found = paths.sta_run(tmp_path, [library], paths.verilog_text(plan, cells), "path_probe",
+                          paths.constraints_text(plan, cells, 1e-12, 1e-15))
+    record = json.loads((BUILD / "cells" / "tt" / "OAI21xp5_ASAP7_75t_R.json").read_text())
+    inverter = json.loads((BUILD / "cells" / "tt" / "INVx1_ASAP7_75t_R.json").read_text())
+    load = 1.0 + inverter["inputs"][0]["rise_capacitance"]
+    slew_in = found["s1/Y"]["slew"]["fall"]
+    tables = {timing["when"]: grid.interpolate(timing["index_1"], timing["index_2"], timing["rise_transition"],
+                                               slew_in, load)
+              for timing in record["timing"] if timing["related_pin"] == "B"}
+    print(f"OAI21xp5 B rise slew: OpenSTA {found['s2/Y']['slew']['rise']:.4f} ps, tables {tables}")
+    assert found["s2/Y"]["slew"]["rise"] == pytest.approx(tables["!A1 * A2"], rel=1e-3)
