@@ -296,40 +296,54 @@ def test_worst_of_nothing_fails():
         paths.worst([result("c", None, None)], "project_pct")
 
 
-def playback_row(klass, error_ps, ngspice_ps=100.0):
-    return {"klass": klass, "quantity": "delay", "error_ps": error_ps, "ngspice_ps": ngspice_ps}
+def playback_row(klass, error_pct, where="INVx1_ASAP7_75t_R"):
+    return {"klass": klass, "quantity": "delay", "error_pct": error_pct, "cell": where, "pin": "A", "edge": "fall",
+            "slew_ps": 56.6, "load_ff": 0.86}
 
 
-def test_class_delay_bound_is_the_arc_bound_while_every_delay_meets_it():
-    assert paths.class_delay_pct([playback_row("inverting", 5.0)], "inverting") == fit.BOUND_PCT
-    assert paths.class_delay_pct([playback_row("inverting", 5.01)], "inverting") == fit.CLASS_BOUNDS["inverting"][0]
-    with pytest.raises(paths.PathError, match="no played-back delay"):
-        paths.class_delay_pct([playback_row("inverting", 1.0)], "buffering")
+def calibrated(name, effort, classes="inverting"):
+    return {"case": name, "blocked_by": "", "classes": classes, "effort_pct": effort,
+            "rows": [{"klass": klass} for klass in classes.split()]}
 
 
-def stage_row(case, number, waveform, klass="inverting"):
-    return {"case": case, "stage": number, "klass": klass, "waveform_pct": waveform}
+@pytest.mark.parametrize("first, second", [(-8.0, 3.0), (3.0, -8.0)])
+def test_playback_part_is_the_worst_relative_delay_error_in_either_order(first, second):
+    rows = [playback_row("inverting", first), playback_row("inverting", second), playback_row("buffering", 30.0)]
+    rows.append({**playback_row("inverting", 50.0), "quantity": "slew"})
+    assert paths.playback_delay_pct(rows, "inverting")[0] == 8.0
+    with pytest.raises(paths.PathError, match="no played-back delay of a parity arc"):
+        paths.playback_delay_pct(rows, "parity")
 
 
-@pytest.mark.parametrize("first, second", [(3.0, -6.0), (-6.0, 3.0)])
-def test_path_bound_takes_the_largest_waveform_effect_in_either_order(first, second):
-    results = [{"blocked_by": "", "rows": [stage_row("a", 1, first), stage_row("a", 2, second)]}]
-    bounds = paths.path_bounds(results, [playback_row("inverting", 1.0)])
+@pytest.mark.parametrize("first, second", [(-6.0, 2.0), (2.0, -6.0)])
+def test_path_bound_takes_the_worst_calibration_path_in_either_order(first, second):
+    results = [calibrated("a", first), calibrated("b", second)]
+    bounds = paths.path_bounds(results, [playback_row("inverting", 5.0)], {"inverting": ("a", "b")})
     assert bounds["inverting"]["bound_pct"] == pytest.approx(11.0)
+    assert bounds["inverting"]["case"] == ("a" if first == -6.0 else "b")
 
 
 def test_path_bound_past_the_limit_fails():
-    results = [{"blocked_by": "", "rows": [stage_row("a", 1, 15.01)]}]
+    results = [calibrated("a", 15.01)]
     with pytest.raises(paths.PathError, match="past 20%"):
-        paths.path_bounds(results, [playback_row("inverting", 1.0)])
-    results = [{"blocked_by": "", "rows": [stage_row("a", 1, 15.0)]}]
-    assert paths.path_bounds(results, [playback_row("inverting", 1.0)])["inverting"]["bound_pct"] == 20.0
+        paths.path_bounds(results, [playback_row("inverting", 5.0)], {"inverting": ("a",)})
+    results = [calibrated("a", 15.0)]
+    bounds = paths.path_bounds(results, [playback_row("inverting", 5.0)], {"inverting": ("a",)})
+    assert bounds["inverting"]["bound_pct"] == 20.0
 
 
-def test_class_without_a_stage_run_alone_has_no_bound():
-    results = [{"blocked_by": "", "rows": [{"case": "a", "stage": 1, "klass": "buffering"}]}]
-    with pytest.raises(paths.PathError, match="no stage of a buffering arc was run alone"):
-        paths.path_bounds(results, [playback_row("buffering", 1.0)])
+@pytest.mark.parametrize("results, calibration, message", [
+    ([calibrated("a", 1.0)], {}, "no calibration case of inverting arcs"),
+    ([calibrated("a", 1.0)], {"inverting": ("absent",)}, "calibration case absent of inverting arcs was not run"),
+    ([calibrated("a", 1.0, "buffering inverting")], {"inverting": ("a",), "buffering": ("a",)},
+     "calibration case a of buffering arcs holds buffering inverting stages"),
+    ([calibrated("a", 1.0), {**calibrated("b", None), "blocked_by": "row"}], {"inverting": ("a", "b")},
+     "calibration case b of inverting arcs was not run or is blocked"),
+])
+def test_class_without_a_sound_calibration_has_no_bound(results, calibration, message):
+    rows = [playback_row("inverting", 1.0), playback_row("buffering", 1.0)]
+    with pytest.raises(paths.PathError, match=message):
+        paths.path_bounds(results, rows, calibration)
 
 
 def test_left_out_cell_blocks_its_paths(cells):

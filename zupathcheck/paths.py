@@ -1,5 +1,6 @@
 # Path cases in ngspice, OpenSTA and the effort model
 
+import csv
 import json
 import math
 import os
@@ -31,7 +32,9 @@ TAIL_WINDOW = 1e-9
 STA_TIMEOUT = 300
 LIBRARIES = ("project", "shipped", "linear")
 # Cases also run stage by stage, each stage driven by a ramp of the slew that reached it
-SECOND = ("fo4_inverters", "waveform_inverting", "waveform_buffering")
+SECOND = ("fo4_inverters", "fo4_slow_edge", "waveform_inverting", "waveform_buffering")
+# Single-class cases at the conditions the effort model does not model, which measure each class bound
+CALIBRATION = {"inverting": ("fo4_inverters", "fo4_slow_edge", "waveform_inverting"), "buffering": ("buffer_chain",)}
 # The path whose ngspice delay is compared with the sum of its stages run alone
 SUM_CASE = "waveform_inverting"
 SUM_PCT = 3.0
@@ -562,6 +565,7 @@ class Views:
     libraries: dict
     pending: set
     facts: dict
+    swing: dict = field(default_factory=dict)
 
 
 def pending_keys(path=PENDING):
@@ -597,7 +601,15 @@ def read_views(build, corner, flavours, pending_path=PENDING):
                 found_models[(model.cell, model.pin, model.output, model.when, model.edge)] = model
         libraries[("project", flavour)] = models.library_path(build, flavour, corner)
         libraries[("linear", flavour)] = models.linear_path(build, corner, flavour)
-    return Views(records, found_models, libraries, pending_keys(pending_path), facts)
+    swing = {}
+    pins = build / "report" / "pins.csv"
+    if records and not pins.is_file():
+        raise PathError(f"{pins} is missing: run make")
+    if pins.is_file():
+        with open(pins, newline="") as handle:
+            for row in csv.DictReader(handle):
+                swing[(row["cell"], row["pin"], row["edge"])] = float(row["whole_swing_ff"])
+    return Views(records, found_models, libraries, pending_keys(pending_path), facts, swing)
 
 
 def blocked_by(plan, views, corner):
@@ -615,6 +627,14 @@ def blocked_by(plan, views, corner):
     return sorted(set(rows))
 
 
+def swing_capacitance(views, cell, pin, edge):
+    """Charge over the whole swing of an input pin for an input edge, in fF, as pins.csv reports it."""
+    try:
+        return views.swing[(cell, pin, edge)]
+    except KeyError:
+        raise PathError(f"build/report/pins.csv has no {edge} row for {cell} {pin}") from None
+
+
 def pin_capacitance(views, cell, pin, edge):
     """Written capacitance of an input pin for an input edge, in fF."""
     record = views.records[cell]
@@ -628,18 +648,26 @@ def pin_capacitance(views, cell, pin, edge):
 # Effort model
 
 def predict(plan, views):
-    """Stage by stage from the case's input slew, each stage's predicted output slew driving the next."""
+    """Stage by stage from the case's input slew, each stage's predicted output slew driving the next.
+
+    A stage's delay is taken at the written pin capacitance of its loads, which is charge up to the
+    delay threshold. Its output slew is taken at their charge over the whole swing, because the Miller
+    charge that a load draws after its own threshold stretches the driver's edge between the slew
+    thresholds.
+    """
     slew = plan.case.input_slew_ps
     arrival = 0.0
     found = []
     for number, (stage, arc, edge) in enumerate(zip(plan.case.stages, plan.arcs, plan.edges), 1):
         model = views.models[(arc.cell, arc.pin, arc.output, arc.when or "", edge)]
-        load = stage.wire_ff + sum(pin_capacitance(views, cell, pin, edge) for cell, pin in
-                                   stage_pins(plan.case, number))
+        pins = stage_pins(plan.case, number)
+        load = stage.wire_ff + sum(pin_capacitance(views, cell, pin, edge) for cell, pin in pins)
+        swing = stage.wire_ff + sum(swing_capacitance(views, cell, pin, edge) for cell, pin in pins)
         delay = float(model.effort_delay(slew, load))
         arrival += delay
-        slew = float(model.slew(slew, load))
-        found.append({"arrival_ps": arrival, "slew_ps": slew, "load_ff": load, "klass": model.klass})
+        slew = float(model.slew(slew, swing))
+        found.append({"arrival_ps": arrival, "slew_ps": slew, "load_ff": load, "swing_ff": swing,
+                      "klass": model.klass})
     return found
 
 
@@ -779,6 +807,7 @@ def assemble(plan, measured, timed, effort, blocked, time_ps, alone=None):
         if effort is not None:
             row["effort_slew_ps"] = effort[number - 1]["slew_ps"]
             row["load_ff"] = effort[number - 1]["load_ff"]
+            row["swing_ff"] = effort[number - 1]["swing_ff"]
         for name, value in arrivals.items():
             delay = value - previous[name]
             row[f"{name}_delay_ps"] = delay
@@ -808,39 +837,47 @@ def assemble(plan, measured, timed, effort, blocked, time_ps, alone=None):
 
 # Gates
 
-def class_delay_pct(playback_rows, klass):
-    """The percent part of the bound that every played-back delay of the class meets: the arc bound
-    where all of them meet it, else the class bound."""
+def playback_delay_pct(playback_rows, klass):
+    """The worst relative delay error of the class at the unseen playback points, and its row."""
     delays = [row for row in playback_rows if row["klass"] == klass and row["quantity"] == "delay"]
     if not delays:
         raise PathError(f"no played-back delay of a {klass} arc")
-    if all(abs(float(row["error_ps"])) <= fit.bound(fit.BOUND_PCT, fit.BOUND_PS, float(row["ngspice_ps"]))
-           for row in delays):
-        return fit.BOUND_PCT
-    return fit.class_bound(klass)[0]
+    row = max(delays, key=lambda row: abs(float(row["error_pct"])))
+    return abs(float(row["error_pct"])), row
 
 
-def path_bounds(results, playback_rows):
-    """Each class's path bound: its played-back delay bound plus the worst waveform effect measured on
-    its stages, where a stage run alone from a ramp of the slew that reached it is compared with the
-    same stage inside its path. A class on an unblocked path with no such stage has no bound.
+def path_bounds(results, playback_rows, calibration=None):
+    """Each class's path bound: the worst relative delay error of its models at unseen points, plus the
+    worst whole-path effort error on its calibration cases, which hold only stages of that class.
+
+    A class on an unblocked path without a calibration result has no bound, and a bound past the limit
+    stops the run.
     """
+    calibration = CALIBRATION if calibration is None else calibration
+    by_name = {result["case"]: result for result in results}
     classes = sorted({row["klass"] for result in results if not result["blocked_by"] for row in result["rows"]})
     found = {}
     for klass in classes:
-        measured = [row for result in results for row in result["rows"]
-                    if row["klass"] == klass and "waveform_pct" in row]
-        if not measured:
-            raise PathError(f"no stage of a {klass} arc was run alone, so its path bound has no measurement")
-        largest = max(measured, key=lambda row: abs(row["waveform_pct"]))
-        playback = class_delay_pct(playback_rows, klass)
-        bound = playback + abs(largest["waveform_pct"])
+        members = []
+        for name in calibration.get(klass, ()):
+            result = by_name.get(name)
+            if result is None or result["blocked_by"] or result["effort_pct"] is None:
+                raise PathError(f"calibration case {name} of {klass} arcs was not run or is blocked")
+            if result["classes"].split() != [klass]:
+                raise PathError(f"calibration case {name} of {klass} arcs holds {result['classes']} stages")
+            members.append(result)
+        if not members:
+            raise PathError(f"no calibration case of {klass} arcs, so their path bound has no measurement")
+        worst_path = max(members, key=lambda result: abs(result["effort_pct"]))
+        playback, row = playback_delay_pct(playback_rows, klass)
+        bound = playback + abs(worst_path["effort_pct"])
         if bound > PATH_LIMIT_PCT:
-            raise PathError(f"path bound of {klass} arcs, {playback:g}% played back and {largest['waveform_pct']:+.2f}% "
-                            f"waveform ({largest['case']} stage {largest['stage']}), is past {PATH_LIMIT_PCT:g}%")
-        found[klass] = {"klass": klass, "bound_pct": bound, "playback_pct": playback,
-                        "waveform_pct": largest["waveform_pct"], "case": largest["case"], "stage": largest["stage"],
-                        "stages": len(measured)}
+            raise PathError(f"path bound of {klass} arcs, {playback:.2f}% played back and "
+                            f"{worst_path['effort_pct']:+.2f}% on {worst_path['case']}, is past {PATH_LIMIT_PCT:g}%")
+        where = f"{row['cell']} {row['pin']} {row['edge']} at {float(row['slew_ps']):.4g} ps, {float(row['load_ff']):.4g} fF"
+        found[klass] = {"klass": klass, "bound_pct": bound, "playback_pct": playback, "playback_at": where,
+                        "calibration_pct": worst_path["effort_pct"], "case": worst_path["case"],
+                        "cases": len(members)}
     return found
 
 

@@ -14,7 +14,7 @@ PATH_COLUMNS = ("case", "flavours", "classes", "stages", "input_slew_ps", "input
                 "project_ps", "project_pct", "shipped_ps", "shipped_pct", "linear_ps", "linear_pct", "effort_ps",
                 "effort_pct", "effort_bound_pct", "alone_ps", "alone_pct")
 STAGE_COLUMNS = ("case", "stage", "cell", "flavour", "pin", "output", "when", "sense", "edge", "klass", "wire_ff",
-                 "fanout", "load_ff", "ngspice_delay_ps", "ngspice_slew_ps", "project_delay_ps", "project_pct",
+                 "fanout", "load_ff", "swing_ff", "ngspice_delay_ps", "ngspice_slew_ps", "project_delay_ps", "project_pct",
                  "project_slew_ps", "shipped_delay_ps", "shipped_pct", "linear_delay_ps", "linear_pct",
                  "effort_delay_ps", "effort_pct", "effort_slew_ps", "alone_delay_ps", "waveform_pct")
 # Histogram bins of stage delay error in percent; the outer bins are open
@@ -163,11 +163,22 @@ def gate_lines(results, bounds):
 
 
 def bound_lines(bounds):
-    lines = ["| class | path bound | played-back delay bound | worst waveform effect | where | stages run alone |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| class | path bound | worst played-back delay error | where | worst calibration path | case | "
+             "calibration cases |", "|---|---|---|---|---|---|---|"]
     for klass, bound in bounds.items():
-        lines.append(f"| {klass} | {bound['bound_pct']:.2f}% | {bound['playback_pct']:g}% | "
-                     f"{bound['waveform_pct']:+.2f}% | {bound['case']} stage {bound['stage']} | {bound['stages']} |")
+        lines.append(f"| {klass} | {bound['bound_pct']:.2f}% | {bound['playback_pct']:.2f}% | {bound['playback_at']} | "
+                     f"{bound['calibration_pct']:+.2f}% | {bound['case']} | {bound['cases']} |")
+    return lines
+
+
+def waveform_lines(results):
+    lines = ["| class | worst waveform effect | where | stages run alone |", "|---|---|---|---|"]
+    rows = [row for result in results for row in result["rows"] if "waveform_pct" in row]
+    for klass in sorted({row["klass"] for row in rows}):
+        members = [row for row in rows if row["klass"] == klass]
+        worst = max(members, key=lambda row: abs(row["waveform_pct"]))
+        lines.append(f"| {klass} | {worst['waveform_pct']:+.2f}% | {worst['case']} stage {worst['stage']} | "
+                     f"{len(members)} |")
     return lines
 
 
@@ -187,7 +198,7 @@ def path_lines(results):
 
 
 def stage_lines(results):
-    lines = ["| case | stage | arc | edge | load fF | ngspice ps | project % | shipped % | linear % | effort % | "
+    lines = ["| case | stage | arc | edge | load fF (whole swing) | ngspice ps | project % | shipped % | linear % | effort % | "
              "slew ngspice / project / effort ps | waveform % |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         for row in result["rows"]:
@@ -195,6 +206,7 @@ def stage_lines(results):
             slews = " / ".join(_value(row.get(name), 1) for name in ("ngspice_slew_ps", "project_slew_ps",
                                                                      "effort_slew_ps"))
             load = _value(row.get("load_ff"), 2) if row.get("load_ff") is not None else f"{row['wire_ff']:g} + pins"
+            load += f" ({row['swing_ff']:.2f})" if row.get("swing_ff") is not None else ""
             cells = [row["case"], str(row["stage"]), arc, row["edge"], load, f"{row['ngspice_delay_ps']:.2f}"]
             cells += [_value(row.get(f"{figure}_pct"), sign=True) for figure in FIGURES]
             cells += [slews, _value(row["waveform_pct"], sign=True) if "waveform_pct" in row else "-"]
@@ -220,10 +232,15 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs):
              "against ngspice, and a stage's delay is the difference of the arrivals at its input and output.", "",
              "## Gates", ""] + gate_lines(results, bounds) + [
              "", "## Class bounds", "",
-             "A class's path bound is the delay bound that its played-back delays meet, plus the largest change in a "
-             "stage's delay when that stage is driven by a straight ramp of the slew that reached it instead of by "
-             "the real waveform inside its path. The chosen cases were run stage by stage to measure it.", ""
+             "A class's path bound is the worst relative delay error of its models at the unseen playback points, "
+             "plus the worst whole-path error of the effort model on the class's calibration cases. These hold only "
+             "stages of the class, at the conditions the model leaves out: six INVx1 at fanout four with no wire, "
+             "from a 10 ps and from a 320 ps edge, a slow edge through large and small loads, and a BUFx8 chain "
+             "up to its largest load. There the stage outputs drive real gates, whose late Miller charge stretches "
+             "the edge, and each stage sees the real waveform of the stage before it instead of a ramp.", ""
              ] + bound_lines(bounds) + [
+             "", "The waveform effect is the change in a stage's delay when the stage is run alone from a straight "
+             "ramp of the slew that reached it in the path deck.", ""] + waveform_lines(results) + [
              "", "## Second simulation", ""] + second_lines(results) + [
              "", "## Paths", ""] + path_lines(results) + [""]
     if blocked:

@@ -1,0 +1,39 @@
+# BUFx8 stages alone from light to the heaviest loads, an effort calibration case
+name = "buffer_chain"
+input_slew_ps = 40.0
+input_edge = "rise"
+
+[[stage]]
+cell = "BUFx8_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 5.76
+fanout = []
+
+[[stage]]
+cell = "BUFx8_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 368.64
+fanout = [{cell = "BUFx8_ASAP7_75t_R", pin = "A", sides = {}}]
+
+[[stage]]
+cell = "BUFx8_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 46.08
+fanout = [{cell = "BUFx8_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "BUFx8_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "BUFx8_ASAP7_75t_R", pin = "A", sides = {}}]
+
+[[stage]]
+cell = "BUFx8_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 184.32
+fanout = []
+
+[[stage]]
+cell = "BUFx8_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 5.76
+fanout = [{cell = "BUFx8_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "BUFx8_ASAP7_75t_R", pin = "A", sides = {}}]
