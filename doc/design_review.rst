@@ -27,19 +27,19 @@ First review
      - high
      - Four INVx1_R at fanout four with a 320 ps input edge: 130.5 ps against a slew-blind 78.4 ps (-40%).
      - A fitted input-slew term and an output-slew line that carries slews from stage to stage.
-     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 450.7 ps, the largest a path stage reaches, and every INVx1 and OAI21xp5 delay lands within 5% or 2 ps (``make models``, 2026-12-20). The path cases with slews from 5 to 320 ps and long wires are open with the path runner (``plan:paths:runner``).
+     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 450.7 ps, the largest a path stage reaches, and every INVx1 and OAI21xp5 delay lands within 5% or 2 ps (``make models``, 2026-12-20). Covered for paths by ``make report`` (2026-12-20): 23 unblocked cases with input slews from 5 to 320 ps and wires up to each driver's largest load index, all within their effort bound. The worst effort error is -13.37% on ``fo4_inverters`` against a bound of 15.53%.
    * - 3
      - FAx1's CON would carry a pin capacitance that OpenSTA adds on top of its own tables.
      - high
      - CON drives the sum stage inside the cell, so a CON capacitance would be counted twice.
      - No capacitance on any output pin. The Liberty writer writes none, and the read-back refuses one.
-     - ``tests/test_build.py`` (no output pin has a capacitance) on the built library. The path case with FAx1 CON driving fanout is open with the path runner and FAx1.
+     - ``tests/test_build.py`` (no output pin has a capacitance) on the built library. The path case with FAx1 CON driving fanout is open with FAx1, whose row in ``signoff/pending`` names it.
    * - 4
      - Charge over the whole swing counts Miller charge that does not slow the driver.
      - high
      - INVx1_R driving four INVx1_R: a 4 x 0.326 fF load is 14% to 15% slow against ngspice.
      - Charge integrated up to the input's delay threshold; the whole-swing value and its ratio are reported per pin.
-     - ``build/report/fanout.csv`` and ``tests/test_build.py``: INVx1 driving four real INVx1 against four times the written 0.2482 fF gives -0.14% (rise) and -0.02% (fall) in the build of 2026-12-19. Every pin above a whole-swing ratio of 1.35 (three OAI21xp5 pin edges) is backed the same way within 0.5%.
+     - ``build/report/fanout.csv`` and ``tests/test_build.py``: INVx1 driving four real INVx1 against four times the written 0.2482 fF gives -0.14% (rise) and -0.02% (fall) in the build of 2026-12-19. Every pin above a whole-swing ratio of 1.35 (three OAI21xp5 pin edges) is backed the same way within 0.5%. The path case ``fo4_inverters`` (six INVx1 at fanout four) gives -9.63% on the project's Liberty against ngspice (``make report``, 2026-12-20). Its first stage is exact, and the later stages are 12% to 13% fast, because the rising outputs into real inverters have a slew of 15.6 ps against 9.8 ps in the capacitor-loaded table.
    * - 5
      - The CI characterisation budget does not fit on two cores.
      - high
@@ -57,7 +57,7 @@ First review
      - high
      - A left-out XNOR2xp5_R makes every path through it impossible to link in OpenSTA.
      - Paths through a left-out cell are simulated and reported as blocked; a fault whose target is left out stands on the list with it.
-     - A cell that misses refinement is left out and named with its error by ``characterise``. The blocked-path unit test is open with the path runner. The XNOR2xp5 and MAJx2 faults stand on the list with their cells.
+     - A cell that misses refinement is left out and named with its error by ``characterise``. ``tests/test_paths.py`` blocks a path on a cell that is not written and on a left-out model, and fails when the blocking row is not in ``signoff/pending``. The case ``blocked_aoi22`` runs through AOI22xp5_R, which is not built. ``make report`` simulates it (62.61 ps) and times it on the shipped library, and reports its project and effort figures as blocked by its row. The XNOR2xp5 and MAJx2 faults stand on the list with their cells.
    * - 8
      - Shipped header fields already differ between files of one flavour and corner.
      - medium
@@ -89,7 +89,7 @@ Second review
      - high
      - FAx1_R A rising with B=1 and CI=0 at a 20 ps ramp (a probe with the arc deck, 2026-12-19): SN rises in 382.7 ps at 46.08 fF with CON open, but in 855.3 ps with CON also at 46.08 fF. At 0.72 fF on SN the delay is 21.2 ps with CON open and 346.5 ps with CON at 46.08 fF.
      - Each output is swept on its own with the other outputs unloaded (``decks.arc_section``). A path case must state the load on every output of a cell.
-     - ``tests/test_decks.py`` (the other output's load is zero in an FAx1 section). FAx1 itself is not built yet, and its rows in ``signoff/pending`` carry the rule. The path-case rule is open with the path runner.
+     - ``tests/test_decks.py`` (the other output's load is zero in an FAx1 section). ``tests/test_paths.py`` rejects an FAx1 stage that does not name its output or does not state the load on the other output, and checks that the stated load reaches both the deck and the OpenSTA constraints. FAx1 itself is not built yet, and its rows in ``signoff/pending`` carry the rule.
 
 Review of the model form
 ------------------------
@@ -117,7 +117,7 @@ The plain slope term k (s_in - s_ref) missed the grid itself by up to 8 times th
      - high
      - INVx1 at 46 fF driving INVx1 at 46 fF from a 320 ps input gave 449 ps at the second stage (a path probe), above the proposed 400 ps. A stage driving one INVx1 pin with no wire sees 0.248 fF, below INVx1's smallest index of 0.72 fF, where INVx1 fall slew at 400 ps is 28.0 against 36.3 ps.
      - The largest playback slew is found stage by stage from the transition tables (450.7 ps). Path stage loads must stay at or above the driving cell's smallest load index.
-     - ``tests/test_playback.py`` (the stage-by-stage slew settles, stays at least the largest index slew, and a slew that grows without end is refused). The load rule is open with the path runner (``plan:paths:runner``).
+     - ``tests/test_playback.py`` (the stage-by-stage slew settles, stays at least the largest index slew, and a slew that grows without end is refused). ``tests/test_paths.py`` rejects a stage whose wire and pins stay below the driver's smallest load index, and a wire past its largest index.
    * - 3
      - A fit stuck at its start values reports success.
      - medium
@@ -148,3 +148,49 @@ The plain slope term k (s_in - s_ref) missed the grid itself by up to 8 times th
      - For slews f is 0.02 to 0.08 per fF, so the slope at 46 fF is about k / 2.5.
      - ``slope_rise`` is written from the delay term, whose f stays near 0, and the README says that it is taken around the reference slew.
      - None. OpenSTA ignores the slope.
+
+Review of the path runner
+-------------------------
+
+A fresh reviewer was given the requirements, the plan and the runner's departures from the plan, and ran about 200 ngspice transients and OpenSTA on a made-up two-cell library. A second fresh reviewer then took the revised design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 24 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - Slews carried from capacitor-loaded tables are short wherever gates dominate the load, and the first class bound (played-back bound plus waveform effect) did not count it.
+     - high
+     - Eight INVx1 at fanout four with no wire from a 5 ps edge: the output slew into four real INVx1 is 6% to 23% slower than into their written capacitance, and exact tables carried stage to stage give -10.34% against ngspice.
+     - The effort model carries its slew at the whole-swing charge of the load pins. Each class bound is the worst relative played-back delay error plus the worst path error on calibration cases of that class, which include six INVx1 at fanout four with no wire from 10 ps and from 320 ps. OpenSTA cannot be changed this way, because a Liberty pin has one capacitance.
+     - ``make report`` (2026-12-20): ``fo4_inverters`` effort error -3.45% (-13.37% before). Open for OpenSTA: the eight-stage chain gives -11.0% on the project's Liberty in a run of the runner, past the 10% gate, and is not committed. The README states it.
+   * - 2
+     - The percent part of the bound dropped the 2 ps floor of the playback bound.
+     - medium
+     - Fanout-of-four INVx1 stages take 5.8 to 8.5 ps, so a 2 ps playback miss is 24% to 34% of a stage.
+     - The playback part is the worst relative delay error at the unseen points, floor cases included (8.09% for inverting arcs, INVx1 fall at 56.6 ps and 0.86 fF).
+     - ``tests/test_paths.py`` (the worst relative error in either order).
+   * - 3
+     - OpenSTA propagates a slew from ``when`` arcs that a constant side input disables.
+     - medium
+     - OAI21xp5 B falling at 11.5 fF from 20 ps: 111.1 ps at A1 = A2 = 1, 146.4 ps at A1 = 1 and A2 = 0. OpenSTA carries 146.4 ps in both states, and the next INVx1 takes 29.09 ps instead of 25.63 ps.
+     - Not worked round. The report measures OpenSTA on the project's Liberty as it stands, and a copy of each cell per tied state would time another library.
+     - ``tests/test_paths.py``, a listed miss: OpenSTA gives 15.05 ps at OAI21xp5 B with A1 = 0 and A2 = 1, where the active arc's table gives 13.76 ps.
+   * - 4
+     - The transient window of 400 ps a stage is too short for FAx1.
+     - medium
+     - FAx1 A to SN (B = 1, CI = 0) with 46 fF on both outputs takes 1134 ps a stage.
+     - Every output must end at the rail opposite its start, so a stage that has not switched fails the case. The window for FAx1 is open with FAx1.
+     - ``tests/test_paths.py`` (an output that does not reach its final rail fails). The FAx1 row in ``signoff/pending`` names the window.
+   * - 5
+     - The 3% sum of stages run alone is neither independent of the runner nor sensitive.
+     - medium
+     - Stage 1 is 41% of ``waveform_inverting`` and equal by construction, and a deck fault of up to 37 ps on 702 ps would pass.
+     - The sum is kept, because the specification names it. A deck written by the test's own code for ``waveform_inverting`` must give every stage arrival within 0.2% of the runner.
+     - ``tests/test_path_deck.py``: all five arrivals equal to 0.001 ps.

@@ -2,7 +2,7 @@
 
 zupathcheck characterises ASAP7 standard cells in ngspice from the kit's plain CDL netlists and writes NLDM Liberty and Verilog views for them. Every table value, pin capacitance and standard load comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header facts and each cell's index values. The libraries are judged by `signoff`, which simulates them again and compares them with the kit's own tables.
 
-The cells built so far are INVx1, BUFx8 and OAI21xp5 in the R flavour at the TT corner, each arc with a linear and an effort model that is played back against ngspice. Everything of the plan that is not built yet stands in `signoff/pending`.
+The cells built so far are INVx1, BUFx8 and OAI21xp5 in the R flavour at the TT corner, each arc with a linear and an effort model that is played back against ngspice. Chains of these cells are simulated at transistor level and timed by OpenSTA and the effort model, and the correlation report gives how far each strays from ngspice. Everything of the plan that is not built yet stands in `signoff/pending`.
 
 ## Setting up
 
@@ -12,7 +12,7 @@ You need these tools on PATH and these two variables set:
 |---|---|
 | `ngspice` | the circuit simulator (ngspice 45 with OSDI) |
 | `sta` | OpenSTA |
-| `yosys` | Yosys, for the mapping test |
+| `yosys` | Yosys, for the mapping test and its proof |
 | `signoff` | the project's sign-off command |
 | `$PDK_ROOT` | the folder that holds `asap7/` (netlists, model cards, `bsimcmg.osdi`) |
 | `$FLOW_HOME` | the flow folder that holds `platforms/asap7/` (shipped Liberty and LEF) |
@@ -33,7 +33,7 @@ signoff run signoff/sample.toml    # the CI sample
 make signoff                       # the full library of 21 cells
 ```
 
-Other targets are `make models` (fits and playback, which `make test` runs first), `make stdload` (reference slew and standard load only), `make cells CELLS="..."`, `make merge` and `make clean`. `python -m zupathcheck timestep` repeats the timestep comparison below, and `python -m zupathcheck windows` the comparison of fitting windows.
+Other targets are `make models` (fits and playback), `make report` (path cases and the correlation report, which `make test` runs first after the models), `make stdload` (reference slew and standard load only), `make cells CELLS="..."`, `make merge` and `make clean`. `python -m zupathcheck timestep` repeats the timestep comparison below, and `python -m zupathcheck windows` the comparison of fitting windows.
 
 ## Outputs
 
@@ -50,6 +50,10 @@ Other targets are `make models` (fits and playback, which `make test` runs first
 | `build/models/tt/R_left_out.csv` | arcs whose model missed its bound, with the error |
 | `build/lib/tt/zupathcheck_asap7_R_tt_linear.lib` | the linear models as a `generic_cmos` library |
 | `build/report/playback/tt_R.csv` | every playback point against ngspice |
+| `build/report/correlation.md` | the path correlation report |
+| `build/report/paths.csv`, `stages.csv` | every path and every stage with each figure and error |
+| `build/report/histograms/<flavour>_<class>.png` | stage delay error histograms |
+| `build/paths/tt/<case>/<library>/` | the Verilog netlist, constraints and OpenSTA log of each case |
 
 Only sources, small reports and the samples in `doc/` are committed. Results, run folders and the cache stay in `build/`.
 
@@ -120,7 +124,7 @@ Each cell is written to `build/cells/<corner>/<cell>.lib` with `area` from the k
 
 `build/verilog/<cell>.v` holds the tutorial's interface module (section 6) with a continuous assignment of the function and a `specify` block. Each path delay is the arc's `cell_rise` and `cell_fall` at the reference slew and one standard load, with the point moved to the nearest index edge where it lies outside the table (BUFx8's first load is 5.76 fF). `tests/test_build.py` checks each path delay against the tables.
 
-Yosys maps the small design in `synth/` onto every written library with `abc -liberty` (see `synth/README.md`). ABC needs a two-input cell, which the libraries do not hold yet, so the mapping library adds a NAND made of OAI21xp5 with A1 and A2 tied, and techmap turns it back into OAI21xp5 before the netlist is checked.
+Yosys maps the small design in `synth/` onto every written library with `abc -liberty` (see `synth/README.md`). ABC needs a two-input cell, which the libraries do not hold yet, so the mapping library adds a NAND made of OAI21xp5 with A1 and A2 tied, and techmap turns it back into OAI21xp5 before the netlist is checked. `synth/prove.sh` then proves the mapped netlist equal to `synth/small.v` with a Yosys miter and a SAT proof over every input, taking each cell's function from its module in `build/verilog/`.
 
 ### Linear and effort models
 
@@ -165,6 +169,48 @@ One point of each reported figure is checked against a second simulation in `tes
 
 The first three must agree within 3% and the slope within 5%, and in each the other edge's figure and twice the fitted figure must lie outside. The slope misses by 10% and stays in as a listed miss (marked `xfail`). Its other edge and a factor of 2 still lie far outside. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 8.238 ps against 7.782 ps.
 
+### Paths
+
+A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` with a fixed seed, and the others are written by hand for one purpose each (finding 4 of the design review, a blocked path, and the cases run stage by stage).
+
+| key | meaning |
+|---|---|
+| `name` | the case name, equal to the file name |
+| `input_slew_ps`, `input_edge` | the straight ramp at the path input, within the first cell's slew index |
+| `stage.cell`, `stage.input` | the cell and the input the path enters |
+| `stage.sides` | the value of every other input, which must sensitise the entered input |
+| `stage.wire_ff` | a lumped wire capacitance on the stage output, at most the cell's largest load index |
+| `stage.fanout` | cells hung on the stage output, each with its pin and a sensitising side state |
+| `stage.output`, `stage.loads_ff` | for a cell with two outputs, the output the path takes and the load on the other |
+
+Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the driving cell's smallest load index, which is the range where the models were played back. A case that breaks a rule is rejected with a message that names the case and the stage. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
+
+The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with a ramp. One transient runs for the ramp plus 400 ps a stage and 1 ns more, with the 1 ps largest step. The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails. `sta/path_arrival.tcl` times the same chain in OpenSTA from a Verilog netlist with the side inputs tied to constants, `set_input_transition` at the input, `set_load` on every wire and fanout output, and `report_arrival` at every stage output (the late arrival of the edge that the senses give). It runs on the project's library with `sta_cond_default_arcs_enabled` off, so the `when` arcs of the tied state are timed, and on the linear library. It also runs on the shipped libraries that hold the case's cells, with default arcs on, because the shipped OAI21xp5 has only default arcs from A1 and A2 and OpenSTA finds no path through them with default arcs off. The run fails on any warning or error from OpenSTA, except the shipped SIMPLE file's own warnings. The effort model predicts each stage as tau (g h + p) plus its slew term, starting from the case's input slew and carrying its own predicted output slew to the next stage. The delay is taken at the load pins' written capacitance for the edge they see, and the output slew at their charge over the whole swing (the `whole_swing_ff` of `build/report/pins.csv`). A gate load draws Miller charge after its own threshold, and that charge stretches the driver's edge between the slew thresholds although it does not delay the driver. Six INVx1 at fanout four with no wire (`fo4_inverters`) rise with a slew of 15.6 ps in ngspice against 9.8 ps in the capacitor-loaded table at the written capacitance, and the effort model missed that path by -13.37% with the written capacitance for the slew, against -3.45% with the whole swing (`make report`, 2026-12-20).
+
+A stage's delay is the difference of the arrivals at its output and at its input, so per-stage errors add up to the path error. The gates apply to every path whose cells and arcs are all in the library:
+
+| figure | gate |
+|---|---|
+| OpenSTA on the project's Liberty | within 10% of ngspice on the whole path |
+| effort model | within the largest class bound among the path's stages |
+| OpenSTA on the shipped Liberty | reported only, because the shipped tables come from extracted netlists |
+| OpenSTA on the linear library | reported only, because OpenSTA drops its slope term |
+
+A path bound per arc class is measured on every run. It is the worst relative delay error of the class's models at the unseen playback points, plus the worst whole-path error of the effort model on the class's calibration cases. A calibration case holds only stages of its class, at the conditions the model leaves out, where stage outputs drive real gates and each stage sees the real waveform of the stage before it instead of a ramp:
+
+| class | calibration cases |
+|---|---|
+| inverting | `fo4_inverters` and `fo4_slow_edge` (six INVx1 at fanout four with no wire, from a 10 ps and a 320 ps edge), `waveform_inverting` (INVx1 and OAI21xp5 from a 320 ps edge through wires of 46 fF down to 0.72 fF) |
+| buffering | `buffer_chain` (five BUFx8 with wires from 5.76 to 368.64 fF) |
+
+A bound past 20% stops the run, and so does a class on an unblocked path with no calibration result. The cases `fo4_inverters`, `fo4_slow_edge`, `waveform_inverting` and `waveform_buffering` are also run stage by stage, each stage from a straight ramp of the slew that reached it in the path deck. The report gives each stage's change against its delay inside the path as its waveform effect, and the sum of the stages of `waveform_inverting` must be within 3% of its path delay. `tests/test_path_deck.py` writes the deck of `waveform_inverting` with its own code and requires the same arrival at every stage within 0.2%.
+
+The 10% gate on OpenSTA holds on the committed cases, but not for every chain the rules allow. Eight INVx1 at fanout four with no wire from a 5 ps edge give -11.0% (rising) and -11.2% (falling) on the project's Liberty, from a run of the runner on those cases on 2026-12-20. They are not committed, because a committed path past the gate fails CI. The first stage is exact, and each later stage is 12% to 13% fast, because OpenSTA takes the next stage's input slew from the capacitor-loaded transition table at the written pin capacitance. A Liberty pin has one capacitance for both lookups, so the written value (right for delay, see Pin capacitance) leaves the slew short wherever gates dominate the load. With 0.72 fF of wire on every stage the same chain still gives -10.7%. The effort model, which carries its slew at the whole-swing charge, gives -4.7% and -4.5% on these chains without wire and -4.2% and -4.1% with it.
+
+A path through a cell that is not written, or through an arc whose model was left out, is still simulated in ngspice and timed on the shipped libraries. Its OpenSTA and effort figures are reported as blocked by the row of `signoff/pending` that names the missing part, and the run fails if that row is not on the list.
+
+OpenSTA 3.1.0 takes the output slew of a pin from every `when` arc of its input, also from the arcs that the tied side inputs disable. For OAI21xp5 B with A1 = 0 and A2 = 1 it propagates 15.05 ps, the slew of the A1 * !A2 arc, where the active arc gives 13.76 ps (`tests/test_paths.py`, a listed miss). The delay of the stage itself comes from the active arc, so only the next stage sees the larger slew.
+
 ## Results
 
 `signoff run signoff/sample.toml` on the build of 2026-12-19 ended in SIGNOFF PASS. The three cells passed `logic`, `liberty`, `arcs` (61 items) and `reference`, and both faults were caught.
@@ -200,13 +246,16 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | rise and fall swapped on OAI21xp5 | rewrite OAI21xp5's Liberty from the cache and merge | `arcs` |
 | standard load counted as one inverter | `make stdload` | `make test-stdload` (INVx1 at 0.25 standard loads) |
 
-`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models (689 playback values past their bound) while an unpatched copy passes.
+`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models (689 playback values past their bound) while an unpatched copy passes. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views and the cached ngspice results, and requires the 10% path gate to refuse it (22 of 23 unblocked paths past it, at -54.6% to -93.1%) while an unpatched copy passes.
 
 ## Tests
 
-`make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures). A check that cannot run fails. The tests that read `build/` fail when nothing is built.
+`make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner and gates, the report's figures against a table lookup, the effort formula and the stage CSV, and the Yosys proof of the mapped design). A check that cannot run fails. The tests that read `build/` fail when nothing is built.
 
-One test case is a listed miss, which is reported as `xfailed` and does not fail `make test`: the fitted slope term of OAI21xp5 B (!A1 * A2) fall misses its second simulation by 10% against a 5% limit (see Linear and effort models).
+Two test cases are listed misses, which are reported as `xfailed` and do not fail `make test`:
+
+- the fitted slope term of OAI21xp5 B (!A1 * A2) fall misses its second simulation by 10% against a 5% limit (see Linear and effort models),
+- OpenSTA's slew at OAI21xp5 Y, with B entered and A1 = 0, A2 = 1, comes from a `when` arc that the tied inputs disable (see Paths).
 
 ## CI
 
