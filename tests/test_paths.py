@@ -478,3 +478,33 @@ def test_sta_slew_comes_from_the_arc_of_the_tied_state(cells, tmp_path):
               for timing in record["timing"] if timing["related_pin"] == "B"}
     print(f"OAI21xp5 B rise slew: OpenSTA {found['s2/Y']['slew']['rise']:.4f} ps, tables {tables}")
     assert found["s2/Y"]["slew"]["rise"] == pytest.approx(tables["!A1 * A2"], rel=1e-3)
+
+
+def measured(klass, value):
+    return {klass: {"klass": klass, "bound_pct": value}}
+
+
+def test_committed_bound_must_hold_its_measurement():
+    results = [{"blocked_by": "", "rows": [{"klass": "inverting"}]}]
+    paths.apply_bounds(results, measured("inverting", 15.0), {"inverting": 15.0})
+    assert results[0]["effort_bound_pct"] == 15.0
+    with pytest.raises(paths.PathError, match="measure a path bound of 15.01%, past the committed 15%"):
+        paths.apply_bounds(results, measured("inverting", 15.01), {"inverting": 15.0})
+
+
+@pytest.mark.parametrize("committed, message", [
+    ({}, "no committed path bound for inverting arcs"),
+    ({"inverting": 20.01}, "committed path bound of inverting arcs, 20.01%, is past 20%"),
+])
+def test_committed_bound_missing_or_past_the_limit_fails(committed, message):
+    results = [{"blocked_by": "", "rows": [{"klass": "inverting"}]}]
+    with pytest.raises(paths.PathError, match=message):
+        paths.apply_bounds(results, measured("inverting", 1.0), committed)
+
+
+def test_mixed_path_takes_the_largest_committed_bound():
+    results = [{"blocked_by": "", "rows": [{"klass": "buffering"}, {"klass": "inverting"}]},
+               {"blocked_by": "row", "rows": [{"klass": "inverting"}], "effort_bound_pct": None}]
+    bounds = {**measured("inverting", 1.0), **measured("buffering", 1.0)}
+    paths.apply_bounds(results, bounds, {"inverting": 15.0, "buffering": 4.0})
+    assert results[0]["effort_bound_pct"] == 15.0 and results[1]["effort_bound_pct"] is None

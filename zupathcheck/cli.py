@@ -174,7 +174,8 @@ def command_report(args):
         print(f"{result['case']:20} ngspice {result['ngspice_ps']:8.2f} ps  {figures}"
               + (f"  blocked by {result['blocked_by']}" if result["blocked_by"] else ""))
     for klass, bound in bounds.items():
-        print(f"path bound of {klass} arcs: {bound['bound_pct']:.2f}% ({bound['playback_pct']:.2f}% played back at "
+        print(f"path bound of {klass} arcs: {bound['committed_pct']:g}%, measured {bound['bound_pct']:.2f}% "
+              f"({bound['playback_pct']:.2f}% played back at "
               f"{bound['playback_at']}, {bound['calibration_pct']:+.2f}% on {bound['case']})")
     unblocked = [result for result in results if not result["blocked_by"]]
     for klass in bounds:

@@ -26,6 +26,8 @@ EDGES = ("rise", "fall")
 STA_BOUND_PCT = 10.0
 # Effort model against ngspice, whole path: the largest class bound among its stages, at most this
 PATH_LIMIT_PCT = 20.0
+# Class bounds, each at least its measurement in path_bounds, so a run that measures more fails
+PATH_BOUNDS = {"inverting": 15.0, "buffering": 4.0}
 # Transient window: the input edge, then this much per stage, then the tail
 STAGE_WINDOW = 400e-12
 TAIL_WINDOW = 1e-9
@@ -34,7 +36,8 @@ LIBRARIES = ("project", "shipped", "linear")
 # Cases also run stage by stage, each stage driven by a ramp of the slew that reached it
 SECOND = ("fo4_inverters", "fo4_slow_edge", "waveform_inverting", "waveform_buffering")
 # Single-class cases at the conditions the effort model does not model, which measure each class bound
-CALIBRATION = {"inverting": ("fo4_inverters", "fo4_slow_edge", "waveform_inverting"), "buffering": ("buffer_chain",)}
+CALIBRATION = {"inverting": ("fo4_inverters", "fo4_edge_80", "fo4_edge_160", "fo4_slow_edge", "waveform_inverting"),
+               "buffering": ("buffer_chain",)}
 # The path whose ngspice delay is compared with the sum of its stages run alone
 SUM_CASE = "waveform_inverting"
 SUM_PCT = 3.0
@@ -173,6 +176,8 @@ class Cells:
         self.contexts = {}
         self.logics = {}
         self.missing = {}
+        # Standard load per flavour in fF, set once the reference runs are read
+        self.standard_loads = {}
 
     def load(self, names):
         pdk_root, _ = kit.kit_roots()
@@ -288,12 +293,13 @@ def stage_pins(case, number):
 # Transistor deck
 
 def _nodes(subckt, connect):
-    return " ".join({"VDD": "vdd", "VSS": "vss"}.get(port, connect.get(port, "")) or
-                    _fail(f"{subckt.name}: port {port} left open") for port in subckt.ports)
-
-
-def _fail(message):
-    raise PathError(message)
+    nets = []
+    for port in subckt.ports:
+        net = {"VDD": "vdd", "VSS": "vss"}.get(port) or connect.get(port)
+        if not net:
+            raise PathError(f"{subckt.name}: port {port} left open")
+        nets.append(net)
+    return " ".join(nets)
 
 
 def stage_node(number):
@@ -881,11 +887,25 @@ def path_bounds(results, playback_rows, calibration=None):
     return found
 
 
-def apply_bounds(results, bounds):
-    """Each unblocked path's effort bound: the largest bound among its stage classes."""
+def apply_bounds(results, bounds, committed=None):
+    """Each unblocked path's effort bound: the largest committed bound among its stage classes.
+
+    A committed bound below its measurement, or past the limit, stops the run.
+    """
+    committed = PATH_BOUNDS if committed is None else committed
+    for klass, bound in bounds.items():
+        if klass not in committed:
+            raise PathError(f"no committed path bound for {klass} arcs, which measure {bound['bound_pct']:.2f}%")
+        if committed[klass] > PATH_LIMIT_PCT:
+            raise PathError(f"committed path bound of {klass} arcs, {committed[klass]:g}%, is past "
+                            f"{PATH_LIMIT_PCT:g}%")
+        if bound["bound_pct"] > committed[klass]:
+            raise PathError(f"{klass} arcs measure a path bound of {bound['bound_pct']:.2f}%, past the committed "
+                            f"{committed[klass]:g}%")
+        bound["committed_pct"] = committed[klass]
     for result in results:
         if not result["blocked_by"]:
-            result["effort_bound_pct"] = max(bounds[row["klass"]]["bound_pct"] for row in result["rows"])
+            result["effort_bound_pct"] = max(committed[row["klass"]] for row in result["rows"])
     return results
 
 

@@ -153,7 +153,7 @@ def gate_lines(results, bounds):
         members = [result for result in unblocked if klass in result["classes"].split()]
         worst = paths.worst(members, "effort_pct")
         ok = all(paths.within(result["effort_pct"], result["effort_bound_pct"]) for result in members)
-        lines.append(f"| {TITLES['effort']}, paths with {klass} stages | {worst['effort_bound_pct']:.2f}% "
+        lines.append(f"| {TITLES['effort']}, paths with {klass} stages | {worst['effort_bound_pct']:g}% "
                      f"(largest class bound) | {worst['case']} | {worst['effort_pct']:+.2f}% | "
                      f"{'pass' if ok else 'FAIL'} |")
     for figure in ("shipped", "linear"):
@@ -163,11 +163,11 @@ def gate_lines(results, bounds):
 
 
 def bound_lines(bounds):
-    lines = ["| class | path bound | worst played-back delay error | where | worst calibration path | case | "
-             "calibration cases |", "|---|---|---|---|---|---|---|"]
+    lines = ["| class | path bound | measured | worst played-back delay error | where | worst calibration path | "
+             "case | calibration cases |", "|---|---|---|---|---|---|---|---|"]
     for klass, bound in bounds.items():
-        lines.append(f"| {klass} | {bound['bound_pct']:.2f}% | {bound['playback_pct']:.2f}% | {bound['playback_at']} | "
-                     f"{bound['calibration_pct']:+.2f}% | {bound['case']} | {bound['cases']} |")
+        lines.append(f"| {klass} | {bound['committed_pct']:g}% | {bound['bound_pct']:.2f}% | {bound['playback_pct']:.2f}% | "
+                     f"{bound['playback_at']} | {bound['calibration_pct']:+.2f}% | {bound['case']} | {bound['cases']} |")
     return lines
 
 
@@ -232,10 +232,12 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs):
              "against ngspice, and a stage's delay is the difference of the arrivals at its input and output.", "",
              "## Gates", ""] + gate_lines(results, bounds) + [
              "", "## Class bounds", "",
-             "A class's path bound is the worst relative delay error of its models at the unseen playback points, "
-             "plus the worst whole-path error of the effort model on the class's calibration cases. These hold only "
-             "stages of the class, at the conditions the model leaves out: six INVx1 at fanout four with no wire, "
-             "from a 10 ps and from a 320 ps edge, a slow edge through large and small loads, and a BUFx8 chain "
+             "A class's path bound is committed in `zupathcheck/paths.py` and must be at least its measurement on "
+             "every run. The measurement is the worst relative delay error of the class's models at the unseen "
+             "playback points, plus the worst whole-path error of the effort model on the class's calibration "
+             "cases. These hold only "
+             "stages of the class, at the conditions the model leaves out: INVx1 at fanout four with no wire, "
+             "from edges of 10, 80, 160 and 320 ps, a slow edge through large and small loads, and a BUFx8 chain "
              "up to its largest load. There the stage outputs drive real gates, whose late Miller charge stretches "
              "the edge, and each stage sees the real waveform of the stage before it instead of a ramp.", ""
              ] + bound_lines(bounds) + [

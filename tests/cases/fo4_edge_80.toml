@@ -1,0 +1,32 @@
+# Four INVx1 at fanout four with no wire from an 80 ps rising edge, an effort calibration case
+name = "fo4_edge_80"
+input_slew_ps = 80.0
+input_edge = "rise"
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]

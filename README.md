@@ -185,7 +185,7 @@ A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages
 
 Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the driving cell's smallest load index, which is the range where the models were played back. A case that breaks a rule is rejected with a message that names the case and the stage. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
 
-The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with a ramp. One transient runs for the ramp plus 400 ps a stage and 1 ns more, with the 1 ps largest step. The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails. `sta/path_arrival.tcl` times the same chain in OpenSTA from a Verilog netlist with the side inputs tied to constants, `set_input_transition` at the input, `set_load` on every wire and fanout output, and `report_arrival` at every stage output (the late arrival of the edge that the senses give). It runs on the project's library with `sta_cond_default_arcs_enabled` off, so the `when` arcs of the tied state are timed, and on the linear library. It also runs on the shipped libraries that hold the case's cells, with default arcs on, because the shipped OAI21xp5 has only default arcs from A1 and A2 and OpenSTA finds no path through them with default arcs off. The run fails on any warning or error from OpenSTA, except the shipped SIMPLE file's own warnings. The effort model predicts each stage as tau (g h + p) plus its slew term, starting from the case's input slew and carrying its own predicted output slew to the next stage. The delay is taken at the load pins' written capacitance for the edge they see, and the output slew at their charge over the whole swing (the `whole_swing_ff` of `build/report/pins.csv`). A gate load draws Miller charge after its own threshold, and that charge stretches the driver's edge between the slew thresholds although it does not delay the driver. Six INVx1 at fanout four with no wire (`fo4_inverters`) rise with a slew of 15.6 ps in ngspice against 9.8 ps in the capacitor-loaded table at the written capacitance, and the effort model missed that path by -13.37% with the written capacitance for the slew, against -3.45% with the whole swing (`make report`, 2026-12-20).
+The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with a ramp. One transient runs for the ramp plus 400 ps a stage and 1 ns more, with the 1 ps largest step. The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails. `sta/path_arrival.tcl` times the same chain in OpenSTA from a Verilog netlist with the side inputs tied to constants, `set_input_transition` at the input, `set_load` on every wire and fanout output, and `report_arrival` at every stage output (the late arrival of the edge that the senses give). It runs on the project's library with `sta_cond_default_arcs_enabled` off, so the `when` arcs of the tied state are timed, and on the linear library. It also runs on the shipped libraries that hold the case's cells, with default arcs on, because the shipped OAI21xp5 has only default arcs from A1 and A2 and OpenSTA finds no path through them with default arcs off. The run fails on any warning or error from OpenSTA, except the shipped SIMPLE file's own warnings. The effort model predicts each stage as tau (g h + p) plus its slew term, starting from the case's input slew and carrying its own predicted output slew to the next stage. The delay is taken at the load pins' written capacitance for the edge they see, and the output slew at their charge over the whole swing (the `whole_swing_ff` of `build/report/pins.csv`). A gate load draws Miller charge after its own threshold, and that charge stretches the driver's edge between the slew thresholds although it does not delay the driver. Six INVx1 at fanout four with no wire (`fo4_inverters`) rise with a slew of 15.6 ps in ngspice against 9.8 ps in the capacitor-loaded table at the written capacitance, and the effort model missed that path by -13.37% with the written capacitance for the slew, against -3.45% with the whole swing (`make report`, 2026-12-20). The whole swing makes chains from slow edges read slow instead, because after a slow input the edge is not a ramp and a ramp of its full slew already delays the next stage too much: `fo4_edge_80` reads +6.24%, `fo4_edge_160` +5.27% and `fo4_slow_edge` +3.25%.
 
 A stage's delay is the difference of the arrivals at its output and at its input, so per-stage errors add up to the path error. The gates apply to every path whose cells and arcs are all in the library:
 
@@ -196,20 +196,20 @@ A stage's delay is the difference of the arrivals at its output and at its input
 | OpenSTA on the shipped Liberty | reported only, because the shipped tables come from extracted netlists |
 | OpenSTA on the linear library | reported only, because OpenSTA drops its slope term |
 
-A path bound per arc class is measured on every run. It is the worst relative delay error of the class's models at the unseen playback points, plus the worst whole-path error of the effort model on the class's calibration cases. A calibration case holds only stages of its class, at the conditions the model leaves out, where stage outputs drive real gates and each stage sees the real waveform of the stage before it instead of a ramp:
+The path bound of each arc class is committed in `zupathcheck/paths.py` (15% for inverting and 4% for buffering arcs) and is measured again on every run. The measurement is the worst relative delay error of the class's models at the unseen playback points, plus the worst whole-path error of the effort model on the class's calibration cases. A calibration case holds only stages of its class, at the conditions the model leaves out, where stage outputs drive real gates and each stage sees the real waveform of the stage before it instead of a ramp:
 
 | class | calibration cases |
 |---|---|
-| inverting | `fo4_inverters` and `fo4_slow_edge` (six INVx1 at fanout four with no wire, from a 10 ps and a 320 ps edge), `waveform_inverting` (INVx1 and OAI21xp5 from a 320 ps edge through wires of 46 fF down to 0.72 fF) |
-| buffering | `buffer_chain` (five BUFx8 with wires from 5.76 to 368.64 fF) |
+| inverting | INVx1 at fanout four with no wire from a 10 ps edge (`fo4_inverters`, six stages), 80 ps (`fo4_edge_80`), 160 ps (`fo4_edge_160`) and 320 ps (`fo4_slow_edge`), and INVx1 and OAI21xp5 from a 320 ps edge through wires of 46 fF down to 0.72 fF (`waveform_inverting`) |
+| buffering | five BUFx8 with wires from 5.76 to 368.64 fF (`buffer_chain`) |
 
-A bound past 20% stops the run, and so does a class on an unblocked path with no calibration result. The cases `fo4_inverters`, `fo4_slow_edge`, `waveform_inverting` and `waveform_buffering` are also run stage by stage, each stage from a straight ramp of the slew that reached it in the path deck. The report gives each stage's change against its delay inside the path as its waveform effect, and the sum of the stages of `waveform_inverting` must be within 3% of its path delay. `tests/test_path_deck.py` writes the deck of `waveform_inverting` with its own code and requires the same arrival at every stage within 0.2%.
+A measurement past the committed bound stops the run, so a change that makes every path worse cannot raise its own bound. A committed bound past 20% stops the run, and so does a class on an unblocked path with no calibration result or no committed bound. A mixed path takes the largest bound among its classes, as the specification sets it. The cases `fo4_inverters`, `fo4_slow_edge`, `waveform_inverting` and `waveform_buffering` are also run stage by stage, each stage from a straight ramp of the slew that reached it in the path deck. The report gives each stage's change against its delay inside the path as its waveform effect, and the sum of the stages of `waveform_inverting` must be within 3% of its path delay. `tests/test_path_deck.py` writes the deck of `waveform_inverting` with its own code and requires the same arrival at every stage within 0.2%.
 
 The 10% gate on OpenSTA holds on the committed cases, but not for every chain the rules allow. Eight INVx1 at fanout four with no wire from a 5 ps edge give -11.0% (rising) and -11.2% (falling) on the project's Liberty, from a run of the runner on those cases on 2026-12-20. They are not committed, because a committed path past the gate fails CI. The first stage is exact, and each later stage is 12% to 13% fast, because OpenSTA takes the next stage's input slew from the capacitor-loaded transition table at the written pin capacitance. A Liberty pin has one capacitance for both lookups, so the written value (right for delay, see Pin capacitance) leaves the slew short wherever gates dominate the load. With 0.72 fF of wire on every stage the same chain still gives -10.7%. The effort model, which carries its slew at the whole-swing charge, gives -4.7% and -4.5% on these chains without wire and -4.2% and -4.1% with it.
 
 A path through a cell that is not written, or through an arc whose model was left out, is still simulated in ngspice and timed on the shipped libraries. Its OpenSTA and effort figures are reported as blocked by the row of `signoff/pending` that names the missing part, and the run fails if that row is not on the list.
 
-OpenSTA 3.1.0 takes the output slew of a pin from every `when` arc of its input, also from the arcs that the tied side inputs disable. For OAI21xp5 B with A1 = 0 and A2 = 1 it propagates 15.05 ps, the slew of the A1 * !A2 arc, where the active arc gives 13.76 ps (`tests/test_paths.py`, a listed miss). The delay of the stage itself comes from the active arc, so only the next stage sees the larger slew.
+OpenSTA 3.1.0 takes the output slew of a pin from every `when` arc of its input, also from the arcs that the tied side inputs disable. For OAI21xp5 B with A1 = 0 and A2 = 1 it propagates 15.05 ps, the slew of the A1 * !A2 arc, where the active arc gives 13.76 ps (`tests/test_paths.py`, a listed miss). The delay of the stage itself comes from the active arc, so only the next stage sees the larger slew. These paths stay under the 10% gate like any other.
 
 ## Results
 
