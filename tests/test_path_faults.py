@@ -42,8 +42,9 @@ def judged(tmp_path, patch=None):
     # Share the built views and the results cache, and keep the runs apart
     build = tmp_path / "build"
     build.mkdir()
-    for needed in ("cells", "models", "lib", "ref", "cache"):
-        if not (BUILD / needed).is_dir():
+    (build / "report").mkdir()
+    for needed in ("cells", "models", "lib", "ref", "cache", "report/pins.csv"):
+        if not (BUILD / needed).exists():
             pytest.fail(f"build/{needed} is missing: run make report first")
         (build / needed).symlink_to(BUILD / needed)
     done = subprocess.run([sys.executable, "-c", JUDGE, str(build), str(copy)], capture_output=True, text=True,

@@ -246,7 +246,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | rise and fall swapped on OAI21xp5 | rewrite OAI21xp5's Liberty from the cache and merge | `arcs` |
 | standard load counted as one inverter | `make stdload` | `make test-stdload` (INVx1 at 0.25 standard loads) |
 
-`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models (689 playback values past their bound) while an unpatched copy passes. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views and the cached ngspice results, and requires the 10% path gate to refuse it (22 of 23 unblocked paths past it, at -54.6% to -93.1%) while an unpatched copy passes.
+`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models (689 playback values past their bound) while an unpatched copy passes. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views and the cached ngspice results, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 23 of the 27 unblocked paths were past the gate, at -54.6% to -93.1%, and the four cases with no wire were not.
 
 ## Tests
 
