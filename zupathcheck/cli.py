@@ -162,9 +162,11 @@ def command_report(args):
     bounds = paths.path_bounds(results, playback_rows(args.build, args.corner, flavours))
     paths.apply_bounds(results, bounds)
     sta = subprocess.run(["sta", "-version"], capture_output=True, text=True).stdout.strip()
-    run_line = (f"Made on {time.strftime('%Y-%m-%d')} by `python -m zupathcheck report` (make report) at "
-                f"{args.corner.upper()} from {len(cases)} cases in tests/cases, with {ngspice_version()} and "
-                f"OpenSTA {sta}.")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=paths.ROOT).stdout.strip()
+    run_line = (f"Generated on {time.strftime('%Y-%m-%d')} by `python -m zupathcheck report` (make report) at "
+                f"{args.corner.upper()} from {len(cases)} cases in tests/cases"
+                + (f" at commit {commit}" if commit else "") + f", with {ngspice_version()} and OpenSTA {sta}.")
     path = report.write(results, bounds, args.build, paths.PENDING, run_line)
 
     # Print each path and the worst of each figure

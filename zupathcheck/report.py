@@ -256,6 +256,13 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs):
     return "\n".join(lines)
 
 
+def short_copy(text):
+    """The report up to its stage table, for doc/reports."""
+    head = text.split("\n## Stages\n")[0].rstrip() + "\n"
+    return head + ("\nThe stage table, the histograms and the list of unmet figures are in the full report, "
+                   "`build/report/correlation.md`.\n")
+
+
 def write(results, bounds, build, pending_path, run_line):
     write_csv(results, build)
     folder = report_folder(build)
@@ -264,4 +271,5 @@ def write(results, bounds, build, pending_path, run_line):
     text = markdown(results, bounds, Path(pending_path).read_text(), run_line, text_histograms(rows), pngs)
     path = folder / "correlation.md"
     path.write_text(text)
+    (folder / "correlation_short.md").write_text(short_copy(text))
     return path
