@@ -27,7 +27,7 @@ First review
      - high
      - Four INVx1_R at fanout four with a 320 ps input edge: 130.5 ps against a slew-blind 78.4 ps (-40%).
      - A fitted input-slew term and an output-slew line that carries slews from stage to stage.
-     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 450.7 ps, the largest a path stage reaches, and every INVx1 and OAI21xp5 delay lands within 5% or 2 ps (``make models``, 2026-12-20). Covered for paths by ``make report`` (2026-12-20): 23 unblocked cases with input slews from 5 to 320 ps and wires up to each driver's largest load index, all within their effort bound. The worst effort error is -13.37% on ``fo4_inverters`` against a bound of 15.53%.
+     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 450.7 ps, the largest a path stage reaches, and every INVx1 and OAI21xp5 delay lands within 5% or 2 ps (``make models``, 2026-12-20). Covered for paths by ``make report`` (2026-12-20): 27 unblocked cases with input slews from 5 to 320 ps and wires up to each driver's largest load index, all within their effort bound. The worst effort error is +6.24% on ``fo4_edge_80`` against the committed 15%.
    * - 3
      - FAx1's CON would carry a pin capacitance that OpenSTA adds on top of its own tables.
      - high

@@ -50,7 +50,7 @@ Other targets are `make models` (fits and playback), `make report` (path cases a
 | `build/models/tt/R_left_out.csv` | arcs whose model missed its bound, with the error |
 | `build/lib/tt/zupathcheck_asap7_R_tt_linear.lib` | the linear models as a `generic_cmos` library |
 | `build/report/playback/tt_R.csv` | every playback point against ngspice |
-| `build/report/correlation.md` | the path correlation report |
+| `build/report/correlation.md` | the path correlation report, and `correlation_short.md` without its stage table |
 | `build/report/paths.csv`, `stages.csv` | every path and every stage with each figure and error |
 | `build/report/histograms/<flavour>_<class>.png` | stage delay error histograms |
 | `build/paths/tt/<case>/<library>/` | the Verilog netlist, constraints and OpenSTA log of each case |
@@ -236,6 +236,17 @@ OpenSTA 3.1.0 takes the output slew of a pin from every `when` arc of its input,
 |---|---|---|
 | inverting (INVx1, OAI21xp5) | 10% or 4 ps | slew -7.82% (-13.59 ps), INVx1 rise at 450.7 ps and 9.69 fF, 0.78 of the bound |
 | buffering (BUFx8) | 5% or 2 ps | delay +2.68% (+5.15 ps), fall at 450.7 ps and 260.7 fF, 0.54 of the bound |
+
+`make report` on the build of 2026-12-20 ran 28 path cases at TT: 27 with every cell and arc in the library and `blocked_aoi22`, which is blocked by `zupathcheck:liberty:AOI22xp5_ASAP7_75t_R/tt/present`. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`.
+
+| figure | paths with inverting stages | paths with buffering stages |
+|---|---|---|
+| OpenSTA, project Liberty (gate 10%) | -9.63%, `fo4_inverters` | -6.40%, `gen_17` |
+| effort model (gate: largest class bound) | +6.24%, `fo4_edge_80` (bound 15%) | -3.13%, `gen_17` (bound 15%, a mixed path) |
+| OpenSTA, shipped Liberty | +123.95%, `fo4_inverters` | +46.50%, `gen_17` |
+| OpenSTA, linear library | -46.62%, `fo4_edge_160` | -35.91%, `gen_02` |
+
+The class bounds measured 14.33% (8.09% played back, +6.24% on `fo4_edge_80`) for inverting and 3.93% (2.68% played back, +1.25% on `buffer_chain`) for buffering arcs, within the committed 15% and 4%. The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast, because OpenSTA drops its slope term. The sum of the stages of `waveform_inverting` run alone is +2.26% from its path (limit 3%). Across the four cases run stage by stage, the largest waveform effect is +16.82% (stage 2 of `fo4_slow_edge`) for inverting and +5.99% for buffering stages.
 
 ## Faults
 
