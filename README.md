@@ -246,7 +246,7 @@ OpenSTA 3.1.0 takes the output slew of a pin from every `when` arc of its input,
 | OpenSTA, shipped Liberty | +123.95%, `fo4_inverters` | +46.50%, `gen_17` |
 | OpenSTA, linear library | -46.62%, `fo4_edge_160` | -35.91%, `gen_02` |
 
-The class bounds measured 14.33% (8.09% played back, +6.24% on `fo4_edge_80`) for inverting and 3.93% (2.68% played back, +1.25% on `buffer_chain`) for buffering arcs, within the committed 15% and 4%. The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast, because OpenSTA drops its slope term. The sum of the stages of `waveform_inverting` run alone is +2.26% from its path (limit 3%). Across the four cases run stage by stage, the largest waveform effect is +16.82% (stage 2 of `fo4_slow_edge`) for inverting and +5.99% for buffering stages.
+The class bounds measured 14.33% (8.09% played back, +6.24% on `fo4_edge_80`) for inverting and 3.93% (2.68% played back, +1.25% on `buffer_chain`) for buffering arcs, within the committed 15% and 4%. The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on every path except `fo4_inverters` (+0.01%), because OpenSTA drops its slope term. The sum of the stages of `waveform_inverting` run alone is +2.26% from its path (limit 3%). Across the four cases run stage by stage, the largest waveform effect is +16.82% (stage 2 of `fo4_slow_edge`) for inverting and +5.99% for buffering stages.
 
 ## Faults
 
