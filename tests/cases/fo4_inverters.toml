@@ -1,4 +1,4 @@
-# Six INVx1 at fanout four with no wire, the case of design-review finding 4
+# Six INVx1 at fanout four with no wire (design-review finding 4), an effort calibration case, also run stage by stage
 name = "fo4_inverters"
 input_slew_ps = 10.0
 input_edge = "rise"

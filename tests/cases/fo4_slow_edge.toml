@@ -1,4 +1,4 @@
-# Six INVx1 at fanout four with no wire from the slowest index edge, an effort calibration case
+# Six INVx1 at fanout four with no wire from the slowest index edge, an effort calibration case, also run stage by stage
 name = "fo4_slow_edge"
 input_slew_ps = 320.0
 input_edge = "rise"

@@ -1,4 +1,4 @@
-# Inverting stages from a slow edge through large and small loads, also run stage by stage
+# Inverting stages from a slow edge through large and small loads, an effort calibration case, also run stage by stage
 name = "waveform_inverting"
 input_slew_ps = 320.0
 input_edge = "rise"

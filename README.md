@@ -171,7 +171,7 @@ The first three must agree within 3% and the slope within 5%, and in each the ot
 
 ### Paths
 
-A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` with a fixed seed, and the others are written by hand for one purpose each (finding 4 of the design review, a blocked path, and the cases run stage by stage).
+A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` with a fixed seed. The others are not generated, and each serves one purpose named in its first line (finding 4 of the design review, a blocked path, the calibration of the class bounds, or the stage-by-stage runs).
 
 | key | meaning |
 |---|---|
