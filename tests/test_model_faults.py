@@ -1,26 +1,13 @@
 # Planted faults in the model fits
 
-import shutil
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
+from planted import ROOT, judge, patched_copy
 
-ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
-FAULTS = ROOT / "tests" / "faults"
 
 # Refit the built tables in a copy of the package and judge it on the recorded playback runs
 JUDGE = """
-import csv, importlib.util, json, sys
-from pathlib import Path
-# Load the package from the copy, ahead of the editable install
-package = Path(sys.argv[2]) / "zupathcheck"
-spec = importlib.util.spec_from_file_location("zupathcheck", package / "__init__.py",
-                                              submodule_search_locations=[str(package)])
-sys.modules["zupathcheck"] = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(sys.modules["zupathcheck"])
+import csv, json
 from zupathcheck import fit, playback
 assert Path(fit.__file__).parent == package, fit.__file__
 build = Path(sys.argv[1])
@@ -39,18 +26,11 @@ print(misses)
 
 
 def judged(tmp_path, patch=None):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "zupathcheck", copy / "zupathcheck")
-    if patch:
-        done = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
+    copy = patched_copy(tmp_path, ("zupathcheck",), patch)
     for needed in ("cells/tt", "ref/tt/R.json", "report/playback/tt_R.csv"):
         if not (BUILD / needed).exists():
             pytest.fail(f"build/{needed} is missing: run make models first")
-    done = subprocess.run([sys.executable, "-c", JUDGE, str(BUILD), str(copy)], capture_output=True, text=True,
-                          timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return int(done.stdout.split()[-1])
+    return judge(JUDGE, BUILD, copy, 600)
 
 
 def test_unpatched_copy_passes_the_playback_gate(tmp_path):

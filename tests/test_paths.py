@@ -127,10 +127,14 @@ def test_unknown_cell_is_rejected_with_its_stage(cells):
         checked(missing, text)
 
 
-def test_unknown_pin_is_rejected_with_its_stage(cells):
-    text = replaced(case_text(4), 'input = "A"', 'input = "Z"')
-    with pytest.raises(paths.PathError, match="case probe stage 1: INVx1_ASAP7_75t_R has no input Z"):
-        checked(cells, text)
+@pytest.mark.parametrize("old, new, message", [
+    ('input = "A"', 'input = "Z"', "INVx1_ASAP7_75t_R has no input Z"),
+    ("wire_ff = 1.0", "wire_ff = 46.09", "wire 46.09 fF is past"),
+    ("input_slew_ps = 20.0", "input_slew_ps = 320.5", "input slew 320.5 ps is outside"),
+])
+def test_case_past_the_kit_is_rejected_with_its_stage(cells, old, new, message):
+    with pytest.raises(paths.PathError, match=f"case probe stage 1: {message}"):
+        checked(cells, replaced(case_text(4), old, new))
 
 
 def test_side_state_that_does_not_sensitise_is_rejected(cells):
@@ -166,18 +170,6 @@ def test_multi_output_stage_must_state_every_output_load(extra, message):
     adder.standard_loads = {"R": 0.99}
     assert "cl1_con n1_con 0 2f" in "\n".join(paths.circuit_lines(plan, adder))
     assert "set_load 2 [get_nets n1_con]" in paths.constraints_text(plan, adder, 1e-12, 1e-15)
-
-
-def test_wire_past_the_largest_load_index_is_rejected(cells):
-    text = replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 46.09")
-    with pytest.raises(paths.PathError, match="case probe stage 1: wire 46.09 fF is past"):
-        checked(cells, text)
-
-
-def test_input_slew_past_the_index_is_rejected(cells):
-    text = replaced(case_text(4), "input_slew_ps = 20.0", "input_slew_ps = 320.5")
-    with pytest.raises(paths.PathError, match="case probe stage 1: input slew 320.5 ps is outside"):
-        checked(cells, text)
 
 
 def test_load_below_the_smallest_index_is_rejected(cells):

@@ -321,6 +321,19 @@ def report_proof(result, problems):
         print(f"  problem: {problem}")
 
 
+# Run a test once per built library, and once as a failure when there is none
+each_built_library = pytest.mark.parametrize(
+    "library",
+    nldm_libraries() or [None],
+    ids=lambda path: f"{path.parent.name}/{path.name}" if path else "no-library",
+)
+
+
+def require_library(library):
+    if library is None:
+        pytest.fail(f"no NLDM library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
+
+
 def first_library():
     libraries = nldm_libraries()
     if not libraries:
@@ -396,14 +409,9 @@ def write_library(path, cell_names, garble=False):
     return Path(path)
 
 
-@pytest.mark.parametrize(
-    "library",
-    nldm_libraries() or [None],
-    ids=lambda path: f"{path.parent.name}/{path.name}" if path else "no-library",
-)
+@each_built_library
 def test_mapping_onto_built_library(library):
-    if library is None:
-        pytest.fail(f"no NLDM library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
+    require_library(library)
     out_dir = SYNTH_ROOT / library.parent.name / library.stem
     result = map_design(library, out_dir)
     problems = check_mapping(result, library)
@@ -442,14 +450,9 @@ def test_oai21_library_maps_with_tied_cell(tmp_path):
     assert set(netlist_cells(result.netlist)) <= set(cells)
 
 
-@pytest.mark.parametrize(
-    "library",
-    nldm_libraries() or [None],
-    ids=lambda path: f"{path.parent.name}/{path.name}" if path else "no-library",
-)
+@each_built_library
 def test_tied_cells_are_replaced(library):
-    if library is None:
-        pytest.fail(f"no NLDM library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
+    require_library(library)
     out_dir = SYNTH_ROOT / library.parent.name / library.stem
     result = map_design(library, out_dir)
     problems = check_tied_replacement(result, library)
@@ -515,14 +518,9 @@ def test_foreign_and_internal_cells_are_reported(tmp_path):
     assert len(problems) == 2
 
 
-@pytest.mark.parametrize(
-    "library",
-    nldm_libraries() or [None],
-    ids=lambda path: f"{path.parent.name}/{path.name}" if path else "no-library",
-)
+@each_built_library
 def test_mapped_design_equals_source(library):
-    if library is None:
-        pytest.fail(f"no NLDM library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
+    require_library(library)
     out_dir = SYNTH_ROOT / library.parent.name / library.stem
     mapping = map_design(library, out_dir)
     assert mapping.returncode == 0 and mapping.netlist is not None, mapping.output

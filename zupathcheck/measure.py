@@ -166,7 +166,7 @@ def run_jobs(jobs, build, workers=None):
 
     problems = []
     with ThreadPoolExecutor(max_workers=workers or worker_count()) as pool:
-        for outcome in pool.map(_guard(work), enumerate(chunks)):
+        for outcome in pool.map(guard(work), enumerate(chunks)):
             if isinstance(outcome, Exception):
                 problems.append(str(outcome))
                 continue
@@ -191,10 +191,11 @@ def worker_count():
     return len(os.sched_getaffinity(0)) or 1
 
 
-def _guard(function):
+def guard(function, errors=(MeasureError,)):
+    """The function with the given errors returned instead of raised, for a pool's map."""
     def guarded(item):
         try:
             return function(item)
-        except MeasureError as error:
+        except errors as error:
             return error
     return guarded

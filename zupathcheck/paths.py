@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import characterise as flow
 from . import decks, fit, kit, models
-from .measure import Job, MeasureError, Section, run_jobs, worker_count
+from .measure import Job, MeasureError, Section, guard, run_jobs, worker_count
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_FOLDER = ROOT / "tests" / "cases"
@@ -755,7 +755,7 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND):
 
     timed = {}
     with ThreadPoolExecutor(max_workers=worker_count()) as pool:
-        for task, outcome in zip(tasks, pool.map(_guard(time_case), tasks)):
+        for task, outcome in zip(tasks, pool.map(guard(time_case, (PathError,)), tasks)):
             if isinstance(outcome, Exception):
                 problems.append(f"case {task[0].case.name} on the {task[1]} library: {outcome}")
             else:
@@ -777,15 +777,6 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND):
         results.append(assemble(plan, found, {library: timed.get((name, library)) for library in LIBRARIES},
                                 effort, blocked[name], time_ps, alone.get(name)))
     return results
-
-
-def _guard(function):
-    def guarded(item):
-        try:
-            return function(item)
-        except PathError as error:
-            return error
-    return guarded
 
 
 def assemble(plan, measured, timed, effort, blocked, time_ps, alone=None):
