@@ -4,7 +4,8 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
-CELLS ?= INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R
+CELLS ?= INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R \
+         MAJx2_ASAP7_75t_R
 FLAVOURS ?= R
 
 .PHONY: all lib models report stdload cells merge test test-stdload signoff sample clean
@@ -30,7 +31,7 @@ stdload: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) stdload --flavour $(FLAVOURS)
 
 cells: $(VENV)/.installed
-	$(PY) -m zupathcheck --corner $(CORNER) cells $(CELLS)
+	$(PY) -m zupathcheck --corner $(CORNER) cells $(if $(KIT_GRID),--kit-grid) $(CELLS)
 
 merge: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) merge $(CELLS)

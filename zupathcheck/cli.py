@@ -17,7 +17,8 @@ from .grid import GridError
 from .logic import LogicError
 
 TOOLS = ("ngspice", "sta", "yosys")
-DEFAULT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R")
+DEFAULT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R",
+                 "XNOR2xp5_ASAP7_75t_R", "MAJx2_ASAP7_75t_R")
 
 
 class SetupError(Exception):
@@ -77,7 +78,7 @@ def command_cells(args):
         print(f"standard load {flavour}: {ref['standard_load_ff']:.4f} fF, "
               f"reference slew {ref['reference_slew_ps']:.3f} ps")
         started = time.time()
-        left_out.update(flow.characterise(args.build, args.corner, cells))
+        left_out.update(flow.characterise(args.build, args.corner, cells, getattr(args, "kit_grid", False)))
         print(f"characterised {len(cells)} cells of {flavour} at {args.corner} "
               f"in {(time.time() - started) / 60:.1f} min")
     for cell, reason in left_out.items():
@@ -216,6 +217,9 @@ def main(argv=None):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
         sub.set_defaults(run=run)
+        if name == "cells":
+            sub.add_argument("--kit-grid", action="store_true",
+                             help="the kit's index only, with no midpoints or refinement (fault builds)")
     sub = commands.add_parser("report", help="run the path cases and write the correlation report")
     sub.add_argument("--cases", type=Path, default=paths.CASE_FOLDER)
     sub.set_defaults(run=command_report)
