@@ -282,17 +282,19 @@ def largest_side_states(cell, measured, standard_load_ff):
 # Arcs over the grid
 
 class ArcGrid:
-    def __init__(self, arc, slews, loads):
+    def __init__(self, arc, slews, loads, midpoints=True):
         self.arc = arc
         self.slews = list(slews)
         self.loads = list(loads)
+        self.midpoints = midpoints
         self.measured = {}
         self.misses = []
         self.rounds = 0
 
     def wanted(self):
         points = [(s, c) for s in self.slews for c in self.loads]
-        points += [(s, c) for s in grid.midpoints(self.slews) for c in grid.midpoints(self.loads)]
+        if self.midpoints:
+            points += [(s, c) for s in grid.midpoints(self.slews) for c in grid.midpoints(self.loads)]
         return sorted(p for p in set(points) if p not in self.measured)
 
     def tables(self):
@@ -364,14 +366,18 @@ def measure_arcs(ctx, requests, tag):
     return found
 
 
-def characterise_arcs(ctx, cells, logics, ref):
-    """Run every arc on its grid and midpoints, refining the axes where interpolation misses."""
+def characterise_arcs(ctx, cells, logics, ref, kit_grid=False):
+    """Run every arc on its grid and midpoints, refining the axes where interpolation misses.
+
+    kit_grid runs the kit's own index once, with no midpoints and no refinement, for the
+    fault builds that only need the grid points that signoff compares.
+    """
     ts = ctx.facts.time_scale
     states = {}
     for cell in cells:
         slews, loads = kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell)
-        axis = grid.slew_axis(slews, ref["reference_slew_ps"] * PICO / ts)
-        states[cell] = [ArcGrid(arc, axis, loads) for arc in logics[cell].arcs]
+        axis = slews if kit_grid else grid.slew_axis(slews, ref["reference_slew_ps"] * PICO / ts)
+        states[cell] = [ArcGrid(arc, axis, loads, midpoints=not kit_grid) for arc in logics[cell].arcs]
 
     def measure(requests, round_number):
         values = measure_arcs(ctx, [(state.arc, points) for state, points in requests], f"arcs_r{round_number}")
@@ -379,7 +385,10 @@ def characterise_arcs(ctx, cells, logics, ref):
             state.measured.update(measured)
 
     everything = [state for cell in cells for state in states[cell]]
-    refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
+    if kit_grid:
+        measure([(state, state.wanted()) for state in everything], 0)
+    else:
+        refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
     return states
 
 
@@ -473,7 +482,7 @@ def worst_miss(misses):
     return max(misses, key=lambda m: abs(m[3] - m[4]) / abs(m[4]) if m[4] else float("inf"))
 
 
-def characterise(build, corner, cells):
+def characterise(build, corner, cells, kit_grid=False):
     """Characterise cells of one flavour and corner; return the cells left out, with reasons."""
     flavours = {flavour_of(cell) for cell in cells}
     if len(flavours) != 1:
@@ -490,7 +499,7 @@ def characterise(build, corner, cells):
     for cell in cells:
         write_rows(fanout.check(ctx, logics, {cell: pins[cell]}, ref),
                    ctx.build / "report" / "fanout" / f"{cell}.csv", fanout.COLUMNS)
-    states = characterise_arcs(ctx, cells, logics, ref)
+    states = characterise_arcs(ctx, cells, logics, ref, kit_grid)
     left_out = {}
     for cell in cells:
         misses = [(state.arc, state.misses) for state in states[cell] if state.misses]
