@@ -87,42 +87,54 @@ def test_missing_included_file_is_refused(inputs, tmp_path):
 
 # Entries
 
-ROWS = ["0,1.5e-12,2.25e-12", "1,3.5e-12,4.75e-12", "2,5.5e-12,6.125e-12"]
+ROWS = ["0,1.5e-12,2.25e-12,end", "1,3.5e-12,4.75e-12,end", "2,5.5e-12,6.125e-12,end"]
 
 
 def test_round_trip(tmp_path):
     store = Cache(tmp_path / "cache")
     store.put(KEY, ROWS)
-    assert store.get(KEY, 3, 3) == ROWS
+    assert store.get(KEY, 3, 2) == ROWS
 
 
 def test_put_overwrites_and_leaves_no_temporary_file(tmp_path):
     store = Cache(tmp_path / "cache")
-    store.put(KEY, ["0,9,9"])
+    store.put(KEY, ["0,9,9,end"])
     store.put(KEY, ROWS)
-    assert store.get(KEY, 3, 3) == ROWS
+    assert store.get(KEY, 3, 2) == ROWS
     assert [p.name for p in (tmp_path / "cache").rglob("*") if p.is_file()] == [f"{KEY}.csv"]
 
 
 def test_missing_key_is_no_hit(tmp_path):
-    assert Cache(tmp_path / "cache").get(KEY, 3, 3) is None
+    assert Cache(tmp_path / "cache").get(KEY, 3, 2) is None
 
 
-@pytest.mark.parametrize("text", [
-    "0,1.5e-12,2.25e-12\n1,3.5e-12,4.75e-12\n",
-    "0,1.5e-12,2.25e-12\n1,3.5e-12,4.75e-12\n2,5.5e-12\n",
-    "0,1.5e-12,2.25e-12\n1,3.5e-12,4.75e-12\n2,5.5e-12,\n",
-    "0,1.5e-12,2.25e-12\n1,3.5e-12,4.75e-12\n2,5.5e-12,6.1e\n",
+@pytest.mark.parametrize("last", [
     "",
-], ids=["short", "cut-fields", "empty-field", "cut-number", "empty"])
-def test_damaged_entry_is_no_hit(tmp_path, text):
+    "2,5.5e-12\n",
+    "2,5.5e-12,,end\n",
+    "2,5.5e-12,6.1e,end\n",
+    "2,5.5e-12,6.1\n",
+    "2,5.5e-12,6.125e-12\n",
+    "2,5.5e-12,6.125e-12,en\n",
+    "2,5.5e-12,6.125e-12,ned\n",
+    "2,5.5e-12,6.125e-12,end,end\n",
+], ids=["short", "cut-fields", "empty-field", "cut-number", "cut-after-digit", "no-marker", "cut-marker",
+        "garbled-marker", "two-markers"])
+def test_damaged_entry_is_no_hit(tmp_path, last):
     store = Cache(tmp_path / "cache")
     store.put(KEY, ROWS)
-    store.path(KEY).write_text(text)
-    assert store.get(KEY, 3, 3) is None
+    store.path(KEY).write_text("0,1.5e-12,2.25e-12,end\n1,3.5e-12,4.75e-12,end\n" + last)
+    assert store.get(KEY, 3, 2) is None
+
+
+def test_empty_entry_is_no_hit(tmp_path):
+    store = Cache(tmp_path / "cache")
+    store.put(KEY, ROWS)
+    store.path(KEY).write_text("")
+    assert store.get(KEY, 3, 2) is None
 
 
 def test_extra_row_is_no_hit(tmp_path):
     store = Cache(tmp_path / "cache")
-    store.put(KEY, ROWS + ["3,7.5e-12,8e-12"])
-    assert store.get(KEY, 3, 3) is None
+    store.put(KEY, ROWS + ["3,7.5e-12,8e-12,end"])
+    assert store.get(KEY, 3, 2) is None

@@ -1,10 +1,11 @@
 # Deck assembly
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from zupathcheck import decks
+from zupathcheck import decks, paths
 from zupathcheck.logic import Arc
 
 THRESHOLDS = decks.Thresholds(0.7, 0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9, 1.0)
@@ -38,3 +39,35 @@ def test_ramp_spans_the_slew_between_thresholds():
 def test_unfilled_template_field_fails():
     with pytest.raises(decks.DeckError, match="@PORTS@"):
         decks.fill("arc.sp", {"CELL": "X"})
+
+
+# Results rows
+
+def path_text(monkeypatch):
+    case = paths.read_case(Path(__file__).parent / "cases" / "fo4_inverters.toml")
+    plan = SimpleNamespace(case=case, edges=["fall", "rise"] * (len(case.stages) // 2))
+    lead = SimpleNamespace(thresholds=THRESHOLDS, model_card=Path("model.pm"), osdi=Path("bsimcmg.osdi"),
+                           facts=SimpleNamespace(nom_temperature=25.0))
+    cells = SimpleNamespace(corner="tt", context=lambda cell: lead)
+    monkeypatch.setattr(paths, "netlist_path", lambda build, cells, names: Path("cells.sp"))
+    monkeypatch.setattr(paths, "circuit_lines", lambda plan, cells, first=1: [])
+    return paths.path_job(plan, cells, Path("build")).sections[0].text, 1
+
+
+ARC = Arc(BENCH.cell, "A", "SN", (("B", 1), ("CI", 0)), "positive_unate")
+BUILDERS = {
+    "arc": lambda monkeypatch: (decks.arc_section("0", BENCH, ARC, [(2e-11, 1e-15), (2e-11, 2e-15)], 1e-12, 1e-12), 2),
+    "truth": lambda monkeypatch: (decks.truth_section("0", BENCH), 8),
+    "pincap": lambda monkeypatch: (decks.pincap_section("0", BENCH, ARC, 2e-11, 1e-15, 1e-10, 1e-12, 1e-12), 1),
+    "stdload": lambda monkeypatch: (decks.stdload_section("0", BENCH, 2e-11, 1e-15, 1e-10, 1e-12, 1e-12), 1),
+    "path": path_text,
+}
+
+
+@pytest.mark.parametrize("builder", BUILDERS)
+def test_every_results_row_ends_in_the_marker(builder, monkeypatch):
+    text, rows = BUILDERS[builder](monkeypatch)
+    echoes = [line for line in text.splitlines() if line.startswith("echo")]
+    print(f"{builder}: {len(echoes)} results rows")
+    assert len(echoes) == rows
+    assert all(line.endswith(f',{decks.ROW_END}" >> results.csv') for line in echoes), echoes

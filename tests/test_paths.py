@@ -204,7 +204,7 @@ def test_missing_stage_output_fails(cells):
     with pytest.raises(paths.PathError, match="13 values from ngspice, expected 16"):
         paths.read_transient(plan, row[:13], cells.context("INVx1_ASAP7_75t_R").thresholds)
     section = measure.Section("", names, "case probe from stage 1", ["slew 20 ps rise"])
-    line = "0," + ",".join("" if name == "arrival_3" else "1e-11" for name in names)
+    line = "0," + ",".join("" if name == "arrival_3" else "1e-11" for name in names) + ",end"
     with pytest.raises(measure.MeasureError, match="case probe from stage 1 point 0 .*measure failed: arrival_3"):
         measure.parse_rows(line, section)
 

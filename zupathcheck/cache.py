@@ -7,6 +7,8 @@ import subprocess
 from functools import lru_cache
 from pathlib import Path
 
+from .decks import ROW_END
+
 
 class CacheError(Exception):
     pass
@@ -58,7 +60,10 @@ class Cache:
         return self.folder / key[:2] / f"{key}.csv"
 
     def get(self, key, rows, width):
-        """Rows stored under the key, or None; a short or damaged entry is no hit."""
+        """Rows stored under the key, or None; a short or damaged entry is no hit.
+
+        width: values per row. A stored row holds its index, the values and the end marker.
+        """
         path = self.path(key)
         if not path.is_file():
             return None
@@ -77,10 +82,10 @@ class Cache:
 
 def _complete(line, width, index):
     fields = line.split(",")
-    if len(fields) != width:
+    if len(fields) != width + 2 or fields[-1] != ROW_END:
         return False
     try:
-        values = [float(field) for field in fields]
+        values = [float(field) for field in fields[:-1]]
     except ValueError:
         return False
     return values[0] == index and all(math.isfinite(value) for value in values)

@@ -14,6 +14,10 @@ EDGE_START = 5e-12
 STOP_GUARD = 1e-13
 
 
+# Last field of every results row, written by ngspice, so that a row cut short is refused
+ROW_END = "end"
+
+
 class DeckError(Exception):
     pass
 
@@ -67,6 +71,11 @@ class Bench:
     model_card: Path
     temperature: float
     thresholds: Thresholds
+
+
+def results_echo(sid, index, values):
+    """The control line that appends one results row, closed by the end marker."""
+    return f'echo "{sid},{index},{",".join(values)},{ROW_END}" >> results.csv'
 
 
 def node(port):
@@ -215,7 +224,8 @@ def arc_section(sid, bench, arc, points, tstep, tmax):
             f"meas tran vfirst find v({node(arc.output)}) at=$tbs",
             f"meas tran vsecond find v({node(arc.output)}) at=$tes",
             f"meas tran vstart find v({node(arc.output)}) at={EDGE_START:.6g}",
-            f'echo "{sid},{index},$&dfirst,$&sfirst,$&dsecond,$&ssecond,$&vfirst,$&vsecond,$&vstart" >> results.csv',
+            results_echo(sid, index, ["$&dfirst", "$&sfirst", "$&dsecond", "$&ssecond", "$&vfirst", "$&vsecond",
+                                      "$&vstart"]),
             "let est = dfirst + 2*sfirst + dsecond + 2*ssecond",
         ]
         if row_start is None or slew != row_start[0]:
@@ -238,7 +248,7 @@ def truth_section(sid, bench):
         for pin in bench.outputs:
             lines.append(f"let out_{node(pin)} = v({node(pin)})")
             fields.append(f"$&out_{node(pin)}")
-        lines.append(f'echo "{sid},{index},{",".join(fields)}" >> results.csv')
+        lines.append(results_echo(sid, index, fields))
     return "\n".join(lines)
 
 
@@ -246,8 +256,11 @@ CHARGE_FIELDS = ("charge_rise", "charge_fall", "charge_rise_swing", "charge_fall
                  "settled_first", "settled_second")
 
 
-def _charge_lines(sid, index, source, output, slew, th, window):
-    """Charge from the start of each edge to the input's delay threshold, and over the whole edge."""
+def _charge_lines(source, output, slew, th, window):
+    """Charge from the start of each edge to the input's delay threshold, and over the whole edge.
+
+    Returns the control lines and the values for the results row.
+    """
     ramp_rise = slew * th.ramp_rise
     ramp_fall = slew * th.ramp_fall
     ta = EDGE_START
@@ -267,16 +280,16 @@ def _charge_lines(sid, index, source, output, slew, th, window):
         f"meas tran qriseall integ i({source}) from={ta:.6g} to={tb:.6g}",
         f"meas tran qfallall integ i({source}) from={tb:.6g} to={tstop:.6g}",
         settle,
-        f'echo "{sid},{index},$&qrise,$&qfall,$&qriseall,$&qfallall,$&vfirst,$&vsecond" >> results.csv',
-    ]
+    ], ["$&qrise", "$&qfall", "$&qriseall", "$&qfallall", "$&vfirst", "$&vsecond"]
 
 
 def pincap_section(sid, bench, arc, slew, cstd, window, tstep, tmax):
     lines = [f"* section {sid}: charge into {arc.label}"]
     lines += side_levels(bench, arc)
     lines.append(f"alterparam cstd={cstd:.6g}")
-    body = _charge_lines(sid, 0, f"v{node(arc.pin)}", arc.output, slew, bench.thresholds, window)
+    body, values = _charge_lines(f"v{node(arc.pin)}", arc.output, slew, bench.thresholds, window)
     lines += [line.replace("{TSTEP}", f"{tstep:.6g}").replace("{TMAX}", f"{tmax:.6g}") for line in body]
+    lines.append(results_echo(sid, 0, values))
     return "\n".join(lines)
 
 
@@ -286,11 +299,9 @@ STDLOAD_FIELDS = CHARGE_FIELDS + ("slew_rise", "slew_fall")
 def stdload_section(sid, bench, slew, cstd, window, tstep, tmax):
     th = bench.thresholds
     lines = [f"* section {sid}: standard load at slew {slew:.6g}", f"alterparam cstd={cstd:.6g}"]
-    body = _charge_lines(sid, 0, "vin", "yref", slew, th, window)
-    body = [line.replace("{TSTEP}", f"{tstep:.6g}").replace("{TMAX}", f"{tmax:.6g}") for line in body]
-    echo = body.pop()
-    lines += body
+    body, values = _charge_lines("vin", "yref", slew, th, window)
+    lines += [line.replace("{TSTEP}", f"{tstep:.6g}").replace("{TMAX}", f"{tmax:.6g}") for line in body]
     lines.append(slew_meas("srise", "yref", "rise", th))
     lines.append(slew_meas("sfall", "yref", "fall", th))
-    lines.append(echo.replace('" >> results.csv', ',$&srise,$&sfall" >> results.csv'))
+    lines.append(results_echo(sid, 0, values + ["$&srise", "$&sfall"]))
     return "\n".join(lines)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .cache import Cache, file_digest, section_key
-from .decks import fill
+from .decks import ROW_END, fill
 
 # Most result rows in one control script; a section is never split
 POINTS_PER_DECK = 100
@@ -49,6 +49,7 @@ def parse_rows(text, section, width=None):
     """Check every row of one section and return them as an array.
 
     An empty field is the mark of a failed meas, and it is an error that names the point.
+    A row must end in the end marker, because a row cut just after a digit still parses.
     """
     width = width or len(section.fields)
     rows = {}
@@ -68,8 +69,11 @@ def parse_rows(text, section, width=None):
         if index in rows:
             problems.append(f"{section.label} point {index}: a second row")
             continue
-        values = parts[1:]
         where = f"{section.label} point {index} ({section.points[index]})"
+        if parts[-1] != ROW_END:
+            problems.append(f"{where}: row not closed by {ROW_END!r}, it may be cut short: {line!r}")
+            continue
+        values = parts[1:-1]
         if len(values) != width:
             problems.append(f"{where}: {len(values)} values, expected {width}")
             continue
@@ -94,6 +98,11 @@ def parse_rows(text, section, width=None):
         raise MeasureError("; ".join(problems))
     return np.loadtxt(io.StringIO("\n".join(",".join(repr(v) for v in rows[i]) for i in range(section.rows))),
                       delimiter=",", ndmin=2)
+
+
+def cache_lines(rows):
+    """Rows as the cache keeps them: the index, every value and the end marker."""
+    return [",".join([str(index)] + [f"{value:.9g}" for value in row] + [ROW_END]) for index, row in enumerate(rows)]
 
 
 def _spiceinit(osdi):
@@ -142,7 +151,7 @@ def run_jobs(jobs, build, workers=None):
         job.keys = [section_key(common, section.text, job.included, digests) for section in job.sections]
         pending = []
         for position, (key, section) in enumerate(zip(job.keys, job.sections)):
-            lines = cache.get(key, section.rows, len(section.fields) + 1)
+            lines = cache.get(key, section.rows, len(section.fields))
             if lines is None:
                 pending.append(position)
             else:
@@ -177,8 +186,7 @@ def run_jobs(jobs, build, workers=None):
                 except MeasureError as error:
                     problems.append(str(error))
                     continue
-                cache.put(jobs[number].keys[position],
-                          [",".join([str(i)] + [f"{v:.9g}" for v in row]) for i, row in enumerate(rows)])
+                cache.put(jobs[number].keys[position], cache_lines(rows))
                 results[(number, position)] = rows
     if problems:
         raise MeasureError("\n".join(problems))

@@ -384,7 +384,7 @@ def path_job(plan, cells, build, first=1, slew_ps=None, edge=None, tag="path"):
         lines.append(f"meas tran b{number} find v({node}) at={decks.EDGE_START:.6g}")
         lines.append(f"meas tran e{number} find v({node}) at={stop - decks.STOP_GUARD:.6g}")
         values += [f"$&d{number}", f"$&s{number}", f"$&b{number}", f"$&e{number}"]
-    lines.append(f'echo "@SID@,0,{",".join(values)}" >> results.csv')
+    lines.append(decks.results_echo("@SID@", 0, values))
     section = Section("\n".join(lines), fields_of(first, len(case.stages)),
                       f"case {case.name} from stage {first}", [f"slew {slew_ps:.6g} ps {edge}"])
     netlist = netlist_path(build, cells, case.cells)

@@ -71,13 +71,13 @@ The operating point is found by source stepping (`.options gminsteps=0`). With n
 
 ### Decks
 
-`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. The time after each edge follows the transition measured at the point before, scaled by the load ratio. Each point writes one line to `results.csv`. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in.
+`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. The time after each edge follows the transition measured at the point before, scaled by the load ratio. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in.
 
 Each run has its own folder under `build/runs/`. A pool of `nproc` workers runs the scripts, and a script holds at most 100 points.
 
 ### Cache
 
-Each arc's section of a control script is keyed by the SHA-256 of the section, the rest of the deck and its `.spiceinit`, the content of every included file (netlist, model card, OSDI binary) and the ngspice version. Only sections whose key is not in `build/cache/` go into the next script. A results entry is written to a temporary name and renamed when complete, and an entry with a missing or damaged row is not a hit.
+Each arc's section of a control script is keyed by the SHA-256 of the section, the rest of the deck and its `.spiceinit`, the content of every included file (netlist, model card, OSDI binary) and the ngspice version. Only sections whose key is not in `build/cache/` go into the next script. A results entry is written to a temporary name and renamed when complete. Its rows keep the closing `end` field, and an entry with a missing, cut or damaged row is not a hit, so its section is run again.
 
 ### Timestep
 
