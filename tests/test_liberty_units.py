@@ -82,6 +82,34 @@ def test_swapped_tables_in_the_record_are_reported(record):
     assert any("arc B when A1 * A2: cell_fall values differ" in line for line in problems), problems
 
 
+def test_every_mismatch_of_a_cell_is_reported(record):
+    text = liberty.cell_text(record)
+    text = edited(text, "    area : 0.08748;\n", "")
+    text = edited(text, "rise_capacitance : 0.55", "rise_capacitance : 0.56")
+    text = edited(text, '"10, 10.25, 10.5"', '"10, 10.75, 10.5"')
+    text = edited(text, 'related_pin : "B";\n        timing_sense : negative_unate;\n', 'related_pin : "B";\n')
+    problems = liberty.check_cell_text(text, record)
+    print("\n".join(problems))
+    expected = ["OAI21xp5_ASAP7_75t_R: area: cannot read back",
+                "OAI21xp5_ASAP7_75t_R: A2 rise_capacitance differs",
+                "OAI21xp5_ASAP7_75t_R: Y arc A1 when !A2 * B: cell_rise values differ",
+                "OAI21xp5_ASAP7_75t_R: Y arc B when A1 * A2: timing_sense: cannot read back"]
+    assert len(problems) == len(expected)
+    for start, problem in zip(expected, problems):
+        assert problem.startswith(start), problem
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("area : 0.08748", "area : 0.08", "OAI21xp5_ASAP7_75t_R: area differs"),
+    ("    area : 0.08748;\n", "", "OAI21xp5_ASAP7_75t_R: area: cannot read back"),
+    ('"10, 10.25, 10.5"', '"10, 10.75, 10.5"', "OAI21xp5_ASAP7_75t_R: Y arc A1 when !A2 * B: cell_rise values differ"),
+], ids=["area", "no-area", "table-entry"])
+def test_single_mismatch_is_reported_alone(record, old, new, problem):
+    problems = liberty.check_cell_text(edited(liberty.cell_text(record), old, new), record)
+    print("\n".join(problems))
+    assert len(problems) == 1 and problems[0].startswith(problem)
+
+
 # Written values carry six digits, so the read-back allows 2e-5 of relative error
 @pytest.mark.parametrize("new, reported", [("10.2503", True), ("10.2497", True), ("10.2501", False)],
                          ids=["above", "below", "inside"])

@@ -115,66 +115,92 @@ def _attribute(group, name):
     return str(value).strip('"') if not isinstance(value, (int, float)) else value
 
 
+# Errors of a text that cannot be read back, kept as a problem of the item being read
+READ_ERRORS = (LibertyError, KeyError, IndexError, ValueError, TypeError, AttributeError)
+
+
+def _same_axis(table, axis, meant):
+    got = [float(v) for v in table.get_array(axis).flatten()]
+    return len(got) == len(meant) and all(map(_close, got, meant))
+
+
+def _same_values(table, meant):
+    values = table.get_array("values")
+    return (values.shape == (len(meant), len(meant[0]))
+            and all(_close(a, b) for a, b in zip(values.flatten(), [v for row in meant for v in row])))
+
+
 def check_cell(parsed, cell):
-    """Compare one parsed cell group with what was meant to be written; return the problems."""
+    """Compare one parsed cell group with what was meant to be written; return every problem.
+
+    Each item is read and compared on its own, so one that cannot be read is one problem
+    and the items after it are still compared.
+    """
     problems = []
     where = cell["name"]
 
-    def expect(condition, message):
-        if not condition:
-            problems.append(f"{where}: {message}")
+    def expect(subject, test, failure=None):
+        try:
+            passed = test()
+        except READ_ERRORS as error:
+            problems.append(f"{where}: {subject}: cannot read back: {error}")
+            return
+        if not passed:
+            problems.append(f"{where}: {failure or subject + ' differs'}")
 
+    # Compare the cell attributes
+    expect("area", lambda: _close(_attribute(parsed, "area"), cell["area"]))
+    expect("cell_footprint", lambda: _attribute(parsed, "cell_footprint") == cell["footprint"])
     try:
-        expect(_close(_attribute(parsed, "area"), cell["area"]), "area differs")
-        expect(_attribute(parsed, "cell_footprint") == cell["footprint"], "cell_footprint differs")
         pins = {str(group.args[0]).strip('"'): group for group in parsed.get_groups("pin")}
-        expect(sorted(pins) == sorted([p["name"] for p in cell["inputs"] + cell["outputs"]]),
-               f"pins {sorted(pins)} differ")
-        for pin in cell["inputs"]:
-            group = pins.get(pin["name"])
-            if group is None:
-                continue
-            expect(_attribute(group, "direction") == "input", f"{pin['name']} is not an input")
-            for key in ("rise_capacitance", "fall_capacitance"):
-                expect(_close(_attribute(group, key), pin[key]), f"{pin['name']} {key} differs")
-            expect(_close(_attribute(group, "capacitance"),
-                          max(pin["rise_capacitance"], pin["fall_capacitance"])),
-                   f"{pin['name']} capacitance differs")
-        for pin in cell["outputs"]:
-            group = pins.get(pin["name"])
-            if group is None:
-                continue
-            expect(_attribute(group, "direction") == "output", f"{pin['name']} is not an output")
-            expect(not group.get_attributes("capacitance"), f"output {pin['name']} carries a capacitance")
-            expect(_attribute(group, "function") == pin["function"], f"{pin['name']} function differs")
-            written = group.get_groups("timing")
-            meant = [arc for arc in cell["timing"] if arc["output"] == pin["name"]]
-            expect(len(written) == len(meant), f"{pin['name']}: {len(written)} timing groups, meant {len(meant)}")
-            for timing, arc in zip(written, meant):
-                label = f"{pin['name']} arc {arc['related_pin']} when {arc.get('when')}"
-                expect(_attribute(timing, "related_pin") == arc["related_pin"], f"{label}: related_pin differs")
-                expect(_attribute(timing, "timing_sense") == arc["timing_sense"], f"{label}: timing_sense differs")
-                expect(_attribute(timing, "timing_type") == "combinational", f"{label}: timing_type differs")
-                when = timing.get_attributes("when")
-                expect((str(when[0]).strip('"') if when else None) == arc.get("when"), f"{label}: when differs")
-                for name in TABLES:
-                    tables = timing.get_groups(name)
-                    if len(tables) != 1:
-                        problems.append(f"{where}: {label}: {len(tables)} {name} tables")
-                        continue
-                    table = tables[0]
-                    for axis in ("index_1", "index_2"):
-                        got = [float(v) for v in table.get_array(axis).flatten()]
-                        expect(len(got) == len(arc[axis]) and all(map(_close, got, arc[axis])),
-                               f"{label}: {name} {axis} differs")
-                    values = table.get_array("values")
-                    meant_values = arc[name]
-                    same = (values.shape == (len(meant_values), len(meant_values[0]))
-                            and all(_close(a, b) for a, b in zip(values.flatten(),
-                                                                  [v for row in meant_values for v in row])))
-                    expect(same, f"{label}: {name} values differ")
-    except (LibertyError, KeyError, IndexError, ValueError, TypeError, AttributeError) as error:
-        problems.append(f"{where}: cannot read back: {error}")
+    except READ_ERRORS as error:
+        return problems + [f"{where}: pins: cannot read back: {error}"]
+    expect("pins", lambda: sorted(pins) == sorted([p["name"] for p in cell["inputs"] + cell["outputs"]]),
+           f"pins {sorted(pins)} differ")
+
+    # Compare the input pins
+    for pin in cell["inputs"]:
+        name = pin["name"]
+        group = pins.get(name)
+        if group is None:
+            continue
+        expect(f"{name} direction", lambda: _attribute(group, "direction") == "input", f"{name} is not an input")
+        for key in ("rise_capacitance", "fall_capacitance"):
+            expect(f"{name} {key}", lambda: _close(_attribute(group, key), pin[key]))
+        expect(f"{name} capacitance", lambda: _close(_attribute(group, "capacitance"),
+                                                     max(pin["rise_capacitance"], pin["fall_capacitance"])))
+
+    # Compare the output pins and their arcs
+    for pin in cell["outputs"]:
+        name = pin["name"]
+        group = pins.get(name)
+        if group is None:
+            continue
+        expect(f"{name} direction", lambda: _attribute(group, "direction") == "output", f"{name} is not an output")
+        expect(f"{name} capacitance", lambda: not group.get_attributes("capacitance"),
+               f"output {name} carries a capacitance")
+        expect(f"{name} function", lambda: _attribute(group, "function") == pin["function"])
+        written = group.get_groups("timing")
+        meant = [arc for arc in cell["timing"] if arc["output"] == name]
+        expect(f"{name} timing groups", lambda: len(written) == len(meant),
+               f"{name}: {len(written)} timing groups, meant {len(meant)}")
+        for timing, arc in zip(written, meant):
+            label = f"{name} arc {arc['related_pin']} when {arc.get('when')}"
+            expect(f"{label}: related_pin", lambda: _attribute(timing, "related_pin") == arc["related_pin"])
+            expect(f"{label}: timing_sense", lambda: _attribute(timing, "timing_sense") == arc["timing_sense"])
+            expect(f"{label}: timing_type", lambda: _attribute(timing, "timing_type") == "combinational")
+            expect(f"{label}: when", lambda: [str(when).strip('"') for when in timing.get_attributes("when")]
+                   == ([arc["when"]] if arc.get("when") else []))
+            for table_name in TABLES:
+                tables = timing.get_groups(table_name)
+                if len(tables) != 1:
+                    problems.append(f"{where}: {label}: {len(tables)} {table_name} tables")
+                    continue
+                table = tables[0]
+                for axis in ("index_1", "index_2"):
+                    expect(f"{label}: {table_name} {axis}", lambda: _same_axis(table, axis, arc[axis]))
+                expect(f"{label}: {table_name} values", lambda: _same_values(table, arc[table_name]),
+                       f"{label}: {table_name} values differ")
     return problems
 
 
