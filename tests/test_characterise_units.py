@@ -192,6 +192,9 @@ def test_nan_settle_value_is_refused():
     ("OAI21xp5_ASAP7_75t_R", "OAI21", "R"),
     ("INVx1_ASAP7_75t_SL", "INV", "SL"),
     ("BUFx8_ASAP7_75t_L", "BUF", "L"),
+    ("NAND2x1p5_ASAP7_75t_R", "NAND2", "R"),
+    ("CKINVDCx5p33_ASAP7_75t_SL", "CKINVDC", "SL"),
+    ("BUFx12f_ASAP7_75t_R", "BUF", "R"),
 ])
 def test_footprint_and_flavour(cell, base, flavour):
     assert flow.footprint(cell) == base
@@ -202,6 +205,13 @@ def test_footprint_and_flavour(cell, base, flavour):
 def test_bad_cell_name_is_refused(cell):
     with pytest.raises(CharacteriseError, match="not an ASAP7 7.5-track cell name"):
         flow.flavour_of(cell)
+
+
+@pytest.mark.parametrize("cell", ["nokit_INVx1", "INVx1_ASAP7_75t_Q", "INVx1_ASAP7_75t_R_extra", "",
+                                  "INV_ASAP7_75t_R", "INVx_ASAP7_75t_R", "nokit_INVx1_ASAP7_75t_R"])
+def test_footprint_refuses_other_names(cell):
+    with pytest.raises(CharacteriseError, match=f"^{cell!r}: not an ASAP7 7.5-track cell name"):
+        flow.footprint(cell)
 
 
 # Grid refinement rounds

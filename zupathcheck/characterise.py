@@ -78,9 +78,15 @@ def flavour_of(cell):
     return match.group(1)
 
 
+# Kit cell name, such as OAI21xp5_ASAP7_75t_R, NAND2x1p5_ASAP7_75t_L or BUFx12f_ASAP7_75t_SL
+KIT_CELL = re.compile(r"([A-Z][A-Z0-9]*)x(\d+|\d*p\d+)(?:f|b|DC)?_ASAP7_75t_(?:R|L|SL)")
+
+
 def footprint(cell):
-    base = cell.split("_ASAP7")[0]
-    return re.sub(r"x(p)?\d+$", "", base)
+    match = KIT_CELL.fullmatch(cell)
+    if not match:
+        raise CharacteriseError(f"{cell!r}: not an ASAP7 7.5-track cell name")
+    return match.group(1)
 
 
 def context(build, corner, flavour, cells):
