@@ -30,9 +30,12 @@ techmap -map \"$techmap\""
 fi
 
 # Keep the temporary folder of abc short, because abc hangs on a long TMPDIR when TERM is unset or dumb.
+# Turn off the SCL cache of abc. Yosys keys it by the library path and reuses it while the library's mtime
+# in whole seconds is not newer, so a library rewritten within one second would be mapped onto the old cells.
 # Write leftover internal gates as instances (-noexpr) so that a netlist check can see them.
 status=0
 TMPDIR=/tmp yosys -q -l "$out_dir/yosys.log" -p "
+libcache -scl -disable
 read_liberty -lib \"$library\"
 read_verilog \"$design\"
 synth -top small_logic

@@ -59,6 +59,7 @@ MADE_UP_CELLS = {
     "BUFx8_ASAP7_75t_R": (["A"], {"Y": "A"}, 0.117),
     "OAI21xp5_ASAP7_75t_R": (["A1", "A2", "B"], {"Y": "(!A1 * !A2) + (!B)"}, 0.058),
     "NAND2xp33_ASAP7_75t_R": (["A", "B"], {"Y": "!(A B)"}, 0.044),
+    "NOR2xp33_ASAP7_75t_R": (["A", "B"], {"Y": "!(A + B)"}, 0.044),
     "AOI21xp5_ASAP7_75t_R": (["A1", "A2", "B"], {"Y": "!((A1 * A2) + B)"}, 0.058),
 }
 
@@ -448,6 +449,24 @@ def test_oai21_library_maps_with_tied_cell(tmp_path):
     report(result, problems)
     assert problems == []
     assert set(netlist_cells(result.netlist)) <= set(cells)
+
+
+def test_library_rewritten_within_one_second_is_read_again(tmp_path):
+    library = tmp_path / "made_up_R_tt.lib"
+    write_library(library, ["INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_R"])
+    first = map_design(library, tmp_path / "first")
+    report(first, [])
+    assert "NAND2xp33_ASAP7_75t_R" in netlist_cells(first.netlist or "")
+
+    # Write a NOR2 library in place of the NAND2 one, with the same mtime
+    stamp = library.stat()
+    write_library(library, ["INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"])
+    os.utime(library, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
+    second = map_design(library, tmp_path / "second")
+    problems = check_mapping(second, library)
+    report(second, problems)
+    assert problems == []
+    assert "NOR2xp33_ASAP7_75t_R" in netlist_cells(second.netlist)
 
 
 @each_built_library

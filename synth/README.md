@@ -23,6 +23,8 @@ The script first writes a mapping library for ABC (see below). Yosys then runs `
 
 Yosys is run with `TMPDIR=/tmp`, because ABC hangs when its temporary folder has a long path and TERM is unset or dumb.
 
+The script turns off the on-disk SCL cache of `abc -liberty` with `libcache -scl -disable`, so ABC reads the Liberty file itself on every run. Yosys 0.69 keeps that cache in `yosys-liberty-scl-cache-<uid>` under the temporary folder, names each entry after the library path, and reuses an entry while the library's mtime in whole seconds is not newer than the entry. With the cache on, a library rewritten at the same path within one second would be mapped onto the cells of the old one.
+
 ## Checking every library
 
 `tests/test_synth.py` maps the design onto every NLDM library under `build/lib/*/` (files ending in `_linear.lib` are skipped) and fails unless:
@@ -36,7 +38,9 @@ The ABC warning "The network is combinational" is printed but not counted, becau
 
 A second test maps each library again and checks the tied NAND2 cells. No instance of the extra cell may be left, and every instance named `tied_nand_N` must be the OAI21 cell with A1 and A2 on the same net. Their number must equal the count of tied cells that ABC reports.
 
-The test fails when no library has been built. Run `make` first.
+A third test writes a made-up library with a NAND2 cell and maps the design onto it. It then writes a library with a NOR2 cell in its place, at the same path and with the same mtime, and requires the second netlist to use the NOR2 cell and pass the checks above. This test needs no built library.
+
+The tests on the built libraries fail when no library has been built. Run `make` first.
 
 ## Proving the mapped netlist
 
