@@ -145,6 +145,37 @@ def test_surface_refuses_a_value_that_is_not_finite():
         fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", False)
 
 
+# XNOR2xp5_R B to Y (A) fall slew in ps from the build of 2026-12-20, nearly flat in input slew
+FLAT_SLEWS = [5.0, 10.0, 11.36676, 20.0, 40.0, 80.0, 160.0, 320.0]
+FLAT_LOADS = [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]
+FLAT_TABLE = [
+    [8.2035, 12.6305, 21.4698, 39.2391, 74.9242, 146.3300, 289.1370],
+    [8.3007, 12.6798, 21.4701, 39.2416, 74.9259, 146.3340, 289.1400],
+    [8.2953, 12.6729, 21.4759, 39.2407, 74.9258, 146.3340, 289.1390],
+    [8.3180, 12.6746, 21.5063, 39.2691, 74.9276, 146.3340, 289.1400],
+    [8.2752, 12.6323, 21.3710, 39.0790, 74.8081, 146.3360, 289.1400],
+    [8.7895, 12.9040, 21.4019, 39.0281, 74.6267, 146.0790, 289.0810],
+    [9.8277, 13.7901, 22.0268, 39.2058, 74.5855, 145.9650, 288.8050],
+    [11.7241, 15.5958, 23.4214, 40.1132, 74.9779, 145.9810, 288.7780],
+]
+
+
+def test_flat_slew_table_converges():
+    intercept, resistance, term = fit.fit_surface(FLAT_SLEWS, FLAT_LOADS, FLAT_TABLE, 11.36676, "flat", False)
+    slews, loads = np.meshgrid(FLAT_SLEWS, FLAT_LOADS, indexing="ij")
+    model = intercept + resistance * loads + term.value(slews - 11.36676, loads)
+    table = np.asarray(FLAT_TABLE)
+    worst = float(np.max(np.abs(model - table) / np.maximum(table * fit.BOUND_PCT / 100, fit.BOUND_PS)))
+    print(f"flat table: exponent {term.power:.4g}, worst {worst:.2f} of the arc bound on the grid")
+    assert worst <= 1.0
+
+
+def test_flat_slew_table_creeps_past_the_evaluation_limit_at_the_default_tolerance(monkeypatch):
+    monkeypatch.setattr(fit, "COST_TOLERANCE", 1e-8)
+    with pytest.raises(FitError, match="flat: fit did not converge"):
+        fit.fit_surface(FLAT_SLEWS, FLAT_LOADS, FLAT_TABLE, 11.36676, "flat", False)
+
+
 def test_fit_that_does_not_converge_names_the_arc(monkeypatch):
     monkeypatch.setattr(fit, "MAX_EVALUATIONS", 2)
     with pytest.raises(FitError, match="OAI21xp5 B rise delay.*did not converge"):

@@ -22,6 +22,10 @@ CLASS_BOUNDS = {"inverting": (10.0, 4.0)}
 # The fit raises each error over its bound to this power, which brings it close to minimax
 RESIDUAL_POWER = 4
 MAX_EVALUATIONS = 20000
+# Relative fall of the cost at which the surface fits stop. With a small bend and a large exponent the
+# term tends to an exponential fade, and on a table that is nearly flat in slew (XNOR2xp5 B to Y with
+# A high, fall slew) the solver's default of 1e-8 crept along that ridge past 20000 evaluations.
+COST_TOLERANCE = 1e-6
 # Candidate fitting windows by their largest slew in ps, None for the whole table
 WINDOWS = (40.0, 80.0, None)
 EDGES = ("rise", "fall")
@@ -146,7 +150,7 @@ def fit_surface(slews, loads, table, reference, label, hold_line, plain=False):
     # Fit by least squares first, then from there with the raised errors
     for power in (1, RESIDUAL_POWER):
         result = lmfit.minimize(residual, params, method="least_squares", max_nfev=MAX_EVALUATIONS,
-                                args=(power,))
+                                ftol=COST_TOLERANCE, args=(power,))
         params = _check(result, label)
     return params["intercept"].value, params["resistance"].value, term(params)
 
