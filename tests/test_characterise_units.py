@@ -1,5 +1,7 @@
 # Characterisation helper tests
 
+from types import SimpleNamespace
+
 import pytest
 
 from zupathcheck import characterise as flow
@@ -229,6 +231,36 @@ def planted_measure(function):
 def refinement_arc():
     return flow.ArcGrid(Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate"), [5.0, 20.0, 80.0, 320.0],
                         [1.0, 4.0, 16.0])
+
+
+def test_kit_grid_state_wants_no_midpoints():
+    state = flow.ArcGrid(Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate"), [5.0, 20.0], [1.0, 4.0],
+                         midpoints=False)
+    assert state.wanted() == [(5.0, 1.0), (5.0, 4.0), (20.0, 1.0), (20.0, 4.0)]
+    assert len(refinement_arc().wanted()) == 4 * 3 + 3 * 2
+
+
+@pytest.mark.parametrize("kit_grid", [True, False], ids=["kit-grid", "refined"])
+def test_kit_grid_build_runs_the_kit_index_once(monkeypatch, kit_grid):
+    arc = Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate")
+    logics = {arc.cell: SimpleNamespace(arcs=[arc])}
+    ctx = SimpleNamespace(facts=SimpleNamespace(time_scale=1e-12), flow_home=None, flavour="R", corner="tt")
+    monkeypatch.setattr(flow.kit, "cell_grid", lambda *args: ([5.0, 20.0, 80.0], [1.0, 4.0]))
+    rounds = []
+
+    def measure(ctx, requests, tag):
+        rounds.append(tag)
+        return [{point: {name: 10 + 0.002 * point[0] ** 2 + point[1] for name in flow.liberty.TABLES}
+                 for point in points} for _, points in requests]
+
+    monkeypatch.setattr(flow, "measure_arcs", measure)
+    state = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, kit_grid)[arc.cell][0]
+    print(f"kit_grid={kit_grid}: slews {state.slews}, {len(rounds)} runs")
+    if kit_grid:
+        assert state.slews == [5.0, 20.0, 80.0] and rounds == ["arcs_r0"]
+        assert sorted(state.measured) == [(s, c) for s in (5.0, 20.0, 80.0) for c in (1.0, 4.0)]
+    else:
+        assert 11.0 in state.slews and len(rounds) >= 2
 
 
 def test_bilinear_arc_needs_no_round():

@@ -171,6 +171,23 @@ def test_xnor2_arcs_have_both_senses():
                      ("B", "!A"): "negative_unate", ("B", "A"): "positive_unate"}
 
 
+@pytest.mark.parametrize("cell, inputs, rule, per_pin", [
+    ("AOI22xp5_ASAP7_75t_R", ["A1", "A2", "B1", "B2"],
+     lambda v: not ((v["A1"] and v["A2"]) or (v["B1"] and v["B2"])), 3),
+    ("MAJx2_ASAP7_75t_R", ["A", "B", "C"], lambda v: sum(v.values()) >= 2, 2),
+], ids=["aoi22", "maj"])
+def test_side_state_count_follows_the_function(cell, inputs, rule, per_pin):
+    table = {"Y": column(inputs, rule)}
+    arcs = logic.find_arcs(cell, inputs, ["Y"], table)
+    print(f"{cell}: {len(arcs)} arcs")
+    assert len(arcs) == per_pin * len(inputs)
+    for arc in arcs:
+        levels = {**arc.levels}
+        assert rule({**levels, arc.pin: 0}) != rule({**levels, arc.pin: 1})
+    expected = "negative_unate" if cell.startswith("AOI") else "positive_unate"
+    assert {arc.sense for arc in arcs} == {expected}
+
+
 @pytest.mark.parametrize("stuck", [[0, 0, 0, 0], [1, 1, 1, 1]], ids=["low", "high"])
 def test_output_on_no_input_is_refused(stuck):
     table = {"Y": [0, 0, 0, 1], "Z": stuck}
