@@ -325,17 +325,27 @@ def test_path_bound_past_the_limit_fails():
 
 
 @pytest.mark.parametrize("results, calibration, message", [
-    ([calibrated("a", 1.0)], {}, "no calibration case of inverting arcs"),
+    ([calibrated("a", 1.0)], {}, "no unblocked calibration case of inverting arcs, so"),
     ([calibrated("a", 1.0)], {"inverting": ("absent",)}, "calibration case absent of inverting arcs was not run"),
     ([calibrated("a", 1.0, "buffering inverting")], {"inverting": ("a",), "buffering": ("a",)},
      "calibration case a of buffering arcs holds buffering inverting stages"),
-    ([calibrated("a", 1.0), {**calibrated("b", None), "blocked_by": "row"}], {"inverting": ("a", "b")},
-     "calibration case b of inverting arcs was not run or is blocked"),
+    ([calibrated("a", 1.0), {**calibrated("b", None), "blocked_by": "row"}], {"inverting": ("b",)},
+     r"no unblocked calibration case of inverting arcs \(b blocked\)"),
+    ([calibrated("a", 1.0), calibrated("b", None)], {"inverting": ("a", "b")},
+     "calibration case b of inverting arcs has no effort figure"),
 ])
 def test_class_without_a_sound_calibration_has_no_bound(results, calibration, message):
     rows = [playback_row("inverting", 1.0), playback_row("buffering", 1.0)]
     with pytest.raises(paths.PathError, match=message):
         paths.path_bounds(results, rows, calibration)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_blocked_calibration_case_is_passed_over(order):
+    results = [calibrated("a", -2.0), {**calibrated("b", None), "blocked_by": "plan:models:X/A/-"}][::order]
+    bounds = paths.path_bounds(results, [playback_row("inverting", 5.0)], {"inverting": ("a", "b")})
+    assert bounds["inverting"]["bound_pct"] == pytest.approx(7.0)
+    assert bounds["inverting"]["cases"] == 1 and bounds["inverting"]["blocked_cases"] == ["b"]
 
 
 def test_left_out_cell_blocks_its_paths(cells):
@@ -388,9 +398,9 @@ def built_rows(name):
 
 def test_blocked_case_was_simulated_and_reported_as_blocked():
     rows = {row["case"]: row for row in built_rows("paths.csv")}
-    blocked = rows["blocked_aoi22"]
-    print(f"blocked_aoi22: ngspice {blocked['ngspice_ps']} ps, blocked by {blocked['blocked_by']}")
-    assert blocked["blocked_by"] == "zupathcheck:liberty:AOI22xp5_ASAP7_75t_R/tt/present"
+    blocked = rows["blocked_fax1"]
+    print(f"blocked_fax1: ngspice {blocked['ngspice_ps']} ps, blocked by {blocked['blocked_by']}")
+    assert blocked["blocked_by"] == "zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present"
     assert float(blocked["ngspice_ps"]) > 0 and float(blocked["shipped_ps"]) > 0
     assert blocked["project_ps"] == "" and blocked["effort_ps"] == ""
 

@@ -94,6 +94,34 @@ def command_merge(args):
             print(f"not in {path.name}: {cell} (left out, see signoff/pending)")
 
 
+def sample_text(build, corner, cell, day):
+    """One cell of the merged library as a library of its own, for doc/samples."""
+    flavour = flow.flavour_of(cell)
+    _, flow_home = kit.kit_roots()
+    facts = kit.header_facts(flow_home, flavour, corner)
+    folder = Path(build) / "cells" / corner
+    if not (folder / f"{cell}.lib").is_file():
+        raise SetupError(f"{cell} is not written at {corner}, so it has no sample: run make first")
+    record = json.loads((folder / f"{cell}.json").read_text())
+    text = liberty.library_text(models.library_name(flavour, corner), facts.header_text, [record],
+                                [(folder / f"{cell}.lib").read_text()])
+    problems = liberty.check_library(text, [record])
+    if problems:
+        raise SetupError(f"sample of {cell}: " + "; ".join(problems))
+    note = (f"/* Generated on {day} by `make samples` (python -m zupathcheck samples) from the header and the\n"
+            f"   {cell} group of {models.library_name(flavour, corner)}.lib. Run it again to change. */\n")
+    return note + text
+
+
+def command_samples(args):
+    day = time.strftime("%Y-%m-%d")
+    args.out.mkdir(parents=True, exist_ok=True)
+    for cell in args.cells:
+        path = args.out / f"{cell}.lib"
+        path.write_text(sample_text(args.build, args.corner, cell, day))
+        print(f"wrote {path}")
+
+
 def command_timestep(args):
     from . import timestep
     rows = timestep.compare(args.build, args.corner, args.cells)
@@ -179,11 +207,14 @@ def command_report(args):
     for klass, bound in bounds.items():
         print(f"path bound of {klass} arcs: {bound['committed_pct']:g}%, measured {bound['bound_pct']:.2f}% "
               f"({bound['playback_pct']:.2f}% played back at "
-              f"{bound['playback_at']}, {bound['calibration_pct']:+.2f}% on {bound['case']})")
+              f"{bound['playback_at']}, {bound['calibration_pct']:+.2f}% on {bound['case']})"
+              + (f", blocked calibration cases: {', '.join(bound['blocked_cases'])}" if bound["blocked_cases"] else ""))
     unblocked = [result for result in results if not result["blocked_by"]]
+    linked = [result for result in results if not paths.liberty_rows(result["blocked_by"])]
     for klass in bounds:
-        members = [result for result in unblocked if klass in result["classes"].split()]
         for name in report.FIGURES:
+            members = [result for result in (linked if name == "project" else unblocked)
+                       if klass in result["classes"].split()]
             worst = paths.worst(members, f"{name}_pct")
             print(f"worst path with {klass} stages, {report.TITLES[name]}: {worst[f'{name}_pct']:+.2f}% "
                   f"({worst['case']})")
@@ -220,6 +251,10 @@ def main(argv=None):
         if name == "cells":
             sub.add_argument("--kit-grid", action="store_true",
                              help="the kit's index only, with no midpoints or refinement (fault builds)")
+    sub = commands.add_parser("samples", help="write one cell of the merged library a file, for doc/samples")
+    sub.add_argument("--out", type=Path, default=Path("doc/samples"))
+    sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
+    sub.set_defaults(run=command_samples)
     sub = commands.add_parser("report", help="run the path cases and write the correlation report")
     sub.add_argument("--cases", type=Path, default=paths.CASE_FOLDER)
     sub.set_defaults(run=command_report)

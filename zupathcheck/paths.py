@@ -37,7 +37,8 @@ LIBRARIES = ("project", "shipped", "linear")
 SECOND = ("fo4_inverters", "fo4_slow_edge", "waveform_inverting", "waveform_buffering")
 # Single-class cases at the conditions the effort model does not model, which measure each class bound
 CALIBRATION = {"inverting": ("fo4_inverters", "fo4_edge_80", "fo4_edge_160", "fo4_slow_edge", "waveform_inverting"),
-               "buffering": ("buffer_chain",)}
+               "buffering": ("buffer_chain", "maj_chain"),
+               "parity": ("xnor_chain", "xnor_slow_edge", "xnor_follow", "xnor_follow_slow")}
 # The path whose ngspice delay is compared with the sum of its stages run alone
 SUM_CASE = "waveform_inverting"
 SUM_PCT = 3.0
@@ -589,6 +590,16 @@ def cell_row(cell, corner):
     return f"zupathcheck:liberty:{cell}/{corner}/present"
 
 
+def liberty_rows(blocked):
+    """The rows among blocked (a list or the report's spaced string) of cells that are not written.
+
+    Only these keep a path off the project's Liberty. A model row leaves the arc in the Liberty and
+    blocks the linear library and the effort model alone.
+    """
+    rows = blocked.split() if isinstance(blocked, str) else blocked
+    return [row for row in rows if row.startswith("zupathcheck:liberty:")]
+
+
 def model_row(arc):
     return f"plan:models:{arc.cell}/{arc.pin}/{(arc.when or '-').replace(' ', '')}"
 
@@ -736,7 +747,9 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND):
     tasks = []
     for plan in plans:
         for library in LIBRARIES:
-            if library != "shipped" and blocked[plan.case.name]:
+            if library == "project" and liberty_rows(blocked[plan.case.name]):
+                continue
+            if library == "linear" and blocked[plan.case.name]:
                 continue
             if library == "shipped":
                 files = sorted({kit.shipped_file(flow_home, flow.flavour_of(cell), corner, cell)
@@ -847,24 +860,32 @@ def path_bounds(results, playback_rows, calibration=None):
     """Each class's path bound: the worst relative delay error of its models at unseen points, plus the
     worst whole-path effort error on its calibration cases, which hold only stages of that class.
 
-    A class on an unblocked path without a calibration result has no bound, and a bound past the limit
-    stops the run.
+    A calibration case through a left-out arc is blocked like any path and passed over, because the
+    paths that the bound gates are unblocked too. A class on an unblocked path without an unblocked
+    calibration result has no bound, and a bound past the limit stops the run.
     """
     calibration = CALIBRATION if calibration is None else calibration
     by_name = {result["case"]: result for result in results}
     classes = sorted({row["klass"] for result in results if not result["blocked_by"] for row in result["rows"]})
     found = {}
     for klass in classes:
-        members = []
+        members, blocked = [], []
         for name in calibration.get(klass, ()):
             result = by_name.get(name)
-            if result is None or result["blocked_by"] or result["effort_pct"] is None:
-                raise PathError(f"calibration case {name} of {klass} arcs was not run or is blocked")
+            if result is None:
+                raise PathError(f"calibration case {name} of {klass} arcs was not run")
             if result["classes"].split() != [klass]:
                 raise PathError(f"calibration case {name} of {klass} arcs holds {result['classes']} stages")
+            if result["blocked_by"]:
+                blocked.append(name)
+                continue
+            if result["effort_pct"] is None:
+                raise PathError(f"calibration case {name} of {klass} arcs has no effort figure")
             members.append(result)
         if not members:
-            raise PathError(f"no calibration case of {klass} arcs, so their path bound has no measurement")
+            raise PathError(f"no unblocked calibration case of {klass} arcs"
+                            + (f" ({', '.join(blocked)} blocked)" if blocked else "")
+                            + ", so their path bound has no measurement")
         worst_path = max(members, key=lambda result: abs(result["effort_pct"]))
         playback, row = playback_delay_pct(playback_rows, klass)
         bound = playback + abs(worst_path["effort_pct"])
@@ -874,7 +895,7 @@ def path_bounds(results, playback_rows, calibration=None):
         where = f"{row['cell']} {row['pin']} {row['edge']} at {float(row['slew_ps']):.4g} ps, {float(row['load_ff']):.4g} fF"
         found[klass] = {"klass": klass, "bound_pct": bound, "playback_pct": playback, "playback_at": where,
                         "calibration_pct": worst_path["effort_pct"], "case": worst_path["case"],
-                        "cases": len(members)}
+                        "cases": len(members), "blocked_cases": blocked}
     return found
 
 
@@ -901,13 +922,14 @@ def apply_bounds(results, bounds, committed=None):
 
 
 def misses(results):
-    """Paths past a gate: OpenSTA on the project's Liberty and the effort model, for unblocked paths."""
+    """Paths past a gate: OpenSTA on the project's Liberty, for paths whose cells are all written, and
+    the effort model, for unblocked paths."""
     found = []
     for result in results:
+        if not liberty_rows(result["blocked_by"]) and not within(result["project_pct"], STA_BOUND_PCT):
+            found.append((result["case"], "project", result["project_pct"], STA_BOUND_PCT))
         if result["blocked_by"]:
             continue
-        if not within(result["project_pct"], STA_BOUND_PCT):
-            found.append((result["case"], "project", result["project_pct"], STA_BOUND_PCT))
         if not within(result["effort_pct"], result["effort_bound_pct"]):
             found.append((result["case"], "effort", result["effort_pct"], result["effort_bound_pct"]))
     return found

@@ -146,7 +146,8 @@ def _value(value, digits=2, sign=False):
 def gate_lines(results, bounds):
     unblocked = [result for result in results if not result["blocked_by"]]
     lines = ["| figure | bound | worst path | error | verdict |", "|---|---|---|---|---|"]
-    project = paths.worst(unblocked, "project_pct")
+    project = paths.worst([result for result in results if not paths.liberty_rows(result["blocked_by"])],
+                          "project_pct")
     lines.append(f"| {TITLES['project']} | {paths.STA_BOUND_PCT:g}% | {project['case']} | "
                  f"{project['project_pct']:+.2f}% | {'pass' if paths.within(project['project_pct'], paths.STA_BOUND_PCT) else 'FAIL'} |")
     for klass, bound in bounds.items():
@@ -164,10 +165,11 @@ def gate_lines(results, bounds):
 
 def bound_lines(bounds):
     lines = ["| class | path bound | measured | worst played-back delay error | where | worst calibration path | "
-             "case | calibration cases |", "|---|---|---|---|---|---|---|---|"]
+             "case | calibration cases | blocked calibration cases |", "|---|---|---|---|---|---|---|---|---|"]
     for klass, bound in bounds.items():
         lines.append(f"| {klass} | {bound['committed_pct']:g}% | {bound['bound_pct']:.2f}% | {bound['playback_pct']:.2f}% | "
-                     f"{bound['playback_at']} | {bound['calibration_pct']:+.2f}% | {bound['case']} | {bound['cases']} |")
+                     f"{bound['playback_at']} | {bound['calibration_pct']:+.2f}% | {bound['case']} | {bound['cases']} | "
+                     f"{', '.join(bound['blocked_cases']) or '-'} |")
     return lines
 
 
@@ -246,8 +248,10 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs):
              "", "## Second simulation", ""] + second_lines(results) + [
              "", "## Paths", ""] + path_lines(results) + [""]
     if blocked:
-        lines += ["Blocked paths were simulated, but OpenSTA on the project's libraries and the effort model cannot "
-                  "time them until their row in the list of unmet figures is closed.", ""]
+        lines += ["Blocked paths were simulated. A path through a cell that is not written cannot be timed on "
+                  "the project's libraries or by the effort model. A path through an arc whose model was left out is "
+                  "timed and gated on the project's Liberty, and only the linear library and the effort model wait "
+                  "for its row in the list of unmet figures to be closed.", ""]
     lines += ["## Stages", ""] + stage_lines(results) + [
               "", "## Histograms", "",
               f"Stage delay errors per flavour and arc class, in bins of {BIN_PCT:g}%. The PNG files are "
