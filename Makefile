@@ -8,7 +8,7 @@ CELLS ?= INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R AOI22xp5_ASAP7
          MAJx2_ASAP7_75t_R
 FLAVOURS ?= R
 
-.PHONY: all lib models report stdload cells merge test test-stdload signoff sample clean
+.PHONY: all lib models report samples stdload cells merge test test-stdload signoff sample clean
 
 all: lib
 
@@ -26,6 +26,9 @@ models: lib
 
 report: models
 	$(PY) -m zupathcheck --corner $(CORNER) report
+
+samples: lib
+	$(PY) -m zupathcheck --corner $(CORNER) samples $(CELLS)
 
 stdload: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) stdload --flavour $(FLAVOURS)
@@ -48,5 +51,8 @@ sample: lib
 clean:
 	rm -rf build
 
-test-stdload: $(VENV)/.installed
+test-samples: lib
+	$(PY) -m zupathcheck --corner $(CORNER) samples $(CELLS)
+
+stdload: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_build.py -k quarter_standard_load

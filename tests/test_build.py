@@ -210,3 +210,35 @@ def test_bilinear_of_this_file():
     assert bilinear(rows, columns, table, 1.5, 15.0) == pytest.approx((1 + 2 + 3 + 5) / 4)
     assert bilinear(rows, columns, table, 3.0, 30.0) == pytest.approx((5 + 9 + 11 + 20) / 4)
     assert bilinear(rows, columns, table, 4.0, 25.0) == pytest.approx(11 + (20 - 11) * 0.25)
+
+
+# Committed Liberty samples
+
+SAMPLES = ROOT / "doc" / "samples"
+SAMPLE_NOTE = re.compile(r"/\* Generated on \d{4}-\d{2}-\d{2} by `make samples` \(python -m zupathcheck samples\)")
+
+
+def test_one_sample_per_cell_kind_matches_the_built_cell():
+    from zupathcheck import liberty
+
+    samples = sorted(SAMPLES.glob("*.lib"))
+    assert samples, "doc/samples holds no Liberty sample"
+    built = BUILD / "cells" / "tt"
+    footprints = {}
+    for path in samples:
+        text = path.read_text()
+        assert SAMPLE_NOTE.match(text), f"{path.name} does not begin by naming its generator and date"
+        library = parse_liberty(text)
+        cells = [group.args[0] for group in library.get_groups("cell")]
+        assert cells == [path.stem], f"{path.name} holds {cells}"
+        record_path = built / f"{path.stem}.json"
+        if not record_path.is_file():
+            pytest.fail(f"{record_path.relative_to(ROOT)} is missing: run make first")
+        record = json.loads(record_path.read_text())
+        problems = liberty.check_library(text[text.index("*/") + 2:], [record])
+        print(f"{path.name}: {len(record['timing'])} arcs, {len(problems)} differences from the build")
+        assert not problems, f"{path.name} differs from the built cell: " + "; ".join(problems)
+        footprints.setdefault(record["footprint"], []).append(path.name)
+    built_kinds = {json.loads(path.read_text())["footprint"] for path in built.glob("*_R.json")}
+    assert sorted(footprints) == sorted(built_kinds), "not one sample per built cell kind"
+    assert all(len(names) == 1 for names in footprints.values()), footprints
