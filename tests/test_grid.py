@@ -149,13 +149,20 @@ def test_refined_axes_take_the_missed_midpoints():
 
 
 def test_reference_slew_is_placed_in_order():
-    assert grid.slew_axis([20, 5, 10], 12.5) == [5.0, 10.0, 12.5, 20.0]
-    assert grid.slew_axis([5, 10, 20], 2.0) == [2.0, 5.0, 10.0, 20.0]
+    assert grid.slew_axis([20, 5, 10], 12.5) == [5.0, 10.0, 12.5, 20.0, 30.0]
+    assert grid.slew_axis([5, 10, 20], 2.0) == [2.0, 5.0, 10.0, 20.0, 30.0]
 
 
 def test_reference_slew_already_present_is_not_repeated():
-    assert grid.slew_axis([5.0, 10.0, 20.0], 10.0) == [5.0, 10.0, 20.0]
-    assert grid.slew_axis([5.0, 10.0, 20.0], 10.0 * (1 + 1e-9)) == [5.0, 10.0, 20.0]
+    assert grid.slew_axis([5.0, 10.0, 20.0], 10.0) == [5.0, 10.0, 20.0, 30.0]
+    assert grid.slew_axis([5.0, 10.0, 20.0], 10.0 * (1 + 1e-9)) == [5.0, 10.0, 20.0, 30.0]
+
+
+def test_axis_reaches_past_the_largest_kit_slew():
+    axis = grid.slew_axis([5.0, 320.0, 80.0], 11.367)
+    print(f"slew axis {axis}")
+    assert axis[-1] == 480.0 and axis[-2] == 320.0
+    assert grid.slew_axis([5.0, 20.0], 30.0) == [5.0, 20.0, 30.0]
 
 
 def test_midpoints_are_geometric_means():

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from zupathcheck import characterise as flow
-from zupathcheck import fit, playback
+from zupathcheck import fit, kit, playback
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -90,7 +90,9 @@ def test_every_modelled_arc_lands_within_its_bound_at_unseen_points():
     rows = read_csv(BUILD / "report" / "playback" / f"{CORNER}_{FLAVOUR}.csv")
     records = {path.stem: json.loads(path.read_text())
                for path in sorted((BUILD / "cells" / CORNER).glob(f"*_{FLAVOUR}.json"))}
-    largest = playback.reach(list(records.values()))
+    _, flow_home = kit.kit_roots()
+    start = max(kit.cell_grid(flow_home, FLAVOUR, CORNER, cell)[0][-1] for cell in records)
+    largest = playback.reach(list(records.values()), start)
     checked, misses, worst = 0, [], {}
     for m in models():
         timing = [t for t in records[m.cell]["timing"]

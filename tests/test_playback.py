@@ -142,24 +142,25 @@ def test_reach_settles_stage_by_stage():
     record = {"inputs": [{"rise_capacitance": 0.5, "fall_capacitance": 0.25}],
               "timing": [arc_table([5.0, 40.0, 320.0], [1.0, 8.0], lambda s, c: 0.5 * s + 20 * c)]}
     load = 8.0 + playback.FANOUT_LIMIT * 0.5
-    found = playback.reach([record])
+    found = playback.reach([record], 320.0)
     print(f"reach {found:.2f} against {2 * 20 * load:.2f}")
     assert found == pytest.approx(2 * 20 * load, rel=2 * playback.REACH_SETTLED)
 
 
-def test_reach_is_at_least_the_largest_index_slew():
+@pytest.mark.parametrize("start", [160.0, 320.0])
+def test_reach_is_at_least_the_input_slew(start):
     record = {"inputs": [{"rise_capacitance": 0.1, "fall_capacitance": 0.1}],
-              "timing": [arc_table([5.0, 40.0, 320.0], [1.0, 8.0], lambda s, c: 0.01 * s + c)]}
-    assert playback.reach([record]) == pytest.approx(320.0)
+              "timing": [arc_table([5.0, 40.0, 320.0, 640.0], [1.0, 8.0], lambda s, c: 0.01 * s + c)]}
+    assert playback.reach([record], start) == pytest.approx(start)
 
 
 def test_reach_that_grows_without_end_is_refused():
     record = {"inputs": [{"rise_capacitance": 0.1, "fall_capacitance": 0.1}],
               "timing": [arc_table([5.0, 40.0, 320.0], [1.0, 8.0], lambda s, c: 2 * s + c)]}
     with pytest.raises(FitError, match="did not settle"):
-        playback.reach([record])
+        playback.reach([record], 320.0)
 
 
 def test_reach_needs_a_cell():
     with pytest.raises(FitError, match="no written cell"):
-        playback.reach([])
+        playback.reach([], 320.0)

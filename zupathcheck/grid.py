@@ -10,6 +10,10 @@ REFINE_ROUNDS = 3
 # Half the arc bound of 5% or 2 ps
 MIDPOINT_PCT = 2.5
 MIDPOINT_FLOOR_PS = 1.0
+# The slew axis runs on to this multiple of the kit's largest slew, because path stages reach past
+# the kit's index (472 ps against 320 ps for the R cells at TT) and the fits and OpenSTA would
+# extrapolate there. Twice the index cost a refinement row in the new interval on most arcs.
+REACH_FACTOR = 1.5
 
 
 class GridError(Exception):
@@ -17,8 +21,9 @@ class GridError(Exception):
 
 
 def slew_axis(kit_slews, reference_slew):
-    """The kit's slews with the flavour's reference slew added."""
-    values = sorted(set(float(s) for s in kit_slews) | {float(reference_slew)})
+    """The kit's slews with the flavour's reference slew and the reach slew added."""
+    slews = [float(s) for s in kit_slews]
+    values = sorted(set(slews) | {float(reference_slew), REACH_FACTOR * max(slews)})
     return _distinct(values)
 
 

@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from . import characterise as flow
-from . import fit, liberty, playback
+from . import fit, kit, liberty, playback
 
 LEFT_OUT_COLUMNS = ("cell", "pin", "output", "when", "quantity", "edge", "error_pct", "error_ps", "slew_ps",
                     "load_ff", "bound_pct", "bound_ps")
@@ -86,6 +86,11 @@ def write_linear(build, corner, flavour, facts, records, models):
     return path
 
 
+def kit_largest_slew(ctx, records):
+    """The largest slew index of the kit's own tables of these cells, which bounds a path's input slew."""
+    return max(kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, record["name"])[0][-1] for record in records)
+
+
 def run(build, corner, cells):
     """Fit, play back and write the models of the written cells of one flavour.
 
@@ -104,7 +109,7 @@ def run(build, corner, cells):
 
     # Play every arc back at points off its grid
     logics = flow.truth_tables(ctx, [record["name"] for record in records])
-    largest = playback.reach(records)
+    largest = playback.reach(records, kit_largest_slew(ctx, records))
     requests, owners = [], []
     for record in records:
         for timing in record["timing"]:

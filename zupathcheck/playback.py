@@ -14,20 +14,20 @@ COLUMNS = ("cell", "pin", "output", "when", "edge", "klass", "quantity", "slew_p
            "ngspice_ps", "error_ps", "error_pct", "bound_pct", "bound_ps", "ratio")
 
 
-def reach(records, rounds=REACH_ROUNDS):
+def reach(records, start, rounds=REACH_ROUNDS):
     """The largest slew that a path stage reaches, in library units.
 
     A stage drives at most its largest load index as wire plus four of the largest input pins. The
-    first stage sees at most the largest index slew, and each later stage the slew of the stage
-    before, so the slew grows stage by stage until it settles. Tables are extrapolated past
-    their index.
+    first stage sees at most start, the largest input slew a path case may have (the kit's largest
+    slew index), and each later stage the slew of the stage before, so the slew grows stage by stage
+    until it settles. Tables are extrapolated past their index.
     """
     pins = [max(pin["rise_capacitance"], pin["fall_capacitance"]) for record in records
             for pin in record["inputs"]]
     arcs = [timing for record in records for timing in record["timing"]]
     if not pins or not arcs:
         raise fit.FitError("no written cell to find the slews that path stages reach")
-    slew = max(timing["index_1"][-1] for timing in arcs)
+    slew = start
     for _ in range(rounds):
         found = max(grid.interpolate(timing["index_1"], timing["index_2"], timing[name], slew,
                                      timing["index_2"][-1] + FANOUT_LIMIT * max(pins))
