@@ -51,8 +51,5 @@ sample: lib
 clean:
 	rm -rf build
 
-test-samples: lib
-	$(PY) -m zupathcheck --corner $(CORNER) samples $(CELLS)
-
-stdload: $(VENV)/.installed
+test-stdload: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_build.py -k quarter_standard_load

@@ -277,6 +277,15 @@ def test_blocked_path_is_not_gated():
     assert paths.misses([result("blocked", None, None, None, "zupathcheck:liberty:X/tt/present")]) == []
 
 
+def test_path_blocked_by_a_model_keeps_the_project_gate():
+    row = "plan:models:XNOR2xp5_ASAP7_75t_R/B/A"
+    assert paths.misses([result("model", -10.01, None, None, row)]) == [("model", "project", -10.01, 10.0)]
+    assert paths.misses([result("model", 10.0, None, None, row)]) == []
+    both = f"{row} zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present"
+    assert paths.liberty_rows(both) == ["zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present"]
+    assert paths.misses([result("both", None, None, None, both)]) == []
+
+
 @pytest.mark.parametrize("first, second", [(-9.0, 4.0), (4.0, -9.0)])
 def test_worst_path_is_the_largest_error_in_either_order(first, second):
     rows = [result("a", first, 0.0), result("b", second, 0.0), result("c", None, None)]

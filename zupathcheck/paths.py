@@ -27,7 +27,7 @@ STA_BOUND_PCT = 10.0
 # Effort model against ngspice, whole path: the largest class bound among its stages, at most this
 PATH_LIMIT_PCT = 20.0
 # Class bounds, each at least its measurement in path_bounds, so a run that measures more fails
-PATH_BOUNDS = {"inverting": 15.0, "buffering": 4.0}
+PATH_BOUNDS = {"inverting": 15.0, "buffering": 4.0, "parity": 10.0}
 # Transient window: the input edge, then this much per stage, then the tail
 STAGE_WINDOW = 400e-12
 TAIL_WINDOW = 1e-9

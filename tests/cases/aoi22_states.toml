@@ -36,4 +36,4 @@ cell = "INVx1_ASAP7_75t_R"
 input = "A"
 sides = {}
 wire_ff = 1.44
-fanout = []
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]

@@ -43,4 +43,4 @@ cell = "MAJx2_ASAP7_75t_R"
 input = "C"
 sides = {A = 0, B = 1}
 wire_ff = 11.52
-fanout = []
+fanout = [{cell = "MAJx2_ASAP7_75t_R", pin = "B", sides = {A = 0, C = 1}}]

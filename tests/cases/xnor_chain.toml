@@ -43,4 +43,4 @@ cell = "XNOR2xp5_ASAP7_75t_R"
 input = "A"
 sides = {B = 0}
 wire_ff = 2.88
-fanout = []
+fanout = [{cell = "XNOR2xp5_ASAP7_75t_R", pin = "B", sides = {A = 0}}]
