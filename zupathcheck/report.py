@@ -239,8 +239,9 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs):
              "playback points, plus the worst whole-path error of the effort model on the class's calibration "
              "cases. These hold only "
              "stages of the class, at the conditions the model leaves out: INVx1 at fanout four with no wire, "
-             "from edges of 10, 80, 160 and 320 ps, a slow edge through large and small loads, and a BUFx8 chain "
-             "up to its largest load. There the stage outputs drive real gates, whose late Miller charge stretches "
+             "from edges of 10, 80, 160 and 320 ps, a slow edge through large and small loads, a BUFx8 chain "
+             "up to its largest load, a MAJx2 chain entered at every input, and XNOR2xp5 chains in both senses "
+             "and at fanout four from a 160 ps edge. There the stage outputs drive real gates, whose late Miller charge stretches "
              "the edge, and each stage sees the real waveform of the stage before it instead of a ramp.", ""
              ] + bound_lines(bounds) + [
              "", "The waveform effect is the change in a stage's delay when the stage is run alone from a straight "
