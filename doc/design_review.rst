@@ -21,7 +21,7 @@ First review
      - high
      - XNOR2xp5_R A to Y at 40 ps and 2.88 fF: the slowest fall delay is state B, the worst fall slew is state !B, so the written slew is 7.7% off the state that signoff simulates.
      - One timing group per side state with its ``when``, and no default arc for a cell with more than one input (``zupathcheck/logic.py``, ``find_arcs``).
-     - Covered for OAI21xp5, whose B input has three states: signoff ``arcs`` in CI (61 items passed) and ``tests/test_build.py`` (every arc of a multi-input cell has ``when``). Open for XNOR2xp5 and FAx1, which are not built yet (``signoff/pending``).
+     - Covered for OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2: signoff ``arcs`` in CI (246 items passed on 2026-12-20, XNOR2xp5 A to Y with each of its two ``when`` states and its own sense) and ``tests/test_build.py`` (every arc of a multi-input cell has ``when``). Open for FAx1, which is not built yet (``signoff/pending``).
    * - 2
      - The effort model has no slew term, so path predictions miss the 20% bound.
      - high
@@ -57,7 +57,7 @@ First review
      - high
      - A left-out XNOR2xp5_R makes every path through it impossible to link in OpenSTA.
      - Paths through a left-out cell are simulated and reported as blocked; a fault whose target is left out stands on the list with it.
-     - A cell that misses refinement is left out and named with its error by ``characterise``. ``tests/test_paths.py`` blocks a path on a cell that is not written and on a left-out model, and fails when the blocking row is not in ``signoff/pending``. The case ``blocked_aoi22`` runs through AOI22xp5_R, which is not built. ``make report`` simulates it (62.61 ps) and times it on the shipped library, and reports its project and effort figures as blocked by its row. The XNOR2xp5 and MAJx2 faults stand on the list with their cells.
+     - A cell that misses refinement is left out and named with its error by ``characterise``. ``tests/test_paths.py`` blocks a path on a cell that is not written and on a left-out model, and fails when the blocking row is not in ``signoff/pending``. The case ``blocked_fax1`` runs through FAx1_R, which is not built. ``make report`` simulates it and times it on the shipped library, and reports its project and effort figures as blocked by its row.
    * - 8
      - Shipped header fields already differ between files of one flavour and corner.
      - medium
@@ -69,7 +69,7 @@ First review
      - medium
      - With the plain cache design the fault runs would take about 26 minutes on two cores.
      - Each fault's build is narrowed to what its catch needs.
-     - The OAI21xp5 fault rewrites one cell from the cache and the standard-load fault reruns only ``make stdload``. Both faults together took 49 s in the signoff run of 2026-12-19 on eight cores. Open for the MAJx2 fault.
+     - The OAI21xp5 and XNOR2xp5 faults rewrite one cell from the cache, the standard-load fault reruns only ``make stdload``, and the MAJx2 fault characterises MAJx2 alone on its kit grid with no midpoints, refinement, fits or paths (``make cells KIT_GRID=1``). The same build without the patch passes signoff ``arcs`` (246 of 246 items, 2026-12-20), so the catch comes from the fault. All four faults took 117 s in the signoff run of 2026-12-20 on eight cores.
 
 Second review
 -------------
@@ -243,3 +243,61 @@ The second reviewer ran 432 ngspice transients on the revised design, which carr
      - OAI21xp5 B at 80 ps into 11.5 fF: 147.9 ps with A1 = 1, A2 = 0 against 113.7 ps with A1 = A2 = 1.
      - They stay gated, and the README says so.
      - The listed miss in ``tests/test_paths.py``.
+
+Review of the slew axis
+-----------------------
+
+Path stages of the six R cells reach 464.5 ps by the tables, past the kit's largest slew index of 320 ps, and three XNOR2xp5 slew models missed 5% or 2 ps there. The proposed change added one slew at twice the kit's largest index (640 ps) to every slew axis. A fresh reviewer was given the requirements, the plan and the proposal, and made 534 ngspice runs and one OpenSTA run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 24 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - A fixed top does not cover the slews that FAx1 stages reach.
+     - high
+     - Three FAx1 CON stages, each driving 46.08 fF and four FAx1 B pins, rise with slews of 865.3, 914.3 and 917.1 ps (ngspice, R, TT).
+     - Open with FAx1, which is not built. Past the top, the playback still plays every arc back at the slew that path stages reach, so an extrapolated model is judged there. The FAx1 row in ``signoff/pending`` names it.
+     - ``make models`` (a reach past the axis adds its playback slew, ``tests/test_playback.py``).
+   * - 2
+     - The top does not cover the SS corner either.
+     - medium
+     - INVx1_R at 48.04 fF with the SS model card rises in 704.5 ps from a 320 ps input.
+     - Open with the SS corner, whose row in ``signoff/pending`` names it.
+     - None yet.
+   * - 3
+     - The interval from 320 to 640 ps needs refinement, which puts a fitted row near the largest stage slew.
+     - medium
+     - Bilinear values from 320 and 640 ps missed the 452.5 ps centres by up to 3.19% (INVx1 rise delay at 16.29 fF) against the 2.5% limit. The build with 640 ps added a 452.5 ps row to most arcs, and the wider fitting range put INVx1's fall delay error at 56.6 ps and 0.86 fF at 8.63% (8.09% before), so the inverting path bound measured 15.24%, past its committed 15%.
+     - The top is 1.5 times the kit's largest index (480 ps at TT). No arc needed a refinement row between 320 and 480 ps, the midpoint 391.9 ps is played back as an unseen point, and the largest stage slew (472.2 ps) lies inside the axis.
+     - ``make models`` and ``make report`` (2026-12-20): every arc within its bound, path bounds 14.69% (inverting), 3.98% (buffering) and 9.62% (parity) within 15%, 4% and 10%.
+   * - 4
+     - The extra row costs characterisation time, and the band above the largest stage slew is paid for but not used.
+     - medium
+     - The 640 ps row took 5.22 s against 2.53 s for an average row of XNOR2xp5 A to Y (B low), and stages reach about 472 ps.
+     - The top at 480 ps. ``make lib`` took 32.3 core-minutes against 27.6 without the row, on 8 cores.
+     - The two-core CI minutes in the README.
+   * - 5
+     - The evidence came from a probe with no refinement, and the fit's margin at the top comes out of the middle of the range.
+     - medium
+     - The probe's XNOR2xp5 B to Y (A low) rise slew was at 0.98 of its bound, and only XNOR2xp5 got the added row.
+     - Full builds with refinement at both tops on all six cells. At 480 ps the worst ratios are 0.58 (inverting slew), 0.48 (buffering delay) and 0.97 (parity slew, XNOR2xp5 B to Y with A low, rise, at 95.1 ps).
+     - ``tests/test_models.py`` playback gate.
+   * - 6
+     - The header keeps ``default_max_transition`` at 320, below the new top.
+     - low
+     - OpenSTA's max slew check flags three INVx1 stages at 46.08 fF from a 464.5 ps input (442.0, 429.6 and 427.4 ps against 320).
+     - The header is written back as shipped. signoff ``liberty`` reads the library with tables to 480 ps without a finding.
+     - signoff ``liberty`` in CI (28 of 28 items on 2026-12-20).
+   * - 7
+     - The measured reason for the inverting class bound moves inside the table.
+     - low
+     - Below 320 ps the worst inverting slew against 5% or 2 ps is OAI21xp5 B to Y (A1 low, A2 high) rise at 56.6 ps and 4.84 fF.
+     - The README gives the reason from the new playback: 43 of 3552 inverting slews past 5% or 2 ps, at most +5.82% (+2.91 ps) at that point.
+     - ``make models`` (2026-12-20).
