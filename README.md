@@ -294,7 +294,7 @@ The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist th
 
 ## Tests
 
-`make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner and gates, the report's figures against a table lookup, the effort formula and the stage CSV, and the Yosys proof of the mapped design). A check that cannot run fails. The tests that read `build/` fail when nothing is built.
+`make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner and gates, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built.
 
 Two test cases are listed misses, which are reported as `xfailed` and do not fail `make test`:
 
