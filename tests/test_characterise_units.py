@@ -203,7 +203,8 @@ def test_footprint_and_flavour(cell, base, flavour):
     assert flow.flavour_of(cell) == flavour
 
 
-@pytest.mark.parametrize("cell", ["nokit", "INVx1_ASAP7_75t_X", "INVx1_ASAP7_75t_R_x", "INVx1_ASAP7_6t_R", ""])
+@pytest.mark.parametrize("cell", ["nokit", "INVx1_ASAP7_75t_X", "INVx1_ASAP7_75t_R_x", "INVx1_ASAP7_6t_R", "",
+                                  "nokit_INVx1_ASAP7_75t_R"])
 def test_bad_cell_name_is_refused(cell):
     with pytest.raises(CharacteriseError, match="not an ASAP7 7.5-track cell name"):
         flow.flavour_of(cell)

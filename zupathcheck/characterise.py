@@ -71,22 +71,23 @@ class Context:
         return REFERENCE_CELL.format(flavour=self.flavour)
 
 
-def flavour_of(cell):
-    match = re.search(r"_ASAP7_75t_(R|L|SL)$", cell)
-    if not match:
-        raise CharacteriseError(f"{cell}: not an ASAP7 7.5-track cell name")
-    return match.group(1)
-
-
 # Kit cell name, such as OAI21xp5_ASAP7_75t_R, NAND2x1p5_ASAP7_75t_L or BUFx12f_ASAP7_75t_SL
-KIT_CELL = re.compile(r"([A-Z][A-Z0-9]*)x(\d+|\d*p\d+)(?:f|b|DC)?_ASAP7_75t_(?:R|L|SL)")
+KIT_CELL = re.compile(r"([A-Z][A-Z0-9]*)x(\d+|\d*p\d+)(?:f|b|DC)?_ASAP7_75t_(R|L|SL)")
 
 
-def footprint(cell):
+def kit_cell(cell):
     match = KIT_CELL.fullmatch(cell)
     if not match:
         raise CharacteriseError(f"{cell!r}: not an ASAP7 7.5-track cell name")
-    return match.group(1)
+    return match
+
+
+def flavour_of(cell):
+    return kit_cell(cell).group(3)
+
+
+def footprint(cell):
+    return kit_cell(cell).group(1)
 
 
 def context(build, corner, flavour, cells):
