@@ -488,6 +488,15 @@ def test_garbled_library_fails(tmp_path):
     assert any("liberty" in problem.lower() for problem in problems)
 
 
+def test_missing_library_fails(tmp_path):
+    library = tmp_path / "absent_R_tt.lib"
+    result = map_design(library, tmp_path / "out")
+    problems = check_mapping(result, library)
+    report(result, problems)
+    assert any("exited with status" in problem for problem in problems)
+    assert any("no mapped netlist" in problem for problem in problems)
+
+
 def test_library_warnings_are_counted(tmp_path):
     library = write_library(tmp_path / "made_up_R_tt.lib", MADE_UP_CELLS)
     netlist = "module small_logic(x, a);\n  INVx1_ASAP7_75t_R _1_ (\n    .A(a),\n    .Y(x)\n  );\nendmodule\n"
