@@ -303,17 +303,17 @@ Two test cases are listed misses, which are reported as `xfailed` and do not fai
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs every committed path case and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. The report step runs every case, also those through cells that the sample does not hold, because such a case costs one transient and is reported as blocked. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at commit 2740494) took 11.8 minutes:
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs every committed path case and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. The report step runs every case, also those through cells that the sample does not hold, because such a case costs one transient and is reported as blocked. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at commit 75d2b1a) took 38.5 minutes:
 
 | step | minutes |
 |---|---|
 | install | 0.1 |
 | environment | 0.9 |
-| characterise sample | 3.3 |
-| fits and playback | 2.0 |
-| paths and report | 1.9 |
-| tests | 3.0 |
+| characterise sample (six cells, 29 arcs) | 16.1 |
+| fits and playback | 8.5 |
+| paths and report | 4.2 |
+| tests | 4.9 |
 | unmet figures | 0.0 |
-| signoff sample (with both faults) | 0.6 |
+| signoff sample (with all four faults) | 3.8 |
 
-The tests step is past the plan's 2 minutes for unit tests, because it also times every case twice with planted and unpatched copies of the package and maps and proves the Yosys design. The whole run is far within 60 minutes.
+Two steps are past the plan's budget. Fits and playback take 8.5 minutes against 5, because the playback runs 2452 points on two cores. The tests take 4.9 minutes against 2 for unit tests, because they also time every case twice with planted and unpatched copies of the package and map and prove the Yosys design. The whole run is within 60 minutes.
