@@ -158,25 +158,25 @@ def check_cell(parsed, cell):
     expect("pins", lambda: sorted(pins) == sorted([p["name"] for p in cell["inputs"] + cell["outputs"]]),
            f"pins {sorted(pins)} differ")
 
+    def present(entries, direction):
+        """Each written pin of entries, after its direction is compared."""
+        for pin in entries:
+            group = pins.get(pin["name"])
+            if group is None:
+                continue
+            expect(f"{pin['name']} direction", lambda: _attribute(group, "direction") == direction,
+                   f"{pin['name']} is not an {direction}")
+            yield pin, pin["name"], group
+
     # Compare the input pins
-    for pin in cell["inputs"]:
-        name = pin["name"]
-        group = pins.get(name)
-        if group is None:
-            continue
-        expect(f"{name} direction", lambda: _attribute(group, "direction") == "input", f"{name} is not an input")
+    for pin, name, group in present(cell["inputs"], "input"):
         for key in ("rise_capacitance", "fall_capacitance"):
             expect(f"{name} {key}", lambda: _close(_attribute(group, key), pin[key]))
         expect(f"{name} capacitance", lambda: _close(_attribute(group, "capacitance"),
                                                      max(pin["rise_capacitance"], pin["fall_capacitance"])))
 
     # Compare the output pins and their arcs
-    for pin in cell["outputs"]:
-        name = pin["name"]
-        group = pins.get(name)
-        if group is None:
-            continue
-        expect(f"{name} direction", lambda: _attribute(group, "direction") == "output", f"{name} is not an output")
+    for pin, name, group in present(cell["outputs"], "output"):
         expect(f"{name} capacitance", lambda: not group.get_attributes("capacitance"),
                f"output {name} carries a capacitance")
         expect(f"{name} function", lambda: _attribute(group, "function") == pin["function"])

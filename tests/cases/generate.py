@@ -74,7 +74,7 @@ def make_case(draw, number, missing, grids, slew, edge):
                   f"wire_ff = {wire:.3f}",
                   "fanout = [" + ", ".join(f'{{cell = "{c}", pin = "{p}", sides = {table(s)}}}'
                                            for c, p, s in fanout) + "]"]
-        seen.append((cell, pin, tuple(sorted(sides.items())), edge, pins, wire == loads[-1]))
+        seen.append((*key((cell, pin, sides)), edge, pins, wire == loads[-1]))
         if key((cell, pin, sides)) in INVERTING:
             edge = "fall" if edge == "rise" else "rise"
     return "\n".join(lines) + "\n", seen
@@ -86,8 +86,8 @@ def key(arc):
 
 
 ALL_ARCS = [(cell, pin, sides) for cell in FUNCTIONS for pin, sides, _ in side_states(cell)]
-INVERTING = {(cell, pin, tuple(sorted(sides.items()))) for cell in FUNCTIONS
-             for pin, sides, inverting in side_states(cell) if inverting}
+INVERTING = {key((cell, pin, sides)) for cell in FUNCTIONS for pin, sides, inverting in side_states(cell)
+             if inverting}
 
 
 def main():
@@ -112,8 +112,7 @@ def main():
 
     # Refuse a set of cases that misses a required condition
     entered = {(cell, pin, sides, edge) for cell, pin, sides, edge, _, _ in seen}
-    wanted = {(cell, pin, tuple(sorted(sides.items())), edge) for cell, pin, sides in ALL_ARCS
-              for edge in ("rise", "fall")}
+    wanted = {(*key(arc), edge) for arc in ALL_ARCS for edge in ("rise", "fall")}
     problems = [f"arc {item} never entered" for item in sorted(wanted - entered)]
     problems += [f"fanout {count} never used" for count in range(FANOUT[0], FANOUT[1] + 1)
                  if count not in {item[4] for item in seen}]
