@@ -153,16 +153,114 @@ def test_header_text_reads_back(roots):
     library = parse_liberty(f"library ({facts.library_name}) {{\n{text}}}\n")
     assert library["time_unit"] == "1ps"
     assert [group.group_name for group in library.groups] == [
-        "operating_conditions", "input_voltage", "output_voltage",
+        "operating_conditions", "lu_table_template", "input_voltage", "output_voltage",
+        "normalized_driver_waveform", "normalized_driver_waveform", "normalized_driver_waveform",
     ]
-    for dropped in ("comment", "date", "revision", "lu_table_template", "power_lut_template",
-                    "normalized_driver_waveform", "/*"):
+    assert library.get_groups("lu_table_template")[0].args == ["waveform_template_name"]
+    for dropped in ("comment", "date", "revision", "delay_template", "power_lut_template", "/*"):
         assert dropped not in text
     order = [text.index(word) for word in (
         "capacitive_load_unit", "voltage_map", "operating_conditions (",
         "default_operating_conditions", "input_voltage (", "output_voltage (",
+        "PreDriver20.5:rise", "PreDriver20.5:fall",
     )]
     assert order == sorted(order)
+
+
+# Driver waveform
+
+# Rows of PreDriver20.5 at 20 and 40 ps in the shipped TT files, at the shares 0.1, 0.437223, 0.9 and 1
+KIT_ROW_20 = {0.1: 2.5, 0.437223: 8.5, 0.9: 22.5, 1.0: 26.625}
+KIT_ROW_40 = {0.1: 5.0, 0.437223: 17.0, 0.9: 45.0, 1.0: 53.25}
+
+
+@pytest.mark.parametrize("flavour, corner", [("R", "tt"), ("L", "ff"), ("SL", "ss")])
+def test_driver_waveform_is_read(roots, flavour, corner):
+    _, flow_home = roots
+    facts = kit.header_facts(flow_home, flavour, corner)
+    for edge in ("rise", "fall"):
+        waveform = getattr(facts, f"driver_waveform_{edge}")
+        assert waveform.name == f"PreDriver20.5:{edge}"
+        assert waveform.slews == (5, 10, 20, 40, 80, 160, 320)
+        assert waveform.shares[0] == 0 and waveform.shares[-1] == 1 and len(waveform.shares) == 17
+        row = dict(zip(waveform.shares, waveform.at(20)))
+        assert {share: row[share] for share in KIT_ROW_20} == KIT_ROW_20
+
+
+def test_driver_waveform_between_and_past_rows(roots):
+    _, flow_home = roots
+    waveform = kit.header_facts(flow_home, "R", "tt").driver_waveform_rise
+    row = dict(zip(waveform.shares, waveform.at(30)))
+    for share in KIT_ROW_20:
+        assert row[share] == pytest.approx((KIT_ROW_20[share] + KIT_ROW_40[share]) / 2)
+
+    # Past the last row the rows 160 and 320 ps go on in a straight line, one slew between 10% and 90%
+    row = dict(zip(waveform.shares, waveform.at(480)))
+    assert row[0.9] - row[0.1] == pytest.approx(480)
+    assert row[1.0] == pytest.approx(1.5 * 426)
+
+
+def made_up_waveform():
+    # Rows that are not one shape, so that every corner differs
+    return kit.DriverWaveform("made:rise", (10.0, 20.0, 40.0), (0.0, 0.5, 1.0),
+                              ((0.0, 6.0, 13.0), (0.0, 11.0, 27.0), (0.0, 23.0, 49.0)))
+
+
+@pytest.mark.parametrize("slew, expected", [
+    (15.0, (0.0, 8.5, 20.0)),
+    (30.0, (0.0, 17.0, 38.0)),
+    (50.0, (0.0, 29.0, 60.0)),
+    (7.5, (0.0, 4.75, 9.5)),
+    (40.0, (0.0, 23.0, 49.0)),
+], ids=["between-first-rows", "last-interval", "past-last-row", "before-first-row", "on-a-row"])
+def test_driver_waveform_interpolates_in_the_slew(slew, expected):
+    assert made_up_waveform().at(slew) == pytest.approx(expected)
+
+
+def test_driver_waveform_that_runs_backwards_is_refused():
+    with pytest.raises(kit.KitError, match="does not rise in time at slew 1"):
+        made_up_waveform().at(1.0)
+
+
+def without_waveforms(header):
+    return re.sub(r"  normalized_driver_waveform \(.*?\n  \}\n", "", header, flags=re.S)
+
+
+def test_missing_driver_waveform_names_the_file(tmp_path, shipped):
+    headers, cells = shipped
+    flow_home = make_flow(tmp_path, ({**headers, "OA": without_waveforms(headers["OA"])}, cells))
+    with pytest.raises(kit.KitError, match=r"asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz declares 0 "
+                                           r"normalized_driver_waveform groups named \*:rise"):
+        kit.header_facts(flow_home, "R", "tt")
+
+
+def test_differing_driver_waveform_rows_fail(tmp_path, shipped):
+    edit = [('"0, 24, 40, 54, 70,', '"0, 24, 41, 54, 70,')]
+    flow_home = make_flow(tmp_path, shipped, {"AO": edit})
+    with pytest.raises(kit.KitError) as caught:
+        kit.header_facts(flow_home, "R", "tt")
+    message = str(caught.value)
+    print(message)
+    assert "normalized_driver_waveform PreDriver20.5:rise differs" in message
+    assert "asap7sc7p5t_INVBUF_RVT_TT_nldm_211120.lib.gz and asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz" in message
+
+
+@pytest.mark.parametrize("old, new", [
+    ('0.958983, 1");', '0.958983, 0.99");'),
+    ('index_2 ("0, 0.03,', 'index_2 ("0.01, 0.03,'),
+], ids=["short-of-1", "after-0"])
+def test_waveform_that_does_not_run_from_0_to_1_is_refused(tmp_path, shipped, old, new):
+    flow_home = make_flow(tmp_path, shipped, {"SIMPLE": [(old, new)]})
+    with pytest.raises(kit.KitError, match=r"PreDriver20.5:rise of asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120"
+                                           r".lib.gz: index_2 .* does not run from 0 to 1"):
+        kit.header_facts(flow_home, "R", "tt")
+
+
+def test_waveform_row_that_runs_back_is_refused(tmp_path, shipped):
+    edit = [('"0, 12, 20, 27,', '"0, 12, 11, 27,')]
+    flow_home = make_flow(tmp_path, shipped, {"INVBUF": edit})
+    with pytest.raises(kit.KitError, match="the row of slew 160 does not run forward in time"):
+        kit.header_facts(flow_home, "R", "tt")
 
 
 def test_missing_threshold_is_named(tmp_path, shipped):

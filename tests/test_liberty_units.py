@@ -21,12 +21,26 @@ def arc(pin, when, base):
             "rise_transition": table(base + 6), "fall_transition": table(base + 9)}
 
 
+# A header that declares the two driver waveforms that the pins name
+DECLARED = "\n".join(f"""  normalized_driver_waveform (waveform_template_name) {{
+    driver_waveform_name : "Made:{edge}";
+    index_1 ("5, 10");
+    index_2 ("0, 1");
+    values ("0, 6", "0, 12");
+  }}""" for edge in ("rise", "fall"))
+DRIVERS = {"driver_waveform_rise": "Made:rise", "driver_waveform_fall": "Made:fall"}
+
+
+def read_back(text, record):
+    return liberty.check_cell_text(text, record, DECLARED)
+
+
 @pytest.fixture
 def record():
     return {"name": "OAI21xp5_ASAP7_75t_R", "area": 0.08748, "footprint": "OAI21",
-            "inputs": [{"name": "A1", "rise_capacitance": 0.52, "fall_capacitance": 0.61},
-                       {"name": "A2", "rise_capacitance": 0.55, "fall_capacitance": 0.58},
-                       {"name": "B", "rise_capacitance": 0.63, "fall_capacitance": 0.6}],
+            "inputs": [{"name": "A1", "rise_capacitance": 0.52, "fall_capacitance": 0.61, **DRIVERS},
+                       {"name": "A2", "rise_capacitance": 0.55, "fall_capacitance": 0.58, **DRIVERS},
+                       {"name": "B", "rise_capacitance": 0.63, "fall_capacitance": 0.6, **DRIVERS}],
             "outputs": [{"name": "Y", "function": "(!B) + (!A1 * !A2)", "max_capacitance": 46.08}],
             "timing": [arc("A1", "!A2 * B", 10.0), arc("B", "A1 * A2", 20.0)]}
 
@@ -42,7 +56,7 @@ def without_first_timing(text):
 
 
 def test_clean_read_back(record):
-    assert liberty.check_cell_text(liberty.cell_text(record), record) == []
+    assert read_back(liberty.cell_text(record), record) == []
 
 
 @pytest.mark.parametrize("old, new, problem", [
@@ -55,21 +69,35 @@ def test_clean_read_back(record):
     ('index_2 ("0.72, 1.44, 2.88")', 'index_2 ("0.72, 1.44, 3.6")', "cell_rise index_2 differs"),
     ("area : 0.08748", "area : 0.08", "area differs"),
     ('function : "(!B) + (!A1 * !A2)"', 'function : "(!B) + (!A1 * A2)"', "Y function differs"),
+    ('driver_waveform_fall : "Made:fall"', 'driver_waveform_fall : "Made:rise"', "A1 driver_waveform_fall differs"),
 ], ids=["table-entry", "rise-capacitance", "capacitance", "when", "sense", "related-pin", "index", "area",
-        "function"])
+        "function", "driver-waveform"])
 def test_changed_text_is_reported(record, old, new, problem):
     text = edited(liberty.cell_text(record), old, new)
-    problems = liberty.check_cell_text(text, record)
+    problems = read_back(text, record)
     assert any(problem in line for line in problems), problems
+
+
+def test_undeclared_driver_waveform_is_reported(record):
+    record["inputs"][1]["driver_waveform_rise"] = "Other:rise"
+    problems = read_back(liberty.cell_text(record), record)
+    print("\n".join(problems))
+    assert problems == ['OAI21xp5_ASAP7_75t_R A2: driver_waveform_rise names Other:rise, which the library '
+                        'does not declare']
+
+
+def test_driver_waveforms_need_a_header_that_declares_them(record):
+    problems = liberty.check_cell_text(liberty.cell_text(record), record, "")
+    assert len(problems) == 6 and all("does not declare" in problem for problem in problems)
 
 
 def test_missing_when_is_reported(record):
     text = edited(liberty.cell_text(record), '        when : "!A2 * B";\n', "")
-    assert any("when differs" in line for line in liberty.check_cell_text(text, record))
+    assert any("when differs" in line for line in read_back(text, record))
 
 
 def test_missing_timing_group_is_reported(record):
-    problems = liberty.check_cell_text(without_first_timing(liberty.cell_text(record)), record)
+    problems = read_back(without_first_timing(liberty.cell_text(record)), record)
     assert "OAI21xp5_ASAP7_75t_R: Y: 1 timing groups, meant 2" in problems
 
 
@@ -77,7 +105,7 @@ def test_swapped_tables_in_the_record_are_reported(record):
     text = liberty.cell_text(record)
     timing = record["timing"][1]
     timing["cell_rise"], timing["cell_fall"] = timing["cell_fall"], timing["cell_rise"]
-    problems = liberty.check_cell_text(text, record)
+    problems = read_back(text, record)
     assert any("arc B when A1 * A2: cell_rise values differ" in line for line in problems), problems
     assert any("arc B when A1 * A2: cell_fall values differ" in line for line in problems), problems
 
@@ -88,7 +116,7 @@ def test_every_mismatch_of_a_cell_is_reported(record):
     text = edited(text, "rise_capacitance : 0.55", "rise_capacitance : 0.56")
     text = edited(text, '"10, 10.25, 10.5"', '"10, 10.75, 10.5"')
     text = edited(text, 'related_pin : "B";\n        timing_sense : negative_unate;\n', 'related_pin : "B";\n')
-    problems = liberty.check_cell_text(text, record)
+    problems = read_back(text, record)
     print("\n".join(problems))
     expected = ["OAI21xp5_ASAP7_75t_R: area: cannot read back",
                 "OAI21xp5_ASAP7_75t_R: A2 rise_capacitance differs",
@@ -105,7 +133,7 @@ def test_every_mismatch_of_a_cell_is_reported(record):
     ('"10, 10.25, 10.5"', '"10, 10.75, 10.5"', "OAI21xp5_ASAP7_75t_R: Y arc A1 when !A2 * B: cell_rise values differ"),
 ], ids=["area", "no-area", "table-entry"])
 def test_single_mismatch_is_reported_alone(record, old, new, problem):
-    problems = liberty.check_cell_text(edited(liberty.cell_text(record), old, new), record)
+    problems = read_back(edited(liberty.cell_text(record), old, new), record)
     print("\n".join(problems))
     assert len(problems) == 1 and problems[0].startswith(problem)
 
@@ -115,7 +143,7 @@ def test_single_mismatch_is_reported_alone(record, old, new, problem):
                          ids=["above", "below", "inside"])
 def test_read_back_tolerance(record, new, reported):
     text = edited(liberty.cell_text(record), '"10, 10.25, 10.5"', f'"10, {new}, 10.5"')
-    assert bool(liberty.check_cell_text(text, record)) is reported
+    assert bool(read_back(text, record)) is reported
 
 
 def test_single_input_arc_has_no_when(record):
@@ -125,7 +153,7 @@ def test_single_input_arc_has_no_when(record):
     inverter["timing"] = [arc("A1", None, 10.0)]
     text = liberty.cell_text(inverter)
     assert "when" not in text
-    assert liberty.check_cell_text(text, inverter) == []
+    assert read_back(text, inverter) == []
 
 
 # Garbled text
@@ -160,7 +188,7 @@ def no_index(text):
     no_index,
 ], ids=["cut", "bad-number", "short-row", "no-area", "garbage", "empty", "no-values", "no-index"])
 def test_garbled_text_is_a_problem(record, garble):
-    problems = liberty.check_cell_text(garble(liberty.cell_text(record)), record)
+    problems = read_back(garble(liberty.cell_text(record)), record)
     assert problems
 
 

@@ -407,7 +407,9 @@ def cell_record(ctx, cell, logic_, pins, states):
     kit_loads = kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell)[1]
     inputs = [{"name": pin,
                "rise_capacitance": pins[(pin, "rise")]["cap_ff"] * FEMTO / ctx.facts.cap_scale,
-               "fall_capacitance": pins[(pin, "fall")]["cap_ff"] * FEMTO / ctx.facts.cap_scale}
+               "fall_capacitance": pins[(pin, "fall")]["cap_ff"] * FEMTO / ctx.facts.cap_scale,
+               "driver_waveform_rise": ctx.facts.driver_waveform_rise.name,
+               "driver_waveform_fall": ctx.facts.driver_waveform_fall.name}
               for pin in bench.inputs]
     outputs = [{"name": pin, "function": logic_.functions[pin], "max_capacitance": max(kit_loads)}
                for pin in bench.outputs]
@@ -442,7 +444,7 @@ def write_cell(ctx, record, logic_, ref):
     folder = ctx.build / "cells" / ctx.corner
     folder.mkdir(parents=True, exist_ok=True)
     text = liberty.cell_text(record)
-    problems = liberty.check_cell_text(text, record)
+    problems = liberty.check_cell_text(text, record, ctx.facts.header_text)
     if problems:
         raise CharacteriseError("Liberty read-back: " + "; ".join(problems))
     (folder / f"{record['name']}.lib").write_text(text)

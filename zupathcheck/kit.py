@@ -45,7 +45,10 @@ AGREED_ATTRIBUTES = UNIT_ATTRIBUTES + MEASUREMENT_ATTRIBUTES
 # Library-level items copied into a written header
 HEADER_SKIPPED_ATTRIBUTES = {"comment", "date", "revision"}
 HEADER_COMPLEX_ATTRIBUTES = {"voltage_map", "capacitive_load_unit"}
-HEADER_GROUPS = {"operating_conditions", "input_voltage", "output_voltage"}
+HEADER_GROUPS = {"operating_conditions", "input_voltage", "output_voltage", "normalized_driver_waveform"}
+WAVEFORM_GROUP = "normalized_driver_waveform"
+WAVEFORM_VARIABLES = ("input_net_transition", "normalized_voltage")
+WAVEFORM_EDGES = ("rise", "fall")
 
 TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
@@ -269,6 +272,9 @@ def _format_item(item, indent: str) -> list[str]:
             lines.extend(_format_item(group, indent + "  "))
         lines.append(f"{indent}}}")
         return lines
+    if isinstance(item.value, list) and item.name == "values" and len(item.value) > 1:
+        rows = f", \\\n{indent}  ".join(str(arg) for arg in item.value)
+        return [f"{indent}{item.name} ( \\", f"{indent}  {rows} \\", f"{indent});"]
     if isinstance(item.value, list):
         args = ", ".join(str(arg) for arg in item.value)
         return [f"{indent}{item.name} ({args});"]
@@ -276,6 +282,8 @@ def _format_item(item, indent: str) -> list[str]:
 
 
 def _header_text(text: str, library) -> str:
+    # Keep the template that the driver waveforms name, and no table template of the cells
+    waveform_templates = {str(group.args[0]) for group in library.get_groups(WAVEFORM_GROUP) if group.args}
     attributes: dict[str, list] = {}
     groups: dict[str, list] = {}
     for attribute in library.attributes:
@@ -292,7 +300,8 @@ def _header_text(text: str, library) -> str:
             raise KitError(f"library-level {name} of {library.args[0]} does not match the parsed header")
         item = pool[name].pop(0)
         if is_group:
-            keep = name in HEADER_GROUPS
+            keep = name in HEADER_GROUPS or (name == "lu_table_template" and item.args
+                                             and str(item.args[0]) in waveform_templates)
         elif isinstance(item.value, list):
             keep = name in HEADER_COMPLEX_ATTRIBUTES
         else:
@@ -335,6 +344,78 @@ def _scale(text, units: dict[str, float], name: str, where: str) -> float:
 
 
 @dataclass(frozen=True)
+class DriverWaveform:
+    """A normalized driver waveform: the time at each share of the swing travelled, per input slew."""
+    name: str
+    slews: tuple[float, ...]
+    shares: tuple[float, ...]
+    times: tuple[tuple[float, ...], ...]
+
+    def at(self, slew: float) -> tuple[float, ...]:
+        """Times at every share for one slew, linear in the slew index and extrapolated past either end."""
+        upper = next((index for index in range(1, len(self.slews)) if slew <= self.slews[index]),
+                     len(self.slews) - 1)
+        lower = upper - 1
+        weight = (slew - self.slews[lower]) / (self.slews[upper] - self.slews[lower])
+        times = tuple(first + weight * (second - first)
+                      for first, second in zip(self.times[lower], self.times[upper]))
+        if times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise KitError(f"driver waveform {self.name} does not rise in time at slew {slew:g}")
+        return times
+
+
+def _increasing(values) -> bool:
+    return all(later > earlier for earlier, later in zip(values, values[1:]))
+
+
+def _waveform(group, templates, where: str) -> tuple[str | None, DriverWaveform]:
+    names = group.get_attributes("driver_waveform_name")
+    name = str(_plain(names[0])) if len(names) == 1 else None
+    label = f"{WAVEFORM_GROUP} {name or '(default)'} of {where}"
+    template = templates.get(str(group.args[0])) if group.args else None
+    if template is None:
+        raise KitError(f"{label} names no lu_table_template of the file")
+    variables = tuple(str(_single_attribute(template, f"variable_{n}", label)) for n in (1, 2))
+    if variables != WAVEFORM_VARIABLES:
+        raise KitError(f"{label}: template variables {variables} are not {WAVEFORM_VARIABLES}")
+    slews = _axis(group, template, "index_1", label)
+    shares = _axis(group, template, "index_2", label)
+    if len(slews) < 2 or slews[0] <= 0 or not _increasing(slews):
+        raise KitError(f"{label}: index_1 {slews} is not two or more increasing slews")
+    if len(shares) < 2 or shares[0] != 0 or shares[-1] != 1 or not _increasing(shares):
+        raise KitError(f"{label}: index_2 {shares} does not run from 0 to 1")
+    rows = []
+    for values in group.get_attributes("values"):
+        for entry in values if isinstance(values, list) else [values]:
+            try:
+                rows.append(tuple(float(item) for item in str(_plain(entry)).split(",")))
+            except ValueError:
+                raise KitError(f"{label}: values row {_plain(entry)!r} is not numbers") from None
+    if len(rows) != len(slews) or any(len(row) != len(shares) for row in rows):
+        raise KitError(f"{label}: values are not {len(slews)} rows of {len(shares)}")
+    for slew, row in zip(slews, rows):
+        if row[0] < 0 or not _increasing(row):
+            raise KitError(f"{label}: the row of slew {slew:g} does not run forward in time")
+    return name, DriverWaveform(name or "", slews, shares, tuple(rows))
+
+
+def driver_waveforms(library, where: str) -> dict:
+    """Every normalized driver waveform of a library header, by name (None for an unnamed default)."""
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
+    found = {}
+    for group in library.get_groups(WAVEFORM_GROUP):
+        name, waveform = _waveform(group, templates, where)
+        if name in found:
+            raise KitError(f"{WAVEFORM_GROUP} {name or '(default)'} is given twice in {where}")
+        found[name] = waveform
+    edges = {edge: [name for name in found if name and name.endswith(f":{edge}")] for edge in WAVEFORM_EDGES}
+    for edge, names in edges.items():
+        if len(names) != 1:
+            raise KitError(f"{where} declares {len(names)} {WAVEFORM_GROUP} groups named *:{edge}, not one")
+    return found
+
+
+@dataclass(frozen=True)
 class HeaderFacts:
     library_name: str
     time_unit: str
@@ -364,6 +445,8 @@ class HeaderFacts:
     voltage_map: tuple[tuple[str, float], ...]
     operating_conditions: str
     operating_point: tuple[float, float, float]
+    driver_waveform_rise: DriverWaveform
+    driver_waveform_fall: DriverWaveform
     header_text: str = field(repr=False)
 
     # Fraction of the supply at which a pin of the given edge crosses for delay.
@@ -423,11 +506,21 @@ def header_facts(flow_home, flavour, corner) -> HeaderFacts:
                     f" {files[kind].name} gives {found[kind][0]}"
                 )
         values[name] = reference
+
+    # Check the driver waveforms against INVBUF, row by row
+    waveforms = {kind: driver_waveforms(group, files[kind].name) for kind, (_, group) in headers.items()}
+    for kind in KINDS:
+        for name in sorted(set(waveforms["INVBUF"]) | set(waveforms[kind]), key=str):
+            if waveforms[kind].get(name) != waveforms["INVBUF"].get(name):
+                problems.append(f"{WAVEFORM_GROUP} {name or '(default)'} differs: {files['INVBUF'].name} and "
+                                f"{files[kind].name} do not give the same rows")
     if problems:
         raise KitError("libraries disagree:\n  " + "\n  ".join(problems))
 
     text, library = headers["INVBUF"]
     where = files["INVBUF"].name
+    rise, fall = ([waveform for name, waveform in waveforms["INVBUF"].items() if name and name.endswith(f":{edge}")][0]
+                  for edge in WAVEFORM_EDGES)
 
     # Read units
     capacitance = values["capacitive_load_unit"]
@@ -490,6 +583,8 @@ def header_facts(flow_home, flavour, corner) -> HeaderFacts:
         voltage_map=tuple(voltage_map),
         operating_conditions=str(operating.args[0]),
         operating_point=operating_point,
+        driver_waveform_rise=rise,
+        driver_waveform_fall=fall,
         header_text=_header_text(text, library),
     )
 

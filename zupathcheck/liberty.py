@@ -5,6 +5,7 @@ import math
 from liberty.parser import parse_liberty
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+WAVEFORM_ATTRIBUTES = ("driver_waveform_rise", "driver_waveform_fall")
 DIGITS = 6
 
 
@@ -51,6 +52,8 @@ def cell_text(cell):
                   f"      capacitance : {number(max(pin['rise_capacitance'], pin['fall_capacitance']))};",
                   f"      rise_capacitance : {number(pin['rise_capacitance'])};",
                   f"      fall_capacitance : {number(pin['fall_capacitance'])};",
+                  f'      driver_waveform_rise : "{pin["driver_waveform_rise"]}";',
+                  f'      driver_waveform_fall : "{pin["driver_waveform_fall"]}";',
                   "    }"]
     text = "\n".join(lines) + "\n"
     for pin in cell["outputs"]:
@@ -174,6 +177,8 @@ def check_cell(parsed, cell):
             expect(f"{name} {key}", lambda: _close(_attribute(group, key), pin[key]))
         expect(f"{name} capacitance", lambda: _close(_attribute(group, "capacitance"),
                                                      max(pin["rise_capacitance"], pin["fall_capacitance"])))
+        for key in WAVEFORM_ATTRIBUTES:
+            expect(f"{name} {key}", lambda: _attribute(group, key) == pin[key])
 
     # Compare the output pins and their arcs
     for pin, name, group in present(cell["outputs"], "output"):
@@ -204,6 +209,25 @@ def check_cell(parsed, cell):
     return problems
 
 
+def declared_waveforms(library):
+    """Names of the normalized driver waveforms that a parsed library declares."""
+    return {str(name).strip('"') for group in library.get_groups("normalized_driver_waveform")
+            for name in group.get_attributes("driver_waveform_name")}
+
+
+def undeclared_waveforms(library, cell):
+    """Every input pin's driver waveform that the library does not declare."""
+    declared = declared_waveforms(library)
+    problems = []
+    for pin in cell.get_groups("pin"):
+        for key in WAVEFORM_ATTRIBUTES:
+            for name in (str(value).strip('"') for value in pin.get_attributes(key)):
+                if name not in declared:
+                    problems.append(f"{cell.args[0]} {pin.args[0]}: {key} names {name}, which the library "
+                                    f"does not declare")
+    return problems
+
+
 def check_library(text, cells):
     try:
         library = parse_liberty(text)
@@ -216,11 +240,13 @@ def check_library(text, cells):
     for cell in cells:
         if cell["name"] in parsed:
             problems += check_cell(parsed[cell["name"]], cell)
+            problems += undeclared_waveforms(library, parsed[cell["name"]])
     return problems
 
 
-def check_cell_text(text, cell):
-    return check_library("library (readback) {\n" + text + "}\n", [cell])
+def check_cell_text(text, cell, header):
+    """Read one written cell back inside the library header that declares its driver waveforms."""
+    return check_library(f"library (readback) {{\n{header}\n" + text + "}\n", [cell])
 
 
 # Linear library
