@@ -5,7 +5,8 @@
 * Source stepping finds the operating point; gmin stepping left BUFx8_R's
 * first stage at 50 mV with its input low
 .options gminsteps=0
-.param vsupply=@VDD@ slew=20p rampr='slew*@RAMP_RISE@' rampf='slew*@RAMP_FALL@' ta=5p tb=100p cstd=1f
+.param vsupply=@VDD@ ta=5p tb=100p cstd=1f
+@DRIVE@
 @PARAMS@
 
 vdd vdd 0 'vsupply'

@@ -5,12 +5,12 @@
 * Source stepping finds the operating point; gmin stepping left BUFx8_R's
 * first stage at 50 mV with its input low
 .options gminsteps=0
-.param vsupply=@VDD@ slew=20p rampr='slew*@RAMP_RISE@' rampf='slew*@RAMP_FALL@' ta=5p tb=100p cstd=1f
+.param vsupply=@VDD@ ta=5p tb=100p cstd=1f
+@DRIVE@
 
 vdd vdd 0 'vsupply'
 vss vss 0 0
-vin a 0 pwl(0 0 'ta' 0 'ta+rampr' 'vsupply' 'tb' 'vsupply' 'tb+rampf' 0)
-vref aref 0 pwl(0 0 'ta' 0 'ta+rampr' 'vsupply' 'tb' 'vsupply' 'tb+rampf' 0)
+@SOURCES@
 @LOADS@
 @REFERENCE@
 

@@ -1,14 +1,21 @@
 # Deck assembly
 
+import re
+import subprocess
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from zupathcheck import decks, paths
+from zupathcheck import decks, kit, paths
 from zupathcheck.logic import Arc
 
-THRESHOLDS = decks.Thresholds(0.7, 0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9, 1.0)
+# One shape of 16 ps at a 10 ps slew, 10% to 90% one slew apart
+SHAPE = kit.DriverWaveform("Made:rise", (10.0, 20.0), (0.0, 0.1, 0.5, 0.9, 1.0),
+                           ((0.0, 1.0, 5.0, 11.0, 16.0), (0.0, 2.0, 10.0, 22.0, 32.0)))
+DRIVE = decks.Drive(SHAPE, replace(SHAPE, name="Made:fall"), 1e-12)
+THRESHOLDS = decks.Thresholds(0.7, 0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9, 1.0, DRIVE)
 BENCH = decks.Bench("FAx1_ASAP7_75t_R", ["A", "B", "CI", "CON", "SN", "VDD", "VSS"], ["A", "B", "CI"],
                     ["CON", "SN"], Path("cells.sp"), Path("model.pm"), 25.0, THRESHOLDS)
 
@@ -28,12 +35,81 @@ def test_edges_follow_the_sense():
     assert decks.output_edges("negative_unate") == ("fall", "rise")
 
 
-def test_ramp_spans_the_slew_between_thresholds():
-    # 10% to 90% in the slew index means 0% to 100% in 1.25 times it
-    assert THRESHOLDS.ramp_rise == pytest.approx(1.25)
-    derated = decks.Thresholds(0.7, 0.5, 0.5, 0.5, 0.5, 0.3, 0.7, 0.2, 0.8, 0.5)
-    assert derated.ramp_rise == pytest.approx(0.5 / 0.4)
-    assert derated.ramp_fall == pytest.approx(0.5 / 0.6)
+def test_edge_times_follow_the_slew():
+    assert DRIVE.times("rise", 15e-12) == pytest.approx([0, 1.5e-12, 7.5e-12, 16.5e-12, 24e-12])
+    assert DRIVE.duration("fall", 30e-12) == pytest.approx(48e-12)
+    assert THRESHOLDS.input_crossing("rise", 10e-12) == pytest.approx(5e-12)
+    assert DRIVE.crossing("fall", 10e-12, 0.3) == pytest.approx(3e-12)
+    with pytest.raises(decks.DeckError, match="outside the driver waveform"):
+        DRIVE.crossing("rise", 10e-12, 1.2)
+
+
+def test_falling_edge_travels_the_same_shares():
+    points = decks.edge_points(THRESHOLDS, "fall", 10e-12, 1e-10, 0.7, 0.0)
+    assert [volts for _, volts in points] == pytest.approx([0.7, 0.63, 0.35, 0.07, 0.0])
+    assert [time for time, _ in points] == pytest.approx([1e-10, 1.01e-10, 1.05e-10, 1.11e-10, 1.16e-10])
+
+
+def test_charge_window_ends_at_the_input_threshold():
+    text = decks.pincap_section("0", BENCH, ARC, 10e-12, 1e-15, 1e-10, 1e-12, 1e-12)
+    # The rise starts at 5 ps and crosses half the swing 5 ps later; the fall starts 16 ps and 100 ps after
+    # it. Each integral starts one step before its edge.
+    assert "integ i(va) from=4e-12 to=1e-11" in text
+    assert "integ i(va) from=1.2e-10 to=1.26e-10" in text
+
+
+# The generated source against the shipped PreDriver20.5 rows, worked out from the table: at 30 ps the row is
+# the mean of the 20 ps and 40 ps rows; at 480 ps it is 1.5 times the 320 ps row
+HAND = {30e-12: {"t10": 3.75e-12, "t90": 33.75e-12, "end": 39.9375e-12, "inner": 12.75e-12},
+        480e-12: {"t10": 60e-12, "t90": 540e-12, "end": 639e-12, "inner": 204e-12}}
+INNER_SHARE = 0.437223
+
+
+@pytest.mark.parametrize("slew", HAND, ids=["between-rows", "past-last-row"])
+def test_driver_source_matches_the_kit_table(tmp_path, slew):
+    _, flow_home = kit.kit_roots()
+    th = decks.Thresholds.from_facts(kit.header_facts(flow_home, "R", "tt"))
+    hand = HAND[slew]
+    ta, tb = decks.EDGE_START, 1e-9
+    deck = "\n".join([
+        "* driver source hand check",
+        f".param ta={ta:g} tb={tb:g} lo=0 hi=0.7",
+        decks.drive_params(th),
+        decks.driver_source("va", "a", "lo", "hi", th),
+        "r1 a 0 1k",
+        ".control",
+        *decks.drive_lines(th, slew),
+        "reset",
+        "tran 0.25p 2n 0 0.25p",
+        "meas tran start when v(a)=1e-6 rise=1",
+        "meas tran t10 when v(a)=0.07 rise=1",
+        "meas tran t90 when v(a)=0.63 rise=1",
+        "meas tran end when v(a)=0.699999 rise=1",
+        f"meas tran inner find v(a) at={ta + hand['inner']:.9g}",
+        "meas tran fstart when v(a)=0.699999 fall=1",
+        "meas tran f90 when v(a)=0.63 fall=1",
+        "meas tran f10 when v(a)=0.07 fall=1",
+        "meas tran fend when v(a)=1e-6 fall=1",
+        f"meas tran finner find v(a) at={tb + hand['inner']:.9g}",
+        "quit", ".endc", ".end", ""])
+    (tmp_path / "hand.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M)}
+    print(found)
+    step = 0.3e-12
+    assert found["start"] == pytest.approx(ta, abs=step)
+    assert found["t10"] == pytest.approx(ta + hand["t10"], abs=step)
+    assert found["t90"] == pytest.approx(ta + hand["t90"], abs=step)
+    assert found["t90"] - found["t10"] == pytest.approx(slew, abs=step)
+    assert found["end"] == pytest.approx(ta + hand["end"], abs=step)
+    assert found["inner"] == pytest.approx(0.7 * INNER_SHARE, rel=1e-4)
+
+    # A falling edge passes 90% of the supply where a rising edge passes 10%
+    assert found["fstart"] == pytest.approx(tb, abs=step)
+    assert found["f90"] == pytest.approx(tb + hand["t10"], abs=step)
+    assert found["f10"] == pytest.approx(tb + hand["t90"], abs=step)
+    assert found["fend"] == pytest.approx(tb + hand["end"], abs=step)
+    assert found["finner"] == pytest.approx(0.7 * (1 - INNER_SHARE), rel=1e-4)
 
 
 def test_unfilled_template_field_fails():

@@ -1,6 +1,7 @@
 # Path deck against a deck written apart from the runner
 
 import csv
+import gzip
 import json
 import os
 import re
@@ -19,6 +20,22 @@ VDD = 0.7
 LIMIT_PCT = 0.2
 
 
+def kit_edge(slew):
+    """(time in ps, share of the swing) of the shipped PreDriver20.5:rise row at the slew, read from the file."""
+    folder = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "lib" / "NLDM"
+    (path,) = folder.glob("asap7sc7p5t_INVBUF_RVT_TT_nldm_*.lib.gz")
+    text = gzip.open(path, "rt").read()
+    group = text[text.index('driver_waveform_name : "PreDriver20.5:rise";'):]
+    group = group[:group.index("}")]
+    slews = [float(value) for value in re.search(r'index_1 \("([^"]*)"\)', group).group(1).split(",")]
+    shares = [float(value) for value in re.search(r'index_2 \("([^"]*)"\)', group).group(1).split(",")]
+    rows = re.findall(r'"([0-9., ]+)"', group[group.index("values"):])
+    assert slew in slews, f"{slew} ps is not a row of {path.name}"
+    times = [float(value) for value in rows[slews.index(slew)].split(",")]
+    assert len(times) == len(shares)
+    return list(zip(times, shares))
+
+
 def subcircuit_ports(netlist):
     return {match.group(1): match.group(2).split()
             for match in re.finditer(r"^\.SUBCKT (\S+) (.*)$", netlist.read_text(), re.M)}
@@ -33,9 +50,9 @@ def hand_deck(case, netlist, standard_load, folder):
     lines = ["* waveform_inverting, written by the test", f'.include "{os.environ["PDK_ROOT"]}/asap7/models/ngspice/7nm_TT.pm"',
              f'.include "{netlist}"', ".temp 25", ".options gminsteps=0", f"vdd vdd 0 {VDD}"]
 
-    # Drive a straight ramp whose 10-90 time is the slew
-    ramp = case["input_slew_ps"] / 0.8
-    lines.append(f"vin p0 0 pwl(0 0 5p 0 {5 + ramp:.6g}p {VDD})")
+    # Drive the kit's rising pre-driver edge at the case's slew, a row of its table
+    edge = [f"{5 + time:.9g}p {VDD * share:.9g}" for time, share in kit_edge(case["input_slew_ps"])]
+    lines.append(f"vin p0 0 pwl(0 0 {' '.join(edge)})")
     for number, stage in enumerate(case["stage"], 1):
         nets = {pin: ("vdd" if level else "0") for pin, level in stage["sides"].items()}
         nets[stage["input"]] = f"p{number - 1}"

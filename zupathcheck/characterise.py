@@ -123,7 +123,7 @@ def truth_tables(ctx, cells):
 # Reference slew and standard load
 
 def solve_reference(simulate, start, runs=REFERENCE_RUNS, tolerance=REFERENCE_TOLERANCE):
-    """Find the slew that INVx1 gives into one standard load from a ramp of that slew.
+    """Find the slew that INVx1 gives into one standard load from a driver edge of that slew.
 
     simulate(slew, cstd) returns (output slew, standard load measured at that slew). Each run
     takes the last run's output slew and load, and the first run has no load behind the four inverters.
@@ -202,7 +202,9 @@ def reference(ctx):
         text = decks.stdload_section("@SID@", bench, slew, cstd, CHARGE_WINDOW, TIME_STEP, TIME_STEP)
         section = Section(text, decks.STDLOAD_FIELDS, f"{bench.cell} standard load",
                           [f"slew {slew * 1e12:.4g} ps"])
-        job = ctx.job(f"{ctx.flavour}_stdload_{len(runs)}", "stdload.sp", bench, [section],
+        sources = "\n".join(decks.driver_source(name, net, "0", "vsupply", th) for name, net in (("vin", "a"),
+                                                                                                 ("vref", "aref")))
+        job = ctx.job(f"{ctx.flavour}_stdload_{len(runs)}", "stdload.sp", bench, [section], sources=sources,
                       loads=parallel_inverters(bench, "a", "load"), extra={"REFERENCE": reference_bench_line(bench)})
         row = run_jobs([job], ctx.build)[0][0][0]
         check_settled(row, decks.STDLOAD_FIELDS, False, f"{bench.cell} reference", th.vdd)

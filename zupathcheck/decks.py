@@ -4,12 +4,19 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from . import kit
+
 DECK_FOLDER = Path(__file__).resolve().parent.parent / "decks"
 
 # First window after an edge, before any point of the section has been measured
 FIRST_WINDOW = 3e-9
 WINDOW_FLOOR = 20e-12
 EDGE_START = 5e-12
+# Each charge integral starts this long before its edge. ngspice's integ dropped the first segment when
+# its start fell on the edge's own breakpoint, 0.55% of INVx1's charge at one slew of the reference runs.
+CHARGE_LEAD = 1e-12
 # The last settle check sits just inside the stop time, which meas cannot reach
 STOP_GUARD = 1e-13
 
@@ -20,6 +27,32 @@ ROW_END = "end"
 
 class DeckError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Drive:
+    """The kit's driver waveforms, rise and fall, with the time unit of their tables."""
+    rise: kit.DriverWaveform
+    fall: kit.DriverWaveform
+    time_scale: float
+
+    def shares(self, edge):
+        return self.rise.shares if edge == "rise" else self.fall.shares
+
+    def times(self, edge, slew):
+        """Seconds from the start of an edge of the given slew (in seconds) to each share of the swing."""
+        waveform = self.rise if edge == "rise" else self.fall
+        return [time * self.time_scale for time in waveform.at(slew / self.time_scale)]
+
+    def duration(self, edge, slew):
+        return self.times(edge, slew)[-1]
+
+    def crossing(self, edge, slew, share):
+        """Seconds from the start of the edge until it has travelled the share of the swing."""
+        shares = self.shares(edge)
+        if not shares[0] <= share <= shares[-1]:
+            raise DeckError(f"share {share:g} of the swing lies outside the driver waveform")
+        return float(np.interp(share, shares, self.times(edge, slew)))
 
 
 @dataclass(frozen=True)
@@ -34,6 +67,7 @@ class Thresholds:
     slew_low_fall: float
     slew_high_fall: float
     derate: float
+    drive: Drive
 
     @classmethod
     def from_facts(cls, facts):
@@ -48,16 +82,15 @@ class Thresholds:
             slew_low_fall=facts.slew_lower_threshold_pct_fall / 100,
             slew_high_fall=facts.slew_upper_threshold_pct_fall / 100,
             derate=facts.slew_derate,
+            drive=Drive(facts.driver_waveform_rise, facts.driver_waveform_fall, facts.time_scale),
         )
 
-    # A table slew times the derate is the time between the slew thresholds
-    @property
-    def ramp_rise(self):
-        return self.derate / (self.slew_high_rise - self.slew_low_rise)
+    # Share of the swing travelled when an input edge crosses its delay threshold
+    def input_share(self, edge):
+        return self.input_rise if edge == "rise" else 1 - self.input_fall
 
-    @property
-    def ramp_fall(self):
-        return self.derate / (self.slew_high_fall - self.slew_low_fall)
+    def input_crossing(self, edge, slew):
+        return self.drive.crossing(edge, slew, self.input_share(edge))
 
 
 @dataclass
@@ -104,10 +137,58 @@ def common_fields(bench):
         "NETLIST": bench.netlist.name,
         "TEMP": f"{bench.temperature:g}",
         "VDD": f"{th.vdd:g}",
-        "RAMP_RISE": f"{th.ramp_rise:.9g}",
-        "RAMP_FALL": f"{th.ramp_fall:.9g}",
+        "DRIVE": drive_params(th),
         "PORTS": instance_ports(bench.ports),
     }
+
+
+# Driver waveform
+
+# Edge of the deck's parameters before the first point sets its own
+DEFAULT_SLEW = 20e-12
+EDGE_PARAMS = {"rise": "wr", "fall": "wf"}
+
+
+def _level(low, high, share):
+    if share == 0:
+        return low
+    if share == 1:
+        return high
+    return f"{low}+{share:.9g}*({high}-{low})"
+
+
+def edge_points(th, edge, slew, start, low, high):
+    """(time, volts) of one driver edge of the slew from low to high, from the time start on.
+
+    Each share of the kit's normalized waveform is the share of the swing travelled, on a falling
+    edge too, so a falling edge passes the same thresholds at the same times as a rising one.
+    """
+    times = th.drive.times(edge, slew)
+    return [(start + time, low + share * (high - low)) for time, share in zip(times, th.drive.shares(edge))]
+
+
+def driver_source(name, net, low, high, th):
+    """A PWL source that rises from low to high at ta and falls back at tb, each edge the kit's driver
+    waveform; low and high are parameter names, and the edge times come from the wr and wf parameters."""
+    points = [("0", low)]
+    for edge, start, first, last in (("rise", "ta", low, high), ("fall", "tb", high, low)):
+        prefix = EDGE_PARAMS[edge]
+        for index, share in enumerate(th.drive.shares(edge)):
+            points.append((f"{start}+{prefix}{index}", _level(first, last, share)))
+    return f"{name} {net} 0 pwl(" + " ".join(f"'{time}' '{level}'" for time, level in points) + ")"
+
+
+def drive_lines(th, slew, command="alterparam"):
+    """One line per edge time of the driver waveform at the slew, for both edges."""
+    lines = []
+    for edge, prefix in EDGE_PARAMS.items():
+        for index, time in enumerate(th.drive.times(edge, slew)):
+            lines.append(f"{command} {prefix}{index}={time:.9g}")
+    return lines
+
+
+def drive_params(th):
+    return "\n".join(drive_lines(th, DEFAULT_SLEW, ".param"))
 
 
 def input_sources(bench, switching=True):
@@ -118,9 +199,7 @@ def input_sources(bench, switching=True):
         name = node(pin)
         params.append(f".param lo_{name}=0 hi_{name}=0")
         if switching:
-            sources.append(
-                f"v{name} {name} 0 pwl(0 'lo_{name}' 'ta' 'lo_{name}' 'ta+rampr' 'hi_{name}' "
-                f"'tb' 'hi_{name}' 'tb+rampf' 'lo_{name}')")
+            sources.append(driver_source(f"v{name}", name, f"lo_{name}", f"hi_{name}", bench.thresholds))
         else:
             sources.append(f"v{name} {name} 0 'lo_{name}'")
     return "\n".join(params), "\n".join(sources)
@@ -195,21 +274,22 @@ def arc_section(sid, bench, arc, points, tstep, tmax):
     previous = None
     row_start = None
     for index, (slew, cap) in enumerate(points):
-        ramp_rise = slew * th.ramp_rise
-        ramp_fall = slew * th.ramp_fall
+        rise = th.drive.duration("rise", slew)
+        fall = th.drive.duration("fall", slew)
         if previous is None:
             window = f"{FIRST_WINDOW:.6g}"
         elif slew == previous[0]:
             window = f"{cap / previous[1]:.6g}*est + {WINDOW_FLOOR:.6g}"
         else:
-            window = f"{cap / row_start[1]:.6g}*estrow + {max(ramp_rise, ramp_fall):.6g} + {WINDOW_FLOOR:.6g}"
+            window = f"{cap / row_start[1]:.6g}*estrow + {max(rise, fall):.6g} + {WINDOW_FLOOR:.6g}"
+        lines.append(f"* point {index}: slew {slew:.6g} load {cap:.6g}")
+        if previous is None or slew != previous[0]:
+            lines += drive_lines(th, slew)
         lines += [
-            f"* point {index}: slew {slew:.6g} load {cap:.6g}",
-            f"alterparam slew={slew:.6g}",
             f"alterparam {load}={cap:.6g}",
             f"let win = {window}",
-            f"let tbv = {EDGE_START:.6g} + {ramp_rise:.6g} + win",
-            f"let tsv = tbv + {ramp_fall:.6g} + win",
+            f"let tbv = {EDGE_START:.6g} + {rise:.6g} + win",
+            f"let tsv = tbv + {fall:.6g} + win",
             'set tbs = "$&tbv"',
             'set tss = "$&tsv"',
             f"let tev = tsv - {STOP_GUARD:.6g}",
@@ -261,24 +341,21 @@ def _charge_lines(source, output, slew, th, window):
 
     Returns the control lines and the values for the results row.
     """
-    ramp_rise = slew * th.ramp_rise
-    ramp_fall = slew * th.ramp_fall
     ta = EDGE_START
-    tb = ta + ramp_rise + window
-    tstop = tb + ramp_fall + window
-    rise_end = ta + ramp_rise * th.input_rise
-    fall_end = tb + ramp_fall * (1 - th.input_fall)
+    tb = ta + th.drive.duration("rise", slew) + window
+    tstop = tb + th.drive.duration("fall", slew) + window
+    rise_end = ta + th.input_crossing("rise", slew)
+    fall_end = tb + th.input_crossing("fall", slew)
     settle = (f"meas tran vfirst find v({node(output)}) at={tb:.6g}\n"
               f"meas tran vsecond find v({node(output)}) at={tstop - STOP_GUARD:.6g}")
-    return [
-        f"alterparam slew={slew:.6g}",
-        f"alterparam tb={tb:.6g}",
+    return drive_lines(th, slew) + [
+        f"alterparam tb={tb:.9g}",
         "reset",
-        f"tran {{TSTEP}} {tstop:.6g} 0 {{TMAX}}",
-        f"meas tran qrise integ i({source}) from={ta:.6g} to={rise_end:.6g}",
-        f"meas tran qfall integ i({source}) from={tb:.6g} to={fall_end:.6g}",
-        f"meas tran qriseall integ i({source}) from={ta:.6g} to={tb:.6g}",
-        f"meas tran qfallall integ i({source}) from={tb:.6g} to={tstop:.6g}",
+        f"tran {{TSTEP}} {tstop:.9g} 0 {{TMAX}}",
+        f"meas tran qrise integ i({source}) from={ta - CHARGE_LEAD:.9g} to={rise_end:.9g}",
+        f"meas tran qfall integ i({source}) from={tb - CHARGE_LEAD:.9g} to={fall_end:.9g}",
+        f"meas tran qriseall integ i({source}) from={ta - CHARGE_LEAD:.9g} to={tb - CHARGE_LEAD:.9g}",
+        f"meas tran qfallall integ i({source}) from={tb - CHARGE_LEAD:.9g} to={tstop:.9g}",
         settle,
     ], ["$&qrise", "$&qfall", "$&qriseall", "$&qfallall", "$&vfirst", "$&vsecond"]
 
