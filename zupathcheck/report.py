@@ -17,6 +17,8 @@ STAGE_COLUMNS = ("case", "stage", "cell", "flavour", "pin", "output", "when", "s
                  "fanout", "load_ff", "swing_ff", "ngspice_delay_ps", "ngspice_slew_ps", "project_delay_ps", "project_pct",
                  "project_slew_ps", "shipped_delay_ps", "shipped_pct", "linear_delay_ps", "linear_pct",
                  "effort_delay_ps", "effort_pct", "effort_slew_ps", "alone_delay_ps", "waveform_pct")
+# A stage error past this share of its ngspice delay is counted in the spread, as the path gate's bound
+STAGE_PAST_PCT = 10.0
 # Histogram bins of stage delay error in percent; the outer bins are open
 BIN_PCT = 2.0
 BIN_RANGE = 20.0
@@ -173,6 +175,77 @@ def bound_lines(bounds):
     return lines
 
 
+def stage_errors(rows, figure):
+    """The stage errors of one figure, as (error, row), refusing an error that is not a finite number."""
+    found = []
+    for row in rows:
+        value = row.get(f"{figure}_pct")
+        if value is None or value == "":
+            continue
+        try:
+            error = float(value)
+        except (TypeError, ValueError):
+            raise paths.PathError(f"case {row['case']} stage {row['stage']}: {figure} error {value!r} is not a number") from None
+        if not math.isfinite(error):
+            raise paths.PathError(f"case {row['case']} stage {row['stage']}: {figure} error {error} is not finite")
+        found.append((error, row))
+    return found
+
+
+def spread(rows, figure, past=STAGE_PAST_PCT):
+    """Largest, median and share past the limit of one figure's stage errors, or None without stages."""
+    errors = stage_errors(rows, figure)
+    if not errors:
+        return None
+    largest, where = max(errors, key=lambda item: abs(item[0]))
+    ordered = sorted(error for error, _ in errors)
+    middle = len(ordered) // 2
+    median = ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+    over = sum(1 for error, _ in errors if abs(error) > past)
+    return {"stages": len(errors), "largest_pct": largest, "case": where["case"], "stage": where["stage"],
+            "median_pct": median, "past": over, "past_share": over / len(errors)}
+
+
+def spread_lines(results):
+    rows = [row for result in results for row in result["rows"]]
+    lines = [f"| class | figure | stages | largest | where | median | past {STAGE_PAST_PCT:g}% |",
+             "|---|---|---|---|---|---|---|"]
+    for klass in sorted({row["klass"] for row in rows}):
+        members = [row for row in rows if row["klass"] == klass]
+        for figure in FIGURES:
+            found = spread(members, figure)
+            if found is None:
+                continue
+            lines.append(f"| {klass} | {TITLES[figure]} | {found['stages']} | {found['largest_pct']:+.2f}% | "
+                         f"{found['case']} stage {found['stage']} | {found['median_pct']:+.2f}% | "
+                         f"{found['past']} ({100 * found['past_share']:.0f}%) |")
+    return lines
+
+
+def cancelling_paths(results, figure, past=STAGE_PAST_PCT):
+    """Paths within the gate's 10% whose largest stage error lies past it, with that stage."""
+    found = []
+    for result in results:
+        if result.get(f"{figure}_pct") is None or abs(result[f"{figure}_pct"]) > past:
+            continue
+        errors = stage_errors(result["rows"], figure)
+        largest, row = max(errors, key=lambda item: abs(item[0]))
+        if abs(largest) > past:
+            found.append((result, largest, row))
+    return found
+
+
+def cancelling_lines(results):
+    found = [(figure, *item) for figure in ("project", "effort") for item in cancelling_paths(results, figure)]
+    if not found:
+        return [f"No path within {STAGE_PAST_PCT:g}% has a stage past {STAGE_PAST_PCT:g}%."]
+    lines = ["| case | figure | path error | largest stage error | stage |", "|---|---|---|---|---|"]
+    for figure, result, largest, row in found:
+        lines.append(f"| {result['case']} | {TITLES[figure]} | {result[f'{figure}_pct']:+.2f}% | "
+                     f"{largest:+.2f}% | {row['stage']} ({row['cell']} {row['edge']}) |")
+    return lines
+
+
 def waveform_lines(results):
     lines = ["| class | worst waveform effect | where | stages run alone |", "|---|---|---|---|"]
     rows = [row for result in results for row in result["rows"] if "waveform_pct" in row]
@@ -233,6 +306,11 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs):
              "libraries. The effort model predicted it stage by stage from the case's input slew. Errors are "
              "against ngspice, and a stage's delay is the difference of the arrivals at its input and output.", "",
              "## Gates", ""] + gate_lines(results, bounds) + [
+             "", "## Stage errors", "",
+             "A path's error is the sum of its stage errors, so a path can pass its gate while single stages "
+             f"stray further. The spread of the stage errors per arc class shows it, and the paths below "
+             f"passed with at least one stage past {STAGE_PAST_PCT:g}%.", ""] + spread_lines(results) + [
+             ""] + cancelling_lines(results) + [
              "", "## Class bounds", "",
              "A class's path bound is committed in `zupathcheck/paths.py` and must be at least its measurement on "
              "every run. The measurement is the worst relative delay error of the class's models at the unseen "
