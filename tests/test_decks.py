@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from zupathcheck import decks, paths
+from zupathcheck import cases, decks, pathdeck
 from zupathcheck.logic import Arc
 
 THRESHOLDS = decks.Thresholds(0.7, 0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9, 1.0)
@@ -44,14 +44,14 @@ def test_unfilled_template_field_fails():
 # Results rows
 
 def path_text(monkeypatch):
-    case = paths.read_case(Path(__file__).parent / "cases" / "fo4_inverters.toml")
+    case = cases.read_case(Path(__file__).parent / "cases" / "fo4_inverters.toml")
     plan = SimpleNamespace(case=case, edges=["fall", "rise"] * (len(case.stages) // 2))
     lead = SimpleNamespace(thresholds=THRESHOLDS, model_card=Path("model.pm"), osdi=Path("bsimcmg.osdi"),
                            facts=SimpleNamespace(nom_temperature=25.0))
     cells = SimpleNamespace(corner="tt", context=lambda cell: lead)
-    monkeypatch.setattr(paths, "netlist_path", lambda build, cells, names: Path("cells.sp"))
-    monkeypatch.setattr(paths, "circuit_lines", lambda plan, cells, first=1: [])
-    return paths.path_job(plan, cells, Path("build")).sections[0].text, 1
+    monkeypatch.setattr(pathdeck, "netlist_path", lambda build, cells, names: Path("cells.sp"))
+    monkeypatch.setattr(pathdeck, "circuit_lines", lambda plan, cells, first=1: [])
+    return pathdeck.path_job(plan, cells, Path("build")).sections[0].text, 1
 
 
 ARC = Arc(BENCH.cell, "A", "SN", (("B", 1), ("CI", 0)), "positive_unate")

@@ -7,9 +7,9 @@ BUILD = ROOT / "build"
 
 # Time the committed cases with a copy of the package and count paths past the project gate
 JUDGE = """
-from zupathcheck import paths
+from zupathcheck import cases, paths
 assert Path(paths.__file__).parent == package, paths.__file__
-results = paths.run(sys.argv[1], "tt", paths.read_cases(), second=())
+results = paths.run(sys.argv[1], "tt", cases.read_cases(), second=())
 past = [r for r in results if not r["blocked_by"] and not paths.within(r["project_pct"], paths.STA_BOUND_PCT)]
 for r in past:
     print(f"{r['case']} {r['project_pct']:+.2f}%")

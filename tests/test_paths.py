@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from zupathcheck import fit, grid, measure, paths, report
+from zupathcheck import cases, fit, grid, measure, pathdeck, paths, report, timing
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -48,63 +48,63 @@ def replaced(text, old, new):
 
 @pytest.mark.parametrize("count", [4, 8])
 def test_stage_counts_at_the_limits_are_read(count):
-    assert len(paths.parse_case(case_text(count), "probe").stages) == count
+    assert len(cases.parse_case(case_text(count), "probe").stages) == count
 
 
 @pytest.mark.parametrize("count", [3, 9])
 def test_stage_counts_past_the_limits_are_rejected(count):
-    with pytest.raises(paths.PathError, match=f"case probe: {count} stages"):
-        paths.parse_case(case_text(count), "probe")
+    with pytest.raises(cases.PathError, match=f"case probe: {count} stages"):
+        cases.parse_case(case_text(count), "probe")
 
 
 def test_garbled_case_is_rejected():
-    with pytest.raises(paths.PathError, match="case probe: not readable TOML"):
-        paths.parse_case(case_text(4)[:-40], "probe")
+    with pytest.raises(cases.PathError, match="case probe: not readable TOML"):
+        cases.parse_case(case_text(4)[:-40], "probe")
 
 
 def test_name_must_match_the_file():
-    with pytest.raises(paths.PathError, match="must equal the file name"):
-        paths.parse_case(case_text(4, name="other"), "probe")
+    with pytest.raises(cases.PathError, match="must equal the file name"):
+        cases.parse_case(case_text(4, name="other"), "probe")
 
 
 def test_missing_key_names_the_stage():
     text = replaced(case_text(4), "wire_ff = 1.0\n", "")
-    with pytest.raises(paths.PathError, match="case probe stage 1: missing \\['wire_ff'\\]"):
-        paths.parse_case(text, "probe")
+    with pytest.raises(cases.PathError, match="case probe stage 1: missing \\['wire_ff'\\]"):
+        cases.parse_case(text, "probe")
 
 
 def test_side_level_other_than_zero_or_one_is_rejected():
     text = replaced(case_text(4), "sides = {}", "sides = {B = 2}")
-    with pytest.raises(paths.PathError, match="case probe stage 1: side B = 2"):
-        paths.parse_case(text, "probe")
+    with pytest.raises(cases.PathError, match="case probe stage 1: side B = 2"):
+        cases.parse_case(text, "probe")
 
 
 @pytest.mark.parametrize("fanout, count", [("", 0), (", ".join([ONE] * 5), 5)])
 def test_fanout_past_the_limits_is_rejected(fanout, count):
-    with pytest.raises(paths.PathError, match=f"case probe stage 4: {count} input pins"):
-        paths.parse_case(case_text(4, last_fanout=fanout), "probe")
+    with pytest.raises(cases.PathError, match=f"case probe stage 4: {count} input pins"):
+        cases.parse_case(case_text(4, last_fanout=fanout), "probe")
 
 
 def test_missing_case_file_fails(tmp_path):
-    with pytest.raises(paths.PathError, match="is missing"):
-        paths.read_case(tmp_path / "absent.toml")
+    with pytest.raises(cases.PathError, match="is missing"):
+        cases.read_case(tmp_path / "absent.toml")
 
 
 def test_empty_case_folder_fails(tmp_path):
-    with pytest.raises(paths.PathError, match="no path case"):
-        paths.read_cases(tmp_path)
+    with pytest.raises(cases.PathError, match="no path case"):
+        cases.read_cases(tmp_path)
 
 
 def test_committed_cases_are_read():
-    cases = paths.read_cases()
-    print(f"{len(cases)} committed cases")
-    assert len(cases) >= 20
+    committed = cases.read_cases()
+    print(f"{len(committed)} committed cases")
+    assert len(committed) >= 20
 
 
 # Cases against the kit
 
 def checked(cells, text):
-    return paths.check_case(paths.parse_case(text, "probe"), cells)
+    return paths.check_case(cases.parse_case(text, "probe"), cells)
 
 
 def oai_stage(sides, pin="B"):
@@ -123,7 +123,7 @@ def test_edges_follow_the_senses(cells):
 def test_unknown_cell_is_rejected_with_its_stage(cells):
     text = case_text(4).replace("INVx1_ASAP7_75t_R", "NOPE2xp5_ASAP7_75t_R", 2)
     missing = paths.Cells(BUILD, "tt").load(["NOPE2xp5_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
-    with pytest.raises(paths.PathError, match="case probe stage 1: NOPE2xp5_ASAP7_75t_R is not a kit cell"):
+    with pytest.raises(cases.PathError, match="case probe stage 1: NOPE2xp5_ASAP7_75t_R is not a kit cell"):
         checked(missing, text)
 
 
@@ -133,19 +133,19 @@ def test_unknown_cell_is_rejected_with_its_stage(cells):
     ("input_slew_ps = 20.0", "input_slew_ps = 320.5", "input slew 320.5 ps is outside"),
 ])
 def test_case_past_the_kit_is_rejected_with_its_stage(cells, old, new, message):
-    with pytest.raises(paths.PathError, match=f"case probe stage 1: {message}"):
+    with pytest.raises(cases.PathError, match=f"case probe stage 1: {message}"):
         checked(cells, replaced(case_text(4), old, new))
 
 
 def test_side_state_that_does_not_sensitise_is_rejected(cells):
     text = case_text(4).replace(INVERTER.format(fanout=""), oai_stage("{A1 = 0, A2 = 0}"), 1)
-    with pytest.raises(paths.PathError, match="case probe stage 1: side state A1=0, A2=0 does not sensitise"):
+    with pytest.raises(cases.PathError, match="case probe stage 1: side state A1=0, A2=0 does not sensitise"):
         checked(cells, text)
 
 
 def test_side_state_must_tie_every_other_input(cells):
     text = case_text(4).replace(INVERTER.format(fanout=""), oai_stage("{A1 = 1}"), 1)
-    with pytest.raises(paths.PathError, match="case probe stage 1: sides \\['A1'\\] must tie exactly"):
+    with pytest.raises(cases.PathError, match="case probe stage 1: sides \\['A1'\\] must tie exactly"):
         checked(cells, text)
 
 
@@ -162,20 +162,20 @@ def full_adder_stage(extra):
 def test_multi_output_stage_must_state_every_output_load(extra, message):
     adder = paths.Cells(BUILD, "tt").load(["FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
     text = case_text(4).replace(INVERTER.format(fanout=""), full_adder_stage(extra), 1)
-    with pytest.raises(paths.PathError, match=f"case probe stage 1: {message}"):
+    with pytest.raises(cases.PathError, match=f"case probe stage 1: {message}"):
         checked(adder, text)
     stated = case_text(4).replace(INVERTER.format(fanout=""),
                                   full_adder_stage('output = "SN"\nloads_ff = {CON = 2.0}\n'), 1)
     plan = checked(adder, stated)
     adder.standard_loads = {"R": 0.99}
-    assert "cl1_con n1_con 0 2f" in "\n".join(paths.circuit_lines(plan, adder))
-    assert "set_load 2 [get_nets n1_con]" in paths.constraints_text(plan, adder, 1e-12, 1e-15)
+    assert "cl1_con n1_con 0 2f" in "\n".join(pathdeck.circuit_lines(plan, adder))
+    assert "set_load 2 [get_nets n1_con]" in timing.constraints_text(plan, adder, 1e-12, 1e-15)
 
 
 def test_load_below_the_smallest_index_is_rejected(cells):
     plan = checked(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0"))
     caps = {("INVx1_ASAP7_75t_R", "A"): 0.248}
-    with pytest.raises(paths.PathError, match="case probe stage 1: load 0.248 fF is below"):
+    with pytest.raises(cases.PathError, match="case probe stage 1: load 0.248 fF is below"):
         paths.check_loads(plan, caps, {"INVx1_ASAP7_75t_R": 0.72})
     paths.check_loads(plan, caps, {"INVx1_ASAP7_75t_R": 0.248})
 
@@ -184,9 +184,9 @@ def test_deck_and_netlist_carry_the_case_loads(cells):
     text = case_text(4).replace(INVERTER.format(fanout=""), oai_stage("{A1 = 1, A2 = 0}"), 1)
     plan = checked(cells, text)
     cells.standard_loads = {"R": 0.99}
-    deck = "\n".join(paths.circuit_lines(plan, cells))
-    netlist = paths.verilog_text(plan, cells)
-    constraints = paths.constraints_text(plan, cells, 1e-12, 1e-15)
+    deck = "\n".join(pathdeck.circuit_lines(plan, cells))
+    netlist = timing.verilog_text(plan, cells)
+    constraints = timing.constraints_text(plan, cells, 1e-12, 1e-15)
     assert "xs1 vdd vss n0 vdd vss n1 OAI21xp5_ASAP7_75t_R" in deck
     assert ".A1(1'b1), .A2(1'b0), .B(n0), .Y(n1)" in netlist
     for number in range(1, 5):
@@ -199,10 +199,10 @@ def test_deck_and_netlist_carry_the_case_loads(cells):
 
 def test_missing_stage_output_fails(cells):
     plan = checked(cells, case_text(4))
-    names = paths.fields_of(1, 4)
+    names = pathdeck.fields_of(1, 4)
     row = [1e-11, 1e-11, 0.7, 0.0] * 4
-    with pytest.raises(paths.PathError, match="13 values from ngspice, expected 16"):
-        paths.read_transient(plan, row[:13], cells.context("INVx1_ASAP7_75t_R").thresholds)
+    with pytest.raises(cases.PathError, match="13 values from ngspice, expected 16"):
+        pathdeck.read_transient(plan, row[:13], cells.context("INVx1_ASAP7_75t_R").thresholds)
     section = measure.Section("", names, "case probe from stage 1", ["slew 20 ps rise"])
     line = "0," + ",".join("" if name == "arrival_3" else "1e-11" for name in names) + ",end"
     with pytest.raises(measure.MeasureError, match="case probe from stage 1 point 0 .*measure failed: arrival_3"):
@@ -213,10 +213,10 @@ def test_output_that_does_not_switch_fails(cells):
     plan = checked(cells, case_text(4))
     th = cells.context("INVx1_ASAP7_75t_R").thresholds
     row = [1e-11, 1e-11, th.vdd, 0.0, 2e-11, 1e-11, 0.0, th.vdd] * 2
-    paths.read_transient(plan, row, th)
+    pathdeck.read_transient(plan, row, th)
     row[3] = 0.3
-    with pytest.raises(paths.PathError, match="case probe stage 1: output at 0.3000 V, not at 0 V at the end check"):
-        paths.read_transient(plan, row, th)
+    with pytest.raises(cases.PathError, match="case probe stage 1: output at 0.3000 V, not at 0 V at the end check"):
+        pathdeck.read_transient(plan, row, th)
 
 
 # OpenSTA logs
@@ -229,16 +229,16 @@ zupathcheck: done
 
 
 def test_sta_log_gives_late_arrivals_and_slews():
-    found = paths.read_sta_log(STA_LOG, ["s1/Y"])
+    found = timing.read_sta_log(STA_LOG, ["s1/Y"])
     assert found["s1/Y"]["arrival"] == {"rise": 10.5, "fall": 9.25}
     assert found["s1/Y"]["slew"] == {"rise": 4.5, "fall": 3.75}
 
 
 def test_sta_log_with_a_warning_fails():
     log = "Warning 1212: lib/x.lib line 3, timing group from output port.\n" + STA_LOG
-    with pytest.raises(paths.PathError, match="Warning 1212"):
-        paths.read_sta_log(log, ["s1/Y"])
-    assert paths.read_sta_log(log, ["s1/Y"], allowed=["lib/x.lib"])
+    with pytest.raises(cases.PathError, match="Warning 1212"):
+        timing.read_sta_log(log, ["s1/Y"])
+    assert timing.read_sta_log(log, ["s1/Y"], allowed=["lib/x.lib"])
 
 
 @pytest.mark.parametrize("log, message", [
@@ -247,14 +247,14 @@ def test_sta_log_with_a_warning_fails():
     ("Error: cannot read file lib.lib.\n" + STA_LOG, "cannot read file"),
 ])
 def test_garbled_or_short_sta_log_fails(log, message):
-    with pytest.raises(paths.PathError, match=message):
-        paths.read_sta_log(log, ["s1/Y"])
+    with pytest.raises(cases.PathError, match=message):
+        timing.read_sta_log(log, ["s1/Y"])
 
 
 def test_sta_without_a_library_fails(tmp_path):
-    with pytest.raises(paths.PathError, match="OpenSTA exited"):
-        paths.sta_run(tmp_path, [tmp_path / "absent.lib"], "module path_probe (n0);\n  input n0;\nendmodule\n",
-                      "path_probe", "set stage_pins {}\n")
+    with pytest.raises(cases.PathError, match="OpenSTA exited"):
+        timing.sta_run(tmp_path, [tmp_path / "absent.lib"], "module path_probe (n0);\n  input n0;\nendmodule\n",
+                       "path_probe", "set stage_pins {}\n")
 
 
 # Gates
@@ -293,7 +293,7 @@ def test_worst_path_is_the_largest_error_in_either_order(first, second):
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(paths.PathError, match="no path has"):
+    with pytest.raises(cases.PathError, match="no path has"):
         paths.worst([result("c", None, None)], "project_pct")
 
 
@@ -312,7 +312,7 @@ def test_playback_part_is_the_worst_relative_delay_error_in_either_order(first, 
     rows = [playback_row("inverting", first), playback_row("inverting", second), playback_row("buffering", 30.0)]
     rows.append({**playback_row("inverting", 50.0), "quantity": "slew"})
     assert paths.playback_delay_pct(rows, "inverting")[0] == 8.0
-    with pytest.raises(paths.PathError, match="no played-back delay of a parity arc"):
+    with pytest.raises(cases.PathError, match="no played-back delay of a parity arc"):
         paths.playback_delay_pct(rows, "parity")
 
 
@@ -326,7 +326,7 @@ def test_path_bound_takes_the_worst_calibration_path_in_either_order(first, seco
 
 def test_path_bound_past_the_limit_fails():
     results = [calibrated("a", 15.01)]
-    with pytest.raises(paths.PathError, match="past 20%"):
+    with pytest.raises(cases.PathError, match="past 20%"):
         paths.path_bounds(results, [playback_row("inverting", 5.0)], {"inverting": ("a",)})
     results = [calibrated("a", 15.0)]
     bounds = paths.path_bounds(results, [playback_row("inverting", 5.0)], {"inverting": ("a",)})
@@ -345,7 +345,7 @@ def test_path_bound_past_the_limit_fails():
 ])
 def test_class_without_a_sound_calibration_has_no_bound(results, calibration, message):
     rows = [playback_row("inverting", 1.0), playback_row("buffering", 1.0)]
-    with pytest.raises(paths.PathError, match=message):
+    with pytest.raises(cases.PathError, match=message):
         paths.path_bounds(results, rows, calibration)
 
 
@@ -364,7 +364,7 @@ def test_left_out_cell_blocks_its_paths(cells):
     views = paths.Views({"INVx1_ASAP7_75t_R": {}}, inverter, {}, {paths.cell_row("OAI21xp5_ASAP7_75t_R", "tt")}, {})
     assert paths.blocked_by(plan, views, "tt") == ["zupathcheck:liberty:OAI21xp5_ASAP7_75t_R/tt/present"]
     views.pending = set()
-    with pytest.raises(paths.PathError, match="OAI21xp5_ASAP7_75t_R/tt/present is not written and not in"):
+    with pytest.raises(cases.PathError, match="OAI21xp5_ASAP7_75t_R/tt/present is not written and not in"):
         paths.blocked_by(plan, views, "tt")
 
 
@@ -383,15 +383,15 @@ def test_histogram_bins_at_their_edges():
 
 
 def test_histogram_refuses_a_value_that_is_not_finite():
-    with pytest.raises(paths.PathError, match="not finite"):
+    with pytest.raises(cases.PathError, match="not finite"):
         report.histogram([math.nan])
 
 
 def test_missing_stage_csv_fails(tmp_path):
-    with pytest.raises(paths.PathError, match="is missing"):
+    with pytest.raises(cases.PathError, match="is missing"):
         report.read_stage_rows(tmp_path / "stages.csv")
     (tmp_path / "stages.csv").write_text("case,stage\nx,1\n")
-    with pytest.raises(paths.PathError, match="columns"):
+    with pytest.raises(cases.PathError, match="columns"):
         report.read_stage_rows(tmp_path / "stages.csv")
 
 
@@ -478,8 +478,8 @@ def test_sta_slew_comes_from_the_arc_of_the_tied_state(cells, tmp_path):
     assert [stage.cell[:5] for stage in plan.case.stages] == ["INVx1", "OAI21", "INVx1", "INVx1"]
     cells.standard_loads = {"R": 0.9926}
     library = BUILD / "lib" / "tt" / "zupathcheck_asap7_R_tt.lib"
-    found = paths.sta_run(tmp_path, [library], paths.verilog_text(plan, cells), "path_probe",
-                          paths.constraints_text(plan, cells, 1e-12, 1e-15))
+    found = timing.sta_run(tmp_path, [library], timing.verilog_text(plan, cells), "path_probe",
+                           timing.constraints_text(plan, cells, 1e-12, 1e-15))
     record = json.loads((BUILD / "cells" / "tt" / "OAI21xp5_ASAP7_75t_R.json").read_text())
     inverter = json.loads((BUILD / "cells" / "tt" / "INVx1_ASAP7_75t_R.json").read_text())
     load = 1.0 + inverter["inputs"][0]["rise_capacitance"]
@@ -499,7 +499,7 @@ def test_committed_bound_must_hold_its_measurement():
     results = [{"blocked_by": "", "rows": [{"klass": "inverting"}]}]
     paths.apply_bounds(results, measured("inverting", 15.0), {"inverting": 15.0})
     assert results[0]["effort_bound_pct"] == 15.0
-    with pytest.raises(paths.PathError, match="measure a path bound of 15.01%, past the committed 15%"):
+    with pytest.raises(cases.PathError, match="measure a path bound of 15.01%, past the committed 15%"):
         paths.apply_bounds(results, measured("inverting", 15.01), {"inverting": 15.0})
 
 
@@ -509,7 +509,7 @@ def test_committed_bound_must_hold_its_measurement():
 ])
 def test_committed_bound_missing_or_past_the_limit_fails(committed, message):
     results = [{"blocked_by": "", "rows": [{"klass": "inverting"}]}]
-    with pytest.raises(paths.PathError, match=message):
+    with pytest.raises(cases.PathError, match=message):
         paths.apply_bounds(results, measured("inverting", 1.0), committed)
 
 

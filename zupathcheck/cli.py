@@ -12,6 +12,7 @@ from pathlib import Path
 from . import characterise as flow
 from . import fanout, fit, kit, liberty, models, paths, playback, report
 from .cache import CacheError, ngspice_version
+from .cases import CASE_FOLDER, PathError, read_cases
 from .decks import DeckError
 from .grid import GridError
 from .logic import LogicError
@@ -184,7 +185,7 @@ def playback_rows(build, corner, flavours):
 def command_report(args):
     require_tools()
     started = time.time()
-    cases = paths.read_cases(args.cases)
+    cases = read_cases(args.cases)
     print(f"running {len(cases)} path cases from {args.cases}")
     results = paths.run(args.build, args.corner, cases)
     flavours = sorted({flavour for result in results for flavour in result["flavours"].split()})
@@ -221,7 +222,7 @@ def command_report(args):
     print(f"wrote {path} in {(time.time() - started) / 60:.1f} min")
     missed = paths.misses(results)
     if missed:
-        raise paths.PathError("paths past their gate: " + "; ".join(
+        raise PathError("paths past their gate: " + "; ".join(
             f"{case} {figure} {error:+.2f}% against {bound:.2f}%" for case, figure, error, bound in missed))
 
 
@@ -256,13 +257,13 @@ def main(argv=None):
     sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
     sub.set_defaults(run=command_samples)
     sub = commands.add_parser("report", help="run the path cases and write the correlation report")
-    sub.add_argument("--cases", type=Path, default=paths.CASE_FOLDER)
+    sub.add_argument("--cases", type=Path, default=CASE_FOLDER)
     sub.set_defaults(run=command_report)
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (SetupError, kit.KitError, flow.CharacteriseError, flow.MeasureError, liberty.LibertyError,
-            CacheError, DeckError, GridError, LogicError, fit.FitError, paths.PathError) as error:
+            CacheError, DeckError, GridError, LogicError, fit.FitError, PathError) as error:
         print(f"zupathcheck: {error}", file=sys.stderr)
         return 1
     return 0

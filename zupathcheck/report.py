@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import characterise as flow
 from . import paths
+from .cases import PathError
 
 FIGURES = ("project", "shipped", "linear", "effort")
 TITLES = {"project": "OpenSTA, project Liberty", "shipped": "OpenSTA, shipped Liberty",
@@ -40,11 +41,11 @@ def read_stage_rows(path):
     """Stage rows back from stages.csv, numbers as floats and empty fields as None."""
     path = Path(path)
     if not path.is_file():
-        raise paths.PathError(f"{path} is missing: run make report")
+        raise PathError(f"{path} is missing: run make report")
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if tuple(reader.fieldnames or ()) != STAGE_COLUMNS:
-            raise paths.PathError(f"{path}: columns {reader.fieldnames} are not {list(STAGE_COLUMNS)}")
+            raise PathError(f"{path}: columns {reader.fieldnames} are not {list(STAGE_COLUMNS)}")
         return list(reader)
 
 
@@ -58,7 +59,7 @@ def bin_edges():
 def bin_index(value, edges):
     """0 for the open bin below the first edge, len(edges) for the open bin past the last."""
     if not math.isfinite(value):
-        raise paths.PathError(f"error {value} is not finite")
+        raise PathError(f"error {value} is not finite")
     for index, edge in enumerate(edges):
         if value < edge:
             return index

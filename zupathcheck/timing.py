@@ -1,0 +1,128 @@
+# Path timing in OpenSTA
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import characterise as flow
+from .cases import PathError
+from .pathdeck import fanout_node, side_node, stage_node
+
+ROOT = Path(__file__).resolve().parent.parent
+STA_SCRIPT = ROOT / "sta" / "path_arrival.tcl"
+STA_TIMEOUT = 300
+
+
+def verilog_text(plan, cells):
+    case = plan.case
+    module = f"path_{case.name}"
+    wires = []
+    lines = []
+    for number, stage in enumerate(case.stages, 1):
+        wires.append(stage_node(number))
+        connect = {pin: f"1'b{level}" for pin, level in stage.sides.items()}
+        connect[stage.input] = stage_node(number - 1)
+        connect[stage.output] = stage_node(number)
+        for pin in stage.loads_ff:
+            wires.append(side_node(number, pin))
+            connect[pin] = side_node(number, pin)
+        ports = ", ".join(f".{pin}({net})" for pin, net in connect.items())
+        lines.append(f"  {stage.cell} s{number} ({ports});")
+        for index, load in enumerate(stage.fanout):
+            connect = {pin: f"1'b{level}" for pin, level in load.sides.items()}
+            connect[load.pin] = stage_node(number)
+            for pin in cells.logics[load.cell].outputs:
+                wires.append(fanout_node(number, index, pin))
+                connect[pin] = fanout_node(number, index, pin)
+            ports = ", ".join(f".{pin}({net})" for pin, net in connect.items())
+            lines.append(f"  {load.cell} f{number}_{index} ({ports});")
+    return (f"// Path case {case.name}, written by zupathcheck\n"
+            f"module {module} ({stage_node(0)});\n  input {stage_node(0)};\n  wire {', '.join(wires)};\n"
+            + "\n".join(lines) + "\nendmodule\n")
+
+
+def constraints_text(plan, cells, time_scale, cap_scale):
+    """Input transition, wire loads and fanout output loads in library units, and the pins to report."""
+    case = plan.case
+    lines = [f"set_input_transition {case.input_slew_ps * flow.PICO / time_scale:.6g} "
+             f"[get_ports {stage_node(0)}]"]
+    for number, stage in enumerate(case.stages, 1):
+        lines.append(f"set_load {stage.wire_ff * flow.FEMTO / cap_scale:.6g} [get_nets {stage_node(number)}]")
+        for pin, value in sorted(stage.loads_ff.items()):
+            lines.append(f"set_load {value * flow.FEMTO / cap_scale:.6g} [get_nets {side_node(number, pin)}]")
+        for index, load in enumerate(stage.fanout):
+            standard = cells.standard_loads[flow.flavour_of(load.cell)]
+            for pin in cells.logics[load.cell].outputs:
+                lines.append(f"set_load {standard * flow.FEMTO / cap_scale:.6g} "
+                             f"[get_nets {fanout_node(number, index, pin)}]")
+    pins = " ".join(f"s{number}/{stage.output}" for number, stage in enumerate(case.stages, 1))
+    lines.append(f"set stage_pins {{{pins}}}")
+    return "\n".join(lines) + "\n"
+
+
+ARRIVAL = re.compile(r"^\s*r\s+(\S+):(\S+)\s+f\s+(\S+):(\S+)\s*$")
+SLEW = re.compile(r"^(\S+)\s+\^\s+(\S+):(\S+)\s+v\s+(\S+):(\S+)\s*$")
+
+
+def read_sta_log(text, pins, allowed=()):
+    """Late arrival and slew, rise and fall, of every pin from one OpenSTA log.
+
+    Any warning or error fails the run, except warnings that name one of the allowed files.
+    """
+    problems = []
+    for line in text.splitlines():
+        if re.match(r"^\s*(Warning|Error)\b", line) and not any(str(name) in line for name in allowed):
+            problems.append(line.strip())
+    if problems:
+        raise PathError("OpenSTA: " + "; ".join(problems[:5]) + (" ..." if len(problems) > 5 else ""))
+    if "zupathcheck: done" not in text:
+        raise PathError("OpenSTA stopped before the end of its script")
+    found = {}
+    current = None
+    for line in text.splitlines():
+        if line.startswith("stage_pin "):
+            current = line.split(None, 1)[1].strip()
+            found[current] = {}
+            continue
+        if current is None:
+            continue
+        arrival = ARRIVAL.match(line)
+        slew = SLEW.match(line)
+        try:
+            if arrival:
+                found[current]["arrival"] = {"rise": float(arrival.group(2)), "fall": float(arrival.group(4))}
+            elif slew and slew.group(1) == current:
+                found[current]["slew"] = {"rise": float(slew.group(3)), "fall": float(slew.group(5))}
+        except ValueError:
+            raise PathError(f"OpenSTA: unreadable line {line!r} for {current}") from None
+    for pin in pins:
+        if set(found.get(pin, {})) != {"arrival", "slew"}:
+            raise PathError(f"OpenSTA gave no arrival or slew for {pin}")
+    return found
+
+
+def sta_run(folder, libraries, netlist, module, constraints, allowed=(), default_arcs=False):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "path.v").write_text(netlist)
+    (folder / "constraints.tcl").write_text(constraints)
+    folder = folder.resolve()
+    environment = {"LIBERTY": " ".join(str(Path(path).resolve()) for path in libraries),
+                   "NETLIST": str(folder / "path.v"),
+                   "TOP": module, "CONSTRAINTS": str(folder / "constraints.tcl"),
+                   "COND_DEFAULT_ARCS": "1" if default_arcs else "0"}
+    try:
+        done = subprocess.run(["sta", "-no_splash", "-exit", str(STA_SCRIPT)], cwd=folder, capture_output=True,
+                              text=True, timeout=STA_TIMEOUT, env={**os.environ, **environment})
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise PathError(f"OpenSTA in {folder}: {error}") from None
+    text = done.stdout + done.stderr
+    (folder / "sta.log").write_text(text)
+    if done.returncode != 0:
+        raise PathError(f"OpenSTA exited {done.returncode}, see {folder / 'sta.log'}")
+    pins = re.search(r"set stage_pins \{(.*)\}", constraints).group(1).split()
+    try:
+        return read_sta_log(text, pins, allowed)
+    except PathError as error:
+        raise PathError(f"{error}, see {folder / 'sta.log'}") from None
