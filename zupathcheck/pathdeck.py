@@ -80,19 +80,19 @@ def fields_of(first, last):
 
 
 def path_job(plan, cells, build, first=1, slew_ps=None, edge=None, tag="path"):
-    """One control script for the case from stage first on, driven by a ramp at that stage's input."""
+    """One control script for the case from stage first on, driven by the kit's driver waveform at that
+    stage's input."""
     case = plan.case
     lead = cells.context(case.stages[0].cell)
     th = lead.thresholds
     slew_ps = case.input_slew_ps if slew_ps is None else slew_ps
     edge = case.input_edge if edge is None else edge
-    ramp = slew_ps * flow.PICO * (th.ramp_rise if edge == "rise" else th.ramp_fall)
     low, high = (0.0, th.vdd) if edge == "rise" else (th.vdd, 0.0)
     start = stage_node(first - 1)
-    source = (f"vin {start} 0 pwl(0 {low:g} {decks.EDGE_START:.6g} {low:g} "
-              f"{decks.EDGE_START + ramp:.6g} {high:g})")
+    points = decks.edge_points(th, edge, slew_ps * flow.PICO, decks.EDGE_START, low, high)
+    source = f"vin {start} 0 pwl(0 {low:g} " + " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points) + ")"
     count = len(case.stages) - first + 1
-    stop = decks.EDGE_START + ramp + STAGE_WINDOW * count + TAIL_WINDOW
+    stop = points[-1][0] + STAGE_WINDOW * count + TAIL_WINDOW
     lines = [f"* section @SID@: case {case.name} from stage {first}",
              f"tran {flow.TIME_STEP:.6g} {stop:.6g} 0 {flow.TIME_STEP:.6g}"]
     values = []
@@ -147,7 +147,8 @@ def simulate(plans, cells, build):
 
 
 def stage_decks(plan, cells, build, measured):
-    """Each stage alone, driven by a ramp with the slew and edge that reached it in the path deck."""
+    """Each stage alone, driven by the kit's driver waveform with the slew and edge that reached it in the
+    path deck."""
     case = plan.case
     th = cells.context(case.stages[0].cell).thresholds
     jobs = []

@@ -23,7 +23,7 @@ PATH_LIMIT_PCT = 20.0
 # Class bounds, each at least its measurement in path_bounds, so a run that measures more fails
 PATH_BOUNDS = {"inverting": 15.0, "buffering": 4.0, "parity": 10.0}
 LIBRARIES = ("project", "shipped", "linear")
-# Cases also run stage by stage, each stage driven by a ramp of the slew that reached it
+# Cases also run stage by stage, each stage driven by the kit's driver edge at the slew that reached it
 SECOND = ("fo4_inverters", "fo4_slow_edge", "waveform_inverting", "waveform_buffering")
 # Single-class cases at the conditions the effort model does not model, which measure each class bound
 CALIBRATION = {"inverting": ("fo4_inverters", "fo4_edge_80", "fo4_edge_160", "fo4_slow_edge", "waveform_inverting"),

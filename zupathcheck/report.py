@@ -321,10 +321,10 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs):
              "from edges of 10, 80, 160 and 320 ps, a slow edge through large and small loads, a BUFx8 chain "
              "up to its largest load, a MAJx2 chain entered at every input, and XNOR2xp5 chains in both senses "
              "and at fanout four from a 160 ps edge. There the stage outputs drive real gates, whose late Miller charge stretches "
-             "the edge, and each stage sees the real waveform of the stage before it instead of a ramp.", ""
+             "the edge, and each stage sees the real output of the stage before it instead of the kit's driver edge.", ""
              ] + bound_lines(bounds) + [
-             "", "The waveform effect is the change in a stage's delay when the stage is run alone from a straight "
-             "ramp of the slew that reached it in the path deck.", ""] + waveform_lines(results) + [
+             "", "The waveform effect is the change in a stage's delay when the stage is run alone from the kit's "
+             "driver edge (PreDriver20.5) at the slew that reached it in the path deck.", ""] + waveform_lines(results) + [
              "", "## Second simulation", ""] + second_lines(results) + [
              "", "## Paths", ""] + path_lines(results) + [""]
     if blocked:
