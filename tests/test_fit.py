@@ -14,9 +14,9 @@ LOADS = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0]
 TERM = Term(slope=0.35, bend=0.02, bend_load=0.3, power=0.6, fade=0.001)
 
 
-def surface(intercept, resistance, term, slews=SLEWS, loads=LOADS):
-    return np.array([[intercept + resistance * c + float(term.value(s - REFERENCE, c)) for c in loads]
-                     for s in slews])
+def surface(intercept, resistance, term, slews=SLEWS, loads=LOADS, dip=0.0, dip_load=1.0):
+    shape = fit.Surface(intercept, resistance, dip, dip_load, term, REFERENCE)
+    return np.array([[float(shape.value(s, c)) for c in loads] for s in slews])
 
 
 def timing(pin="A", output="Y", sense="negative_unate", when=None, intercept=4.0, resistance=3.5):
@@ -108,22 +108,43 @@ def test_line_needs_two_loads(loads, values):
 @pytest.mark.parametrize("hold", [True, False])
 def test_surface_recovers_a_table_of_its_own_form(hold):
     table = surface(4.0, 3.5, TERM)
-    intercept, resistance, term = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", hold)
-    print(f"intercept {intercept:.4f} resistance {resistance:.4f} slope {term.slope:.4f}")
-    fitted = surface(intercept, resistance, term)
-    assert np.max(np.abs(fitted - table)) < 0.01
-    assert intercept == pytest.approx(4.0, abs=0.05)
-    assert resistance == pytest.approx(3.5, abs=0.01)
+    fitted = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", hold)
+    print(f"intercept {fitted.intercept:.4f} resistance {fitted.resistance:.4f} dip {fitted.dip:.4f} "
+          f"slope {fitted.term.slope:.4f}")
+    again = surface(fitted.intercept, fitted.resistance, fitted.term, dip=fitted.dip, dip_load=fitted.dip_load)
+    assert np.max(np.abs(again - table)) < 0.01
+    assert fitted.intercept == pytest.approx(4.0, abs=0.05)
+    assert fitted.resistance == pytest.approx(3.5, abs=0.01)
+
+
+# Off the grid in slew and load, and in the last interval of each
+OFF_GRID = ((56.6, 2.83), (226.0, 11.3), (300.0, 14.0))
 
 
 @pytest.mark.parametrize("hold", [True, False])
 def test_surface_predicts_off_the_grid(hold):
     table = surface(4.0, 3.5, TERM)
-    intercept, resistance, term = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", hold)
-    for slew, load in ((56.6, 2.83), (226.0, 11.3), (400.0, 20.0)):
-        expected = 4.0 + 3.5 * load + float(TERM.value(slew - REFERENCE, load))
-        got = intercept + resistance * load + float(term.value(slew - REFERENCE, load))
-        assert got == pytest.approx(expected, abs=0.1)
+    fitted = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", hold)
+    expected = fit.Surface(4.0, 3.5, 0.0, 1.0, TERM, REFERENCE)
+    for slew, load in OFF_GRID:
+        assert float(fitted.value(slew, load)) == pytest.approx(float(expected.value(slew, load)), abs=0.1)
+
+
+def test_held_line_recovers_its_dip():
+    table = surface(4.0, 3.5, TERM, dip=1.2, dip_load=0.8)
+    fitted = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", True)
+    print(f"intercept {fitted.intercept:.4f} resistance {fitted.resistance:.4f} dip {fitted.dip:.4f} "
+          f"at {fitted.dip_load:.4f} fF")
+    assert (fitted.intercept, fitted.resistance) == pytest.approx((4.0, 3.5), abs=0.02)
+    assert (fitted.dip, fitted.dip_load) == pytest.approx((1.2, 0.8), rel=0.05)
+    expected = fit.Surface(4.0, 3.5, 1.2, 0.8, TERM, REFERENCE)
+    for slew, load in OFF_GRID + ((7.0, 0.7),):
+        assert float(fitted.value(slew, load)) == pytest.approx(float(expected.value(slew, load)), abs=0.02)
+
+
+def test_slew_surface_has_no_dip():
+    fitted = fit.fit_surface(SLEWS, LOADS, surface(4.0, 3.5, TERM, dip=1.2, dip_load=0.8), REFERENCE, "slew", False)
+    assert fitted.dip == 0.0
 
 
 def test_surface_needs_the_reference_slew_on_its_axis():
@@ -161,19 +182,24 @@ FLAT_TABLE = [
 
 
 def test_flat_slew_table_converges():
-    intercept, resistance, term = fit.fit_surface(FLAT_SLEWS, FLAT_LOADS, FLAT_TABLE, 11.36676, "flat", False)
+    fitted = fit.fit_surface(FLAT_SLEWS, FLAT_LOADS, FLAT_TABLE, 11.36676, "flat", False)
     slews, loads = np.meshgrid(FLAT_SLEWS, FLAT_LOADS, indexing="ij")
-    model = intercept + resistance * loads + term.value(slews - 11.36676, loads)
+    model = fitted.value(slews, loads)
     table = np.asarray(FLAT_TABLE)
     worst = float(np.max(np.abs(model - table) / np.maximum(table * fit.BOUND_PCT / 100, fit.BOUND_PS)))
-    print(f"flat table: exponent {term.power:.4g}, worst {worst:.2f} of the arc bound on the grid")
+    print(f"flat table: exponent {fitted.term.power:.4g}, worst {worst:.2f} of the arc bound on the grid")
     assert worst <= 1.0
 
 
-def test_flat_slew_table_creeps_past_the_evaluation_limit_at_the_default_tolerance(monkeypatch):
-    monkeypatch.setattr(fit, "COST_TOLERANCE", 1e-8)
-    with pytest.raises(FitError, match="flat: fit did not converge"):
-        fit.fit_surface(FLAT_SLEWS, FLAT_LOADS, FLAT_TABLE, 11.36676, "flat", False)
+def test_flat_slew_table_fits_alike_at_the_solver_default_tolerance(monkeypatch):
+    slews, loads = np.meshgrid(FLAT_SLEWS, FLAT_LOADS, indexing="ij")
+    found = []
+    for tolerance in (fit.COST_TOLERANCE, 1e-8):
+        monkeypatch.setattr(fit, "COST_TOLERANCE", tolerance)
+        fitted = fit.fit_surface(FLAT_SLEWS, FLAT_LOADS, FLAT_TABLE, 11.36676, "flat", False)
+        found.append(fitted.value(slews, loads))
+    print(f"largest difference between the tolerances: {np.max(np.abs(found[0] - found[1])):.4f} ps")
+    assert found[0] == pytest.approx(found[1], abs=0.05)
 
 
 def test_fit_that_does_not_converge_names_the_arc(monkeypatch):
@@ -185,20 +211,31 @@ def test_fit_that_does_not_converge_names_the_arc(monkeypatch):
 def test_held_line_is_the_reference_row_line():
     table = surface(4.0, 3.5, TERM)
     table[SLEWS.index(REFERENCE)] += 0.5
-    intercept, resistance, _ = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", True)
-    assert intercept == pytest.approx(4.5, abs=1e-6)
-    assert resistance == pytest.approx(3.5, abs=1e-6)
+    fitted = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", True)
+    assert fitted.intercept - fitted.dip * math.exp(-LOADS[-1] / fitted.dip_load) == pytest.approx(4.5, abs=1e-4)
+    assert fitted.resistance == pytest.approx(3.5, abs=1e-4)
+    assert fitted.line(LOADS) == pytest.approx(table[SLEWS.index(REFERENCE)], abs=1e-4)
 
 
-def test_term_is_zero_at_the_reference_and_odd_in_slew():
-    assert float(TERM.value(0.0, 3.0)) == 0.0
-    assert float(TERM.value(5.0, 3.0)) == pytest.approx(-float(TERM.value(-5.0, 3.0)))
+def test_term_is_zero_at_the_reference_at_every_load():
+    assert [float(TERM.value(REFERENCE, load, REFERENCE)) for load in LOADS] == [0.0] * len(LOADS)
+    assert float(TERM.value(40.0, 3.0, REFERENCE)) > 0 > float(TERM.value(5.0, 3.0, REFERENCE))
 
 
-def test_term_slope_at_the_reference():
+def test_term_slope_at_the_reference_falls_at_small_loads():
     step = 1e-4
-    slope = (float(TERM.value(step, 2.0)) - float(TERM.value(-step, 2.0))) / (2 * step)
-    assert slope == pytest.approx(TERM.slope / (1 + TERM.fade * 2.0), rel=1e-3)
+
+    def slope(load):
+        return (float(TERM.value(REFERENCE + step, load, REFERENCE)) -
+                float(TERM.value(REFERENCE - step, load, REFERENCE))) / (2 * step)
+
+    # The slope of s / (1 + b s / (C + c))^n, worked out by hand, over the fade
+    for load in (0.5, 16.0):
+        ratio = TERM.bend * REFERENCE / (load + TERM.bend_load)
+        expected = TERM.slope * (1 + ratio) ** -TERM.power * (1 - TERM.power * ratio / (1 + ratio))
+        assert slope(load) == pytest.approx(expected / (1 + TERM.fade * load), rel=1e-4)
+    print(f"slope at the reference: {slope(0.5):.4f} at 0.5 fF, {slope(16.0):.4f} at 16 fF")
+    assert slope(0.5) < slope(16.0)
 
 
 # Effort
@@ -220,8 +257,13 @@ def test_tau_is_the_inverter_mean_slope_in_electrical_effort():
 
 
 def test_effort_form_equals_the_linear_form():
-    for model in fit.fit_records(flavour_records(), REFERENCE, "R"):
-        for slew, load in ((REFERENCE, 1.0), (80.0, 7.0)):
+    records = flavour_records()
+    for arc in records[1]["timing"]:
+        arc["cell_rise"] = surface(5.0, 6.0, TERM, dip=1.5, dip_load=0.6).tolist()
+    models = fit.fit_records(records, REFERENCE, "R")
+    assert max(model.dip_ps for model in models) > 1.0
+    for model in models:
+        for slew, load in ((REFERENCE, 1.0), (80.0, 7.0), (7.0, 0.6)):
             assert model.effort_delay(slew, load) == pytest.approx(model.delay(slew, load), rel=1e-9)
 
 

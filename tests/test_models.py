@@ -2,6 +2,7 @@
 
 import csv
 import json
+import math
 import os
 import re
 import subprocess
@@ -21,9 +22,6 @@ FLAVOUR = "R"
 HAND_PCT = 3.0
 SLOPE_PCT = 5.0
 SLOPE_STEP_PS = 10.0
-# The fitted slope term misses its second simulation by more than SLOPE_PCT; a listed miss
-SLOPE_MISS = ("listed miss: on OAI21xp5 B (!A1 * A2) fall at 2 fF the fitted delay rises 0.247 ps a ps "
-              "from 11.37 to 21.37 ps against 0.224 ps a ps in two direct runs (+10%)")
 
 
 def need(path):
@@ -175,14 +173,18 @@ def test_tau_against_inverter_fall_delay_at_fanout_four():
     load = 4 * fall.pin_cap_ff
     (simulated,) = direct(cell, "A", "", [(fall.reference_slew_ps, load)])
     delay = simulated["cell_fall"]
-    predicted = fall.tau_ps * (4 * fall.g + fall.p)
-    swapped = rise.tau_ps * (4 * rise.g + rise.p)
+
+    # tau (4 g + p), less the dip at the load, worked out from the figures
+    def effort(edge):
+        return edge.tau_ps * (4 * edge.g + edge.p) - edge.dip_ps * math.exp(-load / edge.dip_load_ff)
+
+    predicted, swapped = effort(fall), effort(rise)
     print(f"INVx1 fall at h = 4: ngspice {delay:.3f} ps, tau (4 g + p) = {fall.tau_ps:.4f} x "
-          f"(4 x {fall.g:.4f} + {fall.p:.4f}) = {predicted:.3f} ps, rise figures {swapped:.3f} ps, "
-          f"tau (4 + p mean) {fall.tau_ps * (4 + fall.p_mean):.3f} ps")
+          f"(4 x {fall.g:.4f} + {fall.p:.4f}) less {fall.dip_ps:.3f} x exp(-{load:.4f} / {fall.dip_load_ff:.4f}) "
+          f"= {predicted:.3f} ps, rise figures {swapped:.3f} ps, tau (4 + p mean) {fall.tau_ps * (4 + fall.p_mean):.3f} ps")
     assert within_pct(predicted, delay, HAND_PCT)
     assert not within_pct(swapped, delay, HAND_PCT)
-    assert not within_pct(2 * fall.tau_ps * (4 * fall.g + fall.p), delay, HAND_PCT)
+    assert not within_pct(2 * predicted, delay, HAND_PCT)
 
 
 def test_g_of_oai21_input_b_against_two_direct_delays():
@@ -227,7 +229,6 @@ def slope_check():
     return direct_value, fitted, swapped
 
 
-@pytest.mark.xfail(strict=True, reason=SLOPE_MISS)
 def test_slope_term_against_two_direct_runs_at_two_slews():
     direct_value, fitted, _ = slope_check()
     assert within_pct(fitted, direct_value, SLOPE_PCT)

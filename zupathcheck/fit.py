@@ -22,9 +22,10 @@ CLASS_BOUNDS = {"inverting": (10.0, 4.0)}
 # The fit raises each error over its bound to this power, which brings it close to minimax
 RESIDUAL_POWER = 4
 MAX_EVALUATIONS = 20000
-# Relative fall of the cost at which the surface fits stop. With a small bend and a large exponent the
-# term tends to an exponential fade, and on a table that is nearly flat in slew (XNOR2xp5 B to Y with
-# A high, fall slew) the solver's default of 1e-8 crept along that ridge past 20000 evaluations.
+# Relative fall of the cost at which the surface fits stop. With a small bend and a large exponent a
+# term bent on x = s - s_ref tends to an exponential fade, and on a table that is nearly flat in slew
+# (XNOR2xp5 B to Y with A high, fall slew) the solver's default of 1e-8 crept along that ridge past
+# 20000 evaluations. The term bent on s itself converges there at either tolerance, to the same fit.
 COST_TOLERANCE = 1e-6
 # Candidate fitting windows by their largest slew in ps, None for the whole table
 WINDOWS = (40.0, 80.0, None)
@@ -72,18 +73,43 @@ def arc_class(timing, arcs):
 
 @dataclass(frozen=True)
 class Term:
-    """k x / ((1 + bend |x| / (C + bend_load))^power (1 + fade C)) with x = s_in - s_ref."""
+    """k (T(s) - T(s_ref)) with T(s) = s / ((1 + bend s / (C + bend_load))^power (1 + fade C)).
+
+    The bend follows the input slew against the load, so the term flattens once the input edge is
+    long against the stage's own transition, also at the reference slew when the load is small.
+    """
     slope: float
     bend: float
     bend_load: float
     power: float
     fade: float
 
-    def value(self, x, load):
-        x = np.asarray(x, float)
+    def shape(self, slew, load):
+        knee = (1 + self.bend * np.abs(slew) / (load + self.bend_load)) ** self.power
+        return slew / (knee * (1 + self.fade * load))
+
+    def value(self, slew, load, reference):
+        slew = np.asarray(slew, float)
         load = np.asarray(load, float)
-        knee = (1 + self.bend * np.abs(x) / (load + self.bend_load)) ** self.power
-        return self.slope * x / (knee * (1 + self.fade * load))
+        return self.slope * (self.shape(slew, load) - self.shape(reference, load))
+
+
+@dataclass(frozen=True)
+class Surface:
+    """A delay or slew table as line(C) + term(s, C), the line bent down by a dip at small loads."""
+    intercept: float
+    resistance: float
+    dip: float
+    dip_load: float
+    term: Term
+    reference: float
+
+    def line(self, load):
+        load = np.asarray(load, float)
+        return self.intercept + self.resistance * load - self.dip * np.exp(-load / self.dip_load)
+
+    def value(self, slew, load):
+        return self.line(load) + self.term.value(slew, load, self.reference)
 
 
 def _weights(values):
@@ -113,12 +139,41 @@ def fit_line(loads, values, label):
     return params["intercept"].value, params["slope"].value
 
 
+def fit_row(loads, values, label):
+    """intercept + resistance C - dip exp(-C / dip_load) on one row of delays.
+
+    Two-stage cells rise faster than a line at small loads (MAJx2 A fall 2.23 ps/fF between 1.44 and
+    2.88 fF, 1.70 above 23 fF), so the row bends down by a dip there and follows the line above it.
+    """
+    loads = np.asarray(loads, float)
+    values = np.asarray(values, float)
+    intercept, slope = fit_line(loads, values, label)
+    weights = _weights(values)
+    params = lmfit.Parameters()
+    params.add("intercept", value=intercept)
+    params.add("resistance", value=slope)
+    params.add("dip", value=max(intercept + slope * loads[0] - values[0], 0.01 * abs(values[0])), min=0)
+    params.add("dip_load", value=float(loads[0]), min=1e-3 * float(loads[0]), max=float(loads[-1]))
+
+    def residual(p, power):
+        model = p["intercept"].value + p["resistance"].value * loads - p["dip"].value * np.exp(
+            -loads / p["dip_load"].value)
+        error = (model - values) * weights
+        return np.sign(error) * np.abs(error) ** power
+
+    for power in (1, RESIDUAL_POWER):
+        result = lmfit.minimize(residual, params, method="least_squares", max_nfev=MAX_EVALUATIONS,
+                                ftol=COST_TOLERANCE, args=(power,))
+        params = _check(result, label)
+    return tuple(params[name].value for name in ("intercept", "resistance", "dip", "dip_load"))
+
+
 def fit_surface(slews, loads, table, reference, label, hold_line, plain=False):
     """Line in load at the reference slew plus the slew term, over the whole table.
 
-    The line comes from the reference row alone. With hold_line it stays, else it is only the start
-    of a fit of line and term together. plain keeps the term a straight k x, as the plan first had it.
-    Returns (intercept, slope, term).
+    With hold_line the line comes from the reference row alone, with its dip, and stays. Without it
+    the reference row's straight line is only the start of a fit of line and term together. plain
+    keeps the term a straight k x, as the plan first had it.
     """
     slew_grid, load_grid = np.meshgrid(np.asarray(slews, float), np.asarray(loads, float), indexing="ij")
     values = np.asarray(table, float)
@@ -127,8 +182,11 @@ def fit_surface(slews, loads, table, reference, label, hold_line, plain=False):
     if not np.all(np.isfinite(values)):
         raise FitError(f"{label}: table value not finite")
     row = reference_row(slews, reference, label)
-    intercept, slope = fit_line(loads, values[row], f"{label} at the reference slew")
-    x = slew_grid - reference
+    if hold_line:
+        intercept, slope, dip, dip_load = fit_row(loads, values[row], f"{label} at the reference slew")
+    else:
+        intercept, slope = fit_line(loads, values[row], f"{label} at the reference slew")
+        dip, dip_load = 0.0, 1.0
     weights = _weights(values)
     params = lmfit.Parameters()
     params.add("intercept", value=intercept, vary=not hold_line)
@@ -139,12 +197,12 @@ def fit_surface(slews, loads, table, reference, label, hold_line, plain=False):
     params.add("power", value=1.0, min=0, vary=not plain)
     params.add("fade", value=0.0 if plain else 0.01, min=0, vary=not plain)
 
-    def term(p):
-        return Term(p["slope"].value, p["bend"].value, p["bend_load"].value, p["power"].value, p["fade"].value)
+    def surface(p):
+        term = Term(p["slope"].value, p["bend"].value, p["bend_load"].value, p["power"].value, p["fade"].value)
+        return Surface(p["intercept"].value, p["resistance"].value, dip, dip_load, term, reference)
 
     def residual(p, power):
-        model = p["intercept"].value + p["resistance"].value * load_grid + term(p).value(x, load_grid)
-        error = (model - values) * weights
+        error = (surface(p).value(slew_grid, load_grid) - values) * weights
         return (np.sign(error) * np.abs(error) ** power).ravel()
 
     # Fit by least squares first, then from there with the raised errors
@@ -152,7 +210,7 @@ def fit_surface(slews, loads, table, reference, label, hold_line, plain=False):
         result = lmfit.minimize(residual, params, method="least_squares", max_nfev=MAX_EVALUATIONS,
                                 ftol=COST_TOLERANCE, args=(power,))
         params = _check(result, label)
-    return params["intercept"].value, params["resistance"].value, term(params)
+    return surface(params)
 
 
 # Arc models
@@ -173,6 +231,8 @@ class EdgeModel:
     bend_load_ff: float
     bend_power: float
     fade_per_ff: float
+    dip_ps: float
+    dip_load_ff: float
     slew_intercept_ps: float
     slew_resistance_kohm: float
     slew_slope: float
@@ -197,30 +257,29 @@ class EdgeModel:
         return (self.cell, self.pin, self.output, self.when)
 
     @property
-    def delay_term(self):
-        return Term(self.slope, self.bend_ff_per_ps, self.bend_load_ff, self.bend_power, self.fade_per_ff)
+    def delay_surface(self):
+        term = Term(self.slope, self.bend_ff_per_ps, self.bend_load_ff, self.bend_power, self.fade_per_ff)
+        return Surface(self.intrinsic_ps, self.resistance_kohm, self.dip_ps, self.dip_load_ff, term,
+                       self.reference_slew_ps)
 
     @property
-    def slew_term(self):
-        return Term(self.slew_slope, self.slew_bend_ff_per_ps, self.slew_bend_load_ff, self.slew_bend_power,
+    def slew_surface(self):
+        term = Term(self.slew_slope, self.slew_bend_ff_per_ps, self.slew_bend_load_ff, self.slew_bend_power,
                     self.slew_fade_per_ff)
-
-    def _surface(self, line, term, slew_ps, load_ff):
-        load = np.asarray(load_ff, float)
-        return line(load) + term.value(np.asarray(slew_ps, float) - self.reference_slew_ps, load)
+        return Surface(self.slew_intercept_ps, self.slew_resistance_kohm, 0.0, 1.0, term, self.reference_slew_ps)
 
     def delay(self, slew_ps, load_ff):
-        return self._surface(lambda load: self.intrinsic_ps + self.resistance_kohm * load, self.delay_term,
-                             slew_ps, load_ff)
+        return self.delay_surface.value(slew_ps, load_ff)
 
     def slew(self, slew_ps, load_ff):
-        return self._surface(lambda load: self.slew_intercept_ps + self.slew_resistance_kohm * load,
-                             self.slew_term, slew_ps, load_ff)
+        return self.slew_surface.value(slew_ps, load_ff)
 
     def effort_delay(self, slew_ps, load_ff):
-        """tau (g h + p) plus the slew term, which equals delay() once g and p are set."""
-        return self._surface(lambda load: self.tau_ps * (self.g * load / self.pin_cap_ff + self.p),
-                             self.delay_term, slew_ps, load_ff)
+        """tau (g h + p), less the dip, plus the slew term, which equals delay() once g and p are set."""
+        surface = self.delay_surface
+        load = np.asarray(load_ff, float)
+        line = self.tau_ps * (self.g * load / self.pin_cap_ff + self.p) - self.dip_ps * np.exp(-load / self.dip_load_ff)
+        return line + surface.term.value(slew_ps, load, self.reference_slew_ps)
 
 
 COLUMNS = tuple(f.name for f in fields(EdgeModel))
@@ -250,14 +309,14 @@ def fit_arc(record, timing, reference_ps, time_ps, cap_ff):
         delay = np.asarray(timing[f"cell_{edge}"], float) * time_ps
         slew = np.asarray(timing[f"{edge}_transition"], float) * time_ps
         # Hold the delay line, so intrinsic and resistance are the reference row's own
-        d0, resistance, term = fit_surface(slews, loads, delay, reference_ps, f"{label} {edge} delay", True)
-        s0, slew_resistance, slew_term = fit_surface(slews, loads, slew, reference_ps, f"{label} {edge} slew",
-                                                     False)
+        timed = fit_surface(slews, loads, delay, reference_ps, f"{label} {edge} delay", True)
+        slewed = fit_surface(slews, loads, slew, reference_ps, f"{label} {edge} slew", False)
+        term, slew_term = timed.term, slewed.term
         models.append(EdgeModel(
             record["name"], timing["related_pin"], timing["output"], when, timing["timing_sense"], edge, klass,
-            d0, resistance, term.slope, term.bend, term.bend_load, term.power, term.fade,
-            s0, slew_resistance, slew_term.slope, slew_term.bend, slew_term.bend_load, slew_term.power,
-            slew_term.fade, reference_ps, pin_cap))
+            timed.intercept, timed.resistance, term.slope, term.bend, term.bend_load, term.power, term.fade,
+            timed.dip, timed.dip_load, slewed.intercept, slewed.resistance, slew_term.slope, slew_term.bend,
+            slew_term.bend_load, slew_term.power, slew_term.fade, reference_ps, pin_cap))
     return models
 
 
@@ -316,10 +375,9 @@ def window_errors(records, reference_ps, largest_slew, plain=False, time_ps=1.0,
                 for edge in EDGES:
                     table = np.asarray(timing[pattern.format(edge)], float) * time_ps
                     label = f"{record['name']} {timing['related_pin']} {edge} {quantity}"
-                    intercept, slope, term = fit_surface(slews[kept], loads, table[kept], reference_ps, label,
-                                                         hold, plain)
+                    fitted = fit_surface(slews[kept], loads, table[kept], reference_ps, label, hold, plain)
                     slew_grid, load_grid = np.meshgrid(slews, loads, indexing="ij")
-                    model = intercept + slope * load_grid + term.value(slew_grid - reference_ps, load_grid)
+                    model = fitted.value(slew_grid, load_grid)
                     ratio = np.abs(model - table) / np.maximum(np.abs(table) * BOUND_PCT / 100, BOUND_PS)
                     index = np.unravel_index(np.argmax(ratio), ratio.shape)
                     if ratio[index] > worst.get(quantity, (-1.0,))[0]:
@@ -337,7 +395,7 @@ def write_models(models, path):
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for model in models:
-            writer.writerow([getattr(model, name) if name in TEXT_COLUMNS else f"{getattr(model, name):.9g}"
+            writer.writerow([getattr(model, name) if name in TEXT_COLUMNS else repr(float(getattr(model, name)))
                              for name in COLUMNS])
 
 
