@@ -4,14 +4,6 @@ from . import characterise as flow
 from .cases import PathError, stage_pins
 
 
-def swing_capacitance(views, cell, pin, edge):
-    """Charge over the whole swing of an input pin for an input edge, in fF, as pins.csv reports it."""
-    try:
-        return views.swing[(cell, pin, edge)]
-    except KeyError:
-        raise PathError(f"build/report/pins.csv has no {edge} row for {cell} {pin}") from None
-
-
 def pin_capacitance(views, cell, pin, edge):
     """Written capacitance of an input pin for an input edge, in fF."""
     record = views.records[cell]
@@ -25,10 +17,8 @@ def pin_capacitance(views, cell, pin, edge):
 def predict(plan, views):
     """Stage by stage from the case's input slew, each stage's predicted output slew driving the next.
 
-    A stage's delay is taken at the written pin capacitance of its loads, which is charge up to the
-    delay threshold. Its output slew is taken at their charge over the whole swing, because the Miller
-    charge that a load draws after its own threshold stretches the driver's edge between the slew
-    thresholds.
+    A stage's delay and output slew are both taken at the written pin capacitance of its loads, as
+    OpenSTA takes them.
     """
     slew = plan.case.input_slew_ps
     arrival = 0.0
@@ -37,10 +27,8 @@ def predict(plan, views):
         model = views.models[(arc.cell, arc.pin, arc.output, arc.when or "", edge)]
         pins = stage_pins(plan.case, number)
         load = stage.wire_ff + sum(pin_capacitance(views, cell, pin, edge) for cell, pin in pins)
-        swing = stage.wire_ff + sum(swing_capacitance(views, cell, pin, edge) for cell, pin in pins)
         delay = float(model.effort_delay(slew, load))
         arrival += delay
-        slew = float(model.slew(slew, swing))
-        found.append({"arrival_ps": arrival, "slew_ps": slew, "load_ff": load, "swing_ff": swing,
-                      "klass": model.klass})
+        slew = float(model.slew(slew, load))
+        found.append({"arrival_ps": arrival, "slew_ps": slew, "load_ff": load, "klass": model.klass})
     return found

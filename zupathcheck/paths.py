@@ -1,9 +1,8 @@
 # Path cases in ngspice, OpenSTA and the effort model
 
-import csv
 import json
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise as flow
@@ -160,7 +159,6 @@ class Views:
     libraries: dict
     pending: set
     facts: dict
-    swing: dict = field(default_factory=dict)
 
 
 def pending_keys(path=PENDING):
@@ -206,15 +204,7 @@ def read_views(build, corner, flavours, pending_path=PENDING):
                 found_models[(model.cell, model.pin, model.output, model.when, model.edge)] = model
         libraries[("project", flavour)] = models.library_path(build, flavour, corner)
         libraries[("linear", flavour)] = models.linear_path(build, corner, flavour)
-    swing = {}
-    pins = build / "report" / "pins.csv"
-    if records and not pins.is_file():
-        raise PathError(f"{pins} is missing: run make")
-    if pins.is_file():
-        with open(pins, newline="") as handle:
-            for row in csv.DictReader(handle):
-                swing[(row["cell"], row["pin"], row["edge"])] = float(row["whole_swing_ff"])
-    return Views(records, found_models, libraries, pending_keys(pending_path), facts, swing)
+    return Views(records, found_models, libraries, pending_keys(pending_path), facts)
 
 
 def blocked_by(plan, views, corner):
@@ -309,7 +299,8 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND):
         plan, library, files, facts = task
         shipped = library == "shipped"
         return sta_run(sta_folder(build, corner, plan.case.name, library), files, verilog_text(plan, cells),
-                       f"path_{plan.case.name}", constraints_text(plan, cells, facts.time_scale, facts.cap_scale),
+                       f"path_{plan.case.name}",
+                       constraints_text(plan, cells, facts.time_scale, facts.cap_scale, tied_states=not shipped),
                        files if shipped else (), shipped)
 
     timed = {}
@@ -363,7 +354,6 @@ def assemble(plan, measured, timed, effort, blocked, time_ps, alone=None):
         if effort is not None:
             row["effort_slew_ps"] = effort[number - 1]["slew_ps"]
             row["load_ff"] = effort[number - 1]["load_ff"]
-            row["swing_ff"] = effort[number - 1]["swing_ff"]
         for name, value in arrivals.items():
             delay = value - previous[name]
             row[f"{name}_delay_ps"] = delay

@@ -15,7 +15,7 @@ PATH_COLUMNS = ("case", "flavours", "classes", "stages", "input_slew_ps", "input
                 "project_ps", "project_pct", "shipped_ps", "shipped_pct", "linear_ps", "linear_pct", "effort_ps",
                 "effort_pct", "effort_bound_pct", "alone_ps", "alone_pct")
 STAGE_COLUMNS = ("case", "stage", "cell", "flavour", "pin", "output", "when", "sense", "edge", "klass", "wire_ff",
-                 "fanout", "load_ff", "swing_ff", "ngspice_delay_ps", "ngspice_slew_ps", "project_delay_ps", "project_pct",
+                 "fanout", "load_ff", "ngspice_delay_ps", "ngspice_slew_ps", "project_delay_ps", "project_pct",
                  "project_slew_ps", "shipped_delay_ps", "shipped_pct", "linear_delay_ps", "linear_pct",
                  "effort_delay_ps", "effort_pct", "effort_slew_ps", "alone_delay_ps", "waveform_pct")
 # A stage error past this share of its ngspice delay is counted in the spread, as the path gate's bound
@@ -274,7 +274,7 @@ def path_lines(results):
 
 
 def stage_lines(results):
-    lines = ["| case | stage | arc | edge | load fF (whole swing) | ngspice ps | project % | shipped % | linear % | effort % | "
+    lines = ["| case | stage | arc | edge | load fF | ngspice ps | project % | shipped % | linear % | effort % | "
              "slew ngspice / project / effort ps | waveform % |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         for row in result["rows"]:
@@ -282,7 +282,6 @@ def stage_lines(results):
             slews = " / ".join(_value(row.get(name), 1) for name in ("ngspice_slew_ps", "project_slew_ps",
                                                                      "effort_slew_ps"))
             load = _value(row.get("load_ff"), 2) if row.get("load_ff") is not None else f"{row['wire_ff']:g} + pins"
-            load += f" ({row['swing_ff']:.2f})" if row.get("swing_ff") is not None else ""
             cells = [row["case"], str(row["stage"]), arc, row["edge"], load, f"{row['ngspice_delay_ps']:.2f}"]
             cells += [_value(row.get(f"{figure}_pct"), sign=True) for figure in FIGURES]
             cells += [slews, _value(row["waveform_pct"], sign=True) if "waveform_pct" in row else "-"]
