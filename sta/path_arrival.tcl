@@ -13,6 +13,29 @@ link_design $::env(TOP)
 # Apply the input transition, the wire loads and the fanout output loads
 source $::env(CONSTRAINTS)
 
+# Keep only the when arc of each stage's tied state. OpenSTA marks the arcs of the other
+# states disabled by constant, yet still takes the output's slew from them. It names an
+# arc by its condition in its own grouping, so conditions are compared as sets of literals.
+proc literals {condition} {
+    return [lsort [split [string map {" " "" "(" "" ")" ""} $condition] "*"]]
+}
+
+foreach state $tied_states {
+    lassign $state from to when
+    set kept 0
+    foreach edge [get_timing_edges -from $from -to $to] {
+        if {[regexp {combinational (.*)$} [get_property $edge full_name] -> condition]
+                && [literals $condition] eq [literals $when]} {
+            incr kept
+        } else {
+            set_disable_timing $edge
+        }
+    }
+    if {$kept != 1} {
+        error "$from to $to has $kept arcs when $when, not one"
+    }
+}
+
 # Report each stage output
 foreach pin $stage_pins {
     puts "stage_pin $pin"

@@ -457,10 +457,14 @@ def test_effort_stage_delay_equals_tau_times_effort_plus_slew_term():
                if row["case"] == "fo4_inverters" and row["stage"] == "1")
     model = models[("INVx1_ASAP7_75t_R", "A", "fall")]
     load = float(row["load_ff"])
-    x = 10.0 - model.reference_slew_ps
-    knee = (1 + model.bend_ff_per_ps * abs(x) / (load + model.bend_load_ff)) ** model.bend_power
+
+    def shape(slew):
+        knee = (1 + model.bend_ff_per_ps * slew / (load + model.bend_load_ff)) ** model.bend_power
+        return slew / (knee * (1 + model.fade_per_ff * load))
+
     expected = (model.tau_ps * (model.g * load / model.pin_cap_ff + model.p)
-                + model.slope * x / (knee * (1 + model.fade_per_ff * load)))
+                - model.dip_ps * math.exp(-load / model.dip_load_ff)
+                + model.slope * (shape(10.0) - shape(model.reference_slew_ps)))
     other = models[("INVx1_ASAP7_75t_R", "A", "rise")]
     print(f"fo4_inverters stage 1: effort {row['effort_delay_ps']} ps, formula {expected:.4f} ps, "
           f"rise model {float(other.delay(10.0, load)):.4f} ps")
@@ -468,9 +472,8 @@ def test_effort_stage_delay_equals_tau_times_effort_plus_slew_term():
     assert abs(float(other.delay(10.0, load)) - expected) > 1e-2 * expected
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: OpenSTA 3.1.0 propagates the largest slew over every when "
-                                        "arc of the pin, also the arcs that the tied side inputs disable")
-def test_sta_slew_comes_from_the_arc_of_the_tied_state(cells, tmp_path):
+@pytest.mark.parametrize("tied", [True, False], ids=["tied-state", "every-when-arc"])
+def test_sta_slew_comes_from_the_arc_of_the_tied_state(cells, tmp_path, tied):
     import json
     stages = [INVERTER.format(fanout=""), oai_stage("{A1 = 0, A2 = 1}"), INVERTER.format(fanout=""),
               INVERTER.format(fanout=ONE)]
@@ -479,7 +482,7 @@ def test_sta_slew_comes_from_the_arc_of_the_tied_state(cells, tmp_path):
     cells.standard_loads = {"R": 0.9926}
     library = BUILD / "lib" / "tt" / "zupathcheck_asap7_R_tt.lib"
     found = timing.sta_run(tmp_path, [library], timing.verilog_text(plan, cells), "path_probe",
-                           timing.constraints_text(plan, cells, 1e-12, 1e-15))
+                           timing.constraints_text(plan, cells, 1e-12, 1e-15, tied_states=tied))
     record = json.loads((BUILD / "cells" / "tt" / "OAI21xp5_ASAP7_75t_R.json").read_text())
     inverter = json.loads((BUILD / "cells" / "tt" / "INVx1_ASAP7_75t_R.json").read_text())
     load = 1.0 + inverter["inputs"][0]["rise_capacitance"]
@@ -487,8 +490,26 @@ def test_sta_slew_comes_from_the_arc_of_the_tied_state(cells, tmp_path):
     tables = {timing["when"]: grid.interpolate(timing["index_1"], timing["index_2"], timing["rise_transition"],
                                                slew_in, load)
               for timing in record["timing"] if timing["related_pin"] == "B"}
-    print(f"OAI21xp5 B rise slew: OpenSTA {found['s2/Y']['slew']['rise']:.4f} ps, tables {tables}")
-    assert found["s2/Y"]["slew"]["rise"] == pytest.approx(tables["!A1 * A2"], rel=1e-3)
+    print(f"OAI21xp5 B rise slew, tied states {tied}: OpenSTA {found['s2/Y']['slew']['rise']:.4f} ps, "
+          f"tables {tables}")
+
+    # Without the tied states OpenSTA 3.1.0 takes the slowest when arc, also one that the constants disable
+    expected = tables["!A1 * A2"] if tied else max(tables.values())
+    assert found["s2/Y"]["slew"]["rise"] == pytest.approx(expected, rel=1e-3)
+    assert abs(tables["!A1 * A2"] - max(tables.values())) > 1e-2 * expected
+
+
+def test_tied_state_that_no_arc_has_fails(cells, tmp_path):
+    stages = [INVERTER.format(fanout=""), oai_stage("{A1 = 0, A2 = 1}"), INVERTER.format(fanout=""),
+              INVERTER.format(fanout=ONE)]
+    plan = checked(cells, CASE.format(name="probe", stages="".join(stages)))
+    cells.standard_loads = {"R": 0.9926}
+    library = BUILD / "lib" / "tt" / "zupathcheck_asap7_R_tt.lib"
+    constraints = timing.constraints_text(plan, cells, 1e-12, 1e-15).replace("{!A1 * A2}", "{!A1 * !A2}")
+    with pytest.raises(cases.PathError, match="OpenSTA"):
+        timing.sta_run(tmp_path, [library], timing.verilog_text(plan, cells), "path_probe", constraints)
+    print((tmp_path / "sta.log").read_text()[-300:])
+    assert "s2/B to s2/Y has 0 arcs when !A1 * !A2, not one" in (tmp_path / "sta.log").read_text()
 
 
 def measured(klass, value):

@@ -42,8 +42,9 @@ def verilog_text(plan, cells):
             + "\n".join(lines) + "\nendmodule\n")
 
 
-def constraints_text(plan, cells, time_scale, cap_scale):
-    """Input transition, wire loads and fanout output loads in library units, and the pins to report."""
+def constraints_text(plan, cells, time_scale, cap_scale, tied_states=True):
+    """Input transition, wire loads and fanout output loads in library units, the pins to report and,
+    with tied_states, each stage's when arc of its tied state, in the project's own when strings."""
     case = plan.case
     lines = [f"set_input_transition {case.input_slew_ps * flow.PICO / time_scale:.6g} "
              f"[get_ports {stage_node(0)}]"]
@@ -58,6 +59,9 @@ def constraints_text(plan, cells, time_scale, cap_scale):
                              f"[get_nets {fanout_node(number, index, pin)}]")
     pins = " ".join(f"s{number}/{stage.output}" for number, stage in enumerate(case.stages, 1))
     lines.append(f"set stage_pins {{{pins}}}")
+    states = [f"{{s{number}/{stage.input} s{number}/{stage.output} {{{arc.when}}}}}"
+              for number, (stage, arc) in enumerate(zip(case.stages, plan.arcs), 1) if tied_states and arc.when]
+    lines.append(f"set tied_states {{{' '.join(states)}}}")
     return "\n".join(lines) + "\n"
 
 
