@@ -11,7 +11,8 @@ from zupathcheck.logic import Arc
 
 VDD = 0.7
 TH = Thresholds(vdd=VDD, input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
-                slew_low_rise=0.1, slew_high_rise=0.9, slew_low_fall=0.1, slew_high_fall=0.9, derate=1.0)
+                slew_low_rise=0.1, slew_high_rise=0.9, slew_low_fall=0.1, slew_high_fall=0.9, derate=1.0,
+                drive=None)
 
 
 def scripted(results):
@@ -137,7 +138,8 @@ def test_whole_swing_divides_by_vdd():
 
 def test_uneven_thresholds_use_the_swing_to_each_threshold():
     th = Thresholds(vdd=VDD, input_rise=0.4, input_fall=0.3, output_rise=0.5, output_fall=0.5,
-                    slew_low_rise=0.1, slew_high_rise=0.9, slew_low_fall=0.1, slew_high_fall=0.9, derate=1.0)
+                    slew_low_rise=0.1, slew_high_rise=0.9, slew_low_fall=0.1, slew_high_fall=0.9, derate=1.0,
+                    drive=None)
     found = flow.charge_capacitance(charge_row(-0.28e-15, 0.49e-15, -0.7e-15, 0.7e-15), th)
     assert found["rise"] == pytest.approx(1e-15, rel=1e-12)
     assert found["fall"] == pytest.approx(1e-15, rel=1e-12)

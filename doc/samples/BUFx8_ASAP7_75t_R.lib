@@ -34,6 +34,12 @@ library (zupathcheck_asap7_R_tt) {
   voltage : 0.7;
   }
   default_operating_conditions : PVT_0P7V_25C;
+  lu_table_template (waveform_template_name) {
+  variable_1 : input_net_transition;
+  variable_2 : normalized_voltage;
+  index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
+  index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
   input_voltage (default_VDD_VSS_input) {
   vil : 0;
   vih : 0.7;
@@ -46,10 +52,51 @@ library (zupathcheck_asap7_R_tt) {
   vomin : 0;
   vomax : 0.7;
   }
+  normalized_driver_waveform (waveform_template_name) {
+  driver_waveform_name : "PreDriver20.5:rise";
+  index_1 ("5, 10, 20, 40, 80, 160, 320");
+  index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+  values ( \
+  "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+  "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+  "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+  "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+  "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+  "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+  "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+  );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+  driver_waveform_name : "PreDriver20.5:fall";
+  index_1 ("5, 10, 20, 40, 80, 160, 320");
+  index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+  values ( \
+  "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+  "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+  "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+  "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+  "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+  "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+  "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+  );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+  index_1 ("5, 10, 20, 40, 80, 160, 320");
+  index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+  values ( \
+  "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+  "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+  "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+  "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+  "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+  "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+  "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+  );
+  }
   lu_table_template (delay_template_9x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+    index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
     index_2 ("5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
   }
   cell (BUFx8_ASAP7_75t_R) {
@@ -69,9 +116,11 @@ library (zupathcheck_asap7_R_tt) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.331734;
-      rise_capacitance : 0.329714;
-      fall_capacitance : 0.331734;
+      capacitance : 0.331683;
+      rise_capacitance : 0.329783;
+      fall_capacitance : 0.331683;
+      driver_waveform_rise : "PreDriver20.5:rise";
+      driver_waveform_fall : "PreDriver20.5:fall";
     }
     pin (Y) {
       direction : output;
@@ -84,63 +133,63 @@ library (zupathcheck_asap7_R_tt) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-          "15.4687, 18.8254, 24.9197, 36.6864, 60.0205, 106.582, 199.651", \
-          "17.0184, 20.371, 26.4653, 38.2366, 61.571, 108.134, 201.204", \
-          "17.4386, 20.7909, 26.8869, 38.6576, 61.9949, 108.558, 201.628", \
-          "20.1096, 23.457, 29.553, 41.3314, 64.674, 111.242, 204.314", \
-          "25.8148, 29.1697, 35.2615, 47.0416, 70.3914, 116.967, 210.044", \
-          "34.2847, 37.7722, 43.9202, 55.6981, 79.0163, 125.578, 218.651", \
-          "46.0274, 49.8018, 56.0703, 67.8199, 91.1191, 137.634, 230.666", \
-          "61.7195, 66.1003, 72.7608, 84.5343, 107.708, 154.157, 247.135", \
-          "73.0057, 77.9157, 85.074, 96.993, 120.098, 166.463, 259.396" \
+          "15.8428, 19.1945, 25.2891, 37.0593, 60.3926, 106.955, 200.024", \
+          "17.7106, 21.0605, 27.1562, 38.931, 62.2671, 108.832, 201.902", \
+          "18.4958, 21.8438, 27.9406, 39.7181, 63.0564, 109.623, 202.694", \
+          "21.3618, 24.7078, 30.8053, 42.5872, 65.9324, 112.503, 205.576", \
+          "27.2749, 30.6817, 36.7997, 48.5734, 71.9147, 118.487, 211.562", \
+          "35.598, 39.1474, 45.3245, 57.105, 80.4347, 126.977, 220.039", \
+          "46.9837, 50.8445, 57.1666, 68.9226, 92.2008, 138.738, 231.744", \
+          "62.0247, 66.5017, 73.2549, 85.0631, 108.234, 154.67, 247.66", \
+          "72.8617, 77.8446, 85.0874, 97.0581, 120.179, 166.559, 259.483" \
           );
         }
         cell_fall (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-          "16.7982, 19.9365, 25.3416, 35.4022, 55.1058, 94.3453, 172.746", \
-          "18.3706, 21.5085, 26.9175, 36.9786, 56.6835, 95.9241, 174.326", \
-          "18.8025, 21.9393, 27.3462, 37.4101, 57.1158, 96.3564, 174.758", \
-          "21.5414, 24.677, 30.0872, 40.1575, 59.8675, 99.1117, 177.515", \
-          "27.6795, 30.8211, 36.2394, 46.317, 66.0343, 105.283, 183.69", \
-          "37.236, 40.5924, 46.1658, 56.2819, 75.9607, 115.185, 193.581", \
-          "50.4124, 54.1437, 60.0446, 70.3261, 90.0265, 129.174, 207.494", \
-          "68.0077, 72.3421, 78.846, 89.4906, 109.205, 148.283, 226.52", \
-          "80.8431, 85.6347, 92.6733, 103.726, 123.53, 162.527, 240.695" \
+          "17.1935, 20.3317, 25.7379, 35.7986, 55.5024, 94.7422, 173.143", \
+          "19.1011, 22.2389, 27.6507, 37.7131, 57.419, 96.6603, 175.062", \
+          "19.9068, 23.0442, 28.4553, 38.5217, 58.2292, 97.4714, 175.873", \
+          "22.91, 26.0468, 31.4649, 41.5362, 61.2489, 100.495, 178.899", \
+          "29.5361, 32.7571, 38.2187, 48.2922, 67.9981, 107.242, 185.646", \
+          "38.9224, 42.3843, 48.0545, 58.231, 77.9284, 117.117, 195.493", \
+          "51.6824, 55.525, 61.5403, 71.8965, 91.6024, 130.776, 209.055", \
+          "68.5549, 72.9982, 79.6312, 90.38, 110.125, 149.192, 227.431", \
+          "80.8631, 85.7297, 92.8781, 104.044, 123.907, 162.912, 241.072" \
           );
         }
         rise_transition (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-          "9.91075, 15.9112, 28.1858, 53.1772, 103.683, 205.044, 407.878", \
-          "9.86732, 15.8841, 28.1772, 53.1836, 103.684, 205.044, 407.88", \
-          "9.91722, 15.9181, 28.1882, 53.1777, 103.683, 205.044, 407.878", \
-          "9.9208, 15.9089, 28.1925, 53.1842, 103.684, 205.044, 407.879", \
-          "10.3448, 16.1908, 28.3298, 53.2351, 103.693, 205.045, 407.88", \
-          "11.7336, 17.2937, 29.047, 53.6008, 103.837, 205.074, 407.88", \
-          "14.2761, 19.4176, 30.5465, 54.4842, 104.225, 205.243, 407.96", \
-          "18.4185, 23.3103, 33.5388, 56.3741, 105.189, 205.627, 408.147", \
-          "21.7825, 26.7703, 36.472, 58.3862, 106.315, 206.159, 408.38" \
+          "9.88894, 15.9124, 28.1782, 53.18, 103.682, 205.043, 407.878", \
+          "9.86362, 15.9069, 28.1756, 53.1833, 103.683, 205.044, 407.879", \
+          "9.87431, 15.9138, 28.1773, 53.1832, 103.683, 205.044, 407.879", \
+          "9.97735, 15.9455, 28.2105, 53.1922, 103.686, 205.045, 407.879", \
+          "10.7933, 16.5393, 28.542, 53.3475, 103.727, 205.046, 407.879", \
+          "12.2718, 17.7671, 29.394, 53.8012, 103.934, 205.132, 407.888", \
+          "14.8822, 19.9849, 30.9721, 54.7709, 104.399, 205.321, 408.012", \
+          "18.9036, 23.8798, 34.0402, 56.7363, 105.428, 205.789, 408.231", \
+          "22.1547, 27.2242, 36.9016, 58.7473, 106.582, 206.345, 408.522" \
           );
         }
         fall_transition (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-          "9.12418, 13.8422, 23.3031, 42.5396, 81.6085, 160.416, 318.422", \
-          "9.15417, 13.8696, 23.3135, 42.5405, 81.6103, 160.415, 318.423", \
-          "9.12603, 13.8449, 23.3041, 42.5401, 81.6091, 160.416, 318.422", \
-          "9.15882, 13.8765, 23.3132, 42.5412, 81.6106, 160.415, 318.422", \
-          "9.48827, 14.0997, 23.4285, 42.592, 81.6244, 160.417, 318.422", \
-          "11.1345, 15.5434, 24.4874, 43.208, 81.8875, 160.47, 318.424", \
-          "14.0267, 18.2093, 26.7167, 44.773, 82.7453, 160.829, 318.543", \
-          "18.4504, 22.5542, 30.5642, 47.6614, 84.5724, 161.709, 318.887", \
-          "21.9017, 26.0963, 33.8969, 50.3244, 86.3374, 162.678, 319.301" \
+          "9.15773, 13.8684, 23.314, 42.538, 81.6083, 160.416, 318.422", \
+          "9.17104, 13.8804, 23.3205, 42.5413, 81.6096, 160.416, 318.423", \
+          "9.17478, 13.8832, 23.3199, 42.5408, 81.6091, 160.416, 318.423", \
+          "9.22197, 13.9177, 23.3382, 42.5486, 81.6113, 160.416, 318.422", \
+          "10.0635, 14.5686, 23.7647, 42.7659, 81.6798, 160.425, 318.423", \
+          "11.8525, 16.2149, 25.0925, 43.6337, 82.1293, 160.58, 318.439", \
+          "14.7603, 18.9384, 27.3722, 45.3153, 83.137, 161.02, 318.634", \
+          "19.0999, 23.297, 31.2803, 48.2748, 85.0217, 162.015, 319.049", \
+          "22.433, 26.6763, 34.509, 50.8953, 86.7953, 163.002, 319.536" \
           );
         }
       }

@@ -34,6 +34,12 @@ library (zupathcheck_asap7_R_tt) {
   voltage : 0.7;
   }
   default_operating_conditions : PVT_0P7V_25C;
+  lu_table_template (waveform_template_name) {
+  variable_1 : input_net_transition;
+  variable_2 : normalized_voltage;
+  index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
+  index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
   input_voltage (default_VDD_VSS_input) {
   vil : 0;
   vih : 0.7;
@@ -46,22 +52,63 @@ library (zupathcheck_asap7_R_tt) {
   vomin : 0;
   vomax : 0.7;
   }
+  normalized_driver_waveform (waveform_template_name) {
+  driver_waveform_name : "PreDriver20.5:rise";
+  index_1 ("5, 10, 20, 40, 80, 160, 320");
+  index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+  values ( \
+  "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+  "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+  "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+  "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+  "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+  "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+  "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+  );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+  driver_waveform_name : "PreDriver20.5:fall";
+  index_1 ("5, 10, 20, 40, 80, 160, 320");
+  index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+  values ( \
+  "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+  "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+  "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+  "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+  "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+  "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+  "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+  );
+  }
+  normalized_driver_waveform (waveform_template_name) {
+  index_1 ("5, 10, 20, 40, 80, 160, 320");
+  index_2 ("0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153, 0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1");
+  values ( \
+  "0, 0.375, 0.625, 0.84375, 1.09375, 1.34375, 1.59375, 1.84375, 2.125, 2.6875, 3, 3.3125, 4, 4.75, 5.625, 6.21875, 6.65625", \
+  "0, 0.75, 1.25, 1.6875, 2.1875, 2.6875, 3.1875, 3.6875, 4.25, 5.375, 6, 6.625, 8, 9.5, 11.25, 12.4375, 13.3125", \
+  "0, 1.5, 2.5, 3.375, 4.375, 5.375, 6.375, 7.375, 8.5, 10.75, 12, 13.25, 16, 19, 22.5, 24.875, 26.625", \
+  "0, 3, 5, 6.75, 8.75, 10.75, 12.75, 14.75, 17, 21.5, 24, 26.5, 32, 38, 45, 49.75, 53.25", \
+  "0, 6, 10, 13.5, 17.5, 21.5, 25.5, 29.5, 34, 43, 48, 53, 64, 76, 90, 99.5, 106.5", \
+  "0, 12, 20, 27, 35, 43, 51, 59, 68, 86, 96, 106, 128, 152, 180, 199, 213", \
+  "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
+  );
+  }
   lu_table_template (delay_template_10x8) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 226.274, 320, 480");
+    index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 226.274, 320, 480");
     index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
   }
   lu_table_template (delay_template_11x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 11.3668, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-    index_2 ("0.36, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 11.52, 23.04");
+    index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
+    index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
   }
   lu_table_template (delay_template_9x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+    index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (XNOR2xp5_ASAP7_75t_R) {
@@ -81,17 +128,21 @@ library (zupathcheck_asap7_R_tt) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.462937;
-      rise_capacitance : 0.426923;
-      fall_capacitance : 0.462937;
+      capacitance : 0.462817;
+      rise_capacitance : 0.426771;
+      fall_capacitance : 0.462817;
+      driver_waveform_rise : "PreDriver20.5:rise";
+      driver_waveform_fall : "PreDriver20.5:fall";
     }
     pin (B) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.451829;
-      rise_capacitance : 0.404086;
-      fall_capacitance : 0.451829;
+      capacitance : 0.450091;
+      rise_capacitance : 0.403591;
+      fall_capacitance : 0.450091;
+      driver_waveform_rise : "PreDriver20.5:rise";
+      driver_waveform_fall : "PreDriver20.5:fall";
     }
     pin (Y) {
       direction : output;
@@ -105,67 +156,67 @@ library (zupathcheck_asap7_R_tt) {
         timing_type : combinational;
         when : "!B";
         cell_rise (delay_template_10x8) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 226.274, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 226.274, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "8.36782, 11.2849, 17.1127, 21.949, 28.6336, 51.5796, 97.4035, 189.006", \
-          "9.57503, 12.506, 18.3543, 23.1493, 29.8975, 52.8603, 98.6958, 190.307", \
-          "9.89765, 12.8284, 18.6783, 23.4757, 30.2275, 53.1938, 99.0317, 190.644", \
-          "11.8681, 14.8534, 20.7161, 25.5214, 32.2833, 55.2685, 101.12, 192.741", \
-          "15.248, 18.9658, 25.4026, 30.2238, 37.0056, 60.0223, 105.9, 197.539", \
-          "20.0201, 24.9504, 33.0502, 38.8371, 46.2947, 69.5144, 115.437, 207.105", \
-          "26.5988, 33.3475, 44.1567, 51.6639, 61.0688, 88.0198, 134.508, 226.239", \
-          "30.8278, 38.6971, 51.2945, 60.0053, 70.8108, 101.137, 150.264, 242.092", \
-          "35.8324, 44.9987, 59.6935, 69.8523, 82.3918, 117.05, 171.46, 264.49", \
-          "42.8327, 53.7892, 71.3886, 83.5644, 98.5925, 139.712, 202.429, 302.581" \
+          "8.65652, 11.5621, 17.3843, 22.2249, 28.9038, 51.8478, 97.6709, 189.274", \
+          "10.0429, 12.9766, 18.8229, 23.6149, 30.3604, 53.3186, 99.152, 190.761", \
+          "10.6264, 13.5597, 19.4128, 24.2082, 30.9577, 53.9214, 99.7577, 191.369", \
+          "12.4046, 15.6739, 21.6062, 26.4136, 33.1759, 56.1588, 102.008, 193.627", \
+          "15.7721, 19.7742, 26.7296, 31.8918, 38.7386, 61.7769, 107.66, 199.299", \
+          "20.4132, 25.6497, 34.3587, 40.6093, 48.6852, 72.9324, 118.918, 210.608", \
+          "26.6786, 33.7194, 45.1881, 53.2048, 63.3359, 92.5129, 141.284, 233.168", \
+          "30.7074, 38.8217, 52.0463, 61.3046, 72.8376, 105.559, 158.767, 251.788", \
+          "35.4871, 44.8575, 60.0685, 70.7611, 84.0709, 121.215, 180.14, 277.975", \
+          "42.1999, 53.2725, 71.2895, 83.8728, 99.608, 143.304, 210.877, 319.49" \
           );
         }
         cell_fall (delay_template_10x8) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 226.274, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 226.274, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "7.16127, 9.42712, 13.8312, 17.4418, 22.5289, 39.8482, 74.4371, 143.587", \
-          "8.23309, 10.5239, 14.952, 18.5727, 23.6679, 40.9989, 75.5942, 144.747", \
-          "8.51188, 10.8123, 15.2469, 18.8703, 23.9683, 41.3019, 75.8992, 145.054", \
-          "10.1286, 12.6378, 17.1278, 20.7694, 25.8819, 43.2383, 77.8488, 147.01", \
-          "13.0971, 16.1721, 21.3574, 25.2119, 30.3704, 47.7779, 82.4193, 151.599", \
-          "17.2972, 21.4783, 28.1046, 32.7811, 38.7703, 56.8715, 91.5796, 160.793", \
-          "22.6629, 28.6493, 37.8941, 44.1544, 51.8591, 73.5853, 109.888, 179.192", \
-          "25.8691, 32.9963, 44.0224, 51.4451, 60.4811, 85.195, 124.612, 194.429", \
-          "29.5449, 37.9529, 51.0526, 59.8868, 70.6019, 99.3397, 143.228, 215.941", \
-          "34.4839, 44.649, 60.5798, 71.3747, 84.4863, 119.377, 170.687, 251.133" \
+          "7.3845, 9.6495, 14.0498, 17.6603, 22.7467, 40.0637, 74.6521, 143.802", \
+          "8.58635, 10.8957, 15.3259, 18.9487, 24.0441, 41.3736, 75.969, 145.122", \
+          "9.03373, 11.4152, 15.8615, 19.4891, 24.5888, 41.924, 76.5227, 145.677", \
+          "10.5198, 13.1827, 17.8757, 21.5276, 26.6452, 44.0048, 78.6171, 147.779", \
+          "13.4874, 16.7719, 22.3071, 26.4088, 31.8318, 49.3035, 83.9553, 153.139", \
+          "17.5666, 21.9876, 29.0636, 34.0807, 40.4923, 59.7209, 94.629, 163.866", \
+          "22.7189, 28.8889, 38.6201, 45.2825, 53.5108, 76.8291, 115.5, 185.286", \
+          "25.7657, 33.0594, 44.5014, 52.338, 61.9532, 88.4292, 130.691, 202.968", \
+          "29.2543, 37.7842, 51.2494, 60.4335, 71.7287, 102.362, 149.503, 227.068", \
+          "33.9384, 44.1723, 60.3593, 71.4611, 85.0401, 121.912, 176.841, 263.201" \
           );
         }
         rise_transition (delay_template_10x8) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 226.274, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 226.274, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "10.6281, 16.7307, 28.9354, 39.0704, 53.4044, 102.369, 200.294, 396.121", \
-          "10.8858, 16.8106, 28.9237, 39.0665, 53.4009, 102.37, 200.294, 396.121", \
-          "11.0332, 16.9179, 28.9252, 39.0605, 53.407, 102.368, 200.295, 396.12", \
-          "12.087, 17.7657, 29.4708, 39.3536, 53.4818, 102.37, 200.295, 396.121", \
-          "15.442, 20.7785, 31.7771, 41.2443, 54.9053, 102.71, 200.295, 396.12", \
-          "21.3664, 27.5257, 38.4227, 47.1729, 60.0168, 105.863, 201.155, 396.121", \
-          "30.9625, 38.5513, 51.4264, 61.0287, 73.752, 116.627, 207.825, 398.021", \
-          "37.4004, 46.1201, 60.5996, 71.1364, 84.8555, 127.601, 216.022, 402.54", \
-          "45.2613, 55.3858, 71.9695, 83.7845, 98.9313, 144.252, 229.865, 411.746", \
-          "56.9009, 69.0017, 88.6474, 102.471, 119.897, 170.363, 256.774, 432.216" \
+          "10.65, 16.7214, 28.9356, 39.0659, 53.4078, 102.368, 200.295, 396.12", \
+          "11.1616, 17.0593, 29.0231, 39.0639, 53.3984, 102.37, 200.294, 396.121", \
+          "11.4508, 17.304, 29.1717, 39.1608, 53.3991, 102.369, 200.294, 396.12", \
+          "12.7895, 18.4324, 30.0082, 39.8154, 53.8344, 102.366, 200.294, 396.121", \
+          "16.3209, 22.1898, 33.1664, 42.5503, 56.0954, 103.486, 200.349, 396.121", \
+          "22.1291, 28.8667, 40.8391, 50.1023, 62.8815, 108.371, 202.807, 396.291", \
+          "31.4339, 39.6407, 53.6857, 64.2123, 78.1637, 122.407, 212.969, 401.436", \
+          "37.6261, 46.9865, 62.6544, 74.1513, 89.1956, 135.573, 223.926, 408.86", \
+          "45.158, 55.8787, 73.7281, 86.5042, 103.04, 152.752, 241.463, 422.163", \
+          "56.2967, 68.9268, 89.7835, 104.674, 123.486, 178.597, 272.968, 449.238" \
           );
         }
         fall_transition (delay_template_10x8) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 226.274, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 226.274, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "8.02664, 12.4858, 21.3799, 28.7702, 39.2251, 74.9257, 146.333, 289.14", \
-          "8.26241, 12.6116, 21.3993, 28.776, 39.2272, 74.9255, 146.333, 289.14", \
-          "8.38561, 12.7085, 21.4689, 28.7909, 39.2233, 74.925, 146.335, 289.14", \
-          "9.22536, 13.4285, 21.9821, 29.1805, 39.4518, 74.9296, 146.333, 289.14", \
-          "11.8695, 16.1132, 24.1374, 30.9924, 40.9077, 75.5551, 146.341, 289.14", \
-          "16.8053, 21.5726, 30.0816, 36.659, 45.872, 78.8562, 147.792, 289.188", \
-          "25.8842, 31.6102, 41.3433, 48.5949, 58.2695, 89.5219, 154.87, 292.275", \
-          "32.6264, 39.104, 49.8533, 57.712, 67.9953, 100.112, 163.141, 297.31", \
-          "41.1136, 48.6883, 60.8959, 69.6028, 80.809, 114.739, 176.905, 306.922", \
-          "53.6528, 63.0412, 77.7352, 87.8984, 100.687, 137.992, 202.706, 327.656" \
+          "8.04932, 12.4853, 21.3929, 28.7723, 39.2225, 74.9259, 146.335, 289.14", \
+          "8.42727, 12.7918, 21.5515, 28.8486, 39.2421, 74.9269, 146.334, 289.14", \
+          "8.68934, 13.0013, 21.7062, 28.9699, 39.3118, 74.9276, 146.335, 289.14", \
+          "9.80802, 13.9855, 22.4804, 29.6084, 39.8004, 75.0449, 146.335, 289.14", \
+          "12.4115, 16.9838, 25.3688, 32.1712, 41.9865, 76.3472, 146.647, 289.141", \
+          "17.2904, 22.4854, 31.6506, 38.7568, 48.4024, 81.1719, 149.497, 289.843", \
+          "25.9044, 32.1757, 42.7902, 50.7237, 61.2378, 94.56, 159.641, 295.803", \
+          "32.2618, 39.2809, 51.0542, 59.6294, 70.8842, 105.728, 170.355, 303.417", \
+          "40.3962, 48.3832, 61.6334, 71.1647, 83.3956, 120.453, 186.935, 316.609", \
+          "52.4097, 62.1181, 77.6493, 88.6536, 102.642, 143.406, 213.846, 343.124" \
           );
         }
       }
@@ -175,63 +226,63 @@ library (zupathcheck_asap7_R_tt) {
         timing_type : combinational;
         when : "B";
         cell_rise (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "9.08616, 10.7551, 13.7894, 19.6448, 31.2851, 54.5423, 101.06", \
-          "10.203, 11.8793, 14.93, 20.7999, 32.4481, 55.7096, 102.23", \
-          "10.4791, 12.1748, 15.2286, 21.1034, 32.7505, 56.015, 102.535", \
-          "12.0887, 13.8342, 16.9297, 22.8283, 34.489, 57.7578, 104.281", \
-          "14.8269, 16.6244, 19.802, 25.7954, 37.4855, 60.7635, 107.29", \
-          "18.4472, 20.3604, 23.6137, 29.6298, 41.397, 64.7404, 111.267", \
-          "22.7646, 24.9412, 28.3877, 34.485, 46.2617, 69.63, 116.244", \
-          "27.4679, 30.1384, 34.0748, 40.4468, 52.3445, 75.7879, 122.414", \
-          "29.9935, 33.0573, 37.4721, 44.2024, 56.2704, 79.8902, 126.638" \
+          "9.29929, 10.9881, 14.0271, 19.8884, 31.5269, 54.7847, 101.302", \
+          "10.537, 12.2295, 15.2908, 21.1709, 32.8216, 56.0853, 102.606", \
+          "10.9728, 12.7035, 15.7759, 21.66, 33.3117, 56.5781, 103.099", \
+          "12.4111, 14.1718, 17.3107, 23.2316, 34.8949, 58.1649, 104.69", \
+          "15.1108, 16.9312, 20.1135, 26.0955, 37.8353, 61.1129, 107.639", \
+          "18.6207, 20.5538, 23.8234, 29.8434, 41.5932, 64.9614, 111.498", \
+          "22.7553, 24.9438, 28.405, 34.5151, 46.2956, 69.6531, 116.266", \
+          "27.2252, 29.8944, 33.8218, 40.1989, 52.1061, 75.5691, 122.205", \
+          "29.6886, 32.7223, 37.1058, 43.8206, 55.8916, 79.5309, 126.318" \
           );
         }
         cell_fall (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "10.6963, 13.0604, 17.5305, 26.275, 43.6195, 78.2269, 147.39", \
-          "12.249, 14.5965, 19.0793, 27.8332, 45.1898, 79.8019, 148.969", \
-          "12.6583, 15.016, 19.4941, 28.2552, 45.6131, 80.2282, 149.396", \
-          "15.1664, 17.5144, 21.9955, 30.772, 48.1468, 82.773, 151.948", \
-          "19.6231, 21.9984, 26.5078, 35.2954, 52.6853, 87.3258, 156.51", \
-          "25.9252, 28.3397, 32.8426, 41.6431, 59.0709, 93.7151, 162.905", \
-          "34.7601, 37.2876, 41.8081, 50.5721, 67.9839, 102.679, 171.866", \
-          "47.3655, 50.1378, 54.7744, 63.5161, 80.9017, 115.577, 184.813", \
-          "57.3309, 60.3352, 65.1423, 73.9163, 91.3105, 126.007, 195.24" \
+          "11.0901, 13.4528, 17.9295, 26.6748, 44.0213, 78.6284, 147.793", \
+          "12.9151, 15.2632, 19.7547, 28.5157, 45.8763, 80.4919, 149.661", \
+          "13.6363, 15.9828, 20.4754, 29.2416, 46.6073, 81.2256, 150.397", \
+          "15.9762, 18.3499, 22.8443, 31.6225, 49.0005, 83.6297, 152.806", \
+          "20.351, 22.7398, 27.2485, 36.0633, 53.4545, 88.0935, 157.277", \
+          "26.4744, 28.9122, 33.4152, 42.2111, 59.6385, 94.3019, 163.487", \
+          "34.9878, 37.5432, 42.0767, 50.8396, 68.2465, 102.929, 172.145", \
+          "47.123, 49.9242, 54.5781, 63.3275, 80.7185, 115.4, 184.629", \
+          "56.6949, 59.723, 64.5551, 73.3411, 90.7489, 125.466, 194.71" \
           );
         }
         rise_transition (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "5.30207, 8.31282, 14.4989, 27.0181, 52.2667, 102.936, 204.348", \
-          "5.32595, 8.32774, 14.5069, 27.022, 52.2736, 102.943, 204.353", \
-          "5.28502, 8.36172, 14.5161, 27.0324, 52.2729, 102.943, 204.355", \
-          "5.56065, 8.52012, 14.6292, 27.0905, 52.2906, 102.949, 204.36", \
-          "5.9689, 8.88681, 14.9482, 27.3026, 52.436, 103.017, 204.366", \
-          "6.80199, 9.56245, 15.3951, 27.6204, 52.6321, 103.155, 204.482", \
-          "8.38855, 11.0203, 16.53, 28.3063, 52.9988, 103.358, 204.621", \
-          "10.9181, 13.7034, 18.872, 30.0399, 54.054, 103.913, 204.972", \
-          "12.938, 15.8766, 21.028, 31.8221, 55.3615, 104.76, 205.522" \
+          "5.25613, 8.32989, 14.503, 27.0252, 52.2616, 102.932, 204.342", \
+          "5.3563, 8.34274, 14.5258, 27.0383, 52.2746, 102.943, 204.355", \
+          "5.39193, 8.42425, 14.5669, 27.0601, 52.2768, 102.944, 204.356", \
+          "5.57798, 8.60376, 14.7036, 27.1545, 52.3421, 102.956, 204.362", \
+          "5.98032, 8.95891, 14.9944, 27.3636, 52.4801, 103.064, 204.397", \
+          "6.8932, 9.66765, 15.4679, 27.6573, 52.6751, 103.185, 204.517", \
+          "8.40141, 11.056, 16.568, 28.3636, 53.0224, 103.394, 204.654", \
+          "10.8696, 13.6309, 18.8124, 30.0359, 54.0793, 103.963, 205.03", \
+          "12.7189, 15.6798, 20.8473, 31.7031, 55.3259, 104.806, 205.591" \
           );
         }
         fall_transition (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "7.06216, 11.4218, 20.272, 38.0667, 73.7531, 145.14, 287.92", \
-          "7.0544, 11.4219, 20.2718, 38.0763, 73.7557, 145.141, 287.92", \
-          "7.0722, 11.4273, 20.2739, 38.0672, 73.7534, 145.14, 287.919", \
-          "7.17786, 11.4998, 20.306, 38.0785, 73.757, 145.143, 287.923", \
-          "7.53544, 11.816, 20.4924, 38.1813, 73.8031, 145.152, 287.927", \
-          "8.22658, 12.2967, 20.7991, 38.3839, 73.9303, 145.245, 287.951", \
-          "9.4225, 13.2686, 21.477, 38.7224, 74.107, 145.388, 288.082", \
-          "11.2414, 14.9518, 22.711, 39.4892, 74.5011, 145.602, 288.272", \
-          "12.7317, 16.3713, 23.8776, 40.2786, 74.9879, 145.921, 288.474" \
+          "7.02683, 11.4222, 20.2657, 38.0733, 73.7521, 145.137, 287.916", \
+          "7.04184, 11.4185, 20.2682, 38.0773, 73.7552, 145.141, 287.922", \
+          "7.0801, 11.4464, 20.2793, 38.0799, 73.7561, 145.141, 287.923", \
+          "7.28202, 11.6002, 20.3596, 38.1106, 73.7601, 145.144, 287.925", \
+          "7.69778, 11.8604, 20.5723, 38.2461, 73.8469, 145.18, 287.932", \
+          "8.42765, 12.4247, 20.9253, 38.4189, 73.9735, 145.286, 288", \
+          "9.62378, 13.4536, 21.6075, 38.8145, 74.1399, 145.424, 288.122", \
+          "11.3803, 15.0926, 22.8423, 39.5786, 74.5748, 145.666, 288.317", \
+          "12.8463, 16.4912, 23.9928, 40.3724, 75.0642, 146.009, 288.528" \
           );
         }
       }
@@ -241,71 +292,71 @@ library (zupathcheck_asap7_R_tt) {
         timing_type : combinational;
         when : "!A";
         cell_rise (delay_template_11x10) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 11.52, 23.04");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
+          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "7.72279, 10.7448, 13.188, 16.5995, 21.3924, 28.138, 37.6512, 51.0866, 96.9057, 188.5", \
-          "9.08315, 12.1045, 14.5539, 17.9798, 22.7845, 29.5443, 39.0707, 52.515, 98.3481, 189.95", \
-          "9.46494, 12.4821, 14.9337, 18.3605, 23.1685, 29.9296, 39.4577, 52.9047, 98.7407, 190.345", \
-          "11.9031, 14.9285, 17.3718, 20.7958, 25.6072, 32.3759, 41.913, 55.37, 101.222, 192.836", \
-          "16.0374, 20.1374, 23.0048, 26.5578, 31.3554, 38.1165, 47.652, 61.1124, 106.979, 198.607", \
-          "21.6836, 27.383, 31.3635, 36.2854, 42.3297, 49.7359, 59.2688, 72.7085, 118.55, 210.174", \
-          "25.1954, 31.8973, 36.6012, 42.4276, 49.573, 58.2805, 68.8842, 82.3788, 128.184, 219.782", \
-          "29.3023, 37.1268, 42.663, 49.5513, 58.0136, 68.3221, 80.812, 95.9477, 141.863, 233.406", \
-          "34.1425, 43.226, 49.698, 57.7922, 67.791, 80.0063, 94.8035, 112.655, 161.262, 252.733", \
-          "39.8957, 50.403, 57.9173, 67.3672, 79.1085, 93.532, 111.068, 132.228, 188.31, 280.154", \
-          "48.1095, 60.5286, 69.433, 80.6712, 94.7157, 112.092, 133.371, 159.173, 227.475, 327.055" \
+          "8.08847, 11.1073, 16.9564, 21.7444, 28.4857, 37.9971, 51.4295, 70.4117, 97.2457, 188.839", \
+          "9.74224, 12.766, 18.6389, 23.4397, 30.1933, 39.7156, 53.1562, 72.1447, 98.9839, 190.583", \
+          "10.4629, 13.4781, 19.3549, 24.159, 30.9168, 40.4422, 53.8855, 72.8765, 99.7175, 191.319", \
+          "12.6985, 16.1677, 22.0708, 26.8835, 33.6496, 43.1817, 56.6341, 75.6317, 102.478, 194.086", \
+          "16.7248, 21.3196, 28.6963, 33.8431, 40.6229, 50.1653, 63.6243, 82.6294, 109.483, 201.102", \
+          "22.1481, 28.3117, 38.2042, 45.0631, 53.5665, 64.118, 77.6749, 96.6877, 123.541, 215.16", \
+          "25.51, 32.6581, 44.1411, 52.1017, 61.9581, 74.1255, 89.1627, 108.357, 135.219, 226.827", \
+          "29.4337, 37.6752, 50.9889, 60.2503, 71.7126, 85.8215, 103.181, 124.569, 151.743, 243.354", \
+          "34.084, 43.5028, 58.9242, 69.6596, 82.9824, 99.4091, 119.546, 144.258, 174.632, 266.76", \
+          "39.6046, 50.3923, 68.0851, 80.5464, 96.0099, 115.092, 138.552, 167.222, 202.337, 299.86", \
+          "47.4837, 60.11, 80.8286, 95.4742, 113.842, 136.587, 164.518, 198.815, 240.614, 354.287" \
           );
         }
         cell_fall (delay_template_11x10) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 11.52, 23.04");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
+          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "6.3274, 8.66024, 10.5219, 13.1131, 16.7365, 21.8355, 29.0238, 39.1712, 73.773, 142.935", \
-          "7.3165, 9.68566, 11.5753, 14.1923, 17.8392, 22.9581, 30.1618, 40.3211, 74.9383, 144.109", \
-          "7.57878, 9.96179, 11.8533, 14.473, 18.1295, 23.2521, 30.4589, 40.6212, 75.2437, 144.416", \
-          "9.00307, 11.6818, 13.636, 16.2881, 19.9725, 25.125, 32.3571, 42.5389, 77.1869, 146.374", \
-          "11.5809, 14.9329, 17.3086, 20.3539, 24.3065, 29.5249, 36.804, 47.0242, 81.7276, 150.947", \
-          "15.0476, 19.7204, 22.8782, 26.7671, 31.6087, 37.7353, 45.6306, 56.0256, 90.8291, 160.107", \
-          "17.0484, 22.6792, 26.4389, 31.0032, 36.5728, 43.4623, 52.144, 63.3061, 98.3756, 167.701", \
-          "19.2101, 25.9961, 30.5118, 35.9474, 42.5006, 50.4484, 60.234, 72.5283, 109.041, 178.444", \
-          "21.5625, 29.6849, 35.0993, 41.6085, 49.4119, 58.7714, 70.0822, 83.9624, 123.675, 193.636", \
-          "24.1353, 33.7729, 40.229, 48.0115, 57.3378, 68.4786, 81.8018, 97.8616, 142.151, 215.092", \
-          "27.3234, 39.051, 46.9415, 56.4865, 67.9507, 81.6551, 97.9879, 117.471, 169.372, 250.162" \
+          "6.55716, 8.89101, 13.331, 16.9547, 22.0499, 29.2348, 39.3812, 53.7174, 73.9813, 143.142", \
+          "7.64649, 10.0715, 14.5796, 18.2255, 23.3417, 30.5436, 40.7009, 55.0448, 75.3146, 144.483", \
+          "8.03592, 10.5652, 15.095, 18.7553, 23.879, 31.0862, 41.2489, 55.5969, 75.8695, 145.041", \
+          "9.33118, 12.1926, 17.0503, 20.7462, 25.9016, 33.1329, 43.3144, 57.6766, 77.9595, 147.144", \
+          "11.871, 15.4591, 21.2663, 25.4782, 30.991, 38.3328, 48.5633, 62.9618, 83.2723, 152.491", \
+          "15.2097, 20.1285, 27.6508, 32.8513, 39.4175, 47.8584, 58.8726, 73.5156, 93.8917, 163.187", \
+          "17.1394, 22.9683, 31.7944, 37.7443, 45.145, 54.4575, 66.4016, 81.9738, 102.664, 172.043", \
+          "19.2079, 26.1557, 36.5668, 43.5356, 52.023, 62.5356, 75.7313, 92.6293, 114.647, 184.551", \
+          "21.4484, 29.6855, 41.989, 50.1984, 60.1494, 72.2253, 87.1359, 105.822, 129.725, 202.189", \
+          "23.8728, 33.5814, 48.1368, 57.7896, 69.4985, 83.6608, 100.808, 121.935, 148.384, 226.209", \
+          "26.9045, 38.6131, 56.2307, 67.9743, 82.1256, 99.2339, 119.905, 144.871, 175.458, 262.197" \
           );
         }
         rise_transition (delay_template_11x10) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 11.52, 23.04");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
+          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "10.5999, 16.6965, 21.7715, 28.9356, 39.0697, 53.4075, 73.6878, 102.37, 200.295, 396.12", \
-          "11.0397, 16.8274, 21.7593, 28.9, 39.0542, 53.4058, 73.6864, 102.368, 200.295, 396.12", \
-          "11.2396, 16.9525, 21.8561, 28.8942, 39.0537, 53.4018, 73.6868, 102.37, 200.295, 396.121", \
-          "12.918, 18.2291, 22.8787, 29.6107, 39.3702, 53.4431, 73.6795, 102.37, 200.295, 396.121", \
-          "17.4511, 22.4398, 26.6692, 32.8888, 41.9995, 55.3135, 74.6609, 102.641, 200.295, 396.12", \
-          "23.7295, 30.6284, 35.5696, 41.5995, 50.0376, 62.332, 80.3804, 106.809, 201.052, 396.121", \
-          "28.0162, 35.9832, 41.6112, 48.699, 57.4615, 69.4021, 86.7546, 112.2, 203.818, 396.138", \
-          "33.2806, 42.5637, 49.0578, 57.1579, 67.2844, 79.8989, 96.8123, 121.301, 209.825, 397.858", \
-          "39.747, 50.5627, 58.1291, 67.5106, 79.1413, 93.5885, 111.603, 135.563, 220.842, 403.606", \
-          "47.7133, 60.3459, 69.1616, 80.0969, 93.6008, 110.227, 130.796, 156.42, 239.25, 415.853", \
-          "59.5965, 74.6802, 85.2314, 98.3399, 114.503, 134.338, 158.65, 188.565, 273.923, 443.221" \
+          "10.6329, 16.675, 28.9291, 39.0697, 53.4028, 73.6859, 102.371, 142.933, 200.295, 396.121", \
+          "11.47, 17.1802, 29.0083, 39.0354, 53.3978, 73.6844, 102.369, 142.933, 200.294, 396.12", \
+          "11.9542, 17.5301, 29.2079, 39.139, 53.3869, 73.6833, 102.369, 142.933, 200.294, 396.12", \
+          "13.9911, 19.2363, 30.4263, 40.0364, 53.8807, 73.8006, 102.363, 142.931, 200.295, 396.12", \
+          "18.4031, 24.5421, 34.9829, 43.9893, 57.1064, 76.1491, 103.685, 143.351, 200.289, 396.12", \
+          "24.6904, 32.3787, 45.1065, 54.1959, 66.5784, 84.494, 110.551, 148.439, 203.313, 396.147", \
+          "28.8692, 37.6591, 51.9539, 62.1805, 75.2255, 92.7713, 118.058, 154.842, 208.333, 397.669", \
+          "33.9989, 44.0578, 60.3009, 71.7748, 86.3492, 104.955, 129.809, 165.537, 217.478, 402.559", \
+          "40.1537, 51.8391, 70.4087, 83.4285, 99.814, 120.539, 146.985, 182.193, 232.681, 412.813", \
+          "47.7918, 61.21, 82.6383, 97.5179, 116.132, 139.46, 168.889, 206.405, 256.268, 431.325", \
+          "59.1746, 74.9303, 100.256, 117.807, 139.57, 166.709, 200.576, 243.149, 297.21, 468.638" \
           );
         }
         fall_transition (delay_template_11x10) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 11.52, 23.04");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
+          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "6.82285, 11.3124, 15.0158, 20.2289, 27.6166, 38.0704, 52.8476, 73.7547, 145.141, 287.923", \
-          "7.065, 11.4064, 15.0624, 20.2348, 27.6217, 38.0781, 52.8538, 73.7589, 145.142, 287.924", \
-          "7.18414, 11.5156, 15.1438, 20.2867, 27.6339, 38.0715, 52.8563, 73.7588, 145.144, 287.924", \
-          "8.19436, 12.2804, 15.7702, 20.8022, 27.9867, 38.27, 52.9079, 73.7724, 145.147, 287.926", \
-          "10.7619, 15.1024, 18.3416, 23.0114, 29.8203, 39.7143, 53.944, 74.3605, 145.164, 287.931", \
-          "15.6242, 20.5087, 24.1643, 29.0375, 35.6408, 44.7429, 58.1392, 77.6534, 146.576, 287.985", \
-          "19.4537, 24.7741, 28.6792, 33.8502, 40.7093, 50.0053, 62.8098, 81.639, 148.982, 288.741", \
-          "24.5808, 30.4454, 34.7282, 40.2825, 47.5642, 57.2486, 70.322, 88.3929, 153.647, 291.039", \
-          "31.2801, 37.8982, 42.6488, 48.7691, 56.6624, 66.9743, 80.6403, 99.0832, 161.944, 296.064", \
-          "39.6604, 47.4267, 52.8916, 59.7868, 68.5495, 79.7867, 94.4014, 113.73, 175.77, 305.68", \
-          "51.9646, 61.6753, 68.3565, 76.6161, 86.8643, 99.7012, 115.996, 137.025, 201.69, 326.454" \
+          "6.87106, 11.3247, 20.243, 27.6248, 38.0686, 52.8512, 73.7557, 103.324, 145.143, 287.923", \
+          "7.26349, 11.6079, 20.3685, 27.6747, 38.084, 52.861, 73.7637, 103.327, 145.145, 287.924", \
+          "7.53288, 11.8074, 20.5136, 27.7866, 38.1354, 52.8658, 73.7671, 103.331, 145.147, 287.925", \
+          "8.69786, 12.8143, 21.2727, 28.4049, 38.6007, 53.1487, 73.8647, 103.342, 145.154, 287.927", \
+          "11.2223, 15.8512, 24.2375, 30.9637, 40.7731, 54.885, 75.134, 104.11, 145.448, 287.937", \
+          "15.9962, 21.2618, 30.5033, 37.6041, 47.2581, 60.5703, 79.9349, 107.953, 148.261, 288.622", \
+          "19.6005, 25.3985, 35.2935, 42.7365, 52.7459, 66.3524, 85.1491, 112.425, 151.938, 290.516", \
+          "24.393, 30.835, 41.5709, 49.5354, 60.0683, 74.1917, 93.3885, 119.922, 158.384, 294.544", \
+          "30.7208, 37.8575, 49.7887, 58.4115, 69.6904, 84.5887, 104.549, 131.642, 169.114, 302.143", \
+          "38.7396, 46.8988, 60.3017, 69.9055, 82.1917, 98.1919, 119.277, 147.483, 185.751, 315.332", \
+          "50.5417, 60.5315, 76.2867, 87.3728, 101.431, 119.247, 142.253, 172.452, 212.671, 341.881" \
           );
         }
       }
@@ -315,63 +366,63 @@ library (zupathcheck_asap7_R_tt) {
         timing_type : combinational;
         when : "A";
         cell_rise (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "8.56682, 10.224, 13.2193, 19.0409, 30.6524, 53.8998, 100.416", \
-          "9.91433, 11.5776, 14.6048, 20.4505, 32.0733, 55.322, 101.836", \
-          "10.2606, 11.9344, 14.9681, 20.8158, 32.4412, 55.691, 102.206", \
-          "12.0384, 13.8015, 16.8992, 22.781, 34.4206, 57.6738, 104.189", \
-          "14.9729, 16.7209, 19.8755, 25.9062, 37.5983, 60.8586, 107.373", \
-          "18.9376, 20.7364, 23.8897, 29.8669, 41.6561, 65.0375, 111.549", \
-          "23.9453, 25.9345, 29.1699, 35.1364, 46.875, 70.2605, 116.931", \
-          "29.7442, 32.1406, 35.7072, 41.7706, 53.5403, 76.9453, 123.582", \
-          "33.2272, 35.9589, 39.912, 46.1747, 58.0177, 81.5508, 128.271" \
+          "8.91621, 10.5745, 13.5775, 19.4016, 31.0181, 54.2646, 100.78", \
+          "10.3826, 12.0753, 15.1185, 20.9721, 32.5992, 55.8508, 102.367", \
+          "10.8775, 12.6101, 15.6715, 21.5329, 33.1629, 56.4167, 102.933", \
+          "12.4117, 14.1558, 17.3141, 23.2409, 34.8855, 58.1411, 104.659", \
+          "15.2749, 17.0302, 20.1721, 26.1585, 37.9406, 61.205, 107.721", \
+          "19.0919, 20.9068, 24.059, 30.0291, 41.7812, 65.1947, 111.736", \
+          "23.8848, 25.8865, 29.133, 35.1025, 46.8356, 70.1948, 116.852", \
+          "29.4534, 31.8508, 35.4173, 41.4851, 53.2642, 76.681, 123.312", \
+          "32.8138, 35.5301, 39.4676, 45.7283, 57.5772, 81.13, 127.88" \
           );
         }
         cell_fall (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "10.1102, 12.1905, 16.3494, 24.8054, 41.9387, 76.4091, 145.492", \
-          "11.5401, 13.6657, 17.8674, 26.3484, 43.4826, 77.9453, 147.021", \
-          "11.9181, 14.0564, 18.2717, 26.7576, 43.8933, 78.3552, 147.428", \
-          "14.085, 16.2871, 20.5556, 29.0734, 46.2155, 80.668, 149.731", \
-          "17.8703, 20.1486, 24.4378, 33.0043, 50.1551, 84.5915, 153.633", \
-          "23.081, 25.4696, 29.911, 38.5452, 55.6346, 90.0538, 159.059", \
-          "30.4125, 32.9454, 37.4535, 46.1589, 63.4183, 97.7388, 166.69", \
-          "40.8381, 43.6822, 48.386, 57.1377, 74.4636, 108.988, 177.879", \
-          "48.9744, 52.0983, 57.0565, 65.9008, 83.2985, 117.919, 186.95" \
+          "10.5226, 12.6161, 16.7819, 25.2349, 42.3639, 76.8306, 145.911", \
+          "12.1239, 14.2735, 18.4956, 26.9806, 44.114, 78.5754, 147.649", \
+          "12.7315, 14.9004, 19.1371, 27.6329, 44.7685, 79.2278, 148.3", \
+          "14.6976, 16.8859, 21.1824, 29.7049, 46.8448, 81.2965, 150.36", \
+          "18.355, 20.6682, 25.0196, 33.5133, 50.6663, 85.1002, 154.142", \
+          "23.3827, 25.7932, 30.2418, 38.8925, 56.0304, 90.3788, 159.382", \
+          "30.4265, 32.9859, 37.5094, 46.2139, 63.4702, 97.8818, 166.737", \
+          "40.4568, 43.3231, 48.05, 56.8116, 74.1448, 108.669, 177.625", \
+          "48.2704, 51.4031, 56.3776, 65.2369, 82.6554, 117.296, 186.337" \
           );
         }
         rise_transition (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "5.26922, 8.36882, 14.5371, 27.0514, 52.2891, 102.958, 204.372", \
-          "5.34734, 8.38848, 14.5465, 27.0574, 52.2862, 102.959, 204.376", \
-          "5.38763, 8.39894, 14.5635, 27.0441, 52.2925, 102.963, 204.378", \
-          "5.69003, 8.62897, 14.7229, 27.1608, 52.3128, 102.962, 204.377", \
-          "5.95919, 8.89413, 15.0211, 27.4007, 52.5354, 103.086, 204.38", \
-          "6.72937, 9.45387, 15.2887, 27.5753, 52.7195, 103.283, 204.585", \
-          "8.31761, 10.737, 16.1819, 28.0529, 52.8925, 103.457, 204.772", \
-          "10.7971, 13.204, 18.1789, 29.4117, 53.6626, 103.809, 205.073", \
-          "12.774, 15.3884, 20.1584, 30.9204, 54.7159, 104.494, 205.503" \
+          "5.31877, 8.34834, 14.5431, 27.0382, 52.2916, 102.961, 204.375", \
+          "5.4379, 8.43365, 14.5833, 27.0716, 52.2889, 102.96, 204.377", \
+          "5.48176, 8.52372, 14.6503, 27.0983, 52.2988, 102.962, 204.378", \
+          "5.61488, 8.69512, 14.802, 27.2411, 52.4064, 102.974, 204.379", \
+          "6.0024, 8.93886, 14.9846, 27.4449, 52.5854, 103.162, 204.442", \
+          "6.83378, 9.55337, 15.3517, 27.5873, 52.735, 103.316, 204.64", \
+          "8.35521, 10.8118, 16.2597, 28.1009, 52.9039, 103.442, 204.799", \
+          "10.7546, 13.1975, 18.1477, 29.4269, 53.6998, 103.855, 205.079", \
+          "12.6222, 15.2503, 20.0374, 30.8499, 54.7178, 104.554, 205.566" \
           );
         }
         fall_transition (delay_template_9x7) {
-          index_1 ("5, 10, 11.3668, 20, 40, 80, 160, 320, 480");
+          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "8.20355, 12.6305, 21.4698, 39.2391, 74.9242, 146.33, 289.137", \
-          "8.30073, 12.6798, 21.4701, 39.2416, 74.9259, 146.334, 289.14", \
-          "8.29532, 12.6729, 21.4759, 39.2407, 74.9258, 146.334, 289.139", \
-          "8.31804, 12.6746, 21.5063, 39.2691, 74.9276, 146.334, 289.14", \
-          "8.2752, 12.6323, 21.371, 39.079, 74.8081, 146.336, 289.14", \
-          "8.7895, 12.904, 21.4019, 39.0281, 74.6267, 146.079, 289.081", \
-          "9.82774, 13.7901, 22.0268, 39.2058, 74.5855, 145.965, 288.805", \
-          "11.7241, 15.5958, 23.4214, 40.1132, 74.9779, 145.981, 288.778", \
-          "13.3683, 17.2264, 24.83, 41.1426, 75.64, 146.388, 288.923" \
+          "8.21196, 12.6286, 21.467, 39.2424, 74.9265, 146.332, 289.137", \
+          "8.35485, 12.7074, 21.4898, 39.2464, 74.9269, 146.335, 289.141", \
+          "8.31919, 12.6996, 21.5101, 39.2523, 74.9263, 146.334, 289.141", \
+          "8.29378, 12.6069, 21.3929, 39.1876, 74.9398, 146.334, 289.141", \
+          "8.33361, 12.6038, 21.3353, 39.0427, 74.7149, 146.235, 289.141", \
+          "8.91786, 13.0197, 21.4901, 38.9674, 74.6022, 146.027, 288.944", \
+          "9.98758, 13.9159, 22.1387, 39.2881, 74.5732, 145.946, 288.779", \
+          "11.8106, 15.7093, 23.515, 40.2046, 75.0664, 146.066, 288.782", \
+          "13.3996, 17.313, 24.9173, 41.2134, 75.7227, 146.498, 288.938" \
           );
         }
       }
