@@ -16,16 +16,33 @@ source $::env(CONSTRAINTS)
 # Keep only the when arc of each stage's tied state. OpenSTA marks the arcs of the other
 # states disabled by constant, yet still takes the output's slew from them. It names an
 # arc by its condition in its own grouping, so conditions are compared as sets of literals.
+# A pin with default arcs alone (the shipped OAI21xp5 A1 and A2) keeps them.
 proc literals {condition} {
     return [lsort [split [string map {" " "" "(" "" ")" ""} $condition] "*"]]
 }
 
+proc condition {edge} {
+    if {[regexp {combinational (.+)$} [get_property $edge full_name] -> found]} {
+        return $found
+    }
+    return ""
+}
+
 foreach state $tied_states {
     lassign $state from to when
+    set edges [get_timing_edges -from $from -to $to]
+    set conditional 0
+    foreach edge $edges {
+        if {[condition $edge] ne ""} {
+            incr conditional
+        }
+    }
+    if {$conditional == 0} {
+        continue
+    }
     set kept 0
-    foreach edge [get_timing_edges -from $from -to $to] {
-        if {[regexp {combinational (.*)$} [get_property $edge full_name] -> condition]
-                && [literals $condition] eq [literals $when]} {
+    foreach edge $edges {
+        if {[condition $edge] ne "" && [literals [condition $edge]] eq [literals $when]} {
             incr kept
         } else {
             set_disable_timing $edge

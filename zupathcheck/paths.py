@@ -299,8 +299,7 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND):
         plan, library, files, facts = task
         shipped = library == "shipped"
         return sta_run(sta_folder(build, corner, plan.case.name, library), files, verilog_text(plan, cells),
-                       f"path_{plan.case.name}",
-                       constraints_text(plan, cells, facts.time_scale, facts.cap_scale, tied_states=not shipped),
+                       f"path_{plan.case.name}", constraints_text(plan, cells, facts.time_scale, facts.cap_scale),
                        files if shipped else (), shipped)
 
     timed = {}
