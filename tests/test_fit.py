@@ -142,6 +142,13 @@ def test_held_line_recovers_its_dip():
         assert float(fitted.value(slew, load)) == pytest.approx(float(expected.value(slew, load)), abs=0.02)
 
 
+def test_dip_may_not_fade_out_far_below_the_first_load():
+    table = surface(4.0, 3.5, TERM, dip=30.0, dip_load=0.05)
+    fitted = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", True)
+    print(f"dip {fitted.dip:.4f} at {fitted.dip_load:.4f} fF")
+    assert fitted.dip_load >= LOADS[0] * fit.DIP_LOAD_LEAST * (1 - 1e-9)
+
+
 def test_slew_surface_has_no_dip():
     fitted = fit.fit_surface(SLEWS, LOADS, surface(4.0, 3.5, TERM, dip=1.2, dip_load=0.8), REFERENCE, "slew", False)
     assert fitted.dip == 0.0
@@ -234,6 +241,7 @@ def test_term_slope_at_the_reference_falls_at_small_loads():
         ratio = TERM.bend * REFERENCE / (load + TERM.bend_load)
         expected = TERM.slope * (1 + ratio) ** -TERM.power * (1 - TERM.power * ratio / (1 + ratio))
         assert slope(load) == pytest.approx(expected / (1 + TERM.fade * load), rel=1e-4)
+        assert float(TERM.slope_at(REFERENCE, load)) == pytest.approx(slope(load), rel=1e-4)
     print(f"slope at the reference: {slope(0.5):.4f} at 0.5 fF, {slope(16.0):.4f} at 16 fF")
     assert slope(0.5) < slope(16.0)
 

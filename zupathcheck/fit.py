@@ -27,6 +27,8 @@ MAX_EVALUATIONS = 20000
 # (XNOR2xp5 B to Y with A high, fall slew) the solver's default of 1e-8 crept along that ridge past
 # 20000 evaluations. The term bent on s itself converges there at either tolerance, to the same fit.
 COST_TOLERANCE = 1e-6
+# Least dip load, as a share of the row's first load
+DIP_LOAD_LEAST = 1 / 3
 # Candidate fitting windows by their largest slew in ps, None for the whole table
 WINDOWS = (40.0, 80.0, None)
 EDGES = ("rise", "fall")
@@ -93,6 +95,12 @@ class Term:
         load = np.asarray(load, float)
         return self.slope * (self.shape(slew, load) - self.shape(reference, load))
 
+    def slope_at(self, slew, load):
+        """The term's rise per unit of input slew at one slew and load."""
+        ratio = self.bend * slew / (load + self.bend_load)
+        return (self.slope * (1 + ratio) ** -self.power * (1 - self.power * ratio / (1 + ratio))
+                / (1 + self.fade * load))
+
 
 @dataclass(frozen=True)
 class Surface:
@@ -153,7 +161,8 @@ def fit_row(loads, values, label):
     params.add("intercept", value=intercept)
     params.add("resistance", value=slope)
     params.add("dip", value=max(intercept + slope * loads[0] - values[0], 0.01 * abs(values[0])), min=0)
-    params.add("dip_load", value=float(loads[0]), min=1e-3 * float(loads[0]), max=float(loads[-1]))
+    # The row holds no load below its first, so the dip may not fade out far below it
+    params.add("dip_load", value=float(loads[0]), min=DIP_LOAD_LEAST * float(loads[0]), max=float(loads[-1]))
 
     def residual(p, power):
         model = p["intercept"].value + p["resistance"].value * loads - p["dip"].value * np.exp(

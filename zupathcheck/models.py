@@ -49,8 +49,11 @@ def arc_of(logic_, timing):
                        f"when {timing.get('when')!r} in the cell's logic")
 
 
-def linear_arcs(record, models, scales):
-    """Linear figures of each modelled arc of one cell, in library units."""
+def linear_arcs(record, models, scales, standard_load_ff):
+    """Linear figures of each modelled arc of one cell, in library units.
+
+    The slope is the delay's rise per unit of input slew at the reference slew and one standard load.
+    """
     time_ps, kohm = scales
     found = {}
     for model in models:
@@ -60,18 +63,19 @@ def linear_arcs(record, models, scales):
                                                "timing_sense": model.sense, "when": model.when})
         arc[f"intrinsic_{model.edge}"] = model.intrinsic_ps / time_ps
         arc[f"resistance_{model.edge}"] = model.resistance_kohm / kohm
-        arc[f"slope_{model.edge}"] = model.slope
+        arc[f"slope_{model.edge}"] = float(model.delay_surface.term.slope_at(model.reference_slew_ps,
+                                                                             standard_load_ff))
     return list(found.values())
 
 
-def write_linear(build, corner, flavour, facts, records, models):
+def write_linear(build, corner, flavour, facts, records, models, standard_load_ff):
     time_ps = facts.time_scale / flow.PICO
     # Library resistance unit in kilohm, since ps over fF is a kilohm
     kohm = facts.resistance_scale / 1e3
     cells = {}
     texts = []
     for record in records:
-        arcs = linear_arcs(record, models, (time_ps, kohm))
+        arcs = linear_arcs(record, models, (time_ps, kohm), standard_load_ff)
         if arcs:
             cells[record["name"]] = arcs
             texts.append(liberty.linear_cell_text(record, arcs))
@@ -128,5 +132,5 @@ def run(build, corner, cells):
     flow.write_rows(rows, playback_path(build, corner, flavour), playback.COLUMNS)
     flow.write_rows([{name: row[name] for name in LEFT_OUT_COLUMNS} for row in left_out.values()],
                     left_out_path(build, corner, flavour), LEFT_OUT_COLUMNS)
-    write_linear(build, corner, flavour, ctx.facts, records, kept)
+    write_linear(build, corner, flavour, ctx.facts, records, kept, ref["standard_load_ff"])
     return rows, left_out, largest * time_ps
