@@ -27,7 +27,8 @@ SECOND = ("fo4_inverters", "fo4_slow_edge", "waveform_inverting", "waveform_buff
 # Single-class cases at the conditions the effort model does not model, which measure each class bound
 CALIBRATION = {"inverting": ("fo4_inverters", "fo4_edge_80", "fo4_edge_160", "fo4_slow_edge", "waveform_inverting"),
                "buffering": ("buffer_chain", "maj_chain"),
-               "parity": ("xnor_chain", "xnor_slow_edge", "xnor_follow", "xnor_follow_slow")}
+               "parity": ("xnor_chain", "xnor_slow_edge", "xnor_follow", "xnor_follow_slow", "xnor_fanout_two",
+                          "xnor_fanout_four")}
 # The path whose ngspice delay is compared with the sum of its stages run alone
 SUM_CASE = "waveform_inverting"
 SUM_PCT = 3.0
