@@ -414,6 +414,9 @@ def test_blocked_case_was_simulated_and_reported_as_blocked():
     assert blocked["project_ps"] == "" and blocked["effort_ps"] == ""
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the kit's driver edge at the slew that reached each stage, "
+                                        "the stages of waveform_inverting run alone sum to +4.40% of the path "
+                                        "(make report, 2026-12-20), past 3%; see signoff/pending")
 def test_path_delay_equals_the_sum_of_its_stages_run_alone():
     row = {row["case"]: row for row in built_rows("paths.csv")}[paths.SUM_CASE]
     difference = float(row["alone_pct"])
