@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan followed. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose covering test belongs to a part that is not built yet is marked open, with the part that will cover it.
+The plan was reviewed before any design work, and two more reviews of the plan followed. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose covering test belongs to a part that is not built yet is marked open, with the part that will cover it.
 
 First review
 ------------
@@ -27,7 +27,7 @@ First review
      - high
      - Four INVx1_R at fanout four with a 320 ps input edge: 130.5 ps against a slew-blind 78.4 ps (-40%).
      - A fitted input-slew term and an output-slew line that carries slews from stage to stage.
-     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 450.7 ps, the largest a path stage reaches, and every INVx1 and OAI21xp5 delay lands within 5% or 2 ps (``make models``, 2026-12-20). Covered for paths by ``make report`` (2026-12-20): 27 unblocked cases with input slews from 5 to 320 ps and wires up to each driver's largest load index, all within their effort bound. The worst effort error is +6.24% on ``fo4_edge_80`` against the committed 15%.
+     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 504.5 ps, the largest a path stage reaches with the kit's driver edge, and every delay lands within 5% or 2 ps, at most 0.44 of it (``make models``, 2026-12-20). Covered for paths by ``make report`` (2026-12-20): 40 unblocked cases with input slews from 5 to 320 ps and wires up to each driver's largest load index, all within their effort bound. The worst effort error is +7.11% on ``xnor_fanout_two`` against the committed 10% for parity paths.
    * - 3
      - FAx1's CON would carry a pin capacitance that OpenSTA adds on top of its own tables.
      - high
@@ -39,7 +39,7 @@ First review
      - high
      - INVx1_R driving four INVx1_R: a 4 x 0.326 fF load is 14% to 15% slow against ngspice.
      - Charge integrated up to the input's delay threshold; the whole-swing value and its ratio are reported per pin.
-     - ``build/report/fanout.csv`` and ``tests/test_build.py``: INVx1 driving four real INVx1 against four times the written 0.2482 fF gives -0.14% (rise) and -0.02% (fall) in the build of 2026-12-19. Every pin above a whole-swing ratio of 1.35 (three OAI21xp5 pin edges) is backed the same way within 0.5%. The path case ``fo4_inverters`` (six INVx1 at fanout four) gives -9.63% on the project's Liberty against ngspice (``make report``, 2026-12-20). Its first stage is exact, and the later stages are 12% to 13% fast, because the rising outputs into real inverters have a slew of 15.6 ps against 9.8 ps in the capacitor-loaded table.
+     - ``build/report/fanout.csv`` and ``tests/test_build.py``: INVx1 driving four real INVx1 against four times the written 0.2478 fF gives -0.30% (rise) and -0.16% (fall) with the kit's driver edge (build of 2026-12-20). Every pin edge above a whole-swing ratio of 1.35 (nine of them on OAI21xp5, AOI22xp5 and MAJx2) is backed the same way within 1.03%. The path case ``fo4_inverters`` (six INVx1 at fanout four) gives -1.65% on the project's Liberty against ngspice, and the eight-stage chains of the path runner review's finding 10 give -2.08% to -2.91% (``make report``, 2026-12-20). With ramp tables ``fo4_inverters`` gave -9.63%.
    * - 5
      - The CI characterisation budget does not fit on two cores.
      - high
@@ -169,7 +169,7 @@ A fresh reviewer was given the requirements, the plan and the runner's departure
      - high
      - Eight INVx1 at fanout four with no wire from a 5 ps edge: the output slew into four real INVx1 is 6% to 23% slower than into their written capacitance, and exact tables carried stage to stage give -10.34% against ngspice.
      - The effort model carries its slew at the whole-swing charge of the load pins. Each class bound is the worst relative played-back delay error plus the worst path error on calibration cases of that class, which include six INVx1 at fanout four with no wire from 10 ps and from 320 ps. OpenSTA cannot be changed this way, because a Liberty pin has one capacitance.
-     - ``make report`` (2026-12-20): ``fo4_inverters`` effort error -3.45% (-13.37% before). Open for OpenSTA: the eight-stage chain gives -11.0% on the project's Liberty in a run of the runner, past the 10% gate, and is not committed. The README states it.
+     - ``make report`` (2026-12-20, ramp tables): ``fo4_inverters`` effort error -3.45% (-13.37% before). With the kit's driver edge the whole-swing charge overcorrected (fanout-of-four chains 6% to 16% slow), so the effort model now carries its slews at the written capacitance, as OpenSTA does, and ``fo4_inverters`` gives -2.35%. For OpenSTA the kit's edge closed it: see finding 10.
    * - 2
      - The percent part of the bound dropped the 2 ps floor of the playback bound.
      - medium
@@ -180,8 +180,8 @@ A fresh reviewer was given the requirements, the plan and the runner's departure
      - OpenSTA propagates a slew from ``when`` arcs that a constant side input disables.
      - medium
      - OAI21xp5 B falling at 11.5 fF from 20 ps: 111.1 ps at A1 = A2 = 1, 146.4 ps at A1 = 1 and A2 = 0. OpenSTA carries 146.4 ps in both states, and the next INVx1 takes 29.09 ps instead of 25.63 ps.
-     - Not worked round. The report measures OpenSTA on the project's Liberty as it stands, and a copy of each cell per tied state would time another library.
-     - ``tests/test_paths.py``, a listed miss: OpenSTA gives 15.05 ps at OAI21xp5 B with A1 = 0 and A2 = 1, where the active arc's table gives 13.76 ps.
+     - First not worked round. With the kit's driver edge ``xnor_chain`` read +12.01% on the project's Liberty through it, past the 10% gate, so the path script now puts ``set_disable_timing`` on every arc of a stage's entered pin whose ``when`` is not the tied state's, on every library (review of the changes for the kit's driver edge, findings 1 and 4). The Liberty is unchanged.
+     - ``tests/test_paths.py`` times OAI21xp5 B with A1 = 0 and A2 = 1 both ways: 14.51 ps, the tied state's arc, with the disables, and 15.77 ps, the A1 * !A2 arc, without them. ``xnor_chain`` gives +1.54% (``make report``, 2026-12-20). A tied state that matches no arc stops the run.
    * - 4
      - The transient window of 400 ps a stage is too short for FAx1.
      - medium
@@ -193,7 +193,7 @@ A fresh reviewer was given the requirements, the plan and the runner's departure
      - medium
      - Stage 1 is 41% of ``waveform_inverting`` and equal by construction, and a deck fault of up to 37 ps on 702 ps would pass.
      - The sum is kept, because the specification names it. A deck written by the test's own code for ``waveform_inverting`` must give every stage arrival within 0.2% of the runner.
-     - ``tests/test_path_deck.py``: all five arrivals equal to 0.001 ps.
+     - ``tests/test_path_deck.py``: all five arrivals equal to 0.001 ps, with the kit's edge read from the shipped file. With the kit's driver edge for the stages run alone the sum reads +4.40% against 3% (``make report``, 2026-12-20), so the sum test is a listed miss and the figure stands in ``signoff/pending``.
 
 The second reviewer ran 432 ngspice transients on the revised design, which carries effort slews at the whole-swing charge and measures class bounds on calibration cases.
 
@@ -212,7 +212,7 @@ The second reviewer ran 432 ngspice transients on the revised design, which carr
      - medium
      - Four INVx1 at fanout four from 160 ps with exact tables: +0.76% at the written capacitance, +4.70% at the whole swing. After a slow input the edge is not a ramp, and no single slew definition suits fast and slow edges.
      - Kept, because the worst case falls from -13.37% to +6.24%. Fanout-of-four cases from 80 and 160 ps joined the calibration set, so the bound counts the slow side.
-     - ``make report`` (2026-12-20): ``fo4_edge_80`` +6.24%, ``fo4_edge_160`` +5.27%, ``fo4_slow_edge`` +3.25%, ``fo4_inverters`` -3.45%.
+     - ``make report`` (2026-12-20, ramp tables): ``fo4_edge_80`` +6.24%, ``fo4_edge_160`` +5.27%, ``fo4_slow_edge`` +3.25%, ``fo4_inverters`` -3.45%. Replaced with the kit's driver edge by the written capacitance (finding 1): +4.03%, +3.04%, +2.33% and -2.35%.
    * - 7
      - A bound measured on calibration cases passes them by construction, and a change that worsens every path raises its own bound.
      - medium
@@ -235,14 +235,14 @@ The second reviewer ran 432 ngspice transients on the revised design, which carr
      - Leaving out the eight-stage fanout-of-four chain hides a missed gate.
      - high
      - Exact tables give -10.23% on eight INVx1 at fanout four from 5 ps, and the runner gives -11.0% on the project's Liberty. INVx1 has no ``when`` arcs, so the written capacitance causes it.
-     - Open. A Liberty pin has one capacitance for the delay and the slew lookup, and the plan sets it to charge up to the delay threshold (finding 4). A committed case past the gate would fail CI, so the chain is named in the README and in the closing note of the issue instead.
-     - A run of the runner on the chain (2026-12-20), with and without 0.72 fF of wire (-10.7%).
+     - Every measurement is driven with the kit's pre-driver edge (``PreDriver20.5``), whose slow tail stands for the real edge that the short table slew leaves out. The written capacitance stays charge up to the delay threshold.
+     - Covered: ``fo4_eight_5_rise``, ``fo4_eight_5_fall``, ``fo4_eight_10_rise``, ``fo4_eight_10_fall`` and ``fo4_eight_5_wire`` are committed gated cases. ``make report`` (2026-12-20) gives -2.80%, -2.91%, -2.08%, -2.22% and -2.43% on the project's Liberty, against -11.01%, -11.15%, -10.41%, -10.55% and -10.68% on the ramp build.
    * - 11
      - The README did not say whether paths through the ``when``-arc slew of OpenSTA stay gated.
      - low
      - OAI21xp5 B at 80 ps into 11.5 fF: 147.9 ps with A1 = 1, A2 = 0 against 113.7 ps with A1 = A2 = 1.
-     - They stay gated, and the README says so.
-     - The listed miss in ``tests/test_paths.py``.
+     - They stay gated, and the README says so. Since the disables of finding 3 they are timed on the tied state's arcs.
+     - ``tests/test_paths.py`` (the slew of the tied state's arc, with and without the disables).
 
 Review of the slew axis
 -----------------------
@@ -276,7 +276,7 @@ Path stages of the six R cells reach 464.5 ps by the tables, past the kit's larg
      - medium
      - Bilinear values from 320 and 640 ps missed the 452.5 ps centres by up to 3.19% (INVx1 rise delay at 16.29 fF) against the 2.5% limit. The build with 640 ps added a 452.5 ps row to most arcs, and the wider fitting range put INVx1's fall delay error at 56.6 ps and 0.86 fF at 8.63% (8.09% before), so the inverting path bound measured 15.24%, past its committed 15%.
      - The top is 1.5 times the kit's largest index (480 ps at TT). No arc needed a refinement row between 320 and 480 ps, the midpoint 391.9 ps is played back as an unseen point, and the largest stage slew (472.2 ps) lies inside the axis.
-     - ``make models`` and ``make report`` (2026-12-20): every arc within its bound, path bounds 14.69% (inverting), 3.98% (buffering) and 9.62% (parity) within 15%, 4% and 10%.
+     - ``make models`` and ``make report`` (2026-12-20): every arc within its bound, path bounds 14.69% (inverting), 3.98% (buffering) and 9.62% (parity) within 15%, 4% and 10%. Open again with the kit's driver edge: path stages now reach 504.5 ps, past the 480 ps top, and every arc stays within its bound there (``signoff/pending``, ``plan:grid:slew_axis_top``).
    * - 4
      - The extra row costs characterisation time, and the band above the largest stage slew is paid for but not used.
      - medium
@@ -301,3 +301,119 @@ Path stages of the six R cells reach 464.5 ps by the tables, past the kit's larg
      - Below 320 ps the worst inverting slew against 5% or 2 ps is OAI21xp5 B to Y (A1 low, A2 high) rise at 56.6 ps and 4.84 fF.
      - The README gives the reason from the new playback: 43 of 3552 inverting slews past 5% or 2 ps, at most +5.82% (+2.91 ps) at that point.
      - ``make models`` (2026-12-20).
+
+Third review of the plan
+------------------------
+
+The third review took the plan's second change (the kit's driver waveform for every measurement, the extended slew and load axes, the FF and SS corners, DFFHQNx1 and the CI sample). Its probe before the change had measured the driver waveform itself: eight INVx1_R at fanout four with no wire read -11.1% from a 5 ps edge on ramp tables and -2.7% on pre-driver tables in OpenSTA. The driver waveform is built, and the runs that cover it are in the path runner review's finding 10 and in the review below. The axes, the corners and the flip-flop are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 24 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - The CI sample cannot pass once it holds a corner that its other cells lack.
+     - high
+     - signoff judges every listed cell at every corner of a configuration, so INVx1_R at FF and SS in ``signoff/sample.toml`` makes the other sample cells fail their ``present`` items.
+     - ``signoff/sample.toml`` stays at TT, and ``signoff/sample_corners.toml`` holds INVx1_R alone at FF and SS.
+     - Open with the FF and SS corners (``signoff/pending``).
+   * - 2
+     - Probes in which the flop does not capture stop the bisection with an error.
+     - high
+     - DFFHQNx1_R at TT, 0.72 fF on QN: D falling 28 ps after CLK leaves QN at 2 mV, and the ``meas`` of QN's crossing fails.
+     - A constraint probe is judged by QN's level at a fixed time after CLK.
+     - Open with DFFHQNx1 (``signoff/pending``).
+   * - 3
+     - Setup and hold could only come out at zero or above.
+     - high
+     - Hold of D rising (320 ps) against CLK (5 ps) is about -17 ps on the plain netlist (the kit gives -19.5 ps).
+     - Bisect a signed offset over a bracket widened by count until it splits.
+     - Open with DFFHQNx1 (``signoff/pending``).
+   * - 4
+     - OpenSTA ignores the CLK slew on a path that starts at a flop.
+     - high
+     - The shipped library read DFFHQNx1_R's CLK to QN at 42.93 ps with ``set_input_transition 320`` and 87.51 ps after ``set_propagated_clock``.
+     - The path script sets the clock's transition to the case's slew.
+     - Open with DFFHQNx1 (``signoff/pending``).
+
+Review of the changes for the kit's driver edge
+-----------------------------------------------
+
+With every measurement driven by the kit's pre-driver edge, the old model form and runner missed three gates: the inverting path bound measured 29% (INVx1 fall played back +13.28% at 28.3 ps and 0.86 fF, and ``fo4_edge_80`` +15.87% on the effort model), the buffering bound 4.30% against 4%, and ``xnor_chain`` +12.01% on the project's Liberty. The proposed fixes were a slew term bent on the input slew itself, a dip of the held delay line at small loads, effort slews at the written capacitance, OpenSTA disables on the arcs of other tied states, and charge integrals that start before their edge. A fresh reviewer was given the requirements, the plan and the proposal with a snapshot of the build, and made 27 ngspice runs and about 95 OpenSTA runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 24 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - The arc match of the disables fails on AOI22xp5.
+     - high
+     - OpenSTA names a three-term condition with its own grouping (``(A2*!B1)*!B2``), so a comparison of names without spaces found no arc, and 19 of 37 cases stopped.
+     - Conditions are compared as sets of literals, with spaces and parentheses taken out.
+     - ``make report`` (2026-12-20) runs all 41 cases. ``tests/test_paths.py`` refuses a tied state that matches no arc.
+   * - 2
+     - The linear library's slope no longer means the slope at the reference slew.
+     - medium
+     - INVx1 fall: k = 0.455, but the model's slope at the reference slew is 0.303 at one standard load and 0.272 at 0.72 fF.
+     - ``slope_rise`` and ``slope_fall`` are the delay's slope at the reference slew and one standard load.
+     - ``tests/test_fit.py`` (the slope at a slew and load against a difference of the term and a formula worked out by hand).
+   * - 3
+     - The parity bound did not cover legal parity-only paths.
+     - medium
+     - XNOR2xp5 entered at B with A low and no wire, from 5 ps: +7.11% at fanout two and +6.95% at fanout four on the effort model, past the 5.06% measured.
+     - Both chains joined the parity calibration cases.
+     - ``make report`` (2026-12-20): the parity bound measures 9.30% against the committed 10%.
+   * - 4
+     - The disables change what the OpenSTA gate measures, and the shipped run kept the merged slews.
+     - medium
+     - Without the disables ``xnor_chain`` reads +12.01%, and the shipped XNOR2xp5, AOI22xp5, MAJx2 and OAI21xp5 B also carry ``when`` arcs.
+     - The disables apply on every library, a pin with default arcs alone keeps them, and the README says what OpenSTA 3.1.0 gives without them.
+     - ``tests/test_paths.py`` (both ways on OAI21xp5 B) and ``make report`` (2026-12-20, shipped ``xnor_chain`` +49.44% against +63.11% before).
+   * - 5
+     - Two listed misses now pass, which fails a strict ``xfail``.
+     - low
+     - The slope second simulation gives 0.2575 against 0.2616 (-1.6%), and OpenSTA's OAI21xp5 B slew equals the tied state's arc.
+     - Both are ordinary tests now.
+     - ``tests/test_models.py`` and ``tests/test_paths.py``.
+   * - 6
+     - The dip is not determined below the first load.
+     - low
+     - On INVx1 fall's reference row a dip load of 0.2, 0.37 or 0.7 fF fits equally well, and at 0.25 fF those fits read 1.46, 4.71 and 5.55 ps against 4.85 ps in ngspice. A dip load of 0.1 fF took a 625 ps dip.
+     - The dip load may not fall below a third of the first load. Path loads stay at or above the first index.
+     - ``tests/test_fit.py`` (a table whose dip fades far below its first load is fitted with the dip load at its bound). The load axis down to one pin is open (``signoff/pending``).
+   * - 7
+     - tau, g and p no longer give the delay without the dip.
+     - low
+     - INVx1 fall at h = 4: tau (4 g + p) = 8.947 ps against 8.720 ps in ngspice (+2.6%), and 8.715 ps with the dip.
+     - The hand check includes the dip, and the README says that p leaves it out.
+     - ``tests/test_models.py`` (8.715 ps against 8.720 ps).
+   * - 8
+     - Some playback points lie past the slew axis.
+     - low
+     - Path stages reach 504.5 ps against the 480 ps top. INVx1 probes at 504.5 and 560 ps stay within -2.2% to +1.2% on delay.
+     - Not changed here. The README says so, and the plan's rule for the top stands in ``signoff/pending``.
+     - ``make models`` plays every arc back at 504.5 ps (2026-12-20).
+   * - 9
+     - The charge integral's lead is not the whole story, because the timestep moves the charge as much.
+     - low
+     - At the reference slew the lead changed nothing. A 1 ps step gives 0.53% less rise and 0.47% less fall charge than 0.1 ps.
+     - The README gives the slew-dependent case that the lead fixes (0.55% between slews 0.02 ps apart in the reference runs) and the step's share of the charge.
+     - None. The timestep comparison judges delays and slews only.
+   * - 10
+     - The carried effort slews are short of ngspice in fanout-of-four chains.
+     - low
+     - ``fo4_edge_80`` stage 4: 9.97 ps against 15.89 ps. With slews near ngspice's, stage 2 reads +19%.
+     - The README says that the carried slew is not a slew prediction.
+     - None.

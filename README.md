@@ -2,7 +2,7 @@
 
 zupathcheck characterises ASAP7 standard cells in ngspice from the kit's plain CDL netlists and writes NLDM Liberty and Verilog views for them. Every table value, pin capacitance and standard load comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header facts and each cell's index values. The libraries are judged by `signoff`, which simulates them again and compares them with the kit's own tables.
 
-The cells built so far are INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2 in the R flavour at the TT corner, each arc with a linear and an effort model that is played back against ngspice. Chains of these cells are simulated at transistor level and timed by OpenSTA and the effort model, and the correlation report gives how far each strays from ngspice. Everything of the plan that is not built yet stands in `signoff/pending`.
+The cells built so far are INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2 in the R flavour at the TT corner, each arc with a linear and an effort model that is played back against ngspice. Every measurement drives its inputs with the kit's own pre-driver edge, the `normalized_driver_waveform` that the shipped Liberty declares. Chains of these cells are simulated at transistor level and timed by OpenSTA and the effort model, and the correlation report gives how far each strays from ngspice. Everything of the plan that is not built yet stands in `signoff/pending`.
 
 ## Setting up
 
@@ -61,7 +61,9 @@ Other targets are `make models` (fits and playback), `make report` (path cases a
 
 ### Header facts
 
-The units, delay and slew thresholds, slew derate and nominal voltage, temperature and process are read with liberty-parser from the shipped INVBUF, AO, OA and SIMPLE files of the flavour and corner. Links among those files are resolved first. The values that the measurements use must agree exactly across the four files, and a missing or differing one stops the run. Every name and the rest of the header (voltage map, operating conditions, pin voltage groups) are taken from the INVBUF file and written back unchanged. The kit's driver waveform is not copied, because every measurement here uses a straight ramp. At TT the thresholds are 50% for delay and 10% to 90% for slew, with a derate of 1.
+The units, delay and slew thresholds, slew derate and nominal voltage, temperature and process are read with liberty-parser from the shipped INVBUF, AO, OA and SIMPLE files of the flavour and corner. Links among those files are resolved first. The values that the measurements use must agree exactly across the four files, and a missing or differing one stops the run. Every name and the rest of the header (voltage map, operating conditions, pin voltage groups) are taken from the INVBUF file and written back unchanged. At TT the thresholds are 50% for delay and 10% to 90% for slew, with a derate of 1.
+
+The kit's driver waveform is read with the header: the `normalized_driver_waveform` groups `PreDriver20.5:rise` and `PreDriver20.5:fall`, the unnamed default group and the `lu_table_template` they name. Each gives, for every slew of its index, the time at which the edge has travelled each share of the swing (17 shares from 0 to 1). The rows must agree exactly across the four files, like the thresholds. A file without a waveform named `*:rise` or `*:fall`, an index that does not run from 0 to 1, or a row that does not run forward in time stops the run with the file's name. The groups are written back unchanged into every library, and every input pin names them with `driver_waveform_rise` and `driver_waveform_fall`. The read-back refuses a pin that names a waveform the library does not declare.
 
 ### Logic and arcs
 
@@ -71,7 +73,9 @@ The operating point is found by source stepping (`.options gminsteps=0`). With n
 
 ### Decks
 
-`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. The time after each edge follows the transition measured at the point before, scaled by the load ratio. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in.
+`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. Each edge is a PWL source scaled from the kit's driver waveform at the slew in question: its times are the table's row at that slew, interpolated linearly in the slew index and continued past the last row (320 ps) along the last interval. At TT every row is one shape scaled by its slew. From its start the edge passes 10% of the swing after 0.125 slews, half after 0.499, 90% after 1.125 (exactly one slew after 10%) and ends after 1.331. A falling edge reads each share as the share of the swing travelled, so it passes 90% of the supply where a rising edge passes 10%. The fall rows equal the rise rows in every file, and under the other reading (share as the level) a falling edge would rise. signoff reads the fall rows the same way. The DC truth deck has no edges. The time after each edge follows the transition measured at the point before, scaled by the load ratio. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in.
+
+The path deck drives its input with the same edge, and the timestep comparison, the playback, the fanout check and the reference runs all use it.
 
 Each run has its own folder under `build/runs/`. A pool of `nproc` workers runs the scripts, and a script holds at most 100 points.
 
@@ -81,48 +85,50 @@ Each arc's section of a control script is keyed by the SHA-256 of the section, t
 
 ### Timestep
 
-The largest timestep is 1 ps. It was chosen by `python -m zupathcheck timestep` on 2026-12-19, which runs the first arc of each cell at the smallest slew index (5 ps) and at the smallest, middle and largest load index with each candidate step, against the same points at 0.2 ps. A step passes when every delay and slew lies within 0.5% or 0.2 ps of the 0.2 ps run, a tenth of the arc bound. The worst errors were:
+The largest timestep is 1 ps. It was chosen by `python -m zupathcheck timestep`, which runs the first arc of each cell at the smallest slew index (5 ps) and at the smallest, middle and largest load index with each candidate step, against the same points at 0.2 ps. A step passes when every delay and slew lies within 0.5% or 0.2 ps of the 0.2 ps run, a tenth of the arc bound. With the kit's driver edge (2026-12-20) the worst errors were:
 
 | largest step | INVx1 delay | INVx1 slew | BUFx8 delay | BUFx8 slew | OAI21xp5 delay | OAI21xp5 slew |
 |---|---|---|---|---|---|---|
-| 0.5 ps | -0.006 ps | +0.020 ps | -0.005 ps | +0.019 ps | -0.005 ps | +0.010 ps |
-| 1 ps | -0.028 ps | +0.101 ps | -0.024 ps | +0.085 ps | -0.026 ps | +0.047 ps |
-| 2 ps | -0.105 ps | +0.203 ps | -0.108 ps | +0.351 ps | -0.094 ps | +0.224 ps |
-| 4 ps | -0.275 ps | +0.961 ps | -0.270 ps | +1.320 ps | -0.139 ps | +0.718 ps |
+| 0.5 ps | +0.003 ps | +0.012 ps | +0.003 ps | +0.023 ps | +0.003 ps | +0.011 ps |
+| 1 ps | +0.014 ps | +0.070 ps | +0.014 ps | +0.095 ps | +0.017 ps | +0.036 ps |
+| 2 ps | +0.019 ps | +0.134 ps | +0.048 ps | +0.354 ps | +0.054 ps | +0.185 ps |
+| 4 ps | +0.037 ps | +0.604 ps | +0.204 ps | +1.291 ps | +0.076 ps | +0.427 ps |
 
-The slew error at 2 ps is largest at the smallest load (0.72 fF for INVx1 and 5.76 fF for BUFx8), where the output edge is shortest.
+The slew error at 2 ps is largest at the smallest load (5.76 fF for BUFx8), where the output edge is shortest. The comparison judges delays and slews, not the charge decks. A review probe found the charge to INVx1's delay threshold 0.53% (rise) and 0.47% (fall) lower at a 1 ps step than at 0.1 ps, so pin capacitances and the standard load carry about that much.
 
 ### Reference slew and standard load
 
-The standard load is the input capacitance of four INVx1 of the same flavour, measured as one charge on four parallel inputs. The reference slew is the slew that INVx1 gives when it drives one standard load (four real INVx1 inputs) from a ramp of that same slew. Both come from one iteration of at most five runs. Each run drives the four inverters and the reference inverter with a ramp of the last run's output slew, and the outputs of the four inverters carry the last run's standard load. The first run starts at the smallest slew index with those outputs unloaded. The iteration stops when the output slew and the standard load each move by at most 0.5%.
+The standard load is the input capacitance of four INVx1 of the same flavour, measured as one charge on four parallel inputs. The reference slew is the slew that INVx1 gives when it drives one standard load (four real INVx1 inputs) from a driver edge of that same slew. Both come from one iteration of at most five runs. Each run drives the four inverters and the reference inverter with the kit's edge at the last run's output slew, and the outputs of the four inverters carry the last run's standard load. The first run starts at the smallest slew index with those outputs unloaded. The iteration stops when the output slew and the standard load each move by at most 0.5%.
 
-In the build of 2026-12-19 (`make`), the R flavour at TT settled after four runs at a reference slew of 11.37 ps and a standard load of 0.9926 fF.
+In the build of 2026-12-20 (`make`), the R flavour at TT settled after four runs at a reference slew of 12.10 ps and a standard load of 0.9914 fF. With a straight ramp it had settled at 11.37 ps and 0.9926 fF.
 
 ### Pin capacitance
 
-Pin capacitance is the charge drawn from the input source from the start of the edge to the input's delay threshold, divided by the voltage step to that threshold. It is measured on the rising and on the falling edge, at the reference slew, with each output loaded by one standard load, in every side state that sensitises the pin. The largest side state is written as `rise_capacitance` and `fall_capacitance`, and their larger value as `capacitance`. The charge after the threshold is left out, because that Miller charge does not slow the driver's delay. The charge over the whole swing is reported beside it. Output pins carry no capacitance.
+Pin capacitance is the charge drawn from the input source from the start of the edge to the input's delay threshold, divided by the voltage step to that threshold. It is measured on the rising and on the falling edge, at the reference slew, with each output loaded by one standard load, in every side state that sensitises the pin. The largest side state is written as `rise_capacitance` and `fall_capacitance`, and their larger value as `capacitance`. The charge after the threshold is left out, because that Miller charge does not slow the driver's delay. The charge over the whole swing is reported beside it. Output pins carry no capacitance. Each integral starts 1 ps before its edge, where the input is still flat. In the reference runs ngspice's `integ` left out the edge's first segment at some slews when `from` fell on the edge's own breakpoint, and the standard load jumped by 0.55% between slews 0.02 ps apart, which kept the iteration from settling.
 
-A second simulation checks the written value: INVx1 driving four real copies of the pin (side inputs tied, outputs loaded by one standard load) against the same INVx1 driving four times the written capacitance. The delays must agree within 3%. This runs for INVx1 and for every pin whose whole-swing ratio is above 1.35. The builds of 2026-12-19 (INVx1 and OAI21xp5) and 2026-12-20 (AOI22xp5 and MAJx2) gave:
+A second simulation checks the written value: INVx1 driving four real copies of the pin (side inputs tied, outputs loaded by one standard load) against the same INVx1 driving four times the written capacitance. The delays must agree within 3%. This runs for INVx1 and for every pin whose whole-swing ratio is above 1.35. The build of 2026-12-20 gave:
 
 | pin | edge | capacitance | whole swing | ratio | four real pins | capacitor | error |
 |---|---|---|---|---|---|---|---|
-| INVx1 A | rise | 0.2460 fF | 0.3255 fF | 1.32 | 8.559 ps | 8.547 ps | -0.14% |
-| INVx1 A | fall | 0.2482 fF | 0.3255 fF | 1.31 | 7.783 ps | 7.782 ps | -0.02% |
-| OAI21xp5 A1 (!A2 * B) | fall | 0.2355 fF | 0.3194 fF | 1.36 | 7.578 ps | 7.607 ps | +0.38% |
-| OAI21xp5 A2 (!A1 * B) | rise | 0.2378 fF | 0.3256 fF | 1.37 | 8.401 ps | 8.414 ps | +0.16% |
-| OAI21xp5 A2 (!A1 * B) | fall | 0.2392 fF | 0.3254 fF | 1.36 | 7.623 ps | 7.658 ps | +0.47% |
-| AOI22xp5 B1 (!A1 * !A2 * B2) | rise | 0.2360 fF | 0.3255 fF | 1.38 | 8.385 ps | 8.385 ps | +0.00% |
-| AOI22xp5 B2 (!A1 * !A2 * B1) | rise | 0.2405 fF | 0.3254 fF | 1.35 | 8.450 ps | 8.457 ps | +0.09% |
-| MAJx2 A (!B * C) | rise | 0.2362 fF | 0.3256 fF | 1.38 | 8.365 ps | 8.388 ps | +0.28% |
-| MAJx2 A (B * !C) | fall | 0.2385 fF | 0.3257 fF | 1.37 | 7.600 ps | 7.648 ps | +0.63% |
+| INVx1 A | rise | 0.2457 fF | 0.3255 fF | 1.32 | 9.647 ps | 9.618 ps | -0.30% |
+| INVx1 A | fall | 0.2478 fF | 0.3257 fF | 1.31 | 8.734 ps | 8.720 ps | -0.16% |
+| OAI21xp5 A1 (!A2 * B) | fall | 0.2348 fF | 0.3189 fF | 1.36 | 8.511 ps | 8.506 ps | -0.06% |
+| OAI21xp5 A2 (!A1 * B) | rise | 0.2373 fF | 0.3256 fF | 1.37 | 9.476 ps | 9.465 ps | -0.12% |
+| OAI21xp5 A2 (!A1 * B) | fall | 0.2386 fF | 0.3256 fF | 1.36 | 8.553 ps | 8.568 ps | +0.17% |
+| AOI22xp5 B1 (!A1 * !A2 * B2) | rise | 0.2355 fF | 0.3240 fF | 1.38 | 9.448 ps | 9.433 ps | -0.16% |
+| AOI22xp5 B2 (!A1 * !A2 * B1) | rise | 0.2400 fF | 0.3256 fF | 1.36 | 9.530 ps | 9.514 ps | -0.16% |
+| AOI22xp5 B2 (!A1 * !A2 * B1) | fall | 0.2405 fF | 0.3257 fF | 1.35 | 8.593 ps | 8.600 ps | +0.08% |
+| MAJx2 A (!B * C) | rise | 0.2354 fF | 0.3258 fF | 1.38 | 9.441 ps | 9.429 ps | -0.12% |
+| MAJx2 A (B * !C) | fall | 0.2370 fF | 0.3253 fF | 1.37 | 8.532 ps | 8.542 ps | +0.12% |
+| MAJx2 B (A * !C) | rise | 0.4553 fF | 0.6160 fF | 1.35 | 13.247 ps | 13.111 ps | -1.03% |
 
-INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. The same fanout run also checks the reference slew through a different deck: INVx1 into four real inputs gives a mean of 11.33 ps against 11.37 ps.
+INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. The same fanout run also checks the reference slew through a different deck: INVx1 into four real inputs gives a mean of 12.05 ps against 12.10 ps.
 
 ### Grid
 
-Each cell uses the shipped index values of its own tables (slews 5 to 320 ps, loads scaled to the drive). The reference slew and one slew at 1.5 times the kit's largest (480 ps at TT) are added to the slew axis. After the grid, every arc is run at the geometric midpoint of every interval, the last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. In the build of 2026-12-20 (`make`) at most one round was needed. INVx1 grew to 11 slews by 11 loads, OAI21xp5 to 11 by 10 or 11, AOI22xp5 to between 10 by 8 and 11 by 11, and XNOR2xp5 to between 9 by 7 and 11 by 10. MAJx2 and BUFx8 kept 9 by 7.
+Each cell uses the shipped index values of its own tables (slews 5 to 320 ps, loads scaled to the drive). The reference slew and one slew at 1.5 times the kit's largest (480 ps at TT) are added to the slew axis. After the grid, every arc is run at the geometric midpoint of every interval, the last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. In the build of 2026-12-20 with the kit's driver edge (`make`), INVx1 grew to 11 slews by 12 loads, OAI21xp5 to 11 by 10 or 11, AOI22xp5 to between 9 by 7 and 11 by 11, and XNOR2xp5 to between 9 by 7 and 11 by 10. MAJx2 and BUFx8 kept 9 by 7.
 
-Path stages reach past the kit's largest slew. Found stage by stage from the transition tables (see Linear and effort models), they reach 472.2 ps for the six R cells at TT, against 320 ps in the kit's index. With the kit's index alone, the fits and OpenSTA extrapolated there. Three XNOR2xp5 slew models then missed 5% or 2 ps at 464.5 ps, the worst -22.45% (-3.34 ps) on B to Y (A) fall at 0.51 fF, and MAJx2's played-back delay of +3.43% at 464.5 ps raised the buffering path bound to 4.68%, past its committed 4%. The top at 1.5 times the index brings every arc within its bound, for about 17% more processor time in `make lib` on 8 cores (32.3 against 27.6 core-minutes). A top at twice the index was also tried. It also brought every arc within its bound, but refinement added a 452.5 ps row to most arcs, and the wider fitting range raised INVx1's fall delay error at 56.6 ps and 0.86 fF from 8.09% to 8.63%, which put the inverting path bound at 15.24%, past its committed 15%. FAx1 (CON stages reach 917 ps in a review probe) and the SS corner will need the top set again.
+Path stages reach past the kit's largest slew. Found stage by stage from the transition tables (see Linear and effort models), they reached 472.2 ps for the six R cells at TT with ramp tables, against 320 ps in the kit's index. With the kit's index alone, the fits and OpenSTA extrapolated there. Three XNOR2xp5 slew models then missed 5% or 2 ps at 464.5 ps, the worst -22.45% (-3.34 ps) on B to Y (A) fall at 0.51 fF, and MAJx2's played-back delay of +3.43% at 464.5 ps raised the buffering path bound to 4.68%, past its committed 4%. The top at 1.5 times the index brings every arc within its bound, for about 17% more processor time in `make lib` on 8 cores (32.3 against 27.6 core-minutes). A top at twice the index was also tried. It also brought every arc within its bound, but refinement added a 452.5 ps row to most arcs, and the wider fitting range raised INVx1's fall delay error at 56.6 ps and 0.86 fF from 8.09% to 8.63%, which put the inverting path bound at 15.24%, past its committed 15%. With the kit's driver edge the outputs of slow stages are slower, and path stages now reach 504.5 ps, past the 480 ps top, so the fits and OpenSTA extrapolate there again. The playback still plays every arc back at 504.5 ps, and every arc stays within its bound there. The plan's rule for the top (the largest output transition of the flavour's cells) is not built yet and stands in `signoff/pending`, together with FAx1 (CON stages reach 917 ps in a review probe) and the SS corner. So does the plan's first load low enough for a stage that drives one input pin with no wire, which the load axis, starting at the kit's smallest index, does not reach yet.
 
 ### Liberty and Verilog
 
@@ -134,55 +140,57 @@ Yosys maps the small design in `synth/` onto every written library with `abc -li
 
 ### Linear and effort models
 
-Each arc and output edge gets one stage model for its delay and one for its output slew, in load C and input slew s. With x = s - s_ref, where s_ref is the reference slew,
+Each arc and output edge gets one stage model for its delay and one for its output slew, in load C and input slew s. With s_ref the reference slew and T(s) = s / ((1 + b s / (C + c0))^n (1 + f C)),
 
-    delay = intrinsic + resistance C + k x / ((1 + b |x| / (C + c0))^n (1 + f C))
-    slew  = slew intercept + slew resistance C + the same term with its own k, b, c0, n and f
+    delay = intrinsic + resistance C - E exp(-C / cE) + k (T(s) - T(s_ref))
+    slew  = slew intercept + slew resistance C + k' (T'(s) - T'(s_ref)), with its own k', b, c0, n and f
 
-`intrinsic` and `resistance` are the intercept and slope of the delay against load on the table's reference-slew row (the reference slew is on every slew axis). They are fitted first and then held, so they keep the meaning of the Liberty attributes `intrinsic_rise` and `rise_resistance`. Resistance is in kilohm (ps per fF). k is the slope sensitivity at the reference slew. The bend b, c0 and n lets the term flatten when the input edge is long against the stage's own transition, which grows with load, and f lets it fade with load. The delay fits leave f near 0 and many slew fits leave c0 at 0. Where b is near 0, c0 and n have no effect. These figures are written as fitted. The slew surface is fitted as a whole, line and term together, because holding its line left the inverting slews at 0.98 of their bound at the largest playback slew, against 0.78 when fitted together.
+The delay at the reference slew is fitted first on the table's reference-slew row (the reference slew is on every slew axis) and then held. `intrinsic` and `resistance` are the line that the row follows at large loads, so they keep the meaning of the Liberty attributes `intrinsic_rise` and `rise_resistance`. Resistance is in kilohm (ps per fF). The dip E exp(-C / cE) lets the row fall below that line at small loads. Two-stage cells rise faster there: MAJx2 A fall rises 2.23 ps/fF between 1.44 and 2.88 fF and 1.70 ps/fF above 23 fF, and a straight line left +4.5% at 1.44 fF and -1.6% from 5.76 to 11.5 fF. The row holds no load below its first, so cE may not fall below a third of the first load. The term is zero at the reference slew for every load. It bends on the input slew itself against the load, so it flattens once the input edge is long against the stage's own transition, and at small loads it is already flatter at the reference slew: INVx1's fall delay rises 0.23 ps per ps of input slew near the reference slew at 0.72 fF and 0.38 at 46 fF. k is the slope at a zero slew and f lets the term fade with load. These figures are written as fitted, and some sit at their bounds where the table gives them nothing to fit (the dip of a row that is straight, or a nearly flat slew table, where the term takes extreme values whose sum stays small). The slew surface is fitted as a whole, line and term together, with no dip.
 
-The effort form reads the same delay line as tau (g h + p), with h = C / Cin and Cin the pin's written `capacitance` (the larger of its rise and fall values). tau is the mean of INVx1's rise and fall slopes against h, so INVx1's mean g is 1. Each arc and edge gets g = resistance Cin / tau and p = intrinsic / tau, and each input the mean of g and p over its edges and side states. A stage is then predicted as tau (g h + p) plus the term.
+The form was changed with the kit's driver edge. The term used to bend on x = s - s_ref, so its slope at the reference slew was k at every load, and with pre-driver tables INVx1 fall at 28.3 ps and 0.86 fF played back +13.28%. That put the inverting path bound at 29%, past its committed 15%. With the term on s and the dip the worst relative delay error at the unseen points is 2.59% for inverting, 1.83% for buffering and 2.19% for parity arcs (`make models`, 2026-12-20).
 
-Every fit runs in lmfit on grid points only. Each error is divided by its bound (5% or 2 ps, whichever is larger), the surface is fitted by least squares, and then fitted again from there with each error raised to the fourth power (sign kept), which brings the fit close to minimax. Each pass stops when a step lowers the cost by less than one part in a million. With the solver's default of 1e-8 the fit of XNOR2xp5's fall slew from B with A high, which hardly changes with input slew, crept along a ridge of the bend (a small b with a large n) past 20000 evaluations. A fit that does not converge stops the run with the arc's name.
+The effort form reads the same delay line as tau (g h + p), with h = C / Cin and Cin the pin's written `capacitance` (the larger of its rise and fall values). tau is the mean of INVx1's rise and fall slopes against h, so INVx1's mean g is 1. Each arc and edge gets g = resistance Cin / tau and p = intrinsic / tau, and each input the mean of g and p over its edges and side states. p leaves out the dip, so it is the parasitic delay that the large-load line gives. A stage is predicted as tau (g h + p), less the dip, plus the term.
+
+Every fit runs in lmfit on grid points only. Each error is divided by its bound (5% or 2 ps, whichever is larger), the surface is fitted by least squares, and then fitted again from there with each error raised to the fourth power (sign kept), which brings the fit close to minimax. Each pass stops when a step lowers the cost by less than one part in a million. With the term on x the fit of XNOR2xp5's fall slew from B with A high, which hardly changes with input slew, crept along a ridge of the bend past 20000 evaluations at the solver's default of 1e-8. The term on s converges there at either tolerance, to the same fit within 0.05 ps. A fit that does not converge stops the run with the arc's name. The models file keeps every figure at full precision, because such an extreme term loses digits in the difference T(s) - T(s_ref).
 
 The fitting window is the whole table. `python -m zupathcheck windows` (2026-12-20) fitted every table on its slews up to 40 ps, up to 80 ps and on all slews, with the plan's plain term k x and with the bent term, and judged each fit on every grid point. The table gives the worst error over the arc bound:
 
 | term | fitted slews | delay | slew |
 |---|---|---|---|
-| plain k x | up to 40 ps | 28.6 | 4.3 |
-| plain k x | up to 80 ps | 23.6 | 9.0 |
-| plain k x | all | 8.2 | 3.6 |
-| bent | up to 40 ps | 14.1 | 17.6 |
-| bent | up to 80 ps | 7.1 | 12.2 |
-| bent | all | 0.66 | 1.13 |
+| plain k x | up to 40 ps | 55.2 | 16.8 |
+| plain k x | up to 80 ps | 43.6 | 20.6 |
+| plain k x | all | 10.3 | 5.1 |
+| bent | up to 40 ps | 18.0 | 29.3 |
+| bent | up to 80 ps | 12.4 | 17.9 |
+| bent | all | 0.41 | 0.98 |
 
-Every worst case of the plain term lies at 320 ps into the smallest load, where a straight term puts OAI21xp5 B's rise delay several times too high. A window narrower than the table leaves the long slews that path stages see to extrapolation.
+Every worst case of the plain term lies at 480 ps into the smallest load, where a straight term puts OAI21xp5 B's rise delay several times too high. A window narrower than the table leaves the long slews that path stages see to extrapolation.
 
-The models are played back in fresh ngspice runs at points that no fit saw. The slews are the geometric midpoints of every slew interval plus the largest slew that a path stage reaches. The loads are the midpoints of every load interval plus 1.25 times the largest load index. The largest slew a path stage reaches is found stage by stage from the transition tables, with each stage driving its largest load index plus four of the largest input pins and the first stage driven at the kit's largest slew index (320 ps), the largest input slew a path case may have. It settles at 472.2 ps for the R cells at TT, inside the slew axis, so no playback slew lies past the index there. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list.
+The models are played back in fresh ngspice runs at points that no fit saw. The slews are the geometric midpoints of every slew interval plus the largest slew that a path stage reaches. The loads are the midpoints of every load interval plus 1.25 times the largest load index. The largest slew a path stage reaches is found stage by stage from the transition tables, with each stage driving its largest load index plus four of the largest input pins and the first stage driven at the kit's largest slew index (320 ps), the largest input slew a path case may have. It settles at 504.5 ps for the R cells at TT with the kit's driver edge, past the 480 ps top of the slew axis, so those playback points judge the models where they extrapolate. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list.
 
-Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input ramp once the input edge is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 the inverting output slews missed 5% or 2 ps at 43 of 3552 points, at most +5.82% (+2.91 ps) at 56.6 ps and 4.84 fF on OAI21xp5 B (!A1 * A2) rise, where the input edge and the output's own transition are about equal. Their delays all stayed within 5% or 2 ps, at most +8.36% (+1.31 ps, inside the 2 ps floor) on INVx1 fall at 56.6 ps and 0.86 fF. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 95.1 ps and 4.84 fF, +4.84% (+4.59 ps), 0.97 of the bound.
+Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 one of 3880 inverting output slews missed 5% or 2 ps: INVx1 rise at 504.5 ps (past the slew axis) and 13.7 fF, -5.10% (-12.10 ps). With ramp tables 43 of 3552 had missed, at most +5.82% at 56.6 ps. Every inverting delay stays within 5% or 2 ps, at most 0.22 of its bound. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 504.5 ps and 6.85 fF, -4.06% (-9.15 ps), 0.81 of the bound.
 
-The linear library holds `intrinsic_rise`, `rise_resistance` and `slope_rise` (k of the delay term) and their fall twins, with the header facts of the table library and `delay_model : generic_cmos`. OpenSTA evaluates intrinsic plus resistance times load and ignores the slope, so `intrinsic_rise` is the delay at the reference slew and `slope_rise` is taken around the reference slew, not around a zero slew. `tests/test_models.py` reads the library in OpenSTA with `sta/linear_arrival.tcl`, fails on any warning or error, and compares OpenSTA's arrival through INVx1 at 3 fF with intrinsic plus resistance times load on both edges.
+The linear library holds `intrinsic_rise`, `rise_resistance` and `slope_rise` and their fall twins, with the header facts of the table library and `delay_model : generic_cmos`. OpenSTA evaluates intrinsic plus resistance times load and ignores the slope, so `intrinsic_rise` is the large-load line at the reference slew, and `slope_rise` is the delay's rise per unit of input slew at the reference slew and one standard load, not k. `tests/test_models.py` reads the library in OpenSTA with `sta/linear_arrival.tcl`, fails on any warning or error, and compares OpenSTA's arrival through INVx1 at 3 fF with intrinsic plus resistance times load on both edges.
 
-One point of each reported figure is checked against a second simulation in `tests/test_models.py`:
+One point of each reported figure is checked against a second simulation in `tests/test_models.py` (2026-12-20):
 
 | figure | second simulation | fitted | from the direct runs | other edge |
 |---|---|---|---|---|
-| tau | INVx1 fall delay at h = 4 (one standard load) against tau (4 g + p) | 7.831 ps | 7.782 ps | 8.644 ps |
-| g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2476 | 1.2478 | 1.0889 |
-| resistance | INVx1 `fall_resistance`, delays at 3 and 9 fF | 3.4094 kohm | 3.4101 kohm | 4.0496 kohm |
-| slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 11.37 and 21.37 ps | 0.247 | 0.224 | 0.353 |
+| tau | INVx1 fall delay at h = 4 (one standard load) against tau (4 g + p) less the dip | 8.715 ps | 8.720 ps | 9.626 ps |
+| g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2481 | 1.2508 | 1.0897 |
+| resistance | INVx1 `fall_resistance`, delays at 3 and 9 fF | 3.4045 kohm | 3.4089 kohm | 4.0435 kohm |
+| slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 12.10 and 22.10 ps | 0.2575 | 0.2616 | 0.3700 |
 
-The first three must agree within 3% and the slope within 5%, and in each the other edge's figure and twice the fitted figure must lie outside. The slope misses by 10% and stays in as a listed miss (marked `xfail`). Its other edge and a factor of 2 still lie far outside. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 8.238 ps against 7.782 ps.
+The first three must agree within 3% and the slope within 5%, and in each the other edge's figure and twice the fitted figure must lie outside. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 1.6%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. Without the dip tau (4 g + p) gives 8.947 ps (+2.6%), and with g taken as 1, tau (4 + p) gives 9.383 ps.
 
 ### Paths
 
-A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` with a fixed seed. The others are not generated, and each serves one purpose named in its first line (finding 4 of the design review, a blocked path, the calibration of the class bounds, or the stage-by-stage runs).
+A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` with a fixed seed. The others are not generated, and each serves one purpose named in its first line (findings 4 and 10 of the design review, a blocked path, the calibration of the class bounds, or the stage-by-stage runs).
 
 | key | meaning |
 |---|---|
 | `name` | the case name, equal to the file name |
-| `input_slew_ps`, `input_edge` | the straight ramp at the path input, within the first cell's slew index |
+| `input_slew_ps`, `input_edge` | the slew and edge of the kit's driver waveform at the path input, within the first cell's slew index |
 | `stage.cell`, `stage.input` | the cell and the input the path enters |
 | `stage.sides` | the value of every other input, which must sensitise the entered input |
 | `stage.wire_ff` | a lumped wire capacitance on the stage output, at most the cell's largest load index |
@@ -191,7 +199,11 @@ A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages
 
 Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the driving cell's smallest load index, which is the range where the models were played back. A case that breaks a rule is rejected with a message that names the case and the stage. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
 
-The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with a ramp. One transient runs for the ramp plus 400 ps a stage and 1 ns more, with the 1 ps largest step. The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails. `sta/path_arrival.tcl` times the same chain in OpenSTA from a Verilog netlist with the side inputs tied to constants, `set_input_transition` at the input, `set_load` on every wire and fanout output, and `report_arrival` at every stage output (the late arrival of the edge that the senses give). It runs on the project's library with `sta_cond_default_arcs_enabled` off, so the `when` arcs of the tied state are timed, and on the linear library. It also runs on the shipped libraries that hold the case's cells, with default arcs on, because the shipped OAI21xp5 has only default arcs from A1 and A2 and OpenSTA finds no path through them with default arcs off. The run fails on any warning or error from OpenSTA, except the shipped SIMPLE file's own warnings. The effort model predicts each stage as tau (g h + p) plus its slew term, starting from the case's input slew and carrying its own predicted output slew to the next stage. The delay is taken at the load pins' written capacitance for the edge they see, and the output slew at their charge over the whole swing (the `whole_swing_ff` of `build/report/pins.csv`). A gate load draws Miller charge after its own threshold, and that charge stretches the driver's edge between the slew thresholds although it does not delay the driver. Six INVx1 at fanout four with no wire (`fo4_inverters`) rise with a slew of 15.6 ps in ngspice against 9.8 ps in the capacitor-loaded table at the written capacitance, and the effort model missed that path by -13.37% with the written capacitance for the slew, against -3.45% with the whole swing (`make report`, 2026-12-20). The whole swing makes chains from slow edges read slow instead, because after a slow input the edge is not a ramp and a ramp of its full slew already delays the next stage too much: `fo4_edge_80` reads +6.24%, `fo4_edge_160` +5.27% and `fo4_slow_edge` +3.25%.
+The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with the kit's driver edge. One transient runs for the edge plus 400 ps a stage and 1 ns more, with the 1 ps largest step. The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails.
+
+`sta/path_arrival.tcl` times the same chain in OpenSTA from a Verilog netlist with the side inputs tied to constants, `set_input_transition` at the input, `set_load` on every wire and fanout output, and `report_arrival` at every stage output (the late arrival of the edge that the senses give). It runs on the project's library with `sta_cond_default_arcs_enabled` off, and on the linear library. It also runs on the shipped libraries that hold the case's cells, with default arcs on, because the shipped OAI21xp5 has only default arcs from A1 and A2 and OpenSTA finds no path through them with default arcs off. On every library each stage keeps only the `when` arc of its tied state and the others get `set_disable_timing`. OpenSTA 3.1.0 reports those arcs as disabled by constant, but it still takes the output's slew from the slowest of them. For OAI21xp5 B with A1 = 0 and A2 = 1 it carried 15.77 ps, the slew of the A1 * !A2 arc, where the tied state's arc gives 14.51 ps (`tests/test_paths.py` times both ways). On `xnor_chain`, where XNOR2xp5 A with B high rose in 32.20 ps (the !B arc) against 15.86 ps on its own arc and 17.49 ps in ngspice, the path read +12.01% on the project's Liberty without the disables and +1.54% with them. A pin whose arcs have no `when` at all keeps them. A stage whose tied state matches no arc, or more than one, stops the run. If you time this Liberty in OpenSTA 3.1.0 with tied inputs and without such disables, expect the larger slews. The run fails on any warning or error from OpenSTA, except the shipped SIMPLE file's own warnings.
+
+The effort model predicts each stage as tau (g h + p), less the dip, plus its slew term, starting from the case's input slew and carrying its own predicted output slew to the next stage. Both are taken at the load pins' written capacitance for the edge they see, as OpenSTA takes them. With ramp tables the slew was carried at the pins' charge over the whole swing, because the short slew of the capacitor-loaded table made fanout-of-four chains read -13.37%. The kit's edge carries that correction in its own slow tail, and the whole swing then put those chains 6% to 16% slow. Note that the carried effort slew is not a slew prediction: on `fo4_edge_80` stage 4 it is 9.97 ps against 15.89 ps in ngspice (a design-review probe), and the path comes out right because the kit's edge at the shorter slew delays the next stage about as much as the real edge at the longer one.
 
 A stage's delay is the difference of the arrivals at its output and at its input, so per-stage errors add up to the path error. The gates apply to every path whose cells and arcs are all in the library:
 
@@ -202,80 +214,98 @@ A stage's delay is the difference of the arrivals at its output and at its input
 | OpenSTA on the shipped Liberty | reported only, because the shipped tables come from extracted netlists |
 | OpenSTA on the linear library | reported only, because OpenSTA drops its slope term |
 
-The path bound of each arc class is committed in `zupathcheck/paths.py` (15% for inverting, 4% for buffering and 10% for parity arcs) and is measured again on every run. The measurement is the worst relative delay error of the class's models at the unseen playback points, plus the worst whole-path error of the effort model on the class's calibration cases. A calibration case holds only stages of its class, at the conditions the model leaves out, where stage outputs drive real gates and each stage sees the real waveform of the stage before it instead of a ramp:
+The path bound of each arc class is committed in `zupathcheck/paths.py` (15% for inverting, 4% for buffering and 10% for parity arcs) and is measured again on every run. The measurement is the worst relative delay error of the class's models at the unseen playback points, plus the worst whole-path error of the effort model on the class's calibration cases. A calibration case holds only stages of its class, at the conditions the model leaves out, where stage outputs drive real gates and each stage sees the real output of the stage before it instead of the kit's driver edge:
 
 | class | calibration cases |
 |---|---|
 | inverting | INVx1 at fanout four with no wire from a 10 ps edge (`fo4_inverters`, six stages), 80 ps (`fo4_edge_80`), 160 ps (`fo4_edge_160`) and 320 ps (`fo4_slow_edge`), and INVx1 and OAI21xp5 from a 320 ps edge through wires of 46 fF down to 0.72 fF (`waveform_inverting`) |
 | buffering | five BUFx8 with wires from 5.76 to 368.64 fF (`buffer_chain`), and six MAJx2 entered at A, B and C with wires from 1.44 to 92.16 fF (`maj_chain`) |
-| parity | six XNOR2xp5 entered at A and B in both senses (`xnor_chain`) and four at fanout four with no wire from a 160 ps edge (`xnor_slow_edge`), and five and four XNOR2xp5 entered at A with B high, from 20 ps (`xnor_follow`) and at fanout four from 160 ps (`xnor_follow_slow`) |
+| parity | six XNOR2xp5 entered at A and B in both senses (`xnor_chain`) and four at fanout four with no wire from a 160 ps edge (`xnor_slow_edge`), five and four XNOR2xp5 entered at A with B high, from 20 ps (`xnor_follow`) and at fanout four from 160 ps (`xnor_follow_slow`), and six entered at B with A low and no wire from a 5 ps edge, at fanout two (`xnor_fanout_two`) and four (`xnor_fanout_four`) |
 
-A measurement past the committed bound stops the run, so a change that makes every path worse cannot raise its own bound. A committed bound past 20% stops the run, and so does a class on an unblocked path with no calibration result or no committed bound. A mixed path takes the largest bound among its classes, as the specification sets it. The cases `fo4_inverters`, `fo4_slow_edge`, `waveform_inverting` and `waveform_buffering` are also run stage by stage, each stage from a straight ramp of the slew that reached it in the path deck. The report gives each stage's change against its delay inside the path as its waveform effect, and the sum of the stages of `waveform_inverting` must be within 3% of its path delay. `tests/test_path_deck.py` writes the deck of `waveform_inverting` with its own code and requires the same arrival at every stage within 0.2%.
+A measurement past the committed bound stops the run, so a change that makes every path worse cannot raise its own bound. A committed bound past 20% stops the run, and so does a class on an unblocked path with no calibration result or no committed bound. A mixed path takes the largest bound among its classes, as the specification sets it. The two parity cases at fanout two and four come from a design-review probe of the changes for the kit's edge, which found them at +7.11% and +6.95% on the effort model, past the 5.06% that the parity bound measured without them.
 
-The 10% gate on OpenSTA holds on the committed cases, but not for every chain the rules allow. Eight INVx1 at fanout four with no wire from a 5 ps edge give -11.0% (rising) and -11.2% (falling) on the project's Liberty, from a run of the runner on those cases on 2026-12-20. They are not committed, because a committed path past the gate fails CI. The first stage is exact, and each later stage is 12% to 13% fast, because OpenSTA takes the next stage's input slew from the capacitor-loaded transition table at the written pin capacitance. A Liberty pin has one capacitance for both lookups, so the written value (right for delay, see Pin capacitance) leaves the slew short wherever gates dominate the load. With 0.72 fF of wire on every stage the same chain still gives -10.7%. The effort model, which carries its slew at the whole-swing charge, gives -4.7% and -4.5% on these chains without wire and -4.2% and -4.1% with it.
+The cases `fo4_inverters`, `fo4_slow_edge`, `waveform_inverting` and `waveform_buffering` are also run stage by stage, each stage from the kit's driver edge at the slew and edge that reached it in the path deck. The report gives each stage's change against its delay inside the path as its waveform effect. The sum of the stages of `waveform_inverting` must be within 3% of its path delay, and with the kit's edge it is not: +4.40% (`make report`, 2026-12-20), against +2.26% with a straight ramp. Stage 2 (OAI21xp5 B after INVx1 into 46 fF, entered with 355.9 ps) runs +13.41% slower alone, because the kit's edge rises more slowly after its delay threshold than that real edge. The test stays in as a listed miss, and the figure stands in `signoff/pending`. `tests/test_path_deck.py` writes the deck of `waveform_inverting` with its own code, with the kit's rising edge read from the shipped file, and requires the same arrival at every stage within 0.2%.
+
+A path's error is the sum of its stage errors, so a path can pass its gate while single stages stray further. The report gives, per arc class and figure, the number of stages, the largest and the median stage error and the share of stages past 10%, and lists every path within 10% that holds a stage past 10%. On the project's Liberty (`make report`, 2026-12-20) 8 of 145 inverting stages (6%) and 6 of 52 parity stages (12%) lie past 10%, the largest +24.14% (`gen_03` stage 4, OAI21xp5 rise), while every path stays within 7.03%. With ramp tables and no disables it was 41 of 145 (28%) and 9 of 52 (17%), the largest +29.71%.
+
+The eight INVx1 at fanout four with no wire from 5 and 10 ps edges (design-review finding 10) are committed cases under the 10% gate. With ramp tables they read -11.15% to -10.41% on the project's Liberty, because each later stage took its slew from the capacitor-loaded table (10.2 ps where ngspice has 15.6 ps) and a ramp of that slew is short of the real edge. With the kit's edge they read -2.91% to -2.08%, and -2.43% with 0.72 fF of wire on every stage (`make report`, 2026-12-20).
 
 A path through a cell that is not written, or through an arc whose model was left out, is still simulated in ngspice and timed on the shipped libraries. Its blocked figures are reported as blocked by the row of `signoff/pending` that names the missing part, and the run fails if that row is not on the list. A cell that is not written blocks OpenSTA on the project's libraries and the effort model. An arc whose model was left out is still in the project's Liberty, so the path is timed there and held to the 10% gate, and only the linear library and the effort model wait. A calibration case through a left-out arc is blocked in the same way and passed over, because the paths that its class bound gates are unblocked too. A class with no unblocked calibration case stops the run.
 
-OpenSTA 3.1.0 takes the output slew of a pin from every `when` arc of its input, also from the arcs that the tied side inputs disable. For OAI21xp5 B with A1 = 0 and A2 = 1 it propagates 15.05 ps, the slew of the A1 * !A2 arc, where the active arc gives 13.76 ps (`tests/test_paths.py`, a listed miss). The delay of the stage itself comes from the active arc, so only the next stage sees the larger slew. These paths stay under the 10% gate like any other.
-
 ## Results
 
-`signoff run signoff/sample.toml` on the build of 2026-12-20 ended in SIGNOFF PASS. The six cells passed `logic`, `liberty`, `arcs` (246 items) and `reference`, and all four faults were caught.
+`signoff run signoff/sample.toml` on the build of 2026-12-20 ended in SIGNOFF PASS. The six cells passed `logic`, `liberty`, `arcs` (246 items) and `reference`, and all four faults were caught. signoff re-simulated every table with the library's driver waveform, which its `arcs` items name. The same checks on the ramp build before it are given beside.
 
-| figure | value |
-|---|---|
-| kit median error, TT, plain netlist (`reference`) | 5.96% |
-| largest absolute arc error in `arcs` | -3.97 ps on 193.7 ps (-2.05%), INVx1 A to Y rise delay at 400 ps and 17.28 fF, between points |
-| INVx1 pin | 0.2500 standard loads |
-
-The worst arc error of each cell in that run:
-
-| cell | worst error | where |
+| figure | driver waveform | straight ramp |
 |---|---|---|
-| INVx1 | -2.05% (-3.97 ps) | rise delay at 400 ps and 17.28 fF, between points |
-| BUFx8 | -0.32% (-0.51 ps) | fall slew at 11.37 ps and 184.3 fF |
-| OAI21xp5 | -1.90% (-1.19 ps) | B to Y (A1 * A2) fall slew at 400 ps and 1.08 fF, between points |
-| AOI22xp5 | -2.24% (-0.29 ps) | B2 to Y (!A1 * !A2 * B1) rise delay at 30 ps and 0.54 fF, between points |
-| XNOR2xp5 | -1.59% (-0.63 ps) | B to Y (!A) fall slew at 273.1 ps and 0.54 fF, between points |
-| MAJx2 | -1.72% (-0.60 ps) | C to Y (!A * B) fall delay at 60 ps and 4.32 fF, between points |
+| kit median error, TT, plain netlist (`reference`) | 3.94% | 5.96% |
+| largest absolute arc error in `arcs` | -2.95 ps on 215.2 ps (-1.37%), INVx1 A to Y rise slew at 400 ps and 13.91 fF, between points | -3.97 ps on 193.7 ps (-2.05%), INVx1 A to Y rise delay at 400 ps and 17.28 fF, between points |
+| INVx1 pin | 0.2500 standard loads | 0.2500 standard loads |
+| reference slew, standard load | 12.10 ps, 0.9914 fF | 11.37 ps, 0.9926 fF |
 
-Pin capacitances in standard loads (0.9926 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.334, OAI21xp5 A1 0.246, A2 0.241, B 0.250, AOI22xp5 A1 0.246, A2 0.246, B1 0.248, B2 0.243, XNOR2xp5 A 0.466, B 0.455, and MAJx2 A 0.240, B 0.472, C 0.493. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.92), because charge flows back into the pin after the threshold.
+The kit's own tables were characterised under the same edge, and the median error against them fell from 5.96% to 3.94%.
 
-`make models` on the build of 2026-12-20 fitted all 29 arcs and played them back at 2452 points. None was left out. tau is 0.9255 ps.
+The largest relative arc error of each cell in that run:
+
+| cell | worst error | where | with ramp tables |
+|---|---|---|---|
+| INVx1 | -1.42% (-1.32 ps) | fall slew at 400 ps and 3.476 fF, between points | -2.05% (-3.97 ps) |
+| BUFx8 | -0.38% (-0.08 ps) | rise delay at 16.05 ps and 8.64 fF, between points | -0.32% (-0.51 ps) |
+| OAI21xp5 | -1.91% (-1.20 ps) | B to Y (A1 * A2) fall slew at 400 ps and 1.08 fF, between points | -1.90% (-1.19 ps) |
+| AOI22xp5 | -2.40% (-0.37 ps) | B2 to Y (!A1 * !A2 * B1) rise slew at 30 ps and 0.54 fF, between points | -2.24% (-0.29 ps) |
+| XNOR2xp5 | -1.76% (-0.69 ps) | B to Y (!A) fall slew at 273.1 ps and 0.54 fF, between points | -1.59% (-0.63 ps) |
+| MAJx2 | -1.77% (-0.64 ps) | C to Y (!A * B) fall delay at 60 ps and 4.32 fF, between points | -1.72% (-0.60 ps) |
+
+Pin capacitances in standard loads (0.9914 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.246, A2 0.241, B 0.251, AOI22xp5 A1 0.246, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.467, B 0.454, and MAJx2 A 0.239, B 0.470, C 0.494. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.93), because charge flows back into the pin after the threshold.
+
+`make models` on the build of 2026-12-20 fitted all 29 arcs and played them back at 2697 points. None was left out. tau is 0.9230 ps (0.9255 ps with ramp tables). p leaves out the dip.
 
 | input | Cin | mean g | mean p |
 |---|---|---|---|
-| INVx1 A | 0.2482 fF | 1.000 | 4.90 |
-| BUFx8 A | 0.3317 fF | 0.169 | 17.29 |
-| OAI21xp5 A1 | 0.2443 fF | 1.851 | 6.64 |
-| OAI21xp5 A2 | 0.2392 fF | 1.815 | 6.03 |
-| OAI21xp5 B | 0.2486 fF | 1.293 | 6.29 |
-| AOI22xp5 A1 | 0.2443 fF | 1.771 | 8.00 |
-| AOI22xp5 A2 | 0.2446 fF | 1.777 | 7.44 |
-| AOI22xp5 B1 | 0.2462 fF | 1.772 | 6.76 |
-| AOI22xp5 B2 | 0.2412 fF | 1.740 | 6.19 |
-| XNOR2xp5 A | 0.4629 fF | 3.015 | 9.09 |
-| XNOR2xp5 B | 0.4518 fF | 2.936 | 8.44 |
-| MAJx2 A | 0.2385 fF | 0.485 | 16.53 |
-| MAJx2 B | 0.4686 fF | 0.954 | 17.31 |
-| MAJx2 C | 0.4898 fF | 0.995 | 16.96 |
+| INVx1 A | 0.2478 fF | 1.000 | 6.17 |
+| BUFx8 A | 0.3317 fF | 0.167 | 19.15 |
+| OAI21xp5 A1 | 0.2443 fF | 1.848 | 7.81 |
+| OAI21xp5 A2 | 0.2386 fF | 1.806 | 7.38 |
+| OAI21xp5 B | 0.2486 fF | 1.293 | 7.41 |
+| AOI22xp5 A1 | 0.2442 fF | 1.769 | 9.04 |
+| AOI22xp5 A2 | 0.2445 fF | 1.772 | 8.74 |
+| AOI22xp5 B1 | 0.2461 fF | 1.770 | 7.88 |
+| AOI22xp5 B2 | 0.2405 fF | 1.732 | 7.56 |
+| XNOR2xp5 A | 0.4628 fF | 3.010 | 10.13 |
+| XNOR2xp5 B | 0.4501 fF | 2.922 | 9.50 |
+| MAJx2 A | 0.2370 fF | 0.478 | 18.36 |
+| MAJx2 B | 0.4656 fF | 0.940 | 19.02 |
+| MAJx2 C | 0.4898 fF | 0.989 | 18.36 |
 
-| class | bound | worst playback error |
-|---|---|---|
-| inverting (INVx1, OAI21xp5, AOI22xp5) | 10% or 4 ps | slew +5.82% (+2.91 ps), OAI21xp5 B (!A1 * A2) rise at 56.6 ps and 4.84 fF, 0.58 of the bound |
-| buffering (BUFx8, MAJx2) | 5% or 2 ps | delay -2.41% (-1.02 ps), MAJx2 A (!B * C) fall at 56.6 ps and 8.15 fF, 0.48 of the bound |
-| parity (XNOR2xp5) | 5% or 2 ps | slew +4.84% (+4.59 ps), B (!A) rise at 95.1 ps and 4.84 fF, 0.97 of the bound |
-
-`make report` on the build of 2026-12-20 ran 34 path cases at TT: 33 with every cell and arc in the library and `blocked_fax1`, which is blocked by `zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present`. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`.
-
-| figure | paths with inverting stages | paths with buffering stages | paths with parity stages |
+| class | bound | worst playback error | with ramp tables |
 |---|---|---|---|
-| OpenSTA, project Liberty (gate 10%) | -9.63%, `fo4_inverters` | +3.85%, `gen_10` | +8.11%, `xnor_chain` |
-| effort model (gate: largest class bound) | +6.33%, `fo4_edge_80` (bound 15%) | +2.34%, `gen_03` (bound 15%, a mixed path) | -3.10%, `xnor_slow_edge` (bound 10%) |
-| OpenSTA, shipped Liberty | +123.95%, `fo4_inverters` | +41.66%, `gen_05` | +90.47%, `xnor_follow_slow` |
-| OpenSTA, linear library | -46.62%, `fo4_edge_160` | -35.62%, `gen_11` | -37.45%, `xnor_slow_edge` |
+| inverting (INVx1, OAI21xp5, AOI22xp5) | 10% or 4 ps | slew -5.10% (-12.10 ps), INVx1 A rise at 504.5 ps and 13.7 fF, 0.51 of the bound | slew +5.82% (+2.91 ps), 0.58 of the bound |
+| buffering (BUFx8, MAJx2) | 5% or 2 ps | delay -1.46% (-1.45 ps), BUFx8 A fall at 504.5 ps and 32.58 fF, 0.29 of the bound | delay -2.41% (-1.02 ps), 0.48 of the bound |
+| parity (XNOR2xp5) | 5% or 2 ps | slew -4.06% (-9.15 ps), B (!A) rise at 504.5 ps and 6.85 fF, 0.81 of the bound | slew +4.84% (+4.59 ps), 0.97 of the bound |
 
-Through the new cells, the path cases of their own gave on the project's Liberty +0.25% (`aoi22_states`, AOI22xp5 A1 in each of its three side states), +8.11% (`xnor_chain`, XNOR2xp5 in both senses), +6.81% (`xnor_follow`) and +0.34% (`maj_chain`), and the effort model +0.89%, +0.66%, -0.42% and +0.31%. The class bounds measured 14.69% (8.36% played back, +6.33% on `fo4_edge_80`) for inverting, 3.98% (2.77% played back, +1.22% on `buffer_chain`) for buffering and 9.62% (6.52% played back, -3.10% on `xnor_slow_edge`) for parity arcs, within the committed 15%, 4% and 10%. The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on every path except `fo4_inverters` (+0.01%), because OpenSTA drops its slope term. The sum of the stages of `waveform_inverting` run alone is +2.26% from its path (limit 3%). Across the four cases run stage by stage, the largest waveform effect is +16.82% (stage 2 of `fo4_slow_edge`) for inverting and +5.99% for buffering stages.
+`make report` on the build of 2026-12-20 ran 41 path cases at TT: 40 with every cell and arc in the library and `blocked_fax1`, which is blocked by `zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present`. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. The right column gives the same 41 cases on the ramp build with the runner as it was (no disables, effort slews at the whole swing).
+
+| figure | paths with inverting stages | paths with buffering stages | paths with parity stages | with ramp tables |
+|---|---|---|---|---|
+| OpenSTA, project Liberty (gate 10%) | +4.26%, `waveform_inverting` | +4.07%, `gen_01` | +7.03%, `xnor_fanout_two` | -11.15%, `fo4_eight_5_fall` |
+| effort model (gate: largest class bound) | +4.91%, `waveform_inverting` (bound 15%) | +4.48%, `gen_11` (bound 15%, a mixed path) | +7.11%, `xnor_fanout_two` (bound 10%) | +6.33%, `fo4_edge_80` |
+| OpenSTA, shipped Liberty | +126.54%, `fo4_eight_5_rise` | +40.75%, `gen_05` | +112.61%, `xnor_fanout_four` | +127.86%, `fo4_eight_5_rise` |
+| OpenSTA, linear library | -40.00%, `fo4_edge_160` | -35.11%, `gen_11` | -35.66%, `xnor_slow_edge` | -46.62%, `fo4_edge_160` |
+
+The class bounds measured 7.49% for inverting (2.59% played back, +4.91% on `waveform_inverting`), 3.54% for buffering (1.83% played back, +1.71% on `buffer_chain`) and 9.30% for parity arcs (2.19% played back, +7.11% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. With ramp tables they measured 14.69%, 3.98% and 9.62%.
+
+The stage errors per arc class:
+
+| class | figure | largest stage error | median | past 10% | with ramp tables |
+|---|---|---|---|---|---|
+| inverting | OpenSTA, project Liberty | +24.14%, `gen_03` stage 4 | +0.04% | 8 of 145 | +29.71%, median -1.74%, 41 of 145 |
+| inverting | effort model | +23.50%, `gen_03` stage 4 | +0.78% | 13 of 145 | +20.74%, median -1.12%, 7 of 145 |
+| buffering | OpenSTA, project Liberty | +9.23%, `waveform_buffering` stage 4 | +0.96% | 0 of 51 | +34.18%, median +0.09%, 1 of 51 |
+| buffering | effort model | +10.35%, `waveform_buffering` stage 4 | +0.68% | 1 of 51 | +7.71%, median +0.33%, 0 of 51 |
+| parity | OpenSTA, project Liberty | +18.16%, `xnor_fanout_four` stage 1 | +0.98% | 6 of 52 | +20.31%, median +1.03%, 9 of 52 |
+| parity | effort model | +17.29%, `xnor_fanout_four` stage 1 | +1.17% | 6 of 52 | +16.53%, median +0.06%, 7 of 52 |
+
+The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges (+10.46% to +15.01%). Across the four cases run stage by stage, the largest waveform effect is +22.78% (stage 3 of `fo4_slow_edge`) for inverting and +8.90% (stage 4 of `waveform_buffering`) for buffering stages, against +16.82% and +5.99% with ramps.
 
 ## Faults
 
@@ -288,18 +318,15 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | XNOR2xp5 A to Y with B high written as `negative_unate` | rewrite XNOR2xp5's Liberty from the cache and merge | `liberty` (senses against the function) |
 | MAJx2 output pull-down (`MM10`) at twice its gate length | characterise MAJx2 alone on its kit grid (`make cells KIT_GRID=1`), with no midpoints, refinement, fits or paths, and merge | `arcs` |
 
-The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist that the project simulates, while signoff simulates the kit's own netlist. In the fault build of 2026-12-20 it moved MAJx2's fall delays by +5.9% to +25.6% (+2.1 ps to +46.1 ps, largest at 92.16 fF) over the kit grid of all six arcs, and its fall slews by +13% to +28%. Its rise delays moved by +0.8% to +10.5%, because the longer device also loads the internal node. signoff failed 25 of the 246 `arcs` items on MAJx2's fall tables, the first at A to Y (!B * C) at 40 ps and 46.08 fF with +22.1%. The same kit-grid build without the patch passed all 246 items, so the catch comes from the fault and not from the narrower build.
+The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist that the project simulates, while signoff simulates the kit's own netlist. In the fault build of 2026-12-20 it moved MAJx2's fall delays by +6.0% to +25.6% (+2.1 ps to +46.3 ps, largest at 92.16 fF) over the kit grid of all six arcs, and its fall slews by +13% to +28%. Its rise delays moved by +0.8% to +10.5%, because the longer device also loads the internal node. signoff failed 26 of the 246 `arcs` items on MAJx2's fall tables, the first at A to Y (!B * C) at 40 ps and 46.08 fF with +21.8%. The same kit-grid build without the patch passed all 246 items, so the catch comes from the fault and not from the narrower build.
 
-`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models while an unpatched copy passes. On 2026-12-20 2997 playback values were past their bound. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views and the cached ngspice results, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 27 of the 33 unblocked paths were past the gate, at -44.9% to -94.5%, and the six cases with no wire were not.
+`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models while an unpatched copy passes. On 2026-12-20 3372 playback values were past their bound. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views and the cached ngspice results, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 28 of the 40 unblocked paths were past the gate, at -39.05% to -94.29%, and the 12 cases with no wire were not.
 
 ## Tests
 
 `make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner and gates, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built.
 
-Two test cases are listed misses, which are reported as `xfailed` and do not fail `make test`:
-
-- the fitted slope term of OAI21xp5 B (!A1 * A2) fall misses its second simulation by 10% against a 5% limit (see Linear and effort models),
-- OpenSTA's slew at OAI21xp5 Y, with B entered and A1 = 0, A2 = 1, comes from a `when` arc that the tied inputs disable (see Paths).
+One test case is a listed miss, which is reported as `xfailed` and does not fail `make test`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +4.40% of the path against a 3% limit (see Paths). The two listed misses of the ramp build now pass. The slope term of OAI21xp5 B (!A1 * A2) fall lands within 1.6% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
 
 ## CI
 
