@@ -293,7 +293,10 @@ def second_lines(results):
     lines = ["| case | ngspice path ps | sum of stages run alone ps | difference | limit |", "|---|---|---|---|---|"]
     for result in results:
         if result.get("alone_ps") is not None:
-            limit = f"{paths.SUM_PCT:g}%" if result["case"] == paths.SUM_CASE else "reported"
+            limit = "reported"
+            if result["case"] == paths.SUM_CASE:
+                verdict = "within" if paths.within(result["alone_pct"], paths.SUM_PCT) else "past, a listed miss"
+                limit = f"{paths.SUM_PCT:g}%, {verdict}"
             lines.append(f"| {result['case']} | {result['ngspice_ps']:.2f} | {result['alone_ps']:.2f} | "
                          f"{result['alone_pct']:+.2f}% | {limit} |")
     return lines
