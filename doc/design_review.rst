@@ -368,7 +368,7 @@ With every measurement driven by the kit's pre-driver edge, the old model form a
      - medium
      - INVx1 fall: k = 0.455, but the model's slope at the reference slew is 0.303 at one standard load and 0.272 at 0.72 fF.
      - ``slope_rise`` and ``slope_fall`` are the delay's slope at the reference slew and one standard load.
-     - ``tests/test_fit.py`` (the slope at a slew and load against a difference of the term and a formula worked out by hand).
+     - ``tests/test_fit.py`` (the slope at a slew and load against a difference of the term and its closed-form derivative).
    * - 3
      - The parity bound did not cover legal parity-only paths.
      - medium

@@ -236,7 +236,7 @@ def test_term_slope_at_the_reference_falls_at_small_loads():
         return (float(TERM.value(REFERENCE + step, load, REFERENCE)) -
                 float(TERM.value(REFERENCE - step, load, REFERENCE))) / (2 * step)
 
-    # The slope of s / (1 + b s / (C + c))^n, worked out by hand, over the fade
+    # The slope of s / (1 + b s / (C + c))^n in closed form, over the fade
     for load in (0.5, 16.0):
         ratio = TERM.bend * REFERENCE / (load + TERM.bend_load)
         expected = TERM.slope * (1 + ratio) ** -TERM.power * (1 - TERM.power * ratio / (1 + ratio))
