@@ -330,17 +330,17 @@ One test case is a listed miss, which is reported as `xfailed` and does not fail
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs every committed path case and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. The report step runs every case, also those through cells that the sample does not hold, because such a case costs one transient and is reported as blocked. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at commit 75d2b1a) took 38.5 minutes:
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs every committed path case and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. The report step runs every case, also those through cells that the sample does not hold, because such a case costs one transient and is reported as blocked. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at commit 44ced01, with the kit's driver edge) took 46.8 minutes:
 
 | step | minutes |
 |---|---|
 | install | 0.1 |
 | environment | 0.9 |
-| characterise sample (six cells, 29 arcs) | 16.1 |
-| fits and playback | 8.5 |
-| paths and report | 4.2 |
-| tests | 4.9 |
+| characterise sample (six cells, 29 arcs) | 18.6 |
+| fits and playback | 12.8 |
+| paths and report (41 cases) | 5.0 |
+| tests | 5.9 |
 | unmet figures | 0.0 |
-| signoff sample (with all four faults) | 3.8 |
+| signoff sample (with all four faults) | 3.5 |
 
-Two steps are past the plan's budget. Fits and playback take 8.5 minutes against 5, because the playback runs 2452 points on two cores. The tests take 4.9 minutes against 2 for unit tests, because they also time every case twice with planted and unpatched copies of the package and map and prove the Yosys design. The whole run is within 60 minutes.
+Two steps are past the plan's budget. Fits and playback take 12.8 minutes against 5, because the playback runs 2697 points on two cores. The tests take 5.9 minutes against 2 for unit tests, because they also time every case twice with planted and unpatched copies of the package, run the second simulations of the model figures and map and prove the Yosys design. The whole run is within 60 minutes. The same run with ramp tables (at commit 75d2b1a) took 38.5 minutes, of which 16.1 characterising and 8.5 fitting and playing back 2452 points.
