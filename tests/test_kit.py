@@ -256,6 +256,14 @@ def test_waveform_that_does_not_run_from_0_to_1_is_refused(tmp_path, shipped, ol
         kit.header_facts(flow_home, "R", "tt")
 
 
+def test_waveform_with_two_names_is_refused(tmp_path, shipped):
+    edit = [('    driver_waveform_name : "PreDriver20.5:fall";\n',
+             '    driver_waveform_name : "PreDriver20.5:fall";\n    driver_waveform_name : "Other:fall";\n')]
+    flow_home = make_flow(tmp_path, shipped, {"AO": edit})
+    with pytest.raises(kit.KitError, match="asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz gives 2 driver_waveform_name"):
+        kit.header_facts(flow_home, "R", "tt")
+
+
 def test_waveform_row_that_runs_back_is_refused(tmp_path, shipped):
     edit = [('"0, 12, 20, 27,', '"0, 12, 11, 27,')]
     flow_home = make_flow(tmp_path, shipped, {"INVBUF": edit})

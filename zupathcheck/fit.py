@@ -2,7 +2,7 @@
 
 import csv
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import lmfit
@@ -102,6 +102,11 @@ class Term:
                 / (1 + self.fade * load))
 
 
+def dipped_line(load, intercept, resistance, dip, dip_load):
+    load = np.asarray(load, float)
+    return intercept + resistance * load - dip * np.exp(-load / dip_load)
+
+
 @dataclass(frozen=True)
 class Surface:
     """A delay or slew table as line(C) + term(s, C), the line bent down by a dip at small loads."""
@@ -113,8 +118,7 @@ class Surface:
     reference: float
 
     def line(self, load):
-        load = np.asarray(load, float)
-        return self.intercept + self.resistance * load - self.dip * np.exp(-load / self.dip_load)
+        return dipped_line(load, self.intercept, self.resistance, self.dip, self.dip_load)
 
     def value(self, slew, load):
         return self.line(load) + self.term.value(slew, load, self.reference)
@@ -165,8 +169,7 @@ def fit_row(loads, values, label):
     params.add("dip_load", value=float(loads[0]), min=DIP_LOAD_LEAST * float(loads[0]), max=float(loads[-1]))
 
     def residual(p, power):
-        model = p["intercept"].value + p["resistance"].value * loads - p["dip"].value * np.exp(
-            -loads / p["dip_load"].value)
+        model = dipped_line(loads, *(p[name].value for name in ("intercept", "resistance", "dip", "dip_load")))
         error = (model - values) * weights
         return np.sign(error) * np.abs(error) ** power
 
@@ -285,10 +288,9 @@ class EdgeModel:
 
     def effort_delay(self, slew_ps, load_ff):
         """tau (g h + p), less the dip, plus the slew term, which equals delay() once g and p are set."""
-        surface = self.delay_surface
-        load = np.asarray(load_ff, float)
-        line = self.tau_ps * (self.g * load / self.pin_cap_ff + self.p) - self.dip_ps * np.exp(-load / self.dip_load_ff)
-        return line + surface.term.value(slew_ps, load, self.reference_slew_ps)
+        effort = replace(self.delay_surface, intercept=self.tau_ps * self.p,
+                         resistance=self.tau_ps * self.g / self.pin_cap_ff)
+        return effort.value(slew_ps, load_ff)
 
 
 COLUMNS = tuple(f.name for f in fields(EdgeModel))

@@ -370,7 +370,9 @@ def _increasing(values) -> bool:
 
 def _waveform(group, templates, where: str) -> tuple[str | None, DriverWaveform]:
     names = group.get_attributes("driver_waveform_name")
-    name = str(_plain(names[0])) if len(names) == 1 else None
+    if len(names) > 1:
+        raise KitError(f"{WAVEFORM_GROUP} of {where} gives {len(names)} driver_waveform_name attributes")
+    name = str(_plain(names[0])) if names else None
     label = f"{WAVEFORM_GROUP} {name or '(default)'} of {where}"
     template = templates.get(str(group.args[0])) if group.args else None
     if template is None:
@@ -408,11 +410,15 @@ def driver_waveforms(library, where: str) -> dict:
         if name in found:
             raise KitError(f"{WAVEFORM_GROUP} {name or '(default)'} is given twice in {where}")
         found[name] = waveform
-    edges = {edge: [name for name in found if name and name.endswith(f":{edge}")] for edge in WAVEFORM_EDGES}
-    for edge, names in edges.items():
+    for edge in WAVEFORM_EDGES:
+        names = edge_names(found, edge)
         if len(names) != 1:
             raise KitError(f"{where} declares {len(names)} {WAVEFORM_GROUP} groups named *:{edge}, not one")
     return found
+
+
+def edge_names(waveforms, edge):
+    return [name for name in waveforms if name and name.endswith(f":{edge}")]
 
 
 @dataclass(frozen=True)
@@ -519,8 +525,7 @@ def header_facts(flow_home, flavour, corner) -> HeaderFacts:
 
     text, library = headers["INVBUF"]
     where = files["INVBUF"].name
-    rise, fall = ([waveform for name, waveform in waveforms["INVBUF"].items() if name and name.endswith(f":{edge}")][0]
-                  for edge in WAVEFORM_EDGES)
+    rise, fall = (waveforms["INVBUF"][edge_names(waveforms["INVBUF"], edge)[0]] for edge in WAVEFORM_EDGES)
 
     # Read units
     capacitance = values["capacitive_load_unit"]
