@@ -50,9 +50,20 @@ def edited(text, old, new):
     return text.replace(old, new, 1)
 
 
-def without_first_timing(text):
+def timing_groups(text):
+    """The text before the first timing group, each timing group, and the text after the last."""
     start = text.index("      timing () {")
-    return text[:start] + text[text.index("      timing () {", start + 1):]
+    head, groups = text[:start], []
+    while text.startswith("      timing () {", start):
+        end = text.index("\n      }\n", start) + len("\n      }\n")
+        groups.append(text[start:end])
+        start = end
+    return head, groups, text[start:]
+
+
+def without_timing(text, number):
+    head, groups, tail = timing_groups(text)
+    return head + "".join(groups[:number] + groups[number + 1:]) + tail
 
 
 def test_clean_read_back(record):
@@ -63,9 +74,9 @@ def test_clean_read_back(record):
     ('"10, 10.25, 10.5"', '"10, 10.75, 10.5"', "A1 when !A2 * B: cell_rise values differ"),
     ("rise_capacitance : 0.52", "rise_capacitance : 0.53", "A1 rise_capacitance differs"),
     ("capacitance : 0.61", "capacitance : 0.62", "A1 capacitance differs"),
-    ('when : "!A2 * B"', 'when : "A2 * B"', "when differs"),
+    ('when : "!A2 * B"', 'when : "A2 * B"', "Y arc A1 when A2 * B: timing group not meant"),
     ("timing_sense : negative_unate", "timing_sense : positive_unate", "timing_sense differs"),
-    ('related_pin : "B"', 'related_pin : "A2"', "arc B when A1 * A2: related_pin differs"),
+    ('related_pin : "B"', 'related_pin : "A2"', "Y arc A2 when A1 * A2: timing group not meant"),
     ('index_2 ("0.72, 1.44, 2.88")', 'index_2 ("0.72, 1.44, 3.6")', "cell_rise index_2 differs"),
     ("area : 0.08748", "area : 0.08", "area differs"),
     ('function : "(!B) + (!A1 * !A2)"', 'function : "(!B) + (!A1 * A2)"', "Y function differs"),
@@ -93,12 +104,44 @@ def test_driver_waveforms_need_a_header_that_declares_them(record):
 
 def test_missing_when_is_reported(record):
     text = edited(liberty.cell_text(record), '        when : "!A2 * B";\n', "")
-    assert any("when differs" in line for line in read_back(text, record))
+    assert read_back(text, record) == ["OAI21xp5_ASAP7_75t_R: Y arc A1: timing group not meant",
+                                       "OAI21xp5_ASAP7_75t_R: Y arc A1 when !A2 * B: no timing group"]
 
 
 def test_missing_timing_group_is_reported(record):
-    problems = read_back(without_first_timing(liberty.cell_text(record)), record)
-    assert "OAI21xp5_ASAP7_75t_R: Y: 1 timing groups, meant 2" in problems
+    problems = read_back(without_timing(liberty.cell_text(record), 0), record)
+    assert problems == ["OAI21xp5_ASAP7_75t_R: Y arc A1 when !A2 * B: no timing group"]
+
+
+# Timing groups pair with the meant arcs by related_pin and when, not by their place
+
+@pytest.fixture
+def three_arcs(record):
+    record["timing"].insert(1, arc("A2", "!A1 * B", 15.0))
+    return record
+
+
+def test_timing_group_missing_in_the_middle_is_reported_alone(three_arcs):
+    problems = read_back(without_timing(liberty.cell_text(three_arcs), 1), three_arcs)
+    assert problems == ["OAI21xp5_ASAP7_75t_R: Y arc A2 when !A1 * B: no timing group"]
+
+
+def test_timing_group_not_meant_is_reported_alone(three_arcs):
+    text = liberty.cell_text(three_arcs)
+    del three_arcs["timing"][1]
+    assert read_back(text, three_arcs) == ["OAI21xp5_ASAP7_75t_R: Y arc A2 when !A1 * B: timing group not meant"]
+
+
+def test_timing_group_written_twice_is_reported(three_arcs):
+    head, groups, tail = timing_groups(liberty.cell_text(three_arcs))
+    problems = read_back(head + "".join(groups + groups[2:]) + tail, three_arcs)
+    assert problems == ["OAI21xp5_ASAP7_75t_R: Y arc B when A1 * A2: 2 timing groups with this related_pin and when"]
+
+
+def test_timing_groups_in_another_order_read_back(three_arcs):
+    text = liberty.cell_text({**three_arcs, "timing": three_arcs["timing"][::-1]})
+    assert text.index('related_pin : "B"') < text.index('related_pin : "A1"')
+    assert read_back(text, three_arcs) == []
 
 
 def test_swapped_tables_in_the_record_are_reported(record):

@@ -133,31 +133,83 @@ def _same_values(table, meant):
             and all(_close(a, b) for a, b in zip(values.flatten(), [v for row in meant for v in row])))
 
 
-def check_cell(parsed, cell):
-    """Compare one parsed cell group with what was meant to be written; return every problem.
+class ReadBack:
+    """The problems of one item of a read-back, such as a cell.
 
-    Each item is read and compared on its own, so one that cannot be read is one problem
-    and the items after it are still compared.
+    Each part is read and compared on its own, so one that cannot be read is one problem
+    and the parts after it are still compared.
     """
-    problems = []
-    where = cell["name"]
 
-    def expect(subject, test, failure=None):
+    def __init__(self, where):
+        self.where = where
+        self.problems = []
+
+    def add(self, problem):
+        self.problems.append(f"{self.where}: {problem}")
+
+    def read(self, subject, reader):
+        """What reader returns, or None after a problem where it cannot read."""
         try:
-            passed = test()
+            return reader()
         except READ_ERRORS as error:
-            problems.append(f"{where}: {subject}: cannot read back: {error}")
-            return
-        if not passed:
-            problems.append(f"{where}: {failure or subject + ' differs'}")
+            self.add(f"{subject}: cannot read back: {error}")
+            return None
+
+    def expect(self, subject, test, failure=None):
+        passed = self.read(subject, test)
+        if passed is not None and not passed:
+            self.add(failure or subject + " differs")
+
+
+def timing_key(timing):
+    """The related_pin and when of a timing group, which tell its arc among those of its pin; no when is ''."""
+    when = timing.get_attributes("when")
+    if len(when) > 1:
+        raise LibertyError(f"timing: {len(when)} values of when")
+    return _attribute(timing, "related_pin"), str(when[0]).strip('"') if when else ""
+
+
+def arc_label(output, key):
+    related_pin, when = key
+    return f"{output} arc {related_pin}" + (f" when {when}" if when else "")
+
+
+def matched_timing(check, output, group, arcs):
+    """Each timing group of an output pin group with the meant arc of the same key, and the key's label.
+
+    A meant arc with no group, a group that no arc means and a key that two groups share are
+    each one problem; a group whose key cannot be read is one problem too.
+    """
+    written = {}
+    for number, timing in enumerate(group.get_groups("timing"), 1):
+        key = check.read(f"{output} timing group {number}", lambda: timing_key(timing))
+        if key is not None:
+            written.setdefault(key, []).append(timing)
+    meant = {(arc["related_pin"], arc.get("when") or ""): arc for arc in arcs}
+    for key, groups in written.items():
+        if key not in meant:
+            check.add(f"{arc_label(output, key)}: timing group not meant")
+        elif len(groups) > 1:
+            check.add(f"{arc_label(output, key)}: {len(groups)} timing groups with this related_pin and when")
+    pairs = []
+    for key, arc in meant.items():
+        if key not in written:
+            check.add(f"{arc_label(output, key)}: no timing group")
+        pairs += [(arc_label(output, key), timing, arc) for timing in written.get(key, [])]
+    return pairs
+
+
+def check_cell(parsed, cell):
+    """Compare one parsed cell group with what was meant to be written; return every problem."""
+    check = ReadBack(cell["name"])
+    expect = check.expect
 
     # Compare the cell attributes
     expect("area", lambda: _close(_attribute(parsed, "area"), cell["area"]))
     expect("cell_footprint", lambda: _attribute(parsed, "cell_footprint") == cell["footprint"])
-    try:
-        pins = {str(group.args[0]).strip('"'): group for group in parsed.get_groups("pin")}
-    except READ_ERRORS as error:
-        return problems + [f"{where}: pins: cannot read back: {error}"]
+    pins = check.read("pins", lambda: {str(group.args[0]).strip('"'): group for group in parsed.get_groups("pin")})
+    if pins is None:
+        return check.problems
     expect("pins", lambda: sorted(pins) == sorted([p["name"] for p in cell["inputs"] + cell["outputs"]]),
            f"pins {sorted(pins)} differ")
 
@@ -185,28 +237,21 @@ def check_cell(parsed, cell):
         expect(f"{name} capacitance", lambda: not group.get_attributes("capacitance"),
                f"output {name} carries a capacitance")
         expect(f"{name} function", lambda: _attribute(group, "function") == pin["function"])
-        written = group.get_groups("timing")
-        meant = [arc for arc in cell["timing"] if arc["output"] == name]
-        expect(f"{name} timing groups", lambda: len(written) == len(meant),
-               f"{name}: {len(written)} timing groups, meant {len(meant)}")
-        for timing, arc in zip(written, meant):
-            label = f"{name} arc {arc['related_pin']} when {arc.get('when')}"
-            expect(f"{label}: related_pin", lambda: _attribute(timing, "related_pin") == arc["related_pin"])
+        arcs = [arc for arc in cell["timing"] if arc["output"] == name]
+        for label, timing, arc in matched_timing(check, name, group, arcs):
             expect(f"{label}: timing_sense", lambda: _attribute(timing, "timing_sense") == arc["timing_sense"])
             expect(f"{label}: timing_type", lambda: _attribute(timing, "timing_type") == "combinational")
-            expect(f"{label}: when", lambda: [str(when).strip('"') for when in timing.get_attributes("when")]
-                   == ([arc["when"]] if arc.get("when") else []))
             for table_name in TABLES:
                 tables = timing.get_groups(table_name)
                 if len(tables) != 1:
-                    problems.append(f"{where}: {label}: {len(tables)} {table_name} tables")
+                    check.add(f"{label}: {len(tables)} {table_name} tables")
                     continue
                 table = tables[0]
                 for axis in ("index_1", "index_2"):
                     expect(f"{label}: {table_name} {axis}", lambda: _same_axis(table, axis, arc[axis]))
                 expect(f"{label}: {table_name} values", lambda: _same_values(table, arc[table_name]),
                        f"{label}: {table_name} values differ")
-    return problems
+    return check.problems
 
 
 def declared_waveforms(library):
