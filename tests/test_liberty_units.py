@@ -273,13 +273,38 @@ def test_linear_timing_sits_in_its_output_pin(record):
     ("intrinsic_rise : 6.1;", "intrinsic_rise : 6.2;", "intrinsic_rise differs"),
     ("fall_resistance : 6.4;", "rise_resistance : 6.4;", "cannot read back"),
     ("slope_fall : 0.32;", "slope_fall : 0.23;", "slope_fall differs"),
-    ('when : "A1 * A2";', 'when : "!A1 * A2";', "timing groups"),
+    ('when : "A1 * A2";', 'when : "!A1 * A2";', "Y arc B when !A1 * A2: timing group not meant"),
     ("generic_cmos", "table_lookup", "generic_cmos"),
 ])
 def test_linear_read_back_finds_each_change(record, old, new, problem):
     text = edited(linear_text(record, linear_arcs()), old, new)
     problems = liberty.check_linear_library(text, {record["name"]: linear_arcs()})
     assert any(problem in p for p in problems), problems
+
+
+def test_every_linear_mismatch_is_reported(record):
+    text = linear_text(record, linear_arcs())
+    text = edited(text, "timing_sense : negative_unate;", "timing_sense : positive_unate;")
+    text = edited(text, "        intrinsic_rise : 6.1;\n", "")
+    text = edited(text, "slope_fall : 0.32;", "slope_fall : 0.23;")
+    problems = liberty.check_linear_library(text, {record["name"]: linear_arcs()})
+    print("\n".join(problems))
+    assert problems == ["OAI21xp5_ASAP7_75t_R: Y arc A1 when !A2 * B: timing_sense differs",
+                        "OAI21xp5_ASAP7_75t_R: Y arc A1 when !A2 * B: intrinsic_rise: cannot read back: "
+                        "timing []: 0 values of intrinsic_rise",
+                        "OAI21xp5_ASAP7_75t_R: Y arc B when A1 * A2: slope_fall differs"]
+
+
+def test_linear_arcs_of_a_pin_not_written_are_reported(record):
+    meant = linear_arcs() + [{**linear_arcs()[0], "output": "Z"}]
+    problems = liberty.check_linear_library(linear_text(record, linear_arcs()), {record["name"]: meant})
+    assert problems == ["OAI21xp5_ASAP7_75t_R: no pin Z for its arcs"]
+
+
+def test_linear_library_without_delay_model_is_a_problem(record):
+    text = edited(linear_text(record, linear_arcs()), "  delay_model : generic_cmos;\n", "")
+    problems = liberty.check_linear_library(text, {record["name"]: linear_arcs()})
+    assert problems == ["library: delay_model: cannot read back: library ['linear']: 0 values of delay_model"]
 
 
 def test_garbled_linear_library_is_refused(record):

@@ -352,35 +352,29 @@ def check_linear_library(text, cells):
         library = parse_liberty(text)
     except Exception as error:
         return [f"liberty-parser cannot read the linear library: {error}"]
-    problems = []
-    if _attribute(library, "delay_model") != "generic_cmos":
-        problems.append("delay_model is not generic_cmos")
+    check = ReadBack("library")
+    check.expect("delay_model", lambda: _attribute(library, "delay_model") == "generic_cmos",
+                 "delay_model is not generic_cmos")
+    problems = check.problems
     parsed = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
     if sorted(parsed) != sorted(cells):
         problems.append(f"cells {sorted(parsed)} differ from {sorted(cells)}")
     for name, arcs in cells.items():
         if name not in parsed:
             continue
-        try:
-            written = {}
-            for pin in parsed[name].get_groups("pin"):
-                for timing in pin.get_groups("timing"):
-                    when = timing.get_attributes("when")
-                    key = (str(pin.args[0]).strip('"'), _attribute(timing, "related_pin"),
-                           str(when[0]).strip('"') if when else "")
-                    written[key] = timing
-            meant = {(arc["output"], arc["related_pin"], arc.get("when") or ""): arc for arc in arcs}
-            if sorted(written) != sorted(meant):
-                problems.append(f"{name}: timing groups {sorted(written)} differ from {sorted(meant)}")
-                continue
-            for key, arc in meant.items():
-                timing = written[key]
-                if _attribute(timing, "timing_sense") != arc["timing_sense"]:
-                    problems.append(f"{name} {key}: timing_sense differs")
+        check = ReadBack(name)
+        pins = check.read("pins", lambda: {str(pin.args[0]).strip('"'): pin for pin in parsed[name].get_groups("pin")})
+        for output in sorted({arc["output"] for arc in arcs} - set(pins or {})):
+            check.add(f"no pin {output} for its arcs")
+        for output, group in (pins or {}).items():
+            meant = [arc for arc in arcs if arc["output"] == output]
+            for label, timing, arc in matched_timing(check, output, group, meant):
+                check.expect(f"{label}: timing_sense",
+                             lambda: _attribute(timing, "timing_sense") == arc["timing_sense"])
                 for edge in ("rise", "fall"):
                     for attribute, pattern in LINEAR_ATTRIBUTES.items():
-                        if not _close(_attribute(timing, pattern.format(edge=edge)), arc[f"{attribute}_{edge}"]):
-                            problems.append(f"{name} {key}: {pattern.format(edge=edge)} differs")
-        except (LibertyError, ValueError, TypeError, AttributeError) as error:
-            problems.append(f"{name}: cannot read back: {error}")
+                        key = pattern.format(edge=edge)
+                        check.expect(f"{label}: {key}",
+                                     lambda: _close(_attribute(timing, key), arc[f"{attribute}_{edge}"]))
+        problems += check.problems
     return problems
