@@ -199,6 +199,63 @@ def test_single_input_arc_has_no_when(record):
     assert read_back(text, inverter) == []
 
 
+# Groups with no name, which liberty-parser reads with no arguments
+
+@pytest.mark.parametrize("name", ["", '""'], ids=["empty", "empty-string"])
+def test_cell_with_no_name_is_a_problem_at_its_line(record, name):
+    text = edited(liberty.cell_text(record), "cell (OAI21xp5_ASAP7_75t_R)", f"cell ({name})")
+    assert read_back(text, record) == ["library: cell: cannot read back: cell group with no name at line 1",
+                                       "cells [] differ from ['OAI21xp5_ASAP7_75t_R']"]
+
+
+def test_cell_and_pin_written_twice_are_problems(record):
+    text = liberty.cell_text(record)
+    pin = text[text.index("    pin (A2)"):text.index("    pin (B)")]
+    assert read_back(edited(text, pin, pin + pin), record) == ["OAI21xp5_ASAP7_75t_R: pin A2: a second group"]
+    assert read_back(text + text, record) == ["library: cell OAI21xp5_ASAP7_75t_R: a second group"]
+
+
+def test_line_of_a_cell_with_no_name_skips_comments_and_counts_in_the_library(record):
+    text = "library (x) {\n/* cell () {\n */\n" + edited(liberty.cell_text(record), "cell (OAI21xp5_ASAP7_75t_R)",
+                                                       "cell ()") + "}\n"
+    assert liberty.check_library(text, [])[0] == "library: cell: cannot read back: cell group with no name at line 4"
+
+
+def test_pin_with_no_name_and_an_undeclared_waveform(record):
+    record["inputs"][0]["driver_waveform_rise"] = "Other:rise"
+    problems = read_back(edited(liberty.cell_text(record), "pin (A1)", "pin ()"), record)
+    assert problems[-1] == ("OAI21xp5_ASAP7_75t_R (pin group with no name at line 14): driver_waveform_rise names "
+                            "Other:rise, which the library does not declare")
+
+
+def test_pins_with_no_name_that_the_text_does_not_tell_apart(record):
+    text = edited(liberty.cell_text(record), "pin (A1)", "bus (D) {\n    pin () {}\n    }\n    pin ()")
+    assert read_back(text, record)[0] == ("OAI21xp5_ASAP7_75t_R: pin: cannot read back: pin group with no name "
+                                          "at one of lines 15, 17")
+
+
+def test_pins_with_no_name_are_problems_at_their_lines(record):
+    text = edited(edited(liberty.cell_text(record), "pin (A1)", "pin ()"), "pin (B)", "pin ( )")
+    opened = [number for number, line in enumerate(text.splitlines(), 1) if line.startswith("    pin (")]
+    assert opened == [14, 24, 34, 44]
+    assert read_back(text, record) == [
+        "OAI21xp5_ASAP7_75t_R: pin: cannot read back: pin group with no name at line 14",
+        "OAI21xp5_ASAP7_75t_R: pin: cannot read back: pin group with no name at line 34",
+        "OAI21xp5_ASAP7_75t_R: pins ['A2', 'Y'] differ"]
+
+
+def test_linear_cell_and_pin_with_no_name_are_problems_at_their_lines(record):
+    text = linear_text(record, linear_arcs())
+    lines = text.splitlines()
+    cell, pin = lines.index("  cell (OAI21xp5_ASAP7_75t_R) {") + 1, lines.index("    pin (A2) {") + 1
+    cells = {record["name"]: linear_arcs()}
+    assert liberty.check_linear_library(edited(text, "pin (A2)", "pin ()"), cells) == [
+        f"OAI21xp5_ASAP7_75t_R: pin: cannot read back: pin group with no name at line {pin}"]
+    assert liberty.check_linear_library(edited(text, "cell (OAI21xp5_ASAP7_75t_R)", "cell ()"), cells) == [
+        f"library: cell: cannot read back: cell group with no name at line {cell}",
+        "cells [] differ from ['OAI21xp5_ASAP7_75t_R']"]
+
+
 # Garbled text
 
 def cut_half(text):

@@ -1,6 +1,7 @@
 # Liberty writer and read-back
 
 import math
+import re
 
 from liberty.parser import parse_liberty
 
@@ -199,17 +200,63 @@ def matched_timing(check, output, group, arcs):
     return pairs
 
 
-def check_cell(parsed, cell):
-    """Compare one parsed cell group with what was meant to be written; return every problem."""
+class GroupNames:
+    """The names of a parsed library's cell groups and of their pin groups.
+
+    liberty-parser reads a group with no name with no arguments and keeps no line numbers, so
+    the groups with no name are matched in order with those of their kind that the text opens
+    with empty parentheses. Lines count from the character of the text at start.
+    """
+
+    def __init__(self, library, text, start=0):
+        # Blank the comments, keeping every character's place, so that a group in a comment is not counted
+        text = re.sub(r"/\*.*?\*/", lambda found: re.sub(r"[^\n]", " ", found[0]), text, flags=re.S)
+        cells = library.get_groups("cell")
+        self.lines = {}
+        for kind, groups in (("cell", cells), ("pin", [pin for cell in cells for pin in cell.get_groups("pin")])):
+            opened = [text.count("\n", start, found.start()) + 1
+                      for found in re.finditer(rf'(?<![\w.]){kind}\s*\(\s*(?:""\s*)?\)\s*\{{', text)]
+            nameless = [group for group in groups if not _first_argument(group)]
+            for number, group in enumerate(nameless):
+                self.lines[id(group)] = (f"at line {opened[number]}" if len(opened) == len(nameless)
+                                         else f"at one of lines {', '.join(map(str, opened))}")
+
+    def of(self, group):
+        """The group's name; a group with none is a LibertyError naming its line."""
+        name = _first_argument(group)
+        if not name:
+            raise LibertyError(f"{group.group_name} group with no name {self.lines.get(id(group), 'at no line found')}")
+        return name
+
+
+def _first_argument(group):
+    return str(group.args[0]).strip('"') if group.args else ""
+
+
+def named_groups(check, groups, names):
+    """Each group by its name; a group with no name, or with the name of one before it, is a problem."""
+    named = {}
+    for group in groups:
+        name = check.read(group.group_name, lambda: names.of(group))
+        if name in named:
+            check.add(f"{group.group_name} {name}: a second group")
+        elif name is not None:
+            named[name] = group
+    return named
+
+
+def check_cell(parsed, cell, names):
+    """Compare one parsed cell group with what was meant to be written; return every problem.
+
+    names: the GroupNames of the library.
+    """
     check = ReadBack(cell["name"])
     expect = check.expect
 
     # Compare the cell attributes
     expect("area", lambda: _close(_attribute(parsed, "area"), cell["area"]))
     expect("cell_footprint", lambda: _attribute(parsed, "cell_footprint") == cell["footprint"])
-    pins = check.read("pins", lambda: {str(group.args[0]).strip('"'): group for group in parsed.get_groups("pin")})
-    if pins is None:
-        return check.problems
+    pins = named_groups(check, parsed.get_groups("pin"), names)
     expect("pins", lambda: sorted(pins) == sorted([p["name"] for p in cell["inputs"] + cell["outputs"]]),
            f"pins {sorted(pins)} differ")
 
@@ -260,38 +307,52 @@ def declared_waveforms(library):
             for name in group.get_attributes("driver_waveform_name")}
 
 
-def undeclared_waveforms(library, cell):
+def undeclared_waveforms(library, cell, names):
     """Every input pin's driver waveform that the library does not declare."""
     declared = declared_waveforms(library)
     problems = []
     for pin in cell.get_groups("pin"):
+        try:
+            pin_name = names.of(pin)
+        except LibertyError as error:
+            pin_name = f"({error})"
         for key in WAVEFORM_ATTRIBUTES:
             for name in (str(value).strip('"') for value in pin.get_attributes(key)):
                 if name not in declared:
-                    problems.append(f"{cell.args[0]} {pin.args[0]}: {key} names {name}, which the library "
+                    problems.append(f"{names.of(cell)} {pin_name}: {key} names {name}, which the library "
                                     f"does not declare")
     return problems
 
 
-def check_library(text, cells):
+def check_library(text, cells, start=0):
+    """Read a library back; return every problem.
+
+    start: where in the text the lines that a problem names count from.
+    """
     try:
         library = parse_liberty(text)
     except Exception as error:
         return [f"liberty-parser cannot read the library: {error}"]
-    parsed = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
-    problems = []
+    names = GroupNames(library, text, start)
+    check = ReadBack("library")
+    parsed = named_groups(check, library.get_groups("cell"), names)
+    problems = check.problems
     if sorted(parsed) != sorted(cell["name"] for cell in cells):
         problems.append(f"cells {sorted(parsed)} differ from {sorted(c['name'] for c in cells)}")
     for cell in cells:
         if cell["name"] in parsed:
-            problems += check_cell(parsed[cell["name"]], cell)
-            problems += undeclared_waveforms(library, parsed[cell["name"]])
+            problems += check_cell(parsed[cell["name"]], cell, names)
+            problems += undeclared_waveforms(library, parsed[cell["name"]], names)
     return problems
 
 
 def check_cell_text(text, cell, header):
-    """Read one written cell back inside the library header that declares its driver waveforms."""
-    return check_library(f"library (readback) {{\n{header}\n" + text + "}\n", [cell])
+    """Read one written cell back inside the library header that declares its driver waveforms.
+
+    A problem's line is a line of the cell's text.
+    """
+    head = f"library (readback) {{\n{header}\n"
+    return check_library(head + text + "}\n", [cell], len(head))
 
 
 # Linear library
@@ -352,21 +413,22 @@ def check_linear_library(text, cells):
         library = parse_liberty(text)
     except Exception as error:
         return [f"liberty-parser cannot read the linear library: {error}"]
+    names = GroupNames(library, text)
     check = ReadBack("library")
     check.expect("delay_model", lambda: _attribute(library, "delay_model") == "generic_cmos",
                  "delay_model is not generic_cmos")
+    parsed = named_groups(check, library.get_groups("cell"), names)
     problems = check.problems
-    parsed = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
     if sorted(parsed) != sorted(cells):
         problems.append(f"cells {sorted(parsed)} differ from {sorted(cells)}")
     for name, arcs in cells.items():
         if name not in parsed:
             continue
         check = ReadBack(name)
-        pins = check.read("pins", lambda: {str(pin.args[0]).strip('"'): pin for pin in parsed[name].get_groups("pin")})
-        for output in sorted({arc["output"] for arc in arcs} - set(pins or {})):
+        pins = named_groups(check, parsed[name].get_groups("pin"), names)
+        for output in sorted({arc["output"] for arc in arcs} - set(pins)):
             check.add(f"no pin {output} for its arcs")
-        for output, group in (pins or {}).items():
+        for output, group in pins.items():
             meant = [arc for arc in arcs if arc["output"] == output]
             for label, timing, arc in matched_timing(check, output, group, meant):
                 check.expect(f"{label}: timing_sense",
