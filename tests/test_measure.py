@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from zupathcheck import decks, kit
+from zupathcheck import cache, decks, kit
 from zupathcheck.cache import Cache
 from zupathcheck.measure import (Job, MeasureError, Section, cache_lines, convergence_failures, marked,
                                  parse_rows, run_jobs)
@@ -166,3 +166,17 @@ def test_missing_or_garbled_results_line_fails(tmp_path, text, pattern):
     with pytest.raises(MeasureError, match=pattern):
         run_jobs([job], tmp_path, workers=1)
     assert not (tmp_path / "cache").exists()
+
+
+@pytest.mark.parametrize("script, pattern", [("exit 3", "tt_rows: ngspice exited 3"),
+                                             ("exit 0", "tt_rows: ngspice wrote no log")], ids=["exit", "no-log"])
+def test_ngspice_that_fails_or_writes_no_log_fails(tmp_path, monkeypatch, script, pattern):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    monkeypatch.setattr(cache, "ngspice_version", lambda: "ngspice-45")
+    job = job_of(tmp_path, "tt_rows", [Section(stop_at(0, 1), ("early",), "CELL A->Y", ["p0"])])
+    with pytest.raises(MeasureError, match=pattern):
+        run_jobs([job], tmp_path, workers=1)
