@@ -1,14 +1,10 @@
 # Result row tests
 
-import os
-import re
-
 import pytest
 
-from zupathcheck import cache, decks, kit
+from zupathcheck import decks
 from zupathcheck.cache import Cache
-from zupathcheck.measure import (Job, MeasureError, Section, cache_lines, convergence_failures, marked,
-                                 parse_rows, run_jobs)
+from zupathcheck.measure import MeasureError, Section, cache_lines, parse_rows
 
 
 @pytest.fixture
@@ -90,93 +86,3 @@ def test_cached_rows_read_back_through_the_cache(section, tmp_path):
     store.put("ab" * 32, lines)
     read = store.get("ab" * 32, section.rows, len(section.fields))
     assert parse_rows("\n".join(read), section).tolist() == [[1.5, 2.5], [3.5, 4.5], [5.5, 1.2345e-11]]
-
-
-# Analyses stopped short, from the ngspice log
-
-STOPPED = 'doAnalyses: TRAN:  Timestep too small; time = 5e-11: trouble with node "out"'
-CHUNK = [Section("", ("a",), "CELL A->Y", ["p0"]), Section("", ("a",), "CELL B->Y", ["q0", "q1"])]
-
-
-def test_each_results_row_is_marked_in_the_log():
-    body = marked("tran 1p 2n\n" + decks.results_echo(1, 0, ["$&a"]) + "\nlet est = a")
-    assert body.splitlines() == ["tran 1p 2n", 'echo "1,0,$&a,end" >> results.csv', 'echo "zupathcheck row 1,0"',
-                                 "let est = a"]
-
-
-@pytest.mark.parametrize("log, failures", [
-    (f"{STOPPED}\nzupathcheck row 0,0\n", {(0, 0): STOPPED}),
-    (f"zupathcheck row 0,0\n{STOPPED}\ntran simulation(s) aborted\nzupathcheck row 1,0\n", {(1, 0): STOPPED}),
-    ("zupathcheck row 1,0\nError: Transient op failed, timestep too small\n",
-     {(1, 1): "Error: Transient op failed, timestep too small"}),
-    ("zupathcheck row 1,1\nop simulation(s) aborted\n", {None: "op simulation(s) aborted"}),
-    ("Warning: singular matrix\nzupathcheck row 0,0\nzupathcheck row 1,0\nzupathcheck row 1,1\n", {}),
-], ids=["first-point", "just-after-a-row", "no-row-after", "after-the-last-row", "clean"])
-def test_stopped_analysis_falls_to_its_point(log, failures):
-    assert convergence_failures(log, CHUNK) == failures
-
-
-@pytest.mark.parametrize("mark", ["zupathcheck row 2,0", "zupathcheck row 0,x", "zupathcheck row"],
-                         ids=["unknown-point", "garbled", "empty"])
-def test_unreadable_row_mark_is_refused(mark):
-    with pytest.raises(MeasureError, match="unreadable row mark"):
-        convergence_failures(mark + "\n", CHUNK)
-
-
-# A real ngspice run whose analysis stops short
-
-# Past tfail the node asks for a current that no voltage gives, so ngspice stops on a time step too small
-CIRCUIT = "r1 out 0 1k\nc1 out 0 1f\nb1 out 0 i = time > {tfail} ? 1 + v(out)*v(out) : 0\n.param tfail=1\n"
-DECK = '* convergence\n.include "@NETLIST@"\n.options gminsteps=0\n.control\n@SECTIONS@\nquit\n.endc\n.end\n'
-
-
-def stop_at(index, tfail):
-    """One point: its value is read before tfail, so only the log tells that the analysis stopped."""
-    return "\n".join([f"alterparam tfail={tfail}", "reset", "tran 1p 200p", "meas tran early find v(out) at=10p",
-                      decks.results_echo("@SID@", index, ["$&early"])])
-
-
-def job_of(tmp_path, name, sections):
-    (tmp_path / "circuit.sp").write_text(CIRCUIT)
-    (tmp_path / "deck.sp").write_text(DECK)
-    return Job(name, str(tmp_path / "deck.sp"), {"NETLIST": "circuit.sp"}, sections, [tmp_path / "circuit.sp"],
-               kit.osdi_model(os.environ["PDK_ROOT"]))
-
-
-def test_analysis_that_stops_short_fails_and_leaves_no_cache(tmp_path):
-    good = Section(stop_at(0, 1), ("early",), "INVx1_ASAP7_75t_R A->Y", ["slew 5 load 0.72"])
-    bad = Section(stop_at(0, 1) + "\n" + stop_at(1, 5e-11), ("early",), "NAND2x1_ASAP7_75t_R A->Y[B=1]",
-                  ["slew 5 load 0.72", "slew 10 load 1.44"])
-    job = job_of(tmp_path, "tt_convergence", [good, bad])
-    with pytest.raises(MeasureError) as caught:
-        run_jobs([job], tmp_path, workers=1)
-    print(caught.value)
-    assert re.fullmatch(r"NAND2x1_ASAP7_75t_R A->Y\[B=1\] point 1 \(slew 10 load 1\.44\): ngspice did not converge: "
-                        r"doAnalyses: TRAN:  Timestep too small; .*, see .*ngspice\.log", str(caught.value))
-    cached = [path.name for path in (tmp_path / "cache").rglob("*") if path.is_file()]
-    assert cached == [f"{job.keys[0]}.csv"]
-
-
-@pytest.mark.parametrize("text, pattern", [
-    (decks.results_echo("@SID@", 1, ["2"]), "CELL A->Y point 0 \\(p0\\): no result"),
-    ('echo "x@SID@,0,1,end" >> results.csv', "tt_rows: unreadable results line 'x0,0,1,end'"),
-], ids=["missing", "garbled"])
-def test_missing_or_garbled_results_line_fails(tmp_path, text, pattern):
-    job = job_of(tmp_path, "tt_rows", [Section(text, ("early",), "CELL A->Y", ["p0", "p1"])])
-    with pytest.raises(MeasureError, match=pattern):
-        run_jobs([job], tmp_path, workers=1)
-    assert not (tmp_path / "cache").exists()
-
-
-@pytest.mark.parametrize("script, pattern", [("exit 3", "tt_rows: ngspice exited 3"),
-                                             ("exit 0", "tt_rows: ngspice wrote no log")], ids=["exit", "no-log"])
-def test_ngspice_that_fails_or_writes_no_log_fails(tmp_path, monkeypatch, script, pattern):
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text(f"#!/bin/sh\n{script}\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
-    monkeypatch.setattr(cache, "ngspice_version", lambda: "ngspice-45")
-    job = job_of(tmp_path, "tt_rows", [Section(stop_at(0, 1), ("early",), "CELL A->Y", ["p0"])])
-    with pytest.raises(MeasureError, match=pattern):
-        run_jobs([job], tmp_path, workers=1)

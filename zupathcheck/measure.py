@@ -3,7 +3,6 @@
 import io
 import math
 import os
-import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -106,46 +105,6 @@ def cache_lines(rows):
     return [",".join([str(index)] + [f"{value:.9g}" for value in row] + [ROW_END]) for index, row in enumerate(rows)]
 
 
-# ngspice's words for an analysis that stopped short. It then goes on with the script and exits 0,
-# and a meas may still read the part that was simulated, so the log is the only sure sign.
-NOT_CONVERGED = re.compile(r"simulation\(s\) aborted|timestep too small|transient op failed", re.IGNORECASE)
-
-# The deck echoes this to the log after each results row, so a failure in the log falls to its point
-ROW_MARK = "zupathcheck row"
-RESULTS_ECHO = re.compile(r'echo "(\d+),(\d+),.*" >> results\.csv')
-
-
-def marked(body):
-    """The control lines with a log line after each results row that names its section and point."""
-    lines = []
-    for line in body.splitlines():
-        lines.append(line)
-        found = RESULTS_ECHO.fullmatch(line.strip())
-        if found:
-            lines.append(f'echo "{ROW_MARK} {found[1]},{found[2]}"')
-    return "\n".join(lines)
-
-
-def convergence_failures(log, chunk):
-    """The first line of the log that tells of an analysis stopped short, by (section, point) of the chunk.
-
-    The analyses of a point run after the row of the point before it, so a failure falls to
-    the first point whose row the log has not yet marked; one after the last row falls to None.
-    """
-    order = [(sid, index) for sid, section in enumerate(chunk) for index in range(section.rows)]
-    following = 0
-    failures = {}
-    for line in log.splitlines():
-        if line.startswith(ROW_MARK):
-            try:
-                following = order.index(tuple(int(part) for part in line[len(ROW_MARK):].split(","))) + 1
-            except ValueError:
-                raise MeasureError(f"unreadable row mark {line!r} in the ngspice log") from None
-        elif NOT_CONVERGED.search(line):
-            failures.setdefault(order[following] if following < len(order) else None, line.strip())
-    return failures
-
-
 def _spiceinit(osdi):
     return f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n"
 
@@ -158,25 +117,15 @@ def _run_chunk(folder, job, chunk):
     # Copy the netlist in, so the deck and its cache key do not depend on where the build lies
     shutil.copyfile(job.included[0], folder / Path(job.included[0]).name)
     body = "\n\n".join(section.text.replace("@SID@", str(sid)) for sid, section in enumerate(chunk))
-    (folder / "deck.sp").write_text(fill(job.template, {**job.fields, "SECTIONS": marked(body)}))
-    # With -o, ngspice writes its output and its errors to the log line by line in the order they come
-    log = folder / "ngspice.log"
-    with open(folder / "console.log", "w") as console:
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, "deck.sp"], cwd=folder, stdout=console,
+    (folder / "deck.sp").write_text(fill(job.template, {**job.fields, "SECTIONS": body}))
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, env={**os.environ, "HOME": str(folder)})
     results = folder / "results.csv"
     if done.returncode != 0:
-        raise MeasureError(f"{job.name}: ngspice exited {done.returncode}, see {log} and {folder / 'console.log'}")
-    if not log.is_file():
-        raise MeasureError(f"{job.name}: ngspice wrote no log, see {folder / 'console.log'}")
-    try:
-        failures = convergence_failures(log.read_text(errors="replace"), chunk)
-    except MeasureError as error:
-        raise MeasureError(f"{job.name}: {error}, see {log}") from None
-    if None in failures:
-        raise MeasureError(f"{job.name}: ngspice did not converge after the last row: {failures[None]}, see {log}")
+        raise MeasureError(f"{job.name}: ngspice exited {done.returncode}, see {folder / 'ngspice.log'}")
     if not results.is_file():
-        raise MeasureError(f"{job.name}: ngspice wrote no results, see {log}")
+        raise MeasureError(f"{job.name}: ngspice wrote no results, see {folder / 'ngspice.log'}")
     grouped = {sid: [] for sid in range(len(chunk))}
     for line in results.read_text().splitlines():
         head, _, rest = line.partition(",")
@@ -184,10 +133,7 @@ def _run_chunk(folder, job, chunk):
             grouped[int(head)].append(rest)
         except (ValueError, KeyError):
             raise MeasureError(f"{job.name}: unreadable results line {line!r}") from None
-    return [("\n".join(grouped[sid]), section,
-             [f"{section.label} point {index} ({section.points[index]}): ngspice did not converge: {line}, see {log}"
-              for (failed, index), line in failures.items() if failed == sid])
-            for sid, section in enumerate(chunk)]
+    return [("\n".join(grouped[sid]), section) for sid, section in enumerate(chunk)]
 
 
 def run_jobs(jobs, build, workers=None):
@@ -234,11 +180,7 @@ def run_jobs(jobs, build, workers=None):
                 problems.append(str(outcome))
                 continue
             number, group, parts = outcome
-            for position, (text, section, failures) in zip(group, parts):
-                # A section with a point that did not converge is not cached, even where its rows read
-                if failures:
-                    problems += failures
-                    continue
+            for position, (text, section) in zip(group, parts):
                 try:
                     rows = parse_rows(text, section)
                 except MeasureError as error:
