@@ -132,7 +132,7 @@ Path stages reach past the kit's largest slew. Found stage by stage from the tra
 
 ### Liberty and Verilog
 
-Each cell is written to `build/cells/<corner>/<cell>.lib` with `area` from the kit LEF, `cell_footprint` (the name without drive and flavour, such as `OAI21`), the pins and their capacitances, the `function`, and one `timing` group per arc with `related_pin`, `timing_sense`, `timing_type : combinational`, `when` and the four tables. `make` merges the header and the cells of one flavour and corner into one library. Every written cell and every merged library is read back with liberty-parser and compared with what was meant.
+Each cell is written to `build/cells/<corner>/<cell>.lib` with `area` from the kit LEF, `cell_footprint` (the name without drive and flavour, such as `OAI21`), the pins and their capacitances, the `function`, and one `timing` group per arc with `related_pin`, `timing_sense`, `timing_type : combinational`, `when` and the four tables. `make` merges the header and the cells of one flavour and corner into one library. Every written cell and every merged library is read back with liberty-parser and compared with what was meant. Timing groups are paired with the meant arcs by `related_pin` and `when`, so a missing, extra or doubled group is one problem of its own, and a cell or pin group that cannot be read or has no name is reported with its line rather than stopping the read-back. The linear library is read back the same way, with every differing item reported.
 
 `build/verilog/<cell>.v` holds the tutorial's interface module (section 6) with a continuous assignment of the function and a `specify` block. Each path delay is the arc's `cell_rise` and `cell_fall` at the reference slew and one standard load, with the point moved to the nearest index edge where it lies outside the table (BUFx8's first load is 5.76 fF). `tests/test_build.py` checks each path delay against the tables.
 
