@@ -247,23 +247,46 @@ def test_kit_grid_state_wants_no_midpoints():
 def test_kit_grid_build_runs_the_kit_index_once(monkeypatch, kit_grid):
     arc = Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate")
     logics = {arc.cell: SimpleNamespace(arcs=[arc])}
-    ctx = SimpleNamespace(facts=SimpleNamespace(time_scale=1e-12), flow_home=None, flavour="R", corner="tt")
+    ctx = SimpleNamespace(facts=SimpleNamespace(time_scale=1e-12, cap_scale=1e-15), flow_home=None, flavour="R",
+                          corner="tt")
+    pins = {arc.cell: {("A", "rise"): {"cap_ff": 0.52}, ("A", "fall"): {"cap_ff": 0.5}}}
     monkeypatch.setattr(flow.kit, "cell_grid", lambda *args: ([5.0, 20.0, 80.0], [1.0, 4.0]))
     rounds = []
 
     def measure(ctx, requests, tag):
         rounds.append(tag)
-        return [{point: {name: 10 + 0.002 * point[0] ** 2 + point[1] for name in flow.liberty.TABLES}
+        return [{point: {name: 10 + 0.5 * point[0] + 20 * point[1] for name in flow.liberty.TABLES}
                  for point in points} for _, points in requests]
 
     monkeypatch.setattr(flow, "measure_arcs", measure)
-    state = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, kit_grid)[arc.cell][0]
-    print(f"kit_grid={kit_grid}: slews {state.slews}, {len(rounds)} runs")
+    states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins, kit_grid)
+    state = states[arc.cell][0]
+    print(f"kit_grid={kit_grid}: slews {state.slews}, loads {state.loads}, runs {rounds}")
     if kit_grid:
-        assert state.slews == [5.0, 20.0, 80.0] and rounds == ["arcs_r0"]
+        assert state.slews == [5.0, 20.0, 80.0] and rounds == ["arcs_r0"] and axes is None
         assert sorted(state.measured) == [(s, c) for s in (5.0, 20.0, 80.0) for c in (1.0, 4.0)]
     else:
-        assert 11.0 in state.slews and len(rounds) >= 2
+        # Four pins of 0.52 fF on the 4 fF index: 10 + 0.5 s + 20 * 6.08 settles at 263.2 ps
+        assert state.loads == [0.5, 1.0, 4.0]
+        assert axes.reach == pytest.approx(263.2, rel=0.01) and axes.top == 270.0
+        assert state.slews == [5.0, 11.0, 20.0, 80.0, 120.0, 270.0]
+        assert rounds == ["arcs_rgrid", "arcs_r0"] and axes.final_reach <= axes.top
+
+
+def test_refined_tables_that_reach_past_the_top_are_refused(monkeypatch):
+    # The output slew bends up past the probe, so the grid run's straight line falls short
+    arc = Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate")
+    logics = {arc.cell: SimpleNamespace(arcs=[arc])}
+    ctx = SimpleNamespace(facts=SimpleNamespace(time_scale=1e-12, cap_scale=1e-15), flow_home=None, flavour="R",
+                          corner="tt")
+    pins = {arc.cell: {("A", "rise"): {"cap_ff": 0.5}, ("A", "fall"): {"cap_ff": 0.5}}}
+    monkeypatch.setattr(flow.kit, "cell_grid", lambda *args: ([5.0, 20.0, 80.0], [1.0, 4.0]))
+    curve = lambda s, c: 10 + 0.5 * s + 20 * c + (0.0005 * (s - 120) ** 2 if s > 120 else 0.0)
+    monkeypatch.setattr(flow, "measure_arcs", lambda ctx, requests, tag: [
+        {point: {name: curve(*point) for name in flow.liberty.TABLES} for point in points}
+        for _, points in requests])
+    with pytest.raises(flow.CharacteriseError, match="past the slew axis top 260"):
+        flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
 
 
 def test_bilinear_arc_needs_no_round():
@@ -305,3 +328,22 @@ def test_worst_miss_is_the_largest_relative_miss(order):
 def test_worst_miss_needs_a_miss():
     with pytest.raises(CharacteriseError):
         flow.worst_miss([])
+
+
+def test_midpoint_record_holds_every_midpoint_of_the_final_axes():
+    state = refinement_arc()
+    flow.refine([state], planted_measure(lambda s, c: 10 + 0.5 * s + 4 * c + 0.01 * s * c), 1.0)
+    entry = flow.midpoint_record(state.arc.cell, [state])["timing"][0]
+    print(f"{len(entry['points'])} midpoints on {len(state.slews)} slews and {len(state.loads)} loads")
+    assert len(entry["points"]) == (len(state.slews) - 1) * (len(state.loads) - 1)
+    assert entry["index_1"] == state.slews and entry["index_2"] == state.loads
+    slew, load, values = entry["points"][0]
+    assert (slew, load) == (10.0, 2.0) and values == state.measured[(10.0, 2.0)]
+
+
+def test_midpoint_record_refuses_an_unsimulated_midpoint():
+    state = refinement_arc()
+    flow.refine([state], planted_measure(lambda s, c: 10 + 0.5 * s + 4 * c), 1.0)
+    del state.measured[(10.0, 2.0)]
+    with pytest.raises(flow.CharacteriseError, match="1 midpoints were not simulated"):
+        flow.midpoint_record(state.arc.cell, [state])

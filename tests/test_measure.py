@@ -110,8 +110,10 @@ def test_each_results_row_is_marked_in_the_log():
     ("zupathcheck row 1,0\nError: Transient op failed, timestep too small\n",
      {(1, 1): "Error: Transient op failed, timestep too small"}),
     ("zupathcheck row 1,1\nop simulation(s) aborted\n", {None: "op simulation(s) aborted"}),
+    ("zupathcheck row 0,0\nError: RHS \"1*estrow + 2e-11\" invalid\nzupathcheck row 1,0\n",
+     {(1, 0): 'Error: RHS "1*estrow + 2e-11" invalid'}),
     ("Warning: singular matrix\nzupathcheck row 0,0\nzupathcheck row 1,0\nzupathcheck row 1,1\n", {}),
-], ids=["first-point", "just-after-a-row", "no-row-after", "after-the-last-row", "clean"])
+], ids=["first-point", "just-after-a-row", "no-row-after", "after-the-last-row", "control-error", "clean"])
 def test_stopped_analysis_falls_to_its_point(log, failures):
     assert convergence_failures(log, CHUNK) == failures
 
@@ -151,7 +153,7 @@ def test_analysis_that_stops_short_fails_and_leaves_no_cache(tmp_path):
     with pytest.raises(MeasureError) as caught:
         run_jobs([job], tmp_path, workers=1)
     print(caught.value)
-    assert re.fullmatch(r"NAND2x1_ASAP7_75t_R A->Y\[B=1\] point 1 \(slew 10 load 1\.44\): ngspice did not converge: "
+    assert re.fullmatch(r"NAND2x1_ASAP7_75t_R A->Y\[B=1\] point 1 \(slew 10 load 1\.44\): ngspice failed: "
                         r"doAnalyses: TRAN:  Timestep too small; .*, see .*ngspice\.log", str(caught.value))
     cached = [path.name for path in (tmp_path / "cache").rglob("*") if path.is_file()]
     assert cached == [f"{job.keys[0]}.csv"]

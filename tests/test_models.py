@@ -90,7 +90,7 @@ def test_every_modelled_arc_lands_within_its_bound_at_unseen_points():
                for path in sorted((BUILD / "cells" / CORNER).glob(f"*_{FLAVOUR}.json"))}
     _, flow_home = kit.kit_roots()
     start = max(kit.cell_grid(flow_home, FLAVOUR, CORNER, cell)[0][-1] for cell in records)
-    largest = playback.reach(list(records.values()), start)
+    largest, _ = playback.reach(list(records.values()), start)
     checked, misses, worst = 0, [], {}
     for m in models():
         timing = [t for t in records[m.cell]["timing"]

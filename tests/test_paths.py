@@ -172,12 +172,21 @@ def test_multi_output_stage_must_state_every_output_load(extra, message):
     assert "set_load 2 [get_nets n1_con]" in timing.constraints_text(plan, adder, 1e-12, 1e-15)
 
 
-def test_load_below_the_smallest_index_is_rejected(cells):
+@pytest.mark.parametrize("first, refused", [(0.249, True), (0.248, False), (0.247, False), (0.72, True)])
+def test_load_below_the_first_index_is_refused(cells, first, refused):
     plan = checked(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0"))
     caps = {("INVx1_ASAP7_75t_R", "A"): 0.248}
-    with pytest.raises(cases.PathError, match="case probe stage 1: load 0.248 fF is below"):
-        paths.check_loads(plan, caps, {"INVx1_ASAP7_75t_R": 0.72})
-    paths.check_loads(plan, caps, {"INVx1_ASAP7_75t_R": 0.248})
+    if refused:
+        with pytest.raises(cases.PathError, match=f"case probe stage 1: load 0.248 fF is below the first load "
+                                                  f"index of INVx1_ASAP7_75t_R, {first:g} fF"):
+            paths.check_loads(plan, caps, {"INVx1_ASAP7_75t_R": first}, {"INVx1_ASAP7_75t_R"})
+    else:
+        paths.check_loads(plan, caps, {"INVx1_ASAP7_75t_R": first}, {"INVx1_ASAP7_75t_R"})
+
+
+def test_light_stage_of_a_cell_left_out_is_passed_over(cells):
+    plan = checked(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0"))
+    paths.check_loads(plan, {}, {"INVx1_ASAP7_75t_R": 0.72}, set())
 
 
 def test_deck_and_netlist_carry_the_case_loads(cells):

@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from zupathcheck import fit, playback
+from zupathcheck import fit, grid, playback
+from zupathcheck.liberty import TABLES
 from zupathcheck.fit import FitError
 
 
@@ -132,35 +133,57 @@ def test_points_lie_off_the_grid_and_past_it():
     assert not set(points) & {(s, c) for s in arc["index_1"] for c in arc["index_2"]}
 
 
-def test_points_add_no_slew_inside_the_index():
+def test_points_play_the_reach_back_inside_the_index():
     arc = arc_table([5.0, 20.0, 80.0], [1.0, 4.0], lambda s, c: s + c)
-    assert sorted({s for s, _ in playback.points(arc, 60.0)}) == pytest.approx([10.0, 40.0])
+    assert sorted({s for s, _ in playback.points(arc, 60.0)}) == pytest.approx([10.0, 40.0, 60.0])
+    assert sorted({s for s, _ in playback.points(arc, 80.0)}) == pytest.approx([10.0, 40.0])
+    assert sorted({s for s, _ in playback.points(arc, 40.0)}) == pytest.approx([10.0, 40.0])
 
 
-def test_reach_settles_stage_by_stage():
-    # Output slew of 0.5 s_in + 20 C at the largest load plus four pins settles at 2 * 20 * C
-    record = {"inputs": [{"rise_capacitance": 0.5, "fall_capacitance": 0.25}],
-              "timing": [arc_table([5.0, 40.0, 320.0], [1.0, 8.0], lambda s, c: 0.5 * s + 20 * c)]}
-    load = 8.0 + playback.FANOUT_LIMIT * 0.5
-    found = playback.reach([record], 320.0)
-    print(f"reach {found:.2f} against {2 * 20 * load:.2f}")
-    assert found == pytest.approx(2 * 20 * load, rel=2 * playback.REACH_SETTLED)
-
-
-@pytest.mark.parametrize("start", [160.0, 320.0])
-def test_reach_is_at_least_the_input_slew(start):
-    record = {"inputs": [{"rise_capacitance": 0.1, "fall_capacitance": 0.1}],
-              "timing": [arc_table([5.0, 40.0, 320.0, 640.0], [1.0, 8.0], lambda s, c: 0.01 * s + c)]}
-    assert playback.reach([record], start) == pytest.approx(start)
-
-
-def test_reach_that_grows_without_end_is_refused():
-    record = {"inputs": [{"rise_capacitance": 0.1, "fall_capacitance": 0.1}],
-              "timing": [arc_table([5.0, 40.0, 320.0], [1.0, 8.0], lambda s, c: 2 * s + c)]}
-    with pytest.raises(FitError, match="did not settle"):
-        playback.reach([record], 320.0)
+def test_reach_of_records_names_the_arc_that_sets_it():
+    # Output slew of 0.5 s_in + 20 C at the largest load plus four of the larger pins settles at 2 * 20 * C
+    record = {"name": "INVx1_ASAP7_75t_R", "inputs": [{"rise_capacitance": 0.5, "fall_capacitance": 0.25}],
+              "timing": [{"related_pin": "A", "output": "Y",
+                          **arc_table([5.0, 40.0, 320.0], [1.0, 8.0], lambda s, c: 0.5 * s + 20 * c)}]}
+    load = 8.0 + grid.FANOUT_LIMIT * 0.5
+    found, label = playback.reach([record], 320.0)
+    print(f"reach {found:.2f} against {2 * 20 * load:.2f}, set by {label}")
+    assert found == pytest.approx(2 * 20 * load, rel=0.01)
+    assert label == "INVx1_ASAP7_75t_R A to Y rise_transition"
 
 
 def test_reach_needs_a_cell():
     with pytest.raises(FitError, match="no written cell"):
         playback.reach([], 320.0)
+
+
+# Midpoints of the grid run
+
+def timing_table(slews, loads, transition):
+    return {"related_pin": "A", "output": "Y", **arc_table(slews, loads, transition)}
+
+
+def midpoint_entry(arc, values=None):
+    points = playback.points(arc, 0.0)
+    return {"index_1": arc["index_1"], "index_2": arc["index_2"],
+            "points": [[s, c, values or {name: s + c for name in TABLES}] for s, c in points]}
+
+
+def test_midpoints_are_read_on_the_written_axes():
+    arc = timing_table([5.0, 20.0, 80.0], [1.0, 4.0], lambda s, c: s + c)
+    found = playback.measured_midpoints(midpoint_entry(arc), arc)
+    assert found[(10.0, 2.0)]["cell_rise"] == pytest.approx(12.0)
+
+
+def test_midpoints_on_other_axes_are_refused():
+    arc = timing_table([5.0, 20.0, 80.0], [1.0, 4.0], lambda s, c: s + c)
+    entry = midpoint_entry(arc_table([5.0, 20.0, 80.0], [1.0, 3.0], lambda s, c: s + c))
+    with pytest.raises(FitError, match="other axes"):
+        playback.measured_midpoints(entry, arc)
+
+
+@pytest.mark.parametrize("values", [{"cell_rise": 1.0}, {name: float("nan") for name in TABLES}])
+def test_garbled_midpoint_is_refused(values):
+    arc = timing_table([5.0, 20.0, 80.0], [1.0, 4.0], lambda s, c: s + c)
+    with pytest.raises(FitError, match="lacks"):
+        playback.measured_midpoints(midpoint_entry(arc, values), arc)

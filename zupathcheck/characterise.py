@@ -16,8 +16,12 @@ REFERENCE_CELL = "INVx1_ASAP7_75t_{flavour}"
 STANDARD_LOAD_INVERTERS = 4
 REFERENCE_RUNS = 5
 REFERENCE_TOLERANCE = 0.005
-# Largest timestep, from the comparison against a 0.2 ps step in the README
+# Timestep, from the comparison against a 0.2 ps step in the README
 TIME_STEP = 1e-12
+# The largest step is kept off whole picoseconds. The kit's edge times are whole picoseconds, and a
+# run of 1 ps steps from one edge point can end 1.25e-24 s short of the next, where ngspice stops
+# with "timestep too small" (AOI22xp5 A1 at 480 ps and 23.04 fF).
+LARGEST_STEP = 0.9973e-12
 # Window after each edge of the charge decks, long enough for one standard load
 CHARGE_WINDOW = 300e-12
 SETTLE_FRACTION = 0.02
@@ -199,7 +203,7 @@ def reference(ctx):
     runs = []
 
     def simulate(slew, cstd):
-        text = decks.stdload_section("@SID@", bench, slew, cstd, CHARGE_WINDOW, TIME_STEP, TIME_STEP)
+        text = decks.stdload_section("@SID@", bench, slew, cstd, CHARGE_WINDOW, TIME_STEP, LARGEST_STEP)
         section = Section(text, decks.STDLOAD_FIELDS, f"{bench.cell} standard load",
                           [f"slew {slew * 1e12:.4g} ps"])
         sources = "\n".join(decks.driver_source(name, net, "0", "vsupply", th) for name, net in (("vin", "a"),
@@ -248,7 +252,7 @@ def pin_capacitance(ctx, cells, logics, ref):
         for arc in logics[cell].arcs:
             states.setdefault((arc.pin, arc.side), arc)
         sections = [Section(decks.pincap_section("@SID@", bench, arc, slew, cstd, CHARGE_WINDOW,
-                                                 TIME_STEP, TIME_STEP),
+                                                 TIME_STEP, LARGEST_STEP),
                             decks.CHARGE_FIELDS, f"{cell} charge {arc.label}", ["reference slew"])
                     for arc in states.values()]
         _, loads = decks.output_loads(bench, parameter="cstd")
@@ -300,9 +304,9 @@ class ArcGrid:
         self.misses = []
         self.rounds = 0
 
-    def wanted(self):
+    def wanted(self, midpoints=None):
         points = [(s, c) for s in self.slews for c in self.loads]
-        if self.midpoints:
+        if self.midpoints if midpoints is None else midpoints:
             points += [(s, c) for s in grid.midpoints(self.slews) for c in grid.midpoints(self.loads)]
         return sorted(p for p in set(points) if p not in self.measured)
 
@@ -357,7 +361,7 @@ def measure_arcs(ctx, requests, tag):
         sections = []
         for arc, points in (requests[number] for number in owners):
             text = decks.arc_section("@SID@", bench, arc, [(s * ts, c * cs) for s, c in points],
-                                     TIME_STEP, TIME_STEP)
+                                     TIME_STEP, LARGEST_STEP)
             sections.append(Section(text, decks.ARC_FIELDS, f"{cell} {arc.label}",
                                     [f"slew {s:g} load {c:g}" for s, c in points]))
         jobs.append(ctx.job(f"{cell}_{tag}", "arc.sp", bench, sections, params + "\n" + load_params,
@@ -375,30 +379,74 @@ def measure_arcs(ctx, requests, tag):
     return found
 
 
-def characterise_arcs(ctx, cells, logics, ref, kit_grid=False):
+@dataclass
+class Axes:
+    """The load axis start and slew axis top of one flavour and corner, in library units."""
+    first_load: float
+    top: float
+    reach: float
+    set_by: str
+    final_reach: float
+    final_set_by: str
+
+
+def grid_reach(states, start, pin):
+    """The stage reach over the measured grids of the given arc states."""
+    arcs = []
+    for state in states:
+        tables = state.tables()
+        arcs.append((f"{state.arc.cell} {state.arc.label}", state.slews, state.loads,
+                     {name: tables[name] for name in ("rise_transition", "fall_transition")}))
+    return grid.stage_reach(arcs, start, pin)
+
+
+def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False):
     """Run every arc on its grid and midpoints, refining the axes where interpolation misses.
 
-    kit_grid runs the kit's own index once, with no midpoints and no refinement, for the
-    fault builds that only need the grid points that signoff compares.
+    The load axis starts at the smallest pin of pins, and the slew axis ends at the stage reach
+    that the grid run gives, rounded up. kit_grid runs the kit's own index once, with no midpoints
+    and no refinement, for the fault builds that only need the grid points that signoff compares.
+    Returns the arc states per cell and the axes (None on the kit's grid).
     """
-    ts = ctx.facts.time_scale
-    states = {}
-    for cell in cells:
-        slews, loads = kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell)
-        axis = slews if kit_grid else grid.slew_axis(slews, ref["reference_slew_ps"] * PICO / ts)
-        states[cell] = [ArcGrid(arc, axis, loads, midpoints=not kit_grid) for arc in logics[cell].arcs]
+    ts, cs = ctx.facts.time_scale, ctx.facts.cap_scale
+    kit_grids = {cell: kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell) for cell in cells}
 
     def measure(requests, round_number):
         values = measure_arcs(ctx, [(state.arc, points) for state, points in requests], f"arcs_r{round_number}")
         for (state, _), measured in zip(requests, values):
             state.measured.update(measured)
 
-    everything = [state for cell in cells for state in states[cell]]
     if kit_grid:
-        measure([(state, state.wanted()) for state in everything], 0)
-    else:
-        refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
-    return states
+        states = {cell: [ArcGrid(arc, slews, loads, midpoints=False) for arc in logics[cell].arcs]
+                  for cell, (slews, loads) in kit_grids.items()}
+        measure([(state, state.wanted()) for cell in cells for state in states[cell]], 0)
+        return states, None
+
+    # Start every load axis at the smallest pin
+    capacitances = [entry["cap_ff"] * FEMTO / cs for cell in cells for entry in pins[cell].values()]
+    first = grid.first_load(capacitances)
+    largest_pin = max(capacitances)
+    reference_slew = ref["reference_slew_ps"] * PICO / ts
+    start = max(slews[-1] for slews, _ in kit_grids.values())
+    probe = grid.probe_slew([start])
+    states = {cell: [ArcGrid(arc, grid.slew_axis(slews, reference_slew, probe), grid.load_axis(loads, first))
+                     for arc in logics[cell].arcs]
+              for cell, (slews, loads) in kit_grids.items()}
+    everything = [state for cell in cells for state in states[cell]]
+
+    # Run the grid alone and end every slew axis at the reach it gives
+    measure([(state, state.wanted(midpoints=False)) for state in everything], "grid")
+    reach, set_by = grid_reach(everything, start, largest_pin)
+    top = grid.axis_top(reach, probe)
+    for state in everything:
+        state.slews = grid.slew_axis(state.slews, reference_slew, top)
+
+    refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
+    final, final_by = grid_reach(everything, start, largest_pin)
+    if final > top:
+        raise CharacteriseError(f"path stages reach {final:.4g} on the refined tables ({final_by}), past the "
+                                f"slew axis top {top:g} that the grid run set ({set_by}, {reach:.4g})")
+    return states, Axes(first, top, reach, set_by, final, final_by)
 
 
 # Cell views
@@ -460,6 +508,24 @@ def write_cell(ctx, record, logic_, ref):
                          f"{ctx.facts.time_unit}/1fs")
 
 
+def midpoint_record(cell, states):
+    """The measured midpoints of every interval of each arc's final axes, which no table holds."""
+    timing = []
+    for state in states:
+        points = [(s, c) for s in grid.midpoints(state.slews) for c in grid.midpoints(state.loads)]
+        missing = [point for point in points if point not in state.measured]
+        if missing:
+            raise CharacteriseError(f"{cell} {state.arc.label}: {len(missing)} midpoints were not simulated")
+        timing.append({"related_pin": state.arc.pin, "output": state.arc.output, "when": state.arc.when,
+                       "index_1": state.slews, "index_2": state.loads,
+                       "points": [[s, c, state.measured[(s, c)]] for s, c in points]})
+    return {"name": cell, "timing": timing}
+
+
+def midpoints_path(build, corner, cell):
+    return Path(build) / "midpoints" / corner / f"{cell}.json"
+
+
 PIN_COLUMNS = ("cell", "pin", "edge", "side_state", "cap_ff", "cap_std_loads", "whole_swing_ff", "ratio")
 
 
@@ -510,7 +576,12 @@ def characterise(build, corner, cells, kit_grid=False):
     for cell in cells:
         write_rows(fanout.check(ctx, logics, {cell: pins[cell]}, ref),
                    ctx.build / "report" / "fanout" / f"{cell}.csv", fanout.COLUMNS)
-    states = characterise_arcs(ctx, cells, logics, ref, kit_grid)
+    states, axes = characterise_arcs(ctx, cells, logics, ref, pins, kit_grid)
+    if axes:
+        print(f"{flavour} {corner} load axes start at {axes.first_load:g}, the smallest input pin rounded down")
+        print(f"{flavour} {corner} slew axes end at {axes.top:g}, the stage reach of {axes.reach:.4g} on the grid "
+              f"set by {axes.set_by}, rounded up; on the refined tables {axes.final_reach:.4g} "
+              f"({axes.final_set_by})")
     left_out = {}
     for cell in cells:
         misses = [(state.arc, state.misses) for state in states[cell] if state.misses]
@@ -521,6 +592,14 @@ def characterise(build, corner, cells, kit_grid=False):
                               f"{worst[2]} at slew {worst[0]:.4g} load {worst[1]:.4g}: "
                               f"table {worst[3]:.4g} against {worst[4]:.4g}")
             stale.unlink(missing_ok=True)
+            stale.with_suffix(".json").unlink(missing_ok=True)
+            midpoints_path(build, corner, cell).unlink(missing_ok=True)
             continue
         write_cell(ctx, cell_record(ctx, cell, logics[cell], pins[cell], states[cell]), logics[cell], ref)
+        midpoints = midpoints_path(build, corner, cell)
+        if kit_grid:
+            midpoints.unlink(missing_ok=True)
+        else:
+            midpoints.parent.mkdir(parents=True, exist_ok=True)
+            midpoints.write_text(json.dumps(midpoint_record(cell, states[cell])) + "\n")
     return left_out

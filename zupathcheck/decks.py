@@ -279,9 +279,9 @@ def arc_section(sid, bench, arc, points, tstep, tmax):
         if previous is None:
             window = f"{FIRST_WINDOW:.6g}"
         elif slew == previous[0]:
-            window = f"{cap / previous[1]:.6g}*est + {WINDOW_FLOOR:.6g}"
+            window = f"{cap / previous[1]:.6g}*$ests + {WINDOW_FLOOR:.6g}"
         else:
-            window = f"{cap / row_start[1]:.6g}*estrow + {max(rise, fall):.6g} + {WINDOW_FLOOR:.6g}"
+            window = f"{cap / row_start[1]:.6g}*$estrows + {max(rise, fall):.6g} + {WINDOW_FLOOR:.6g}"
         lines.append(f"* point {index}: slew {slew:.6g} load {cap:.6g}")
         if previous is None or slew != previous[0]:
             lines += drive_lines(th, slew)
@@ -307,9 +307,11 @@ def arc_section(sid, bench, arc, points, tstep, tmax):
             results_echo(sid, index, ["$&dfirst", "$&sfirst", "$&dsecond", "$&ssecond", "$&vfirst", "$&vsecond",
                                       "$&vstart"]),
             "let est = dfirst + 2*sfirst + dsecond + 2*ssecond",
+            'set ests = "$&est"',
         ]
+        # Keep the row's estimate as a variable, because a vector lives only in the plot of its tran
         if row_start is None or slew != row_start[0]:
-            lines.append("let estrow = est")
+            lines.append('set estrows = "$&est"')
             row_start = (slew, cap)
         previous = (slew, cap)
     return "\n".join(lines)

@@ -53,9 +53,9 @@ def check(ctx, logics, pins, ref):
             farads = row["cap_ff"] * flow.FEMTO * FANOUT
             label = f"{cell} {row['pin']} {row['edge']} fanout {FANOUT}"
             real = Section(decks.arc_section("@SID@", driver, driver_arc, [(slew, 0.0)], flow.TIME_STEP,
-                                             flow.TIME_STEP), decks.ARC_FIELDS, label + " real", ["real"])
+                                             flow.LARGEST_STEP), decks.ARC_FIELDS, label + " real", ["real"])
             lumped = Section(decks.arc_section("@SID@", driver, driver_arc, [(slew, farads)], flow.TIME_STEP,
-                                               flow.TIME_STEP), decks.ARC_FIELDS, label + " capacitor",
+                                               flow.LARGEST_STEP), decks.ARC_FIELDS, label + " capacitor",
                              ["capacitor"])
             extra = "\n".join(load_lines(bench, arc, FANOUT)) + f"\n.param cstd={cstd:.6g}"
             jobs.append(ctx.job(f"{cell}_{row['pin']}_{row['edge']}_fanout", "arc.sp", driver, [real],

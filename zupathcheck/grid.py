@@ -10,21 +10,86 @@ REFINE_ROUNDS = 3
 # Half the arc bound of 5% or 2 ps
 MIDPOINT_PCT = 2.5
 MIDPOINT_FLOOR_PS = 1.0
-# The slew axis runs on to this multiple of the kit's largest slew, because path stages reach past
-# the kit's index (472 ps against 320 ps for the R cells at TT) and the fits and OpenSTA would
-# extrapolate there. Twice the index cost a refinement row in the new interval on most arcs.
-REACH_FACTOR = 1.5
+# Most input pins a path stage drives besides its wire, and most stages a path holds
+FANOUT_LIMIT = 4
+STAGE_LIMIT = 8
+# The slew axis top is the stage reach rounded up to this step, in library time units
+TOP_STEP = 10.0
+# The grid run also holds a probe slew at this multiple of the kit's largest, so that the stage reach
+# is extrapolated over a short stretch. Output slews bend up past the kit's index (AOI22xp5 B1 rise),
+# and a line from 160 to 320 ps put the reach at 491.4 ps against 505 ps on the refined tables.
+PROBE_FACTOR = 1.5
+# Significant digits of the first load, rounded down
+FIRST_LOAD_DIGITS = 2
 
 
 class GridError(Exception):
     pass
 
 
-def slew_axis(kit_slews, reference_slew):
-    """The kit's slews with the flavour's reference slew and the reach slew added."""
-    slews = [float(s) for s in kit_slews]
-    values = sorted(set(slews) | {float(reference_slew), REACH_FACTOR * max(slews)})
+def slew_axis(kit_slews, reference_slew, top=None):
+    """The kit's slews with the flavour's reference slew and, where given, the axis top added."""
+    values = {float(s) for s in kit_slews} | {float(reference_slew)}
+    if top is not None:
+        if not top >= max(values):
+            raise GridError(f"slew axis top {top:g} lies below the index it ends")
+        values.add(float(top))
     return _distinct(values)
+
+
+def first_load(pin_capacitances):
+    """The smallest pin capacitance, rounded down, so one pin with no wire lies inside the table."""
+    values = [float(value) for value in pin_capacitances]
+    if not values:
+        raise GridError("no pin capacitance to start the load axis from")
+    smallest = min(values)
+    if not (math.isfinite(smallest) and smallest > 0):
+        raise GridError(f"pin capacitance {smallest!r} cannot start a load axis")
+    scale = 10 ** (math.floor(math.log10(smallest)) - FIRST_LOAD_DIGITS + 1)
+    first = math.floor(smallest / scale * (1 + 1e-12)) * scale
+    return first if first <= smallest else first - scale
+
+
+def load_axis(kit_loads, first):
+    """The kit's loads, starting at first where that lies below the kit's first load."""
+    loads = _distinct(float(c) for c in kit_loads)
+    return _distinct([first] + loads) if first < loads[0] else loads
+
+
+def stage_reach(arcs, start, pin, stages=STAGE_LIMIT):
+    """The largest slew that a path stage reaches, and the label of the arc that sets it.
+
+    arcs: (label, slews, loads, tables) with rise_transition and fall_transition tables over the
+    axes. A stage drives at most its largest load index as wire plus FANOUT_LIMIT pins of pin
+    capacitance. The first stage sees at most start and each later stage the slew of the stage
+    before, so the last of the stages sees the most. Tables are extrapolated past their index along
+    their last interval.
+    """
+    if not arcs:
+        raise GridError("no arc to find the slews that path stages reach")
+    slew, label = float(start), "the largest path input slew"
+    for _ in range(stages - 1):
+        found = []
+        for arc, slews, loads, tables in arcs:
+            for name in ("rise_transition", "fall_transition"):
+                value = interpolate(slews, loads, tables[name], slew, loads[-1] + FANOUT_LIMIT * pin)
+                if not math.isfinite(value):
+                    raise GridError(f"{arc} {name} gives no finite slew at {slew:.4g}")
+                found.append((value, f"{arc} {name}"))
+        value, setter = max(found)
+        if value > slew:
+            slew, label = value, setter
+    return slew, label
+
+
+def probe_slew(kit_slews):
+    return PROBE_FACTOR * max(float(s) for s in kit_slews)
+
+
+def axis_top(reach, probe, step=TOP_STEP):
+    """The slew axis top: the stage reach rounded up to the step, and at least the probe slew."""
+    top = math.ceil(reach / step * (1 - 1e-12)) * step
+    return max(top if top >= reach else top + step, probe)
 
 
 def _distinct(values):

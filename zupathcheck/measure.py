@@ -106,9 +106,10 @@ def cache_lines(rows):
     return [",".join([str(index)] + [f"{value:.9g}" for value in row] + [ROW_END]) for index, row in enumerate(rows)]
 
 
-# ngspice's words for an analysis that stopped short. It then goes on with the script and exits 0,
-# and a meas may still read the part that was simulated, so the log is the only sure sign.
-NOT_CONVERGED = re.compile(r"simulation\(s\) aborted|timestep too small|transient op failed", re.IGNORECASE)
+# ngspice's words for an analysis that stopped short or a control line that failed. It then goes on
+# with the script and exits 0, and a meas may still read the part that was simulated, so the log is
+# the only sure sign.
+FAILED = re.compile(r"simulation\(s\) aborted|timestep too small|transient op failed|^\s*error\b", re.IGNORECASE)
 
 # The deck echoes this to the log after each results row, so a failure in the log falls to its point
 ROW_MARK = "zupathcheck row"
@@ -141,7 +142,7 @@ def convergence_failures(log, chunk):
                 following = order.index(tuple(int(part) for part in line[len(ROW_MARK):].split(","))) + 1
             except ValueError:
                 raise MeasureError(f"unreadable row mark {line!r} in the ngspice log") from None
-        elif NOT_CONVERGED.search(line):
+        elif FAILED.search(line):
             failures.setdefault(order[following] if following < len(order) else None, line.strip())
     return failures
 
@@ -174,7 +175,7 @@ def _run_chunk(folder, job, chunk):
     except MeasureError as error:
         raise MeasureError(f"{job.name}: {error}, see {log}") from None
     if None in failures:
-        raise MeasureError(f"{job.name}: ngspice did not converge after the last row: {failures[None]}, see {log}")
+        raise MeasureError(f"{job.name}: ngspice failed after the last row: {failures[None]}, see {log}")
     if not results.is_file():
         raise MeasureError(f"{job.name}: ngspice wrote no results, see {log}")
     grouped = {sid: [] for sid in range(len(chunk))}
@@ -185,7 +186,7 @@ def _run_chunk(folder, job, chunk):
         except (ValueError, KeyError):
             raise MeasureError(f"{job.name}: unreadable results line {line!r}") from None
     return [("\n".join(grouped[sid]), section,
-             [f"{section.label} point {index} ({section.points[index]}): ngspice did not converge: {line}, see {log}"
+             [f"{section.label} point {index} ({section.points[index]}): ngspice failed: {line}, see {log}"
               for (failed, index), line in failures.items() if failed == sid])
             for sid, section in enumerate(chunk)]
 
@@ -235,7 +236,7 @@ def run_jobs(jobs, build, workers=None):
                 continue
             number, group, parts = outcome
             for position, (text, section, failures) in zip(group, parts):
-                # A section with a point that did not converge is not cached, even where its rows read
+                # A section with a point that failed is not cached, even where its rows read
                 if failures:
                     problems += failures
                     continue

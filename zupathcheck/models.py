@@ -40,6 +40,19 @@ def written_records(build, corner, cells):
             if (folder / f"{cell}.json").is_file()]
 
 
+def midpoint_entries(build, corner, cell):
+    """The grid run's midpoints of one cell, keyed by related pin, output and when."""
+    path = flow.midpoints_path(build, corner, cell)
+    if not path.is_file():
+        raise fit.FitError(f"{path} is missing: run make lib")
+    try:
+        record = json.loads(path.read_text())
+        return {(entry["related_pin"], entry["output"], entry.get("when") or ""): entry
+                for entry in record["timing"]}
+    except (ValueError, KeyError, TypeError) as error:
+        raise fit.FitError(f"{path} is not readable: {error}") from None
+
+
 def arc_of(logic_, timing):
     for arc in logic_.arcs:
         if (arc.pin, arc.output, arc.when or "") == (timing["related_pin"], timing["output"],
@@ -111,15 +124,26 @@ def run(build, corner, cells):
     cap_ff = ctx.facts.cap_scale / flow.FEMTO
     models = fit.fit_records(records, ref["reference_slew_ps"], flavour, time_ps, cap_ff)
 
-    # Play every arc back at points off its grid
+    # Play every arc back at points off its grid, the midpoints from the grid run
     logics = flow.truth_tables(ctx, [record["name"] for record in records])
-    largest = playback.reach(records, kit_largest_slew(ctx, records))
-    requests, owners = [], []
+    largest, _ = playback.reach(records, kit_largest_slew(ctx, records))
+    measured, requests, owners = {}, [], []
     for record in records:
+        entries = midpoint_entries(build, corner, record["name"])
         for timing in record["timing"]:
-            requests.append((arc_of(logics[record["name"]], timing), playback.points(timing, largest)))
-            owners.append((record["name"], timing["related_pin"], timing["output"], timing.get("when") or ""))
-    measured = dict(zip(owners, flow.measure_arcs(ctx, requests, "playback")))
+            key = (record["name"], timing["related_pin"], timing["output"], timing.get("when") or "")
+            if key[1:] not in entries:
+                raise fit.FitError(f"{record['name']}: no midpoints of {key[1]} to {key[2]} when {key[3]!r}: "
+                                   f"run make lib again")
+            known = playback.measured_midpoints(entries[key[1:]], timing)
+            wanted = playback.points(timing, largest)
+            measured[key] = {point: known[point] for point in wanted if point in known}
+            requests.append((arc_of(logics[record["name"]], timing),
+                             [point for point in wanted if point not in known]))
+            owners.append(key)
+    ran = [(key, request) for key, request in zip(owners, requests) if request[1]]
+    for (key, _), found in zip(ran, flow.measure_arcs(ctx, [request for _, request in ran], "playback")):
+        measured[key].update(found)
     rows = []
     for model in models:
         rows += playback.compare(model, measured[model.arc_key], time_ps, cap_ff)

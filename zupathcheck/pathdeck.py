@@ -94,7 +94,7 @@ def path_job(plan, cells, build, first=1, slew_ps=None, edge=None, tag="path"):
     count = len(case.stages) - first + 1
     stop = points[-1][0] + STAGE_WINDOW * count + TAIL_WINDOW
     lines = [f"* section @SID@: case {case.name} from stage {first}",
-             f"tran {flow.TIME_STEP:.6g} {stop:.6g} 0 {flow.TIME_STEP:.6g}"]
+             f"tran {flow.TIME_STEP:.6g} {stop:.6g} 0 {flow.LARGEST_STEP:.6g}"]
     values = []
     for number in range(first, len(case.stages) + 1):
         node = stage_node(number)

@@ -138,16 +138,35 @@ def check_case(case, cells):
     return Plan(case, arcs, edges, flavours, [cells.logics[stage.cell].arcs for stage in case.stages])
 
 
-def check_loads(plan, pin_caps, smallest_load):
-    """Each stage's wire and pins must reach the driver's smallest load index.
+def check_loads(plan, pin_caps, first_load, written):
+    """Each stage's wire and pins must reach the first load index of the driver's tables.
 
     pin_caps maps (cell, pin) to the larger written capacitance in fF, where the cell is written.
+    first_load maps each cell to its first load index in fF: the written table's, where it is
+    written, which lies at or below the smallest pin of its flavour. written holds the written cells.
     """
     for number, stage in enumerate(plan.case.stages, 1):
-        total = stage.wire_ff + sum(pin_caps.get((cell, pin), 0.0) for cell, pin in stage_pins(plan.case, number))
-        if total < smallest_load[stage.cell]:
-            raise PathError(f"case {plan.case.name} stage {number}: load {total:.4g} fF is below "
-                            f"{stage.cell}'s smallest load index {smallest_load[stage.cell]:g}")
+        pins = stage_pins(plan.case, number)
+        # Pass over a stage that no table times, because its path is blocked by the cell left out
+        if stage.cell not in written or any(cell not in written for cell, _ in pins):
+            continue
+        total = stage.wire_ff + sum(pin_caps[(cell, pin)] for cell, pin in pins)
+        if total < first_load[stage.cell]:
+            raise PathError(f"case {plan.case.name} stage {number}: load {total:.4g} fF is below the first load "
+                            f"index of {stage.cell}, {first_load[stage.cell]:g} fF, so no table holds it")
+
+
+def first_loads(cells, views, names):
+    """First load index per cell in fF: the written tables' where written, else the kit's."""
+    found = {}
+    for name in names:
+        record = views.records.get(name)
+        if record:
+            scale = views.facts[flow.flavour_of(name)].cap_scale / flow.FEMTO
+            found[name] = min(timing["index_2"][0] for timing in record["timing"]) * scale
+        else:
+            found[name] = cells.grid(name)[1][0]
+    return found
 
 
 # Project views
@@ -265,12 +284,12 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND):
     views = read_views(build, corner, flavours, pending_path)
     cells.standard_loads = {flavour: flow.load_reference(build, corner, flavour)["standard_load_ff"]
                             for flavour in flavours}
-    smallest = {cell: cells.grid(cell)[1][0] for plan in plans for cell in plan.case.cells}
+    smallest = first_loads(cells, views, {cell for plan in plans for cell in plan.case.cells})
     caps = {(cell, entry["name"]): max(pin_capacitance(views, cell, entry["name"], edge) for edge in EDGES)
             for cell in views.records for entry in views.records[cell]["inputs"]}
     for plan in plans:
         try:
-            check_loads(plan, caps, smallest)
+            check_loads(plan, caps, smallest, views.records)
         except PathError as error:
             problems.append(str(error))
     if problems:

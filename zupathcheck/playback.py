@@ -2,51 +2,55 @@
 
 import math
 
-from . import fit, grid
+import numpy as np
+
+from . import fit, grid, liberty
 
 # Playback beyond the last load index, as a factor of it
 BEYOND = 1.25
-# Most fanout pins a path stage drives besides its wire
-FANOUT_LIMIT = 4
-REACH_ROUNDS = 20
-REACH_SETTLED = 0.005
 COLUMNS = ("cell", "pin", "output", "when", "edge", "klass", "quantity", "slew_ps", "load_ff", "model_ps",
            "ngspice_ps", "error_ps", "error_pct", "bound_pct", "bound_ps", "ratio")
 
 
-def reach(records, start, rounds=REACH_ROUNDS):
-    """The largest slew that a path stage reaches, in library units.
+def reach(records, start):
+    """The largest slew that a path stage reaches, in library units, and the arc that sets it.
 
-    A stage drives at most its largest load index as wire plus four of the largest input pins. The
-    first stage sees at most start, the largest input slew a path case may have (the kit's largest
-    slew index), and each later stage the slew of the stage before, so the slew grows stage by stage
-    until it settles. Tables are extrapolated past their index.
+    start is the largest input slew a path case may have (the kit's largest slew index).
     """
     pins = [max(pin["rise_capacitance"], pin["fall_capacitance"]) for record in records
             for pin in record["inputs"]]
-    arcs = [timing for record in records for timing in record["timing"]]
-    if not pins or not arcs:
+    if not pins:
         raise fit.FitError("no written cell to find the slews that path stages reach")
-    slew = start
-    for _ in range(rounds):
-        found = max(grid.interpolate(timing["index_1"], timing["index_2"], timing[name], slew,
-                                     timing["index_2"][-1] + FANOUT_LIMIT * max(pins))
-                    for timing in arcs for name in ("rise_transition", "fall_transition"))
-        found = max(found, slew)
-        if found <= slew * (1 + REACH_SETTLED):
-            return found
-        slew = found
-    raise fit.FitError(f"the slew that path stages reach did not settle within {rounds} stages: {slew:.4g}")
+    arcs = [(f"{record['name']} {timing['related_pin']} to {timing['output']}"
+             + (f" ({timing['when']})" if timing.get("when") else ""), timing["index_1"], timing["index_2"],
+             {name: np.asarray(timing[name], float) for name in ("rise_transition", "fall_transition")})
+            for record in records for timing in record["timing"]]
+    return grid.stage_reach(arcs, start, max(pins))
 
 
 def points(timing, largest_slew):
     """Slews and loads no fit saw: every interval's geometric midpoint, the largest slew a path stage
-    reaches where that lies past the index, and one load past the last index value."""
+    reaches where that is not an index value, and one load past the last index value."""
     slews = grid.midpoints(timing["index_1"])
-    if largest_slew > timing["index_1"][-1]:
+    if not any(math.isclose(largest_slew, value, rel_tol=1e-6) for value in timing["index_1"] + slews):
         slews.append(largest_slew)
     loads = grid.midpoints(timing["index_2"]) + [timing["index_2"][-1] * BEYOND]
     return [(slew, load) for slew in slews for load in loads]
+
+
+def measured_midpoints(entry, timing):
+    """(slew, load) -> table values of the midpoints the grid run measured, on this timing's axes."""
+    if (entry["index_1"], entry["index_2"]) != (timing["index_1"], timing["index_2"]):
+        raise fit.FitError(f"midpoints of {timing['related_pin']} to {timing['output']} were measured on "
+                           f"other axes than the written table: run make lib again")
+    found = {}
+    for slew, load, values in entry["points"]:
+        missing = [name for name in liberty.TABLES if name not in values]
+        if missing or not all(math.isfinite(values[name]) for name in liberty.TABLES):
+            raise fit.FitError(f"midpoint ({slew:.4g}, {load:.4g}) of {timing['related_pin']} to "
+                               f"{timing['output']} lacks {missing or 'a finite value'}")
+        found[(slew, load)] = values
+    return found
 
 
 def within(model_ps, ngspice_ps, pct, ps):

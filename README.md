@@ -73,7 +73,7 @@ The operating point is found by source stepping (`.options gminsteps=0`). With n
 
 ### Decks
 
-`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. Each edge is a PWL source scaled from the kit's driver waveform at the slew in question: its times are the table's row at that slew, interpolated linearly in the slew index and continued past the last row (320 ps) along the last interval. At TT every row is one shape scaled by its slew. From its start the edge passes 10% of the swing after 0.125 slews, half after 0.499, 90% after 1.125 (exactly one slew after 10%) and ends after 1.331. A falling edge reads each share as the share of the swing travelled, so it passes 90% of the supply where a rising edge passes 10%. The fall rows equal the rise rows in every file, and under the other reading (share as the level) a falling edge would rise. signoff reads the fall rows the same way. The DC truth deck has no edges. The time after each edge follows the transition measured at the point before, scaled by the load ratio. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in.
+`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. Each edge is a PWL source scaled from the kit's driver waveform at the slew in question: its times are the table's row at that slew, interpolated linearly in the slew index and continued past the last row (320 ps) along the last interval. At TT every row is one shape scaled by its slew. From its start the edge passes 10% of the swing after 0.125 slews, half after 0.499, 90% after 1.125 (exactly one slew after 10%) and ends after 1.331. A falling edge reads each share as the share of the swing travelled, so it passes 90% of the supply where a rising edge passes 10%. The fall rows equal the rise rows in every file, and under the other reading (share as the level) a falling edge would rise. signoff reads the fall rows the same way. The DC truth deck has no edges. The time after each edge follows the transition measured at the point before, scaled by the load ratio. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in. ngspice goes on with the script and exits 0 after an analysis that stops short ("timestep too small") or a control line that fails, and a `meas` can still read the part that was simulated. ngspice therefore writes its log with `-o`, the deck marks the log after each results line, and any such line in the log fails the point it falls in, with the cell, the arc and the point named. That section is not cached. The time after the first edge of a new slew row is kept in a control variable rather than a vector, because a vector lives only in the plot of its own `tran`.
 
 The path deck drives its input with the same edge, and the timestep comparison, the playback, the fanout check and the reference runs all use it.
 
@@ -94,7 +94,7 @@ The largest timestep is 1 ps. It was chosen by `python -m zupathcheck timestep`,
 | 2 ps | +0.019 ps | +0.134 ps | +0.048 ps | +0.354 ps | +0.054 ps | +0.185 ps |
 | 4 ps | +0.037 ps | +0.604 ps | +0.204 ps | +1.291 ps | +0.076 ps | +0.427 ps |
 
-The slew error at 2 ps is largest at the smallest load (5.76 fF for BUFx8), where the output edge is shortest. The comparison judges delays and slews, not the charge decks. A review probe found the charge to INVx1's delay threshold 0.53% (rise) and 0.47% (fall) lower at a 1 ps step than at 0.1 ps, so pin capacitances and the standard load carry about that much.
+The slew error at 2 ps is largest at the smallest load (5.76 fF for BUFx8), where the output edge is shortest. The decks run at a 1 ps step with the largest step held at 0.9973 ps, just under the chosen 1 ps. The kit's edge times are whole picoseconds, and with a largest step of exactly 1 ps a run of full steps from one edge point could end 1.25e-24 s short of the next, where ngspice stopped with "timestep too small" (AOI22xp5 A1 to Y at 480 ps and 23.04 fF, and three more points). The comparison judges delays and slews, not the charge decks. A review probe found the charge to INVx1's delay threshold 0.53% (rise) and 0.47% (fall) lower at a 1 ps step than at 0.1 ps, so pin capacitances and the standard load carry about that much.
 
 ### Reference slew and standard load
 
@@ -126,15 +126,39 @@ INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. T
 
 ### Grid
 
-Each cell uses the shipped index values of its own tables (slews 5 to 320 ps, loads scaled to the drive). The reference slew and one slew at 1.5 times the kit's largest (480 ps at TT) are added to the slew axis. After the grid, every arc is run at the geometric midpoint of every interval, the last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. In the build of 2026-12-20 with the kit's driver edge (`make`), INVx1 grew to 11 slews by 12 loads, OAI21xp5 to 11 by 10 or 11, AOI22xp5 to between 9 by 7 and 11 by 11, and XNOR2xp5 to between 9 by 7 and 11 by 10. MAJx2 and BUFx8 kept 9 by 7.
+Each cell starts from the shipped index values of its own tables (slews 5 to 320 ps, loads scaled to the drive) and gets four more index values:
 
-Path stages reach past the kit's largest slew. Found stage by stage from the transition tables (see Linear and effort models), they reached 472.2 ps for the six R cells at TT with ramp tables, against 320 ps in the kit's index. With the kit's index alone, the fits and OpenSTA extrapolated there. Three XNOR2xp5 slew models then missed 5% or 2 ps at 464.5 ps, the worst -22.45% (-3.34 ps) on B to Y (A) fall at 0.51 fF, and MAJx2's played-back delay of +3.43% at 464.5 ps raised the buffering path bound to 4.68%, past its committed 4%. The top at 1.5 times the index brings every arc within its bound, for about 17% more processor time in `make lib` on 8 cores (32.3 against 27.6 core-minutes). A top at twice the index was also tried. It also brought every arc within its bound, but refinement added a 452.5 ps row to most arcs, and the wider fitting range raised INVx1's fall delay error at 56.6 ps and 0.86 fF from 8.09% to 8.63%, which put the inverting path bound at 15.24%, past its committed 15%. With the kit's driver edge the outputs of slow stages are slower, and path stages now reach 504.5 ps, past the 480 ps top, so the fits and OpenSTA extrapolate there again. The playback still plays every arc back at 504.5 ps, and every arc stays within its bound there. The plan's rule for the top (the largest output transition of the flavour's cells) is not built yet and stands in `signoff/pending`, together with FAx1 (CON stages reach 917 ps in a review probe) and the SS corner. So does the plan's first load low enough for a stage that drives one input pin with no wire, which the load axis, starting at the kit's smallest index, does not reach yet.
+| axis | added value | R at TT | why |
+|---|---|---|---|
+| load | the smallest rise or fall capacitance of any input pin of the cells built together, rounded down to two significant digits | 0.23 fF (OAI21xp5 A1 fall, 0.2348 fF) | a stage that drives one pin with no wire lies inside every table |
+| slew | the reference slew | 12.11 ps | the fits take their reference row from the table |
+| slew | a probe at 1.5 times the kit's largest slew | 480 ps | the grid run extrapolates the stage reach from it over a short stretch |
+| slew | the slew axis top, the stage reach rounded up to 10 ps | 510 ps, set by AOI22xp5 B1 to Y (!A1 A2 B2) rise | no stage input slew of a path lies past the table |
+
+The first load is a pin capacitance rather than zero, because the midpoints of an interval are geometric and the dip of the delay fit is bounded by a third of the first load. One INVx1 pin (0.2457 fF rise) under the kit's first x1 load of 0.72 fF is the commonest stage of a netlist, and BUFx8 starts at 0.23 fF instead of 5.76 fF.
+
+The stage reach is the largest slew that a path stage can see. A stage drives at most its largest load index as wire plus four of the largest input pins, the first stage is driven at the kit's largest slew (320 ps), and each later stage sees the output transition of the one before, found from the transition tables. The eighth stage, the last a case may hold, sees the most. The grid run holds the kit's slews, the reference slew and the probe. Output slews bend up past the kit's index. From the 160 to 320 ps interval alone the reach came out at 491.4 ps, while the refined tables gave 505 ps. The top is added to every slew axis in one more round, the reach is found again on the refined tables, and the build stops if it lies past the top. `make` prints the first load, the top and the arc that set it.
+
+After the grid, every arc is run at the geometric midpoint of every interval, the last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. The midpoints of the final axes are kept in `build/midpoints/` for the playback.
+
+| cell | slews by loads, `make` of 2026-12-20 | before the new axes |
+|---|---|---|
+| INVx1 | 13 by 14 | 11 by 12 |
+| BUFx8 | 12 by 9 | 9 by 7 |
+| OAI21xp5 | 12 by 11 or 12 | 11 by 10 or 11 |
+| AOI22xp5 | 10 by 8 to 12 by 12 | 9 by 7 to 11 by 11 |
+| XNOR2xp5 | 10 by 8 to 12 by 11 | 9 by 7 to 11 by 10 |
+| MAJx2 | 10 by 8 or 11 by 9 | 9 by 7 |
+
+An arc now holds 116.3 grid points and 95.9 final midpoints on average, against 93.0 and 74.8 with the kit's first load and a fixed top at 480 ps. `make lib` took 9.0 minutes on 8 cores (40.1 core-minutes of Python and ngspice, against 32.3 before).
+
+Path stages reach past the kit's largest slew, 505 ps for the six R cells at TT with the kit's driver edge. With the kit's index alone the fits and OpenSTA extrapolated there, three XNOR2xp5 slew models missed 5% or 2 ps at 464.5 ps (the worst -22.45%), and MAJx2 raised the buffering path bound past its committed 4%. FAx1 and the SS corner will reach much further (FAx1 CON stages at 917 ps and INVx1 at SS at 704.5 ps in review probes), and the same rule sets their top.
 
 ### Liberty and Verilog
 
-Each cell is written to `build/cells/<corner>/<cell>.lib` with `area` from the kit LEF, `cell_footprint` (the name without drive and flavour, such as `OAI21`), the pins and their capacitances, the `function`, and one `timing` group per arc with `related_pin`, `timing_sense`, `timing_type : combinational`, `when` and the four tables. `make` merges the header and the cells of one flavour and corner into one library. Every written cell and every merged library is read back with liberty-parser and compared with what was meant.
+Each cell is written to `build/cells/<corner>/<cell>.lib` with `area` from the kit LEF, `cell_footprint` (the name without drive and flavour, such as `OAI21`), the pins and their capacitances, the `function`, and one `timing` group per arc with `related_pin`, `timing_sense`, `timing_type : combinational`, `when` and the four tables. `make` merges the header and the cells of one flavour and corner into one library. Every written cell and every merged library is read back with liberty-parser and compared with what was meant. Timing groups are paired with the meant arcs by `related_pin` and `when`, so a missing, extra or doubled group is one problem of its own, and a group that cannot be read or has no name is reported with its line rather than stopping the read-back. The linear library is read back the same way.
 
-`build/verilog/<cell>.v` holds the tutorial's interface module (section 6) with a continuous assignment of the function and a `specify` block. Each path delay is the arc's `cell_rise` and `cell_fall` at the reference slew and one standard load, with the point moved to the nearest index edge where it lies outside the table (BUFx8's first load is 5.76 fF). `tests/test_build.py` checks each path delay against the tables.
+`build/verilog/<cell>.v` holds the tutorial's interface module (section 6) with a continuous assignment of the function and a `specify` block. Each path delay is the arc's `cell_rise` and `cell_fall` at the reference slew and one standard load, with the point moved to the nearest index edge where it lies outside the table. `tests/test_build.py` checks each path delay against the tables.
 
 Yosys maps the small design in `synth/` onto every written library with `abc -liberty` (see `synth/README.md`). ABC needs a two-input cell, which the libraries do not hold yet, so the mapping library adds a NAND made of OAI21xp5 with A1 and A2 tied, and techmap turns it back into OAI21xp5 before the netlist is checked. `synth/prove.sh` then proves the mapped netlist equal to `synth/small.v` with a Yosys miter and a SAT proof over every input, taking each cell's function from its module in `build/verilog/`.
 
@@ -166,7 +190,7 @@ The fitting window is the whole table. `python -m zupathcheck windows` (2026-12-
 
 Every worst case of the plain term lies at 480 ps into the smallest load, where a straight term puts OAI21xp5 B's rise delay several times too high. A window narrower than the table leaves the long slews that path stages see to extrapolation.
 
-The models are played back in fresh ngspice runs at points that no fit saw. The slews are the geometric midpoints of every slew interval plus the largest slew that a path stage reaches. The loads are the midpoints of every load interval plus 1.25 times the largest load index. The largest slew a path stage reaches is found stage by stage from the transition tables, with each stage driving its largest load index plus four of the largest input pins and the first stage driven at the kit's largest slew index (320 ps), the largest input slew a path case may have. It settles at 504.5 ps for the R cells at TT with the kit's driver edge, past the 480 ps top of the slew axis, so those playback points judge the models where they extrapolate. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list.
+The models are played back against ngspice at points that no fit saw. The slews are the geometric midpoints of every slew interval plus the stage reach (see Grid), and the loads are the midpoints of every load interval plus 1.25 times the largest load index. The midpoints of both axes are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's. They were run with the same deck and steps as a new run would be, so only the reach row and the load past the index are run again. The fits see only the grid points. In `make models` of 2026-12-20 the playback held 3374 points, 2780 of them midpoints from the grid run and 594 new. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list.
 
 Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 one of 3880 inverting output slews missed 5% or 2 ps: INVx1 rise at 504.5 ps (past the slew axis) and 13.7 fF, -5.10% (-12.10 ps). With ramp tables 43 of 3552 had missed, at most +5.82% at 56.6 ps. Every inverting delay stays within 5% or 2 ps, at most 0.22 of its bound. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 504.5 ps and 6.85 fF, -4.06% (-9.15 ps), 0.81 of the bound.
 
@@ -199,7 +223,7 @@ A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages
 
 Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the driving cell's smallest load index, which is the range where the models were played back. A case that breaks a rule is rejected with a message that names the case and the stage. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
 
-The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with the kit's driver edge. One transient runs for the edge plus 400 ps a stage and 1 ns more, with the 1 ps largest step. The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails.
+The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with the kit's driver edge. One transient runs for the edge plus 400 ps a stage and 1 ns more, with the same steps. The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails.
 
 `sta/path_arrival.tcl` times the same chain in OpenSTA from a Verilog netlist with the side inputs tied to constants, `set_input_transition` at the input, `set_load` on every wire and fanout output, and `report_arrival` at every stage output (the late arrival of the edge that the senses give). It runs on the project's library with `sta_cond_default_arcs_enabled` off, and on the linear library. It also runs on the shipped libraries that hold the case's cells, with default arcs on, because the shipped OAI21xp5 has only default arcs from A1 and A2 and OpenSTA finds no path through them with default arcs off. On every library each stage keeps only the `when` arc of its tied state and the others get `set_disable_timing`. OpenSTA 3.1.0 reports those arcs as disabled by constant, but it still takes the output's slew from the slowest of them. For OAI21xp5 B with A1 = 0 and A2 = 1 it carried 15.77 ps, the slew of the A1 * !A2 arc, where the tied state's arc gives 14.51 ps (`tests/test_paths.py` times both ways). On `xnor_chain`, where XNOR2xp5 A with B high rose in 32.20 ps (the !B arc) against 15.86 ps on its own arc and 17.49 ps in ngspice, the path read +12.01% on the project's Liberty without the disables and +1.54% with them. A pin whose arcs have no `when` at all keeps them. A stage whose tied state matches no arc, or more than one, stops the run. If you time this Liberty in OpenSTA 3.1.0 with tied inputs and without such disables, expect the larger slews. The run fails on any warning or error from OpenSTA, except the shipped SIMPLE file's own warnings.
 
