@@ -417,3 +417,79 @@ With every measurement driven by the kit's pre-driver edge, the old model form a
      - ``fo4_edge_80`` stage 4: 9.97 ps against 15.89 ps. With slews near ngspice's, stage 2 reads +19%.
      - The README says that the carried slew is not a slew prediction.
      - None.
+
+Review of the axes that reach every stage
+-----------------------------------------
+
+The proposal started every load axis at the smallest input pin of the cells built together, ended every slew axis at the stage reach found from the grid run, played the models back against the grid run's own midpoints, and refused a path stage below the written first load. A fresh reviewer was given the requirements, the plan and the proposal with the build of the time, and made about 25 ngspice runs and no OpenSTA run. This change is held on the ``axes16`` branch, because with the new axes the buffering path bound measures 5.31% against its committed 4% (``make report``, 2026-12-20), so its CI does not pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 24 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - A reach extrapolated from the kit's last slew interval lies below the reach of the refined tables.
+     - high
+     - A line from 160 to 320 ps gives 491.42 ps (AOI22xp5 B1 to Y with A2 and B2 high, rise), so the top is 500 ps, but the refined tables reach 505.0 ps and the build stops.
+     - The grid run holds a probe at 1.5 times the kit's largest slew (480 ps), so the reach is extrapolated over a short stretch. The top came out at 510 ps.
+     - ``make`` (2026-12-20) and ``tests/test_characterise_units.py`` (refined tables past the top stop the build).
+   * - 2
+     - The probe is not enough at SS.
+     - high
+     - At SS the grid run gives a reach of 829.3 ps and a top of 830 ps, but AOI22xp5 B1 into 25.0 fF rises in 849.8 ps from 830 ps, and stages settle at about 857 ps.
+     - Open. The top must be found in one round for a slow corner, by a row at the top run alone before the midpoints or an extrapolation that bends with the table.
+     - Open with the SS corner, whose row in ``signoff/pending`` names it.
+   * - 3
+     - The axes depend on which cells are built together.
+     - medium
+     - XNOR2xp5 built alone starts at 0.40 fF and refuses both ``light_xnor_maj`` cases, and INVx1 built alone ends at 490 ps while stages reach 505 ps.
+     - Open. The first load and the top of a flavour and corner should be kept from the full build and reused by partial builds.
+     - Open.
+   * - 4
+     - The 1 ps step misses the timestep comparison's own bound at the new first load.
+     - medium
+     - At 5 ps and 0.23 fF the MAJx2 rise transition is off by +0.231 ps (+5.91%) and the BUFx8 fall transition by +0.220 ps, against 0.5% or 0.2 ps, because the comparison takes its loads from the kit's index.
+     - Open. The comparison must run on the written axes and the step be chosen again.
+     - Open.
+   * - 5
+     - A light case through a cell left out of the library stops the report.
+     - medium
+     - With MAJx2 left out, ``light_xnor_maj_fast`` stops with "load 0 fF is below the first load index of XNOR2xp5".
+     - ``check_loads`` passes over a stage whose driver or loads are not written, because that path is blocked.
+     - ``tests/test_paths.py`` (a light stage of a cell left out is passed over).
+   * - 6
+     - A cell left out on a rebuild keeps its old record.
+     - low
+     - ``make models`` stops with "build/midpoints/tt/MAJx2_ASAP7_75t_R.json is missing: run make lib", because the old ``.json`` stays.
+     - The record is removed with the ``.lib`` and the midpoints.
+     - Not tested on its own.
+   * - 7
+     - The reach stopped when a stage added under 0.5%, below what the eighth stage sees.
+     - low
+     - Transition 0.45 s + 270 gives 489.49 ps and a top of 490 ps, while the eighth stage sees 490.27 ps.
+     - The reach is the input slew of the eighth stage, the last a case may hold.
+     - ``tests/test_grid.py`` (the reach is the eighth stage's input, checked by hand stage by stage).
+   * - 8
+     - The rounding of the top and the first load can land on the wrong side.
+     - low
+     - ``axis_top`` of 490 (1 + 4e-13) gave 490, and ``first_load`` of 0.23 (1 - 4e-13) gave 0.23.
+     - One more step after rounding where it lands on the wrong side.
+     - ``tests/test_grid.py`` (rounding never lands on the wrong side).
+   * - 9
+     - A table that is not finite was caught or passed over by arc order.
+     - low
+     - ``[bad, good]`` raised an error while ``[good, bad]`` returned 398.75 ps.
+     - Every value is checked before the largest is taken.
+     - ``tests/test_grid.py`` (a garbled table in either order).
+   * - 10
+     - The README named the wrong smallest pin.
+     - low
+     - The smallest written pin is OAI21xp5 A1 fall at 0.2348 fF, not AOI22xp5 B1 rise at 0.2355 fF.
+     - The README names OAI21xp5 A1.
+     - The first load is 0.23 fF either way.

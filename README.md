@@ -258,6 +258,24 @@ A path through a cell that is not written, or through an arc whose model was lef
 
 ## Results
 
+### State of the axes16 branch
+
+This branch holds the axes that reach every stage (see Grid), the playback against the grid run's midpoints, the ngspice log check and the largest step of 0.9973 ps. Its CI does not pass. With the new axes (`make`, `make models` and the path runs of 2026-12-20 on this branch) every arc stays within 5% or 2 ps at every unseen point, but the buffering path bound measures 5.31% against its committed 4%: BUFx8 A fall played back -3.59% at 7.071 ps and 2.575 fF, inside the new first load interval, plus +1.73% on `buffer_chain`. The inverting bound measures 8.81% against 15% and the parity bound 9.87% against 10%. The fits weigh each error by 5% or 2 ps, so a small delay may be off by a few percent inside the 2 ps floor, while the path bound takes relative errors. Weighing by 5% or 0.5 ps brought buffering to 3.83% but parity to 10.24%, and by 5% or 1 ps gave 4.07% and 9.99%, so no such weight was kept. The figures in the rest of this section are those of the build before this branch.
+
+The six light-stage cases of this branch, from the same runs:
+
+| case | ngspice | project Liberty | effort model | shipped Liberty | linear library |
+|---|---|---|---|---|---|
+| `light_inverters_fast` | 18.09 ps | +4.53% | -12.09% | +123.42% | +119.21% |
+| `light_inverters_slow` | 41.44 ps | +0.52% | -3.00% | +97.30% | -4.32% |
+| `light_oai_aoi_fast` | 39.94 ps | +0.40% | -0.38% | +56.37% | +30.96% |
+| `light_oai_aoi_slow` | 73.17 ps | +8.68% | +8.97% | +71.65% | -21.88% |
+| `light_xnor_maj_fast` | 60.02 ps | -0.09% | -6.52% | +97.80% | +35.13% |
+| `light_xnor_maj_slow` | 93.22 ps | +4.09% | +3.65% | +80.09% | -15.38% |
+
+Each lies within 10% on the project's Liberty and within its effort bound.
+
+
 `signoff run signoff/sample.toml` on the build of 2026-12-20 ended in SIGNOFF PASS. The six cells passed `logic`, `liberty`, `arcs` (246 items) and `reference`, and all four faults were caught. signoff re-simulated every table with the library's driver waveform, which its `arcs` items name. The same checks on the ramp build before it are given beside.
 
 | figure | driver waveform | straight ramp |
