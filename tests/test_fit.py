@@ -149,6 +149,26 @@ def test_dip_may_not_fade_out_far_below_the_first_load():
     assert fitted.dip_load >= LOADS[0] * fit.DIP_LOAD_LEAST * (1 - 1e-9)
 
 
+@pytest.mark.parametrize("hold, floor", [(True, fit.DELAY_FLOOR_PS), (False, fit.BOUND_PS)], ids=["delay", "slew"])
+def test_delay_fits_weigh_relative_errors_and_slew_fits_keep_the_floor(monkeypatch, hold, floor):
+    seen = []
+    weights = fit._weights
+    monkeypatch.setattr(fit, "_weights", lambda values, floor_ps=fit.BOUND_PS: seen.append(floor_ps) or
+                        weights(values, floor_ps))
+    fit.fit_surface(SLEWS, LOADS, surface(4.0, 3.5, TERM), REFERENCE, "surface", hold)
+    print(f"hold={hold}: floors {seen}")
+    # The last weights are those of the surface fit itself; the starting line keeps the arc bound
+    assert seen[-1] == floor
+
+
+@pytest.mark.parametrize("values, floor, wanted", [
+    ([10.0, 100.0], 0.0, [2.0, 0.2]), ([100.0, 10.0], 0.0, [0.2, 2.0]), ([10.0, 100.0], 2.0, [0.5, 0.2]),
+    ([39.9, 40.1], 2.0, [0.5, 1 / 2.005]),
+])
+def test_weights_are_one_over_the_larger_of_percent_and_floor(values, floor, wanted):
+    assert fit._weights(values, floor) == pytest.approx(wanted)
+
+
 def test_slew_surface_has_no_dip():
     fitted = fit.fit_surface(SLEWS, LOADS, surface(4.0, 3.5, TERM, dip=1.2, dip_load=0.8), REFERENCE, "slew", False)
     assert fitted.dip == 0.0

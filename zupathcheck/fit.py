@@ -19,6 +19,9 @@ CLASS_LIMIT_PS = 4.0
 CLASSES = ("inverting", "buffering", "parity")
 # Class bounds beyond the arc bound, each with its measured reason in the README
 CLASS_BOUNDS = {"inverting": (10.0, 4.0)}
+# Delay fits weigh each error by 5% of the delay alone, because the path bounds add relative delay
+# errors. Slew fits keep the arc's 2 ps floor.
+DELAY_FLOOR_PS = 0.0
 # The fit raises each error over its bound to this power, which brings it close to minimax
 RESIDUAL_POWER = 4
 MAX_EVALUATIONS = 20000
@@ -124,8 +127,8 @@ class Surface:
         return self.line(load) + self.term.value(slew, load, self.reference)
 
 
-def _weights(values):
-    return 1 / np.maximum(np.abs(values) * BOUND_PCT / 100, BOUND_PS)
+def _weights(values, floor_ps=BOUND_PS):
+    return 1 / np.maximum(np.abs(values) * BOUND_PCT / 100, floor_ps)
 
 
 def _check(result, label):
@@ -160,7 +163,7 @@ def fit_row(loads, values, label):
     loads = np.asarray(loads, float)
     values = np.asarray(values, float)
     intercept, slope = fit_line(loads, values, label)
-    weights = _weights(values)
+    weights = _weights(values, DELAY_FLOOR_PS)
     params = lmfit.Parameters()
     params.add("intercept", value=intercept)
     params.add("resistance", value=slope)
@@ -199,7 +202,7 @@ def fit_surface(slews, loads, table, reference, label, hold_line, plain=False):
     else:
         intercept, slope = fit_line(loads, values[row], f"{label} at the reference slew")
         dip, dip_load = 0.0, 1.0
-    weights = _weights(values)
+    weights = _weights(values, DELAY_FLOOR_PS if hold_line else BOUND_PS)
     params = lmfit.Parameters()
     params.add("intercept", value=intercept, vary=not hold_line)
     params.add("resistance", value=slope, vary=not hold_line)
