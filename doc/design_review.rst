@@ -27,7 +27,7 @@ First review
      - high
      - Four INVx1_R at fanout four with a 320 ps input edge: 130.5 ps against a slew-blind 78.4 ps (-40%).
      - A fitted input-slew term and an output-slew line that carries slews from stage to stage.
-     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 504.5 ps, the largest a path stage reaches with the kit's driver edge, and every delay lands within 5% or 2 ps, at most 0.44 of it (``make models``, 2026-12-20). Covered for paths by ``make report`` (2026-12-20): 40 unblocked cases with input slews from 5 to 320 ps and wires up to each driver's largest load index, all within their effort bound. The worst effort error is +7.11% on ``xnor_fanout_two`` against the committed 10% for parity paths.
+     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 505.7 ps, the largest a path stage reaches with the kit's driver edge, and every delay lands within 5% or 2 ps, at most 0.48 of it (``make models``, 2026-12-20). Covered for paths by ``make report`` (2026-12-20): 46 unblocked cases with input slews from 5 to 320 ps, wires from none to each driver's largest load index, all within their effort bound. The worst effort error is +7.42% on ``xnor_fanout_two`` against the committed 10% for parity paths.
    * - 3
      - FAx1's CON would carry a pin capacitance that OpenSTA adds on top of its own tables.
      - high
@@ -403,8 +403,8 @@ With every measurement driven by the kit's pre-driver edge, the old model form a
      - Some playback points lie past the slew axis.
      - low
      - Path stages reach 504.5 ps against the 480 ps top. INVx1 probes at 504.5 and 560 ps stay within -2.2% to +1.2% on delay.
-     - Not changed here. The README says so, and the plan's rule for the top stands in ``signoff/pending``.
-     - ``make models`` plays every arc back at 504.5 ps (2026-12-20).
+     - The slew axis now ends at the stage reach rounded up (510 ps at TT), see the review of the axes that reach every stage.
+     - ``make`` and ``make models`` (2026-12-20): the refined tables reach 505.7 ps, inside the top, and every arc is played back there.
    * - 9
      - The charge integral's lead is not the whole story, because the timestep moves the charge as much.
      - low
@@ -421,7 +421,7 @@ With every measurement driven by the kit's pre-driver edge, the old model form a
 Review of the axes that reach every stage
 -----------------------------------------
 
-The proposal started every load axis at the smallest input pin of the cells built together, ended every slew axis at the stage reach found from the grid run, played the models back against the grid run's own midpoints, and refused a path stage below the written first load. A fresh reviewer was given the requirements, the plan and the proposal with the build of the time, and made about 25 ngspice runs and no OpenSTA run. This change is held on the ``axes16`` branch, because with the new axes the buffering path bound measures 5.31% against its committed 4% (``make report``, 2026-12-20), so its CI does not pass.
+The proposal started every load axis at the smallest input pin of the cells built together, ended every slew axis at the stage reach found from the grid run, played the models back against the grid run's own midpoints, and refused a path stage below the written first load. A fresh reviewer was given the requirements, the plan and the proposal with the build of the time, and made about 25 ngspice runs and no OpenSTA run. With the new axes and the fits as they were, the buffering path bound measured 5.31% against its committed 4% (``make report``, 2026-12-20), because a delay fit weighed by 5% or 2 ps left BUFx8 A fall at 7.071 ps and 2.575 fF 3.59% low, inside the 2 ps floor. The delay fits now weigh relative error alone, and the bound measures 3.91%. A floor of 0.5 ps for every fit gave 3.83% for buffering but 10.24% for parity, and 1 ps gave 4.07% and 9.99%, so neither was kept.
 
 .. list-table::
    :header-rows: 1

@@ -93,11 +93,11 @@ library (zupathcheck_asap7_R_tt) {
   "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
   );
   }
-  lu_table_template (delay_template_11x12) {
+  lu_table_template (delay_template_13x14) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-    index_2 ("0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
+    index_1 ("5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320, 391.918, 480, 510");
+    index_2 ("0.23, 0.40694, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
   }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
@@ -116,9 +116,9 @@ library (zupathcheck_asap7_R_tt) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.247849;
+      capacitance : 0.247723;
       rise_capacitance : 0.245716;
-      fall_capacitance : 0.247849;
+      fall_capacitance : 0.247723;
       driver_waveform_rise : "PreDriver20.5:rise";
       driver_waveform_fall : "PreDriver20.5:fall";
     }
@@ -132,72 +132,80 @@ library (zupathcheck_asap7_R_tt) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x12) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
+        cell_rise (delay_template_13x14) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320, 391.918, 480, 510");
+          index_2 ("0.23, 0.40694, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
           values ( \
-          "5.85298, 7.08589, 8.8228, 11.2499, 14.6804, 19.5117, 26.3348, 35.9791, 49.6116, 68.8867, 96.1431, 189.197", \
-          "7.68763, 8.98812, 10.7387, 13.1796, 16.6191, 21.4606, 28.2921, 37.9438, 51.5812, 70.8598, 98.1191, 191.176", \
-          "8.35329, 9.77652, 11.5482, 13.9916, 17.4366, 22.2817, 29.1164, 38.77, 52.4096, 71.6899, 98.9502, 192.009", \
-          "10.4315, 12.2338, 14.4105, 17.0514, 20.5108, 25.3684, 32.2139, 41.8768, 55.5235, 74.8095, 102.074, 195.138", \
-          "14.2213, 16.7597, 19.7966, 23.4522, 27.8452, 33.1695, 40.0552, 49.7415, 63.4082, 82.7083, 109.984, 203.062", \
-          "19.3128, 22.9092, 27.2102, 32.3711, 38.5174, 45.8803, 54.7102, 65.3915, 79.1435, 98.4884, 125.793, 218.906", \
-          "22.4218, 26.6953, 31.8364, 37.9645, 45.2999, 54.0223, 64.4586, 76.964, 92.0841, 111.525, 138.87, 232.023", \
-          "26.0112, 31.0271, 37.1308, 44.4567, 53.1704, 63.5829, 75.9494, 90.7314, 108.436, 129.833, 157.32, 250.561", \
-          "30.1435, 36.0278, 43.1909, 51.8851, 62.3021, 74.6739, 89.4366, 106.958, 127.885, 152.942, 183.217, 276.742", \
-          "34.9115, 41.7893, 50.1913, 60.3896, 72.7479, 87.5373, 105.082, 125.999, 150.809, 180.429, 215.884, 313.67", \
-          "41.4512, 49.666, 59.7371, 72.0291, 86.9159, 104.951, 126.559, 152.178, 182.685, 218.879, 261.999, 375.768" \
+          "3.66438, 4.50989, 5.85287, 7.08571, 8.8227, 11.2503, 14.6804, 19.5119, 26.3351, 35.9789, 49.6117, 68.8864, 96.1431, 189.197", \
+          "4.84294, 6.03181, 7.68824, 8.98868, 10.7391, 13.1798, 16.6198, 21.4613, 28.293, 37.944, 51.5817, 70.8603, 98.1196, 191.177", \
+          "5.24256, 6.54086, 8.35465, 9.77844, 11.5496, 13.9932, 17.4384, 22.2836, 29.1185, 38.7715, 52.4115, 71.6914, 98.952, 192.011", \
+          "6.4559, 8.12127, 10.4312, 12.2335, 14.4104, 17.0516, 20.5109, 25.3686, 32.2144, 41.8767, 55.5238, 74.8094, 102.074, 195.138", \
+          "8.59734, 10.9627, 14.2219, 16.7601, 19.797, 23.4527, 27.8455, 33.1698, 40.0559, 49.7425, 63.4076, 82.709, 109.985, 203.062", \
+          "11.433, 14.7031, 19.313, 22.9091, 27.2103, 32.3712, 38.5175, 45.8802, 54.7102, 65.3916, 79.1437, 98.4885, 125.793, 218.906", \
+          "13.1795, 17.0127, 22.4218, 26.6954, 31.8366, 37.9645, 45.3, 54.0224, 64.4587, 76.964, 92.0841, 111.525, 138.87, 232.023", \
+          "15.2034, 19.6671, 26.0111, 31.0271, 37.1308, 44.4569, 53.1705, 63.583, 75.9494, 90.7313, 108.436, 129.833, 157.32, 250.561", \
+          "17.5393, 22.7393, 30.1437, 36.0279, 43.191, 51.8851, 62.3023, 74.674, 89.4367, 106.958, 127.885, 152.942, 183.217, 276.742", \
+          "20.2291, 26.2854, 34.9115, 41.7894, 50.1911, 60.3896, 72.748, 87.5374, 105.082, 125.999, 150.809, 180.429, 215.884, 313.67", \
+          "21.9953, 28.6078, 38.0445, 45.5562, 54.7689, 65.9612, 79.5418, 95.9061, 115.386, 138.518, 166.053, 198.731, 237.822, 341.905", \
+          "23.9229, 31.1312, 41.451, 49.666, 59.7371, 72.0293, 86.916, 104.951, 126.559, 152.178, 182.685, 218.879, 261.999, 375.768", \
+          "24.5338, 31.9266, 42.526, 50.9666, 61.3066, 73.9403, 89.2467, 107.798, 130.071, 156.504, 187.943, 225.29, 269.689, 386.695" \
           );
         }
-        cell_fall (delay_template_11x12) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
+        cell_fall (delay_template_13x14) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320, 391.918, 480, 510");
+          index_2 ("0.23, 0.40694, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
           values ( \
-          "5.23866, 6.2835, 7.7457, 9.78998, 12.6711, 16.7379, 22.4827, 30.6036, 42.0842, 58.3182, 81.2757, 159.654", \
-          "6.94893, 8.13483, 9.61941, 11.6751, 14.5646, 18.6389, 24.3889, 32.5145, 43.9985, 60.2346, 83.1939, 161.574", \
-          "7.53922, 8.82971, 10.404, 12.4696, 15.3627, 19.4394, 25.1916, 33.3187, 44.8038, 61.0407, 84.0007, 162.382", \
-          "9.36808, 10.9996, 12.9843, 15.3876, 18.3617, 22.4495, 28.2089, 36.3417, 47.8315, 64.0716, 87.0338, 165.418", \
-          "12.6886, 14.9721, 17.7337, 21.0438, 25.0466, 29.8876, 35.8492, 44.0016, 55.5028, 71.7501, 94.7174, 173.107", \
-          "17.1398, 20.3685, 24.2412, 28.8801, 34.4525, 41.1221, 49.163, 58.8828, 70.8262, 87.1063, 110.088, 188.491", \
-          "19.8663, 23.6809, 28.2914, 33.8039, 40.3964, 48.2999, 57.7528, 69.1413, 82.9025, 99.8003, 122.815, 201.236", \
-          "22.981, 27.477, 32.9266, 39.4923, 47.328, 56.6811, 67.8828, 81.2698, 97.3941, 116.871, 140.776, 219.259", \
-          "26.4942, 31.8112, 38.2355, 45.9958, 55.3296, 66.4533, 79.7087, 95.5755, 114.528, 137.349, 164.91, 244.732", \
-          "30.4365, 36.6945, 44.2941, 53.447, 64.4769, 77.7257, 93.4977, 112.273, 134.738, 161.561, 193.852, 280.676", \
-          "35.5718, 43.1677, 52.3582, 63.4899, 76.8861, 92.9789, 112.317, 135.348, 162.705, 195.436, 234.474, 338.055" \
+          "3.33139, 4.11534, 5.23866, 6.28359, 7.74565, 9.78992, 12.6711, 16.7379, 22.4828, 30.6037, 42.0839, 58.3184, 81.276, 159.654", \
+          "4.35467, 5.44132, 6.94968, 8.13542, 9.61997, 11.6757, 14.5653, 18.6395, 24.3897, 32.5152, 43.999, 60.2353, 83.1946, 161.575", \
+          "4.69674, 5.88927, 7.54039, 8.83111, 10.4057, 12.4713, 15.3644, 19.4411, 25.1935, 33.3205, 44.8053, 61.0427, 84.0026, 162.383", \
+          "5.76725, 7.26594, 9.36766, 10.9992, 12.9843, 15.3876, 18.3617, 22.4495, 28.209, 36.3419, 47.8314, 64.0715, 87.0337, 165.418", \
+          "7.63297, 9.74728, 12.6892, 14.9727, 17.7341, 21.0443, 25.0469, 29.8879, 35.8507, 44.0022, 55.5026, 71.7508, 94.718, 173.108", \
+          "10.0769, 13.0274, 17.1398, 20.3687, 24.2413, 28.8801, 34.4527, 41.1221, 49.163, 58.8828, 70.8262, 87.1064, 110.088, 188.491", \
+          "11.5449, 15.0123, 19.8664, 23.681, 28.2912, 33.8042, 40.3965, 48.3, 57.7528, 69.1413, 82.9025, 99.8003, 122.816, 201.236", \
+          "13.1564, 17.2435, 22.9809, 27.477, 32.9265, 39.4925, 47.3281, 56.6813, 67.8827, 81.2699, 97.3941, 116.871, 140.776, 219.259", \
+          "14.9211, 19.7385, 26.4942, 31.8112, 38.2356, 45.9958, 55.3299, 66.4538, 79.7086, 95.5757, 114.528, 137.349, 164.91, 244.732", \
+          "16.8206, 22.4712, 30.4366, 36.6946, 44.2941, 53.447, 64.4769, 77.7259, 93.4978, 112.273, 134.739, 161.561, 193.852, 280.676", \
+          "17.9854, 24.1738, 32.9381, 39.831, 48.1888, 58.2937, 70.4303, 85.0536, 102.539, 123.295, 148.1, 177.703, 213.185, 307.729", \
+          "19.1898, 25.9485, 35.5718, 43.1674, 52.3582, 63.4898, 76.8863, 92.979, 112.316, 135.348, 162.705, 195.435, 234.474, 338.055", \
+          "19.5535, 26.492, 36.3852, 44.2003, 53.6615, 65.1159, 78.9144, 95.4734, 115.391, 139.146, 167.334, 201.051, 241.253, 347.743" \
           );
         }
-        rise_transition (delay_template_11x12) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
+        rise_transition (delay_template_13x14) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320, 391.918, 480, 510");
+          index_2 ("0.23, 0.40694, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
           values ( \
-          "7.34537, 9.85407, 13.4773, 18.6988, 26.1188, 36.6196, 51.473, 72.4742, 102.182, 144.19, 203.603, 406.448", \
-          "8.42493, 10.7643, 14.1647, 19.1461, 26.3264, 36.6564, 51.4723, 72.473, 102.181, 144.19, 203.603, 406.448", \
-          "8.97191, 11.2579, 14.5716, 19.4766, 26.5593, 36.787, 51.4827, 72.4743, 102.182, 144.19, 203.603, 406.448", \
-          "11.3258, 13.4151, 16.4894, 21.1067, 27.8585, 37.7282, 52.02, 72.6177, 102.182, 144.19, 203.603, 406.448", \
-          "15.8832, 18.6719, 22.1426, 26.4718, 32.6484, 41.8175, 55.2801, 74.9345, 103.43, 144.542, 203.603, 406.448", \
-          "22.7239, 26.5121, 31.1654, 36.8348, 43.8511, 52.6197, 64.9969, 83.2739, 110.122, 149.351, 206.254, 406.448", \
-          "27.2402, 31.7481, 37.2035, 43.7969, 51.8845, 61.836, 74.2817, 91.7946, 117.629, 155.567, 211.007, 407.579", \
-          "32.7071, 38.0957, 44.5195, 52.3053, 61.6914, 73.1631, 87.2761, 104.925, 129.704, 166.217, 219.837, 411.915", \
-          "39.3344, 45.7251, 53.4031, 62.5819, 73.6597, 87.0008, 103.265, 123.265, 148.261, 183.311, 234.931, 421.516", \
-          "47.4869, 54.9846, 64.1131, 75.0726, 88.1406, 103.862, 122.794, 145.842, 174.158, 209.547, 259.13, 439.275", \
-          "59.5973, 68.6185, 79.6016, 92.9741, 109.057, 128.154, 151.095, 178.664, 212.139, 253.164, 304.1, 476.316" \
+          "3.52081, 4.77724, 7.34763, 9.85135, 13.4805, 18.6969, 26.1162, 36.6213, 51.4736, 72.4764, 102.182, 144.191, 203.602, 406.449", \
+          "4.91612, 6.14984, 8.42383, 10.7627, 14.1612, 19.1515, 26.3244, 36.6587, 51.4735, 72.4757, 102.182, 144.191, 203.602, 406.448", \
+          "5.37333, 6.84217, 8.97215, 11.2571, 14.5706, 19.476, 26.5578, 36.7891, 51.4834, 72.4763, 102.182, 144.191, 203.602, 406.449", \
+          "6.92704, 8.73232, 11.3257, 13.4145, 16.4882, 21.1062, 27.8573, 37.7305, 52.0208, 72.6168, 102.182, 144.191, 203.602, 406.449", \
+          "9.95461, 12.3989, 15.8819, 18.6716, 22.1332, 26.4634, 32.648, 41.8165, 55.2751, 74.933, 103.429, 144.542, 203.604, 406.448", \
+          "14.3432, 17.8761, 22.7229, 26.5143, 31.1648, 36.8332, 43.8505, 52.6198, 64.9963, 83.2726, 110.125, 149.349, 206.255, 406.448", \
+          "17.3101, 21.4409, 27.2392, 31.7469, 37.2032, 43.7975, 51.8844, 61.8354, 74.2817, 91.7933, 117.629, 155.568, 211.006, 407.579", \
+          "20.9657, 25.8481, 32.7048, 38.0958, 44.5197, 52.3049, 61.6907, 73.164, 87.2766, 104.924, 129.703, 166.217, 219.838, 411.915", \
+          "25.5579, 31.2693, 39.336, 45.725, 53.4055, 62.581, 73.6587, 87.0002, 103.263, 123.265, 148.261, 183.31, 234.931, 421.515", \
+          "31.3429, 38.039, 47.4864, 54.9864, 64.1117, 75.075, 88.1409, 103.86, 122.793, 145.842, 174.158, 209.547, 259.131, 439.275", \
+          "35.4549, 42.758, 53.1571, 61.368, 71.3944, 83.5397, 98.013, 115.324, 136.149, 161.303, 192.019, 229.955, 279.004, 455.137", \
+          "40.1673, 48.2103, 59.5991, 68.6181, 79.6026, 92.9774, 109.058, 128.154, 151.093, 178.664, 212.14, 253.164, 304.1, 476.315", \
+          "41.7399, 49.9986, 61.6945, 70.97, 82.2627, 96.0187, 112.593, 132.288, 155.894, 184.26, 218.622, 260.652, 312.704, 483.858" \
           );
         }
-        fall_transition (delay_template_11x12) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
+        fall_transition (delay_template_13x14) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320, 391.918, 480, 510");
+          index_2 ("0.23, 0.40694, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
           values ( \
-          "5.89, 7.80364, 10.5764, 14.5933, 20.3567, 28.5353, 40.104, 56.4679, 79.614, 112.347, 158.639, 316.696", \
-          "6.94241, 8.75391, 11.3405, 15.1447, 20.6744, 28.6484, 40.1017, 56.4657, 79.6141, 112.347, 158.638, 316.695", \
-          "7.49771, 9.22935, 11.7782, 15.4989, 20.9568, 28.8216, 40.1679, 56.4669, 79.6142, 112.347, 158.638, 316.695", \
-          "9.4485, 11.281, 13.6738, 17.1773, 22.3638, 29.9125, 40.8944, 56.7748, 79.6413, 112.346, 158.638, 316.695", \
-          "13.2594, 15.6218, 18.5681, 22.3094, 27.1582, 34.1617, 44.4246, 59.468, 81.3691, 113.054, 158.713, 316.695", \
-          "19.2259, 22.314, 26.1618, 30.9112, 36.8786, 44.4317, 54.1693, 68.1346, 88.6182, 118.615, 162.32, 316.874", \
-          "23.3426, 26.9598, 31.3868, 36.8526, 43.6089, 52.0706, 62.7608, 76.5601, 96.3001, 125.229, 167.617, 318.869", \
-          "28.4541, 32.7397, 37.9133, 44.2121, 51.9866, 61.57, 73.5655, 88.6916, 108.228, 136.127, 177.007, 324.237", \
-          "34.8398, 39.902, 46.0288, 53.4143, 62.3664, 73.3911, 86.9835, 103.975, 125.377, 153.016, 192.457, 334.92", \
-          "42.943, 48.8771, 56.0786, 64.8243, 75.3366, 88.043, 103.663, 122.919, 146.98, 177.256, 216.359, 353.802", \
-          "55.1178, 62.416, 71.1691, 81.7222, 94.5033, 109.863, 128.344, 151.016, 178.912, 213.668, 257.333, 391.575" \
+          "2.86156, 3.87025, 5.89025, 7.80257, 10.5742, 14.5944, 20.3552, 28.5339, 40.105, 56.4694, 79.6121, 112.346, 158.64, 316.695", \
+          "3.98899, 5.15728, 6.94407, 8.75438, 11.339, 15.1471, 20.6785, 28.6481, 40.1039, 56.4682, 79.6133, 112.346, 158.64, 316.695", \
+          "4.4145, 5.68968, 7.4989, 9.2302, 11.7779, 15.5013, 20.9567, 28.8214, 40.1697, 56.4689, 79.6129, 112.346, 158.64, 316.695", \
+          "5.74514, 7.17022, 9.4307, 11.281, 13.6741, 17.1796, 22.3641, 29.913, 40.8968, 56.7762, 79.6408, 112.347, 158.64, 316.695", \
+          "8.41587, 10.4231, 13.2588, 15.6214, 18.5657, 22.31, 27.1649, 34.1591, 44.4293, 59.4723, 81.3651, 113.052, 158.714, 316.696", \
+          "12.5526, 15.3387, 19.226, 22.315, 26.1601, 30.9102, 36.8786, 44.4305, 54.1689, 68.1363, 88.618, 118.615, 162.321, 316.873", \
+          "15.465, 18.7406, 23.3445, 26.9593, 31.3856, 36.8509, 43.6081, 52.0706, 62.7605, 76.5593, 96.2999, 125.229, 167.617, 318.869", \
+          "19.1354, 23.0091, 28.4524, 32.7381, 37.9131, 44.2105, 51.9865, 61.5696, 73.5655, 88.6917, 108.227, 136.128, 177.008, 324.237", \
+          "23.7428, 28.4172, 34.8421, 39.9011, 46.0259, 53.4113, 62.367, 73.3907, 86.9833, 103.973, 125.377, 153.016, 192.457, 334.921", \
+          "29.7229, 35.2727, 42.9424, 48.8777, 56.0752, 64.8235, 75.3347, 88.042, 103.661, 122.92, 146.979, 177.256, 216.36, 353.802", \
+          "33.9364, 40.1044, 48.6099, 55.1966, 63.1156, 72.7215, 84.3272, 98.2376, 115.216, 136.085, 161.932, 194.327, 235.268, 370.177", \
+          "38.8161, 45.696, 55.1184, 62.417, 71.1676, 81.72, 94.5026, 109.862, 128.344, 151.015, 178.911, 213.668, 257.333, 391.575", \
+          "40.4126, 47.5242, 57.2337, 64.7776, 73.8081, 84.6541, 97.7993, 113.626, 132.613, 155.857, 184.426, 219.939, 264.493, 399.108" \
           );
         }
       }

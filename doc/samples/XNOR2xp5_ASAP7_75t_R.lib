@@ -96,20 +96,20 @@ library (zupathcheck_asap7_R_tt) {
   lu_table_template (delay_template_10x8) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 226.274, 320, 480");
-    index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
+    index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 510");
+    index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_11x10) {
+  lu_table_template (delay_template_11x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-    index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
+    index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320, 480, 510");
+    index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_9x7) {
+  lu_table_template (delay_template_12x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+    index_1 ("5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320, 480, 510");
+    index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
   }
   cell (XNOR2xp5_ASAP7_75t_R) {
     area : 0.13122;
@@ -128,9 +128,9 @@ library (zupathcheck_asap7_R_tt) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.462817;
-      rise_capacitance : 0.426771;
-      fall_capacitance : 0.462817;
+      capacitance : 0.462689;
+      rise_capacitance : 0.426777;
+      fall_capacitance : 0.462689;
       driver_waveform_rise : "PreDriver20.5:rise";
       driver_waveform_fall : "PreDriver20.5:fall";
     }
@@ -138,9 +138,9 @@ library (zupathcheck_asap7_R_tt) {
       direction : input;
       related_ground_pin : VSS;
       related_power_pin : VDD;
-      capacitance : 0.450091;
-      rise_capacitance : 0.403591;
-      fall_capacitance : 0.450091;
+      capacitance : 0.449957;
+      rise_capacitance : 0.403594;
+      fall_capacitance : 0.449957;
       driver_waveform_rise : "PreDriver20.5:rise";
       driver_waveform_fall : "PreDriver20.5:fall";
     }
@@ -155,68 +155,72 @@ library (zupathcheck_asap7_R_tt) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "!B";
-        cell_rise (delay_template_10x8) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_11x9) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "8.65652, 11.5621, 17.3843, 22.2249, 28.9038, 51.8478, 97.6709, 189.274", \
-          "10.0429, 12.9766, 18.8229, 23.6149, 30.3604, 53.3186, 99.152, 190.761", \
-          "10.6264, 13.5597, 19.4128, 24.2082, 30.9577, 53.9214, 99.7577, 191.369", \
-          "12.4046, 15.6739, 21.6062, 26.4136, 33.1759, 56.1588, 102.008, 193.627", \
-          "15.7721, 19.7742, 26.7296, 31.8918, 38.7386, 61.7769, 107.66, 199.299", \
-          "20.4132, 25.6497, 34.3587, 40.6093, 48.6852, 72.9324, 118.918, 210.608", \
-          "26.6786, 33.7194, 45.1881, 53.2048, 63.3359, 92.5129, 141.284, 233.168", \
-          "30.7074, 38.8217, 52.0463, 61.3046, 72.8376, 105.559, 158.767, 251.788", \
-          "35.4871, 44.8575, 60.0685, 70.7611, 84.0709, 121.215, 180.14, 277.975", \
-          "42.1999, 53.2725, 71.2895, 83.8728, 99.608, 143.304, 210.877, 319.49" \
+          "7.54469, 8.57488, 11.5621, 17.3845, 22.2249, 28.9036, 51.8476, 97.6708, 189.274", \
+          "8.86012, 9.9746, 12.9769, 18.8233, 23.6125, 30.361, 53.3192, 99.1523, 190.762", \
+          "9.38027, 10.5579, 13.5609, 19.4141, 24.207, 30.9587, 53.9224, 99.7587, 191.37", \
+          "10.9767, 12.3242, 15.674, 21.6061, 26.4124, 33.1762, 56.159, 102.008, 193.627", \
+          "14.0113, 15.69, 19.7746, 26.73, 31.8937, 38.7396, 61.7779, 107.661, 199.299", \
+          "18.1261, 20.3457, 25.6498, 34.3588, 40.6145, 48.6853, 72.9325, 118.918, 210.608", \
+          "23.7138, 26.6551, 33.7194, 45.1881, 53.2122, 63.3359, 92.5129, 141.284, 233.168", \
+          "27.3104, 30.7002, 38.8217, 52.0463, 61.3048, 72.8376, 105.559, 158.767, 251.788", \
+          "31.5888, 35.4862, 44.8578, 60.0684, 70.7617, 84.0708, 121.215, 180.14, 277.975", \
+          "37.5669, 42.1993, 53.2724, 71.2893, 83.8743, 99.608, 143.304, 210.877, 319.49", \
+          "38.5629, 43.3135, 54.6753, 73.1537, 86.0637, 102.185, 146.997, 216.067, 326.585" \
           );
         }
-        cell_fall (delay_template_10x8) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_11x9) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "7.3845, 9.6495, 14.0498, 17.6603, 22.7467, 40.0637, 74.6521, 143.802", \
-          "8.58635, 10.8957, 15.3259, 18.9487, 24.0441, 41.3736, 75.969, 145.122", \
-          "9.03373, 11.4152, 15.8615, 19.4891, 24.5888, 41.924, 76.5227, 145.677", \
-          "10.5198, 13.1827, 17.8757, 21.5276, 26.6452, 44.0048, 78.6171, 147.779", \
-          "13.4874, 16.7719, 22.3071, 26.4088, 31.8318, 49.3035, 83.9553, 153.139", \
-          "17.5666, 21.9876, 29.0636, 34.0807, 40.4923, 59.7209, 94.629, 163.866", \
-          "22.7189, 28.8889, 38.6201, 45.2825, 53.5108, 76.8291, 115.5, 185.286", \
-          "25.7657, 33.0594, 44.5014, 52.338, 61.9532, 88.4292, 130.691, 202.968", \
-          "29.2543, 37.7842, 51.2494, 60.4335, 71.7287, 102.362, 149.503, 227.068", \
-          "33.9384, 44.1723, 60.3593, 71.4611, 85.0401, 121.912, 176.841, 263.201" \
+          "6.53248, 7.38451, 9.64947, 14.0496, 17.6603, 22.7467, 40.0635, 74.6521, 143.801", \
+          "7.67481, 8.5866, 10.8959, 15.3264, 18.9489, 24.0442, 41.3742, 75.9691, 145.122", \
+          "8.08343, 9.03466, 11.4163, 15.8625, 19.4902, 24.59, 41.925, 76.5238, 145.678", \
+          "9.4478, 10.5194, 13.1823, 17.8754, 21.5274, 26.6449, 44.0043, 78.6168, 147.779", \
+          "12.1305, 13.4879, 16.7723, 22.3075, 26.4092, 31.8322, 49.3035, 83.9559, 153.139", \
+          "15.6829, 17.567, 21.9876, 29.0636, 34.0807, 40.4924, 59.721, 94.629, 163.865", \
+          "20.0642, 22.7189, 28.8889, 38.6204, 45.2825, 53.5108, 76.8291, 115.5, 185.286", \
+          "22.655, 25.7658, 33.0596, 44.5016, 52.3382, 61.9532, 88.4293, 130.691, 202.968", \
+          "25.6177, 29.2542, 37.7843, 51.2493, 60.4335, 71.7288, 102.362, 149.503, 227.068", \
+          "29.5962, 33.9386, 44.172, 60.3592, 71.461, 85.0402, 121.912, 176.841, 263.201", \
+          "30.2347, 34.6946, 45.2074, 61.8428, 73.2618, 87.2287, 125.135, 181.457, 269.425" \
           );
         }
-        rise_transition (delay_template_10x8) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_11x9) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "10.65, 16.7214, 28.9356, 39.0659, 53.4078, 102.368, 200.295, 396.12", \
-          "11.1616, 17.0593, 29.0231, 39.0639, 53.3984, 102.37, 200.294, 396.121", \
-          "11.4508, 17.304, 29.1717, 39.1608, 53.3991, 102.369, 200.294, 396.12", \
-          "12.7895, 18.4324, 30.0082, 39.8154, 53.8344, 102.366, 200.294, 396.121", \
-          "16.3209, 22.1898, 33.1664, 42.5503, 56.0954, 103.486, 200.349, 396.121", \
-          "22.1291, 28.8667, 40.8391, 50.1023, 62.8815, 108.371, 202.807, 396.291", \
-          "31.4339, 39.6407, 53.6857, 64.2123, 78.1637, 122.407, 212.969, 401.436", \
-          "37.6261, 46.9865, 62.6544, 74.1513, 89.1956, 135.573, 223.926, 408.86", \
-          "45.158, 55.8787, 73.7281, 86.5042, 103.04, 152.752, 241.463, 422.163", \
-          "56.2967, 68.9268, 89.7835, 104.674, 123.486, 178.597, 272.968, 449.238" \
+          "8.51123, 10.6553, 16.722, 28.9331, 39.0634, 53.4071, 102.369, 200.294, 396.12", \
+          "9.15366, 11.1831, 17.0596, 29.0252, 39.0654, 53.3979, 102.37, 200.295, 396.121", \
+          "9.48461, 11.4926, 17.3038, 29.1754, 39.1639, 53.3966, 102.37, 200.295, 396.121", \
+          "10.9562, 12.8577, 18.4317, 30.0108, 39.8177, 53.8315, 102.367, 200.295, 396.121", \
+          "14.1904, 16.4013, 22.1965, 33.1679, 42.5557, 56.0943, 103.485, 200.35, 396.12", \
+          "19.6382, 22.2329, 28.8659, 40.8391, 50.0967, 62.8818, 108.373, 202.808, 396.291", \
+          "28.1585, 31.4869, 39.6404, 53.6855, 64.2014, 78.1635, 122.407, 212.969, 401.436", \
+          "33.8065, 37.646, 46.9881, 62.6542, 74.1521, 89.1963, 135.573, 223.925, 408.861", \
+          "40.7714, 45.1629, 55.8752, 73.7309, 86.5029, 103.039, 152.752, 241.463, 422.163", \
+          "51.055, 56.2995, 68.9271, 89.7835, 104.67, 123.487, 178.598, 272.968, 449.239", \
+          "52.8314, 58.2175, 71.1828, 92.5234, 107.761, 127.002, 183.082, 278.583, 454.735" \
           );
         }
-        fall_transition (delay_template_10x8) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_11x9) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "8.04932, 12.4853, 21.3929, 28.7723, 39.2225, 74.9259, 146.335, 289.14", \
-          "8.42727, 12.7918, 21.5515, 28.8486, 39.2421, 74.9269, 146.334, 289.14", \
-          "8.68934, 13.0013, 21.7062, 28.9699, 39.3118, 74.9276, 146.335, 289.14", \
-          "9.80802, 13.9855, 22.4804, 29.6084, 39.8004, 75.0449, 146.335, 289.14", \
-          "12.4115, 16.9838, 25.3688, 32.1712, 41.9865, 76.3472, 146.647, 289.141", \
-          "17.2904, 22.4854, 31.6506, 38.7568, 48.4024, 81.1719, 149.497, 289.843", \
-          "25.9044, 32.1757, 42.7902, 50.7237, 61.2378, 94.56, 159.641, 295.803", \
-          "32.2618, 39.2809, 51.0542, 59.6294, 70.8842, 105.728, 170.355, 303.417", \
-          "40.3962, 48.3832, 61.6334, 71.1647, 83.3956, 120.453, 186.935, 316.609", \
-          "52.4097, 62.1181, 77.6493, 88.6536, 102.642, 143.406, 213.846, 343.124" \
+          "6.42029, 8.04698, 12.4829, 21.3915, 28.7699, 39.2243, 74.9265, 146.333, 289.14", \
+          "6.86901, 8.42489, 12.7878, 21.5486, 28.8519, 39.2419, 74.9253, 146.334, 289.14", \
+          "7.14858, 8.68881, 13.0002, 21.7054, 28.9679, 39.3134, 74.9276, 146.333, 289.14", \
+          "8.20427, 9.80747, 13.9853, 22.48, 29.6071, 39.8023, 75.0453, 146.333, 289.14", \
+          "10.6518, 12.4131, 16.9778, 25.3772, 32.1723, 41.9844, 76.3517, 146.646, 289.14", \
+          "15.2122, 17.29, 22.4839, 31.6519, 38.757, 48.4032, 81.1726, 149.496, 289.844", \
+          "23.3096, 25.9036, 32.1734, 42.7895, 50.7228, 61.2381, 94.5601, 159.641, 295.803", \
+          "29.3894, 32.2623, 39.2805, 51.0528, 59.6285, 70.8835, 105.728, 170.355, 303.417", \
+          "37.0465, 40.3978, 48.3839, 61.6334, 71.1649, 83.396, 120.453, 186.935, 316.61", \
+          "48.272, 52.4102, 62.1207, 77.648, 88.6531, 102.642, 143.404, 213.846, 343.124", \
+          "50.2041, 54.4694, 64.5009, 80.4484, 91.7081, 106, 147.465, 218.659, 348.431" \
           );
         }
       }
@@ -225,64 +229,68 @@ library (zupathcheck_asap7_R_tt) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "B";
-        cell_rise (delay_template_9x7) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_10x8) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "9.29929, 10.9881, 14.0271, 19.8884, 31.5269, 54.7847, 101.302", \
-          "10.537, 12.2295, 15.2908, 21.1709, 32.8216, 56.0853, 102.606", \
-          "10.9728, 12.7035, 15.7759, 21.66, 33.3117, 56.5781, 103.099", \
-          "12.4111, 14.1718, 17.3107, 23.2316, 34.8949, 58.1649, 104.69", \
-          "15.1108, 16.9312, 20.1135, 26.0955, 37.8353, 61.1129, 107.639", \
-          "18.6207, 20.5538, 23.8234, 29.8434, 41.5932, 64.9614, 111.498", \
-          "22.7553, 24.9438, 28.405, 34.5151, 46.2956, 69.6531, 116.266", \
-          "27.2252, 29.8944, 33.8218, 40.1989, 52.1061, 75.5691, 122.205", \
-          "29.6886, 32.7223, 37.1058, 43.8206, 55.8916, 79.5309, 126.318" \
+          "8.61748, 9.29986, 10.9876, 14.0266, 19.8881, 31.5271, 54.7845, 101.302", \
+          "9.83244, 10.537, 12.2294, 15.2918, 21.1713, 32.8224, 56.0859, 102.607", \
+          "10.2574, 10.9737, 12.7043, 15.7767, 21.6609, 33.3129, 56.579, 103.101", \
+          "11.6864, 12.4104, 14.1759, 17.3102, 23.2313, 34.8943, 58.1649, 104.689", \
+          "14.3383, 15.11, 16.9306, 20.1129, 26.0951, 37.8363, 61.1125, 107.639", \
+          "17.7788, 18.621, 20.5537, 23.8235, 29.8435, 41.5932, 64.9616, 111.498", \
+          "21.7555, 22.7552, 24.9437, 28.4049, 34.5149, 46.2955, 69.6529, 116.266", \
+          "25.9838, 27.2248, 29.8952, 33.8218, 40.199, 52.1062, 75.5691, 122.205", \
+          "28.2789, 29.6886, 32.7223, 37.1061, 43.8203, 55.8915, 79.5309, 126.318", \
+          "28.5828, 30.0202, 33.1118, 37.5726, 44.3544, 56.4588, 80.133, 126.959" \
           );
         }
-        cell_fall (delay_template_9x7) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_10x8) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "11.0901, 13.4528, 17.9295, 26.6748, 44.0213, 78.6284, 147.793", \
-          "12.9151, 15.2632, 19.7547, 28.5157, 45.8763, 80.4919, 149.661", \
-          "13.6363, 15.9828, 20.4754, 29.2416, 46.6073, 81.2256, 150.397", \
-          "15.9762, 18.3499, 22.8443, 31.6225, 49.0005, 83.6297, 152.806", \
-          "20.351, 22.7398, 27.2485, 36.0633, 53.4545, 88.0935, 157.277", \
-          "26.4744, 28.9122, 33.4152, 42.2111, 59.6385, 94.3019, 163.487", \
-          "34.9878, 37.5432, 42.0767, 50.8396, 68.2465, 102.929, 172.145", \
-          "47.123, 49.9242, 54.5781, 63.3275, 80.7185, 115.4, 184.629", \
-          "56.6949, 59.723, 64.5551, 73.3411, 90.7489, 125.466, 194.71" \
+          "10.1693, 11.0896, 13.4531, 17.9292, 26.6748, 44.021, 78.6284, 147.792", \
+          "12.0035, 12.9153, 15.2632, 19.7551, 28.5164, 45.8767, 80.4924, 149.661", \
+          "12.7265, 13.6376, 15.984, 20.4769, 29.2433, 46.6087, 81.2276, 150.398", \
+          "15.0506, 15.9759, 18.3501, 22.8442, 31.6226, 49.0004, 83.6294, 152.805", \
+          "19.4038, 20.3513, 22.7403, 27.2489, 36.064, 53.4543, 88.094, 157.278", \
+          "25.4793, 26.4744, 28.9122, 33.4149, 42.211, 59.6385, 94.302, 163.487", \
+          "33.8951, 34.9875, 37.5432, 42.0767, 50.8396, 68.2464, 102.929, 172.145", \
+          "45.8755, 47.1224, 49.9245, 54.5781, 63.3275, 80.7184, 115.4, 184.628", \
+          "55.3255, 56.6949, 59.723, 64.5551, 73.3413, 90.7489, 125.466, 194.71", \
+          "56.9409, 58.3366, 61.4015, 66.2668, 75.0637, 92.4783, 127.206, 196.457" \
           );
         }
-        rise_transition (delay_template_9x7) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_10x8) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "5.25613, 8.32989, 14.503, 27.0252, 52.2616, 102.932, 204.342", \
-          "5.3563, 8.34274, 14.5258, 27.0383, 52.2746, 102.943, 204.355", \
-          "5.39193, 8.42425, 14.5669, 27.0601, 52.2768, 102.944, 204.356", \
-          "5.57798, 8.60376, 14.7036, 27.1545, 52.3421, 102.956, 204.362", \
-          "5.98032, 8.95891, 14.9944, 27.3636, 52.4801, 103.064, 204.397", \
-          "6.8932, 9.66765, 15.4679, 27.6573, 52.6751, 103.185, 204.517", \
-          "8.40141, 11.056, 16.568, 28.3636, 53.0224, 103.394, 204.654", \
-          "10.8696, 13.6309, 18.8124, 30.0359, 54.0793, 103.963, 205.03", \
-          "12.7189, 15.6798, 20.8473, 31.7031, 55.3259, 104.806, 205.591" \
+          "4.20872, 5.25914, 8.32721, 14.5011, 27.025, 52.2637, 102.933, 204.343", \
+          "4.20949, 5.35719, 8.33918, 14.5221, 27.036, 52.2761, 102.944, 204.355", \
+          "4.35352, 5.39441, 8.42286, 14.5655, 27.06, 52.2787, 102.946, 204.357", \
+          "4.54767, 5.57814, 8.60456, 14.7057, 27.1513, 52.3419, 102.955, 204.36", \
+          "4.99087, 5.97939, 8.95763, 14.9934, 27.3679, 52.4779, 103.064, 204.398", \
+          "5.86546, 6.89052, 9.66717, 15.4676, 27.658, 52.6754, 103.185, 204.517", \
+          "7.41778, 8.40044, 11.0533, 16.5653, 28.3632, 53.0225, 103.394, 204.653", \
+          "9.71995, 10.872, 13.6285, 18.8091, 30.0353, 54.0818, 103.964, 205.03", \
+          "11.3791, 12.7221, 15.6752, 20.8493, 31.7035, 55.3256, 104.807, 205.591", \
+          "11.649, 13.0013, 16.0235, 21.1978, 32.0033, 55.5708, 104.981, 205.719" \
           );
         }
-        fall_transition (delay_template_9x7) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_10x8) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "7.02683, 11.4222, 20.2657, 38.0733, 73.7521, 145.137, 287.916", \
-          "7.04184, 11.4185, 20.2682, 38.0773, 73.7552, 145.141, 287.922", \
-          "7.0801, 11.4464, 20.2793, 38.0799, 73.7561, 145.141, 287.923", \
-          "7.28202, 11.6002, 20.3596, 38.1106, 73.7601, 145.144, 287.925", \
-          "7.69778, 11.8604, 20.5723, 38.2461, 73.8469, 145.18, 287.932", \
-          "8.42765, 12.4247, 20.9253, 38.4189, 73.9735, 145.286, 288", \
-          "9.62378, 13.4536, 21.6075, 38.8145, 74.1399, 145.424, 288.122", \
-          "11.3803, 15.0926, 22.8423, 39.5786, 74.5748, 145.666, 288.317", \
-          "12.8463, 16.4912, 23.9928, 40.3724, 75.0642, 146.009, 288.528" \
+          "5.49942, 7.03129, 11.4241, 20.2684, 38.0702, 73.7528, 145.139, 287.916", \
+          "5.49847, 7.03677, 11.4232, 20.2642, 38.076, 73.7523, 145.142, 287.922", \
+          "5.49965, 7.07708, 11.4435, 20.2757, 38.0788, 73.7534, 145.142, 287.922", \
+          "5.77717, 7.2782, 11.5958, 20.3615, 38.1076, 73.7627, 145.145, 287.925", \
+          "6.24343, 7.69847, 11.8605, 20.5831, 38.2373, 73.8475, 145.181, 287.932", \
+          "7.05454, 8.43056, 12.4261, 20.9256, 38.4184, 73.9725, 145.286, 288", \
+          "8.22654, 9.62815, 13.4558, 21.6087, 38.8138, 74.1395, 145.424, 288.122", \
+          "10.063, 11.3817, 15.0907, 22.8412, 39.5819, 74.5759, 145.666, 288.316", \
+          "11.4173, 12.8472, 16.489, 23.993, 40.3707, 75.0658, 146.01, 288.528", \
+          "11.6583, 13.0716, 16.7401, 24.1816, 40.5184, 75.1651, 146.079, 288.582" \
           );
         }
       }
@@ -291,72 +299,76 @@ library (zupathcheck_asap7_R_tt) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "!A";
-        cell_rise (delay_template_11x10) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
+        cell_rise (delay_template_12x11) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "8.08847, 11.1073, 16.9564, 21.7444, 28.4857, 37.9971, 51.4295, 70.4117, 97.2457, 188.839", \
-          "9.74224, 12.766, 18.6389, 23.4397, 30.1933, 39.7156, 53.1562, 72.1447, 98.9839, 190.583", \
-          "10.4629, 13.4781, 19.3549, 24.159, 30.9168, 40.4422, 53.8855, 72.8765, 99.7175, 191.319", \
-          "12.6985, 16.1677, 22.0708, 26.8835, 33.6496, 43.1817, 56.6341, 75.6317, 102.478, 194.086", \
-          "16.7248, 21.3196, 28.6963, 33.8431, 40.6229, 50.1653, 63.6243, 82.6294, 109.483, 201.102", \
-          "22.1481, 28.3117, 38.2042, 45.0631, 53.5665, 64.118, 77.6749, 96.6877, 123.541, 215.16", \
-          "25.51, 32.6581, 44.1411, 52.1017, 61.9581, 74.1255, 89.1627, 108.357, 135.219, 226.827", \
-          "29.4337, 37.6752, 50.9889, 60.2503, 71.7126, 85.8215, 103.181, 124.569, 151.743, 243.354", \
-          "34.084, 43.5028, 58.9242, 69.6596, 82.9824, 99.4091, 119.546, 144.258, 174.632, 266.76", \
-          "39.6046, 50.3923, 68.0851, 80.5464, 96.0099, 115.092, 138.552, 167.222, 202.337, 299.86", \
-          "47.4837, 60.11, 80.8286, 95.4742, 113.842, 136.587, 164.518, 198.815, 240.614, 354.287" \
+          "6.95215, 8.08811, 11.1072, 16.9563, 21.7444, 28.4859, 37.997, 51.4297, 70.4119, 97.246, 188.839", \
+          "8.62462, 9.74259, 12.7665, 18.6393, 23.4401, 30.1935, 39.7162, 53.1562, 72.1451, 98.9842, 190.583", \
+          "9.27617, 10.4644, 13.4796, 19.3565, 24.1606, 30.9181, 40.4438, 53.8868, 72.8778, 99.7188, 191.32", \
+          "11.2219, 12.6985, 16.1679, 22.0709, 26.8834, 33.6497, 43.1822, 56.6341, 75.6318, 102.478, 194.086", \
+          "14.7742, 16.7251, 21.3201, 28.6966, 33.8431, 40.623, 50.1655, 63.6246, 82.6298, 109.483, 201.103", \
+          "19.5536, 22.1482, 28.3118, 38.2043, 45.0632, 53.5665, 64.1179, 77.6749, 96.6878, 123.541, 215.16", \
+          "22.5127, 25.51, 32.6583, 44.1412, 52.1017, 61.9581, 74.1255, 89.1628, 108.357, 135.219, 226.827", \
+          "26.0205, 29.4338, 37.6756, 50.9889, 60.2503, 71.7125, 85.8215, 103.181, 124.569, 151.743, 243.354", \
+          "30.1699, 34.0843, 43.503, 58.9242, 69.6597, 82.9824, 99.4092, 119.546, 144.258, 174.632, 266.76", \
+          "35.1291, 39.6048, 50.3923, 68.0848, 80.5465, 96.0097, 115.092, 138.552, 167.222, 202.337, 299.86", \
+          "42.2418, 47.4833, 60.1102, 80.8286, 95.4741, 113.842, 136.587, 164.518, 198.815, 240.614, 354.287", \
+          "43.4436, 48.8183, 61.7419, 82.9673, 97.953, 116.776, 140.124, 168.79, 204.008, 246.933, 363.548" \
           );
         }
-        cell_fall (delay_template_11x10) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
+        cell_fall (delay_template_12x11) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "6.55716, 8.89101, 13.331, 16.9547, 22.0499, 29.2348, 39.3812, 53.7174, 73.9813, 143.142", \
-          "7.64649, 10.0715, 14.5796, 18.2255, 23.3417, 30.5436, 40.7009, 55.0448, 75.3146, 144.483", \
-          "8.03592, 10.5652, 15.095, 18.7553, 23.879, 31.0862, 41.2489, 55.5969, 75.8695, 145.041", \
-          "9.33118, 12.1926, 17.0503, 20.7462, 25.9016, 33.1329, 43.3144, 57.6766, 77.9595, 147.144", \
-          "11.871, 15.4591, 21.2663, 25.4782, 30.991, 38.3328, 48.5633, 62.9618, 83.2723, 152.491", \
-          "15.2097, 20.1285, 27.6508, 32.8513, 39.4175, 47.8584, 58.8726, 73.5156, 93.8917, 163.187", \
-          "17.1394, 22.9683, 31.7944, 37.7443, 45.145, 54.4575, 66.4016, 81.9738, 102.664, 172.043", \
-          "19.2079, 26.1557, 36.5668, 43.5356, 52.023, 62.5356, 75.7313, 92.6293, 114.647, 184.551", \
-          "21.4484, 29.6855, 41.989, 50.1984, 60.1494, 72.2253, 87.1359, 105.822, 129.725, 202.189", \
-          "23.8728, 33.5814, 48.1368, 57.7896, 69.4985, 83.6608, 100.808, 121.935, 148.384, 226.209", \
-          "26.9045, 38.6131, 56.2307, 67.9743, 82.1256, 99.2339, 119.905, 144.871, 175.458, 262.197" \
+          "5.65093, 6.55712, 8.89086, 13.3312, 16.9545, 22.0497, 29.235, 39.3814, 53.7173, 73.9811, 143.142", \
+          "6.64189, 7.64675, 10.0717, 14.5799, 18.2256, 23.3423, 30.544, 40.7012, 55.0449, 75.3152, 144.484", \
+          "6.9906, 8.03672, 10.5662, 15.0962, 18.7563, 23.88, 31.0876, 41.2502, 55.598, 75.8705, 145.042", \
+          "8.14231, 9.3307, 12.1921, 17.05, 20.7459, 25.9013, 33.1327, 43.3143, 57.6763, 77.9591, 147.144", \
+          "10.3147, 11.8714, 15.4595, 21.2667, 25.4786, 30.9914, 38.3325, 48.5634, 62.9625, 83.2724, 152.491", \
+          "13.0251, 15.2098, 20.1286, 27.6508, 32.8513, 39.4175, 47.8585, 58.8727, 73.5156, 93.8916, 163.188", \
+          "14.5147, 17.1394, 22.9684, 31.7945, 37.7443, 45.1451, 54.4575, 66.4016, 81.9738, 102.664, 172.043", \
+          "16.0731, 19.2079, 26.1557, 36.567, 43.5358, 52.023, 62.5357, 75.7313, 92.6293, 114.647, 184.551", \
+          "17.7292, 21.4485, 29.6855, 41.989, 50.1985, 60.1495, 72.2254, 87.136, 105.822, 129.725, 202.189", \
+          "19.5153, 23.8728, 33.5815, 48.1367, 57.7897, 69.4985, 83.661, 100.808, 121.935, 148.384, 226.209", \
+          "21.7021, 26.9044, 38.6131, 56.2306, 67.9745, 82.1256, 99.2337, 119.905, 144.871, 175.458, 262.197", \
+          "22.0225, 27.3639, 39.4006, 57.5272, 69.6134, 84.1881, 101.778, 123.043, 148.71, 180.026, 268.394" \
           );
         }
-        rise_transition (delay_template_11x10) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
+        rise_transition (delay_template_12x11) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "10.6329, 16.675, 28.9291, 39.0697, 53.4028, 73.6859, 102.371, 142.933, 200.295, 396.121", \
-          "11.47, 17.1802, 29.0083, 39.0354, 53.3978, 73.6844, 102.369, 142.933, 200.294, 396.12", \
-          "11.9542, 17.5301, 29.2079, 39.139, 53.3869, 73.6833, 102.369, 142.933, 200.294, 396.12", \
-          "13.9911, 19.2363, 30.4263, 40.0364, 53.8807, 73.8006, 102.363, 142.931, 200.295, 396.12", \
-          "18.4031, 24.5421, 34.9829, 43.9893, 57.1064, 76.1491, 103.685, 143.351, 200.289, 396.12", \
-          "24.6904, 32.3787, 45.1065, 54.1959, 66.5784, 84.494, 110.551, 148.439, 203.313, 396.147", \
-          "28.8692, 37.6591, 51.9539, 62.1805, 75.2255, 92.7713, 118.058, 154.842, 208.333, 397.669", \
-          "33.9989, 44.0578, 60.3009, 71.7748, 86.3492, 104.955, 129.809, 165.537, 217.478, 402.559", \
-          "40.1537, 51.8391, 70.4087, 83.4285, 99.814, 120.539, 146.985, 182.193, 232.681, 412.813", \
-          "47.7918, 61.21, 82.6383, 97.5179, 116.132, 139.46, 168.889, 206.405, 256.268, 431.325", \
-          "59.1746, 74.9303, 100.256, 117.807, 139.57, 166.709, 200.576, 243.149, 297.21, 468.638" \
+          "8.53691, 10.6352, 16.6718, 28.93, 39.0698, 53.4056, 73.6876, 102.37, 142.932, 200.295, 396.121", \
+          "9.52803, 11.4681, 17.1735, 29.0102, 39.0382, 53.3953, 73.6839, 102.37, 142.933, 200.295, 396.121", \
+          "10.0261, 11.9541, 17.5307, 29.207, 39.1423, 53.3846, 73.682, 102.37, 142.933, 200.295, 396.121", \
+          "12.2026, 13.9915, 19.2383, 30.4259, 40.0353, 53.8813, 73.7987, 102.361, 142.933, 200.294, 396.12", \
+          "15.8834, 18.403, 24.5372, 34.9787, 43.9958, 57.1018, 76.1498, 103.687, 143.349, 200.289, 396.121", \
+          "21.445, 24.6898, 32.3779, 45.1058, 54.1959, 66.5793, 84.4936, 110.55, 148.441, 203.312, 396.147", \
+          "25.1787, 28.8691, 37.6569, 51.9521, 62.18, 75.2255, 92.7718, 118.057, 154.843, 208.332, 397.669", \
+          "29.6669, 33.9986, 44.0568, 60.3009, 71.7739, 86.3494, 104.955, 129.81, 165.537, 217.479, 402.559", \
+          "35.2074, 40.1559, 51.8403, 70.4073, 83.4285, 99.8147, 120.54, 146.985, 182.194, 232.681, 412.814", \
+          "42.103, 47.7905, 61.2081, 82.639, 97.5168, 116.132, 139.459, 168.89, 206.405, 256.268, 431.326", \
+          "52.4317, 59.1769, 74.9289, 100.255, 117.805, 139.569, 166.708, 200.576, 243.148, 297.21, 468.638", \
+          "54.2422, 61.1513, 77.2881, 103.231, 121.251, 143.539, 171.324, 205.947, 249.413, 304.461, 476.091" \
           );
         }
-        fall_transition (delay_template_11x10) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 113.137, 160, 226.274, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
+        fall_transition (delay_template_12x11) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "6.87106, 11.3247, 20.243, 27.6248, 38.0686, 52.8512, 73.7557, 103.324, 145.143, 287.923", \
-          "7.26349, 11.6079, 20.3685, 27.6747, 38.084, 52.861, 73.7637, 103.327, 145.145, 287.924", \
-          "7.53288, 11.8074, 20.5136, 27.7866, 38.1354, 52.8658, 73.7671, 103.331, 145.147, 287.925", \
-          "8.69786, 12.8143, 21.2727, 28.4049, 38.6007, 53.1487, 73.8647, 103.342, 145.154, 287.927", \
-          "11.2223, 15.8512, 24.2375, 30.9637, 40.7731, 54.885, 75.134, 104.11, 145.448, 287.937", \
-          "15.9962, 21.2618, 30.5033, 37.6041, 47.2581, 60.5703, 79.9349, 107.953, 148.261, 288.622", \
-          "19.6005, 25.3985, 35.2935, 42.7365, 52.7459, 66.3524, 85.1491, 112.425, 151.938, 290.516", \
-          "24.393, 30.835, 41.5709, 49.5354, 60.0683, 74.1917, 93.3885, 119.922, 158.384, 294.544", \
-          "30.7208, 37.8575, 49.7887, 58.4115, 69.6904, 84.5887, 104.549, 131.642, 169.114, 302.143", \
-          "38.7396, 46.8988, 60.3017, 69.9055, 82.1917, 98.1919, 119.277, 147.483, 185.751, 315.332", \
-          "50.5417, 60.5315, 76.2867, 87.3728, 101.431, 119.247, 142.253, 172.452, 212.671, 341.881" \
+          "5.26629, 6.87014, 11.3233, 20.2422, 27.623, 38.0709, 52.8516, 73.7567, 103.322, 145.141, 287.924", \
+          "5.73156, 7.2616, 11.5992, 20.3663, 27.6714, 38.0841, 52.8593, 73.7624, 103.328, 145.144, 287.924", \
+          "6.05503, 7.53325, 11.8074, 20.5135, 27.7852, 38.1374, 52.8658, 73.7675, 103.328, 145.145, 287.925", \
+          "7.09825, 8.70545, 12.8145, 21.2732, 28.4044, 38.6032, 53.1492, 73.8648, 103.34, 145.152, 287.928", \
+          "9.42177, 11.2216, 15.8535, 24.2282, 30.9724, 40.7653, 54.8885, 75.1365, 104.109, 145.447, 287.937", \
+          "13.8137, 15.9956, 21.2603, 30.5027, 37.6039, 47.2574, 60.5688, 79.9364, 107.952, 148.26, 288.623", \
+          "17.1757, 19.6003, 25.3983, 35.2945, 42.7369, 52.7458, 66.3524, 85.1498, 112.423, 151.937, 290.516", \
+          "21.7281, 24.3934, 30.8359, 41.57, 49.5366, 60.0681, 74.1923, 93.3882, 119.921, 158.385, 294.544", \
+          "27.7543, 30.7217, 37.8589, 49.7898, 58.411, 69.6892, 84.5887, 104.548, 131.642, 169.114, 302.144", \
+          "35.2855, 38.7398, 46.9, 60.3009, 69.907, 82.1908, 98.1909, 119.277, 147.483, 185.751, 315.332", \
+          "46.2199, 50.5402, 60.5323, 76.2851, 87.3721, 101.43, 119.246, 142.252, 172.452, 212.67, 341.881", \
+          "48.1014, 52.5649, 62.8846, 79.0892, 90.4269, 104.789, 122.966, 146.32, 176.895, 217.493, 347.204" \
           );
         }
       }
@@ -365,64 +377,68 @@ library (zupathcheck_asap7_R_tt) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A";
-        cell_rise (delay_template_9x7) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_rise (delay_template_10x8) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "8.91621, 10.5745, 13.5775, 19.4016, 31.0181, 54.2646, 100.78", \
-          "10.3826, 12.0753, 15.1185, 20.9721, 32.5992, 55.8508, 102.367", \
-          "10.8775, 12.6101, 15.6715, 21.5329, 33.1629, 56.4167, 102.933", \
-          "12.4117, 14.1558, 17.3141, 23.2409, 34.8855, 58.1411, 104.659", \
-          "15.2749, 17.0302, 20.1721, 26.1585, 37.9406, 61.205, 107.721", \
-          "19.0919, 20.9068, 24.059, 30.0291, 41.7812, 65.1947, 111.736", \
-          "23.8848, 25.8865, 29.133, 35.1025, 46.8356, 70.1948, 116.852", \
-          "29.4534, 31.8508, 35.4173, 41.4851, 53.2642, 76.681, 123.312", \
-          "32.8138, 35.5301, 39.4676, 45.7283, 57.5772, 81.13, 127.88" \
+          "8.22319, 8.91576, 10.5745, 13.5776, 19.4019, 31.0177, 54.2649, 100.78", \
+          "9.68814, 10.3835, 12.0759, 15.1192, 20.973, 32.6006, 55.8519, 102.368", \
+          "10.1525, 10.8786, 12.6112, 15.6727, 21.5341, 33.1644, 56.418, 102.935", \
+          "11.7071, 12.4111, 14.1602, 17.3136, 23.2407, 34.885, 58.141, 104.659", \
+          "14.5497, 15.2751, 17.0309, 20.1726, 26.1592, 37.9422, 61.2054, 107.722", \
+          "18.3048, 19.0916, 20.9068, 24.0589, 30.029, 41.7812, 65.1944, 111.736", \
+          "22.9675, 23.8846, 25.8864, 29.133, 35.1025, 46.8359, 70.1948, 116.852", \
+          "28.3315, 29.4533, 31.8515, 35.4173, 41.485, 53.2642, 76.6808, 123.312", \
+          "31.5421, 32.814, 35.5299, 39.4675, 45.7281, 57.5772, 81.13, 127.88", \
+          "32.0107, 33.3055, 36.0742, 40.0779, 46.3818, 58.2449, 81.8277, 128.61" \
           );
         }
-        cell_fall (delay_template_9x7) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        cell_fall (delay_template_10x8) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "10.5226, 12.6161, 16.7819, 25.2349, 42.3639, 76.8306, 145.911", \
-          "12.1239, 14.2735, 18.4956, 26.9806, 44.114, 78.5754, 147.649", \
-          "12.7315, 14.9004, 19.1371, 27.6329, 44.7685, 79.2278, 148.3", \
-          "14.6976, 16.8859, 21.1824, 29.7049, 46.8448, 81.2965, 150.36", \
-          "18.355, 20.6682, 25.0196, 33.5133, 50.6663, 85.1002, 154.142", \
-          "23.3827, 25.7932, 30.2418, 38.8925, 56.0304, 90.3788, 159.382", \
-          "30.4265, 32.9859, 37.5094, 46.2139, 63.4702, 97.8818, 166.737", \
-          "40.4568, 43.3231, 48.05, 56.8116, 74.1448, 108.669, 177.625", \
-          "48.2704, 51.4031, 56.3776, 65.2369, 82.6554, 117.296, 186.337" \
+          "9.7363, 10.5211, 12.616, 16.7817, 25.235, 42.364, 76.8304, 145.91", \
+          "11.314, 12.1231, 14.2729, 18.4949, 26.9797, 44.1131, 78.5748, 147.649", \
+          "11.9076, 12.7325, 14.9017, 19.1386, 27.6343, 44.7698, 79.2293, 148.301", \
+          "13.8552, 14.6983, 16.8859, 21.1822, 29.7045, 46.8444, 81.2964, 150.359", \
+          "17.4492, 18.3561, 20.6696, 25.0211, 33.5147, 50.6681, 85.1018, 154.143", \
+          "22.4045, 23.3827, 25.7932, 30.2417, 38.8925, 56.0303, 90.3788, 159.382", \
+          "29.3406, 30.4264, 32.9858, 37.5092, 46.2139, 63.4701, 97.8819, 166.737", \
+          "39.1929, 40.4567, 43.323, 48.0502, 56.8115, 74.1449, 108.669, 177.625", \
+          "46.864, 48.2696, 51.403, 56.3775, 65.2371, 82.6554, 117.296, 186.337", \
+          "48.1618, 49.5921, 52.7735, 57.7969, 66.6795, 84.1126, 118.779, 187.838" \
           );
         }
-        rise_transition (delay_template_9x7) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        rise_transition (delay_template_10x8) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "5.31877, 8.34834, 14.5431, 27.0382, 52.2916, 102.961, 204.375", \
-          "5.4379, 8.43365, 14.5833, 27.0716, 52.2889, 102.96, 204.377", \
-          "5.48176, 8.52372, 14.6503, 27.0983, 52.2988, 102.962, 204.378", \
-          "5.61488, 8.69512, 14.802, 27.2411, 52.4064, 102.974, 204.379", \
-          "6.0024, 8.93886, 14.9846, 27.4449, 52.5854, 103.162, 204.442", \
-          "6.83378, 9.55337, 15.3517, 27.5873, 52.735, 103.316, 204.64", \
-          "8.35521, 10.8118, 16.2597, 28.1009, 52.9039, 103.442, 204.799", \
-          "10.7546, 13.1975, 18.1477, 29.4269, 53.6998, 103.855, 205.079", \
-          "12.6222, 15.2503, 20.0374, 30.8499, 54.7178, 104.554, 205.566" \
+          "4.23898, 5.31572, 8.34995, 14.5448, 27.0415, 52.2912, 102.961, 204.373", \
+          "4.34176, 5.44055, 8.43103, 14.581, 27.0709, 52.2923, 102.962, 204.379", \
+          "4.44959, 5.48005, 8.52281, 14.6497, 27.0992, 52.2957, 102.961, 204.378", \
+          "4.5806, 5.61533, 8.69586, 14.8031, 27.238, 52.4063, 102.973, 204.377", \
+          "5.02889, 6.0006, 8.93656, 14.9831, 27.4451, 52.5866, 103.163, 204.442", \
+          "5.96872, 6.84144, 9.55387, 15.3519, 27.587, 52.7349, 103.315, 204.638", \
+          "7.4267, 8.35394, 10.8086, 16.2587, 28.1013, 52.9034, 103.442, 204.8", \
+          "9.67535, 10.7515, 13.2005, 18.148, 29.4268, 53.7005, 103.855, 205.079", \
+          "11.4719, 12.6213, 15.2494, 20.0375, 30.8523, 54.7158, 104.554, 205.566", \
+          "11.7578, 12.9434, 15.579, 20.3748, 31.1192, 54.9181, 104.704, 205.68" \
           );
         }
-        fall_transition (delay_template_9x7) {
-          index_1 ("5, 10, 12.1011, 20, 40, 80, 160, 320, 480");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+        fall_transition (delay_template_10x8) {
+          index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 510");
+          index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "8.21196, 12.6286, 21.467, 39.2424, 74.9265, 146.332, 289.137", \
-          "8.35485, 12.7074, 21.4898, 39.2464, 74.9269, 146.335, 289.141", \
-          "8.31919, 12.6996, 21.5101, 39.2523, 74.9263, 146.334, 289.141", \
-          "8.29378, 12.6069, 21.3929, 39.1876, 74.9398, 146.334, 289.141", \
-          "8.33361, 12.6038, 21.3353, 39.0427, 74.7149, 146.235, 289.141", \
-          "8.91786, 13.0197, 21.4901, 38.9674, 74.6022, 146.027, 288.944", \
-          "9.98758, 13.9159, 22.1387, 39.2881, 74.5732, 145.946, 288.779", \
-          "11.8106, 15.7093, 23.515, 40.2046, 75.0664, 146.066, 288.782", \
-          "13.3996, 17.313, 24.9173, 41.2134, 75.7227, 146.498, 288.938" \
+          "6.64801, 8.20775, 12.6262, 21.4674, 39.2401, 74.9245, 146.331, 289.138", \
+          "6.78052, 8.35497, 12.7083, 21.4937, 39.2467, 74.9274, 146.334, 289.141", \
+          "6.75948, 8.31961, 12.701, 21.5067, 39.2534, 74.9277, 146.334, 289.14", \
+          "6.71468, 8.29396, 12.609, 21.3902, 39.1909, 74.9414, 146.335, 289.14", \
+          "6.84019, 8.33409, 12.6024, 21.3439, 39.0394, 74.713, 146.234, 289.14", \
+          "7.43796, 8.91699, 13.0193, 21.4893, 38.9649, 74.6026, 146.027, 288.943", \
+          "8.51855, 9.9831, 13.9132, 22.1384, 39.2895, 74.5736, 145.947, 288.778", \
+          "10.2767, 11.8165, 15.7107, 23.5159, 40.2039, 75.0661, 146.066, 288.781", \
+          "11.8227, 13.3961, 17.3131, 24.9162, 41.2106, 75.7245, 146.5, 288.938", \
+          "12.138, 13.6994, 17.564, 25.1617, 41.4201, 75.8633, 146.596, 289.003" \
           );
         }
       }

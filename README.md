@@ -94,13 +94,13 @@ The largest timestep is 1 ps. It was chosen by `python -m zupathcheck timestep`,
 | 2 ps | +0.019 ps | +0.134 ps | +0.048 ps | +0.354 ps | +0.054 ps | +0.185 ps |
 | 4 ps | +0.037 ps | +0.604 ps | +0.204 ps | +1.291 ps | +0.076 ps | +0.427 ps |
 
-The slew error at 2 ps is largest at the smallest load (5.76 fF for BUFx8), where the output edge is shortest. The decks run at a 1 ps step with the largest step held at 0.9973 ps, just under the chosen 1 ps. The kit's edge times are whole picoseconds, and with a largest step of exactly 1 ps a run of full steps from one edge point could end 1.25e-24 s short of the next, where ngspice stopped with "timestep too small" (AOI22xp5 A1 to Y at 480 ps and 23.04 fF, and three more points). The comparison judges delays and slews, not the charge decks. A review probe found the charge to INVx1's delay threshold 0.53% (rise) and 0.47% (fall) lower at a 1 ps step than at 0.1 ps, so pin capacitances and the standard load carry about that much.
+The slew error at 2 ps is largest at the smallest load (5.76 fF for BUFx8), where the output edge is shortest. The comparison runs at the kit's loads and does not yet cover the first load of Grid. There a review probe put MAJx2's rise transition at 5 ps and 0.23 fF +0.231 ps (+5.91%) off the 0.2 ps run, past the comparison's bound, so the step stands in `signoff/pending` until the comparison runs on the written axes. The decks run at a 1 ps step with the largest step held at 0.9973 ps, just under the chosen 1 ps. The kit's edge times are whole picoseconds, and with a largest step of exactly 1 ps a run of full steps from one edge point could end 1.25e-24 s short of the next, where ngspice stopped with "timestep too small" (AOI22xp5 A1 to Y at 480 ps and 23.04 fF, and three more points). The comparison judges delays and slews, not the charge decks. A review probe found the charge to INVx1's delay threshold 0.53% (rise) and 0.47% (fall) lower at a 1 ps step than at 0.1 ps, so pin capacitances and the standard load carry about that much.
 
 ### Reference slew and standard load
 
 The standard load is the input capacitance of four INVx1 of the same flavour, measured as one charge on four parallel inputs. The reference slew is the slew that INVx1 gives when it drives one standard load (four real INVx1 inputs) from a driver edge of that same slew. Both come from one iteration of at most five runs. Each run drives the four inverters and the reference inverter with the kit's edge at the last run's output slew, and the outputs of the four inverters carry the last run's standard load. The first run starts at the smallest slew index with those outputs unloaded. The iteration stops when the output slew and the standard load each move by at most 0.5%.
 
-In the build of 2026-12-20 (`make`), the R flavour at TT settled after four runs at a reference slew of 12.10 ps and a standard load of 0.9914 fF. With a straight ramp it had settled at 11.37 ps and 0.9926 fF.
+In the build of 2026-12-20 (`make`), the R flavour at TT settled after four runs at a reference slew of 12.11 ps and a standard load of 0.9909 fF. With a straight ramp it had settled at 11.37 ps and 0.9926 fF.
 
 ### Pin capacitance
 
@@ -110,19 +110,19 @@ A second simulation checks the written value: INVx1 driving four real copies of 
 
 | pin | edge | capacitance | whole swing | ratio | four real pins | capacitor | error |
 |---|---|---|---|---|---|---|---|
-| INVx1 A | rise | 0.2457 fF | 0.3255 fF | 1.32 | 9.647 ps | 9.618 ps | -0.30% |
-| INVx1 A | fall | 0.2478 fF | 0.3257 fF | 1.31 | 8.734 ps | 8.720 ps | -0.16% |
-| OAI21xp5 A1 (!A2 * B) | fall | 0.2348 fF | 0.3189 fF | 1.36 | 8.511 ps | 8.506 ps | -0.06% |
-| OAI21xp5 A2 (!A1 * B) | rise | 0.2373 fF | 0.3256 fF | 1.37 | 9.476 ps | 9.465 ps | -0.12% |
-| OAI21xp5 A2 (!A1 * B) | fall | 0.2386 fF | 0.3256 fF | 1.36 | 8.553 ps | 8.568 ps | +0.17% |
-| AOI22xp5 B1 (!A1 * !A2 * B2) | rise | 0.2355 fF | 0.3240 fF | 1.38 | 9.448 ps | 9.433 ps | -0.16% |
-| AOI22xp5 B2 (!A1 * !A2 * B1) | rise | 0.2400 fF | 0.3256 fF | 1.36 | 9.530 ps | 9.514 ps | -0.16% |
-| AOI22xp5 B2 (!A1 * !A2 * B1) | fall | 0.2405 fF | 0.3257 fF | 1.35 | 8.593 ps | 8.600 ps | +0.08% |
-| MAJx2 A (!B * C) | rise | 0.2354 fF | 0.3258 fF | 1.38 | 9.441 ps | 9.429 ps | -0.12% |
-| MAJx2 A (B * !C) | fall | 0.2370 fF | 0.3253 fF | 1.37 | 8.532 ps | 8.542 ps | +0.12% |
-| MAJx2 B (A * !C) | rise | 0.4553 fF | 0.6160 fF | 1.35 | 13.247 ps | 13.111 ps | -1.03% |
+| INVx1 A | rise | 0.2457 fF | 0.3255 fF | 1.32 | 9.649 ps | 9.620 ps | -0.30% |
+| INVx1 A | fall | 0.2477 fF | 0.3256 fF | 1.31 | 8.736 ps | 8.720 ps | -0.19% |
+| OAI21xp5 A1 (!A2 * B) | fall | 0.2348 fF | 0.3188 fF | 1.36 | 8.512 ps | 8.506 ps | -0.07% |
+| OAI21xp5 A2 (!A1 * B) | rise | 0.2373 fF | 0.3256 fF | 1.37 | 9.478 ps | 9.466 ps | -0.12% |
+| OAI21xp5 A2 (!A1 * B) | fall | 0.2385 fF | 0.3256 fF | 1.37 | 8.555 ps | 8.568 ps | +0.15% |
+| AOI22xp5 B1 (!A1 * !A2 * B2) | rise | 0.2355 fF | 0.3240 fF | 1.38 | 9.449 ps | 9.434 ps | -0.16% |
+| AOI22xp5 B2 (!A1 * !A2 * B1) | rise | 0.2400 fF | 0.3256 fF | 1.36 | 9.531 ps | 9.516 ps | -0.16% |
+| AOI22xp5 B2 (!A1 * !A2 * B1) | fall | 0.2405 fF | 0.3256 fF | 1.35 | 8.594 ps | 8.600 ps | +0.07% |
+| MAJx2 A (!B * C) | rise | 0.2354 fF | 0.3258 fF | 1.38 | 9.443 ps | 9.431 ps | -0.12% |
+| MAJx2 A (B * !C) | fall | 0.2374 fF | 0.3254 fF | 1.37 | 8.533 ps | 8.549 ps | +0.19% |
+| MAJx2 B (A * !C) | rise | 0.4553 fF | 0.6160 fF | 1.35 | 13.249 ps | 13.113 ps | -1.02% |
 
-INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. The same fanout run also checks the reference slew through a different deck: INVx1 into four real inputs gives a mean of 12.05 ps against 12.10 ps.
+INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. The same fanout run also checks the reference slew through a different deck: INVx1 into four real inputs gives a mean of 12.06 ps against 12.11 ps.
 
 ### Grid
 
@@ -171,11 +171,11 @@ Each arc and output edge gets one stage model for its delay and one for its outp
 
 The delay at the reference slew is fitted first on the table's reference-slew row (the reference slew is on every slew axis) and then held. `intrinsic` and `resistance` are the line that the row follows at large loads, so they keep the meaning of the Liberty attributes `intrinsic_rise` and `rise_resistance`. Resistance is in kilohm (ps per fF). The dip E exp(-C / cE) lets the row fall below that line at small loads. Two-stage cells rise faster there: MAJx2 A fall rises 2.23 ps/fF between 1.44 and 2.88 fF and 1.70 ps/fF above 23 fF, and a straight line left +4.5% at 1.44 fF and -1.6% from 5.76 to 11.5 fF. The row holds no load below its first, so cE may not fall below a third of the first load. The term is zero at the reference slew for every load. It bends on the input slew itself against the load, so it flattens once the input edge is long against the stage's own transition, and at small loads it is already flatter at the reference slew: INVx1's fall delay rises 0.23 ps per ps of input slew near the reference slew at 0.72 fF and 0.38 at 46 fF. k is the slope at a zero slew and f lets the term fade with load. These figures are written as fitted, and some sit at their bounds where the table gives them nothing to fit (the dip of a row that is straight, or a nearly flat slew table, where the term takes extreme values whose sum stays small). The slew surface is fitted as a whole, line and term together, with no dip.
 
-The form was changed with the kit's driver edge. The term used to bend on x = s - s_ref, so its slope at the reference slew was k at every load, and with pre-driver tables INVx1 fall at 28.3 ps and 0.86 fF played back +13.28%. That put the inverting path bound at 29%, past its committed 15%. With the term on s and the dip the worst relative delay error at the unseen points is 2.59% for inverting, 1.83% for buffering and 2.19% for parity arcs (`make models`, 2026-12-20).
+The form was changed with the kit's driver edge. The term used to bend on x = s - s_ref, so its slope at the reference slew was k at every load, and with pre-driver tables INVx1 fall at 28.3 ps and 0.86 fF played back +13.28%. That put the inverting path bound at 29%, past its committed 15%. With the term on s and the dip the worst relative delay error at the unseen points is 2.32% for inverting, 2.39% for buffering and 2.39% for parity arcs (`make models`, 2026-12-20, on the axes of Grid).
 
 The effort form reads the same delay line as tau (g h + p), with h = C / Cin and Cin the pin's written `capacitance` (the larger of its rise and fall values). tau is the mean of INVx1's rise and fall slopes against h, so INVx1's mean g is 1. Each arc and edge gets g = resistance Cin / tau and p = intrinsic / tau, and each input the mean of g and p over its edges and side states. p leaves out the dip, so it is the parasitic delay that the large-load line gives. A stage is predicted as tau (g h + p), less the dip, plus the term.
 
-Every fit runs in lmfit on grid points only. Each error is divided by its bound (5% or 2 ps, whichever is larger), the surface is fitted by least squares, and then fitted again from there with each error raised to the fourth power (sign kept), which brings the fit close to minimax. Each pass stops when a step lowers the cost by less than one part in a million. With the term on x the fit of XNOR2xp5's fall slew from B with A high, which hardly changes with input slew, crept along a ridge of the bend past 20000 evaluations at the solver's default of 1e-8. The term on s converges there at either tolerance, to the same fit within 0.05 ps. A fit that does not converge stops the run with the arc's name. The models file keeps every figure at full precision, because such an extreme term loses digits in the difference T(s) - T(s_ref).
+Every fit runs in lmfit on grid points only. Each delay error is divided by 5% of the delay, and each slew error by its bound (5% or 2 ps, whichever is larger). The delays have no 2 ps floor because the path bounds add relative delay errors (see Paths), and with the floor a small delay could be off by several percent inside it: with the first load at 0.23 fF, BUFx8 A fall at 5 ps and 1.15 fF was fitted 5.63% low, and the buffering path bound measured 5.31% against its committed 4%. The surface is fitted by least squares, and then fitted again from there with each error raised to the fourth power (sign kept), which brings the fit close to minimax. Each pass stops when a step lowers the cost by less than one part in a million. With the term on x the fit of XNOR2xp5's fall slew from B with A high, which hardly changes with input slew, crept along a ridge of the bend past 20000 evaluations at the solver's default of 1e-8. The term on s converges there at either tolerance, to the same fit within 0.05 ps. A fit that does not converge stops the run with the arc's name. The models file keeps every figure at full precision, because such an extreme term loses digits in the difference T(s) - T(s_ref).
 
 The fitting window is the whole table. `python -m zupathcheck windows` (2026-12-20) fitted every table on its slews up to 40 ps, up to 80 ps and on all slews, with the plan's plain term k x and with the bent term, and judged each fit on every grid point. The table gives the worst error over the arc bound:
 
@@ -192,7 +192,7 @@ Every worst case of the plain term lies at 480 ps into the smallest load, where 
 
 The models are played back against ngspice at points that no fit saw. The slews are the geometric midpoints of every slew interval plus the stage reach (see Grid), and the loads are the midpoints of every load interval plus 1.25 times the largest load index. The midpoints of both axes are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's. They were run with the same deck and steps as a new run would be, so only the reach row and the load past the index are run again. The fits see only the grid points. In `make models` of 2026-12-20 the playback held 3374 points, 2780 of them midpoints from the grid run and 594 new. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list.
 
-Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 one of 3880 inverting output slews missed 5% or 2 ps: INVx1 rise at 504.5 ps (past the slew axis) and 13.7 fF, -5.10% (-12.10 ps). With ramp tables 43 of 3552 had missed, at most +5.82% at 56.6 ps. Every inverting delay stays within 5% or 2 ps, at most 0.22 of its bound. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 504.5 ps and 6.85 fF, -4.06% (-9.15 ps), 0.81 of the bound.
+Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 three of 4714 inverting output slews missed 5% or 2 ps, all INVx1 rise, at most +5.13% (+5.08 ps) at 95.14 ps and 9.69 fF. Every inverting delay stays within 5% or 2 ps. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 95.14 ps and 6.85 fF, +4.16% (+5.44 ps), 0.83 of the bound.
 
 The linear library holds `intrinsic_rise`, `rise_resistance` and `slope_rise` and their fall twins, with the header facts of the table library and `delay_model : generic_cmos`. OpenSTA evaluates intrinsic plus resistance times load and ignores the slope, so `intrinsic_rise` is the large-load line at the reference slew, and `slope_rise` is the delay's rise per unit of input slew at the reference slew and one standard load, not k. `tests/test_models.py` reads the library in OpenSTA with `sta/linear_arrival.tcl`, fails on any warning or error, and compares OpenSTA's arrival through INVx1 at 3 fF with intrinsic plus resistance times load on both edges.
 
@@ -200,12 +200,12 @@ One point of each reported figure is checked against a second simulation in `tes
 
 | figure | second simulation | fitted | from the direct runs | other edge |
 |---|---|---|---|---|
-| tau | INVx1 fall delay at h = 4 (one standard load) against tau (4 g + p) less the dip | 8.715 ps | 8.720 ps | 9.626 ps |
-| g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2481 | 1.2508 | 1.0897 |
-| resistance | INVx1 `fall_resistance`, delays at 3 and 9 fF | 3.4045 kohm | 3.4089 kohm | 4.0435 kohm |
-| slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 12.10 and 22.10 ps | 0.2575 | 0.2616 | 0.3700 |
+| tau | INVx1 fall delay at h = 4 (one standard load) against tau (4 g + p) less the dip | 8.705 ps | 8.720 ps | 9.635 ps |
+| g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2484 | 1.2505 | 1.0903 |
+| resistance | INVx1 `fall_resistance`, delays at 3 and 9 fF | 3.4040 kohm | 3.4090 kohm | 4.0454 kohm |
+| slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 12.11 and 22.11 ps | 0.2591 | 0.2616 | 0.3723 |
 
-The first three must agree within 3% and the slope within 5%, and in each the other edge's figure and twice the fitted figure must lie outside. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 1.6%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. Without the dip tau (4 g + p) gives 8.947 ps (+2.6%), and with g taken as 1, tau (4 + p) gives 9.383 ps.
+The first three must agree within 3% and the slope within 5%, and in each the other edge's figure and twice the fitted figure must lie outside. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 1.0%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.374 ps.
 
 ### Paths
 
@@ -221,7 +221,7 @@ A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages
 | `stage.fanout` | cells hung on the stage output, each with its pin and a sensitising side state |
 | `stage.output`, `stage.loads_ff` | for a cell with two outputs, the output the path takes and the load on the other |
 
-Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the driving cell's smallest load index, which is the range where the models were played back. A case that breaks a rule is rejected with a message that names the case and the stage. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
+Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the first load index of the driving cell's written tables, the smallest input pin of the flavour rounded down (0.23 fF at TT), so that one pin with no wire is a legal stage. A stage whose driver or loads are not written is not checked, because its path is blocked. A case that breaks a rule is rejected with a message that names the case and the stage. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
 
 The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with the kit's driver edge. One transient runs for the edge plus 400 ps a stage and 1 ns more, with the same steps. The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails.
 
@@ -258,96 +258,93 @@ A path through a cell that is not written, or through an arc whose model was lef
 
 ## Results
 
-### State of the axes16 branch
+`signoff run signoff/sample.toml` on the build of 2026-12-20 with the axes of Grid ended in SIGNOFF PASS. The six cells passed `logic`, `liberty`, `arcs` (246 items) and `reference`, and all four faults were caught. signoff re-simulated every table with the library's driver waveform, which its `arcs` items name. The same checks on the build before the new axes are given beside.
 
-This branch holds the axes that reach every stage (see Grid), the playback against the grid run's midpoints, the ngspice log check and the largest step of 0.9973 ps. Its CI does not pass. With the new axes (`make`, `make models` and the path runs of 2026-12-20 on this branch) every arc stays within 5% or 2 ps at every unseen point, but the buffering path bound measures 5.31% against its committed 4%: BUFx8 A fall played back -3.59% at 7.071 ps and 2.575 fF, inside the new first load interval, plus +1.73% on `buffer_chain`. The inverting bound measures 8.81% against 15% and the parity bound 9.87% against 10%. The fits weigh each error by 5% or 2 ps, so a small delay may be off by a few percent inside the 2 ps floor, while the path bound takes relative errors. Weighing by 5% or 0.5 ps brought buffering to 3.83% but parity to 10.24%, and by 5% or 1 ps gave 4.07% and 9.99%, so no such weight was kept. The figures in the rest of this section are those of the build before this branch.
-
-The six light-stage cases of this branch, from the same runs:
-
-| case | ngspice | project Liberty | effort model | shipped Liberty | linear library |
-|---|---|---|---|---|---|
-| `light_inverters_fast` | 18.09 ps | +4.53% | -12.09% | +123.42% | +119.21% |
-| `light_inverters_slow` | 41.44 ps | +0.52% | -3.00% | +97.30% | -4.32% |
-| `light_oai_aoi_fast` | 39.94 ps | +0.40% | -0.38% | +56.37% | +30.96% |
-| `light_oai_aoi_slow` | 73.17 ps | +8.68% | +8.97% | +71.65% | -21.88% |
-| `light_xnor_maj_fast` | 60.02 ps | -0.09% | -6.52% | +97.80% | +35.13% |
-| `light_xnor_maj_slow` | 93.22 ps | +4.09% | +3.65% | +80.09% | -15.38% |
-
-Each lies within 10% on the project's Liberty and within its effort bound.
-
-
-`signoff run signoff/sample.toml` on the build of 2026-12-20 ended in SIGNOFF PASS. The six cells passed `logic`, `liberty`, `arcs` (246 items) and `reference`, and all four faults were caught. signoff re-simulated every table with the library's driver waveform, which its `arcs` items name. The same checks on the ramp build before it are given beside.
-
-| figure | driver waveform | straight ramp |
+| figure | axes of Grid | kit's first load, top at 480 ps |
 |---|---|---|
-| kit median error, TT, plain netlist (`reference`) | 3.94% | 5.96% |
-| largest absolute arc error in `arcs` | -2.95 ps on 215.2 ps (-1.37%), INVx1 A to Y rise slew at 400 ps and 13.91 fF, between points | -3.97 ps on 193.7 ps (-2.05%), INVx1 A to Y rise delay at 400 ps and 17.28 fF, between points |
+| kit median error, TT, plain netlist (`reference`) | 4.02% | 3.94% |
+| largest absolute arc error in `arcs` | -2.13 ps on 155.8 ps (-1.37%), OAI21xp5 B to Y (A1 * !A2) rise slew at 400 ps and 6.953 fF, between points | -2.95 ps on 215.2 ps (-1.37%), INVx1 A to Y rise slew at 400 ps and 13.91 fF, between points |
 | INVx1 pin | 0.2500 standard loads | 0.2500 standard loads |
-| reference slew, standard load | 12.10 ps, 0.9914 fF | 11.37 ps, 0.9926 fF |
+| reference slew, standard load | 12.11 ps, 0.9909 fF | 12.10 ps, 0.9914 fF |
 
-The kit's own tables were characterised under the same edge, and the median error against them fell from 5.96% to 3.94%.
+The reference slew and the standard load moved by less than 0.1% with the largest step of 0.9973 ps.
 
 The largest relative arc error of each cell in that run:
 
-| cell | worst error | where | with ramp tables |
+| cell | worst error | where | before the new axes |
 |---|---|---|---|
-| INVx1 | -1.42% (-1.32 ps) | fall slew at 400 ps and 3.476 fF, between points | -2.05% (-3.97 ps) |
-| BUFx8 | -0.38% (-0.08 ps) | rise delay at 16.05 ps and 8.64 fF, between points | -0.32% (-0.51 ps) |
-| OAI21xp5 | -1.91% (-1.20 ps) | B to Y (A1 * A2) fall slew at 400 ps and 1.08 fF, between points | -1.90% (-1.19 ps) |
-| AOI22xp5 | -2.40% (-0.37 ps) | B2 to Y (!A1 * !A2 * B1) rise slew at 30 ps and 0.54 fF, between points | -2.24% (-0.29 ps) |
-| XNOR2xp5 | -1.76% (-0.69 ps) | B to Y (!A) fall slew at 273.1 ps and 0.54 fF, between points | -1.59% (-0.63 ps) |
-| MAJx2 | -1.77% (-0.64 ps) | C to Y (!A * B) fall delay at 60 ps and 4.32 fF, between points | -1.72% (-0.60 ps) |
+| INVx1 | -1.10% (-0.71 ps) | fall slew at 356 ps and 1.738 fF, between points | -1.42% (-1.32 ps) |
+| BUFx8 | +3.71% (+0.16 ps) | rise slew at 16.05 ps and 0.6905 fF, between points | -0.38% (-0.08 ps) |
+| OAI21xp5 | -1.72% (-0.89 ps) | B to Y (A1 * A2) fall slew at 400 ps and 0.54 fF, between points | -1.91% (-1.20 ps) |
+| AOI22xp5 | -1.63% (-0.99 ps) | A1 to Y (A2 * B1 * !B2) fall slew at 495 ps and 0.54 fF, between points | -2.40% (-0.37 ps) |
+| XNOR2xp5 | -1.35% (-0.68 ps) | A to Y (!B) fall slew at 273.1 ps and 1.08 fF, between points | -1.76% (-0.69 ps) |
+| MAJx2 | -3.46% (-0.40 ps) | B to Y (A * !C) rise slew at 240 ps and 0.835 fF, between points | -1.77% (-0.64 ps) |
 
-Pin capacitances in standard loads (0.9914 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.246, A2 0.241, B 0.251, AOI22xp5 A1 0.246, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.467, B 0.454, and MAJx2 A 0.239, B 0.470, C 0.494. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.93), because charge flows back into the pin after the threshold.
+BUFx8 and MAJx2 are now judged below their old first loads (5.76 fF and 1.44 fF), where their output edges are a few picoseconds long, so their largest relative errors grew while the absolute ones stay under 0.5 ps.
 
-`make models` on the build of 2026-12-20 fitted all 29 arcs and played them back at 2697 points. None was left out. tau is 0.9230 ps (0.9255 ps with ramp tables). p leaves out the dip.
+Pin capacitances in standard loads (0.9909 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.247, A2 0.241, B 0.251, AOI22xp5 A1 0.246, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.467, B 0.454, and MAJx2 A 0.240, B 0.470, C 0.494. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.93), because charge flows back into the pin after the threshold.
+
+`make models` on the build of 2026-12-20 fitted all 29 arcs and played them back at 3374 points, 2780 of them the grid run's midpoints. None was left out. tau is 0.9227 ps (0.9230 ps before the new axes). p leaves out the dip.
 
 | input | Cin | mean g | mean p |
 |---|---|---|---|
-| INVx1 A | 0.2478 fF | 1.000 | 6.17 |
-| BUFx8 A | 0.3317 fF | 0.167 | 19.15 |
-| OAI21xp5 A1 | 0.2443 fF | 1.848 | 7.81 |
-| OAI21xp5 A2 | 0.2386 fF | 1.806 | 7.38 |
-| OAI21xp5 B | 0.2486 fF | 1.293 | 7.41 |
-| AOI22xp5 A1 | 0.2442 fF | 1.769 | 9.04 |
-| AOI22xp5 A2 | 0.2445 fF | 1.772 | 8.74 |
-| AOI22xp5 B1 | 0.2461 fF | 1.770 | 7.88 |
-| AOI22xp5 B2 | 0.2405 fF | 1.732 | 7.56 |
-| XNOR2xp5 A | 0.4628 fF | 3.010 | 10.13 |
-| XNOR2xp5 B | 0.4501 fF | 2.922 | 9.50 |
-| MAJx2 A | 0.2370 fF | 0.478 | 18.36 |
-| MAJx2 B | 0.4656 fF | 0.940 | 19.02 |
-| MAJx2 C | 0.4898 fF | 0.989 | 18.36 |
+| INVx1 A | 0.2477 fF | 1.000 | 6.16 |
+| BUFx8 A | 0.3316 fF | 0.168 | 18.78 |
+| OAI21xp5 A1 | 0.2443 fF | 1.853 | 7.69 |
+| OAI21xp5 A2 | 0.2385 fF | 1.812 | 7.22 |
+| OAI21xp5 B | 0.2485 fF | 1.294 | 7.37 |
+| AOI22xp5 A1 | 0.2442 fF | 1.773 | 8.90 |
+| AOI22xp5 A2 | 0.2445 fF | 1.777 | 8.56 |
+| AOI22xp5 B1 | 0.2460 fF | 1.772 | 7.80 |
+| AOI22xp5 B2 | 0.2405 fF | 1.736 | 7.43 |
+| XNOR2xp5 A | 0.4627 fF | 3.014 | 10.07 |
+| XNOR2xp5 B | 0.4500 fF | 2.925 | 9.45 |
+| MAJx2 A | 0.2374 fF | 0.482 | 18.08 |
+| MAJx2 B | 0.4656 fF | 0.943 | 18.80 |
+| MAJx2 C | 0.4896 fF | 0.992 | 18.17 |
 
-| class | bound | worst playback error | with ramp tables |
-|---|---|---|---|
-| inverting (INVx1, OAI21xp5, AOI22xp5) | 10% or 4 ps | slew -5.10% (-12.10 ps), INVx1 A rise at 504.5 ps and 13.7 fF, 0.51 of the bound | slew +5.82% (+2.91 ps), 0.58 of the bound |
-| buffering (BUFx8, MAJx2) | 5% or 2 ps | delay -1.46% (-1.45 ps), BUFx8 A fall at 504.5 ps and 32.58 fF, 0.29 of the bound | delay -2.41% (-1.02 ps), 0.48 of the bound |
-| parity (XNOR2xp5) | 5% or 2 ps | slew -4.06% (-9.15 ps), B (!A) rise at 504.5 ps and 6.85 fF, 0.81 of the bound | slew +4.84% (+4.59 ps), 0.97 of the bound |
+| class | bound | worst playback error | new first load interval | past 480 ps | before the new axes |
+|---|---|---|---|---|---|
+| inverting (INVx1, OAI21xp5, AOI22xp5) | 10% or 4 ps | slew +5.13% (+5.08 ps), INVx1 A rise at 95.14 ps and 9.69 fF, 0.51 of the bound | slew +5.39%, INVx1 A rise at 190.3 ps and 0.31 fF, 0.34 | slew -4.72%, INVx1 A rise at 505.7 ps and 13.7 fF, 0.47 | slew -5.10%, 0.51 |
+| buffering (BUFx8, MAJx2) | 5% or 2 ps | delay -2.39% (-7.01 ps), MAJx2 A (B * !C) rise at 505.7 ps and 115.2 fF, 0.48 of the bound | slew +5.74%, MAJx2 B (!A * C) rise at 505.7 ps and 0.58 fF, 0.40 | the same point as the worst | delay -1.46%, 0.29 |
+| parity (XNOR2xp5) | 5% or 2 ps | slew +4.16% (+5.44 ps), B (!A) rise at 95.14 ps and 6.85 fF, 0.83 of the bound | slew +2.81%, B (!A) rise at 269.1 ps and 0.29 fF, 0.56 | slew -3.88%, B (!A) rise at 505.7 ps and 6.85 fF, 0.78 | slew -4.06%, 0.81 |
 
-`make report` on the build of 2026-12-20 ran 41 path cases at TT: 40 with every cell and arc in the library and `blocked_fax1`, which is blocked by `zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present`. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. The right column gives the same 41 cases on the ramp build with the runner as it was (no disables, effort slews at the whole swing).
+`make report` on the build of 2026-12-20 ran 47 path cases at TT: 46 with every cell and arc in the library and `blocked_fax1`, which is blocked by `zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present`. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. The right column gives the worst of the 41 cases before the new axes, on the build before them.
 
-| figure | paths with inverting stages | paths with buffering stages | paths with parity stages | with ramp tables |
+| figure | paths with inverting stages | paths with buffering stages | paths with parity stages | 41 cases before the new axes |
 |---|---|---|---|---|
-| OpenSTA, project Liberty (gate 10%) | +4.26%, `waveform_inverting` | +4.07%, `gen_01` | +7.03%, `xnor_fanout_two` | -11.15%, `fo4_eight_5_fall` |
-| effort model (gate: largest class bound) | +4.91%, `waveform_inverting` (bound 15%) | +4.48%, `gen_11` (bound 15%, a mixed path) | +7.11%, `xnor_fanout_two` (bound 10%) | +6.33%, `fo4_edge_80` |
-| OpenSTA, shipped Liberty | +126.54%, `fo4_eight_5_rise` | +40.75%, `gen_05` | +112.61%, `xnor_fanout_four` | +127.86%, `fo4_eight_5_rise` |
-| OpenSTA, linear library | -40.00%, `fo4_edge_160` | -35.11%, `gen_11` | -35.66%, `xnor_slow_edge` | -46.62%, `fo4_edge_160` |
+| OpenSTA, project Liberty (gate 10%) | +8.68%, `light_oai_aoi_slow` | +4.09%, `light_xnor_maj_slow` | +7.02%, `xnor_fanout_two` | +7.03%, `xnor_fanout_two` |
+| effort model (gate: largest class bound) | -9.49%, `light_inverters_fast` (bound 15%) | +4.51%, `gen_11` (bound 15%, a mixed path) | +7.42%, `xnor_fanout_two` (bound 10%) | +7.11%, `xnor_fanout_two` |
+| OpenSTA, shipped Liberty | +126.54%, `fo4_eight_5_rise` | +97.80%, `light_xnor_maj_fast` | +112.61%, `xnor_fanout_four` | +126.54%, `fo4_eight_5_rise` |
+| OpenSTA, linear library | +118.98%, `light_inverters_fast` | -35.16%, `gen_11` | -35.81%, `xnor_slow_edge` | -40.00%, `fo4_edge_160` |
 
-The class bounds measured 7.49% for inverting (2.59% played back, +4.91% on `waveform_inverting`), 3.54% for buffering (1.83% played back, +1.71% on `buffer_chain`) and 9.30% for parity arcs (2.19% played back, +7.11% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. With ramp tables they measured 14.69%, 3.98% and 9.62%.
+The six light-stage cases drive one input pin with no wire on every stage, under the kit's first load of each driver:
+
+| case | stages | ngspice | project Liberty | effort model | shipped Liberty | linear library |
+|---|---|---|---|---|---|---|
+| `light_inverters_fast` | six INVx1 from a 5 ps rise | 18.09 ps | +4.53% | -9.49% | +123.42% | +118.98% |
+| `light_inverters_slow` | six INVx1 from a 320 ps fall | 41.44 ps | +0.52% | -2.58% | +97.30% | -4.42% |
+| `light_oai_aoi_fast` | OAI21xp5 B and AOI22xp5 A1 in turn from a 5 ps fall | 39.94 ps | +0.40% | -0.31% | +56.37% | +30.33% |
+| `light_oai_aoi_slow` | OAI21xp5 A1 and AOI22xp5 B2 in turn from a 320 ps rise | 73.17 ps | +8.68% | +8.63% | +71.65% | -22.25% |
+| `light_xnor_maj_fast` | XNOR2xp5 A and MAJx2 A in turn from a 5 ps rise | 60.02 ps | -0.09% | -2.89% | +97.80% | +34.33% |
+| `light_xnor_maj_slow` | XNOR2xp5 B and MAJx2 A in turn from a 320 ps fall | 93.22 ps | +4.09% | +3.74% | +80.09% | -16.01% |
+
+The largest stage errors of the light cases are +27.44% (stage 3 of `light_oai_aoi_slow`, OAI21xp5 fall) on the project's Liberty and -16.41% (stage 5 of `light_inverters_fast`, INVx1 fall) on the effort model. A light stage's output edge is short, so it differs most from the kit's driver edge that the tables assume for the next stage.
+
+The class bounds measured 7.35% for inverting (2.32% played back, +5.03% on `waveform_inverting`), 3.91% for buffering (2.39% played back, +1.52% on `buffer_chain`) and 9.81% for parity arcs (2.39% played back, +7.42% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. Before the new axes they measured 7.49%, 3.54% and 9.30%.
 
 The stage errors per arc class:
 
-| class | figure | largest stage error | median | past 10% | with ramp tables |
+| class | figure | largest stage error | median | past 10% | before the new axes |
 |---|---|---|---|---|---|
-| inverting | OpenSTA, project Liberty | +24.14%, `gen_03` stage 4 | +0.04% | 8 of 145 | +29.71%, median -1.74%, 41 of 145 |
-| inverting | effort model | +23.50%, `gen_03` stage 4 | +0.78% | 13 of 145 | +20.74%, median -1.12%, 7 of 145 |
-| buffering | OpenSTA, project Liberty | +9.23%, `waveform_buffering` stage 4 | +0.96% | 0 of 51 | +34.18%, median +0.09%, 1 of 51 |
-| buffering | effort model | +10.35%, `waveform_buffering` stage 4 | +0.68% | 1 of 51 | +7.71%, median +0.33%, 0 of 51 |
-| parity | OpenSTA, project Liberty | +18.16%, `xnor_fanout_four` stage 1 | +0.98% | 6 of 52 | +20.31%, median +1.03%, 9 of 52 |
-| parity | effort model | +17.29%, `xnor_fanout_four` stage 1 | +1.17% | 6 of 52 | +16.53%, median +0.06%, 7 of 52 |
+| inverting | OpenSTA, project Liberty | +27.44%, `light_oai_aoi_slow` stage 3 | +0.80% | 12 of 169 | +24.14%, median +0.04%, 8 of 145 |
+| inverting | effort model | +26.71%, `light_oai_aoi_slow` stage 3 | +0.39% | 20 of 169 | +23.50%, median +0.78%, 13 of 145 |
+| buffering | OpenSTA, project Liberty | +19.76%, `light_xnor_maj_slow` stage 2 | +0.81% | 1 of 57 | +9.23%, median +0.96%, 0 of 51 |
+| buffering | effort model | +20.39%, `light_xnor_maj_slow` stage 2 | +0.24% | 1 of 57 | +10.35%, median +0.68%, 1 of 51 |
+| parity | OpenSTA, project Liberty | +18.14%, `xnor_fanout_four` stage 1 | +1.01% | 6 of 58 | +18.16%, median +0.98%, 6 of 52 |
+| parity | effort model | +17.29%, `xnor_fanout_four` stage 1 | +0.69% | 6 of 58 | +17.29%, median +1.17%, 6 of 52 |
 
-The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges (+10.46% to +15.01%). Across the four cases run stage by stage, the largest waveform effect is +22.78% (stage 3 of `fo4_slow_edge`) for inverting and +8.90% (stage 4 of `waveform_buffering`) for buffering stages, against +16.82% and +5.99% with ramps.
+The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges (+10.44% to +15.00%) and most on the light chains from fast edges (up to +118.98% on `light_inverters_fast`), because its intrinsic delay is the large-load line, which lies above the dip of the delay row at small loads. Across the four cases run stage by stage, the largest waveform effect is +22.78% (stage 3 of `fo4_slow_edge`) for inverting and +8.90% (stage 4 of `waveform_buffering`) for buffering stages, against +16.82% and +5.99% with ramps.
 
 ## Faults
 
@@ -360,9 +357,9 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 | XNOR2xp5 A to Y with B high written as `negative_unate` | rewrite XNOR2xp5's Liberty from the cache and merge | `liberty` (senses against the function) |
 | MAJx2 output pull-down (`MM10`) at twice its gate length | characterise MAJx2 alone on its kit grid (`make cells KIT_GRID=1`), with no midpoints, refinement, fits or paths, and merge | `arcs` |
 
-The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist that the project simulates, while signoff simulates the kit's own netlist. In the fault build of 2026-12-20 it moved MAJx2's fall delays by +6.0% to +25.6% (+2.1 ps to +46.3 ps, largest at 92.16 fF) over the kit grid of all six arcs, and its fall slews by +13% to +28%. Its rise delays moved by +0.8% to +10.5%, because the longer device also loads the internal node. signoff failed 26 of the 246 `arcs` items on MAJx2's fall tables, the first at A to Y (!B * C) at 40 ps and 46.08 fF with +21.8%. The same kit-grid build without the patch passed all 246 items, so the catch comes from the fault and not from the narrower build.
+The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist that the project simulates, while signoff simulates the kit's own netlist. In the fault build of 2026-12-20, before the largest step moved to 0.9973 ps, it moved MAJx2's fall delays by +6.0% to +25.6% (+2.1 ps to +46.3 ps, largest at 92.16 fF) over the kit grid of all six arcs, and its fall slews by +13% to +28%. Its rise delays moved by +0.8% to +10.5%, because the longer device also loads the internal node. signoff failed 26 of the 246 `arcs` items on MAJx2's fall tables, the first at A to Y (!B * C) at 40 ps and 46.08 fF with +21.8%. The same kit-grid build without the patch passed all 246 items, so the catch comes from the fault and not from the narrower build.
 
-`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models while an unpatched copy passes. On 2026-12-20 3372 playback values were past their bound. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views and the cached ngspice results, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 28 of the 40 unblocked paths were past the gate, at -39.05% to -94.29%, and the 12 cases with no wire were not.
+`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models while an unpatched copy passes. On 2026-12-20 4202 playback values were past their bound. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views and the cached ngspice results, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 28 of the 46 unblocked paths were past the gate, at -39.06% to -94.38%, and the 18 cases with no wire were not.
 
 ## Tests
 
