@@ -652,7 +652,16 @@ def _delay_tables(group, place: str = ""):
 
 def cell_grid(flow_home, flavour, corner, cell) -> tuple[list[float], list[float]]:
     cell = cell_name(cell, flavour)
-    path, text = _find_cell(library_files(flow_home, flavour, corner), cell)
+    files = library_files(flow_home, flavour, corner)
+    slews, loads = _cell_grid(cell, tuple((kind, _file_key(files[kind])) for kind in KINDS))
+    return list(slews), list(loads)
+
+
+# Keep each cell's axes per library file version, because the parser takes a fifth of a second a cell
+# and the path runner asks for the same cells hundreds of times
+@functools.lru_cache(maxsize=256)
+def _cell_grid(cell, keys) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    path, text = _find_cell({kind: Path(key[0]) for kind, key in keys}, cell)
     group = _parse(text, f"cell {cell} in {path.name}")
     _, library = _library_header(path)
     templates = {str(template.args[0]): template for template in library.get_groups("lu_table_template") if template.args}
@@ -670,7 +679,7 @@ def cell_grid(flow_home, flavour, corner, cell) -> tuple[list[float], list[float
     for where, other_slews, other_loads in axes[1:]:
         if (other_slews, other_loads) != (slews, loads):
             raise KitError(f"{where} has axes {other_slews} and {other_loads}, but {first} has {slews} and {loads}")
-    return list(slews), list(loads)
+    return slews, loads
 
 
 # Layout
