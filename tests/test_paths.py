@@ -515,6 +515,40 @@ def test_tied_state_that_no_arc_has_fails(cells, tmp_path):
     assert "s2/B to s2/Y has 0 arcs when !A1 * !A2, not one" in (tmp_path / "sta.log").read_text()
 
 
+def test_kept_sta_log_stands_in_for_the_same_run_only(cells, tmp_path, monkeypatch):
+    plan = checked(cells, case_text(4))
+    cells.standard_loads = {"R": 0.9926}
+    library = BUILD / "lib" / "tt" / "zupathcheck_asap7_R_tt.lib"
+    netlist = timing.verilog_text(plan, cells)
+    constraints = timing.constraints_text(plan, cells, 1e-12, 1e-15)
+    cache = tmp_path / "cache"
+    key = timing.run_key([library], netlist, "path_probe", constraints, (), False)
+    log = cache / "sta" / key[:2] / f"{key}.log"
+
+    first = timing.sta_run(tmp_path / "first", [library], netlist, "path_probe", constraints, cache=cache)
+    assert sorted((cache / "sta").glob("*/*.log")) == [log]
+
+    # Count the OpenSTA runs from here on
+    runs = []
+    real = timing.subprocess.run
+    monkeypatch.setattr(timing.subprocess, "run", lambda command, **options: runs.append(command) or
+                        real(command, **options))
+
+    # Read the same inputs back from the kept log
+    again = timing.sta_run(tmp_path / "again", [library], netlist, "path_probe", constraints, cache=cache)
+    assert (again, runs) == (first, [])
+    assert (tmp_path / "again" / "sta.log").read_text() == log.read_text()
+
+    # Run other constraints, and a damaged kept log, again
+    slower = replaced(constraints, "set_input_transition 20 ", "set_input_transition 40 ")
+    timing.sta_run(tmp_path / "slower", [library], netlist, "path_probe", slower, cache=cache)
+    assert len(runs) == 1 and len(list((cache / "sta").glob("*/*.log"))) == 2
+    log.write_text(log.read_text().replace("zupathcheck: done", ""))
+    repaired = timing.sta_run(tmp_path / "repaired", [library], netlist, "path_probe", constraints, cache=cache)
+    print(f"OpenSTA runs after the first: {len(runs)}")
+    assert repaired == first and len(runs) == 2
+    assert "zupathcheck: done" in log.read_text()
+
 def measured(klass, value):
     return {klass: {"klass": klass, "bound_pct": value}}
 

@@ -301,7 +301,7 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND):
         shipped = library == "shipped"
         return sta_run(sta_folder(build, corner, plan.case.name, library), files, verilog_text(plan, cells),
                        f"path_{plan.case.name}", constraints_text(plan, cells, facts.time_scale, facts.cap_scale),
-                       files if shipped else (), shipped)
+                       files if shipped else (), shipped, Path(build) / "cache")
 
     timed = {}
     with ThreadPoolExecutor(max_workers=worker_count()) as pool:

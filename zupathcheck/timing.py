@@ -1,11 +1,15 @@
 # Path timing in OpenSTA
 
+import functools
+import hashlib
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from . import characterise as flow
+from .cache import file_digest
 from .cases import PathError
 from .pathdeck import fanout_node, side_node, stage_node
 
@@ -106,12 +110,70 @@ def read_sta_log(text, pins, allowed=()):
     return found
 
 
-def sta_run(folder, libraries, netlist, module, constraints, allowed=(), default_arcs=False):
+@functools.lru_cache(maxsize=None)
+def sta_version():
+    try:
+        done = subprocess.run(["sta", "-version"], capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise PathError(f"OpenSTA: {error}") from None
+    if done.returncode != 0 or not done.stdout.strip():
+        raise PathError(f"cannot read the OpenSTA version: {(done.stdout + done.stderr)[:200]!r}")
+    return done.stdout.strip()
+
+
+@functools.lru_cache(maxsize=64)
+def _library_digest(path, device, inode, size, mtime, ctime):
+    return file_digest(path)
+
+
+def library_digest(path):
+    """SHA-256 of a library, kept while the file's inode, size and times stay, because a rewrite
+    always moves its change time."""
+    try:
+        status = os.stat(path)
+    except OSError as error:
+        raise PathError(f"cannot read {path}: {error}") from None
+    return _library_digest(str(path), status.st_dev, status.st_ino, status.st_size, status.st_mtime_ns,
+                           status.st_ctime_ns)
+
+
+def run_key(libraries, netlist, module, constraints, allowed, default_arcs):
+    """SHA-256 of everything that sets an OpenSTA log: version, script, design, constraints and each
+    library's path and content; paths count too, because a warning names its file."""
+    digest = hashlib.sha256()
+    parts = [sta_version(), STA_SCRIPT.read_text(), netlist, module, constraints, "1" if default_arcs else "0"]
+    parts += sorted(str(name) for name in allowed)
+    for path in libraries:
+        resolved = Path(path).resolve()
+        parts += [str(resolved), library_digest(resolved)]
+    for part in parts:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def sta_run(folder, libraries, netlist, module, constraints, allowed=(), default_arcs=False, cache=None):
+    """One OpenSTA run; with a cache folder, a log kept there for the same inputs stands in for the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "path.v").write_text(netlist)
     (folder / "constraints.tcl").write_text(constraints)
     folder = folder.resolve()
+    pins = re.search(r"set stage_pins \{(.*)\}", constraints).group(1).split()
+
+    # Reuse a kept log
+    kept = None
+    if cache is not None:
+        key = run_key(libraries, netlist, module, constraints, allowed, default_arcs)
+        kept = Path(cache) / "sta" / key[:2] / f"{key}.log"
+        if kept.is_file():
+            text = kept.read_text()
+            (folder / "sta.log").write_text(text)
+            try:
+                return read_sta_log(text, pins, allowed)
+            except PathError:
+                pass
+
     environment = {"LIBERTY": " ".join(str(Path(path).resolve()) for path in libraries),
                    "NETLIST": str(folder / "path.v"),
                    "TOP": module, "CONSTRAINTS": str(folder / "constraints.tcl"),
@@ -125,8 +187,15 @@ def sta_run(folder, libraries, netlist, module, constraints, allowed=(), default
     (folder / "sta.log").write_text(text)
     if done.returncode != 0:
         raise PathError(f"OpenSTA exited {done.returncode}, see {folder / 'sta.log'}")
-    pins = re.search(r"set stage_pins \{(.*)\}", constraints).group(1).split()
     try:
-        return read_sta_log(text, pins, allowed)
+        found = read_sta_log(text, pins, allowed)
     except PathError as error:
         raise PathError(f"{error}, see {folder / 'sta.log'}") from None
+
+    # Keep the log of a clean run only
+    if kept is not None:
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        temporary = kept.with_suffix(f".tmp{os.getpid()}_{threading.get_ident()}")
+        temporary.write_text(text)
+        os.replace(temporary, kept)
+    return found

@@ -83,6 +83,8 @@ Each run has its own folder under `build/runs/`. A pool of `nproc` workers runs 
 
 Each arc's section of a control script is keyed by the SHA-256 of the section, the rest of the deck and its `.spiceinit`, the content of every included file (netlist, model card, OSDI binary) and the ngspice version. Only sections whose key is not in `build/cache/` go into the next script. A results entry is written to a temporary name and renamed when complete. Its rows keep the closing `end` field, and an entry with a missing, cut or damaged row is not a hit, so its section is run again.
 
+An OpenSTA log of a path case is kept in `build/cache/sta/` under the SHA-256 of the OpenSTA version, `sta/path_arrival.tcl`, the netlist, the constraints, the default-arc setting, the files whose warnings are allowed, and the path and content of every library. A log is kept only when the run exited cleanly and its arrivals and slews were read, and a kept log that cannot be read again is not a hit.
+
 ### Timestep
 
 The largest timestep is 1 ps. It was chosen by `python -m zupathcheck timestep`, which runs the first arc of each cell at the smallest slew index (5 ps) and at the smallest, middle and largest load index with each candidate step, against the same points at 0.2 ps. A step passes when every delay and slew lies within 0.5% or 0.2 ps of the 0.2 ps run, a tenth of the arc bound. With the kit's driver edge (2026-12-20) the worst errors were:
@@ -320,7 +322,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist that the project simulates, while signoff simulates the kit's own netlist. In the fault build of 2026-12-20 it moved MAJx2's fall delays by +6.0% to +25.6% (+2.1 ps to +46.3 ps, largest at 92.16 fF) over the kit grid of all six arcs, and its fall slews by +13% to +28%. Its rise delays moved by +0.8% to +10.5%, because the longer device also loads the internal node. signoff failed 26 of the 246 `arcs` items on MAJx2's fall tables, the first at A to Y (!B * C) at 40 ps and 46.08 fF with +21.8%. The same kit-grid build without the patch passed all 246 items, so the catch comes from the fault and not from the narrower build.
 
-`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models while an unpatched copy passes. On 2026-12-20 3372 playback values were past their bound. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views and the cached ngspice results, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 28 of the 40 unblocked paths were past the gate, at -39.05% to -94.29%, and the 12 cases with no wire were not.
+`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models while an unpatched copy passes. On 2026-12-20 3372 playback values were past their bound. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views, the cached ngspice results and the kept OpenSTA logs, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 28 of the 40 unblocked paths were past the gate, at -39.05% to -94.29%, and the 12 cases with no wire were not.
 
 ## Tests
 
