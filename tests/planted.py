@@ -3,6 +3,8 @@
 import shutil
 import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,10 +34,66 @@ def patched_copy(tmp_path, folders, patch=None):
     return copy
 
 
-def judge(script, build, copy, timeout):
-    """Run a judge script on the copy and return the count on its last line."""
-    done = subprocess.run([sys.executable, "-c", LOAD_COPY + script, str(build), str(copy)], capture_output=True,
-                          text=True, timeout=timeout)
-    assert done.returncode == 0, done.stdout + done.stderr
-    print(done.stdout)
-    return int(done.stdout.split()[-1])
+class Judge:
+    """A judge script running on a copy, with the time it may take from its start."""
+
+    def __init__(self, script, build, copy, timeout):
+        # Send the output to files, because a judge left waiting on a full pipe would stall
+        self.stdout = tempfile.TemporaryFile("w+")
+        self.stderr = tempfile.TemporaryFile("w+")
+        self.deadline = time.monotonic() + timeout
+        self.process = subprocess.Popen([sys.executable, "-c", LOAD_COPY + script, str(build), str(copy)],
+                                        stdout=self.stdout, stderr=self.stderr, text=True)
+
+    def count(self):
+        """Wait for the script and return the count on its last line."""
+        try:
+            self.process.wait(timeout=max(0.0, self.deadline - time.monotonic()))
+        except subprocess.TimeoutExpired:
+            self.stop()
+            raise
+        stdout, stderr = (self.read(stream) for stream in (self.stdout, self.stderr))
+        assert self.process.returncode == 0, stdout + stderr
+        print(stdout)
+        return int(stdout.split()[-1])
+
+    @staticmethod
+    def read(stream):
+        stream.seek(0)
+        return stream.read()
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def start_judges(request, faults, start):
+    """Start the judge of every selected test of the module at once, each test named with its patch.
+
+    start(tmp_path, patch) returns a running Judge. A copy that cannot be made is kept as that test's outcome.
+    """
+    selected = {item.name for item in request.session.items if item.module is request.module}
+    started = {}
+    for name, patch in faults.items():
+        if name not in selected:
+            continue
+        try:
+            started[name] = start(request.getfixturevalue("tmp_path_factory").mktemp(name), patch)
+        except AssertionError as error:
+            started[name] = error
+    return started
+
+
+def judged(started, request):
+    """The count of the judge that this test started, or the failure that kept it from starting."""
+    outcome = started[request.node.name]
+    if isinstance(outcome, AssertionError):
+        raise outcome
+    return outcome.count()
+
+
+def stop_judges(started):
+    for outcome in started.values():
+        if isinstance(outcome, Judge):
+            outcome.stop()

@@ -1,7 +1,7 @@
 # Planted faults in the model fits
 
 import pytest
-from planted import ROOT, judge, patched_copy
+from planted import ROOT, Judge, judged, patched_copy, start_judges, stop_judges
 
 BUILD = ROOT / "build"
 
@@ -25,21 +25,32 @@ print(misses)
 """
 
 
-def judged(tmp_path, patch=None):
-    copy = patched_copy(tmp_path, ("zupathcheck",), patch)
+# Each refit runs on one core, so both start at once and each test waits for its own
+FAULTS = {"test_unpatched_copy_passes_the_playback_gate": None,
+          "test_swapped_delay_edges_fail_the_playback_gate": "fit_delay_edges_swapped.patch"}
+
+
+@pytest.fixture(scope="module")
+def judges(request):
     for needed in ("cells/tt", "ref/tt/R.json", "report/playback/tt_R.csv"):
         if not (BUILD / needed).exists():
             pytest.fail(f"build/{needed} is missing: run make models first")
-    return judge(JUDGE, BUILD, copy, 600)
+
+    def start(tmp_path, patch):
+        return Judge(JUDGE, BUILD, patched_copy(tmp_path, ("zupathcheck",), patch), 600)
+
+    started = start_judges(request, FAULTS, start)
+    yield started
+    stop_judges(started)
 
 
-def test_unpatched_copy_passes_the_playback_gate(tmp_path):
-    misses = judged(tmp_path)
+def test_unpatched_copy_passes_the_playback_gate(judges, request):
+    misses = judged(judges, request)
     print(f"unpatched fits: {misses} playback values past their bound")
     assert misses == 0
 
 
-def test_swapped_delay_edges_fail_the_playback_gate(tmp_path):
-    misses = judged(tmp_path, "fit_delay_edges_swapped.patch")
+def test_swapped_delay_edges_fail_the_playback_gate(judges, request):
+    misses = judged(judges, request)
     print(f"fits with swapped delay edges: {misses} playback values past their bound")
     assert misses > 0

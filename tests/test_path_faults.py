@@ -1,7 +1,7 @@
 # Planted faults in the path runner
 
 import pytest
-from planted import ROOT, judge, patched_copy
+from planted import ROOT, Judge, judged, patched_copy, start_judges, stop_judges
 
 BUILD = ROOT / "build"
 
@@ -17,25 +17,38 @@ print(len(past))
 """
 
 
-def judged(tmp_path, patch=None):
-    copy = patched_copy(tmp_path, ("zupathcheck", "decks", "sta", "signoff", "tests/cases"), patch)
+# Both runs start at once, so that each one's serial steps overlap the other's OpenSTA runs
+FAULTS = {"test_unpatched_copy_passes_the_project_path_gate": None,
+          "test_dropped_wire_loads_fail_the_project_path_gate": "sta_wire_loads_dropped.patch"}
 
-    # Share the built views and the results cache, and keep the runs apart
-    build = tmp_path / "build"
-    build.mkdir()
-    (build / "report").mkdir()
+
+@pytest.fixture(scope="module")
+def judges(request):
     for needed in ("cells", "models", "lib", "ref", "cache", "report/pins.csv"):
         if not (BUILD / needed).exists():
             pytest.fail(f"build/{needed} is missing: run make report first")
-        (build / needed).symlink_to(BUILD / needed)
-    return judge(JUDGE, build, copy, 1200)
+
+    def start(tmp_path, patch):
+        copy = patched_copy(tmp_path, ("zupathcheck", "decks", "sta", "signoff", "tests/cases"), patch)
+
+        # Share the built views and the results cache, and keep the runs apart
+        build = tmp_path / "build"
+        build.mkdir()
+        (build / "report").mkdir()
+        for needed in ("cells", "models", "lib", "ref", "cache", "report/pins.csv"):
+            (build / needed).symlink_to(BUILD / needed)
+        return Judge(JUDGE, build, copy, 1200)
+
+    started = start_judges(request, FAULTS, start)
+    yield started
+    stop_judges(started)
 
 
-def test_unpatched_copy_passes_the_project_path_gate(tmp_path):
-    assert judged(tmp_path) == 0
+def test_unpatched_copy_passes_the_project_path_gate(judges, request):
+    assert judged(judges, request) == 0
 
 
-def test_dropped_wire_loads_fail_the_project_path_gate(tmp_path):
-    past = judged(tmp_path, "sta_wire_loads_dropped.patch")
+def test_dropped_wire_loads_fail_the_project_path_gate(judges, request):
+    past = judged(judges, request)
     print(f"OpenSTA without wire loads: {past} paths past the gate")
     assert past > 0
