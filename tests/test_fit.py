@@ -255,8 +255,14 @@ def flavour_records():
     return [inverter, gate]
 
 
-def test_tau_is_the_inverter_mean_slope_in_electrical_effort():
-    models = fit.fit_records(flavour_records(), REFERENCE, "R")
+# Fit the two records once for the tests that only read the models
+@pytest.fixture(scope="module")
+def flavour_models():
+    return tuple(fit.fit_records(flavour_records(), REFERENCE, "R"))
+
+
+def test_tau_is_the_inverter_mean_slope_in_electrical_effort(flavour_models):
+    models = flavour_models
     inverter = [m for m in models if m.cell.startswith("INVx1")]
     expected = sum(m.resistance_kohm for m in inverter) / 2 * 0.25
     print(f"tau {models[0].tau_ps:.4f} ps against {expected:.4f} ps")
@@ -275,8 +281,8 @@ def test_effort_form_equals_the_linear_form():
             assert model.effort_delay(slew, load) == pytest.approx(model.delay(slew, load), rel=1e-9)
 
 
-def test_g_and_p_of_a_gate():
-    models = fit.fit_records(flavour_records(), REFERENCE, "R")
+def test_g_and_p_of_a_gate(flavour_models):
+    models = flavour_models
     gate = [m for m in models if m.cell.startswith("NAND2")]
     for model in gate:
         assert model.g == pytest.approx(model.resistance_kohm * 0.3 / model.tau_ps)
@@ -302,8 +308,8 @@ def test_non_positive_tau_is_refused():
 
 # Models file
 
-def test_models_file_reads_back(tmp_path):
-    models = fit.fit_records(flavour_records(), REFERENCE, "R")
+def test_models_file_reads_back(tmp_path, flavour_models):
+    models = flavour_models
     path = tmp_path / "R.csv"
     fit.write_models(models, path)
     again = fit.read_models(path)
@@ -325,18 +331,18 @@ def garble(path, old, new):
     ("negative_unate,rise", "sideways,rise", "timing sense"),
     (",inverting,", ",", "fields"),
 ])
-def test_garbled_models_file_is_refused(tmp_path, old, new, message):
+def test_garbled_models_file_is_refused(tmp_path, flavour_models, old, new, message):
     path = tmp_path / "R.csv"
-    fit.write_models(fit.fit_records(flavour_records(), REFERENCE, "R"), path)
+    fit.write_models(flavour_models, path)
     garble(path, old, new)
     with pytest.raises(FitError, match=message):
         fit.read_models(path)
 
 
 @pytest.mark.parametrize("value, message", [("4.1x", "not a number"), ("nan", "not finite"), ("", "not a number")])
-def test_unreadable_model_figure_is_refused(tmp_path, value, message):
+def test_unreadable_model_figure_is_refused(tmp_path, flavour_models, value, message):
     path = tmp_path / "R.csv"
-    fit.write_models(fit.fit_records(flavour_records(), REFERENCE, "R"), path)
+    fit.write_models(flavour_models, path)
     lines = path.read_text().splitlines()
     fields = lines[1].split(",")
     fields[fit.COLUMNS.index("intrinsic_ps")] = value
