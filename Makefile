@@ -34,7 +34,7 @@ stdload: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) stdload --flavour $(FLAVOURS)
 
 cells: $(VENV)/.installed
-	$(PY) -m zupathcheck --corner $(CORNER) cells $(if $(KIT_GRID),--kit-grid) $(CELLS)
+	$(PY) -m zupathcheck --corner $(CORNER) cells $(if $(KIT_GRID),--kit-grid) $(if $(KEEP_AXES),--keep-axes) $(CELLS)
 
 merge: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) merge $(CELLS)

@@ -449,8 +449,8 @@ The proposal started every load axis at the smallest input pin of the cells buil
      - The axes depend on which cells are built together.
      - medium
      - XNOR2xp5 built alone starts at 0.40 fF and refuses both ``light_xnor_maj`` cases, and INVx1 built alone ends at 490 ps while stages reach 505 ps.
-     - Open. The first load and the top of a flavour and corner should be kept from the full build and reused by partial builds.
-     - Open.
+     - ``make`` keeps the first load and the top in ``build/axes/<corner>/<flavour>.json``, and a build of some cells with ``KEEP_AXES=1`` takes them from there and refuses a cell the file was not set with. The fault builds of OAI21xp5 and XNOR2xp5 use it.
+     - ``tests/test_characterise_units.py`` (kept axes run the same points as the build that set them; a cell the file was not set with, a missing and a garbled file are refused). ``make cells CELLS="OAI21xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R" KEEP_AXES=1`` wrote the same two files from the cache in 5.6 s (2026-12-20).
    * - 4
      - The 1 ps step misses the timestep comparison's own bound at the new first load.
      - medium

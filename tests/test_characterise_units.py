@@ -347,3 +347,55 @@ def test_midpoint_record_refuses_an_unsimulated_midpoint():
     del state.measured[(10.0, 2.0)]
     with pytest.raises(flow.CharacteriseError, match="1 midpoints were not simulated"):
         flow.midpoint_record(state.arc.cell, [state])
+
+
+def planted_cell(monkeypatch):
+    arc = Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate")
+    logics = {arc.cell: SimpleNamespace(arcs=[arc])}
+    ctx = SimpleNamespace(facts=SimpleNamespace(time_scale=1e-12, cap_scale=1e-15), flow_home=None, flavour="R",
+                          corner="tt")
+    pins = {arc.cell: {("A", "rise"): {"cap_ff": 0.52}, ("A", "fall"): {"cap_ff": 0.5}}}
+    monkeypatch.setattr(flow.kit, "cell_grid", lambda *args: ([5.0, 20.0, 80.0], [1.0, 4.0]))
+    requests = []
+
+    def measure(ctx, asked, tag):
+        requests.append((tag, [points for _, points in asked]))
+        return [{point: {name: 10 + 0.5 * point[0] + 20 * point[1] for name in flow.liberty.TABLES}
+                 for point in points} for _, points in asked]
+
+    monkeypatch.setattr(flow, "measure_arcs", measure)
+    return arc, logics, ctx, pins, requests
+
+
+def test_kept_axes_run_the_same_points_as_the_build_that_set_them(monkeypatch):
+    arc, logics, ctx, pins, requests = planted_cell(monkeypatch)
+    states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
+    computed = list(requests)
+    requests.clear()
+    again, _ = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins,
+                                      kept=(axes.first_load, axes.top))
+    assert requests == computed
+    assert (again[arc.cell][0].slews, again[arc.cell][0].loads) == (states[arc.cell][0].slews,
+                                                                     states[arc.cell][0].loads)
+
+
+def test_kept_axes_set_the_first_load_and_the_top(monkeypatch):
+    arc, logics, ctx, pins, _ = planted_cell(monkeypatch)
+    states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins,
+                                          kept=(0.4, 300.0))
+    state = states[arc.cell][0]
+    print(f"kept axes: slews {state.slews}, loads {state.loads}")
+    assert state.loads[0] == 0.4 and state.slews[-1] == 300.0 and axes.top == 300.0
+
+
+def test_kept_axes_are_read_for_cells_of_the_build_that_set_them(tmp_path):
+    axes = flow.Axes(0.23, 510.0, 504.5, "AOI22xp5 B1 rise_transition", 505.7, "AOI22xp5 B1 rise_transition")
+    flow.write_axes(tmp_path, "tt", "R", ["INVx1_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R"], axes)
+    assert flow.kept_axes(tmp_path, "tt", "R", ["OAI21xp5_ASAP7_75t_R"]) == (0.23, 510.0)
+    with pytest.raises(flow.CharacteriseError, match="was set without XNOR2xp5_ASAP7_75t_R"):
+        flow.kept_axes(tmp_path, "tt", "R", ["OAI21xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"])
+    with pytest.raises(flow.CharacteriseError, match="is missing"):
+        flow.kept_axes(tmp_path, "tt", "L", ["INVx1_ASAP7_75t_L"])
+    flow.axes_path(tmp_path, "tt", "R").write_text('{"cells": ["INVx1_ASAP7_75t_R"], "top": 510}')
+    with pytest.raises(flow.CharacteriseError, match="not readable"):
+        flow.kept_axes(tmp_path, "tt", "R", ["INVx1_ASAP7_75t_R"])

@@ -400,13 +400,43 @@ def grid_reach(states, start, pin):
     return grid.stage_reach(arcs, start, pin)
 
 
-def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False):
+def axes_path(build, corner, flavour):
+    return Path(build) / "axes" / corner / f"{flavour}.json"
+
+
+def write_axes(build, corner, flavour, cells, axes):
+    path = axes_path(build, corner, flavour)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cells": sorted(cells), "first_load": axes.first_load, "top": axes.top,
+                                "reach": axes.reach, "set_by": axes.set_by}, indent=2) + "\n")
+
+
+def kept_axes(build, corner, flavour, cells):
+    """The first load and top that the last full build of the flavour and corner set, for a build of
+    some of its cells, so that their tables keep the same axes."""
+    path = axes_path(build, corner, flavour)
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing: build the whole library (make lib) before a part of it")
+    try:
+        found = json.loads(path.read_text())
+        kept = set(found["cells"])
+        first, top = float(found["first_load"]), float(found["top"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"{path} is not readable: {error}") from None
+    missing = sorted(set(cells) - kept)
+    if missing:
+        raise CharacteriseError(f"{path} was set without {', '.join(missing)}: build them with the library")
+    return first, top
+
+
+def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=None):
     """Run every arc on its grid and midpoints, refining the axes where interpolation misses.
 
     The load axis starts at the smallest pin of pins, and the slew axis ends at the stage reach
-    that the grid run gives, rounded up. kit_grid runs the kit's own index once, with no midpoints
-    and no refinement, for the fault builds that only need the grid points that signoff compares.
-    Returns the arc states per cell and the axes (None on the kit's grid).
+    that the grid run gives, rounded up; kept gives both instead, as (first load, top). kit_grid
+    runs the kit's own index once, with no midpoints and no refinement, for the fault builds that
+    only need the grid points that signoff compares. Returns the arc states per cell and the axes
+    (None on the kit's grid).
     """
     ts, cs = ctx.facts.time_scale, ctx.facts.cap_scale
     kit_grids = {cell: kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell) for cell in cells}
@@ -424,7 +454,7 @@ def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False):
 
     # Start every load axis at the smallest pin
     capacitances = [entry["cap_ff"] * FEMTO / cs for cell in cells for entry in pins[cell].values()]
-    first = grid.first_load(capacitances)
+    first = kept[0] if kept else grid.first_load(capacitances)
     largest_pin = max(capacitances)
     reference_slew = ref["reference_slew_ps"] * PICO / ts
     start = max(slews[-1] for slews, _ in kit_grids.values())
@@ -437,7 +467,7 @@ def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False):
     # Run the grid alone and end every slew axis at the reach it gives
     measure([(state, state.wanted(midpoints=False)) for state in everything], "grid")
     reach, set_by = grid_reach(everything, start, largest_pin)
-    top = grid.axis_top(reach, probe)
+    top = kept[1] if kept else grid.axis_top(reach, probe)
     for state in everything:
         state.slews = grid.slew_axis(state.slews, reference_slew, top)
 
@@ -559,8 +589,11 @@ def worst_miss(misses):
     return max(misses, key=lambda m: abs(m[3] - m[4]) / abs(m[4]) if m[4] else float("inf"))
 
 
-def characterise(build, corner, cells, kit_grid=False):
-    """Characterise cells of one flavour and corner; return the cells left out, with reasons."""
+def characterise(build, corner, cells, kit_grid=False, keep_axes=False):
+    """Characterise cells of one flavour and corner; return the cells left out, with reasons.
+
+    keep_axes builds some cells of a library on the axes that the last build of the whole library set.
+    """
     flavours = {flavour_of(cell) for cell in cells}
     if len(flavours) != 1:
         raise CharacteriseError(f"cells of one flavour at a time, got {sorted(flavours)}")
@@ -570,14 +603,19 @@ def characterise(build, corner, cells, kit_grid=False):
     flavour = flavours.pop()
     ctx = context(build, corner, flavour, cells)
     ref = load_reference(build, corner, flavour)
+    kept = kept_axes(build, corner, flavour, cells) if keep_axes and not kit_grid else None
     logics = truth_tables(ctx, sorted(set(cells) | {ctx.reference_cell}))
     pins = pin_capacitance(ctx, cells, logics, ref)
     write_pins(ctx, pins)
     for cell in cells:
         write_rows(fanout.check(ctx, logics, {cell: pins[cell]}, ref),
                    ctx.build / "report" / "fanout" / f"{cell}.csv", fanout.COLUMNS)
-    states, axes = characterise_arcs(ctx, cells, logics, ref, pins, kit_grid)
-    if axes:
+    states, axes = characterise_arcs(ctx, cells, logics, ref, pins, kit_grid, kept)
+    if kept:
+        print(f"{flavour} {corner} axes kept from {axes_path(build, corner, flavour)}: load axes start at "
+              f"{axes.first_load:g} and slew axes end at {axes.top:g}")
+    elif axes:
+        write_axes(build, corner, flavour, cells, axes)
         print(f"{flavour} {corner} load axes start at {axes.first_load:g}, the smallest input pin rounded down")
         print(f"{flavour} {corner} slew axes end at {axes.top:g}, the stage reach of {axes.reach:.4g} on the grid "
               f"set by {axes.set_by}, rounded up; on the refined tables {axes.final_reach:.4g} "

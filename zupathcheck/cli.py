@@ -79,7 +79,8 @@ def command_cells(args):
         print(f"standard load {flavour}: {ref['standard_load_ff']:.4f} fF, "
               f"reference slew {ref['reference_slew_ps']:.3f} ps")
         started = time.time()
-        left_out.update(flow.characterise(args.build, args.corner, cells, getattr(args, "kit_grid", False)))
+        left_out.update(flow.characterise(args.build, args.corner, cells, getattr(args, "kit_grid", False),
+                                          getattr(args, "keep_axes", False)))
         print(f"characterised {len(cells)} cells of {flavour} at {args.corner} "
               f"in {(time.time() - started) / 60:.1f} min")
     for cell, reason in left_out.items():
@@ -252,6 +253,8 @@ def main(argv=None):
         if name == "cells":
             sub.add_argument("--kit-grid", action="store_true",
                              help="the kit's index only, with no midpoints or refinement (fault builds)")
+            sub.add_argument("--keep-axes", action="store_true",
+                             help="the first load and slew top of the last build of the whole library")
     sub = commands.add_parser("samples", help="write one cell of the merged library a file, for doc/samples")
     sub.add_argument("--out", type=Path, default=Path("doc/samples"))
     sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))

@@ -139,7 +139,9 @@ Each cell starts from the shipped index values of its own tables (slews 5 to 320
 
 The first load is a pin capacitance rather than zero, because the midpoints of an interval are geometric and the dip of the delay fit is bounded by a third of the first load. One INVx1 pin (0.2457 fF rise) under the kit's first x1 load of 0.72 fF is the commonest stage of a netlist, and BUFx8 starts at 0.23 fF instead of 5.76 fF.
 
-The stage reach is the largest slew that a path stage can see. A stage drives at most its largest load index as wire plus four of the largest input pins, the first stage is driven at the kit's largest slew (320 ps), and each later stage sees the output transition of the one before, found from the transition tables. The eighth stage, the last a case may hold, sees the most. The grid run holds the kit's slews, the reference slew and the probe. Output slews bend up past the kit's index. From the 160 to 320 ps interval alone the reach came out at 491.4 ps, while the refined tables gave 505 ps. The top is added to every slew axis in one more round, the reach is found again on the refined tables, and the build stops if it lies past the top. `make` prints the first load, the top and the arc that set it.
+The stage reach is the largest slew that a path stage can see. A stage drives at most its largest load index as wire plus four of the largest input pins, the first stage is driven at the kit's largest slew (320 ps), and each later stage sees the output transition of the one before, found from the transition tables. The eighth stage, the last a case may hold, sees the most. The grid run holds the kit's slews, the reference slew and the probe. Output slews bend up past the kit's index. From the 160 to 320 ps interval alone the reach came out at 491.4 ps, while the refined tables gave 505.7 ps. The top is added to every slew axis in one more round, the reach is found again on the refined tables, and the build stops if it lies past the top. `make` prints the first load, the top and the arc that set it, and keeps them in `build/axes/<corner>/<flavour>.json`.
+
+The axes depend on the cells built together, so a build of some cells of a library (`make cells CELLS=... KEEP_AXES=1`) takes the first load and the top from that file, and refuses a cell that the file was not set with. Without it, XNOR2xp5 alone would start at 0.40 fF and INVx1 alone would end at 490 ps. The fault builds that rewrite one cell use it, so their tables come from the cache.
 
 After the grid, every arc is run at the geometric midpoint of every interval, the last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. The midpoints of the final axes are kept in `build/midpoints/` for the playback.
 
@@ -354,9 +356,9 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 | fault | build in the copy | caught by |
 |---|---|---|
-| rise and fall swapped on OAI21xp5 | rewrite OAI21xp5's Liberty from the cache and merge | `arcs` |
+| rise and fall swapped on OAI21xp5 | rewrite OAI21xp5's Liberty on the kept axes (`KEEP_AXES=1`) from the cache and merge | `arcs` |
 | standard load counted as one inverter | `make stdload` | `make test-stdload` (INVx1 at 0.25 standard loads) |
-| XNOR2xp5 A to Y with B high written as `negative_unate` | rewrite XNOR2xp5's Liberty from the cache and merge | `liberty` (senses against the function) |
+| XNOR2xp5 A to Y with B high written as `negative_unate` | rewrite XNOR2xp5's Liberty on the kept axes from the cache and merge | `liberty` (senses against the function) |
 | MAJx2 output pull-down (`MM10`) at twice its gate length | characterise MAJx2 alone on its kit grid (`make cells KIT_GRID=1`), with no midpoints, refinement, fits or paths, and merge | `arcs` |
 
 The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist that the project simulates, while signoff simulates the kit's own netlist. In the fault build of 2026-12-20, before the largest step moved to 0.9973 ps, it moved MAJx2's fall delays by +6.0% to +25.6% (+2.1 ps to +46.3 ps, largest at 92.16 fF) over the kit grid of all six arcs, and its fall slews by +13% to +28%. Its rise delays moved by +0.8% to +10.5%, because the longer device also loads the internal node. signoff failed 26 of the 246 `arcs` items on MAJx2's fall tables, the first at A to Y (!B * C) at 40 ps and 46.08 fF with +21.8%. The same kit-grid build without the patch passed all 246 items, so the catch comes from the fault and not from the narrower build.
