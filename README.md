@@ -154,7 +154,7 @@ After the grid, every arc is run at the geometric midpoint of every interval, th
 | XNOR2xp5 | 10 by 8 to 12 by 11 | 9 by 7 to 11 by 10 |
 | MAJx2 | 10 by 8 or 11 by 9 | 9 by 7 |
 
-An arc now holds 116.3 grid points and 95.9 final midpoints on average, against 93.0 and 74.8 with the kit's first load and a fixed top at 480 ps. `make lib` took 9.0 minutes on 8 cores (40.1 core-minutes of Python and ngspice, against 32.3 before).
+An arc now holds 116.3 grid points and 95.9 final midpoints on average, against 93.0 and 74.8 with the kit's first load and a fixed top at 480 ps. `make lib` from an empty cache took 9.0 minutes on 8 cores while other runs shared the machine (40.1 core-minutes of Python and ngspice, against 32.3 before the new axes).
 
 Path stages reach past the kit's largest slew, 505 ps for the six R cells at TT with the kit's driver edge. With the kit's index alone the fits and OpenSTA extrapolated there, three XNOR2xp5 slew models missed 5% or 2 ps at 464.5 ps (the worst -22.45%), and MAJx2 raised the buffering path bound past its committed 4%. FAx1 and the SS corner will reach much further (FAx1 CON stages at 917 ps and INVx1 at SS at 704.5 ps in review probes), and the same rule sets their top.
 
@@ -367,9 +367,9 @@ The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist th
 
 ## Tests
 
-`make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner and gates, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built.
+`make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner and gates, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built. The two judges of each planted-fault module (patched and unpatched copies) start together, and the unpatched path judge reads the OpenSTA logs that `make report` kept, so only the patched constraints are timed again.
 
-One test case is a listed miss, which is reported as `xfailed` and does not fail `make test`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +4.40% of the path against a 3% limit (see Paths). The two listed misses of the ramp build now pass. The slope term of OAI21xp5 B (!A1 * A2) fall lands within 1.6% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
+One test case is a listed miss, which is reported as `xfailed` and does not fail `make test`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +4.40% of the path against a 3% limit (see Paths). The two listed misses of the ramp build now pass. The slope term of OAI21xp5 B (!A1 * A2) fall lands within 1.0% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
 
 ## CI
 
