@@ -5,19 +5,21 @@ from bisect import bisect_right
 
 import numpy as np
 
+from .cases import FANOUT, STAGES
+
 # Refinement rounds after the first midpoint check
 REFINE_ROUNDS = 3
 # Half the arc bound of 5% or 2 ps
 MIDPOINT_PCT = 2.5
 MIDPOINT_FLOOR_PS = 1.0
 # Most input pins a path stage drives besides its wire, and most stages a path holds
-FANOUT_LIMIT = 4
-STAGE_LIMIT = 8
+FANOUT_LIMIT = FANOUT[1]
+STAGE_LIMIT = STAGES[1]
 # The slew axis top is the stage reach rounded up to this step, in library time units
 TOP_STEP = 10.0
 # The grid run also holds a probe slew at this multiple of the kit's largest, so that the stage reach
 # is extrapolated over a short stretch. Output slews bend up past the kit's index (AOI22xp5 B1 rise),
-# and a line from 160 to 320 ps put the reach at 491.4 ps against 505 ps on the refined tables.
+# and a line from 160 to 320 ps put the reach at 491.4 ps against 505.7 ps on the refined tables.
 PROBE_FACTOR = 1.5
 # Significant digits of the first load, rounded down
 FIRST_LOAD_DIGITS = 2
