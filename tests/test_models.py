@@ -239,3 +239,18 @@ def test_slope_term_tells_a_swapped_edge_and_a_factor_of_two():
     error = abs(fitted - direct_value)
     assert abs(swapped - direct_value) > 3 * error
     assert abs(2 * fitted - direct_value) > 3 * error
+
+
+def test_grid_run_midpoint_against_a_fresh_run():
+    # The playback reads the grid run's midpoints, so one of them is simulated again on its own
+    cell = f"MAJx2_ASAP7_75t_{FLAVOUR}"
+    record = json.loads(need(BUILD / "midpoints" / CORNER / f"{cell}.json").read_text())
+    entry = [e for e in record["timing"] if e["related_pin"] == "B" and e["when"] == "!A * C"][0]
+    slew, load, stored = entry["points"][0]
+    (fresh,) = direct(cell, "B", "!A * C", [(slew, load)])
+    for name, value in stored.items():
+        print(f"{cell} B (!A * C) {name} at {slew:.4g} ps and {load:.4g} fF: stored {value:.4f} ps, "
+              f"fresh {fresh[name]:.4f} ps")
+        assert fresh[name] == pytest.approx(value, rel=1e-4)
+    rise, fall = stored["cell_rise"], stored["cell_fall"]
+    assert fresh["cell_rise"] != pytest.approx(fall, rel=0.01) and fresh["cell_fall"] != pytest.approx(rise, rel=0.01)
