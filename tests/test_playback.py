@@ -133,11 +133,11 @@ def test_points_lie_off_the_grid_and_past_it():
     assert not set(points) & {(s, c) for s in arc["index_1"] for c in arc["index_2"]}
 
 
-def test_points_play_the_reach_back_inside_the_index():
+def test_points_add_no_slew_inside_the_index():
     arc = arc_table([5.0, 20.0, 80.0], [1.0, 4.0], lambda s, c: s + c)
-    assert sorted({s for s, _ in playback.points(arc, 60.0)}) == pytest.approx([10.0, 40.0, 60.0])
+    assert sorted({s for s, _ in playback.points(arc, 60.0)}) == pytest.approx([10.0, 40.0])
     assert sorted({s for s, _ in playback.points(arc, 80.0)}) == pytest.approx([10.0, 40.0])
-    assert sorted({s for s, _ in playback.points(arc, 40.0)}) == pytest.approx([10.0, 40.0])
+    assert sorted({s for s, _ in playback.points(arc, 80.1)}) == pytest.approx([10.0, 40.0, 80.1])
 
 
 def test_reach_of_records_names_the_arc_that_sets_it():

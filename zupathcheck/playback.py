@@ -30,9 +30,9 @@ def reach(records, start):
 
 def points(timing, largest_slew):
     """Slews and loads no fit saw: every interval's geometric midpoint, the largest slew a path stage
-    reaches where that is not an index value, and one load past the last index value."""
+    reaches where that lies past the index, and one load past the last index value."""
     slews = grid.midpoints(timing["index_1"])
-    if not any(math.isclose(largest_slew, value, rel_tol=1e-6) for value in timing["index_1"] + slews):
+    if largest_slew > timing["index_1"][-1] * (1 + 1e-6):
         slews.append(largest_slew)
     loads = grid.midpoints(timing["index_2"]) + [timing["index_2"][-1] * BEYOND]
     return [(slew, load) for slew in slews for load in loads]
