@@ -27,7 +27,7 @@ First review
      - high
      - Four INVx1_R at fanout four with a 320 ps input edge: 130.5 ps against a slew-blind 78.4 ps (-40%).
      - A fitted input-slew term and an output-slew line that carries slews from stage to stage.
-     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 505.7 ps, the largest a path stage reaches with the kit's driver edge, and every delay lands within 5% or 2 ps, at most 0.48 of it (``make models``, 2026-12-20). Covered for paths by ``make report`` (2026-12-20): 46 unblocked cases with input slews from 5 to 320 ps, wires from none to each driver's largest load index, all within their effort bound. The worst effort error is +7.42% on ``xnor_fanout_two`` against the committed 10% for parity paths.
+     - Covered for the models: ``tests/test_models.py`` plays every arc back in ngspice at slews up to 494.8 ps, the midpoint of the last slew interval below the 510 ps top that the stage reach (505.7 ps with the kit's driver edge) sets, and every delay lands within 5% or 2 ps, at most 0.48 of it (``make models``, 2026-12-20). Covered for paths by ``make report`` (2026-12-20): 46 unblocked cases with input slews from 5 to 320 ps, wires from none to each driver's largest load index, all within their effort bound. The worst effort error is +7.42% on ``xnor_fanout_two`` against the committed 10% for parity paths.
    * - 3
      - FAx1's CON would carry a pin capacitance that OpenSTA adds on top of its own tables.
      - high
@@ -404,7 +404,7 @@ With every measurement driven by the kit's pre-driver edge, the old model form a
      - low
      - Path stages reach 504.5 ps against the 480 ps top. INVx1 probes at 504.5 and 560 ps stay within -2.2% to +1.2% on delay.
      - The slew axis now ends at the stage reach rounded up (510 ps at TT), see the review of the axes that reach every stage.
-     - ``make`` and ``make models`` (2026-12-20): the refined tables reach 505.7 ps, inside the top, and every arc is played back there.
+     - ``make`` and ``make models`` (2026-12-20): the refined tables reach 505.7 ps, inside the 510 ps top, and every arc is played back at the 494.8 ps midpoint of the last interval.
    * - 9
      - The charge integral's lead is not the whole story, because the timestep moves the charge as much.
      - low
@@ -474,7 +474,7 @@ The proposal started every load axis at the smallest input pin of the cells buil
      - low
      - Transition 0.45 s + 270 gives 489.49 ps and a top of 490 ps, while the eighth stage sees 490.27 ps.
      - The reach is the input slew of the eighth stage, the last a case may hold.
-     - ``tests/test_grid.py`` (the reach is the eighth stage's input, checked by hand stage by stage).
+     - ``tests/test_grid.py`` (the reach equals the eighth stage's input from a stage-by-stage loop in the test).
    * - 8
      - The rounding of the top and the first load can land on the wrong side.
      - low

@@ -156,7 +156,7 @@ After the grid, every arc is run at the geometric midpoint of every interval, th
 
 An arc now holds 116.3 grid points and 95.9 final midpoints on average, against 93.0 and 74.8 with the kit's first load and a fixed top at 480 ps. `make lib` from an empty cache took 9.0 minutes on 8 cores while other runs shared the machine (40.1 core-minutes of Python and ngspice, against 32.3 before the new axes).
 
-Path stages reach past the kit's largest slew, 505 ps for the six R cells at TT with the kit's driver edge. With the kit's index alone the fits and OpenSTA extrapolated there, three XNOR2xp5 slew models missed 5% or 2 ps at 464.5 ps (the worst -22.45%), and MAJx2 raised the buffering path bound past its committed 4%. FAx1 and the SS corner will reach much further (FAx1 CON stages at 917 ps and INVx1 at SS at 704.5 ps in review probes), and the same rule sets their top.
+Path stages reach past the kit's largest slew, 505.7 ps for the six R cells at TT with the kit's driver edge. With the kit's index alone the fits and OpenSTA extrapolated there, three XNOR2xp5 slew models missed 5% or 2 ps at 464.5 ps (the worst -22.45%), and MAJx2 raised the buffering path bound past its committed 4%. FAx1 and the SS corner will reach much further (FAx1 CON stages at 917 ps and INVx1 at SS at 704.5 ps in review probes), and the same rule sets their top.
 
 ### Liberty and Verilog
 
@@ -175,7 +175,7 @@ Each arc and output edge gets one stage model for its delay and one for its outp
 
 The delay at the reference slew is fitted first on the table's reference-slew row (the reference slew is on every slew axis) and then held. `intrinsic` and `resistance` are the line that the row follows at large loads, so they keep the meaning of the Liberty attributes `intrinsic_rise` and `rise_resistance`. Resistance is in kilohm (ps per fF). The dip E exp(-C / cE) lets the row fall below that line at small loads. Two-stage cells rise faster there: MAJx2 A fall rises 2.23 ps/fF between 1.44 and 2.88 fF and 1.70 ps/fF above 23 fF, and a straight line left +4.5% at 1.44 fF and -1.6% from 5.76 to 11.5 fF. The row holds no load below its first, so cE may not fall below a third of the first load. The term is zero at the reference slew for every load. It bends on the input slew itself against the load, so it flattens once the input edge is long against the stage's own transition, and at small loads it is already flatter at the reference slew: INVx1's fall delay rises 0.23 ps per ps of input slew near the reference slew at 0.72 fF and 0.38 at 46 fF. k is the slope at a zero slew and f lets the term fade with load. These figures are written as fitted, and some sit at their bounds where the table gives them nothing to fit (the dip of a row that is straight, or a nearly flat slew table, where the term takes extreme values whose sum stays small). The slew surface is fitted as a whole, line and term together, with no dip.
 
-The form was changed with the kit's driver edge. The term used to bend on x = s - s_ref, so its slope at the reference slew was k at every load, and with pre-driver tables INVx1 fall at 28.3 ps and 0.86 fF played back +13.28%. That put the inverting path bound at 29%, past its committed 15%. With the term on s and the dip the worst relative delay error at the unseen points is 2.32% for inverting, 2.39% for buffering and 2.39% for parity arcs (`make models`, 2026-12-20, on the axes of Grid).
+The form was changed with the kit's driver edge. The term used to bend on x = s - s_ref, so its slope at the reference slew was k at every load, and with pre-driver tables INVx1 fall at 28.3 ps and 0.86 fF played back +13.28%. That put the inverting path bound at 29%, past its committed 15%. With the term on s and the dip the worst relative delay error at the unseen points is 2.32% for inverting, 2.38% for buffering and 2.39% for parity arcs (`make models`, 2026-12-20, on the axes of Grid).
 
 The effort form reads the same delay line as tau (g h + p), with h = C / Cin and Cin the pin's written `capacitance` (the larger of its rise and fall values). tau is the mean of INVx1's rise and fall slopes against h, so INVx1's mean g is 1. Each arc and edge gets g = resistance Cin / tau and p = intrinsic / tau, and each input the mean of g and p over its edges and side states. p leaves out the dip, so it is the parasitic delay that the large-load line gives. A stage is predicted as tau (g h + p), less the dip, plus the term.
 
@@ -194,9 +194,9 @@ The fitting window is the whole table. `python -m zupathcheck windows` (2026-12-
 
 Every worst case of the plain term lies at 480 ps into the smallest load, where a straight term puts OAI21xp5 B's rise delay several times too high. A window narrower than the table leaves the long slews that path stages see to extrapolation.
 
-The models are played back against ngspice at points that no fit saw. The slews are the geometric midpoints of every slew interval plus the stage reach (see Grid), and the loads are the midpoints of every load interval plus 1.25 times the largest load index. The midpoints of both axes are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's. They were run with the same deck and steps as a new run would be, so only the reach row and the load past the index are run again. The fits see only the grid points. In `make models` of 2026-12-20 the playback held 3374 points, 2780 of them midpoints from the grid run and 594 new. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list.
+The models are played back against ngspice at points that no fit saw. The slews are the geometric midpoints of every slew interval, and the stage reach where it lies past the index, which the top of Grid prevents. The loads are the midpoints of every load interval plus 1.25 times the largest load index. The midpoints of both axes are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's. They were run with the same deck and steps as a new run would be, so only the load past the index is run again. The fits see only the grid points. In `make models` of 2026-12-20 the playback held 3080 points, 2780 of them midpoints from the grid run and 300 new. Until then the reach was also played back inside the index, which took 594 new points and 6.4 minutes of the two-core CI run, while the midpoint of the last slew interval (494.8 ps) already lies 11 ps from it. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list.
 
-Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 three of 4714 inverting output slews missed 5% or 2 ps, all INVx1 rise, at most +5.13% (+5.08 ps) at 95.14 ps and 9.69 fF. Every inverting delay stays within 5% or 2 ps. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 95.14 ps and 6.85 fF, +4.16% (+5.44 ps), 0.83 of the bound.
+Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 three of 4316 inverting output slews missed 5% or 2 ps, all INVx1 rise, at most +5.13% (+5.08 ps) at 95.14 ps and 9.69 fF. Every inverting delay stays within 5% or 2 ps. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 95.14 ps and 6.85 fF, +4.16% (+5.44 ps), 0.83 of the bound.
 
 The linear library holds `intrinsic_rise`, `rise_resistance` and `slope_rise` and their fall twins, with the header facts of the table library and `delay_model : generic_cmos`. OpenSTA evaluates intrinsic plus resistance times load and ignores the slope, so `intrinsic_rise` is the large-load line at the reference slew, and `slope_rise` is the delay's rise per unit of input slew at the reference slew and one standard load, not k. `tests/test_models.py` reads the library in OpenSTA with `sta/linear_arrival.tcl`, fails on any warning or error, and compares OpenSTA's arrival through INVx1 at 3 fF with intrinsic plus resistance times load on both edges.
 
@@ -208,8 +208,9 @@ One point of each reported figure is checked against a second simulation in `tes
 | g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2484 | 1.2505 | 1.0903 |
 | resistance | INVx1 `fall_resistance`, delays at 3 and 9 fF | 3.4040 kohm | 3.4090 kohm | 4.0454 kohm |
 | slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 12.11 and 22.11 ps | 0.2591 | 0.2616 | 0.3723 |
+| playback midpoint | MAJx2 B (!A * C) at 7.071 ps and 0.5755 fF, read from the grid run and run again alone | 14.5524 ps rise delay | 14.5524 ps | 15.5911 ps |
 
-The first three must agree within 3% and the slope within 5%, and in each the other edge's figure and twice the fitted figure must lie outside. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 1.0%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.374 ps.
+The first three must agree within 3%, the slope within 5% and the midpoint within 0.01% on all four tables, and in each the other edge's figure and twice the fitted figure must lie outside. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 1.0%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.374 ps.
 
 ### Paths
 
@@ -288,7 +289,7 @@ BUFx8 and MAJx2 are now judged below their old first loads (5.76 fF and 1.44 fF)
 
 Pin capacitances in standard loads (0.9909 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.247, A2 0.241, B 0.251, AOI22xp5 A1 0.246, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.467, B 0.454, and MAJx2 A 0.240, B 0.470, C 0.494. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.93), because charge flows back into the pin after the threshold.
 
-`make models` on the build of 2026-12-20 fitted all 29 arcs and played them back at 3374 points, 2780 of them the grid run's midpoints. None was left out. tau is 0.9227 ps (0.9230 ps before the new axes). p leaves out the dip.
+`make models` on the build of 2026-12-20 fitted all 29 arcs and played them back at 3080 points, 2780 of them the grid run's midpoints. None was left out. tau is 0.9227 ps (0.9230 ps before the new axes). p leaves out the dip.
 
 | input | Cin | mean g | mean p |
 |---|---|---|---|
@@ -309,9 +310,9 @@ Pin capacitances in standard loads (0.9909 fF), the larger edge of each pin from
 
 | class | bound | worst playback error | new first load interval | past 480 ps | before the new axes |
 |---|---|---|---|---|---|
-| inverting (INVx1, OAI21xp5, AOI22xp5) | 10% or 4 ps | slew +5.13% (+5.08 ps), INVx1 A rise at 95.14 ps and 9.69 fF, 0.51 of the bound | slew +5.39%, INVx1 A rise at 190.3 ps and 0.31 fF, 0.34 | slew -4.72%, INVx1 A rise at 505.7 ps and 13.7 fF, 0.47 | slew -5.10%, 0.51 |
-| buffering (BUFx8, MAJx2) | 5% or 2 ps | delay -2.39% (-7.01 ps), MAJx2 A (B * !C) rise at 505.7 ps and 115.2 fF, 0.48 of the bound | slew +5.74%, MAJx2 B (!A * C) rise at 505.7 ps and 0.58 fF, 0.40 | the same point as the worst | delay -1.46%, 0.29 |
-| parity (XNOR2xp5) | 5% or 2 ps | slew +4.16% (+5.44 ps), B (!A) rise at 95.14 ps and 6.85 fF, 0.83 of the bound | slew +2.81%, B (!A) rise at 269.1 ps and 0.29 fF, 0.56 | slew -3.88%, B (!A) rise at 505.7 ps and 6.85 fF, 0.78 | slew -4.06%, 0.81 |
+| inverting (INVx1, OAI21xp5, AOI22xp5) | 10% or 4 ps | slew +5.13% (+5.08 ps), INVx1 A rise at 95.14 ps and 9.69 fF, 0.51 of the bound | slew +5.39%, INVx1 A rise at 190.3 ps and 0.31 fF, 0.34 | slew -4.62%, INVx1 A rise at 494.8 ps and 13.7 fF, 0.46 | slew -5.10%, 0.51 |
+| buffering (BUFx8, MAJx2) | 5% or 2 ps | delay -2.38% (-6.99 ps), MAJx2 A (B * !C) rise at 494.8 ps and 115.2 fF, 0.48 of the bound | delay +1.85%, BUFx8 A rise at 494.8 ps and 0.52 fF, 0.37 | the same point as the worst | delay -1.46%, 0.29 |
+| parity (XNOR2xp5) | 5% or 2 ps | slew +4.16% (+5.44 ps), B (!A) rise at 95.14 ps and 6.85 fF, 0.83 of the bound | slew +2.81%, B (!A) rise at 269.1 ps and 0.29 fF, 0.56 | slew -3.86%, B (!A) rise at 494.8 ps and 6.85 fF, 0.77 | slew -4.06%, 0.81 |
 
 `make report` on the build of 2026-12-20 ran 47 path cases at TT: 46 with every cell and arc in the library and `blocked_fax1`, which is blocked by `zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present`. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. The right column gives the worst of the 41 cases before the new axes, on the build before them.
 
@@ -335,7 +336,7 @@ The six light-stage cases drive one input pin with no wire on every stage, under
 
 The largest stage errors of the light cases are +27.44% (stage 3 of `light_oai_aoi_slow`, OAI21xp5 fall) on the project's Liberty and -16.41% (stage 5 of `light_inverters_fast`, INVx1 fall) on the effort model. A light stage's output edge is short, so it differs most from the kit's driver edge that the tables assume for the next stage.
 
-The class bounds measured 7.35% for inverting (2.32% played back, +5.03% on `waveform_inverting`), 3.91% for buffering (2.39% played back, +1.52% on `buffer_chain`) and 9.81% for parity arcs (2.39% played back, +7.42% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. Before the new axes they measured 7.49%, 3.54% and 9.30%.
+The class bounds measured 7.35% for inverting (2.32% played back, +5.03% on `waveform_inverting`), 3.91% for buffering (2.38% played back, +1.52% on `buffer_chain`) and 9.81% for parity arcs (2.39% played back, +7.42% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. Before the new axes they measured 7.49%, 3.54% and 9.30%.
 
 The stage errors per arc class:
 
@@ -363,7 +364,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist that the project simulates, while signoff simulates the kit's own netlist. In the fault build of 2026-12-20, before the largest step moved to 0.9973 ps, it moved MAJx2's fall delays by +6.0% to +25.6% (+2.1 ps to +46.3 ps, largest at 92.16 fF) over the kit grid of all six arcs, and its fall slews by +13% to +28%. Its rise delays moved by +0.8% to +10.5%, because the longer device also loads the internal node. signoff failed 26 of the 246 `arcs` items on MAJx2's fall tables, the first at A to Y (!B * C) at 40 ps and 46.08 fF with +21.8%. The same kit-grid build without the patch passed all 246 items, so the catch comes from the fault and not from the narrower build.
 
-`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models while an unpatched copy passes. On 2026-12-20 4202 playback values were past their bound. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views, the cached ngspice results and the kept OpenSTA logs, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 28 of the 46 unblocked paths were past the gate, at -39.06% to -94.38%, and the 18 cases with no wire were not.
+`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models while an unpatched copy passes. On 2026-12-20 3782 playback values were past their bound. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views, the cached ngspice results and the kept OpenSTA logs, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 28 of the 46 unblocked paths were past the gate, at -39.06% to -94.38%, and the 18 cases with no wire were not.
 
 ## Tests
 

@@ -1,6 +1,6 @@
 # Path correlation
 
-Generated on 2026-12-20 by `python -m zupathcheck report` (make report) at TT from 47 cases in tests/cases at commit dd8fff5, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
+Generated on 2026-12-20 by `python -m zupathcheck report` (make report) at TT from 47 cases in tests/cases at commit 3225e67, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
 
 ## Gates
 
@@ -69,7 +69,7 @@ A class's path bound is committed in `zupathcheck/paths.py` and must be at least
 
 | class | path bound | measured | worst played-back delay error | where | worst calibration path | case | calibration cases | blocked calibration cases |
 |---|---|---|---|---|---|---|---|---|
-| buffering | 4% | 3.91% | 2.39% | MAJx2_ASAP7_75t_R A rise at 505.7 ps, 115.2 fF | +1.52% | buffer_chain | 2 | - |
+| buffering | 4% | 3.91% | 2.38% | MAJx2_ASAP7_75t_R A rise at 494.8 ps, 115.2 fF | +1.52% | buffer_chain | 2 | - |
 | inverting | 15% | 7.35% | 2.32% | AOI22xp5_ASAP7_75t_R B1 rise at 95.14 ps, 16.29 fF | +5.03% | waveform_inverting | 5 | - |
 | parity | 10% | 9.81% | 2.39% | XNOR2xp5_ASAP7_75t_R A rise at 113.1 ps, 28.8 fF | +7.42% | xnor_fanout_two | 6 | - |
 
