@@ -154,7 +154,7 @@ After the grid, every arc is run at the geometric midpoint of every interval, th
 | XNOR2xp5 | 10 by 8 to 12 by 11 | 9 by 7 to 11 by 10 |
 | MAJx2 | 10 by 8 or 11 by 9 | 9 by 7 |
 
-An arc now holds 116.3 grid points and 95.9 final midpoints on average, against 93.0 and 74.8 with the kit's first load and a fixed top at 480 ps. `make lib` from an empty cache took 9.0 minutes on 8 cores while other runs shared the machine (40.1 core-minutes of Python and ngspice, against 32.3 before the new axes).
+An arc now holds 116.3 grid points and 95.9 final midpoints on average, against 93.0 and 74.8 with the kit's first load and a fixed top at 480 ps. `make lib` on a clean clone took 6.0 minutes on 8 cores (38.4 core-minutes of Python and ngspice, against 32.3 before the new axes).
 
 Path stages reach past the kit's largest slew, 505.7 ps for the six R cells at TT with the kit's driver edge. With the kit's index alone the fits and OpenSTA extrapolated there, three XNOR2xp5 slew models missed 5% or 2 ps at 464.5 ps (the worst -22.45%), and MAJx2 raised the buffering path bound past its committed 4%. FAx1 and the SS corner will reach much further (FAx1 CON stages at 917 ps and INVx1 at SS at 704.5 ps in review probes), and the same rule sets their top.
 
@@ -374,17 +374,17 @@ One test case is a listed miss, which is reported as `xfailed` and does not fail
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs every committed path case and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. The report step runs every case, also those through cells that the sample does not hold, because such a case costs one transient and is reported as blocked. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at commit 44ced01, with the kit's driver edge) took 46.8 minutes:
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs every committed path case and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. The report step runs every case, also those through cells that the sample does not hold, because such a case costs one transient and is reported as blocked. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at commit 3ad0843, with the axes of Grid) took 34.6 minutes:
 
-| step | minutes |
-|---|---|
-| install | 0.1 |
-| environment | 0.9 |
-| characterise sample (six cells, 29 arcs) | 18.6 |
-| fits and playback | 12.8 |
-| paths and report (41 cases) | 5.0 |
-| tests | 5.9 |
-| unmet figures | 0.0 |
-| signoff sample (with all four faults) | 3.5 |
+| step | minutes | plan's budget | at 44ced01, before the new axes |
+|---|---|---|---|
+| install | 0.1 | | 0.1 |
+| environment | 0.9 | | 0.9 |
+| characterise sample (six cells, 29 arcs) | 20.8 | 30 | 18.6 |
+| fits and playback | 3.0 | 5 | 12.8 |
+| paths and report (47 cases) | 4.2 | 5 | 5.0 |
+| tests | 2.5 | 2 for the unit tests | 5.9 |
+| unmet figures | 0.0 | | 0.0 |
+| signoff sample (with all four faults) | 3.1 | 15 | 3.5 |
 
-Two steps are past the plan's budget. Fits and playback take 12.8 minutes against 5, because the playback runs 2697 points on two cores. The tests take 5.9 minutes against 2 for unit tests, because they also time every case twice with planted and unpatched copies of the package, run the second simulations of the model figures and map and prove the Yosys design. The whole run is within 60 minutes. The same run with ramp tables (at commit 75d2b1a) took 38.5 minutes, of which 16.1 characterising and 8.5 fitting and playing back 2452 points.
+Characterising takes 2.2 minutes more for the new first load, the probe and the top. Fits and playback fell from 12.8 to 3.0 minutes, because the playback reads the grid run's 2780 midpoints and runs only the 300 points past the last load index, the largest of them about one core-second each. The tests fell from 5.9 to 2.5 minutes. pytest itself took 1.9 minutes, within the 2 minutes of the plan. The other 0.6 minutes are `make test` checking that the library, the models and the report are current, which refits the models (0.3 minutes). Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Neither changed a check. Most of the pytest time is the fault judges, which refit 29 arcs and time 47 cases on a patched copy, with OpenSTA spending about 2.5 s reading the shipped libraries on each run.
