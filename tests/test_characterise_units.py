@@ -243,30 +243,37 @@ def test_kit_grid_state_wants_no_midpoints():
     assert len(refinement_arc().wanted()) == 4 * 3 + 3 * 2
 
 
-@pytest.mark.parametrize("kit_grid", [True, False], ids=["kit-grid", "refined"])
-def test_kit_grid_build_runs_the_kit_index_once(monkeypatch, kit_grid):
+def planted_cell(monkeypatch, curve=lambda s, c: 10 + 0.5 * s + 20 * c):
+    """One INVx1 arc on a small kit grid whose four tables follow curve; requests keeps each run's tag and points."""
     arc = Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate")
     logics = {arc.cell: SimpleNamespace(arcs=[arc])}
     ctx = SimpleNamespace(facts=SimpleNamespace(time_scale=1e-12, cap_scale=1e-15), flow_home=None, flavour="R",
                           corner="tt")
     pins = {arc.cell: {("A", "rise"): {"cap_ff": 0.52}, ("A", "fall"): {"cap_ff": 0.5}}}
     monkeypatch.setattr(flow.kit, "cell_grid", lambda *args: ([5.0, 20.0, 80.0], [1.0, 4.0]))
-    rounds = []
+    requests = []
 
-    def measure(ctx, requests, tag):
-        rounds.append(tag)
-        return [{point: {name: 10 + 0.5 * point[0] + 20 * point[1] for name in flow.liberty.TABLES}
-                 for point in points} for _, points in requests]
+    def measure(ctx, asked, tag):
+        requests.append((tag, [points for _, points in asked]))
+        return [{point: {name: curve(*point) for name in flow.liberty.TABLES} for point in points}
+                for _, points in asked]
 
     monkeypatch.setattr(flow, "measure_arcs", measure)
+    return arc, logics, ctx, pins, requests
+
+
+@pytest.mark.parametrize("kit_grid", [True, False], ids=["kit-grid", "refined"])
+def test_kit_grid_build_runs_the_kit_index_once(monkeypatch, kit_grid):
+    arc, logics, ctx, pins, requests = planted_cell(monkeypatch)
     states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins, kit_grid)
     state = states[arc.cell][0]
+    rounds = [tag for tag, _ in requests]
     print(f"kit_grid={kit_grid}: slews {state.slews}, loads {state.loads}, runs {rounds}")
     if kit_grid:
         assert state.slews == [5.0, 20.0, 80.0] and rounds == ["arcs_r0"] and axes is None
         assert sorted(state.measured) == [(s, c) for s in (5.0, 20.0, 80.0) for c in (1.0, 4.0)]
     else:
-        # Four pins of 0.52 fF on the 4 fF index: 10 + 0.5 s + 20 * 6.08 settles at 263.2 ps
+        # Four pins of 0.52 fF on the 4 fF index: 10 + 0.5 s + 20 * 6.08 tends to 263.2 ps
         assert state.loads == [0.5, 1.0, 4.0]
         assert axes.reach == pytest.approx(263.2, rel=0.01) and axes.top == 270.0
         assert state.slews == [5.0, 11.0, 20.0, 80.0, 120.0, 270.0]
@@ -275,17 +282,9 @@ def test_kit_grid_build_runs_the_kit_index_once(monkeypatch, kit_grid):
 
 def test_refined_tables_that_reach_past_the_top_are_refused(monkeypatch):
     # The output slew bends up past the probe, so the grid run's straight line falls short
-    arc = Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate")
-    logics = {arc.cell: SimpleNamespace(arcs=[arc])}
-    ctx = SimpleNamespace(facts=SimpleNamespace(time_scale=1e-12, cap_scale=1e-15), flow_home=None, flavour="R",
-                          corner="tt")
-    pins = {arc.cell: {("A", "rise"): {"cap_ff": 0.5}, ("A", "fall"): {"cap_ff": 0.5}}}
-    monkeypatch.setattr(flow.kit, "cell_grid", lambda *args: ([5.0, 20.0, 80.0], [1.0, 4.0]))
     curve = lambda s, c: 10 + 0.5 * s + 20 * c + (0.0005 * (s - 120) ** 2 if s > 120 else 0.0)
-    monkeypatch.setattr(flow, "measure_arcs", lambda ctx, requests, tag: [
-        {point: {name: curve(*point) for name in flow.liberty.TABLES} for point in points}
-        for _, points in requests])
-    with pytest.raises(flow.CharacteriseError, match="past the slew axis top 260"):
+    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, curve)
+    with pytest.raises(flow.CharacteriseError, match="past the slew axis top 270"):
         flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
 
 
@@ -347,24 +346,6 @@ def test_midpoint_record_refuses_an_unsimulated_midpoint():
     del state.measured[(10.0, 2.0)]
     with pytest.raises(flow.CharacteriseError, match="1 midpoints were not simulated"):
         flow.midpoint_record(state.arc.cell, [state])
-
-
-def planted_cell(monkeypatch):
-    arc = Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate")
-    logics = {arc.cell: SimpleNamespace(arcs=[arc])}
-    ctx = SimpleNamespace(facts=SimpleNamespace(time_scale=1e-12, cap_scale=1e-15), flow_home=None, flavour="R",
-                          corner="tt")
-    pins = {arc.cell: {("A", "rise"): {"cap_ff": 0.52}, ("A", "fall"): {"cap_ff": 0.5}}}
-    monkeypatch.setattr(flow.kit, "cell_grid", lambda *args: ([5.0, 20.0, 80.0], [1.0, 4.0]))
-    requests = []
-
-    def measure(ctx, asked, tag):
-        requests.append((tag, [points for _, points in asked]))
-        return [{point: {name: 10 + 0.5 * point[0] + 20 * point[1] for name in flow.liberty.TABLES}
-                 for point in points} for _, points in asked]
-
-    monkeypatch.setattr(flow, "measure_arcs", measure)
-    return arc, logics, ctx, pins, requests
 
 
 def test_kept_axes_run_the_same_points_as_the_build_that_set_them(monkeypatch):
