@@ -7,7 +7,7 @@ import pytest
 
 from zupathcheck import cache, decks, kit
 from zupathcheck.cache import Cache
-from zupathcheck.measure import (Job, MeasureError, Section, cache_lines, convergence_failures, marked,
+from zupathcheck.measure import (Job, MeasureError, Section, cache_lines, log_failures, marked,
                                  parse_rows, run_jobs)
 
 
@@ -115,14 +115,14 @@ def test_each_results_row_is_marked_in_the_log():
     ("Warning: singular matrix\nzupathcheck row 0,0\nzupathcheck row 1,0\nzupathcheck row 1,1\n", {}),
 ], ids=["first-point", "just-after-a-row", "no-row-after", "after-the-last-row", "control-error", "clean"])
 def test_stopped_analysis_falls_to_its_point(log, failures):
-    assert convergence_failures(log, CHUNK) == failures
+    assert log_failures(log, CHUNK) == failures
 
 
 @pytest.mark.parametrize("mark", ["zupathcheck row 2,0", "zupathcheck row 0,x", "zupathcheck row"],
                          ids=["unknown-point", "garbled", "empty"])
 def test_unreadable_row_mark_is_refused(mark):
     with pytest.raises(MeasureError, match="unreadable row mark"):
-        convergence_failures(mark + "\n", CHUNK)
+        log_failures(mark + "\n", CHUNK)
 
 
 # A real ngspice run whose analysis stops short

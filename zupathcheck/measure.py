@@ -127,8 +127,9 @@ def marked(body):
     return "\n".join(lines)
 
 
-def convergence_failures(log, chunk):
-    """The first line of the log that tells of an analysis stopped short, by (section, point) of the chunk.
+def log_failures(log, chunk):
+    """The first line of the log that tells of an analysis stopped short or a control line that failed,
+    by (section, point) of the chunk.
 
     The analyses of a point run after the row of the point before it, so a failure falls to
     the first point whose row the log has not yet marked; one after the last row falls to None.
@@ -171,7 +172,7 @@ def _run_chunk(folder, job, chunk):
     if not log.is_file():
         raise MeasureError(f"{job.name}: ngspice wrote no log, see {folder / 'console.log'}")
     try:
-        failures = convergence_failures(log.read_text(errors="replace"), chunk)
+        failures = log_failures(log.read_text(errors="replace"), chunk)
     except MeasureError as error:
         raise MeasureError(f"{job.name}: {error}, see {log}") from None
     if None in failures:

@@ -127,7 +127,7 @@ def run(build, corner, cells):
     # Play every arc back at points off its grid, the midpoints from the grid run
     logics = flow.truth_tables(ctx, [record["name"] for record in records])
     largest, _ = playback.reach(records, kit_largest_slew(ctx, records))
-    measured, requests, owners = {}, [], []
+    measured, owners, requests = {}, [], []
     for record in records:
         entries = midpoint_entries(build, corner, record["name"])
         for timing in record["timing"]:
@@ -138,11 +138,11 @@ def run(build, corner, cells):
             known = playback.measured_midpoints(entries[key[1:]], timing)
             wanted = playback.points(timing, largest)
             measured[key] = {point: known[point] for point in wanted if point in known}
-            requests.append((arc_of(logics[record["name"]], timing),
-                             [point for point in wanted if point not in known]))
-            owners.append(key)
-    ran = [(key, request) for key, request in zip(owners, requests) if request[1]]
-    for (key, _), found in zip(ran, flow.measure_arcs(ctx, [request for _, request in ran], "playback")):
+            missing = [point for point in wanted if point not in known]
+            if missing:
+                owners.append(key)
+                requests.append((arc_of(logics[record["name"]], timing), missing))
+    for key, found in zip(owners, flow.measure_arcs(ctx, requests, "playback")):
         measured[key].update(found)
     rows = []
     for model in models:

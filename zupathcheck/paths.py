@@ -142,8 +142,8 @@ def check_loads(plan, pin_caps, first_load, written):
     """Each stage's wire and pins must reach the first load index of the driver's tables.
 
     pin_caps maps (cell, pin) to the larger written capacitance in fF, where the cell is written.
-    first_load maps each cell to its first load index in fF: the written table's, where it is
-    written, which lies at or below the smallest pin of its flavour. written holds the written cells.
+    first_load maps each written cell to its tables' first load index in fF, which lies at or below
+    the smallest pin of its flavour. written holds the written cells.
     """
     for number, stage in enumerate(plan.case.stages, 1):
         pins = stage_pins(plan.case, number)
@@ -156,17 +156,11 @@ def check_loads(plan, pin_caps, first_load, written):
                             f"index of {stage.cell}, {first_load[stage.cell]:g} fF, so no table holds it")
 
 
-def first_loads(cells, views, names):
-    """First load index per cell in fF: the written tables' where written, else the kit's."""
-    found = {}
-    for name in names:
-        record = views.records.get(name)
-        if record:
-            scale = views.facts[flow.flavour_of(name)].cap_scale / flow.FEMTO
-            found[name] = min(timing["index_2"][0] for timing in record["timing"]) * scale
-        else:
-            found[name] = cells.grid(name)[1][0]
-    return found
+def first_loads(views, names):
+    """First load index in fF of each written cell among names."""
+    return {name: min(timing["index_2"][0] for timing in views.records[name]["timing"])
+            * views.facts[flow.flavour_of(name)].cap_scale / flow.FEMTO
+            for name in names if name in views.records}
 
 
 # Project views
@@ -284,7 +278,7 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND):
     views = read_views(build, corner, flavours, pending_path)
     cells.standard_loads = {flavour: flow.load_reference(build, corner, flavour)["standard_load_ff"]
                             for flavour in flavours}
-    smallest = first_loads(cells, views, {cell for plan in plans for cell in plan.case.cells})
+    smallest = first_loads(views, {cell for plan in plans for cell in plan.case.cells})
     caps = {(cell, entry["name"]): max(pin_capacitance(views, cell, entry["name"], edge) for edge in EDGES)
             for cell in views.records for entry in views.records[cell]["inputs"]}
     for plan in plans:
