@@ -20,11 +20,21 @@ BENCH = decks.Bench("FAx1_ASAP7_75t_R", ["A", "B", "CI", "CON", "SN", "VDD", "VS
                     ["CON", "SN"], Path("cells.sp"), Path("model.pm"), 25.0, THRESHOLDS)
 
 
-def test_other_outputs_are_unloaded():
-    arc = Arc(BENCH.cell, "A", "SN", (("B", 1), ("CI", 0)), "positive_unate")
+@pytest.mark.parametrize("swept, unloaded, sense", [("SN", "CON", "positive_unate"), ("CON", "SN", "negative_unate")])
+def test_other_outputs_are_unloaded(swept, unloaded, sense):
+    arc = Arc(BENCH.cell, "A", swept, (("B", 1), ("CI", 0)), sense)
     text = decks.arc_section("0", BENCH, arc, [(20e-12, 1e-15), (20e-12, 2e-15)], 1e-12, 1e-12)
-    assert "alterparam cl_con=0" in text
-    assert "alterparam cl_sn=1e-15" in text and "alterparam cl_sn=2e-15" in text
+    lines = text.splitlines()
+    swept_name, unloaded_name = swept.lower(), unloaded.lower()
+    print(f"{swept} swept, {unloaded} open")
+
+    # The other output is cleared once, before the first run, and never loaded again
+    cleared = lines.index(f"alterparam cl_{unloaded_name}=0")
+    assert cleared < min(number for number, line in enumerate(lines) if line.startswith("tran "))
+    assert [line for line in lines if line.startswith(f"alterparam cl_{unloaded_name}=")] == [lines[cleared]]
+    assert [line for line in lines if line.startswith(f"alterparam cl_{swept_name}=")] == [
+        f"alterparam cl_{swept_name}=1e-15", f"alterparam cl_{swept_name}=2e-15"]
+    assert f"targ v({swept_name})" in text and f"v({unloaded_name})" not in text
     assert "alterparam lo_b=0.7" in text and "alterparam hi_b=0.7" in text
     assert "alterparam lo_ci=0" in text and "alterparam hi_ci=0" in text
     assert "alterparam lo_a=0" in text and "alterparam hi_a=0.7" in text

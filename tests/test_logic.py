@@ -188,6 +188,32 @@ def test_side_state_count_follows_the_function(cell, inputs, rule, per_pin):
     assert {arc.sense for arc in arcs} == {expected}
 
 
+def test_full_adder_arcs_follow_its_truth_table():
+    inputs = ["A", "B", "CI"]
+    table = {"CON": column(inputs, lambda v: sum(v.values()) < 2),
+             "SN": column(inputs, lambda v: sum(v.values()) % 2 == 0)}
+    found = logic.cell_logic("FAx1_ASAP7_75t_R", inputs, ["CON", "SN"], table)
+    sums = [arc for arc in found.arcs if arc.output == "SN"]
+    carries = [arc for arc in found.arcs if arc.output == "CON"]
+    print(f"FAx1: {len(sums)} SN arcs, {len(carries)} CON arcs")
+    assert len(sums) == 12 and len(carries) == 6
+
+    # SN falls when an input rises with the other two equal, and rises when they differ
+    for arc in sums:
+        others = list(arc.levels.values())
+        assert arc.sense == ("negative_unate" if others[0] == others[1] else "positive_unate"), arc.label
+    assert {pin: sorted(arc.when for arc in sums if arc.pin == pin) for pin in inputs}["B"] == [
+        "!A * !CI", "!A * CI", "A * !CI", "A * CI"]
+
+    # CON depends on an input only while the other two differ, and always falls as it rises
+    assert {(arc.pin, arc.when) for arc in carries} == {
+        ("A", "!B * CI"), ("A", "B * !CI"), ("B", "!A * CI"), ("B", "A * !CI"),
+        ("CI", "!A * B"), ("CI", "A * !B")}
+    assert {arc.sense for arc in carries} == {"negative_unate"}
+    assert_meaning(found.functions["SN"], inputs, table["SN"])
+    assert_meaning(found.functions["CON"], inputs, table["CON"])
+
+
 @pytest.mark.parametrize("stuck", [[0, 0, 0, 0], [1, 1, 1, 1]], ids=["low", "high"])
 def test_output_on_no_input_is_refused(stuck):
     table = {"Y": [0, 0, 0, 1], "Z": stuck}

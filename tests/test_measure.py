@@ -112,8 +112,11 @@ def test_each_results_row_is_marked_in_the_log():
     ("zupathcheck row 1,1\nop simulation(s) aborted\n", {None: "op simulation(s) aborted"}),
     ("zupathcheck row 0,0\nError: RHS \"1*estrow + 2e-11\" invalid\nzupathcheck row 1,0\n",
      {(1, 0): 'Error: RHS "1*estrow + 2e-11" invalid'}),
+    ("zupathcheck row 0,0\nWarning from checkvalid: vector estrow is not available or has zero length.\n",
+     {(1, 0): "Warning from checkvalid: vector estrow is not available or has zero length."}),
     ("Warning: singular matrix\nzupathcheck row 0,0\nzupathcheck row 1,0\nzupathcheck row 1,1\n", {}),
-], ids=["first-point", "just-after-a-row", "no-row-after", "after-the-last-row", "control-error", "clean"])
+], ids=["first-point", "just-after-a-row", "no-row-after", "after-the-last-row", "control-error", "missing-vector",
+        "clean"])
 def test_stopped_analysis_falls_to_its_point(log, failures):
     assert log_failures(log, CHUNK) == failures
 

@@ -218,6 +218,32 @@ def test_missing_stage_output_fails(cells):
         measure.parse_rows(line, section)
 
 
+def slow_chain(cells):
+    text = replaced(case_text(4).replace("wire_ff = 1.0", "wire_ff = 46.08"), "input_slew_ps = 20.0",
+                    "input_slew_ps = 320.0")
+    cells.standard_loads = {"R": 0.99}
+    return checked(cells, text)
+
+
+def test_short_window_is_doubled_until_every_stage_has_switched(cells, tmp_path, monkeypatch):
+    plan = slow_chain(cells)
+    (full,) = pathdeck.simulate([plan], cells, tmp_path / "full")
+
+    # 50 ps a stage and no tail ends the first run before the last stage has switched
+    monkeypatch.setattr(pathdeck, "STAGE_WINDOW", 50e-12)
+    monkeypatch.setattr(pathdeck, "TAIL_WINDOW", 0.0)
+    (doubled,) = pathdeck.simulate([plan], cells, tmp_path / "doubled")
+    for number, (long, short) in enumerate(zip(full, doubled), 1):
+        print(f"stage {number}: {long['arrival_ps']:.3f} ps in the full window, {short['arrival_ps']:.3f} ps doubled")
+        assert short["arrival_ps"] == pytest.approx(long["arrival_ps"], rel=1e-3)
+        assert short["slew_ps"] == pytest.approx(long["slew_ps"], rel=1e-3)
+
+    # The same run without doubling fails on a measure that its window cut short
+    monkeypatch.setattr(pathdeck, "WINDOW_DOUBLINGS", 0)
+    with pytest.raises(cases.PathError, match="case probe from stage 1 .* out of interval"):
+        pathdeck.simulate([plan], cells, tmp_path / "single")
+
+
 def test_output_that_does_not_switch_fails(cells):
     plan = checked(cells, case_text(4))
     th = cells.context("INVx1_ASAP7_75t_R").thresholds

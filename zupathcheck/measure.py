@@ -108,8 +108,10 @@ def cache_lines(rows):
 
 # ngspice's words for an analysis that stopped short or a control line that failed. It then goes on
 # with the script and exits 0, and a meas may still read the part that was simulated, so the log is
-# the only sure sign.
-FAILED = re.compile(r"simulation\(s\) aborted|timestep too small|transient op failed|^\s*error\b", re.IGNORECASE)
+# the only sure sign. A control expression that names a missing vector only warns, and its line does
+# nothing.
+FAILED = re.compile(r"simulation\(s\) aborted|timestep too small|transient op failed|^\s*error\b|"
+                    r"^warning from checkvalid", re.IGNORECASE)
 
 # The deck echoes this to the log after each results row, so a failure in the log falls to its point
 ROW_MARK = "zupathcheck row"

@@ -10,6 +10,9 @@ from .measure import Job, MeasureError, Section, run_jobs
 # Transient window: the input edge, then this much per stage, then the tail
 STAGE_WINDOW = 400e-12
 TAIL_WINDOW = 1e-9
+# Times the window may be doubled when a stage output has not reached its final rail at the end.
+# FAx1 A to SN with 46 fF on both outputs takes 1134 ps a stage.
+WINDOW_DOUBLINGS = 3
 
 
 def _nodes(subckt, connect):
@@ -79,6 +82,27 @@ def fields_of(first, last):
     return tuple(names)
 
 
+def window_lines(plan, first, stop, th, doublings):
+    """Control lines that run the transient to stop and run it again at twice the stop time, at most
+    doublings times, until every stage output from first on ends within the settle band of its final rail.
+
+    The end values are left as vectors e<stage> of the last run.
+    """
+    band = flow.SETTLE_FRACTION * th.vdd
+    stages = range(first, len(plan.case.stages) + 1)
+    finals = {number: th.vdd if plan.edges[number - 1] == "rise" else 0.0 for number in stages}
+    lines = [f'set stop = "{stop:.6g}"', "set tries = 0", f"while $tries <= {doublings}",
+             f"  tran {flow.TIME_STEP:.6g} $stop 0 {flow.LARGEST_STEP:.6g}",
+             f"  let tev = $stop - {decks.STOP_GUARD:.6g}", '  set tes = "$&tev"']
+    lines += [f"  meas tran e{number} find v({stage_node(number)}) at=$tes" for number in stages]
+    lines += ["  let away = " + " + ".join(f"(abs(e{number} - {finals[number]:g}) gt {band:.6g})"
+                                            for number in stages),
+              "  if away = 0", "    break", "  end",
+              "  let longer = $stop * 2", '  set stop = "$&longer"',
+              "  let more = $tries + 1", '  set tries = "$&more"', "end"]
+    return lines
+
+
 def path_job(plan, cells, build, first=1, slew_ps=None, edge=None, tag="path"):
     """One control script for the case from stage first on, driven by the kit's driver waveform at that
     stage's input."""
@@ -93,8 +117,8 @@ def path_job(plan, cells, build, first=1, slew_ps=None, edge=None, tag="path"):
     source = f"vin {start} 0 pwl(0 {low:g} " + " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points) + ")"
     count = len(case.stages) - first + 1
     stop = points[-1][0] + STAGE_WINDOW * count + TAIL_WINDOW
-    lines = [f"* section @SID@: case {case.name} from stage {first}",
-             f"tran {flow.TIME_STEP:.6g} {stop:.6g} 0 {flow.LARGEST_STEP:.6g}"]
+    lines = [f"* section @SID@: case {case.name} from stage {first}"]
+    lines += window_lines(plan, first, stop, th, WINDOW_DOUBLINGS)
     values = []
     for number in range(first, len(case.stages) + 1):
         node = stage_node(number)
@@ -102,7 +126,6 @@ def path_job(plan, cells, build, first=1, slew_ps=None, edge=None, tag="path"):
         lines.append(decks.delay_meas(f"d{number}", start, node, edge, out_edge, th))
         lines.append(decks.slew_meas(f"s{number}", node, out_edge, th))
         lines.append(f"meas tran b{number} find v({node}) at={decks.EDGE_START:.6g}")
-        lines.append(f"meas tran e{number} find v({node}) at={stop - decks.STOP_GUARD:.6g}")
         values += [f"$&d{number}", f"$&s{number}", f"$&b{number}", f"$&e{number}"]
     lines.append(decks.results_echo("@SID@", 0, values))
     section = Section("\n".join(lines), fields_of(first, len(case.stages)),

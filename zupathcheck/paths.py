@@ -262,8 +262,22 @@ def sta_folder(build, corner, name, library):
     return Path(build) / "paths" / corner / name / library
 
 
-def run(build, corner, cases, pending_path=PENDING, second=SECOND):
-    """Every case in ngspice, OpenSTA and the effort model; one result a case."""
+def outside_build(cases, built):
+    """The cases that name a cell the build does not characterise, each with those cells."""
+    found = {}
+    for case in cases:
+        missing = sorted(set(case.cells) - set(built))
+        if missing:
+            found[case.name] = missing
+    return found
+
+
+def run(build, corner, cases, pending_path=PENDING, second=SECOND, built=None):
+    """Every case in ngspice, OpenSTA and the effort model; one result a case.
+
+    Every case is checked against the kit. With built, the cells that the build characterises, only the
+    cases whose cells are all among them are run.
+    """
     cells = Cells(build, corner).load({cell for case in cases for cell in case.cells})
     problems = []
     plans = []
@@ -274,6 +288,11 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND):
             problems.append(str(error))
     if problems:
         raise PathError("\n".join(problems))
+    if built is not None:
+        outside = outside_build(cases, built)
+        plans = [plan for plan in plans if plan.case.name not in outside]
+        if not plans:
+            raise PathError("no path case runs through the built cells alone")
     flavours = sorted({flavour for plan in plans for flavour in plan.flavours})
     views = read_views(build, corner, flavours, pending_path)
     cells.standard_loads = {flavour: flow.load_reference(build, corner, flavour)["standard_load_ff"]
