@@ -4,8 +4,13 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
-CELLS ?= INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R \
-         MAJx2_ASAP7_75t_R
+# The R library, and the CI sample of signoff/sample.toml (SCOPE=SAMPLE)
+LIBRARY_CELLS := INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_R \
+                 XNOR2xp5_ASAP7_75t_R MAJx2_ASAP7_75t_R FAx1_ASAP7_75t_R
+SAMPLE_CELLS := INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_R \
+                XNOR2xp5_ASAP7_75t_R MAJx2_ASAP7_75t_R
+SCOPE ?= LIBRARY
+CELLS ?= $($(SCOPE)_CELLS)
 FLAVOURS ?= R
 
 .PHONY: all lib models report samples stdload cells merge test test-stdload signoff sample clean
@@ -25,7 +30,7 @@ models: lib
 	$(PY) -m zupathcheck --corner $(CORNER) models $(CELLS)
 
 report: models
-	$(PY) -m zupathcheck --corner $(CORNER) report
+	$(PY) -m zupathcheck --corner $(CORNER) report $(CELLS)
 
 samples: lib
 	$(PY) -m zupathcheck --corner $(CORNER) samples $(CELLS)
@@ -34,7 +39,7 @@ stdload: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) stdload --flavour $(FLAVOURS)
 
 cells: $(VENV)/.installed
-	$(PY) -m zupathcheck --corner $(CORNER) cells $(if $(KIT_GRID),--kit-grid) $(if $(KEEP_AXES),--keep-axes) $(CELLS)
+	$(PY) -m zupathcheck --corner $(CORNER) cells $(if $(KIT_GRID),--kit-grid) $(CELLS)
 
 merge: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) merge $(CELLS)

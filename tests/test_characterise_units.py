@@ -1,5 +1,6 @@
 # Characterisation helper tests
 
+import json
 from types import SimpleNamespace
 
 import pytest
@@ -280,12 +281,32 @@ def test_kit_grid_build_runs_the_kit_index_once(monkeypatch, kit_grid):
         assert rounds == ["arcs_rgrid", "arcs_r0"] and axes.final_reach <= axes.top
 
 
-def test_refined_tables_that_reach_past_the_top_are_refused(monkeypatch):
-    # The output slew bends up past the probe, so the grid run's straight line falls short
-    curve = lambda s, c: 10 + 0.5 * s + 20 * c + (0.0005 * (s - 120) ** 2 if s > 120 else 0.0)
-    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, curve)
-    with pytest.raises(flow.CharacteriseError, match="past the slew axis top 270"):
+def bending(s, c):
+    """An output slew that bends up past the probe, so the grid run's straight line falls short."""
+    return 10 + 0.5 * s + 20 * c + (0.0005 * (s - 120) ** 2 if s > 120 else 0.0)
+
+
+def test_refined_tables_that_reach_past_the_top_raise_it(monkeypatch):
+    arc, logics, ctx, pins, requests = planted_cell(monkeypatch, bending)
+    states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
+    slews = states[arc.cell][0].slews
+    print(f"grid reach {axes.reach:.1f}, top {axes.top:g} after {axes.raised} raises, slews {slews}")
+    assert axes.reach < 270.0 < axes.final_reach <= axes.top and axes.raised >= 1
+    assert slews[-1] == axes.top and 270.0 in slews
+
+
+def test_reach_past_the_top_after_the_last_raise_is_refused(monkeypatch):
+    # The same tables need one raise
+    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, bending)
+    monkeypatch.setattr(flow.grid, "TOP_ROUNDS", 0)
+    with pytest.raises(flow.CharacteriseError, match="past the slew axis top 270 after 0 raises"):
         flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
+
+
+def test_reach_past_the_library_top_is_refused(monkeypatch):
+    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, bending)
+    with pytest.raises(flow.CharacteriseError, match="past the slew axis top 270 of the library's axes"):
+        flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins, kept=(0.5, 270.0))
 
 
 def test_bilinear_arc_needs_no_round():
@@ -372,6 +393,7 @@ def test_kept_axes_set_the_first_load_and_the_top(monkeypatch):
 def test_kept_axes_are_read_for_cells_of_the_build_that_set_them(tmp_path):
     axes = flow.Axes(0.23, 510.0, 504.5, "AOI22xp5 B1 rise_transition", 505.7, "AOI22xp5 B1 rise_transition")
     flow.write_axes(tmp_path, "tt", "R", ["INVx1_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R"], axes)
+    assert json.loads(flow.axes_path(tmp_path, "tt", "R").read_text())["generated_by"].startswith("make lib")
     assert flow.kept_axes(tmp_path, "tt", "R", ["OAI21xp5_ASAP7_75t_R"]) == (0.23, 510.0)
     with pytest.raises(flow.CharacteriseError, match="was set without XNOR2xp5_ASAP7_75t_R"):
         flow.kept_axes(tmp_path, "tt", "R", ["OAI21xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"])
@@ -380,3 +402,29 @@ def test_kept_axes_are_read_for_cells_of_the_build_that_set_them(tmp_path):
     flow.axes_path(tmp_path, "tt", "R").write_text('{"cells": ["INVx1_ASAP7_75t_R"], "top": 510}')
     with pytest.raises(flow.CharacteriseError, match="not readable"):
         flow.kept_axes(tmp_path, "tt", "R", ["INVx1_ASAP7_75t_R"])
+
+
+def test_whole_library_sets_its_axes_and_a_part_takes_them(tmp_path):
+    library = flow.library_cells("R")
+    with pytest.raises(flow.CharacteriseError, match="is missing: build the whole library"):
+        flow.given_axes(tmp_path, "tt", "R", library[:2])
+    assert flow.given_axes(tmp_path, "tt", "R", list(reversed(library))) is None
+    axes = flow.Axes(0.23, 1370.0, 1361.0, "FAx1 A->SN rise_transition", 1364.0, "FAx1 A->SN rise_transition")
+    flow.write_axes(tmp_path, "tt", "R", library, axes)
+    assert flow.given_axes(tmp_path, "tt", "R", library[:6]) == (0.23, 1370.0)
+    assert flow.given_axes(tmp_path, "tt", "R", library) is None
+
+
+@pytest.mark.parametrize("largest, sizes", [(6, [6, 6, 3]), (7, [6, 6, 3]), (5, [3, 3, 3, 3, 3]), (100, [15])])
+def test_points_are_grouped_by_whole_rows(largest, sizes):
+    points = [(slew, load) for slew in (5.0, 10.0, 20.0, 40.0, 80.0) for load in (1.0, 2.0, 4.0)]
+    groups = flow.row_groups(points, largest)
+    print(f"at most {largest}: groups of {[len(group) for group in groups]}")
+    assert [len(group) for group in groups] == sizes
+    assert [point for group in groups for point in group] == points
+    assert all(len({slew for slew, _ in group}) * 3 == len(group) for group in groups)
+
+
+def test_a_row_longer_than_a_group_stays_whole():
+    points = [(5.0, float(load)) for load in range(1, 9)] + [(10.0, 1.0)]
+    assert [len(group) for group in flow.row_groups(points, 4)] == [8, 1]

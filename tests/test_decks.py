@@ -34,7 +34,7 @@ def test_other_outputs_are_unloaded(swept, unloaded, sense):
     assert [line for line in lines if line.startswith(f"alterparam cl_{unloaded_name}=")] == [lines[cleared]]
     assert [line for line in lines if line.startswith(f"alterparam cl_{swept_name}=")] == [
         f"alterparam cl_{swept_name}=1e-15", f"alterparam cl_{swept_name}=2e-15"]
-    assert f"targ v({swept_name})" in text and f"v({unloaded_name})" not in text
+    assert f"when v({swept_name})=" in text and f"v({unloaded_name})" not in text
     assert "alterparam lo_b=0.7" in text and "alterparam hi_b=0.7" in text
     assert "alterparam lo_ci=0" in text and "alterparam hi_ci=0" in text
     assert "alterparam lo_a=0" in text and "alterparam hi_a=0.7" in text
@@ -120,6 +120,43 @@ def test_driver_source_matches_the_kit_table(tmp_path, slew):
     assert found["f10"] == pytest.approx(tb + hand["t90"], abs=step)
     assert found["fend"] == pytest.approx(tb + hand["end"], abs=step)
     assert found["finner"] == pytest.approx(0.7 * (1 - INNER_SHARE), rel=1e-4)
+
+
+# A made-up output in ps and V: a rising edge, then a falling edge whose shoulder dips to 0.6 V, under the
+# 90% threshold of 0.63 V, and comes back before the edge proper. The input falls through 0.35 V at 500 ps.
+SHOULDER = [(0, 0.0), (100, 0.0), (120, 0.7), (500, 0.7), (505, 0.6), (510, 0.66), (520, 0.66), (540, 0.0)]
+
+
+@pytest.mark.parametrize("stop", ["1000p", "$tes"], ids=["number", "variable"])
+def test_output_edge_is_measured_on_its_final_passage(tmp_path, stop):
+    deck = "\n".join([
+        "* crossing check",
+        "vin a 0 pwl(0 0 100p 0 110p 0.7 495p 0.7 505p 0)",
+        "vout y 0 pwl(" + " ".join(f"{time}p {volts}" for time, volts in SHOULDER) + ")",
+        "r1 a 0 1k", "r2 y 0 1k",
+        ".control",
+        'set tes = "1000p"',
+        "tran 0.5p 1000p 0 0.5p",
+        *decks.delay_meas("dsecond", "A", "Y", "fall", "fall", THRESHOLDS, "300p", stop),
+        *decks.slew_meas("ssecond", "Y", "fall", THRESHOLDS, "300p", stop),
+        *decks.slew_meas("sfirst", "Y", "rise", THRESHOLDS, 0, "300p"),
+        'echo "values $&dsecond $&ssecond $&sfirst"',
+        "quit", ".endc", ".end", ""])
+    (tmp_path / "cross.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "cross.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    values = re.search(r"^values (\S+) (\S+) (\S+)$", done.stdout, re.M)
+    assert values, done.stdout[-2000:] + done.stderr[-2000:]
+    delay, transition, rising = (float(value) * 1e12 for value in values.groups())
+    print(f"delay {delay:.3f} ps, falling transition {transition:.3f} ps, rising transition {rising:.3f} ps")
+
+    # The final fall runs from 0.66 V at 520 ps to 0 V at 540 ps; the shoulder first passes 0.63 V at 503.5 ps
+    def final(volts):
+        return 520 + (0.66 - volts) / 0.66 * 20
+
+    assert delay == pytest.approx(final(0.35) - 500, abs=0.05)
+    assert transition == pytest.approx(final(0.07) - final(0.63), abs=0.05)
+    assert abs(transition - (final(0.07) - 503.5)) > 10
+    assert rising == pytest.approx(0.56 / 0.7 * 20, abs=0.05)
 
 
 def test_unfilled_template_field_fails():

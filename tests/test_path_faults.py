@@ -5,17 +5,23 @@ from planted import ROOT, Judge, judged, patched_copy, start_judges, stop_judges
 
 BUILD = ROOT / "build"
 
-# Time the committed cases with a copy of the package and count paths past the project gate
+# Time the committed cases that make report ran with a copy of the package and count paths past the project gate
 JUDGE = """
+import csv
 from zupathcheck import cases, paths
 assert Path(paths.__file__).parent == package, paths.__file__
-results = paths.run(sys.argv[1], "tt", cases.read_cases(), second=())
+with open(Path(sys.argv[1]) / "report" / "paths.csv", newline="") as handle:
+    ran = {row["case"] for row in csv.DictReader(handle)}
+results = paths.run(sys.argv[1], "tt", [case for case in cases.read_cases() if case.name in ran], second=())
+print(f"{len(results)} cases timed")
 past = [r for r in results if not r["blocked_by"] and not paths.within(r["project_pct"], paths.STA_BOUND_PCT)]
 for r in past:
     print(f"{r['case']} {r['project_pct']:+.2f}%")
 print(len(past))
 """
 
+
+NEEDED = ("cells", "models", "lib", "ref", "cache", "report/pins.csv", "report/paths.csv")
 
 # Both runs start at once, so that each one's serial steps overlap the other's OpenSTA runs
 FAULTS = {"test_unpatched_copy_passes_the_project_path_gate": None,
@@ -24,7 +30,7 @@ FAULTS = {"test_unpatched_copy_passes_the_project_path_gate": None,
 
 @pytest.fixture(scope="module")
 def judges(request):
-    for needed in ("cells", "models", "lib", "ref", "cache", "report/pins.csv"):
+    for needed in NEEDED:
         if not (BUILD / needed).exists():
             pytest.fail(f"build/{needed} is missing: run make report first")
 
@@ -35,7 +41,7 @@ def judges(request):
         build = tmp_path / "build"
         build.mkdir()
         (build / "report").mkdir()
-        for needed in ("cells", "models", "lib", "ref", "cache", "report/pins.csv"):
+        for needed in NEEDED:
             (build / needed).symlink_to(BUILD / needed)
         return Judge(JUDGE, build, copy, 1200)
 

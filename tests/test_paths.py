@@ -172,6 +172,23 @@ def test_multi_output_stage_must_state_every_output_load(extra, message):
     assert "set_load 2 [get_nets n1_con]" in timing.constraints_text(plan, adder, 1e-12, 1e-15)
 
 
+@pytest.mark.parametrize("built, outside", [
+    (["INVx1_ASAP7_75t_R"], {"probe": ["FAx1_ASAP7_75t_R"]}),
+    (["FAx1_ASAP7_75t_R"], {"probe": ["INVx1_ASAP7_75t_R"]}),
+    (["INVx1_ASAP7_75t_R", "FAx1_ASAP7_75t_R"], {}),
+    ([], {"probe": ["FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]}),
+], ids=["adder-missing", "inverter-missing", "both-built", "nothing-built"])
+def test_case_through_a_cell_outside_the_build_is_named(built, outside):
+    text = case_text(4).replace(INVERTER.format(fanout=""),
+                                full_adder_stage('output = "SN"\nloads_ff = {CON = 0.0}\n'), 1)
+    case = cases.parse_case(text, "probe")
+    assert paths.outside_build([case], built) == outside
+    lines = report.outside_lines(outside)
+    assert bool(lines) == bool(outside)
+    if outside:
+        assert f"| probe | {', '.join(outside['probe'])} |" in lines
+
+
 @pytest.mark.parametrize("first, refused", [(0.249, True), (0.248, False), (0.247, False), (0.72, True)])
 def test_load_below_the_first_index_is_refused(cells, first, refused):
     plan = checked(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0"))
@@ -440,13 +457,34 @@ def built_rows(name):
         return list(csv.DictReader(handle))
 
 
-def test_blocked_case_was_simulated_and_reported_as_blocked():
-    rows = {row["case"]: row for row in built_rows("paths.csv")}
-    blocked = rows["blocked_fax1"]
-    print(f"blocked_fax1: ngspice {blocked['ngspice_ps']} ps, blocked by {blocked['blocked_by']}")
-    assert blocked["blocked_by"] == "zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present"
-    assert float(blocked["ngspice_ps"]) > 0 and float(blocked["shipped_ps"]) > 0
-    assert blocked["project_ps"] == "" and blocked["effort_ps"] == ""
+def test_case_through_a_cell_left_out_is_simulated_and_reported_as_blocked(tmp_path):
+    """maj_chain on a copy of the build whose MAJx2 was left out, with its row on a list of unmet figures."""
+    cell = "MAJx2_ASAP7_75t_R"
+    if not (BUILD / "cells" / "tt" / f"{cell}.json").is_file():
+        pytest.fail(f"build/cells/tt/{cell}.json is missing: run make first")
+    build = tmp_path / "build"
+    (build / "cells" / "tt").mkdir(parents=True)
+    for path in (BUILD / "cells" / "tt").glob("*.json"):
+        if path.stem != cell:
+            (build / "cells" / "tt" / path.name).symlink_to(path)
+    for needed in ("models", "lib", "ref", "cache"):
+        (build / needed).symlink_to(BUILD / needed)
+    row = paths.cell_row(cell, "tt")
+    pending = tmp_path / "pending"
+    pending.write_text(f"{row}  left out by the test\n")
+    (case,) = [case for case in cases.read_cases() if case.name == "maj_chain"]
+
+    (result,) = paths.run(build, "tt", [case], pending, second=())
+    print(f"maj_chain: ngspice {result['ngspice_ps']:.2f} ps, shipped {result['shipped_ps']:.2f} ps, "
+          f"blocked by {result['blocked_by']}")
+    assert result["blocked_by"] == row
+    assert result["ngspice_ps"] > 0 and result["shipped_ps"] > 0
+    assert result["project_ps"] is None and result["linear_ps"] is None and result["effort_ps"] is None
+    assert paths.misses([result]) == []
+
+    pending.write_text("")
+    with pytest.raises(cases.PathError, match=f"case maj_chain: {row} is not written and not in signoff/pending"):
+        paths.run(build, "tt", [case], pending, second=())
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with the kit's driver edge at the slew that reached each stage, "

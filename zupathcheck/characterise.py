@@ -9,9 +9,15 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, grid, kit, liberty, logic, verilog
-from .measure import Job, MeasureError, Section, run_jobs
+from .measure import POINTS_PER_DECK, Job, MeasureError, Section, run_jobs
 
+ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_CELL = "INVx1_ASAP7_75t_{flavour}"
+# The cells of one flavour's library, without drive suffix and flavour
+LIBRARY = ("INVx1", "BUFx8", "OAI21xp5", "AOI22xp5", "XNOR2xp5", "MAJx2", "FAx1")
+# First load and slew axis top of each corner and flavour, set by a build of its whole library and taken
+# by every build of a part of it, so that the CI sample holds the same tables as the library
+AXES_FOLDER = ROOT / "axes"
 # Four INVx1 inputs make one standard load
 STANDARD_LOAD_INVERTERS = 4
 REFERENCE_RUNS = 5
@@ -358,25 +364,42 @@ def measure_arcs(ctx, requests, tag):
         bench = ctx.bench(cell)
         params, sources = decks.input_sources(bench)
         load_params, loads = decks.output_loads(bench)
-        sections = []
-        for arc, points in (requests[number] for number in owners):
-            text = decks.arc_section("@SID@", bench, arc, [(s * ts, c * cs) for s, c in points],
-                                     TIME_STEP, LARGEST_STEP)
-            sections.append(Section(text, decks.ARC_FIELDS, f"{cell} {arc.label}",
-                                    [f"slew {s:g} load {c:g}" for s, c in points]))
+        sections, parts = [], []
+        for number in owners:
+            arc, points = requests[number]
+            for part in row_groups(points, POINTS_PER_DECK):
+                text = decks.arc_section("@SID@", bench, arc, [(s * ts, c * cs) for s, c in part],
+                                         TIME_STEP, LARGEST_STEP)
+                sections.append(Section(text, decks.ARC_FIELDS, f"{cell} {arc.label}",
+                                        [f"slew {s:g} load {c:g}" for s, c in part]))
+                parts.append((number, part))
         jobs.append(ctx.job(f"{cell}_{tag}", "arc.sp", bench, sections, params + "\n" + load_params,
                             sources, loads))
-        plans.append(owners)
-    found = [None] * len(requests)
-    for owners, rows in zip(plans, run_jobs(jobs, ctx.build)):
-        for number, section_rows in zip(owners, rows):
-            arc, points = requests[number]
-            found[number] = {}
-            for point, row in zip(points, section_rows):
+        plans.append(parts)
+    found = [{} for _ in requests]
+    for parts, rows in zip(plans, run_jobs(jobs, ctx.build)):
+        for (number, part), section_rows in zip(parts, rows):
+            arc = requests[number][0]
+            for point, row in zip(part, section_rows):
                 check_settled(row, decks.ARC_FIELDS, arc.sense == "positive_unate",
                               f"{arc.cell} {arc.label} {point}", ctx.thresholds.vdd)
                 found[number][point] = arc_values(row, arc, ctx.thresholds, ts)
     return found
+
+
+def row_groups(points, largest):
+    """The points in groups of whole slew rows, each of at most largest points where a row fits, so that
+    the workers can share one arc's points."""
+    rows = {}
+    for point in points:
+        rows.setdefault(point[0], []).append(point)
+    groups = []
+    for row in rows.values():
+        if groups and len(groups[-1]) + len(row) <= largest:
+            groups[-1] += row
+        else:
+            groups.append(list(row))
+    return groups
 
 
 @dataclass
@@ -388,6 +411,7 @@ class Axes:
     set_by: str
     final_reach: float
     final_set_by: str
+    raised: int = 0
 
 
 def grid_reach(states, start, pin):
@@ -400,21 +424,28 @@ def grid_reach(states, start, pin):
     return grid.stage_reach(arcs, start, pin)
 
 
-def axes_path(build, corner, flavour):
-    return Path(build) / "axes" / corner / f"{flavour}.json"
+def library_cells(flavour):
+    return [f"{name}_ASAP7_75t_{flavour}" for name in LIBRARY]
 
 
-def write_axes(build, corner, flavour, cells, axes):
-    path = axes_path(build, corner, flavour)
+def axes_path(folder, corner, flavour):
+    return Path(folder) / corner / f"{flavour}.json"
+
+
+def write_axes(folder, corner, flavour, cells, axes):
+    path = axes_path(folder, corner, flavour)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cells": sorted(cells), "first_load": axes.first_load, "top": axes.top,
-                                "reach": axes.reach, "set_by": axes.set_by}, indent=2) + "\n")
+    path.write_text(json.dumps({"generated_by": "make lib on the whole library (python -m zupathcheck build)",
+                                "cells": sorted(cells), "first_load": axes.first_load, "top": axes.top,
+                                "reach": axes.reach, "set_by": axes.set_by, "raised": axes.raised,
+                                "final_reach": axes.final_reach, "final_set_by": axes.final_set_by},
+                               indent=2) + "\n")
 
 
-def kept_axes(build, corner, flavour, cells):
-    """The first load and top that the last full build of the flavour and corner set, for a build of
-    some of its cells, so that their tables keep the same axes."""
-    path = axes_path(build, corner, flavour)
+def kept_axes(folder, corner, flavour, cells):
+    """The first load and top that the last build of the whole library of the flavour and corner set,
+    for a build of some of its cells."""
+    path = axes_path(folder, corner, flavour)
     if not path.is_file():
         raise CharacteriseError(f"{path} is missing: build the whole library (make lib) before a part of it")
     try:
@@ -427,6 +458,13 @@ def kept_axes(build, corner, flavour, cells):
     if missing:
         raise CharacteriseError(f"{path} was set without {', '.join(missing)}: build them with the library")
     return first, top
+
+
+def given_axes(folder, corner, flavour, cells):
+    """None for a build of the whole library, which sets its own axes, else the library's axes."""
+    if sorted(set(cells)) == sorted(library_cells(flavour)):
+        return None
+    return kept_axes(folder, corner, flavour, cells)
 
 
 def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=None):
@@ -471,12 +509,22 @@ def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=N
     for state in everything:
         state.slews = grid.slew_axis(state.slews, reference_slew, top)
 
-    refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
-    final, final_by = grid_reach(everything, start, largest_pin)
-    if final > top:
-        raise CharacteriseError(f"path stages reach {final:.4g} on the refined tables ({final_by}), past the "
-                                f"slew axis top {top:g} that the grid run set ({set_by}, {reach:.4g})")
-    return states, Axes(first, top, reach, set_by, final, final_by)
+    # Raise the top while the refined tables reach past it, because the grid run extrapolates from the probe
+    for raised in range(grid.TOP_ROUNDS + 1):
+        refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
+        final, final_by = grid_reach(everything, start, largest_pin)
+        if final <= top:
+            break
+        if kept or raised == grid.TOP_ROUNDS:
+            raise CharacteriseError(f"path stages reach {final:.4g} on the refined tables ({final_by}), past the "
+                                    f"slew axis top {top:g}" + (" of the library's axes" if kept else
+                                    f" after {raised} raises; the grid run set {reach:.4g} ({set_by})"))
+        print(f"path stages reach {final:.4g} on the refined tables ({final_by}), past the slew axis top "
+              f"{top:g}: the top is raised")
+        top = grid.axis_top(final, probe)
+        for state in everything:
+            state.slews = grid.slew_axis(state.slews, reference_slew, top)
+    return states, Axes(first, top, reach, set_by, final, final_by, raised)
 
 
 # Cell views
@@ -589,10 +637,11 @@ def worst_miss(misses):
     return max(misses, key=lambda m: abs(m[3] - m[4]) / abs(m[4]) if m[4] else float("inf"))
 
 
-def characterise(build, corner, cells, kit_grid=False, keep_axes=False):
+def characterise(build, corner, cells, kit_grid=False, axes_folder=AXES_FOLDER):
     """Characterise cells of one flavour and corner; return the cells left out, with reasons.
 
-    keep_axes builds some cells of a library on the axes that the last build of the whole library set.
+    A build of the whole library sets the axes and writes them to axes_folder, and a build of part of
+    it takes them from there.
     """
     flavours = {flavour_of(cell) for cell in cells}
     if len(flavours) != 1:
@@ -603,7 +652,7 @@ def characterise(build, corner, cells, kit_grid=False, keep_axes=False):
     flavour = flavours.pop()
     ctx = context(build, corner, flavour, cells)
     ref = load_reference(build, corner, flavour)
-    kept = kept_axes(build, corner, flavour, cells) if keep_axes and not kit_grid else None
+    kept = None if kit_grid else given_axes(axes_folder, corner, flavour, cells)
     logics = truth_tables(ctx, sorted(set(cells) | {ctx.reference_cell}))
     pins = pin_capacitance(ctx, cells, logics, ref)
     write_pins(ctx, pins)
@@ -612,14 +661,14 @@ def characterise(build, corner, cells, kit_grid=False, keep_axes=False):
                    ctx.build / "report" / "fanout" / f"{cell}.csv", fanout.COLUMNS)
     states, axes = characterise_arcs(ctx, cells, logics, ref, pins, kit_grid, kept)
     if kept:
-        print(f"{flavour} {corner} axes kept from {axes_path(build, corner, flavour)}: load axes start at "
-              f"{axes.first_load:g} and slew axes end at {axes.top:g}")
+        print(f"{flavour} {corner} axes of the whole library from {axes_path(axes_folder, corner, flavour)}: "
+              f"load axes start at {axes.first_load:g} and slew axes end at {axes.top:g}")
     elif axes:
-        write_axes(build, corner, flavour, cells, axes)
+        write_axes(axes_folder, corner, flavour, cells, axes)
         print(f"{flavour} {corner} load axes start at {axes.first_load:g}, the smallest input pin rounded down")
-        print(f"{flavour} {corner} slew axes end at {axes.top:g}, the stage reach of {axes.reach:.4g} on the grid "
-              f"set by {axes.set_by}, rounded up; on the refined tables {axes.final_reach:.4g} "
-              f"({axes.final_set_by})")
+        print(f"{flavour} {corner} slew axes end at {axes.top:g}: the stage reach of {axes.reach:.4g} on the grid "
+              f"set by {axes.set_by}, raised {axes.raised} times, and {axes.final_reach:.4g} on the refined "
+              f"tables ({axes.final_set_by})")
     left_out = {}
     for cell in cells:
         misses = [(state.arc, state.misses) for state in states[cell] if state.misses]

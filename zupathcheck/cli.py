@@ -18,8 +18,7 @@ from .grid import GridError
 from .logic import LogicError
 
 TOOLS = ("ngspice", "sta", "yosys")
-DEFAULT_CELLS = ("INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R",
-                 "XNOR2xp5_ASAP7_75t_R", "MAJx2_ASAP7_75t_R")
+DEFAULT_CELLS = tuple(flow.library_cells("R"))
 
 
 class SetupError(Exception):
@@ -79,8 +78,7 @@ def command_cells(args):
         print(f"standard load {flavour}: {ref['standard_load_ff']:.4f} fF, "
               f"reference slew {ref['reference_slew_ps']:.3f} ps")
         started = time.time()
-        left_out.update(flow.characterise(args.build, args.corner, cells, getattr(args, "kit_grid", False),
-                                          getattr(args, "keep_axes", False)))
+        left_out.update(flow.characterise(args.build, args.corner, cells, getattr(args, "kit_grid", False)))
         print(f"characterised {len(cells)} cells of {flavour} at {args.corner} "
               f"in {(time.time() - started) / 60:.1f} min")
     for cell, reason in left_out.items():
@@ -187,8 +185,12 @@ def command_report(args):
     require_tools()
     started = time.time()
     cases = read_cases(args.cases)
-    print(f"running {len(cases)} path cases from {args.cases}")
-    results = paths.run(args.build, args.corner, cases)
+    outside = paths.outside_build(cases, args.cells)
+    print(f"running {len(cases) - len(outside)} of the {len(cases)} path cases in {args.cases}, those whose cells "
+          f"are all built")
+    for name, missing in outside.items():
+        print(f"not run, because this build does not characterise {', '.join(missing)}: {name}")
+    results = paths.run(args.build, args.corner, cases, built=args.cells)
     flavours = sorted({flavour for result in results for flavour in result["flavours"].split()})
     bounds = paths.path_bounds(results, playback_rows(args.build, args.corner, flavours))
     paths.apply_bounds(results, bounds)
@@ -196,9 +198,9 @@ def command_report(args):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             cwd=paths.ROOT).stdout.strip()
     run_line = (f"Generated on {time.strftime('%Y-%m-%d')} by `python -m zupathcheck report` (make report) at "
-                f"{args.corner.upper()} from {len(cases)} cases in tests/cases"
+                f"{args.corner.upper()} from {len(results)} of the {len(cases)} cases in tests/cases"
                 + (f" at commit {commit}" if commit else "") + f", with {ngspice_version()} and OpenSTA {sta}.")
-    path = report.write(results, bounds, args.build, paths.PENDING, run_line)
+    path = report.write(results, bounds, args.build, paths.PENDING, run_line, outside)
 
     # Print each path and the worst of each figure
     for result in results:
@@ -253,14 +255,13 @@ def main(argv=None):
         if name == "cells":
             sub.add_argument("--kit-grid", action="store_true",
                              help="the kit's index only, with no midpoints or refinement (fault builds)")
-            sub.add_argument("--keep-axes", action="store_true",
-                             help="the first load and slew top of the last build of the whole library")
     sub = commands.add_parser("samples", help="write one cell of the merged library a file, for doc/samples")
     sub.add_argument("--out", type=Path, default=Path("doc/samples"))
     sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
     sub.set_defaults(run=command_samples)
     sub = commands.add_parser("report", help="run the path cases and write the correlation report")
     sub.add_argument("--cases", type=Path, default=CASE_FOLDER)
+    sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS), help="the cells of the build")
     sub.set_defaults(run=command_report)
     args = parser.parse_args(argv)
     try:

@@ -236,21 +236,40 @@ def output_edges(sense):
     return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
 
 
-def delay_meas(name, pin, output, input_edge, output_edge, th, occurrence=1):
+def crossing_meas(name, net, volts, edge, occurrence, start, stop=None):
+    """The time at which net crosses volts on the edge, the occurrence counted from start (1, 2 or last)."""
+    window = f" from={start}" + (f" to={stop}" if stop is not None else "")
+    return f"meas tran {name} when v({node(net)})={volts:.6g} {edge}={occurrence}{window}"
+
+
+def delay_meas(name, pin, output, input_edge, output_edge, th, start, stop):
+    """Control lines that leave the delay in the vector name: from the input's first crossing of its
+    threshold after start to the output's last crossing of its own before stop.
+
+    The output's last crossing is the one it settles from. FAx1's SN can pass a threshold early on a
+    shoulder and come back before its edge proper.
+    """
     vin = th.vdd * (th.input_rise if input_edge == "rise" else th.input_fall)
     vout = th.vdd * (th.output_rise if output_edge == "rise" else th.output_fall)
-    return (f"meas tran {name} trig v({node(pin)}) val={vin:.6g} {input_edge}={occurrence} "
-            f"targ v({node(output)}) val={vout:.6g} {output_edge}={occurrence}")
+    return [crossing_meas(f"{name}_in", pin, vin, input_edge, 1, start),
+            crossing_meas(f"{name}_out", output, vout, output_edge, "last", start, stop),
+            f"let {name} = {name}_out - {name}_in"]
 
 
-def slew_meas(name, output, edge, th, occurrence=1):
+def slew_meas(name, output, edge, th, start, stop):
+    """Control lines that leave the transition in the vector name: the output's last crossings of both slew
+    thresholds before stop, its final passage between them.
+
+    A shoulder of FAx1's SN that dips just under 90% of the supply on a falling edge (CI to SN with A = 1,
+    B = 0 at 1.02 fF) made the first crossings give 25.07 ps at a 7.71 ps input and 19.48 ps at 9.17 ps.
+    """
     if edge == "rise":
-        low, high = th.slew_low_rise * th.vdd, th.slew_high_rise * th.vdd
-        return (f"meas tran {name} trig v({node(output)}) val={low:.6g} rise={occurrence} "
-                f"targ v({node(output)}) val={high:.6g} rise={occurrence}")
-    low, high = th.slew_low_fall * th.vdd, th.slew_high_fall * th.vdd
-    return (f"meas tran {name} trig v({node(output)}) val={high:.6g} fall={occurrence} "
-            f"targ v({node(output)}) val={low:.6g} fall={occurrence}")
+        first, second = th.slew_low_rise * th.vdd, th.slew_high_rise * th.vdd
+    else:
+        first, second = th.slew_high_fall * th.vdd, th.slew_low_fall * th.vdd
+    return [crossing_meas(f"{name}_from", output, first, edge, "last", start, stop),
+            crossing_meas(f"{name}_to", output, second, edge, "last", start, stop),
+            f"let {name} = {name}_to - {name}_from"]
 
 
 ARC_FIELDS = ("delay_first", "slew_first", "delay_second", "slew_second", "settled_first", "settled_second",
@@ -297,10 +316,10 @@ def arc_section(sid, bench, arc, points, tstep, tmax):
             "alterparam tb=$tbs",
             "reset",
             f"tran {tstep:.6g} $tss 0 {tmax:.6g}",
-            delay_meas("dfirst", arc.pin, arc.output, "rise", first_edge, th),
-            slew_meas("sfirst", arc.output, first_edge, th),
-            delay_meas("dsecond", arc.pin, arc.output, "fall", second_edge, th),
-            slew_meas("ssecond", arc.output, second_edge, th),
+            *delay_meas("dfirst", arc.pin, arc.output, "rise", first_edge, th, 0, "$tbs"),
+            *slew_meas("sfirst", arc.output, first_edge, th, 0, "$tbs"),
+            *delay_meas("dsecond", arc.pin, arc.output, "fall", second_edge, th, "$tbs", "$tes"),
+            *slew_meas("ssecond", arc.output, second_edge, th, "$tbs", "$tes"),
             f"meas tran vfirst find v({node(arc.output)}) at=$tbs",
             f"meas tran vsecond find v({node(arc.output)}) at=$tes",
             f"meas tran vstart find v({node(arc.output)}) at={EDGE_START:.6g}",
@@ -338,14 +357,18 @@ CHARGE_FIELDS = ("charge_rise", "charge_fall", "charge_rise_swing", "charge_fall
                  "settled_first", "settled_second")
 
 
+def charge_times(th, slew, window):
+    """Start of the rising edge, start of the falling edge and stop time of a charge deck."""
+    tb = EDGE_START + th.drive.duration("rise", slew) + window
+    return EDGE_START, tb, tb + th.drive.duration("fall", slew) + window
+
+
 def _charge_lines(source, output, slew, th, window):
     """Charge from the start of each edge to the input's delay threshold, and over the whole edge.
 
     Returns the control lines and the values for the results row.
     """
-    ta = EDGE_START
-    tb = ta + th.drive.duration("rise", slew) + window
-    tstop = tb + th.drive.duration("fall", slew) + window
+    ta, tb, tstop = charge_times(th, slew, window)
     rise_end = ta + th.input_crossing("rise", slew)
     fall_end = tb + th.input_crossing("fall", slew)
     settle = (f"meas tran vfirst find v({node(output)}) at={tb:.6g}\n"
@@ -380,7 +403,9 @@ def stdload_section(sid, bench, slew, cstd, window, tstep, tmax):
     lines = [f"* section {sid}: standard load at slew {slew:.6g}", f"alterparam cstd={cstd:.6g}"]
     body, values = _charge_lines("vin", "yref", slew, th, window)
     lines += [line.replace("{TSTEP}", f"{tstep:.6g}").replace("{TMAX}", f"{tmax:.6g}") for line in body]
-    lines.append(slew_meas("srise", "yref", "rise", th))
-    lines.append(slew_meas("sfall", "yref", "fall", th))
+    # The run holds one rising and one falling edge of the reference output
+    end = f"{charge_times(th, slew, window)[2] - STOP_GUARD:.9g}"
+    lines += slew_meas("srise", "yref", "rise", th, 0, end)
+    lines += slew_meas("sfall", "yref", "fall", th, 0, end)
     lines.append(results_echo(sid, 0, values + ["$&srise", "$&sfall"]))
     return "\n".join(lines)

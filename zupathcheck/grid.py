@@ -21,6 +21,9 @@ TOP_STEP = 10.0
 # is extrapolated over a short stretch. Output slews bend up past the kit's index (AOI22xp5 B1 rise),
 # and a line from 160 to 320 ps put the reach at 491.4 ps against 505.7 ps on the refined tables.
 PROBE_FACTOR = 1.5
+# Times the top may be raised to the reach on the refined tables. FAx1 CI to SN rise reached 1486 ps on
+# them against 1367 ps on the grid run, which extrapolates from the probe.
+TOP_ROUNDS = 2
 # Significant digits of the first load, rounded down
 FIRST_LOAD_DIGITS = 2
 

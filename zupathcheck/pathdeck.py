@@ -123,8 +123,8 @@ def path_job(plan, cells, build, first=1, slew_ps=None, edge=None, tag="path"):
     for number in range(first, len(case.stages) + 1):
         node = stage_node(number)
         out_edge = plan.edges[number - 1]
-        lines.append(decks.delay_meas(f"d{number}", start, node, edge, out_edge, th))
-        lines.append(decks.slew_meas(f"s{number}", node, out_edge, th))
+        lines += decks.delay_meas(f"d{number}", start, node, edge, out_edge, th, 0, "$tes")
+        lines += decks.slew_meas(f"s{number}", node, out_edge, th, 0, "$tes")
         lines.append(f"meas tran b{number} find v({node}) at={decks.EDGE_START:.6g}")
         values += [f"$&d{number}", f"$&s{number}", f"$&b{number}", f"$&e{number}"]
     lines.append(decks.results_echo("@SID@", 0, values))

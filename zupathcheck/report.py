@@ -302,7 +302,17 @@ def second_lines(results):
     return lines
 
 
-def markdown(results, bounds, pending_text, run_line, histograms, pngs):
+def outside_lines(outside):
+    if not outside:
+        return []
+    lines = ["These cases name a cell that this build does not characterise and were not run. CI builds a sample "
+             "of the library, and `make report` on the whole library runs them.", "",
+             "| case | cells not built |", "|---|---|"]
+    lines += [f"| {name} | {', '.join(missing)} |" for name, missing in sorted(outside.items())]
+    return lines + [""]
+
+
+def markdown(results, bounds, pending_text, run_line, histograms, pngs, outside=None):
     blocked = [result for result in results if result["blocked_by"]]
     lines = ["# Path correlation", "",
              f"{run_line} Each path was simulated in ngspice at transistor level and timed by OpenSTA on three "
@@ -328,7 +338,7 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs):
              "", "The waveform effect is the change in a stage's delay when the stage is run alone from the kit's "
              "driver edge (PreDriver20.5) at the slew that reached it in the path deck.", ""] + waveform_lines(results) + [
              "", "## Second simulation", ""] + second_lines(results) + [
-             "", "## Paths", ""] + path_lines(results) + [""]
+             "", "## Paths", ""] + path_lines(results) + [""] + outside_lines(outside or {})
     if blocked:
         lines += ["Blocked paths were simulated. A path through a cell that is not written cannot be timed on "
                   "the project's libraries or by the effort model. A path through an arc whose model was left out is "
@@ -349,12 +359,12 @@ def short_copy(text):
                    "`build/report/correlation.md`.\n")
 
 
-def write(results, bounds, build, pending_path, run_line):
+def write(results, bounds, build, pending_path, run_line, outside=None):
     write_csv(results, build)
     folder = report_folder(build)
     rows = [row for result in results for row in result["rows"]]
     pngs = png_histograms(rows, folder / "histograms")
-    text = markdown(results, bounds, Path(pending_path).read_text(), run_line, text_histograms(rows), pngs)
+    text = markdown(results, bounds, Path(pending_path).read_text(), run_line, text_histograms(rows), pngs, outside)
     path = folder / "correlation.md"
     path.write_text(text)
     (folder / "correlation_short.md").write_text(short_copy(text))

@@ -73,11 +73,11 @@ The operating point is found by source stepping (`.options gminsteps=0`). With n
 
 ### Decks
 
-`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. Each edge is a PWL source scaled from the kit's driver waveform at the slew in question: its times are the table's row at that slew, interpolated linearly in the slew index and continued past the last row (320 ps) along the last interval. At TT every row is one shape scaled by its slew. From its start the edge passes 10% of the swing after 0.125 slews, half after 0.499, 90% after 1.125 (exactly one slew after 10%) and ends after 1.331. A falling edge reads each share as the share of the swing travelled, so it passes 90% of the supply where a rising edge passes 10%. The fall rows equal the rise rows in every file, and under the other reading (share as the level) a falling edge would rise. signoff reads the fall rows the same way. The DC truth deck has no edges. The time after each edge follows the transition measured at the point before, scaled by the load ratio. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in. ngspice goes on with the script and exits 0 after an analysis that stops short ("timestep too small") or a control line that fails, and a `meas` can still read the part that was simulated. ngspice therefore writes its log with `-o`, the deck marks the log after each results line, and any such line in the log fails the point it falls in, with the cell, the arc and the point named. That section is not cached. The time after the first edge of a new slew row is kept in a control variable rather than a vector, because a vector lives only in the plot of its own `tran`.
+`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. Each edge is a PWL source scaled from the kit's driver waveform at the slew in question: its times are the table's row at that slew, interpolated linearly in the slew index and continued past the last row (320 ps) along the last interval. At TT every row is one shape scaled by its slew. From its start the edge passes 10% of the swing after 0.125 slews, half after 0.499, 90% after 1.125 (exactly one slew after 10%) and ends after 1.331. A falling edge reads each share as the share of the swing travelled, so it passes 90% of the supply where a rising edge passes 10%. The fall rows equal the rise rows in every file, and under the other reading (share as the level) a falling edge would rise. signoff reads the fall rows the same way. The DC truth deck has no edges. Each output edge is measured in its own part of the run (before the falling input edge starts, or after it), on its last crossing of each threshold there, so the delay runs from the input's crossing to the output's last crossing of its delay threshold, and the transition is the output's final passage between its slew thresholds. For a clean edge that is the first crossing too. FAx1's SN can pass a threshold on a shoulder and come back before its edge proper. With CI falling, A = 1 and B = 0 at 1.02 fF, SN first dips to 0.625 V, returns to 0.640 V and then falls, so with first crossings its fall transition jumped from 25.07 ps at a 7.71 ps input to 19.48 ps at 9.17 ps, where the shoulder no longer reaches 0.63 V (90%). On the final passage it is 19.50 ps and 19.47 ps. The time after each edge follows the transition measured at the point before, scaled by the load ratio. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in. ngspice goes on with the script and exits 0 after an analysis that stops short ("timestep too small") or a control line that fails, and a `meas` can still read the part that was simulated. ngspice therefore writes its log with `-o`, the deck marks the log after each results line, and any such line in the log fails the point it falls in, with the cell, the arc and the point named. That section is not cached. The time after the first edge of a new slew row is kept in a control variable rather than a vector, because a vector lives only in the plot of its own `tran`.
 
 The path deck drives its input with the same edge, and the timestep comparison, the playback, the fanout check and the reference runs all use it.
 
-Each run has its own folder under `build/runs/`. A pool of `nproc` workers runs the scripts, and a script holds at most 100 points.
+Each run has its own folder under `build/runs/`. A pool of `nproc` workers runs the scripts, and a script holds at most 100 points. An arc's points are cut into sections of whole slew rows of at most 100 points, so that the workers share a large arc. One refinement round of FAx1 CI to SN (A = 1, B = 0) held 1028 points in one section and ran alone on one core for 12 minutes before.
 
 ### Cache
 
@@ -132,16 +132,16 @@ Each cell starts from the shipped index values of its own tables (slews 5 to 320
 
 | axis | added value | R at TT | why |
 |---|---|---|---|
-| load | the smallest rise or fall capacitance of any input pin of the cells built together, rounded down to two significant digits | 0.23 fF (OAI21xp5 A1 fall, 0.2348 fF) | a stage that drives one pin with no wire lies inside every table |
+| load | the smallest rise or fall capacitance of any input pin of the library, rounded down to two significant digits | 0.23 fF (OAI21xp5 A1 fall, 0.2348 fF) | a stage that drives one pin with no wire lies inside every table |
 | slew | the reference slew | 12.11 ps | the fits take their reference row from the table |
 | slew | a probe at 1.5 times the kit's largest slew | 480 ps | the grid run extrapolates the stage reach from it over a short stretch |
 | slew | the slew axis top, the stage reach rounded up to 10 ps | 510 ps, set by AOI22xp5 B1 to Y (!A1 A2 B2) rise | no stage input slew of a path lies past the table |
 
 The first load is a pin capacitance rather than zero, because the midpoints of an interval are geometric and the dip of the delay fit is bounded by a third of the first load. One INVx1 pin (0.2457 fF rise) under the kit's first x1 load of 0.72 fF is the commonest stage of a netlist, and BUFx8 starts at 0.23 fF instead of 5.76 fF.
 
-The stage reach is the largest slew that a path stage can see. A stage drives at most its largest load index as wire plus four of the largest input pins, the first stage is driven at the kit's largest slew (320 ps), and each later stage sees the output transition of the one before, found from the transition tables. The eighth stage, the last a case may hold, sees the most. The grid run holds the kit's slews, the reference slew and the probe. Output slews bend up past the kit's index. From the 160 to 320 ps interval alone the reach came out at 491.4 ps, while the refined tables gave 505.7 ps. The top is added to every slew axis in one more round, the reach is found again on the refined tables, and the build stops if it lies past the top. `make` prints the first load, the top and the arc that set it, and keeps them in `build/axes/<corner>/<flavour>.json`.
+The stage reach is the largest slew that a path stage can see. A stage drives at most its largest load index as wire plus four of the largest input pins, the first stage is driven at the kit's largest slew (320 ps), and each later stage sees the output transition of the one before, found from the transition tables. The eighth stage, the last a case may hold, sees the most. The grid run holds the kit's slews, the reference slew and the probe. Output slews bend up past the kit's index. From the 160 to 320 ps interval alone the reach came out at 491.4 ps, while the refined tables gave 505.7 ps. The top is added to every slew axis in one more round, the reach is found again on the refined tables, and the build stops if it lies past the top. `make` prints the first load, the top and the arc that set it.
 
-The axes depend on the cells built together, so a build of some cells of a library (`make cells CELLS=... KEEP_AXES=1`) takes the first load and the top from that file, and refuses a cell that the file was not set with. Without it, XNOR2xp5 alone would start at 0.40 fF and INVx1 alone would end at 490 ps. The fault builds that rewrite one cell use it, so their tables come from the cache.
+The axes belong to a flavour and corner, and only a build of its whole library sets them (`make lib`). That build writes them to `axes/<corner>/<flavour>.json`, which is committed, and every build of a part of the library takes them from there and refuses a cell that the file was not set with. The CI sample therefore holds the same tables as the whole library, and a fault build that rewrites one cell takes them from the cache. Built alone, XNOR2xp5 would start at 0.40 fF, and the six cells without FAx1 would end at 510 ps. When you change the method, build the whole library and commit the new file with the change.
 
 After the grid, every arc is run at the geometric midpoint of every interval, the last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. The midpoints of the final axes are kept in `build/midpoints/` for the playback.
 
@@ -228,7 +228,7 @@ A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages
 
 Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the first load index of the driving cell's written tables, the smallest input pin of the flavour rounded down (0.23 fF at TT), so that one pin with no wire is a legal stage. A stage whose driver or loads are not written is not checked, because its path is blocked. A case that breaks a rule is rejected with a message that names the case and the stage. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
 
-The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with the kit's driver edge. One transient runs for the edge plus 400 ps a stage and 1 ns more, with the same steps. The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails.
+The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with the kit's driver edge. One transient runs for the edge plus 400 ps a stage and 1 ns more, with the same steps. If any stage output has not reached its final rail within 2% by then, the transient is run again at twice the time, at most three times, because an FAx1 stage can take much longer (A to SN with 46 fF on both outputs, 1134 ps). The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails.
 
 `sta/path_arrival.tcl` times the same chain in OpenSTA from a Verilog netlist with the side inputs tied to constants, `set_input_transition` at the input, `set_load` on every wire and fanout output, and `report_arrival` at every stage output (the late arrival of the edge that the senses give). It runs on the project's library with `sta_cond_default_arcs_enabled` off, and on the linear library. It also runs on the shipped libraries that hold the case's cells, with default arcs on, because the shipped OAI21xp5 has only default arcs from A1 and A2 and OpenSTA finds no path through them with default arcs off. On every library each stage keeps only the `when` arc of its tied state and the others get `set_disable_timing`. OpenSTA 3.1.0 reports those arcs as disabled by constant, but it still takes the output's slew from the slowest of them. For OAI21xp5 B with A1 = 0 and A2 = 1 it carried 15.77 ps, the slew of the A1 * !A2 arc, where the tied state's arc gives 14.51 ps (`tests/test_paths.py` times both ways). On `xnor_chain`, where XNOR2xp5 A with B high rose in 32.20 ps (the !B arc) against 15.86 ps on its own arc and 17.49 ps in ngspice, the path read +12.01% on the project's Liberty without the disables and +1.54% with them. A pin whose arcs have no `when` at all keeps them. A stage whose tied state matches no arc, or more than one, stops the run. If you time this Liberty in OpenSTA 3.1.0 with tied inputs and without such disables, expect the larger slews. The run fails on any warning or error from OpenSTA, except the shipped SIMPLE file's own warnings.
 
@@ -357,7 +357,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 | fault | build in the copy | caught by |
 |---|---|---|
-| rise and fall swapped on OAI21xp5 | rewrite OAI21xp5's Liberty on the kept axes (`KEEP_AXES=1`) from the cache and merge | `arcs` |
+| rise and fall swapped on OAI21xp5 | rewrite OAI21xp5's Liberty on the library's axes from the cache and merge | `arcs` |
 | standard load counted as one inverter | `make stdload` | `make test-stdload` (INVx1 at 0.25 standard loads) |
 | XNOR2xp5 A to Y with B high written as `negative_unate` | rewrite XNOR2xp5's Liberty on the kept axes from the cache and merge | `liberty` (senses against the function) |
 | MAJx2 output pull-down (`MM10`) at twice its gate length | characterise MAJx2 alone on its kit grid (`make cells KIT_GRID=1`), with no midpoints, refinement, fits or paths, and merge | `arcs` |
@@ -374,7 +374,7 @@ One test case is a listed miss, which is reported as `xfailed` and does not fail
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs every committed path case and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. The report step runs every case, also those through cells that the sample does not hold, because such a case costs one transient and is reported as blocked. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at commit 3ad0843, with the axes of Grid) took 34.6 minutes:
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs every committed path case and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit, but the report step runs only the cases whose cells are all in the sample and names the others. A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at commit 3ad0843, with the axes of Grid) took 34.6 minutes:
 
 | step | minutes | plan's budget | at 44ced01, before the new axes |
 |---|---|---|---|
