@@ -292,7 +292,12 @@ def test_refined_tables_that_reach_past_the_top_raise_it(monkeypatch):
     slews = states[arc.cell][0].slews
     print(f"grid reach {axes.reach:.1f}, top {axes.top:g} after {axes.raised} raises, slews {slews}")
     assert axes.reach < 270.0 < axes.final_reach <= axes.top and axes.raised >= 1
-    assert slews[-1] == axes.top and 270.0 in slews
+    assert slews[-1] == axes.top and 270.0 not in slews
+
+    # A build that takes the raised top from the library gets the same axes
+    kept, _ = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins,
+                                     kept=(axes.first_load, axes.top))
+    assert (kept[arc.cell][0].slews, kept[arc.cell][0].loads) == (slews, states[arc.cell][0].loads)
 
 
 def test_reach_past_the_top_after_the_last_raise_is_refused(monkeypatch):
@@ -413,6 +418,8 @@ def test_whole_library_sets_its_axes_and_a_part_takes_them(tmp_path):
     flow.write_axes(tmp_path, "tt", "R", library, axes)
     assert flow.given_axes(tmp_path, "tt", "R", library[:6]) == (0.23, 1370.0)
     assert flow.given_axes(tmp_path, "tt", "R", library) is None
+    with pytest.raises(flow.CharacteriseError, match="NAND2xp33_ASAP7_75t_R is not a cell of the R library"):
+        flow.given_axes(tmp_path, "tt", "R", library + ["NAND2xp33_ASAP7_75t_R"])
 
 
 @pytest.mark.parametrize("largest, sizes", [(6, [6, 6, 3]), (7, [6, 6, 3]), (5, [3, 3, 3, 3, 3]), (100, [15])])

@@ -462,7 +462,12 @@ def kept_axes(folder, corner, flavour, cells):
 
 def given_axes(folder, corner, flavour, cells):
     """None for a build of the whole library, which sets its own axes, else the library's axes."""
-    if sorted(set(cells)) == sorted(library_cells(flavour)):
+    library = library_cells(flavour)
+    outside = sorted(set(cells) - set(library))
+    if outside:
+        raise CharacteriseError(f"{', '.join(outside)} is not a cell of the {flavour} library "
+                                f"({', '.join(library)}): add it to characterise.LIBRARY and build the whole library")
+    if sorted(set(cells)) == sorted(library):
         return None
     return kept_axes(folder, corner, flavour, cells)
 
@@ -506,11 +511,14 @@ def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=N
     measure([(state, state.wanted(midpoints=False)) for state in everything], "grid")
     reach, set_by = grid_reach(everything, start, largest_pin)
     top = kept[1] if kept else grid.axis_top(reach, probe)
-    for state in everything:
-        state.slews = grid.slew_axis(state.slews, reference_slew, top)
+    bases = [(state.slews, state.loads) for state in everything]
 
-    # Raise the top while the refined tables reach past it, because the grid run extrapolates from the probe
+    # Refine from the grid's axes and the top, and again from them with a raised top while the refined
+    # tables reach past it, because the grid run extrapolates from the probe. Each round starts from the
+    # same axes as a build that takes the final top from the library, so both give the same tables.
     for raised in range(grid.TOP_ROUNDS + 1):
+        for state, (slews, loads) in zip(everything, bases):
+            state.slews, state.loads = grid.slew_axis(slews, reference_slew, top), loads
         refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
         final, final_by = grid_reach(everything, start, largest_pin)
         if final <= top:
@@ -522,8 +530,6 @@ def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=N
         print(f"path stages reach {final:.4g} on the refined tables ({final_by}), past the slew axis top "
               f"{top:g}: the top is raised")
         top = grid.axis_top(final, probe)
-        for state in everything:
-            state.slews = grid.slew_axis(state.slews, reference_slew, top)
     return states, Axes(first, top, reach, set_by, final, final_by, raised)
 
 
