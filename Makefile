@@ -45,7 +45,7 @@ merge: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) merge $(CELLS)
 
 test: report
-	$(PY) -m pytest -q
+	BUILD_CELLS="$(CELLS)" $(PY) -m pytest -q
 
 signoff: lib
 	signoff run signoff/zupathcheck.toml

@@ -493,3 +493,57 @@ The proposal started every load axis at the smallest input pin of the cells buil
      - The smallest written pin is OAI21xp5 A1 fall at 0.2348 fF, not AOI22xp5 B1 rise at 0.2355 fF.
      - The README names OAI21xp5 A1.
      - The first load is 0.23 fF either way.
+
+Review of FAx1
+--------------
+
+FAx1 raised the R library's slew top from 510 ps to about 1490 ps, so the first build of the whole library with it stopped when its refined tables reached 1486 ps (FAx1 CI to SN with A and B low, rise transition) past the 1370 ps that the grid run had set from its probe. The same build ran one refinement round of FAx1 CI to SN (A = 1, B = 0) on one core for 12 minutes, because an arc's round was one section, and that arc missed its midpoints in every round, because SN's fall transition jumped where a shoulder of the edge passed 90% of the supply. The proposal measured each output edge on its final passage, cut sections into whole slew rows, raised the top to the refined reach, took the axes of the whole library in every partial build, doubled a path's transient window where a stage had not settled, and ran in CI only the cases whose cells the sample holds. A fresh reviewer was given the requirements, the plan and the proposal, and made about 30 ngspice runs and no OpenSTA run, because no FAx1 Liberty was written yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 24 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - CI would characterise the whole library.
+     - high
+     - In the reviewer's copy, which took the Makefile but not ``.ci/run``, ``make -n lib`` named all seven cells.
+     - Not reproduced on the committed tree. ``.ci/run`` exports ``SCOPE=SAMPLE`` for every step, and the fault builds of ``signoff/sample.toml`` merge with ``SCOPE=SAMPLE``.
+     - The two-core CI run in the README's CI section, whose characterise step names six cells.
+   * - 2
+     - SN slows with a load on CON that the SN tables leave out.
+     - high
+     - Where CON switches, SN follows it. A to SN (B = 1, CI = 0) at 20 ps and 1 fF rises in 24.43 ps with CON open and 32.09 ps with one FAx1 CI pin (0.686 fF) on CON, +31.4%. Where CON holds (B to SN with A and CI low), 2 fF on CON moves SN by -1%.
+     - Open. The plan sweeps each output alone with the other unloaded, and OpenSTA cannot see a load on another output. No committed case takes SN where CON switches with CON loaded, and ``fa_sum_con_loaded`` loads CON where it holds.
+     - ``tests/test_full_adder.py`` (a listed miss for the switching state, and a passing test for the holding state). The row ``plan:paths:FAx1_ASAP7_75t_R/SN_with_CON_loaded`` in ``signoff/pending``.
+   * - 3
+     - After a raise the library's tables held the old top, which a build on the library's axes lacks.
+     - medium
+     - On the planted tables of the unit tests the library ended ``[5, 11, 20, 80, 120, 270, 290]`` and a build on its axes ``[5, 11, 20, 80, 120, 186.5, 290]``.
+     - Each raise refines again from the grid's axes and the new top, with every point measured so far kept, so both builds start from the same axes.
+     - ``tests/test_characterise_units.py`` (a raised top, and a build on the library's axes that gets the same slews and loads).
+   * - 4
+     - The final passage moves the jump of SN's fall transition into a narrow band rather than removing it.
+     - medium
+     - CI to SN (A = 1, B = 0) at 0.23 fF: 10.57 ps at 10 ps, 16.04 ps at 11 ps and 10.99 ps at 12 ps, where the shoulder comes back to just 0.630 V. First crossings give 16.22 ps at 10 ps.
+     - Open. Every threshold reading of an edge with a shoulder jumps somewhere, and the final passage jumps only where the shoulder comes back to the threshold. The refinement midpoints miss the band.
+     - ``tests/test_full_adder.py`` (a listed miss). The row ``plan:liberty:FAx1_ASAP7_75t_R/SN_shoulder`` in ``signoff/pending``. Whether signoff reads first crossings is shown by ``make signoff`` in the README's Results.
+   * - 5
+     - No cell outside the library could be built.
+     - medium
+     - DFFHQNx1 with the seven cells stopped with "was set without DFFHQNx1_ASAP7_75t_R".
+     - A cell outside ``characterise.LIBRARY`` is refused with a message that names the list to add it to, so that it joins the build of the whole library.
+     - ``tests/test_characterise_units.py`` (a cell outside the library).
+   * - 6
+     - A stale axes file goes unnoticed.
+     - low
+     - A file with the seven cells and a top of 510 ps returns ``(0.23, 510.0)`` to the sample, whose own reach is about 505 ps.
+     - A partial build still stops when its refined tables reach past the library's top, and ``make test`` on a build of the whole library requires the committed file to equal the axes that the build wrote. CI, which holds no FAx1, cannot find a top too low for FAx1.
+     - ``tests/test_build.py`` (the committed axes against the build's, on the whole library).
+
+The reviewer found these sound. FAx1 CI to SN (A and B low) at 50 fF rises in 1275.5, 1290.2, 1340.6, 1423.3, 1492.1 and 1610.9 ps from 320, 480, 800, 1200, 1500 and 2000 ps, a slope of at most 0.24, so the stage chain settles at about 1489.8 ps and the raised top converges in one raise. Doubling the window three times from 31.6 ps gave the same arrivals as the normal run (61.24 against 61.23 ps). A straight line in load fits A to SN and CI to CON within 1.2% from 1 to 46 fF. The SN load moves CI to CON at 40 ps by less than 0.1% from 0 to 4 fF. ``outside_build`` names the FAx1 cases, and every committed case passes ``check_case``.

@@ -2,6 +2,7 @@
 
 import csv
 import json
+import os
 import re
 from bisect import bisect_right
 from pathlib import Path
@@ -218,12 +219,20 @@ SAMPLES = ROOT / "doc" / "samples"
 SAMPLE_NOTE = re.compile(r"/\* Generated on \d{4}-\d{2}-\d{2} by `make samples` \(python -m zupathcheck samples\)")
 
 
+def build_cells():
+    """The cells that the build characterises: make test passes them, and the whole R library otherwise."""
+    from zupathcheck import characterise
+
+    return os.environ.get("BUILD_CELLS", "").split() or characterise.library_cells("R")
+
+
 def test_one_sample_per_cell_kind_matches_the_built_cell():
-    from zupathcheck import liberty
+    from zupathcheck import characterise, liberty
 
     samples = sorted(SAMPLES.glob("*.lib"))
     assert samples, "doc/samples holds no Liberty sample"
     built = BUILD / "cells" / "tt"
+    scope = build_cells()
     footprints = {}
     for path in samples:
         text = path.read_text()
@@ -231,6 +240,10 @@ def test_one_sample_per_cell_kind_matches_the_built_cell():
         library = parse_liberty(text)
         cells = [group.args[0] for group in library.get_groups("cell")]
         assert cells == [path.stem], f"{path.name} holds {cells}"
+        if path.stem not in scope:
+            print(f"{path.name}: not compared, because this build does not characterise {path.stem}")
+            footprints.setdefault(characterise.footprint(path.stem), []).append(path.name)
+            continue
         record_path = built / f"{path.stem}.json"
         if not record_path.is_file():
             pytest.fail(f"{record_path.relative_to(ROOT)} is missing: run make first")
@@ -240,5 +253,32 @@ def test_one_sample_per_cell_kind_matches_the_built_cell():
         assert not problems, f"{path.name} differs from the built cell: " + "; ".join(problems)
         footprints.setdefault(record["footprint"], []).append(path.name)
     built_kinds = {json.loads(path.read_text())["footprint"] for path in built.glob("*_R.json")}
-    assert sorted(footprints) == sorted(built_kinds), "not one sample per built cell kind"
+    assert built_kinds <= set(footprints), "not one sample per built cell kind"
+    assert {characterise.footprint(cell) for cell in scope} <= set(footprints), "a cell kind of the build has no sample"
     assert all(len(names) == 1 for names in footprints.values()), footprints
+
+
+# Committed axes
+
+def test_every_table_ends_at_the_committed_axes():
+    from zupathcheck import characterise
+
+    records = [json.loads(path.read_text()) for path in sorted((BUILD / "cells" / "tt").glob("*.json"))]
+    if not records:
+        pytest.fail("no written cell under build/cells/tt: run make first")
+    checked = 0
+    for flavour in sorted({characterise.flavour_of(record["name"]) for record in records}):
+        path = characterise.axes_path(characterise.AXES_FOLDER, "tt", flavour)
+        assert path.is_file(), f"{path.relative_to(ROOT)} is missing: build the whole library and commit it"
+        axes = json.loads(path.read_text())
+        assert sorted(axes["cells"]) == sorted(characterise.library_cells(flavour)), axes["cells"]
+        for record in records:
+            if characterise.flavour_of(record["name"]) != flavour:
+                continue
+            for timing in record["timing"]:
+                label = f"{record['name']} {timing['related_pin']} to {timing['output']} {timing.get('when')}"
+                assert timing["index_1"][-1] == pytest.approx(axes["top"], rel=1e-9), label
+                assert timing["index_2"][0] == pytest.approx(axes["first_load"], rel=1e-9), label
+                checked += 1
+        print(f"{flavour}: {checked} tables end at {axes['top']:g} and start at {axes['first_load']:g}")
+    assert checked

@@ -67,7 +67,7 @@ The kit's driver waveform is read with the header: the `normalized_driver_wavefo
 
 ### Logic and arcs
 
-The truth table of each cell comes from one DC deck that steps every input vector, with each output read against half the supply. An output that is not within 10% of a rail stops the run. Pin directions come from the netlist. The function is written as a minimal sum of products with the operators of Characterizing Cells and Writing a Technology Library File, section 3.3, Table 1, or as an XOR form where that is shorter. Each side state that makes an output depend on an input is an arc of its own, with its `when` string and `timing_sense`. A cell with more than one input has no arc without `when`. A multi-output cell is swept one output at a time with the other outputs unloaded.
+The truth table of each cell comes from one DC deck that steps every input vector, with each output read against half the supply. An output that is not within 10% of a rail stops the run. Pin directions come from the netlist. The function is written as a minimal sum of products with the operators of Characterizing Cells and Writing a Technology Library File, section 3.3, Table 1, or as an XOR form where that is shorter. Each side state that makes an output depend on an input is an arc of its own, with its `when` string and `timing_sense`. A cell with more than one input has no arc without `when`. A multi-output cell is swept one output at a time with the other outputs unloaded. FAx1 has 18 arcs. SN depends on every input in all four states of the other two, falling as the input rises when those two are equal and rising when they differ, so each input has both senses. CON depends on an input only while the other two differ, and always falls as it rises. CON also drives SN's stage inside the cell, so SN's tables hold CON open. Where CON switches, SN follows it, and a load on CON slows SN in a way that no Liberty table can hold (see Paths).
 
 The operating point is found by source stepping (`.options gminsteps=0`). With ngspice's default gmin stepping, BUFx8_R's first stage settled at 50 mV with its input low, which gave a wrong truth table. Every transient also checks that the output sits at its rail before the first edge, after it, and at the end of the run.
 
@@ -106,7 +106,7 @@ In the build of 2026-12-20 (`make`), the R flavour at TT settled after four runs
 
 ### Pin capacitance
 
-Pin capacitance is the charge drawn from the input source from the start of the edge to the input's delay threshold, divided by the voltage step to that threshold. It is measured on the rising and on the falling edge, at the reference slew, with each output loaded by one standard load, in every side state that sensitises the pin. The largest side state is written as `rise_capacitance` and `fall_capacitance`, and their larger value as `capacitance`. The charge after the threshold is left out, because that Miller charge does not slow the driver's delay. The charge over the whole swing is reported beside it. Output pins carry no capacitance. Each integral starts 1 ps before its edge, where the input is still flat. In the reference runs ngspice's `integ` left out the edge's first segment at some slews when `from` fell on the edge's own breakpoint, and the standard load jumped by 0.55% between slews 0.02 ps apart, which kept the iteration from settling.
+Pin capacitance is the charge drawn from the input source from the start of the edge to the input's delay threshold, divided by the voltage step to that threshold. It is measured on the rising and on the falling edge, at the reference slew, with each output loaded by one standard load (both of FAx1's), in every side state that sensitises the pin. The largest side state is written as `rise_capacitance` and `fall_capacitance`, and their larger value as `capacitance`. The charge after the threshold is left out, because that Miller charge does not slow the driver's delay. The charge over the whole swing is reported beside it. Output pins carry no capacitance. Each integral starts 1 ps before its edge, where the input is still flat. In the reference runs ngspice's `integ` left out the edge's first segment at some slews when `from` fell on the edge's own breakpoint, and the standard load jumped by 0.55% between slews 0.02 ps apart, which kept the iteration from settling.
 
 A second simulation checks the written value: INVx1 driving four real copies of the pin (side inputs tied, outputs loaded by one standard load) against the same INVx1 driving four times the written capacitance. The delays must agree within 3%. This runs for INVx1 and for every pin whose whole-swing ratio is above 1.35. The build of 2026-12-20 gave:
 
@@ -224,7 +224,7 @@ A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages
 | `stage.sides` | the value of every other input, which must sensitise the entered input |
 | `stage.wire_ff` | a lumped wire capacitance on the stage output, at most the cell's largest load index |
 | `stage.fanout` | cells hung on the stage output, each with its pin and a sensitising side state |
-| `stage.output`, `stage.loads_ff` | for a cell with two outputs, the output the path takes and the load on the other |
+| `stage.output`, `stage.loads_ff` | for a cell with two outputs (FAx1), the output the path takes and the load on the other, which the deck and the OpenSTA constraints both carry |
 
 Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the first load index of the driving cell's written tables, the smallest input pin of the flavour rounded down (0.23 fF at TT), so that one pin with no wire is a legal stage. A stage whose driver or loads are not written is not checked, because its path is blocked. A case that breaks a rule is rejected with a message that names the case and the stage. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
 
