@@ -154,6 +154,19 @@ def full_adder_stage(extra):
             f"fanout = []\n{extra}")
 
 
+@pytest.mark.parametrize("load, refused", [(46.08, False), (46.09, True), (0.0, False), (-0.01, True)])
+def test_load_on_the_other_output_stays_within_the_index(load, refused):
+    adder = paths.Cells(BUILD, "tt").load(["FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+    text = case_text(4).replace(INVERTER.format(fanout=""),
+                                full_adder_stage(f'output = "CON"\nloads_ff = {{SN = {load}}}\n'), 1)
+    if refused:
+        with pytest.raises(cases.PathError, match=f"case probe stage 1: load {load:g} fF on SN is negative or past "
+                                                  "FAx1_ASAP7_75t_R's largest load index 46.08"):
+            checked(adder, text)
+    else:
+        checked(adder, text)
+
+
 @pytest.mark.parametrize("extra, message", [
     ("", "FAx1_ASAP7_75t_R has outputs CON, SN; name the one the path takes"),
     ('output = "SN"\n', "loads_ff must state the load on exactly \\['CON'\\]"),
@@ -170,6 +183,7 @@ def test_multi_output_stage_must_state_every_output_load(extra, message):
     adder.standard_loads = {"R": 0.99}
     assert "cl1_con n1_con 0 2f" in "\n".join(pathdeck.circuit_lines(plan, adder))
     assert "set_load 2 [get_nets n1_con]" in timing.constraints_text(plan, adder, 1e-12, 1e-15)
+    assert ".CON(n1_con)" in timing.verilog_text(plan, adder) and ".SN(n1)" in timing.verilog_text(plan, adder)
 
 
 @pytest.mark.parametrize("built, outside", [

@@ -127,6 +127,10 @@ def check_case(case, cells):
         if stage.wire_ff > loads[-1]:
             raise PathError(f"{where}: wire {stage.wire_ff:g} fF is past {stage.cell}'s largest load index "
                             f"{loads[-1]:g}")
+        for pin, value in sorted(stage.loads_ff.items()):
+            if not 0 <= value <= loads[-1]:
+                raise PathError(f"{where}: load {value:g} fF on {pin} is negative or past {stage.cell}'s largest "
+                                f"load index {loads[-1]:g}")
         stage.output = output
         edge = edge if arc.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
         arcs.append(arc)
