@@ -449,7 +449,7 @@ The proposal started every load axis at the smallest input pin of the cells buil
      - The axes depend on which cells are built together.
      - medium
      - XNOR2xp5 built alone starts at 0.40 fF and refuses both ``light_xnor_maj`` cases, and INVx1 built alone ends at 490 ps while stages reach 505 ps.
-     - ``make`` keeps the first load and the top in ``build/axes/<corner>/<flavour>.json``, and a build of some cells with ``KEEP_AXES=1`` takes them from there and refuses a cell the file was not set with. The fault builds of OAI21xp5 and XNOR2xp5 use it.
+     - ``make`` keeps the first load and the top in ``build/axes/<corner>/<flavour>.json``, and a build of some cells with ``KEEP_AXES=1`` takes them from there and refuses a cell the file was not set with. The fault builds of OAI21xp5 and XNOR2xp5 use it. Since the review of FAx1 only a build of the whole library sets the axes, in the committed ``axes/<corner>/<flavour>.json``, and every build of a part of it takes them without a flag.
      - ``tests/test_characterise_units.py`` (kept axes run the same points as the build that set them; a cell the file was not set with, a missing and a garbled file are refused). ``make cells CELLS="OAI21xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R" KEEP_AXES=1`` wrote the same two files from the cache in 5.6 s (2026-12-20).
    * - 4
      - The 1 ps step misses the timestep comparison's own bound at the new first load.
@@ -497,7 +497,7 @@ The proposal started every load axis at the smallest input pin of the cells buil
 Review of FAx1
 --------------
 
-FAx1 raised the R library's slew top from 510 ps to about 1490 ps, so the first build of the whole library with it stopped when its refined tables reached 1486 ps (FAx1 CI to SN with A and B low, rise transition) past the 1370 ps that the grid run had set from its probe. The same build ran one refinement round of FAx1 CI to SN (A = 1, B = 0) on one core for 12 minutes, because an arc's round was one section, and that arc missed its midpoints in every round, because SN's fall transition jumped where a shoulder of the edge passed 90% of the supply. The proposal measured each output edge on its final passage, cut sections into whole slew rows, raised the top to the refined reach, took the axes of the whole library in every partial build, doubled a path's transient window where a stage had not settled, and ran in CI only the cases whose cells the sample holds. A fresh reviewer was given the requirements, the plan and the proposal, and made about 30 ngspice runs and no OpenSTA run, because no FAx1 Liberty was written yet.
+FAx1 raised the R library's slew top from 510 ps to about 1490 ps, so the first build of the whole library with it stopped when its refined tables reached 1486 ps (FAx1 CI to SN with A and B low, rise transition) past the 1370 ps that the grid run had set from its probe. The same build ran one refinement round of FAx1 CI to SN (A = 1, B = 0) on one core for 12 minutes, because an arc's round was one section, and that arc missed its midpoints in every round, because SN's fall transition jumped where a shoulder of the edge passed 90% of the supply. The proposal measured each output edge on its final passage, cut sections into whole slew rows, raised the top to the refined reach, took the axes of the whole library in every partial build, doubled a path's transient window where a stage had not settled, and ran in CI only the cases whose cells the sample holds. Two fresh reviewers were given the requirements, the plan and the proposal, and made about 30 and 70 ngspice runs. Neither ran OpenSTA on the project's FAx1, because no FAx1 Liberty was written yet. Findings that both made are one row.
 
 .. list-table::
    :header-rows: 1
@@ -519,7 +519,7 @@ FAx1 raised the R library's slew top from 510 ps to about 1490 ps, so the first 
      - SN slows with a load on CON that the SN tables leave out.
      - high
      - Where CON switches, SN follows it. A to SN (B = 1, CI = 0) at 20 ps and 1 fF rises in 24.43 ps with CON open and 32.09 ps with one FAx1 CI pin (0.686 fF) on CON, +31.4%. Where CON holds (B to SN with A and CI low), 2 fF on CON moves SN by -1%.
-     - Open. The plan sweeps each output alone with the other unloaded, and OpenSTA cannot see a load on another output. No committed case takes SN where CON switches with CON loaded, and ``fa_sum_con_loaded`` loads CON where it holds.
+     - Open. The plan sweeps each output alone with the other unloaded. The kit's shipped SIMPLE library holds SN arcs whose ``related_pin`` is CON, so that OpenSTA times SN from CON's own arrival and transition (58.40 ps at s2/SN with 2 fF on CON against 49.43 ps open, in the second reviewer's run on the shipped library). The project does not characterise such arcs yet. No committed case takes SN where CON switches with CON loaded, and ``fa_sum_con_loaded`` loads CON where it holds.
      - ``tests/test_full_adder.py`` (a listed miss for the switching state, and a passing test for the holding state). The row ``plan:paths:FAx1_ASAP7_75t_R/SN_with_CON_loaded`` in ``signoff/pending``.
    * - 3
      - After a raise the library's tables held the old top, which a build on the library's axes lacks.
@@ -530,7 +530,7 @@ FAx1 raised the R library's slew top from 510 ps to about 1490 ps, so the first 
    * - 4
      - The final passage moves the jump of SN's fall transition into a narrow band rather than removing it.
      - medium
-     - CI to SN (A = 1, B = 0) at 0.23 fF: 10.57 ps at 10 ps, 16.04 ps at 11 ps and 10.99 ps at 12 ps, where the shoulder comes back to just 0.630 V. First crossings give 16.22 ps at 10 ps.
+     - CI to SN (A = 1, B = 0) at 0.23 fF: 10.57 ps at 10 ps, 16.04 ps at 11 ps and 10.99 ps at 12 ps, where the shoulder comes back to just 0.630 V. First crossings give 16.22 ps at 10 ps. Over all 18 arcs at 12 points the two readings differ only on CI to SN with A and B different, falling, at small slews and loads, by up to +91% (CI to SN with A = 0, B = 1 at 5 ps and 0.23 fF, 8.59 ps against 16.43 ps). The INVx1 after such a shoulder took 4.27 ps in ngspice, 5.16 ps from its table at the final-passage slew and 6.2 ps at the first-crossing slew.
      - Open. Every threshold reading of an edge with a shoulder jumps somewhere, and the final passage jumps only where the shoulder comes back to the threshold. The refinement midpoints miss the band.
      - ``tests/test_full_adder.py`` (a listed miss). The row ``plan:liberty:FAx1_ASAP7_75t_R/SN_shoulder`` in ``signoff/pending``. Whether signoff reads first crossings is shown by ``make signoff`` in the README's Results.
    * - 5
@@ -546,4 +546,17 @@ FAx1 raised the R library's slew top from 510 ps to about 1490 ps, so the first 
      - A partial build still stops when its refined tables reach past the library's top, and ``make test`` on a build of the whole library requires the committed file to equal the axes that the build wrote. CI, which holds no FAx1, cannot find a top too low for FAx1.
      - ``tests/test_build.py`` (the committed axes against the build's, on the whole library).
 
-The reviewer found these sound. FAx1 CI to SN (A and B low) at 50 fF rises in 1275.5, 1290.2, 1340.6, 1423.3, 1492.1 and 1610.9 ps from 320, 480, 800, 1200, 1500 and 2000 ps, a slope of at most 0.24, so the stage chain settles at about 1489.8 ps and the raised top converges in one raise. Doubling the window three times from 31.6 ps gave the same arrivals as the normal run (61.24 against 61.23 ps). A straight line in load fits A to SN and CI to CON within 1.2% from 1 to 46 fF. The SN load moves CI to CON at 40 ps by less than 0.1% from 0 to 4 fF. ``outside_build`` names the FAx1 cases, and every committed case passes ``check_case``.
+   * - 7
+     - The load on a stage's other output was unbounded.
+     - low
+     - A case with 5000 fF on CON passed ``parse_case`` and ``check_case``.
+     - ``check_case`` refuses a load on the other output that is negative or past the cell's largest load index, as it does a wire.
+     - ``tests/test_paths.py`` (loads just inside and just past the index).
+   * - 8
+     - The CI sample at FF and SS needs the axes of a whole library at that corner.
+     - low
+     - ``given_axes`` refuses INVx1_R alone at FF, because ``axes/ff/R.json`` is missing.
+     - Open with the corners. Their rows in ``signoff/pending`` say that a build of the whole library at the corner must come first.
+     - Open.
+
+The reviewers found these sound. FAx1 CI to SN (A and B low) at 50 fF rises in 1275.5, 1290.2, 1340.6, 1423.3, 1492.1 and 1610.9 ps from 320, 480, 800, 1200, 1500 and 2000 ps, a slope of at most 0.24, so the stage chain settles at about 1489.8 ps and the raised top converges in one raise. Doubling the window three times from 31.6 ps gave the same arrivals as the normal run (61.24 against 61.23 ps). A straight line in load fits A to SN and CI to CON within 1.2% from 1 to 46 fF. The SN load moves CI to CON at 40 ps by less than 0.1% from 0 to 4 fF. ``outside_build`` names the FAx1 cases, and every committed case passes ``check_case``.
