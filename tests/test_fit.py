@@ -130,6 +130,34 @@ def test_surface_predicts_off_the_grid(hold):
         assert float(fitted.value(slew, load)) == pytest.approx(float(expected.value(slew, load)), abs=0.1)
 
 
+FULL_TERM = Term(slope=0.35, bend=0.02, bend_load=0.3, power=0.6, fade=0.001, exponent=1.4, second=0.25,
+                 second_load=3.0)
+
+
+def test_delay_surface_with_every_part_of_the_term_predicts_off_the_grid():
+    table = surface(4.0, 3.5, FULL_TERM)
+    fitted = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", True)
+    expected = fit.Surface(4.0, 3.5, 0.0, 1.0, FULL_TERM, REFERENCE)
+    for slew, load in OFF_GRID:
+        print(f"{slew} ps {load} fF: fitted {float(fitted.value(slew, load)):.3f}, "
+              f"made {float(expected.value(slew, load)):.3f}")
+        assert float(fitted.value(slew, load)) == pytest.approx(float(expected.value(slew, load)), rel=0.005)
+
+
+def test_slew_surface_keeps_the_plain_bend():
+    fitted = fit.fit_surface(SLEWS, LOADS, surface(4.0, 3.5, FULL_TERM), REFERENCE, "surface", False)
+    assert (fitted.term.exponent, fitted.term.second, fitted.term.second_load) == (1.0, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("slew, load", [(12.0, 1.0), (80.0, 20.0), (300.0, 0.3)])
+def test_term_slope_equals_its_difference_quotient(slew, load):
+    step = 1e-4
+    quotient = (FULL_TERM.value(slew + step, load, REFERENCE) - FULL_TERM.value(slew - step, load, REFERENCE)) / (2 * step)
+    assert FULL_TERM.slope_at(slew, load) == pytest.approx(float(quotient), rel=1e-6)
+    plain = Term(slope=0.35, bend=0.02, bend_load=0.3, power=0.6, fade=0.001)
+    assert plain.slope_at(slew, load) != pytest.approx(FULL_TERM.slope_at(slew, load), rel=0.01)
+
+
 def test_held_line_recovers_its_dip():
     table = surface(4.0, 3.5, TERM, dip=1.2, dip_load=0.8)
     fitted = fit.fit_surface(SLEWS, LOADS, table, REFERENCE, "surface", True)

@@ -75,12 +75,14 @@ def test_every_written_arc_is_modelled_or_listed():
     assert written_arcs() == modelled | left_out
     assert not modelled & left_out
 
-    # Each left-out arc stands on the list, and no modelled arc does
+    # Each arc left out or kept out of the effort model stands on the list, and no other modelled arc does
     keys = {line.split(None, 1)[0] for line in PENDING.read_text().splitlines()
             if line.startswith("plan:models:")}
-    wanted = {pending_key(cell, pin, when) for cell, pin, _, when in left_out}
+    kept_out = {(r["cell"], r["pin"], r["output"], r["when"]) for r in read_csv(BUILD / "report" / "kept_out.csv")}
+    print(f"{len(kept_out)} arcs kept out of the effort model by the report")
+    wanted = {pending_key(cell, pin, when) for cell, pin, _, when in left_out | kept_out}
     assert wanted <= keys, f"left out but not on the list: {sorted(wanted - keys)}"
-    stale = {key for key in keys if key.count("/") == 2} - wanted
+    stale = {pending_key(cell, pin, when) for cell, pin, _, when in modelled} & keys - wanted
     assert not stale, f"on the list but modelled: {sorted(stale)}"
 
 

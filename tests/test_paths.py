@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -388,6 +389,51 @@ def test_path_bound_takes_the_worst_calibration_path_in_either_order(first, seco
     bounds = paths.path_bounds(results, [playback_row("inverting", 5.0)], {"inverting": ("a", "b")})
     assert bounds["inverting"]["bound_pct"] == pytest.approx(11.0)
     assert bounds["inverting"]["case"] == ("a" if first == -6.0 else "b")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_left_out_arc_is_no_part_of_its_class_bound(order):
+    rows = [{**playback_row("parity", -6.35, "FAx1_ASAP7_75t_R"), "output": "SN", "when": "!A * !B"},
+            {**playback_row("parity", 2.0, "XNOR2xp5_ASAP7_75t_R"), "output": "Y", "when": "B"}][::order]
+    left_out = [{"cell": "FAx1_ASAP7_75t_R", "pin": "A", "output": "SN", "when": "!A * !B"}]
+    kept = paths.modelled_rows(rows, left_out)
+    assert [row["cell"] for row in kept] == ["XNOR2xp5_ASAP7_75t_R"]
+    assert paths.playback_delay_pct(kept, "parity")[0] == pytest.approx(2.0)
+    assert paths.playback_delay_pct(paths.modelled_rows(rows, []), "parity")[0] == pytest.approx(6.35)
+
+
+def margin_row(cell, when, error_pct, klass="parity"):
+    return {**playback_row(klass, error_pct, cell), "output": "SN", "when": when}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_arc_just_past_its_class_margin_is_kept_out(order):
+    # 10% committed less 7.68% on the worst calibration case leaves 2.32%
+    bounds = {"parity": {"calibration_pct": 7.68}}
+    rows = [margin_row("FAx1_ASAP7_75t_R", "!A * !B", -2.33), margin_row("FAx1_ASAP7_75t_R", "A * B", 2.31)][::order]
+    found = paths.past_margin(bounds, rows, {"parity": 10.0})
+    assert list(found) == [("FAx1_ASAP7_75t_R", "A", "SN", "!A * !B")]
+    error, klass, margin = found[("FAx1_ASAP7_75t_R", "A", "SN", "!A * !B")]
+    assert (error, klass, margin) == (pytest.approx(2.33), "parity", pytest.approx(2.32))
+
+
+def test_kept_out_arc_blocks_the_effort_model_on_its_paths():
+    key = ("FAx1_ASAP7_75t_R", "A", "SN", "!A * !B")
+    row = "plan:models:FAx1_ASAP7_75t_R/A/!A*!B"
+    through = {"case": "through", "blocked_by": "", "project_pct": 12.0, "effort_pct": 1.0, "effort_ps": 10.0,
+               "linear_pct": 2.0,
+               "linear_ps": 11.0, "rows": [{"cell": "FAx1_ASAP7_75t_R", "pin": "A", "output": "SN", "when": "!A * !B",
+                                           "effort_pct": 1.0, "effort_delay_ps": 10.0}]}
+    other = {**through, "case": "other", "rows": [{**through["rows"][0], "when": "B * CI"}]}
+    with pytest.raises(cases.PathError, match=f"{re.escape(row)} lies past its class's margin and is not in"):
+        paths.keep_out([through, other], {key: (2.65, "parity", 2.32)}, set())
+    paths.keep_out([through, other], {key: (2.65, "parity", 2.32)}, {row})
+    assert through["blocked_by"] == row and through["effort_pct"] is None and through["linear_pct"] is None
+    assert "effort_pct" not in through["rows"][0]
+    assert other["blocked_by"] == "" and other["effort_pct"] == 1.0
+
+    # The project's Liberty still gates the path
+    assert paths.misses([through]) == [("through", "project", 12.0, paths.STA_BOUND_PCT)]
 
 
 def test_path_bound_past_the_limit_fails():

@@ -81,8 +81,8 @@ def test_side_states_are_arcs_of_their_own():
 
 def model(klass="inverting", intrinsic=4.0, resistance=3.0):
     return fit.EdgeModel("INVx1_ASAP7_75t_R", "A", "Y", "", "negative_unate", "fall", klass,
-                         intrinsic, resistance, 0.3, 0.0, 0.0, 1.0, 0.0, 0.0, 1.0,
-                         2.0, 6.0, 0.1, 0.0, 0.0, 1.0, 0.0, 10.0, 0.25)
+                         intrinsic, resistance, 0.3, 0.0, 0.0, 1.0, 0.0, 1.0, 0.0, 1.0, 0.0, 1.0,
+                         2.0, 6.0, 0.1, 0.0, 0.0, 1.0, 0.0, 1.0, 0.0, 1.0, 10.0, 0.25)
 
 
 def test_compare_takes_the_edge_tables_and_the_class_bound():

@@ -171,14 +171,16 @@ def command_windows(args):
 
 
 def playback_rows(build, corner, flavours):
-    rows = []
+    """The playback rows of the written models of the flavours."""
+    rows, left_out = [], []
     for flavour in flavours:
-        path = models.playback_path(build, corner, flavour)
-        if not path.is_file():
-            raise SetupError(f"{path} is missing: run make models")
-        with open(path, newline="") as handle:
-            rows += list(csv.DictReader(handle))
-    return rows
+        for path, found in ((models.playback_path(build, corner, flavour), rows),
+                            (models.left_out_path(build, corner, flavour), left_out)):
+            if not path.is_file():
+                raise SetupError(f"{path} is missing: run make models")
+            with open(path, newline="") as handle:
+                found += list(csv.DictReader(handle))
+    return paths.modelled_rows(rows, left_out)
 
 
 def command_report(args):
@@ -192,7 +194,19 @@ def command_report(args):
         print(f"not run, because this build does not characterise {', '.join(missing)}: {name}")
     results = paths.run(args.build, args.corner, cases, built=args.cells)
     flavours = sorted({flavour for result in results for flavour in result["flavours"].split()})
-    bounds = paths.path_bounds(results, playback_rows(args.build, args.corner, flavours))
+    rows = playback_rows(args.build, args.corner, flavours)
+    bounds = paths.path_bounds(results, rows)
+
+    # Keep models past their class's margin out of the effort model, and measure the bounds again
+    kept_out = paths.past_margin(bounds, rows)
+    for key, (error, klass, margin) in sorted(kept_out.items()):
+        print(f"kept out of the effort model: {' '.join(key[:3])} ({key[3] or '-'}), {error:.2f}% played back "
+              f"against the {margin:.2f}% left of the {klass} bound")
+    if kept_out:
+        paths.keep_out(results, kept_out, paths.pending_keys())
+        rows = paths.modelled_rows(rows, [dict(zip(("cell", "pin", "output", "when"), key)) for key in kept_out])
+        bounds = paths.path_bounds(results, rows)
+    report.write_kept_out(kept_out, args.build)
     paths.apply_bounds(results, bounds)
     sta = subprocess.run(["sta", "-version"], capture_output=True, text=True).stdout.strip()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,

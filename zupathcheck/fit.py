@@ -24,7 +24,7 @@ CLASS_BOUNDS = {"inverting": (10.0, 4.0)}
 DELAY_FLOOR_PS = 0.0
 # The fit raises each error over its bound to this power, which brings it close to minimax
 RESIDUAL_POWER = 4
-MAX_EVALUATIONS = 20000
+MAX_EVALUATIONS = 40000
 # Relative fall of the cost at which the surface fits stop. With a small bend and a large exponent a
 # term bent on x = s - s_ref tends to an exponential fade, and on a table that is nearly flat in slew
 # (XNOR2xp5 B to Y with A high, fall slew) the solver's default of 1e-8 crept along that ridge past
@@ -34,6 +34,9 @@ COST_TOLERANCE = 1e-6
 DIP_LOAD_LEAST = 1 / 3
 # Candidate fitting windows by their largest slew in ps, None for the whole table
 WINDOWS = (40.0, 80.0, None)
+# Range of the bend's load exponent, and the least load of the second part's fade in fF
+EXPONENT_RANGE = (0.2, 8.0)
+SECOND_LOAD_LEAST = 1e-3
 EDGES = ("rise", "fall")
 
 
@@ -78,20 +81,27 @@ def arc_class(timing, arcs):
 
 @dataclass(frozen=True)
 class Term:
-    """k (T(s) - T(s_ref)) with T(s) = s / ((1 + bend s / (C + bend_load))^power (1 + fade C)).
+    """k (T(s) - T(s_ref)) with
+    T(s) = s / ((1 + bend s / (C + bend_load)^exponent)^power (1 + fade C)) + second s second_load / (C + second_load).
 
     The bend follows the input slew against the load, so the term flattens once the input edge is
-    long against the stage's own transition, also at the reference slew when the load is small.
+    long against the stage's own transition, also at the reference slew when the load is small. The
+    second part keeps a share of the slope at long slews that fades with load, as a two-stage cell's
+    first stage follows its input there.
     """
     slope: float
     bend: float
     bend_load: float
     power: float
     fade: float
+    exponent: float = 1.0
+    second: float = 0.0
+    second_load: float = 1.0
 
     def shape(self, slew, load):
-        knee = (1 + self.bend * np.abs(slew) / (load + self.bend_load)) ** self.power
-        return slew / (knee * (1 + self.fade * load))
+        knee = (1 + self.bend * np.abs(slew) / (load + self.bend_load) ** self.exponent) ** self.power
+        return (slew / (knee * (1 + self.fade * load))
+                + self.second * slew * self.second_load / (load + self.second_load))
 
     def value(self, slew, load, reference):
         slew = np.asarray(slew, float)
@@ -100,9 +110,9 @@ class Term:
 
     def slope_at(self, slew, load):
         """The term's rise per unit of input slew at one slew and load."""
-        ratio = self.bend * slew / (load + self.bend_load)
-        return (self.slope * (1 + ratio) ** -self.power * (1 - self.power * ratio / (1 + ratio))
-                / (1 + self.fade * load))
+        ratio = self.bend * slew / (load + self.bend_load) ** self.exponent
+        return self.slope * ((1 + ratio) ** -self.power * (1 - self.power * ratio / (1 + ratio))
+                             / (1 + self.fade * load) + self.second * self.second_load / (load + self.second_load))
 
 
 def dipped_line(load, intercept, resistance, dip, dip_load):
@@ -211,9 +221,14 @@ def fit_surface(slews, loads, table, reference, label, hold_line, plain=False):
     params.add("bend_load", value=0.5, min=0, vary=not plain)
     params.add("power", value=1.0, min=0, vary=not plain)
     params.add("fade", value=0.0 if plain else 0.01, min=0, vary=not plain)
+    # Only delays take the exponent and the second part; slews meet their bound without them
+    params.add("exponent", value=1.0, min=EXPONENT_RANGE[0], max=EXPONENT_RANGE[1], vary=hold_line and not plain)
+    params.add("second", value=0.0, vary=hold_line and not plain)
+    params.add("second_load", value=1.0, min=SECOND_LOAD_LEAST, vary=hold_line and not plain)
 
     def surface(p):
-        term = Term(p["slope"].value, p["bend"].value, p["bend_load"].value, p["power"].value, p["fade"].value)
+        term = Term(*(p[name].value for name in ("slope", "bend", "bend_load", "power", "fade", "exponent", "second",
+                                                  "second_load")))
         return Surface(p["intercept"].value, p["resistance"].value, dip, dip_load, term, reference)
 
     def residual(p, power):
@@ -246,6 +261,9 @@ class EdgeModel:
     bend_load_ff: float
     bend_power: float
     fade_per_ff: float
+    bend_exponent: float
+    second_slope: float
+    second_load_ff: float
     dip_ps: float
     dip_load_ff: float
     slew_intercept_ps: float
@@ -255,6 +273,9 @@ class EdgeModel:
     slew_bend_load_ff: float
     slew_bend_power: float
     slew_fade_per_ff: float
+    slew_bend_exponent: float
+    slew_second_slope: float
+    slew_second_load_ff: float
     reference_slew_ps: float
     pin_cap_ff: float
     tau_ps: float = math.nan
@@ -273,14 +294,15 @@ class EdgeModel:
 
     @property
     def delay_surface(self):
-        term = Term(self.slope, self.bend_ff_per_ps, self.bend_load_ff, self.bend_power, self.fade_per_ff)
+        term = Term(self.slope, self.bend_ff_per_ps, self.bend_load_ff, self.bend_power, self.fade_per_ff,
+                    self.bend_exponent, self.second_slope, self.second_load_ff)
         return Surface(self.intrinsic_ps, self.resistance_kohm, self.dip_ps, self.dip_load_ff, term,
                        self.reference_slew_ps)
 
     @property
     def slew_surface(self):
         term = Term(self.slew_slope, self.slew_bend_ff_per_ps, self.slew_bend_load_ff, self.slew_bend_power,
-                    self.slew_fade_per_ff)
+                    self.slew_fade_per_ff, self.slew_bend_exponent, self.slew_second_slope, self.slew_second_load_ff)
         return Surface(self.slew_intercept_ps, self.slew_resistance_kohm, 0.0, 1.0, term, self.reference_slew_ps)
 
     def delay(self, slew_ps, load_ff):
@@ -329,8 +351,9 @@ def fit_arc(record, timing, reference_ps, time_ps, cap_ff):
         models.append(EdgeModel(
             record["name"], timing["related_pin"], timing["output"], when, timing["timing_sense"], edge, klass,
             timed.intercept, timed.resistance, term.slope, term.bend, term.bend_load, term.power, term.fade,
-            timed.dip, timed.dip_load, slewed.intercept, slewed.resistance, slew_term.slope, slew_term.bend,
-            slew_term.bend_load, slew_term.power, slew_term.fade, reference_ps, pin_cap))
+            term.exponent, term.second, term.second_load, timed.dip, timed.dip_load, slewed.intercept,
+            slewed.resistance, slew_term.slope, slew_term.bend, slew_term.bend_load, slew_term.power,
+            slew_term.fade, slew_term.exponent, slew_term.second, slew_term.second_load, reference_ps, pin_cap))
     return models
 
 

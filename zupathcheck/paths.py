@@ -419,6 +419,13 @@ def assemble(plan, measured, timed, effort, blocked, time_ps, alone=None):
 
 # Gates
 
+def modelled_rows(playback_rows, left_out_rows):
+    """The playback rows of the arcs whose models were written. A left-out arc's model times no path, because
+    its paths are blocked, so its playback is no part of its class's bound."""
+    left_out = {(row["cell"], row["pin"], row["output"], row["when"]) for row in left_out_rows}
+    return [row for row in playback_rows if (row["cell"], row["pin"], row["output"], row["when"]) not in left_out]
+
+
 def playback_delay_pct(playback_rows, klass):
     """The worst relative delay error of the class at the unseen playback points, and its row."""
     delays = [row for row in playback_rows if row["klass"] == klass and row["quantity"] == "delay"]
@@ -469,6 +476,51 @@ def path_bounds(results, playback_rows, calibration=None):
                         "calibration_pct": worst_path["effort_pct"], "case": worst_path["case"],
                         "cases": len(members), "blocked_cases": blocked}
     return found
+
+
+def past_margin(bounds, playback_rows, committed=None):
+    """The arcs whose played-back delay error lies past their class's committed bound less the worst
+    calibration error of the class, each with that error, its class and the margin.
+
+    Such an arc's model would raise its class's bound past the commitment.
+    """
+    committed = PATH_BOUNDS if committed is None else committed
+    found = {}
+    for row in playback_rows:
+        klass = row["klass"]
+        if row["quantity"] != "delay" or klass not in bounds:
+            continue
+        margin = committed[klass] - abs(bounds[klass]["calibration_pct"])
+        error = abs(float(row["error_pct"]))
+        key = (row["cell"], row["pin"], row["output"], row["when"])
+        if error > margin and error > found.get(key, (0.0,))[0]:
+            found[key] = (error, klass, margin)
+    return found
+
+
+def model_key_row(key):
+    cell, pin, _, when = key
+    return f"plan:models:{cell}/{pin}/{when.replace(' ', '') or '-'}"
+
+
+def keep_out(results, arcs, pending):
+    """Block the linear library and the effort model on every path through the arcs, as a left-out model
+    does. Each arc's row must stand in signoff/pending."""
+    unlisted = sorted(model_key_row(key) for key in arcs if model_key_row(key) not in pending)
+    if unlisted:
+        raise PathError(f"{', '.join(unlisted)} lies past its class's margin and is not in signoff/pending")
+    for result in results:
+        through = {model_key_row(key) for key in arcs for row in result["rows"]
+                   if (row["cell"], row["pin"], row["output"], row["when"]) == key}
+        if not through:
+            continue
+        result["blocked_by"] = " ".join(sorted(set(result["blocked_by"].split()) | through))
+        for name in ("linear", "effort"):
+            result[f"{name}_ps"] = result[f"{name}_pct"] = None
+        for row in result["rows"]:
+            for name in ("linear_delay_ps", "linear_pct", "effort_delay_ps", "effort_pct", "effort_slew_ps", "load_ff"):
+                row.pop(name, None)
+    return results
 
 
 def apply_bounds(results, bounds, committed=None):

@@ -39,6 +39,16 @@ def write_csv(results, build):
     return folder / "paths.csv", folder / "stages.csv"
 
 
+KEPT_OUT_COLUMNS = ("cell", "pin", "output", "when", "klass", "error_pct", "margin_pct")
+
+
+def write_kept_out(kept_out, build):
+    """The arcs that the report kept out of the effort model, for make test."""
+    rows = [dict(zip(KEPT_OUT_COLUMNS, (*key, klass, error, margin)))
+            for key, (error, klass, margin) in sorted(kept_out.items())]
+    flow.write_rows(rows, report_folder(build) / "kept_out.csv", KEPT_OUT_COLUMNS)
+
+
 def read_stage_rows(path):
     """Stage rows back from stages.csv, numbers as floats and empty fields as None."""
     path = Path(path)
