@@ -560,3 +560,51 @@ FAx1 raised the R library's slew top from 510 ps to about 1490 ps, so the first 
      - Open.
 
 The reviewers found these sound. FAx1 CI to SN (A and B low) at 50 fF rises in 1275.5, 1290.2, 1340.6, 1423.3, 1492.1 and 1610.9 ps from 320, 480, 800, 1200, 1500 and 2000 ps, a slope of at most 0.24, so the stage chain settles at about 1489.8 ps and the raised top converges in one raise. Doubling the window three times from 31.6 ps gave the same arrivals as the normal run (61.24 against 61.23 ps). A straight line in load fits A to SN and CI to CON within 1.2% from 1 to 46 fF. The SN load moves CI to CON at 40 ps by less than 0.1% from 0 to 4 fF. ``outside_build`` names the FAx1 cases, and every committed case passes ``check_case``.
+
+Review of the delay term for the raised top
+-------------------------------------------
+
+With the slew top at 1490 ps the plain bend played MAJx2 B to Y (A * !C) rise back at -3.28% (391.9 ps, 115.2 fF), so the buffering path bound measured 4.87% against its committed 4%, and FAx1 CI to SN (!A * !B) fall missed its own 5% at -6.35%. The proposal gave the delay term a load exponent q on the bend and a second slope k2 s c2 / (C + c2) that fades with load, and kept the slew surfaces as they were. A fresh reviewer was given the requirements, the plan's section and the proposal with the build, refitted all 94 models from the tables, replayed the effort model on the path cases and made one ngspice run of six points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 24 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - The parity path bound still fails.
+     - high
+     - FAx1 CI to SN (!A * !B) rise plays back at -2.65% (269.1 ps, 6.85 fF) and ``xnor_fanout_two`` reads +7.68% on the effort model, 10.33% against 10%.
+     - The exponent's upper limit went from 3 to 8, which brought XNOR2xp5 from 2.40% to 2.29%. An arc whose played-back delay error lies past its class's committed bound less the class's worst calibration error is kept out of the effort model and the linear library by ``make report`` and must stand in ``signoff/pending``. FAx1 CI to SN with A and B low (2.65%) and high (2.59%) are kept out, and the parity bound measures 9.97%.
+     - ``tests/test_paths.py`` (an arc just past its margin in either order, and the kept-out arc's paths). ``make report`` (2026-12-20). ``tests/test_models.py`` requires each kept-out arc on the list.
+   * - 2
+     - The buffering bound passes by 0.04%, and every buffering delay fit has q at its lower limit of 0.2.
+     - medium
+     - 2.04% played back plus +1.92% on ``buffer_chain`` is 3.96%. A lower limit of 0 gave 1.99% for buffering but 2.56% for XNOR2xp5.
+     - Open. The limit stays at 0.2, and the margin is stated in the README.
+     - ``make report`` measures the bound on every run and stops past 4%.
+   * - 3
+     - Large terms cancel at long slews.
+     - medium
+     - At 1490 ps and 0.23 fF XNOR2xp5 A to Y (B) rise has +59.7 ps from the bend and -40.7 ps from the second part, for 29.2 ps. The term falls linearly past the top.
+     - No stage slew lies past the top, which the stage reach sets, so the models are not read there. Where the delay falls with slew (three arcs), the tables fall too.
+     - ``tests/test_models.py`` plays every arc back up to the reach.
+   * - 4
+     - Some second parts sit at their limits, and two columns change meaning.
+     - low
+     - Six arcs have c2 at 0.001 fF and twelve above 1000 fF. ``second_slope`` holds k2 relative to k, and ``bend_ff_per_ps`` is in fF^q per ps once q is not 1.
+     - The README names the form the columns belong to. Not reparameterised.
+     - None.
+   * - 5
+     - ``slope_rise`` and ``slope_fall`` of the linear library stray from the tables.
+     - low
+     - FAx1 CI to SN (!A * !B) rise: 0.3132 from the model at 12.11 ps and 0.9909 fF, 0.2668 from a quadratic through the 10, 12.1 and 20 ps rows. 22 of 94 edges differ by more than 5% and 4 by more than 10%, against 29 and 9 with the plain bend.
+     - Open. OpenSTA does not read the slope, and one point is checked against a second simulation (OAI21xp5 B).
+     - ``tests/test_models.py`` (the slope of one arc, within 5%).
+
+The reviewer found these sound. The term is exactly zero at the reference slew for every model and load from 0.23 to 100 fF. Delay never falls with load over 600 slews from 5 to 1490 ps and 400 loads up to 1.25 times the last load index. Against bilinear table values at thirds of every interval (55,328 points) the new models stay within 5% (worst +4.03%, INVx1 rise at 53.3 ps and 0.511 fF), where the plain bend strayed past 5% at 150 of them. At six ngspice points off the grid and the playback points the new models land within 1.9%, where the plain bend missed by up to 7.4%.

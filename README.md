@@ -168,14 +168,14 @@ Yosys maps the small design in `synth/` onto every written library with `abc -li
 
 ### Linear and effort models
 
-Each arc and output edge gets one stage model for its delay and one for its output slew, in load C and input slew s. With s_ref the reference slew and T(s) = s / ((1 + b s / (C + c0))^n (1 + f C)),
+Each arc and output edge gets one stage model for its delay and one for its output slew, in load C and input slew s. With s_ref the reference slew and T(s) = s / ((1 + b s / (C + c0)^q)^n (1 + f C)) + k2 s c2 / (C + c2),
 
     delay = intrinsic + resistance C - E exp(-C / cE) + k (T(s) - T(s_ref))
-    slew  = slew intercept + slew resistance C + k' (T'(s) - T'(s_ref)), with its own k', b, c0, n and f
+    slew  = slew intercept + slew resistance C + k' (T'(s) - T'(s_ref)), with its own k', b, c0, n and f, q = 1 and k2 = 0
 
-The delay at the reference slew is fitted first on the table's reference-slew row (the reference slew is on every slew axis) and then held. `intrinsic` and `resistance` are the line that the row follows at large loads, so they keep the meaning of the Liberty attributes `intrinsic_rise` and `rise_resistance`. Resistance is in kilohm (ps per fF). The dip E exp(-C / cE) lets the row fall below that line at small loads. Two-stage cells rise faster there: MAJx2 A fall rises 2.23 ps/fF between 1.44 and 2.88 fF and 1.70 ps/fF above 23 fF, and a straight line left +4.5% at 1.44 fF and -1.6% from 5.76 to 11.5 fF. The row holds no load below its first, so cE may not fall below a third of the first load. The term is zero at the reference slew for every load. It bends on the input slew itself against the load, so it flattens once the input edge is long against the stage's own transition, and at small loads it is already flatter at the reference slew: INVx1's fall delay rises 0.23 ps per ps of input slew near the reference slew at 0.72 fF and 0.38 at 46 fF. k is the slope at a zero slew and f lets the term fade with load. These figures are written as fitted, and some sit at their bounds where the table gives them nothing to fit (the dip of a row that is straight, or a nearly flat slew table, where the term takes extreme values whose sum stays small). The slew surface is fitted as a whole, line and term together, with no dip.
+The delay at the reference slew is fitted first on the table's reference-slew row (the reference slew is on every slew axis) and then held. `intrinsic` and `resistance` are the line that the row follows at large loads, so they keep the meaning of the Liberty attributes `intrinsic_rise` and `rise_resistance`. Resistance is in kilohm (ps per fF). The dip E exp(-C / cE) lets the row fall below that line at small loads. Two-stage cells rise faster there: MAJx2 A fall rises 2.23 ps/fF between 1.44 and 2.88 fF and 1.70 ps/fF above 23 fF, and a straight line left +4.5% at 1.44 fF and -1.6% from 5.76 to 11.5 fF. The row holds no load below its first, so cE may not fall below a third of the first load. The term is zero at the reference slew for every load. It bends on the input slew itself against the load, so it flattens once the input edge is long against the stage's own transition, and at small loads it is already flatter at the reference slew: INVx1's fall delay rises 0.23 ps per ps of input slew near the reference slew at 0.72 fF and 0.38 at 46 fF. k is the slope at a zero slew and f lets the term fade with load. The exponent q (0.2 to 8) lets the bend follow the load more or less steeply than the load itself, and the second part k2 s c2 / (C + c2) keeps a share of the slope at long slews that fades with load, as a two-stage cell's first stage follows its input there. Both came with FAx1, whose stages raised the slew top from 510 ps to 1490 ps. Over that range the plain bend played MAJx2 B to Y (A * !C) rise back at -3.28% (391.9 ps, 115.2 fF), which put the buffering path bound at 4.87% against its committed 4%, and FAx1 CI to SN (!A * !B) fall at -6.35%, past its own bound. With q and the second part the worst played-back delay errors are 2.86% for inverting, 2.04% for buffering and 2.65% for parity arcs (`make models`, 2026-12-20). The slew surfaces meet their bounds with the plain bend and keep it. These figures are written as fitted, and some sit at their bounds where the table gives them nothing to fit (the dip of a row that is straight, or a nearly flat slew table, where the term takes extreme values whose sum stays small). The slew surface is fitted as a whole, line and term together, with no dip.
 
-The form was changed with the kit's driver edge. The term used to bend on x = s - s_ref, so its slope at the reference slew was k at every load, and with pre-driver tables INVx1 fall at 28.3 ps and 0.86 fF played back +13.28%. That put the inverting path bound at 29%, past its committed 15%. With the term on s and the dip the worst relative delay error at the unseen points is 2.32% for inverting, 2.38% for buffering and 2.39% for parity arcs (`make models`, 2026-12-20, on the axes of Grid).
+The form was changed with the kit's driver edge. The term used to bend on x = s - s_ref, so its slope at the reference slew was k at every load, and with pre-driver tables INVx1 fall at 28.3 ps and 0.86 fF played back +13.28%. That put the inverting path bound at 29%, past its committed 15%. With the term on s and the dip the worst relative delay error at the unseen points was 2.32% for inverting, 2.38% for buffering and 2.39% for parity arcs, on the six cells without FAx1 and a top at 510 ps.
 
 The effort form reads the same delay line as tau (g h + p), with h = C / Cin and Cin the pin's written `capacitance` (the larger of its rise and fall values). tau is the mean of INVx1's rise and fall slopes against h, so INVx1's mean g is 1. Each arc and edge gets g = resistance Cin / tau and p = intrinsic / tau, and each input the mean of g and p over its edges and side states. p leaves out the dip, so it is the parasitic delay that the large-load line gives. A stage is predicted as tau (g h + p), less the dip, plus the term.
 
@@ -194,9 +194,11 @@ The fitting window is the whole table. `python -m zupathcheck windows` (2026-12-
 
 Every worst case of the plain term lies at 480 ps into the smallest load, where a straight term puts OAI21xp5 B's rise delay several times too high. A window narrower than the table leaves the long slews that path stages see to extrapolation.
 
-The models are played back against ngspice at points that no fit saw. The slews are the geometric midpoints of every slew interval, and the stage reach where it lies past the index, which the top of Grid prevents. The loads are the midpoints of every load interval plus 1.25 times the largest load index. The midpoints of both axes are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's. They were run with the same deck and steps as a new run would be, so only the load past the index is run again. The fits see only the grid points. In `make models` of 2026-12-20 the playback held 3080 points, 2780 of them midpoints from the grid run and 300 new. Until then the reach was also played back inside the index, which took 594 new points and 6.4 minutes of the two-core CI run, while the midpoint of the last slew interval (494.8 ps) already lies 11 ps from it. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list.
+The models are played back against ngspice at points that no fit saw. The slews are the geometric midpoints of every slew interval, and the stage reach where it lies past the index, which the top of Grid prevents. The loads are the midpoints of every load interval plus 1.25 times the largest load index. The midpoints of both axes are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's. They were run with the same deck and steps as a new run would be, so only the load past the index is run again. The fits see only the grid points. In `make models` of 2026-12-20 the playback held 7434 points, 6916 of them midpoints from the grid run and 518 new. Until the grid run's midpoints were read the reach was also played back inside the index, which took 594 new points and 6.4 minutes of the two-core CI run. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list. An arc whose played-back delay error lies past its class's margin (the committed path bound of Paths less the worst calibration error of the class) would raise that bound past its commitment, so `make report` keeps it out of the effort model and the linear library in the same way and requires the same row.
 
-Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 three of 4316 inverting output slews missed 5% or 2 ps, all INVx1 rise, at most +5.13% (+5.08 ps) at 95.14 ps and 9.69 fF. Every inverting delay stays within 5% or 2 ps. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 95.14 ps and 6.85 fF, +4.16% (+5.44 ps), 0.83 of the bound.
+Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 37 of 8310 inverting output slews missed 5% or 2 ps, on INVx1 and OAI21xp5, at most +5.42% (+7.58 ps, INVx1 A rise at 134.5 ps and 13.70 fF). Every inverting delay stays within 5% or 2 ps. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 134.5 ps and 9.687 fF, +4.37% (+8.01 ps), 0.87 of the bound.
+
+FAx1's CON arcs are inverting. CON is the output of the cell's first stage, an inverting majority, and falls whenever the input rises. Its SN arcs are parity arcs, because SN comes from a second stage that CON and the inputs drive, and from one input it rises or falls with the other two, as XNOR2xp5's output does. The effort model takes each arc as one stage from its input pin to its output, so an SN arc's p holds the parasitic delay of both stages and its g the effort through both: g runs from 4.42 to 12.62 and p from 8.33 to 17.50 on SN, against 4.47 to 8.44 and 8.99 to 12.94 on CON. Its worst played-back error is CI to SN (!A * !B) rise slew at 56.57 ps and 2.422 fF, +4.09% (+3.07 ps), 0.82 of the bound, and its worst delay the same arc's rise at 269.1 ps and 6.850 fF, -2.65% (-4.57 ps). Two FAx1 SN arcs, CI with A and B both low and both high, lie past the parity margin of 2.32% (10% less +7.68% on `xnor_fanout_two`), at 2.65% and 2.59%, and are kept out of the effort model.
 
 The linear library holds `intrinsic_rise`, `rise_resistance` and `slope_rise` and their fall twins, with the header facts of the table library and `delay_model : generic_cmos`. OpenSTA evaluates intrinsic plus resistance times load and ignores the slope, so `intrinsic_rise` is the large-load line at the reference slew, and `slope_rise` is the delay's rise per unit of input slew at the reference slew and one standard load, not k. `tests/test_models.py` reads the library in OpenSTA with `sta/linear_arrival.tcl`, fails on any warning or error, and compares OpenSTA's arrival through INVx1 at 3 fF with intrinsic plus resistance times load on both edges.
 
