@@ -135,28 +135,29 @@ Each cell starts from the shipped index values of its own tables (slews 5 to 320
 | load | the smallest rise or fall capacitance of any input pin of the library, rounded down to two significant digits | 0.23 fF (OAI21xp5 A1 fall, 0.2348 fF) | a stage that drives one pin with no wire lies inside every table |
 | slew | the reference slew | 12.11 ps | the fits take their reference row from the table |
 | slew | a probe at 1.5 times the kit's largest slew | 480 ps | the grid run extrapolates the stage reach from it over a short stretch |
-| slew | the slew axis top, the stage reach rounded up to 10 ps | 510 ps, set by AOI22xp5 B1 to Y (!A1 A2 B2) rise | no stage input slew of a path lies past the table |
+| slew | the slew axis top, the stage reach rounded up to 10 ps | 1490 ps, set by FAx1 CI to SN (!A !B) rise | no stage input slew of a path lies past the table |
 
 The first load is a pin capacitance rather than zero, because the midpoints of an interval are geometric and the dip of the delay fit is bounded by a third of the first load. One INVx1 pin (0.2457 fF rise) under the kit's first x1 load of 0.72 fF is the commonest stage of a netlist, and BUFx8 starts at 0.23 fF instead of 5.76 fF.
 
-The stage reach is the largest slew that a path stage can see. A stage drives at most its largest load index as wire plus four of the largest input pins, the first stage is driven at the kit's largest slew (320 ps), and each later stage sees the output transition of the one before, found from the transition tables. The eighth stage, the last a case may hold, sees the most. The grid run holds the kit's slews, the reference slew and the probe. Output slews bend up past the kit's index. From the 160 to 320 ps interval alone the reach came out at 491.4 ps, while the refined tables gave 505.7 ps. The top is added to every slew axis in one more round, the reach is found again on the refined tables, and the build stops if it lies past the top. `make` prints the first load, the top and the arc that set it.
+The stage reach is the largest slew that a path stage can see. A stage drives at most its largest load index as wire plus four of the largest input pins, the first stage is driven at the kit's largest slew (320 ps), and each later stage sees the output transition of the one before, found from the transition tables. The eighth stage, the last a case may hold, sees the most. The grid run holds the kit's slews, the reference slew and the probe. Output slews bend up past the kit's index. From the 160 to 320 ps interval alone the reach of the six cells without FAx1 came out at 491.4 ps, while their refined tables gave 505.7 ps. The top is added to every slew axis in one more round, and the reach is found again on the refined tables. Where it lies past the top, the top is raised to it, rounded up, and every arc is refined again from the grid's axes with the new top, keeping every point measured so far, at most twice, and the build stops if it still lies past. With FAx1 the grid run put the reach at 1367 ps and the top at 1370 ps, and the refined tables reached 1486 ps (FAx1 CI to SN with A and B low, rise), so the top was raised once to 1490 ps, where the reach is 1489 ps. A review probe put that stage's rise transition at 1275.5, 1423.3, 1492.1 and 1610.9 ps from 320, 1200, 1500 and 2000 ps at 50 fF, a slope of at most 0.24, so the stages settle there. `make` prints the first load, the top, the arc that set it and the raises.
 
 The axes belong to a flavour and corner, and only a build of its whole library sets them (`make lib`). That build writes them to `axes/<corner>/<flavour>.json`, which is committed, and every build of a part of the library takes them from there and refuses a cell that the file was not set with. The CI sample therefore holds the same tables as the whole library, and a fault build that rewrites one cell takes them from the cache. Built alone, XNOR2xp5 would start at 0.40 fF, and the six cells without FAx1 would end at 510 ps. When you change the method, build the whole library and commit the new file with the change.
 
 After the grid, every arc is run at the geometric midpoint of every interval, the last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. The midpoints of the final axes are kept in `build/midpoints/` for the playback.
 
-| cell | slews by loads, `make` of 2026-12-20 | before the new axes |
+| cell | slews by loads, `make` of 2026-12-20, top at 1490 ps | six cells, top at 510 ps |
 |---|---|---|
-| INVx1 | 13 by 14 | 11 by 12 |
-| BUFx8 | 12 by 9 | 9 by 7 |
-| OAI21xp5 | 12 by 11 or 12 | 11 by 10 or 11 |
-| AOI22xp5 | 10 by 8 to 12 by 12 | 9 by 7 to 11 by 11 |
-| XNOR2xp5 | 10 by 8 to 12 by 11 | 9 by 7 to 11 by 10 |
-| MAJx2 | 10 by 8 or 11 by 9 | 9 by 7 |
+| INVx1 | 14 by 15 | 13 by 14 |
+| BUFx8 | 13 by 13 | 12 by 9 |
+| OAI21xp5 | 13 by 15 | 12 by 11 or 12 |
+| AOI22xp5 | 11 by 15 to 13 by 15 | 10 by 8 to 12 by 12 |
+| XNOR2xp5 | 11 by 14 to 13 by 15 | 10 by 8 to 12 by 11 |
+| MAJx2 | 11 by 13 or 12 by 13 | 10 by 8 or 11 by 9 |
+| FAx1 | 11 by 12 to 13 by 16 | |
 
-An arc now holds 116.3 grid points and 95.9 final midpoints on average, against 93.0 and 74.8 with the kit's first load and a fixed top at 480 ps. `make lib` on a clean clone took 6.0 minutes on 8 cores (38.4 core-minutes of Python and ngspice, against 32.3 before the new axes).
+An arc now holds 172.5 grid points and 147.1 final midpoints on average, against 116.3 and 95.9 for the six cells with the top at 510 ps. `make lib` of the whole library took 58.7 minutes on 8 cores from a cache that held none of its arc points, in two runs of the same decks (13.2 minutes, stopped to change the raise, and 45.5 minutes, which took the first run's sections from the cache), 360 core-minutes of Python and ngspice in all (2026-12-20). The six cells with the top at 510 ps took 6.0 minutes and 38.4 core-minutes.
 
-Path stages reach past the kit's largest slew, 505.7 ps for the six R cells at TT with the kit's driver edge. With the kit's index alone the fits and OpenSTA extrapolated there, three XNOR2xp5 slew models missed 5% or 2 ps at 464.5 ps (the worst -22.45%), and MAJx2 raised the buffering path bound past its committed 4%. FAx1 and the SS corner will reach much further (FAx1 CON stages at 917 ps and INVx1 at SS at 704.5 ps in review probes), and the same rule sets their top.
+Path stages reach past the kit's largest slew, 1489 ps for the R library at TT with the kit's driver edge. With the kit's index alone the fits and OpenSTA extrapolated there. When the six cells without FAx1 reached 464.5 ps, three XNOR2xp5 slew models missed 5% or 2 ps there (the worst -22.45%), and MAJx2 raised the buffering path bound past its committed 4%. The SS corner will reach further for INVx1 (704.5 ps at 46.08 fF in a review probe), and the same rule sets its top.
 
 ### Liberty and Verilog
 
@@ -216,7 +217,7 @@ The first three must agree within 3%, the slope within 5% and the midpoint withi
 
 ### Paths
 
-A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` with a fixed seed. The others are not generated, and each serves one purpose named in its first line (findings 4 and 10 of the design review, a blocked path, the calibration of the class bounds, or the stage-by-stage runs).
+A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` with a fixed seed. The others are not generated, and each serves one purpose named in its first line (findings 4 and 10 of the design review, FAx1's two outputs, the calibration of the class bounds, or the stage-by-stage runs).
 
 | key | meaning |
 |---|---|
@@ -228,7 +229,9 @@ A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages
 | `stage.fanout` | cells hung on the stage output, each with its pin and a sensitising side state |
 | `stage.output`, `stage.loads_ff` | for a cell with two outputs (FAx1), the output the path takes and the load on the other, which the deck and the OpenSTA constraints both carry |
 
-Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the first load index of the driving cell's written tables, the smallest input pin of the flavour rounded down (0.23 fF at TT), so that one pin with no wire is a legal stage. A stage whose driver or loads are not written is not checked, because its path is blocked. A case that breaks a rule is rejected with a message that names the case and the stage. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
+Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the first load index of the driving cell's written tables, the smallest input pin of the flavour rounded down (0.23 fF at TT), so that one pin with no wire is a legal stage. A stage whose driver or loads are not written is not checked, because its path is blocked. The load stated on a cell's other output must lie between zero and the cell's largest load index, as a wire must. A case that breaks a rule is rejected with a message that names the case and the stage.
+
+Six cases run through FAx1. They enter CON from A, B and CI and SN from A, B and CI, drive CON into two to four pins with SN open (`fa_carry_fanout_sn_open`) and loaded with 1.44 and 4.0 fF (`fa_carry_fanout_sn_loaded`), chain SN into the next adder (`fa_sum_chain`), ripple a carry from CI to CON through inverters with one pin's load on SN (`fa_ripple_carry`), and drive 23 and 46 fF from a 320 ps edge (`fa_sum_slow_edge`). `fa_sum_con_loaded` loads CON with 1 and 2 fF where CON holds (B to SN with A and CI low, A to SN with B and CI high), where 2 fF moves SN by -1% (`tests/test_full_adder.py`). Where CON switches, SN follows it, and the SN tables, which hold CON open, cannot see a load on CON. One FAx1 CI pin (0.686 fF) on CON slows A to SN (B = 1, CI = 0) at 20 ps and 1 fF from 24.43 ps to 32.09 ps (+31.4%), and no committed case takes SN in such a state with CON loaded. The kit's shipped SIMPLE library times this with SN arcs whose `related_pin` is CON. The project does not characterise those yet, and the row `plan:paths:FAx1_ASAP7_75t_R/SN_with_CON_loaded` stands in `signoff/pending`. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
 
 The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with the kit's driver edge. One transient runs for the edge plus 400 ps a stage and 1 ns more, with the same steps. If any stage output has not reached its final rail within 2% by then, the transient is run again at twice the time, at most three times, because an FAx1 stage can take much longer (A to SN with 46 fF on both outputs, 1134 ps). The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails.
 
@@ -261,7 +264,7 @@ A path's error is the sum of its stage errors, so a path can pass its gate while
 
 The eight INVx1 at fanout four with no wire from 5 and 10 ps edges (design-review finding 10) are committed cases under the 10% gate. With ramp tables they read -11.15% to -10.41% on the project's Liberty, because each later stage took its slew from the capacitor-loaded table (10.2 ps where ngspice has 15.6 ps) and a ramp of that slew is short of the real edge. With the kit's edge they read -2.91% to -2.08%, and -2.43% with 0.72 fF of wire on every stage (`make report`, 2026-12-20).
 
-A path through a cell that is not written, or through an arc whose model was left out, is still simulated in ngspice and timed on the shipped libraries. Its blocked figures are reported as blocked by the row of `signoff/pending` that names the missing part, and the run fails if that row is not on the list. A cell that is not written blocks OpenSTA on the project's libraries and the effort model. An arc whose model was left out is still in the project's Liberty, so the path is timed there and held to the 10% gate, and only the linear library and the effort model wait. A calibration case through a left-out arc is blocked in the same way and passed over, because the paths that its class bound gates are unblocked too. A class with no unblocked calibration case stops the run.
+A path through a cell that is not written, or through an arc whose model was left out or kept out of the effort model, is still simulated in ngspice and timed on the shipped libraries. Its blocked figures are reported as blocked by the row of `signoff/pending` that names the missing part, and the run fails if that row is not on the list. A cell that is not written blocks OpenSTA on the project's libraries and the effort model. An arc whose model was left out is still in the project's Liberty, so the path is timed there and held to the 10% gate, and only the linear library and the effort model wait. A calibration case through a left-out arc is blocked in the same way and passed over, because the paths that its class bound gates are unblocked too. A class with no unblocked calibration case stops the run.
 
 ## Results
 
