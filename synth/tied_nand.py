@@ -65,6 +65,28 @@ def find_oai21(text):
     return None
 
 
+def without_multi_output(text):
+    """The library text without its cells of more than one output pin, and their names.
+
+    ABC maps onto single-output cells only and warns about every other cell it reads (FAx1).
+    """
+    head = LIBRARY_HEAD.search(text)
+    if head is None:
+        raise ValueError("no library group")
+    dropped = []
+    for kind, name, start, end in reversed(child_groups(text, head.start(), len(text))):
+        if kind != "cell":
+            continue
+        outputs = [pin for pin_kind, pin, pin_start, pin_end in child_groups(text, start, end)
+                   if pin_kind == "pin" and attribute(text[pin_start:pin_end], "direction") == "output"]
+        if len(outputs) > 1:
+            start = line_start(text, start)
+            end = text.index("\n", end) + 1 if "\n" in text[end:] else end
+            text = text[:start] + text[end:]
+            dropped.insert(0, name)
+    return text, dropped
+
+
 def when_key(text):
     when = attribute(text, "when") or ""
     return sorted(term for term in re.split(r"[*&\s]+", when) if term)
@@ -166,10 +188,14 @@ def main(argv):
     # A library that cannot be parsed here is passed on unchanged, because read_liberty reports the fault with its line.
     text = library.read_text(errors="replace")
     try:
+        text, dropped = without_multi_output(text)
         found = find_oai21(text)
     except ValueError as error:
         print(f"tied_nand.py: cannot read {library} ({error}), no tied cell added")
         return 0
+    if dropped:
+        print(f"tied_nand.py: left out of the mapping library, because ABC maps onto single-output cells: "
+              f"{', '.join(dropped)}")
     if found is None:
         print(f"tied_nand.py: no OAI21 cell in {library}, no tied cell added")
         return 0

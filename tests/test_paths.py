@@ -595,8 +595,9 @@ def test_effort_stage_delay_equals_tau_times_effort_plus_slew_term():
     load = float(row["load_ff"])
 
     def shape(slew):
-        knee = (1 + model.bend_ff_per_ps * slew / (load + model.bend_load_ff)) ** model.bend_power
-        return slew / (knee * (1 + model.fade_per_ff * load))
+        knee = (1 + model.bend_ff_per_ps * slew / (load + model.bend_load_ff) ** model.bend_exponent) ** model.bend_power
+        second = model.second_slope * slew * model.second_load_ff / (load + model.second_load_ff)
+        return slew / (knee * (1 + model.fade_per_ff * load)) + second
 
     expected = (model.tau_ps * (model.g * load / model.pin_cap_ff + model.p)
                 - model.dip_ps * math.exp(-load / model.dip_load_ff)

@@ -62,6 +62,8 @@ MADE_UP_CELLS = {
     "NOR2xp33_ASAP7_75t_R": (["A", "B"], {"Y": "!(A + B)"}, 0.044),
     "AOI21xp5_ASAP7_75t_R": (["A1", "A2", "B"], {"Y": "!((A1 * A2) + B)"}, 0.058),
 }
+FULL_ADDER = {"FAx1_ASAP7_75t_R": (["A", "B", "CI"], {"CON": "!((A * B) + (A * CI) + (B * CI))", "SN": "!(A ^ B ^ CI)"},
+                                   0.131)}
 
 
 @dataclass
@@ -387,7 +389,7 @@ def write_library(path, cell_names, garble=False):
         "  }",
     ]
     for name in cell_names:
-        inputs, functions, area = MADE_UP_CELLS[name]
+        inputs, functions, area = {**MADE_UP_CELLS, **FULL_ADDER}[name]
         lines += [f"  cell ({name}) {{", f"    area : {area};"]
         for pin in inputs:
             lines += [f"    pin ({pin}) {{", "      direction : input;", "      capacitance : 0.6;", "    }"]
@@ -427,6 +429,18 @@ def test_mapping_onto_made_up_library(tmp_path):
     report(result, problems)
     assert problems == []
     assert set(netlist_cells(result.netlist)) <= set(MADE_UP_CELLS)
+
+
+def test_two_output_cell_is_left_out_of_the_mapping_library(tmp_path):
+    cells = ["INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "FAx1_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R"]
+    library = write_library(tmp_path / "made_up_R_tt.lib", cells)
+    result = map_design(library, tmp_path / "out")
+    problems = check_mapping(result, library)
+    report(result, problems)
+    assert problems == []
+    mapping = (tmp_path / "out" / ("made_up_R_tt" + MAPPING_SUFFIX)).read_text()
+    assert "cell (FAx1_ASAP7_75t_R)" not in mapping and "cell (INVx1_ASAP7_75t_R)" in mapping
+    assert "cell (FAx1_ASAP7_75t_R)" in library.read_text()
 
 
 def test_library_without_two_input_gate_fails(tmp_path):

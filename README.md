@@ -73,7 +73,7 @@ The operating point is found by source stepping (`.options gminsteps=0`). With n
 
 ### Decks
 
-`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. Each edge is a PWL source scaled from the kit's driver waveform at the slew in question: its times are the table's row at that slew, interpolated linearly in the slew index and continued past the last row (320 ps) along the last interval. At TT every row is one shape scaled by its slew. From its start the edge passes 10% of the swing after 0.125 slews, half after 0.499, 90% after 1.125 (exactly one slew after 10%) and ends after 1.331. A falling edge reads each share as the share of the swing travelled, so it passes 90% of the supply where a rising edge passes 10%. The fall rows equal the rise rows in every file, and under the other reading (share as the level) a falling edge would rise. signoff reads the fall rows the same way. The DC truth deck has no edges. Each output edge is measured in its own part of the run (before the falling input edge starts, or after it), on its last crossing of each threshold there, so the delay runs from the input's crossing to the output's last crossing of its delay threshold, and the transition is the output's final passage between its slew thresholds. For a clean edge that is the first crossing too. FAx1's SN can pass a threshold on a shoulder and come back before its edge proper. With CI falling, A = 1 and B = 0 at 1.02 fF, SN first dips to 0.625 V, returns to 0.640 V and then falls, so with first crossings its fall transition jumped from 25.07 ps at a 7.71 ps input to 19.48 ps at 9.17 ps, where the shoulder no longer reaches 0.63 V (90%). On the final passage it is 19.50 ps and 19.47 ps. The time after each edge follows the transition measured at the point before, scaled by the load ratio. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in. ngspice goes on with the script and exits 0 after an analysis that stops short ("timestep too small") or a control line that fails, and a `meas` can still read the part that was simulated. ngspice therefore writes its log with `-o`, the deck marks the log after each results line, and any such line in the log fails the point it falls in, with the cell, the arc and the point named. That section is not cached. The time after the first edge of a new slew row is kept in a control variable rather than a vector, because a vector lives only in the plot of its own `tran`.
+`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. Each edge is a PWL source scaled from the kit's driver waveform at the slew in question: its times are the table's row at that slew, interpolated linearly in the slew index and continued past the last row (320 ps) along the last interval. At TT every row is one shape scaled by its slew. From its start the edge passes 10% of the swing after 0.125 slews, half after 0.499, 90% after 1.125 (exactly one slew after 10%) and ends after 1.331. A falling edge reads each share as the share of the swing travelled, so it passes 90% of the supply where a rising edge passes 10%. The fall rows equal the rise rows in every file, and under the other reading (share as the level) a falling edge would rise. signoff reads the fall rows the same way. The DC truth deck has no edges. Each output edge is measured in its own part of the run (before the falling input edge starts, or after it), on its last crossing of each threshold there, so the delay runs from the input's crossing to the output's last crossing of its delay threshold, and the transition is the output's final passage between its slew thresholds. For a clean edge that is the first crossing too. FAx1's SN can pass a threshold on a shoulder and come back before its edge proper. With CI falling, A = 1 and B = 0 at 1.02 fF, SN first dips to 0.625 V, returns to 0.640 V and then falls, so with first crossings its fall transition jumped from 25.07 ps at a 7.71 ps input to 19.48 ps at 9.17 ps, where the shoulder no longer reaches 0.63 V (90%). On the final passage it is 19.50 ps and 19.47 ps. The time after each edge follows the transition measured at the point before, scaled by the load ratio. The second edge starts once the output has settled within 2% of its rail after the first, which the deck checks. A cell's inner nodes can settle for much longer: MAJx2 B to Y (!A * C) fall at 7.071 ps and 0.3638 fF reads 14.520 ps after 20 ps of settling, 14.706 ps after 1 ns and 14.777 ps after 3 ns (2026-12-21), so the second edge of a point that follows another in its section runs up to 1.7% fast. The first edge starts from the DC operating point. This stands in `signoff/pending`. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in. ngspice goes on with the script and exits 0 after an analysis that stops short ("timestep too small") or a control line that fails, and a `meas` can still read the part that was simulated. ngspice therefore writes its log with `-o`, the deck marks the log after each results line, and any such line in the log fails the point it falls in, with the cell, the arc and the point named. That section is not cached. The time after the first edge of a new slew row is kept in a control variable rather than a vector, because a vector lives only in the plot of its own `tran`.
 
 The path deck drives its input with the same edge, and the timestep comparison, the playback, the fanout check and the reference runs all use it.
 
@@ -174,7 +174,7 @@ Each arc and output edge gets one stage model for its delay and one for its outp
     delay = intrinsic + resistance C - E exp(-C / cE) + k (T(s) - T(s_ref))
     slew  = slew intercept + slew resistance C + k' (T'(s) - T'(s_ref)), with its own k', b, c0, n and f, q = 1 and k2 = 0
 
-The delay at the reference slew is fitted first on the table's reference-slew row (the reference slew is on every slew axis) and then held. `intrinsic` and `resistance` are the line that the row follows at large loads, so they keep the meaning of the Liberty attributes `intrinsic_rise` and `rise_resistance`. Resistance is in kilohm (ps per fF). The dip E exp(-C / cE) lets the row fall below that line at small loads. Two-stage cells rise faster there: MAJx2 A fall rises 2.23 ps/fF between 1.44 and 2.88 fF and 1.70 ps/fF above 23 fF, and a straight line left +4.5% at 1.44 fF and -1.6% from 5.76 to 11.5 fF. The row holds no load below its first, so cE may not fall below a third of the first load. The term is zero at the reference slew for every load. It bends on the input slew itself against the load, so it flattens once the input edge is long against the stage's own transition, and at small loads it is already flatter at the reference slew: INVx1's fall delay rises 0.23 ps per ps of input slew near the reference slew at 0.72 fF and 0.38 at 46 fF. k is the slope at a zero slew and f lets the term fade with load. The exponent q (0.2 to 8) lets the bend follow the load more or less steeply than the load itself, and the second part k2 s c2 / (C + c2) keeps a share of the slope at long slews that fades with load, as a two-stage cell's first stage follows its input there. Both came with FAx1, whose stages raised the slew top from 510 ps to 1490 ps. Over that range the plain bend played MAJx2 B to Y (A * !C) rise back at -3.28% (391.9 ps, 115.2 fF), which put the buffering path bound at 4.87% against its committed 4%, and FAx1 CI to SN (!A * !B) fall at -6.35%, past its own bound. With q and the second part the worst played-back delay errors are 2.86% for inverting, 2.04% for buffering and 2.65% for parity arcs (`make models`, 2026-12-20). The slew surfaces meet their bounds with the plain bend and keep it. These figures are written as fitted, and some sit at their bounds where the table gives them nothing to fit (the dip of a row that is straight, or a nearly flat slew table, where the term takes extreme values whose sum stays small). The slew surface is fitted as a whole, line and term together, with no dip.
+The delay at the reference slew is fitted first on the table's reference-slew row (the reference slew is on every slew axis) and then held. `intrinsic` and `resistance` are the line that the row follows at large loads, so they keep the meaning of the Liberty attributes `intrinsic_rise` and `rise_resistance`. Resistance is in kilohm (ps per fF). The dip E exp(-C / cE) lets the row fall below that line at small loads. Two-stage cells rise faster there: MAJx2 A fall rises 2.23 ps/fF between 1.44 and 2.88 fF and 1.70 ps/fF above 23 fF, and a straight line left +4.5% at 1.44 fF and -1.6% from 5.76 to 11.5 fF. The row holds no load below its first, so cE may not fall below a third of the first load. The term is zero at the reference slew for every load. It bends on the input slew itself against the load, so it flattens once the input edge is long against the stage's own transition, and at small loads it is already flatter at the reference slew: INVx1's fall delay rises 0.23 ps per ps of input slew near the reference slew at 0.72 fF and 0.38 at 46 fF. k is the slope at a zero slew and f lets the term fade with load. The exponent q (0.2 to 8) lets the bend follow the load more or less steeply than the load itself, and the second part k2 s c2 / (C + c2) keeps a share of the slope at long slews that fades with load, as a two-stage cell's first stage follows its input there. Both came with FAx1, whose stages raised the slew top from 510 ps to 1490 ps. Over that range the plain bend played MAJx2 B to Y (A * !C) rise back at -3.28% (391.9 ps, 115.2 fF), which put the buffering path bound at 4.87% against its committed 4%, and FAx1 CI to SN (!A * !B) fall at -6.35%, past its own bound. With q and the second part the worst played-back delay errors are 2.86% for inverting, 2.04% for buffering and 2.65% for parity arcs (`make models`, 2026-12-21). The slew surfaces meet their bounds with the plain bend and keep it. These figures are written as fitted, and some sit at their bounds where the table gives them nothing to fit (the dip of a row that is straight, or a nearly flat slew table, where the term takes extreme values whose sum stays small). The slew surface is fitted as a whole, line and term together, with no dip.
 
 The form was changed with the kit's driver edge. The term used to bend on x = s - s_ref, so its slope at the reference slew was k at every load, and with pre-driver tables INVx1 fall at 28.3 ps and 0.86 fF played back +13.28%. That put the inverting path bound at 29%, past its committed 15%. With the term on s and the dip the worst relative delay error at the unseen points was 2.32% for inverting, 2.38% for buffering and 2.39% for parity arcs, on the six cells without FAx1 and a top at 510 ps.
 
@@ -195,7 +195,7 @@ The fitting window is the whole table. `python -m zupathcheck windows` (2026-12-
 
 Every worst case of the plain term lies at 480 ps into the smallest load, where a straight term puts OAI21xp5 B's rise delay several times too high. A window narrower than the table leaves the long slews that path stages see to extrapolation.
 
-The models are played back against ngspice at points that no fit saw. The slews are the geometric midpoints of every slew interval, and the stage reach where it lies past the index, which the top of Grid prevents. The loads are the midpoints of every load interval plus 1.25 times the largest load index. The midpoints of both axes are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's. They were run with the same deck and steps as a new run would be, so only the load past the index is run again. The fits see only the grid points. In `make models` of 2026-12-20 the playback held 7434 points, 6916 of them midpoints from the grid run and 518 new. Until the grid run's midpoints were read the reach was also played back inside the index, which took 594 new points and 6.4 minutes of the two-core CI run. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list. An arc whose played-back delay error lies past its class's margin (the committed path bound of Paths less the worst calibration error of the class) would raise that bound past its commitment, so `make report` keeps it out of the effort model and the linear library in the same way and requires the same row.
+The models are played back against ngspice at points that no fit saw. The slews are the geometric midpoints of every slew interval, and the stage reach where it lies past the index, which the top of Grid prevents. The loads are the midpoints of every load interval plus 1.25 times the largest load index. The midpoints of both axes are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's. They were run with the same deck and steps as a new run would be, so only the load past the index is run again. A point's second edge can still differ from a run of the point alone, because the deck starts it once the output has settled and a cell's inner nodes can take nanoseconds (see Decks). The fits see only the grid points. In `make models` of 2026-12-20 the playback held 7434 points, 6916 of them midpoints from the grid run and 518 new. Until the grid run's midpoints were read the reach was also played back inside the index, which took 594 new points and 6.4 minutes of the two-core CI run. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list. An arc whose played-back delay error lies past its class's margin (the committed path bound of Paths less the worst calibration error of the class) would raise that bound past its commitment, so `make report` keeps it out of the effort model and the linear library in the same way and requires the same row.
 
 Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 37 of 8310 inverting output slews missed 5% or 2 ps, on INVx1 and OAI21xp5, at most +5.42% (+7.58 ps, INVx1 A rise at 134.5 ps and 13.70 fF). Every inverting delay stays within 5% or 2 ps. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 134.5 ps and 9.687 fF, +4.37% (+8.01 ps), 0.87 of the bound.
 
@@ -211,9 +211,9 @@ One point of each reported figure is checked against a second simulation in `tes
 | g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2484 | 1.2505 | 1.0903 |
 | resistance | INVx1 `fall_resistance`, delays at 3 and 9 fF | 3.4040 kohm | 3.4090 kohm | 4.0454 kohm |
 | slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 12.11 and 22.11 ps | 0.2591 | 0.2616 | 0.3723 |
-| playback midpoint | MAJx2 B (!A * C) at 7.071 ps and 0.5755 fF, read from the grid run and run again alone | 14.5524 ps rise delay | 14.5524 ps | 15.5911 ps |
+| playback midpoint | MAJx2 B (!A * C) at 7.071 ps and 0.3638 fF, read from the grid run and run again alone | 14.5023 ps fall delay | 14.7770 ps | 13.8204 ps |
 
-The first three must agree within 3%, the slope within 5% and the midpoint within 0.01% on all four tables, and in each the other edge's figure and twice the fitted figure must lie outside. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 1.0%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.374 ps.
+The first three must agree within 3%, the slope within 5% and the midpoint within 0.01% on all four tables. The midpoint is a listed miss: its rise delay and transition agree exactly, but its fall delay, measured on the second edge of a point that followed another, is 1.9% short of the run alone, and in each the other edge's figure and twice the fitted figure must lie outside. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 1.0%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.374 ps.
 
 ### Paths
 

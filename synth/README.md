@@ -16,7 +16,7 @@ The script first writes a mapping library for ABC (see below). Yosys then runs `
 | --- | --- |
 | `small_mapped.v` | mapped netlist from `write_verilog -noattr -noexpr` |
 | `yosys.log` | full Yosys log, including the ABC output and the cell statistics |
-| `<library>_abc.lib` | mapping library, the written library plus the tied NAND2 cell |
+| `<library>_abc.lib` | mapping library, the written library plus the tied NAND2 cell and without FAx1, because ABC maps onto single-output cells only and warns about every other |
 | `tied_nand_map.v` | techmap module that replaces the tied NAND2 cell |
 
 `tied_nand.py` is run with `$PYTHON`, or with `python3` when that is unset, and needs only the standard library.
