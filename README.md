@@ -213,7 +213,7 @@ One point of each reported figure is checked against a second simulation in `tes
 | slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 12.11 and 22.11 ps | 0.2591 | 0.2616 | 0.3723 |
 | playback midpoint | MAJx2 B (!A * C) at 7.071 ps and 0.3638 fF, read from the grid run and run again alone | 14.5023 ps fall delay | 14.7770 ps | 13.8204 ps |
 
-The first three must agree within 3%, the slope within 5% and the midpoint within 0.01% on all four tables. The midpoint is a listed miss: its rise delay and transition agree exactly, but its fall delay, measured on the second edge of a point that followed another, is 1.9% short of the run alone, and in each the other edge's figure and twice the fitted figure must lie outside. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 1.0%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.374 ps.
+The first three must agree within 3%, the slope within 5% and the midpoint within 0.01% on all four tables, and in each the other edge's figure and twice the fitted figure must lie outside. The midpoint is a listed miss: its rise delay and transition agree exactly, but its fall delay, measured on the second edge of a point that followed another, is 1.9% short of the run alone. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 1.0%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.374 ps.
 
 ### Paths
 
