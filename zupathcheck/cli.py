@@ -139,6 +139,19 @@ def command_timestep(args):
           f"{timestep.largest_step(rows)} ps")
 
 
+def command_cost(args):
+    from . import cost
+    rows = cost.measure(args.build, args.corner, args.cells)
+    path = Path(args.build) / "report" / f"cost_{args.corner}.csv"
+    flow.write_rows(rows, path, cost.COLUMNS)
+    print(f"{'cell':22} {'arcs':>4} {'s a point':>10} {'s an arc point':>15} {'point vs INVx1':>15} "
+          f"{'arc point vs INVx1':>19}")
+    for row in rows:
+        print(f"{row['cell']:22} {row['arcs']:4d} {row['per_point_s']:10.3f} {row['per_arc_point_s']:15.3f} "
+              f"{row['per_point_vs_reference']:15.1f} {row['per_arc_point_vs_reference']:19.1f}")
+    print(f"wrote {path}")
+
+
 def command_models(args):
     started = time.time()
     rows = []
@@ -262,7 +275,8 @@ def main(argv=None):
                             ("build", command_build, "characterise and merge"),
                             ("models", command_models, "fit the models and play them back in ngspice"),
                             ("windows", command_windows, "compare fitting windows on the written tables"),
-                            ("timestep", command_timestep, "compare largest timesteps against 0.2 ps")):
+                            ("timestep", command_timestep, "compare largest timesteps against 0.2 ps"),
+                            ("cost", command_cost, "ngspice seconds per point over each cell's kit index")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
         sub.set_defaults(run=run)
