@@ -268,91 +268,96 @@ A path through a cell that is not written, or through an arc whose model was lef
 
 ## Results
 
-`signoff run signoff/sample.toml` on the build of 2026-12-20 with the axes of Grid ended in SIGNOFF PASS. The six cells passed `logic`, `liberty`, `arcs` (246 items) and `reference`, and all four faults were caught. signoff re-simulated every table with the library's driver waveform, which its `arcs` items name. The same checks on the build before the new axes are given beside.
+`make signoff` on the build of the whole library (2026-12-21) ended in SIGNOFF OPEN, and everything that failed stands in `signoff/pending`: the 14 L and SL cells, which are not characterised, and the FF and SS corners, which have no library. All seven R cells passed `logic`, `liberty`, `arcs` (393 items, 147 of them FAx1's) and `reference`, and both faults of the full configuration were caught. signoff re-simulated every table with the library's driver waveform. `doc/reports/signoff_full_tt.md` gives each cell's median error against the kit and its largest arc error.
 
-| figure | axes of Grid | kit's first load, top at 480 ps |
+| figure | whole library, `make signoff` | CI sample, `signoff run signoff/sample.toml` |
 |---|---|---|
-| kit median error, TT, plain netlist (`reference`) | 4.02% | 3.94% |
-| largest absolute arc error in `arcs` | -2.13 ps on 155.8 ps (-1.37%), OAI21xp5 B to Y (A1 * !A2) rise slew at 400 ps and 6.953 fF, between points | -2.95 ps on 215.2 ps (-1.37%), INVx1 A to Y rise slew at 400 ps and 13.91 fF, between points |
+| kit median error, TT, plain netlist (`reference`) | 5.35% | SAMPLE_MEDIAN |
+| largest relative arc error in `arcs` | +6.22% (+1.55 ps), FAx1 B to CON (A * !CI) fall slew at 12.11 ps and 1.44 fF | SAMPLE_WORST |
 | INVx1 pin | 0.2500 standard loads | 0.2500 standard loads |
-| reference slew, standard load | 12.11 ps, 0.9909 fF | 12.10 ps, 0.9914 fF |
+| reference slew, standard load | 12.11 ps, 0.9909 fF | 12.11 ps, 0.9909 fF |
 
-The reference slew and the standard load moved by less than 0.1% with the largest step of 0.9973 ps.
+FAx1's own median error against the kit is 7.71% over 35% of the entries, which moved the library's median from the 4.02% of the six cells. The kit's FAx1 tables come from the extracted netlist, whose SN is about twice as slow (the shipped Liberty reads the FAx1 paths 50% to 102% slow).
 
-The largest relative arc error of each cell in that run:
+Pin capacitances in standard loads (0.9909 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.247, A2 0.241, B 0.251, AOI22xp5 A1 0.246, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.467, B 0.454, and MAJx2 A 0.240, B 0.470, C 0.494, and FAx1 A 0.986, B 0.964, CI 0.692. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.93), because charge flows back into the pin after the threshold.
 
-| cell | worst error | where | before the new axes |
-|---|---|---|---|
-| INVx1 | -1.10% (-0.71 ps) | fall slew at 356 ps and 1.738 fF, between points | -1.42% (-1.32 ps) |
-| BUFx8 | +3.71% (+0.16 ps) | rise slew at 16.05 ps and 0.6905 fF, between points | -0.38% (-0.08 ps) |
-| OAI21xp5 | -1.72% (-0.89 ps) | B to Y (A1 * A2) fall slew at 400 ps and 0.54 fF, between points | -1.91% (-1.20 ps) |
-| AOI22xp5 | -1.63% (-0.99 ps) | A1 to Y (A2 * B1 * !B2) fall slew at 495 ps and 0.54 fF, between points | -2.40% (-0.37 ps) |
-| XNOR2xp5 | -1.35% (-0.68 ps) | A to Y (!B) fall slew at 273.1 ps and 1.08 fF, between points | -1.76% (-0.69 ps) |
-| MAJx2 | -3.46% (-0.40 ps) | B to Y (A * !C) rise slew at 240 ps and 0.835 fF, between points | -1.77% (-0.64 ps) |
-
-BUFx8 and MAJx2 are now judged below their old first loads (5.76 fF and 1.44 fF), where their output edges are a few picoseconds long, so their largest relative errors grew while the absolute ones stay under 0.5 ps.
-
-Pin capacitances in standard loads (0.9909 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.247, A2 0.241, B 0.251, AOI22xp5 A1 0.246, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.467, B 0.454, and MAJx2 A 0.240, B 0.470, C 0.494. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.93), because charge flows back into the pin after the threshold.
-
-`make models` on the build of 2026-12-20 fitted all 29 arcs and played them back at 3080 points, 2780 of them the grid run's midpoints. None was left out. tau is 0.9227 ps (0.9230 ps before the new axes). p leaves out the dip.
+`make models` on the build of the whole library (2026-12-21) fitted all 47 arcs and played them back at 7434 points, 6916 of them the grid run's midpoints. None missed its own bound, and `make report` kept two FAx1 arcs out of the effort model (see Linear and effort models). tau is 0.9226 ps. p leaves out the dip.
 
 | input | Cin | mean g | mean p |
 |---|---|---|---|
 | INVx1 A | 0.2477 fF | 1.000 | 6.16 |
-| BUFx8 A | 0.3316 fF | 0.168 | 18.78 |
-| OAI21xp5 A1 | 0.2443 fF | 1.853 | 7.69 |
+| BUFx8 A | 0.3316 fF | 0.168 | 18.79 |
+| OAI21xp5 A1 | 0.2443 fF | 1.853 | 7.67 |
 | OAI21xp5 A2 | 0.2385 fF | 1.812 | 7.22 |
-| OAI21xp5 B | 0.2485 fF | 1.294 | 7.37 |
+| OAI21xp5 B | 0.2485 fF | 1.294 | 7.36 |
 | AOI22xp5 A1 | 0.2442 fF | 1.773 | 8.90 |
-| AOI22xp5 A2 | 0.2445 fF | 1.777 | 8.56 |
-| AOI22xp5 B1 | 0.2460 fF | 1.772 | 7.80 |
+| AOI22xp5 A2 | 0.2445 fF | 1.778 | 8.56 |
+| AOI22xp5 B1 | 0.2460 fF | 1.773 | 7.80 |
 | AOI22xp5 B2 | 0.2405 fF | 1.736 | 7.43 |
-| XNOR2xp5 A | 0.4627 fF | 3.014 | 10.07 |
+| XNOR2xp5 A | 0.4627 fF | 3.015 | 10.06 |
 | XNOR2xp5 B | 0.4500 fF | 2.925 | 9.45 |
-| MAJx2 A | 0.2374 fF | 0.482 | 18.08 |
-| MAJx2 B | 0.4656 fF | 0.943 | 18.80 |
-| MAJx2 C | 0.4896 fF | 0.992 | 18.17 |
+| MAJx2 A | 0.2374 fF | 0.481 | 18.10 |
+| MAJx2 B | 0.4656 fF | 0.944 | 18.76 |
+| MAJx2 C | 0.4896 fF | 0.993 | 18.13 |
+| FAx1 A | 0.9770 fF | 8.270 | 13.63 |
+| FAx1 B | 0.9549 fF | 8.076 | 13.10 |
+| FAx1 CI | 0.6858 fF | 5.791 | 12.86 |
 
-| class | bound | worst playback error | new first load interval | past 480 ps | before the new axes |
-|---|---|---|---|---|---|
-| inverting (INVx1, OAI21xp5, AOI22xp5) | 10% or 4 ps | slew +5.13% (+5.08 ps), INVx1 A rise at 95.14 ps and 9.69 fF, 0.51 of the bound | slew +5.39%, INVx1 A rise at 190.3 ps and 0.31 fF, 0.34 | slew -4.62%, INVx1 A rise at 494.8 ps and 13.7 fF, 0.46 | slew -5.10%, 0.51 |
-| buffering (BUFx8, MAJx2) | 5% or 2 ps | delay -2.38% (-6.99 ps), MAJx2 A (B * !C) rise at 494.8 ps and 115.2 fF, 0.48 of the bound | delay +1.85%, BUFx8 A rise at 494.8 ps and 0.52 fF, 0.37 | the same point as the worst | delay -1.46%, 0.29 |
-| parity (XNOR2xp5) | 5% or 2 ps | slew +4.16% (+5.44 ps), B (!A) rise at 95.14 ps and 6.85 fF, 0.83 of the bound | slew +2.81%, B (!A) rise at 269.1 ps and 0.29 fF, 0.56 | slew -3.86%, B (!A) rise at 494.8 ps and 6.85 fF, 0.77 | slew -4.06%, 0.81 |
+FAx1's g and p are means over both outputs. Its pins are 0.986 (A), 0.964 (B) and 0.692 (CI) standard loads on their larger edge, and every whole-swing ratio lies between 1.02 and 1.16, so no fanout run was needed.
 
-`make report` on the build of 2026-12-20 ran 47 path cases at TT: 46 with every cell and arc in the library and `blocked_fax1`, which is blocked by `zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present`. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. The right column gives the worst of the 41 cases before the new axes, on the build before them.
+| class | bound | worst played-back slew | worst played-back delay |
+|---|---|---|---|
+| inverting (INVx1, OAI21xp5, AOI22xp5, FAx1 to CON) | 10% or 4 ps | +5.42% (+7.58 ps), INVx1 A rise at 134.5 ps and 13.70 fF, 0.54 of the bound | -2.86% (-11.12 ps), AOI22xp5 B2 (!A1 A2 B1) fall at 637.1 ps and 28.8 fF |
+| buffering (BUFx8, MAJx2) | 5% or 2 ps | +3.13% (+0.87 ps), BUFx8 A rise at 1123 ps and 2.575 fF, 0.43 of the bound | -2.04%, MAJx2 A (!B C) fall at 28.28 ps and 0.9103 fF |
+| parity (XNOR2xp5, FAx1 to SN) | 5% or 2 ps | +4.37% (+8.01 ps), XNOR2xp5 B (!A) rise at 134.5 ps and 9.687 fF, 0.87 of the bound | -2.65% (-4.57 ps), FAx1 CI to SN (!A !B) rise at 269.1 ps and 6.850 fF |
 
-| figure | paths with inverting stages | paths with buffering stages | paths with parity stages | 41 cases before the new axes |
-|---|---|---|---|---|
-| OpenSTA, project Liberty (gate 10%) | +8.68%, `light_oai_aoi_slow` | +4.09%, `light_xnor_maj_slow` | +7.02%, `xnor_fanout_two` | +7.03%, `xnor_fanout_two` |
-| effort model (gate: largest class bound) | -9.49%, `light_inverters_fast` (bound 15%) | +4.51%, `gen_11` (bound 15%, a mixed path) | +7.42%, `xnor_fanout_two` (bound 10%) | +7.11%, `xnor_fanout_two` |
-| OpenSTA, shipped Liberty | +126.54%, `fo4_eight_5_rise` | +97.80%, `light_xnor_maj_fast` | +112.61%, `xnor_fanout_four` | +126.54%, `fo4_eight_5_rise` |
-| OpenSTA, linear library | +118.98%, `light_inverters_fast` | -35.16%, `gen_11` | -35.81%, `xnor_slow_edge` | -40.00%, `fo4_edge_160` |
+`make report` on that build (2026-12-21) ran all 52 path cases at TT. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. The CI sample runs the 46 cases without FAx1.
+
+| figure | paths with inverting stages | paths with buffering stages | paths with parity stages |
+|---|---|---|---|
+| OpenSTA, project Liberty (gate 10%) | +8.71%, `light_oai_aoi_slow` | +4.10%, `light_xnor_maj_slow` | +7.21%, `xnor_fanout_two` |
+| effort model (gate: largest class bound) | +9.09%, `light_oai_aoi_slow` (bound 15%) | +4.80%, `gen_01` (bound 15%, a mixed path) | +7.68%, `xnor_fanout_two` (bound 10%) |
+| OpenSTA, shipped Liberty | +126.54%, `fo4_eight_5_rise` | +97.80%, `light_xnor_maj_fast` | +112.61%, `xnor_fanout_four` |
+| OpenSTA, linear library | +119.01%, `light_inverters_fast` | -35.16%, `gen_11` | -35.82%, `xnor_slow_edge` |
+
+The cases through FAx1:
+
+| case | stages | ngspice | project Liberty | effort model | shipped Liberty | linear library |
+|---|---|---|---|---|---|---|
+| `fa_carry_fanout_sn_open` | CON from A and B into three and four pins, SN open, from a 20 ps rise | 96.49 ps | +0.06% | +0.28% | +63.77% | -18.69% |
+| `fa_carry_fanout_sn_loaded` | CON from CI and A into two and four pins, SN at 1.44 and 4.0 fF, from an 80 ps fall | 117.83 ps | +4.50% | +4.60% | +50.35% | -29.63% |
+| `fa_ripple_carry` | three CI to CON stages through inverters, SN at 1 fF, from a 40 ps rise | 81.52 ps | +7.89% | +7.15% | +63.82% | -12.92% |
+| `fa_sum_chain` | five SN stages entered at A, B, CI, A and B, CON open, from a 20 ps rise | 162.02 ps | +0.74% | kept out | +102.10% | kept out |
+| `fa_sum_con_loaded` | SN from B and A with 1 and 2 fF on CON where it holds, from a 20 ps rise | 67.92 ps | +1.64% | +1.63% | +49.99% | -10.13% |
+| `fa_sum_slow_edge` | SN and CON into 23.04, 11.52 and 46.08 fF from a 320 ps fall | 798.25 ps | +3.79% | kept out | +53.83% | kept out |
+
+`fa_sum_chain` and `fa_sum_slow_edge` enter SN at CI with A and B high, an arc kept out of the effort model, so their effort and linear figures wait for its row. The largest FAx1 stage error on the project's Liberty is +10.88% (stage 2 of `fa_carry_fanout_sn_loaded`, CON fall). The shipped Liberty reads the FAx1 paths 50% to 102% slow, as it reads every path, because its tables come from the kit's extracted netlists and its pins are larger.
 
 The six light-stage cases drive one input pin with no wire on every stage, under the kit's first load of each driver:
 
 | case | stages | ngspice | project Liberty | effort model | shipped Liberty | linear library |
 |---|---|---|---|---|---|---|
-| `light_inverters_fast` | six INVx1 from a 5 ps rise | 18.09 ps | +4.53% | -9.49% | +123.42% | +118.98% |
-| `light_inverters_slow` | six INVx1 from a 320 ps fall | 41.44 ps | +0.52% | -2.58% | +97.30% | -4.42% |
-| `light_oai_aoi_fast` | OAI21xp5 B and AOI22xp5 A1 in turn from a 5 ps fall | 39.94 ps | +0.40% | -0.31% | +56.37% | +30.33% |
-| `light_oai_aoi_slow` | OAI21xp5 A1 and AOI22xp5 B2 in turn from a 320 ps rise | 73.17 ps | +8.68% | +8.63% | +71.65% | -22.25% |
-| `light_xnor_maj_fast` | XNOR2xp5 A and MAJx2 A in turn from a 5 ps rise | 60.02 ps | -0.09% | -2.89% | +97.80% | +34.33% |
-| `light_xnor_maj_slow` | XNOR2xp5 B and MAJx2 A in turn from a 320 ps fall | 93.22 ps | +4.09% | +3.74% | +80.09% | -16.01% |
+| `light_inverters_fast` | six INVx1 from a 5 ps rise | 18.09 ps | +4.52% | -3.13% | +123.42% | +119.01% |
+| `light_inverters_slow` | six INVx1 from a 320 ps fall | 41.44 ps | +0.51% | -0.86% | +97.30% | -4.41% |
+| `light_oai_aoi_fast` | OAI21xp5 B and AOI22xp5 A1 in turn from a 5 ps fall | 39.94 ps | +0.40% | +1.14% | +56.37% | +30.24% |
+| `light_oai_aoi_slow` | OAI21xp5 A1 and AOI22xp5 B2 in turn from a 320 ps rise | 73.17 ps | +8.71% | +9.09% | +71.65% | -22.29% |
+| `light_xnor_maj_fast` | XNOR2xp5 A and MAJx2 A in turn from a 5 ps rise | 60.02 ps | -0.08% | -1.65% | +97.80% | +34.34% |
+| `light_xnor_maj_slow` | XNOR2xp5 B and MAJx2 A in turn from a 320 ps fall | 93.22 ps | +4.10% | +3.94% | +80.09% | -15.95% |
 
-The largest stage errors of the light cases are +27.44% (stage 3 of `light_oai_aoi_slow`, OAI21xp5 fall) on the project's Liberty and -16.41% (stage 5 of `light_inverters_fast`, INVx1 fall) on the effort model. A light stage's output edge is short, so it differs most from the kit's driver edge that the tables assume for the next stage.
+A light stage's output edge is short, so it differs most from the kit's driver edge that the tables assume for the next stage: the largest light stage errors are +27.49% (stage 3 of `light_oai_aoi_slow`, OAI21xp5 fall) on the project's Liberty and +27.41% (its stage 2) on the effort model.
 
-The class bounds measured 7.35% for inverting (2.32% played back, +5.03% on `waveform_inverting`), 3.91% for buffering (2.38% played back, +1.52% on `buffer_chain`) and 9.81% for parity arcs (2.39% played back, +7.42% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. Before the new axes they measured 7.49%, 3.54% and 9.30%.
+The class bounds measured 8.16% for inverting (2.86% played back, +5.30% on `waveform_inverting`), 3.96% for buffering (2.04% played back, +1.92% on `buffer_chain`) and 9.97% for parity arcs (2.29% played back, XNOR2xp5 A (B) rise at 1123 ps and 28.8 fF, +7.68% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. The buffering and parity margins are 0.04% and 0.03%. Before FAx1 and the raised top they measured 7.35%, 3.91% and 9.81%.
 
 The stage errors per arc class:
 
-| class | figure | largest stage error | median | past 10% | before the new axes |
+| class | figure | largest stage error | median | past 10% | six cells, top at 510 ps |
 |---|---|---|---|---|---|
-| inverting | OpenSTA, project Liberty | +27.44%, `light_oai_aoi_slow` stage 3 | +0.80% | 12 of 169 | +24.14%, median +0.04%, 8 of 145 |
-| inverting | effort model | +26.71%, `light_oai_aoi_slow` stage 3 | +0.39% | 20 of 169 | +23.50%, median +0.78%, 13 of 145 |
-| buffering | OpenSTA, project Liberty | +19.76%, `light_xnor_maj_slow` stage 2 | +0.81% | 1 of 57 | +9.23%, median +0.96%, 0 of 51 |
-| buffering | effort model | +20.39%, `light_xnor_maj_slow` stage 2 | +0.24% | 1 of 57 | +10.35%, median +0.68%, 1 of 51 |
-| parity | OpenSTA, project Liberty | +18.14%, `xnor_fanout_four` stage 1 | +1.01% | 6 of 58 | +18.16%, median +0.98%, 6 of 52 |
-| parity | effort model | +17.29%, `xnor_fanout_four` stage 1 | +0.69% | 6 of 58 | +17.29%, median +1.17%, 6 of 52 |
+| inverting | OpenSTA, project Liberty | +27.49%, `light_oai_aoi_slow` stage 3 | +1.03% | 17 of 189 | +27.44%, median +0.80%, 12 of 169 |
+| inverting | effort model | +27.41%, `light_oai_aoi_slow` stage 2 | +1.02% | 20 of 187 | +26.71%, median +0.39%, 20 of 169 |
+| buffering | OpenSTA, project Liberty | +19.77%, `light_xnor_maj_slow` stage 2 | +0.81% | 1 of 57 | +19.76%, median +0.81%, 1 of 57 |
+| buffering | effort model | +20.91%, `light_xnor_maj_slow` stage 2 | +0.90% | 1 of 57 | +20.39%, median +0.24%, 1 of 57 |
+| parity | OpenSTA, project Liberty | +18.14%, `xnor_fanout_four` stage 1 | +0.97% | 6 of 67 | +18.14%, median +1.01%, 6 of 58 |
+| parity | effort model | +16.99%, `xnor_fanout_four` stage 1 | +0.98% | 6 of 60 | +17.29%, median +0.69%, 6 of 58 |
 
 The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges (+10.44% to +15.00%) and most on the light chains from fast edges (up to +118.98% on `light_inverters_fast`), because its intrinsic delay is the large-load line, which lies above the dip of the delay row at small loads. Across the four cases run stage by stage, the largest waveform effect is +22.78% (stage 3 of `fo4_slow_edge`) for inverting and +8.90% (stage 4 of `waveform_buffering`) for buffering stages, against +16.82% and +5.99% with ramps.
 
