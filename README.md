@@ -203,17 +203,17 @@ FAx1's CON arcs are inverting. CON is the output of the cell's first stage, an i
 
 The linear library holds `intrinsic_rise`, `rise_resistance` and `slope_rise` and their fall twins, with the header facts of the table library and `delay_model : generic_cmos`. OpenSTA evaluates intrinsic plus resistance times load and ignores the slope, so `intrinsic_rise` is the large-load line at the reference slew, and `slope_rise` is the delay's rise per unit of input slew at the reference slew and one standard load, not k. `tests/test_models.py` reads the library in OpenSTA with `sta/linear_arrival.tcl`, fails on any warning or error, and compares OpenSTA's arrival through INVx1 at 3 fF with intrinsic plus resistance times load on both edges.
 
-One point of each reported figure is checked against a second simulation in `tests/test_models.py` (2026-12-20):
+One point of each reported figure is checked against a second simulation in `tests/test_models.py` (2026-12-21, on the whole library):
 
 | figure | second simulation | fitted | from the direct runs | other edge |
 |---|---|---|---|---|
-| tau | INVx1 fall delay at h = 4 (one standard load) against tau (4 g + p) less the dip | 8.705 ps | 8.720 ps | 9.635 ps |
-| g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2484 | 1.2505 | 1.0903 |
-| resistance | INVx1 `fall_resistance`, delays at 3 and 9 fF | 3.4040 kohm | 3.4090 kohm | 4.0454 kohm |
-| slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 12.11 and 22.11 ps | 0.2591 | 0.2616 | 0.3723 |
+| tau | INVx1 fall delay at h = 4 (one standard load) against tau (4 g + p) less the dip | 8.705 ps | 8.720 ps | 9.636 ps |
+| g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2484 | 1.2506 | 1.0905 |
+| resistance | INVx1 `fall_resistance`, delays at 3 and 9 fF | 3.4038 kohm | 3.4089 kohm | 4.0447 kohm |
+| slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 12.11 and 22.11 ps | 0.2611 | 0.2616 | 0.3742 |
 | playback midpoint | MAJx2 B (!A * C) at 7.071 ps and 0.3638 fF, read from the grid run and run again alone | 14.5023 ps fall delay | 14.7770 ps | 13.8204 ps |
 
-The first three must agree within 3%, the slope within 5% and the midpoint within 0.01% on all four tables, and in each the other edge's figure and twice the fitted figure must lie outside. The midpoint is a listed miss: its rise delay and transition agree exactly, but its fall delay, measured on the second edge of a point that followed another, is 1.9% short of the run alone. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 1.0%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.374 ps.
+The first three must agree within 3%, the slope within 5% and the midpoint within 0.01% on all four tables, and in each the other edge's figure and twice the fitted figure must lie outside. The midpoint is a listed miss: its rise delay and transition agree exactly, but its fall delay, measured on the second edge of a point that followed another, is 1.9% short of the run alone. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 0.2%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.374 ps.
 
 ### Paths
 
@@ -380,7 +380,7 @@ The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist th
 
 `make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner and gates, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built. The two judges of each planted-fault module (patched and unpatched copies) start together, and the unpatched path judge reads the OpenSTA logs that `make report` kept, so only the patched constraints are timed again.
 
-One test case is a listed miss, which is reported as `xfailed` and does not fail `make test`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +4.40% of the path against a 3% limit (see Paths). The two listed misses of the ramp build now pass. The slope term of OAI21xp5 B (!A1 * A2) fall lands within 1.0% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
+Four test cases are listed misses, reported as `xfailed`, which do not fail `make test`. Each stands in `signoff/pending`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +4.40% of the path against a 3% limit (see Paths), one FAx1 CI pin on CON slows SN by 31.4% where CON switches, the shoulder of SN's falling edge lengthens its fall transition in a narrow band of input slews (both in `tests/test_full_adder.py`), and a midpoint of the grid run reads its second edge up to 1.7% fast against a run of it alone (see Decks). The last may pass on a build where that point came first in its section. The slope term of OAI21xp5 B (!A1 * A2) fall lands within 0.2% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
 
 ## CI
 
