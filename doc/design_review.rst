@@ -525,8 +525,8 @@ FAx1 raised the R library's slew top from 510 ps to about 1490 ps, so the first 
      - After a raise the library's tables held the old top, which a build on the library's axes lacks.
      - medium
      - On the planted tables of the unit tests the library ended ``[5, 11, 20, 80, 120, 270, 290]`` and a build on its axes ``[5, 11, 20, 80, 120, 186.5, 290]``.
-     - Each raise refines again from the grid's axes and the new top, with every point measured so far kept, so both builds start from the same axes.
-     - ``tests/test_characterise_units.py`` (a raised top, and a build on the library's axes that gets the same slews and loads).
+     - Each raise refines again from the grid run alone with the new top, so both builds ask for the same points in the same sections. Keeping the first pass's points gave the same axes, but FAx1 built alone on the library's axes then differed from the library's tables by up to 0.35%, because a point's second edge depends on the point before it in its section.
+     - ``tests/test_characterise_units.py`` (a raised top, and a build on the library's axes that gets the same slews and loads and asks for the same points after the grid run).
    * - 4
      - The final passage moves the jump of SN's fall transition into a narrow band rather than removing it.
      - medium

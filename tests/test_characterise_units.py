@@ -294,10 +294,14 @@ def test_refined_tables_that_reach_past_the_top_raise_it(monkeypatch):
     assert axes.reach < 270.0 < axes.final_reach <= axes.top and axes.raised >= 1
     assert slews[-1] == axes.top and 270.0 not in slews
 
-    # A build that takes the raised top from the library gets the same axes
+    # A build that takes the raised top from the library asks for the same points after the grid run
+    raised = [request for request in requests if request[0] != "arcs_rgrid"]
+    last = max(index for index, request in enumerate(raised) if request[0] == "arcs_r0")
+    requests.clear()
     kept, _ = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins,
                                      kept=(axes.first_load, axes.top))
     assert (kept[arc.cell][0].slews, kept[arc.cell][0].loads) == (slews, states[arc.cell][0].loads)
+    assert [request for request in requests if request[0] != "arcs_rgrid"] == raised[last:]
 
 
 def test_reach_past_the_top_after_the_last_raise_is_refused(monkeypatch):

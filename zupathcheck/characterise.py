@@ -511,14 +511,16 @@ def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=N
     measure([(state, state.wanted(midpoints=False)) for state in everything], "grid")
     reach, set_by = grid_reach(everything, start, largest_pin)
     top = kept[1] if kept else grid.axis_top(reach, probe)
-    bases = [(state.slews, state.loads) for state in everything]
+    bases = [(state.slews, state.loads, dict(state.measured)) for state in everything]
 
-    # Refine from the grid's axes and the top, and again from them with a raised top while the refined
-    # tables reach past it, because the grid run extrapolates from the probe. Each round starts from the
-    # same axes as a build that takes the final top from the library, so both give the same tables.
+    # Refine from the grid run with the top, and again from the grid run alone with a raised top while the
+    # refined tables reach past it, because the grid run extrapolates from the probe. A point's second edge
+    # depends on the point before it in its section (see decks), so each pass asks for the same points in
+    # the same sections as a build that takes the final top from the library, and both give the same tables.
     for raised in range(grid.TOP_ROUNDS + 1):
-        for state, (slews, loads) in zip(everything, bases):
+        for state, (slews, loads, measured) in zip(everything, bases):
             state.slews, state.loads = grid.slew_axis(slews, reference_slew, top), loads
+            state.measured, state.misses, state.rounds = dict(measured), [], 0
         refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
         final, final_by = grid_reach(everything, start, largest_pin)
         if final <= top:

@@ -139,7 +139,7 @@ Each cell starts from the shipped index values of its own tables (slews 5 to 320
 
 The first load is a pin capacitance rather than zero, because the midpoints of an interval are geometric and the dip of the delay fit is bounded by a third of the first load. One INVx1 pin (0.2457 fF rise) under the kit's first x1 load of 0.72 fF is the commonest stage of a netlist, and BUFx8 starts at 0.23 fF instead of 5.76 fF.
 
-The stage reach is the largest slew that a path stage can see. A stage drives at most its largest load index as wire plus four of the largest input pins, the first stage is driven at the kit's largest slew (320 ps), and each later stage sees the output transition of the one before, found from the transition tables. The eighth stage, the last a case may hold, sees the most. The grid run holds the kit's slews, the reference slew and the probe. Output slews bend up past the kit's index. From the 160 to 320 ps interval alone the reach of the six cells without FAx1 came out at 491.4 ps, while their refined tables gave 505.7 ps. The top is added to every slew axis in one more round, and the reach is found again on the refined tables. Where it lies past the top, the top is raised to it, rounded up, and every arc is refined again from the grid's axes with the new top, keeping every point measured so far, at most twice, and the build stops if it still lies past. With FAx1 the grid run put the reach at 1367 ps and the top at 1370 ps, and the refined tables reached 1486 ps (FAx1 CI to SN with A and B low, rise), so the top was raised once to 1490 ps, where the reach is 1489 ps. A review probe put that stage's rise transition at 1275.5, 1423.3, 1492.1 and 1610.9 ps from 320, 1200, 1500 and 2000 ps at 50 fF, a slope of at most 0.24, so the stages settle there. `make` prints the first load, the top, the arc that set it and the raises.
+The stage reach is the largest slew that a path stage can see. A stage drives at most its largest load index as wire plus four of the largest input pins, the first stage is driven at the kit's largest slew (320 ps), and each later stage sees the output transition of the one before, found from the transition tables. The eighth stage, the last a case may hold, sees the most. The grid run holds the kit's slews, the reference slew and the probe. Output slews bend up past the kit's index. From the 160 to 320 ps interval alone the reach of the six cells without FAx1 came out at 491.4 ps, while their refined tables gave 505.7 ps. The top is added to every slew axis in one more round, and the reach is found again on the refined tables. Where it lies past the top, the top is raised to it, rounded up, and every arc is refined again from the grid run alone with the new top, at most twice, and the build stops if it still lies past. Only the grid run's points are kept, so that the refinement asks for the same points in the same sections as a build that takes the final top from the library. A point's second edge depends on the point before it in its section (see Decks), and FAx1 built alone on the library's axes differed by up to 0.35% from the library's tables when the raised pass kept the first pass's points. With FAx1 the grid run put the reach at 1367 ps and the top at 1370 ps, and the refined tables reached 1486 ps (FAx1 CI to SN with A and B low, rise), so the top was raised once to 1490 ps, where the reach is 1489 ps. A review probe put that stage's rise transition at 1275.5, 1423.3, 1492.1 and 1610.9 ps from 320, 1200, 1500 and 2000 ps at 50 fF, a slope of at most 0.24, so the stages settle there. `make` prints the first load, the top, the arc that set it and the raises.
 
 The axes belong to a flavour and corner, and only a build of its whole library sets them (`make lib`). That build writes them to `axes/<corner>/<flavour>.json`, which is committed, and every build of a part of the library takes them from there and refuses a cell that the file was not set with. The CI sample therefore holds the same tables as the whole library, and a fault build that rewrites one cell takes them from the cache. Built alone, XNOR2xp5 would start at 0.40 fF, and the six cells without FAx1 would end at 510 ps. When you change the method, build the whole library and commit the new file with the change.
 
