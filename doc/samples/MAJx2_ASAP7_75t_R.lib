@@ -181,17 +181,17 @@ library (zupathcheck_asap7_R_tt) {
           index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320, 480, 845.695, 1490");
           index_2 ("0.23, 0.5755, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08, 92.16");
           values ( \
-          "12.837, 14.281, 16.7665, 18.2001, 20.0314, 22.4248, 25.5905, 29.8651, 35.7457, 44.021, 55.4784, 94.734, 173.155", \
-          "14.3149, 15.7303, 18.3254, 19.7538, 21.5865, 23.9807, 27.1482, 31.4262, 37.3083, 45.5095, 57.044, 96.301, 174.723", \
-          "15.0045, 16.4178, 19.0068, 20.4348, 22.2675, 24.6627, 27.8316, 32.1103, 37.9935, 46.1961, 57.7312, 96.989, 175.411", \
-          "17.5092, 18.93, 21.5199, 22.95, 24.7849, 27.1848, 30.3597, 34.6436, 40.5312, 48.7364, 60.2735, 99.535, 177.959", \
-          "22.2516, 23.784, 26.527, 28.0149, 29.9174, 32.3948, 35.647, 39.9775, 45.8867, 54.1007, 65.6393, 104.905, 183.336", \
-          "28.8054, 30.5068, 33.486, 35.0549, 37.0317, 39.5774, 42.886, 47.2901, 53.2876, 61.607, 73.2353, 112.504, 190.932", \
-          "37.6066, 39.5504, 42.9339, 44.6754, 46.8125, 49.5062, 52.9323, 57.4131, 63.441, 71.7579, 83.3549, 122.825, 201.317", \
+          "12.837, 14.281, 16.7665, 18.2001, 20.0314, 22.4248, 25.5905, 29.8651, 35.7457, 43.9466, 55.4784, 94.734, 173.155", \
+          "14.3149, 15.7303, 18.3254, 19.7538, 21.5865, 23.9807, 27.1482, 31.4262, 37.3083, 45.5119, 57.044, 96.301, 174.723", \
+          "15.0045, 16.4178, 19.0068, 20.4348, 22.2675, 24.6627, 27.8316, 32.1103, 37.9935, 46.1982, 57.7312, 96.989, 175.411", \
+          "17.5092, 18.93, 21.5199, 22.95, 24.7849, 27.1848, 30.3597, 34.6436, 40.5312, 48.738, 60.2735, 99.535, 177.959", \
+          "22.2516, 23.784, 26.527, 28.0149, 29.9174, 32.3948, 35.647, 39.9775, 45.8867, 54.1013, 65.6393, 104.905, 183.336", \
+          "28.8054, 30.5068, 33.486, 35.0549, 37.0317, 39.5774, 42.886, 47.2901, 53.2876, 61.6032, 73.2353, 112.504, 190.932", \
+          "37.6066, 39.5504, 42.9339, 44.6754, 46.8125, 49.5062, 52.9323, 57.4131, 63.441, 71.7426, 83.3549, 122.825, 201.317", \
           "43.0758, 45.1492, 48.801, 50.6616, 52.9276, 55.7495, 59.2811, 63.8398, 69.9119, 78.2237, 89.821, 129.226, 207.878", \
-          "49.513, 51.747, 55.653, 57.654, 60.0817, 63.0667, 66.747, 71.42, 77.567, 85.951, 97.516, 136.873, 215.496", \
-          "58.458, 60.879, 65.164, 67.365, 70.03, 73.271, 77.203, 82.087, 88.384, 96.874, 108.461, 147.824, 226.381", \
-          "74.195, 77.028, 81.779, 84.329, 87.403, 91.122, 95.566, 100.95, 107.66, 116.385, 128.21, 167.81, 246.489", \
+          "49.513, 51.747, 55.653, 57.654, 60.0817, 63.0667, 66.747, 71.42, 77.567, 85.914, 97.516, 136.873, 215.496", \
+          "58.458, 60.879, 65.164, 67.365, 70.03, 73.271, 77.203, 82.087, 88.384, 96.82, 108.461, 147.824, 226.381", \
+          "74.195, 76.892, 81.779, 84.329, 87.403, 91.122, 95.566, 100.95, 107.66, 116.385, 128.21, 167.81, 246.489", \
           "94.71, 97.736, 103.298, 106.273, 109.882, 114.242, 119.421, 125.6, 133.082, 142.434, 154.702, 195.003, 274.457" \
           );
         }
@@ -217,17 +217,17 @@ library (zupathcheck_asap7_R_tt) {
           index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320, 480, 845.695, 1490");
           index_2 ("0.23, 0.5755, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08, 92.16");
           values ( \
-          "4.587, 5.887, 8.8874, 10.9168, 13.6927, 17.6016, 23.1533, 31.0388, 42.2813, 58.338, 81.2049, 159.886, 317.85", \
+          "4.587, 5.887, 8.8874, 10.9168, 13.6927, 17.6016, 23.1533, 31.0388, 42.2813, 58.3349, 81.2049, 159.886, 317.85", \
           "4.5084, 5.9081, 8.9539, 10.9249, 13.7045, 17.6267, 23.1478, 31.0256, 42.284, 58.3338, 81.2054, 159.885, 317.849", \
-          "4.4935, 5.905, 8.9692, 10.9202, 13.72, 17.632, 23.1562, 31.0275, 42.2861, 58.335, 81.2055, 159.885, 317.849", \
-          "4.7476, 6.0911, 9.0409, 11.0596, 13.7825, 17.6831, 23.2009, 31.0742, 42.3055, 58.3483, 81.2129, 159.887, 317.85", \
-          "5.5768, 6.9705, 9.8581, 11.8315, 14.5519, 18.383, 23.7962, 31.5663, 42.6949, 58.6296, 81.3943, 159.92, 317.851", \
+          "4.4935, 5.905, 8.9692, 10.9202, 13.72, 17.632, 23.1562, 31.0275, 42.2861, 58.3351, 81.2055, 159.885, 317.849", \
+          "4.7476, 6.0911, 9.0409, 11.0596, 13.7825, 17.6831, 23.2009, 31.0742, 42.3055, 58.3484, 81.2129, 159.887, 317.85", \
+          "5.5768, 6.9705, 9.8581, 11.8315, 14.5519, 18.383, 23.7962, 31.5663, 42.6949, 58.6295, 81.3943, 159.92, 317.851", \
           "6.9638, 8.353, 11.1621, 13.0732, 15.6888, 19.3907, 24.732, 32.4193, 43.4622, 59.2843, 81.9399, 160.267, 317.956", \
-          "8.9523, 10.4057, 13.311, 15.1431, 17.6618, 21.1952, 26.2939, 33.6956, 44.4772, 60.1024, 82.628, 160.709, 318.319", \
-          "10.0807, 11.6688, 14.721, 16.5626, 19.037, 22.5095, 27.4887, 34.7192, 45.3064, 60.729, 83.048, 160.975, 318.493", \
-          "11.501, 13.165, 16.373, 18.259, 20.752, 24.169, 29.003, 36.074, 46.441, 61.617, 83.709, 161.267, 318.693", \
-          "13.495, 15.259, 18.705, 20.704, 23.253, 26.675, 31.408, 38.259, 48.345, 63.195, 84.942, 161.865, 319.03", \
-          "17.239, 19.134, 22.96, 25.175, 27.908, 31.461, 36.186, 42.806, 52.485, 66.835, 88.033, 163.824, 320.069", \
+          "8.9523, 10.4057, 13.311, 15.1431, 17.6618, 21.1952, 26.2939, 33.6956, 44.4772, 60.1034, 82.628, 160.709, 318.319", \
+          "10.0808, 11.6688, 14.721, 16.5626, 19.037, 22.5095, 27.4887, 34.7192, 45.3064, 60.729, 83.048, 160.975, 318.493", \
+          "11.501, 13.165, 16.373, 18.259, 20.752, 24.169, 29.003, 36.074, 46.441, 61.62, 83.709, 161.267, 318.693", \
+          "13.495, 15.259, 18.705, 20.704, 23.253, 26.675, 31.408, 38.259, 48.345, 63.201, 84.942, 161.865, 319.03", \
+          "17.239, 19.159, 22.96, 25.175, 27.908, 31.461, 36.186, 42.806, 52.485, 66.835, 88.033, 163.824, 320.069", \
           "22.544, 24.539, 28.819, 31.295, 34.368, 38.227, 43.18, 49.806, 59.185, 73.01, 93.602, 168.141, 323.213" \
           );
         }
@@ -259,13 +259,13 @@ library (zupathcheck_asap7_R_tt) {
           index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320, 480, 845.695, 1490");
           index_2 ("0.23, 0.5755, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08, 92.16");
           values ( \
-          "13.68, 14.955, 17.3107, 18.6635, 20.4105, 22.7059, 25.7821, 29.985, 35.8188, 43.996, 55.5169, 94.762, 173.175", \
+          "13.68, 14.955, 17.3107, 18.6635, 20.4105, 22.7059, 25.7821, 29.985, 35.8188, 43.9956, 55.5169, 94.762, 173.175", \
           "15.2742, 16.5388, 18.8813, 20.2327, 21.979, 24.2741, 27.3526, 31.5588, 37.3934, 45.5724, 57.0936, 96.341, 174.754", \
           "15.9584, 17.2257, 19.5642, 20.9143, 22.6607, 24.956, 28.0349, 32.2424, 38.0779, 46.2579, 57.78, 97.028, 175.442", \
           "18.536, 19.802, 22.1415, 23.4898, 25.2353, 27.5342, 30.6162, 34.8257, 40.6656, 48.8477, 60.3729, 99.624, 178.04", \
           "23.6028, 24.9486, 27.3872, 28.7854, 30.584, 32.9447, 36.0859, 40.3236, 46.173, 54.3566, 65.8823, 105.134, 183.551", \
           "30.5303, 32.0206, 34.6341, 36.0831, 37.9246, 40.3148, 43.482, 47.7728, 53.6936, 61.9693, 73.576, 112.816, 191.222", \
-          "39.7922, 41.5277, 44.4719, 46.0458, 47.9983, 50.47, 53.6911, 58.0028, 63.9111, 72.1469, 83.7309, 123.174, 201.626", \
+          "39.7922, 41.5277, 44.4719, 46.0458, 47.9983, 50.47, 53.6911, 58.0028, 63.9111, 72.1472, 83.7309, 123.174, 201.626", \
           "45.5044, 47.3832, 50.569, 52.2411, 54.2886, 56.8428, 60.1221, 64.4663, 70.3847, 78.6077, 90.169, 129.544, 208.156", \
           "52.178, 54.206, 57.658, 59.459, 61.6347, 64.3037, 67.674, 72.076, 78.021, 86.25, 97.799, 137.124, 215.71", \
           "61.415, 63.644, 67.48, 69.472, 71.849, 74.718, 78.259, 82.782, 88.798, 97.058, 108.62, 147.943, 226.465", \
@@ -295,13 +295,13 @@ library (zupathcheck_asap7_R_tt) {
           index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320, 480, 845.695, 1490");
           index_2 ("0.23, 0.5755, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08, 92.16");
           values ( \
-          "4.216, 5.455, 8.4118, 10.3656, 13.1635, 17.0566, 22.6526, 30.5938, 41.9331, 58.081, 81.0483, 159.889, 317.906", \
+          "4.216, 5.455, 8.4118, 10.3656, 13.1635, 17.0566, 22.6526, 30.5938, 41.9331, 58.08, 81.0483, 159.889, 317.906", \
           "4.0747, 5.4285, 8.3921, 10.3975, 13.1535, 17.0926, 22.6481, 30.5977, 41.9242, 58.0756, 81.0503, 159.888, 317.906", \
           "4.1114, 5.447, 8.41, 10.396, 13.1668, 17.0954, 22.6436, 30.5955, 41.9279, 58.0776, 81.0498, 159.889, 317.905", \
           "4.2623, 5.5404, 8.4806, 10.4405, 13.2019, 17.0976, 22.6803, 30.6122, 41.9399, 58.0833, 81.0511, 159.889, 317.906", \
           "4.9467, 6.2633, 9.1498, 11.0484, 13.8194, 17.6313, 23.1334, 30.9906, 42.2303, 58.2923, 81.1731, 159.903, 317.906", \
           "6.2354, 7.4516, 10.167, 12.0485, 14.6426, 18.392, 23.8188, 31.6411, 42.8277, 58.8113, 81.6227, 160.208, 317.993", \
-          "8.0787, 9.3461, 12.03, 13.753, 16.2196, 19.773, 24.9757, 32.5256, 43.5086, 59.3631, 82.125, 160.582, 318.353", \
+          "8.0787, 9.3461, 12.03, 13.753, 16.2196, 19.773, 24.9757, 32.5256, 43.5086, 59.3635, 82.125, 160.582, 318.353", \
           "9.1794, 10.6027, 13.298, 15.0361, 17.4015, 20.8514, 25.8778, 33.2714, 44.0914, 59.78, 82.386, 160.782, 318.522", \
           "10.568, 12.051, 14.849, 16.537, 18.9, 22.212, 27.11, 34.313, 44.924, 60.414, 82.835, 160.987, 318.707", \
           "12.555, 14.133, 17.11, 18.854, 21.156, 24.389, 29.093, 36.048, 46.373, 61.581, 83.729, 161.419, 319.012", \
@@ -345,7 +345,7 @@ library (zupathcheck_asap7_R_tt) {
           "32.9491, 34.7033, 37.8032, 39.4996, 41.6541, 44.4, 47.912, 52.4939, 58.6228, 67.0182, 78.7149, 118.354, 196.924", \
           "42.674, 44.706, 48.276, 50.187, 52.5352, 55.4727, 59.2117, 64.005, 70.293, 78.776, 90.49, 130.006, 208.777", \
           "49.828, 52.051, 55.989, 58.089, 60.629, 63.75, 67.672, 72.678, 79.153, 87.772, 99.569, 139.138, 217.836", \
-          "61.798, 64.32, 68.873, 71.315, 74.247, 77.776, 82.083, 87.483, 94.394, 103.383, 115.472, 155.46, 234.356", \
+          "61.798, 64.318, 68.873, 71.315, 74.247, 77.776, 82.083, 87.483, 94.394, 103.383, 115.472, 155.46, 234.356", \
           "76.293, 79.111, 84.372, 87.219, 90.651, 94.764, 99.706, 105.719, 113.262, 122.942, 135.615, 176.633, 256.592" \
           );
         }
@@ -379,7 +379,7 @@ library (zupathcheck_asap7_R_tt) {
           "7.3422, 8.7553, 11.9544, 14.0145, 16.7956, 20.6386, 26.0222, 33.718, 44.7074, 60.4793, 83.0953, 161.178, 318.653", \
           "9.666, 11.295, 14.484, 16.48, 19.2281, 22.982, 28.241, 35.69, 46.425, 61.893, 84.162, 161.836, 319.208", \
           "11.559, 13.252, 16.582, 18.611, 21.317, 25.082, 30.264, 37.588, 48.132, 63.385, 85.422, 162.517, 319.652", \
-          "15, 16.839, 20.547, 22.681, 25.467, 29.215, 34.375, 41.585, 51.878, 66.818, 88.499, 164.772, 320.91", \
+          "15, 16.838, 20.547, 22.681, 25.467, 29.215, 34.375, 41.585, 51.878, 66.818, 88.499, 164.772, 320.91", \
           "19.731, 21.637, 25.757, 28.163, 31.201, 35.118, 40.358, 47.622, 57.818, 72.484, 93.849, 169.554, 324.695" \
           );
         }
@@ -484,14 +484,14 @@ library (zupathcheck_asap7_R_tt) {
           index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 845.695, 1490");
           index_2 ("0.23, 0.5755, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08, 92.16");
           values ( \
-          "14.143, 15.416, 17.6841, 19.0215, 20.7578, 23.056, 26.1373, 30.3486, 36.1897, 44.443, 55.9079, 95.175, 173.609", \
-          "15.4378, 16.7193, 19.1106, 20.4462, 22.1789, 24.4803, 27.5642, 31.7769, 37.6209, 45.8071, 57.3421, 96.613, 175.051", \
-          "16.0263, 17.3065, 19.6924, 21.027, 22.7606, 25.0611, 28.1461, 32.3602, 38.2046, 46.3921, 57.9269, 97.199, 175.638", \
-          "18.1326, 19.4204, 21.811, 23.1457, 24.8802, 27.1838, 30.2721, 34.4894, 40.3366, 48.527, 60.0637, 99.339, 177.782", \
-          "22.2931, 23.6794, 26.1917, 27.5763, 29.3608, 31.7163, 34.8514, 39.0992, 44.962, 53.1605, 64.7002, 103.982, 182.43", \
-          "28.2249, 29.7492, 32.4531, 33.9189, 35.7866, 38.2175, 41.4169, 45.7213, 51.6321, 59.8765, 71.4515, 110.735, 189.178", \
-          "36.3427, 38.0819, 41.1008, 42.7213, 44.7352, 47.2947, 50.6032, 54.989, 60.9452, 69.2029, 80.7659, 120.105, 198.555", \
-          "47.563, 49.591, 53.086, 54.936, 57.1852, 59.9677, 63.4727, 68.017, 74.084, 82.395, 93.983, 133.298, 211.771", \
+          "14.143, 15.416, 17.6841, 19.0215, 20.7578, 23.056, 26.1373, 30.3486, 36.1897, 44.3772, 55.9079, 95.175, 173.609", \
+          "15.4378, 16.7193, 19.1106, 20.4462, 22.1789, 24.4803, 27.5642, 31.7769, 37.6209, 45.8095, 57.3421, 96.613, 175.051", \
+          "16.0263, 17.3065, 19.6924, 21.027, 22.7606, 25.0611, 28.1461, 32.3602, 38.2046, 46.3942, 57.9269, 97.199, 175.638", \
+          "18.1326, 19.4204, 21.811, 23.1457, 24.8802, 27.1838, 30.2721, 34.4894, 40.3366, 48.5287, 60.0637, 99.339, 177.782", \
+          "22.2931, 23.6794, 26.1917, 27.5763, 29.3608, 31.7163, 34.8514, 39.0992, 44.962, 53.1606, 64.7002, 103.982, 182.43", \
+          "28.2249, 29.7492, 32.4531, 33.9189, 35.7866, 38.2175, 41.4169, 45.7213, 51.6321, 59.8728, 71.4515, 110.735, 189.178", \
+          "36.3427, 38.0819, 41.1008, 42.7213, 44.7352, 47.2947, 50.6032, 54.989, 60.9452, 69.1968, 80.7659, 120.105, 198.555", \
+          "47.563, 49.591, 53.086, 54.936, 57.1852, 59.9677, 63.4727, 68.017, 74.084, 82.394, 93.983, 133.298, 211.771", \
           "56.072, 58.297, 62.152, 64.183, 66.629, 69.611, 73.308, 78.014, 84.203, 92.598, 104.24, 143.615, 222.091", \
           "71.052, 73.582, 78.033, 80.381, 83.189, 86.559, 90.649, 95.722, 102.219, 110.852, 122.681, 162.366, 241.048", \
           "90.642, 93.503, 98.659, 101.404, 104.679, 108.591, 113.276, 118.956, 126.012, 135.108, 147.318, 187.774, 267.31" \
@@ -518,12 +518,12 @@ library (zupathcheck_asap7_R_tt) {
           index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 845.695, 1490");
           index_2 ("0.23, 0.5755, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08, 92.16");
           values ( \
-          "4.118, 5.444, 8.4091, 10.3812, 13.1671, 17.0874, 22.6442, 30.5896, 41.9306, 58.078, 81.0489, 159.888, 317.906", \
+          "4.118, 5.444, 8.4091, 10.3812, 13.1671, 17.0874, 22.6442, 30.5896, 41.9306, 58.0792, 81.0489, 159.888, 317.906", \
           "4.1403, 5.4561, 8.4171, 10.3998, 13.1457, 17.0845, 22.6595, 30.6025, 41.9281, 58.077, 81.0507, 159.89, 317.905", \
-          "4.0784, 5.4283, 8.4019, 10.4025, 13.1531, 17.0948, 22.6528, 30.6006, 41.9221, 58.0753, 81.051, 159.889, 317.905", \
+          "4.0784, 5.4283, 8.4019, 10.4025, 13.1531, 17.0948, 22.6528, 30.6006, 41.9221, 58.0754, 81.051, 159.889, 317.905", \
           "4.204, 5.471, 8.4608, 10.4553, 13.2005, 17.1287, 22.6768, 30.617, 41.9323, 58.0818, 81.0543, 159.89, 317.906", \
           "4.7401, 6.0034, 9.0258, 10.9615, 13.7124, 17.5614, 23.0613, 30.9314, 42.1829, 58.2618, 81.1684, 159.918, 317.913", \
-          "5.6808, 7.0653, 9.9627, 11.8925, 14.5696, 18.3662, 23.7752, 31.5705, 42.725, 58.6925, 81.4991, 160.1, 317.985", \
+          "5.6808, 7.0653, 9.9627, 11.8925, 14.5696, 18.3662, 23.7752, 31.5705, 42.725, 58.6926, 81.4991, 160.1, 317.985", \
           "7.1886, 8.6266, 11.5668, 13.4345, 16.0419, 19.7423, 25.0253, 32.6125, 43.582, 59.3731, 82.0317, 160.382, 318.169", \
           "9.379, 10.945, 14.036, 15.909, 18.457, 22.0231, 27.118, 34.457, 45.141, 60.633, 82.987, 160.892, 318.456", \
           "11.052, 12.741, 15.957, 17.878, 20.469, 23.987, 28.969, 36.149, 46.621, 61.888, 84.004, 161.48, 318.796", \
@@ -558,14 +558,14 @@ library (zupathcheck_asap7_R_tt) {
           index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 845.695, 1490");
           index_2 ("0.23, 0.5755, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08, 92.16");
           values ( \
-          "14.193, 15.467, 17.766, 19.1102, 20.8516, 23.1503, 26.2333, 30.4471, 36.2914, 44.526, 56.0175, 95.294, 173.74", \
-          "15.4991, 16.7793, 19.1588, 20.5013, 22.2395, 24.5412, 27.6256, 31.8392, 37.685, 45.8744, 57.4116, 96.688, 175.135", \
-          "16.0806, 17.3581, 19.7327, 21.0746, 22.8135, 25.1145, 28.1998, 32.4148, 38.261, 46.4514, 57.9883, 97.266, 175.712", \
-          "18.1727, 19.4562, 21.8337, 23.1761, 24.9163, 27.2199, 30.3082, 34.526, 40.3746, 48.5672, 60.1052, 99.385, 177.832", \
-          "22.3409, 23.7201, 26.214, 27.6054, 29.3944, 31.747, 34.8796, 39.1257, 44.9886, 53.188, 64.729, 104.013, 182.463", \
-          "28.3291, 29.8419, 32.5247, 33.993, 35.8623, 38.2866, 41.48, 45.7806, 51.689, 59.9302, 71.5053, 110.789, 189.234", \
-          "36.6133, 38.3342, 41.323, 42.9355, 44.942, 47.4888, 50.7851, 55.1618, 61.113, 69.3659, 80.9329, 120.272, 198.725", \
-          "48.061, 50.074, 53.523, 55.351, 57.5782, 60.3327, 63.8147, 68.339, 74.393, 82.698, 94.288, 133.614, 212.097", \
+          "14.193, 15.467, 17.766, 19.1102, 20.8516, 23.1503, 26.2333, 30.4471, 36.2914, 44.4826, 56.0175, 95.294, 173.74", \
+          "15.4991, 16.7793, 19.1588, 20.5013, 22.2395, 24.5412, 27.6256, 31.8392, 37.685, 45.876, 57.4116, 96.688, 175.135", \
+          "16.0806, 17.3581, 19.7327, 21.0746, 22.8135, 25.1145, 28.1998, 32.4148, 38.261, 46.4528, 57.9883, 97.266, 175.712", \
+          "18.1727, 19.4562, 21.8337, 23.1761, 24.9163, 27.2199, 30.3082, 34.526, 40.3746, 48.5683, 60.1052, 99.385, 177.832", \
+          "22.3409, 23.7201, 26.214, 27.6054, 29.3944, 31.747, 34.8796, 39.1257, 44.9886, 53.1881, 64.729, 104.013, 182.463", \
+          "28.3291, 29.8419, 32.5247, 33.993, 35.8623, 38.2866, 41.48, 45.7806, 51.689, 59.928, 71.5053, 110.789, 189.234", \
+          "36.6133, 38.3342, 41.323, 42.9355, 44.942, 47.4888, 50.7851, 55.1618, 61.113, 69.3628, 80.9329, 120.272, 198.725", \
+          "48.061, 50.074, 53.523, 55.351, 57.5782, 60.3327, 63.8147, 68.339, 74.393, 82.697, 94.288, 133.614, 212.097", \
           "56.692, 58.904, 62.711, 64.714, 67.133, 70.075, 73.732, 78.405, 84.572, 92.954, 104.596, 143.983, 222.474", \
           "71.875, 74.391, 78.785, 81.095, 83.854, 87.17, 91.201, 96.217, 102.667, 111.271, 123.089, 162.781, 241.483", \
           "91.699, 94.542, 99.638, 102.338, 105.556, 109.395, 113.994, 119.586, 126.561, 135.597, 147.775, 188.222, 267.772" \
@@ -592,13 +592,13 @@ library (zupathcheck_asap7_R_tt) {
           index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 845.695, 1490");
           index_2 ("0.23, 0.5755, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08, 92.16");
           values ( \
-          "4.137, 5.468, 8.429, 10.4137, 13.1871, 17.1173, 22.6696, 30.6257, 41.9614, 58.115, 81.0938, 159.941, 317.962", \
+          "4.137, 5.468, 8.429, 10.4137, 13.1871, 17.1173, 22.6696, 30.6257, 41.9614, 58.1156, 81.0938, 159.941, 317.962", \
           "4.2068, 5.5075, 8.4516, 10.4241, 13.1743, 17.1044, 22.6864, 30.6295, 41.9603, 58.1115, 81.088, 159.935, 317.957", \
           "4.1334, 5.464, 8.4422, 10.4306, 13.1706, 17.1178, 22.6813, 30.6287, 41.9523, 58.1095, 81.0876, 159.933, 317.955", \
           "4.2586, 5.4989, 8.4947, 10.4804, 13.2184, 17.1504, 22.7025, 30.6432, 41.961, 58.1137, 81.0888, 159.931, 317.952", \
           "4.7655, 6.0358, 9.0451, 10.9692, 13.7256, 17.5687, 23.072, 30.9451, 42.2011, 58.2852, 81.1968, 159.956, 317.956", \
           "5.7189, 7.079, 9.9505, 11.8893, 14.5559, 18.3561, 23.7643, 31.563, 42.7254, 58.7001, 81.5142, 160.132, 318.026", \
-          "7.1215, 8.6064, 11.5028, 13.3976, 15.993, 19.6765, 24.9687, 32.5585, 43.5454, 59.3517, 82.0244, 160.402, 318.204", \
+          "7.1215, 8.6064, 11.5028, 13.3976, 15.993, 19.6765, 24.9687, 32.5585, 43.5454, 59.3514, 82.0244, 160.402, 318.204", \
           "9.289, 10.847, 13.91, 15.782, 18.309, 21.8738, 26.959, 34.312, 45.035, 60.549, 82.935, 160.899, 318.488", \
           "10.992, 12.638, 15.851, 17.745, 20.264, 23.773, 28.732, 35.93, 46.44, 61.74, 83.914, 161.47, 318.828", \
           "14.085, 15.872, 19.35, 21.346, 23.953, 27.462, 32.315, 39.296, 49.495, 64.464, 86.28, 163.16, 319.938", \

@@ -410,13 +410,13 @@ library (zupathcheck_asap7_R_tt) {
           index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 845.695, 1490");
           index_2 ("0.23, 0.28775, 0.36, 0.509117, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "9.736, 10.088, 10.5211, 11.3948, 12.616, 14.3356, 16.7817, 20.2655, 25.235, 32.3106, 42.364, 56.628, 76.8304, 145.91", \
-          "11.314, 11.6775, 12.1231, 13.0247, 14.273, 16.0245, 18.4949, 21.9989, 26.9797, 34.0595, 44.1131, 58.3725, 78.5748, 147.649", \
+          "9.736, 10.088, 10.5211, 11.3948, 12.616, 14.3356, 16.7817, 20.2655, 25.235, 32.3106, 42.364, 56.6252, 76.8304, 145.91", \
+          "11.314, 11.6775, 12.1231, 13.0247, 14.273, 16.0245, 18.4949, 21.9989, 26.9797, 34.0595, 44.1131, 58.3726, 78.5748, 147.649", \
           "11.9076, 12.2816, 12.7325, 13.6441, 14.9017, 16.6616, 19.1386, 22.6496, 27.6343, 34.7159, 44.7698, 59.0281, 79.2293, 148.301", \
           "13.8553, 14.234, 14.6984, 15.6192, 16.8859, 18.6821, 21.1822, 24.7098, 29.7046, 36.7907, 46.8444, 61.0995, 81.2964, 150.359", \
           "17.4492, 17.861, 18.3561, 19.3377, 20.6696, 22.4923, 25.0211, 28.5542, 33.5147, 40.6154, 50.6681, 64.916, 85.1018, 154.143", \
-          "22.4045, 22.8549, 23.3827, 24.4139, 25.7932, 27.6616, 30.2417, 33.8397, 38.8924, 46.0054, 56.0303, 70.2059, 90.3788, 159.382", \
-          "29.3406, 29.845, 30.4265, 31.5403, 32.9859, 34.9019, 37.5092, 41.1318, 46.2139, 53.3723, 63.4702, 77.733, 97.882, 166.737", \
+          "22.4045, 22.8549, 23.3827, 24.4139, 25.7932, 27.6616, 30.2417, 33.8397, 38.8924, 46.0054, 56.0303, 70.2058, 90.3788, 159.382", \
+          "29.3406, 29.845, 30.4265, 31.5403, 32.9859, 34.9019, 37.5092, 41.1318, 46.2139, 53.3723, 63.4702, 77.7329, 97.882, 166.737", \
           "39.193, 39.78, 40.4567, 41.7268, 43.323, 45.3641, 48.0502, 51.7079, 56.8117, 64.001, 74.145, 88.458, 108.669, 177.625", \
           "46.864, 47.514, 48.27, 49.665, 51.403, 53.582, 56.378, 60.099, 65.237, 72.463, 82.656, 97.027, 117.296, 186.337", \
           "60.902, 61.66, 62.539, 64.169, 66.186, 68.672, 71.767, 75.719, 80.987, 88.295, 98.599, 113.134, 133.596, 202.957", \
@@ -444,11 +444,11 @@ library (zupathcheck_asap7_R_tt) {
           index_1 ("5, 10, 12.1056, 20, 40, 80, 160, 320, 480, 845.695, 1490");
           index_2 ("0.23, 0.28775, 0.36, 0.509117, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "6.648, 7.319, 8.2077, 10.019, 12.6262, 16.2931, 21.4674, 28.8208, 39.2401, 54.011, 74.9245, 104.502, 146.331, 289.138", \
+          "6.648, 7.319, 8.2077, 10.019, 12.6262, 16.2931, 21.4674, 28.8208, 39.2401, 54.011, 74.9245, 104.503, 146.331, 289.138", \
           "6.7806, 7.4896, 8.355, 10.1504, 12.7083, 16.3341, 21.4938, 28.8234, 39.2467, 54.017, 74.9274, 104.503, 146.334, 289.14", \
           "6.7595, 7.4436, 8.3196, 10.1344, 12.701, 16.3588, 21.5067, 28.8377, 39.2534, 54.0197, 74.9277, 104.504, 146.334, 289.14", \
           "6.7147, 7.4331, 8.294, 10.0677, 12.609, 16.2501, 21.3902, 28.7406, 39.1909, 53.9976, 74.9414, 104.505, 146.335, 289.14", \
-          "6.8402, 7.4924, 8.3341, 10.0771, 12.6024, 16.1713, 21.3439, 28.655, 39.0394, 53.7909, 74.713, 104.334, 146.234, 289.14", \
+          "6.8402, 7.4924, 8.3341, 10.0771, 12.6024, 16.1713, 21.3439, 28.655, 39.0394, 53.7909, 74.713, 104.333, 146.234, 289.14", \
           "7.4379, 8.1009, 8.917, 10.5772, 13.0194, 16.4769, 21.4893, 28.6749, 38.9649, 53.7178, 74.6026, 104.178, 146.026, 288.943", \
           "8.5186, 9.1953, 9.9831, 11.5922, 13.9132, 17.265, 22.1384, 29.1634, 39.2895, 53.8331, 74.5736, 104.1, 145.947, 288.778", \
           "10.276, 10.952, 11.8165, 13.4576, 15.7107, 18.8958, 23.5158, 30.3012, 40.2043, 54.506, 75.066, 104.395, 146.066, 288.781", \

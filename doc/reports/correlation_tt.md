@@ -1,6 +1,6 @@
 # Path correlation
 
-Generated on 2026-12-21 by `python -m zupathcheck report` (make report) at TT from 52 of the 52 cases in tests/cases at commit df978df, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
+Generated on 2026-12-21 by `python -m zupathcheck report` (make report) at TT from 52 of the 52 cases in tests/cases at commit 18f816d, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
 
 ## Gates
 
@@ -117,21 +117,21 @@ The waveform effect is the change in a stage's delay when the stage is run alone
 | gen_02 | R | buffering inverting parity | 6 | 320 ps fall | 630.74 | 635.53 | +0.76 | 720.09 | +14.17 | 459.09 | -27.21 | 639.49 | +1.39 | 15.00% | - |
 | gen_03 | R | buffering inverting parity | 7 | 44.7 ps rise | 590.00 | 610.70 | +3.51 | 683.41 | +15.83 | 485.97 | -17.63 | 611.94 | +3.72 | 15.00% | - |
 | gen_04 | R | buffering inverting parity | 7 | 48.6 ps fall | 434.12 | 448.96 | +3.42 | 504.37 | +16.18 | 349.78 | -19.43 | 449.60 | +3.57 | 15.00% | - |
-| gen_05 | R | buffering inverting parity | 8 | 37.5 ps rise | 238.51 | 241.26 | +1.15 | 335.71 | +40.75 | 193.41 | -18.91 | 241.16 | +1.11 | 15.00% | - |
+| gen_05 | R | buffering inverting parity | 8 | 37.5 ps rise | 238.51 | 241.26 | +1.15 | 335.71 | +40.75 | 193.41 | -18.91 | 241.17 | +1.11 | 15.00% | - |
 | gen_06 | R | buffering inverting | 8 | 13.7 ps fall | 657.27 | 666.59 | +1.42 | 733.06 | +11.53 | 523.80 | -20.31 | 670.97 | +2.08 | 15.00% | - |
 | gen_07 | R | buffering inverting parity | 4 | 36.3 ps rise | 218.00 | 219.42 | +0.65 | 263.24 | +20.75 | 174.25 | -20.07 | 221.20 | +1.47 | 15.00% | - |
 | gen_08 | R | buffering inverting parity | 8 | 139.4 ps fall | 554.35 | 567.00 | +2.28 | 636.29 | +14.78 | 448.19 | -19.15 | 567.74 | +2.41 | 15.00% | - |
-| gen_09 | R | buffering inverting parity | 8 | 9.6 ps rise | 798.01 | 814.63 | +2.08 | 897.54 | +12.47 | 594.15 | -25.55 | 815.39 | +2.18 | 15.00% | - |
+| gen_09 | R | buffering inverting parity | 8 | 9.6 ps rise | 798.01 | 814.63 | +2.08 | 897.54 | +12.47 | 594.15 | -25.55 | 815.45 | +2.18 | 15.00% | - |
 | gen_10 | R | buffering inverting parity | 6 | 34 ps fall | 658.38 | 675.23 | +2.56 | 718.34 | +9.11 | 508.99 | -22.69 | 674.06 | +2.38 | 15.00% | - |
 | gen_11 | R | buffering inverting parity | 5 | 193.5 ps rise | 399.24 | 413.27 | +3.51 | 471.98 | +18.22 | 258.88 | -35.16 | 417.07 | +4.47 | 15.00% | - |
 | gen_12 | R | buffering inverting | 8 | 15.1 ps fall | 635.71 | 656.30 | +3.24 | 698.45 | +9.87 | 478.58 | -24.72 | 661.54 | +4.06 | 15.00% | - |
-| gen_13 | R | buffering inverting parity | 8 | 286.4 ps rise | 635.76 | 651.22 | +2.43 | 731.89 | +15.12 | 460.03 | -27.64 | 653.71 | +2.82 | 15.00% | - |
-| gen_14 | R | buffering inverting | 4 | 12.6 ps fall | 670.77 | 679.19 | +1.26 | 729.81 | +8.80 | 572.35 | -14.67 | 683.22 | +1.86 | 15.00% | - |
+| gen_13 | R | buffering inverting parity | 8 | 286.4 ps rise | 635.76 | 651.22 | +2.43 | 731.89 | +15.12 | 460.03 | -27.64 | 653.72 | +2.82 | 15.00% | - |
+| gen_14 | R | buffering inverting | 4 | 12.6 ps fall | 670.77 | 679.19 | +1.26 | 729.81 | +8.80 | 572.35 | -14.67 | 683.23 | +1.86 | 15.00% | - |
 | gen_15 | R | inverting | 5 | 7.4 ps rise | 132.74 | 128.78 | -2.98 | 186.51 | +40.51 | 109.53 | -17.48 | 130.58 | -1.63 | 15.00% | - |
 | gen_16 | R | buffering inverting | 8 | 21.2 ps fall | 627.05 | 639.93 | +2.05 | 721.44 | +15.05 | 520.56 | -16.98 | 640.99 | +2.22 | 15.00% | - |
 | gen_17 | R | buffering inverting parity | 6 | 82.2 ps rise | 464.95 | 471.24 | +1.35 | 540.26 | +16.20 | 369.80 | -20.46 | 474.89 | +2.14 | 15.00% | - |
 | gen_18 | R | buffering inverting parity | 8 | 57.5 ps fall | 371.06 | 375.53 | +1.21 | 476.72 | +28.48 | 278.18 | -25.03 | 376.82 | +1.55 | 15.00% | - |
-| gen_19 | R | buffering inverting parity | 4 | 177 ps rise | 393.14 | 394.72 | +0.40 | 448.87 | +14.17 | 306.08 | -22.15 | 398.10 | +1.26 | 15.00% | - |
+| gen_19 | R | buffering inverting parity | 4 | 177 ps rise | 393.14 | 394.72 | +0.40 | 448.87 | +14.17 | 306.08 | -22.15 | 398.09 | +1.26 | 15.00% | - |
 | gen_20 | R | buffering inverting | 5 | 33.7 ps fall | 516.85 | 520.82 | +0.77 | 569.91 | +10.27 | 458.66 | -11.26 | 520.88 | +0.78 | 15.00% | - |
 | light_inverters_fast | R | inverting | 6 | 5 ps rise | 18.09 | 18.91 | +4.52 | 40.41 | +123.42 | 39.62 | +119.01 | 17.52 | -3.13 | 15.00% | - |
 | light_inverters_slow | R | inverting | 6 | 320 ps fall | 41.44 | 41.65 | +0.51 | 81.77 | +97.30 | 39.62 | -4.41 | 41.08 | -0.86 | 15.00% | - |
