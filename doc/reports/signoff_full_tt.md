@@ -1,6 +1,6 @@
 # Sign-off of the full configuration at TT
 
-`make signoff` (`signoff run signoff/zupathcheck.toml`, signoff 1.6c) ran on 2026-12-21 on the build of the whole R library at TT, with FAx1, that `make lib` had finished on 2026-12-20 at commit 5439ce3 and the axes of `axes/tt/R.json` (slew top 1490 ps, first load 0.23 fF). The verdict was SIGNOFF OPEN. Every item that failed stands in `signoff/pending`: the 14 L and SL cells, which are not characterised yet, and the FF and SS corners, which have no library yet.
+`make signoff` (`signoff run signoff/zupathcheck.toml`, signoff 1.6c) ran on 2026-12-21 on the build of the whole R library at TT, with FAx1, that `make lib` had rebuilt on 2026-12-21 at commit 1c9c17d and the axes of `axes/tt/R.json` (slew top 1490 ps, first load 0.23 fF). The verdict was SIGNOFF OPEN. Every item that failed stands in `signoff/pending`: the 14 L and SL cells, which are not characterised yet, and the FF and SS corners, which have no library yet.
 
 | check | result | FAx1_ASAP7_75t_R |
 |---|---|---|
