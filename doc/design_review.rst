@@ -21,7 +21,7 @@ First review
      - high
      - XNOR2xp5_R A to Y at 40 ps and 2.88 fF: the slowest fall delay is state B, the worst fall slew is state !B, so the written slew is 7.7% off the state that signoff simulates.
      - One timing group per side state with its ``when``, and no default arc for a cell with more than one input (``zupathcheck/logic.py``, ``find_arcs``).
-     - Covered for OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2: signoff ``arcs`` in CI (246 items passed on 2026-12-20, XNOR2xp5 A to Y with each of its two ``when`` states and its own sense) and ``tests/test_build.py`` (every arc of a multi-input cell has ``when``). Open for FAx1, which is not built yet (``signoff/pending``).
+     - Covered for OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2: signoff ``arcs`` in CI (246 items passed on 2026-12-20, XNOR2xp5 A to Y with each of its two ``when`` states and its own sense) and ``tests/test_build.py`` (every arc of a multi-input cell has ``when``). Covered for FAx1 by ``make signoff`` on the full configuration (2026-12-21): 147 ``arcs`` items of FAx1 passed, each of its 18 arcs with its own ``when`` and sense (``doc/reports/signoff_full_tt.md``).
    * - 2
      - The effort model has no slew term, so path predictions miss the 20% bound.
      - high
@@ -33,7 +33,7 @@ First review
      - high
      - CON drives the sum stage inside the cell, so a CON capacitance would be counted twice.
      - No capacitance on any output pin. The Liberty writer writes none, and the read-back refuses one.
-     - ``tests/test_build.py`` (no output pin has a capacitance) on the built library. The path case with FAx1 CON driving fanout is open with FAx1, whose row in ``signoff/pending`` names it.
+     - ``tests/test_build.py`` (no output pin has a capacitance) on the built library, FAx1's CON and SN included. ``fa_carry_fanout_sn_open`` and ``fa_carry_fanout_sn_loaded`` drive CON into three and four pins, and OpenSTA on the project's Liberty reads them +0.06% and +4.50% against ngspice (``make report``, 2026-12-21).
    * - 4
      - Charge over the whole swing counts Miller charge that does not slow the driver.
      - high
@@ -57,7 +57,7 @@ First review
      - high
      - A left-out XNOR2xp5_R makes every path through it impossible to link in OpenSTA.
      - Paths through a left-out cell are simulated and reported as blocked; a fault whose target is left out stands on the list with it.
-     - A cell that misses refinement is left out and named with its error by ``characterise``. ``tests/test_paths.py`` blocks a path on a cell that is not written and on a left-out model, and fails when the blocking row is not in ``signoff/pending``. The case ``blocked_fax1`` runs through FAx1_R, which is not built. ``make report`` simulates it and times it on the shipped library, and reports its project and effort figures as blocked by its row.
+     - A cell that misses refinement is left out and named with its error by ``characterise``. ``tests/test_paths.py`` blocks a path on a cell that is not written and on a left-out model, and fails when the blocking row is not in ``signoff/pending``. It also runs ``maj_chain`` on a copy of the build without MAJx2's record, which simulates it, times it on the shipped library and reports its project and effort figures as blocked by the row. Since FAx1 is built, no committed case runs through a cell that is not written.
    * - 8
      - Shipped header fields already differ between files of one flavour and corner.
      - medium
@@ -89,7 +89,7 @@ Second review
      - high
      - FAx1_R A rising with B=1 and CI=0 at a 20 ps ramp (a probe with the arc deck, 2026-12-19): SN rises in 382.7 ps at 46.08 fF with CON open, but in 855.3 ps with CON also at 46.08 fF. At 0.72 fF on SN the delay is 21.2 ps with CON open and 346.5 ps with CON at 46.08 fF.
      - Each output is swept on its own with the other outputs unloaded (``decks.arc_section``). A path case must state the load on every output of a cell.
-     - ``tests/test_decks.py`` (the other output's load is zero in an FAx1 section). ``tests/test_paths.py`` rejects an FAx1 stage that does not name its output or does not state the load on the other output, and checks that the stated load reaches both the deck and the OpenSTA constraints. FAx1 itself is not built yet, and its rows in ``signoff/pending`` carry the rule.
+     - ``tests/test_decks.py`` (the other output's load is zero in an FAx1 section). ``tests/test_paths.py`` rejects an FAx1 stage that does not name its output or does not state the load on the other output, and checks that the stated load reaches the deck, the Verilog netlist and the OpenSTA constraints. ``make lib`` (2026-12-21) swept each FAx1 output with the other unloaded (``tests/test_decks.py``, one test per output). Where CON switches, SN still slows with a load on CON, which the review of FAx1 records as open.
 
 Review of the model form
 ------------------------
@@ -186,8 +186,8 @@ A fresh reviewer was given the requirements, the plan and the runner's departure
      - The transient window of 400 ps a stage is too short for FAx1.
      - medium
      - FAx1 A to SN (B = 1, CI = 0) with 46 fF on both outputs takes 1134 ps a stage.
-     - Every output must end at the rail opposite its start, so a stage that has not switched fails the case. The window for FAx1 is open with FAx1.
-     - ``tests/test_paths.py`` (an output that does not reach its final rail fails). The FAx1 row in ``signoff/pending`` names the window.
+     - Every output must end at the rail opposite its start, so a stage that has not switched fails the case. Where one has not, the transient is run again at twice the time, at most three times.
+     - ``tests/test_paths.py`` (an output that does not reach its final rail fails, and a window of 50 ps a stage is doubled until four INVx1 at 46 fF have switched, with the same arrivals). ``fa_sum_slow_edge`` drives FAx1 into 46.08 fF.
    * - 5
      - The 3% sum of stages run alone is neither independent of the runner nor sensitive.
      - medium
@@ -263,8 +263,8 @@ Path stages of the six R cells reach 464.5 ps by the tables, past the kit's larg
      - A fixed top does not cover the slews that FAx1 stages reach.
      - high
      - Three FAx1 CON stages, each driving 46.08 fF and four FAx1 B pins, rise with slews of 865.3, 914.3 and 917.1 ps (ngspice, R, TT).
-     - Open with FAx1, which is not built. Past the top, the playback still plays every arc back at the slew that path stages reach, so an extrapolated model is judged there. The FAx1 row in ``signoff/pending`` names it.
-     - ``make models`` (a reach past the axis adds its playback slew, ``tests/test_playback.py``).
+     - The top follows the stage reach, raised where the refined tables reach past it. With FAx1 it is 1490 ps (review of FAx1).
+     - ``make lib`` (2026-12-21, reach 1489 ps on the refined tables) and ``make models`` (every arc played back up to the reach).
    * - 2
      - The top does not cover the SS corner either.
      - medium
