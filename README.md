@@ -22,7 +22,7 @@ A missing tool or variable stops the run with a message that names it. Python 3.
 Two commands cover normal work, and both create the virtual environment `.venv` on first use:
 
 ```sh
-make        # characterise every built cell (ASAP7, TT) and merge the libraries
+make        # characterise the whole R library (ASAP7, TT) and merge it
 make test   # build if needed, then run the tests
 ```
 
@@ -33,7 +33,7 @@ signoff run signoff/sample.toml    # the CI sample
 make signoff                       # the full library of 21 cells
 ```
 
-Other targets are `make models` (fits and playback), `make report` (path cases and the correlation report, which `make test` runs first after the models), `make samples` (the Liberty samples in `doc/samples/`), `make stdload` (reference slew and standard load only), `make cells CELLS="..."` (with `KIT_GRID=1` for the kit's index alone, as the MAJx2 fault builds it), `make merge` and `make clean`. `python -m zupathcheck timestep` repeats the timestep comparison below, and `python -m zupathcheck windows` the comparison of fitting windows.
+Other targets are `make models` (fits and playback), `make report` (path cases and the correlation report, which `make test` runs first after the models), `make samples` (the Liberty samples in `doc/samples/`), `make stdload` (reference slew and standard load only), `make cells CELLS="..."` (with `KIT_GRID=1` for the kit's index alone, as the MAJx2 fault builds it), `make merge` and `make clean`. `python -m zupathcheck timestep` repeats the timestep comparison below, `python -m zupathcheck windows` the comparison of fitting windows, and `python -m zupathcheck cost CELLS` measures each cell's ngspice seconds per point against INVx1. `make ... SCOPE=SAMPLE` builds and tests the CI sample of `signoff/sample.toml` instead of the whole library.
 
 ## Outputs
 
@@ -52,6 +52,9 @@ Other targets are `make models` (fits and playback), `make report` (path cases a
 | `build/report/playback/tt_R.csv` | every playback point against ngspice |
 | `build/report/correlation.md` | the path correlation report, and `correlation_short.md` without its stage table |
 | `build/report/paths.csv`, `stages.csv` | every path and every stage with each figure and error |
+| `build/report/kept_out.csv` | arcs that the report kept out of the effort model, with their error and their class's margin |
+| `build/report/cost_tt.csv` | ngspice seconds per point of each cell, from `python -m zupathcheck cost` |
+| `axes/tt/R.json` | the first load and slew top that the build of the whole library set, committed |
 | `build/report/histograms/<flavour>_<class>.png` | stage delay error histograms |
 | `build/paths/tt/<case>/<library>/` | the Verilog netlist, constraints and OpenSTA log of each case |
 
