@@ -387,7 +387,7 @@ Four test cases are listed misses, reported as `xfailed`, which do not fail `mak
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the six R cells of `signoff/sample.toml`. FAx1 is left out of it, because its cost does not fit 60 minutes on two cores. `python -m zupathcheck cost INVx1_ASAP7_75t_R FAx1_ASAP7_75t_R` (2026-12-21) ran each cell's arcs over its kit index (7 slews by 7 loads) from an empty cache: FAx1 took 27.54 ngspice CPU seconds a point for its 18 arcs, 227 times INVx1's 0.121 s, and 1.53 s an arc and point, 12.6 times INVx1's. Characterising FAx1 alone on the library's axes from an empty cache (`make cells CELLS=FAx1_ASAP7_75t_R` after `make stdload`, in a clean clone) took 32.2 minutes on 8 cores (171 core-minutes, 2026-12-20; for its last 8 minutes two of the cores also ran the two-core run) and TWO_CORE_MINUTES minutes on 2 cores (2026-12-21), against 30 minutes for the whole characterise step of the plan's budget. `make signoff` signs it off instead, and `doc/reports/signoff_full_tt.md` names that run.
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the five R cells of `signoff/sample.toml`: INVx1, BUFx8, OAI21xp5, XNOR2xp5 and MAJx2. FAx1 and AOI22xp5 are left out of it, because their cost does not fit 60 minutes on two cores once the slew top is at 1490 ps. With AOI22xp5 the characterise step alone took 38.3 minutes on two cores (a clean clone at commit 37b234f, 2026-12-21), and AOI22xp5 costs more per point than any other sample cell (12 arcs). `make signoff` signs both off. `python -m zupathcheck cost INVx1_ASAP7_75t_R FAx1_ASAP7_75t_R` (2026-12-21) ran each cell's arcs over its kit index (7 slews by 7 loads) from an empty cache: FAx1 took 27.54 ngspice CPU seconds a point for its 18 arcs, 227 times INVx1's 0.121 s, and 1.53 s an arc and point, 12.6 times INVx1's. Characterising FAx1 alone on the library's axes from an empty cache (`make cells CELLS=FAx1_ASAP7_75t_R` after `make stdload`, in a clean clone) took 32.2 minutes on 8 cores (171 core-minutes, 2026-12-20; for its last 8 minutes two of the cores also ran the two-core run) and 96.0 minutes on 2 cores (182 core-minutes, 2026-12-21), against 30 minutes for the whole characterise step of the plan's budget. Both builds gave exactly the library's tables. `make signoff` signs it off instead, and `doc/reports/signoff_full_tt.md` names that run.
 
 A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at commit 3ad0843, with the axes of Grid) took 34.6 minutes:
 
