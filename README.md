@@ -29,8 +29,8 @@ make test   # build if needed, then run the tests
 `signoff` is a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```sh
-signoff run signoff/sample.toml    # the CI sample
-make signoff                       # the full library of 21 cells
+signoff run signoff/sample.toml    # the CI sample of five R cells
+make signoff                       # the full library of 21 cells, of which the 7 R cells are built
 ```
 
 Other targets are `make models` (fits and playback), `make report` (path cases and the correlation report, which `make test` runs first after the models), `make samples` (the Liberty samples in `doc/samples/`), `make stdload` (reference slew and standard load only), `make cells CELLS="..."` (with `KIT_GRID=1` for the kit's index alone, as the MAJx2 fault builds it), `make merge` and `make clean`. `python -m zupathcheck timestep` repeats the timestep comparison below, `python -m zupathcheck windows` the comparison of fitting windows, and `python -m zupathcheck cost CELLS` measures each cell's ngspice seconds per point against INVx1. `make ... SCOPE=SAMPLE` builds and tests the CI sample of `signoff/sample.toml` instead of the whole library.
@@ -314,7 +314,7 @@ FAx1's g and p are means over both outputs. Its pins are 0.986 (A), 0.964 (B) an
 | buffering (BUFx8, MAJx2) | 5% or 2 ps | +3.13% (+0.87 ps), BUFx8 A rise at 1123 ps and 2.575 fF, 0.43 of the bound | -2.04%, MAJx2 A (!B C) fall at 28.28 ps and 0.9103 fF |
 | parity (XNOR2xp5, FAx1 to SN) | 5% or 2 ps | +4.37% (+8.01 ps), XNOR2xp5 B (!A) rise at 134.5 ps and 9.687 fF, 0.87 of the bound | -2.65% (-4.57 ps), FAx1 CI to SN (!A !B) rise at 269.1 ps and 6.850 fF |
 
-`make report` on that build (2026-12-21) ran all 52 path cases at TT. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. The CI sample runs the 46 cases without FAx1.
+`make report` on that build (2026-12-21) ran all 52 path cases at TT. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. CI runs the 23 cases whose cells are all in its sample, without FAx1 and AOI22xp5, and names the other 29 in its report.
 
 | figure | paths with inverting stages | paths with buffering stages | paths with parity stages |
 |---|---|---|---|

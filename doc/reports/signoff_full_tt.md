@@ -10,7 +10,7 @@
 | `reference` | passed, kit median error 5.35% against 25% | |
 | `faults` | 2 of 2 caught | |
 
-FAx1 is not in the CI sample, because its characterisation alone takes 32.2 minutes on 8 cores (README, CI), so this run is the one that signs it off.
+FAx1 and AOI22xp5 are not in the CI sample, because their characterisation does not fit CI's 60 minutes on two cores (FAx1 alone took 96.0 minutes on two cores, see the README's CI section), so this run is the one that signs them off.
 
 ## Error against the kit, per cell
 
