@@ -273,14 +273,14 @@ A path through a cell that is not written, or through an arc whose model was lef
 
 `make signoff` on the build of the whole library (2026-12-21) ended in SIGNOFF OPEN, and everything that failed stands in `signoff/pending`: the 14 L and SL cells, which are not characterised, and the FF and SS corners, which have no library. All seven R cells passed `logic`, `liberty`, `arcs` (393 items, 147 of them FAx1's) and `reference`, and both faults of the full configuration were caught. signoff re-simulated every table with the library's driver waveform. `doc/reports/signoff_full_tt.md` gives each cell's median error against the kit and its largest arc error.
 
-| figure | whole library, `make signoff` | CI sample, `signoff run signoff/sample.toml` |
+| figure | whole library, `make signoff` | CI sample of five cells, `signoff run signoff/sample.toml` (clean clone at 960e4e5) |
 |---|---|---|
-| kit median error, TT, plain netlist (`reference`) | 5.35% | SAMPLE_MEDIAN |
-| largest relative arc error in `arcs` | +6.22% (+1.55 ps), FAx1 B to CON (A * !CI) fall slew at 12.11 ps and 1.44 fF | SAMPLE_WORST |
+| kit median error, TT, plain netlist (`reference`) | 5.35% | 6.68% |
+| largest relative arc error in `arcs` | +6.22% (+1.55 ps), FAx1 B to CON (A * !CI) fall slew at 12.11 ps and 1.44 fF | +3.71% (+0.16 ps), BUFx8 A rise slew at 16.05 ps and 0.6905 fF, between points |
 | INVx1 pin | 0.2500 standard loads | 0.2500 standard loads |
 | reference slew, standard load | 12.11 ps, 0.9909 fF | 12.11 ps, 0.9909 fF |
 
-FAx1's own median error against the kit is 7.71% over 35% of the entries, which moved the library's median from the 4.02% of the six cells. The kit's FAx1 tables come from the extracted netlist, whose SN is about twice as slow (the shipped Liberty reads the FAx1 paths 50% to 102% slow).
+FAx1's own median error against the kit is 7.71% over 35% of the entries, which moved the library's median from the 4.02% of the six cells without it. The sample's median is higher than the library's because it lacks AOI22xp5, whose own median is 3.38%. The sample passed `logic`, `liberty`, `arcs` (146 items) and `reference`, caught all four faults and ended in SIGNOFF PASS. The kit's FAx1 tables come from the extracted netlist, whose SN is about twice as slow (the shipped Liberty reads the FAx1 paths 50% to 102% slow).
 
 Pin capacitances in standard loads (0.9909 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.247, A2 0.241, B 0.251, AOI22xp5 A1 0.246, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.467, B 0.454, and MAJx2 A 0.240, B 0.470, C 0.494, and FAx1 A 0.986, B 0.964, CI 0.692. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.93), because charge flows back into the pin after the threshold.
 
