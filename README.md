@@ -389,17 +389,17 @@ Four test cases are listed misses, reported as `xfailed`, which do not fail `mak
 
 `.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the five R cells of `signoff/sample.toml`: INVx1, BUFx8, OAI21xp5, XNOR2xp5 and MAJx2. FAx1 and AOI22xp5 are left out of it, because their cost does not fit 60 minutes on two cores once the slew top is at 1490 ps. With AOI22xp5 the characterise step alone took 38.3 minutes on two cores (a clean clone at commit 37b234f, 2026-12-21), and AOI22xp5 costs more per point than any other sample cell (12 arcs). `make signoff` signs both off. `python -m zupathcheck cost INVx1_ASAP7_75t_R FAx1_ASAP7_75t_R` (2026-12-21) ran each cell's arcs over its kit index (7 slews by 7 loads) from an empty cache: FAx1 took 27.54 ngspice CPU seconds a point for its 18 arcs, 227 times INVx1's 0.121 s, and 1.53 s an arc and point, 12.6 times INVx1's. Characterising FAx1 alone on the library's axes from an empty cache (`make cells CELLS=FAx1_ASAP7_75t_R` after `make stdload`, in a clean clone) took 32.2 minutes on 8 cores (171 core-minutes, 2026-12-20; for its last 8 minutes two of the cores also ran the two-core run) and 96.0 minutes on 2 cores (182 core-minutes, 2026-12-21), against 30 minutes for the whole characterise step of the plan's budget. Both builds gave exactly the library's tables. `make signoff` signs it off instead, and `doc/reports/signoff_full_tt.md` names that run.
 
-A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-20, at commit 3ad0843, with the axes of Grid) took 34.6 minutes:
+A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21, at commit 960e4e5, with the library's axes and the five-cell sample) took 40.8 minutes, and one held to six cores (`taskset -c 2-7`, the same commit) 20.9 minutes:
 
-| step | minutes | plan's budget | at 44ced01, before the new axes |
-|---|---|---|---|
-| install | 0.1 | | 0.1 |
-| environment | 0.9 | | 0.9 |
-| characterise sample (six cells, 29 arcs) | 20.8 | 30 | 18.6 |
-| fits and playback | 3.0 | 5 | 12.8 |
-| paths and report (47 cases) | 4.2 | 5 | 5.0 |
-| tests | 2.5 | 2 for the unit tests | 5.9 |
-| unmet figures | 0.0 | | 0.0 |
-| signoff sample (with all four faults) | 3.1 | 15 | 3.5 |
+| step | two cores | six cores | plan's budget | two cores at 3ad0843, six cells, top at 510 ps |
+|---|---|---|---|---|
+| install | 0.1 | 0.1 | | 0.1 |
+| environment | 1.3 | 1.2 | | 0.9 |
+| characterise sample (five cells, 17 arcs) | 27.1 | 9.9 | 30 | 20.8 |
+| fits and playback | 3.0 | 3.3 | 5 | 3.0 |
+| paths and report (23 of 52 cases) | 2.6 | 1.7 | 5 | 4.2 |
+| tests | 2.8 | 2.5 | 2 for the unit tests | 2.5 |
+| unmet figures | 0.0 | 0.0 | | 0.0 |
+| signoff sample (with all four faults) | 3.9 | 2.2 | 15 | 3.1 |
 
-Characterising takes 2.2 minutes more for the new first load, the probe and the top. Fits and playback fell from 12.8 to 3.0 minutes, because the playback reads the grid run's 2780 midpoints and runs only the 300 points past the last load index, the largest of them about one core-second each. The tests fell from 5.9 to 2.5 minutes. pytest itself took 1.9 minutes, within the 2 minutes of the plan. The other 0.6 minutes are `make test` checking that the library, the models and the report are current, which refits the models (0.3 minutes). Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Neither changed a check. Most of the pytest time is the fault judges, which refit 29 arcs and time 47 cases on a patched copy, with OpenSTA spending about 2.5 s reading the shipped libraries on each run.
+The slew top at 1490 ps gives each table more rows and each point at a long slew a longer transient. With AOI22xp5 in the sample, characterising took 38.3 minutes on two cores at 37b234f. Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Most of the pytest time is the fault judges, which refit the sample's arcs and time its cases on a patched copy, with OpenSTA spending about 2.5 s reading the shipped libraries on each run.
