@@ -205,7 +205,7 @@ def liberty_rows(blocked):
 
 
 def model_row(arc):
-    return f"plan:models:{arc.cell}/{arc.pin}/{(arc.when or '-').replace(' ', '')}"
+    return model_key_row((arc.cell, arc.pin, arc.output, arc.when or ""))
 
 
 def read_views(build, corner, flavours, pending_path=PENDING):
