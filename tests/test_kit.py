@@ -343,6 +343,64 @@ def test_differing_grid_is_refused(tmp_path, shipped):
         kit.cell_grid(flow_home, "R", "tt", "INVx1")
 
 
+# Design rules
+
+def test_max_transition_of_every_flavour_at_tt(roots):
+    _, flow_home = roots
+    for flavour in kit.FLAVOURS:
+        found = kit.max_transition(flow_home, flavour, "tt")
+        print(f"{flavour} tt max_transition {found:g}")
+        assert found == 320.0
+
+
+def edited_cell(shipped, kind, old, new):
+    headers, cells = shipped
+    assert old in cells[kind]
+    return headers, {**cells, kind: cells[kind].replace(old, new)}
+
+
+@pytest.mark.parametrize("kind", ["SIMPLE", "INVBUF"])
+def test_max_transition_differing_in_one_file_is_named(tmp_path, shipped, kind):
+    flow_home = make_flow(tmp_path, edited_cell(shipped, kind, "max_transition : 320;", "max_transition : 400;"))
+    with pytest.raises(kit.KitError, match="max_transition differs") as caught:
+        kit.max_transition(flow_home, "R", "tt")
+    print(caught.value)
+    assert f"asap7sc7p5t_{kind}_RVT_TT_nldm_211120.lib.gz gives 400" in str(caught.value)
+
+
+def test_file_without_max_transition_is_named(tmp_path, shipped):
+    flow_home = make_flow(tmp_path, edited_cell(shipped, "OA", "max_transition : 320;", ""))
+    with pytest.raises(kit.KitError, match="asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz gives no max_transition"):
+        kit.max_transition(flow_home, "R", "tt")
+
+
+def test_max_transition_in_a_comment_or_on_an_output_is_not_read(tmp_path, shipped):
+    headers, cells = edited_cell(shipped, "AO", "max_capacitance :", "max_transition : 999;\n      max_capacitance :")
+    cells = {**cells, "AO": cells["AO"].replace("max_transition : 320;", "/* max_transition : 5; { */ max_transition : 320;")}
+    flow_home = make_flow(tmp_path, (headers, cells))
+    assert kit.max_transition(flow_home, "R", "tt") == 320.0
+
+
+def test_garbled_max_transition_is_refused(tmp_path, shipped):
+    headers, cells = shipped
+    cells = {kind: text.replace("max_transition : 320;", "max_transition : wide;") for kind, text in cells.items()}
+    flow_home = make_flow(tmp_path, (headers, cells))
+    with pytest.raises(kit.KitError, match="'wide', not a number"):
+        kit.max_transition(flow_home, "R", "tt")
+
+
+def test_max_capacitance_of_each_output(roots):
+    _, flow_home = roots
+    assert kit.max_capacitance(flow_home, "R", "tt", "FAx1") == {"CON": 46.08, "SN": 46.08}
+    assert kit.max_capacitance(flow_home, "R", "tt", "BUFx8_ASAP7_75t_R") == {"Y": 368.64}
+
+
+def test_output_without_max_capacitance_is_refused(tmp_path, shipped):
+    flow_home = make_flow(tmp_path, edited_cell(shipped, "INVBUF", "max_capacitance : 46.08;", ""))
+    with pytest.raises(kit.KitError, match="max_capacitance is missing from pin Y of INVx1_ASAP7_75t_R"):
+        kit.max_capacitance(flow_home, "R", "tt", "INVx1")
+
+
 def test_cell_area(roots):
     _, flow_home = roots
     assert kit.cell_area(flow_home, "R", "INVx1_ASAP7_75t_R") == 0.04374

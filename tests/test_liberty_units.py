@@ -28,7 +28,7 @@ DECLARED = "\n".join(f"""  normalized_driver_waveform (waveform_template_name) {
     index_2 ("0, 1");
     values ("0, 6", "0, 12");
   }}""" for edge in ("rise", "fall"))
-DRIVERS = {"driver_waveform_rise": "Made:rise", "driver_waveform_fall": "Made:fall"}
+DRIVERS = {"driver_waveform_rise": "Made:rise", "driver_waveform_fall": "Made:fall", "max_transition": 320.0}
 
 
 def read_back(text, record):
@@ -81,8 +81,11 @@ def test_clean_read_back(record):
     ("area : 0.08748", "area : 0.08", "area differs"),
     ('function : "(!B) + (!A1 * !A2)"', 'function : "(!B) + (!A1 * A2)"', "Y function differs"),
     ('driver_waveform_fall : "Made:fall"', 'driver_waveform_fall : "Made:rise"', "A1 driver_waveform_fall differs"),
+    ("max_transition : 320", "max_transition : 480", "A1 max_transition differs"),
+    ("max_transition : 320;", "", "A1 max_transition: cannot read back"),
+    ("max_capacitance : 46.08", "max_capacitance : 92.16", "Y max_capacitance differs"),
 ], ids=["table-entry", "rise-capacitance", "capacitance", "when", "sense", "related-pin", "index", "area",
-        "function", "driver-waveform"])
+        "function", "driver-waveform", "max-transition", "no-max-transition", "max-capacitance"])
 def test_changed_text_is_reported(record, old, new, problem):
     text = edited(liberty.cell_text(record), old, new)
     problems = read_back(text, record)
@@ -237,10 +240,10 @@ def test_pins_with_no_name_that_the_text_does_not_tell_apart(record):
 def test_pins_with_no_name_are_problems_at_their_lines(record):
     text = edited(edited(liberty.cell_text(record), "pin (A1)", "pin ()"), "pin (B)", "pin ( )")
     opened = [number for number, line in enumerate(text.splitlines(), 1) if line.startswith("    pin (")]
-    assert opened == [14, 24, 34, 44]
+    assert opened == [14, 25, 36, 47]
     assert read_back(text, record) == [
         "OAI21xp5_ASAP7_75t_R: pin: cannot read back: pin group with no name at line 14",
-        "OAI21xp5_ASAP7_75t_R: pin: cannot read back: pin group with no name at line 34",
+        "OAI21xp5_ASAP7_75t_R: pin: cannot read back: pin group with no name at line 36",
         "OAI21xp5_ASAP7_75t_R: pins ['A2', 'Y'] differ"]
 
 

@@ -540,14 +540,16 @@ def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=N
 def cell_record(ctx, cell, logic_, pins, states):
     area = kit.cell_area(ctx.flow_home, ctx.flavour, cell)
     bench = ctx.bench(cell)
-    kit_loads = kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell)[1]
+    limit = kit.max_transition(ctx.flow_home, ctx.flavour, ctx.corner)
+    capacitances = kit.max_capacitance(ctx.flow_home, ctx.flavour, ctx.corner, cell)
     inputs = [{"name": pin,
+               "max_transition": limit,
                "rise_capacitance": pins[(pin, "rise")]["cap_ff"] * FEMTO / ctx.facts.cap_scale,
                "fall_capacitance": pins[(pin, "fall")]["cap_ff"] * FEMTO / ctx.facts.cap_scale,
                "driver_waveform_rise": ctx.facts.driver_waveform_rise.name,
                "driver_waveform_fall": ctx.facts.driver_waveform_fall.name}
               for pin in bench.inputs]
-    outputs = [{"name": pin, "function": logic_.functions[pin], "max_capacitance": max(kit_loads)}
+    outputs = [{"name": pin, "function": logic_.functions[pin], "max_capacitance": capacitances[pin]}
                for pin in bench.outputs]
     timing = []
     for state in states:

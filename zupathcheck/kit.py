@@ -682,6 +682,90 @@ def _cell_grid(cell, keys) -> tuple[tuple[float, ...], tuple[float, ...]]:
     return slews, loads
 
 
+# Design rules
+
+_PIN_OPEN = re.compile(r'\s*pin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{')
+_PIN_ATTRIBUTE = re.compile(r'\s*(direction|max_transition)\s*:\s*"?([^";\s]+)"?\s*;')
+
+
+@functools.lru_cache(maxsize=16)
+def _input_transitions(path: str, mtime: int, size: int) -> dict[str, list[str]]:
+    """The max_transition of every input pin of a library file, by its text: value -> pins."""
+    text, _ = _library_text(path, mtime, size)
+    # Blank comments, so that a brace in one does not count
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    found = {}
+    depth, cell, pin = 0, "", None
+    for line in text.split("\n"):
+        if "{" in line or "}" in line:
+            opened = _PIN_OPEN.match(line)
+            named = _CELL_START.match("\n" + line)
+            if named:
+                cell = named.group(1)
+            if opened and pin is None:
+                pin = {"name": f"{cell}/{opened.group(1)}", "depth": depth, "direction": "", "value": None}
+            depth += line.count("{") - line.count("}")
+            if pin is not None and depth <= pin["depth"]:
+                if pin["direction"] == "input" and pin["value"] is not None:
+                    found.setdefault(pin["value"], []).append(pin["name"])
+                pin = None
+            continue
+        if pin is not None and depth == pin["depth"] + 1:
+            attribute = _PIN_ATTRIBUTE.match(line)
+            if attribute:
+                pin["direction" if attribute.group(1) == "direction" else "value"] = attribute.group(2)
+    return found
+
+
+def max_transition(flow_home, flavour, corner) -> float:
+    """The max_transition of the input pins of the flavour and corner, in library time units.
+
+    Every input pin that gives one in the AO, OA, SIMPLE and INVBUF files must give the same value.
+    """
+    files = library_files(flow_home, flavour, corner)
+    values = {}
+    for kind in KINDS:
+        found = _input_transitions(*_file_key(files[kind]))
+        if not found:
+            raise KitError(f"{files[kind].name} gives no max_transition on an input pin")
+        if len(found) > 1:
+            listed = ", ".join(f"{value} ({pins[0]} and {len(pins) - 1} more)" for value, pins in sorted(found.items()))
+            raise KitError(f"max_transition differs among the input pins of {files[kind].name}: {listed}")
+        values[kind] = next(iter(found))
+    reference = values["INVBUF"]
+    differing = [f"{files[kind].name} gives {values[kind]}" for kind in KINDS if values[kind] != reference]
+    if differing:
+        raise KitError(f"max_transition differs: {files['INVBUF'].name} gives {reference}, " + ", ".join(differing))
+    try:
+        return float(reference)
+    except ValueError:
+        raise KitError(f"max_transition in {files['INVBUF'].name} is {reference!r}, not a number") from None
+
+
+def max_capacitance(flow_home, flavour, corner, cell) -> dict[str, float]:
+    """Each output pin's max_capacitance of the cell, in library capacitance units."""
+    cell = cell_name(cell, flavour)
+    files = library_files(flow_home, flavour, corner)
+    return dict(_max_capacitance(cell, tuple((kind, _file_key(files[kind])) for kind in KINDS)))
+
+
+@functools.lru_cache(maxsize=256)
+def _max_capacitance(cell, keys) -> tuple[tuple[str, float], ...]:
+    path, text = _find_cell({kind: Path(key[0]) for kind, key in keys}, cell)
+    group = _parse(text, f"cell {cell} in {path.name}")
+    found = []
+    for pin in group.get_groups("pin"):
+        where = f"pin {_plain(pin.args[0]) if pin.args else '(no name)'} of {cell} in {path.name}"
+        directions = [str(_plain(value)) for value in pin.get_attributes("direction")]
+        if directions != ["output"]:
+            continue
+        value = _single_attribute(pin, "max_capacitance", where)
+        found.append((str(_plain(pin.args[0])), _number(value, "max_capacitance", where)))
+    if not found:
+        raise KitError(f"cell {cell} in {path.name} has no output pin with a max_capacitance")
+    return tuple(sorted(found))
+
+
 # Layout
 
 @functools.lru_cache(maxsize=8)

@@ -50,6 +50,7 @@ def cell_text(cell):
                   "      direction : input;",
                   "      related_ground_pin : VSS;",
                   "      related_power_pin : VDD;",
+                  f"      max_transition : {number(pin['max_transition'])};",
                   f"      capacitance : {number(max(pin['rise_capacitance'], pin['fall_capacitance']))};",
                   f"      rise_capacitance : {number(pin['rise_capacitance'])};",
                   f"      fall_capacitance : {number(pin['fall_capacitance'])};",
@@ -276,6 +277,7 @@ def check_cell(parsed, cell, names):
             expect(f"{name} {key}", lambda: _close(_attribute(group, key), pin[key]))
         expect(f"{name} capacitance", lambda: _close(_attribute(group, "capacitance"),
                                                      max(pin["rise_capacitance"], pin["fall_capacitance"])))
+        expect(f"{name} max_transition", lambda: _close(_attribute(group, "max_transition"), pin["max_transition"]))
         for key in WAVEFORM_ATTRIBUTES:
             expect(f"{name} {key}", lambda: _attribute(group, key) == pin[key])
 
@@ -284,6 +286,8 @@ def check_cell(parsed, cell, names):
         expect(f"{name} capacitance", lambda: not group.get_attributes("capacitance"),
                f"output {name} carries a capacitance")
         expect(f"{name} function", lambda: _attribute(group, "function") == pin["function"])
+        expect(f"{name} max_capacitance",
+               lambda: _close(_attribute(group, "max_capacitance"), pin["max_capacitance"]))
         arcs = [arc for arc in cell["timing"] if arc["output"] == name]
         for label, timing, arc in matched_timing(check, name, group, arcs):
             expect(f"{label}: timing_sense", lambda: _attribute(timing, "timing_sense") == arc["timing_sense"])
