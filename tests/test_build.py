@@ -261,7 +261,7 @@ def test_one_sample_per_cell_kind_matches_the_built_cell():
 # Committed axes
 
 def test_every_table_ends_at_the_committed_axes():
-    from zupathcheck import characterise
+    from zupathcheck import characterise, kit
 
     records = [json.loads(path.read_text()) for path in sorted((BUILD / "cells" / "tt").glob("*.json"))]
     if not records:
@@ -272,13 +272,20 @@ def test_every_table_ends_at_the_committed_axes():
         assert path.is_file(), f"{path.relative_to(ROOT)} is missing: build the whole library and commit it"
         axes = json.loads(path.read_text())
         assert sorted(axes["cells"]) == sorted(characterise.library_cells(flavour)), axes["cells"]
+        _, flow_home = kit.kit_roots()
+        assert axes["last_slew"] == kit.max_transition(flow_home, flavour, "tt")
         for record in records:
             if characterise.flavour_of(record["name"]) != flavour:
                 continue
+            kit_first = kit.cell_grid(flow_home, flavour, "tt", record["name"])[0][0]
+            capacitance = kit.max_capacitance(flow_home, flavour, "tt", record["name"])
             for timing in record["timing"]:
                 label = f"{record['name']} {timing['related_pin']} to {timing['output']} {timing.get('when')}"
-                assert timing["index_1"][-1] == pytest.approx(axes["top"], rel=1e-9), label
+                assert timing["index_1"][-1] == pytest.approx(axes["last_slew"], rel=1e-9), label
+                assert timing["index_1"][0] == pytest.approx(min(axes["first_slew"], kit_first), rel=1e-9), label
                 assert timing["index_2"][0] == pytest.approx(axes["first_load"], rel=1e-9), label
+                assert timing["index_2"][-1] == pytest.approx(capacitance[timing["output"]], rel=1e-9), label
                 checked += 1
-        print(f"{flavour}: {checked} tables end at {axes['top']:g} and start at {axes['first_load']:g}")
+        print(f"{flavour}: {checked} tables run from {axes['first_slew']:g} to {axes['last_slew']:g} and from "
+              f"{axes['first_load']:g} to max_capacitance")
     assert checked

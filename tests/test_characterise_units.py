@@ -244,7 +244,12 @@ def test_kit_grid_state_wants_no_midpoints():
     assert len(refinement_arc().wanted()) == 4 * 3 + 3 * 2
 
 
-def planted_cell(monkeypatch, curve=lambda s, c: 10 + 0.5 * s + 20 * c):
+def light(s, c):
+    """A light stage: its output edge at the first load is shorter than the kit's first slew."""
+    return 1 + 0.05 * s + 2 * c
+
+
+def planted_cell(monkeypatch, curve=light, last_slew=80.0, last_load=4.0):
     """One INVx1 arc on a small kit grid whose four tables follow curve; requests keeps each run's tag and points."""
     arc = Arc("INVx1_ASAP7_75t_R", "A", "Y", (), "negative_unate")
     logics = {arc.cell: SimpleNamespace(arcs=[arc])}
@@ -252,6 +257,8 @@ def planted_cell(monkeypatch, curve=lambda s, c: 10 + 0.5 * s + 20 * c):
                           corner="tt")
     pins = {arc.cell: {("A", "rise"): {"cap_ff": 0.52}, ("A", "fall"): {"cap_ff": 0.5}}}
     monkeypatch.setattr(flow.kit, "cell_grid", lambda *args: ([5.0, 20.0, 80.0], [1.0, 4.0]))
+    monkeypatch.setattr(flow.kit, "max_transition", lambda *args: last_slew)
+    monkeypatch.setattr(flow.kit, "max_capacitance", lambda *args: {"Y": last_load})
     requests = []
 
     def measure(ctx, asked, tag):
@@ -274,48 +281,46 @@ def test_kit_grid_build_runs_the_kit_index_once(monkeypatch, kit_grid):
         assert state.slews == [5.0, 20.0, 80.0] and rounds == ["arcs_r0"] and axes is None
         assert sorted(state.measured) == [(s, c) for s in (5.0, 20.0, 80.0) for c in (1.0, 4.0)]
     else:
-        # Four pins of 0.52 fF on the 4 fF index: 10 + 0.5 s + 20 * 6.08 tends to 263.2 ps
+        # At 0.5 fF and 5 ps the edge is 1 + 0.25 + 1 = 2.25 ps, which starts the slew axis at 2 ps
         assert state.loads == [0.5, 1.0, 4.0]
-        assert axes.reach == pytest.approx(263.2, rel=0.01) and axes.top == 270.0
-        assert state.slews == [5.0, 11.0, 20.0, 80.0, 120.0, 270.0]
-        assert rounds == ["arcs_rgrid", "arcs_r0"] and axes.final_reach <= axes.top
+        assert state.slews == [2.0, 5.0, 11.0, 20.0, 80.0]
+        assert (axes.first_load, axes.first_slew, axes.last_slew) == (0.5, 2.0, 80.0)
+        assert axes.set_by.endswith("transition at 5 and 0.5")
+        assert rounds == ["arcs_rgrid", "arcs_r0"]
+        assert (2.0, 0.5) not in requests[0][1][0] and (2.0, 0.5) in requests[1][1][0]
 
 
-def bending(s, c):
-    """An output slew that bends up past the probe, so the grid run's straight line falls short."""
-    return 10 + 0.5 * s + 20 * c + (0.0005 * (s - 120) ** 2 if s > 120 else 0.0)
-
-
-def test_refined_tables_that_reach_past_the_top_raise_it(monkeypatch):
-    arc, logics, ctx, pins, requests = planted_cell(monkeypatch, bending)
+@pytest.mark.parametrize("last_slew, last_load, slews, loads", [
+    (80.0, 4.0, [2.0, 5.0, 11.0, 20.0, 80.0], [0.5, 1.0, 4.0]),
+    (79.9, 3.99, [2.0, 5.0, 11.0, 20.0, 79.9], [0.5, 1.0, 3.99]),
+    (80.1, 4.01, [2.0, 5.0, 11.0, 20.0, 80.0, 80.1], [0.5, 1.0, 4.0, 4.01]),
+], ids=["at-the-rules", "just-under", "just-over"])
+def test_axes_end_at_the_design_rules(monkeypatch, last_slew, last_load, slews, loads):
+    arc, logics, ctx, pins, requests = planted_cell(monkeypatch, last_slew=last_slew, last_load=last_load)
     states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
-    slews = states[arc.cell][0].slews
-    print(f"grid reach {axes.reach:.1f}, top {axes.top:g} after {axes.raised} raises, slews {slews}")
-    assert axes.reach < 270.0 < axes.final_reach <= axes.top and axes.raised >= 1
-    assert slews[-1] == axes.top and 270.0 not in slews
-
-    # A build that takes the raised top from the library asks for the same points after the grid run
-    raised = [request for request in requests if request[0] != "arcs_rgrid"]
-    last = max(index for index, request in enumerate(raised) if request[0] == "arcs_r0")
-    requests.clear()
-    kept, _ = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins,
-                                     kept=(axes.first_load, axes.top))
-    assert (kept[arc.cell][0].slews, kept[arc.cell][0].loads) == (slews, states[arc.cell][0].loads)
-    assert [request for request in requests if request[0] != "arcs_rgrid"] == raised[last:]
+    state = states[arc.cell][0]
+    asked = {point for _, groups in requests for points in groups for point in points}
+    print(f"max_transition {last_slew:g}, max_capacitance {last_load:g}: slews {state.slews}, loads {state.loads}")
+    assert state.slews == pytest.approx(slews) and state.loads == pytest.approx(loads)
+    assert max(slew for slew, _ in asked) <= last_slew and max(load for _, load in asked) <= last_load
 
 
-def test_reach_past_the_top_after_the_last_raise_is_refused(monkeypatch):
-    # The same tables need one raise
-    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, bending)
-    monkeypatch.setattr(flow.grid, "TOP_ROUNDS", 0)
-    with pytest.raises(flow.CharacteriseError, match="past the slew axis top 270 after 0 raises"):
+def steep(s, c):
+    """A stage whose edge at the first load shortens faster than its input edge below 5 ps."""
+    return 0.5 * s + c
+
+
+def test_first_slew_undercut_by_the_refined_tables_is_refused(monkeypatch):
+    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, steep)
+    with pytest.raises(flow.CharacteriseError, match=r"gives 2, under the first slew 3"):
         flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
 
 
-def test_reach_past_the_library_top_is_refused(monkeypatch):
-    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, bending)
-    with pytest.raises(flow.CharacteriseError, match="past the slew axis top 270 of the library's axes"):
-        flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins, kept=(0.5, 270.0))
+def test_first_slew_above_the_kit_leaves_the_kit_slews(monkeypatch):
+    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, lambda s, c: 10 + 0.5 * s + 20 * c)
+    states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
+    print(f"first slew {axes.first_slew:g}, slews {states[arc.cell][0].slews}")
+    assert axes.first_slew == 20.0 and states[arc.cell][0].slews == [5.0, 11.0, 20.0, 80.0]
 
 
 def test_bilinear_arc_needs_no_round():
@@ -384,31 +389,32 @@ def test_kept_axes_run_the_same_points_as_the_build_that_set_them(monkeypatch):
     computed = list(requests)
     requests.clear()
     again, _ = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins,
-                                      kept=(axes.first_load, axes.top))
+                                      kept=(axes.first_load, axes.first_slew))
     assert requests == computed
     assert (again[arc.cell][0].slews, again[arc.cell][0].loads) == (states[arc.cell][0].slews,
                                                                      states[arc.cell][0].loads)
 
 
-def test_kept_axes_set_the_first_load_and_the_top(monkeypatch):
+def test_kept_axes_set_the_first_load_and_the_first_slew(monkeypatch):
     arc, logics, ctx, pins, _ = planted_cell(monkeypatch)
     states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins,
-                                          kept=(0.4, 300.0))
+                                          kept=(0.4, 1.0))
     state = states[arc.cell][0]
     print(f"kept axes: slews {state.slews}, loads {state.loads}")
-    assert state.loads[0] == 0.4 and state.slews[-1] == 300.0 and axes.top == 300.0
+    assert state.loads[0] == 0.4 and state.slews[0] == 1.0 and state.slews[-1] == 80.0
+    assert (axes.first_load, axes.first_slew, axes.set_by) == (0.4, 1.0, "the library's axes")
 
 
 def test_kept_axes_are_read_for_cells_of_the_build_that_set_them(tmp_path):
-    axes = flow.Axes(0.23, 510.0, 504.5, "AOI22xp5 B1 rise_transition", 505.7, "AOI22xp5 B1 rise_transition")
+    axes = flow.Axes(0.23, 2.0, 320.0, "INVx1_ASAP7_75t_R A->Y rise_transition at 5 and 0.23")
     flow.write_axes(tmp_path, "tt", "R", ["INVx1_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R"], axes)
     assert json.loads(flow.axes_path(tmp_path, "tt", "R").read_text())["generated_by"].startswith("make lib")
-    assert flow.kept_axes(tmp_path, "tt", "R", ["OAI21xp5_ASAP7_75t_R"]) == (0.23, 510.0)
+    assert flow.kept_axes(tmp_path, "tt", "R", ["OAI21xp5_ASAP7_75t_R"]) == (0.23, 2.0)
     with pytest.raises(flow.CharacteriseError, match="was set without XNOR2xp5_ASAP7_75t_R"):
         flow.kept_axes(tmp_path, "tt", "R", ["OAI21xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"])
     with pytest.raises(flow.CharacteriseError, match="is missing"):
         flow.kept_axes(tmp_path, "tt", "L", ["INVx1_ASAP7_75t_L"])
-    flow.axes_path(tmp_path, "tt", "R").write_text('{"cells": ["INVx1_ASAP7_75t_R"], "top": 510}')
+    flow.axes_path(tmp_path, "tt", "R").write_text('{"cells": ["INVx1_ASAP7_75t_R"], "first_load": 0.23, "top": 510}')
     with pytest.raises(flow.CharacteriseError, match="not readable"):
         flow.kept_axes(tmp_path, "tt", "R", ["INVx1_ASAP7_75t_R"])
 
@@ -418,9 +424,9 @@ def test_whole_library_sets_its_axes_and_a_part_takes_them(tmp_path):
     with pytest.raises(flow.CharacteriseError, match="is missing: build the whole library"):
         flow.given_axes(tmp_path, "tt", "R", library[:2])
     assert flow.given_axes(tmp_path, "tt", "R", list(reversed(library))) is None
-    axes = flow.Axes(0.23, 1370.0, 1361.0, "FAx1 A->SN rise_transition", 1364.0, "FAx1 A->SN rise_transition")
+    axes = flow.Axes(0.23, 2.0, 320.0, "INVx1_ASAP7_75t_R A->Y rise_transition at 5 and 0.23")
     flow.write_axes(tmp_path, "tt", "R", library, axes)
-    assert flow.given_axes(tmp_path, "tt", "R", library[:6]) == (0.23, 1370.0)
+    assert flow.given_axes(tmp_path, "tt", "R", library[:6]) == (0.23, 2.0)
     assert flow.given_axes(tmp_path, "tt", "R", library) is None
     with pytest.raises(flow.CharacteriseError, match="NAND2xp33_ASAP7_75t_R is not a cell of the R library"):
         flow.given_axes(tmp_path, "tt", "R", library + ["NAND2xp33_ASAP7_75t_R"])

@@ -149,25 +149,59 @@ def test_refined_axes_take_the_missed_midpoints():
 
 
 def test_reference_slew_is_placed_in_order():
-    assert grid.slew_axis([20, 5, 10], 12.5) == [5.0, 10.0, 12.5, 20.0]
+    assert grid.slew_axis([20, 5, 10], 12.5, 20.0) == [5.0, 10.0, 12.5, 20.0]
     assert grid.slew_axis([5, 10, 20], 2.0, 40.0) == [2.0, 5.0, 10.0, 20.0, 40.0]
 
 
 def test_reference_slew_already_present_is_not_repeated():
-    assert grid.slew_axis([5.0, 10.0, 20.0], 10.0) == [5.0, 10.0, 20.0]
+    assert grid.slew_axis([5.0, 10.0, 20.0], 10.0, 20.0) == [5.0, 10.0, 20.0]
     assert grid.slew_axis([5.0, 10.0, 20.0], 10.0 * (1 + 1e-9), 20.0) == [5.0, 10.0, 20.0]
 
 
-def test_axis_top_below_the_index_is_refused():
-    with pytest.raises(GridError, match="below the index"):
-        grid.slew_axis([5.0, 320.0], 11.0, 319.0)
+@pytest.mark.parametrize("top, axis", [(320.0, [5.0, 10.0, 12.0, 160.0, 320.0]),
+                                       (319.9, [5.0, 10.0, 12.0, 160.0, 319.9]),
+                                       (320.1, [5.0, 10.0, 12.0, 160.0, 320.0, 320.1])],
+                         ids=["at-max-transition", "just-under", "just-over"])
+def test_slew_axis_ends_at_max_transition(top, axis):
+    assert grid.slew_axis([5.0, 10.0, 160.0, 320.0], 12.0, top) == pytest.approx(axis)
 
 
-@pytest.mark.parametrize("reach, top", [(490.0, 490.0), (490.01, 500.0), (499.99, 500.0), (917.3, 920.0),
-                                        (440.0, 480.0)])
-def test_axis_top_is_the_reach_rounded_up(reach, top):
-    probe = grid.probe_slew([5.0, 320.0, 80.0])
-    assert grid.axis_top(reach, probe) == pytest.approx(top)
+def test_reference_slew_past_max_transition_is_refused():
+    with pytest.raises(GridError, match="past the slew axis top"):
+        grid.slew_axis([5.0, 320.0], 320.5, 320.0)
+
+
+@pytest.mark.parametrize("first, axis", [(2.0, [2.0, 5.0, 10.0, 320.0]), (4.99, [4.99, 5.0, 10.0, 320.0]),
+                                         (5.0, [5.0, 10.0, 320.0]), (6.0, [5.0, 10.0, 320.0])],
+                         ids=["under", "just-under", "at", "over"])
+def test_first_slew_starts_the_axis_only_below_the_kit(first, axis):
+    assert grid.slew_axis([5.0, 10.0, 320.0], 10.0, 320.0, first) == pytest.approx(axis)
+
+
+@pytest.mark.parametrize("first", [0.0, -1.0, 320.0])
+def test_first_slew_outside_the_axis_is_refused(first):
+    with pytest.raises(GridError, match="first slew"):
+        grid.slew_axis([5.0, 10.0, 320.0], 10.0, 320.0, first)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_slew_is_set_by_the_smaller_transition(order):
+    transitions = [(2.83, "INVx1 A rise_transition"), (3.43, "INVx1 A fall_transition")][::order]
+    first, label = grid.first_slew(transitions)
+    print(f"first slew {first:g} set by {label}")
+    assert first == 2.0 and label == "INVx1 A rise_transition"
+
+
+@pytest.mark.parametrize("smallest, first", [(2.83, 2.0), (2.0, 2.0), (1.999, 1.0), (0.85, 0.8), (12.4, 10.0)])
+def test_first_slew_is_rounded_down_to_one_digit(smallest, first):
+    assert grid.first_slew([(smallest, "a"), (3 * smallest, "b")])[0] == pytest.approx(first)
+
+
+@pytest.mark.parametrize("transitions", [[], [(float("nan"), "a")], [(3.0, "a"), (0.0, "b")], [(-2.0, "a")]],
+                         ids=["none", "nan", "zero", "negative"])
+def test_first_slew_needs_positive_transitions(transitions):
+    with pytest.raises(GridError):
+        grid.first_slew(transitions)
 
 
 @pytest.mark.parametrize("smallest, first", [(0.2467, 0.24), (0.2355, 0.23), (0.24, 0.24), (1.999, 1.9),
@@ -184,84 +218,30 @@ def test_first_load_needs_positive_pins(values):
 
 
 def test_load_axis_starts_at_the_first_load():
-    assert grid.load_axis([0.72, 1.44, 46.08], 0.24) == [0.24, 0.72, 1.44, 46.08]
-    assert grid.load_axis([5.76, 368.64], 0.24) == [0.24, 5.76, 368.64]
-    assert grid.load_axis([0.72, 1.44], 0.72) == [0.72, 1.44]
-    assert grid.load_axis([0.72, 1.44], 0.9) == [0.72, 1.44]
+    assert grid.load_axis([0.72, 1.44, 46.08], 0.24, 46.08) == [0.24, 0.72, 1.44, 46.08]
+    assert grid.load_axis([5.76, 368.64], 0.24, 368.64) == [0.24, 5.76, 368.64]
+    assert grid.load_axis([0.72, 1.44], 0.72, 1.44) == [0.72, 1.44]
+    assert grid.load_axis([0.72, 1.44], 0.9, 1.44) == [0.72, 1.44]
 
 
-# Stage reach
-
-def transition_arc(label, slews, loads, rise, fall=None):
-    tables = {"rise_transition": table_of(rise, slews, loads),
-              "fall_transition": table_of(fall or (lambda s, c: 0.5 * rise(s, c)), slews, loads)}
-    return (label, slews, loads, tables)
-
-
-def eighth_stage(function, start, load):
-    """The input slew of the eighth stage, handed on stage by stage."""
-    slew = start
-    for _ in range(7):
-        slew = max(slew, function(slew, load))
-    return slew
+@pytest.mark.parametrize("top, axis", [(46.08, [0.23, 0.72, 23.04, 46.08]), (46.0, [0.23, 0.72, 23.04, 46.0]),
+                                       (46.2, [0.23, 0.72, 23.04, 46.08, 46.2])],
+                         ids=["at-max-capacitance", "just-under", "just-over"])
+def test_load_axis_ends_at_max_capacitance(top, axis):
+    assert grid.load_axis([0.72, 23.04, 46.08], 0.23, top) == pytest.approx(axis)
 
 
-def test_reach_is_the_input_of_the_eighth_stage():
-    # 0.5 s + 20 C at the largest load plus four pins tends to 2 * 20 * C
-    rise = lambda s, c: 0.5 * s + 20 * c
-    arc = transition_arc("inv", [5.0, 40.0, 320.0], [1.0, 8.0], rise)
-    found, label = grid.stage_reach([arc], 320.0, 0.5)
-    load = 8.0 + grid.FANOUT_LIMIT * 0.5
-    print(f"reach {found:.3f} against {eighth_stage(rise, 320.0, load):.3f}, set by {label}")
-    assert found == pytest.approx(eighth_stage(rise, 320.0, load), rel=1e-9)
-    assert found < 2 * 20 * load and label == "inv rise_transition"
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_reach_is_set_by_the_larger_of_two_cells(order):
-    slow_rise = lambda s, c: 0.2 * s + 9 * c
-    slow = transition_arc("slow", [5.0, 320.0], [1.0, 46.0], slow_rise)
-    fast = transition_arc("fast", [5.0, 320.0], [1.0, 23.0], lambda s, c: 0.3 * s + 12 * c,
-                          lambda s, c: 0.2 * s + 15 * c)
-    found, label = grid.stage_reach([slow, fast][::order], 320.0, 0.25)
-    print(f"reach {found:.2f} set by {label}")
-    assert label == "slow rise_transition"
-    assert found == pytest.approx(eighth_stage(slow_rise, 320.0, 47.0), rel=1e-9)
-
-
-@pytest.mark.parametrize("start", [160.0, 320.0])
-def test_reach_is_at_least_the_input_slew(start):
-    arc = transition_arc("flat", [5.0, 40.0, 320.0, 640.0], [1.0, 8.0], lambda s, c: 0.01 * s + c)
-    found, label = grid.stage_reach([arc], start, 0.1)
-    assert found == pytest.approx(start) and label == "the largest path input slew"
-
-
-def test_reach_that_grows_stops_at_the_eighth_stage():
-    runaway = lambda s, c: 2 * s + c
-    arc = transition_arc("runaway", [5.0, 40.0, 320.0], [1.0, 8.0], runaway)
-    found, _ = grid.stage_reach([arc], 320.0, 0.1)
-    assert found == pytest.approx(eighth_stage(runaway, 320.0, 8.4), rel=1e-9)
-
-
-def test_reach_needs_an_arc():
-    with pytest.raises(GridError, match="no arc"):
-        grid.stage_reach([], 320.0, 0.1)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_reach_refuses_a_garbled_table_in_either_order(order):
-    broken = transition_arc("broken", [5.0, 40.0, 320.0], [1.0, 8.0], lambda s, c: float("nan"))
-    good = transition_arc("good", [5.0, 40.0, 320.0], [1.0, 8.0], lambda s, c: 0.5 * s + c)
-    with pytest.raises(GridError, match="broken rise_transition gives no finite slew"):
-        grid.stage_reach([broken, good][::order], 320.0, 0.1)
+def test_first_load_past_max_capacitance_is_refused():
+    with pytest.raises(GridError, match="first load"):
+        grid.load_axis([0.72, 46.08], 46.08, 46.08)
 
 
 def test_rounding_never_lands_on_the_wrong_side():
-    reach = 490.0 * (1 + 4e-13)
-    assert grid.axis_top(reach, 480.0) >= reach
     smallest = 0.23 * (1 - 4e-13)
     assert grid.first_load([smallest, 0.5]) <= smallest
-    print(f"top {grid.axis_top(reach, 480.0):g} for {reach!r}, first load {grid.first_load([smallest]):g}")
+    transition = 2.0 * (1 - 4e-13)
+    assert grid.first_slew([(transition, "a")])[0] <= transition
+    print(f"first load {grid.first_load([smallest]):g}, first slew {grid.first_slew([(transition, 'a')])[0]:g}")
 
 
 def test_midpoints_are_geometric_means():

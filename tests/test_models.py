@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from zupathcheck import characterise as flow
-from zupathcheck import fit, kit, playback
+from zupathcheck import fit, playback
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -90,15 +90,12 @@ def test_every_modelled_arc_lands_within_its_bound_at_unseen_points():
     rows = read_csv(BUILD / "report" / "playback" / f"{CORNER}_{FLAVOUR}.csv")
     records = {path.stem: json.loads(path.read_text())
                for path in sorted((BUILD / "cells" / CORNER).glob(f"*_{FLAVOUR}.json"))}
-    _, flow_home = kit.kit_roots()
-    start = max(kit.cell_grid(flow_home, FLAVOUR, CORNER, cell)[0][-1] for cell in records)
-    largest, _ = playback.reach(list(records.values()), start)
     checked, misses, worst = 0, [], {}
     for m in models():
         timing = [t for t in records[m.cell]["timing"]
                   if (t["related_pin"], t["output"], t.get("when") or "") == (m.pin, m.output, m.when)][0]
         mine = [r for r in rows if (r["cell"], r["pin"], r["output"], r["when"], r["edge"]) == m.arc_key + (m.edge,)]
-        assert len(mine) == 2 * len(playback.points(timing, largest)), f"{m.label} {m.edge}: playback incomplete"
+        assert len(mine) == 2 * len(playback.points(timing)), f"{m.label} {m.edge}: playback incomplete"
         pct, ps = fit.class_bound(m.klass)
         for r in mine:
             slew, load, simulated = float(r["slew_ps"]), float(r["load_ff"]), float(r["ngspice_ps"])

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from zupathcheck import fit, grid, playback
+from zupathcheck import fit, playback
 from zupathcheck.liberty import TABLES
 from zupathcheck.fit import FitError
 
@@ -123,38 +123,22 @@ def arc_table(slews, loads, transition):
             "fall_transition": [[0.9 * transition(s, c) for c in loads] for s in slews]}
 
 
-def test_points_lie_off_the_grid_and_past_it():
-    arc = arc_table([5.0, 20.0, 80.0], [1.0, 4.0], lambda s, c: s + c)
-    points = playback.points(arc, 100.0)
+def test_points_are_the_midpoints_of_both_axes():
+    arc = arc_table([2.0, 5.0, 20.0, 80.0], [0.25, 1.0, 4.0], lambda s, c: s + c)
+    points = playback.points(arc)
     slews = sorted({s for s, _ in points})
     loads = sorted({c for _, c in points})
-    assert slews == pytest.approx([10.0, 40.0, 100.0])
-    assert loads == pytest.approx([2.0, 4.0 * playback.BEYOND])
+    print(f"playback slews {slews}, loads {loads}")
+    assert slews == pytest.approx([10.0 ** 0.5, 10.0, 40.0]) and loads == pytest.approx([0.5, 2.0])
+    assert len(points) == 6
     assert not set(points) & {(s, c) for s in arc["index_1"] for c in arc["index_2"]}
 
 
-def test_points_add_no_slew_inside_the_index():
-    arc = arc_table([5.0, 20.0, 80.0], [1.0, 4.0], lambda s, c: s + c)
-    assert sorted({s for s, _ in playback.points(arc, 60.0)}) == pytest.approx([10.0, 40.0])
-    assert sorted({s for s, _ in playback.points(arc, 80.0)}) == pytest.approx([10.0, 40.0])
-    assert sorted({s for s, _ in playback.points(arc, 80.1)}) == pytest.approx([10.0, 40.0, 80.1])
-
-
-def test_reach_of_records_names_the_arc_that_sets_it():
-    # Output slew of 0.5 s_in + 20 C at the largest load plus four of the larger pins settles at 2 * 20 * C
-    record = {"name": "INVx1_ASAP7_75t_R", "inputs": [{"rise_capacitance": 0.5, "fall_capacitance": 0.25}],
-              "timing": [{"related_pin": "A", "output": "Y",
-                          **arc_table([5.0, 40.0, 320.0], [1.0, 8.0], lambda s, c: 0.5 * s + 20 * c)}]}
-    load = 8.0 + grid.FANOUT_LIMIT * 0.5
-    found, label = playback.reach([record], 320.0)
-    print(f"reach {found:.2f} against {2 * 20 * load:.2f}, set by {label}")
-    assert found == pytest.approx(2 * 20 * load, rel=0.01)
-    assert label == "INVx1_ASAP7_75t_R A to Y rise_transition"
-
-
-def test_reach_needs_a_cell():
-    with pytest.raises(FitError, match="no written cell"):
-        playback.reach([], 320.0)
+def test_points_stay_within_the_design_rule_range():
+    arc = arc_table([2.0, 5.0, 320.0], [0.23, 0.72, 46.08], lambda s, c: s + c)
+    points = playback.points(arc)
+    assert min(s for s, _ in points) > 2.0 and max(s for s, _ in points) < 320.0
+    assert min(c for _, c in points) > 0.23 and max(c for _, c in points) < 46.08
 
 
 # Midpoints of the grid run
@@ -164,7 +148,7 @@ def timing_table(slews, loads, transition):
 
 
 def midpoint_entry(arc, values=None):
-    points = playback.points(arc, 0.0)
+    points = playback.points(arc)
     return {"index_1": arc["index_1"], "index_2": arc["index_2"],
             "points": [[s, c, values or {name: s + c for name in TABLES}] for s, c in points]}
 

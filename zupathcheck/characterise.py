@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_CELL = "INVx1_ASAP7_75t_{flavour}"
 # The cells of one flavour's library, without drive suffix and flavour
 LIBRARY = ("INVx1", "BUFx8", "OAI21xp5", "AOI22xp5", "XNOR2xp5", "MAJx2", "FAx1")
-# First load and slew axis top of each corner and flavour, set by a build of its whole library and taken
+# First load and first slew of each corner and flavour, set by a build of its whole library and taken
 # by every build of a part of it, so that the CI sample holds the same tables as the library
 AXES_FOLDER = ROOT / "axes"
 # Four INVx1 inputs make one standard load
@@ -404,24 +404,26 @@ def row_groups(points, largest):
 
 @dataclass
 class Axes:
-    """The load axis start and slew axis top of one flavour and corner, in library units."""
+    """The first load and first slew of one flavour and corner's axes, in library units, and the last
+    slew, the kit's max_transition."""
     first_load: float
-    top: float
-    reach: float
-    set_by: str
-    final_reach: float
-    final_set_by: str
-    raised: int = 0
+    first_slew: float
+    last_slew: float
+    set_by: str = ""
 
 
-def grid_reach(states, start, pin):
-    """The stage reach over the measured grids of the given arc states."""
-    arcs = []
+def first_load_transitions(states):
+    """(transition, label) of each measured edge at each arc's first load, over its slew axis."""
+    found = []
     for state in states:
-        tables = state.tables()
-        arcs.append((f"{state.arc.cell} {state.arc.label}", state.slews, state.loads,
-                     {name: tables[name] for name in ("rise_transition", "fall_transition")}))
-    return grid.stage_reach(arcs, start, pin)
+        load = state.loads[0]
+        for slew in state.slews:
+            if (slew, load) not in state.measured:
+                continue
+            for name in ("rise_transition", "fall_transition"):
+                found.append((state.measured[(slew, load)][name],
+                              f"{state.arc.cell} {state.arc.label} {name} at {slew:g} and {load:g}"))
+    return found
 
 
 def library_cells(flavour):
@@ -436,14 +438,13 @@ def write_axes(folder, corner, flavour, cells, axes):
     path = axes_path(folder, corner, flavour)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"generated_by": "make lib on the whole library (python -m zupathcheck build)",
-                                "cells": sorted(cells), "first_load": axes.first_load, "top": axes.top,
-                                "reach": axes.reach, "set_by": axes.set_by, "raised": axes.raised,
-                                "final_reach": axes.final_reach, "final_set_by": axes.final_set_by},
-                               indent=2) + "\n")
+                                "cells": sorted(cells), "first_load": axes.first_load,
+                                "first_slew": axes.first_slew, "first_slew_set_by": axes.set_by,
+                                "last_slew": axes.last_slew}, indent=2) + "\n")
 
 
 def kept_axes(folder, corner, flavour, cells):
-    """The first load and top that the last build of the whole library of the flavour and corner set,
+    """The first load and first slew that the last build of the whole library of the flavour and corner set,
     for a build of some of its cells."""
     path = axes_path(folder, corner, flavour)
     if not path.is_file():
@@ -451,13 +452,13 @@ def kept_axes(folder, corner, flavour, cells):
     try:
         found = json.loads(path.read_text())
         kept = set(found["cells"])
-        first, top = float(found["first_load"]), float(found["top"])
+        first_load, first_slew = float(found["first_load"]), float(found["first_slew"])
     except (ValueError, KeyError, TypeError) as error:
         raise CharacteriseError(f"{path} is not readable: {error}") from None
     missing = sorted(set(cells) - kept)
     if missing:
         raise CharacteriseError(f"{path} was set without {', '.join(missing)}: build them with the library")
-    return first, top
+    return first_load, first_slew
 
 
 def given_axes(folder, corner, flavour, cells):
@@ -475,11 +476,12 @@ def given_axes(folder, corner, flavour, cells):
 def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=None):
     """Run every arc on its grid and midpoints, refining the axes where interpolation misses.
 
-    The load axis starts at the smallest pin of pins, and the slew axis ends at the stage reach
-    that the grid run gives, rounded up; kept gives both instead, as (first load, top). kit_grid
-    runs the kit's own index once, with no midpoints and no refinement, for the fault builds that
-    only need the grid points that signoff compares. Returns the arc states per cell and the axes
-    (None on the kit's grid).
+    Every slew axis ends at the kit's max_transition and every load axis at its output's max_capacitance.
+    The load axis starts at the smallest pin of pins, and the slew axis at the smallest output transition
+    that the grid run gives at the first load; kept gives both instead, as (first load, first slew).
+    kit_grid runs the kit's own index once, with no midpoints and no refinement, for the fault builds that
+    only need the grid points that signoff compares. Returns the arc states per cell and the axes (None on
+    the kit's grid).
     """
     ts, cs = ctx.facts.time_scale, ctx.facts.cap_scale
     kit_grids = {cell: kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, cell) for cell in cells}
@@ -495,44 +497,37 @@ def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=N
         measure([(state, state.wanted()) for cell in cells for state in states[cell]], 0)
         return states, None
 
-    # Start every load axis at the smallest pin
+    # End every axis at the design rules and start every load axis at the smallest pin
+    last_slew = kit.max_transition(ctx.flow_home, ctx.flavour, ctx.corner)
     capacitances = [entry["cap_ff"] * FEMTO / cs for cell in cells for entry in pins[cell].values()]
     first = kept[0] if kept else grid.first_load(capacitances)
-    largest_pin = max(capacitances)
     reference_slew = ref["reference_slew_ps"] * PICO / ts
-    start = max(slews[-1] for slews, _ in kit_grids.values())
-    probe = grid.probe_slew([start])
-    states = {cell: [ArcGrid(arc, grid.slew_axis(slews, reference_slew, probe), grid.load_axis(loads, first))
-                     for arc in logics[cell].arcs]
-              for cell, (slews, loads) in kit_grids.items()}
+    states = {}
+    for cell, (slews, loads) in kit_grids.items():
+        limits = kit.max_capacitance(ctx.flow_home, ctx.flavour, ctx.corner, cell)
+        states[cell] = [ArcGrid(arc, grid.slew_axis(slews, reference_slew, last_slew),
+                                grid.load_axis(loads, first, limits[arc.output])) for arc in logics[cell].arcs]
     everything = [state for cell in cells for state in states[cell]]
 
-    # Run the grid alone and end every slew axis at the reach it gives
+    # Run the grid alone and start every slew axis at the shortest edge it gives at the first load.
+    # A point's second edge depends on the point before it in its section (see decks), so a build on
+    # kept axes runs the same grid first and asks for the same points in the same sections.
     measure([(state, state.wanted(midpoints=False)) for state in everything], "grid")
-    reach, set_by = grid_reach(everything, start, largest_pin)
-    top = kept[1] if kept else grid.axis_top(reach, probe)
-    bases = [(state.slews, state.loads, dict(state.measured)) for state in everything]
+    if kept:
+        first_slew, set_by = kept[1], "the library's axes"
+    else:
+        first_slew, set_by = grid.first_slew(first_load_transitions(everything))
+    for state in everything:
+        state.slews = grid.slew_axis(state.slews, reference_slew, last_slew, first_slew)
+    refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
 
-    # Refine from the grid run with the top, and again from the grid run alone with a raised top while the
-    # refined tables reach past it, because the grid run extrapolates from the probe. A point's second edge
-    # depends on the point before it in its section (see decks), so each pass asks for the same points in
-    # the same sections as a build that takes the final top from the library, and both give the same tables.
-    for raised in range(grid.TOP_ROUNDS + 1):
-        for state, (slews, loads, measured) in zip(everything, bases):
-            state.slews, state.loads = grid.slew_axis(slews, reference_slew, top), loads
-            state.measured, state.misses, state.rounds = dict(measured), [], 0
-        refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)
-        final, final_by = grid_reach(everything, start, largest_pin)
-        if final <= top:
-            break
-        if kept or raised == grid.TOP_ROUNDS:
-            raise CharacteriseError(f"path stages reach {final:.4g} on the refined tables ({final_by}), past the "
-                                    f"slew axis top {top:g}" + (" of the library's axes" if kept else
-                                    f" after {raised} raises; the grid run set {reach:.4g} ({set_by})"))
-        print(f"path stages reach {final:.4g} on the refined tables ({final_by}), past the slew axis top "
-              f"{top:g}: the top is raised")
-        top = grid.axis_top(final, probe)
-    return states, Axes(first, top, reach, set_by, final, final_by, raised)
+    # Refuse a first slew that a stage at the first load undercuts on the refined tables
+    start = min(state.slews[0] for state in everything)
+    shortest, label = min(first_load_transitions(everything))
+    if shortest < start:
+        raise CharacteriseError(f"{label} gives {shortest:.4g}, under the first slew {start:g}, so the next "
+                                f"stage would be timed off its table")
+    return states, Axes(first, first_slew, last_slew, set_by)
 
 
 # Cell views
@@ -672,13 +667,12 @@ def characterise(build, corner, cells, kit_grid=False, axes_folder=AXES_FOLDER):
     states, axes = characterise_arcs(ctx, cells, logics, ref, pins, kit_grid, kept)
     if kept:
         print(f"{flavour} {corner} axes of the whole library from {axes_path(axes_folder, corner, flavour)}: "
-              f"load axes start at {axes.first_load:g} and slew axes end at {axes.top:g}")
+              f"load axes start at {axes.first_load:g} and slew axes at {axes.first_slew:g}")
     elif axes:
         write_axes(axes_folder, corner, flavour, cells, axes)
         print(f"{flavour} {corner} load axes start at {axes.first_load:g}, the smallest input pin rounded down")
-        print(f"{flavour} {corner} slew axes end at {axes.top:g}: the stage reach of {axes.reach:.4g} on the grid "
-              f"set by {axes.set_by}, raised {axes.raised} times, and {axes.final_reach:.4g} on the refined "
-              f"tables ({axes.final_set_by})")
+        print(f"{flavour} {corner} slew axes start at {axes.first_slew:g}, set by {axes.set_by}, and end at "
+              f"max_transition, {axes.last_slew:g}")
     left_out = {}
     for cell in cells:
         misses = [(state.arc, state.misses) for state in states[cell] if state.misses]

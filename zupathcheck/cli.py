@@ -156,9 +156,8 @@ def command_models(args):
     started = time.time()
     rows = []
     for flavour, cells in flow.by_flavour(args.cells).items():
-        found, left_out, largest = models.run(args.build, args.corner, cells)
+        found, left_out = models.run(args.build, args.corner, cells)
         rows += found
-        print(f"largest slew that a path stage of {flavour} reaches: {largest:.1f} ps")
         print(f"wrote {models.models_path(args.build, args.corner, flavour)} and "
               f"{models.linear_path(args.build, args.corner, flavour)}")
         for row in left_out.values():

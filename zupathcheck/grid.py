@@ -5,40 +5,42 @@ from bisect import bisect_right
 
 import numpy as np
 
-from .cases import FANOUT, STAGES
-
 # Refinement rounds after the first midpoint check
 REFINE_ROUNDS = 3
 # Half the arc bound of 5% or 2 ps
 MIDPOINT_PCT = 2.5
 MIDPOINT_FLOOR_PS = 1.0
-# Most input pins a path stage drives besides its wire, and most stages a path holds
-FANOUT_LIMIT = FANOUT[1]
-STAGE_LIMIT = STAGES[1]
-# The slew axis top is the stage reach rounded up to this step, in library time units
-TOP_STEP = 10.0
-# The grid run also holds a probe slew at this multiple of the kit's largest, so that the stage reach
-# is extrapolated over a short stretch. Output slews bend up past the kit's index (AOI22xp5 B1 rise),
-# and a line from 160 to 320 ps put the reach at 491.4 ps against 505.7 ps on the refined tables.
-PROBE_FACTOR = 1.5
-# Times the top may be raised to the reach on the refined tables. FAx1 CI to SN rise reached 1486 ps on
-# them against 1367 ps on the grid run, which extrapolates from the probe.
-TOP_ROUNDS = 2
 # Significant digits of the first load, rounded down
 FIRST_LOAD_DIGITS = 2
+# Significant digits of the first slew, rounded down. A light stage's output edge shortens with its
+# input edge (INVx1 at 0.23 fF gives 2.86 ps from 5 ps and 2.33 ps from 2 ps), so the axis starts
+# under the edge that a chain of light stages settles at.
+FIRST_SLEW_DIGITS = 1
 
 
 class GridError(Exception):
     pass
 
 
-def slew_axis(kit_slews, reference_slew, top=None):
-    """The kit's slews with the flavour's reference slew and, where given, the axis top added."""
-    values = {float(s) for s in kit_slews} | {float(reference_slew)}
-    if top is not None:
-        if not top >= max(values):
-            raise GridError(f"slew axis top {top:g} lies below the index it ends")
-        values.add(float(top))
+def round_down(value, digits):
+    """value rounded down to the given significant digits."""
+    if not (math.isfinite(value) and value > 0):
+        raise GridError(f"{value!r} cannot start an axis")
+    scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
+    rounded = math.floor(value / scale * (1 + 1e-12)) * scale
+    return float(rounded if rounded <= value else rounded - scale)
+
+
+def slew_axis(kit_slews, reference_slew, top, first=None):
+    """The kit's slews up to top, with the flavour's reference slew, top itself and, where given and
+    below the kit's first slew, first."""
+    if not reference_slew <= top:
+        raise GridError(f"reference slew {reference_slew:g} lies past the slew axis top {top:g}")
+    values = {float(s) for s in kit_slews if s < top} | {float(reference_slew), float(top)}
+    if first is not None:
+        if not 0 < first < top:
+            raise GridError(f"first slew {first:g} does not lie between zero and the top {top:g}")
+        values.add(min(float(first), min(values)))
     return _distinct(values)
 
 
@@ -47,54 +49,27 @@ def first_load(pin_capacitances):
     values = [float(value) for value in pin_capacitances]
     if not values:
         raise GridError("no pin capacitance to start the load axis from")
-    smallest = min(values)
-    if not (math.isfinite(smallest) and smallest > 0):
-        raise GridError(f"pin capacitance {smallest!r} cannot start a load axis")
-    scale = 10 ** (math.floor(math.log10(smallest)) - FIRST_LOAD_DIGITS + 1)
-    first = math.floor(smallest / scale * (1 + 1e-12)) * scale
-    return first if first <= smallest else first - scale
+    return round_down(min(values), FIRST_LOAD_DIGITS)
 
 
-def load_axis(kit_loads, first):
-    """The kit's loads, starting at first where that lies below the kit's first load."""
-    loads = _distinct(float(c) for c in kit_loads)
+def first_slew(transitions):
+    """The smallest of (transition, label), rounded down, and the label that set it, so that the output
+    edge of a stage at the first load lies inside the next stage's table."""
+    if not transitions:
+        raise GridError("no output transition to start the slew axis from")
+    for value, label in transitions:
+        if not (math.isfinite(value) and value > 0):
+            raise GridError(f"{label} gives the output transition {value!r} at the first load")
+    value, label = min(transitions)
+    return round_down(value, FIRST_SLEW_DIGITS), label
+
+
+def load_axis(kit_loads, first, top):
+    """The kit's loads up to top, with top itself and first where that lies below the kit's first load."""
+    if not 0 < first < top:
+        raise GridError(f"first load {first:g} does not lie between zero and the top {top:g}")
+    loads = _distinct([float(c) for c in kit_loads if c < top] + [float(top)])
     return _distinct([first] + loads) if first < loads[0] else loads
-
-
-def stage_reach(arcs, start, pin, stages=STAGE_LIMIT):
-    """The largest slew that a path stage reaches, and the label of the arc that sets it.
-
-    arcs: (label, slews, loads, tables) with rise_transition and fall_transition tables over the
-    axes. A stage drives at most its largest load index as wire plus FANOUT_LIMIT pins of pin
-    capacitance. The first stage sees at most start and each later stage the slew of the stage
-    before, so the last of the stages sees the most. Tables are extrapolated past their index along
-    their last interval.
-    """
-    if not arcs:
-        raise GridError("no arc to find the slews that path stages reach")
-    slew, label = float(start), "the largest path input slew"
-    for _ in range(stages - 1):
-        found = []
-        for arc, slews, loads, tables in arcs:
-            for name in ("rise_transition", "fall_transition"):
-                value = interpolate(slews, loads, tables[name], slew, loads[-1] + FANOUT_LIMIT * pin)
-                if not math.isfinite(value):
-                    raise GridError(f"{arc} {name} gives no finite slew at {slew:.4g}")
-                found.append((value, f"{arc} {name}"))
-        value, setter = max(found)
-        if value > slew:
-            slew, label = value, setter
-    return slew, label
-
-
-def probe_slew(kit_slews):
-    return PROBE_FACTOR * max(float(s) for s in kit_slews)
-
-
-def axis_top(reach, probe, step=TOP_STEP):
-    """The slew axis top: the stage reach rounded up to the step, and at least the probe slew."""
-    top = math.ceil(reach / step * (1 - 1e-12)) * step
-    return max(top if top >= reach else top + step, probe)
 
 
 def _distinct(values):

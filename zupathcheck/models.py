@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from . import characterise as flow
-from . import fit, kit, liberty, playback
+from . import fit, liberty, playback
 
 LEFT_OUT_COLUMNS = ("cell", "pin", "output", "when", "quantity", "edge", "error_pct", "error_ps", "slew_ps",
                     "load_ff", "bound_pct", "bound_ps")
@@ -103,11 +103,6 @@ def write_linear(build, corner, flavour, facts, records, models, standard_load_f
     return path
 
 
-def kit_largest_slew(ctx, records):
-    """The largest slew index of the kit's own tables of these cells, which bounds a path's input slew."""
-    return max(kit.cell_grid(ctx.flow_home, ctx.flavour, ctx.corner, record["name"])[0][-1] for record in records)
-
-
 def run(build, corner, cells):
     """Fit, play back and write the models of the written cells of one flavour.
 
@@ -126,7 +121,6 @@ def run(build, corner, cells):
 
     # Play every arc back at points off its grid, the midpoints from the grid run
     logics = flow.truth_tables(ctx, [record["name"] for record in records])
-    largest, _ = playback.reach(records, kit_largest_slew(ctx, records))
     measured, owners, requests = {}, [], []
     for record in records:
         entries = midpoint_entries(build, corner, record["name"])
@@ -136,7 +130,7 @@ def run(build, corner, cells):
                 raise fit.FitError(f"{record['name']}: no midpoints of {key[1]} to {key[2]} when {key[3]!r}: "
                                    f"run make lib again")
             known = playback.measured_midpoints(entries[key[1:]], timing)
-            wanted = playback.points(timing, largest)
+            wanted = playback.points(timing)
             measured[key] = {point: known[point] for point in wanted if point in known}
             missing = [point for point in wanted if point not in known]
             if missing:
@@ -157,4 +151,4 @@ def run(build, corner, cells):
     flow.write_rows([{name: row[name] for name in LEFT_OUT_COLUMNS} for row in left_out.values()],
                     left_out_path(build, corner, flavour), LEFT_OUT_COLUMNS)
     write_linear(build, corner, flavour, ctx.facts, records, kept, ref["standard_load_ff"])
-    return rows, left_out, largest * time_ps
+    return rows, left_out

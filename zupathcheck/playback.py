@@ -2,40 +2,16 @@
 
 import math
 
-import numpy as np
-
 from . import fit, grid, liberty
 
-# Playback beyond the last load index, as a factor of it
-BEYOND = 1.25
 COLUMNS = ("cell", "pin", "output", "when", "edge", "klass", "quantity", "slew_ps", "load_ff", "model_ps",
            "ngspice_ps", "error_ps", "error_pct", "bound_pct", "bound_ps", "ratio")
 
 
-def reach(records, start):
-    """The largest slew that a path stage reaches, in library units, and the arc that sets it.
-
-    start is the largest input slew a path case may have (the kit's largest slew index).
-    """
-    pins = [max(pin["rise_capacitance"], pin["fall_capacitance"]) for record in records
-            for pin in record["inputs"]]
-    if not pins:
-        raise fit.FitError("no written cell to find the slews that path stages reach")
-    arcs = [(f"{record['name']} {timing['related_pin']} to {timing['output']}"
-             + (f" ({timing['when']})" if timing.get("when") else ""), timing["index_1"], timing["index_2"],
-             {name: np.asarray(timing[name], float) for name in ("rise_transition", "fall_transition")})
-            for record in records for timing in record["timing"]]
-    return grid.stage_reach(arcs, start, max(pins))
-
-
-def points(timing, largest_slew):
-    """Slews and loads no fit saw: every interval's geometric midpoint, the largest slew a path stage
-    reaches where that lies past the index, and one load past the last index value."""
-    slews = grid.midpoints(timing["index_1"])
-    if largest_slew > timing["index_1"][-1] * (1 + 1e-6):
-        slews.append(largest_slew)
-    loads = grid.midpoints(timing["index_2"]) + [timing["index_2"][-1] * BEYOND]
-    return [(slew, load) for slew in slews for load in loads]
+def points(timing):
+    """Slews and loads no fit saw: the geometric midpoint of every interval of both axes, which span the
+    design-rule range that path stages may use."""
+    return [(slew, load) for slew in grid.midpoints(timing["index_1"]) for load in grid.midpoints(timing["index_2"])]
 
 
 def measured_midpoints(entry, timing):
