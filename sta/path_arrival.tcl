@@ -59,4 +59,8 @@ foreach pin $stage_pins {
     report_arrival -digits 5 $pin
     report_slews -digits 5 $pin
 }
+# Report every pin past its max_transition or max_capacitance
+puts "zupathcheck: checks"
+report_check_types -max_slew -max_capacitance -violators
+puts "zupathcheck: checks end"
 puts "zupathcheck: done"

@@ -12,7 +12,7 @@ from zupathcheck import cases, paths
 assert Path(paths.__file__).parent == package, paths.__file__
 with open(Path(sys.argv[1]) / "report" / "paths.csv", newline="") as handle:
     ran = {row["case"] for row in csv.DictReader(handle)}
-results = paths.run(sys.argv[1], "tt", [case for case in cases.read_cases() if case.name in ran], second=())
+results, _ = paths.run(sys.argv[1], "tt", [case for case in cases.read_cases() if case.name in ran], second=())
 print(f"{len(results)} cases timed")
 past = [r for r in results if not r["blocked_by"] and not paths.within(r["project_pct"], paths.STA_BOUND_PCT)]
 for r in past:

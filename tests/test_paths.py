@@ -130,8 +130,7 @@ def test_unknown_cell_is_rejected_with_its_stage(cells):
 
 @pytest.mark.parametrize("old, new, message", [
     ('input = "A"', 'input = "Z"', "INVx1_ASAP7_75t_R has no input Z"),
-    ("wire_ff = 1.0", "wire_ff = 46.09", "wire 46.09 fF is past"),
-    ("input_slew_ps = 20.0", "input_slew_ps = 320.5", "input slew 320.5 ps is outside"),
+    ("input_slew_ps = 20.0", "input_slew_ps = 4.99", "input slew 4.99 ps is below"),
 ])
 def test_case_past_the_kit_is_rejected_with_its_stage(cells, old, new, message):
     with pytest.raises(cases.PathError, match=f"case probe stage 1: {message}"):
@@ -155,16 +154,11 @@ def full_adder_stage(extra):
             f"fanout = []\n{extra}")
 
 
-@pytest.mark.parametrize("load, refused", [(46.08, False), (46.09, True), (0.0, False), (-0.01, True)])
-def test_load_on_the_other_output_stays_within_the_index(load, refused):
+def test_negative_load_on_the_other_output_is_rejected():
     adder = paths.Cells(BUILD, "tt").load(["FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
     text = case_text(4).replace(INVERTER.format(fanout=""),
-                                full_adder_stage(f'output = "CON"\nloads_ff = {{SN = {load}}}\n'), 1)
-    if refused:
-        with pytest.raises(cases.PathError, match=f"case probe stage 1: load {load:g} fF on SN is negative or past "
-                                                  "FAx1_ASAP7_75t_R's largest load index 46.08"):
-            checked(adder, text)
-    else:
+                                full_adder_stage('output = "CON"\nloads_ff = {SN = -0.01}\n'), 1)
+    with pytest.raises(cases.PathError, match="case probe stage 1: load -0.01 fF on SN is negative"):
         checked(adder, text)
 
 
@@ -204,21 +198,139 @@ def test_case_through_a_cell_outside_the_build_is_named(built, outside):
         assert f"| probe | {', '.join(outside['probe'])} |" in lines
 
 
+# Design rules
+
+INVERTER_PIN = {("INVx1_ASAP7_75t_R", "A"): 0.248}
+
+
+def breaks(cells, text, caps=INVERTER_PIN, first=0.23, written=("INVx1_ASAP7_75t_R",)):
+    plan = checked(cells, text)
+    return paths.rule_breaks(plan, cells, caps, {cell: first for cell in written}, set(written))
+
+
 @pytest.mark.parametrize("first, refused", [(0.249, True), (0.248, False), (0.247, False), (0.72, True)])
 def test_load_below_the_first_index_is_refused(cells, first, refused):
-    plan = checked(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0"))
-    caps = {("INVx1_ASAP7_75t_R", "A"): 0.248}
-    if refused:
-        with pytest.raises(cases.PathError, match=f"case probe stage 1: load 0.248 fF is below the first load "
-                                                  f"index of INVx1_ASAP7_75t_R, {first:g} fF"):
-            paths.check_loads(plan, caps, {"INVx1_ASAP7_75t_R": first}, {"INVx1_ASAP7_75t_R"})
-    else:
-        paths.check_loads(plan, caps, {"INVx1_ASAP7_75t_R": first}, {"INVx1_ASAP7_75t_R"})
+    found = breaks(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0"), first=first)
+    print(found)
+    expected = f"stage 1: load 0.248 fF is below the first load index of INVx1_ASAP7_75t_R, {first:g} fF"
+    assert any(expected in line for line in found) == refused
 
 
 def test_light_stage_of_a_cell_left_out_is_passed_over(cells):
-    plan = checked(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0"))
-    paths.check_loads(plan, {}, {"INVx1_ASAP7_75t_R": 0.72}, set())
+    assert breaks(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0"), caps={}, written=()) == []
+
+
+@pytest.mark.parametrize("wire, refused", [(45.83, False), (45.832, False), (45.833, True), (46.08, True)],
+                         ids=["under", "at", "just-over", "wire-at-the-limit"])
+def test_stage_load_past_max_capacitance_is_refused(cells, wire, refused):
+    # The wire and the next stage's pin of 0.248 fF against INVx1's 46.08 fF
+    found = breaks(cells, replaced(case_text(4), "wire_ff = 1.0", f"wire_ff = {wire}"))
+    print(found)
+    assert any("stage 1: load" in line and "past the max_capacitance 46.08 fF of INVx1_ASAP7_75t_R Y" in line
+               for line in found) == refused
+
+
+def test_wire_past_max_capacitance_is_refused_on_a_stage_of_a_cell_left_out(cells):
+    found = breaks(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 46.1"), caps={}, written=())
+    assert found == ["stage 1: load 46.1 fF on Y is past the max_capacitance 46.08 fF of INVx1_ASAP7_75t_R Y"]
+
+
+@pytest.mark.parametrize("slew, refused", [(319.99, False), (320.0, False), (320.01, True)],
+                         ids=["just-under", "at", "just-over"])
+def test_input_slew_past_max_transition_is_refused(cells, slew, refused):
+    found = breaks(cells, replaced(case_text(4), "input_slew_ps = 20.0", f"input_slew_ps = {slew}"))
+    assert found == ([f"stage 1: input slew {slew:g} ps is past the max_transition 320 ps of INVx1_ASAP7_75t_R A"]
+                     if refused else [])
+
+
+@pytest.mark.parametrize("slew, refused", [(319.99, False), (320.0, False), (320.01, True)],
+                         ids=["just-under", "at", "just-over"])
+def test_stage_slew_past_max_transition_in_ngspice_is_refused(cells, slew, refused):
+    plan = checked(cells, case_text(4))
+    measured = [{"arrival_ps": 10.0 * number, "slew_ps": 20.0} for number in range(1, 5)]
+    measured[2]["slew_ps"] = slew
+    found = paths.slew_breaks(plan, cells, measured)
+    assert found == ([f"stage 3: output slew {slew:.4g} ps in ngspice is past the max_transition 320 ps of the "
+                      "pins on Y"] if refused else [])
+
+
+def adder_breaks(sides, sn_wire, con_load, output="SN"):
+    adder = paths.Cells(BUILD, "tt").load(["FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+    other = "CON" if output == "SN" else "SN"
+    stage = ('\n[[stage]]\ncell = "FAx1_ASAP7_75t_R"\ninput = "A"\n'
+             f"sides = {sides}\nwire_ff = {sn_wire}\nfanout = []\n"
+             f'output = "{output}"\nloads_ff = {{{other} = {con_load}}}\n')
+    text = case_text(4).replace(INVERTER.format(fanout=""), stage, 1)
+    plan = checked(adder, text)
+    caps = {**INVERTER_PIN, ("FAx1_ASAP7_75t_R", "A"): 0.977}
+    return paths.rule_breaks(plan, adder, caps, {"FAx1_ASAP7_75t_R": 0.23, "INVx1_ASAP7_75t_R": 0.23},
+                             {"FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"})
+
+
+@pytest.mark.parametrize("sn_wire, con_load, refused", [
+    (45.0, 46.08, []),
+    (46.0, 1.0, ["SN"]),
+    (1.0, 46.1, ["CON"]),
+    (46.0, 46.1, ["SN", "CON"]),
+], ids=["both-within", "sn-over", "con-over", "both-over"])
+def test_each_output_pin_of_a_two_output_stage_keeps_its_own_limit(sn_wire, con_load, refused):
+    # A into SN with B and CI low, where CON holds, so its load is only a capacitance
+    found = adder_breaks("{B = 0, CI = 0}", sn_wire, con_load)
+    print(found)
+    assert [line.split(" on ")[1].split()[0] for line in found if "max_capacitance" in line] == refused
+    assert not any("switches" in line for line in found)
+
+
+@pytest.mark.parametrize("sides, con_load, refused", [
+    ("{B = 1, CI = 0}", 1.0, True),
+    ("{B = 1, CI = 0}", 0.0, False),
+    ("{B = 0, CI = 0}", 1.0, False),
+    ("{B = 1, CI = 1}", 2.0, False),
+], ids=["switching-loaded", "switching-open", "holding-low", "holding-high"])
+def test_sum_arc_that_switches_a_loaded_carry_is_refused(sides, con_load, refused):
+    found = adder_breaks(sides, 1.0, con_load)
+    print(found)
+    assert any("CON switches on A->SN" in line and "the SN tables hold it open" in line for line in found) == refused
+
+
+def test_carry_arc_with_a_loaded_sum_is_kept():
+    # SN drives no gate inside the cell, so a load on it leaves CON's tables true
+    assert adder_breaks("{B = 1, CI = 0}", 1.0, 2.0, output="CON") == []
+
+
+def marked(name, reason=""):
+    case = cases.parse_case(case_text(4, name=name), name)
+    case.refused = reason
+    return case
+
+
+def test_refused_cases_must_be_marked_and_marked_cases_refused():
+    kept, refused = marked("kept"), marked("refused", "a 60 fF wire past max_capacitance")
+    unmarked, unrefused = marked("unmarked"), marked("unrefused", "a slew past max_transition")
+    refusals = {"refused": ["stage 1: load 60 fF ..."], "unmarked": ["stage 2: output slew 400 ps ..."]}
+    for order in (1, -1):
+        problems = paths.judge_refusals([kept, refused, unmarked, unrefused][::order], refusals)
+        print("\n".join(problems))
+        assert sorted(problems) == [
+            "case unmarked is refused and not marked so: stage 2: output slew 400 ps ...",
+            "case unrefused is marked refused (a slew past max_transition) and keeps every design rule"]
+    assert paths.judge_refusals([kept, refused], refusals) == []
+
+
+@pytest.mark.parametrize("text, message", [
+    ('refused = ""\n', "refused must give the rule"),
+    ("refused = 1\n", "refused must give the rule"),
+])
+def test_mark_without_a_reason_is_rejected(text, message):
+    with pytest.raises(cases.PathError, match=message):
+        cases.parse_case(text + case_text(4), "probe")
+
+
+def test_committed_marked_cases_break_each_rule():
+    reasons = [case.refused for case in cases.read_cases() if case.refused]
+    print("\n".join(reasons))
+    for rule in ("max_transition", "max_capacitance", "CON"):
+        assert any(rule in reason for reason in reasons), rule
 
 
 def test_deck_and_netlist_carry_the_case_loads(cells):
@@ -291,7 +403,26 @@ def test_output_that_does_not_switch_fails(cells):
 STA_LOG = """stage_pin s1/Y
  r 10.00000:10.50000 f 9.00000:9.25000
 s1/Y ^ 4.00000:4.50000 v 3.00000:3.75000
+zupathcheck: checks
+zupathcheck: checks end
 zupathcheck: done
+"""
+# OpenSTA 3.1.0's report_check_types -max_slew -max_capacitance -violators on two INVx1 from a 400 ps edge
+VIOLATORS = """zupathcheck: checks
+max slew
+
+Pin                                    Limit    Slew   Slack
+------------------------------------------------------------
+s1/Y                                  320.00  562.47 -242.47 (VIOLATED)
+s1/A                                  320.00  400.00  -80.00 (VIOLATED)
+
+max capacitance
+
+Pin                                    Limit     Cap   Slack
+------------------------------------------------------------
+s1/Y                                   46.08   60.62  -14.54 (VIOLATED)
+
+zupathcheck: checks end
 """
 
 
@@ -316,6 +447,32 @@ def test_sta_log_with_a_warning_fails():
 def test_garbled_or_short_sta_log_fails(log, message):
     with pytest.raises(cases.PathError, match=message):
         timing.read_sta_log(log, ["s1/Y"])
+
+
+def test_sta_log_gives_no_check_for_a_clean_case():
+    assert timing.read_sta_log(STA_LOG, ["s1/Y"])[timing.CHECKS] == []
+
+
+def test_sta_log_gives_each_pin_past_its_limit():
+    found = timing.read_sta_log(STA_LOG.replace("zupathcheck: checks\nzupathcheck: checks end\n", VIOLATORS),
+                                ["s1/Y"])
+    print("\n".join(found[timing.CHECKS]))
+    assert found[timing.CHECKS] == ["OpenSTA: s1/Y at 562.47 is past its max_transition 320",
+                                    "OpenSTA: s1/A at 400 is past its max_transition 320",
+                                    "OpenSTA: s1/Y at 60.62 is past its max_capacitance 46.08"]
+    assert found["s1/Y"]["arrival"] == {"rise": 10.5, "fall": 9.25}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("zupathcheck: checks end\n", "", "no design-rule check block"),
+    ("max capacitance\n", "max fanout\n", "unread line 'max fanout'"),
+    ("-242.47 (VIOLATED)", "-242.47 (MET)", "unread line 's1/Y                                  320.00  562.47"),
+    ("320.00  400.00", "320.00  wide", "unread line 's1/A"),
+], ids=["no-end", "other-section", "not-violated", "garbled-number"])
+def test_garbled_check_block_fails(old, new, message):
+    log = STA_LOG.replace("zupathcheck: checks\nzupathcheck: checks end\n", VIOLATORS)
+    with pytest.raises(cases.PathError, match=message):
+        timing.read_sta_log(log.replace(old, new, 1), ["s1/Y"])
 
 
 def test_sta_without_a_library_fails(tmp_path):
@@ -534,10 +691,10 @@ def test_case_through_a_cell_left_out_is_simulated_and_reported_as_blocked(tmp_p
     pending.write_text(f"{row}  left out by the test\n")
     (case,) = [case for case in cases.read_cases() if case.name == "maj_chain"]
 
-    (result,) = paths.run(build, "tt", [case], pending, second=())
+    (result,), refusals = paths.run(build, "tt", [case], pending, second=())
     print(f"maj_chain: ngspice {result['ngspice_ps']:.2f} ps, shipped {result['shipped_ps']:.2f} ps, "
           f"blocked by {result['blocked_by']}")
-    assert result["blocked_by"] == row
+    assert result["blocked_by"] == row and refusals == {}
     assert result["ngspice_ps"] > 0 and result["shipped_ps"] > 0
     assert result["project_ps"] is None and result["linear_ps"] is None and result["effort_ps"] is None
     assert paths.misses([result]) == []

@@ -43,6 +43,8 @@ class Case:
     input_edge: str
     stages: list
     path: Path = None
+    # Why the case is meant to break a design rule, for a case written to be refused
+    refused: str = ""
 
     @property
     def cells(self):
@@ -79,7 +81,10 @@ def parse_case(text, name):
     except tomllib.TOMLDecodeError as error:
         raise PathError(f"case {name}: not readable TOML: {error}") from None
     where = f"case {name}"
-    _keys(data, ["name", "input_slew_ps", "input_edge", "stage"], [], where)
+    _keys(data, ["name", "input_slew_ps", "input_edge", "stage"], ["refused"], where)
+    refused = data.get("refused", "")
+    if not isinstance(refused, str) or ("refused" in data and not refused.strip()):
+        raise PathError(f"{where}: refused must give the rule that the case is written to break")
     if data["name"] != name or not NAME.match(name):
         raise PathError(f"{where}: name {data['name']!r} must equal the file name and be lower case")
     if data["input_edge"] not in EDGES:
@@ -114,7 +119,7 @@ def parse_case(text, name):
         loads = {pin: _number(value, f"{here} loads_ff {pin}") for pin, value in loads.items()}
         stages.append(Stage(str(table["cell"]), str(table["input"]), _sides(table["sides"], here), wire, fanout,
                             str(table.get("output", "")), loads))
-    return Case(name, slew, data["input_edge"], stages)
+    return Case(name, slew, data["input_edge"], stages, refused=refused.strip())
 
 
 def read_case(path):

@@ -204,7 +204,10 @@ def command_report(args):
           f"are all built")
     for name, missing in outside.items():
         print(f"not run, because this build does not characterise {', '.join(missing)}: {name}")
-    results = paths.run(args.build, args.corner, cases, built=args.cells)
+    results, refusals = paths.run(args.build, args.corner, cases, built=args.cells)
+    reasons = {case.name: case.refused for case in cases}
+    for name, breaks in sorted(refusals.items()):
+        print(f"refused, as marked ({reasons[name]}): {name}: " + "; ".join(breaks))
     flavours = sorted({flavour for result in results for flavour in result["flavours"].split()})
     rows = playback_rows(args.build, args.corner, flavours)
     bounds = paths.path_bounds(results, rows)
@@ -224,9 +227,11 @@ def command_report(args):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             cwd=paths.ROOT).stdout.strip()
     run_line = (f"Generated on {time.strftime('%Y-%m-%d')} by `python -m zupathcheck report` (make report) at "
-                f"{args.corner.upper()} from {len(results)} of the {len(cases)} cases in tests/cases"
+                f"{args.corner.upper()} from {len(results)} of the {len(cases)} cases in tests/cases, "
+                f"{len(refusals)} more refused"
                 + (f" at commit {commit}" if commit else "") + f", with {ngspice_version()} and OpenSTA {sta}.")
-    path = report.write(results, bounds, args.build, paths.PENDING, run_line, outside)
+    path = report.write(results, bounds, args.build, paths.PENDING, run_line, outside,
+                        (refusals, {name: reasons[name] for name in refusals}))
 
     # Print each path and the worst of each figure
     for result in results:

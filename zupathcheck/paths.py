@@ -11,7 +11,7 @@ from .cases import EDGES, Case, PathError, stage_pins
 from .effort import pin_capacitance, predict
 from .measure import guard, worker_count
 from .pathdeck import simulate, stage_decks
-from .timing import constraints_text, sta_run, verilog_text
+from .timing import CHECKS, constraints_text, sta_run, verilog_text
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
@@ -75,6 +75,18 @@ class Cells:
         ctx = self.context(cell)
         return kit.cell_grid(ctx.flow_home, ctx.flavour, self.corner, cell)
 
+    def max_transition(self, cell):
+        ctx = self.context(cell)
+        return kit.max_transition(ctx.flow_home, ctx.flavour, self.corner) * ctx.facts.time_scale / flow.PICO
+
+    def max_capacitance(self, cell, pin):
+        ctx = self.context(cell)
+        return kit.max_capacitance(ctx.flow_home, ctx.flavour, self.corner, cell)[pin] * ctx.facts.cap_scale / flow.FEMTO
+
+    def drives_inside(self, cell, pin):
+        """Whether an output port also drives gates inside the cell, as FAx1's CON drives its sum stage."""
+        return any(device.gate == pin for device in self.subckt(cell).devices)
+
 
 def _arc(cells, cell, pin, sides, output, where):
     logic_ = cells.logics[cell]
@@ -120,17 +132,13 @@ def check_case(case, cells):
         arc = _arc(cells, stage.cell, stage.input, stage.sides, output, where)
         for load in stage.fanout:
             _arc(cells, load.cell, load.pin, load.sides, "", f"{where} fanout {load.cell}")
-        slews, loads = cells.grid(stage.cell)
-        if number == 1 and not slews[0] <= case.input_slew_ps <= slews[-1]:
-            raise PathError(f"{where}: input slew {case.input_slew_ps:g} ps is outside {stage.cell}'s "
-                            f"index {slews[0]:g} to {slews[-1]:g}")
-        if stage.wire_ff > loads[-1]:
-            raise PathError(f"{where}: wire {stage.wire_ff:g} fF is past {stage.cell}'s largest load index "
-                            f"{loads[-1]:g}")
+        slews, _ = cells.grid(stage.cell)
+        if number == 1 and not slews[0] <= case.input_slew_ps:
+            raise PathError(f"{where}: input slew {case.input_slew_ps:g} ps is below {stage.cell}'s first slew "
+                            f"index {slews[0]:g}")
         for pin, value in sorted(stage.loads_ff.items()):
-            if not 0 <= value <= loads[-1]:
-                raise PathError(f"{where}: load {value:g} fF on {pin} is negative or past {stage.cell}'s largest "
-                                f"load index {loads[-1]:g}")
+            if value < 0:
+                raise PathError(f"{where}: load {value:g} fF on {pin} is negative")
         stage.output = output
         edge = edge if arc.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
         arcs.append(arc)
@@ -142,22 +150,73 @@ def check_case(case, cells):
     return Plan(case, arcs, edges, flavours, [cells.logics[stage.cell].arcs for stage in case.stages])
 
 
-def check_loads(plan, pin_caps, first_load, written):
-    """Each stage's wire and pins must reach the first load index of the driver's tables.
+def rule_breaks(plan, cells, pin_caps, first_load, written):
+    """The design rules that a case breaks before it is simulated, one line each.
 
-    pin_caps maps (cell, pin) to the larger written capacitance in fF, where the cell is written.
-    first_load maps each written cell to its tables' first load index in fF, which lies at or below
-    the smallest pin of its flavour. written holds the written cells.
+    The input slew must keep the first pin's max_transition. Each output pin's load must keep its
+    max_capacitance, and the timed output's load must reach the first load index of its tables, so that
+    no table is read past its end. pin_caps maps (cell, pin) to the larger written capacitance in fF,
+    first_load each written cell to its tables' first load index in fF, and written holds the written cells.
+    An output that drives gates inside the cell and switches on the timed arc must carry no load, because
+    the timed output's tables hold it open.
     """
+    case = plan.case
+    found = []
+    first = case.stages[0]
+    limit = cells.max_transition(first.cell)
+    if case.input_slew_ps > limit:
+        found.append(f"stage 1: input slew {case.input_slew_ps:g} ps is past the max_transition {limit:g} ps of "
+                     f"{first.cell} {first.input}")
+    for number, (stage, arc) in enumerate(zip(case.stages, plan.arcs), 1):
+        pins = stage_pins(case, number)
+        known = [pin_caps[pin] for pin in pins if pin in pin_caps]
+        load = stage.wire_ff + sum(known)
+        limit = cells.max_capacitance(stage.cell, stage.output)
+        if load > limit:
+            found.append(f"stage {number}: load {load:.4g} fF on {stage.output} is past the max_capacitance "
+                         f"{limit:g} fF of {stage.cell} {stage.output}")
+        if stage.cell in written and len(known) == len(pins) and load < first_load[stage.cell]:
+            found.append(f"stage {number}: load {load:.4g} fF is below the first load index of {stage.cell}, "
+                         f"{first_load[stage.cell]:g} fF, so no table holds it")
+        for pin, value in sorted(stage.loads_ff.items()):
+            limit = cells.max_capacitance(stage.cell, pin)
+            if value > limit:
+                found.append(f"stage {number}: load {value:g} fF on {pin} is past the max_capacitance {limit:g} fF "
+                             f"of {stage.cell} {pin}")
+            switching = any(other.pin == arc.pin and other.output == pin and other.levels == arc.levels
+                            for other in cells.logics[stage.cell].arcs)
+            if value > 0 and switching and cells.drives_inside(stage.cell, pin):
+                found.append(f"stage {number}: {pin} switches on {arc.label} and carries {value:g} fF, but {pin} "
+                             f"drives {stage.output}'s stage inside {stage.cell} and the {stage.output} tables hold "
+                             f"it open")
+    return found
+
+
+def slew_breaks(plan, cells, measured):
+    """Stage outputs whose ngspice slew is past the max_transition of a pin they drive, one line each."""
+    found = []
     for number, stage in enumerate(plan.case.stages, 1):
-        pins = stage_pins(plan.case, number)
-        # Pass over a stage that no table times, because its path is blocked by the cell left out
-        if stage.cell not in written or any(cell not in written for cell, _ in pins):
-            continue
-        total = stage.wire_ff + sum(pin_caps[(cell, pin)] for cell, pin in pins)
-        if total < first_load[stage.cell]:
-            raise PathError(f"case {plan.case.name} stage {number}: load {total:.4g} fF is below the first load "
-                            f"index of {stage.cell}, {first_load[stage.cell]:g} fF, so no table holds it")
+        limit = min(cells.max_transition(cell) for cell, _ in stage_pins(plan.case, number))
+        slew = measured[number - 1]["slew_ps"]
+        if slew > limit:
+            found.append(f"stage {number}: output slew {slew:.4g} ps in ngspice is past the max_transition "
+                         f"{limit:g} ps of the pins on {stage.output}")
+    return found
+
+
+def judge_refusals(cases, refusals):
+    """Refused cases must be marked refused, and marked cases must be refused; one line a problem.
+
+    refusals maps a case name to its breaks.
+    """
+    problems = []
+    for case in cases:
+        breaks = refusals.get(case.name, [])
+        if breaks and not case.refused:
+            problems.append(f"case {case.name} is refused and not marked so: " + "; ".join(breaks))
+        elif case.refused and not breaks:
+            problems.append(f"case {case.name} is marked refused ({case.refused}) and keeps every design rule")
+    return problems
 
 
 def first_loads(views, names):
@@ -277,10 +336,13 @@ def outside_build(cases, built):
 
 
 def run(build, corner, cases, pending_path=PENDING, second=SECOND, built=None):
-    """Every case in ngspice, OpenSTA and the effort model; one result a case.
+    """Every case in ngspice, OpenSTA and the effort model; the results of the cases that keep the design
+    rules, and the breaks of each case refused.
 
     Every case is checked against the kit. With built, the cells that the build characterises, only the
-    cases whose cells are all among them are run.
+    cases whose cells are all among them are run. A case that breaks a design rule is refused before it
+    is simulated, after its ngspice run, or by OpenSTA's checks on the project's Liberty, and is not timed
+    or gated. A refused case must be marked refused, and a marked case must be refused.
     """
     cells = Cells(build, corner).load({cell for case in cases for cell in case.cells})
     problems = []
@@ -304,15 +366,19 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND, built=None):
     smallest = first_loads(views, {cell for plan in plans for cell in plan.case.cells})
     caps = {(cell, entry["name"]): max(pin_capacitance(views, cell, entry["name"], edge) for edge in EDGES)
             for cell in views.records for entry in views.records[cell]["inputs"]}
-    for plan in plans:
-        try:
-            check_loads(plan, caps, smallest, views.records)
-        except PathError as error:
-            problems.append(str(error))
-    if problems:
-        raise PathError("\n".join(problems))
 
-    measured = simulate(plans, cells, build)
+    # Refuse the cases that break a design rule before and after their ngspice run
+    refusals = {}
+    for plan in plans:
+        breaks = rule_breaks(plan, cells, caps, smallest, views.records)
+        if breaks:
+            refusals[plan.case.name] = breaks
+    plans = [plan for plan in plans if plan.case.name not in refusals]
+    measured = simulate(plans, cells, build) if plans else []
+    for plan, found in zip(plans, measured):
+        breaks = slew_breaks(plan, cells, found)
+        if breaks:
+            refusals[plan.case.name] = breaks
     blocked = {plan.case.name: blocked_by(plan, views, corner) for plan in plans}
 
     # Time each case on each library it can link
@@ -348,21 +414,29 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND, built=None):
                 timed[(task[0].case.name, task[1])] = outcome
     if problems:
         raise PathError("\n".join(problems))
+    for plan in plans:
+        checks = timed.get((plan.case.name, "project"), {}).get(CHECKS, [])
+        if checks:
+            refusals.setdefault(plan.case.name, []).extend(checks)
+    problems = judge_refusals([case for case in cases if built is None or case.name not in outside], refusals)
+    if problems:
+        raise PathError("\n".join(problems))
+    kept = [(plan, found) for plan, found in zip(plans, measured) if plan.case.name not in refusals]
 
     # Second simulation of chosen cases, stage by stage
     alone = {}
-    for plan, found in zip(plans, measured):
+    for plan, found in kept:
         if plan.case.name in second:
             alone[plan.case.name] = stage_decks(plan, cells, build, found)
 
     results = []
-    for plan, found in zip(plans, measured):
+    for plan, found in kept:
         name = plan.case.name
         time_ps = views.facts[plan.flavours[0]].time_scale / flow.PICO
         effort = None if blocked[name] else predict(plan, views)
         results.append(assemble(plan, found, {library: timed.get((name, library)) for library in LIBRARIES},
                                 effort, blocked[name], time_ps, alone.get(name)))
-    return results
+    return results, refusals
 
 
 def assemble(plan, measured, timed, effort, blocked, time_ps, alone=None):

@@ -322,7 +322,19 @@ def outside_lines(outside):
     return lines + [""]
 
 
-def markdown(results, bounds, pending_text, run_line, histograms, pngs, outside=None):
+def refused_lines(refusals, reasons):
+    """The cases refused for a design rule, each with the rule it is marked to break and every break found."""
+    if not refusals:
+        return ["No case was refused.", ""]
+    lines = ["These cases break a design rule (`max_transition`, `max_capacitance`, or a load that the timed "
+             "output's tables do not hold) and were not timed or gated. Each is marked refused in its file, "
+             "and the run stops on a refused case that is not.", "",
+             "| case | marked | refused for |", "|---|---|---|"]
+    lines += [f"| {name} | {reasons.get(name, '')} | {'<br>'.join(breaks)} |" for name, breaks in sorted(refusals.items())]
+    return lines + [""]
+
+
+def markdown(results, bounds, pending_text, run_line, histograms, pngs, outside=None, refused=None):
     blocked = [result for result in results if result["blocked_by"]]
     lines = ["# Path correlation", "",
              f"{run_line} Each path was simulated in ngspice at transistor level and timed by OpenSTA on three "
@@ -348,7 +360,8 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs, outside=
              "", "The waveform effect is the change in a stage's delay when the stage is run alone from the kit's "
              "driver edge (PreDriver20.5) at the slew that reached it in the path deck.", ""] + waveform_lines(results) + [
              "", "## Second simulation", ""] + second_lines(results) + [
-             "", "## Paths", ""] + path_lines(results) + [""] + outside_lines(outside or {})
+             "", "## Paths", ""] + path_lines(results) + [""] + outside_lines(outside or {}) + [
+             "## Refused cases", ""] + refused_lines(*(refused or ({}, {})))
     if blocked:
         lines += ["Blocked paths were simulated. A path through a cell that is not written cannot be timed on "
                   "the project's libraries or by the effort model. A path through an arc whose model was left out is "
@@ -369,12 +382,14 @@ def short_copy(text):
                    "`build/report/correlation.md`.\n")
 
 
-def write(results, bounds, build, pending_path, run_line, outside=None):
+def write(results, bounds, build, pending_path, run_line, outside=None, refused=None):
+    """The correlation report; refused is (breaks by case, marked reason by case)."""
     write_csv(results, build)
     folder = report_folder(build)
     rows = [row for result in results for row in result["rows"]]
     pngs = png_histograms(rows, folder / "histograms")
-    text = markdown(results, bounds, Path(pending_path).read_text(), run_line, text_histograms(rows), pngs, outside)
+    text = markdown(results, bounds, Path(pending_path).read_text(), run_line, text_histograms(rows), pngs, outside,
+                    refused)
     path = folder / "correlation.md"
     path.write_text(text)
     (folder / "correlation_short.md").write_text(short_copy(text))

@@ -70,6 +70,38 @@ def constraints_text(plan, cells, time_scale, cap_scale, tied_states=True):
 
 
 ARRIVAL = re.compile(r"^\s*r\s+(\S+):(\S+)\s+f\s+(\S+):(\S+)\s*$")
+# The design-rule checks, between their markers: section titles, column titles, rules and violators
+CHECKS = "checks"
+CHECK_SECTIONS = {"max slew": "max_transition", "max capacitance": "max_capacitance"}
+CHECK_HEADER = re.compile(r"^Pin\s+Limit\s+(Slew|Cap)\s+Slack$")
+CHECK_ROW = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\(VIOLATED\)$")
+
+
+def read_checks(text):
+    """Each pin that OpenSTA's design-rule checks report past its limit, one line each; a missing block or a
+    line that is not read fails."""
+    lines = text.splitlines()
+    try:
+        start, end = lines.index("zupathcheck: checks"), lines.index("zupathcheck: checks end")
+    except ValueError:
+        raise PathError("OpenSTA gave no design-rule check block") from None
+    found, section = [], None
+    for line in lines[start + 1:end]:
+        line = line.strip()
+        if not line or set(line) == {"-"} or CHECK_HEADER.match(line):
+            continue
+        if line in CHECK_SECTIONS:
+            section = CHECK_SECTIONS[line]
+            continue
+        row = CHECK_ROW.match(line)
+        if not row or section is None:
+            raise PathError(f"OpenSTA: unread line {line!r} in the design-rule checks")
+        try:
+            limit, value = float(row.group(2)), float(row.group(3))
+        except ValueError:
+            raise PathError(f"OpenSTA: unread line {line!r} in the design-rule checks") from None
+        found.append(f"OpenSTA: {row.group(1)} at {value:g} is past its {section} {limit:g}")
+    return found
 SLEW = re.compile(r"^(\S+)\s+\^\s+(\S+):(\S+)\s+v\s+(\S+):(\S+)\s*$")
 
 
@@ -89,6 +121,8 @@ def read_sta_log(text, pins, allowed=()):
     found = {}
     current = None
     for line in text.splitlines():
+        if line == "zupathcheck: checks":
+            break
         if line.startswith("stage_pin "):
             current = line.split(None, 1)[1].strip()
             found[current] = {}
@@ -107,6 +141,7 @@ def read_sta_log(text, pins, allowed=()):
     for pin in pins:
         if set(found.get(pin, {})) != {"arrival", "slew"}:
             raise PathError(f"OpenSTA gave no arrival or slew for {pin}")
+    found[CHECKS] = read_checks(text)
     return found
 
 
