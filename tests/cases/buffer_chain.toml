@@ -1,4 +1,4 @@
-# BUFx8 stages alone from light to the heaviest loads, an effort calibration case
+# BUFx8 stages alone from light loads to the largest that keeps max_transition, an effort calibration case
 name = "buffer_chain"
 input_slew_ps = 40.0
 input_edge = "rise"
@@ -14,7 +14,7 @@ fanout = []
 cell = "BUFx8_ASAP7_75t_R"
 input = "A"
 sides = {}
-wire_ff = 368.64
+wire_ff = 229.37
 fanout = [{cell = "BUFx8_ASAP7_75t_R", pin = "A", sides = {}}]
 
 [[stage]]

@@ -1,4 +1,4 @@
-# FAx1_R SN and CON through large wires from a 320 ps edge, so that the stages see long slews
+# FAx1_R SN and CON through large wires from a 320 ps edge, so that the stages see long slews within max_transition
 name = "fa_sum_slow_edge"
 input_slew_ps = 320.0
 input_edge = "fall"
@@ -9,7 +9,7 @@ input = "A"
 sides = {B = 0, CI = 1}
 output = "SN"
 loads_ff = {CON = 0.0}
-wire_ff = 23.04
+wire_ff = 14.45
 fanout = []
 
 [[stage]]
@@ -25,7 +25,7 @@ input = "B"
 sides = {A = 1, CI = 0}
 output = "CON"
 loads_ff = {SN = 0.0}
-wire_ff = 46.08
+wire_ff = 11.42
 fanout = []
 
 [[stage]]

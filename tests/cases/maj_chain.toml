@@ -28,7 +28,7 @@ fanout = [{cell = "MAJx2_ASAP7_75t_R", pin = "A", sides = {B = 0, C = 1}}, {cell
 cell = "MAJx2_ASAP7_75t_R"
 input = "A"
 sides = {B = 0, C = 1}
-wire_ff = 92.16
+wire_ff = 57.11
 fanout = []
 
 [[stage]]

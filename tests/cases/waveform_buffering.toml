@@ -14,7 +14,7 @@ fanout = []
 cell = "BUFx8_ASAP7_75t_R"
 input = "A"
 sides = {}
-wire_ff = 368.64
+wire_ff = 229.78
 fanout = []
 
 [[stage]]

@@ -7,7 +7,7 @@ input_edge = "rise"
 cell = "INVx1_ASAP7_75t_R"
 input = "A"
 sides = {}
-wire_ff = 46.08
+wire_ff = 22.36
 fanout = []
 
 [[stage]]
@@ -28,7 +28,7 @@ fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}, {cell = "INVx1_AS
 cell = "OAI21xp5_ASAP7_75t_R"
 input = "A1"
 sides = {A2 = 0, B = 1}
-wire_ff = 23.04
+wire_ff = 12.27
 fanout = []
 
 [[stage]]

@@ -28,7 +28,7 @@ fanout = [{cell = "XNOR2xp5_ASAP7_75t_R", pin = "A", sides = {B = 1}}, {cell = "
 cell = "XNOR2xp5_ASAP7_75t_R"
 input = "A"
 sides = {B = 1}
-wire_ff = 23.04
+wire_ff = 19.96
 fanout = []
 
 [[stage]]
