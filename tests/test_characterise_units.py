@@ -281,19 +281,21 @@ def test_kit_grid_build_runs_the_kit_index_once(monkeypatch, kit_grid):
         assert state.slews == [5.0, 20.0, 80.0] and rounds == ["arcs_r0"] and axes is None
         assert sorted(state.measured) == [(s, c) for s in (5.0, 20.0, 80.0) for c in (1.0, 4.0)]
     else:
-        # At 0.5 fF and 5 ps the edge is 1 + 0.25 + 1 = 2.25 ps, which starts the slew axis at 2 ps
+        # At 0.5 fF the edge is 1 + 0.05 s + 1: 2.25 ps from 5 ps gives 2.2 ps, whose 2.11 ps gives 2.1 ps,
+        # whose 2.105 ps settles it
         assert state.loads == [0.5, 1.0, 4.0]
-        assert state.slews == [2.0, 5.0, 11.0, 20.0, 80.0]
-        assert (axes.first_load, axes.first_slew, axes.last_slew) == (0.5, 2.0, 80.0)
-        assert axes.set_by.endswith("transition at 5 and 0.5")
-        assert rounds == ["arcs_rgrid", "arcs_r0"]
-        assert (2.0, 0.5) not in requests[0][1][0] and (2.0, 0.5) in requests[1][1][0]
+        assert state.slews == [2.1, 5.0, 11.0, 20.0, 80.0]
+        assert (axes.first_load, axes.first_slew, axes.last_slew) == (0.5, 2.1, 80.0)
+        assert axes.set_by.endswith("transition at 2.2 and 0.5")
+        assert rounds == ["arcs_rgrid", "arcs_first0", "arcs_first1", "arcs_r0"]
+        assert requests[1][1] == [[(2.2, 0.5)]] and requests[2][1] == [[(2.1, 0.5)]]
+        assert (2.1, 0.5) not in requests[0][1][0] and (2.1, 0.5) in requests[3][1][0]
 
 
 @pytest.mark.parametrize("last_slew, last_load, slews, loads", [
-    (80.0, 4.0, [2.0, 5.0, 11.0, 20.0, 80.0], [0.5, 1.0, 4.0]),
-    (79.9, 3.99, [2.0, 5.0, 11.0, 20.0, 79.9], [0.5, 1.0, 3.99]),
-    (80.1, 4.01, [2.0, 5.0, 11.0, 20.0, 80.0, 80.1], [0.5, 1.0, 4.0, 4.01]),
+    (80.0, 4.0, [2.1, 5.0, 11.0, 20.0, 80.0], [0.5, 1.0, 4.0]),
+    (79.9, 3.99, [2.1, 5.0, 11.0, 20.0, 79.9], [0.5, 1.0, 3.99]),
+    (80.1, 4.01, [2.1, 5.0, 11.0, 20.0, 80.0, 80.1], [0.5, 1.0, 4.0, 4.01]),
 ], ids=["at-the-rules", "just-under", "just-over"])
 def test_axes_end_at_the_design_rules(monkeypatch, last_slew, last_load, slews, loads):
     arc, logics, ctx, pins, requests = planted_cell(monkeypatch, last_slew=last_slew, last_load=last_load)
@@ -310,9 +312,26 @@ def steep(s, c):
     return 0.5 * s + c
 
 
+def test_first_slew_is_lowered_until_a_stage_driven_at_it_keeps_it(monkeypatch):
+    # 0.5 s + 0.5 settles at 1 ps: 3.0, 2.0, 1.5, 1.2, 1.1, then 1.0 from 1.05
+    arc, logics, ctx, pins, requests = planted_cell(monkeypatch, steep)
+    states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
+    probes = [points[0][0][0] for tag, points in requests if tag.startswith("arcs_first")]
+    print(f"first slews tried {probes}, kept {axes.first_slew:g}")
+    assert probes == pytest.approx([3.0, 2.0, 1.5, 1.2, 1.1, 1.0]) and axes.first_slew == pytest.approx(1.0)
+
+
+def test_first_slew_that_never_settles_is_refused(monkeypatch):
+    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, lambda s, c: 0.5 * s)
+    with pytest.raises(flow.CharacteriseError, match="the first slew did not settle in 8 runs"):
+        flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
+
+
 def test_first_slew_undercut_by_the_refined_tables_is_refused(monkeypatch):
-    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, steep)
-    with pytest.raises(flow.CharacteriseError, match=r"gives 2, under the first slew 3"):
+    # A notch that only the refinement's new slew row at 14.83 ps finds
+    notched = lambda s, c: light(s, c) - (1.5 if 12 < s < 19 else 0.0)
+    arc, logics, ctx, pins, _ = planted_cell(monkeypatch, notched)
+    with pytest.raises(flow.CharacteriseError, match=r"at 14.8324 and 0.5 gives 1.242, under the first slew 2.1"):
         flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
 
 
@@ -320,7 +339,7 @@ def test_first_slew_above_the_kit_leaves_the_kit_slews(monkeypatch):
     arc, logics, ctx, pins, _ = planted_cell(monkeypatch, lambda s, c: 10 + 0.5 * s + 20 * c)
     states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
     print(f"first slew {axes.first_slew:g}, slews {states[arc.cell][0].slews}")
-    assert axes.first_slew == 20.0 and states[arc.cell][0].slews == [5.0, 11.0, 20.0, 80.0]
+    assert axes.first_slew == 22.0 and states[arc.cell][0].slews == [5.0, 11.0, 20.0, 80.0]
 
 
 def test_bilinear_arc_needs_no_round():
@@ -386,11 +405,11 @@ def test_midpoint_record_refuses_an_unsimulated_midpoint():
 def test_kept_axes_run_the_same_points_as_the_build_that_set_them(monkeypatch):
     arc, logics, ctx, pins, requests = planted_cell(monkeypatch)
     states, axes = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins)
-    computed = list(requests)
+    computed = [request for request in requests if not request[0].startswith("arcs_first")]
     requests.clear()
     again, _ = flow.characterise_arcs(ctx, [arc.cell], logics, {"reference_slew_ps": 11.0}, pins,
                                       kept=(axes.first_load, axes.first_slew))
-    assert requests == computed
+    assert requests == computed and len(computed) == 2
     assert (again[arc.cell][0].slews, again[arc.cell][0].loads) == (states[arc.cell][0].slews,
                                                                      states[arc.cell][0].loads)
 

@@ -189,11 +189,11 @@ def test_first_slew_is_set_by_the_smaller_transition(order):
     transitions = [(2.83, "INVx1 A rise_transition"), (3.43, "INVx1 A fall_transition")][::order]
     first, label = grid.first_slew(transitions)
     print(f"first slew {first:g} set by {label}")
-    assert first == 2.0 and label == "INVx1 A rise_transition"
+    assert first == 2.8 and label == "INVx1 A rise_transition"
 
 
-@pytest.mark.parametrize("smallest, first", [(2.83, 2.0), (2.0, 2.0), (1.999, 1.0), (0.85, 0.8), (12.4, 10.0)])
-def test_first_slew_is_rounded_down_to_one_digit(smallest, first):
+@pytest.mark.parametrize("smallest, first", [(2.83, 2.8), (2.8, 2.8), (2.799, 2.7), (0.855, 0.85), (12.4, 12.0)])
+def test_first_slew_is_rounded_down_to_two_digits(smallest, first):
     assert grid.first_slew([(smallest, "a"), (3 * smallest, "b")])[0] == pytest.approx(first)
 
 
@@ -239,7 +239,7 @@ def test_first_load_past_max_capacitance_is_refused():
 def test_rounding_never_lands_on_the_wrong_side():
     smallest = 0.23 * (1 - 4e-13)
     assert grid.first_load([smallest, 0.5]) <= smallest
-    transition = 2.0 * (1 - 4e-13)
+    transition = 2.3 * (1 - 4e-13)
     assert grid.first_slew([(transition, "a")])[0] <= transition
     print(f"first load {grid.first_load([smallest]):g}, first slew {grid.first_slew([(transition, 'a')])[0]:g}")
 

@@ -473,12 +473,38 @@ def given_axes(folder, corner, flavour, cells):
     return kept_axes(folder, corner, flavour, cells)
 
 
+def settled_first_slew(ctx, states, transitions, rounds=grid.FIRST_SLEW_ROUNDS):
+    """The first slew from the shortest edge at the first load, lowered until every arc driven at it gives
+    an edge at least as long, and the edge that set it.
+
+    Each run at the first slew is a section of its own, outside the arcs' tables, so that a build on
+    kept axes runs the same table sections.
+    """
+    slew, set_by = grid.first_slew(transitions)
+    for round_number in range(rounds):
+        requests = [(state.arc, [(slew, state.loads[0])]) for state in states]
+        found = []
+        for state, measured in zip(states, measure_arcs(ctx, requests, f"arcs_first{round_number}")):
+            for name, value in measured[(slew, state.loads[0])].items():
+                if name.endswith("_transition"):
+                    found.append((value, f"{state.arc.cell} {state.arc.label} {name} at {slew:g} and "
+                                         f"{state.loads[0]:g}"))
+        shortest = min(found)
+        print(f"first slew {slew:g}: shortest edge at the first load {shortest[0]:.4g} ({shortest[1]})")
+        if shortest[0] >= slew:
+            return slew, set_by
+        slew, set_by = grid.first_slew(found)
+    raise CharacteriseError(f"the first slew did not settle in {rounds} runs: a stage driven at {slew:g} "
+                            f"still gives a shorter edge ({set_by})")
+
+
 def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=None):
     """Run every arc on its grid and midpoints, refining the axes where interpolation misses.
 
     Every slew axis ends at the kit's max_transition and every load axis at its output's max_capacitance.
     The load axis starts at the smallest pin of pins, and the slew axis at the smallest output transition
-    that the grid run gives at the first load; kept gives both instead, as (first load, first slew).
+    that the grid run gives at the first load, lowered until a stage driven at it gives no shorter edge;
+    kept gives both instead, as (first load, first slew).
     kit_grid runs the kit's own index once, with no midpoints and no refinement, for the fault builds that
     only need the grid points that signoff compares. Returns the arc states per cell and the axes (None on
     the kit's grid).
@@ -516,7 +542,7 @@ def characterise_arcs(ctx, cells, logics, ref, pins=None, kit_grid=False, kept=N
     if kept:
         first_slew, set_by = kept[1], "the library's axes"
     else:
-        first_slew, set_by = grid.first_slew(first_load_transitions(everything))
+        first_slew, set_by = settled_first_slew(ctx, everything, first_load_transitions(everything))
     for state in everything:
         state.slews = grid.slew_axis(state.slews, reference_slew, last_slew, first_slew)
     refine(everything, measure, grid.MIDPOINT_FLOOR_PS * PICO / ts)

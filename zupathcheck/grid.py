@@ -12,10 +12,12 @@ MIDPOINT_PCT = 2.5
 MIDPOINT_FLOOR_PS = 1.0
 # Significant digits of the first load, rounded down
 FIRST_LOAD_DIGITS = 2
-# Significant digits of the first slew, rounded down. A light stage's output edge shortens with its
-# input edge (INVx1 at 0.23 fF gives 2.86 ps from 5 ps and 2.33 ps from 2 ps), so the axis starts
-# under the edge that a chain of light stages settles at.
-FIRST_SLEW_DIGITS = 1
+# Significant digits of the first slew, rounded down
+FIRST_SLEW_DIGITS = 2
+# Runs at the first load that may lower the first slew. A light stage's output edge shortens with its
+# input edge (INVx1_R at 0.23 fF gives 2.86 ps from 5 ps and 2.46 ps from 2.8 ps), so the first slew
+# is lowered until a stage driven at it gives an edge at least as long.
+FIRST_SLEW_ROUNDS = 8
 
 
 class GridError(Exception):
@@ -26,9 +28,11 @@ def round_down(value, digits):
     """value rounded down to the given significant digits."""
     if not (math.isfinite(value) and value > 0):
         raise GridError(f"{value!r} cannot start an axis")
-    scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
-    rounded = math.floor(value / scale * (1 + 1e-12)) * scale
-    return float(rounded if rounded <= value else rounded - scale)
+    exponent = math.floor(math.log10(value)) - digits + 1
+    count = math.floor(value / 10 ** exponent * (1 + 1e-12))
+    if float(f"{count}e{exponent}") > value:
+        count -= 1
+    return float(f"{count}e{exponent}")
 
 
 def slew_axis(kit_slews, reference_slew, top, first=None):
