@@ -368,9 +368,10 @@ def test_max_transition_differing_in_one_file_is_named(tmp_path, shipped, kind):
     assert f"asap7sc7p5t_{kind}_RVT_TT_nldm_211120.lib.gz gives 400" in str(caught.value)
 
 
-def test_file_without_max_transition_is_named(tmp_path, shipped):
+def test_input_pin_without_max_transition_is_named(tmp_path, shipped):
     flow_home = make_flow(tmp_path, edited_cell(shipped, "OA", "max_transition : 320;", ""))
-    with pytest.raises(kit.KitError, match="asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz gives no max_transition"):
+    with pytest.raises(kit.KitError, match="asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz gives no max_transition on "
+                                           "input pin INVx3_ASAP7_75t_R/A"):
         kit.max_transition(flow_home, "R", "tt")
 
 
@@ -393,6 +394,22 @@ def test_max_capacitance_of_each_output(roots):
     _, flow_home = roots
     assert kit.max_capacitance(flow_home, "R", "tt", "FAx1") == {"CON": 46.08, "SN": 46.08}
     assert kit.max_capacitance(flow_home, "R", "tt", "BUFx8_ASAP7_75t_R") == {"Y": 368.64}
+
+
+def test_input_capacitance_of_the_shipped_cell(roots):
+    _, flow_home = roots
+    found = kit.input_capacitance(flow_home, "R", "tt", "FAx1")
+    print(found)
+    assert sorted(found) == ["A", "B", "CI"] and all(value > 0 for value in found.values())
+
+
+def test_input_without_capacitance_is_refused(tmp_path, shipped):
+    headers, cells = shipped
+    start = cells["INVBUF"].index("pin (A)")
+    text = cells["INVBUF"][:start] + cells["INVBUF"][start:].replace("      capacitance :", "      nocapacitance :", 1)
+    flow_home = make_flow(tmp_path, (headers, {**cells, "INVBUF": text}))
+    with pytest.raises(kit.KitError, match="capacitance is missing from pin A of INVx1_ASAP7_75t_R"):
+        kit.input_capacitance(flow_home, "R", "tt", "INVx1")
 
 
 def test_output_without_max_capacitance_is_refused(tmp_path, shipped):

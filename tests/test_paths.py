@@ -317,6 +317,26 @@ def test_refused_cases_must_be_marked_and_marked_cases_refused():
     assert paths.judge_refusals([kept, refused], refusals) == []
 
 
+def test_case_outside_the_build_is_judged_on_its_checks_before_simulation():
+    unmarked, unrefused = marked("unmarked"), marked("unrefused", "a slew past max_transition")
+    refusals = {"unmarked": ["stage 2: load 60 fF ..."]}
+    assert paths.judge_refusals([unmarked, unrefused], refusals, {"unmarked": [], "unrefused": []}) == [
+        "case unmarked is refused and not marked so: stage 2: load 60 fF ..."]
+
+
+def test_pin_of_a_cell_left_out_counts_at_its_shipped_capacitance():
+    adder = paths.Cells(BUILD, "tt").load(["FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"])
+    shipped = adder.shipped_capacitance("FAx1_ASAP7_75t_R", "A")
+    print(f"shipped FAx1 A {shipped:.4f} fF")
+    text = replaced(case_text(4), "wire_ff = 1.0\nfanout = []",
+                    'wire_ff = 45.5\nfanout = [{cell = "FAx1_ASAP7_75t_R", pin = "A", sides = {B = 1, CI = 0}}]')
+    plan = checked(adder, text)
+    caps = {**INVERTER_PIN, ("FAx1_ASAP7_75t_R", "A"): shipped}
+    found = paths.rule_breaks(plan, adder, caps, {"INVx1_ASAP7_75t_R": 0.23}, {"INVx1_ASAP7_75t_R"})
+    assert shipped > 0.4 and found == [f"stage 1: load {45.5 + 0.248 + shipped:.4g} fF on Y is past the "
+                                       "max_capacitance 46.08 fF of INVx1_ASAP7_75t_R Y"]
+
+
 @pytest.mark.parametrize("text, message", [
     ('refused = ""\n', "refused must give the rule"),
     ("refused = 1\n", "refused must give the rule"),
@@ -702,6 +722,27 @@ def test_case_through_a_cell_left_out_is_simulated_and_reported_as_blocked(tmp_p
     pending.write_text("")
     with pytest.raises(cases.PathError, match=f"case maj_chain: {row} is not written and not in signoff/pending"):
         paths.run(build, "tt", [case], pending, second=())
+
+
+def test_committed_marked_cases_are_refused_for_their_rule():
+    rows = built_rows("refused.csv")
+    found = {}
+    for row in rows:
+        found.setdefault(row["case"], []).append(row["refused_for"])
+    built = {path.stem for path in (BUILD / "cells" / "tt").glob("*.json")}
+    checked = 0
+    for case in cases.read_cases():
+        if not case.refused or not set(case.cells) <= built:
+            continue
+        print(f"{case.name}: " + "; ".join(found.get(case.name, ["not refused"])))
+        assert case.name in found, f"{case.name} is marked refused and was not"
+        checked += 1
+    assert set(found) <= {case.name for case in cases.read_cases() if case.refused}
+    slew = found.get("refused_slew_past_max_transition", [])
+    assert any("in ngspice is past the max_transition 320 ps" in line for line in slew), slew
+    assert any(line.startswith("OpenSTA: s1/Y") and "max_transition 320" in line for line in slew), slew
+    assert any("past the max_capacitance 46.08 fF" in line for line in found["refused_load_past_max_capacitance"])
+    assert checked >= 2
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with the kit's driver edge at the slew that reached each stage, "

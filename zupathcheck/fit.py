@@ -196,9 +196,9 @@ def fit_row(loads, values, label):
 def fit_surface(slews, loads, table, reference, label, hold_line, plain=False):
     """Line in load at the reference slew plus the slew term, over the whole table.
 
-    With hold_line the line comes from the reference row alone, with its dip, and stays. Without it
-    the reference row's straight line is only the start of a fit of line and term together. plain
-    keeps the term a straight k x, as the plan first had it.
+    The line and the term are fitted together, starting from the reference row's own line. With
+    hold_line the reference row also gives the line a dip at small loads, which stays as fitted there.
+    plain keeps the term a straight k x, as the plan first had it.
     """
     slew_grid, load_grid = np.meshgrid(np.asarray(slews, float), np.asarray(loads, float), indexing="ij")
     values = np.asarray(table, float)
@@ -214,8 +214,8 @@ def fit_surface(slews, loads, table, reference, label, hold_line, plain=False):
         dip, dip_load = 0.0, 1.0
     weights = _weights(values, DELAY_FLOOR_PS if hold_line else BOUND_PS)
     params = lmfit.Parameters()
-    params.add("intercept", value=intercept, vary=not hold_line)
-    params.add("resistance", value=slope, vary=not hold_line)
+    params.add("intercept", value=intercept)
+    params.add("resistance", value=slope)
     params.add("slope", value=0.2)
     params.add("bend", value=0.0 if plain else 0.01, min=0, vary=not plain)
     params.add("bend_load", value=0.5, min=0, vary=not plain)
@@ -344,7 +344,7 @@ def fit_arc(record, timing, reference_ps, time_ps, cap_ff):
     for edge in EDGES:
         delay = np.asarray(timing[f"cell_{edge}"], float) * time_ps
         slew = np.asarray(timing[f"{edge}_transition"], float) * time_ps
-        # Hold the delay line, so intrinsic and resistance are the reference row's own
+        # Hold the delay line's dip, which the reference row gives
         timed = fit_surface(slews, loads, delay, reference_ps, f"{label} {edge} delay", True)
         slewed = fit_surface(slews, loads, slew, reference_ps, f"{label} {edge} slew", False)
         term, slew_term = timed.term, slewed.term

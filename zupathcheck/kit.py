@@ -690,7 +690,8 @@ _PIN_ATTRIBUTE = re.compile(r'\s*(direction|max_transition)\s*:\s*"?([^";\s]+)"?
 
 @functools.lru_cache(maxsize=16)
 def _input_transitions(path: str, mtime: int, size: int) -> dict[str, list[str]]:
-    """The max_transition of every input pin of a library file, by its text: value -> pins."""
+    """The max_transition of every input pin of a library file, by its text: value -> pins, with the
+    pins that give none under ''."""
     text, _ = _library_text(path, mtime, size)
     # Blank comments, so that a brace in one does not count
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
@@ -706,8 +707,8 @@ def _input_transitions(path: str, mtime: int, size: int) -> dict[str, list[str]]
                 pin = {"name": f"{cell}/{opened.group(1)}", "depth": depth, "direction": "", "value": None}
             depth += line.count("{") - line.count("}")
             if pin is not None and depth <= pin["depth"]:
-                if pin["direction"] == "input" and pin["value"] is not None:
-                    found.setdefault(pin["value"], []).append(pin["name"])
+                if pin["direction"] == "input":
+                    found.setdefault(pin["value"] or "", []).append(pin["name"])
                 pin = None
             continue
         if pin is not None and depth == pin["depth"] + 1:
@@ -726,8 +727,11 @@ def max_transition(flow_home, flavour, corner) -> float:
     values = {}
     for kind in KINDS:
         found = _input_transitions(*_file_key(files[kind]))
+        if "" in found:
+            raise KitError(f"{files[kind].name} gives no max_transition on input pin {found[''][0]}"
+                           + (f" and {len(found['']) - 1} more" if len(found[""]) > 1 else ""))
         if not found:
-            raise KitError(f"{files[kind].name} gives no max_transition on an input pin")
+            raise KitError(f"{files[kind].name} has no input pin")
         if len(found) > 1:
             listed = ", ".join(f"{value} ({pins[0]} and {len(pins) - 1} more)" for value, pins in sorted(found.items()))
             raise KitError(f"max_transition differs among the input pins of {files[kind].name}: {listed}")
@@ -747,6 +751,26 @@ def max_capacitance(flow_home, flavour, corner, cell) -> dict[str, float]:
     cell = cell_name(cell, flavour)
     files = library_files(flow_home, flavour, corner)
     return dict(_max_capacitance(cell, tuple((kind, _file_key(files[kind])) for kind in KINDS)))
+
+
+def input_capacitance(flow_home, flavour, corner, cell) -> dict[str, float]:
+    """Each input pin's capacitance in the shipped cell, in library capacitance units."""
+    cell = cell_name(cell, flavour)
+    files = library_files(flow_home, flavour, corner)
+    return dict(_input_capacitance(cell, tuple((kind, _file_key(files[kind])) for kind in KINDS)))
+
+
+@functools.lru_cache(maxsize=256)
+def _input_capacitance(cell, keys) -> tuple[tuple[str, float], ...]:
+    path, text = _find_cell({kind: Path(key[0]) for kind, key in keys}, cell)
+    group = _parse(text, f"cell {cell} in {path.name}")
+    found = []
+    for pin in group.get_groups("pin"):
+        where = f"pin {_plain(pin.args[0]) if pin.args else '(no name)'} of {cell} in {path.name}"
+        if [str(_plain(value)) for value in pin.get_attributes("direction")] == ["input"]:
+            value = _single_attribute(pin, "capacitance", where)
+            found.append((str(_plain(pin.args[0])), _number(value, "capacitance", where)))
+    return tuple(sorted(found))
 
 
 @functools.lru_cache(maxsize=256)

@@ -83,6 +83,11 @@ class Cells:
         ctx = self.context(cell)
         return kit.max_capacitance(ctx.flow_home, ctx.flavour, self.corner, cell)[pin] * ctx.facts.cap_scale / flow.FEMTO
 
+    def shipped_capacitance(self, cell, pin):
+        """The shipped cell's pin capacitance in fF, for a cell that the build does not write."""
+        ctx = self.context(cell)
+        return kit.input_capacitance(ctx.flow_home, ctx.flavour, self.corner, cell)[pin] * ctx.facts.cap_scale / flow.FEMTO
+
     def drives_inside(self, cell, pin):
         """Whether an output port also drives gates inside the cell, as FAx1's CON drives its sum stage."""
         return any(device.gate == pin for device in self.subckt(cell).devices)
@@ -155,8 +160,10 @@ def rule_breaks(plan, cells, pin_caps, first_load, written):
 
     The input slew must keep the first pin's max_transition. Each output pin's load must keep its
     max_capacitance, and the timed output's load must reach the first load index of its tables, so that
-    no table is read past its end. pin_caps maps (cell, pin) to the larger written capacitance in fF,
-    first_load each written cell to its tables' first load index in fF, and written holds the written cells.
+    no table is read past its end. pin_caps maps (cell, pin) to the larger written capacitance in fF, or
+    the shipped capacitance of a cell that is not written, first_load each written cell to its tables'
+    first load index in fF, and written holds the written cells. The first load is checked only where the
+    driver and every pin on its output are written, because a path through another cell is not timed.
     An output that drives gates inside the cell and switches on the timed arc must carry no load, because
     the timed output's tables hold it open.
     """
@@ -169,13 +176,13 @@ def rule_breaks(plan, cells, pin_caps, first_load, written):
                      f"{first.cell} {first.input}")
     for number, (stage, arc) in enumerate(zip(case.stages, plan.arcs), 1):
         pins = stage_pins(case, number)
-        known = [pin_caps[pin] for pin in pins if pin in pin_caps]
-        load = stage.wire_ff + sum(known)
+        load = stage.wire_ff + sum(pin_caps[pin] for pin in pins)
         limit = cells.max_capacitance(stage.cell, stage.output)
         if load > limit:
             found.append(f"stage {number}: load {load:.4g} fF on {stage.output} is past the max_capacitance "
                          f"{limit:g} fF of {stage.cell} {stage.output}")
-        if stage.cell in written and len(known) == len(pins) and load < first_load[stage.cell]:
+        timed = stage.cell in written and all(cell in written for cell, _ in pins)
+        if timed and load < first_load[stage.cell]:
             found.append(f"stage {number}: load {load:.4g} fF is below the first load index of {stage.cell}, "
                          f"{first_load[stage.cell]:g} fF, so no table holds it")
         for pin, value in sorted(stage.loads_ff.items()):
@@ -204,17 +211,18 @@ def slew_breaks(plan, cells, measured):
     return found
 
 
-def judge_refusals(cases, refusals):
+def judge_refusals(cases, refusals, unrun=()):
     """Refused cases must be marked refused, and marked cases must be refused; one line a problem.
 
-    refusals maps a case name to its breaks.
+    refusals maps a case name to its breaks. A case in unrun was checked before simulation alone, so
+    only a refusal that it is not marked for is a problem.
     """
     problems = []
     for case in cases:
         breaks = refusals.get(case.name, [])
         if breaks and not case.refused:
             problems.append(f"case {case.name} is refused and not marked so: " + "; ".join(breaks))
-        elif case.refused and not breaks:
+        elif case.refused and not breaks and case.name not in unrun:
             problems.append(f"case {case.name} is marked refused ({case.refused}) and keeps every design rule")
     return problems
 
@@ -354,25 +362,30 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND, built=None):
             problems.append(str(error))
     if problems:
         raise PathError("\n".join(problems))
-    if built is not None:
-        outside = outside_build(cases, built)
-        plans = [plan for plan in plans if plan.case.name not in outside]
-        if not plans:
-            raise PathError("no path case runs through the built cells alone")
     flavours = sorted({flavour for plan in plans for flavour in plan.flavours})
     views = read_views(build, corner, flavours, pending_path)
-    cells.standard_loads = {flavour: flow.load_reference(build, corner, flavour)["standard_load_ff"]
-                            for flavour in flavours}
     smallest = first_loads(views, {cell for plan in plans for cell in plan.case.cells})
-    caps = {(cell, entry["name"]): max(pin_capacitance(views, cell, entry["name"], edge) for edge in EDGES)
-            for cell in views.records for entry in views.records[cell]["inputs"]}
+    caps = {(cell, pin): cells.shipped_capacitance(cell, pin) for plan in plans for number in
+            range(1, len(plan.case.stages) + 1) for cell, pin in stage_pins(plan.case, number)
+            if cell not in views.records}
+    caps.update({(cell, entry["name"]): max(pin_capacitance(views, cell, entry["name"], edge) for edge in EDGES)
+                 for cell in views.records for entry in views.records[cell]["inputs"]})
 
-    # Refuse the cases that break a design rule before and after their ngspice run
+    # Refuse the cases that break a design rule before their ngspice run, also those the build cannot run
     refusals = {}
     for plan in plans:
         breaks = rule_breaks(plan, cells, caps, smallest, views.records)
         if breaks:
             refusals[plan.case.name] = breaks
+    outside = outside_build(cases, built) if built is not None else {}
+    plans = [plan for plan in plans if plan.case.name not in outside]
+    if not plans:
+        raise PathError("no path case runs through the built cells alone")
+    flavours = sorted({flavour for plan in plans for flavour in plan.flavours})
+    cells.standard_loads = {flavour: flow.load_reference(build, corner, flavour)["standard_load_ff"]
+                            for flavour in flavours}
+
+    # Refuse the cases that break a design rule after their ngspice run
     plans = [plan for plan in plans if plan.case.name not in refusals]
     measured = simulate(plans, cells, build) if plans else []
     for plan, found in zip(plans, measured):
@@ -418,7 +431,7 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND, built=None):
         checks = timed.get((plan.case.name, "project"), {}).get(CHECKS, [])
         if checks:
             refusals.setdefault(plan.case.name, []).extend(checks)
-    problems = judge_refusals([case for case in cases if built is None or case.name not in outside], refusals)
+    problems = judge_refusals(cases, refusals, outside)
     if problems:
         raise PathError("\n".join(problems))
     kept = [(plan, found) for plan, found in zip(plans, measured) if plan.case.name not in refusals]

@@ -390,6 +390,12 @@ def write(results, bounds, build, pending_path, run_line, outside=None, refused=
     pngs = png_histograms(rows, folder / "histograms")
     text = markdown(results, bounds, Path(pending_path).read_text(), run_line, text_histograms(rows), pngs, outside,
                     refused)
+    breaks, reasons = refused or ({}, {})
+    with open(folder / "refused.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("case", "marked", "refused_for"))
+        for name, found in sorted(breaks.items()):
+            writer.writerows((name, reasons.get(name, ""), line) for line in found)
     path = folder / "correlation.md"
     path.write_text(text)
     (folder / "correlation_short.md").write_text(short_copy(text))
