@@ -19,8 +19,9 @@ CORNER = "tt"
 # Share of stages whose whole load is the largest that keeps the design rules
 LARGEST_LOAD = 0.15
 # Share of max_transition that a stage's output edge may reach on the project's tables from a
-# max_transition input edge. The real edge into real pins runs longer than the table's into a capacitor
-# (up to 20% on a fanout-of-four stage), and a case past max_transition is refused.
+# max_transition input edge. The real edge into real pins runs longer than the table's into a
+# capacitor, and a case past max_transition is refused. The cases name no corner yet, so the TT
+# tables alone set the limit.
 EDGE_SHARE = 0.8
 FOLDER = Path(__file__).resolve().parent
 BUILD = FOLDER.parents[1] / "build"
