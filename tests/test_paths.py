@@ -216,8 +216,13 @@ def test_load_below_the_first_index_is_refused(cells, first, refused):
     assert any(expected in line for line in found) == refused
 
 
+def shipped_pin(cells):
+    return {("INVx1_ASAP7_75t_R", "A"): cells.shipped_capacitance("INVx1_ASAP7_75t_R", "A")}
+
+
 def test_light_stage_of_a_cell_left_out_is_passed_over(cells):
-    assert breaks(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0"), caps={}, written=()) == []
+    text = replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 0.0")
+    assert breaks(cells, text, caps=shipped_pin(cells), written=()) == []
 
 
 @pytest.mark.parametrize("wire, refused", [(45.83, False), (45.832, False), (45.833, True), (46.08, True)],
@@ -231,8 +236,12 @@ def test_stage_load_past_max_capacitance_is_refused(cells, wire, refused):
 
 
 def test_wire_past_max_capacitance_is_refused_on_a_stage_of_a_cell_left_out(cells):
-    found = breaks(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 46.1"), caps={}, written=())
-    assert found == ["stage 1: load 46.1 fF on Y is past the max_capacitance 46.08 fF of INVx1_ASAP7_75t_R Y"]
+    caps = shipped_pin(cells)
+    found = breaks(cells, replaced(case_text(4), "wire_ff = 1.0", "wire_ff = 45.5"), caps=caps, written=())
+    load = 45.5 + caps[("INVx1_ASAP7_75t_R", "A")]
+    print(found)
+    assert load > 46.08 and found == [f"stage 1: load {load:.4g} fF on Y is past the max_capacitance 46.08 fF of "
+                                      "INVx1_ASAP7_75t_R Y"]
 
 
 @pytest.mark.parametrize("slew, refused", [(319.99, False), (320.0, False), (320.01, True)],
@@ -746,8 +755,8 @@ def test_committed_marked_cases_are_refused_for_their_rule():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with the kit's driver edge at the slew that reached each stage, "
-                                        "the stages of waveform_inverting run alone sum to +4.40% of the path "
-                                        "(make report, 2026-12-20), past 3%; see signoff/pending")
+                                        "the stages of waveform_inverting run alone sum to +5.84% of the path "
+                                        "(make report, 2026-12-21), past 3%; see signoff/pending")
 def test_path_delay_equals_the_sum_of_its_stages_run_alone():
     row = {row["case"]: row for row in built_rows("paths.csv")}[paths.SUM_CASE]
     difference = float(row["alone_pct"])
