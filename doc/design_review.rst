@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and two more reviews of the plan followed. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose covering test belongs to a part that is not built yet is marked open, with the part that will cover it.
+The plan was reviewed before any design work, and three more reviews of the plan followed. This table keeps each finding with its failing case, its fix and the test or run that covers it. A finding whose covering test belongs to a part that is not built yet is marked open, with the part that will cover it.
 
 First review
 ------------
@@ -608,3 +608,109 @@ With the slew top at 1490 ps the plain bend played MAJx2 B to Y (A * !C) rise ba
      - ``tests/test_models.py`` (the slope of one arc, within 5%).
 
 The reviewer found these sound. The term is exactly zero at the reference slew for every model and load from 0.23 to 100 fF. Delay never falls with load over 600 slews from 5 to 1490 ps and 400 loads up to 1.25 times the last load index. Against bilinear table values at thirds of every interval (55,328 points) the new models stay within 5% (worst +4.03%, INVx1 rise at 53.3 ps and 0.511 fF), where the plain bend strayed past 5% at 150 of them. At six ngspice points off the grid and the playback points the new models land within 1.9%, where the plain bend missed by up to 7.4%.
+
+Fourth review of the plan
+-------------------------
+
+The fourth review took the plan's third change: tables that end at the kit's design rules (``max_transition`` of 320 ps on every input pin, ``max_capacitance`` on every output) instead of at the largest slew a stage can reach, path cases that are refused when they break those rules, one output edge a tran from a checked operating point, and the timestep chosen on the written axes. The design rules and the refused cases are built. The edge a tran and the timestep are not built yet, and finding 4 belongs to the flip-flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 24 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - An edge that starts from the DC operating point can start from a false point.
+     - high
+     - XNOR2xp5_R at TT with A = B = 1: the operating point gives Y = 8.24e17 V with no warning, where a ``.nodeset`` of Y at its rail gives 0.700 V.
+     - Each output gets a ``.nodeset`` at its expected rail, and every operating point is checked against the truth table and a leakage bound before the edge.
+     - Open with the edge a tran (``plan:decks:second_edge_settling`` in ``signoff/pending``).
+   * - 2
+     - A load on FAx1's CON slows SN past its tables on arcs that switch CON.
+     - high
+     - A to SN with B = 1 and CI = 0 from a 20 ps edge with 1 fF on SN: 24.41 ps with CON open, 35.21 ps with 1 fF on CON.
+     - ``max_capacitance`` is checked on each output pin on its own, and a case that loads an output which drives gates inside the cell and switches on the timed arc is refused. ``refused_sum_with_loaded_carry`` is committed, marked refused.
+     - ``tests/test_paths.py`` (a switching, loaded CON is refused and an open or holding one is kept, two outputs with unequal loads in both orders, the marked case). ``make report`` (2026-12-21) refused it before simulation.
+   * - 3
+     - Most committed cases break the new rules, and the largest load index is never a legal stage load.
+     - high
+     - 18 of 52 cases put more than ``max_capacitance`` on an output, and the slower edge from a 5 ps input at ``max_capacitance`` is 395 to 408 ps at TT.
+     - ``generate.py`` draws a stage's whole load up to the load whose output edges stay within 0.8 of ``max_transition`` on the project's tables from a 320 ps edge, and the eight hand-written stages that broke a rule were lowered to the same limit. A case meant to be refused is marked, and the run stops on a refused case that is not marked.
+     - ``tests/test_paths.py`` (loads and slews just under and just over each limit, an unmarked refused case and a marked case that keeps every rule both fail, the committed marked cases are refused for their rule). ``make report`` (2026-12-21) refused the three marked cases and no other.
+   * - 4
+     - A clock arc cannot start from the DC point with CLK low.
+     - medium
+     - DFFHQNx1_R at TT: with CLK low the slave already holds D, so QN never switches.
+     - A CLK to QN run starts with D at the old value and switches D a fixed settle time before CLK.
+     - Open with DFFHQNx1 (``signoff/pending``).
+   * - 5
+     - A stage that drives one pin gives the next stage a slew below the slew axis.
+     - medium
+     - INVx1_R at 0.23 fF gives 2.83 ps at TT, under the kit's first slew of 5 ps, and extrapolating the 5 to 10 ps interval down to 2.5 ps missed ngspice by -8% to -17.5% in delay.
+     - The slew axis starts at the smallest output transition that any arc gives at the first load, rounded down, set by the whole library's build.
+     - ``tests/test_grid.py`` and ``tests/test_characterise_units.py`` (the first slew is set by the smaller of two transitions in both orders). ``make lib`` (2026-12-21) and the light-stage cases in ``make report``.
+
+Review of the design-rule range
+-------------------------------
+
+A fresh reviewer was given the requirements, the plan and the change that ends the tables at the design rules and refuses path cases past them, with the build of the whole R library at TT, and made 10 single ngspice points, 3 path decks and 12 OpenSTA runs. Every finding below was fixed or is open with the part named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 24 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - A first slew rounded down to one digit is undercut at FF.
+     - high
+     - INVx1_R at FF and 0.23 fF falls in 2.497 ps from a 5 ps edge, so the first slew came out at 2 ps, and from a 2 ps edge it falls in 1.85 ps, under the axis start. L at FF falls in 1.634 ps from 2 ps.
+     - The first slew is rounded down to two digits and lowered, by at most eight runs of every arc at the first load, until a stage driven at it gives no shorter edge. R at TT settled at 2.2 ps.
+     - ``tests/test_characterise_units.py`` (the first slew is lowered until it settles, a first slew that never settles and one undercut by the refined tables stop the build). ``make lib`` (2026-12-21).
+   * - 2
+     - The marked ``max_transition`` case was refused by OpenSTA alone.
+     - medium
+     - Its path carried INVx1's fall, 318.77 ps in ngspice, and OpenSTA refused it for the rise it does not carry (393.66 ps).
+     - The case now enters on a falling edge, so the path carries the rise.
+     - ``tests/test_paths.py`` (the marked case is refused by ngspice and by OpenSTA). ``make report`` (2026-12-21): 393.3 ps in ngspice.
+   * - 3
+     - A fanout cell that is not written escaped the ``max_capacitance`` check.
+     - medium
+     - An INVx1 stage with a 45.5 fF wire and one FAx1 A pin was refused at 46.72 fF with FAx1 written and kept with FAx1 left out. OpenSTA's ``-violators`` list also leaves out a small excess (46.33 fF and 47.05 fF on INVx1).
+     - A pin of a cell that is not written counts at its shipped capacitance in the check before simulation.
+     - ``tests/test_paths.py`` (a pin of a cell left out counts at its shipped capacitance).
+   * - 4
+     - CI judged refusals only for the cases inside its sample.
+     - medium
+     - With the five-cell sample 30 of the 55 cases were never checked in CI, ``refused_sum_with_loaded_carry`` among them.
+     - Every committed case is checked before simulation, also where the build does not hold its cells, and an unmarked case refused there stops the run.
+     - ``tests/test_paths.py`` (a case outside the build is judged on its checks before simulation).
+   * - 5
+     - The documents still described the stage reach, the probe and the 1490 ps top.
+     - low
+     - The README's Grid and playback text, and the ``ss`` and stage-sum rows of ``signoff/pending``.
+     - Rewritten.
+     - Not tested.
+   * - 6
+     - An input pin with no ``max_transition`` was passed over.
+     - low
+     - A copy of the INVBUF file without the line on its first pin gave 320.
+     - Such a pin stops the run with the file and pin named.
+     - ``tests/test_kit.py`` (an input pin without ``max_transition`` is named).
+   * - 7
+     - The generator reads the TT tables alone.
+     - low
+     - The plan asks for the load limit at every corner a case names.
+     - The cases name no corner yet. Open with the FF and SS corners.
+     - Open (``zupathcheck:liberty:ss/present`` in ``signoff/pending``).
+
+The reviewer found these sound: ``max_transition`` is 320 ps in R, L and SL at TT, FF and SS, and every output's ``max_capacitance`` equals its cell's largest load index. No unmarked committed case breaks ``max_capacitance``, the first load or the generator's limit, every table slew of those cases (both edges) stays at or under 256.0 ps, and the worst ngspice stage slew is 256.1 ps (``gen_10``). ``generate.py`` writes the 20 cases again byte for byte. On CI to CON (A = 1, B = 0) a load of 0 to 46 fF on SN moves CON's delay by +0.16% and its slew by -6.3%, so a load on SN on a CON path stays allowed. The playback's first slew interval holds its worst error at -3.56% (0.70 of the bound). ``read_checks`` reads OpenSTA 3.1.0's real output for both kinds of violation.

@@ -52,9 +52,10 @@ Other targets are `make models` (fits and playback), `make report` (path cases a
 | `build/report/playback/tt_R.csv` | every playback point against ngspice |
 | `build/report/correlation.md` | the path correlation report, and `correlation_short.md` without its stage table |
 | `build/report/paths.csv`, `stages.csv` | every path and every stage with each figure and error |
+| `build/report/refused.csv` | the cases refused for a design rule, with each rule they break |
 | `build/report/kept_out.csv` | arcs that the report kept out of the effort model, with their error and their class's margin |
 | `build/report/cost_tt.csv` | ngspice seconds per point of each cell, from `python -m zupathcheck cost` |
-| `axes/tt/R.json` | the first load and slew top that the build of the whole library set, committed |
+| `axes/tt/R.json` | the first load and first slew that the build of the whole library set, committed |
 | `build/report/histograms/<flavour>_<class>.png` | stage delay error histograms |
 | `build/paths/tt/<case>/<library>/` | the Verilog netlist, constraints and OpenSTA log of each case |
 
@@ -131,36 +132,35 @@ INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. T
 
 ### Grid
 
-Each cell starts from the shipped index values of its own tables (slews 5 to 320 ps, loads scaled to the drive) and gets four more index values:
+The tables cover exactly the range that the kit's design rules allow. Every input pin of the shipped AO, OA, SIMPLE and INVBUF files of a flavour and corner carries `max_transition : 320`, and every output pin a `max_capacitance` equal to its cell's largest load index. Both are read from the pins themselves (SIMPLE's header `default_max_transition` of 4000 is not used), a file whose input pins give another `max_transition` stops the run with its name, and both are written on the project's own pins. The slew axis ends at `max_transition` and the load axis at the output's `max_capacitance`. A path stage past either limit is a design-rule violation, which OpenSTA reports and a flow repairs by buffering, so the path runner refuses it (see Paths) and no table is read past its end.
+
+Each cell starts from the shipped index values of its own tables (slews 5 to 320 ps, loads scaled to the drive up to `max_capacitance`) and gets three more index values:
 
 | axis | added value | R at TT | why |
 |---|---|---|---|
 | load | the smallest rise or fall capacitance of any input pin of the library, rounded down to two significant digits | 0.23 fF (OAI21xp5 A1 fall, 0.2348 fF) | a stage that drives one pin with no wire lies inside every table |
 | slew | the reference slew | 12.11 ps | the fits take their reference row from the table |
-| slew | a probe at 1.5 times the kit's largest slew | 480 ps | the grid run extrapolates the stage reach from it over a short stretch |
-| slew | the slew axis top, the stage reach rounded up to 10 ps | 1490 ps, set by FAx1 CI to SN (!A !B) rise | no stage input slew of a path lies past the table |
+| slew | the smallest output transition that any arc gives at the first load on the grid run, rounded down to one significant digit | 2 ps (INVx1 fall at 5 ps and 0.23 fF, 2.86 ps) | the next stage of a light stage reads its table inside the slew axis |
 
 The first load is a pin capacitance rather than zero, because the midpoints of an interval are geometric and the dip of the delay fit is bounded by a third of the first load. One INVx1 pin (0.2457 fF rise) under the kit's first x1 load of 0.72 fF is the commonest stage of a netlist, and BUFx8 starts at 0.23 fF instead of 5.76 fF.
 
-The stage reach is the largest slew that a path stage can see. A stage drives at most its largest load index as wire plus four of the largest input pins, the first stage is driven at the kit's largest slew (320 ps), and each later stage sees the output transition of the one before, found from the transition tables. The eighth stage, the last a case may hold, sees the most. The grid run holds the kit's slews, the reference slew and the probe. Output slews bend up past the kit's index. From the 160 to 320 ps interval alone the reach of the six cells without FAx1 came out at 491.4 ps, while their refined tables gave 505.7 ps. The top is added to every slew axis in one more round, and the reach is found again on the refined tables. Where it lies past the top, the top is raised to it, rounded up, and every arc is refined again from the grid run alone with the new top, at most twice, and the build stops if it still lies past. Only the grid run's points are kept, so that the refinement asks for the same points in the same sections as a build that takes the final top from the library. A point's second edge depends on the point before it in its section (see Decks), and FAx1 built alone on the library's axes differed by up to 0.35% from the library's tables when the raised pass kept the first pass's points. With FAx1 the grid run put the reach at 1367 ps and the top at 1370 ps, and the refined tables reached 1486 ps (FAx1 CI to SN with A and B low, rise), so the top was raised once to 1490 ps, where the reach is 1489 ps. A review probe put that stage's rise transition at 1275.5, 1423.3, 1492.1 and 1610.9 ps from 320, 1200, 1500 and 2000 ps at 50 fF, a slope of at most 0.24, so the stages settle there. `make` prints the first load, the top, the arc that set it and the raises.
+A light stage's output edge shortens with its input edge: INVx1 at 0.23 fF gives 2.86 ps from a 5 ps edge, 2.46 ps from 2.8 ps and 2.33 ps from 2 ps (single ngspice points, 2026-12-21). A chain of light stages therefore settles below the transition that the grid run sees at 5 ps, and the first slew is rounded down to one digit rather than two. After refinement the build checks that no arc gives a shorter transition at the first load than the first slew, and stops with the arc's name if one does. Without the first slew a review probe put the delay of the stage after a light stage -8% to -17.5% off ngspice, where OpenSTA extrapolated the 5 to 10 ps interval down to 2.5 ps.
 
-The axes belong to a flavour and corner, and only a build of its whole library sets them (`make lib`). That build writes them to `axes/<corner>/<flavour>.json`, which is committed, and every build of a part of the library takes them from there and refuses a cell that the file was not set with. The CI sample therefore holds the same tables as the whole library, and a fault build that rewrites one cell takes them from the cache. Built alone, XNOR2xp5 would start at 0.40 fF, and the six cells without FAx1 would end at 510 ps. When you change the method, build the whole library and commit the new file with the change.
+The axes belong to a flavour and corner, and only a build of its whole library sets them (`make lib`). That build writes the first load and the first slew to `axes/<corner>/<flavour>.json`, which is committed, and every build of a part of the library takes them from there and refuses a cell that the file was not set with. The grid run comes first in both, without the first slew, so that a partial build asks for the same points in the same sections as the whole library (a point's second edge depends on the point before it, see Decks). The CI sample therefore holds the same tables as the whole library, and a fault build that rewrites one cell takes them from the cache. Built alone, XNOR2xp5 would start at 0.40 fF. When you change the method, build the whole library and commit the new file with the change.
 
-After the grid, every arc is run at the geometric midpoint of every interval, the last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. The midpoints of the final axes are kept in `build/midpoints/` for the playback.
+After the grid, every arc is run at the geometric midpoint of every interval, the first and last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. The midpoints of the final axes are kept in `build/midpoints/` for the playback.
 
-| cell | slews by loads, `make` of 2026-12-20, top at 1490 ps | six cells, top at 510 ps |
+| cell | slews by loads, `make lib` of 2026-12-21, 2 to 320 ps | before, with the slew axis up to 1490 ps |
 |---|---|---|
-| INVx1 | 14 by 15 | 13 by 14 |
-| BUFx8 | 13 by 13 | 12 by 9 |
-| OAI21xp5 | 13 by 15 | 12 by 11 or 12 |
-| AOI22xp5 | 11 by 15 to 13 by 15 | 10 by 8 to 12 by 12 |
-| XNOR2xp5 | 11 by 14 to 13 by 15 | 10 by 8 to 12 by 11 |
-| MAJx2 | 11 by 13 or 12 by 13 | 10 by 8 or 11 by 9 |
-| FAx1 | 11 by 12 to 13 by 16 | |
+| INVx1 | 11 by 14 | 14 by 15 |
+| BUFx8 | 11 by 9 | 13 by 13 |
+| OAI21xp5 | 11 by 11 or 12 | 13 by 15 |
+| AOI22xp5 | 9 by 8 to 11 by 12 | 11 by 15 to 13 by 15 |
+| XNOR2xp5 | 9 by 8 to 11 by 11 | 11 by 14 to 13 by 15 |
+| MAJx2 | 9 by 8 or 10 by 9 | 11 by 13 or 12 by 13 |
+| FAx1 | 9 by 8 to 11 by 11 | 11 by 12 to 13 by 16 |
 
-An arc now holds 172.5 grid points and 147.1 final midpoints on average, against 116.3 and 95.9 for the six cells with the top at 510 ps. `make lib` of the whole library took 58.7 minutes on 8 cores from a cache that held none of its arc points, in two runs of the same decks (13.2 minutes, stopped to change the raise, and 45.5 minutes, which took the first run's sections from the cache), 360 core-minutes of Python and ngspice in all (2026-12-20). The six cells with the top at 510 ps took 6.0 minutes and 38.4 core-minutes.
-
-Path stages reach past the kit's largest slew, 1489 ps for the R library at TT with the kit's driver edge. With the kit's index alone the fits and OpenSTA extrapolated there. When the six cells without FAx1 reached 464.5 ps, three XNOR2xp5 slew models missed 5% or 2 ps there (the worst -22.45%), and MAJx2 raised the buffering path bound past its committed 4%. The SS corner will reach further for INVx1 (704.5 ps at 46.08 fF in a review probe), and the same rule sets its top.
+An arc holds 97.4 grid points and 78.8 final midpoints on average, against 172.5 and 147.1 with the slew axis up to 1490 ps. `make lib` of the whole R library from an empty cache took 9.8 minutes on 8 cores and 67.6 core-minutes of Python and ngspice (2026-12-21), against 360 core-minutes for the build with the raised top (2026-12-20).
 
 ### Liberty and Verilog
 
@@ -177,7 +177,9 @@ Each arc and output edge gets one stage model for its delay and one for its outp
     delay = intrinsic + resistance C - E exp(-C / cE) + k (T(s) - T(s_ref))
     slew  = slew intercept + slew resistance C + k' (T'(s) - T'(s_ref)), with its own k', b, c0, n and f, q = 1 and k2 = 0
 
-The delay at the reference slew is fitted first on the table's reference-slew row (the reference slew is on every slew axis) and then held. `intrinsic` and `resistance` are the line that the row follows at large loads, so they keep the meaning of the Liberty attributes `intrinsic_rise` and `rise_resistance`. Resistance is in kilohm (ps per fF). The dip E exp(-C / cE) lets the row fall below that line at small loads. Two-stage cells rise faster there: MAJx2 A fall rises 2.23 ps/fF between 1.44 and 2.88 fF and 1.70 ps/fF above 23 fF, and a straight line left +4.5% at 1.44 fF and -1.6% from 5.76 to 11.5 fF. The row holds no load below its first, so cE may not fall below a third of the first load. The term is zero at the reference slew for every load. It bends on the input slew itself against the load, so it flattens once the input edge is long against the stage's own transition, and at small loads it is already flatter at the reference slew: INVx1's fall delay rises 0.23 ps per ps of input slew near the reference slew at 0.72 fF and 0.38 at 46 fF. k is the slope at a zero slew and f lets the term fade with load. The exponent q (0.2 to 8) lets the bend follow the load more or less steeply than the load itself, and the second part k2 s c2 / (C + c2) keeps a share of the slope at long slews that fades with load, as a two-stage cell's first stage follows its input there. Both came with FAx1, whose stages raised the slew top from 510 ps to 1490 ps. Over that range the plain bend played MAJx2 B to Y (A * !C) rise back at -3.28% (391.9 ps, 115.2 fF), which put the buffering path bound at 4.87% against its committed 4%, and FAx1 CI to SN (!A * !B) fall at -6.35%, past its own bound. With q and the second part the worst played-back delay errors are 2.86% for inverting, 2.04% for buffering and 2.65% for parity arcs (`make models`, 2026-12-21). The slew surfaces meet their bounds with the plain bend and keep it. These figures are written as fitted, and some sit at their bounds where the table gives them nothing to fit (the dip of a row that is straight, or a nearly flat slew table, where the term takes extreme values whose sum stays small). The slew surface is fitted as a whole, line and term together, with no dip.
+The delay line starts from the table's reference-slew row (the reference slew is on every slew axis), whose fit gives the dip, and its intercept and slope are then fitted with the term over the whole table while the dip stays. `intrinsic` and `resistance` are the line that the model follows at the reference slew and large loads, so they keep the meaning of the Liberty attributes `intrinsic_rise` and `rise_resistance`. Resistance is in kilohm (ps per fF). The dip E exp(-C / cE) lets the row fall below that line at small loads. Two-stage cells rise faster there: MAJx2 A fall rises 2.23 ps/fF between 1.44 and 2.88 fF and 1.70 ps/fF above 23 fF, and a straight line left +4.5% at 1.44 fF and -1.6% from 5.76 to 11.5 fF. The row holds no load below its first, so cE may not fall below a third of the first load. The term is zero at the reference slew for every load. It bends on the input slew itself against the load, so it flattens once the input edge is long against the stage's own transition, and at small loads it is already flatter at the reference slew: INVx1's fall delay rises 0.23 ps per ps of input slew near the reference slew at 0.72 fF and 0.38 at 46 fF. k is the slope at a zero slew and f lets the term fade with load. The exponent q (0.2 to 8) lets the bend follow the load more or less steeply than the load itself, and the second part k2 s c2 / (C + c2) keeps a share of the slope at long slews that fades with load, as a two-stage cell's first stage follows its input there. The slew surfaces meet their bounds with the plain bend and keep it. These figures are written as fitted, and some sit at their bounds where the table gives them nothing to fit (the dip of a row that is straight, or a nearly flat slew table, where the term takes extreme values whose sum stays small). The slew surface is fitted as a whole, line and term together, with no dip.
+
+The line used to be held on the reference row alone. With the tables ending at 320 ps that left the term to carry every other row, and the worst played-back delay errors were 2.77% for inverting, 2.46% for buffering and 3.60% for parity arcs. That put three MAJx2 arcs past the buffering margin, so their paths had no effort figure. Fitted with the term, the line gives 2.16%, 1.67% and 2.28% on the same tables. q and the second part came with FAx1 when the slew axis ran to 1490 ps. They stay, because on the tables that end at 320 ps the plain bend (q = 1, k2 = 0) gives 2.31%, 1.85% and 2.61%, and the parity figure would keep more FAx1 arcs out of the effort model. These comparisons fitted every table again and played it back at the grid run's midpoints (2026-12-21).
 
 The form was changed with the kit's driver edge. The term used to bend on x = s - s_ref, so its slope at the reference slew was k at every load, and with pre-driver tables INVx1 fall at 28.3 ps and 0.86 fF played back +13.28%. That put the inverting path bound at 29%, past its committed 15%. With the term on s and the dip the worst relative delay error at the unseen points was 2.32% for inverting, 2.38% for buffering and 2.39% for parity arcs, on the six cells without FAx1 and a top at 510 ps.
 
@@ -198,11 +200,11 @@ The fitting window is the whole table. `python -m zupathcheck windows` (2026-12-
 
 Every worst case of the plain term lies at 480 ps into the smallest load, where a straight term puts OAI21xp5 B's rise delay several times too high. A window narrower than the table leaves the long slews that path stages see to extrapolation.
 
-The models are played back against ngspice at points that no fit saw. The slews are the geometric midpoints of every slew interval, and the stage reach where it lies past the index, which the top of Grid prevents. The loads are the midpoints of every load interval plus 1.25 times the largest load index. The midpoints of both axes are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's. They were run with the same deck and steps as a new run would be, so only the load past the index is run again. A point's second edge can still differ from a run of the point alone, because the deck starts it once the output has settled and a cell's inner nodes can take nanoseconds (see Decks). The fits see only the grid points. In `make models` of 2026-12-20 the playback held 7434 points, 6916 of them midpoints from the grid run and 518 new. Until the grid run's midpoints were read the reach was also played back inside the index, which took 594 new points and 6.4 minutes of the two-core CI run. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list. An arc whose played-back delay error lies past its class's margin (the committed path bound of Paths less the worst calibration error of the class) would raise that bound past its commitment, so `make report` keeps it out of the effort model and the linear library in the same way and requires the same row.
+The models are played back against ngspice at points that no fit saw: the geometric midpoint of every slew and load interval of the written axes, the first and last included. Those points span the design-rule range that path stages may use, from the first slew to `max_transition` and from the first load to `max_capacitance`. They are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's, so the playback runs no ngspice of its own. A point's second edge can still differ from a run of the point alone, because the deck starts it once the output has settled and a cell's inner nodes can take nanoseconds (see Decks). The fits see only the grid points. In `make models` of 2026-12-21 the playback held 3704 points. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list. An arc whose played-back delay error lies past its class's margin (the committed path bound of Paths less the worst calibration error of the class) would raise that bound past its commitment, so `make report` keeps it out of the effort model and the linear library in the same way and requires the same row.
 
-Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-20 37 of 8310 inverting output slews missed 5% or 2 ps, on INVx1 and OAI21xp5, at most +5.42% (+7.58 ps, INVx1 A rise at 134.5 ps and 13.70 fF). Every inverting delay stays within 5% or 2 ps. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is XNOR2xp5 B to Y (!A) rise slew at 134.5 ps and 9.687 fF, +4.37% (+8.01 ps), 0.87 of the bound.
+Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-21 the worst inverting output slew is INVx1 A rise at 56.57 ps and 6.850 fF, +5.28% (+3.57 ps), 0.53 of the bound, and every inverting delay stays within 5% or 2 ps. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is FAx1 CI to SN (!A * !B) rise slew at 28.28 ps and 1.211 fF, +4.30% (+1.77 ps), 0.86 of the bound.
 
-FAx1's CON arcs are inverting. CON is the output of the cell's first stage, an inverting majority, and falls whenever the input rises. Its SN arcs are parity arcs, because SN comes from a second stage that CON and the inputs drive, and from one input it rises or falls with the other two, as XNOR2xp5's output does. The effort model takes each arc as one stage from its input pin to its output, so an SN arc's p holds the parasitic delay of both stages and its g the effort through both: g runs from 4.42 to 12.62 and p from 8.33 to 17.50 on SN, against 4.47 to 8.44 and 8.99 to 12.94 on CON. Its worst played-back error is CI to SN (!A * !B) rise slew at 56.57 ps and 2.422 fF, +4.09% (+3.07 ps), 0.82 of the bound, and its worst delay the same arc's rise at 269.1 ps and 6.850 fF, -2.65% (-4.57 ps). Two FAx1 SN arcs, CI with A and B both low and both high, lie past the parity margin of 2.32% (10% less +7.68% on `xnor_fanout_two`), at 2.65% and 2.59%, and are kept out of the effort model.
+FAx1's CON arcs are inverting. CON is the output of the cell's first stage, an inverting majority, and falls whenever the input rises. Its SN arcs are parity arcs, because SN comes from a second stage that CON and the inputs drive, and from one input it rises or falls with the other two, as XNOR2xp5's output does. The effort model takes each arc as one stage from its input pin to its output, so an SN arc's p holds the parasitic delay of both stages and its g the effort through both: g runs from 4.42 to 12.62 and p from 8.33 to 17.50 on SN, against 4.47 to 8.44 and 8.99 to 12.94 on CON. Its worst played-back delay is CI to SN (!A * !B) rise at 56.57 ps and 0.8562 fF, -2.28% (-0.77 ps). Two FAx1 SN arcs, CI with A and B both low and with A low and B high, lie past the parity margin of 1.92% (10% less +8.08% on `xnor_fanout_two`), at 2.28% and 2.07%, and are kept out of the effort model.
 
 The linear library holds `intrinsic_rise`, `rise_resistance` and `slope_rise` and their fall twins, with the header facts of the table library and `delay_model : generic_cmos`. OpenSTA evaluates intrinsic plus resistance times load and ignores the slope, so `intrinsic_rise` is the large-load line at the reference slew, and `slope_rise` is the delay's rise per unit of input slew at the reference slew and one standard load, not k. `tests/test_models.py` reads the library in OpenSTA with `sta/linear_arrival.tcl`, fails on any warning or error, and compares OpenSTA's arrival through INVx1 at 3 fF with intrinsic plus resistance times load on both edges.
 
@@ -220,21 +222,46 @@ The first three must agree within 3%, the slope within 5% and the midpoint withi
 
 ### Paths
 
-A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` with a fixed seed. The others are not generated, and each serves one purpose named in its first line (findings 4 and 10 of the design review, FAx1's two outputs, the calibration of the class bounds, or the stage-by-stage runs).
+A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` with a fixed seed from the built tables (run `make lib` first). The others are not generated, and each serves one purpose named in its first line (findings 4 and 10 of the design review, FAx1's two outputs, the calibration of the class bounds, the stage-by-stage runs, or a design rule that the case is written to break).
 
 | key | meaning |
 |---|---|
 | `name` | the case name, equal to the file name |
-| `input_slew_ps`, `input_edge` | the slew and edge of the kit's driver waveform at the path input, within the first cell's slew index |
+| `refused` | only in a case written to break a design rule: the rule it breaks |
+| `input_slew_ps`, `input_edge` | the slew and edge of the kit's driver waveform at the path input, at least the first cell's first slew index |
 | `stage.cell`, `stage.input` | the cell and the input the path enters |
 | `stage.sides` | the value of every other input, which must sensitise the entered input |
-| `stage.wire_ff` | a lumped wire capacitance on the stage output, at most the cell's largest load index |
+| `stage.wire_ff` | a lumped wire capacitance on the stage output |
 | `stage.fanout` | cells hung on the stage output, each with its pin and a sensitising side state |
 | `stage.output`, `stage.loads_ff` | for a cell with two outputs (FAx1), the output the path takes and the load on the other, which the deck and the OpenSTA constraints both carry |
 
-Each stage output carries 1 to 4 input pins, where the next stage counts as one, and its wire plus the written capacitance of those pins must reach the first load index of the driving cell's written tables, the smallest input pin of the flavour rounded down (0.23 fF at TT), so that one pin with no wire is a legal stage. A stage whose driver or loads are not written is not checked, because its path is blocked. The load stated on a cell's other output must lie between zero and the cell's largest load index, as a wire must. A case that breaks a rule is rejected with a message that names the case and the stage.
+Each stage output carries 1 to 4 input pins, where the next stage counts as one. A case must keep the library's design rules, as a flow would have repaired it:
 
-Six cases run through FAx1. They enter CON from A, B and CI and SN from A, B and CI, drive CON into two to four pins with SN open (`fa_carry_fanout_sn_open`) and loaded with 1.44 and 4.0 fF (`fa_carry_fanout_sn_loaded`), chain SN into the next adder (`fa_sum_chain`), ripple a carry from CI to CON through inverters with one pin's load on SN (`fa_ripple_carry`), and drive 23 and 46 fF from a 320 ps edge (`fa_sum_slow_edge`). `fa_sum_con_loaded` loads CON with 1 and 2 fF where CON holds (B to SN with A and CI low, A to SN with B and CI high), where 2 fF moves SN by -1% (`tests/test_full_adder.py`). Where CON switches, SN follows it, and the SN tables, which hold CON open, cannot see a load on CON. One FAx1 CI pin (0.686 fF) on CON slows A to SN (B = 1, CI = 0) at 20 ps and 1 fF from 24.43 ps to 32.09 ps (+31.4%), and no committed case takes SN in such a state with CON loaded. The kit's shipped SIMPLE library times this with SN arcs whose `related_pin` is CON. The project does not characterise those yet, and the row `plan:paths:FAx1_ASAP7_75t_R/SN_with_CON_loaded` stands in `signoff/pending`. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
+| rule | checked |
+|---|---|
+| the input slew at most the `max_transition` of the first stage's pin | before simulation |
+| each output pin's load (wire and input pins, each pin at its written capacitance, or its shipped one for a cell that is not written) at most that pin's `max_capacitance`, each output pin on its own | before simulation |
+| the timed output's load at least the first load index of its written tables (0.23 fF at TT), so that one pin with no wire is a legal stage | before simulation, where the driver and every pin on its output are written |
+| a load on an output that drives gates inside the cell and switches on the timed arc (FAx1's CON on an SN arc that switches CON) is zero | before simulation |
+| each stage's output slew at most the `max_transition` of the pins it drives | on the ngspice run, for the edge the path carries |
+| every pin within its `max_transition` and `max_capacitance` | OpenSTA's `report_check_types -max_slew -max_capacitance -violators` on the project's Liberty, both edges |
+
+A case that breaks a rule is refused with the stage, the figure and the limit named, and is not timed or gated. Every committed case is checked before simulation, also where the build does not hold its cells. A case marked `refused` must be refused, and the run stops on a refused case that is not marked, so that the gates never rest quietly on fewer cases. The correlation report lists the refused cases with every rule they break, and `build/report/refused.csv` holds the same. Three marked cases are committed: `refused_slew_past_max_transition` (INVx1 rising into 40 fF from a 320 ps fall, 393.3 ps in ngspice and 393.66 ps in OpenSTA), `refused_load_past_max_capacitance` (46.08 fF of wire and one INVx1 pin, 46.33 fF against 46.08 fF) and `refused_sum_with_loaded_carry` (one FAx1 CI pin on CON while A to SN switches CON). Note that OpenSTA 3.1.0 leaves a small excess of capacitance out of the `-violators` list (46.33 fF and 47.05 fF on INVx1, slacks of -0.25 and -0.97 fF, in a review probe, where `-verbose` marks both violated), so the project's own check before simulation is the one that refuses a load.
+
+The largest load index is not a usable stage load. From a 5 ps edge at `max_capacitance` every cell's slower output edge is about 400 ps at TT, past the next stage's 320 ps. `tests/cases/generate.py` therefore draws a stage's whole load up to the load at which both output edges of its arc stay within 0.8 of `max_transition` on the project's TT tables from a 320 ps input edge, and at most `max_capacitance`. The share of 0.8 leaves room for the real edge into real pins, which runs longer than the table's into a capacitor (4.3% at most near the limit on the committed cases, `gen_05` stage 3, in a review probe). The cases name no corner yet, so the TT tables alone set the limit. Eight hand-written stages of six cases broke a rule when the tables ended at the design rules, and each was lowered to the same limit, not dropped:
+
+| case | stage | wire before | wire after | broke |
+|---|---|---|---|---|
+| `buffer_chain` | 2 | 368.64 fF | 229.37 fF | `max_capacitance`, 408.9 ps in ngspice |
+| `waveform_buffering` | 2 | 368.64 fF | 229.78 fF | `max_capacitance` |
+| `maj_chain` | 4 | 92.16 fF | 57.11 fF | `max_capacitance`, 410.2 ps in ngspice |
+| `waveform_inverting` | 1 | 46.08 fF | 22.36 fF | `max_capacitance`, 355.9 ps in ngspice |
+| `waveform_inverting` | 4 | 23.04 fF | 12.27 fF | `max_capacitance`, 400.6 ps in ngspice |
+| `xnor_follow` | 4 | 23.04 fF | 19.96 fF | `max_capacitance` |
+| `fa_sum_slow_edge` | 1 | 23.04 fF | 14.45 fF | SN's rise at 401.8 ps in OpenSTA, the edge the path does not carry |
+| `fa_sum_slow_edge` | 3 | 46.08 fF | 11.42 fF | `max_capacitance`, 591.8 ps in ngspice |
+
+Six cases run through FAx1. They enter CON from A, B and CI and SN from A, B and CI, drive CON into two to four pins with SN open (`fa_carry_fanout_sn_open`) and loaded with 1.44 and 4.0 fF (`fa_carry_fanout_sn_loaded`), chain SN into the next adder (`fa_sum_chain`), ripple a carry from CI to CON through inverters with one pin's load on SN (`fa_ripple_carry`), and drive 14.45, 11.52 and 11.42 fF from a 320 ps edge (`fa_sum_slow_edge`). `fa_sum_con_loaded` loads CON with 1 and 2 fF where CON holds (B to SN with A and CI low, A to SN with B and CI high), where 2 fF moves SN by -1% (`tests/test_full_adder.py`). Where CON switches, SN follows it, and the SN tables, which hold CON open, cannot see a load on CON. One FAx1 CI pin (0.686 fF) on CON slows A to SN (B = 1, CI = 0) at 20 ps and 1 fF from 24.43 ps to 32.09 ps (+31.4%), so such a case is refused (`refused_sum_with_loaded_carry`). The kit's shipped SIMPLE library times this with SN arcs whose `related_pin` is CON. The project does not characterise those yet, and the row `plan:paths:FAx1_ASAP7_75t_R/SN_with_CON_loaded` stands in `signoff/pending`. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
 
 The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with the kit's driver edge. One transient runs for the edge plus 400 ps a stage and 1 ns more, with the same steps. If any stage output has not reached its final rail within 2% by then, the transient is run again at twice the time, at most three times, because an FAx1 stage can take much longer (A to SN with 46 fF on both outputs, 1134 ps). The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails.
 
@@ -261,7 +288,7 @@ The path bound of each arc class is committed in `zupathcheck/paths.py` (15% for
 
 A measurement past the committed bound stops the run, so a change that makes every path worse cannot raise its own bound. A committed bound past 20% stops the run, and so does a class on an unblocked path with no calibration result or no committed bound. A mixed path takes the largest bound among its classes, as the specification sets it. The two parity cases at fanout two and four come from a design-review probe of the changes for the kit's edge, which found them at +7.11% and +6.95% on the effort model, past the 5.06% that the parity bound measured without them.
 
-The cases `fo4_inverters`, `fo4_slow_edge`, `waveform_inverting` and `waveform_buffering` are also run stage by stage, each stage from the kit's driver edge at the slew and edge that reached it in the path deck. The report gives each stage's change against its delay inside the path as its waveform effect. The sum of the stages of `waveform_inverting` must be within 3% of its path delay, and with the kit's edge it is not: +4.40% (`make report`, 2026-12-20), against +2.26% with a straight ramp. Stage 2 (OAI21xp5 B after INVx1 into 46 fF, entered with 355.9 ps) runs +13.41% slower alone, because the kit's edge rises more slowly after its delay threshold than that real edge. The test stays in as a listed miss, and the figure stands in `signoff/pending`. `tests/test_path_deck.py` writes the deck of `waveform_inverting` with its own code, with the kit's rising edge read from the shipped file, and requires the same arrival at every stage within 0.2%.
+The cases `fo4_inverters`, `fo4_slow_edge`, `waveform_inverting` and `waveform_buffering` are also run stage by stage, each stage from the kit's driver edge at the slew and edge that reached it in the path deck. The report gives each stage's change against its delay inside the path as its waveform effect. The sum of the stages of `waveform_inverting` must be within 3% of its path delay, and with the kit's edge it is not: +5.84% (`make report`, 2026-12-21), against +4.40% before its first stage was lowered from 46.08 fF to 22.36 fF and +2.26% with a straight ramp. Stage 2 (OAI21xp5 B after INVx1 into 22.36 fF, entered with 214.1 ps) runs +16.51% slower alone, because the kit's edge rises more slowly after its delay threshold than that real edge. The test stays in as a listed miss, and the figure stands in `signoff/pending`. `tests/test_path_deck.py` writes the deck of `waveform_inverting` with its own code, with the kit's rising edge read from the shipped file, and requires the same arrival at every stage within 0.2%.
 
 A path's error is the sum of its stage errors, so a path can pass its gate while single stages stray further. The report gives, per arc class and figure, the number of stages, the largest and the median stage error and the share of stages past 10%, and lists every path within 10% that holds a stage past 10%. On the project's Liberty (`make report`, 2026-12-20) 8 of 145 inverting stages (6%) and 6 of 52 parity stages (12%) lie past 10%, the largest +24.14% (`gen_03` stage 4, OAI21xp5 rise), while every path stays within 7.03%. With ramp tables and no disables it was 41 of 145 (28%) and 9 of 52 (17%), the largest +29.71%.
 
