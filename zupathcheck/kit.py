@@ -748,45 +748,34 @@ def max_transition(flow_home, flavour, corner) -> float:
 
 def max_capacitance(flow_home, flavour, corner, cell) -> dict[str, float]:
     """Each output pin's max_capacitance of the cell, in library capacitance units."""
-    cell = cell_name(cell, flavour)
-    files = library_files(flow_home, flavour, corner)
-    return dict(_max_capacitance(cell, tuple((kind, _file_key(files[kind])) for kind in KINDS)))
+    found = _pin_numbers(flow_home, flavour, corner, cell, "output", "max_capacitance")
+    if not found:
+        raise KitError(f"cell {cell} of {flavour} at {corner} has no output pin")
+    return found
 
 
 def input_capacitance(flow_home, flavour, corner, cell) -> dict[str, float]:
     """Each input pin's capacitance in the shipped cell, in library capacitance units."""
+    return _pin_numbers(flow_home, flavour, corner, cell, "input", "capacitance")
+
+
+def _pin_numbers(flow_home, flavour, corner, cell, direction, name) -> dict[str, float]:
     cell = cell_name(cell, flavour)
     files = library_files(flow_home, flavour, corner)
-    return dict(_input_capacitance(cell, tuple((kind, _file_key(files[kind])) for kind in KINDS)))
+    return dict(_pin_attribute(cell, tuple((kind, _file_key(files[kind])) for kind in KINDS), direction, name))
 
 
-@functools.lru_cache(maxsize=256)
-def _input_capacitance(cell, keys) -> tuple[tuple[str, float], ...]:
+@functools.lru_cache(maxsize=512)
+def _pin_attribute(cell, keys, direction, name) -> tuple[tuple[str, float], ...]:
+    """The number that every pin of the direction gives for the attribute, by pin."""
     path, text = _find_cell({kind: Path(key[0]) for kind, key in keys}, cell)
     group = _parse(text, f"cell {cell} in {path.name}")
     found = []
     for pin in group.get_groups("pin"):
         where = f"pin {_plain(pin.args[0]) if pin.args else '(no name)'} of {cell} in {path.name}"
-        if [str(_plain(value)) for value in pin.get_attributes("direction")] == ["input"]:
-            value = _single_attribute(pin, "capacitance", where)
-            found.append((str(_plain(pin.args[0])), _number(value, "capacitance", where)))
-    return tuple(sorted(found))
-
-
-@functools.lru_cache(maxsize=256)
-def _max_capacitance(cell, keys) -> tuple[tuple[str, float], ...]:
-    path, text = _find_cell({kind: Path(key[0]) for kind, key in keys}, cell)
-    group = _parse(text, f"cell {cell} in {path.name}")
-    found = []
-    for pin in group.get_groups("pin"):
-        where = f"pin {_plain(pin.args[0]) if pin.args else '(no name)'} of {cell} in {path.name}"
-        directions = [str(_plain(value)) for value in pin.get_attributes("direction")]
-        if directions != ["output"]:
-            continue
-        value = _single_attribute(pin, "max_capacitance", where)
-        found.append((str(_plain(pin.args[0])), _number(value, "max_capacitance", where)))
-    if not found:
-        raise KitError(f"cell {cell} in {path.name} has no output pin with a max_capacitance")
+        if [str(_plain(value)) for value in pin.get_attributes("direction")] == [direction]:
+            value = _single_attribute(pin, name, where)
+            found.append((str(_plain(pin.args[0])), _number(value, name, where)))
     return tuple(sorted(found))
 
 

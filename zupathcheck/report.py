@@ -353,7 +353,7 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs, outside=
              "cases. These hold only "
              "stages of the class, at the conditions the model leaves out: INVx1 at fanout four with no wire, "
              "from edges of 10, 80, 160 and 320 ps, a slow edge through large and small loads, a BUFx8 chain "
-             "up to its largest load, a MAJx2 chain entered at every input, and XNOR2xp5 chains in both senses "
+             "up to the largest load that keeps max_transition, a MAJx2 chain entered at every input, and XNOR2xp5 chains in both senses "
              "and at fanout four from a 160 ps edge. There the stage outputs drive real gates, whose late Miller charge stretches "
              "the edge, and each stage sees the real output of the stage before it instead of the kit's driver edge.", ""
              ] + bound_lines(bounds) + [
