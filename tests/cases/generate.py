@@ -137,11 +137,11 @@ INVERTING = {key((cell, pin, sides)) for cell in FUNCTIONS for pin, sides, inver
              if inverting}
 
 
-def main():
+def main(folder=FOLDER, build=BUILD):
     _, flow_home = kit.kit_roots()
     records = {}
     for cell in FUNCTIONS:
-        path = BUILD / "cells" / CORNER / f"{cell}.json"
+        path = build / "cells" / CORNER / f"{cell}.json"
         if not path.is_file():
             sys.exit(f"generate.py: {path} is missing: build the library (make lib) first")
         records[cell] = json.loads(path.read_text())
@@ -152,14 +152,14 @@ def main():
     # Enter every arc on both edges and let every cell drive its largest legal load once
     missing = {(key(arc), edge) for arc in ALL_ARCS for edge in ("rise", "fall")}
     missing |= {(cell, "largest") for cell in FUNCTIONS}
-    for old in FOLDER.glob(f"{PREFIX}*.toml"):
+    for old in folder.glob(f"{PREFIX}*.toml"):
         old.unlink()
     seen = []
     for number in range(1, COUNT + 1):
         slew = slews[0] if number == 1 else slews[-1] if number == 2 else log_uniform(draw, slews[0], slews[-1])
         edge = "rise" if number % 2 else "fall"
         text, found = make_case(draw, number, missing, records, limits, slew, edge)
-        (FOLDER / f"{PREFIX}{number:02d}.toml").write_text(text)
+        (folder / f"{PREFIX}{number:02d}.toml").write_text(text)
         seen += found
         print(f"generate.py: wrote {PREFIX}{number:02d}.toml with {len(found)} stages")
 
