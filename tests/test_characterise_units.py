@@ -261,7 +261,7 @@ def planted_cell(monkeypatch, curve=light, last_slew=80.0, last_load=4.0):
     monkeypatch.setattr(flow.kit, "max_capacitance", lambda *args: {"Y": last_load})
     requests = []
 
-    def measure(ctx, asked, tag):
+    def measure(ctx, asked, tag, points_per_script=None):
         requests.append((tag, [points for _, points in asked]))
         return [{point: {name: curve(*point) for name in flow.liberty.TABLES} for point in points}
                 for _, points in asked]

@@ -355,7 +355,7 @@ def refine(states, measure, floor, rounds=grid.REFINE_ROUNDS):
     return states
 
 
-def measure_arcs(ctx, requests, tag):
+def measure_arcs(ctx, requests, tag, points_per_script=POINTS_PER_DECK):
     """Delay and slew of each (arc, points) request, points in library units; one dict a request."""
     ts, cs = ctx.facts.time_scale, ctx.facts.cap_scale
     jobs, plans = [], []
@@ -377,7 +377,7 @@ def measure_arcs(ctx, requests, tag):
                             sources, loads))
         plans.append(parts)
     found = [{} for _ in requests]
-    for parts, rows in zip(plans, run_jobs(jobs, ctx.build)):
+    for parts, rows in zip(plans, run_jobs(jobs, ctx.build, points=points_per_script)):
         for (number, part), section_rows in zip(parts, rows):
             arc = requests[number][0]
             for point, row in zip(part, section_rows):
@@ -484,7 +484,8 @@ def settled_first_slew(ctx, states, transitions, rounds=grid.FIRST_SLEW_ROUNDS):
     for round_number in range(rounds):
         requests = [(state.arc, [(slew, state.loads[0])]) for state in states]
         found = []
-        for state, measured in zip(states, measure_arcs(ctx, requests, f"arcs_first{round_number}")):
+        # Give every arc a script of its own, because a run holds one point an arc
+        for state, measured in zip(states, measure_arcs(ctx, requests, f"arcs_first{round_number}", 1)):
             for name, value in measured[(slew, state.loads[0])].items():
                 if name.endswith("_transition"):
                     found.append((value, f"{state.arc.cell} {state.arc.label} {name} at {slew:g} and "

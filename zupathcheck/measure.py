@@ -194,8 +194,9 @@ def _run_chunk(folder, job, chunk):
             for sid, section in enumerate(chunk)]
 
 
-def run_jobs(jobs, build, workers=None):
-    """Run every section not in the cache, a pool of workers, one run folder each.
+def run_jobs(jobs, build, workers=None, points=POINTS_PER_DECK):
+    """Run every section not in the cache, a pool of workers, one run folder each, with at most the given
+    points in a script where the sections allow.
 
     Returns, per job, one array per section (rows are points, columns the section's fields).
     """
@@ -217,7 +218,7 @@ def run_jobs(jobs, build, workers=None):
         group = []
         count = 0
         for position in pending:
-            if group and count + job.sections[position].rows > POINTS_PER_DECK:
+            if group and count + job.sections[position].rows > points:
                 chunks.append((number, group))
                 group, count = [], 0
             group.append(position)
