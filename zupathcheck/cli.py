@@ -227,8 +227,8 @@ def command_report(args):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             cwd=paths.ROOT).stdout.strip()
     run_line = (f"Generated on {time.strftime('%Y-%m-%d')} by `python -m zupathcheck report` (make report) at "
-                f"{args.corner.upper()} from {len(results)} of the {len(cases)} cases in tests/cases, "
-                f"{len(refusals)} more refused"
+                f"{args.corner.upper()} from {len(results)} of the {len(cases)} cases in tests/cases "
+                f"({len(refusals)} refused for a design rule)"
                 + (f" at commit {commit}" if commit else "") + f", with {ngspice_version()} and OpenSTA {sta}.")
     path = report.write(results, bounds, args.build, paths.PENDING, run_line, outside,
                         (refusals, {name: reasons[name] for name in refusals}))
