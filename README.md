@@ -2,7 +2,7 @@
 
 zupathcheck characterises ASAP7 standard cells in ngspice from the kit's plain CDL netlists and writes NLDM Liberty and Verilog views for them. Every table value, pin capacitance and standard load comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header facts and each cell's index values. The libraries are judged by `signoff`, which simulates them again and compares them with the kit's own tables.
 
-The cells built so far are INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2 in the R flavour at the TT corner, each arc with a linear and an effort model that is played back against ngspice. Every measurement drives its inputs with the kit's own pre-driver edge, the `normalized_driver_waveform` that the shipped Liberty declares. Chains of these cells are simulated at transistor level and timed by OpenSTA and the effort model, and the correlation report gives how far each strays from ngspice. Everything of the plan that is not built yet stands in `signoff/pending`.
+The cells built so far are INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5, MAJx2 and FAx1 in the R flavour at the TT corner, each arc with a linear and an effort model that is played back against ngspice. Their tables cover exactly the range that the kit's design rules allow, up to `max_transition` and `max_capacitance`, and a path case past either is refused, as a flow would repair it. Every measurement drives its inputs with the kit's own pre-driver edge, the `normalized_driver_waveform` that the shipped Liberty declares. Chains of these cells are simulated at transistor level and timed by OpenSTA and the effort model, and the correlation report gives how far each strays from ngspice. Everything of the plan that is not built yet stands in `signoff/pending`.
 
 ## Setting up
 
@@ -29,7 +29,7 @@ make test   # build if needed, then run the tests
 `signoff` is a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```sh
-signoff run signoff/sample.toml    # the CI sample of five R cells
+signoff run signoff/sample.toml    # the CI sample of six R cells
 make signoff                       # the full library of 21 cells, of which the 7 R cells are built
 ```
 
@@ -300,96 +300,96 @@ A path through a cell that is not written, or through an arc whose model was lef
 
 `make signoff` on the build of the whole library (2026-12-21) ended in SIGNOFF OPEN, and everything that failed stands in `signoff/pending`: the 14 L and SL cells, which are not characterised, and the FF and SS corners, which have no library. All seven R cells passed `logic`, `liberty`, `arcs` (393 items, 147 of them FAx1's) and `reference`, and both faults of the full configuration were caught. signoff re-simulated every table with the library's driver waveform. `doc/reports/signoff_full_tt.md` gives each cell's median error against the kit and its largest arc error.
 
-| figure | whole library, `make signoff` | CI sample of five cells, `signoff run signoff/sample.toml` (clean clone at 960e4e5) |
+| figure | whole library, `make signoff` | CI sample of six cells, `signoff run signoff/sample.toml` (clean clone at 5ce6988) |
 |---|---|---|
-| kit median error, TT, plain netlist (`reference`) | 5.35% | 6.68% |
-| largest relative arc error in `arcs` | +6.22% (+1.55 ps), FAx1 B to CON (A * !CI) fall slew at 12.11 ps and 1.44 fF | +3.71% (+0.16 ps), BUFx8 A rise slew at 16.05 ps and 0.6905 fF, between points |
+| kit median error, TT, plain netlist (`reference`) | 4.85% | 4.02% |
+| largest relative arc error in `arcs` | +8.74% (+1.41 ps), FAx1 B to CON (A * !CI) fall slew at 10 ps and 0.72 fF | +2.59% (+0.11 ps), BUFx8 A rise slew at 11.05 ps and 0.6905 fF, between points |
 | INVx1 pin | 0.2500 standard loads | 0.2500 standard loads |
 | reference slew, standard load | 12.11 ps, 0.9909 fF | 12.11 ps, 0.9909 fF |
 
-FAx1's own median error against the kit is 7.71% over 35% of the entries, which moved the library's median from the 4.02% of the six cells without it. The sample's median is higher than the library's because it lacks AOI22xp5, whose own median is 3.38%. The sample passed `logic`, `liberty`, `arcs` (146 items) and `reference`, caught all four faults and ended in SIGNOFF PASS. The kit's FAx1 tables come from the extracted netlist, whose SN is about twice as slow (the shipped Liberty reads the FAx1 paths 50% to 102% slow).
+With the slew axis up to 1490 ps the library's median was 5.35% and FAx1's largest arc error +6.22%. FAx1's own median error against the kit is 8.28% over a third of the entries. The sample passed `logic`, `liberty`, `arcs` (246 items) and `reference`, caught all four faults and ended in SIGNOFF PASS. The kit's FAx1 tables come from the extracted netlist, whose SN is about twice as slow (the shipped Liberty reads the FAx1 paths 50% to 102% slow).
 
 Pin capacitances in standard loads (0.9909 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.247, A2 0.241, B 0.251, AOI22xp5 A1 0.246, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.467, B 0.454, and MAJx2 A 0.240, B 0.470, C 0.494, and FAx1 A 0.986, B 0.964, CI 0.692. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.93), because charge flows back into the pin after the threshold.
 
-`make models` on the build of the whole library (2026-12-21) fitted all 47 arcs and played them back at 7434 points, 6916 of them the grid run's midpoints. None missed its own bound, and `make report` kept two FAx1 arcs out of the effort model (see Linear and effort models). tau is 0.9226 ps. p leaves out the dip.
+`make models` on the build of the whole library (2026-12-21) fitted all 47 arcs and played them back at 3704 points, every one a midpoint of the grid run. None missed its own bound, and `make report` kept two FAx1 arcs out of the effort model (see Linear and effort models). tau is 0.9300 ps. p leaves out the dip.
 
 | input | Cin | mean g | mean p |
 |---|---|---|---|
-| INVx1 A | 0.2477 fF | 1.000 | 6.16 |
-| BUFx8 A | 0.3316 fF | 0.168 | 18.79 |
-| OAI21xp5 A1 | 0.2443 fF | 1.853 | 7.67 |
-| OAI21xp5 A2 | 0.2385 fF | 1.812 | 7.22 |
-| OAI21xp5 B | 0.2485 fF | 1.294 | 7.36 |
-| AOI22xp5 A1 | 0.2442 fF | 1.773 | 8.90 |
-| AOI22xp5 A2 | 0.2445 fF | 1.778 | 8.56 |
-| AOI22xp5 B1 | 0.2460 fF | 1.773 | 7.80 |
-| AOI22xp5 B2 | 0.2405 fF | 1.736 | 7.43 |
-| XNOR2xp5 A | 0.4627 fF | 3.015 | 10.06 |
-| XNOR2xp5 B | 0.4500 fF | 2.925 | 9.45 |
-| MAJx2 A | 0.2374 fF | 0.481 | 18.10 |
-| MAJx2 B | 0.4656 fF | 0.944 | 18.76 |
-| MAJx2 C | 0.4896 fF | 0.993 | 18.13 |
-| FAx1 A | 0.9770 fF | 8.270 | 13.63 |
-| FAx1 B | 0.9549 fF | 8.076 | 13.10 |
-| FAx1 CI | 0.6858 fF | 5.791 | 12.86 |
+| INVx1 A | 0.2477 fF | 1.000 | 6.09 |
+| BUFx8 A | 0.3316 fF | 0.167 | 18.72 |
+| OAI21xp5 A1 | 0.2443 fF | 1.847 | 7.63 |
+| OAI21xp5 A2 | 0.2385 fF | 1.815 | 7.17 |
+| OAI21xp5 B | 0.2485 fF | 1.291 | 7.27 |
+| AOI22xp5 A1 | 0.2442 fF | 1.760 | 8.82 |
+| AOI22xp5 A2 | 0.2445 fF | 1.771 | 8.48 |
+| AOI22xp5 B1 | 0.2460 fF | 1.766 | 7.76 |
+| AOI22xp5 B2 | 0.2405 fF | 1.739 | 7.38 |
+| XNOR2xp5 A | 0.4627 fF | 2.994 | 9.99 |
+| XNOR2xp5 B | 0.4500 fF | 2.907 | 9.37 |
+| MAJx2 A | 0.2374 fF | 0.478 | 18.02 |
+| MAJx2 B | 0.4656 fF | 0.938 | 18.73 |
+| MAJx2 C | 0.4896 fF | 0.983 | 18.06 |
+| FAx1 A | 0.9770 fF | 7.922 | 12.68 |
+| FAx1 B | 0.9549 fF | 7.722 | 12.11 |
+| FAx1 CI | 0.6858 fF | 5.563 | 11.99 |
 
 FAx1's g and p are means over both outputs. Its pins are 0.986 (A), 0.964 (B) and 0.692 (CI) standard loads on their larger edge, and every whole-swing ratio lies between 1.02 and 1.16, so no fanout run was needed.
 
-| class | bound | worst played-back slew | worst played-back delay |
-|---|---|---|---|
-| inverting (INVx1, OAI21xp5, AOI22xp5, FAx1 to CON) | 10% or 4 ps | +5.42% (+7.58 ps), INVx1 A rise at 134.5 ps and 13.70 fF, 0.54 of the bound | -2.86% (-11.12 ps), AOI22xp5 B2 (!A1 A2 B1) fall at 637.1 ps and 28.8 fF |
-| buffering (BUFx8, MAJx2) | 5% or 2 ps | +3.13% (+0.87 ps), BUFx8 A rise at 1123 ps and 2.575 fF, 0.43 of the bound | -2.04%, MAJx2 A (!B C) fall at 28.28 ps and 0.9103 fF |
-| parity (XNOR2xp5, FAx1 to SN) | 5% or 2 ps | +4.37% (+8.01 ps), XNOR2xp5 B (!A) rise at 134.5 ps and 9.687 fF, 0.87 of the bound | -2.65% (-4.57 ps), FAx1 CI to SN (!A !B) rise at 269.1 ps and 6.850 fF |
+| class | bound | worst played-back slew | worst played-back delay | before, slew axis up to 1490 ps (slew, delay) |
+|---|---|---|---|---|
+| inverting (INVx1, OAI21xp5, AOI22xp5, FAx1 to CON) | 10% or 4 ps | +5.28% (+3.57 ps), INVx1 A rise at 56.57 ps and 6.850 fF, 0.53 of the bound | +2.16% (+0.11 ps), INVx1 A fall at 3.317 ps and 0.8562 fF | +5.42% (0.54 of the bound), -2.86% |
+| buffering (BUFx8, MAJx2) | 5% or 2 ps | +4.91% (+1.11 ps), MAJx2 A (B * !C) rise at 113.1 ps and 4.073 fF, 0.56 of the bound | -1.67% (-0.39 ps), MAJx2 B (A * !C) fall at 28.28 ps and 0.5755 fF | +3.13% (0.43 of the bound), -2.04% |
+| parity (XNOR2xp5, FAx1 to SN) | 5% or 2 ps | +4.30% (+1.77 ps), FAx1 CI to SN (!A * !B) rise at 28.28 ps and 1.211 fF, 0.86 of the bound | -2.28% (-0.77 ps), FAx1 CI to SN (!A * !B) rise at 56.57 ps and 0.8562 fF | +4.37% (0.87 of the bound), -2.65% |
 
-`make report` on that build (2026-12-21) ran all 52 path cases at TT. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. CI runs the 23 cases whose cells are all in its sample, without FAx1 and AOI22xp5, and names the other 29 in its report.
+`make report` on that build (2026-12-21) ran all 55 path cases at TT, refused the three marked ones and timed the other 52. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. CI runs the 48 cases whose cells are all in its sample, without the seven through FAx1, and names those in its report.
 
 | figure | paths with inverting stages | paths with buffering stages | paths with parity stages |
 |---|---|---|---|
-| OpenSTA, project Liberty (gate 10%) | +8.71%, `light_oai_aoi_slow` | +4.10%, `light_xnor_maj_slow` | +7.21%, `xnor_fanout_two` |
-| effort model (gate: largest class bound) | +9.09%, `light_oai_aoi_slow` (bound 15%) | +4.80%, `gen_01` (bound 15%, a mixed path) | +7.68%, `xnor_fanout_two` (bound 10%) |
+| OpenSTA, project Liberty (gate 10%) | +8.68%, `light_oai_aoi_slow` | +4.01%, `light_xnor_maj_slow` | +7.02%, `xnor_fanout_two` |
+| effort model (gate: largest class bound) | +9.58%, `light_oai_aoi_slow` (bound 15%) | +4.60%, `light_xnor_maj_slow` (bound 10%, a mixed path) | +8.08%, `xnor_fanout_two` (bound 10%) |
 | OpenSTA, shipped Liberty | +126.54%, `fo4_eight_5_rise` | +97.80%, `light_xnor_maj_fast` | +112.61%, `xnor_fanout_four` |
-| OpenSTA, linear library | +119.01%, `light_inverters_fast` | -35.16%, `gen_11` | -35.82%, `xnor_slow_edge` |
+| OpenSTA, linear library | +118.46%, `light_inverters_fast` | +34.65%, `light_xnor_maj_fast` | -35.75%, `xnor_slow_edge` |
 
 The cases through FAx1:
 
 | case | stages | ngspice | project Liberty | effort model | shipped Liberty | linear library |
 |---|---|---|---|---|---|---|
-| `fa_carry_fanout_sn_open` | CON from A and B into three and four pins, SN open, from a 20 ps rise | 96.49 ps | +0.06% | +0.28% | +63.77% | -18.69% |
-| `fa_carry_fanout_sn_loaded` | CON from CI and A into two and four pins, SN at 1.44 and 4.0 fF, from an 80 ps fall | 117.83 ps | +4.50% | +4.60% | +50.35% | -29.63% |
-| `fa_ripple_carry` | three CI to CON stages through inverters, SN at 1 fF, from a 40 ps rise | 81.52 ps | +7.89% | +7.15% | +63.82% | -12.92% |
-| `fa_sum_chain` | five SN stages entered at A, B, CI, A and B, CON open, from a 20 ps rise | 162.02 ps | +0.74% | kept out | +102.10% | kept out |
-| `fa_sum_con_loaded` | SN from B and A with 1 and 2 fF on CON where it holds, from a 20 ps rise | 67.92 ps | +1.64% | +1.63% | +49.99% | -10.13% |
-| `fa_sum_slow_edge` | SN and CON into 23.04, 11.52 and 46.08 fF from a 320 ps fall | 798.25 ps | +3.79% | kept out | +53.83% | kept out |
+| `fa_carry_fanout_sn_open` | CON from A and B into three and four pins, SN open, from a 20 ps rise | 96.49 ps | +0.05% | +0.70% | +63.77% | -18.53% |
+| `fa_carry_fanout_sn_loaded` | CON from CI and A into two and four pins, SN at 1.44 and 4.0 fF, from an 80 ps fall | 117.83 ps | +4.44% | +5.05% | +50.35% | -29.47% |
+| `fa_ripple_carry` | three CI to CON stages through inverters, SN at 1 fF, from a 40 ps rise | 81.52 ps | +7.86% | +7.29% | +63.82% | -12.66% |
+| `fa_sum_chain` | five SN stages entered at A, B, CI, A and B, CON open, from a 20 ps rise | 162.02 ps | +0.72% | +1.35% | +102.09% | -15.37% |
+| `fa_sum_con_loaded` | SN from B and A with 1 and 2 fF on CON where it holds, from a 20 ps rise | 67.92 ps | +1.63% | +1.99% | +49.99% | -9.95% |
+| `fa_sum_slow_edge` | SN and CON into 14.45, 11.52 and 11.42 fF from a 320 ps fall | 452.02 ps | +4.28% | +4.26% | +67.76% | -33.79% |
 
-`fa_sum_chain` and `fa_sum_slow_edge` enter SN at CI with A and B high, an arc kept out of the effort model, so their effort and linear figures wait for its row. The largest FAx1 stage error on the project's Liberty is +10.88% (stage 2 of `fa_carry_fanout_sn_loaded`, CON fall). The shipped Liberty reads the FAx1 paths 50% to 102% slow, as it reads every path, because its tables come from the kit's extracted netlists and its pins are larger.
+The largest FAx1 stage error on the project's Liberty is +10.51% (stage 2 of `fa_carry_fanout_sn_loaded`, CON fall). The shipped Liberty reads the FAx1 paths 50% to 102% slow, as it reads every path, because its tables come from the kit's extracted netlists and its pins are larger.
 
 The six light-stage cases drive one input pin with no wire on every stage, under the kit's first load of each driver:
 
 | case | stages | ngspice | project Liberty | effort model | shipped Liberty | linear library |
 |---|---|---|---|---|---|---|
-| `light_inverters_fast` | six INVx1 from a 5 ps rise | 18.09 ps | +4.52% | -3.13% | +123.42% | +119.01% |
-| `light_inverters_slow` | six INVx1 from a 320 ps fall | 41.44 ps | +0.51% | -0.86% | +97.30% | -4.41% |
-| `light_oai_aoi_fast` | OAI21xp5 B and AOI22xp5 A1 in turn from a 5 ps fall | 39.94 ps | +0.40% | +1.14% | +56.37% | +30.24% |
-| `light_oai_aoi_slow` | OAI21xp5 A1 and AOI22xp5 B2 in turn from a 320 ps rise | 73.17 ps | +8.71% | +9.09% | +71.65% | -22.29% |
-| `light_xnor_maj_fast` | XNOR2xp5 A and MAJx2 A in turn from a 5 ps rise | 60.02 ps | -0.08% | -1.65% | +97.80% | +34.34% |
-| `light_xnor_maj_slow` | XNOR2xp5 B and MAJx2 A in turn from a 320 ps fall | 93.22 ps | +4.10% | +3.94% | +80.09% | -15.95% |
+| `light_inverters_fast` | six INVx1 from a 5 ps rise | 18.09 ps | -0.93% | -6.84% | +123.42% | +118.46% |
+| `light_inverters_slow` | six INVx1 from a 320 ps fall | 41.44 ps | -0.55% | -1.57% | +97.30% | -4.65% |
+| `light_oai_aoi_fast` | OAI21xp5 B and AOI22xp5 A1 in turn from a 5 ps fall | 39.94 ps | +0.41% | +0.12% | +56.37% | +30.21% |
+| `light_oai_aoi_slow` | OAI21xp5 A1 and AOI22xp5 B2 in turn from a 320 ps rise | 73.17 ps | +8.68% | +9.58% | +71.65% | -22.04% |
+| `light_xnor_maj_fast` | XNOR2xp5 A and MAJx2 A in turn from a 5 ps rise | 60.02 ps | -0.05% | -0.72% | +97.80% | +34.65% |
+| `light_xnor_maj_slow` | XNOR2xp5 B and MAJx2 A in turn from a 320 ps fall | 93.22 ps | +4.01% | +4.60% | +80.09% | -15.81% |
 
-A light stage's output edge is short, so it differs most from the kit's driver edge that the tables assume for the next stage: the largest light stage errors are +27.49% (stage 3 of `light_oai_aoi_slow`, OAI21xp5 fall) on the project's Liberty and +27.41% (its stage 2) on the effort model.
+The first slew of 2.2 ps put `light_inverters_fast` at -0.93% on the project's Liberty, against +4.52% when OpenSTA extrapolated below the 5 ps slew index. A light stage's output edge is short, so it differs most from the kit's driver edge that the tables assume for the next stage: the largest light stage errors are +27.44% (stage 3 of `light_oai_aoi_slow`, OAI21xp5 fall) on the project's Liberty and +26.75% on the effort model.
 
-The class bounds measured 8.16% for inverting (2.86% played back, +5.30% on `waveform_inverting`), 3.96% for buffering (2.04% played back, +1.92% on `buffer_chain`) and 9.97% for parity arcs (2.29% played back, XNOR2xp5 A (B) rise at 1123 ps and 28.8 fF, +7.68% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. The buffering and parity margins are 0.04% and 0.03%. Before FAx1 and the raised top they measured 7.35%, 3.91% and 9.81%.
+The class bounds measured 7.30% for inverting (2.16% played back, +5.14% on `waveform_inverting`), 3.67% for buffering (1.67% played back, +2.00% on `buffer_chain`) and 9.84% for parity arcs (1.77% played back, FAx1 CI to SN (A * B) fall at 113.1 ps and 3.425 fF, +8.08% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. The buffering and parity margins are 0.33% and 0.16%. With the slew axis up to 1490 ps they measured 8.16%, 3.96% and 9.97%.
 
 The stage errors per arc class:
 
-| class | figure | largest stage error | median | past 10% | six cells, top at 510 ps |
+| class | figure | largest stage error | median | past 10% | slew axis up to 1490 ps |
 |---|---|---|---|---|---|
-| inverting | OpenSTA, project Liberty | +27.49%, `light_oai_aoi_slow` stage 3 | +1.03% | 17 of 189 | +27.44%, median +0.80%, 12 of 169 |
-| inverting | effort model | +27.41%, `light_oai_aoi_slow` stage 2 | +1.02% | 20 of 187 | +26.71%, median +0.39%, 20 of 169 |
-| buffering | OpenSTA, project Liberty | +19.77%, `light_xnor_maj_slow` stage 2 | +0.81% | 1 of 57 | +19.76%, median +0.81%, 1 of 57 |
-| buffering | effort model | +20.91%, `light_xnor_maj_slow` stage 2 | +0.90% | 1 of 57 | +20.39%, median +0.24%, 1 of 57 |
-| parity | OpenSTA, project Liberty | +18.14%, `xnor_fanout_four` stage 1 | +0.97% | 6 of 67 | +18.14%, median +1.01%, 6 of 58 |
-| parity | effort model | +16.99%, `xnor_fanout_four` stage 1 | +0.98% | 6 of 60 | +17.29%, median +0.69%, 6 of 58 |
+| inverting | OpenSTA, project Liberty | +27.44%, `light_oai_aoi_slow` stage 3 | +0.36% | 16 of 190 | +27.49%, median +1.03%, 17 of 189 |
+| inverting | effort model | +26.75%, `light_oai_aoi_slow` stage 3 | +0.69% | 24 of 190 | +27.41%, median +1.02%, 20 of 187 |
+| buffering | OpenSTA, project Liberty | +19.76%, `light_xnor_maj_slow` stage 2 | +1.59% | 1 of 49 | +19.77%, median +0.81%, 1 of 57 |
+| buffering | effort model | +18.10%, `light_xnor_maj_slow` stage 2 | +2.18% | 1 of 49 | +20.91%, median +0.90%, 1 of 57 |
+| parity | OpenSTA, project Liberty | +18.14%, `xnor_fanout_four` stage 1 | +0.77% | 7 of 67 | +18.14%, median +0.97%, 6 of 67 |
+| parity | effort model | +17.51%, `xnor_fanout_four` stage 1 | +0.80% | 6 of 67 | +16.99%, median +0.98%, 6 of 60 |
 
-The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges (+10.44% to +15.00%) and most on the light chains from fast edges (up to +118.98% on `light_inverters_fast`), because its intrinsic delay is the large-load line, which lies above the dip of the delay row at small loads. Across the four cases run stage by stage, the largest waveform effect is +22.78% (stage 3 of `fo4_slow_edge`) for inverting and +8.90% (stage 4 of `waveform_buffering`) for buffering stages, against +16.82% and +5.99% with ramps.
+The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges and most on the light chains from fast edges (up to +118.46% on `light_inverters_fast`), because its intrinsic delay is the large-load line, which lies above the dip of the delay row at small loads. Across the four cases run stage by stage, the largest waveform effect is +22.78% (stage 3 of `fo4_slow_edge`) for inverting and +8.34% (stage 4 of `waveform_buffering`) for buffering stages.
 
 ## Faults
 
@@ -408,25 +408,25 @@ The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist th
 
 ## Tests
 
-`make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner and gates, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built. The two judges of each planted-fault module (patched and unpatched copies) start together, and the unpatched path judge reads the OpenSTA logs that `make report` kept, so only the patched constraints are timed again.
+`make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner, design-rule refusals and gates, the generator's load limit and its committed cases against the built tables, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built. The two judges of each planted-fault module (patched and unpatched copies) start together, and the unpatched path judge reads the OpenSTA logs that `make report` kept, so only the patched constraints are timed again.
 
-Four test cases are listed misses, reported as `xfailed`, which do not fail `make test`. Each stands in `signoff/pending`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +4.40% of the path against a 3% limit (see Paths), one FAx1 CI pin on CON slows SN by 31.4% where CON switches, the shoulder of SN's falling edge lengthens its fall transition in a narrow band of input slews (both in `tests/test_full_adder.py`), and a midpoint of the grid run reads its second edge up to 1.7% fast against a run of it alone (see Decks). The last may pass on a build where that point came first in its section. The slope term of OAI21xp5 B (!A1 * A2) fall lands within 0.2% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
+Four test cases are listed misses, reported as `xfailed`, which do not fail `make test`. Each stands in `signoff/pending`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +5.84% of the path against a 3% limit (see Paths), one FAx1 CI pin on CON slows SN by 31.4% where CON switches, the shoulder of SN's falling edge lengthens its fall transition in a narrow band of input slews (both in `tests/test_full_adder.py`), and a midpoint of the grid run reads its second edge up to 1.7% fast against a run of it alone (see Decks). The last may pass on a build where that point came first in its section. The slope term of OAI21xp5 B (!A1 * A2) fall lands within 0.2% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the five R cells of `signoff/sample.toml`: INVx1, BUFx8, OAI21xp5, XNOR2xp5 and MAJx2. FAx1 and AOI22xp5 are left out of it, because their cost does not fit 60 minutes on two cores once the slew top is at 1490 ps. With AOI22xp5 the characterise step alone took 38.3 minutes on two cores (a clean clone at commit 37b234f, 2026-12-21), and AOI22xp5 costs more per point than any other sample cell (12 arcs). `make signoff` signs both off. `python -m zupathcheck cost INVx1_ASAP7_75t_R FAx1_ASAP7_75t_R` (2026-12-21) ran each cell's arcs over its kit index (7 slews by 7 loads) from an empty cache: FAx1 took 27.54 ngspice CPU seconds a point for its 18 arcs, 227 times INVx1's 0.121 s, and 1.53 s an arc and point, 12.6 times INVx1's. Characterising FAx1 alone on the library's axes from an empty cache (`make cells CELLS=FAx1_ASAP7_75t_R` after `make stdload`, in a clean clone) took 32.2 minutes on 8 cores (171 core-minutes, 2026-12-20; for its last 8 minutes two of the cores also ran the two-core run) and 96.0 minutes on 2 cores (182 core-minutes, 2026-12-21), against 30 minutes for the whole characterise step of the plan's budget. Both builds gave exactly the library's tables. `make signoff` signs it off instead, and `doc/reports/signoff_full_tt.md` names that run.
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the refused cases, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit and against the design rules before simulation, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the six R cells of `signoff/sample.toml`: INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2. CI therefore runs 48 of the 55 committed cases: every one but the six through FAx1 and `refused_sum_with_loaded_carry`, which CI refuses before simulation as it is marked. FAx1 is left out, because its cost does not fit the characterise step's 30 minutes on two cores: the whole library took 69.7 core-minutes from an empty cache, and the six sample cells about 22, so FAx1 alone would add about 24 minutes on two cores. `make signoff` signs it off, and `doc/reports/signoff_full_tt.md` names that run. AOI22xp5 came back into the sample once the tables ended at `max_transition`. With the slew axis up to 1490 ps the six cells had taken 38.3 minutes to characterise on two cores (a clean clone at commit 37b234f), and AOI22xp5 had been left out.
 
-A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21, at commit 960e4e5, with the library's axes and the five-cell sample) took 40.8 minutes, and one held to six cores (`taskset -c 2-7`, the same commit) 20.9 minutes:
+A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21, at commit 5ce6988, with the six-cell sample) took 19.5 minutes:
 
-| step | two cores | six cores | plan's budget | two cores at 3ad0843, six cells, top at 510 ps |
-|---|---|---|---|---|
-| install | 0.1 | 0.1 | | 0.1 |
-| environment | 1.3 | 1.2 | | 0.9 |
-| characterise sample (five cells, 17 arcs) | 27.1 | 9.9 | 30 | 20.8 |
-| fits and playback | 3.0 | 3.3 | 5 | 3.0 |
-| paths and report (23 of 52 cases) | 2.6 | 1.7 | 5 | 4.2 |
-| tests | 2.8 | 2.5 | 2 for the unit tests | 2.5 |
-| unmet figures | 0.0 | 0.0 | | 0.0 |
-| signoff sample (with all four faults) | 3.9 | 2.2 | 15 | 3.1 |
+| step | two cores | plan's budget | two cores at 960e4e5, five cells, slew axis up to 1490 ps |
+|---|---|---|---|
+| install | 0.1 | | 0.1 |
+| environment | 0.5 | | 1.3 |
+| characterise sample (six cells, 29 arcs) | 11.1 | 30 | 27.1 |
+| fits and playback | 0.5 | 5 | 3.0 |
+| paths and report (48 of 55 cases) | 2.9 | 5 | 2.6 |
+| tests | 1.8 | 2 for the unit tests | 2.8 |
+| unmet figures | 0.0 | | 0.0 |
+| signoff sample (with all four faults) | 2.6 | 15 | 3.9 |
 
-The slew top at 1490 ps gives each table more rows and each point at a long slew a longer transient. With AOI22xp5 in the sample, characterising took 38.3 minutes on two cores at 37b234f. Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Most of the pytest time is the fault judges, which refit the sample's arcs and time its cases on a patched copy, with OpenSTA spending about 2.5 s reading the shipped libraries on each run.
+The playback runs no ngspice of its own now, because every playback point is a midpoint of the grid run. Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Most of the pytest time is the fault judges, which refit the sample's arcs and time its cases on a patched copy.
