@@ -263,14 +263,14 @@ Path stages of the six R cells reach 464.5 ps by the tables, past the kit's larg
      - A fixed top does not cover the slews that FAx1 stages reach.
      - high
      - Three FAx1 CON stages, each driving 46.08 fF and four FAx1 B pins, rise with slews of 865.3, 914.3 and 917.1 ps (ngspice, R, TT).
-     - The top follows the stage reach, raised where the refined tables reach past it. With FAx1 it is 1490 ps (review of FAx1).
-     - ``make lib`` (2026-12-21, reach 1489 ps on the refined tables) and ``make models`` (every arc played back up to the reach).
+     - The top followed the stage reach, raised where the refined tables reached past it, up to 1490 ps with FAx1 (review of FAx1). Since the fourth review of the plan the tables end at ``max_transition`` and such a stage is refused.
+     - ``make lib`` (2026-12-21) and the refused cases in ``make report`` (fourth review of the plan, finding 3).
    * - 2
      - The top does not cover the SS corner either.
      - medium
      - INVx1_R at 48.04 fF with the SS model card rises in 704.5 ps from a 320 ps input.
+     - The tables end at ``max_transition`` at every corner, and a case past it at SS is refused. The cases that name SS must keep the rules there.
      - Open with the SS corner, whose row in ``signoff/pending`` names it.
-     - None yet.
    * - 3
      - The interval from 320 to 640 ps needs refinement, which puts a fitted row near the largest stage slew.
      - medium
@@ -443,8 +443,8 @@ The proposal started every load axis at the smallest input pin of the cells buil
      - The probe is not enough at SS.
      - high
      - At SS the grid run gives a reach of 829.3 ps and a top of 830 ps, but AOI22xp5 B1 into 25.0 fF rises in 849.8 ps from 830 ps, and stages settle at about 857 ps.
-     - Open. The top must be found in one round for a slow corner, by a row at the top run alone before the midpoints or an extrapolation that bends with the table.
-     - Open with the SS corner, whose row in ``signoff/pending`` names it.
+     - The probe and the top are gone, because the tables end at ``max_transition`` at every corner (fourth review of the plan).
+     - ``tests/test_characterise_units.py`` (the axes end at the design rules).
    * - 3
      - The axes depend on which cells are built together.
      - medium
