@@ -300,7 +300,7 @@ A path through a cell that is not written, or through an arc whose model was lef
 
 `make signoff` on the build of the whole library (2026-12-21) ended in SIGNOFF OPEN, and everything that failed stands in `signoff/pending`: the 14 L and SL cells, which are not characterised, and the FF and SS corners, which have no library. All seven R cells passed `logic`, `liberty`, `arcs` (393 items, 147 of them FAx1's) and `reference`, and both faults of the full configuration were caught. signoff re-simulated every table with the library's driver waveform. `doc/reports/signoff_full_tt.md` gives each cell's median error against the kit and its largest arc error.
 
-| figure | whole library, `make signoff` | CI sample of six cells, `signoff run signoff/sample.toml` (clean clone at 5ce6988) |
+| figure | whole library, `make signoff` | CI sample of six cells, `signoff run signoff/sample.toml` (clean clones at 5ce6988 and 1eb6baa) |
 |---|---|---|
 | kit median error, TT, plain netlist (`reference`) | 4.85% | 4.02% |
 | largest relative arc error in `arcs` | +8.74% (+1.41 ps), FAx1 B to CON (A * !CI) fall slew at 10 ps and 0.72 fF | +2.59% (+0.11 ps), BUFx8 A rise slew at 11.05 ps and 0.6905 fF, between points |
@@ -416,17 +416,17 @@ Four test cases are listed misses, reported as `xfailed`, which do not fail `mak
 
 `.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the refused cases, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit and against the design rules before simulation, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the six R cells of `signoff/sample.toml`: INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2. CI therefore runs 48 of the 55 committed cases: every one but the six through FAx1 and `refused_sum_with_loaded_carry`, which CI refuses before simulation as it is marked. FAx1 is left out, because its cost does not fit the characterise step's 30 minutes on two cores: the whole library took 69.7 core-minutes from an empty cache, and the six sample cells about 22, so FAx1 alone would add about 24 minutes on two cores. `make signoff` signs it off, and `doc/reports/signoff_full_tt.md` names that run. AOI22xp5 came back into the sample once the tables ended at `max_transition`. With the slew axis up to 1490 ps the six cells had taken 38.3 minutes to characterise on two cores (a clean clone at commit 37b234f), and AOI22xp5 had been left out.
 
-A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21, at commit 5ce6988, with the six-cell sample) took 19.5 minutes:
+A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21, at commit 1eb6baa, with the six-cell sample) took 19.3 minutes, with 727 tests passed and 4 listed misses:
 
 | step | two cores | plan's budget | two cores at 960e4e5, five cells, slew axis up to 1490 ps |
 |---|---|---|---|
 | install | 0.1 | | 0.1 |
-| environment | 0.5 | | 1.3 |
-| characterise sample (six cells, 29 arcs) | 11.1 | 30 | 27.1 |
-| fits and playback | 0.5 | 5 | 3.0 |
-| paths and report (48 of 55 cases) | 2.9 | 5 | 2.6 |
-| tests | 1.8 | 2 for the unit tests | 2.8 |
+| environment | 0.7 | | 1.3 |
+| characterise sample (six cells, 29 arcs) | 10.5 | 30 | 27.1 |
+| fits and playback | 0.4 | 5 | 3.0 |
+| paths and report (48 of 55 cases) | 2.8 | 5 | 2.6 |
+| tests | 2.4 | 2 for the unit tests | 2.8 |
 | unmet figures | 0.0 | | 0.0 |
-| signoff sample (with all four faults) | 2.6 | 15 | 3.9 |
+| signoff sample (with all four faults) | 2.4 | 15 | 3.9 |
 
 The playback runs no ngspice of its own now, because every playback point is a midpoint of the grid run. Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Most of the pytest time is the fault judges, which refit the sample's arcs and time its cases on a patched copy.
