@@ -412,17 +412,19 @@ class Axes:
     set_by: str = ""
 
 
+def first_load_edges(state, slew, values):
+    """(transition, label) of both output edges of one point at the arc's first load."""
+    return [(values[name], f"{state.arc.cell} {state.arc.label} {name} at {slew:g} and {state.loads[0]:g}")
+            for name in ("rise_transition", "fall_transition")]
+
+
 def first_load_transitions(states):
     """(transition, label) of each measured edge at each arc's first load, over its slew axis."""
     found = []
     for state in states:
-        load = state.loads[0]
         for slew in state.slews:
-            if (slew, load) not in state.measured:
-                continue
-            for name in ("rise_transition", "fall_transition"):
-                found.append((state.measured[(slew, load)][name],
-                              f"{state.arc.cell} {state.arc.label} {name} at {slew:g} and {load:g}"))
+            if (slew, state.loads[0]) in state.measured:
+                found += first_load_edges(state, slew, state.measured[(slew, state.loads[0])])
     return found
 
 
@@ -486,10 +488,7 @@ def settled_first_slew(ctx, states, transitions, rounds=grid.FIRST_SLEW_ROUNDS):
         found = []
         # Give every arc a script of its own, because a run holds one point an arc
         for state, measured in zip(states, measure_arcs(ctx, requests, f"arcs_first{round_number}", 1)):
-            for name, value in measured[(slew, state.loads[0])].items():
-                if name.endswith("_transition"):
-                    found.append((value, f"{state.arc.cell} {state.arc.label} {name} at {slew:g} and "
-                                         f"{state.loads[0]:g}"))
+            found += first_load_edges(state, slew, measured[(slew, state.loads[0])])
         shortest = min(found)
         print(f"first slew {slew:g}: shortest edge at the first load {shortest[0]:.4g} ({shortest[1]})")
         if shortest[0] >= slew:

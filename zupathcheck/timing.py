@@ -70,6 +70,7 @@ def constraints_text(plan, cells, time_scale, cap_scale, tied_states=True):
 
 
 ARRIVAL = re.compile(r"^\s*r\s+(\S+):(\S+)\s+f\s+(\S+):(\S+)\s*$")
+SLEW = re.compile(r"^(\S+)\s+\^\s+(\S+):(\S+)\s+v\s+(\S+):(\S+)\s*$")
 # The design-rule checks, between their markers: section titles, column titles, rules and violators
 CHECKS = "checks"
 CHECK_SECTIONS = {"max slew": "max_transition", "max capacitance": "max_capacitance"}
@@ -102,7 +103,6 @@ def read_checks(text):
             raise PathError(f"OpenSTA: unread line {line!r} in the design-rule checks") from None
         found.append(f"OpenSTA: {row.group(1)} at {value:g} is past its {section} {limit:g}")
     return found
-SLEW = re.compile(r"^(\S+)\s+\^\s+(\S+):(\S+)\s+v\s+(\S+):(\S+)\s*$")
 
 
 def read_sta_log(text, pins, allowed=()):
