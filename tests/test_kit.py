@@ -300,6 +300,14 @@ def test_garbled_header_is_refused(tmp_path, shipped):
         kit.header_facts(flow_home, "R", "tt")
 
 
+def test_nameless_operating_conditions_is_named(tmp_path, shipped):
+    edit = [("operating_conditions (PVT_0P7V_25C) {", "operating_conditions () {"),
+            ("default_operating_conditions : PVT_0P7V_25C;", "")]
+    flow_home = make_flow(tmp_path, shipped, {kind: edit for kind in kit.KINDS})
+    with pytest.raises(kit.KitError, match="operating_conditions group of .*has no name"):
+        kit.header_facts(flow_home, "R", "tt")
+
+
 def test_missing_kind_is_named(tmp_path, shipped):
     flow_home = make_flow(tmp_path, shipped, kinds=("OA", "SIMPLE", "INVBUF"))
     with pytest.raises(kit.KitError, match="AO library RVT TT: no file matches"):

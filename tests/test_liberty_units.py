@@ -3,8 +3,9 @@
 import copy
 
 import pytest
+from liberty.parser import parse_liberty
 
-from zupathcheck import liberty
+from zupathcheck import kit, liberty
 
 INDEX_1 = [5.0, 10.0]
 INDEX_2 = [0.72, 1.44, 2.88]
@@ -222,6 +223,18 @@ def test_line_of_a_cell_with_no_name_skips_comments_and_counts_in_the_library(re
     text = "library (x) {\n/* cell () {\n */\n" + edited(liberty.cell_text(record), "cell (OAI21xp5_ASAP7_75t_R)",
                                                        "cell ()") + "}\n"
     assert liberty.check_library(text, [])[0] == "library: cell: cannot read back: cell group with no name at line 4"
+
+
+def test_line_of_a_cell_with_no_name_skips_line_comments():
+    text = "library (x) {\n  // cell () { left from an edit\n  cell () {\n    area : 1;\n  }\n}\n"
+    parsed = parse_liberty(text)
+    with pytest.raises(liberty.LibertyError, match="cell group with no name at line 3$"):
+        liberty.GroupNames(parsed, text).of(parsed.get_groups("cell")[0])
+
+
+def test_a_double_slash_inside_a_string_is_kept():
+    text = 'library (x) {\n  comment : "see //cells";\n  /* a { */\n}\n'
+    assert kit.blank_comments(text) == 'library (x) {\n  comment : "see //cells";\n           \n}\n'
 
 
 def test_pin_with_no_name_and_an_undeclared_waveform(record):

@@ -161,6 +161,16 @@ _LIBERTY_TOKEN = re.compile(r"/\*.*?\*/|\"(?:\\.|[^\"\\])*\"|[{};]|[A-Za-z_][\w.
 _BRACE_TOKEN = re.compile(r"/\*.*?\*/|\"(?:\\.|[^\"\\])*\"|[{}]", re.S)
 
 
+_COMMENT_OR_STRING = re.compile(r"\"(?:\\.|[^\"\\])*\"|/\*.*?\*/|//[^\n]*", re.S)
+
+
+def blank_comments(text: str) -> str:
+    """The text with every /* */ and // comment turned to spaces, keeping each character's place and the
+    line breaks, so that a brace or a group in a comment does not count. A // inside a string stays."""
+    return _COMMENT_OR_STRING.sub(
+        lambda found: found[0] if found[0].startswith('"') else re.sub(r"[^\n]", " ", found[0]), text)
+
+
 def _open_text(path: Path):
     if path.suffix == ".gz":
         return gzip.open(path, "rt", encoding="utf-8", errors="replace")
@@ -553,6 +563,8 @@ def header_facts(flow_home, flavour, corner) -> HeaderFacts:
     else:
         raise KitError(f"{where} gives {len(conditions)} operating_conditions groups and no default")
     operating = chosen[0]
+    if not operating.args or not str(operating.args[0]).strip('"'):
+        raise KitError(f"the operating_conditions group of {where} has no name")
     operating_point = tuple(
         _number(_single_attribute(operating, key, f"operating_conditions of {where}"), key, where)
         for key in ("process", "temperature", "voltage")
@@ -692,9 +704,7 @@ _PIN_ATTRIBUTE = re.compile(r'\s*(direction|max_transition)\s*:\s*"?([^";\s]+)"?
 def _input_transitions(path: str, mtime: int, size: int) -> dict[str, list[str]]:
     """The max_transition of every input pin of a library file, by its text: value -> pins, with the
     pins that give none under ''."""
-    text, _ = _library_text(path, mtime, size)
-    # Blank comments, so that a brace in one does not count
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = blank_comments(_library_text(path, mtime, size)[0])
     found = {}
     depth, cell, pin = 0, "", None
     for line in text.split("\n"):

@@ -5,6 +5,8 @@ import re
 
 from liberty.parser import parse_liberty
 
+from . import kit
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 WAVEFORM_ATTRIBUTES = ("driver_waveform_rise", "driver_waveform_fall")
 DIGITS = 6
@@ -211,7 +213,7 @@ class GroupNames:
 
     def __init__(self, library, text, start=0):
         # Blank the comments, keeping every character's place, so that a group in a comment is not counted
-        text = re.sub(r"/\*.*?\*/", lambda found: re.sub(r"[^\n]", " ", found[0]), text, flags=re.S)
+        text = kit.blank_comments(text)
         cells = library.get_groups("cell")
         self.lines = {}
         for kind, groups in (("cell", cells), ("pin", [pin for cell in cells for pin in cell.get_groups("pin")])):
