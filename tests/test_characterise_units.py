@@ -153,7 +153,7 @@ def test_short_charge_row_is_refused():
 
 # Settle checks
 
-SETTLE_TARGETS = {"settled_first": True, "settled_second": False, "settled_start": False}
+SETTLE_TARGETS = {"settled_first": True, "settled_second": False}
 
 
 def arc_row(first_high, **changes):

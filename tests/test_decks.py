@@ -20,9 +20,13 @@ BENCH = decks.Bench("FAx1_ASAP7_75t_R", ["A", "B", "CI", "CON", "SN", "VDD", "VS
                     ["CON", "SN"], Path("cells.sp"), Path("model.pm"), 25.0, THRESHOLDS)
 
 
+# FAx1 with B = 1 and CI = 0: A low gives CON = 1 and SN = 0, A high gives CON = 0 and SN = 1
+STARTS = (("CON", 1, 0), ("SN", 0, 1))
+
+
 @pytest.mark.parametrize("swept, unloaded, sense", [("SN", "CON", "positive_unate"), ("CON", "SN", "negative_unate")])
 def test_other_outputs_are_unloaded(swept, unloaded, sense):
-    arc = Arc(BENCH.cell, "A", swept, (("B", 1), ("CI", 0)), sense)
+    arc = Arc(BENCH.cell, "A", swept, (("B", 1), ("CI", 0)), sense, STARTS)
     text = decks.arc_section("0", BENCH, arc, [(20e-12, 1e-15), (20e-12, 2e-15)], 1e-12, 1e-12)
     lines = text.splitlines()
     swept_name, unloaded_name = swept.lower(), unloaded.lower()
@@ -34,10 +38,50 @@ def test_other_outputs_are_unloaded(swept, unloaded, sense):
     assert [line for line in lines if line.startswith(f"alterparam cl_{unloaded_name}=")] == [lines[cleared]]
     assert [line for line in lines if line.startswith(f"alterparam cl_{swept_name}=")] == [
         f"alterparam cl_{swept_name}=1e-15", f"alterparam cl_{swept_name}=2e-15"]
-    assert f"when v({swept_name})=" in text and f"v({unloaded_name})" not in text
-    assert "alterparam lo_b=0.7" in text and "alterparam hi_b=0.7" in text
-    assert "alterparam lo_ci=0" in text and "alterparam hi_ci=0" in text
-    assert "alterparam lo_a=0" in text and "alterparam hi_a=0.7" in text
+    assert f"when v({swept_name})=" in text and f"when v({unloaded_name})" not in text
+    assert "alterparam st_b=0.7" in text and "alterparam en_b=0.7" in text
+    assert "alterparam st_ci=0" in text and "alterparam en_ci=0" in text
+
+
+def runs(text):
+    """The control lines of each tran, from the line after the previous tran's."""
+    found, current = [], []
+    for line in text.splitlines():
+        current.append(line)
+        if line.startswith("tran "):
+            found.append(current)
+            current = []
+    return found
+
+
+def test_each_edge_is_a_run_from_its_start_levels():
+    arc = Arc(BENCH.cell, "A", "SN", (("B", 1), ("CI", 0)), "positive_unate", STARTS)
+    found = runs(decks.arc_section("0", BENCH, arc, [(20e-12, 1e-15), (20e-12, 2e-15)], 1e-12, 1e-12))
+    assert len(found) == 4
+    for number, lines in enumerate(found):
+        rising = number % 2 == 0
+        print(f"run {number}: input {'rises' if rising else 'falls'}")
+        # A rises from 0 with CON at its high rail and SN at its low one, and falls back from 0.7 the other way
+        assert ("alterparam st_a=0" in lines and "alterparam en_a=0.7" in lines) == rising
+        assert ("alterparam st_a=0.7" in lines and "alterparam en_a=0" in lines) != rising
+        assert ("alterparam ns_con=0.7" in lines and "alterparam ns_sn=0" in lines) == rising
+        assert ("alterparam ns_con=0" in lines and "alterparam ns_sn=0.7" in lines) != rising
+
+
+def test_a_run_reads_its_operating_point():
+    arc = Arc(BENCH.cell, "A", "SN", (("B", 1), ("CI", 0)), "positive_unate", STARTS)
+    text = decks.arc_section("0", BENCH, arc, [(20e-12, 1e-15)], 1e-12, 1e-12)
+    assert text.count("meas tran supply find i(vdd) at=0") == 2
+    assert text.count("meas tran start_con find v(con) at=0") == 2
+    assert text.count("meas tran start_sn find v(sn) at=0") == 2
+    assert ".nodeset v(con)='ns_con'" in decks.nodesets(BENCH.outputs)
+    assert len(decks.arc_fields(BENCH.outputs)) == len(decks.ARC_FIELDS) + 2 * (1 + len(BENCH.outputs))
+
+
+def test_an_arc_without_the_other_outputs_start_fails():
+    arc = Arc(BENCH.cell, "A", "SN", (("B", 1), ("CI", 0)), "positive_unate")
+    with pytest.raises(decks.DeckError, match="no start level of CON"):
+        decks.arc_section("0", BENCH, arc, [(20e-12, 1e-15)], 1e-12, 1e-12)
 
 
 def test_edges_follow_the_sense():
@@ -62,10 +106,10 @@ def test_falling_edge_travels_the_same_shares():
 
 def test_charge_window_ends_at_the_input_threshold():
     text = decks.pincap_section("0", BENCH, ARC, 10e-12, 1e-15, 1e-10, 1e-12, 1e-12)
-    # The rise starts at 5 ps and crosses half the swing 5 ps later; the fall starts 16 ps and 100 ps after
-    # it. Each integral starts one step before its edge.
-    assert "integ i(va) from=4e-12 to=1e-11" in text
-    assert "integ i(va) from=1.2e-10 to=1.26e-10" in text
+    # Each edge starts at 5 ps in its own run and crosses half the swing 5 ps later. Each integral starts one
+    # step before its edge.
+    assert text.count("integ i(va) from=4e-12 to=1e-11") == 2
+    assert text.count("integ i(va) from=4e-12 to=$tes") == 2
 
 
 # The generated source against the shipped PreDriver20.5 rows, worked out from the table: at 30 ps the row is
@@ -80,27 +124,32 @@ def test_driver_source_matches_the_kit_table(tmp_path, slew):
     _, flow_home = kit.kit_roots()
     th = decks.Thresholds.from_facts(kit.header_facts(flow_home, "R", "tt"))
     hand = HAND[slew]
-    ta, tb = decks.EDGE_START, 1e-9
+    ta = decks.EDGE_START
     deck = "\n".join([
         "* driver source hand check",
-        f".param ta={ta:g} tb={tb:g} lo=0 hi=0.7",
+        f".param ta={ta:g} st=0 en=0",
         decks.drive_params(th),
-        decks.driver_source("va", "a", "lo", "hi", th),
+        decks.driver_source("va", "a", "st", "en", th),
         "r1 a 0 1k",
         ".control",
-        *decks.drive_lines(th, slew),
+        "alterparam st=0", "alterparam en=0.7",
+        *decks.edge_lines(th, "rise", slew),
         "reset",
-        "tran 0.25p 2n 0 0.25p",
+        "tran 0.25p 1n 0 0.25p",
         "meas tran start when v(a)=1e-6 rise=1",
         "meas tran t10 when v(a)=0.07 rise=1",
         "meas tran t90 when v(a)=0.63 rise=1",
         "meas tran end when v(a)=0.699999 rise=1",
         f"meas tran inner find v(a) at={ta + hand['inner']:.9g}",
+        "alterparam st=0.7", "alterparam en=0",
+        *decks.edge_lines(th, "fall", slew),
+        "reset",
+        "tran 0.25p 1n 0 0.25p",
         "meas tran fstart when v(a)=0.699999 fall=1",
         "meas tran f90 when v(a)=0.63 fall=1",
         "meas tran f10 when v(a)=0.07 fall=1",
         "meas tran fend when v(a)=1e-6 fall=1",
-        f"meas tran finner find v(a) at={tb + hand['inner']:.9g}",
+        f"meas tran finner find v(a) at={ta + hand['inner']:.9g}",
         "quit", ".endc", ".end", ""])
     (tmp_path / "hand.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
@@ -115,11 +164,18 @@ def test_driver_source_matches_the_kit_table(tmp_path, slew):
     assert found["inner"] == pytest.approx(0.7 * INNER_SHARE, rel=1e-4)
 
     # A falling edge passes 90% of the supply where a rising edge passes 10%
-    assert found["fstart"] == pytest.approx(tb, abs=step)
-    assert found["f90"] == pytest.approx(tb + hand["t10"], abs=step)
-    assert found["f10"] == pytest.approx(tb + hand["t90"], abs=step)
-    assert found["fend"] == pytest.approx(tb + hand["end"], abs=step)
+    assert found["fstart"] == pytest.approx(ta, abs=step)
+    assert found["f90"] == pytest.approx(ta + hand["t10"], abs=step)
+    assert found["f10"] == pytest.approx(ta + hand["t90"], abs=step)
+    assert found["fend"] == pytest.approx(ta + hand["end"], abs=step)
     assert found["finner"] == pytest.approx(0.7 * (1 - INNER_SHARE), rel=1e-4)
+
+
+def test_waveforms_of_unequal_length_are_refused():
+    shorter = kit.DriverWaveform("Made:fall", (10.0, 20.0), (0.0, 0.5, 1.0), ((0.0, 5.0, 16.0), (0.0, 10.0, 32.0)))
+    th = replace(THRESHOLDS, drive=decks.Drive(SHAPE, shorter, 1e-12))
+    with pytest.raises(decks.DeckError, match="5 points and the falling one 3"):
+        decks.driver_source("va", "a", "st", "en", th)
 
 
 # A made-up output in ps and V: a rising edge, then a falling edge whose shoulder dips to 0.6 V, under the
@@ -177,7 +233,7 @@ def path_text(monkeypatch):
     return pathdeck.path_job(plan, cells, Path("build")).sections[0].text, 1
 
 
-ARC = Arc(BENCH.cell, "A", "SN", (("B", 1), ("CI", 0)), "positive_unate")
+ARC = Arc(BENCH.cell, "A", "SN", (("B", 1), ("CI", 0)), "positive_unate", STARTS)
 BUILDERS = {
     "arc": lambda monkeypatch: (decks.arc_section("0", BENCH, ARC, [(2e-11, 1e-15), (2e-11, 2e-15)], 1e-12, 1e-12), 2),
     "truth": lambda monkeypatch: (decks.truth_section("0", BENCH), 8),

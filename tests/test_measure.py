@@ -185,3 +185,26 @@ def test_ngspice_that_fails_or_writes_no_log_fails(tmp_path, monkeypatch, script
     job = job_of(tmp_path, "tt_rows", [Section(stop_at(0, 1), ("early",), "CELL A->Y", ["p0"])])
     with pytest.raises(MeasureError, match=pattern):
         run_jobs([job], tmp_path, workers=1)
+
+
+def test_a_check_that_refuses_rows_leaves_no_cache(tmp_path):
+    def refuse(rows):
+        raise MeasureError(f"refused {rows[0][0]:g}")
+
+    checked = Section(stop_at(0, 1), ("early",), "CELL A->Y", ["p0"], refuse)
+    job = job_of(tmp_path, "tt_checked", [checked])
+    with pytest.raises(MeasureError, match="refused 0"):
+        run_jobs([job], tmp_path, workers=1)
+    assert not (tmp_path / "cache").exists()
+
+
+def test_progress_line_per_script(tmp_path, capsys):
+    sections = [Section(stop_at(0, 1), ("early",), f"CELL A->Y {n}", ["p0"]) for n in range(3)]
+    run_jobs([job_of(tmp_path, "tt_progress", sections)], tmp_path, workers=1, points=2)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["2 scripts of 3 sections to run, 0 sections from the cache",
+                     "tt_progress: 2 of 3 sections run, last script done",
+                     "tt_progress: 3 of 3 sections run, last script done"]
+    # A second run finds every section in the cache and has nothing to report
+    run_jobs([job_of(tmp_path, "tt_progress", sections)], tmp_path, workers=1, points=2)
+    assert capsys.readouterr().out == ""

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, grid, kit, liberty, logic, verilog
+from . import decks, grid, kit, liberty, logic, operating, verilog
 from .measure import POINTS_PER_DECK, Job, MeasureError, Section, run_jobs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,14 +20,17 @@ LIBRARY = ("INVx1", "BUFx8", "OAI21xp5", "AOI22xp5", "XNOR2xp5", "MAJx2", "FAx1"
 AXES_FOLDER = ROOT / "axes"
 # Four INVx1 inputs make one standard load
 STANDARD_LOAD_INVERTERS = 4
+# Cells on the supply of the standard-load deck: the reference, its fanout and the driven load
+STDLOAD_INSTANCES = 1 + 2 * STANDARD_LOAD_INVERTERS
 REFERENCE_RUNS = 5
 REFERENCE_TOLERANCE = 0.005
 # Timestep, from the comparison against a 0.2 ps step in the README
 TIME_STEP = 1e-12
-# The largest step is kept off whole picoseconds. The kit's edge times are whole picoseconds, and a
-# run of 1 ps steps from one edge point can end 1.25e-24 s short of the next, where ngspice stops
+# The largest step is kept just under the chosen step. The kit's edge times are whole picoseconds, and a
+# run of 1 ps steps from one edge point could end 1.25e-24 s short of the next, where ngspice stopped
 # with "timestep too small" (AOI22xp5 A1 at 480 ps and 23.04 fF).
-LARGEST_STEP = 0.9973e-12
+OFF_GRID = 0.9973
+LARGEST_STEP = OFF_GRID * TIME_STEP
 # Window after each edge of the charge decks, long enough for one standard load
 CHARGE_WINDOW = 300e-12
 SETTLE_FRACTION = 0.02
@@ -61,11 +64,15 @@ class Context:
             path.write_text(text)
         return path
 
+    def outputs(self, cell):
+        directions = kit.pin_directions(self.subckts[cell])
+        return [pin for pin in self.subckts[cell].ports if directions[pin] == "output"]
+
     def bench(self, cell, also=()):
         subckt = self.subckts[cell]
         directions = kit.pin_directions(subckt)
         inputs = [p for p in subckt.ports if directions[p] == "input"]
-        outputs = [p for p in subckt.ports if directions[p] == "output"]
+        outputs = self.outputs(cell)
         return decks.Bench(cell, list(subckt.ports), inputs, outputs, self.netlist([cell, *also]),
                            self.model_card, self.facts.nom_temperature, self.thresholds)
 
@@ -166,17 +173,15 @@ def charge_capacitance(row, th, fields=decks.CHARGE_FIELDS):
 
 
 def check_settled(row, fields, first_high, label, vdd):
+    """Each run's output at its stop time within the settle band of the rail its edge ends at."""
     if len(row) != len(fields):
         raise CharacteriseError(f"{label}: {len(row)} values, expected {len(fields)}")
     values = dict(zip(fields, row))
-    for name, high in (("settled_first", first_high), ("settled_second", not first_high),
-                       ("settled_start", not first_high)):
-        if name not in values:
-            continue
+    for name, high in (("settled_first", first_high), ("settled_second", not first_high)):
         target = vdd if high else 0.0
         if not abs(values[name] - target) <= SETTLE_FRACTION * vdd:
             raise CharacteriseError(f"{label}: output at {values[name]:.4f} V, not settled to {target:g} V "
-                                    f"at the {name.split('_')[1]} check")
+                                    f"at the end of the {name.split('_')[1]} run")
 
 
 def parallel_inverters(bench, driver, prefix):
@@ -202,6 +207,15 @@ def reference_bench_line(bench):
     return f"xref {' '.join(nodes[p] for p in bench.ports)} {bench.cell}\n" + parallel_inverters(bench, "yref", "fanout")
 
 
+def stdload_job(ctx, bench, sections, name):
+    """The standard-load deck: the input drives four INVx1, and the reference INVx1 drives four more."""
+    sources = "\n".join(decks.driver_source(source, net, "st_drv", "en_drv", ctx.thresholds)
+                        for source, net in (("vin", "a"), ("vref", "aref")))
+    return ctx.job(name, "stdload.sp", bench, sections, sources=sources, loads=parallel_inverters(bench, "a", "load"),
+                   extra={"REFERENCE": reference_bench_line(bench),
+                          "NODESETS": decks.nodesets([decks.REFERENCE_OUTPUT])})
+
+
 def reference(ctx):
     """Reference slew and standard load of the flavour, stored in build/ref."""
     bench = ctx.bench(ctx.reference_cell)
@@ -210,12 +224,10 @@ def reference(ctx):
 
     def simulate(slew, cstd):
         text = decks.stdload_section("@SID@", bench, slew, cstd, CHARGE_WINDOW, TIME_STEP, LARGEST_STEP)
-        section = Section(text, decks.STDLOAD_FIELDS, f"{bench.cell} standard load",
-                          [f"slew {slew * 1e12:.4g} ps"])
-        sources = "\n".join(decks.driver_source(name, net, "0", "vsupply", th) for name, net in (("vin", "a"),
-                                                                                                 ("vref", "aref")))
-        job = ctx.job(f"{ctx.flavour}_stdload_{len(runs)}", "stdload.sp", bench, [section], sources=sources,
-                      loads=parallel_inverters(bench, "a", "load"), extra={"REFERENCE": reference_bench_line(bench)})
+        label = f"{bench.cell} standard load"
+        section = Section(text, decks.STDLOAD_FIELDS, label, [f"slew {slew * 1e12:.4g} ps"],
+                          operating.reference_check(th.vdd, STDLOAD_INSTANCES, label))
+        job = stdload_job(ctx, bench, [section], f"{ctx.flavour}_stdload_{len(runs)}")
         row = run_jobs([job], ctx.build)[0][0][0]
         check_settled(row, decks.STDLOAD_FIELDS, False, f"{bench.cell} reference", th.vdd)
         caps = charge_capacitance(row, th)
@@ -259,7 +271,8 @@ def pin_capacitance(ctx, cells, logics, ref):
             states.setdefault((arc.pin, arc.side), arc)
         sections = [Section(decks.pincap_section("@SID@", bench, arc, slew, cstd, CHARGE_WINDOW,
                                                  TIME_STEP, LARGEST_STEP),
-                            decks.CHARGE_FIELDS, f"{cell} charge {arc.label}", ["reference slew"])
+                            decks.charge_fields(bench.outputs), f"{cell} charge {arc.label}", ["reference slew"],
+                            operating.charge_check(bench, arc, f"{cell} charge {arc.label}"))
                     for arc in states.values()]
         _, loads = decks.output_loads(bench, parameter="cstd")
         jobs.append(ctx.job(f"{cell}_pincap", "pincap.sp", bench, sections, params, sources, loads))
@@ -268,10 +281,11 @@ def pin_capacitance(ctx, cells, logics, ref):
     found = {}
     for (cell, arcs), rows in zip(plans, results):
         measured = []
+        fields = decks.charge_fields(ctx.outputs(cell))
         for arc, section_rows in zip(arcs, rows):
             row = section_rows[0]
             first_high = arc.sense == "positive_unate"
-            check_settled(row, decks.CHARGE_FIELDS, first_high, f"{cell} charge {arc.label}", ctx.thresholds.vdd)
+            check_settled(row, fields, first_high, f"{cell} charge {arc.label}", ctx.thresholds.vdd)
             measured.append((arc, charge_capacitance(row, ctx.thresholds)))
         found[cell] = largest_side_states(cell, measured, ref["standard_load_ff"])
     return found
@@ -370,8 +384,9 @@ def measure_arcs(ctx, requests, tag, points_per_script=POINTS_PER_DECK):
             for part in row_groups(points, POINTS_PER_DECK):
                 text = decks.arc_section("@SID@", bench, arc, [(s * ts, c * cs) for s, c in part],
                                          TIME_STEP, LARGEST_STEP)
-                sections.append(Section(text, decks.ARC_FIELDS, f"{cell} {arc.label}",
-                                        [f"slew {s:g} load {c:g}" for s, c in part]))
+                labels = [f"slew {s:g} load {c:g}" for s, c in part]
+                sections.append(Section(text, decks.arc_fields(bench.outputs), f"{cell} {arc.label}", labels,
+                                        operating.arc_check(bench, arc, labels)))
                 parts.append((number, part))
         jobs.append(ctx.job(f"{cell}_{tag}", "arc.sp", bench, sections, params + "\n" + load_params,
                             sources, loads))
@@ -380,8 +395,9 @@ def measure_arcs(ctx, requests, tag, points_per_script=POINTS_PER_DECK):
     for parts, rows in zip(plans, run_jobs(jobs, ctx.build, points=points_per_script)):
         for (number, part), section_rows in zip(parts, rows):
             arc = requests[number][0]
+            fields = decks.arc_fields(ctx.outputs(arc.cell))
             for point, row in zip(part, section_rows):
-                check_settled(row, decks.ARC_FIELDS, arc.sense == "positive_unate",
+                check_settled(row, fields, arc.sense == "positive_unate",
                               f"{arc.cell} {arc.label} {point}", ctx.thresholds.vdd)
                 found[number][point] = arc_values(row, arc, ctx.thresholds, ts)
     return found

@@ -139,6 +139,8 @@ def common_fields(bench):
         "VDD": f"{th.vdd:g}",
         "DRIVE": drive_params(th),
         "PORTS": instance_ports(bench.ports),
+        "EDGE_START": f"{EDGE_START:.6g}",
+        "NODESETS": nodesets(bench.outputs),
     }
 
 
@@ -146,15 +148,12 @@ def common_fields(bench):
 
 # Edge of the deck's parameters before the first point sets its own
 DEFAULT_SLEW = 20e-12
-EDGE_PARAMS = {"rise": "wr", "fall": "wf"}
 
 
-def _level(low, high, share):
-    if share == 0:
-        return low
-    if share == 1:
-        return high
-    return f"{low}+{share:.9g}*({high}-{low})"
+def _level(start, end, share):
+    if share == "0":
+        return start
+    return f"{start}+{share}*({end}-{start})"
 
 
 def edge_points(th, edge, slew, start, low, high):
@@ -167,28 +166,40 @@ def edge_points(th, edge, slew, start, low, high):
     return [(start + time, low + share * (high - low)) for time, share in zip(times, th.drive.shares(edge))]
 
 
-def driver_source(name, net, low, high, th):
-    """A PWL source that rises from low to high at ta and falls back at tb, each edge the kit's driver
-    waveform; low and high are parameter names, and the edge times come from the wr and wf parameters."""
-    points = [("0", low)]
-    for edge, start, first, last in (("rise", "ta", low, high), ("fall", "tb", high, low)):
-        prefix = EDGE_PARAMS[edge]
-        for index, share in enumerate(th.drive.shares(edge)):
-            points.append((f"{start}+{prefix}{index}", _level(first, last, share)))
+def waveform_points(th):
+    """Points of the driver waveform, which must be as many for a rising edge as for a falling one,
+    because one source serves both."""
+    count = len(th.drive.shares("rise"))
+    if len(th.drive.shares("fall")) != count:
+        raise DeckError(f"the rising driver waveform has {count} points and the falling one "
+                        f"{len(th.drive.shares('fall'))}: one source cannot take both")
+    return count
+
+
+def driver_source(name, net, start, end, th):
+    """A PWL source that moves from start to end at ta along one edge of the kit's driver waveform.
+
+    start and end are parameter names. The time and share of each point come from the w and s
+    parameters, which edge_lines sets for a rising or a falling edge.
+    """
+    count = waveform_points(th)
+    points = [("0", start)]
+    for index in range(count):
+        level = end if index == count - 1 else _level(start, end, "0" if index == 0 else f"s{index}")
+        points.append((f"ta+w{index}", level))
     return f"{name} {net} 0 pwl(" + " ".join(f"'{time}' '{level}'" for time, level in points) + ")"
 
 
-def drive_lines(th, slew, command="alterparam"):
-    """One line per edge time of the driver waveform at the slew, for both edges."""
-    lines = []
-    for edge, prefix in EDGE_PARAMS.items():
-        for index, time in enumerate(th.drive.times(edge, slew)):
-            lines.append(f"{command} {prefix}{index}={time:.9g}")
+def edge_lines(th, edge, slew, command="alterparam"):
+    """One line per time and share of the driver waveform of one edge at the slew."""
+    lines = [f"{command} w{index}={time:.9g}" for index, time in enumerate(th.drive.times(edge, slew))]
+    shares = th.drive.shares(edge)
+    lines += [f"{command} s{index}={share:.9g}" for index, share in enumerate(shares) if 0 < index < len(shares) - 1]
     return lines
 
 
 def drive_params(th):
-    return "\n".join(drive_lines(th, DEFAULT_SLEW, ".param"))
+    return "\n".join(edge_lines(th, "rise", DEFAULT_SLEW, ".param"))
 
 
 def input_sources(bench, switching=True):
@@ -197,11 +208,11 @@ def input_sources(bench, switching=True):
     sources = []
     for pin in bench.inputs:
         name = node(pin)
-        params.append(f".param lo_{name}=0 hi_{name}=0")
+        params.append(f".param st_{name}=0 en_{name}=0")
         if switching:
-            sources.append(driver_source(f"v{name}", name, f"lo_{name}", f"hi_{name}", bench.thresholds))
+            sources.append(driver_source(f"v{name}", name, f"st_{name}", f"en_{name}", bench.thresholds))
         else:
-            sources.append(f"v{name} {name} 0 'lo_{name}'")
+            sources.append(f"v{name} {name} 0 'st_{name}'")
     return "\n".join(params), "\n".join(sources)
 
 
@@ -215,19 +226,76 @@ def output_loads(bench, parameter=None):
     return params, "\n".join(lines)
 
 
+def nodesets(nets):
+    """A .nodeset per net at a parameter, which each run sets to the rail the truth table gives.
+
+    ngspice settled silently on a false point without one (XNOR2xp5_R at A = B = 1 in an op, and
+    MAJx2_L at A = B = C = 1 in a tran, with outputs near 1e23 V or supply currents near 1e9 A).
+    """
+    lines = [f".param ns_{node(net)}=0" for net in nets]
+    lines += [f".nodeset v({node(net)})='ns_{node(net)}'" for net in nets]
+    return "\n".join(lines)
+
+
 def side_levels(bench, arc):
-    """alterparam lines that tie the side inputs and make the arc's pin switch."""
+    """alterparam lines that tie the side inputs at their levels."""
     vdd = bench.thresholds.vdd
     lines = []
     for pin in bench.inputs:
-        name = node(pin)
-        if pin == arc.pin:
-            low, high = 0.0, vdd
-        else:
-            low = high = vdd if arc.levels[pin] else 0.0
-        lines.append(f"alterparam lo_{name}={low:g}")
-        lines.append(f"alterparam hi_{name}={high:g}")
+        if pin != arc.pin:
+            level = vdd if arc.levels[pin] else 0.0
+            lines.append(f"alterparam st_{node(pin)}={level:g}")
+            lines.append(f"alterparam en_{node(pin)}={level:g}")
     return lines
+
+
+# One edge a run
+
+# Each run of an edge starts from the DC operating point, which is read at time 0
+INPUT_EDGES = ("rise", "fall")
+RUNS = {"rise": "first", "fall": "second"}
+
+
+def start_fields(run, outputs):
+    """The supply current and every output's voltage at the operating point of a run."""
+    return (f"supply_{run}",) + tuple(f"start_{run}_{output}" for output in outputs)
+
+
+def edge_levels(th, pin, input_edge):
+    """alterparam lines that set the pin's start and end level for one input edge."""
+    low, high = (0.0, th.vdd) if input_edge == "rise" else (th.vdd, 0.0)
+    return [f"alterparam st_{node(pin)}={low:g}", f"alterparam en_{node(pin)}={high:g}"]
+
+
+def rail_lines(th, rails):
+    """alterparam lines that put every output's .nodeset at its start rail."""
+    return [f"alterparam ns_{node(net)}={th.vdd if level else 0.0:g}" for net, level in rails.items()]
+
+
+def edge_run(th, input_edge, slew, window, tstep, tmax, supply="vdd"):
+    """Control lines of one run: the driver edge at the slew, a stop time the window after it, the tran,
+    and the operating point's supply current in the vector supply.
+
+    window is a control expression. The run's stop time is left in $tss and a time just short of it,
+    which meas can reach, in $tes.
+    """
+    duration = th.drive.duration(input_edge, slew)
+    return edge_lines(th, input_edge, slew) + [
+        f"let win = {window}",
+        f"let tsv = {EDGE_START:.6g} + {duration:.6g} + win",
+        'set tss = "$&tsv"',
+        f"let tev = tsv - {STOP_GUARD:.6g}",
+        'set tes = "$&tev"',
+        "reset",
+        f"tran {tstep:.6g} $tss 0 {tmax:.6g}",
+        f"meas tran supply find i({supply}) at=0",
+    ]
+
+
+def keep(run, names):
+    """set lines that keep measured vectors as variables named after the run, because a vector lives
+    only in the plot of its tran."""
+    return [f'set {name}_{run} = "$&{name}"' for name in names]
 
 
 # Output edge of each input edge
@@ -272,19 +340,38 @@ def slew_meas(name, output, edge, th, start, stop):
             f"let {name} = {name}_to - {name}_from"]
 
 
-ARC_FIELDS = ("delay_first", "slew_first", "delay_second", "slew_second", "settled_first", "settled_second",
-              "settled_start")
+# Leading fields of an arc row; start_fields of both runs follow
+ARC_FIELDS = ("delay_first", "slew_first", "delay_second", "slew_second", "settled_first", "settled_second")
+
+
+def arc_fields(outputs):
+    return ARC_FIELDS + start_fields("first", outputs) + start_fields("second", outputs)
+
+
+def start_meas(outputs):
+    return [f"meas tran start_{node(output)} find v({node(output)}) at=0" for output in outputs]
+
+
+def start_values(run, outputs):
+    return [f"$supply_{run}"] + [f"$start_{node(output)}_{run}" for output in outputs]
 
 
 def arc_section(sid, bench, arc, points, tstep, tmax):
-    """Delay and slew of both edges of one arc at every (slew, load) point, in the order given.
+    """Delay and slew of both output edges of one arc at every (slew, load) point, in the order given.
 
-    Each point's window after an edge follows the transition measured at the point before
-    it, scaled by the load ratio, so a small point is not simulated over a large point's time.
+    Each output edge is a run of its own from the DC operating point, with the pin at the edge's start
+    level. Its window after the edge follows the edge measured at the point before it, scaled by the
+    load ratio, so a small point is not simulated over a large point's time.
     """
     th = bench.thresholds
     load = f"cl_{node(arc.output)}"
-    first_edge, second_edge = output_edges(arc.sense)
+    output_edges_ = dict(zip(INPUT_EDGES, output_edges(arc.sense)))
+    rails = {}
+    for input_edge in INPUT_EDGES:
+        rails[input_edge] = arc.start_levels(input_edge)
+        unknown = sorted(set(bench.outputs) - set(rails[input_edge]))
+        if unknown:
+            raise DeckError(f"{arc.cell} {arc.label}: no start level of {', '.join(unknown)}")
     lines = [f"* section {sid}: {arc.label}"]
     lines += side_levels(bench, arc)
     for pin in bench.outputs:
@@ -293,48 +380,42 @@ def arc_section(sid, bench, arc, points, tstep, tmax):
     previous = None
     row_start = None
     for index, (slew, cap) in enumerate(points):
-        rise = th.drive.duration("rise", slew)
-        fall = th.drive.duration("fall", slew)
-        if previous is None:
-            window = f"{FIRST_WINDOW:.6g}"
-        elif slew == previous[0]:
-            window = f"{cap / previous[1]:.6g}*$ests + {WINDOW_FLOOR:.6g}"
-        else:
-            window = f"{cap / row_start[1]:.6g}*$estrows + {max(rise, fall):.6g} + {WINDOW_FLOOR:.6g}"
         lines.append(f"* point {index}: slew {slew:.6g} load {cap:.6g}")
-        if previous is None or slew != previous[0]:
-            lines += drive_lines(th, slew)
-        lines += [
-            f"alterparam {load}={cap:.6g}",
-            f"let win = {window}",
-            f"let tbv = {EDGE_START:.6g} + {rise:.6g} + win",
-            f"let tsv = tbv + {fall:.6g} + win",
-            'set tbs = "$&tbv"',
-            'set tss = "$&tsv"',
-            f"let tev = tsv - {STOP_GUARD:.6g}",
-            'set tes = "$&tev"',
-            "alterparam tb=$tbs",
-            "reset",
-            f"tran {tstep:.6g} $tss 0 {tmax:.6g}",
-            *delay_meas("dfirst", arc.pin, arc.output, "rise", first_edge, th, 0, "$tbs"),
-            *slew_meas("sfirst", arc.output, first_edge, th, 0, "$tbs"),
-            *delay_meas("dsecond", arc.pin, arc.output, "fall", second_edge, th, "$tbs", "$tes"),
-            *slew_meas("ssecond", arc.output, second_edge, th, "$tbs", "$tes"),
-            f"meas tran vfirst find v({node(arc.output)}) at=$tbs",
-            f"meas tran vsecond find v({node(arc.output)}) at=$tes",
-            f"meas tran vstart find v({node(arc.output)}) at={EDGE_START:.6g}",
-            results_echo(sid, index, ["$&dfirst", "$&sfirst", "$&dsecond", "$&ssecond", "$&vfirst", "$&vsecond",
-                                      "$&vstart"]),
-            "let est = dfirst + 2*sfirst + dsecond + 2*ssecond",
-            'set ests = "$&est"',
-        ]
-        # Keep the row's estimate as a variable, because a vector lives only in the plot of its tran
+        lines.append(f"alterparam {load}={cap:.6g}")
+        for input_edge in INPUT_EDGES:
+            run = RUNS[input_edge]
+            output_edge = output_edges_[input_edge]
+            if previous is None:
+                window = f"{FIRST_WINDOW:.6g}"
+            elif slew == previous[0]:
+                window = f"{cap / previous[1]:.6g}*$est_{run} + {WINDOW_FLOOR:.6g}"
+            else:
+                # A new row's slower input slows the output too, by up to the input edge
+                duration = th.drive.duration(input_edge, slew)
+                window = f"{cap / row_start[1]:.6g}*$estrow_{run} + {duration:.6g} + {WINDOW_FLOOR:.6g}"
+            lines += edge_levels(th, arc.pin, input_edge)
+            lines += rail_lines(th, rails[input_edge])
+            lines += edge_run(th, input_edge, slew, window, tstep, tmax)
+            lines += start_meas(bench.outputs)
+            lines += delay_meas("delay", arc.pin, arc.output, input_edge, output_edge, th, 0, "$tes")
+            lines += slew_meas("slew", arc.output, output_edge, th, 0, "$tes")
+            lines += [f"meas tran settled find v({node(arc.output)}) at=$tes",
+                      "let est = delay + 2*slew"]
+            lines += keep(run, ["delay", "slew", "settled", "supply", "est"]
+                          + [f"start_{node(output)}" for output in bench.outputs])
+            # Keep the row's estimate too, for the first point of the next row
+            if row_start is None or slew != row_start[0]:
+                lines.append(f'set estrow_{run} = "$&est"')
+        lines.append(results_echo(sid, index, ["$delay_first", "$slew_first", "$delay_second", "$slew_second",
+                                               "$settled_first", "$settled_second"]
+                                  + start_values("first", bench.outputs) + start_values("second", bench.outputs)))
         if row_start is None or slew != row_start[0]:
-            lines.append('set estrows = "$&est"')
             row_start = (slew, cap)
         previous = (slew, cap)
     return "\n".join(lines)
 
+
+# Truth table
 
 def truth_section(sid, bench):
     vdd = bench.thresholds.vdd
@@ -343,7 +424,7 @@ def truth_section(sid, bench):
     for index in range(count):
         bits = [(index >> (len(bench.inputs) - 1 - k)) & 1 for k in range(len(bench.inputs))]
         for pin, bit in zip(bench.inputs, bits):
-            lines.append(f"alterparam lo_{node(pin)}={vdd if bit else 0:g}")
+            lines.append(f"alterparam st_{node(pin)}={vdd if bit else 0:g}")
         lines += ["reset", "op"]
         fields = []
         for pin in bench.outputs:
@@ -353,59 +434,65 @@ def truth_section(sid, bench):
     return "\n".join(lines)
 
 
+# Charge into an input
+
 CHARGE_FIELDS = ("charge_rise", "charge_fall", "charge_rise_swing", "charge_fall_swing",
                  "settled_first", "settled_second")
 
 
-def charge_times(th, slew, window):
-    """Start of the rising edge, start of the falling edge and stop time of a charge deck."""
-    tb = EDGE_START + th.drive.duration("rise", slew) + window
-    return EDGE_START, tb, tb + th.drive.duration("fall", slew) + window
+def charge_fields(outputs):
+    return CHARGE_FIELDS + start_fields("first", outputs) + start_fields("second", outputs)
 
 
-def _charge_lines(source, output, slew, th, window):
-    """Charge from the start of each edge to the input's delay threshold, and over the whole edge.
+def charge_run(source, output, input_edge, slew, th, window, tstep, tmax, rails, supply="vdd"):
+    """Control lines of one run whose charge from the start of the edge to the input's delay threshold,
+    and to the stop time, is left in the variables charge_<run> and swing_<run>."""
+    run = RUNS[input_edge]
+    threshold = EDGE_START + th.input_crossing(input_edge, slew)
+    lines = rail_lines(th, rails)
+    lines += edge_run(th, input_edge, slew, f"{window:.6g}", tstep, tmax, supply)
+    lines += start_meas(rails)
+    lines += [f"meas tran charge integ i({source}) from={EDGE_START - CHARGE_LEAD:.9g} to={threshold:.9g}",
+              f"meas tran swing integ i({source}) from={EDGE_START - CHARGE_LEAD:.9g} to=$tes",
+              f"meas tran settled find v({node(output)}) at=$tes"]
+    return lines + keep(run, ["charge", "swing", "settled", "supply"] + [f"start_{node(net)}" for net in rails])
 
-    Returns the control lines and the values for the results row.
-    """
-    ta, tb, tstop = charge_times(th, slew, window)
-    rise_end = ta + th.input_crossing("rise", slew)
-    fall_end = tb + th.input_crossing("fall", slew)
-    settle = (f"meas tran vfirst find v({node(output)}) at={tb:.6g}\n"
-              f"meas tran vsecond find v({node(output)}) at={tstop - STOP_GUARD:.6g}")
-    return drive_lines(th, slew) + [
-        f"alterparam tb={tb:.9g}",
-        "reset",
-        f"tran {{TSTEP}} {tstop:.9g} 0 {{TMAX}}",
-        f"meas tran qrise integ i({source}) from={ta - CHARGE_LEAD:.9g} to={rise_end:.9g}",
-        f"meas tran qfall integ i({source}) from={tb - CHARGE_LEAD:.9g} to={fall_end:.9g}",
-        f"meas tran qriseall integ i({source}) from={ta - CHARGE_LEAD:.9g} to={tb - CHARGE_LEAD:.9g}",
-        f"meas tran qfallall integ i({source}) from={tb - CHARGE_LEAD:.9g} to={tstop:.9g}",
-        settle,
-    ], ["$&qrise", "$&qfall", "$&qriseall", "$&qfallall", "$&vfirst", "$&vsecond"]
+
+def charge_values(outputs):
+    return (["$charge_first", "$charge_second", "$swing_first", "$swing_second", "$settled_first",
+             "$settled_second"] + start_values("first", outputs) + start_values("second", outputs))
 
 
 def pincap_section(sid, bench, arc, slew, cstd, window, tstep, tmax):
+    th = bench.thresholds
     lines = [f"* section {sid}: charge into {arc.label}"]
     lines += side_levels(bench, arc)
     lines.append(f"alterparam cstd={cstd:.6g}")
-    body, values = _charge_lines(f"v{node(arc.pin)}", arc.output, slew, bench.thresholds, window)
-    lines += [line.replace("{TSTEP}", f"{tstep:.6g}").replace("{TMAX}", f"{tmax:.6g}") for line in body]
-    lines.append(results_echo(sid, 0, values))
+    for input_edge in INPUT_EDGES:
+        lines += edge_levels(th, arc.pin, input_edge)
+        lines += charge_run(f"v{node(arc.pin)}", arc.output, input_edge, slew, th, window, tstep, tmax,
+                            arc.start_levels(input_edge))
+    lines.append(results_echo(sid, 0, charge_values(bench.outputs)))
     return "\n".join(lines)
 
 
-STDLOAD_FIELDS = CHARGE_FIELDS + ("slew_rise", "slew_fall")
+# The reference inverter's output, and the rail it starts at for each input edge
+REFERENCE_OUTPUT = "yref"
+REFERENCE_STARTS = {"rise": 1, "fall": 0}
+STDLOAD_FIELDS = charge_fields([REFERENCE_OUTPUT]) + ("slew_rise", "slew_fall")
 
 
 def stdload_section(sid, bench, slew, cstd, window, tstep, tmax):
     th = bench.thresholds
     lines = [f"* section {sid}: standard load at slew {slew:.6g}", f"alterparam cstd={cstd:.6g}"]
-    body, values = _charge_lines("vin", "yref", slew, th, window)
-    lines += [line.replace("{TSTEP}", f"{tstep:.6g}").replace("{TMAX}", f"{tmax:.6g}") for line in body]
-    # The run holds one rising and one falling edge of the reference output
-    end = f"{charge_times(th, slew, window)[2] - STOP_GUARD:.9g}"
-    lines += slew_meas("srise", "yref", "rise", th, 0, end)
-    lines += slew_meas("sfall", "yref", "fall", th, 0, end)
-    lines.append(results_echo(sid, 0, values + ["$&srise", "$&sfall"]))
+    for input_edge in INPUT_EDGES:
+        run = RUNS[input_edge]
+        lines += edge_levels(th, "drv", input_edge)
+        lines += charge_run("vin", REFERENCE_OUTPUT, input_edge, slew, th, window, tstep, tmax,
+                            {REFERENCE_OUTPUT: REFERENCE_STARTS[input_edge]})
+        # The reference output falls while the input rises
+        output_edge = "fall" if input_edge == "rise" else "rise"
+        lines += slew_meas("edge", REFERENCE_OUTPUT, output_edge, th, 0, "$tes")
+        lines += keep(run, ["edge"])
+    lines.append(results_echo(sid, 0, charge_values([REFERENCE_OUTPUT]) + ["$edge_second", "$edge_first"]))
     return "\n".join(lines)

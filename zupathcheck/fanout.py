@@ -1,7 +1,7 @@
 # Pin capacitance against real fanout
 
 from . import characterise as flow
-from . import decks
+from . import decks, operating
 from .measure import Section, run_jobs
 
 FANOUT = 4
@@ -52,11 +52,13 @@ def check(ctx, logics, pins, ref):
             arc = arcs[(row["pin"], row["side_state"])]
             farads = row["cap_ff"] * flow.FEMTO * FANOUT
             label = f"{cell} {row['pin']} {row['edge']} fanout {FANOUT}"
+            # The real pins' cells share the driver's supply
             real = Section(decks.arc_section("@SID@", driver, driver_arc, [(slew, 0.0)], flow.TIME_STEP,
-                                             flow.LARGEST_STEP), decks.ARC_FIELDS, label + " real", ["real"])
+                                             flow.LARGEST_STEP), decks.arc_fields(driver.outputs), label + " real",
+                           ["real"], operating.arc_check(driver, driver_arc, ["real"], 1 + FANOUT))
             lumped = Section(decks.arc_section("@SID@", driver, driver_arc, [(slew, farads)], flow.TIME_STEP,
-                                               flow.LARGEST_STEP), decks.ARC_FIELDS, label + " capacitor",
-                             ["capacitor"])
+                                               flow.LARGEST_STEP), decks.arc_fields(plain.outputs),
+                             label + " capacitor", ["capacitor"], operating.arc_check(plain, driver_arc, ["capacitor"]))
             extra = "\n".join(load_lines(bench, arc, FANOUT)) + f"\n.param cstd={cstd:.6g}"
             jobs.append(ctx.job(f"{cell}_{row['pin']}_{row['edge']}_fanout", "arc.sp", driver, [real],
                                 params + "\n" + load_params, sources, wire + "\n" + extra))

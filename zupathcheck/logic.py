@@ -18,6 +18,8 @@ class Arc:
     output: str
     side: tuple
     sense: str
+    # Every output's level with the pin low and with it high: ((output, low, high), ...)
+    starts: tuple = ()
 
     @property
     def when(self):
@@ -33,6 +35,20 @@ class Arc:
     @property
     def levels(self):
         return dict(self.side)
+
+    def start_levels(self, input_edge):
+        """Each output's level where an input edge of the pin starts, as the truth table gives it.
+
+        An arc made without its truth table knows its own output only, from its sense.
+        """
+        pin_high = input_edge == "fall"
+        if self.starts:
+            return {output: high if pin_high else low for output, low, high in self.starts}
+        return {self.output: int(pin_high == (self.sense == "positive_unate"))}
+
+    def start_vector(self, input_edge):
+        state = ", ".join(f"{name}={value}" for name, value in self.side)
+        return f"{self.pin}={int(input_edge == 'fall')}" + (f", {state}" if state else "")
 
 
 @dataclass
@@ -168,7 +184,9 @@ def find_arcs(cell, inputs, outputs, table):
                 if low == high:
                     continue
                 sense = "positive_unate" if high else "negative_unate"
-                arcs.append(Arc(cell, pin, output, tuple(zip(others, values)), sense))
+                starts = tuple((name, table[name][_index(inputs, {**state, pin: 0})],
+                                table[name][_index(inputs, {**state, pin: 1})]) for name in outputs)
+                arcs.append(Arc(cell, pin, output, tuple(zip(others, values)), sense, starts))
     return arcs
 
 

@@ -6,7 +6,7 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -29,6 +29,8 @@ class Section:
     fields: tuple
     label: str
     points: list
+    # Called with the section's rows before they are cached; raises MeasureError on a row it refuses
+    check: object = None
 
     @property
     def rows(self):
@@ -214,7 +216,7 @@ def run_jobs(jobs, build, workers=None, points=POINTS_PER_DECK):
             if lines is None:
                 pending.append(position)
             else:
-                results[(number, position)] = parse_rows("\n".join(lines), section)
+                results[(number, position)] = checked(parse_rows("\n".join(lines), section), section)
         group = []
         count = 0
         for position in pending:
@@ -230,22 +232,38 @@ def run_jobs(jobs, build, workers=None, points=POINTS_PER_DECK):
         serial, (number, group) = item
         job = jobs[number]
         folder = build / "runs" / f"{job.name}_{serial}"
-        return number, group, _run_chunk(folder, job, [job.sections[p] for p in group])
+        try:
+            return number, group, _run_chunk(folder, job, [job.sections[p] for p in group])
+        except MeasureError as error:
+            return number, group, error
+
+    # Report each job's sections as its scripts finish
+    queued = {}
+    for number, group in chunks:
+        queued[number] = queued.get(number, 0) + len(group)
+    finished = dict.fromkeys(queued, 0)
+    if chunks:
+        print(f"{len(chunks)} scripts of {sum(queued.values())} sections to run, "
+              f"{sum(len(job.sections) for job in jobs) - sum(queued.values())} sections from the cache", flush=True)
 
     problems = []
     with ThreadPoolExecutor(max_workers=workers or worker_count()) as pool:
-        for outcome in pool.map(guard(work), enumerate(chunks)):
-            if isinstance(outcome, Exception):
-                problems.append(str(outcome))
+        for future in as_completed([pool.submit(work, item) for item in enumerate(chunks)]):
+            number, group, parts = future.result()
+            finished[number] += len(group)
+            failed = isinstance(parts, Exception)
+            print(progress_line(jobs[number].name, finished[number], queued[number], "failed" if failed else "done"),
+                  flush=True)
+            if failed:
+                problems.append(str(parts))
                 continue
-            number, group, parts = outcome
             for position, (text, section, failures) in zip(group, parts):
                 # A section with a point that failed is not cached, even where its rows read
                 if failures:
                     problems += failures
                     continue
                 try:
-                    rows = parse_rows(text, section)
+                    rows = checked(parse_rows(text, section), section)
                 except MeasureError as error:
                     problems.append(str(error))
                     continue
@@ -255,6 +273,16 @@ def run_jobs(jobs, build, workers=None, points=POINTS_PER_DECK):
         raise MeasureError("\n".join(problems))
     return [[results[(number, position)] for position in range(len(job.sections))]
             for number, job in enumerate(jobs)]
+
+
+def progress_line(name, finished, queued, outcome):
+    return f"{name}: {finished} of {queued} sections run, last script {outcome}"
+
+
+def checked(rows, section):
+    if section.check is not None:
+        section.check(rows)
+    return rows
 
 
 def worker_count():
