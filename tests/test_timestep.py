@@ -1,12 +1,17 @@
 # Timestep choice
 
+import json
+import math
+
 import pytest
 
 from zupathcheck import fanout, timestep
 
 
-def row(step, reference, value):
-    return {"step_ps": step, "reference": reference, "value": value, "error": value - reference}
+def row(step, reference, value, unit="ps"):
+    floor = timestep.STEP_FLOOR_PS if unit == "ps" else 0.0
+    return timestep.entry("INVx1_ASAP7_75t_R", "A->Y", 5.0, 1.0, step * 1e-12, "cell_rise", reference, value, unit,
+                          floor)
 
 
 @pytest.mark.parametrize("error, ok", [(0.199, True), (0.201, False)])
@@ -19,14 +24,68 @@ def test_share_of_the_step_bound(pct, ok):
     assert timestep.within(row(1.0, 100.0, 100.0 * (1 + pct / 100))) == ok
 
 
+@pytest.mark.parametrize("pct, ok", [(0.499, True), (0.501, False)])
+def test_a_charge_has_no_floor(pct, ok):
+    # 0.501% of 0.5 fF is far under the 0.2 of the time floor
+    assert timestep.within(row(1.0, 0.5, 0.5 * (1 + pct / 100), "fF")) == ok
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_step_stops_at_the_first_miss(order):
     rows = [row(0.5, 10.0, 10.01), row(1.0, 10.0, 10.1), row(2.0, 10.0, 10.3), row(4.0, 10.0, 10.1)]
     assert timestep.largest_step(rows[::order]) == 1.0
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_charge_miss_stops_the_step(order):
+    rows = [row(0.5, 10.0, 10.01), row(1.0, 10.0, 10.1), row(0.5, 0.5, 0.5001, "fF"), row(1.0, 0.5, 0.51, "fF")]
+    assert timestep.largest_step(rows[::order]) == 0.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_failed_run_stops_the_step_and_is_its_worst(order):
+    failed = timestep.entry("-", "ngspice failed", None, None, 2e-12, "ngspice run", math.nan, math.nan, "ps", 0.2)
+    rows = [row(1.0, 10.0, 10.1), row(2.0, 10.0, 10.15), failed]
+    assert timestep.largest_step(rows[::order]) == 1.0
+    assert timestep.worst(rows[::order], 2.0, "ps") is failed
+
+
 def test_no_step_passes():
     assert timestep.largest_step([row(0.5, 10.0, 11.0)]) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_farthest_outside_its_bound(order):
+    # 0.15 ps on 10 ps is 75% of the floor; 0.4 ps on 200 ps is 40% of the 1 ps share
+    rows = [row(1.0, 10.0, 10.15), row(1.0, 200.0, 200.4)]
+    assert timestep.worst(rows[::order], 1.0, "ps")["reference"] == 10.0
+
+
+def test_worst_of_a_missing_kind_fails():
+    with pytest.raises(timestep.TimestepError, match="no fF value"):
+        timestep.worst([row(1.0, 10.0, 10.1)], 1.0, "fF")
+
+
+TIMING = {"index_1": [2.2, 5.0, 12.1, 320.0], "index_2": [0.23, 0.72, 1.44, 46.08]}
+
+
+def test_points_on_the_written_axes():
+    points = timestep.written_points(TIMING, 12.1)
+    assert points == [(s, c) for s in (2.2, 12.1, 320.0) for c in (0.23, 1.44, 46.08)]
+
+
+def test_reference_slew_off_the_axis_fails():
+    with pytest.raises(timestep.TimestepError, match="not on the written slew axis"):
+        timestep.written_points(TIMING, 12.2)
+
+
+def test_missing_written_cell_fails(tmp_path):
+    with pytest.raises(timestep.TimestepError, match="build the cell first"):
+        timestep.read_record(tmp_path, "tt", "INVx1_ASAP7_75t_R")
+    path = tmp_path / "cells" / "tt" / "INVx1_ASAP7_75t_R.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"timing": []}))
+    assert timestep.read_record(tmp_path, "tt", "INVx1_ASAP7_75t_R") == {"timing": []}
 
 
 @pytest.mark.parametrize("ratio, chosen", [(1.35, False), (1.3501, True)])

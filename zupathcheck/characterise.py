@@ -25,7 +25,7 @@ STDLOAD_INSTANCES = 1 + 2 * STANDARD_LOAD_INVERTERS
 REFERENCE_RUNS = 5
 REFERENCE_TOLERANCE = 0.005
 # Timestep, from the comparison against a 0.2 ps step in the README
-TIME_STEP = 1e-12
+TIME_STEP = 0.5e-12
 # The largest step is kept just under the chosen step. The kit's edge times are whole picoseconds, and a
 # run of 1 ps steps from one edge point could end 1.25e-24 s short of the next, where ngspice stopped
 # with "timestep too small" (AOI22xp5 A1 at 480 ps and 23.04 fF).

@@ -127,16 +127,21 @@ def command_timestep(args):
     rows = timestep.compare(args.build, args.corner, args.cells)
     path = Path(args.build) / "report" / f"timestep_{args.corner}.csv"
     flow.write_rows(rows, path, list(rows[0]))
-    print(f"{'cell':22} {'load':>7} {'step':>5} {'worst delay':>12} {'worst slew':>11}")
-    for cell in args.cells:
-        for step in sorted({row["step_ps"] for row in rows}):
-            for load in sorted({row["load"] for row in rows if row["cell"] == cell}):
-                chosen = [r for r in rows if r["cell"] == cell and r["step_ps"] == step and r["load"] == load]
-                delay = max((r for r in chosen if r["table"].startswith("cell_")), key=lambda r: abs(r["error"]))
-                slew = max((r for r in chosen if r["table"].endswith("transition")), key=lambda r: abs(r["error"]))
-                print(f"{cell:22} {load:7.4g} {step:5.2g} {delay['error']:+8.3f} ps {slew['error']:+8.3f} ps")
-    print(f"wrote {path}; largest step within {timestep.STEP_PCT}% or {timestep.STEP_FLOOR_PS} ps: "
-          f"{timestep.largest_step(rows)} ps")
+    print(f"{'step':>5} {'worst delay or slew':48} {'worst charge':40}")
+    for step in sorted({row["step_ps"] for row in rows}):
+        found = []
+        for unit in ("ps", "fF"):
+            if not any(row["step_ps"] == step and row["unit"] == unit for row in rows):
+                found.append(f"no {unit} value")
+                continue
+            row = timestep.worst(rows, step, unit)
+            where = f"{row['cell'].split('_')[0]} {row['arc']} {row['table']}"
+            if row["slew"] is not None:
+                where += f" at {row['slew']:.4g} ps, {row['load']:.4g} fF"
+            found.append(f"{row['error']:+.3f} {unit} ({row['pct']:+.2f}%) {where}")
+        print(f"{step:5.2g} {found[0]:48} {found[1]}")
+    print(f"wrote {path}; largest step within {timestep.STEP_PCT}% or {timestep.STEP_FLOOR_PS} ps "
+          f"({timestep.STEP_PCT}% for charges): {timestep.largest_step(rows)} ps")
 
 
 def command_cost(args):
