@@ -93,10 +93,10 @@ library (zupathcheck_asap7_R_tt) {
   "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
   );
   }
-  lu_table_template (delay_template_11x9) {
+  lu_table_template (delay_template_10x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+    index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 320");
     index_2 ("0.23, 1.151, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
   }
   cell (BUFx8_ASAP7_75t_R) {
@@ -117,9 +117,9 @@ library (zupathcheck_asap7_R_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       max_transition : 320;
-      capacitance : 0.331554;
-      rise_capacitance : 0.329783;
-      fall_capacitance : 0.331554;
+      capacitance : 0.332183;
+      rise_capacitance : 0.330414;
+      fall_capacitance : 0.332183;
       driver_waveform_rise : "PreDriver20.5:rise";
       driver_waveform_fall : "PreDriver20.5:fall";
     }
@@ -133,72 +133,68 @@ library (zupathcheck_asap7_R_tt) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x9) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+        cell_rise (delay_template_10x9) {
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 320");
           index_2 ("0.23, 1.151, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-          "10.1427, 11.2856, 14.7973, 18.1565, 24.249, 36.0148, 59.3478, 105.91, 198.978", \
-          "11.183, 12.3322, 15.8425, 19.1938, 25.2898, 37.0589, 60.3929, 106.954, 200.024", \
-          "13.0589, 14.2058, 17.711, 21.0606, 27.1563, 38.9313, 62.268, 108.833, 201.903", \
-          "13.8507, 14.9977, 18.4973, 21.8451, 27.9417, 39.7195, 63.0585, 109.624, 202.695", \
-          "16.7214, 17.8659, 21.3615, 24.7075, 30.805, 42.5871, 65.932, 112.503, 205.576", \
-          "22.3011, 23.5719, 27.2752, 30.682, 36.8026, 48.5731, 71.9157, 118.487, 211.562", \
-          "30.0593, 31.4801, 35.5981, 39.1473, 45.3243, 57.105, 80.4347, 126.977, 220.039", \
-          "34.9558, 36.4508, 40.8621, 44.539, 50.7702, 62.5363, 85.8578, 132.388, 225.429", \
-          "40.6304, 42.2027, 46.9835, 50.8445, 57.1666, 68.9228, 92.2008, 138.738, 231.744", \
-          "47.1535, 48.7958, 53.9992, 58.1326, 64.6178, 76.3776, 99.6038, 146.096, 239.1", \
-          "54.6744, 56.371, 62.0245, 66.5016, 73.2549, 85.0626, 108.234, 154.67, 247.66" \
+          "10.1284, 11.2757, 14.7878, 18.1451, 24.2406, 36.0117, 59.3451, 105.907, 198.977", \
+          "11.1758, 12.3216, 15.832, 19.1886, 25.2857, 37.0565, 60.391, 106.954, 200.023", \
+          "13.0541, 14.1996, 17.7002, 21.0524, 27.152, 38.9277, 62.2658, 108.83, 201.901", \
+          "13.8513, 14.9954, 18.4909, 21.8416, 27.942, 39.7199, 63.0602, 109.626, 202.698", \
+          "16.7234, 17.8688, 21.3544, 24.7004, 30.8015, 42.5861, 65.933, 112.504, 205.578", \
+          "22.3019, 23.5653, 27.2702, 30.6756, 36.7974, 48.5701, 71.9131, 118.485, 211.561", \
+          "30.0598, 31.4792, 35.5942, 39.1422, 45.3179, 57.1023, 80.4329, 126.976, 220.038", \
+          "34.9556, 36.4514, 40.8614, 44.5361, 50.7656, 62.5353, 85.8575, 132.387, 225.428", \
+          "40.6296, 42.2037, 46.9839, 50.8427, 57.1617, 68.9202, 92.2004, 138.739, 231.743", \
+          "54.68, 56.3725, 62.0232, 66.4998, 73.2519, 85.0613, 108.233, 154.671, 247.66" \
           );
         }
-        cell_fall (delay_template_11x9) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+        cell_fall (delay_template_10x9) {
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 320");
           index_2 ("0.23, 1.151, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-          "11.546, 12.671, 16.1319, 19.2699, 24.6725, 34.7331, 54.4369, 93.6761, 172.077", \
-          "12.608, 13.7334, 17.194, 20.3319, 25.7379, 35.7985, 55.5025, 94.742, 173.143", \
-          "14.5277, 15.65, 19.101, 22.2393, 27.6493, 37.7135, 57.4197, 96.661, 175.063", \
-          "15.3379, 16.4606, 19.908, 23.0461, 28.4573, 38.5234, 58.2311, 97.473, 175.875", \
-          "18.3596, 19.4744, 22.91, 26.0469, 31.4651, 41.5362, 61.2491, 100.494, 178.898", \
-          "24.6917, 25.8923, 29.537, 32.7574, 38.2187, 48.2915, 67.9982, 107.242, 185.647", \
-          "33.5333, 34.8613, 38.922, 42.3844, 48.0544, 58.231, 77.9283, 117.117, 195.493", \
-          "39.0941, 40.4952, 44.834, 48.4684, 54.2835, 64.5333, 84.2442, 123.413, 201.749", \
-          "45.5726, 47.0324, 51.683, 55.5252, 61.5404, 71.8966, 91.6019, 130.776, 209.055", \
-          "53.0141, 54.5423, 59.554, 63.6695, 69.9478, 80.4577, 100.172, 139.296, 217.569", \
-          "61.59, 63.166, 68.555, 72.998, 79.632, 90.38, 110.126, 149.193, 227.431" \
+          "11.5396, 12.6675, 16.1281, 19.2646, 24.6712, 34.7326, 54.4369, 93.6767, 172.078", \
+          "12.6059, 13.7318, 17.1896, 20.3282, 25.7361, 35.7987, 55.5028, 94.743, 173.145", \
+          "14.5247, 15.6494, 19.0992, 22.237, 27.648, 37.714, 57.4206, 96.6621, 175.064", \
+          "15.3405, 16.464, 19.9103, 23.0478, 28.4603, 38.5281, 58.2361, 97.4784, 175.881", \
+          "18.3578, 19.4725, 22.9055, 26.0422, 31.4598, 41.5343, 61.2478, 100.493, 178.898", \
+          "24.6878, 25.8928, 29.5342, 32.7546, 38.2161, 48.2909, 67.9983, 107.242, 185.647", \
+          "33.5315, 34.8636, 38.925, 42.3836, 48.0505, 58.2305, 77.9282, 117.117, 195.493", \
+          "39.096, 40.4944, 44.8359, 48.467, 54.2818, 64.5331, 84.2446, 123.412, 201.747", \
+          "45.5726, 47.0339, 51.6817, 55.5259, 61.5384, 71.8961, 91.6034, 130.777, 209.055", \
+          "61.5895, 63.1701, 68.5588, 72.9983, 79.6337, 90.3816, 110.127, 149.195, 227.433" \
           );
         }
-        rise_transition (delay_template_11x9) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+        rise_transition (delay_template_10x9) {
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 320");
           index_2 ("0.23, 1.151, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-          "3.97273, 4.99114, 9.90094, 15.8922, 28.1827, 53.1809, 103.684, 205.043, 407.879", \
-          "3.8142, 5.033, 9.89395, 15.9138, 28.1807, 53.1775, 103.683, 205.045, 407.878", \
-          "3.83441, 5.0659, 9.8688, 15.9108, 28.1784, 53.1807, 103.682, 205.044, 407.879", \
-          "3.83136, 5.06179, 9.88047, 15.9169, 28.1796, 53.1804, 103.682, 205.045, 407.878", \
-          "4.08026, 5.19279, 9.97472, 15.9418, 28.2068, 53.1917, 103.684, 205.044, 407.879", \
-          "5.03815, 6.08611, 10.7912, 16.5379, 28.5449, 53.3484, 103.729, 205.046, 407.88", \
-          "6.62563, 7.7842, 12.2741, 17.7675, 29.3936, 53.8024, 103.935, 205.133, 407.888", \
-          "7.63286, 8.81375, 13.368, 18.6839, 30.0518, 54.211, 104.115, 205.21, 407.946", \
-          "9.1042, 10.2263, 14.8813, 19.9839, 30.9737, 54.7699, 104.399, 205.322, 408.012", \
-          "10.7397, 11.882, 16.7252, 21.6832, 32.2703, 55.5812, 104.814, 205.496, 408.099", \
-          "12.7564, 13.8328, 18.8971, 23.8823, 34.0375, 56.7345, 105.428, 205.79, 408.231" \
+          "3.76163, 4.91332, 9.84214, 15.8739, 28.167, 53.1766, 103.682, 205.043, 407.879", \
+          "3.74871, 4.91916, 9.8422, 15.87, 28.1673, 53.1775, 103.682, 205.043, 407.879", \
+          "3.74704, 4.92426, 9.85495, 15.8783, 28.1715, 53.1777, 103.682, 205.043, 407.879", \
+          "3.74067, 4.92564, 9.86094, 15.8829, 28.1734, 53.1785, 103.682, 205.043, 407.879", \
+          "3.93231, 5.09744, 9.94882, 15.9408, 28.1981, 53.1858, 103.684, 205.043, 407.879", \
+          "4.93644, 6.08872, 10.7319, 16.5108, 28.529, 53.3407, 103.726, 205.045, 407.879", \
+          "6.54024, 7.69199, 12.2354, 17.7221, 29.366, 53.7989, 103.933, 205.132, 407.888", \
+          "7.63171, 8.77956, 13.3536, 18.6601, 30.0234, 54.2082, 104.114, 205.209, 407.946", \
+          "8.9986, 10.1584, 14.8245, 19.9422, 30.95, 54.7561, 104.396, 205.322, 408.012", \
+          "12.7225, 13.8066, 18.8833, 23.8406, 34.0116, 56.728, 105.425, 205.791, 408.232" \
           );
         }
-        fall_transition (delay_template_11x9) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+        fall_transition (delay_template_10x9) {
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 320");
           index_2 ("0.23, 1.151, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-          "4.243, 5.206, 9.1028, 13.8362, 23.3061, 42.5369, 81.6109, 160.416, 318.421", \
-          "4.299, 5.0927, 9.154, 13.8653, 23.3108, 42.5373, 81.6089, 160.414, 318.422", \
-          "4.2778, 5.136, 9.17, 13.8798, 23.3169, 42.5409, 81.6068, 160.415, 318.423", \
-          "4.2895, 5.1152, 9.172, 13.8819, 23.3178, 42.5398, 81.6079, 160.415, 318.422", \
-          "4.3488, 5.1755, 9.221, 13.9182, 23.3375, 42.549, 81.6082, 160.415, 318.422", \
-          "5.4574, 6.2902, 10.033, 14.5503, 23.7515, 42.7605, 81.6819, 160.425, 318.422", \
-          "7.2191, 8.1029, 11.851, 16.2138, 25.0917, 43.6348, 82.1289, 160.582, 318.439", \
-          "8.5664, 9.3988, 13.142, 17.4182, 26.0989, 44.3601, 82.5374, 160.755, 318.524", \
-          "10.2008, 10.9983, 14.755, 18.9316, 27.3715, 45.3148, 83.137, 161.022, 318.635", \
-          "12.1173, 12.9383, 16.777, 20.8977, 29.0846, 46.584, 83.926, 161.426, 318.797", \
-          "14.454, 15.202, 19.107, 23.294, 31.283, 48.275, 85.023, 162.015, 319.049" \
+          "4.13304, 5.05921, 9.07267, 13.816, 23.2921, 42.5309, 81.6068, 160.414, 318.422", \
+          "4.10336, 5.04912, 9.08431, 13.8233, 23.2897, 42.5327, 81.6076, 160.414, 318.422", \
+          "4.09923, 5.04448, 9.09273, 13.8313, 23.2931, 42.5336, 81.6077, 160.414, 318.422", \
+          "4.10705, 5.05597, 9.09806, 13.8351, 23.2949, 42.5342, 81.6077, 160.414, 318.422", \
+          "4.20216, 5.1238, 9.14491, 13.8676, 23.3123, 42.5406, 81.6092, 160.415, 318.422", \
+          "5.31574, 6.19407, 10.0158, 14.5278, 23.7382, 42.7571, 81.6775, 160.424, 318.422", \
+          "7.18769, 8.06115, 11.828, 16.179, 25.0679, 43.6264, 82.1243, 160.581, 318.439", \
+          "8.49566, 9.33139, 13.1041, 17.3887, 26.0686, 44.3546, 82.5329, 160.755, 318.523", \
+          "10.112, 10.9174, 14.7094, 18.9099, 27.3628, 45.2982, 83.13, 161.021, 318.634", \
+          "14.4001, 15.176, 19.0877, 23.2509, 31.2611, 48.2608, 85.0133, 162.013, 319.049" \
           );
         }
       }

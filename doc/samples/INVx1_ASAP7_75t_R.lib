@@ -96,7 +96,7 @@ library (zupathcheck_asap7_R_tt) {
   lu_table_template (delay_template_11x14) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+    index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 226.274, 320");
     index_2 ("0.23, 0.40694, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
   }
   cell (INVx1_ASAP7_75t_R) {
@@ -117,9 +117,9 @@ library (zupathcheck_asap7_R_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       max_transition : 320;
-      capacitance : 0.247723;
-      rise_capacitance : 0.245716;
-      fall_capacitance : 0.247723;
+      capacitance : 0.248181;
+      rise_capacitance : 0.246193;
+      fall_capacitance : 0.248181;
       driver_waveform_rise : "PreDriver20.5:rise";
       driver_waveform_fall : "PreDriver20.5:fall";
     }
@@ -134,71 +134,71 @@ library (zupathcheck_asap7_R_tt) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_11x14) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 226.274, 320");
           index_2 ("0.23, 0.40694, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
           values ( \
-          "2.707, 3.502, 4.80199, 6.03902, 7.75392, 10.1821, 13.5964, 18.4223, 25.2409, 34.8795, 48.5089, 67.7818, 95.0371, 188.089", \
-          "3.664, 4.50989, 5.85289, 7.08569, 8.8227, 11.2503, 14.6805, 19.5119, 26.3351, 35.9789, 49.6117, 68.8865, 96.1431, 189.197", \
-          "4.84294, 6.03181, 7.6883, 8.9887, 10.7392, 13.1798, 16.6199, 21.4613, 28.293, 37.9441, 51.5817, 70.8603, 98.1192, 191.177", \
-          "5.24257, 6.5409, 8.3547, 9.7785, 11.5496, 13.9932, 17.4384, 22.2837, 29.1185, 38.7715, 52.4115, 71.6915, 98.9524, 192.01", \
-          "6.4559, 8.1213, 10.4313, 12.2336, 14.4105, 17.0517, 20.5109, 25.3687, 32.2144, 41.8767, 55.5238, 74.8094, 102.074, 195.138", \
-          "8.5973, 10.9627, 14.2219, 16.7601, 19.797, 23.4527, 27.8455, 33.1698, 40.0558, 49.7425, 63.4076, 82.7089, 109.985, 203.063", \
-          "11.433, 14.7031, 19.3129, 22.9091, 27.2103, 32.3712, 38.5175, 45.8802, 54.7102, 65.3916, 79.1437, 98.488, 125.793, 218.905", \
-          "13.1796, 17.0128, 22.4218, 26.6954, 31.8366, 37.9646, 45.3, 54.0224, 64.4587, 76.9641, 92.084, 111.526, 138.871, 232.023", \
-          "15.2034, 19.6671, 26.0111, 31.0271, 37.1308, 44.457, 53.1705, 63.583, 75.9499, 90.731, 108.436, 129.833, 157.32, 250.561", \
-          "17.5393, 22.7392, 30.1436, 36.0279, 43.1909, 51.885, 62.3027, 74.674, 89.437, 106.958, 127.885, 152.942, 183.217, 276.742", \
-          "20.229, 26.286, 34.912, 41.79, 50.191, 60.39, 72.748, 87.538, 105.082, 125.999, 150.809, 180.429, 215.884, 313.67" \
+          "2.70741, 3.48608, 4.79875, 6.03138, 7.75241, 10.1767, 13.5944, 18.42, 25.2386, 34.8786, 48.5083, 67.7815, 95.0367, 188.089", \
+          "3.66512, 4.51025, 5.84185, 7.08053, 8.81651, 11.2506, 14.6769, 19.5101, 26.3349, 35.9784, 49.6112, 68.8866, 96.1436, 189.197", \
+          "4.84113, 6.03132, 7.68832, 8.98758, 10.7334, 13.1793, 16.6172, 21.4606, 28.2939, 37.9441, 51.582, 70.8611, 98.1209, 191.178", \
+          "5.24274, 6.54484, 8.35869, 9.78327, 11.5498, 13.9996, 17.4414, 22.2879, 29.1246, 38.7774, 52.4175, 71.6981, 98.959, 192.018", \
+          "6.45889, 8.12723, 10.4333, 12.2355, 14.4114, 17.0522, 20.5095, 25.3688, 32.2156, 41.8782, 55.5252, 74.8115, 102.077, 195.141", \
+          "8.60461, 10.9686, 14.2268, 16.763, 19.7996, 23.4536, 27.8466, 33.1706, 40.0552, 49.7431, 63.4093, 82.7102, 109.986, 203.064", \
+          "11.438, 14.7056, 19.3174, 22.9127, 27.2133, 32.3734, 38.5186, 45.8815, 54.7108, 65.392, 79.1441, 98.4884, 125.794, 218.906", \
+          "13.1846, 17.0139, 22.4256, 26.6987, 31.8387, 37.9667, 45.3018, 54.0236, 64.4591, 76.9645, 92.0843, 111.525, 138.87, 232.024", \
+          "15.2083, 19.6681, 26.0127, 31.0298, 37.1332, 44.4588, 53.1721, 63.5836, 75.9501, 90.7314, 108.436, 129.833, 157.32, 250.562", \
+          "17.5428, 22.7403, 30.1464, 36.0303, 43.193, 51.8869, 62.3037, 74.6744, 89.4373, 106.958, 127.886, 152.942, 183.217, 276.742", \
+          "20.2334, 26.2891, 34.912, 41.7904, 50.1927, 60.3909, 72.7487, 87.5387, 105.082, 125.999, 150.81, 180.429, 215.884, 313.671" \
           );
         }
         cell_fall (delay_template_11x14) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 226.274, 320");
           index_2 ("0.23, 0.40694, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
           values ( \
-          "2.47046, 3.1393, 4.23205, 5.25861, 6.69792, 8.73477, 11.6117, 15.6734, 21.4164, 29.534, 41.0132, 57.246, 80.2024, 158.579", \
-          "3.33139, 4.11534, 5.23866, 6.28359, 7.74565, 9.78992, 12.6711, 16.7379, 22.4828, 30.6037, 42.0839, 58.3184, 81.276, 159.654", \
-          "4.35467, 5.44132, 6.94968, 8.13542, 9.61998, 11.6757, 14.5653, 18.6395, 24.3897, 32.5152, 43.999, 60.2353, 83.1946, 161.575", \
-          "4.69674, 5.88928, 7.54039, 8.83111, 10.4058, 12.4713, 15.3644, 19.4411, 25.1935, 33.3205, 44.8053, 61.0427, 84.0026, 162.383", \
-          "5.76725, 7.26594, 9.36766, 10.9992, 12.9843, 15.3876, 18.3617, 22.4495, 28.2091, 36.3419, 47.8314, 64.0715, 87.0338, 165.417", \
-          "7.63297, 9.74727, 12.6892, 14.9727, 17.7341, 21.0442, 25.0469, 29.8879, 35.8506, 44.0023, 55.5026, 71.7508, 94.718, 173.108", \
-          "10.0769, 13.0274, 17.1398, 20.3687, 24.2413, 28.8801, 34.4527, 41.1221, 49.163, 58.8828, 70.8262, 87.1064, 110.088, 188.491", \
-          "11.5449, 15.0123, 19.8664, 23.681, 28.2912, 33.8042, 40.3965, 48.3, 57.7528, 69.1414, 82.9026, 99.8003, 122.816, 201.236", \
-          "13.1564, 17.2435, 22.9809, 27.477, 32.9265, 39.4925, 47.3282, 56.6813, 67.8827, 81.2699, 97.3942, 116.871, 140.776, 219.259", \
-          "14.921, 19.7384, 26.4942, 31.8111, 38.2355, 45.9958, 55.3298, 66.4537, 79.7085, 95.5757, 114.528, 137.349, 164.91, 244.732", \
-          "16.8206, 22.4711, 30.4365, 36.6945, 44.2941, 53.447, 64.4769, 77.7259, 93.4977, 112.273, 134.738, 161.56, 193.852, 280.676" \
+          "2.47046, 3.11734, 4.21695, 5.24747, 6.69521, 8.73313, 11.6097, 15.6723, 21.4145, 29.5329, 41.0125, 57.2456, 80.2024, 158.579", \
+          "3.33207, 4.11601, 5.2411, 6.2829, 7.73926, 9.78576, 12.6678, 16.7359, 22.4817, 30.6026, 42.0842, 58.3189, 81.2766, 159.655", \
+          "4.35981, 5.44102, 6.94944, 8.13608, 9.6149, 11.672, 14.5627, 18.638, 24.3896, 32.5146, 43.9993, 60.2364, 83.1958, 161.576", \
+          "4.70409, 5.89357, 7.54456, 8.83783, 10.4114, 12.4734, 15.3675, 19.4453, 25.1988, 33.3256, 44.8116, 61.0495, 84.0095, 162.39", \
+          "5.76769, 7.27547, 9.3707, 11.0052, 12.9856, 15.389, 18.3617, 22.4498, 28.2105, 36.3432, 47.8332, 64.0741, 87.0365, 165.42", \
+          "7.64079, 9.75912, 12.6917, 14.9791, 17.7366, 21.0483, 25.0483, 29.8891, 35.8508, 44.0026, 55.5038, 71.7524, 94.7199, 173.11", \
+          "10.0869, 13.0306, 17.1463, 20.3738, 24.2432, 28.884, 34.4548, 41.1246, 49.165, 58.8842, 70.8264, 87.1072, 110.09, 188.492", \
+          "11.5476, 15.0143, 19.8699, 23.6858, 28.2953, 33.8073, 40.3989, 48.3025, 57.7544, 69.1428, 82.9036, 99.8003, 122.816, 201.237", \
+          "13.1635, 17.2473, 22.9856, 27.4803, 32.9296, 39.495, 47.3308, 56.6821, 67.8843, 81.2712, 97.395, 116.871, 140.776, 219.26", \
+          "14.9268, 19.7427, 26.4957, 31.8148, 38.2382, 45.9987, 55.3322, 66.4548, 79.7093, 95.5761, 114.528, 137.349, 164.91, 244.733", \
+          "16.8229, 22.4749, 30.44, 36.6977, 44.2966, 53.4488, 64.479, 77.7273, 93.4992, 112.274, 134.739, 161.561, 193.853, 280.676" \
           );
         }
         rise_transition (delay_template_11x14) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 226.274, 320");
           index_2 ("0.23, 0.40694, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
           values ( \
-          "2.892, 4.413, 7.14134, 9.75334, 13.4589, 18.6936, 26.1214, 36.6221, 51.47, 72.4767, 102.178, 144.191, 203.603, 406.448", \
-          "3.521, 4.77724, 7.34768, 9.8514, 13.4805, 18.6969, 26.1161, 36.6214, 51.4736, 72.4764, 102.182, 144.191, 203.602, 406.449", \
-          "4.91612, 6.14982, 8.4238, 10.7628, 14.1612, 19.1516, 26.3244, 36.6588, 51.4735, 72.4757, 102.182, 144.191, 203.602, 406.449", \
-          "5.37333, 6.8421, 8.9722, 11.2571, 14.5706, 19.476, 26.5578, 36.7891, 51.4835, 72.4764, 102.182, 144.191, 203.602, 406.448", \
-          "6.927, 8.7323, 11.3257, 13.4145, 16.4882, 21.1062, 27.8573, 37.7305, 52.0208, 72.6169, 102.182, 144.191, 203.602, 406.449", \
-          "9.9546, 12.399, 15.8819, 18.6716, 22.1332, 26.4634, 32.648, 41.8165, 55.2752, 74.9329, 103.429, 144.542, 203.604, 406.448", \
-          "14.3432, 17.876, 22.7229, 26.5143, 31.1649, 36.8332, 43.8505, 52.6198, 64.9963, 83.2726, 110.125, 149.349, 206.255, 406.448", \
-          "17.31, 21.4409, 27.2393, 31.7469, 37.2032, 43.7975, 51.8844, 61.8354, 74.2817, 91.7932, 117.629, 155.568, 211.006, 407.579", \
-          "20.9657, 25.8481, 32.7048, 38.0958, 44.5197, 52.3049, 61.6907, 73.164, 87.277, 104.924, 129.703, 166.217, 219.839, 411.915", \
-          "25.5579, 31.2693, 39.3361, 45.725, 53.4056, 62.581, 73.659, 87, 103.263, 123.265, 148.261, 183.31, 234.932, 421.515", \
-          "31.343, 38.039, 47.486, 54.986, 64.112, 75.075, 88.141, 103.861, 122.793, 145.842, 174.159, 209.546, 259.131, 439.275" \
+          "2.83971, 4.34445, 7.09445, 9.72546, 13.436, 18.6888, 26.1146, 36.6163, 51.4685, 72.4737, 102.179, 144.19, 203.602, 406.448", \
+          "3.45428, 4.79248, 7.34715, 9.85516, 13.4808, 18.6879, 26.1112, 36.615, 51.4683, 72.473, 102.179, 144.189, 203.602, 406.448", \
+          "4.8836, 6.14986, 8.42415, 10.7416, 14.1641, 19.1309, 26.3149, 36.6521, 51.4684, 72.4727, 102.179, 144.189, 203.602, 406.448", \
+          "5.36297, 6.81531, 8.98874, 11.2452, 14.5768, 19.4618, 26.5487, 36.7792, 51.477, 72.4728, 102.179, 144.189, 203.602, 406.448", \
+          "6.90013, 8.68578, 11.2947, 13.3822, 16.4826, 21.082, 27.8499, 37.7228, 52.0128, 72.6133, 102.179, 144.19, 203.602, 406.448", \
+          "9.9218, 12.3898, 15.8739, 18.6589, 22.1243, 26.452, 32.6384, 41.8025, 55.2671, 74.9255, 103.423, 144.54, 203.602, 406.448", \
+          "14.31, 17.8347, 22.6919, 26.5056, 31.1373, 36.8174, 43.8333, 52.604, 64.986, 83.2682, 110.118, 149.347, 206.251, 406.448", \
+          "17.2647, 21.426, 27.2278, 31.7231, 37.1855, 43.7897, 51.8676, 61.8229, 74.272, 91.7906, 117.624, 155.563, 211.003, 407.577", \
+          "20.9463, 25.8079, 32.697, 38.0697, 44.5053, 52.287, 61.6846, 73.1535, 87.2696, 104.916, 129.698, 166.212, 219.835, 411.914", \
+          "25.5283, 31.2427, 39.3151, 45.7083, 53.3946, 62.5743, 73.6456, 86.9928, 103.259, 123.258, 148.255, 183.31, 234.929, 421.515", \
+          "31.3295, 38.0088, 47.4757, 54.967, 64.1017, 75.0689, 88.1294, 103.854, 122.787, 145.835, 174.154, 209.543, 259.129, 439.274" \
           );
         }
         fall_transition (delay_template_11x14) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 226.274, 320");
           index_2 ("0.23, 0.40694, 0.72, 1.01823, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 16.2917, 23.04, 46.08");
           values ( \
-          "2.23175, 3.49412, 5.568, 7.58313, 10.4906, 14.5728, 20.3469, 28.5276, 40.1013, 56.4673, 79.6126, 112.345, 158.638, 316.696", \
-          "2.86156, 3.87025, 5.89024, 7.80257, 10.5742, 14.5944, 20.3552, 28.5339, 40.105, 56.4694, 79.6121, 112.346, 158.64, 316.695", \
-          "3.98899, 5.15728, 6.94407, 8.75438, 11.339, 15.1471, 20.6785, 28.6481, 40.1039, 56.4682, 79.6133, 112.346, 158.64, 316.695", \
-          "4.4145, 5.68968, 7.4989, 9.2302, 11.7779, 15.5013, 20.9567, 28.8214, 40.1697, 56.4689, 79.613, 112.346, 158.64, 316.695", \
-          "5.74514, 7.17022, 9.43069, 11.281, 13.6741, 17.1796, 22.3641, 29.913, 40.8968, 56.7763, 79.6409, 112.347, 158.64, 316.695", \
-          "8.41587, 10.4231, 13.2588, 15.6214, 18.5657, 22.31, 27.1649, 34.1591, 44.4293, 59.4722, 81.3651, 113.052, 158.714, 316.696", \
-          "12.5526, 15.3387, 19.226, 22.315, 26.1601, 30.9102, 36.8786, 44.4305, 54.1689, 68.1363, 88.618, 118.615, 162.321, 316.873", \
-          "15.465, 18.7406, 23.3445, 26.9594, 31.3856, 36.851, 43.6081, 52.0705, 62.7605, 76.5593, 96.2999, 125.229, 167.617, 318.869", \
-          "19.1353, 23.0091, 28.4524, 32.7381, 37.9131, 44.2105, 51.9865, 61.5696, 73.5655, 88.6918, 108.227, 136.128, 177.008, 324.237", \
-          "23.7428, 28.4172, 34.8422, 39.901, 46.026, 53.4113, 62.367, 73.3907, 86.9833, 103.973, 125.377, 153.016, 192.457, 334.921", \
-          "29.7228, 35.2726, 42.9424, 48.8777, 56.0753, 64.8235, 75.3347, 88.042, 103.661, 122.92, 146.979, 177.256, 216.36, 353.801" \
+          "2.21812, 3.40141, 5.53841, 7.5709, 10.4688, 14.5581, 20.3411, 28.5238, 40.0972, 56.4637, 79.6101, 112.344, 158.638, 316.695", \
+          "2.87076, 3.86414, 5.82377, 7.76782, 10.5547, 14.571, 20.3426, 28.5249, 40.0955, 56.4623, 79.6095, 112.344, 158.638, 316.695", \
+          "3.97828, 5.16534, 6.92634, 8.70645, 11.3131, 15.1301, 20.6615, 28.6375, 40.0951, 56.4623, 79.6096, 112.344, 158.638, 316.695", \
+          "4.37738, 5.64502, 7.46944, 9.1995, 11.7478, 15.4868, 20.9347, 28.8114, 40.1615, 56.4625, 79.6093, 112.344, 158.638, 316.695", \
+          "5.6745, 7.17555, 9.39124, 11.2582, 13.6395, 17.1634, 22.3342, 29.8996, 40.8874, 56.7705, 79.634, 112.344, 158.638, 316.694", \
+          "8.35122, 10.3438, 13.2247, 15.5678, 18.5359, 22.2911, 27.1369, 34.1453, 44.419, 59.4638, 81.3598, 113.05, 158.712, 316.695", \
+          "12.4857, 15.2871, 19.1933, 22.2921, 26.1297, 30.8851, 36.8652, 44.4119, 54.159, 68.132, 88.6098, 118.611, 162.317, 316.871", \
+          "15.4028, 18.6831, 23.3192, 26.9389, 31.3647, 36.8314, 43.5871, 52.0639, 62.7463, 76.5511, 96.2939, 125.222, 167.613, 318.867", \
+          "19.0769, 22.9749, 28.4224, 32.7168, 37.8978, 44.1996, 51.9699, 61.5585, 73.5617, 88.6856, 108.222, 136.123, 177.004, 324.235", \
+          "23.7363, 28.3955, 34.8234, 39.8729, 46.0136, 53.3994, 62.3526, 73.3787, 86.972, 103.971, 125.369, 153.012, 192.454, 334.92", \
+          "29.6874, 35.2444, 42.9152, 48.8557, 56.069, 64.8168, 75.3215, 88.0307, 103.659, 122.916, 146.975, 177.251, 216.357, 353.801" \
           );
         }
       }

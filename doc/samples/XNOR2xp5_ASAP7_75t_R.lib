@@ -96,19 +96,19 @@ library (zupathcheck_asap7_R_tt) {
   lu_table_template (delay_template_10x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320");
+    index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 226.274, 320");
     index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
   }
   lu_table_template (delay_template_11x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+    index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 226.274, 320");
     index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
   }
   lu_table_template (delay_template_9x8) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 320");
+    index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
     index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (XNOR2xp5_ASAP7_75t_R) {
@@ -129,9 +129,9 @@ library (zupathcheck_asap7_R_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       max_transition : 320;
-      capacitance : 0.462689;
-      rise_capacitance : 0.426777;
-      fall_capacitance : 0.462689;
+      capacitance : 0.46432;
+      rise_capacitance : 0.427497;
+      fall_capacitance : 0.46432;
       driver_waveform_rise : "PreDriver20.5:rise";
       driver_waveform_fall : "PreDriver20.5:fall";
     }
@@ -140,9 +140,9 @@ library (zupathcheck_asap7_R_tt) {
       related_ground_pin : VSS;
       related_power_pin : VDD;
       max_transition : 320;
-      capacitance : 0.449957;
-      rise_capacitance : 0.403594;
-      fall_capacitance : 0.449957;
+      capacitance : 0.449151;
+      rise_capacitance : 0.404263;
+      fall_capacitance : 0.449151;
       driver_waveform_rise : "PreDriver20.5:rise";
       driver_waveform_fall : "PreDriver20.5:fall";
     }
@@ -158,67 +158,67 @@ library (zupathcheck_asap7_R_tt) {
         timing_type : combinational;
         when : "!B";
         cell_rise (delay_template_10x9) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 226.274, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "6.7, 7.73362, 10.6977, 16.5013, 21.323, 28.0048, 50.9386, 96.7551, 188.354", \
-          "7.545, 8.5749, 11.5621, 17.3845, 22.1622, 28.9036, 51.8477, 97.6711, 189.274", \
-          "8.8601, 9.9746, 12.9769, 18.8233, 23.6125, 30.361, 53.3193, 99.1522, 190.762", \
-          "9.3803, 10.5579, 13.5609, 19.4141, 24.207, 30.9587, 53.9224, 99.7584, 191.37", \
-          "10.9768, 12.3243, 15.674, 21.6061, 26.4124, 33.1763, 56.159, 102.007, 193.626", \
-          "14.0113, 15.69, 19.7746, 26.73, 31.8937, 38.7396, 61.7779, 107.661, 199.299", \
-          "18.1261, 20.3457, 25.6498, 34.3588, 40.6144, 48.6852, 72.9324, 118.917, 210.607", \
-          "23.7138, 26.6551, 33.7195, 45.1882, 53.2123, 63.3359, 92.513, 141.285, 233.168", \
-          "27.3104, 30.7002, 38.8217, 52.0463, 61.3047, 72.838, 105.559, 158.768, 251.789", \
-          "31.589, 35.4862, 44.858, 60.069, 70.762, 84.071, 121.216, 180.14, 277.975" \
+          "6.73343, 7.83369, 10.7911, 16.5895, 21.3589, 28.0862, 51.0101, 96.8159, 188.404", \
+          "7.58727, 8.69909, 11.6785, 17.4949, 22.2725, 29.0054, 51.9373, 97.7474, 189.337", \
+          "9.0072, 10.1135, 13.1073, 18.9463, 23.7337, 30.4758, 53.4207, 99.2384, 190.832", \
+          "9.54586, 10.7064, 13.6977, 19.5439, 24.3344, 31.0807, 54.0309, 99.8517, 191.447", \
+          "11.167, 12.4976, 15.8199, 21.7344, 26.5388, 33.2969, 56.2674, 102.101, 193.703", \
+          "14.2232, 15.8845, 19.9365, 26.8651, 32.0186, 38.8546, 61.8831, 107.753, 199.376", \
+          "18.3063, 20.5218, 25.8021, 34.4915, 40.7364, 48.7971, 73.0271, 119.004, 210.682", \
+          "23.7727, 26.7276, 33.8044, 45.283, 53.3048, 63.4287, 92.5963, 141.356, 233.234", \
+          "27.3276, 30.7269, 38.8637, 52.1077, 61.3728, 72.9097, 105.632, 158.833, 251.848", \
+          "31.5935, 35.4925, 44.8695, 60.0964, 70.7903, 84.118, 121.273, 180.198, 278.027" \
           );
         }
         cell_fall (delay_template_10x9) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 226.274, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "5.79027, 6.6281, 8.87284, 13.2603, 16.8636, 21.9464, 39.2589, 73.8441, 142.992", \
-          "6.53248, 7.38451, 9.64947, 14.0496, 17.6603, 22.7467, 40.0635, 74.6521, 143.801", \
-          "7.67481, 8.5866, 10.8959, 15.3264, 18.9489, 24.0442, 41.3742, 75.9691, 145.122", \
-          "8.08343, 9.03467, 11.4163, 15.8625, 19.4902, 24.59, 41.925, 76.5238, 145.678", \
-          "9.4478, 10.5194, 13.1823, 17.8754, 21.5274, 26.6449, 44.0043, 78.6168, 147.779", \
-          "12.1305, 13.4879, 16.7723, 22.3075, 26.4092, 31.8322, 49.3035, 83.9559, 153.139", \
-          "15.6829, 17.567, 21.9876, 29.0637, 34.0807, 40.4924, 59.7209, 94.629, 163.865", \
-          "20.0642, 22.7189, 28.8889, 38.6204, 45.2826, 53.5108, 76.8291, 115.5, 185.286", \
-          "22.655, 25.7657, 33.0595, 44.5016, 52.3382, 61.9531, 88.4293, 130.691, 202.968", \
-          "25.6177, 29.2541, 37.7843, 51.2492, 60.4335, 71.7288, 102.362, 149.503, 227.068" \
+          "5.78636, 6.62495, 8.86991, 13.2568, 16.862, 21.9448, 39.2575, 73.8436, 142.992", \
+          "6.52882, 7.38131, 9.64592, 14.0484, 17.6586, 22.7457, 40.0637, 74.6526, 143.802", \
+          "7.67309, 8.58544, 10.8922, 15.3247, 18.9463, 24.0421, 41.3729, 75.9685, 145.122", \
+          "8.08398, 9.03541, 11.4161, 15.8634, 19.4909, 24.5912, 41.9277, 76.5266, 145.681", \
+          "9.44949, 10.5195, 13.1824, 17.8753, 21.5265, 26.6443, 44.0051, 78.6176, 147.78", \
+          "12.1318, 13.4894, 16.774, 22.308, 26.4096, 31.8322, 49.3038, 83.9563, 153.14", \
+          "15.6854, 17.5683, 21.9919, 29.0659, 34.0821, 40.4931, 59.7214, 94.6293, 163.866", \
+          "20.0691, 22.7198, 28.8918, 38.6218, 45.2848, 53.5122, 76.8296, 115.5, 185.286", \
+          "22.6575, 25.7696, 33.0631, 44.5027, 52.3401, 61.9548, 88.4299, 130.691, 202.968", \
+          "25.621, 29.2578, 37.787, 51.2523, 60.436, 71.7306, 102.363, 149.503, 227.067" \
           );
         }
         rise_transition (delay_template_10x9) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 226.274, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "8.474, 10.6667, 16.7204, 28.942, 39.072, 53.4047, 102.369, 200.295, 396.121", \
-          "8.512, 10.6553, 16.722, 28.9331, 39.0642, 53.4071, 102.369, 200.295, 396.119", \
-          "9.1536, 11.1832, 17.0596, 29.0252, 39.0654, 53.3979, 102.37, 200.295, 396.121", \
-          "9.4846, 11.4926, 17.3038, 29.1754, 39.164, 53.3965, 102.37, 200.295, 396.121", \
-          "10.9562, 12.8578, 18.4317, 30.0108, 39.8177, 53.8315, 102.366, 200.295, 396.12", \
-          "14.1904, 16.4013, 22.1965, 33.1679, 42.5557, 56.0943, 103.485, 200.35, 396.12", \
-          "19.6382, 22.233, 28.8659, 40.839, 50.0967, 62.8818, 108.373, 202.808, 396.291", \
-          "28.1585, 31.4869, 39.6404, 53.6855, 64.2014, 78.1635, 122.407, 212.968, 401.436", \
-          "33.8066, 37.646, 46.9881, 62.654, 74.152, 89.196, 135.573, 223.925, 408.861", \
-          "40.772, 45.1629, 55.875, 73.731, 86.503, 103.038, 152.752, 241.463, 422.163" \
+          "8.47628, 10.6515, 16.722, 28.9305, 39.0653, 53.4031, 102.368, 200.294, 396.12", \
+          "8.46718, 10.6256, 16.7086, 28.9293, 39.066, 53.4034, 102.368, 200.293, 396.12", \
+          "9.05347, 11.133, 17.0103, 29.0011, 39.057, 53.3998, 102.368, 200.293, 396.12", \
+          "9.36822, 11.414, 17.2378, 29.1508, 39.144, 53.3959, 102.368, 200.294, 396.12", \
+          "10.7904, 12.7168, 18.3264, 29.9545, 39.7752, 53.8038, 102.364, 200.293, 396.12", \
+          "13.9346, 16.1736, 22.0161, 33.0448, 42.4609, 56.0313, 103.459, 200.344, 396.12", \
+          "19.3296, 21.9576, 28.6349, 40.6625, 49.9556, 62.7672, 108.312, 202.783, 396.287", \
+          "27.9976, 31.3102, 39.4603, 53.5246, 64.0517, 78.0262, 122.317, 212.921, 401.417", \
+          "33.7494, 37.5577, 46.8837, 62.5311, 74.0324, 89.0788, 135.477, 223.867, 408.833", \
+          "40.7379, 45.1394, 55.8387, 73.6643, 86.4423, 102.95, 152.665, 241.398, 422.128" \
           );
         }
         fall_transition (delay_template_10x9) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 226.274, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "6.41681, 8.04051, 12.4861, 21.3888, 28.7746, 39.2164, 74.9248, 146.335, 289.14", \
-          "6.42028, 8.04698, 12.4829, 21.3915, 28.7699, 39.2243, 74.9265, 146.333, 289.14", \
-          "6.86901, 8.42489, 12.7878, 21.5486, 28.8519, 39.2419, 74.9253, 146.334, 289.14", \
-          "7.14857, 8.68881, 13.0002, 21.7054, 28.9679, 39.3134, 74.9276, 146.333, 289.14", \
-          "8.20428, 9.80747, 13.9853, 22.48, 29.6071, 39.8023, 75.0453, 146.333, 289.14", \
-          "10.6518, 12.4131, 16.9778, 25.3772, 32.1723, 41.9844, 76.3518, 146.646, 289.14", \
-          "15.2122, 17.29, 22.4839, 31.6519, 38.757, 48.4031, 81.1727, 149.496, 289.844", \
-          "23.3096, 25.9036, 32.1734, 42.7895, 50.7228, 61.2381, 94.56, 159.642, 295.803", \
-          "29.3894, 32.2624, 39.2804, 51.0528, 59.6285, 70.8835, 105.728, 170.355, 303.417", \
-          "37.0465, 40.3977, 48.3839, 61.6334, 71.1649, 83.396, 120.453, 186.935, 316.61" \
+          "6.37858, 7.9887, 12.4579, 21.3775, 28.7627, 39.2166, 74.9228, 146.332, 289.139", \
+          "6.42735, 8.02679, 12.4683, 21.3797, 28.7644, 39.2175, 74.9227, 146.332, 289.139", \
+          "6.87016, 8.44037, 12.7947, 21.5466, 28.851, 39.235, 74.9222, 146.333, 289.139", \
+          "7.13263, 8.67109, 12.9818, 21.696, 28.9636, 39.3059, 74.9241, 146.333, 289.139", \
+          "8.17576, 9.7899, 13.9564, 22.4531, 29.599, 39.7958, 75.0393, 146.333, 289.139", \
+          "10.612, 12.4025, 16.9628, 25.3558, 32.154, 41.9793, 76.3462, 146.645, 289.139", \
+          "15.1754, 17.2601, 22.4592, 31.6472, 38.742, 48.3909, 81.1671, 149.493, 289.843", \
+          "23.2851, 25.8705, 32.1516, 42.783, 50.7159, 61.2302, 94.5522, 159.637, 295.802", \
+          "29.3575, 32.2387, 39.2598, 51.0385, 59.6186, 70.8749, 105.72, 170.349, 303.415", \
+          "37.0147, 40.3719, 48.3625, 61.619, 71.1518, 83.3883, 120.448, 186.935, 316.607" \
           );
         }
       }
@@ -228,63 +228,63 @@ library (zupathcheck_asap7_R_tt) {
         timing_type : combinational;
         when : "B";
         cell_rise (delay_template_9x8) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "7.84078, 8.53678, 10.2102, 13.2278, 19.0712, 30.699, 53.9552, 100.47", \
-          "8.61748, 9.29986, 10.9876, 14.0266, 19.8881, 31.5271, 54.7845, 101.302", \
-          "9.83244, 10.537, 12.2294, 15.2918, 21.1713, 32.8224, 56.0859, 102.607", \
-          "10.2574, 10.9738, 12.7043, 15.7767, 21.6609, 33.3129, 56.579, 103.101", \
-          "11.6864, 12.4104, 14.1759, 17.3102, 23.2313, 34.8943, 58.1649, 104.689", \
-          "14.3382, 15.11, 16.9306, 20.1129, 26.0951, 37.8363, 61.1125, 107.639", \
-          "17.7788, 18.621, 20.5537, 23.8235, 29.8435, 41.5932, 64.9615, 111.498", \
-          "21.7555, 22.7552, 24.9438, 28.405, 34.5149, 46.2955, 69.653, 116.266", \
-          "25.9837, 27.2247, 29.8952, 33.8218, 40.199, 52.1062, 75.569, 122.205" \
+          "7.81045, 8.50927, 10.1836, 13.2098, 19.0603, 30.6929, 53.9482, 100.464", \
+          "8.58583, 9.28408, 10.9699, 14.0129, 19.8762, 31.5163, 54.7757, 101.294", \
+          "9.81549, 10.5159, 12.2216, 15.2881, 21.1684, 32.8194, 56.084, 102.606", \
+          "10.2566, 10.9752, 12.6954, 15.7717, 21.659, 33.313, 56.5798, 103.102", \
+          "11.6693, 12.399, 14.1636, 17.3079, 23.2285, 34.8926, 58.1639, 104.689", \
+          "14.3357, 15.1007, 16.9192, 20.1068, 26.0939, 37.8362, 61.1136, 107.64", \
+          "17.7697, 18.6115, 20.5439, 23.8134, 29.8347, 41.5885, 64.9566, 111.494", \
+          "21.7529, 22.7524, 24.9393, 28.3988, 34.5099, 46.292, 69.6515, 116.265", \
+          "25.9838, 27.2295, 29.8943, 33.8209, 40.1947, 52.1046, 75.5676, 122.203" \
           );
         }
         cell_fall (delay_template_9x8) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "9.174, 10.0936, 12.4515, 16.9204, 25.6575, 43.0007, 77.6056, 146.769", \
-          "10.169, 11.0897, 13.4531, 17.9292, 26.6748, 44.0211, 78.6284, 147.792", \
-          "12.0035, 12.9153, 15.2632, 19.7552, 28.5164, 45.8767, 80.4924, 149.661", \
-          "12.7265, 13.6376, 15.9841, 20.4769, 29.2433, 46.6087, 81.2276, 150.398", \
-          "15.0506, 15.976, 18.3502, 22.8443, 31.6227, 49.0004, 83.6295, 152.805", \
-          "19.4038, 20.3513, 22.7403, 27.2489, 36.064, 53.4542, 88.094, 157.278", \
-          "25.4793, 26.4744, 28.9121, 33.4149, 42.211, 59.6385, 94.3019, 163.487", \
-          "33.8951, 34.9875, 37.5432, 42.0767, 50.8396, 68.2465, 102.929, 172.145", \
-          "45.876, 47.1224, 49.9245, 54.5781, 63.3277, 80.719, 115.4, 184.629" \
+          "9.14908, 10.0748, 12.4414, 16.915, 25.6544, 42.9978, 77.6034, 146.767", \
+          "10.1575, 11.0779, 13.4439, 17.9233, 26.6697, 44.0172, 78.6254, 147.79", \
+          "11.983, 12.8965, 15.2559, 19.745, 28.5081, 45.8695, 80.4855, 149.654", \
+          "12.7162, 13.6283, 15.9857, 20.477, 29.2457, 46.6122, 81.2314, 150.402", \
+          "15.04, 15.964, 18.3397, 22.8357, 31.6156, 48.9952, 83.6239, 152.8", \
+          "19.3992, 20.3428, 22.7299, 27.2421, 36.0588, 53.4512, 88.0907, 157.274", \
+          "25.4796, 26.472, 28.9043, 33.4112, 42.2088, 59.6382, 94.3016, 163.487", \
+          "33.8948, 34.986, 37.5372, 42.0687, 50.8346, 68.2417, 102.925, 172.141", \
+          "45.8785, 47.1289, 49.9258, 54.5777, 63.3274, 80.7197, 115.402, 184.63" \
           );
         }
         rise_transition (delay_template_9x8) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "4.21993, 5.26642, 8.32179, 14.5028, 27.0129, 52.2588, 102.929, 204.345", \
-          "4.20872, 5.25913, 8.32721, 14.5011, 27.0251, 52.2637, 102.933, 204.343", \
-          "4.20949, 5.35719, 8.33918, 14.5221, 27.036, 52.2761, 102.945, 204.355", \
-          "4.35352, 5.39441, 8.42286, 14.5655, 27.06, 52.2787, 102.946, 204.357", \
-          "4.54767, 5.57814, 8.60456, 14.7057, 27.1513, 52.3419, 102.956, 204.36", \
-          "4.99087, 5.97939, 8.95762, 14.9934, 27.3679, 52.4778, 103.064, 204.398", \
-          "5.86546, 6.89053, 9.66717, 15.4676, 27.658, 52.6754, 103.185, 204.517", \
-          "7.4177, 8.4004, 11.0534, 16.5653, 28.3632, 53.0225, 103.394, 204.654", \
-          "9.7199, 10.872, 13.6285, 18.809, 30.0353, 54.0819, 103.964, 205.03" \
+          "4.10281, 5.21312, 8.27974, 14.4829, 27.0102, 52.2578, 102.928, 204.342", \
+          "4.12217, 5.2223, 8.2878, 14.4888, 27.0154, 52.2643, 102.935, 204.348", \
+          "4.21855, 5.28926, 8.33942, 14.5132, 27.0264, 52.2726, 102.942, 204.354", \
+          "4.28403, 5.3733, 8.39079, 14.5478, 27.0455, 52.2781, 102.944, 204.356", \
+          "4.4522, 5.54768, 8.57309, 14.697, 27.154, 52.3364, 102.954, 204.361", \
+          "4.8956, 5.93891, 8.89736, 14.953, 27.3546, 52.4766, 103.062, 204.396", \
+          "5.77472, 6.78923, 9.58606, 15.4322, 27.638, 52.6699, 103.183, 204.516", \
+          "7.3195, 8.3488, 11.0287, 16.5418, 28.3391, 53.0151, 103.393, 204.652", \
+          "9.6338, 10.816, 13.583, 18.7779, 30.0063, 54.0704, 103.959, 205.028" \
           );
         }
         fall_transition (delay_template_9x8) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "5.49, 7.06283, 11.4212, 20.2728, 38.075, 73.7557, 145.14, 287.923", \
-          "5.499, 7.0313, 11.4241, 20.2684, 38.0702, 73.7528, 145.139, 287.916", \
-          "5.4984, 7.0368, 11.4231, 20.2641, 38.076, 73.7523, 145.142, 287.922", \
-          "5.4997, 7.0771, 11.4435, 20.2757, 38.0789, 73.7534, 145.142, 287.922", \
-          "5.7771, 7.2782, 11.5958, 20.3614, 38.1076, 73.7627, 145.145, 287.925", \
-          "6.2434, 7.6984, 11.8605, 20.5831, 38.2373, 73.8475, 145.181, 287.932", \
-          "7.0545, 8.4306, 12.4262, 20.9256, 38.4184, 73.9725, 145.286, 288", \
-          "8.2266, 9.6281, 13.4558, 21.6087, 38.8138, 74.1395, 145.425, 288.122", \
-          "10.063, 11.3818, 15.0907, 22.8412, 39.582, 74.576, 145.667, 288.316" \
+          "5.43867, 7.00261, 11.4029, 20.2626, 38.0702, 73.7516, 145.14, 287.921", \
+          "5.43629, 7.01445, 11.4024, 20.2626, 38.0685, 73.7525, 145.14, 287.922", \
+          "5.47305, 7.03374, 11.4196, 20.2686, 38.0708, 73.7526, 145.14, 287.922", \
+          "5.51146, 7.06225, 11.4371, 20.2756, 38.0731, 73.753, 145.14, 287.922", \
+          "5.73238, 7.26068, 11.5716, 20.3537, 38.1075, 73.7605, 145.143, 287.924", \
+          "6.15642, 7.64262, 11.8515, 20.5654, 38.2366, 73.845, 145.18, 287.931", \
+          "6.94563, 8.37141, 12.4162, 20.9023, 38.4069, 73.9699, 145.285, 288", \
+          "8.1666, 9.5558, 13.4026, 21.5875, 38.8001, 74.1352, 145.424, 288.121", \
+          "9.9665, 11.3372, 15.0369, 22.8041, 39.5675, 74.571, 145.664, 288.315" \
           );
         }
       }
@@ -294,71 +294,71 @@ library (zupathcheck_asap7_R_tt) {
         timing_type : combinational;
         when : "!A";
         cell_rise (delay_template_11x11) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 226.274, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "6.122, 7.24726, 10.236, 16.0526, 20.827, 27.5596, 37.0638, 50.4902, 69.4682, 96.2991, 187.889", \
-          "6.952, 8.08809, 11.1072, 16.9563, 21.7443, 28.4859, 37.997, 51.4297, 70.4119, 97.2461, 188.839", \
-          "8.62458, 9.7426, 12.7666, 18.6393, 23.4401, 30.1935, 39.7162, 53.1563, 72.1451, 98.9842, 190.583", \
-          "9.2762, 10.4644, 13.4796, 19.3565, 24.1606, 30.9181, 40.4439, 53.8868, 72.8778, 99.7184, 191.32", \
-          "11.2219, 12.6986, 16.168, 22.0709, 26.8835, 33.6498, 43.1823, 56.6342, 75.6318, 102.477, 194.086", \
-          "14.7742, 16.725, 21.3201, 28.6966, 33.8431, 40.623, 50.1655, 63.6246, 82.6298, 109.483, 201.103", \
-          "19.5536, 22.1482, 28.3118, 38.2042, 45.0631, 53.5665, 64.1179, 77.6749, 96.6874, 123.541, 215.159", \
-          "22.5128, 25.5101, 32.6583, 44.1412, 52.1018, 61.9581, 74.1255, 89.1629, 108.357, 135.219, 226.827", \
-          "26.0206, 29.4339, 37.6756, 50.989, 60.25, 71.7126, 85.822, 103.181, 124.569, 151.743, 243.354", \
-          "30.17, 34.0843, 43.503, 58.9237, 69.66, 82.983, 99.41, 119.546, 144.258, 174.632, 266.76", \
-          "35.129, 39.6047, 50.393, 68.085, 80.547, 96.01, 115.093, 138.552, 167.223, 202.337, 299.861" \
+          "6.11839, 7.24313, 10.2324, 16.0509, 20.8274, 27.5599, 37.0635, 50.4902, 69.4682, 96.2993, 187.889", \
+          "6.95, 8.08634, 11.1055, 16.955, 21.744, 28.4862, 37.9975, 51.4299, 70.4121, 97.2464, 188.84", \
+          "8.62491, 9.73992, 12.7644, 18.6378, 23.4399, 30.1951, 39.717, 53.1577, 72.1462, 98.9852, 190.584", \
+          "9.28033, 10.4696, 13.4825, 19.36, 24.1656, 30.9245, 40.4498, 53.8933, 72.8842, 99.7249, 191.326", \
+          "11.2317, 12.6992, 16.1695, 22.072, 26.8839, 33.6504, 43.1843, 56.6358, 75.6335, 102.48, 194.089", \
+          "14.7845, 16.7309, 21.3241, 28.6977, 33.844, 40.6235, 50.1661, 63.626, 82.6315, 109.485, 201.105", \
+          "19.5545, 22.1551, 28.3161, 38.2068, 45.0649, 53.5671, 64.1185, 77.6751, 96.6884, 123.542, 215.161", \
+          "22.5205, 25.5162, 32.6623, 44.1436, 52.1031, 61.9594, 74.1265, 89.1635, 108.357, 135.22, 226.828", \
+          "26.0232, 29.439, 37.6761, 50.9911, 60.2521, 71.7129, 85.8222, 103.182, 124.57, 151.744, 243.355", \
+          "30.1758, 34.0887, 43.5038, 58.9262, 69.6603, 82.9837, 99.41, 119.546, 144.259, 174.633, 266.761", \
+          "35.1347, 39.61, 50.3954, 68.0863, 80.5481, 96.0106, 115.093, 138.553, 167.222, 202.338, 299.861" \
           );
         }
         cell_fall (delay_template_11x11) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 226.274, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "4.96786, 5.84371, 8.13171, 12.5279, 16.1354, 21.2193, 28.3961, 38.5353, 52.8668, 73.1278, 142.285", \
-          "5.65093, 6.55712, 8.89086, 13.3312, 16.9545, 22.0497, 29.235, 39.3814, 53.7173, 73.9811, 143.142", \
-          "6.6419, 7.64675, 10.0717, 14.5799, 18.2256, 23.3423, 30.544, 40.7012, 55.0449, 75.3152, 144.484", \
-          "6.9906, 8.03672, 10.5663, 15.0962, 18.7563, 23.88, 31.0876, 41.2502, 55.598, 75.8705, 145.042", \
-          "8.14232, 9.3307, 12.1921, 17.05, 20.746, 25.9013, 33.1327, 43.3143, 57.6763, 77.9591, 147.144", \
-          "10.3147, 11.8714, 15.4595, 21.2667, 25.4786, 30.9914, 38.3325, 48.5634, 62.9625, 83.2724, 152.491", \
-          "13.0251, 15.2098, 20.1286, 27.6509, 32.8513, 39.4175, 47.8585, 58.8726, 73.5156, 93.8916, 163.188", \
-          "14.5147, 17.1394, 22.9685, 31.7945, 37.7443, 45.1451, 54.4575, 66.4016, 81.9738, 102.664, 172.043", \
-          "16.0731, 19.208, 26.1558, 36.567, 43.5358, 52.023, 62.5357, 75.7314, 92.6293, 114.647, 184.55", \
-          "17.7292, 21.4485, 29.6855, 41.989, 50.1984, 60.1495, 72.2253, 87.1359, 105.822, 129.725, 202.189", \
-          "19.5153, 23.8728, 33.5814, 48.1366, 57.7897, 69.4985, 83.661, 100.808, 121.935, 148.384, 226.209" \
+          "4.9538, 5.83704, 8.12381, 12.5249, 16.1322, 21.2167, 28.3945, 38.5344, 52.866, 73.127, 142.284", \
+          "5.63015, 6.54445, 8.88521, 13.3302, 16.953, 22.049, 29.2353, 39.3814, 53.7174, 73.9816, 143.143", \
+          "6.63858, 7.64496, 10.0654, 14.5748, 18.2241, 23.3406, 30.5417, 40.6994, 55.0438, 75.3141, 144.483", \
+          "6.99095, 8.0372, 10.5687, 15.0977, 18.7566, 23.8817, 31.0899, 41.2521, 55.6004, 75.8734, 145.045", \
+          "8.13764, 9.33167, 12.1899, 17.0503, 20.7439, 25.901, 33.1334, 43.3147, 57.6768, 77.9602, 147.145", \
+          "10.314, 11.8729, 15.4603, 21.2666, 25.4789, 30.9914, 38.3326, 48.5637, 62.9626, 83.2732, 152.492", \
+          "13.0266, 15.2121, 20.1315, 27.6518, 32.8523, 39.4182, 47.8587, 58.8728, 73.5154, 93.8921, 163.188", \
+          "14.5146, 17.1408, 22.9702, 31.7968, 37.7456, 45.1462, 54.4582, 66.4021, 81.9741, 102.664, 172.043", \
+          "16.0749, 19.2098, 26.1575, 36.5688, 43.5373, 52.0245, 62.5364, 75.7318, 92.6296, 114.647, 184.551", \
+          "17.7295, 21.4499, 29.6879, 41.9913, 50.2005, 60.1511, 72.2265, 87.1366, 105.823, 129.725, 202.189", \
+          "19.5155, 23.8743, 33.5833, 48.1386, 57.7911, 69.5001, 83.6621, 100.808, 121.935, 148.384, 226.209" \
           );
         }
         rise_transition (delay_template_11x11) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 226.274, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "8.474, 10.6396, 16.7281, 28.9309, 39.067, 53.4061, 73.6843, 102.37, 142.933, 200.295, 396.12", \
-          "8.537, 10.6352, 16.6718, 28.93, 39.0698, 53.4056, 73.6876, 102.37, 142.932, 200.294, 396.121", \
-          "9.528, 11.4681, 17.1736, 29.0103, 39.0382, 53.3953, 73.6839, 102.37, 142.933, 200.295, 396.12", \
-          "10.0261, 11.9541, 17.5307, 29.2071, 39.1424, 53.3847, 73.682, 102.37, 142.933, 200.295, 396.121", \
-          "12.2026, 13.9916, 19.2382, 30.4259, 40.0353, 53.8813, 73.7987, 102.361, 142.933, 200.294, 396.12", \
-          "15.8834, 18.403, 24.5373, 34.9788, 43.9958, 57.1018, 76.1498, 103.687, 143.349, 200.289, 396.121", \
-          "21.445, 24.6898, 32.3779, 45.1058, 54.1959, 66.5793, 84.4936, 110.55, 148.441, 203.312, 396.146", \
-          "25.1787, 28.8692, 37.6569, 51.9521, 62.18, 75.2255, 92.7718, 118.057, 154.843, 208.332, 397.669", \
-          "29.667, 33.9986, 44.0568, 60.3008, 71.773, 86.3494, 104.956, 129.809, 165.536, 217.478, 402.559", \
-          "35.208, 40.1559, 51.8402, 70.4073, 83.428, 99.815, 120.539, 146.984, 182.194, 232.681, 412.814", \
-          "42.103, 47.7905, 61.208, 82.639, 97.517, 116.132, 139.46, 168.89, 206.406, 256.268, 431.326" \
+          "8.44101, 10.6276, 16.7089, 28.9291, 39.0651, 53.4041, 73.6846, 102.368, 142.931, 200.294, 396.12", \
+          "8.50943, 10.622, 16.6708, 28.9212, 39.0637, 53.4034, 73.6841, 102.368, 142.932, 200.294, 396.12", \
+          "9.48311, 11.4463, 17.1551, 29.0094, 39.0343, 53.396, 73.6844, 102.368, 142.931, 200.294, 396.12", \
+          "10.0014, 11.9247, 17.5166, 29.2099, 39.1387, 53.383, 73.6829, 102.368, 142.931, 200.294, 396.12", \
+          "12.1903, 13.9534, 19.2241, 30.4132, 40.0225, 53.8756, 73.7955, 102.362, 142.932, 200.293, 396.12", \
+          "15.8748, 18.3828, 24.5124, 34.968, 43.9832, 57.0959, 76.1459, 103.681, 143.347, 200.288, 396.12", \
+          "21.4107, 24.653, 32.3515, 45.0904, 54.1818, 66.5701, 84.4873, 110.547, 148.438, 203.31, 396.146", \
+          "25.1408, 28.8544, 37.6405, 51.9444, 62.1702, 75.2173, 92.7638, 118.056, 154.838, 208.331, 397.669", \
+          "29.6502, 33.965, 44.0362, 60.2894, 71.7684, 86.3421, 104.948, 129.807, 165.534, 217.475, 402.559", \
+          "35.1727, 40.1369, 51.8191, 70.4008, 83.4181, 99.8055, 120.532, 146.98, 182.19, 232.679, 412.813", \
+          "42.0801, 47.7661, 61.2005, 82.6332, 97.51, 116.123, 139.455, 168.885, 206.402, 256.265, 431.324" \
           );
         }
         fall_transition (delay_template_11x11) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 113.137, 160, 226.274, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 226.274, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.03647, 2.88, 4.07294, 5.76, 8.14587, 11.52, 23.04");
           values ( \
-          "5.25029, 6.86706, 11.3281, 20.2342, 27.6211, 38.0622, 52.8444, 73.751, 103.323, 145.141, 287.922", \
-          "5.26629, 6.87014, 11.3233, 20.2422, 27.623, 38.0709, 52.8516, 73.7567, 103.322, 145.141, 287.924", \
-          "5.73156, 7.2616, 11.5992, 20.3663, 27.6714, 38.0842, 52.8593, 73.7624, 103.328, 145.144, 287.924", \
-          "6.05503, 7.53326, 11.8074, 20.5135, 27.7852, 38.1374, 52.8658, 73.7675, 103.328, 145.145, 287.925", \
-          "7.09825, 8.70546, 12.8145, 21.2732, 28.4044, 38.6032, 53.1492, 73.8648, 103.34, 145.152, 287.928", \
-          "9.42177, 11.2216, 15.8535, 24.2283, 30.9724, 40.7653, 54.8885, 75.1365, 104.108, 145.447, 287.937", \
-          "13.8137, 15.9956, 21.2603, 30.5027, 37.6039, 47.2574, 60.5688, 79.9363, 107.952, 148.26, 288.623", \
-          "17.1757, 19.6003, 25.3983, 35.2946, 42.7369, 52.7458, 66.3524, 85.1498, 112.423, 151.937, 290.516", \
-          "21.7282, 24.3934, 30.8359, 41.57, 49.5366, 60.0681, 74.1922, 93.3882, 119.92, 158.385, 294.544", \
-          "27.7542, 30.7217, 37.8589, 49.7898, 58.4109, 69.6892, 84.5887, 104.548, 131.642, 169.114, 302.143", \
-          "35.2855, 38.7399, 46.9, 60.301, 69.907, 82.1909, 98.191, 119.277, 147.483, 185.751, 315.332" \
+          "5.19052, 6.82941, 11.3052, 20.2256, 27.6111, 38.0606, 52.8425, 73.75, 103.32, 145.139, 287.922", \
+          "5.22979, 6.83523, 11.3042, 20.2291, 27.6161, 38.0653, 52.8462, 73.7526, 103.322, 145.14, 287.923", \
+          "5.68663, 7.23913, 11.5883, 20.3562, 27.6738, 38.0768, 52.8547, 73.7591, 103.326, 145.143, 287.924", \
+          "6.04591, 7.49434, 11.7869, 20.5015, 27.7768, 38.1298, 52.8607, 73.7638, 103.329, 145.145, 287.924", \
+          "7.03502, 8.65673, 12.7907, 21.2507, 28.3916, 38.5956, 53.141, 73.8599, 103.34, 145.152, 287.927", \
+          "9.38474, 11.2067, 15.8245, 24.2149, 30.9572, 40.7623, 54.8787, 75.1319, 104.105, 145.447, 287.935", \
+          "13.7614, 15.9493, 21.248, 30.4881, 37.5874, 47.2422, 60.5672, 79.9325, 107.947, 148.256, 288.622", \
+          "17.1452, 19.5706, 25.3762, 35.2733, 42.7194, 52.7362, 66.3432, 85.1435, 112.421, 151.934, 290.514", \
+          "21.7068, 24.3638, 30.807, 41.5609, 49.5235, 60.0545, 74.1882, 93.3829, 119.919, 158.381, 294.542", \
+          "27.7178, 30.6879, 37.8329, 49.773, 58.3983, 69.6824, 84.5813, 104.543, 131.638, 169.11, 302.141", \
+          "35.2555, 38.7106, 46.8873, 60.2875, 69.9024, 82.186, 98.1827, 119.27, 147.478, 185.748, 315.33" \
           );
         }
       }
@@ -368,63 +368,63 @@ library (zupathcheck_asap7_R_tt) {
         timing_type : combinational;
         when : "A";
         cell_rise (delay_template_9x8) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "7.37003, 8.05621, 9.68782, 12.6686, 18.4815, 30.0912, 53.3359, 99.8506", \
-          "8.22319, 8.91576, 10.5745, 13.5776, 19.4019, 31.0177, 54.2649, 100.78", \
-          "9.68814, 10.3835, 12.0759, 15.1192, 20.973, 32.6006, 55.8519, 102.368", \
-          "10.1525, 10.8786, 12.6112, 15.6727, 21.5341, 33.1644, 56.418, 102.934", \
-          "11.7071, 12.4111, 14.1602, 17.3136, 23.2407, 34.885, 58.141, 104.659", \
-          "14.5497, 15.2751, 17.0309, 20.1726, 26.1592, 37.9422, 61.2054, 107.722", \
-          "18.3048, 19.0916, 20.9068, 24.0589, 30.029, 41.7812, 65.1944, 111.736", \
-          "22.9676, 23.8846, 25.8865, 29.133, 35.1026, 46.8359, 70.1948, 116.852", \
-          "28.3315, 29.4533, 31.8515, 35.4172, 41.485, 53.2642, 76.6808, 123.312" \
+          "7.3391, 8.02834, 9.67222, 12.6577, 18.4727, 30.0844, 53.331, 99.8467", \
+          "8.20226, 8.88955, 10.5503, 13.5601, 19.3902, 31.0073, 54.2555, 100.771", \
+          "9.67438, 10.3727, 12.0648, 15.1145, 20.9706, 32.6001, 55.852, 102.369", \
+          "10.1529, 10.8795, 12.6034, 15.6688, 21.5336, 33.1666, 56.4202, 102.938", \
+          "11.6918, 12.4026, 14.1511, 17.3148, 23.2414, 34.8871, 58.144, 104.662", \
+          "14.5459, 15.2673, 17.02, 20.1673, 26.1589, 37.9429, 61.2079, 107.725", \
+          "18.3033, 19.0841, 20.8925, 24.05, 30.0199, 41.775, 65.1898, 111.731", \
+          "22.9691, 23.8831, 25.8822, 29.1251, 35.0962, 46.8324, 70.1918, 116.85", \
+          "28.3355, 29.4575, 31.8509, 35.4155, 41.4833, 53.2659, 76.6826, 123.314" \
           );
         }
         cell_fall (delay_template_9x8) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "8.825, 9.59317, 11.6546, 15.7848, 24.2243, 41.3511, 75.8211, 144.905", \
-          "9.736, 10.5211, 12.616, 16.7817, 25.235, 42.364, 76.8304, 145.91", \
-          "11.314, 12.1231, 14.273, 18.4949, 26.9797, 44.1131, 78.5748, 147.649", \
-          "11.9076, 12.7325, 14.9017, 19.1386, 27.6343, 44.7698, 79.2293, 148.301", \
-          "13.8553, 14.6984, 16.8859, 21.1822, 29.7046, 46.8444, 81.2964, 150.359", \
-          "17.4492, 18.3561, 20.6696, 25.0211, 33.5147, 50.6681, 85.1018, 154.143", \
-          "22.4045, 23.3827, 25.7932, 30.2417, 38.8924, 56.0303, 90.3788, 159.382", \
-          "29.3406, 30.4265, 32.9859, 37.5092, 46.2139, 63.4702, 97.882, 166.737", \
-          "39.193, 40.4567, 43.323, 48.0502, 56.8117, 74.145, 108.669, 177.625" \
+          "8.93184, 9.72754, 11.8384, 16.0242, 24.509, 41.6691, 76.1596, 145.254", \
+          "9.81913, 10.6262, 12.7709, 16.9929, 25.4972, 42.6616, 77.1499, 146.242", \
+          "11.3734, 12.2061, 14.406, 18.6894, 27.2344, 44.4131, 78.9031, 147.993", \
+          "11.9673, 12.8088, 15.0247, 19.3249, 27.8831, 45.0674, 79.5579, 148.647", \
+          "13.88, 14.737, 16.9661, 21.3229, 29.914, 47.1122, 81.6033, 150.689", \
+          "17.4648, 18.3764, 20.7068, 25.1065, 33.6719, 50.8956, 85.3832, 154.458", \
+          "22.4358, 23.4105, 25.82, 30.2856, 38.9876, 56.1989, 90.6189, 159.673", \
+          "29.3626, 30.4477, 33.0039, 37.5334, 46.2578, 63.5676, 98.0562, 166.983", \
+          "39.1954, 40.4593, 43.3223, 48.0463, 56.8129, 74.1671, 108.749, 177.788" \
           );
         }
         rise_transition (delay_template_9x8) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "4.13969, 5.29874, 8.34365, 14.5385, 27.0583, 52.2897, 102.96, 204.372", \
-          "4.23897, 5.31573, 8.34995, 14.5448, 27.0415, 52.2912, 102.961, 204.373", \
-          "4.34176, 5.44055, 8.43102, 14.581, 27.0709, 52.2923, 102.962, 204.379", \
-          "4.44959, 5.48004, 8.52281, 14.6497, 27.0992, 52.2957, 102.961, 204.378", \
-          "4.5806, 5.61533, 8.69586, 14.8031, 27.238, 52.4063, 102.973, 204.377", \
-          "5.02889, 6.00061, 8.93657, 14.9831, 27.4451, 52.5866, 103.163, 204.442", \
-          "5.96871, 6.84144, 9.55387, 15.3519, 27.587, 52.7348, 103.315, 204.639", \
-          "7.4267, 8.354, 10.8085, 16.2587, 28.1013, 52.9035, 103.442, 204.8", \
-          "9.6753, 10.7515, 13.2005, 18.148, 29.4268, 53.7005, 103.855, 205.079" \
+          "4.11017, 5.23303, 8.31512, 14.5273, 27.0462, 52.2889, 102.959, 204.374", \
+          "4.12912, 5.25078, 8.32051, 14.5243, 27.0456, 52.2888, 102.96, 204.377", \
+          "4.29709, 5.39014, 8.40216, 14.5571, 27.0588, 52.2908, 102.96, 204.377", \
+          "4.38575, 5.47972, 8.48883, 14.6293, 27.0837, 52.2971, 102.961, 204.377", \
+          "4.48413, 5.58189, 8.66663, 14.7937, 27.2412, 52.4008, 102.971, 204.377", \
+          "4.93661, 5.96438, 8.86732, 14.9401, 27.4332, 52.5842, 103.16, 204.441", \
+          "5.85506, 6.79502, 9.50216, 15.3078, 27.567, 52.7282, 103.313, 204.639", \
+          "7.3693, 8.2926, 10.7746, 16.2103, 28.0729, 52.9024, 103.442, 204.799", \
+          "9.6283, 10.6828, 13.1462, 18.1326, 29.4002, 53.6916, 103.852, 205.078" \
           );
         }
         fall_transition (delay_template_9x8) {
-          index_1 ("2.2, 5, 10, 12.1056, 20, 40, 80, 160, 320");
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-          "6.597, 8.22476, 12.6437, 21.4652, 39.2413, 74.9259, 146.333, 289.137", \
-          "6.648, 8.2077, 12.6262, 21.4674, 39.2401, 74.9245, 146.331, 289.138", \
-          "6.7806, 8.355, 12.7083, 21.4938, 39.2467, 74.9274, 146.334, 289.14", \
-          "6.7595, 8.3196, 12.701, 21.5067, 39.2534, 74.9277, 146.334, 289.14", \
-          "6.7147, 8.294, 12.609, 21.3902, 39.1909, 74.9414, 146.335, 289.14", \
-          "6.8402, 8.3341, 12.6024, 21.3439, 39.0394, 74.713, 146.234, 289.14", \
-          "7.4379, 8.917, 13.0194, 21.4893, 38.9649, 74.6026, 146.026, 288.943", \
-          "8.5186, 9.9831, 13.9132, 22.1384, 39.2895, 74.5736, 145.947, 288.778", \
-          "10.276, 11.8165, 15.7107, 23.5158, 40.2043, 75.066, 146.066, 288.781" \
+          "6.52204, 8.12476, 12.5638, 21.4345, 39.2311, 74.9231, 146.332, 289.139", \
+          "6.5524, 8.15181, 12.5733, 21.4376, 39.2324, 74.9234, 146.332, 289.139", \
+          "6.70173, 8.27512, 12.6404, 21.45, 39.2334, 74.923, 146.333, 289.139", \
+          "6.67533, 8.25763, 12.6541, 21.4827, 39.2398, 74.9232, 146.333, 289.139", \
+          "6.6391, 8.21325, 12.5636, 21.373, 39.181, 74.9341, 146.333, 289.139", \
+          "6.74787, 8.27843, 12.5409, 21.313, 39.0287, 74.7133, 146.239, 289.139", \
+          "7.34249, 8.83464, 12.9574, 21.4542, 38.9484, 74.5972, 146.026, 288.946", \
+          "8.4242, 9.909, 13.8809, 22.0981, 39.2728, 74.5682, 145.945, 288.778", \
+          "10.2529, 11.77, 15.6599, 23.4911, 40.1838, 75.0564, 146.062, 288.781" \
           );
         }
       }
