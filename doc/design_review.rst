@@ -531,8 +531,8 @@ FAx1 raised the R library's slew top from 510 ps to about 1490 ps, so the first 
      - The final passage moves the jump of SN's fall transition into a narrow band rather than removing it.
      - medium
      - CI to SN (A = 1, B = 0) at 0.23 fF: 10.57 ps at 10 ps, 16.04 ps at 11 ps and 10.99 ps at 12 ps, where the shoulder comes back to just 0.630 V. First crossings give 16.22 ps at 10 ps. Over all 18 arcs at 12 points the two readings differ only on CI to SN with A and B different, falling, at small slews and loads, by up to +91% (CI to SN with A = 0, B = 1 at 5 ps and 0.23 fF, 8.59 ps against 16.43 ps). The INVx1 after such a shoulder took 4.27 ps in ngspice, 5.16 ps from its table at the final-passage slew and 6.2 ps at the first-crossing slew.
-     - Open. Every threshold reading of an edge with a shoulder jumps somewhere, and the final passage jumps only where the shoulder comes back to the threshold. The refinement midpoints miss the band.
-     - ``tests/test_full_adder.py`` (a listed miss). The row ``plan:liberty:FAx1_ASAP7_75t_R/SN_shoulder`` in ``signoff/pending``. Whether signoff reads first crossings is shown by ``make signoff`` in the README's Results.
+     - Closed by the edge a tran. The shoulder came from inner nodes still settling after the rising edge of the same run. From the operating point the first and last crossings of 0.63 V coincide, and the fall transition at 0.23 fF reads 8.99 ps, 9.01 ps and 9.02 ps at 10, 11 and 12 ps.
+     - ``tests/test_full_adder.py`` (the fall transition follows the input slew within 10%, no longer a listed miss). ``make lib`` (2026-12-21).
    * - 5
      - No cell outside the library could be built.
      - medium
@@ -612,7 +612,7 @@ The reviewer found these sound. The term is exactly zero at the reference slew f
 Fourth review of the plan
 -------------------------
 
-The fourth review took the plan's third change: tables that end at the kit's design rules (``max_transition`` of 320 ps on every input pin, ``max_capacitance`` on every output) instead of at the largest slew a stage can reach, path cases that are refused when they break those rules, one output edge a tran from a checked operating point, and the timestep chosen on the written axes. The design rules and the refused cases are built. The edge a tran and the timestep are not built yet, and finding 4 belongs to the flip-flop.
+The fourth review took the plan's third change: tables that end at the kit's design rules (``max_transition`` of 320 ps on every input pin, ``max_capacitance`` on every output) instead of at the largest slew a stage can reach, path cases that are refused when they break those rules, one output edge a tran from a checked operating point, and the timestep chosen on the written axes. The design rules, the refused cases, the edge a tran and the timestep are built, and finding 4 belongs to the flip-flop.
 
 .. list-table::
    :header-rows: 1
@@ -628,8 +628,8 @@ The fourth review took the plan's third change: tables that end at the kit's des
      - An edge that starts from the DC operating point can start from a false point.
      - high
      - XNOR2xp5_R at TT with A = B = 1: the operating point gives Y = 8.24e17 V with no warning, where a ``.nodeset`` of Y at its rail gives 0.700 V.
-     - Each output gets a ``.nodeset`` at its expected rail, and every operating point is checked against the truth table and a leakage bound before the edge.
-     - Open with the edge a tran (``plan:decks:second_edge_settling`` in ``signoff/pending``).
+     - Each output gets a ``.nodeset`` at its expected rail, and every run reads its outputs and its supply current at time 0, which must lie within 2% of the truth table's rails and under 1 µA per cell. A failing point stops the build with the cell, arc, point, vector and figure named, and is not cached.
+     - ``tests/test_operating_point.py`` (XNOR2xp5_R A falling with B = 1 starts on Y's rail and gives an edge, and a copy that holds the outputs on the wrong rail through ``.ic`` is refused with the named error). ``tests/test_operating.py`` (currents just under and just over the bound, rails just inside and outside the band, a missing or non-numeric value). ``make lib`` (2026-12-21).
    * - 2
      - A load on FAx1's CON slows SN past its tables on arcs that switch CON.
      - high

@@ -66,11 +66,8 @@ def test_sn_with_one_carry_pin_on_con_stays_near_the_con_open_table(adder):
     assert abs(change) <= PATH_GATE_PCT
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a shoulder of SN that comes back to just 90% of the supply "
-                                        "lengthens its measured fall transition in a narrow band of input slews; "
-                                        "see signoff/pending")
 def test_sn_fall_transition_follows_the_input_slew_smoothly(adder):
-    # The shoulder of SN's falling edge comes back to 0.630 V at 11 ps and clears it at 10 and 12 ps
+    # After a rising edge in the same run, a shoulder of SN's falling edge came back to 0.630 V at 11 ps only
     arc = find_arc(adder, "CI", "SN", (("A", 1), ("B", 0)))
     assert arc.sense == "positive_unate"
     found = run(adder, arc, [(10.0, 0.23), (11.0, 0.23), (12.0, 0.23)])

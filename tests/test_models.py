@@ -240,10 +240,6 @@ def test_slope_term_tells_a_swapped_edge_and_a_factor_of_two():
     assert abs(2 * fitted - direct_value) > 3 * error
 
 
-# The point's value depends on the run it was measured in, so the test may also pass
-@pytest.mark.xfail(strict=False, reason="listed miss: MAJx2 settles for nanoseconds after its first edge, so the "
-                                         "second edge of a point that follows another in its section runs about 1.7% "
-                                         "fast; see signoff/pending")
 def test_grid_run_midpoint_against_a_fresh_run():
     # The playback reads the grid run's midpoints, so one of them is simulated again on its own
     cell = f"MAJx2_ASAP7_75t_{FLAVOUR}"
