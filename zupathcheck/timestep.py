@@ -15,6 +15,8 @@ STEP_PCT = 0.5
 STEP_FLOOR_PS = 0.2
 PICO = 1e-12
 FEMTO = 1e-15
+# Small scripts, so that the workers share the few large cells of one step
+SCRIPT_POINTS = 20
 
 
 class TimestepError(Exception):
@@ -93,7 +95,7 @@ def run_steps(jobs, build):
     results, rows = {}, []
     for step, step_jobs in jobs.items():
         try:
-            results[step] = run_jobs(step_jobs, build)
+            results[step] = run_jobs(step_jobs, build, points=SCRIPT_POINTS)
         except MeasureError as error:
             if step == REFERENCE_STEP:
                 raise
