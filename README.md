@@ -73,11 +73,19 @@ The kit's driver waveform is read with the header: the `normalized_driver_wavefo
 
 The truth table of each cell comes from one DC deck that steps every input vector, with each output read against half the supply. An output that is not within 10% of a rail stops the run. Pin directions come from the netlist. The function is written as a minimal sum of products with the operators of Characterizing Cells and Writing a Technology Library File, section 3.3, Table 1, or as an XOR form where that is shorter. Each side state that makes an output depend on an input is an arc of its own, with its `when` string and `timing_sense`. A cell with more than one input has no arc without `when`. A multi-output cell is swept one output at a time with the other outputs unloaded. FAx1 has 18 arcs. SN depends on every input in all four states of the other two, falling as the input rises when those two are equal and rising when they differ, so each input has both senses. CON depends on an input only while the other two differ, and always falls as it rises. CON also drives SN's stage inside the cell, so SN's tables hold CON open. Where CON switches, SN follows it, and a load on CON slows SN in a way that no Liberty table can hold (see Paths).
 
-The operating point is found by source stepping (`.options gminsteps=0`). With ngspice's default gmin stepping, BUFx8_R's first stage settled at 50 mV with its input low, which gave a wrong truth table. Every transient also checks that the output sits at its rail before the first edge, after it, and at the end of the run.
+The operating point is found by source stepping (`.options gminsteps=0`). With ngspice's default gmin stepping, BUFx8_R's first stage settled at 50 mV with its input low, which gave a wrong truth table. Every edge run also checks its operating point and that the output has reached its rail at the end of the run (Decks).
 
 ### Decks
 
-`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. One tran drives the input up and then down, so it gives both edges of an arc. Each edge is a PWL source scaled from the kit's driver waveform at the slew in question: its times are the table's row at that slew, interpolated linearly in the slew index and continued past the last row (320 ps) along the last interval. At TT every row is one shape scaled by its slew. From its start the edge passes 10% of the swing after 0.125 slews, half after 0.499, 90% after 1.125 (exactly one slew after 10%) and ends after 1.331. A falling edge reads each share as the share of the swing travelled, so it passes 90% of the supply where a rising edge passes 10%. The fall rows equal the rise rows in every file, and under the other reading (share as the level) a falling edge would rise. signoff reads the fall rows the same way. The DC truth deck has no edges. Each output edge is measured in its own part of the run (before the falling input edge starts, or after it), on its last crossing of each threshold there, so the delay runs from the input's crossing to the output's last crossing of its delay threshold, and the transition is the output's final passage between its slew thresholds. For a clean edge that is the first crossing too. FAx1's SN can pass a threshold on a shoulder and come back before its edge proper. With CI falling, A = 1 and B = 0 at 1.02 fF, SN first dips to 0.625 V, returns to 0.640 V and then falls, so with first crossings its fall transition jumped from 25.07 ps at a 7.71 ps input to 19.48 ps at 9.17 ps, where the shoulder no longer reaches 0.63 V (90%). On the final passage it is 19.50 ps and 19.47 ps. The time after each edge follows the transition measured at the point before, scaled by the load ratio. The second edge starts once the output has settled within 2% of its rail after the first, which the deck checks. A cell's inner nodes can settle for much longer: MAJx2 B to Y (!A * C) fall at 7.071 ps and 0.3638 fF reads 14.520 ps after 20 ps of settling, 14.706 ps after 1 ns and 14.777 ps after 3 ns (2026-12-21), so the second edge of a point that follows another in its section runs up to 1.7% fast. The first edge starts from the DC operating point. This stands in `signoff/pending`. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in. ngspice goes on with the script and exits 0 after an analysis that stops short ("timestep too small") or a control line that fails, and a `meas` can still read the part that was simulated. ngspice therefore writes its log with `-o`, the deck marks the log after each results line, and any such line in the log fails the point it falls in, with the cell, the arc and the point named. That section is not cached. The time after the first edge of a new slew row is kept in a control variable rather than a vector, because a vector lives only in the plot of its own `tran`.
+`decks/` holds the SPICE templates (`truth.sp`, `arc.sp`, `pincap.sp`, `stdload.sp`). One control script per cell and analysis loads the OSDI model once through its `.spiceinit`, sets `num_threads=1`, and loops over the points with `alterparam`, `reset`, `tran` and `meas`. Each output edge is a tran of its own. It starts from the DC operating point with the input at the edge's starting level, and the input moves once, 5 ps into the run. Each edge is a PWL source scaled from the kit's driver waveform at the slew in question: its times are the table's row at that slew, interpolated linearly in the slew index and continued past the last row (320 ps) along the last interval. At TT every row is one shape scaled by its slew. From its start the edge passes 10% of the swing after 0.125 slews, half after 0.499, 90% after 1.125 (exactly one slew after 10%) and ends after 1.331. A falling edge reads each share as the share of the swing travelled, so it passes 90% of the supply where a rising edge passes 10%. The fall rows equal the rise rows in every file, and under the other reading (share as the level) a falling edge would rise. signoff reads the fall rows the same way. The DC truth deck has no edges. Each output edge is measured on its last crossing of each threshold before the stop time, so the delay runs from the input's crossing to the output's last crossing of its delay threshold, and the transition is the output's final passage between its slew thresholds. For a clean edge that is the first crossing too. In the earlier deck, which ran both edges in one tran, FAx1's SN passed a threshold on a shoulder and came back before its edge proper. With CI falling, A = 1 and B = 0 at 1.02 fF, SN first dipped to 0.625 V, returned to 0.640 V and then fell, so with first crossings its fall transition jumped from 25.07 ps at a 7.71 ps input to 19.48 ps at 9.17 ps. From the operating point the first and last crossings of 0.63 V (90%) coincide at those two points and at 10 and 11 ps with 0.23 fF, where the fall transition is 18.61 ps, 18.61 ps, 8.99 ps and 9.01 ps (single runs, 2026-12-21). The time after each edge follows the same edge measured at the point before, scaled by the load ratio, and the run must end with the output within 2% of its rail. Each point writes one line to `results.csv`, and ngspice closes every line with the field `end`. A line without it is refused with an error that names the section and the point, because a line cut just after a digit still parses as a number. A failed `meas` leaves an empty field there, which stops the run with an error that names the cell, the arc, the point and the measure. No value is ever filled in. ngspice goes on with the script and exits 0 after an analysis that stops short ("timestep too small") or a control line that fails, and a `meas` can still read the part that was simulated. ngspice therefore writes its log with `-o`, the deck marks the log after each results line, and any such line in the log fails the point it falls in, with the cell, the arc and the point named. That section is not cached. The time after the first edge of a new slew row is kept in a control variable rather than a vector, because a vector lives only in the plot of its own `tran`.
+
+Every run's operating point is checked before its edge is used, because ngspice can settle on a false point without a word. In an `op`, XNOR2xp5_R at A = B = 1 gave Y on its rail with 4.4e9 A from VDD, and in a tran without a `.nodeset`, MAJx2_L at A = B = C = 1 gave Y at 3.1e23 V (single runs, 2026-12-21). Each deck therefore gives every output a `.nodeset` at the rail that the truth table gives for the run's starting vector, and each run reads every output and the current from VDD at time 0. An output more than 2% of the supply off its rail, or a current over the leakage bound, stops the build with an error that names the cell, the arc, the point, the starting vector and the figure, and the section is not cached. The leakage bound is 1 µA per cell on the supply. It lies 2.2 times over the largest leakage of the seven cells and DFFHQNx1 in R, L and SL at TT, FF and SS (0.45 µA, BUFx8_SL at SS) and 3.1 times under the least current through INVx1 with its input at half the supply (3.1 µA, R at SS), both from single operating points run on 2026-12-21. A `.nodeset` only suggests a start. Put on the wrong rail, it did not stick for XNOR2xp5, MAJx2 or BUFx8 (R), and on INVx1_R it left Y at 0.05 V with 7.9e6 A, where the run stopped with "timestep too small" and failed its point. `tests/faults/operating_point_wrong_rail.patch` holds the outputs on the wrong rail with `.ic` instead, and the check refuses the run.
+
+ngspice prints "Warning: singular matrix" while it finds some of these points, such as XNOR2xp5_R at A = B = 1 with its `.nodeset`, and names an inner node of one transistor. The warning comes from an iteration on the way to the point, and ngspice goes on to a point that converges. It is harmless where the check passes, because the check reads the point that the run starts from, and there Y sits on its rail with 1.2e-10 A from VDD. A run is therefore not failed on the warning.
+
+The truth table's vectors are found with `op` and no `.nodeset`, because the run knows no level beforehand. Each level must lie within 10% of a rail, and the arcs' runs then check the level of every output at each vector where an arc starts. The truth table's supply current is not checked, because an `op` reads 4.4e9 A for XNOR2xp5_R at A = B = 1 with Y on the right rail, where the tran of the same point reads 1.2e-10 A.
+
+Both edges of an arc are not run in one tran, because a cell's inner nodes settle for far longer than its output. MAJx2 B to Y (!A * C) fall at 7.071 ps and 0.3638 fF reads 14.778 ps when B falls 3 ns after its rising edge, 14.914 ps after 30 ns, 14.952 ps after 100 ns and 14.961 ps after 300 ns, against 14.962 ps from the operating point (1 ps step, 2026-12-21). The two-edge deck started the falling edge once the output had settled, so its second edge ran up to 1.7% fast.
 
 The path deck drives its input with the same edge, and the timestep comparison, the playback, the fanout check and the reference runs all use it.
 
@@ -91,44 +99,46 @@ An OpenSTA log of a path case is kept in `build/cache/sta/` under the SHA-256 of
 
 ### Timestep
 
-The largest timestep is 1 ps. It was chosen by `python -m zupathcheck timestep`, which runs the first arc of each cell at the smallest slew index (5 ps) and at the smallest, middle and largest load index with each candidate step, against the same points at 0.2 ps. A step passes when every delay and slew lies within 0.5% or 0.2 ps of the 0.2 ps run, a tenth of the arc bound. With the kit's driver edge (2026-12-20) the worst errors were:
+The largest timestep is 0.5 ps. It was chosen by `python -m zupathcheck timestep`, which runs every arc of every written cell on its written axes, at the first, the reference and the last slew (2.2, 12.12 and 320 ps), each at the first, middle and last load of the arc, with each candidate step against the same points at 0.2 ps. It also measures every pin capacitance and the standard load from their charges at each step. A step passes when every delay and slew lies within 0.5% or 0.2 ps of the 0.2 ps run, a tenth of the arc bound, and every capacitance within 0.5%. The largest step that passes is chosen. On the build of 2026-12-21 (47 arcs, 846 delays and 846 slews a step, 84 capacitances) the worst values, each as a share of its bound, were:
 
-| largest step | INVx1 delay | INVx1 slew | BUFx8 delay | BUFx8 slew | OAI21xp5 delay | OAI21xp5 slew |
-|---|---|---|---|---|---|---|
-| 0.5 ps | +0.003 ps | +0.012 ps | +0.003 ps | +0.023 ps | +0.003 ps | +0.011 ps |
-| 1 ps | +0.014 ps | +0.070 ps | +0.014 ps | +0.095 ps | +0.017 ps | +0.036 ps |
-| 2 ps | +0.019 ps | +0.134 ps | +0.048 ps | +0.354 ps | +0.054 ps | +0.185 ps |
-| 4 ps | +0.037 ps | +0.604 ps | +0.204 ps | +1.291 ps | +0.076 ps | +0.427 ps |
+| largest step | worst delay | worst slew | worst capacitance | values past the bound |
+|---|---|---|---|---|
+| 0.5 ps | +0.017 ps (+0.13%), FAx1 B to SN (A = 0, CI = 1) fall at 2.2 ps and 0.23 fF | +0.057 ps (+1.42%), MAJx2 B to Y (A = 1, C = 0) fall at 12.12 ps and 0.23 fF | -0.27%, INVx1 A rise | none |
+| 1 ps | +0.079 ps (+1.84%), AOI22xp5 B2 to Y fall at 2.2 ps and 0.23 fF | +0.252 ps (+6.78%), BUFx8 rise at 2.2 ps and 0.23 fF | -0.46%, BUFx8 A rise | 8 slews |
+| 2 ps | +0.274 ps (+5.78%), AOI22xp5 B1 to Y fall at 2.2 ps and 0.23 fF | +0.810 ps (+20.73%), MAJx2 A to Y (B = 0, C = 1) rise at 2.2 ps and 0.23 fF | -0.46%, BUFx8 A rise | 4 delays, 85 slews |
+| 4 ps | ngspice stopped with "timestep too small" (FAx1 A to CON at 12.12 ps and 0.23 fF) | | -0.46%, BUFx8 A rise | the step fails |
 
-The slew error at 2 ps is largest at the smallest load (5.76 fF for BUFx8), where the output edge is shortest. The comparison runs at the kit's loads and does not yet cover the first load of Grid. There a review probe put MAJx2's rise transition at 5 ps and 0.23 fF +0.231 ps (+5.91%) off the 0.2 ps run, past the comparison's bound, so the step stands in `signoff/pending` until the comparison runs on the written axes. The decks run at a 1 ps step with the largest step held at 0.9973 ps, just under the chosen 1 ps. The kit's edge times are whole picoseconds, and with a largest step of exactly 1 ps a run of full steps from one edge point could end 1.25e-24 s short of the next, where ngspice stopped with "timestep too small" (AOI22xp5 A1 to Y at 480 ps and 23.04 fF, and three more points). The comparison judges delays and slews, not the charge decks. A review probe found the charge to INVx1's delay threshold 0.53% (rise) and 0.47% (fall) lower at a 1 ps step than at 0.1 ps, so pin capacitances and the standard load carry about that much.
+The errors are largest at the first slew and the first load, where the output edge lasts a few picoseconds. With the kit's loads alone, from 0.72 fF up, 1 ps had passed (2026-12-20), but it misses at 0.23 fF. A candidate whose runs ngspice stops fails as a whole, and a failure of the 0.2 ps runs stops the comparison. The decks run at a 0.5 ps step with the largest step held at 0.49865 ps, just under it. The kit's edge times are whole picoseconds, and with a largest step of exactly 1 ps a run of full steps from one edge point could end 1.25e-24 s short of the next, where ngspice stopped with "timestep too small" (AOI22xp5 A1 to Y at 480 ps and 23.04 fF, and three more points).
+
+The halved step and one edge a tran together raised `make lib` of the whole library from an empty cache from 69.7 to 89.7 core-minutes (16.0 minutes on six cores, 2026-12-21). Run at the same 1 ps step over the kit's index of every arc (`python -m zupathcheck cost`, 2026-12-21), one edge a tran took 1080 ngspice CPU seconds against 1356 s for both edges in one tran, because each edge's window follows that edge alone. The extra cost is therefore the halved step.
 
 ### Reference slew and standard load
 
 The standard load is the input capacitance of four INVx1 of the same flavour, measured as one charge on four parallel inputs. The reference slew is the slew that INVx1 gives when it drives one standard load (four real INVx1 inputs) from a driver edge of that same slew. Both come from one iteration of at most five runs. Each run drives the four inverters and the reference inverter with the kit's edge at the last run's output slew, and the outputs of the four inverters carry the last run's standard load. The first run starts at the smallest slew index with those outputs unloaded. The iteration stops when the output slew and the standard load each move by at most 0.5%.
 
-In the build of 2026-12-20 (`make`), the R flavour at TT settled after four runs at a reference slew of 12.11 ps and a standard load of 0.9909 fF. With a straight ramp it had settled at 11.37 ps and 0.9926 fF.
+In the build of 2026-12-21 (`make lib`), the R flavour at TT settled after four runs at a reference slew of 12.12 ps and a standard load of 0.9927 fF. With a straight ramp it had settled at 11.37 ps and 0.9926 fF.
 
 ### Pin capacitance
 
 Pin capacitance is the charge drawn from the input source from the start of the edge to the input's delay threshold, divided by the voltage step to that threshold. It is measured on the rising and on the falling edge, at the reference slew, with each output loaded by one standard load (both of FAx1's), in every side state that sensitises the pin. The largest side state is written as `rise_capacitance` and `fall_capacitance`, and their larger value as `capacitance`. The charge after the threshold is left out, because that Miller charge does not slow the driver's delay. The charge over the whole swing is reported beside it. Output pins carry no capacitance. Each integral starts 1 ps before its edge, where the input is still flat. In the reference runs ngspice's `integ` left out the edge's first segment at some slews when `from` fell on the edge's own breakpoint, and the standard load jumped by 0.55% between slews 0.02 ps apart, which kept the iteration from settling.
 
-A second simulation checks the written value: INVx1 driving four real copies of the pin (side inputs tied, outputs loaded by one standard load) against the same INVx1 driving four times the written capacitance. The delays must agree within 3%. This runs for INVx1 and for every pin whose whole-swing ratio is above 1.35. The build of 2026-12-20 gave:
+A second simulation checks the written value: INVx1 driving four real copies of the pin (side inputs tied, outputs loaded by one standard load) against the same INVx1 driving four times the written capacitance. The delays must agree within 3%. This runs for INVx1 and for every pin whose whole-swing ratio is above 1.35. The build of 2026-12-21 gave:
 
 | pin | edge | capacitance | whole swing | ratio | four real pins | capacitor | error |
 |---|---|---|---|---|---|---|---|
-| INVx1 A | rise | 0.2457 fF | 0.3255 fF | 1.32 | 9.649 ps | 9.620 ps | -0.30% |
-| INVx1 A | fall | 0.2477 fF | 0.3256 fF | 1.31 | 8.736 ps | 8.720 ps | -0.19% |
-| OAI21xp5 A1 (!A2 * B) | fall | 0.2348 fF | 0.3188 fF | 1.36 | 8.512 ps | 8.506 ps | -0.07% |
-| OAI21xp5 A2 (!A1 * B) | rise | 0.2373 fF | 0.3256 fF | 1.37 | 9.478 ps | 9.466 ps | -0.12% |
-| OAI21xp5 A2 (!A1 * B) | fall | 0.2385 fF | 0.3256 fF | 1.37 | 8.555 ps | 8.568 ps | +0.15% |
-| AOI22xp5 B1 (!A1 * !A2 * B2) | rise | 0.2355 fF | 0.3240 fF | 1.38 | 9.449 ps | 9.434 ps | -0.16% |
-| AOI22xp5 B2 (!A1 * !A2 * B1) | rise | 0.2400 fF | 0.3256 fF | 1.36 | 9.531 ps | 9.516 ps | -0.16% |
-| AOI22xp5 B2 (!A1 * !A2 * B1) | fall | 0.2405 fF | 0.3256 fF | 1.35 | 8.594 ps | 8.600 ps | +0.07% |
-| MAJx2 A (!B * C) | rise | 0.2354 fF | 0.3258 fF | 1.38 | 9.443 ps | 9.431 ps | -0.12% |
-| MAJx2 A (B * !C) | fall | 0.2374 fF | 0.3254 fF | 1.37 | 8.533 ps | 8.549 ps | +0.19% |
-| MAJx2 B (A * !C) | rise | 0.4553 fF | 0.6160 fF | 1.35 | 13.249 ps | 13.113 ps | -1.02% |
+| INVx1 A | rise | 0.2462 fF | 0.3257 fF | 1.32 | 9.653 ps | 9.633 ps | -0.21% |
+| INVx1 A | fall | 0.2482 fF | 0.3257 fF | 1.31 | 8.744 ps | 8.733 ps | -0.12% |
+| OAI21xp5 A1 (!A2 * B) | fall | 0.2361 fF | 0.3243 fF | 1.37 | 8.512 ps | 8.533 ps | +0.25% |
+| OAI21xp5 A2 (!A1 * B) | rise | 0.2377 fF | 0.3257 fF | 1.37 | 9.482 ps | 9.478 ps | -0.04% |
+| OAI21xp5 A2 (!A1 * B) | fall | 0.2389 fF | 0.3256 fF | 1.36 | 8.564 ps | 8.580 ps | +0.19% |
+| AOI22xp5 B1 (!A1 * !A2 * B2) | rise | 0.2360 fF | 0.3240 fF | 1.37 | 9.455 ps | 9.447 ps | -0.08% |
+| AOI22xp5 B2 (!A1 * !A2 * B1) | rise | 0.2404 fF | 0.3256 fF | 1.35 | 9.536 ps | 9.528 ps | -0.08% |
+| AOI22xp5 B2 (!A1 * !A2 * B1) | fall | 0.2409 fF | 0.3257 fF | 1.35 | 8.602 ps | 8.613 ps | +0.12% |
+| MAJx2 A (!B * C) | rise | 0.2357 fF | 0.3257 fF | 1.38 | 9.447 ps | 9.443 ps | -0.04% |
+| MAJx2 A (B * !C) | fall | 0.2379 fF | 0.3257 fF | 1.37 | 8.542 ps | 8.563 ps | +0.25% |
+| MAJx2 B (A * !C) | rise | 0.4561 fF | 0.6164 fF | 1.35 | 13.249 ps | 13.131 ps | -0.89% |
 
-INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. The same fanout run also checks the reference slew through a different deck: INVx1 into four real inputs gives a mean of 12.06 ps against 12.11 ps.
+INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. The same fanout run also checks the reference slew through a different deck: INVx1 into four real inputs gives a mean of 12.07 ps against 12.12 ps.
 
 ### Grid
 
@@ -138,15 +148,15 @@ Each cell starts from the shipped index values of its own tables (slews 5 to 320
 
 | axis | added value | R at TT | why |
 |---|---|---|---|
-| load | the smallest rise or fall capacitance of any input pin of the library, rounded down to two significant digits | 0.23 fF (OAI21xp5 A1 fall, 0.2348 fF) | a stage that drives one pin with no wire lies inside every table |
-| slew | the reference slew | 12.11 ps | the fits take their reference row from the table |
-| slew | the smallest output transition that any arc gives at the first load on the grid run, rounded down to one significant digit | 2 ps (INVx1 fall at 5 ps and 0.23 fF, 2.86 ps) | the next stage of a light stage reads its table inside the slew axis |
+| load | the smallest rise or fall capacitance of any input pin of the library, rounded down to two significant digits | 0.23 fF (MAJx2 A rise, 0.2357 fF) | a stage that drives one pin with no wire lies inside every table |
+| slew | the reference slew | 12.12 ps | the fits take their reference row from the table |
+| slew | the smallest output transition that any arc gives at the first load on the grid run, rounded down to two significant digits and lowered until a stage driven at it gives no shorter edge | 2.2 ps (INVx1 fall at 2.2 ps and 0.23 fF, 2.218 ps) | the next stage of a light stage reads its table inside the slew axis |
 
-The first load is a pin capacitance rather than zero, because the midpoints of an interval are geometric and the dip of the delay fit is bounded by a third of the first load. One INVx1 pin (0.2457 fF rise) under the kit's first x1 load of 0.72 fF is the commonest stage of a netlist, and BUFx8 starts at 0.23 fF instead of 5.76 fF.
+The first load is a pin capacitance rather than zero, because the midpoints of an interval are geometric and the dip of the delay fit is bounded by a third of the first load. One INVx1 pin (0.2462 fF rise) under the kit's first x1 load of 0.72 fF is the commonest stage of a netlist, and BUFx8 starts at 0.23 fF instead of 5.76 fF.
 
 A light stage's output edge shortens with its input edge: INVx1 at 0.23 fF gives 2.86 ps from a 5 ps edge, 2.46 ps from 2.8 ps and 2.33 ps from 2 ps (single ngspice points, 2026-12-21). A chain of light stages therefore settles below the transition that the grid run sees at 5 ps, and the first slew is rounded down to one digit rather than two. After refinement the build checks that no arc gives a shorter transition at the first load than the first slew, and stops with the arc's name if one does. Without the first slew a review probe put the delay of the stage after a light stage -8% to -17.5% off ngspice, where OpenSTA extrapolated the 5 to 10 ps interval down to 2.5 ps.
 
-The axes belong to a flavour and corner, and only a build of its whole library sets them (`make lib`). That build writes the first load and the first slew to `axes/<corner>/<flavour>.json`, which is committed, and every build of a part of the library takes them from there and refuses a cell that the file was not set with. The grid run comes first in both, without the first slew, so that a partial build asks for the same points in the same sections as the whole library (a point's second edge depends on the point before it, see Decks). The CI sample therefore holds the same tables as the whole library, and a fault build that rewrites one cell takes them from the cache. Built alone, XNOR2xp5 would start at 0.40 fF. When you change the method, build the whole library and commit the new file with the change.
+The axes belong to a flavour and corner, and only a build of its whole library sets them (`make lib`). That build writes the first load and the first slew to `axes/<corner>/<flavour>.json`, which is committed, and every build of a part of the library takes them from there and refuses a cell that the file was not set with. The grid run comes first in both, without the first slew, so that a partial build asks for the same points in the same sections as the whole library and finds them in the cache (a point's stop time follows the point before it, see Decks). The CI sample therefore holds the same tables as the whole library, and a fault build that rewrites one cell takes them from the cache. Built alone, XNOR2xp5 would start at 0.40 fF. When you change the method, build the whole library and commit the new file with the change.
 
 After the grid, every arc is run at the geometric midpoint of every interval, the first and last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. The midpoints of the final axes are kept in `build/midpoints/` for the playback.
 
@@ -160,7 +170,7 @@ After the grid, every arc is run at the geometric midpoint of every interval, th
 | MAJx2 | 9 by 8 or 10 by 9 | 11 by 13 or 12 by 13 |
 | FAx1 | 9 by 8 to 11 by 11 | 11 by 12 to 13 by 16 |
 
-An arc holds 97.4 grid points and 78.8 final midpoints on average, against 172.5 and 147.1 with the slew axis up to 1490 ps. `make lib` of the whole R library from an empty cache took 9.8 minutes on 8 cores and 67.6 core-minutes of Python and ngspice (2026-12-21), against 360 core-minutes for the build with the raised top (2026-12-20).
+An arc holds 97.6 grid points and 79.0 final midpoints on average, against 172.5 and 147.1 with the slew axis up to 1490 ps. `make lib` of the whole R library from an empty cache took 16.0 minutes on six cores and 89.7 core-minutes of Python and ngspice with one edge a tran at a 0.5 ps step (2026-12-21), against 67.6 to 69.7 core-minutes with both edges in one tran at 1 ps and 360 core-minutes for the build with the raised top (2026-12-20).
 
 ### Liberty and Verilog
 
@@ -200,25 +210,25 @@ The fitting window is the whole table. `python -m zupathcheck windows` (2026-12-
 
 Every worst case of the plain term lies at 480 ps into the smallest load, where a straight term puts OAI21xp5 B's rise delay several times too high. A window narrower than the table leaves the long slews that path stages see to extrapolation.
 
-The models are played back against ngspice at points that no fit saw: the geometric midpoint of every slew and load interval of the written axes, the first and last included. Those points span the design-rule range that path stages may use, from the first slew to `max_transition` and from the first load to `max_capacitance`. They are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's, so the playback runs no ngspice of its own. A point's second edge can still differ from a run of the point alone, because the deck starts it once the output has settled and a cell's inner nodes can take nanoseconds (see Decks). The fits see only the grid points. In `make models` of 2026-12-21 the playback held 3704 points. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list. An arc whose played-back delay error lies past its class's margin (the committed path bound of Paths less the worst calibration error of the class) would raise that bound past its commitment, so `make report` keeps it out of the effort model and the linear library in the same way and requires the same row.
+The models are played back against ngspice at points that no fit saw: the geometric midpoint of every slew and load interval of the written axes, the first and last included. Those points span the design-rule range that path stages may use, from the first slew to `max_transition` and from the first load to `max_capacitance`. They are the grid run's own refinement check, read from `build/midpoints/`, and are refused when their axes differ from the written table's, so the playback runs no ngspice of its own. The fits see only the grid points. In `make models` of 2026-12-21 the playback held 3712 points. Each arc must land within 5% or 2 ps of ngspice for delay and slew on both edges. An arc that misses is left out of the models file and the linear library, is written to the left-out file, and must stand in `signoff/pending` as `plan:models:CELL/PIN/WHEN`. `make test` fails when an arc in the models file misses or a left-out arc is not on that list. An arc whose played-back delay error lies past its class's margin (the committed path bound of Paths less the worst calibration error of the class) would raise that bound past its commitment, so `make report` keeps it out of the effort model and the linear library in the same way and requires the same row.
 
 Inverting arcs have a class bound of 10% or 4 ps. A single-stage cell's output follows its input edge once the input is slower than the output's own transition, and the output slew changes shape between the two regimes faster than the term bends. In the playback of 2026-12-21 the worst inverting output slew is INVx1 A rise at 56.57 ps and 6.850 fF, +5.28% (+3.57 ps), 0.53 of the bound, and every inverting delay stays within 5% or 2 ps. Buffering arcs keep 5% or 2 ps, because the output stages of BUFx8 and MAJx2 are driven by their own first stage and see no such change. Parity arcs keep 5% or 2 ps. Their worst point is FAx1 CI to SN (!A * !B) rise slew at 28.28 ps and 1.211 fF, +4.30% (+1.77 ps), 0.86 of the bound.
 
-FAx1's CON arcs are inverting. CON is the output of the cell's first stage, an inverting majority, and falls whenever the input rises. Its SN arcs are parity arcs, because SN comes from a second stage that CON and the inputs drive, and from one input it rises or falls with the other two, as XNOR2xp5's output does. The effort model takes each arc as one stage from its input pin to its output, so an SN arc's p holds the parasitic delay of both stages and its g the effort through both: g runs from 4.42 to 12.62 and p from 8.33 to 17.50 on SN, against 4.47 to 8.44 and 8.99 to 12.94 on CON. Its worst played-back delay is CI to SN (!A * !B) rise at 56.57 ps and 0.8562 fF, -2.28% (-0.77 ps). Two FAx1 SN arcs, CI with A and B both low and with A low and B high, lie past the parity margin of 1.92% (10% less +8.08% on `xnor_fanout_two`), at 2.28% and 2.07%, and are kept out of the effort model.
+FAx1's CON arcs are inverting. CON is the output of the cell's first stage, an inverting majority, and falls whenever the input rises. Its SN arcs are parity arcs, because SN comes from a second stage that CON and the inputs drive, and from one input it rises or falls with the other two, as XNOR2xp5's output does. The effort model takes each arc as one stage from its input pin to its output, so an SN arc's p holds the parasitic delay of both stages and its g the effort through both: g runs from 4.39 to 12.39 and p from 8.29 to 17.58 on SN, against 4.47 to 8.41 and 8.92 to 13.02 on CON. Its worst played-back delay is CI to SN (!A * !B) rise at 56.57 ps and 0.8562 fF, -2.28% (-0.77 ps). One FAx1 SN arc, CI with A and B both low, lies past the parity margin of 1.93% (10% less +8.07% on `xnor_fanout_two`), at 2.28%, and is kept out of the effort model. CI with A low and B high, at 2.07% with both edges in one tran, now plays back at 1.90%, within the margin.
 
 The linear library holds `intrinsic_rise`, `rise_resistance` and `slope_rise` and their fall twins, with the header facts of the table library and `delay_model : generic_cmos`. OpenSTA evaluates intrinsic plus resistance times load and ignores the slope, so `intrinsic_rise` is the large-load line at the reference slew, and `slope_rise` is the delay's rise per unit of input slew at the reference slew and one standard load, not k. `tests/test_models.py` reads the library in OpenSTA with `sta/linear_arrival.tcl`, fails on any warning or error, and compares OpenSTA's arrival through INVx1 at 3 fF with intrinsic plus resistance times load on both edges.
 
-One point of each reported figure is checked against a second simulation in `tests/test_models.py` (2026-12-21, on the whole library):
+One point of each reported figure is checked against a second simulation in `tests/test_models.py` (2026-12-21, `make test` on the whole library built with one edge a tran):
 
 | figure | second simulation | fitted | from the direct runs | other edge |
 |---|---|---|---|---|
-| tau | INVx1 fall delay at h = 4 (one standard load) against tau (4 g + p) less the dip | 8.705 ps | 8.720 ps | 9.636 ps |
-| g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2484 | 1.2506 | 1.0905 |
-| resistance | INVx1 `fall_resistance`, delays at 3 and 9 fF | 3.4038 kohm | 3.4089 kohm | 4.0447 kohm |
-| slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 12.11 and 22.11 ps | 0.2611 | 0.2616 | 0.3742 |
-| playback midpoint | MAJx2 B (!A * C) at 7.071 ps and 0.3638 fF, read from the grid run and run again alone | 14.5023 ps fall delay | 14.7770 ps | 13.8204 ps |
+| tau | INVx1 fall delay at h = 4 (one standard load) against tau (4 g + p) less the dip | 8.723 ps | 8.733 ps | 9.651 ps |
+| g | OAI21xp5 B (A1 * A2) fall, delays at 2 and 6 fF | 1.2439 | 1.2405 | 1.0947 |
+| resistance | INVx1 `fall_resistance`, delays at 3 and 9 fF | 3.4275 kohm | 3.4092 kohm | 4.0822 kohm |
+| slope | OAI21xp5 B (!A1 * A2) fall at 2 fF, delays at 12.12 and 22.12 ps | 0.2606 | 0.2619 | 0.3688 |
+| playback midpoint | MAJx2 B (!A * C) at 3.317 ps and 0.5755 fF, read from the grid run and run again alone | 14.7470 ps fall delay | 14.7470 ps | 13.3726 ps |
 
-The first three must agree within 3%, the slope within 5% and the midpoint within 0.01% on all four tables, and in each the other edge's figure and twice the fitted figure must lie outside. The midpoint is a listed miss: its rise delay and transition agree exactly, but its fall delay, measured on the second edge of a point that followed another, is 1.9% short of the run alone. The slope, which missed by 10% with the term on x and was a listed miss, now lands within 0.2%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.374 ps.
+The first three must agree within 3%, the slope within 5% and the midpoint within 0.01% on all four tables, and in each the other edge's figure and twice the fitted figure must lie outside. The midpoint agrees exactly on all four tables, because every edge now starts from the operating point (its fall delay was 1.9% short of the run alone when it followed the rising edge in one tran). The slope, which missed by 10% with the term on x and was a listed miss, now lands within 0.2%. The tau check is made at one standard load, where h = 4, because four standard loads is h = 16. With g taken as 1, tau (4 + p) gives 9.389 ps.
 
 ### Paths
 
@@ -298,98 +308,98 @@ A path through a cell that is not written, or through an arc whose model was lef
 
 ## Results
 
-`make signoff` on the build of the whole library (2026-12-21) ended in SIGNOFF OPEN, and everything that failed stands in `signoff/pending`: the 14 L and SL cells, which are not characterised, and the FF and SS corners, which have no library. All seven R cells passed `logic`, `liberty`, `arcs` (393 items, 147 of them FAx1's) and `reference`, and both faults of the full configuration were caught. signoff re-simulated every table with the library's driver waveform. `doc/reports/signoff_full_tt.md` gives each cell's median error against the kit and its largest arc error.
+`make signoff` on the build of the whole library with one edge a tran (2026-12-21) ended in SIGNOFF OPEN, and everything that failed stands in `signoff/pending`: the 14 L and SL cells, which are not characterised, and the FF and SS corners, which have no library. All seven R cells passed `logic`, `liberty`, `arcs` (393 items, 147 of them FAx1's) and `reference`, and both faults of the full configuration were caught. signoff re-simulated every table with the library's driver waveform. `doc/reports/signoff_full_tt.md` gives each cell's median error against the kit and its largest arc error.
 
-| figure | whole library, `make signoff` | CI sample of six cells, `signoff run signoff/sample.toml` (clean clones at 5ce6988 and 1eb6baa) |
+| figure | whole library, `make signoff` | CI sample of six cells, `signoff run signoff/sample.toml` |
 |---|---|---|
-| kit median error, TT, plain netlist (`reference`) | 4.85% | 4.02% |
-| largest relative arc error in `arcs` | +8.74% (+1.41 ps), FAx1 B to CON (A * !CI) fall slew at 10 ps and 0.72 fF | +2.59% (+0.11 ps), BUFx8 A rise slew at 11.05 ps and 0.6905 fF, between points |
+| kit median error, TT, plain netlist (`reference`) | 4.80% | 3.99% |
+| largest relative arc error in `arcs` | +8.72% (+1.40 ps), FAx1 B to CON (A * !CI) fall slew at 10 ps and 0.72 fF | -2.65% (-0.24 ps), MAJx2 B to Y (A * !C) rise slew at 120 ps and 0.835 fF, between points |
 | INVx1 pin | 0.2500 standard loads | 0.2500 standard loads |
-| reference slew, standard load | 12.11 ps, 0.9909 fF | 12.11 ps, 0.9909 fF |
+| reference slew, standard load | 12.12 ps, 0.9927 fF | 12.12 ps, 0.9927 fF |
 
-With the slew axis up to 1490 ps the library's median was 5.35% and FAx1's largest arc error +6.22%. FAx1's own median error against the kit is 8.28% over a third of the entries. The sample passed `logic`, `liberty`, `arcs` (246 items) and `reference`, caught all four faults and ended in SIGNOFF PASS. The kit's FAx1 tables come from the extracted netlist, whose SN is about twice as slow (the shipped Liberty reads the FAx1 paths 50% to 102% slow).
+With two edges a tran at a 1 ps step the library's median was 4.85% and FAx1's largest arc error +8.74%. FAx1's own median error against the kit is 8.27% over a third of the entries. The kit's FAx1 tables come from the extracted netlist, whose SN is about twice as slow (the shipped Liberty reads the FAx1 paths 50% to 102% slow).
 
-Pin capacitances in standard loads (0.9909 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.247, A2 0.241, B 0.251, AOI22xp5 A1 0.246, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.467, B 0.454, and MAJx2 A 0.240, B 0.470, C 0.494, and FAx1 A 0.986, B 0.964, CI 0.692. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.93), because charge flows back into the pin after the threshold.
+Pin capacitances in standard loads (0.9927 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.246, A2 0.241, B 0.251, AOI22xp5 A1 0.247, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.468, B 0.452, and MAJx2 A 0.240, B 0.470, C 0.495, and FAx1 A 0.983, B 0.964, CI 0.692. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.90), because charge flows back into the pin after the threshold.
 
-`make models` on the build of the whole library (2026-12-21) fitted all 47 arcs and played them back at 3704 points, every one a midpoint of the grid run. None missed its own bound, and `make report` kept two FAx1 arcs out of the effort model (see Linear and effort models). tau is 0.9300 ps. p leaves out the dip.
+`make models` on the build of the whole library (2026-12-21) fitted all 47 arcs and played them back at 3712 points, every one a midpoint of the grid run. None missed its own bound, and `make report` kept one FAx1 arc out of the effort model (see Linear and effort models). tau is 0.9319 ps. p leaves out the dip.
 
 | input | Cin | mean g | mean p |
 |---|---|---|---|
-| INVx1 A | 0.2477 fF | 1.000 | 6.09 |
-| BUFx8 A | 0.3316 fF | 0.167 | 18.72 |
-| OAI21xp5 A1 | 0.2443 fF | 1.847 | 7.63 |
-| OAI21xp5 A2 | 0.2385 fF | 1.815 | 7.17 |
-| OAI21xp5 B | 0.2485 fF | 1.291 | 7.27 |
-| AOI22xp5 A1 | 0.2442 fF | 1.760 | 8.82 |
-| AOI22xp5 A2 | 0.2445 fF | 1.771 | 8.48 |
-| AOI22xp5 B1 | 0.2460 fF | 1.766 | 7.76 |
-| AOI22xp5 B2 | 0.2405 fF | 1.739 | 7.38 |
-| XNOR2xp5 A | 0.4627 fF | 2.994 | 9.99 |
-| XNOR2xp5 B | 0.4500 fF | 2.907 | 9.37 |
-| MAJx2 A | 0.2374 fF | 0.478 | 18.02 |
-| MAJx2 B | 0.4656 fF | 0.938 | 18.73 |
-| MAJx2 C | 0.4896 fF | 0.983 | 18.06 |
-| FAx1 A | 0.9770 fF | 7.922 | 12.68 |
-| FAx1 B | 0.9549 fF | 7.722 | 12.11 |
-| FAx1 CI | 0.6858 fF | 5.563 | 11.99 |
+| INVx1 A | 0.2482 fF | 1.000 | 6.08 |
+| BUFx8 A | 0.3322 fF | 0.167 | 18.69 |
+| OAI21xp5 A1 | 0.2447 fF | 1.849 | 7.63 |
+| OAI21xp5 A2 | 0.2389 fF | 1.815 | 7.15 |
+| OAI21xp5 B | 0.2489 fF | 1.291 | 7.26 |
+| AOI22xp5 A1 | 0.2452 fF | 1.764 | 8.91 |
+| AOI22xp5 A2 | 0.2450 fF | 1.772 | 8.56 |
+| AOI22xp5 B1 | 0.2464 fF | 1.767 | 7.74 |
+| AOI22xp5 B2 | 0.2409 fF | 1.739 | 7.36 |
+| XNOR2xp5 A | 0.4643 fF | 3.000 | 9.99 |
+| XNOR2xp5 B | 0.4492 fF | 2.900 | 9.37 |
+| MAJx2 A | 0.2379 fF | 0.478 | 18.02 |
+| MAJx2 B | 0.4663 fF | 0.937 | 18.81 |
+| MAJx2 C | 0.4913 fF | 0.984 | 18.12 |
+| FAx1 A | 0.9763 fF | 7.899 | 12.78 |
+| FAx1 B | 0.9570 fF | 7.726 | 12.29 |
+| FAx1 CI | 0.6871 fF | 5.570 | 12.17 |
 
-FAx1's g and p are means over both outputs. Its pins are 0.986 (A), 0.964 (B) and 0.692 (CI) standard loads on their larger edge, and every whole-swing ratio lies between 1.02 and 1.16, so no fanout run was needed.
+FAx1's g and p are means over both outputs. Its pins are 0.983 (A), 0.964 (B) and 0.692 (CI) standard loads on their larger edge, and every whole-swing ratio lies between 1.01 and 1.16, so no fanout run was needed.
 
-| class | bound | worst played-back slew | worst played-back delay | before, slew axis up to 1490 ps (slew, delay) |
+| class | bound | worst played-back slew | worst played-back delay | before, two edges a tran at 1 ps (slew, delay) |
 |---|---|---|---|---|
-| inverting (INVx1, OAI21xp5, AOI22xp5, FAx1 to CON) | 10% or 4 ps | +5.28% (+3.57 ps), INVx1 A rise at 56.57 ps and 6.850 fF, 0.53 of the bound | +2.16% (+0.11 ps), INVx1 A fall at 3.317 ps and 0.8562 fF | +5.42% (0.54 of the bound), -2.86% |
-| buffering (BUFx8, MAJx2) | 5% or 2 ps | +4.91% (+1.11 ps), MAJx2 A (B * !C) rise at 113.1 ps and 4.073 fF, 0.56 of the bound | -1.67% (-0.39 ps), MAJx2 B (A * !C) fall at 28.28 ps and 0.5755 fF | +3.13% (0.43 of the bound), -2.04% |
-| parity (XNOR2xp5, FAx1 to SN) | 5% or 2 ps | +4.30% (+1.77 ps), FAx1 CI to SN (!A * !B) rise at 28.28 ps and 1.211 fF, 0.86 of the bound | -2.28% (-0.77 ps), FAx1 CI to SN (!A * !B) rise at 56.57 ps and 0.8562 fF | +4.37% (0.87 of the bound), -2.65% |
+| inverting (INVx1, OAI21xp5, AOI22xp5, FAx1 to CON) | 10% or 4 ps | +5.28% (+3.57 ps), INVx1 A rise at 56.57 ps and 6.850 fF, 0.53 of the bound | +2.19% (+0.11 ps), INVx1 A fall at 3.317 ps and 0.8562 fF | +5.28% (0.53 of the bound), +2.16% |
+| buffering (BUFx8, MAJx2) | 5% or 2 ps | +4.86% (+1.10 ps), MAJx2 A (B * !C) rise at 113.1 ps and 4.073 fF, 0.55 of the bound | -1.71% (-0.40 ps), MAJx2 B (A * !C) fall at 28.28 ps and 0.5755 fF | +4.91% (0.56 of the bound), -1.67% |
+| parity (XNOR2xp5, FAx1 to SN) | 5% or 2 ps | +4.29% (+1.76 ps), FAx1 CI to SN (!A * !B) rise at 28.28 ps and 1.211 fF, 0.86 of the bound | -2.28% (-0.77 ps), FAx1 CI to SN (!A * !B) rise at 56.57 ps and 0.8562 fF | +4.30% (0.86 of the bound), -2.28% |
 
 `make report` on that build (2026-12-21) ran all 55 path cases at TT, refused the three marked ones and timed the other 52. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. CI runs the 48 cases whose cells are all in its sample, without the seven through FAx1, and names those in its report.
 
 | figure | paths with inverting stages | paths with buffering stages | paths with parity stages |
 |---|---|---|---|
-| OpenSTA, project Liberty (gate 10%) | +8.68%, `light_oai_aoi_slow` | +4.01%, `light_xnor_maj_slow` | +7.02%, `xnor_fanout_two` |
-| effort model (gate: largest class bound) | +9.58%, `light_oai_aoi_slow` (bound 15%) | +4.60%, `light_xnor_maj_slow` (bound 10%, a mixed path) | +8.08%, `xnor_fanout_two` (bound 10%) |
-| OpenSTA, shipped Liberty | +126.54%, `fo4_eight_5_rise` | +97.80%, `light_xnor_maj_fast` | +112.61%, `xnor_fanout_four` |
-| OpenSTA, linear library | +118.46%, `light_inverters_fast` | +34.65%, `light_xnor_maj_fast` | -35.75%, `xnor_slow_edge` |
+| OpenSTA, project Liberty (gate 10%) | +8.76%, `light_oai_aoi_slow` | +4.20%, `light_xnor_maj_slow` | +7.00%, `xnor_fanout_two` |
+| effort model (gate: largest class bound) | +9.67%, `light_oai_aoi_slow` (bound 15%) | +4.78%, `light_xnor_maj_slow` (bound 10%, a mixed path) | +8.07%, `xnor_fanout_two` (bound 10%) |
+| OpenSTA, shipped Liberty | +126.69%, `fo4_eight_5_rise` | +98.20%, `light_xnor_maj_fast` | +112.66%, `xnor_fanout_four` |
+| OpenSTA, linear library | +119.48%, `light_inverters_fast` | +34.94%, `light_xnor_maj_fast` | -35.50%, `xnor_slow_edge` |
 
 The cases through FAx1:
 
 | case | stages | ngspice | project Liberty | effort model | shipped Liberty | linear library |
 |---|---|---|---|---|---|---|
-| `fa_carry_fanout_sn_open` | CON from A and B into three and four pins, SN open, from a 20 ps rise | 96.49 ps | +0.05% | +0.70% | +63.77% | -18.53% |
-| `fa_carry_fanout_sn_loaded` | CON from CI and A into two and four pins, SN at 1.44 and 4.0 fF, from an 80 ps fall | 117.83 ps | +4.44% | +5.05% | +50.35% | -29.47% |
-| `fa_ripple_carry` | three CI to CON stages through inverters, SN at 1 fF, from a 40 ps rise | 81.52 ps | +7.86% | +7.29% | +63.82% | -12.66% |
-| `fa_sum_chain` | five SN stages entered at A, B, CI, A and B, CON open, from a 20 ps rise | 162.02 ps | +0.72% | +1.35% | +102.09% | -15.37% |
-| `fa_sum_con_loaded` | SN from B and A with 1 and 2 fF on CON where it holds, from a 20 ps rise | 67.92 ps | +1.63% | +1.99% | +49.99% | -9.95% |
-| `fa_sum_slow_edge` | SN and CON into 14.45, 11.52 and 11.42 fF from a 320 ps fall | 452.02 ps | +4.28% | +4.26% | +67.76% | -33.79% |
+| `fa_carry_fanout_sn_open` | CON from A and B into three and four pins, SN open, from a 20 ps rise | 96.48 ps | +0.60% | +1.18% | +63.78% | -18.02% |
+| `fa_carry_fanout_sn_loaded` | CON from CI and A into two and four pins, SN at 1.44 and 4.0 fF, from an 80 ps fall | 117.82 ps | +4.50% | +5.10% | +50.36% | -29.42% |
+| `fa_ripple_carry` | three CI to CON stages through inverters, SN at 1 fF, from a 40 ps rise | 81.49 ps | +7.92% | +7.29% | +63.87% | -12.61% |
+| `fa_sum_chain` | five SN stages entered at A, B, CI, A and B, CON open, from a 20 ps rise | 162.01 ps | +1.39% | +2.04% | +102.11% | -14.65% |
+| `fa_sum_con_loaded` | SN from B and A with 1 and 2 fF on CON where it holds, from a 20 ps rise | 67.92 ps | +3.85% | +4.19% | +50.01% | -7.73% |
+| `fa_sum_slow_edge` | SN and CON into 14.45, 11.52 and 11.42 fF from a 320 ps fall | 452.02 ps | +4.40% | +4.42% | +67.76% | -33.59% |
 
-The largest FAx1 stage error on the project's Liberty is +10.51% (stage 2 of `fa_carry_fanout_sn_loaded`, CON fall). The shipped Liberty reads the FAx1 paths 50% to 102% slow, as it reads every path, because its tables come from the kit's extracted netlists and its pins are larger.
+The largest FAx1 stage error on the project's Liberty is +10.57% (stage 2 of `fa_carry_fanout_sn_loaded`, CON fall). The shipped Liberty reads the FAx1 paths 50% to 102% slow, as it reads every path, because its tables come from the kit's extracted netlists and its pins are larger.
 
 The six light-stage cases drive one input pin with no wire on every stage, under the kit's first load of each driver:
 
 | case | stages | ngspice | project Liberty | effort model | shipped Liberty | linear library |
 |---|---|---|---|---|---|---|
-| `light_inverters_fast` | six INVx1 from a 5 ps rise | 18.09 ps | -0.93% | -6.84% | +123.42% | +118.46% |
-| `light_inverters_slow` | six INVx1 from a 320 ps fall | 41.44 ps | -0.55% | -1.57% | +97.30% | -4.65% |
-| `light_oai_aoi_fast` | OAI21xp5 B and AOI22xp5 A1 in turn from a 5 ps fall | 39.94 ps | +0.41% | +0.12% | +56.37% | +30.21% |
-| `light_oai_aoi_slow` | OAI21xp5 A1 and AOI22xp5 B2 in turn from a 320 ps rise | 73.17 ps | +8.68% | +9.58% | +71.65% | -22.04% |
-| `light_xnor_maj_fast` | XNOR2xp5 A and MAJx2 A in turn from a 5 ps rise | 60.02 ps | -0.05% | -0.72% | +97.80% | +34.65% |
-| `light_xnor_maj_slow` | XNOR2xp5 B and MAJx2 A in turn from a 320 ps fall | 93.22 ps | +4.01% | +4.60% | +80.09% | -15.81% |
+| `light_inverters_fast` | six INVx1 from a 5 ps rise | 18.01 ps | -0.71% | -6.49% | +124.34% | +119.48% |
+| `light_inverters_slow` | six INVx1 from a 320 ps fall | 41.37 ps | -0.43% | -1.33% | +97.62% | -4.44% |
+| `light_oai_aoi_fast` | OAI21xp5 B and AOI22xp5 A1 in turn from a 5 ps fall | 39.89 ps | +0.71% | +0.50% | +56.58% | +30.48% |
+| `light_oai_aoi_slow` | OAI21xp5 A1 and AOI22xp5 B2 in turn from a 320 ps rise | 73.15 ps | +8.76% | +9.67% | +71.70% | -21.97% |
+| `light_xnor_maj_fast` | XNOR2xp5 A and MAJx2 A in turn from a 5 ps rise | 59.90 ps | -0.21% | -0.76% | +98.20% | +34.94% |
+| `light_xnor_maj_slow` | XNOR2xp5 B and MAJx2 A in turn from a 320 ps fall | 93.14 ps | +4.20% | +4.78% | +80.24% | -15.64% |
 
-The first slew of 2.2 ps put `light_inverters_fast` at -0.93% on the project's Liberty, against +4.52% when OpenSTA extrapolated below the 5 ps slew index. A light stage's output edge is short, so it differs most from the kit's driver edge that the tables assume for the next stage: the largest light stage errors are +27.44% (stage 3 of `light_oai_aoi_slow`, OAI21xp5 fall) on the project's Liberty and +26.75% on the effort model.
+The first slew of 2.2 ps put `light_inverters_fast` at -0.71% on the project's Liberty, against +4.52% when OpenSTA extrapolated below the 5 ps slew index. A light stage's output edge is short, so it differs most from the kit's driver edge that the tables assume for the next stage: the largest light stage errors are +27.52% (stage 3 of `light_oai_aoi_slow`, OAI21xp5 fall) on the project's Liberty and +26.87% on the effort model.
 
-The class bounds measured 7.30% for inverting (2.16% played back, +5.14% on `waveform_inverting`), 3.67% for buffering (1.67% played back, +2.00% on `buffer_chain`) and 9.84% for parity arcs (1.77% played back, FAx1 CI to SN (A * B) fall at 113.1 ps and 3.425 fF, +8.08% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. The buffering and parity margins are 0.33% and 0.16%. With the slew axis up to 1490 ps they measured 8.16%, 3.96% and 9.97%.
+The class bounds measured 7.39% for inverting (2.19% played back, +5.20% on `waveform_inverting`), 3.71% for buffering (1.71% played back, +2.00% on `buffer_chain`) and 9.84% for parity arcs (1.77% played back, FAx1 CI to SN (A * B) fall at 113.1 ps and 3.425 fF, +8.07% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. The buffering and parity margins are 0.29% and 0.16%. With two edges a tran at 1 ps they measured 7.30%, 3.67% and 9.84%.
 
 The stage errors per arc class:
 
-| class | figure | largest stage error | median | past 10% | slew axis up to 1490 ps |
+| class | figure | largest stage error | median | past 10% | two edges a tran at 1 ps |
 |---|---|---|---|---|---|
-| inverting | OpenSTA, project Liberty | +27.44%, `light_oai_aoi_slow` stage 3 | +0.36% | 16 of 190 | +27.49%, median +1.03%, 17 of 189 |
-| inverting | effort model | +26.75%, `light_oai_aoi_slow` stage 3 | +0.69% | 24 of 190 | +27.41%, median +1.02%, 20 of 187 |
-| buffering | OpenSTA, project Liberty | +19.76%, `light_xnor_maj_slow` stage 2 | +1.59% | 1 of 49 | +19.77%, median +0.81%, 1 of 57 |
-| buffering | effort model | +18.10%, `light_xnor_maj_slow` stage 2 | +2.18% | 1 of 49 | +20.91%, median +0.90%, 1 of 57 |
-| parity | OpenSTA, project Liberty | +18.14%, `xnor_fanout_four` stage 1 | +0.77% | 7 of 67 | +18.14%, median +0.97%, 6 of 67 |
-| parity | effort model | +17.51%, `xnor_fanout_four` stage 1 | +0.80% | 6 of 67 | +16.99%, median +0.98%, 6 of 60 |
+| inverting | OpenSTA, project Liberty | +27.52%, `light_oai_aoi_slow` stage 3 | +0.67% | 16 of 190 | +27.44%, median +0.36%, 16 of 190 |
+| inverting | effort model | +26.87%, `light_oai_aoi_slow` stage 3 | +1.14% | 25 of 190 | +26.75%, median +0.69%, 24 of 190 |
+| buffering | OpenSTA, project Liberty | +19.87%, `light_xnor_maj_slow` stage 2 | +1.61% | 1 of 49 | +19.76%, median +1.59%, 1 of 49 |
+| buffering | effort model | +18.21%, `light_xnor_maj_slow` stage 2 | +2.19% | 1 of 49 | +18.10%, median +2.18%, 1 of 49 |
+| parity | OpenSTA, project Liberty | +17.99%, `xnor_fanout_four` stage 1 | +1.05% | 7 of 67 | +18.14%, median +0.77%, 7 of 67 |
+| parity | effort model | +17.35%, `xnor_fanout_four` stage 1 | +1.36% | 6 of 67 | +17.51%, median +0.80%, 6 of 67 |
 
-The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges and most on the light chains from fast edges (up to +118.46% on `light_inverters_fast`), because its intrinsic delay is the large-load line, which lies above the dip of the delay row at small loads. Across the four cases run stage by stage, the largest waveform effect is +22.78% (stage 3 of `fo4_slow_edge`) for inverting and +8.34% (stage 4 of `waveform_buffering`) for buffering stages.
+The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges and most on the light chains from fast edges (up to +119.48% on `light_inverters_fast`), because its intrinsic delay is the large-load line, which lies above the dip of the delay row at small loads. Across the four cases run stage by stage, the largest waveform effect is +22.87% (stage 3 of `fo4_slow_edge`) for inverting and +8.34% (stage 4 of `waveform_buffering`) for buffering stages.
 
 ## Faults
 
@@ -410,7 +420,7 @@ The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist th
 
 `make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner, design-rule refusals and gates, the generator's load limit and its committed cases against the built tables, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built. The two judges of each planted-fault module (patched and unpatched copies) start together, and the unpatched path judge reads the OpenSTA logs that `make report` kept, so only the patched constraints are timed again.
 
-Four test cases are listed misses, reported as `xfailed`, which do not fail `make test`. Each stands in `signoff/pending`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +5.84% of the path against a 3% limit (see Paths), one FAx1 CI pin on CON slows SN by 31.4% where CON switches, the shoulder of SN's falling edge lengthens its fall transition in a narrow band of input slews (both in `tests/test_full_adder.py`), and a midpoint of the grid run reads its second edge up to 1.7% fast against a run of it alone (see Decks). The last may pass on a build where that point came first in its section. The slope term of OAI21xp5 B (!A1 * A2) fall lands within 0.2% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
+Three test cases are listed misses, reported as `xfailed`, which do not fail `make test`. Two stand in `signoff/pending`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +5.84% of the path against a 3% limit (see Paths), and one FAx1 CI pin on CON slows SN by 31.4% where CON switches (`tests/test_full_adder.py`). The third compares MAJx2's edge from the operating point with a run that starts it 3 ns after its rising edge, within 0.1%. It misses by 1.2% because the cell's inner nodes are still settling after 3 ns, so the miss lies in that reference run and not in the deck, and the same comparison 100 ns after the rising edge passes within 0.07% (see Decks). The slope term of OAI21xp5 B (!A1 * A2) fall lands within 0.2% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
 
 ## CI
 
