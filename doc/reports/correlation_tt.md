@@ -1,17 +1,17 @@
 # Path correlation
 
-Generated on 2026-12-21 by `python -m zupathcheck report` (make report) at TT from 52 of the 55 cases in tests/cases (3 refused for a design rule) at commit 4c59f29, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
+Generated on 2026-12-21 by `python -m zupathcheck report` (make report) at TT from 52 of the 55 cases in tests/cases (3 refused for a design rule) at commit ed67c05, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
 
 ## Gates
 
 | figure | bound | worst path | error | verdict |
 |---|---|---|---|---|
-| OpenSTA, project Liberty | 10% | light_oai_aoi_slow | +8.68% | pass |
-| effort model, paths with buffering stages | 10% (largest class bound) | light_xnor_maj_slow | +4.60% | pass |
-| effort model, paths with inverting stages | 15% (largest class bound) | light_oai_aoi_slow | +9.58% | pass |
-| effort model, paths with parity stages | 10% (largest class bound) | xnor_fanout_two | +8.08% | pass |
-| OpenSTA, shipped Liberty | reported | fo4_eight_5_rise | +126.54% | - |
-| OpenSTA, linear library | reported | light_inverters_fast | +118.46% | - |
+| OpenSTA, project Liberty | 10% | light_oai_aoi_slow | +8.76% | pass |
+| effort model, paths with buffering stages | 10% (largest class bound) | light_xnor_maj_slow | +4.78% | pass |
+| effort model, paths with inverting stages | 15% (largest class bound) | light_oai_aoi_slow | +9.67% | pass |
+| effort model, paths with parity stages | 10% (largest class bound) | xnor_fanout_two | +8.07% | pass |
+| OpenSTA, shipped Liberty | reported | fo4_eight_5_rise | +126.69% | - |
+| OpenSTA, linear library | reported | light_inverters_fast | +119.48% | - |
 
 ## Stage errors
 
@@ -19,54 +19,55 @@ A path's error is the sum of its stage errors, so a path can pass its gate while
 
 | class | figure | stages | largest | where | median | past 10% |
 |---|---|---|---|---|---|---|
-| buffering | OpenSTA, project Liberty | 49 | +19.76% | light_xnor_maj_slow stage 2 | +1.59% | 1 (2%) |
-| buffering | OpenSTA, shipped Liberty | 49 | +96.07% | light_xnor_maj_fast stage 6 | +34.18% | 44 (90%) |
-| buffering | OpenSTA, linear library | 49 | -60.74% | buffer_chain stage 5 | -17.07% | 37 (76%) |
-| buffering | effort model | 49 | +18.10% | light_xnor_maj_slow stage 2 | +2.18% | 1 (2%) |
-| inverting | OpenSTA, project Liberty | 190 | +27.44% | light_oai_aoi_slow stage 3 | +0.36% | 16 (8%) |
-| inverting | OpenSTA, shipped Liberty | 190 | +144.40% | fo4_slow_edge stage 4 | +54.89% | 168 (88%) |
-| inverting | OpenSTA, linear library | 190 | +136.10% | light_inverters_fast stage 2 | -8.21% | 139 (73%) |
-| inverting | effort model | 190 | +26.75% | light_oai_aoi_slow stage 3 | +0.69% | 24 (13%) |
-| parity | OpenSTA, project Liberty | 67 | +18.14% | xnor_fanout_four stage 1 | +0.77% | 7 (10%) |
-| parity | OpenSTA, shipped Liberty | 67 | +175.89% | fa_sum_slow_edge stage 1 | +60.65% | 62 (93%) |
-| parity | OpenSTA, linear library | 67 | -72.65% | light_xnor_maj_slow stage 1 | -11.03% | 42 (63%) |
-| parity | effort model | 67 | +17.51% | xnor_fanout_four stage 1 | +0.80% | 6 (9%) |
+| buffering | OpenSTA, project Liberty | 49 | +19.87% | light_xnor_maj_slow stage 2 | +1.61% | 1 (2%) |
+| buffering | OpenSTA, shipped Liberty | 49 | +96.24% | light_xnor_maj_slow stage 2 | +34.19% | 44 (90%) |
+| buffering | OpenSTA, linear library | 49 | -60.73% | buffer_chain stage 5 | -16.97% | 37 (76%) |
+| buffering | effort model | 49 | +18.21% | light_xnor_maj_slow stage 2 | +2.19% | 1 (2%) |
+| inverting | OpenSTA, project Liberty | 190 | +27.52% | light_oai_aoi_slow stage 3 | +0.67% | 16 (8%) |
+| inverting | OpenSTA, shipped Liberty | 190 | +147.93% | light_inverters_slow stage 5 | +54.89% | 168 (88%) |
+| inverting | OpenSTA, linear library | 190 | +137.21% | light_inverters_fast stage 2 | -8.08% | 138 (73%) |
+| inverting | effort model | 190 | +26.87% | light_oai_aoi_slow stage 3 | +1.14% | 25 (13%) |
+| parity | OpenSTA, project Liberty | 67 | +17.99% | xnor_fanout_four stage 1 | +1.05% | 7 (10%) |
+| parity | OpenSTA, shipped Liberty | 67 | +175.89% | fa_sum_slow_edge stage 1 | +60.75% | 62 (93%) |
+| parity | OpenSTA, linear library | 67 | -72.77% | light_xnor_maj_slow stage 1 | -10.39% | 41 (61%) |
+| parity | effort model | 67 | +17.35% | xnor_fanout_four stage 1 | +1.36% | 6 (9%) |
 
 | case | figure | path error | largest stage error | stage |
 |---|---|---|---|---|
-| fa_carry_fanout_sn_loaded | OpenSTA, project Liberty | +4.44% | +10.51% | 2 (FAx1_ASAP7_75t_R fall) |
-| fa_ripple_carry | OpenSTA, project Liberty | +7.86% | +17.25% | 4 (INVx1_ASAP7_75t_R rise) |
-| fo4_edge_160 | OpenSTA, project Liberty | +2.09% | +10.86% | 3 (INVx1_ASAP7_75t_R rise) |
-| fo4_edge_80 | OpenSTA, project Liberty | +3.88% | +13.91% | 2 (INVx1_ASAP7_75t_R rise) |
-| fo4_slow_edge | OpenSTA, project Liberty | +2.38% | +11.95% | 3 (INVx1_ASAP7_75t_R fall) |
-| gen_08 | OpenSTA, project Liberty | +2.91% | +11.16% | 5 (XNOR2xp5_ASAP7_75t_R fall) |
-| gen_09 | OpenSTA, project Liberty | +3.14% | +12.82% | 7 (AOI22xp5_ASAP7_75t_R fall) |
-| gen_11 | OpenSTA, project Liberty | +1.73% | +12.10% | 2 (AOI22xp5_ASAP7_75t_R rise) |
-| gen_16 | OpenSTA, project Liberty | +2.43% | +14.60% | 4 (OAI21xp5_ASAP7_75t_R rise) |
-| gen_19 | OpenSTA, project Liberty | +2.80% | +11.32% | 2 (AOI22xp5_ASAP7_75t_R rise) |
-| light_oai_aoi_slow | OpenSTA, project Liberty | +8.68% | +27.44% | 3 (OAI21xp5_ASAP7_75t_R fall) |
-| light_xnor_maj_slow | OpenSTA, project Liberty | +4.01% | +19.76% | 2 (MAJx2_ASAP7_75t_R rise) |
-| waveform_inverting | OpenSTA, project Liberty | +5.71% | +15.73% | 2 (OAI21xp5_ASAP7_75t_R rise) |
-| xnor_fanout_four | OpenSTA, project Liberty | +6.27% | +18.14% | 1 (XNOR2xp5_ASAP7_75t_R fall) |
-| xnor_fanout_two | OpenSTA, project Liberty | +7.02% | +13.76% | 6 (XNOR2xp5_ASAP7_75t_R fall) |
-| aoi22_states | effort model | +2.84% | +10.70% | 5 (INVx1_ASAP7_75t_R fall) |
-| fa_carry_fanout_sn_loaded | effort model | +5.05% | +10.15% | 3 (INVx1_ASAP7_75t_R rise) |
-| fa_ripple_carry | effort model | +7.29% | +17.49% | 4 (INVx1_ASAP7_75t_R rise) |
-| fo4_edge_80 | effort model | +4.40% | +13.82% | 2 (INVx1_ASAP7_75t_R rise) |
-| fo4_slow_edge | effort model | +2.64% | +12.87% | 2 (INVx1_ASAP7_75t_R rise) |
-| gen_01 | effort model | +3.74% | +11.69% | 5 (AOI22xp5_ASAP7_75t_R fall) |
-| gen_09 | effort model | +3.28% | +11.59% | 7 (AOI22xp5_ASAP7_75t_R fall) |
-| gen_11 | effort model | +2.51% | +11.96% | 2 (AOI22xp5_ASAP7_75t_R rise) |
-| gen_16 | effort model | +3.12% | +14.97% | 4 (OAI21xp5_ASAP7_75t_R rise) |
-| gen_18 | effort model | +2.20% | +12.21% | 5 (OAI21xp5_ASAP7_75t_R fall) |
-| gen_19 | effort model | +3.29% | +11.43% | 2 (AOI22xp5_ASAP7_75t_R rise) |
-| light_inverters_fast | effort model | -6.84% | -12.52% | 5 (INVx1_ASAP7_75t_R fall) |
-| light_inverters_slow | effort model | -1.57% | -12.23% | 6 (INVx1_ASAP7_75t_R fall) |
-| light_oai_aoi_slow | effort model | +9.58% | +26.75% | 3 (OAI21xp5_ASAP7_75t_R fall) |
-| light_xnor_maj_slow | effort model | +4.60% | +18.10% | 2 (MAJx2_ASAP7_75t_R rise) |
-| waveform_inverting | effort model | +5.14% | +15.29% | 3 (INVx1_ASAP7_75t_R fall) |
-| xnor_fanout_four | effort model | +7.10% | +17.51% | 1 (XNOR2xp5_ASAP7_75t_R fall) |
-| xnor_fanout_two | effort model | +8.08% | +15.75% | 6 (XNOR2xp5_ASAP7_75t_R fall) |
+| fa_carry_fanout_sn_loaded | OpenSTA, project Liberty | +4.50% | +10.57% | 2 (FAx1_ASAP7_75t_R fall) |
+| fa_ripple_carry | OpenSTA, project Liberty | +7.92% | +17.57% | 4 (INVx1_ASAP7_75t_R rise) |
+| fo4_edge_160 | OpenSTA, project Liberty | +2.21% | +11.06% | 3 (INVx1_ASAP7_75t_R rise) |
+| fo4_edge_80 | OpenSTA, project Liberty | +4.01% | +14.21% | 2 (INVx1_ASAP7_75t_R rise) |
+| fo4_slow_edge | OpenSTA, project Liberty | +2.53% | +12.22% | 3 (INVx1_ASAP7_75t_R fall) |
+| gen_08 | OpenSTA, project Liberty | +2.99% | +11.21% | 5 (XNOR2xp5_ASAP7_75t_R fall) |
+| gen_09 | OpenSTA, project Liberty | +3.33% | +12.84% | 7 (AOI22xp5_ASAP7_75t_R fall) |
+| gen_11 | OpenSTA, project Liberty | +1.86% | +12.22% | 2 (AOI22xp5_ASAP7_75t_R rise) |
+| gen_16 | OpenSTA, project Liberty | +2.51% | +14.78% | 4 (OAI21xp5_ASAP7_75t_R rise) |
+| gen_19 | OpenSTA, project Liberty | +3.04% | +11.46% | 2 (AOI22xp5_ASAP7_75t_R rise) |
+| light_oai_aoi_slow | OpenSTA, project Liberty | +8.76% | +27.52% | 3 (OAI21xp5_ASAP7_75t_R fall) |
+| light_xnor_maj_slow | OpenSTA, project Liberty | +4.20% | +19.87% | 2 (MAJx2_ASAP7_75t_R rise) |
+| waveform_inverting | OpenSTA, project Liberty | +5.74% | +15.73% | 2 (OAI21xp5_ASAP7_75t_R rise) |
+| xnor_fanout_four | OpenSTA, project Liberty | +6.27% | +17.99% | 1 (XNOR2xp5_ASAP7_75t_R fall) |
+| xnor_fanout_two | OpenSTA, project Liberty | +7.00% | +13.58% | 6 (XNOR2xp5_ASAP7_75t_R fall) |
+| aoi22_states | effort model | +3.41% | +10.52% | 5 (INVx1_ASAP7_75t_R fall) |
+| fa_carry_fanout_sn_loaded | effort model | +5.10% | +10.21% | 3 (INVx1_ASAP7_75t_R rise) |
+| fa_ripple_carry | effort model | +7.29% | +17.67% | 4 (INVx1_ASAP7_75t_R rise) |
+| fo4_edge_80 | effort model | +4.55% | +14.09% | 2 (INVx1_ASAP7_75t_R rise) |
+| fo4_slow_edge | effort model | +2.77% | +13.07% | 2 (INVx1_ASAP7_75t_R rise) |
+| gen_01 | effort model | +3.82% | +11.33% | 5 (AOI22xp5_ASAP7_75t_R fall) |
+| gen_03 | effort model | +2.74% | +10.30% | 7 (AOI22xp5_ASAP7_75t_R rise) |
+| gen_09 | effort model | +3.47% | +11.62% | 7 (AOI22xp5_ASAP7_75t_R fall) |
+| gen_11 | effort model | +2.62% | +12.08% | 2 (AOI22xp5_ASAP7_75t_R rise) |
+| gen_16 | effort model | +3.22% | +15.12% | 4 (OAI21xp5_ASAP7_75t_R rise) |
+| gen_18 | effort model | +2.26% | +12.18% | 5 (OAI21xp5_ASAP7_75t_R fall) |
+| gen_19 | effort model | +3.63% | +11.55% | 2 (AOI22xp5_ASAP7_75t_R rise) |
+| light_inverters_fast | effort model | -6.49% | -12.60% | 5 (INVx1_ASAP7_75t_R fall) |
+| light_inverters_slow | effort model | -1.33% | -12.99% | 6 (INVx1_ASAP7_75t_R fall) |
+| light_oai_aoi_slow | effort model | +9.67% | +26.87% | 3 (OAI21xp5_ASAP7_75t_R fall) |
+| light_xnor_maj_slow | effort model | +4.78% | +18.21% | 2 (MAJx2_ASAP7_75t_R rise) |
+| waveform_inverting | effort model | +5.20% | +15.35% | 3 (INVx1_ASAP7_75t_R fall) |
+| xnor_fanout_four | effort model | +7.06% | +17.35% | 1 (XNOR2xp5_ASAP7_75t_R fall) |
+| xnor_fanout_two | effort model | +8.07% | +15.59% | 6 (XNOR2xp5_ASAP7_75t_R fall) |
 
 ## Class bounds
 
@@ -74,82 +75,82 @@ A class's path bound is committed in `zupathcheck/paths.py` and must be at least
 
 | class | path bound | measured | worst played-back delay error | where | worst calibration path | case | calibration cases | blocked calibration cases |
 |---|---|---|---|---|---|---|---|---|
-| buffering | 4% | 3.67% | 1.67% | MAJx2_ASAP7_75t_R B fall at 28.28 ps, 0.5755 fF | +2.00% | buffer_chain | 2 | - |
-| inverting | 15% | 7.30% | 2.16% | INVx1_ASAP7_75t_R A fall at 3.317 ps, 0.8562 fF | +5.14% | waveform_inverting | 5 | - |
-| parity | 10% | 9.84% | 1.77% | FAx1_ASAP7_75t_R CI fall at 113.1 ps, 3.425 fF | +8.08% | xnor_fanout_two | 6 | - |
+| buffering | 4% | 3.71% | 1.71% | MAJx2_ASAP7_75t_R B fall at 28.28 ps, 0.5755 fF | +2.00% | buffer_chain | 2 | - |
+| inverting | 15% | 7.39% | 2.19% | INVx1_ASAP7_75t_R A fall at 3.317 ps, 0.8562 fF | +5.20% | waveform_inverting | 5 | - |
+| parity | 10% | 9.84% | 1.77% | FAx1_ASAP7_75t_R CI fall at 113.1 ps, 3.425 fF | +8.07% | xnor_fanout_two | 6 | - |
 
 The waveform effect is the change in a stage's delay when the stage is run alone from the kit's driver edge (PreDriver20.5) at the slew that reached it in the path deck.
 
 | class | worst waveform effect | where | stages run alone |
 |---|---|---|---|
 | buffering | +8.34% | waveform_buffering stage 4 | 4 |
-| inverting | +22.78% | fo4_slow_edge stage 3 | 18 |
+| inverting | +22.87% | fo4_slow_edge stage 3 | 18 |
 
 ## Second simulation
 
 | case | ngspice path ps | sum of stages run alone ps | difference | limit |
 |---|---|---|---|---|
-| fo4_inverters | 50.00 | 54.56 | +9.13% | reported |
-| fo4_slow_edge | 88.44 | 96.83 | +9.49% | reported |
-| waveform_buffering | 275.22 | 284.75 | +3.46% | reported |
-| waveform_inverting | 497.39 | 526.44 | +5.84% | 3%, past, a listed miss |
+| fo4_inverters | 49.95 | 54.52 | +9.14% | reported |
+| fo4_slow_edge | 88.40 | 96.78 | +9.48% | reported |
+| waveform_buffering | 275.18 | 284.71 | +3.46% | reported |
+| waveform_inverting | 497.39 | 526.43 | +5.84% | 3%, past, a listed miss |
 
 ## Paths
 
 | case | flavours | classes | stages | input | ngspice ps | project ps | % | shipped ps | % | linear ps | % | effort ps | % | effort bound | blocked by |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| aoi22_states | R | inverting | 5 | 20 ps rise | 102.09 | 104.31 | +2.17 | 128.60 | +25.97 | 84.71 | -17.02 | 104.99 | +2.84 | 15.00% | - |
-| buffer_chain | R | buffering | 5 | 40 ps rise | 406.31 | 414.13 | +1.93 | 475.01 | +16.91 | 321.78 | -20.80 | 414.42 | +2.00 | 4.00% | - |
-| fa_carry_fanout_sn_loaded | R | inverting | 5 | 80 ps fall | 117.83 | 123.06 | +4.44 | 177.15 | +50.35 | 83.11 | -29.47 | 123.77 | +5.05 | 15.00% | - |
-| fa_carry_fanout_sn_open | R | inverting | 5 | 20 ps rise | 96.49 | 96.54 | +0.05 | 158.02 | +63.77 | 78.60 | -18.53 | 97.16 | +0.70 | 15.00% | - |
-| fa_ripple_carry | R | inverting | 6 | 40 ps rise | 81.52 | 87.92 | +7.86 | 133.54 | +63.82 | 71.19 | -12.66 | 87.46 | +7.29 | 15.00% | - |
-| fa_sum_chain | R | parity | 5 | 20 ps rise | 162.02 | 163.19 | +0.72 | 327.43 | +102.10 | 137.12 | -15.37 | 164.21 | +1.35 | 10.00% | - |
-| fa_sum_con_loaded | R | inverting parity | 4 | 20 ps rise | 67.92 | 69.03 | +1.63 | 101.88 | +49.99 | 61.16 | -9.95 | 69.27 | +1.99 | 15.00% | - |
-| fa_sum_slow_edge | R | inverting parity | 4 | 320 ps fall | 452.02 | 471.37 | +4.28 | 758.32 | +67.76 | 299.28 | -33.79 | 471.27 | +4.26 | 15.00% | - |
-| fo4_edge_160 | R | inverting | 4 | 160 ps fall | 62.44 | 63.74 | +2.09 | 117.23 | +87.75 | 37.46 | -40.01 | 64.18 | +2.79 | 15.00% | - |
-| fo4_edge_80 | R | inverting | 4 | 80 ps rise | 48.45 | 50.32 | +3.88 | 95.09 | +96.29 | 37.46 | -22.69 | 50.58 | +4.40 | 15.00% | - |
-| fo4_eight_10_fall | R | inverting | 8 | 10 ps fall | 67.83 | 66.31 | -2.24 | 150.94 | +122.53 | 74.91 | +10.44 | 66.54 | -1.91 | 15.00% | - |
-| fo4_eight_10_rise | R | inverting | 8 | 10 ps rise | 66.99 | 65.59 | -2.09 | 149.52 | +123.21 | 74.91 | +11.83 | 65.81 | -1.76 | 15.00% | - |
-| fo4_eight_5_fall | R | inverting | 8 | 5 ps fall | 65.94 | 64.01 | -2.94 | 149.09 | +126.10 | 74.91 | +13.60 | 64.16 | -2.70 | 15.00% | - |
-| fo4_eight_5_rise | R | inverting | 8 | 5 ps rise | 65.14 | 63.31 | -2.82 | 147.58 | +126.54 | 74.91 | +14.99 | 63.55 | -2.45 | 15.00% | - |
-| fo4_eight_5_wire | R | inverting | 8 | 5 ps rise | 103.88 | 101.35 | -2.44 | 184.27 | +77.38 | 96.54 | -7.07 | 102.10 | -1.72 | 15.00% | - |
-| fo4_inverters | R | inverting | 6 | 10 ps rise | 50.00 | 49.17 | -1.67 | 110.44 | +120.89 | 56.18 | +12.37 | 49.35 | -1.31 | 15.00% | - |
-| fo4_slow_edge | R | inverting | 6 | 320 ps rise | 88.44 | 90.54 | +2.38 | 169.87 | +92.08 | 56.18 | -36.47 | 90.78 | +2.64 | 15.00% | - |
-| gen_01 | R | inverting parity | 8 | 5 ps rise | 824.06 | 851.42 | +3.32 | 897.67 | +8.93 | 570.33 | -30.79 | 854.89 | +3.74 | 15.00% | - |
-| gen_02 | R | buffering inverting | 6 | 320 ps fall | 637.79 | 652.32 | +2.28 | 721.89 | +13.19 | 449.94 | -29.45 | 653.42 | +2.45 | 15.00% | - |
-| gen_03 | R | buffering inverting | 8 | 22.2 ps rise | 403.39 | 410.52 | +1.77 | 474.01 | +17.51 | 313.52 | -22.28 | 413.78 | +2.58 | 15.00% | - |
-| gen_04 | R | buffering inverting | 4 | 12.6 ps fall | 179.08 | 182.82 | +2.09 | 221.53 | +23.71 | 152.50 | -14.84 | 184.23 | +2.88 | 15.00% | - |
-| gen_05 | R | buffering inverting parity | 4 | 69.8 ps rise | 304.49 | 307.12 | +0.86 | 345.98 | +13.63 | 222.05 | -27.08 | 308.16 | +1.21 | 15.00% | - |
-| gen_06 | R | buffering inverting | 5 | 39.3 ps fall | 374.00 | 381.69 | +2.05 | 420.49 | +12.43 | 287.87 | -23.03 | 383.34 | +2.50 | 15.00% | - |
-| gen_07 | R | buffering inverting parity | 8 | 55.5 ps rise | 399.04 | 403.21 | +1.04 | 497.09 | +24.57 | 292.85 | -26.61 | 408.37 | +2.34 | 15.00% | - |
-| gen_08 | R | buffering inverting parity | 6 | 52.8 ps fall | 383.42 | 394.56 | +2.91 | 465.78 | +21.48 | 277.10 | -27.73 | 396.00 | +3.28 | 15.00% | - |
-| gen_09 | R | buffering inverting parity | 7 | 67.6 ps rise | 365.87 | 377.35 | +3.14 | 465.98 | +27.36 | 284.36 | -22.28 | 377.89 | +3.28 | 15.00% | - |
-| gen_10 | R | buffering inverting parity | 7 | 66.2 ps fall | 466.40 | 468.95 | +0.55 | 571.16 | +22.46 | 397.99 | -14.67 | 469.74 | +0.72 | 15.00% | - |
-| gen_11 | R | buffering inverting parity | 8 | 64.3 ps rise | 216.97 | 220.71 | +1.73 | 300.10 | +38.31 | 174.29 | -19.67 | 222.42 | +2.51 | 15.00% | - |
-| gen_12 | R | buffering inverting parity | 4 | 22.1 ps fall | 167.11 | 168.09 | +0.58 | 195.82 | +17.18 | 151.76 | -9.19 | 169.76 | +1.58 | 15.00% | - |
-| gen_13 | R | buffering inverting parity | 7 | 18.7 ps rise | 259.25 | 265.84 | +2.54 | 343.65 | +32.56 | 223.51 | -13.79 | 267.19 | +3.06 | 15.00% | - |
-| gen_14 | R | buffering inverting parity | 5 | 42.7 ps fall | 313.03 | 318.88 | +1.87 | 372.34 | +18.95 | 244.60 | -21.86 | 320.62 | +2.43 | 15.00% | - |
-| gen_15 | R | buffering inverting parity | 5 | 7 ps rise | 330.38 | 331.73 | +0.41 | 375.48 | +13.65 | 245.61 | -25.66 | 334.39 | +1.21 | 15.00% | - |
-| gen_16 | R | inverting parity | 8 | 38.5 ps fall | 530.46 | 543.37 | +2.43 | 620.02 | +16.88 | 406.94 | -23.29 | 547.01 | +3.12 | 15.00% | - |
-| gen_17 | R | inverting parity | 4 | 25.5 ps rise | 227.08 | 233.49 | +2.82 | 274.35 | +20.82 | 182.72 | -19.54 | 234.74 | +3.37 | 15.00% | - |
-| gen_18 | R | buffering inverting parity | 8 | 241.5 ps fall | 536.33 | 546.02 | +1.81 | 618.98 | +15.41 | 356.71 | -33.49 | 548.14 | +2.20 | 15.00% | - |
-| gen_19 | R | inverting | 6 | 256.5 ps rise | 270.72 | 278.31 | +2.80 | 350.50 | +29.47 | 169.87 | -37.25 | 279.63 | +3.29 | 15.00% | - |
-| gen_20 | R | buffering inverting parity | 6 | 311.7 ps fall | 378.79 | 384.29 | +1.45 | 492.27 | +29.96 | 282.77 | -25.35 | 384.96 | +1.63 | 15.00% | - |
-| light_inverters_fast | R | inverting | 6 | 5 ps rise | 18.09 | 17.92 | -0.93 | 40.41 | +123.42 | 39.52 | +118.46 | 16.85 | -6.84 | 15.00% | - |
-| light_inverters_slow | R | inverting | 6 | 320 ps fall | 41.44 | 41.21 | -0.55 | 81.77 | +97.30 | 39.52 | -4.65 | 40.79 | -1.57 | 15.00% | - |
-| light_oai_aoi_fast | R | inverting | 6 | 5 ps fall | 39.94 | 40.10 | +0.41 | 62.46 | +56.37 | 52.01 | +30.21 | 39.99 | +0.12 | 15.00% | - |
-| light_oai_aoi_slow | R | inverting | 6 | 320 ps rise | 73.17 | 79.53 | +8.68 | 125.60 | +71.65 | 57.05 | -22.04 | 80.18 | +9.58 | 15.00% | - |
-| light_xnor_maj_fast | R | buffering parity | 6 | 5 ps rise | 60.02 | 59.99 | -0.05 | 118.72 | +97.80 | 80.82 | +34.65 | 59.59 | -0.72 | 10.00% | - |
-| light_xnor_maj_slow | R | buffering parity | 6 | 320 ps fall | 93.22 | 96.95 | +4.01 | 167.88 | +80.09 | 78.48 | -15.81 | 97.50 | +4.60 | 10.00% | - |
-| maj_chain | R | buffering | 6 | 40 ps rise | 409.38 | 413.20 | +0.93 | 486.71 | +18.89 | 352.36 | -13.93 | 413.83 | +1.09 | 4.00% | - |
-| waveform_buffering | R | buffering inverting | 5 | 80 ps fall | 275.22 | 283.81 | +3.12 | 332.67 | +20.87 | 210.72 | -23.44 | 285.47 | +3.72 | 15.00% | - |
-| waveform_inverting | R | inverting | 5 | 320 ps rise | 497.39 | 525.80 | +5.71 | 529.47 | +6.45 | 274.07 | -44.90 | 522.95 | +5.14 | 15.00% | - |
-| xnor_chain | R | parity | 6 | 20 ps rise | 153.16 | 155.53 | +1.54 | 228.88 | +49.43 | 136.06 | -11.17 | 156.36 | +2.09 | 10.00% | - |
-| xnor_fanout_four | R | parity | 6 | 5 ps rise | 129.63 | 137.77 | +6.27 | 275.61 | +112.61 | 114.85 | -11.40 | 138.84 | +7.10 | 10.00% | - |
-| xnor_fanout_two | R | parity | 6 | 5 ps fall | 76.28 | 81.63 | +7.02 | 161.02 | +111.09 | 79.06 | +3.64 | 82.44 | +8.08 | 10.00% | - |
-| xnor_follow | R | parity | 5 | 20 ps rise | 201.30 | 200.77 | -0.27 | 261.93 | +30.12 | 178.59 | -11.28 | 201.42 | +0.06 | 10.00% | - |
-| xnor_follow_slow | R | parity | 4 | 160 ps fall | 122.03 | 121.65 | -0.31 | 223.59 | +83.22 | 89.30 | -26.82 | 122.12 | +0.07 | 10.00% | - |
-| xnor_slow_edge | R | parity | 4 | 160 ps fall | 115.73 | 111.67 | -3.51 | 197.12 | +70.33 | 74.35 | -35.75 | 112.46 | -2.82 | 10.00% | - |
+| aoi22_states | R | inverting | 5 | 20 ps rise | 102.08 | 104.81 | +2.67 | 128.60 | +25.98 | 85.14 | -16.60 | 105.56 | +3.41 | 15.00% | - |
+| buffer_chain | R | buffering | 5 | 40 ps rise | 406.28 | 413.03 | +1.66 | 475.01 | +16.92 | 321.81 | -20.79 | 414.41 | +2.00 | 4.00% | - |
+| fa_carry_fanout_sn_loaded | R | inverting | 5 | 80 ps fall | 117.82 | 123.12 | +4.50 | 177.15 | +50.36 | 83.16 | -29.42 | 123.82 | +5.10 | 15.00% | - |
+| fa_carry_fanout_sn_open | R | inverting | 5 | 20 ps rise | 96.48 | 97.06 | +0.60 | 158.02 | +63.78 | 79.09 | -18.02 | 97.62 | +1.18 | 15.00% | - |
+| fa_ripple_carry | R | inverting | 6 | 40 ps rise | 81.49 | 87.95 | +7.92 | 133.54 | +63.87 | 71.21 | -12.61 | 87.44 | +7.29 | 15.00% | - |
+| fa_sum_chain | R | parity | 5 | 20 ps rise | 162.01 | 164.25 | +1.39 | 327.43 | +102.11 | 138.28 | -14.65 | 165.32 | +2.04 | 10.00% | - |
+| fa_sum_con_loaded | R | inverting parity | 4 | 20 ps rise | 67.92 | 70.53 | +3.85 | 101.88 | +50.01 | 62.66 | -7.73 | 70.76 | +4.19 | 15.00% | - |
+| fa_sum_slow_edge | R | inverting parity | 4 | 320 ps fall | 452.02 | 471.92 | +4.40 | 758.32 | +67.76 | 300.17 | -33.59 | 471.99 | +4.42 | 15.00% | - |
+| fo4_edge_160 | R | inverting | 4 | 160 ps fall | 62.43 | 63.81 | +2.21 | 117.23 | +87.79 | 37.49 | -39.94 | 64.27 | +2.95 | 15.00% | - |
+| fo4_edge_80 | R | inverting | 4 | 80 ps rise | 48.42 | 50.37 | +4.01 | 95.09 | +96.38 | 37.49 | -22.57 | 50.62 | +4.55 | 15.00% | - |
+| fo4_eight_10_fall | R | inverting | 8 | 10 ps fall | 67.79 | 66.33 | -2.16 | 150.94 | +122.67 | 74.98 | +10.61 | 66.59 | -1.77 | 15.00% | - |
+| fo4_eight_10_rise | R | inverting | 8 | 10 ps rise | 66.93 | 65.59 | -2.01 | 149.52 | +123.39 | 74.98 | +12.03 | 65.86 | -1.60 | 15.00% | - |
+| fo4_eight_5_fall | R | inverting | 8 | 5 ps fall | 65.90 | 64.02 | -2.85 | 149.09 | +126.24 | 74.98 | +13.78 | 64.21 | -2.56 | 15.00% | - |
+| fo4_eight_5_rise | R | inverting | 8 | 5 ps rise | 65.10 | 63.31 | -2.75 | 147.58 | +126.69 | 74.98 | +15.18 | 63.60 | -2.31 | 15.00% | - |
+| fo4_eight_5_wire | R | inverting | 8 | 5 ps rise | 103.85 | 101.38 | -2.37 | 184.27 | +77.44 | 96.61 | -6.97 | 102.16 | -1.63 | 15.00% | - |
+| fo4_inverters | R | inverting | 6 | 10 ps rise | 49.95 | 49.17 | -1.58 | 110.44 | +121.08 | 56.24 | +12.58 | 49.39 | -1.14 | 15.00% | - |
+| fo4_slow_edge | R | inverting | 6 | 320 ps rise | 88.40 | 90.63 | +2.53 | 169.87 | +92.16 | 56.24 | -36.38 | 90.85 | +2.77 | 15.00% | - |
+| gen_01 | R | inverting parity | 8 | 5 ps rise | 824.17 | 852.13 | +3.39 | 897.77 | +8.93 | 571.17 | -30.70 | 855.62 | +3.82 | 15.00% | - |
+| gen_02 | R | buffering inverting | 6 | 320 ps fall | 637.84 | 652.13 | +2.24 | 721.95 | +13.19 | 450.38 | -29.39 | 654.00 | +2.53 | 15.00% | - |
+| gen_03 | R | buffering inverting | 8 | 22.2 ps rise | 403.44 | 410.92 | +1.86 | 474.08 | +17.51 | 314.09 | -22.15 | 414.49 | +2.74 | 15.00% | - |
+| gen_04 | R | buffering inverting | 4 | 12.6 ps fall | 179.05 | 183.25 | +2.35 | 221.52 | +23.72 | 152.70 | -14.72 | 184.67 | +3.14 | 15.00% | - |
+| gen_05 | R | buffering inverting parity | 4 | 69.8 ps rise | 304.51 | 307.12 | +0.86 | 345.96 | +13.61 | 222.12 | -27.06 | 308.14 | +1.19 | 15.00% | - |
+| gen_06 | R | buffering inverting | 5 | 39.3 ps fall | 374.02 | 381.98 | +2.13 | 420.49 | +12.42 | 288.00 | -23.00 | 383.65 | +2.57 | 15.00% | - |
+| gen_07 | R | buffering inverting parity | 8 | 55.5 ps rise | 398.99 | 403.73 | +1.19 | 497.06 | +24.58 | 293.30 | -26.49 | 408.84 | +2.47 | 15.00% | - |
+| gen_08 | R | buffering inverting parity | 6 | 52.8 ps fall | 383.41 | 394.88 | +2.99 | 465.79 | +21.49 | 277.39 | -27.65 | 396.46 | +3.40 | 15.00% | - |
+| gen_09 | R | buffering inverting parity | 7 | 67.6 ps rise | 365.87 | 378.04 | +3.33 | 466.00 | +27.37 | 284.96 | -22.12 | 378.58 | +3.47 | 15.00% | - |
+| gen_10 | R | buffering inverting parity | 7 | 66.2 ps fall | 466.32 | 469.01 | +0.58 | 571.15 | +22.48 | 398.16 | -14.62 | 469.81 | +0.75 | 15.00% | - |
+| gen_11 | R | buffering inverting parity | 8 | 64.3 ps rise | 216.93 | 220.97 | +1.86 | 300.10 | +38.34 | 174.53 | -19.54 | 222.62 | +2.62 | 15.00% | - |
+| gen_12 | R | buffering inverting parity | 4 | 22.1 ps fall | 167.09 | 168.07 | +0.59 | 195.81 | +17.19 | 151.79 | -9.16 | 169.73 | +1.58 | 15.00% | - |
+| gen_13 | R | buffering inverting parity | 7 | 18.7 ps rise | 259.20 | 266.23 | +2.71 | 343.65 | +32.58 | 224.00 | -13.58 | 267.60 | +3.24 | 15.00% | - |
+| gen_14 | R | buffering inverting parity | 5 | 42.7 ps fall | 313.11 | 319.34 | +1.99 | 372.45 | +18.95 | 245.21 | -21.68 | 321.34 | +2.63 | 15.00% | - |
+| gen_15 | R | buffering inverting parity | 5 | 7 ps rise | 330.35 | 331.21 | +0.26 | 375.48 | +13.66 | 245.66 | -25.64 | 334.44 | +1.24 | 15.00% | - |
+| gen_16 | R | inverting parity | 8 | 38.5 ps fall | 530.52 | 543.82 | +2.51 | 620.08 | +16.88 | 407.33 | -23.22 | 547.61 | +3.22 | 15.00% | - |
+| gen_17 | R | inverting parity | 4 | 25.5 ps rise | 227.09 | 233.71 | +2.91 | 274.36 | +20.82 | 183.00 | -19.42 | 235.14 | +3.55 | 15.00% | - |
+| gen_18 | R | buffering inverting parity | 8 | 241.5 ps fall | 536.32 | 546.20 | +1.84 | 619.00 | +15.42 | 356.92 | -33.45 | 548.46 | +2.26 | 15.00% | - |
+| gen_19 | R | inverting | 6 | 256.5 ps rise | 270.74 | 278.97 | +3.04 | 350.53 | +29.47 | 170.43 | -37.05 | 280.57 | +3.63 | 15.00% | - |
+| gen_20 | R | buffering inverting parity | 6 | 311.7 ps fall | 378.75 | 385.37 | +1.75 | 492.26 | +29.97 | 284.21 | -24.96 | 386.09 | +1.94 | 15.00% | - |
+| light_inverters_fast | R | inverting | 6 | 5 ps rise | 18.01 | 17.89 | -0.71 | 40.41 | +124.34 | 39.54 | +119.48 | 16.84 | -6.49 | 15.00% | - |
+| light_inverters_slow | R | inverting | 6 | 320 ps fall | 41.37 | 41.20 | -0.43 | 81.77 | +97.62 | 39.54 | -4.44 | 40.82 | -1.33 | 15.00% | - |
+| light_oai_aoi_fast | R | inverting | 6 | 5 ps fall | 39.89 | 40.17 | +0.71 | 62.46 | +56.58 | 52.04 | +30.48 | 40.09 | +0.50 | 15.00% | - |
+| light_oai_aoi_slow | R | inverting | 6 | 320 ps rise | 73.15 | 79.55 | +8.76 | 125.60 | +71.70 | 57.08 | -21.97 | 80.22 | +9.67 | 15.00% | - |
+| light_xnor_maj_fast | R | buffering parity | 6 | 5 ps rise | 59.90 | 59.78 | -0.21 | 118.72 | +98.20 | 80.82 | +34.94 | 59.45 | -0.76 | 10.00% | - |
+| light_xnor_maj_slow | R | buffering parity | 6 | 320 ps fall | 93.14 | 97.06 | +4.20 | 167.88 | +80.24 | 78.57 | -15.64 | 97.59 | +4.78 | 10.00% | - |
+| maj_chain | R | buffering | 6 | 40 ps rise | 409.34 | 413.19 | +0.94 | 486.71 | +18.90 | 352.39 | -13.91 | 413.85 | +1.10 | 4.00% | - |
+| waveform_buffering | R | buffering inverting | 5 | 80 ps fall | 275.18 | 283.81 | +3.13 | 332.67 | +20.89 | 210.73 | -23.42 | 285.47 | +3.74 | 15.00% | - |
+| waveform_inverting | R | inverting | 5 | 320 ps rise | 497.39 | 525.95 | +5.74 | 529.47 | +6.45 | 274.40 | -44.83 | 523.24 | +5.20 | 15.00% | - |
+| xnor_chain | R | parity | 6 | 20 ps rise | 153.14 | 155.54 | +1.57 | 228.88 | +49.46 | 136.06 | -11.15 | 156.35 | +2.10 | 10.00% | - |
+| xnor_fanout_four | R | parity | 6 | 5 ps rise | 129.61 | 137.73 | +6.27 | 275.61 | +112.66 | 114.76 | -11.46 | 138.75 | +7.06 | 10.00% | - |
+| xnor_fanout_two | R | parity | 6 | 5 ps fall | 76.26 | 81.60 | +7.00 | 161.02 | +111.14 | 78.94 | +3.51 | 82.42 | +8.07 | 10.00% | - |
+| xnor_follow | R | parity | 5 | 20 ps rise | 201.27 | 200.77 | -0.25 | 261.93 | +30.14 | 178.64 | -11.24 | 201.45 | +0.09 | 10.00% | - |
+| xnor_follow_slow | R | parity | 4 | 160 ps fall | 121.99 | 121.81 | -0.14 | 223.59 | +83.29 | 89.45 | -26.67 | 122.30 | +0.26 | 10.00% | - |
+| xnor_slow_edge | R | parity | 4 | 160 ps fall | 115.72 | 111.91 | -3.29 | 197.12 | +70.35 | 74.64 | -35.50 | 112.78 | -2.54 | 10.00% | - |
 
 ## Refused cases
 
