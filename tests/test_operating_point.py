@@ -104,17 +104,19 @@ def late_edge(ctx, build, slew, load, gap):
 SLEW, LOAD = 7.071, 0.3638
 
 
-def edge_from_the_operating_point(bench):
+def against_a_late_edge(bench, gap, label):
+    """MAJx2's fall delay from the operating point, and from a run that falls the gap after rising."""
     ctx, build, logics = bench
     arc = find_arc(logics[MAJ], "B", (("A", 0), ("C", 1)))
-    return flow.measure_arcs(ctx, [(arc, [(SLEW, LOAD)])], "settled")[0][(SLEW, LOAD)]["cell_fall"]
+    found = flow.measure_arcs(ctx, [(arc, [(SLEW, LOAD)])], "settled")[0][(SLEW, LOAD)]["cell_fall"]
+    late = late_edge(ctx, build, SLEW, LOAD, gap)
+    print(f"{MAJ} B to Y (!A * C) fall at {SLEW} ps and {LOAD} fF: {found:.4f} ps from the operating point, "
+          f"{late:.4f} ps {label} after the rising edge")
+    return found, late
 
 
 def test_maj_edge_agrees_with_one_started_100_ns_after_the_previous(bench):
-    found = edge_from_the_operating_point(bench)
-    late = late_edge(bench[0], bench[1], SLEW, LOAD, 100e-9)
-    print(f"{MAJ} B to Y (!A * C) fall at {SLEW} ps and {LOAD} fF: {found:.4f} ps from the operating point, "
-          f"{late:.4f} ps 100 ns after the rising edge")
+    found, late = against_a_late_edge(bench, 100e-9, "100 ns")
     assert found == pytest.approx(late, rel=1e-3)
 
 
@@ -122,8 +124,5 @@ def test_maj_edge_agrees_with_one_started_100_ns_after_the_previous(bench):
                                         "inner nodes are still settling, and the edge runs 1.2% fast against the "
                                         "operating point (0.32% after 30 ns, 0.07% after 100 ns)")
 def test_maj_edge_agrees_with_one_started_3_ns_after_the_previous(bench):
-    found = edge_from_the_operating_point(bench)
-    late = late_edge(bench[0], bench[1], SLEW, LOAD, 3e-9)
-    print(f"{MAJ} B to Y (!A * C) fall at {SLEW} ps and {LOAD} fF: {found:.4f} ps from the operating point, "
-          f"{late:.4f} ps 3 ns after the rising edge")
+    found, late = against_a_late_edge(bench, 3e-9, "3 ns")
     assert found == pytest.approx(late, rel=1e-3)
