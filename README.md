@@ -414,7 +414,7 @@ Each fault is a patch under `tests/faults/` that `signoff` applies to a copy of 
 
 The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist that the project simulates, while signoff simulates the kit's own netlist. In the fault build of 2026-12-20, before the largest step moved to 0.9973 ps, it moved MAJx2's fall delays by +6.0% to +25.6% (+2.1 ps to +46.3 ps, largest at 92.16 fF) over the kit grid of all six arcs, and its fall slews by +13% to +28%. Its rise delays moved by +0.8% to +10.5%, because the longer device also loads the internal node. signoff failed 26 of the 246 `arcs` items on MAJx2's fall tables, the first at A to Y (!B * C) at 40 ps and 46.08 fF with +21.8%. The same kit-grid build without the patch passed all 246 items, so the catch comes from the fault and not from the narrower build.
 
-`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models while an unpatched copy passes. On 2026-12-20 3782 playback values were past their bound. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views, the cached ngspice results and the kept OpenSTA logs, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 28 of the 46 unblocked paths were past the gate, at -39.06% to -94.38%, and the 18 cases with no wire were not.
+`tests/faults/fit_delay_edges_swapped.patch` is a planted bug of the project's own. `tests/test_model_faults.py` applies it to a copy of the package, which then fits each delay model on the other edge's table, and requires the playback gate to refuse those models while an unpatched copy passes. On 2026-12-20 3782 playback values were past their bound. `tests/faults/sta_wire_loads_dropped.patch` leaves the wire capacitance out of the OpenSTA constraints. `tests/test_path_faults.py` times every committed case with a patched copy of the package, on the built views, the cached ngspice results and the kept OpenSTA logs, and requires the 10% path gate to refuse it while an unpatched copy passes. On 2026-12-20 28 of the 46 unblocked paths were past the gate, at -39.06% to -94.38%, and the 18 cases with no wire were not. `tests/faults/operating_point_wrong_rail.patch` holds every output of the edge runs on the rail opposite to the truth table's through `.ic`, and `tests/test_operating_point.py` requires a copy with it to stop on XNOR2xp5 A to Y (B = 1) with the named false operating point (Y at 0.7 V with A = 0, B = 1, 2026-12-21).
 
 ## Tests
 
