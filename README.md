@@ -424,19 +424,19 @@ Three test cases are listed misses, reported as `xfailed`, which do not fail `ma
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the refused cases, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit and against the design rules before simulation, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the six R cells of `signoff/sample.toml`: INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2. CI therefore runs 48 of the 55 committed cases: every one but the six through FAx1 and `refused_sum_with_loaded_carry`, which CI refuses before simulation as it is marked. FAx1 is left out, because its cost does not fit the characterise step's 30 minutes on two cores: the whole library took 69.7 core-minutes from an empty cache, and the six sample cells about 22, so FAx1 alone would add about 24 minutes on two cores. `make signoff` signs it off, and `doc/reports/signoff_full_tt.md` names that run. AOI22xp5 came back into the sample once the tables ended at `max_transition`. With the slew axis up to 1490 ps the six cells had taken 38.3 minutes to characterise on two cores (a clean clone at commit 37b234f), and AOI22xp5 had been left out.
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the refused cases, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit and against the design rules before simulation, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the six R cells of `signoff/sample.toml`: INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2. CI therefore runs 48 of the 55 committed cases: every one but the six through FAx1 and `refused_sum_with_loaded_carry`, which CI refuses before simulation as it is marked. FAx1 is left out, because its cost does not fit the characterise step's 30 minutes on two cores: the whole library took 89.7 core-minutes from an empty cache, and the six sample cells about 24 (12.2 minutes on two cores), so FAx1 alone would add about 33 minutes on two cores. `make signoff` signs it off, and `doc/reports/signoff_full_tt.md` names that run. AOI22xp5 came back into the sample once the tables ended at `max_transition`. With the slew axis up to 1490 ps the six cells had taken 38.3 minutes to characterise on two cores (a clean clone at commit 37b234f), and AOI22xp5 had been left out.
 
-A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21, at commit 1eb6baa, with the six-cell sample) took 19.3 minutes, with 727 tests passed and 4 listed misses:
+A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21, at commit e5efb6b, with the six-cell sample, one edge a tran and a 0.5 ps step) took 25.0 minutes, with 771 tests passed and 3 listed misses:
 
-| step | two cores | plan's budget | two cores at 960e4e5, five cells, slew axis up to 1490 ps |
+| step | two cores | plan's budget | two cores at 1eb6baa, two edges a tran at 1 ps |
 |---|---|---|---|
 | install | 0.1 | | 0.1 |
-| environment | 0.7 | | 1.3 |
-| characterise sample (six cells, 29 arcs) | 10.5 | 30 | 27.1 |
-| fits and playback | 0.4 | 5 | 3.0 |
-| paths and report (48 of 55 cases) | 2.8 | 5 | 2.6 |
-| tests | 2.4 | 2 for the unit tests | 2.8 |
+| environment | 0.6 | | 0.7 |
+| characterise sample (six cells, 29 arcs) | 12.2 | 30 | 10.5 |
+| fits and playback | 0.7 | 5 | 0.4 |
+| paths and report (48 of 55 cases) | 4.9 | 5 | 2.8 |
+| tests | 3.5 | 2 for the unit tests | 2.4 |
 | unmet figures | 0.0 | | 0.0 |
-| signoff sample (with all four faults) | 2.4 | 15 | 3.9 |
+| signoff sample (with all four faults) | 3.0 | 15 | 2.4 |
 
-The playback runs no ngspice of its own now, because every playback point is a midpoint of the grid run. Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Most of the pytest time is the fault judges, which refit the sample's arcs and time its cases on a patched copy.
+The path decks run at the same 0.5 ps step as the arc decks. The playback runs no ngspice of its own now, because every playback point is a midpoint of the grid run. Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Most of the pytest time is the fault judges, which refit the sample's arcs and time its cases on a patched copy.
