@@ -439,4 +439,4 @@ A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12
 | unmet figures | 0.0 | | 0.0 |
 | signoff sample (with all four faults) | 3.0 | 15 | 2.4 |
 
-The path decks run at the same 0.5 ps step as the arc decks. The playback runs no ngspice of its own now, because every playback point is a midpoint of the grid run. Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Most of the pytest time is the fault judges, which refit the sample's arcs and time its cases on a patched copy.
+A second run the same way at commit 77a0299 took 30.2 minutes: 15.1 to characterise, 6.6 for paths and report, past the plan's 5 minutes, and 4.3 for the tests, with the same 771 tests passed and SIGNOFF PASS. The path decks run at the same 0.5 ps step as the arc decks. The playback runs no ngspice of its own now, because every playback point is a midpoint of the grid run. Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Most of the pytest time is the fault judges, which refit the sample's arcs and time its cases on a patched copy.
