@@ -110,7 +110,7 @@ The largest timestep is 0.5 ps. It was chosen by `python -m zupathcheck timestep
 
 The errors are largest at the first slew and the first load, where the output edge lasts a few picoseconds. With the kit's loads alone, from 0.72 fF up, 1 ps had passed (2026-12-20), but it misses at 0.23 fF. A candidate whose runs ngspice stops fails as a whole, and a failure of the 0.2 ps runs stops the comparison. The decks run at a 0.5 ps step with the largest step held at 0.49865 ps, just under it. The kit's edge times are whole picoseconds, and with a largest step of exactly 1 ps a run of full steps from one edge point could end 1.25e-24 s short of the next, where ngspice stopped with "timestep too small" (AOI22xp5 A1 to Y at 480 ps and 23.04 fF, and three more points).
 
-The halved step and one edge a tran together raised `make lib` of the whole library from an empty cache from 69.7 to 89.7 core-minutes (16.0 minutes on six cores, 2026-12-21). Run at the same 1 ps step over the kit's index of every arc (`python -m zupathcheck cost`, 2026-12-21), one edge a tran took 1080 ngspice CPU seconds against 1356 s for both edges in one tran, because each edge's window follows that edge alone. The extra cost is therefore the halved step.
+The halved step and one edge a tran together raised `make lib` of the whole library, with every section run anew, from 69.7 to 89.7 core-minutes (16.0 minutes on six cores, 2026-12-21, where the changed decks left no section in the cache). Run at the same 1 ps step over the kit's index of every arc (`python -m zupathcheck cost`, 2026-12-21), one edge a tran took 1080 ngspice CPU seconds against 1356 s for both edges in one tran, because each edge's window follows that edge alone. The extra cost is therefore the halved step.
 
 ### Reference slew and standard load
 
@@ -170,7 +170,7 @@ After the grid, every arc is run at the geometric midpoint of every interval, th
 | MAJx2 | 9 by 8 or 10 by 9 | 11 by 13 or 12 by 13 |
 | FAx1 | 9 by 8 to 11 by 11 | 11 by 12 to 13 by 16 |
 
-An arc holds 97.6 grid points and 79.0 final midpoints on average, against 172.5 and 147.1 with the slew axis up to 1490 ps. `make lib` of the whole R library from an empty cache took 16.0 minutes on six cores and 89.7 core-minutes of Python and ngspice with one edge a tran at a 0.5 ps step (2026-12-21), against 67.6 to 69.7 core-minutes with both edges in one tran at 1 ps and 360 core-minutes for the build with the raised top (2026-12-20).
+An arc holds 97.6 grid points and 79.0 final midpoints on average, against 172.5 and 147.1 with the slew axis up to 1490 ps. `make lib` of the whole R library with no section in the cache took 16.0 minutes on six cores and 89.7 core-minutes of Python and ngspice with one edge a tran at a 0.5 ps step (2026-12-21), against 67.6 to 69.7 core-minutes with both edges in one tran at 1 ps and 360 core-minutes for the build with the raised top (2026-12-20).
 
 ### Liberty and Verilog
 
@@ -424,7 +424,7 @@ Three test cases are listed misses, reported as `xfailed`, which do not fail `ma
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the refused cases, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit and against the design rules before simulation, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the six R cells of `signoff/sample.toml`: INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2. CI therefore runs 48 of the 55 committed cases: every one but the six through FAx1 and `refused_sum_with_loaded_carry`, which CI refuses before simulation as it is marked. FAx1 is left out, because its cost does not fit the characterise step's 30 minutes on two cores: the whole library took 89.7 core-minutes from an empty cache, and the six sample cells about 24 (12.2 minutes on two cores), so FAx1 alone would add about 33 minutes on two cores. `make signoff` signs it off, and `doc/reports/signoff_full_tt.md` names that run. AOI22xp5 came back into the sample once the tables ended at `max_transition`. With the slew axis up to 1490 ps the six cells had taken 38.3 minutes to characterise on two cores (a clean clone at commit 37b234f), and AOI22xp5 had been left out.
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the refused cases, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit and against the design rules before simulation, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the six R cells of `signoff/sample.toml`: INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2. CI therefore runs 48 of the 55 committed cases: every one but the six through FAx1 and `refused_sum_with_loaded_carry`, which CI refuses before simulation as it is marked. FAx1 is left out, because its cost does not fit the characterise step's 30 minutes on two cores: the whole library took 89.7 core-minutes with no section in the cache, and the six sample cells about 24 (12.2 minutes on two cores), so FAx1 alone would add about 33 minutes on two cores. `make signoff` signs it off, and `doc/reports/signoff_full_tt.md` names that run. AOI22xp5 came back into the sample once the tables ended at `max_transition`. With the slew axis up to 1490 ps the six cells had taken 38.3 minutes to characterise on two cores (a clean clone at commit 37b234f), and AOI22xp5 had been left out.
 
 A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21, at commit e5efb6b, with the six-cell sample, one edge a tran and a 0.5 ps step) took 25.0 minutes, with 771 tests passed and 3 listed misses:
 
