@@ -150,12 +150,6 @@ def common_fields(bench):
 DEFAULT_SLEW = 20e-12
 
 
-def _level(start, end, share):
-    if share == "0":
-        return start
-    return f"{start}+{share}*({end}-{start})"
-
-
 def edge_points(th, edge, slew, start, low, high):
     """(time, volts) of one driver edge of the slew from low to high, from the time start on.
 
@@ -185,7 +179,12 @@ def driver_source(name, net, start, end, th):
     count = waveform_points(th)
     points = [("0", start)]
     for index in range(count):
-        level = end if index == count - 1 else _level(start, end, "0" if index == 0 else f"s{index}")
+        if index == 0:
+            level = start
+        elif index == count - 1:
+            level = end
+        else:
+            level = f"{start}+s{index}*({end}-{start})"
         points.append((f"ta+w{index}", level))
     return f"{name} {net} 0 pwl(" + " ".join(f"'{time}' '{level}'" for time, level in points) + ")"
 
