@@ -21,7 +21,10 @@ def test_missing_kit_variable_stops_the_build(monkeypatch, capsys):
 
 def test_cell_of_another_kit_is_refused(capsys):
     assert cli.main(["cells", "INVx1_nokit"]) == 1
-    assert "INVx1_nokit" in capsys.readouterr().err
+    out, err = capsys.readouterr()
+    assert "INVx1_nokit" in err
+    # The workers' share is printed after a failed command too
+    assert out.splitlines()[-1].startswith("zupathcheck cells: ngspice ran no script in ")
 
 
 def test_models_without_an_inverter_name_the_missing_tau(tmp_path, capsys):

@@ -5,9 +5,9 @@ import re
 
 import pytest
 
-from zupathcheck import cache, decks, kit
+from zupathcheck import cache, decks, kit, measure
 from zupathcheck.cache import Cache
-from zupathcheck.measure import (Job, MeasureError, Section, cache_lines, log_failures, marked,
+from zupathcheck.measure import (Job, MeasureError, Section, Tally, cache_lines, log_failures, marked,
                                  parse_rows, run_jobs)
 
 
@@ -208,3 +208,59 @@ def test_progress_line_per_script(tmp_path, capsys):
     # A second run finds every section in the cache and has nothing to report
     run_jobs([job_of(tmp_path, "tt_progress", sections)], tmp_path, workers=1, points=2)
     assert capsys.readouterr().out == ""
+
+
+# ngspice's share of the workers' time
+
+def test_share_is_ngspice_seconds_over_workers_and_wall():
+    tally = Tally()
+    for seconds in (2.0, 4.0):
+        tally.add(seconds)
+    tally.pool(2)
+    # By hand: 6 s of ngspice in 4 s of two workers is 75%
+    assert tally.share(4.0) == pytest.approx(0.75)
+    assert tally.line(4.0).endswith("on 2 workers, 75.0% of the workers' time")
+
+
+def test_share_before_any_run_is_none():
+    tally = Tally()
+    assert tally.share(10.0) is None
+    assert tally.line(60.0) == "ngspice ran no script in 1.0 min"
+
+
+@pytest.mark.parametrize("sizes", [(2, 8), (8, 2)])
+def test_share_takes_the_largest_pool(sizes):
+    tally = Tally()
+    tally.add(8.0)
+    for size in sizes:
+        tally.pool(size)
+    assert tally.workers == 8
+    assert tally.share(2.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("workers, wall", [(0, 4.0), (2, 0.0)])
+def test_share_without_workers_or_time_fails(workers, wall):
+    tally = Tally()
+    tally.add(1.0)
+    tally.pool(workers)
+    with pytest.raises(MeasureError, match="cannot be shared"):
+        tally.share(wall)
+
+
+def test_each_ngspice_run_is_timed(tmp_path, monkeypatch):
+    tally = Tally()
+    monkeypatch.setattr(measure, "TALLY", tally)
+    sections = [Section(stop_at(0, 1), ("early",), f"CELL A->Y {n}", ["p0"]) for n in range(3)]
+    run_jobs([job_of(tmp_path, "tt_tally", sections)], tmp_path, workers=2, points=1)
+    assert (tally.runs, tally.workers) == (3, 2)
+    assert tally.seconds > 0
+
+
+def test_run_time_is_read_around_ngspice_alone(tmp_path, monkeypatch):
+    tally = Tally()
+    monkeypatch.setattr(measure, "TALLY", tally)
+    clock = iter([100.0, 102.5])
+    monkeypatch.setattr(measure.time, "monotonic", lambda: next(clock))
+    run_jobs([job_of(tmp_path, "tt_clock", [Section(stop_at(0, 1), ("early",), "CELL A->Y", ["p0"])])],
+             tmp_path, workers=1)
+    assert tally.seconds == 2.5

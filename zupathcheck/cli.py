@@ -16,6 +16,7 @@ from .cases import CASE_FOLDER, PathError, read_cases
 from .decks import DeckError
 from .grid import GridError
 from .logic import LogicError
+from .measure import TALLY
 
 TOOLS = ("ngspice", "sta", "yosys")
 DEFAULT_CELLS = tuple(flow.library_cells("R"))
@@ -301,10 +302,14 @@ def main(argv=None):
     sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS), help="the cells of the build")
     sub.set_defaults(run=command_report)
     args = parser.parse_args(argv)
+    TALLY.started = time.monotonic()
     try:
         args.run(args)
     except (SetupError, kit.KitError, flow.CharacteriseError, flow.MeasureError, liberty.LibertyError,
             CacheError, DeckError, GridError, LogicError, fit.FitError, PathError) as error:
         print(f"zupathcheck: {error}", file=sys.stderr)
         return 1
+    finally:
+        # Say how busy the workers were, also after a failure
+        print(f"zupathcheck {args.command}: {TALLY.line()}", flush=True)
     return 0

@@ -6,6 +6,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,6 +23,46 @@ POINTS_PER_DECK = 100
 
 class MeasureError(Exception):
     pass
+
+
+class Tally:
+    """ngspice seconds of one command, against the time its workers had."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.runs = 0
+        self.seconds = 0.0
+        self.workers = 0
+        self.started = time.monotonic()
+
+    def add(self, seconds):
+        with self.lock:
+            self.runs += 1
+            self.seconds += seconds
+
+    def pool(self, workers):
+        with self.lock:
+            self.workers = max(self.workers, workers)
+
+    def share(self, wall):
+        """ngspice's share of the workers' time over wall seconds, or None before any run."""
+        if self.runs == 0:
+            return None
+        if self.workers < 1 or wall <= 0:
+            raise MeasureError(f"{self.runs} ngspice runs with {self.workers} workers in {wall:g} s cannot be shared")
+        return self.seconds / (self.workers * wall)
+
+    def line(self, wall=None):
+        wall = time.monotonic() - self.started if wall is None else wall
+        share = self.share(wall)
+        if share is None:
+            return f"ngspice ran no script in {wall / 60:.1f} min"
+        return (f"ngspice ran {self.runs} scripts for {self.seconds / 60:.1f} core-min in {wall / 60:.1f} min "
+                f"on {self.workers} workers, {100 * share:.1f}% of the workers' time")
+
+
+# Every run of this process adds to it
+TALLY = Tally()
 
 
 @dataclass
@@ -168,8 +210,10 @@ def _run_chunk(folder, job, chunk):
     # With -o, ngspice writes its output and its errors to the log line by line in the order they come
     log = folder / "ngspice.log"
     with open(folder / "console.log", "w") as console:
+        started = time.monotonic()
         done = subprocess.run(["ngspice", "-b", "-o", log.name, "deck.sp"], cwd=folder, stdout=console,
                               stderr=subprocess.STDOUT, env={**os.environ, "HOME": str(folder)})
+        TALLY.add(time.monotonic() - started)
     results = folder / "results.csv"
     if done.returncode != 0:
         raise MeasureError(f"{job.name}: ngspice exited {done.returncode}, see {log} and {folder / 'console.log'}")
@@ -247,7 +291,10 @@ def run_jobs(jobs, build, workers=None, points=POINTS_PER_DECK):
               f"{sum(len(job.sections) for job in jobs) - sum(queued.values())} sections from the cache", flush=True)
 
     problems = []
-    with ThreadPoolExecutor(max_workers=workers or worker_count()) as pool:
+    workers = workers or worker_count()
+    if chunks:
+        TALLY.pool(workers)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         for future in as_completed([pool.submit(work, item) for item in enumerate(chunks)]):
             number, group, parts = future.result()
             finished[number] += len(group)
