@@ -4,6 +4,7 @@ import csv
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -375,6 +376,55 @@ def test_deck_and_netlist_carry_the_case_loads(cells):
         assert f"cw{number} n{number} 0 1f" in deck
         assert f"set_load 1 [get_nets n{number}]" in constraints
     assert "cf4_0_y f4_0_y 0 0.99f" in deck and "set_load 0.99 [get_nets f4_0_y]" in constraints
+
+
+MIXED = {1: "R", 2: "L", 3: "SL", 4: "R"}
+
+
+@pytest.fixture(scope="module")
+def mixed_cells():
+    return paths.Cells(BUILD, "tt").load([f"INVx1_ASAP7_75t_{flavour}" for flavour in ("R", "L", "SL")])
+
+
+def mixed_case():
+    """Four inverters of R, L, SL and R, the last driving one SL inverter."""
+    last = '{cell = "INVx1_ASAP7_75t_SL", pin = "A", sides = {}}'
+    stages = [INVERTER.format(fanout=last if number == 4 else "").replace("_R", f"_{flavour}")
+              for number, flavour in MIXED.items()]
+    return CASE.format(name="probe", stages="".join(stages))
+
+
+def test_mixed_flavours_reach_the_deck_the_netlist_and_the_libraries(mixed_cells, tmp_path):
+    plan = checked(mixed_cells, mixed_case())
+    assert plan.flavours == ["L", "R", "SL"]
+    mixed_cells.standard_loads = {"R": 0.99, "L": 1.01, "SL": 1.03}
+
+    # Each stage is its own flavour's subcircuit in the deck and its own cell in the Verilog netlist
+    deck = "\n".join(pathdeck.circuit_lines(plan, mixed_cells))
+    netlist = timing.verilog_text(plan, mixed_cells)
+    for number, flavour in MIXED.items():
+        assert re.search(rf"^xs{number} .* INVx1_ASAP7_75t_{flavour}$", deck, re.M), number
+        assert f"  INVx1_ASAP7_75t_{flavour} s{number} (" in netlist
+    assert "  INVx1_ASAP7_75t_SL f4_0 (" in netlist
+    assert "cf4_0_y f4_0_y 0 1.03f" in deck
+    assert "set_load 1.03 [get_nets f4_0_y]" in timing.constraints_text(plan, mixed_cells, 1e-12, 1e-15)
+
+    # The subcircuits come from each flavour's own netlist, whose devices differ
+    text = pathdeck.netlist_path(tmp_path, mixed_cells, plan.case.cells).read_text()
+    print(text)
+    for flavour, vt in (("R", "rvt"), ("L", "lvt"), ("SL", "slvt")):
+        body = text[text.index(f".SUBCKT INVx1_ASAP7_75t_{flavour} "):]
+        body = body[:body.index(".ENDS")]
+        assert re.findall(r" ([np]mos_\w+) ", body) == [f"nmos_{vt}", f"pmos_{vt}"], flavour
+
+    # OpenSTA reads one library a flavour, or the shipped file of each flavour
+    views = SimpleNamespace(libraries={("project", flavour): Path(f"{flavour}.lib") for flavour in ("R", "L", "SL")})
+    flow_home = mixed_cells.context("INVx1_ASAP7_75t_R").flow_home
+    assert paths.case_libraries(plan, "project", views, flow_home, "tt") == [Path("L.lib"), Path("R.lib"),
+                                                                             Path("SL.lib")]
+    shipped = [path.name for path in paths.case_libraries(plan, "shipped", views, flow_home, "tt")]
+    print(shipped)
+    assert sorted(name.split("_")[2] for name in shipped) == ["LVT", "RVT", "SLVT"]
 
 
 # ngspice results

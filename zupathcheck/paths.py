@@ -155,6 +155,14 @@ def check_case(case, cells):
     return Plan(case, arcs, edges, flavours, [cells.logics[stage.cell].arcs for stage in case.stages])
 
 
+def case_libraries(plan, library, views, flow_home, corner):
+    """The Liberty files that OpenSTA reads for a case: the library of each of its flavours, or the
+    shipped files that hold its cells."""
+    if library == "shipped":
+        return sorted({kit.shipped_file(flow_home, flow.flavour_of(cell), corner, cell) for cell in plan.case.cells})
+    return [views.libraries[(library, flavour)] for flavour in plan.flavours]
+
+
 def rule_breaks(plan, cells, pin_caps, first_load, written):
     """The design rules that a case breaks before it is simulated, one line each.
 
@@ -403,11 +411,7 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND, built=None):
                 continue
             if library == "linear" and blocked[plan.case.name]:
                 continue
-            if library == "shipped":
-                files = sorted({kit.shipped_file(flow_home, flow.flavour_of(cell), corner, cell)
-                                for cell in plan.case.cells})
-            else:
-                files = [views.libraries[(library, flavour)] for flavour in plan.flavours]
+            files = case_libraries(plan, library, views, flow_home, corner)
             facts = views.facts[plan.flavours[0]]
             tasks.append((plan, library, files, facts))
 
