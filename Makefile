@@ -4,14 +4,14 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
-# The R library, and the CI sample of signoff/sample.toml (SCOPE=SAMPLE)
-LIBRARY_CELLS := INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_R \
-                 XNOR2xp5_ASAP7_75t_R MAJx2_ASAP7_75t_R FAx1_ASAP7_75t_R
-SAMPLE_CELLS := INVx1_ASAP7_75t_R BUFx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_R \
-                XNOR2xp5_ASAP7_75t_R MAJx2_ASAP7_75t_R
+KINDS := INVx1 AOI22xp5 OAI21xp5 XNOR2xp5 MAJx2 FAx1 BUFx8
+# The whole library of every flavour, and the CI sample of signoff/sample.toml (SCOPE=SAMPLE)
+LIBRARY_CELLS := $(foreach flavour,R L SL,$(foreach kind,$(KINDS),$(kind)_ASAP7_75t_$(flavour)))
+SAMPLE_CELLS := INVx1_ASAP7_75t_R INVx1_ASAP7_75t_L INVx1_ASAP7_75t_SL BUFx8_ASAP7_75t_R \
+                OAI21xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R MAJx2_ASAP7_75t_R
 SCOPE ?= LIBRARY
 CELLS ?= $($(SCOPE)_CELLS)
-FLAVOURS ?= R
+FLAVOURS ?= R L SL
 
 .PHONY: all lib models report samples stdload cells merge test test-stdload signoff sample clean
 

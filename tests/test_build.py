@@ -220,10 +220,10 @@ SAMPLE_NOTE = re.compile(r"/\* Generated on \d{4}-\d{2}-\d{2} by `make samples` 
 
 
 def build_cells():
-    """The cells that the build characterises: make test passes them, and the whole R library otherwise."""
+    """The cells that the build characterises: make test passes them, and the whole library otherwise."""
     from zupathcheck import characterise
 
-    return os.environ.get("BUILD_CELLS", "").split() or characterise.library_cells("R")
+    return os.environ.get("BUILD_CELLS", "").split() or characterise.whole_library()
 
 
 def test_one_sample_per_cell_kind_matches_the_built_cell():

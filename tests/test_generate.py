@@ -1,6 +1,7 @@
 # Path case generator
 
 import importlib.util
+import os
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,13 @@ generate = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(generate)
 
 LOADS = [0.5, 1.0, 4.0, 16.0]
+
+
+def build_cells():
+    """The cells that the build characterises: make test passes them, and the whole library otherwise."""
+    from zupathcheck import characterise
+
+    return os.environ.get("BUILD_CELLS", "").split() or characterise.whole_library()
 
 
 def timing(rise_row, fall_row):
@@ -63,14 +71,37 @@ def test_generator_without_built_tables_fails(tmp_path):
 
 
 def test_committed_cases_are_what_the_built_tables_generate(tmp_path):
-    for cell in generate.FUNCTIONS:
-        if not (BUILD / "cells" / generate.CORNER / f"{cell}.json").is_file():
-            pytest.fail(f"{cell} is not built: run make first")
+    scope = build_cells()
+    sets = []
+    for entry in generate.SETS:
+        outside = [cell for cell in generate.set_cells(entry[3]) if cell not in scope]
+        if outside:
+            print(f"{entry[0]}*: not generated again, because this build does not characterise {', '.join(outside)}")
+            continue
+        sets.append(entry)
+        for cell in generate.set_cells(entry[3]):
+            if not (BUILD / "cells" / generate.CORNER / f"{cell}.json").is_file():
+                pytest.fail(f"{cell} is not built: run make first")
+    assert sets, "this build characterises the cells of no set of generated cases"
     folder = tmp_path / "cases"
     folder.mkdir()
-    generate.main(folder, BUILD)
-    written = sorted(path.name for path in folder.glob("gen_*.toml"))
-    committed = sorted(path.name for path in (ROOT / "tests" / "cases").glob("gen_*.toml"))
-    assert written == committed
-    stale = [name for name in written if (folder / name).read_text() != (ROOT / "tests" / "cases" / name).read_text()]
-    assert not stale, f"run tests/cases/generate.py again and commit: {stale} differ"
+    generate.main(folder, BUILD, sets)
+    for prefix, *_ in sets:
+        written = sorted(path.name for path in folder.glob(f"{prefix}[0-9]*.toml"))
+        committed = sorted(path.name for path in (ROOT / "tests" / "cases").glob(f"{prefix}[0-9]*.toml"))
+        assert written == committed
+        stale = [name for name in written
+                 if (folder / name).read_text() != (ROOT / "tests" / "cases" / name).read_text()]
+        assert not stale, f"run tests/cases/generate.py again and commit: {stale} differ"
+        print(f"{prefix}*: {len(written)} cases as committed")
+
+
+def test_mixed_cases_hold_every_flavour():
+    mixed = [entry for entry in generate.SETS if len(entry[3]) > 1]
+    assert mixed
+    for prefix, _, count, flavours in mixed:
+        paths = sorted((ROOT / "tests" / "cases").glob(f"{prefix}[0-9]*.toml"))
+        assert len(paths) == count
+        for path in paths:
+            stages = [line.split('"')[1] for line in path.read_text().splitlines() if line.startswith("cell = ")]
+            assert {cell.rsplit("_", 1)[1] for cell in stages} == set(flavours), path.name

@@ -705,6 +705,15 @@ def test_blocked_calibration_case_is_passed_over(order):
     assert bounds["inverting"]["cases"] == 1 and bounds["inverting"]["blocked_cases"] == ["b"]
 
 
+def test_calibration_case_outside_the_build_is_passed_over():
+    results = [calibrated("a", -2.0)]
+    bounds = paths.path_bounds(results, [playback_row("inverting", 5.0)], {"inverting": ("a", "b_l")}, {"b_l": ["X"]})
+    assert bounds["inverting"]["cases"] == 1 and bounds["inverting"]["unbuilt_cases"] == ["b_l"]
+    # A calibration case that the build holds must have run
+    with pytest.raises(cases.PathError, match="calibration case b_l of inverting arcs was not run"):
+        paths.path_bounds(results, [playback_row("inverting", 5.0)], {"inverting": ("a", "b_l")}, {"c": ["X"]})
+
+
 def test_left_out_cell_blocks_its_paths(cells):
     text = case_text(4).replace(INVERTER.format(fanout=""), oai_stage("{A1 = 1, A2 = 0}"), 1)
     plan = checked(cells, text)

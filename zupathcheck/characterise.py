@@ -448,6 +448,10 @@ def library_cells(flavour):
     return [f"{name}_ASAP7_75t_{flavour}" for name in LIBRARY]
 
 
+def whole_library():
+    return [cell for flavour in kit.FLAVOURS for cell in library_cells(flavour)]
+
+
 def axes_path(folder, corner, flavour):
     return Path(folder) / corner / f"{flavour}.json"
 

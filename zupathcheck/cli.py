@@ -19,7 +19,7 @@ from .logic import LogicError
 from .measure import TALLY
 
 TOOLS = ("ngspice", "sta", "yosys")
-DEFAULT_CELLS = tuple(flow.library_cells("R"))
+DEFAULT_CELLS = tuple(flow.whole_library())
 
 
 class SetupError(Exception):
@@ -216,7 +216,7 @@ def command_report(args):
         print(f"refused, as marked ({reasons[name]}): {name}: " + "; ".join(breaks))
     flavours = sorted({flavour for result in results for flavour in result["flavours"].split()})
     rows = playback_rows(args.build, args.corner, flavours)
-    bounds = paths.path_bounds(results, rows)
+    bounds = paths.path_bounds(results, rows, outside=outside)
 
     # Keep models past their class's margin out of the effort model, and measure the bounds again
     kept_out = paths.past_margin(bounds, rows)
@@ -226,7 +226,7 @@ def command_report(args):
     if kept_out:
         paths.keep_out(results, kept_out, paths.pending_keys())
         rows = paths.modelled_rows(rows, [dict(zip(("cell", "pin", "output", "when"), key)) for key in kept_out])
-        bounds = paths.path_bounds(results, rows)
+        bounds = paths.path_bounds(results, rows, outside=outside)
     report.write_kept_out(kept_out, args.build)
     paths.apply_bounds(results, bounds)
     sta = subprocess.run(["sta", "-version"], capture_output=True, text=True).stdout.strip()
@@ -249,7 +249,9 @@ def command_report(args):
         print(f"path bound of {klass} arcs: {bound['committed_pct']:g}%, measured {bound['bound_pct']:.2f}% "
               f"({bound['playback_pct']:.2f}% played back at "
               f"{bound['playback_at']}, {bound['calibration_pct']:+.2f}% on {bound['case']})"
-              + (f", blocked calibration cases: {', '.join(bound['blocked_cases'])}" if bound["blocked_cases"] else ""))
+              + (f", blocked calibration cases: {', '.join(bound['blocked_cases'])}" if bound["blocked_cases"] else "")
+              + (f", calibration cases outside this build: {', '.join(bound['unbuilt_cases'])}"
+                 if bound["unbuilt_cases"] else ""))
     unblocked = [result for result in results if not result["blocked_by"]]
     linked = [result for result in results if not paths.liberty_rows(result["blocked_by"])]
     for klass in bounds:

@@ -526,22 +526,26 @@ def playback_delay_pct(playback_rows, klass):
     return abs(float(row["error_pct"])), row
 
 
-def path_bounds(results, playback_rows, calibration=None):
+def path_bounds(results, playback_rows, calibration=None, outside=()):
     """Each class's path bound: the worst relative delay error of its models at unseen points, plus the
     worst whole-path effort error on its calibration cases, which hold only stages of that class.
 
     A calibration case through a left-out arc is blocked like any path and passed over, because the
-    paths that the bound gates are unblocked too. A class on an unblocked path without an unblocked
-    calibration result has no bound, and a bound past the limit stops the run.
+    paths that the bound gates are unblocked too. So is one through a cell that the build does not
+    characterise (outside), because none of the paths it gates were run either. A class on an unblocked
+    path without an unblocked calibration result has no bound, and a bound past the limit stops the run.
     """
     calibration = CALIBRATION if calibration is None else calibration
     by_name = {result["case"]: result for result in results}
     classes = sorted({row["klass"] for result in results if not result["blocked_by"] for row in result["rows"]})
     found = {}
     for klass in classes:
-        members, blocked = [], []
+        members, blocked, unbuilt = [], [], []
         for name in calibration.get(klass, ()):
             result = by_name.get(name)
+            if result is None and name in outside:
+                unbuilt.append(name)
+                continue
             if result is None:
                 raise PathError(f"calibration case {name} of {klass} arcs was not run")
             if result["classes"].split() != [klass]:
@@ -565,7 +569,7 @@ def path_bounds(results, playback_rows, calibration=None):
         where = f"{row['cell']} {row['pin']} {row['edge']} at {float(row['slew_ps']):.4g} ps, {float(row['load_ff']):.4g} fF"
         found[klass] = {"klass": klass, "bound_pct": bound, "playback_pct": playback, "playback_at": where,
                         "calibration_pct": worst_path["effort_pct"], "case": worst_path["case"],
-                        "cases": len(members), "blocked_cases": blocked}
+                        "cases": len(members), "blocked_cases": blocked, "unbuilt_cases": unbuilt}
     return found
 
 

@@ -178,11 +178,12 @@ def gate_lines(results, bounds):
 
 def bound_lines(bounds):
     lines = ["| class | path bound | measured | worst played-back delay error | where | worst calibration path | "
-             "case | calibration cases | blocked calibration cases |", "|---|---|---|---|---|---|---|---|---|"]
+             "case | calibration cases | blocked calibration cases | not in this build |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for klass, bound in bounds.items():
         lines.append(f"| {klass} | {bound['committed_pct']:g}% | {bound['bound_pct']:.2f}% | {bound['playback_pct']:.2f}% | "
                      f"{bound['playback_at']} | {bound['calibration_pct']:+.2f}% | {bound['case']} | {bound['cases']} | "
-                     f"{', '.join(bound['blocked_cases']) or '-'} |")
+                     f"{', '.join(bound['blocked_cases']) or '-'} | {', '.join(bound['unbuilt_cases']) or '-'} |")
     return lines
 
 
