@@ -25,10 +25,11 @@ LIBRARIES = ("project", "shipped", "linear")
 # Cases also run stage by stage, each stage driven by the kit's driver edge at the slew that reached it
 SECOND = ("fo4_inverters", "fo4_slow_edge", "waveform_inverting", "waveform_buffering")
 # Single-class cases at the conditions the effort model does not model, which measure each class bound
-CALIBRATION = {"inverting": ("fo4_inverters", "fo4_edge_80", "fo4_edge_160", "fo4_slow_edge", "waveform_inverting"),
-               "buffering": ("buffer_chain", "maj_chain"),
+CALIBRATION = {"inverting": ("fo4_inverters", "fo4_edge_80", "fo4_edge_160", "fo4_slow_edge", "waveform_inverting",
+                             "fo4_inverters_l", "fo4_inverters_sl"),
+               "buffering": ("buffer_chain", "maj_chain", "buffer_chain_l", "buffer_chain_sl"),
                "parity": ("xnor_chain", "xnor_slow_edge", "xnor_follow", "xnor_follow_slow", "xnor_fanout_two",
-                          "xnor_fanout_four")}
+                          "xnor_fanout_four", "xnor_chain_l", "xnor_chain_sl")}
 # The path whose ngspice delay is compared with the sum of its stages run alone
 SUM_CASE = "waveform_inverting"
 SUM_PCT = 3.0
