@@ -71,3 +71,30 @@ def test_spread_table_has_a_row_per_class_and_figure():
     print("\n".join(lines))
     assert len(lines) == 2 + 3 + 2
     assert "| parity | OpenSTA, project Liberty | 1 | +12.00% | a stage 2 | +12.00% | 1 (100%) |" in lines
+
+
+# Worst path per flavour
+
+def flavoured(case, flavours, project, effort, blocked=""):
+    return {"case": case, "flavours": flavours, "blocked_by": blocked, "project_pct": project,
+            "shipped_pct": 50.0, "linear_pct": -5.0, "effort_pct": effort}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["small-first", "large-first"])
+def test_worst_path_per_flavour_in_either_order(order):
+    results = [flavoured("r_small", "R", 1.0, 2.0), flavoured("r_large", "R", -6.0, 1.5),
+               flavoured("l_only", "L", 3.0, -4.0), flavoured("across", "L R SL", 2.5, 2.5),
+               flavoured("across_blocked", "R SL", 9.0, None, "plan:models:X/A/-")][::order]
+    lines = report.flavour_lines(results)
+    print("\n".join(lines))
+    rows = {line.split(" | ")[0].lstrip("| "): line for line in lines[2:]}
+    assert list(rows) == ["R", "L", "mixed"]
+    assert "| R | 2 | -6.00%, r_large |" in rows["R"] and "+2.00%, r_small |" in rows["R"]
+    assert rows["L"].endswith("-4.00%, l_only |")
+    # A path blocked by a model row keeps the project's Liberty and leaves the effort model
+    assert "| mixed | 2 | +9.00%, across_blocked |" in rows["mixed"] and rows["mixed"].endswith("+2.50%, across |")
+
+
+def test_flavour_whose_paths_are_all_blocked_says_so():
+    lines = report.flavour_lines([flavoured("gone", "SL", None, None, "zupathcheck:liberty:INVx1_ASAP7_75t_SL/tt/present")])
+    assert lines[2] == "| SL | 1 | blocked | blocked | blocked | blocked |"

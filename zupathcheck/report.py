@@ -176,6 +176,33 @@ def gate_lines(results, bounds):
     return lines
 
 
+def flavour_group(result):
+    """A path's flavour, or mixed for a path across flavours."""
+    flavours = result["flavours"].split()
+    return flavours[0] if len(flavours) == 1 else "mixed"
+
+
+def flavour_lines(results):
+    """The worst path of each figure per flavour, the project's Liberty over the paths it links."""
+    order = [flavour for flavour in ("R", "L", "SL", "mixed") if any(flavour_group(r) == flavour for r in results)]
+    lines = ["| flavour | paths | " + " | ".join(TITLES[figure] for figure in FIGURES) + " |",
+             "|---|---|" + "---|" * len(FIGURES)]
+    for flavour in order:
+        members = [result for result in results if flavour_group(result) == flavour]
+        cells = []
+        for figure in FIGURES:
+            chosen = [result for result in members if result.get(f"{figure}_pct") is not None
+                      and (figure != "project" or not paths.liberty_rows(result["blocked_by"]))
+                      and (figure == "project" or not result["blocked_by"])]
+            if not chosen:
+                cells.append("blocked")
+                continue
+            worst = paths.worst(chosen, f"{figure}_pct")
+            cells.append(f"{worst[f'{figure}_pct']:+.2f}%, {worst['case']}")
+        lines.append(f"| {flavour} | {len(members)} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def bound_lines(bounds):
     lines = ["| class | path bound | measured | worst played-back delay error | where | worst calibration path | "
              "case | calibration cases | blocked calibration cases | not in this build |",
@@ -342,6 +369,9 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs, outside=
              "libraries. The effort model predicted it stage by stage from the case's input slew. Errors are "
              "against ngspice, and a stage's delay is the difference of the arrivals at its input and output.", "",
              "## Gates", ""] + gate_lines(results, bounds) + [
+             "", "## Flavours", "",
+             "The worst path of each figure among the paths of one flavour, and among the paths that mix "
+             "flavours along their chain.", ""] + flavour_lines(results) + [
              "", "## Stage errors", "",
              "A path's error is the sum of its stage errors, so a path can pass its gate while single stages "
              f"stray further. The spread of the stage errors per arc class shows it, and the paths below "
