@@ -1,47 +1,54 @@
 # Sign-off of the full configuration at TT
 
-`make signoff` (`signoff run signoff/zupathcheck.toml`, signoff 1.6c) ran on 2026-12-21 on the build of the whole R library at TT that `make lib` had built from an empty cache on 2026-12-21 with one output edge a tran from the DC operating point and a 0.5 ps step (commit 27bd085), with the axes of `axes/tt/R.json` (slews from 2.2 ps to the kit's `max_transition` of 320 ps, loads from 0.23 fF to each output's `max_capacitance`). The verdict was SIGNOFF OPEN. Every item that failed stands in `signoff/pending`: the 14 L and SL cells, which are not characterised yet, and the FF and SS corners, which have no library yet.
+`make signoff` (`signoff run signoff/zupathcheck.toml`, signoff 1.6c) ran on 2026-12-21 on the build of the whole library of three flavours at TT. `make lib` had built it from an empty cache the same day, starting at commit 5701a29, with one output edge a tran from the DC operating point and a 0.5 ps step, and with the axes of `axes/tt/R.json`, `L.json` and `SL.json`. The verdict was SIGNOFF OPEN. The only items that failed are the FF and SS corners, which have no library yet and stand in `signoff/pending`.
 
-| check | result | FAx1_ASAP7_75t_R |
+| check | result | FAx1 in R, L and SL |
 |---|---|---|
-| `logic` | 16 of 16 items passed | 4 of 4 |
-| `liberty` | 32 of 48 items passed, the 16 failures all on the list | 4 of 4 (pins, tables, senses, specify) |
-| `arcs` | 393 of 393 items passed | 147 of 147 |
-| `reference` | passed, kit median error 4.80% against 25% | |
+| `logic` | 48 of 48 items passed | 12 of 12 |
+| `liberty` | 88 of 90 items passed, the two failures are `ff/present` and `ss/present` | 12 of 12 (pins, tables, senses, specify) |
+| `arcs` | 1179 of 1179 items passed, 393 a flavour | 441 of 441 |
+| `reference` | passed, kit median error 5.62% against 25% | |
 | `faults` | 2 of 2 caught | |
 
-FAx1 is not in the CI sample, because its characterisation does not fit CI's budget on two cores, so this run is the one that signs it off.
+FAx1 is not in the CI sample, and neither are the L and SL cells other than INVx1, so this run is the one that signs them off.
 
-## Error against the kit, per cell
+## Error against the kit
 
-The median of |own - kit| / kit over every table entry of `build/signoff/zupathcheck/models/reference.tt.csv`, the file that signoff's `reference` check wrote. The whole library gives 4.80% over 14700 entries, as signoff reports. With both edges in one tran at a 1 ps step it gave 4.85% over 14664 entries, and with the slew axis up to 1490 ps 5.35% over 20824 entries (both 2026-12-21).
+The median of |own - kit| / kit over the table entries of `build/signoff/zupathcheck/models/reference.tt.csv`, the file that signoff's `reference` check wrote. The whole library gives 5.62% over 40032 entries, as signoff reports. Each flavour's median was computed from that file with Python's `statistics.median`. The L median was computed a second time with awk and `sort -g` over the same rows (each relative error printed, sorted, and the middle pair averaged), which gave 5.6237% over 13200 entries, the same value.
 
-| cell | entries | median error against the kit |
-|---|---|---|
-| INVx1 | 480 | 2.53% |
-| OAI21xp5 | 2080 | 2.93% |
-| AOI22xp5 | 4544 | 3.03% |
-| XNOR2xp5 | 1136 | 6.41% |
-| FAx1 | 4808 | 8.27% |
-| MAJx2 | 1400 | 12.42% |
-| BUFx8 | 252 | 14.45% |
+| cell | R | L | SL |
+|---|---|---|---|
+| INVx1 | 2.53% | 1.99% | 2.34% |
+| OAI21xp5 | 2.93% | 2.95% | 4.21% |
+| AOI22xp5 | 3.03% | 3.40% | 4.09% |
+| XNOR2xp5 | 6.41% | 7.95% | 9.27% |
+| FAx1 | 8.27% | 9.61% | 10.49% |
+| MAJx2 | 12.42% | 12.74% | 12.63% |
+| BUFx8 | 14.45% | 15.85% | 16.51% |
+| whole flavour | 4.80% (14700 entries) | 5.62% (13200) | 7.10% (12132) |
 
-The six cells without FAx1 give 3.99%, as the CI sample's `signoff run signoff/sample.toml` reports.
+The R median is the same 4.80% as in the build of R alone. The CI sample of `signoff/sample.toml` reports its own median.
 
 ## Largest arc error per cell
 
-The largest relative difference between the table and signoff's own simulation among the `arcs` items of each cell. Every item lies within 5% or 2 ps.
+The largest relative difference between the table and signoff's own simulation among the `arcs` items of each cell. Where signoff gives a range of simulated values (142 items, FAx1's SN in more than one state of CON), the error is taken against the nearer end, which is the run with CON open that the SN tables hold. Every item lies within 5% or 2 ps.
 
-| cell | error | item |
-|---|---|---|
-| FAx1 | +8.72% (+1.40 ps) | B to CON (A * !CI) fall slew at 10 ps and 0.72 fF: table 17.48 ps, ngspice 16.08 ps |
-| MAJx2 | -2.65% (-0.24 ps) | B to Y (A * !C) rise slew at 120 ps and 0.835 fF, between points |
-| AOI22xp5 | -2.25% (-0.21 ps) | B2 to Y (!A1 * !A2 * B1) rise slew at 16.06 ps and 0.295 fF, between points |
-| OAI21xp5 | -1.67% (-0.30 ps) | B to Y (A1 * !A2) fall delay at 60 ps and 0.54 fF, between points |
-| XNOR2xp5 | -1.51% (-0.64 ps) | A to Y (!B) fall slew at 193.1 ps and 1.08 fF, between points |
-| INVx1 | -1.32% (-0.74 ps) | fall slew at 273.1 ps and 1.738 fF, between points |
-| BUFx8 | -0.46% (-0.06 ps) | fall slew at 10 ps and 11.52 fF |
+| cell | R | L | SL |
+|---|---|---|---|
+| INVx1 | -1.32% (-0.74 ps), fall slew at 273.1 ps and 1.738 fF, between points | -3.00% (-0.15 ps), fall delay at 16 ps and 0.485 fF, between points | -0.44% (-0.33 ps), fall delay at 96.57 ps and 19.67 fF, between points |
+| OAI21xp5 | -1.67% (-0.30 ps), B to Y (A1 * !A2) fall delay at 60 ps and 0.54 fF, between points | -1.25% (-0.98 ps), B to Y (!A1 * A2) fall slew at 273.1 ps and 3.476 fF, between points | -2.17% (-0.81 ps), B to Y (A1 * !A2) fall delay at 240 ps and 4.32 fF, between points |
+| AOI22xp5 | -2.25% (-0.21 ps), B2 to Y (!A1 * !A2 * B1) rise slew at 16.06 ps and 0.295 fF, between points | -2.41% (-0.62 ps), B1 to Y (A1 * !A2 * B2) fall delay at 120 ps and 2.16 fF, between points | +3.25% (-0.09 ps), B1 to Y (A1 * !A2 * B2) fall delay at 273.1 ps and 0.54 fF, between points (table -2.793 ps, ngspice -2.705 ps) |
+| XNOR2xp5 | -1.51% (-0.64 ps), A to Y (!B) fall slew at 193.1 ps and 1.08 fF, between points | -1.80% (-1.05 ps), B to Y (!A) rise slew at 120 ps and 2.16 fF, between points | -1.08% (-1.45 ps), A to Y (!B) rise delay at 240 ps and 17.28 fF, between points |
+| MAJx2 | -2.65% (-0.24 ps), B to Y (A * !C) rise slew at 120 ps and 0.835 fF, between points | -1.05% (-0.11 ps), C to Y (A * !B) fall slew at 160 ps and 1.44 fF | -2.99% (-0.42 ps), C to Y (A * !B) rise delay at 240 ps and 0.85 fF, between points |
+| FAx1 | +8.72% (+1.40 ps), B to CON (A * !CI) fall slew at 10 ps and 0.72 fF | +5.76% (+1.22 ps), B to CON (!A * CI) fall slew at 80 ps and 0.25 fF | -14.28% (-1.93 ps), A to SN (!B * CI) fall delay at 10 ps and 0.26 fF (table 11.61 ps, ngspice 13.54 ps) |
+| BUFx8 | -0.46% (-0.06 ps), fall slew at 10 ps and 11.52 fF | -0.64% (-0.33 ps), fall delay at 60 ps and 69.12 fF, between points | -0.66% (-0.31 ps), rise delay at 120 ps and 69.12 fF, between points |
 
-signoff simulates each FAx1 SN item in more than one state of the CON output, and reports the range. Where CON switches on the SN arc, a load on CON slows SN well past the table (A to SN with B low and CI high at 40 ps and 23.04 fF gives 161.8 to 473.3 ps against the table's 161.7 ps). The table matches the run with CON open, as the SN tables hold it, and the errors above take that run. The loaded case stands in `signoff/pending` as `plan:paths:FAx1_ASAP7_75t_R/SN_with_CON_loaded`.
+Per flavour, the largest arc error is FAx1's: +8.72% in R, +5.76% in L and -14.28% (-1.93 ps, inside the 2 ps floor) in SL. The SL item is the fastest SN edge of the library, 13.54 ps at the first load, where 2 ps is the larger part of the bound.
 
-FAx1's pins, which signoff compares with the charge over the whole swing within a factor of 1.35: A 0.9763 fF (1.11 to 1.129 fF over the swing), B 0.957 fF (0.9749 to 1.061 fF) and CI 0.6871 fF (0.7854 to 0.7914 fF).
+FAx1's pins, which signoff compares with the charge over the whole swing within a factor of 1.35:
+
+| pin | R | L | SL |
+|---|---|---|---|
+| A | 0.9763 fF (1.11 to 1.129 fF over the swing) | 1.069 fF (1.081 to 1.083 fF) | 1.16 fF (1.312 to 1.314 fF) |
+| B | 0.957 fF (0.9749 to 1.061 fF) | 1.062 fF (1.052 to 1.057 fF) | 1.179 fF (1.17 to 1.272 fF) |
+| CI | 0.6871 fF (0.7854 to 0.7914 fF) | 0.7285 fF (0.6534 to 0.8455 fF) | 0.7732 fF (0.6963 to 0.6968 fF) |
