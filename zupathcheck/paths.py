@@ -288,8 +288,10 @@ def read_views(build, corner, flavours, pending_path=PENDING):
     build = Path(build)
     records, found_models, libraries, facts = {}, {}, {}, {}
     _, flow_home = kit.kit_roots()
+    # Read the written cells of the cases' flavours alone, whose header facts are read below
     for path in (build / "cells" / corner).glob("*.json"):
-        records[path.stem] = json.loads(path.read_text())
+        if flow.flavour_of(path.stem) in flavours:
+            records[path.stem] = json.loads(path.read_text())
     for flavour in flavours:
         facts[flavour] = kit.header_facts(flow_home, flavour, corner)
         path = models.models_path(build, corner, flavour)
