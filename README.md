@@ -2,7 +2,7 @@
 
 zupathcheck characterises ASAP7 standard cells in ngspice from the kit's plain CDL netlists and writes NLDM Liberty and Verilog views for them. Every table value, pin capacitance and standard load comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header facts and each cell's index values. The libraries are judged by `signoff`, which simulates them again and compares them with the kit's own tables.
 
-The cells built so far are INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5, MAJx2 and FAx1 in the R flavour at the TT corner, each arc with a linear and an effort model that is played back against ngspice. Their tables cover exactly the range that the kit's design rules allow, up to `max_transition` and `max_capacitance`, and a path case past either is refused, as a flow would repair it. Every measurement drives its inputs with the kit's own pre-driver edge, the `normalized_driver_waveform` that the shipped Liberty declares. Chains of these cells are simulated at transistor level and timed by OpenSTA and the effort model, and the correlation report gives how far each strays from ngspice. Everything of the plan that is not built yet stands in `signoff/pending`.
+The cells built so far are INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5, MAJx2 and FAx1 in the R, L and SL flavours at the TT corner, 21 cells in three libraries, each arc with a linear and an effort model that is played back against ngspice. Each flavour has its own reference inverter, standard load, reference slew, axes and tau, and nothing is carried from one flavour to another. Their tables cover exactly the range that the kit's design rules allow, up to `max_transition` and `max_capacitance`, and a path case past either is refused, as a flow would repair it. Every measurement drives its inputs with the kit's own pre-driver edge, the `normalized_driver_waveform` that the shipped Liberty declares. Chains of these cells are simulated at transistor level and timed by OpenSTA and the effort model, and the correlation report gives how far each strays from ngspice. Everything of the plan that is not built yet stands in `signoff/pending`.
 
 ## Setting up
 
@@ -22,15 +22,15 @@ A missing tool or variable stops the run with a message that names it. Python 3.
 Two commands cover normal work, and both create the virtual environment `.venv` on first use:
 
 ```sh
-make        # characterise the whole R library (ASAP7, TT) and merge it
+make        # characterise the whole library of three flavours (ASAP7, TT) and merge one library a flavour
 make test   # build if needed, then run the tests
 ```
 
 `signoff` is a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```sh
-signoff run signoff/sample.toml    # the CI sample of six R cells
-make signoff                       # the full library of 21 cells, of which the 7 R cells are built
+signoff run signoff/sample.toml    # the CI sample of eight cells
+make signoff                       # the full library of 21 cells
 ```
 
 Other targets are `make models` (fits and playback), `make report` (path cases and the correlation report, which `make test` runs first after the models), `make samples` (the Liberty samples in `doc/samples/`), `make stdload` (reference slew and standard load only), `make cells CELLS="..."` (with `KIT_GRID=1` for the kit's index alone, as the MAJx2 fault builds it), `make merge` and `make clean`. `python -m zupathcheck timestep` repeats the timestep comparison below, `python -m zupathcheck windows` the comparison of fitting windows, and `python -m zupathcheck cost CELLS` measures each cell's ngspice seconds per point against INVx1. `make ... SCOPE=SAMPLE` builds and tests the CI sample of `signoff/sample.toml` instead of the whole library.
@@ -39,23 +39,23 @@ Other targets are `make models` (fits and playback), `make report` (path cases a
 
 | file | contents |
 |---|---|
-| `build/lib/tt/zupathcheck_asap7_R_tt.lib` | the merged NLDM library of one flavour and corner |
+| `build/lib/tt/zupathcheck_asap7_<flavour>_tt.lib` | the merged NLDM library of one flavour and corner (R, L, SL) |
 | `build/cells/tt/<cell>.lib` | one cell group, as written before merging |
 | `build/verilog/<cell>.v` | the cell's module with its function and path delays |
-| `build/ref/tt/R.json` | reference slew and standard load, with every iteration |
+| `build/ref/tt/<flavour>.json` | reference slew and standard load of the flavour, with every iteration |
 | `build/report/pins.csv` | pin capacitance per pin and input edge |
 | `build/report/fanout.csv` | the written capacitance against real fanout |
 | `build/report/timestep_tt.csv` | the timestep comparison |
-| `build/models/tt/R.csv` | linear and effort figures per arc and output edge |
-| `build/models/tt/R_left_out.csv` | arcs whose model missed its bound, with the error |
-| `build/lib/tt/zupathcheck_asap7_R_tt_linear.lib` | the linear models as a `generic_cmos` library |
-| `build/report/playback/tt_R.csv` | every playback point against ngspice |
+| `build/models/tt/<flavour>.csv` | linear and effort figures per arc and output edge |
+| `build/models/tt/<flavour>_left_out.csv` | arcs whose model missed its bound, with the error |
+| `build/lib/tt/zupathcheck_asap7_<flavour>_tt_linear.lib` | the linear models as a `generic_cmos` library |
+| `build/report/playback/tt_<flavour>.csv` | every playback point against ngspice |
 | `build/report/correlation.md` | the path correlation report, and `correlation_short.md` without its stage table |
 | `build/report/paths.csv`, `stages.csv` | every path and every stage with each figure and error |
 | `build/report/refused.csv` | the cases refused for a design rule, with each rule they break |
 | `build/report/kept_out.csv` | arcs that the report kept out of the effort model, with their error and their class's margin |
 | `build/report/cost_tt.csv` | ngspice seconds per point of each cell, from `python -m zupathcheck cost` |
-| `axes/tt/R.json` | the first load and first slew that the build of the whole library set, committed |
+| `axes/tt/<flavour>.json` | the first load and first slew that the build of the flavour's whole library set, committed |
 | `build/report/histograms/<flavour>_<class>.png` | stage delay error histograms |
 | `build/paths/tt/<case>/<library>/` | the Verilog netlist, constraints and OpenSTA log of each case |
 
@@ -308,20 +308,25 @@ A path through a cell that is not written, or through an arc whose model was lef
 
 ## Results
 
-`make signoff` on the build of the whole library with one edge a tran (2026-12-21) ended in SIGNOFF OPEN, and everything that failed stands in `signoff/pending`: the 14 L and SL cells, which are not characterised, and the FF and SS corners, which have no library. All seven R cells passed `logic`, `liberty`, `arcs` (393 items, 147 of them FAx1's) and `reference`, and both faults of the full configuration were caught. signoff re-simulated every table with the library's driver waveform. `doc/reports/signoff_full_tt.md` gives each cell's median error against the kit and its largest arc error.
+`make signoff` on the build of the whole library of three flavours (2026-12-21) ended in SIGNOFF OPEN, and the only items that failed are the FF and SS corners, which have no library yet and stand in `signoff/pending`. All 21 cells passed `logic`, `liberty`, `arcs` (1179 items, 393 a flavour) and `reference`, and both faults of the full configuration were caught. signoff re-simulated every table with the library's driver waveform. `doc/reports/signoff_full_tt.md` gives each cell's median error against the kit and its largest arc error in each flavour.
 
-| figure | whole library, `make signoff` | CI sample of six cells, `signoff run signoff/sample.toml` |
-|---|---|---|
-| kit median error, TT, plain netlist (`reference`) | 4.80% | 3.99% |
-| largest relative arc error in `arcs` | +8.72% (+1.40 ps), FAx1 B to CON (A * !CI) fall slew at 10 ps and 0.72 fF | -2.65% (-0.24 ps), MAJx2 B to Y (A * !C) rise slew at 120 ps and 0.835 fF, between points |
-| INVx1 pin | 0.2500 standard loads | 0.2500 standard loads |
-| reference slew, standard load | 12.12 ps, 0.9927 fF | 12.12 ps, 0.9927 fF |
+| figure (TT, build of 2026-12-21) | R | L | SL |
+|---|---|---|---|
+| kit median error, plain netlist (`reference`, 5.62% for the whole library) | 4.80% | 5.62% | 7.10% |
+| largest relative arc error in `arcs` | +8.72% (+1.40 ps), FAx1 B to CON (A * !CI) fall slew at 10 ps and 0.72 fF | +5.76% (+1.22 ps), FAx1 B to CON (!A * CI) fall slew at 80 ps and 0.25 fF | -14.28% (-1.93 ps), FAx1 A to SN (!B * CI) fall delay at 10 ps and 0.26 fF |
+| standard load | 0.9927 fF | 1.0832 fF | 1.1750 fF |
+| reference slew (runs of the iteration) | 12.12 ps (4) | 12.01 ps (4) | 12.02 ps (5) |
+| INVx1 pin | 0.2500 standard loads | 0.2500 standard loads | 0.2500 standard loads |
+| first load, first slew (`axes/tt/<flavour>.json`) | 0.23 fF, 2.2 ps | 0.25 fF, 2.1 ps | 0.26 fF, 2.0 ps |
+| tau | 0.9319 ps | 0.8411 ps | 0.8006 ps |
 
-With two edges a tran at a 1 ps step the library's median was 4.85% and FAx1's largest arc error +8.74%. FAx1's own median error against the kit is 8.27% over a third of the entries. The kit's FAx1 tables come from the extracted netlist, whose SN is about twice as slow (the shipped Liberty reads the FAx1 paths 50% to 102% slow).
+The lower-threshold flavours draw more charge at their inputs, so their standard load is larger, and their stages are faster, so the same reference slew comes out of a larger load. Every other pin of L and SL lies between 0.23 and 1.00 standard loads, as in R. The SL arc error of -14.28% is 1.93 ps on the fastest SN edge of the library (13.54 ps), inside the 2 ps floor of the bound.
 
-Pin capacitances in standard loads (0.9927 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.246, A2 0.241, B 0.251, AOI22xp5 A1 0.247, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.468, B 0.452, and MAJx2 A 0.240, B 0.470, C 0.495, and FAx1 A 0.983, B 0.964, CI 0.692. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.90), because charge flows back into the pin after the threshold.
+With two edges a tran at a 1 ps step the R library's median was 4.85% and FAx1's largest arc error +8.74%. FAx1's own median error against the kit is 8.27% over a third of the entries. The kit's FAx1 tables come from the extracted netlist, whose SN is about twice as slow (the shipped Liberty reads the FAx1 paths 50% to 102% slow).
 
-`make models` on the build of the whole library (2026-12-21) fitted all 47 arcs and played them back at 3712 points, every one a midpoint of the grid run. None missed its own bound, and `make report` kept one FAx1 arc out of the effort model (see Linear and effort models). tau is 0.9319 ps. p leaves out the dip.
+Pin capacitances of R in standard loads (0.9927 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.246, A2 0.241, B 0.251, AOI22xp5 A1 0.247, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.468, B 0.452, and MAJx2 A 0.240, B 0.470, C 0.495, and FAx1 A 0.983, B 0.964, CI 0.692. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.90), because charge flows back into the pin after the threshold.
+
+`make models` on the build of the whole library (2026-12-21) fitted all 141 arcs of the three flavours and played them back at 10045 points, every one a midpoint of the grid run. Two SL arcs missed their own bound and were left out of the models: the output-slew line of FAx1_SL A to SN with B and CI both low (+5.40%, +2.78 ps, rise at 56.57 ps and 2.036 fF) and both high (+5.92%, +2.38 ps, fall at the same point). `make report` kept nine more arcs out of the effort model, whose played-back delay lies past the margin that their class bound leaves (see Paths). Each of those eleven stands in `signoff/pending` with its error, and their arcs stay in the Liberty, which signoff judges. For R, tau is 0.9319 ps and the table below gives g and p. p leaves out the dip.
 
 | input | Cin | mean g | mean p |
 |---|---|---|---|
@@ -351,7 +356,29 @@ FAx1's g and p are means over both outputs. Its pins are 0.983 (A), 0.964 (B) an
 | buffering (BUFx8, MAJx2) | 5% or 2 ps | +4.86% (+1.10 ps), MAJx2 A (B * !C) rise at 113.1 ps and 4.073 fF, 0.55 of the bound | -1.71% (-0.40 ps), MAJx2 B (A * !C) fall at 28.28 ps and 0.5755 fF | +4.91% (0.56 of the bound), -1.67% |
 | parity (XNOR2xp5, FAx1 to SN) | 5% or 2 ps | +4.29% (+1.76 ps), FAx1 CI to SN (!A * !B) rise at 28.28 ps and 1.211 fF, 0.86 of the bound | -2.28% (-0.77 ps), FAx1 CI to SN (!A * !B) rise at 56.57 ps and 0.8562 fF | +4.30% (0.86 of the bound), -2.28% |
 
-`make report` on that build (2026-12-21) ran all 55 path cases at TT, refused the three marked ones and timed the other 52. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. CI runs the 48 cases whose cells are all in its sample, without the seven through FAx1, and names those in its report.
+The L and SL models, played back in the same run. The slew column gives the worst share of the bound and the delay column the largest relative error, models left out included.
+
+| flavour | class | worst played-back slew | largest played-back delay error |
+|---|---|---|---|
+| L | inverting | +4.16% (+3.30 ps), INVx1 A rise at 56.57 ps and 9.687 fF, 0.42 of the bound | +2.91% (+0.14 ps), INVx1 A fall at 3.24 ps and 1.018 fF |
+| L | buffering | -11.72% (-0.54 ps), BUFx8 A fall at 3.24 ps and 1.2 fF, 0.27 of the bound | +13.30% (+1.43 ps), BUFx8 A fall at 3.24 ps and 1.2 fF |
+| L | parity | +3.27% (+1.27 ps), FAx1 CI to SN (A * B) fall at 28.28 ps and 2.036 fF, 0.64 of the bound | -2.30% (-0.25 ps), XNOR2xp5 A (B) rise at 226.3 ps and 0.5091 fF |
+| SL | inverting | +4.19% (+2.56 ps), AOI22xp5 A1 (A2 * B1 * !B2) rise at 56.57 ps and 4.073 fF, 0.42 of the bound | +2.99% (+0.12 ps), INVx1 A fall at 3.162 ps and 1.018 fF |
+| SL | buffering | +2.83% (+0.83 ps), BUFx8 A rise at 28.28 ps and 32.58 fF, 0.41 of the bound | +11.64% (+1.10 ps), BUFx8 A fall at 3.162 ps and 1.224 fF |
+| SL | parity | +5.92% (+2.38 ps), FAx1 A to SN (B * CI) fall at 56.57 ps and 2.036 fF, 1.18 of the bound (left out) | -2.82% (-0.02 ps), XNOR2xp5 B (!A) fall at 190.3 ps and 0.5091 fF |
+
+BUFx8's delay model misses by 1.1 to 1.4 ps at the midpoint of its first load interval in L and SL (1.2 fF), within its own 2 ps but 11% to 13% of a 10 ps delay. The R table has a load point at 1.151 fF there, which the refinement added because the table missed that midpoint, while the L and SL tables interpolate it within their bound, so no L or SL fit sees the dip between the first load and 5.76 fF.
+
+`make report` on that build (2026-12-21) ran all 96 path cases at TT, refused the three marked ones and timed the other 93. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. 52 cases are in R, 17 in L, 17 in SL and 7 mix flavours along their chain. CI runs the 51 cases whose cells are all in its sample and names the others in its report. 18 paths are blocked for the linear library and the effort model by a model row of `signoff/pending`, among them the L and SL calibration cases of the buffering and parity classes, so those two class bounds are measured on R cases alone.
+
+| flavour | timed paths | OpenSTA, project Liberty | OpenSTA, shipped Liberty | effort model |
+|---|---|---|---|---|
+| R | 52 | +8.76%, `light_oai_aoi_slow` | +126.69%, `fo4_eight_5_rise` | +9.67%, `light_oai_aoi_slow` |
+| L | 17 | +3.02%, `gen_l_03` | +117.20%, `fo4_inverters_l` | +3.47%, `gen_l_03` |
+| SL | 17 | +3.49%, `gen_sl_06` | +112.60%, `fo4_inverters_sl` | +3.22%, `gen_sl_01` |
+| mixed | 7 | +2.86%, `gen_mix_03` | +111.34%, `fo4_mixed_inverters` | +3.10%, `gen_mix_03` |
+
+The L and SL cases are the generated ones (14 a flavour, from seeds of their own, each set entering every arc of its six cell kinds on both edges) and INVx1, BUFx8 and XNOR2xp5 chains in each flavour. The mixed cases are six generated ones, whose stages take the three flavours in a drawn order, and `fo4_mixed_inverters`. None of them holds a light stage or FAx1, which is where the R paths stray most.
 
 | figure | paths with inverting stages | paths with buffering stages | paths with parity stages |
 |---|---|---|---|
@@ -386,18 +413,18 @@ The six light-stage cases drive one input pin with no wire on every stage, under
 
 The first slew of 2.2 ps put `light_inverters_fast` at -0.71% on the project's Liberty, against +4.52% when OpenSTA extrapolated below the 5 ps slew index. A light stage's output edge is short, so it differs most from the kit's driver edge that the tables assume for the next stage: the largest light stage errors are +27.52% (stage 3 of `light_oai_aoi_slow`, OAI21xp5 fall) on the project's Liberty and +26.87% on the effort model.
 
-The class bounds measured 7.39% for inverting (2.19% played back, +5.20% on `waveform_inverting`), 3.71% for buffering (1.71% played back, +2.00% on `buffer_chain`) and 9.84% for parity arcs (1.77% played back, FAx1 CI to SN (A * B) fall at 113.1 ps and 3.425 fF, +8.07% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. The buffering and parity margins are 0.29% and 0.16%. With two edges a tran at 1 ps they measured 7.30%, 3.67% and 9.84%.
+The class bounds measured 8.19% for inverting (2.99% played back, INVx1_SL A fall at 3.162 ps and 1.018 fF, +5.20% on `waveform_inverting`), 3.71% for buffering (1.71% played back, +2.00% on `buffer_chain`) and 9.86% for parity arcs (1.79% played back, FAx1_SL B to SN fall at 15.5 ps and 0.4327 fF, +8.07% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. The buffering and parity margins are 0.29% and 0.14%. With the R library alone they measured 7.39%, 3.71% and 9.84%.
 
-The stage errors per arc class:
+The stage errors per arc class, over the three flavours:
 
-| class | figure | largest stage error | median | past 10% | two edges a tran at 1 ps |
-|---|---|---|---|---|---|
-| inverting | OpenSTA, project Liberty | +27.52%, `light_oai_aoi_slow` stage 3 | +0.67% | 16 of 190 | +27.44%, median +0.36%, 16 of 190 |
-| inverting | effort model | +26.87%, `light_oai_aoi_slow` stage 3 | +1.14% | 25 of 190 | +26.75%, median +0.69%, 24 of 190 |
-| buffering | OpenSTA, project Liberty | +19.87%, `light_xnor_maj_slow` stage 2 | +1.61% | 1 of 49 | +19.76%, median +1.59%, 1 of 49 |
-| buffering | effort model | +18.21%, `light_xnor_maj_slow` stage 2 | +2.19% | 1 of 49 | +18.10%, median +2.18%, 1 of 49 |
-| parity | OpenSTA, project Liberty | +17.99%, `xnor_fanout_four` stage 1 | +1.05% | 7 of 67 | +18.14%, median +0.77%, 7 of 67 |
-| parity | effort model | +17.35%, `xnor_fanout_four` stage 1 | +1.36% | 6 of 67 | +17.51%, median +0.80%, 6 of 67 |
+| class | figure | largest stage error | median | past 10% |
+|---|---|---|---|---|
+| inverting | OpenSTA, project Liberty | +27.52%, `light_oai_aoi_slow` stage 3 | +1.34% | 25 of 341 |
+| inverting | effort model | +26.87%, `light_oai_aoi_slow` stage 3 | +1.81% | 29 of 291 |
+| buffering | OpenSTA, project Liberty | +19.87%, `light_xnor_maj_slow` stage 2 | +0.97% | 1 of 116 |
+| buffering | effort model | +18.21%, `light_xnor_maj_slow` stage 2 | +1.32% | 2 of 74 |
+| parity | OpenSTA, project Liberty | +17.99%, `xnor_fanout_four` stage 1 | +1.09% | 8 of 104 |
+| parity | effort model | +17.35%, `xnor_fanout_four` stage 1 | +1.34% | 7 of 79 |
 
 The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges and most on the light chains from fast edges (up to +119.48% on `light_inverters_fast`), because its intrinsic delay is the large-load line, which lies above the dip of the delay row at small loads. Across the four cases run stage by stage, the largest waveform effect is +22.87% (stage 3 of `fo4_slow_edge`) for inverting and +8.34% (stage 4 of `waveform_buffering`) for buffering stages.
 
