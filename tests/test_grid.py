@@ -219,7 +219,7 @@ def test_first_load_needs_positive_pins(values):
 
 def test_load_axis_starts_at_the_first_load():
     assert grid.load_axis([0.72, 1.44, 46.08], 0.24, 46.08) == [0.24, 0.72, 1.44, 46.08]
-    assert grid.load_axis([5.76, 368.64], 0.24, 368.64) == [0.24, 5.76, 368.64]
+    assert grid.load_axis([5.76, 368.64], 0.24, 368.64) == pytest.approx([0.24, 1.1758, 5.76, 368.64], rel=1e-4)
     assert grid.load_axis([0.72, 1.44], 0.72, 1.44) == [0.72, 1.44]
     assert grid.load_axis([0.72, 1.44], 0.9, 1.44) == [0.72, 1.44]
 
@@ -229,6 +229,18 @@ def test_load_axis_starts_at_the_first_load():
                          ids=["at-max-capacitance", "just-under", "just-over"])
 def test_load_axis_ends_at_max_capacitance(top, axis):
     assert grid.load_axis([0.72, 23.04, 46.08], 0.23, top) == pytest.approx(axis)
+
+
+@pytest.mark.parametrize("first, axis", [
+    (0.18, [0.18, 0.72, 1.44]),
+    (0.1799, [0.1799, 0.3599, 0.72, 1.44]),
+    (0.25, [0.25, 1.2, 5.76, 11.52]),
+], ids=["a-factor-4-apart", "just-past-4", "BUFx8_L"])
+def test_wide_first_interval_gets_its_geometric_midpoint(first, axis):
+    kit_loads = [0.72, 1.44] if first < 0.2 else [5.76, 11.52]
+    found = grid.load_axis(kit_loads, first, kit_loads[-1])
+    print(found)
+    assert found == pytest.approx(axis, rel=1e-4)
 
 
 def test_first_load_past_max_capacitance_is_refused():

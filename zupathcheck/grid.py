@@ -18,6 +18,10 @@ FIRST_SLEW_DIGITS = 2
 # input edge (INVx1_R at 0.23 fF gives 2.86 ps from 5 ps and 2.46 ps from 2.8 ps), so the first slew
 # is lowered until a stage driven at it gives an edge at least as long.
 FIRST_SLEW_ROUNDS = 8
+# Widest ratio of the added first load interval, twice the kit's own step of 2 in log terms. A wider
+# one gets its geometric midpoint too, because the fits see only grid points and the delay bends
+# most there (BUFx8_L's first interval, 0.25 to 5.76 fF, left its delay model 1.43 ps off at 1.2 fF).
+FIRST_LOAD_RATIO = 4.0
 
 
 class GridError(Exception):
@@ -69,11 +73,15 @@ def first_slew(transitions):
 
 
 def load_axis(kit_loads, first, top):
-    """The kit's loads up to top, with top itself and first where that lies below the kit's first load."""
+    """The kit's loads up to top, with top itself and first where that lies below the kit's first load,
+    and the geometric midpoint of the two where they lie more than FIRST_LOAD_RATIO apart."""
     if not 0 < first < top:
         raise GridError(f"first load {first:g} does not lie between zero and the top {top:g}")
     loads = _distinct([float(c) for c in kit_loads if c < top] + [float(top)])
-    return _distinct([first] + loads) if first < loads[0] else loads
+    if not first < loads[0]:
+        return loads
+    added = [math.sqrt(first * loads[0])] if loads[0] > FIRST_LOAD_RATIO * first else []
+    return _distinct([first] + added + loads)
 
 
 def _distinct(values):
