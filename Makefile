@@ -32,8 +32,9 @@ models: lib
 report: models
 	$(PY) -m zupathcheck --corner $(CORNER) report $(CELLS)
 
+# One sample a cell kind, from the R library
 samples: lib
-	$(PY) -m zupathcheck --corner $(CORNER) samples $(CELLS)
+	$(PY) -m zupathcheck --corner $(CORNER) samples $(foreach kind,$(KINDS),$(kind)_ASAP7_75t_R)
 
 stdload: $(VENV)/.installed
 	$(PY) -m zupathcheck --corner $(CORNER) stdload --flavour $(FLAVOURS)

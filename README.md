@@ -152,7 +152,7 @@ Each cell starts from the shipped index values of its own tables (slews 5 to 320
 | slew | the reference slew | 12.12 ps | the fits take their reference row from the table |
 | slew | the smallest output transition that any arc gives at the first load on the grid run, rounded down to two significant digits and lowered until a stage driven at it gives no shorter edge | 2.2 ps (INVx1 fall at 2.2 ps and 0.23 fF, 2.218 ps) | the next stage of a light stage reads its table inside the slew axis |
 
-The first load is a pin capacitance rather than zero, because the midpoints of an interval are geometric and the dip of the delay fit is bounded by a third of the first load. One INVx1 pin (0.2462 fF rise) under the kit's first x1 load of 0.72 fF is the commonest stage of a netlist, and BUFx8 starts at 0.23 fF instead of 5.76 fF.
+The first load is a pin capacitance rather than zero, because the midpoints of an interval are geometric and the dip of the delay fit is bounded by a third of the first load. One INVx1 pin (0.2462 fF rise) under the kit's first x1 load of 0.72 fF is the commonest stage of a netlist, and BUFx8 starts at 0.23 fF instead of 5.76 fF. Where the first load lies more than a factor 4 under the kit's first load, its geometric midpoint joins the axis as well, because the fits see only grid points and the delay bends most in that interval. BUFx8 (1.151, 1.2 and 1.224 fF in R, L and SL) and MAJx2 (0.5755, 0.6 and 0.6119 fF) get one. Without it the L and SL tables of BUFx8 still interpolated the interval within their bound, but BUFx8_L's delay model missed ngspice by 1.43 ps (+13.30%) at 1.2 fF, where R's refinement had already added the same point for the table's sake.
 
 A light stage's output edge shortens with its input edge: INVx1 at 0.23 fF gives 2.86 ps from a 5 ps edge, 2.46 ps from 2.8 ps and 2.33 ps from 2 ps (single ngspice points, 2026-12-21). A chain of light stages therefore settles below the transition that the grid run sees at 5 ps, and the first slew is rounded down to one digit rather than two. After refinement the build checks that no arc gives a shorter transition at the first load than the first slew, and stops with the arc's name if one does. Without the first slew a review probe put the delay of the stage after a light stage -8% to -17.5% off ngspice, where OpenSTA extrapolated the 5 to 10 ps interval down to 2.5 ps.
 
@@ -160,17 +160,19 @@ The axes belong to a flavour and corner, and only a build of its whole library s
 
 After the grid, every arc is run at the geometric midpoint of every interval, the first and last ones included. Where bilinear interpolation misses a midpoint by more than 2.5% or 1 ps, whichever is larger, the midpoint's slew and load are added to the axes and the arc is run again, for at most three rounds. An arc that still misses leaves its cell out of the library, and the cell stands in `signoff/pending` with its error. The midpoints of the final axes are kept in `build/midpoints/` for the playback.
 
-| cell | slews by loads, `make lib` of 2026-12-21, 2 to 320 ps | before, with the slew axis up to 1490 ps |
-|---|---|---|
-| INVx1 | 11 by 14 | 14 by 15 |
-| BUFx8 | 11 by 9 | 13 by 13 |
-| OAI21xp5 | 11 by 11 or 12 | 13 by 15 |
-| AOI22xp5 | 9 by 8 to 11 by 12 | 11 by 15 to 13 by 15 |
-| XNOR2xp5 | 9 by 8 to 11 by 11 | 11 by 14 to 13 by 15 |
-| MAJx2 | 9 by 8 or 10 by 9 | 11 by 13 or 12 by 13 |
-| FAx1 | 9 by 8 to 11 by 11 | 11 by 12 to 13 by 16 |
+Slews by loads of every arc's tables, `make lib` of 2026-12-21 from 2 to 320 ps:
 
-An arc holds 97.6 grid points and 79.0 final midpoints on average, against 172.5 and 147.1 with the slew axis up to 1490 ps. `make lib` of the whole R library with no section in the cache took 16.0 minutes on six cores and 89.7 core-minutes of Python and ngspice with one edge a tran at a 0.5 ps step (2026-12-21), against 67.6 to 69.7 core-minutes with both edges in one tran at 1 ps and 360 core-minutes for the build with the raised top (2026-12-20).
+| cell | R | L | SL | R with the slew axis up to 1490 ps |
+|---|---|---|---|---|
+| INVx1 | 11 by 14 | 11 by 11 | 11 by 11 | 14 by 15 |
+| BUFx8 | 9 by 9 | 9 by 9 | 9 by 9 | 13 by 13 |
+| OAI21xp5 | 11 by 11 or 12 | 11 by 10 or 11 | 9 by 8 to 10 by 10 | 13 by 15 |
+| AOI22xp5 | 10 by 9 to 11 by 12 | 9 by 8 to 11 by 11 | 9 by 8 to 10 by 10 | 11 by 15 to 13 by 15 |
+| XNOR2xp5 | 9 by 8 to 11 by 11 | 9 by 8 to 10 by 9 | 9 by 8 to 10 by 10 | 11 by 14 to 13 by 15 |
+| MAJx2 | 9 by 9 | 9 by 9 | 9 by 9 | 11 by 13 or 12 by 13 |
+| FAx1 | 9 by 8 to 11 by 11 | 9 by 8 to 10 by 10 | 9 by 8 to 10 by 10 | 11 by 12 to 13 by 16 |
+
+An arc holds 97.8 grid points and 79.1 final midpoints on average in R, 89.2 and 71.4 in L and 82.9 and 65.7 in SL, against 172.5 and 147.1 in R with the slew axis up to 1490 ps. `make lib` of the whole R library with no section in the cache took 16.0 minutes on six cores and 89.7 core-minutes of Python and ngspice with one edge a tran at a 0.5 ps step (2026-12-21), against 67.6 to 69.7 core-minutes with both edges in one tran at 1 ps and 360 core-minutes for the build with the raised top (2026-12-20).
 
 ### Liberty and Verilog
 
@@ -451,7 +453,7 @@ Three test cases are listed misses, reported as `xfailed`, which do not fail `ma
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the refused cases, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit and against the design rules before simulation, but the report step runs only the cases whose cells are all in the sample and names the others. The sample holds the six R cells of `signoff/sample.toml`: INVx1, BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2. CI therefore runs 48 of the 55 committed cases: every one but the six through FAx1 and `refused_sum_with_loaded_carry`, which CI refuses before simulation as it is marked. FAx1 is left out, because its cost does not fit the characterise step's 30 minutes on two cores: the whole library took 89.7 core-minutes with no section in the cache, and the six sample cells about 24 (12.2 minutes on two cores), so FAx1 alone would add about 33 minutes on two cores. `make signoff` signs it off, and `doc/reports/signoff_full_tt.md` names that run. AOI22xp5 came back into the sample once the tables ended at `max_transition`. With the slew axis up to 1490 ps the six cells had taken 38.3 minutes to characterise on two cores (a clean clone at commit 37b234f), and AOI22xp5 had been left out.
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the refused cases, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit and against the design rules before simulation, but the report step runs only the cases whose cells are all in the sample and names the others. The sample of `signoff/sample.toml` holds INVx1 in all three flavours, because each flavour's standard load, reference slew and tau come from its INVx1, and one flavour of each other cell but FAx1: BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2 in R. OAI21xp5, XNOR2xp5 and MAJx2 are the targets of the specification's faults, which are R cells. `python -m zupathcheck cost` put the flavours of BUFx8 and AOI22xp5 within 10% of each other (ngspice CPU seconds a point over the kit's index, 2026-12-21: BUFx8 0.269, 0.284 and 0.258 s and AOI22xp5 6.69, 6.12 and 5.52 s in R, L and SL, against 0.165, 0.167 and 0.153 s for INVx1), so both stay in R, where the R path cases need them. In L or SL they would take most R cases out of CI. CI therefore runs 51 of the 96 committed cases: the 48 R cases without FAx1, `fo4_inverters_l`, `fo4_inverters_sl` and `fo4_mixed_inverters`. It refuses `refused_sum_with_loaded_carry` before simulation, as it is marked, and names the others. FAx1 is left out, because its cost does not fit the characterise step's 30 minutes on two cores: the R library took 89.7 core-minutes with no section in the cache, and the six R sample cells about 24 (12.2 minutes on two cores), so FAx1 alone would add about 33 minutes on two cores. `make signoff` signs FAx1 and the other L and SL cells off, and `doc/reports/signoff_full_tt.md` names that run. AOI22xp5 came back into the sample once the tables ended at `max_transition`. With the slew axis up to 1490 ps the six cells had taken 38.3 minutes to characterise on two cores (a clean clone at commit 37b234f), and AOI22xp5 had been left out.
 
 A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21, at commit e5efb6b, with the six-cell sample, one edge a tran and a 0.5 ps step) took 25.0 minutes, with 771 tests passed and 3 listed misses:
 
