@@ -24,7 +24,9 @@ CLASS_BOUNDS = {"inverting": (10.0, 4.0)}
 DELAY_FLOOR_PS = 0.0
 # The fit raises each error over its bound to this power, which brings it close to minimax
 RESIDUAL_POWER = 4
-MAX_EVALUATIONS = 40000
+# Most evaluations of one fit. MAJx2_SL A to Y (B * !C) rise delay creeps along the ridge of a large
+# bend and bend load, and converges after 40625 evaluations (2026-12-21), past the 40000 held before.
+MAX_EVALUATIONS = 100000
 # Relative fall of the cost at which the surface fits stop. With a small bend and a large exponent a
 # term bent on x = s - s_ref tends to an exponential fade, and on a table that is nearly flat in slew
 # (XNOR2xp5 B to Y with A high, fall slew) the solver's default of 1e-8 crept along that ridge past
