@@ -93,10 +93,10 @@ library (zupathcheck_asap7_R_tt) {
   "0, 24, 40, 54, 70, 86, 102, 118, 136, 172, 192, 212, 256, 304, 360, 398, 426" \
   );
   }
-  lu_table_template (delay_template_10x9) {
+  lu_table_template (delay_template_9x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 320");
+    index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
     index_2 ("0.23, 1.151, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
   }
   cell (BUFx8_ASAP7_75t_R) {
@@ -133,8 +133,8 @@ library (zupathcheck_asap7_R_tt) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x9) {
-          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 320");
+        cell_rise (delay_template_9x9) {
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 1.151, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
           "10.1284, 11.2757, 14.7878, 18.1451, 24.2406, 36.0117, 59.3451, 105.907, 198.977", \
@@ -144,13 +144,12 @@ library (zupathcheck_asap7_R_tt) {
           "16.7234, 17.8688, 21.3544, 24.7004, 30.8015, 42.5861, 65.933, 112.504, 205.578", \
           "22.3019, 23.5653, 27.2702, 30.6756, 36.7974, 48.5701, 71.9131, 118.485, 211.561", \
           "30.0598, 31.4792, 35.5942, 39.1422, 45.3179, 57.1023, 80.4329, 126.976, 220.038", \
-          "34.9556, 36.4514, 40.8614, 44.5361, 50.7656, 62.5353, 85.8575, 132.387, 225.428", \
           "40.6296, 42.2037, 46.9839, 50.8427, 57.1617, 68.9202, 92.2004, 138.739, 231.743", \
           "54.68, 56.3725, 62.0232, 66.4998, 73.2519, 85.0613, 108.233, 154.671, 247.66" \
           );
         }
-        cell_fall (delay_template_10x9) {
-          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 320");
+        cell_fall (delay_template_9x9) {
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 1.151, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
           "11.5396, 12.6675, 16.1281, 19.2646, 24.6712, 34.7326, 54.4369, 93.6767, 172.078", \
@@ -160,13 +159,12 @@ library (zupathcheck_asap7_R_tt) {
           "18.3578, 19.4725, 22.9055, 26.0422, 31.4598, 41.5343, 61.2478, 100.493, 178.898", \
           "24.6878, 25.8928, 29.5342, 32.7546, 38.2161, 48.2909, 67.9983, 107.242, 185.647", \
           "33.5315, 34.8636, 38.925, 42.3836, 48.0505, 58.2305, 77.9282, 117.117, 195.493", \
-          "39.096, 40.4944, 44.8359, 48.467, 54.2818, 64.5331, 84.2446, 123.412, 201.747", \
           "45.5726, 47.0339, 51.6817, 55.5259, 61.5384, 71.8961, 91.6034, 130.777, 209.055", \
           "61.5895, 63.1701, 68.5588, 72.9983, 79.6337, 90.3816, 110.127, 149.195, 227.433" \
           );
         }
-        rise_transition (delay_template_10x9) {
-          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 320");
+        rise_transition (delay_template_9x9) {
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 1.151, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
           "3.76163, 4.91332, 9.84214, 15.8739, 28.167, 53.1766, 103.682, 205.043, 407.879", \
@@ -176,13 +174,12 @@ library (zupathcheck_asap7_R_tt) {
           "3.93231, 5.09744, 9.94882, 15.9408, 28.1981, 53.1858, 103.684, 205.043, 407.879", \
           "4.93644, 6.08872, 10.7319, 16.5108, 28.529, 53.3407, 103.726, 205.045, 407.879", \
           "6.54024, 7.69199, 12.2354, 17.7221, 29.366, 53.7989, 103.933, 205.132, 407.888", \
-          "7.63171, 8.77956, 13.3536, 18.6601, 30.0234, 54.2082, 104.114, 205.209, 407.946", \
           "8.9986, 10.1584, 14.8245, 19.9422, 30.95, 54.7561, 104.396, 205.322, 408.012", \
           "12.7225, 13.8066, 18.8833, 23.8406, 34.0116, 56.728, 105.425, 205.791, 408.232" \
           );
         }
-        fall_transition (delay_template_10x9) {
-          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 113.137, 160, 320");
+        fall_transition (delay_template_9x9) {
+          index_1 ("2.2, 5, 10, 12.1188, 20, 40, 80, 160, 320");
           index_2 ("0.23, 1.151, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
           "4.13304, 5.05921, 9.07267, 13.816, 23.2921, 42.5309, 81.6068, 160.414, 318.422", \
@@ -192,7 +189,6 @@ library (zupathcheck_asap7_R_tt) {
           "4.20216, 5.1238, 9.14491, 13.8676, 23.3123, 42.5406, 81.6092, 160.415, 318.422", \
           "5.31574, 6.19407, 10.0158, 14.5278, 23.7382, 42.7571, 81.6775, 160.424, 318.422", \
           "7.18769, 8.06115, 11.828, 16.179, 25.0679, 43.6264, 82.1243, 160.581, 318.439", \
-          "8.49566, 9.33139, 13.1041, 17.3887, 26.0686, 44.3546, 82.5329, 160.755, 318.523", \
           "10.112, 10.9174, 14.7094, 18.9099, 27.3628, 45.2982, 83.13, 161.021, 318.634", \
           "14.4001, 15.176, 19.0877, 23.2509, 31.2611, 48.2608, 85.0133, 162.013, 319.049" \
           );
