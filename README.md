@@ -314,7 +314,7 @@ A path through a cell that is not written, or through an arc whose model was lef
 
 | figure (TT, build of 2026-12-21) | R | L | SL |
 |---|---|---|---|
-| kit median error, plain netlist (`reference`, 5.62% for the whole library) | 4.80% | 5.62% | 7.10% |
+| kit median error, plain netlist (`reference`, 5.61% for the whole library) | 4.77% | 5.62% | 7.10% |
 | largest relative arc error in `arcs` | +8.72% (+1.40 ps), FAx1 B to CON (A * !CI) fall slew at 10 ps and 0.72 fF | +5.76% (+1.22 ps), FAx1 B to CON (!A * CI) fall slew at 80 ps and 0.25 fF | -14.28% (-1.93 ps), FAx1 A to SN (!B * CI) fall delay at 10 ps and 0.26 fF |
 | standard load | 0.9927 fF | 1.0832 fF | 1.1750 fF |
 | reference slew (runs of the iteration) | 12.12 ps (4) | 12.01 ps (4) | 12.02 ps (5) |
@@ -328,12 +328,12 @@ With two edges a tran at a 1 ps step the R library's median was 4.85% and FAx1's
 
 Pin capacitances of R in standard loads (0.9927 fF), the larger edge of each pin from `build/report/pins.csv`: INVx1 A 0.250, BUFx8 A 0.335, OAI21xp5 A1 0.246, A2 0.241, B 0.251, AOI22xp5 A1 0.247, A2 0.247, B1 0.248, B2 0.243, XNOR2xp5 A 0.468, B 0.452, and MAJx2 A 0.240, B 0.470, C 0.495, and FAx1 A 0.983, B 0.964, CI 0.692. XNOR2xp5's B pin draws less charge over the whole swing than up to its threshold on the falling edge (ratio 0.90), because charge flows back into the pin after the threshold.
 
-`make models` on the build of the whole library (2026-12-21) fitted all 141 arcs of the three flavours and played them back at 10045 points, every one a midpoint of the grid run. Two SL arcs missed their own bound and were left out of the models: the output-slew line of FAx1_SL A to SN with B and CI both low (+5.40%, +2.78 ps, rise at 56.57 ps and 2.036 fF) and both high (+5.92%, +2.38 ps, fall at the same point). `make report` kept nine more arcs out of the effort model, whose played-back delay lies past the margin that their class bound leaves (see Paths). Each of those eleven stands in `signoff/pending` with its error, and their arcs stay in the Liberty, which signoff judges. For R, tau is 0.9319 ps and the table below gives g and p. p leaves out the dip.
+`make models` on the build of the whole library (2026-12-21) fitted all 141 arcs of the three flavours and played them back at 10165 points, every one a midpoint of the grid run. Two SL arcs missed their own bound and were left out of the models: the output-slew line of FAx1_SL A to SN with B and CI both low (+5.40%, +2.78 ps, rise at 56.57 ps and 2.036 fF) and both high (+5.92%, +2.38 ps, fall at the same point). `make report` kept eight more arcs out of the effort model, whose played-back delay lies past the margin that their class bound leaves (see Paths). Each of those ten stands in `signoff/pending` with its error, and their arcs stay in the Liberty, which signoff judges. For R, tau is 0.9319 ps and the table below gives g and p. p leaves out the dip.
 
 | input | Cin | mean g | mean p |
 |---|---|---|---|
 | INVx1 A | 0.2482 fF | 1.000 | 6.08 |
-| BUFx8 A | 0.3322 fF | 0.167 | 18.69 |
+| BUFx8 A | 0.3322 fF | 0.167 | 18.68 |
 | OAI21xp5 A1 | 0.2447 fF | 1.849 | 7.63 |
 | OAI21xp5 A2 | 0.2389 fF | 1.815 | 7.15 |
 | OAI21xp5 B | 0.2489 fF | 1.291 | 7.26 |
@@ -343,9 +343,9 @@ Pin capacitances of R in standard loads (0.9927 fF), the larger edge of each pin
 | AOI22xp5 B2 | 0.2409 fF | 1.739 | 7.36 |
 | XNOR2xp5 A | 0.4643 fF | 3.000 | 9.99 |
 | XNOR2xp5 B | 0.4492 fF | 2.900 | 9.37 |
-| MAJx2 A | 0.2379 fF | 0.478 | 18.02 |
-| MAJx2 B | 0.4663 fF | 0.937 | 18.81 |
-| MAJx2 C | 0.4913 fF | 0.984 | 18.12 |
+| MAJx2 A | 0.2379 fF | 0.478 | 18.03 |
+| MAJx2 B | 0.4663 fF | 0.938 | 18.72 |
+| MAJx2 C | 0.4913 fF | 0.985 | 18.04 |
 | FAx1 A | 0.9763 fF | 7.899 | 12.78 |
 | FAx1 B | 0.9570 fF | 7.726 | 12.29 |
 | FAx1 CI | 0.6871 fF | 5.570 | 12.17 |
@@ -355,7 +355,7 @@ FAx1's g and p are means over both outputs. Its pins are 0.983 (A), 0.964 (B) an
 | class | bound | worst played-back slew | worst played-back delay | before, two edges a tran at 1 ps (slew, delay) |
 |---|---|---|---|---|
 | inverting (INVx1, OAI21xp5, AOI22xp5, FAx1 to CON) | 10% or 4 ps | +5.28% (+3.57 ps), INVx1 A rise at 56.57 ps and 6.850 fF, 0.53 of the bound | +2.19% (+0.11 ps), INVx1 A fall at 3.317 ps and 0.8562 fF | +5.28% (0.53 of the bound), +2.16% |
-| buffering (BUFx8, MAJx2) | 5% or 2 ps | +4.86% (+1.10 ps), MAJx2 A (B * !C) rise at 113.1 ps and 4.073 fF, 0.55 of the bound | -1.71% (-0.40 ps), MAJx2 B (A * !C) fall at 28.28 ps and 0.5755 fF | +4.91% (0.56 of the bound), -1.67% |
+| buffering (BUFx8, MAJx2) | 5% or 2 ps | +1.50% (+0.58 ps), BUFx8 A rise at 28.28 ps and 32.58 fF, 0.29 of the bound | -1.52% (-0.37 ps), MAJx2 B (A * !C) fall at 28.28 ps and 0.9103 fF | +4.91% (0.56 of the bound), -1.67% |
 | parity (XNOR2xp5, FAx1 to SN) | 5% or 2 ps | +4.29% (+1.76 ps), FAx1 CI to SN (!A * !B) rise at 28.28 ps and 1.211 fF, 0.86 of the bound | -2.28% (-0.77 ps), FAx1 CI to SN (!A * !B) rise at 56.57 ps and 0.8562 fF | +4.30% (0.86 of the bound), -2.28% |
 
 The L and SL models, played back in the same run. The slew column gives the worst share of the bound and the delay column the largest relative error, models left out included.
@@ -363,21 +363,21 @@ The L and SL models, played back in the same run. The slew column gives the wors
 | flavour | class | worst played-back slew | largest played-back delay error |
 |---|---|---|---|
 | L | inverting | +4.16% (+3.30 ps), INVx1 A rise at 56.57 ps and 9.687 fF, 0.42 of the bound | +2.91% (+0.14 ps), INVx1 A fall at 3.24 ps and 1.018 fF |
-| L | buffering | -11.72% (-0.54 ps), BUFx8 A fall at 3.24 ps and 1.2 fF, 0.27 of the bound | +13.30% (+1.43 ps), BUFx8 A fall at 3.24 ps and 1.2 fF |
+| L | buffering | +1.72% (+0.56 ps), BUFx8 A rise at 15.5 ps and 32.58 fF, 0.28 of the bound | -1.19% (-0.17 ps), MAJx2 B (!A * C) fall at 15.5 ps and 0.9295 fF |
 | L | parity | +3.27% (+1.27 ps), FAx1 CI to SN (A * B) fall at 28.28 ps and 2.036 fF, 0.64 of the bound | -2.30% (-0.25 ps), XNOR2xp5 A (B) rise at 226.3 ps and 0.5091 fF |
 | SL | inverting | +4.19% (+2.56 ps), AOI22xp5 A1 (A2 * B1 * !B2) rise at 56.57 ps and 4.073 fF, 0.42 of the bound | +2.99% (+0.12 ps), INVx1 A fall at 3.162 ps and 1.018 fF |
-| SL | buffering | +2.83% (+0.83 ps), BUFx8 A rise at 28.28 ps and 32.58 fF, 0.41 of the bound | +11.64% (+1.10 ps), BUFx8 A fall at 3.162 ps and 1.224 fF |
+| SL | buffering | +2.84% (+0.83 ps), BUFx8 A rise at 28.28 ps and 32.58 fF, 0.42 of the bound | -4.29% (-0.36 ps), MAJx2 B (A * !C) rise at 226.3 ps and 0.9387 fF |
 | SL | parity | +5.92% (+2.38 ps), FAx1 A to SN (B * CI) fall at 56.57 ps and 2.036 fF, 1.18 of the bound (left out) | -2.82% (-0.02 ps), XNOR2xp5 B (!A) fall at 190.3 ps and 0.5091 fF |
 
-BUFx8's delay model misses by 1.1 to 1.4 ps at the midpoint of its first load interval in L and SL (1.2 fF), within its own 2 ps but 11% to 13% of a 10 ps delay. The R table has a load point at 1.151 fF there, which the refinement added because the table missed that midpoint, while the L and SL tables interpolate it within their bound, so no L or SL fit sees the dip between the first load and 5.76 fF.
+Before BUFx8 and MAJx2 had a load point inside their first interval (see Grid), BUFx8's delay model missed by 1.43 ps (+13.30%) in L and 1.10 ps (+11.64%) in SL at the midpoint of that interval, within its own 2 ps but past its class's margin, and R's buffering slews reached +4.86% (MAJx2 A at 4.073 fF).
 
-`make report` on that build (2026-12-21) ran all 96 path cases at TT, refused the three marked ones and timed the other 93. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. 52 cases are in R, 17 in L, 17 in SL and 7 mix flavours along their chain. CI runs the 51 cases whose cells are all in its sample and names the others in its report. 18 paths are blocked for the linear library and the effort model by a model row of `signoff/pending`, among them the L and SL calibration cases of the buffering and parity classes, so those two class bounds are measured on R cases alone.
+`make report` on that build (2026-12-21) ran all 96 path cases at TT, refused the three marked ones and timed the other 93. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. 52 cases are in R, 17 in L, 17 in SL and 7 mix flavours along their chain. CI runs the 51 cases whose cells are all in its sample and names the others in its report. 10 paths are blocked for the linear library and the effort model by a model row of `signoff/pending`, among them `xnor_chain_l` and `xnor_chain_sl`, so the parity bound is measured on R cases alone.
 
 | flavour | timed paths | OpenSTA, project Liberty | OpenSTA, shipped Liberty | effort model |
 |---|---|---|---|---|
 | R | 52 | +8.76%, `light_oai_aoi_slow` | +126.69%, `fo4_eight_5_rise` | +9.67%, `light_oai_aoi_slow` |
-| L | 17 | +3.02%, `gen_l_03` | +117.20%, `fo4_inverters_l` | +3.47%, `gen_l_03` |
-| SL | 17 | +3.49%, `gen_sl_06` | +112.60%, `fo4_inverters_sl` | +3.22%, `gen_sl_01` |
+| L | 17 | +3.02%, `gen_l_03` | +117.20%, `fo4_inverters_l` | +3.46%, `gen_l_03` |
+| SL | 17 | +3.49%, `gen_sl_06` | +112.60%, `fo4_inverters_sl` | +4.11%, `gen_sl_06` |
 | mixed | 7 | +2.86%, `gen_mix_03` | +111.34%, `fo4_mixed_inverters` | +3.10%, `gen_mix_03` |
 
 The L and SL cases are the generated ones (14 a flavour, from seeds of their own, each set entering every arc of its six cell kinds on both edges) and INVx1, BUFx8 and XNOR2xp5 chains in each flavour. The mixed cases are six generated ones, whose stages take the three flavours in a drawn order, and `fo4_mixed_inverters`. None of them holds a light stage or FAx1, which is where the R paths stray most.
@@ -385,7 +385,7 @@ The L and SL cases are the generated ones (14 a flavour, from seeds of their own
 | figure | paths with inverting stages | paths with buffering stages | paths with parity stages |
 |---|---|---|---|
 | OpenSTA, project Liberty (gate 10%) | +8.76%, `light_oai_aoi_slow` | +4.20%, `light_xnor_maj_slow` | +7.00%, `xnor_fanout_two` |
-| effort model (gate: largest class bound) | +9.67%, `light_oai_aoi_slow` (bound 15%) | +4.78%, `light_xnor_maj_slow` (bound 10%, a mixed path) | +8.07%, `xnor_fanout_two` (bound 10%) |
+| effort model (gate: largest class bound) | +9.67%, `light_oai_aoi_slow` (bound 15%) | +4.56%, `light_xnor_maj_slow` (bound 10%, a mixed path) | +8.07%, `xnor_fanout_two` (bound 10%) |
 | OpenSTA, shipped Liberty | +126.69%, `fo4_eight_5_rise` | +98.20%, `light_xnor_maj_fast` | +112.66%, `xnor_fanout_four` |
 | OpenSTA, linear library | +119.48%, `light_inverters_fast` | +34.94%, `light_xnor_maj_fast` | -35.50%, `xnor_slow_edge` |
 
@@ -410,25 +410,38 @@ The six light-stage cases drive one input pin with no wire on every stage, under
 | `light_inverters_slow` | six INVx1 from a 320 ps fall | 41.37 ps | -0.43% | -1.33% | +97.62% | -4.44% |
 | `light_oai_aoi_fast` | OAI21xp5 B and AOI22xp5 A1 in turn from a 5 ps fall | 39.89 ps | +0.71% | +0.50% | +56.58% | +30.48% |
 | `light_oai_aoi_slow` | OAI21xp5 A1 and AOI22xp5 B2 in turn from a 320 ps rise | 73.15 ps | +8.76% | +9.67% | +71.70% | -21.97% |
-| `light_xnor_maj_fast` | XNOR2xp5 A and MAJx2 A in turn from a 5 ps rise | 59.90 ps | -0.21% | -0.76% | +98.20% | +34.94% |
-| `light_xnor_maj_slow` | XNOR2xp5 B and MAJx2 A in turn from a 320 ps fall | 93.14 ps | +4.20% | +4.78% | +80.24% | -15.64% |
+| `light_xnor_maj_fast` | XNOR2xp5 A and MAJx2 A in turn from a 5 ps rise | 59.90 ps | -0.21% | -0.35% | +98.20% | +34.94% |
+| `light_xnor_maj_slow` | XNOR2xp5 B and MAJx2 A in turn from a 320 ps fall | 93.14 ps | +4.20% | +4.56% | +80.24% | -15.64% |
 
 The first slew of 2.2 ps put `light_inverters_fast` at -0.71% on the project's Liberty, against +4.52% when OpenSTA extrapolated below the 5 ps slew index. A light stage's output edge is short, so it differs most from the kit's driver edge that the tables assume for the next stage: the largest light stage errors are +27.52% (stage 3 of `light_oai_aoi_slow`, OAI21xp5 fall) on the project's Liberty and +26.87% on the effort model.
 
-The class bounds measured 8.19% for inverting (2.99% played back, INVx1_SL A fall at 3.162 ps and 1.018 fF, +5.20% on `waveform_inverting`), 3.71% for buffering (1.71% played back, +2.00% on `buffer_chain`) and 9.86% for parity arcs (1.79% played back, FAx1_SL B to SN fall at 15.5 ps and 0.4327 fF, +8.07% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. The buffering and parity margins are 0.29% and 0.14%. With the R library alone they measured 7.39%, 3.71% and 9.84%.
+The class bounds measured 8.19% for inverting (2.99% played back, INVx1_SL A fall at 3.162 ps and 1.018 fF, +5.20% on `waveform_inverting`), 3.57% for buffering (1.52% played back, MAJx2_R B fall at 28.28 ps and 0.9103 fF, +2.05% on `buffer_chain`, with `buffer_chain_l` at +1.38% and `buffer_chain_sl` at +1.04%) and 9.86% for parity arcs (1.79% played back, FAx1_SL B to SN fall at 15.5 ps and 0.4327 fF, +8.07% on `xnor_fanout_two`), within the committed 15%, 4% and 10%. The buffering and parity margins are 0.43% and 0.14%. With the R library alone they measured 7.39%, 3.71% and 9.84%.
 
 The stage errors per arc class, over the three flavours:
 
 | class | figure | largest stage error | median | past 10% |
 |---|---|---|---|---|
 | inverting | OpenSTA, project Liberty | +27.52%, `light_oai_aoi_slow` stage 3 | +1.34% | 25 of 341 |
-| inverting | effort model | +26.87%, `light_oai_aoi_slow` stage 3 | +1.81% | 29 of 291 |
+| inverting | effort model | +26.87%, `light_oai_aoi_slow` stage 3 | +1.94% | 35 of 315 |
 | buffering | OpenSTA, project Liberty | +19.87%, `light_xnor_maj_slow` stage 2 | +0.97% | 1 of 116 |
-| buffering | effort model | +18.21%, `light_xnor_maj_slow` stage 2 | +1.32% | 2 of 74 |
+| buffering | effort model | +18.21%, `light_xnor_maj_slow` stage 2 | +1.18% | 2 of 98 |
 | parity | OpenSTA, project Liberty | +17.99%, `xnor_fanout_four` stage 1 | +1.09% | 8 of 104 |
-| parity | effort model | +17.35%, `xnor_fanout_four` stage 1 | +1.34% | 7 of 79 |
+| parity | effort model | +17.35%, `xnor_fanout_four` stage 1 | +1.34% | 8 of 83 |
 
 The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges and most on the light chains from fast edges (up to +119.48% on `light_inverters_fast`), because its intrinsic delay is the large-load line, which lies above the dip of the delay row at small loads. Across the four cases run stage by stage, the largest waveform effect is +22.87% (stage 3 of `fo4_slow_edge`) for inverting and +8.34% (stage 4 of `waveform_buffering`) for buffering stages.
+
+## Benchmark
+
+Every command of `python -m zupathcheck` ends with a line that gives the ngspice scripts it ran, their summed run time, and their share of the workers' time, which is the number of workers times the command's wall time. The rest is the project's own Python (deck assembly, keys, parsing, the checks) and workers that wait at the end of a batch of runs, such as the single runs of the reference iteration.
+
+`make` on the whole TT library of three flavours, in a clean clone with an empty cache on the eight cores of this machine (2026-12-21, commit 20af1da):
+
+| run | wall time | ngspice scripts | ngspice run time | share of the workers' time |
+|---|---|---|---|---|
+| empty cache | 52.3 min | 947 | 372.5 core-min | 89.1% (target 85%) |
+| cache full, right after | 40 s | none | none | none |
+
+The last line of the first run was `zupathcheck build: ngspice ran 947 scripts for 372.5 core-min in 52.2 min on 8 workers, 89.1% of the workers' time`. The cells of R took 19.6 minutes, those of L 16.8 and those of SL 15.6. For about 12 minutes of the R part, pytest modules ran beside it at `nice 19`, with about 1.5 CPU-minutes of their own. The three libraries it wrote are byte for byte those of the first build of the day in the working copy. With the cache full, the command reads every section's entry and merges the libraries. The later commit that gives the first load interval of BUFx8 and MAJx2 a midpoint (see Grid) ran those six cells' grid sections again: 42 scripts, 25.7 core-minutes of ngspice, 4.8 minutes on eight cores and 67.1% of the workers' time.
 
 ## Faults
 
