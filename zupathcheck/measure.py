@@ -57,8 +57,9 @@ class Tally:
         share = self.share(wall)
         if share is None:
             return f"ngspice ran no script in {wall / 60:.1f} min"
+        workers = f"{self.workers} worker" + ("s" if self.workers != 1 else "")
         return (f"ngspice ran {self.runs} scripts for {self.seconds / 60:.1f} core-min in {wall / 60:.1f} min "
-                f"on {self.workers} workers, {100 * share:.1f}% of the workers' time")
+                f"on {workers}, {100 * share:.1f}% of the workers' time")
 
 
 # Every run of this process adds to it
