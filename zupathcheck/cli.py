@@ -304,7 +304,7 @@ def main(argv=None):
     sub.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS), help="the cells of the build")
     sub.set_defaults(run=command_report)
     args = parser.parse_args(argv)
-    TALLY.started = time.monotonic()
+    since = TALLY.mark()
     try:
         args.run(args)
     except (SetupError, kit.KitError, flow.CharacteriseError, flow.MeasureError, liberty.LibertyError,
@@ -313,5 +313,5 @@ def main(argv=None):
         return 1
     finally:
         # Say how busy the workers were, also after a failure
-        print(f"zupathcheck {args.command}: {TALLY.line()}", flush=True)
+        print(f"zupathcheck {args.command}: {TALLY.line(since=since)}", flush=True)
     return 0

@@ -26,7 +26,7 @@ class MeasureError(Exception):
 
 
 class Tally:
-    """ngspice seconds of one command, against the time its workers had."""
+    """ngspice seconds of this process, against the time its workers had."""
 
     def __init__(self):
         self.lock = threading.Lock()
@@ -44,22 +44,30 @@ class Tally:
         with self.lock:
             self.workers = max(self.workers, workers)
 
-    def share(self, wall):
-        """ngspice's share of the workers' time over wall seconds, or None before any run."""
-        if self.runs == 0:
+    def mark(self):
+        """The runs and seconds so far and the time, for a line about what follows."""
+        with self.lock:
+            return self.runs, self.seconds, time.monotonic()
+
+    def share(self, wall, since=(0, 0.0)):
+        """ngspice's share of the workers' time over wall seconds after since, or None without a run."""
+        runs, seconds = self.runs - since[0], self.seconds - since[1]
+        if runs == 0:
             return None
         if self.workers < 1 or wall <= 0:
-            raise MeasureError(f"{self.runs} ngspice runs with {self.workers} workers in {wall:g} s cannot be shared")
-        return self.seconds / (self.workers * wall)
+            raise MeasureError(f"{runs} ngspice runs with {self.workers} workers in {wall:g} s cannot be shared")
+        return seconds / (self.workers * wall)
 
-    def line(self, wall=None):
-        wall = time.monotonic() - self.started if wall is None else wall
-        share = self.share(wall)
+    def line(self, wall=None, since=None):
+        runs, seconds, started = since or (0, 0.0, self.started)
+        wall = time.monotonic() - started if wall is None else wall
+        share = self.share(wall, (runs, seconds))
         if share is None:
             return f"ngspice ran no script in {wall / 60:.1f} min"
         workers = f"{self.workers} worker" + ("s" if self.workers != 1 else "")
-        return (f"ngspice ran {self.runs} scripts for {self.seconds / 60:.1f} core-min in {wall / 60:.1f} min "
-                f"on {workers}, {100 * share:.1f}% of the workers' time")
+        scripts = f"{self.runs - runs} script" + ("s" if self.runs - runs != 1 else "")
+        return (f"ngspice ran {scripts} for {(self.seconds - seconds) / 60:.1f} core-min in "
+                f"{wall / 60:.1f} min on {workers}, {100 * share:.1f}% of the workers' time")
 
 
 # Every run of this process adds to it
