@@ -65,7 +65,7 @@ Other targets are `make models` (fits and playback), `make report` (path cases a
 
 ### Header facts
 
-The units, delay and slew thresholds, slew derate and nominal voltage, temperature and process are read with liberty-parser from the shipped INVBUF, AO, OA and SIMPLE files of the flavour and corner. Links among those files are resolved first. The values that the measurements use must agree exactly across the four files, and a missing or differing one stops the run. Every name and the rest of the header (voltage map, operating conditions, pin voltage groups) are taken from the INVBUF file and written back unchanged. At TT the thresholds are 50% for delay and 10% to 90% for slew, with a derate of 1.
+The units, delay and slew thresholds, slew derate and nominal voltage, temperature and process are read with liberty-parser from the shipped INVBUF, AO, OA and SIMPLE files of the flavour and corner. Links among those files are resolved first. The values that the measurements use must agree exactly across the four files, and a missing or differing one stops the run. Every name and the rest of the header (voltage map, operating conditions, pin voltage groups) are taken from the INVBUF file and written back unchanged. At TT the thresholds are 50% for delay and 10% to 90% for slew, with a derate of 1. Each flavour reads its own four files and its own CDL, and nothing is taken from another flavour. `tests/test_flavours.py` copies the kit's R and L headers, sets the falling output threshold of the four L files to 40%, and requires the L decks alone to read the falling output at 0.28 V. A missing CDL of a flavour stops the build with the file's name.
 
 The kit's driver waveform is read with the header: the `normalized_driver_waveform` groups `PreDriver20.5:rise` and `PreDriver20.5:fall`, the unnamed default group and the `lu_table_template` they name. Each gives, for every slew of its index, the time at which the edge has travelled each share of the swing (17 shares from 0 to 1). The rows must agree exactly across the four files, like the thresholds. A file without a waveform named `*:rise` or `*:fall`, an index that does not run from 0 to 1, or a row that does not run forward in time stops the run with the file's name. The groups are written back unchanged into every library, and every input pin names them with `driver_waveform_rise` and `driver_waveform_fall`. The read-back refuses a pin that names a waveform the library does not declare.
 
@@ -460,7 +460,7 @@ The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist th
 
 ## Tests
 
-`make test` runs the unit tests (kit reader, logic, grid, cache, results parsing, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner, design-rule refusals and gates, the generator's load limit and its committed cases against the built tables, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built. The two judges of each planted-fault module (patched and unpatched copies) start together, and the unpatched path judge reads the OpenSTA logs that `make report` kept, so only the patched constraints are timed again.
+`make test` runs the unit tests (kit reader, each flavour's own header facts and CDL, logic, grid, cache, results parsing and the ngspice share, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner, design-rule refusals and gates, a case whose stages and loads mix the three flavours, the generator's load limit and its committed cases against the built tables, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built. The two judges of each planted-fault module (patched and unpatched copies) start together, and the unpatched path judge reads the OpenSTA logs that `make report` kept, so only the patched constraints are timed again.
 
 Three test cases are listed misses, reported as `xfailed`, which do not fail `make test`. Two stand in `signoff/pending`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +5.84% of the path against a 3% limit (see Paths), and one FAx1 CI pin on CON slows SN by 31.4% where CON switches (`tests/test_full_adder.py`). The third compares MAJx2's edge from the operating point with a run that starts it 3 ns after its rising edge, within 0.1%. It misses by 1.2% because the cell's inner nodes are still settling after 3 ns, so the miss lies in that reference run and not in the deck, and the same comparison 100 ns after the rising edge passes within 0.07% (see Decks). The slope term of OAI21xp5 B (!A1 * A2) fall lands within 0.2% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
 
