@@ -105,3 +105,11 @@ def test_mixed_cases_hold_every_flavour():
         for path in paths:
             stages = [line.split('"')[1] for line in path.read_text().splitlines() if line.startswith("cell = ")]
             assert {cell.rsplit("_", 1)[1] for cell in stages} == set(flavours), path.name
+
+
+@pytest.mark.parametrize("written, shipped, larger", [(0.25, 0.62, 0.62), (0.62, 0.25, 0.62)],
+                         ids=["shipped-larger", "written-larger"])
+def test_pin_counts_at_the_larger_of_its_written_and_shipped_capacitance(written, shipped, larger):
+    records = {"INVx1_ASAP7_75t_L": {"inputs": [{"name": "A", "rise_capacitance": written * 0.99,
+                                                 "fall_capacitance": written}]}}
+    assert generate.pin_load(records, "INVx1_ASAP7_75t_L", "A", {("INVx1_ASAP7_75t_L", "A"): shipped}) == larger

@@ -97,12 +97,26 @@ def load_limits(records, flow_home):
     return limits
 
 
-def pin_load(records, cell, pin):
+def pin_load(records, cell, pin, shipped):
+    """The larger of the written and the shipped capacitance of a pin, in fF. The shipped pins are the
+    larger (0.62 fF against 0.248 fF for INVx1_R), and a case must keep max_capacitance on the shipped
+    Liberty too, and in a build that does not write the cell, where its pin counts at that value."""
     (entry,) = [entry for entry in records[cell]["inputs"] if entry["name"] == pin]
-    return max(entry["rise_capacitance"], entry["fall_capacitance"])
+    return max(entry["rise_capacitance"], entry["fall_capacitance"], shipped[(cell, pin)])
 
 
-def make_case(draw, prefix, seed, number, flavours, missing, records, limits, slew, edge):
+def shipped_pins(records, flow_home):
+    """The shipped capacitance of every input pin of the cells, in fF."""
+    found = {}
+    for cell in records:
+        flavour = cell.rsplit("_", 1)[1]
+        scale = kit.header_facts(flow_home, flavour, CORNER).cap_scale / 1e-15
+        for pin, value in kit.input_capacitance(flow_home, flavour, CORNER, cell).items():
+            found[(cell, pin)] = value * scale
+    return found
+
+
+def make_case(draw, prefix, seed, number, flavours, missing, records, limits, shipped, slew, edge):
     """One case; each stage enters an arc on an edge from missing while any is left for that edge.
 
     With more than one flavour, the stages take every flavour in a drawn order, and each fanout cell
@@ -129,7 +143,7 @@ def make_case(draw, prefix, seed, number, flavours, missing, records, limits, sl
         extra = pins - (index < count - 1)
         fanout = [draw.choice(arcs) for _ in range(extra)]
         loaded = [(c, p) for c, p, _ in fanout] + ([stages[index + 1][:2]] if index < count - 1 else [])
-        room = limits[key((cell, pin, sides))] - sum(pin_load(records, c, p) for c, p in loaded)
+        room = limits[key((cell, pin, sides))] - sum(pin_load(records, c, p, shipped) for c, p in loaded)
         if room <= 0:
             sys.exit(f"generate.py: {prefix}{number:02d} stage {index + 1}: {len(loaded)} pins leave no room "
                      f"for a wire on {cell}")
@@ -156,7 +170,7 @@ INVERTING = {key((cell_name(kind, flavour), pin, sides)) for flavour in FLAVOURS
              for pin, sides, inverting in side_states(kind) if inverting}
 
 
-def write_set(folder, prefix, seed, count, flavours, records, limits, slews):
+def write_set(folder, prefix, seed, count, flavours, records, limits, shipped, slews):
     """The cases of one set, checked for the conditions of a set of one flavour."""
     draw = random.Random(seed)
     cells = set_cells(flavours)
@@ -171,7 +185,8 @@ def write_set(folder, prefix, seed, count, flavours, records, limits, slews):
     for number in range(1, count + 1):
         slew = slews[0] if number == 1 else slews[-1] if number == 2 else log_uniform(draw, slews[0], slews[-1])
         edge = "rise" if number % 2 else "fall"
-        text, found = make_case(draw, prefix, seed, number, flavours, missing, records, limits, slew, edge)
+        text, found = make_case(draw, prefix, seed, number, flavours, missing, records, limits, shipped, slew,
+                                 edge)
         (folder / f"{prefix}{number:02d}.toml").write_text(text)
         seen += found
         print(f"generate.py: wrote {prefix}{number:02d}.toml with {len(found)} stages")
@@ -202,10 +217,11 @@ def main(folder=FOLDER, build=BUILD, sets=SETS):
             sys.exit(f"generate.py: {path} is missing: build the library (make lib) first")
         records[cell] = json.loads(path.read_text())
     limits = load_limits(records, flow_home)
+    shipped = shipped_pins(records, flow_home)
     problems = []
     for prefix, seed, count, flavours in sets:
         slews = kit.cell_grid(flow_home, flavours[0], CORNER, cell_name("INVx1", flavours[0]))[0]
-        problems += write_set(folder, prefix, seed, count, flavours, records, limits, slews)
+        problems += write_set(folder, prefix, seed, count, flavours, records, limits, shipped, slews)
     if problems:
         sys.exit("generate.py: " + "; ".join(problems))
 
