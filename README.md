@@ -234,7 +234,7 @@ The first three must agree within 3%, the slope within 5% and the midpoint withi
 
 ### Paths
 
-A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` with a fixed seed from the built tables (run `make lib` first). The others are not generated, and each serves one purpose named in its first line (findings 4 and 10 of the design review, FAx1's two outputs, the calibration of the class bounds, the stage-by-stage runs, or a design rule that the case is written to break).
+A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages. The cases `gen_*.toml` are written by `tests/cases/generate.py` from the built tables (run `make lib` first), in four sets with a fixed seed each: 20 R cases (`gen_`), 14 L cases (`gen_l_`), 14 SL cases (`gen_sl_`) and six cases whose stages mix the three flavours (`gen_mix_`). A test writes the sets whose cells the build holds again and requires them equal to the committed files. The others are not generated, and each serves one purpose named in its first line (findings 4 and 10 of the design review, FAx1's two outputs, the calibration of the class bounds, the stage-by-stage runs, or a design rule that the case is written to break).
 
 | key | meaning |
 |---|---|
@@ -260,7 +260,7 @@ Each stage output carries 1 to 4 input pins, where the next stage counts as one.
 
 A case that breaks a rule is refused with the stage, the figure and the limit named, and is not timed or gated. Every committed case is checked before simulation, also where the build does not hold its cells. A case marked `refused` must be refused, and the run stops on a refused case that is not marked, so that the gates never rest quietly on fewer cases. The correlation report lists the refused cases with every rule they break, and `build/report/refused.csv` holds the same. Three marked cases are committed: `refused_slew_past_max_transition` (INVx1 rising into 40 fF from a 320 ps fall, 393.3 ps in ngspice and 393.66 ps in OpenSTA), `refused_load_past_max_capacitance` (46.08 fF of wire and one INVx1 pin, 46.33 fF against 46.08 fF) and `refused_sum_with_loaded_carry` (one FAx1 CI pin on CON while A to SN switches CON). Note that OpenSTA 3.1.0 leaves a small excess of capacitance out of the `-violators` list (46.33 fF and 47.05 fF on INVx1, slacks of -0.25 and -0.97 fF, in a review probe, where `-verbose` marks both violated), so the project's own check before simulation is the one that refuses a load.
 
-The largest load index is not a usable stage load. From a 5 ps edge at `max_capacitance` every cell's slower output edge is about 400 ps at TT, past the next stage's 320 ps. `tests/cases/generate.py` therefore draws a stage's whole load up to the load at which both output edges of its arc stay within 0.8 of `max_transition` on the project's TT tables from a 320 ps input edge, and at most `max_capacitance`. The share of 0.8 leaves room for the real edge into real pins, which runs longer than the table's into a capacitor (4.3% at most near the limit on the committed cases, `gen_05` stage 3, in a review probe). The cases name no corner yet, so the TT tables alone set the limit. Eight hand-written stages of six cases broke a rule when the tables ended at the design rules, and each was lowered to the same limit, not dropped:
+The largest load index is not a usable stage load. From a 5 ps edge at `max_capacitance` every cell's slower output edge is about 400 ps at TT, past the next stage's 320 ps. `tests/cases/generate.py` therefore draws a stage's whole load up to the load at which both output edges of its arc stay within 0.8 of `max_transition` on the project's TT tables from a 320 ps input edge, and at most `max_capacitance`, with every pin on the output counted at the larger of its written and its shipped capacitance. The shipped pins are the larger (0.62 fF for INVx1_R against 0.248 fF), and a build that does not write a cell counts its pins at the shipped value. The share of 0.8 leaves room for the real edge into real pins, which runs longer than the table's into a capacitor (4.3% at most near the limit on the committed cases, `gen_05` stage 3, in a review probe). The cases name no corner yet, so the TT tables alone set the limit. Eight hand-written stages of six cases broke a rule when the tables ended at the design rules, and each was lowered to the same limit, not dropped:
 
 | case | stage | wire before | wire after | broke |
 |---|---|---|---|---|
@@ -376,11 +376,11 @@ Before BUFx8 and MAJx2 had a load point inside their first interval (see Grid), 
 | flavour | timed paths | OpenSTA, project Liberty | OpenSTA, shipped Liberty | effort model |
 |---|---|---|---|---|
 | R | 52 | +8.76%, `light_oai_aoi_slow` | +126.69%, `fo4_eight_5_rise` | +9.67%, `light_oai_aoi_slow` |
-| L | 17 | +3.02%, `gen_l_03` | +117.20%, `fo4_inverters_l` | +3.46%, `gen_l_03` |
-| SL | 17 | +3.49%, `gen_sl_06` | +112.60%, `fo4_inverters_sl` | +4.11%, `gen_sl_06` |
-| mixed | 7 | +2.86%, `gen_mix_03` | +111.34%, `fo4_mixed_inverters` | +3.10%, `gen_mix_03` |
+| L | 17 | +2.96%, `gen_l_03` | +117.20%, `fo4_inverters_l` | +3.48%, `gen_l_03` |
+| SL | 17 | +3.50%, `gen_sl_06` | +112.60%, `fo4_inverters_sl` | +4.11%, `gen_sl_06` |
+| mixed | 7 | +2.80%, `gen_mix_03` | +111.34%, `fo4_mixed_inverters` | +3.07%, `gen_mix_03` |
 
-The L and SL cases are the generated ones (14 a flavour, from seeds of their own, each set entering every arc of its six cell kinds on both edges) and INVx1, BUFx8 and XNOR2xp5 chains in each flavour. The mixed cases are six generated ones, whose stages take the three flavours in a drawn order, and `fo4_mixed_inverters`. None of them holds a light stage or FAx1, which is where the R paths stray most.
+The L and SL cases are the generated ones (14 a flavour, from seeds of their own, each set entering every arc of its six cell kinds on both edges, with every pin counted at the larger of its written and shipped capacitance, so that a case keeps `max_capacitance` on either Liberty and in a build that does not write the cell) and INVx1, BUFx8 and XNOR2xp5 chains in each flavour. The mixed cases are six generated ones, whose stages take the three flavours in a drawn order, and `fo4_mixed_inverters`. None of them holds a light stage or FAx1, which is where the R paths stray most.
 
 | figure | paths with inverting stages | paths with buffering stages | paths with parity stages |
 |---|---|---|---|
@@ -421,11 +421,11 @@ The stage errors per arc class, over the three flavours:
 
 | class | figure | largest stage error | median | past 10% |
 |---|---|---|---|---|
-| inverting | OpenSTA, project Liberty | +27.52%, `light_oai_aoi_slow` stage 3 | +1.34% | 25 of 341 |
-| inverting | effort model | +26.87%, `light_oai_aoi_slow` stage 3 | +1.94% | 35 of 315 |
-| buffering | OpenSTA, project Liberty | +19.87%, `light_xnor_maj_slow` stage 2 | +0.97% | 1 of 116 |
+| inverting | OpenSTA, project Liberty | +27.52%, `light_oai_aoi_slow` stage 3 | +1.41% | 26 of 341 |
+| inverting | effort model | +26.87%, `light_oai_aoi_slow` stage 3 | +1.90% | 37 of 315 |
+| buffering | OpenSTA, project Liberty | +19.87%, `light_xnor_maj_slow` stage 2 | +0.98% | 1 of 116 |
 | buffering | effort model | +18.21%, `light_xnor_maj_slow` stage 2 | +1.18% | 2 of 98 |
-| parity | OpenSTA, project Liberty | +17.99%, `xnor_fanout_four` stage 1 | +1.09% | 8 of 104 |
+| parity | OpenSTA, project Liberty | +17.99%, `xnor_fanout_four` stage 1 | +1.08% | 8 of 104 |
 | parity | effort model | +17.35%, `xnor_fanout_four` stage 1 | +1.34% | 8 of 83 |
 
 The shipped Liberty reads slow on every path, most on fanout of four, because its INVx1 pin is 0.62 fF against the project's 0.248 fF. The linear library reads fast on most paths, because OpenSTA drops its slope term, and slow on the fanout-of-four chains from fast edges and most on the light chains from fast edges (up to +119.48% on `light_inverters_fast`), because its intrinsic delay is the large-load line, which lies above the dip of the delay row at small loads. Across the four cases run stage by stage, the largest waveform effect is +22.87% (stage 3 of `fo4_slow_edge`) for inverting and +8.34% (stage 4 of `waveform_buffering`) for buffering stages.

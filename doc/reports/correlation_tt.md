@@ -1,6 +1,6 @@
 # Path correlation
 
-Generated on 2026-12-21 by `python -m zupathcheck report` (make report) at TT from 93 of the 96 cases in tests/cases (3 refused for a design rule) at commit 0509416, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
+Generated on 2026-12-21 by `python -m zupathcheck report` (make report) at TT from 93 of the 96 cases in tests/cases (3 refused for a design rule) at commit 05f7b7c, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
 
 ## Gates
 
@@ -20,9 +20,9 @@ The worst path of each figure among the paths of one flavour, and among the path
 | flavour | paths | OpenSTA, project Liberty | OpenSTA, shipped Liberty | OpenSTA, linear library | effort model |
 |---|---|---|---|---|---|
 | R | 52 | +8.76%, light_oai_aoi_slow | +126.69%, fo4_eight_5_rise | +119.48%, light_inverters_fast | +9.67%, light_oai_aoi_slow |
-| L | 17 | +3.02%, gen_l_03 | +117.20%, fo4_inverters_l | -28.30%, gen_l_02 | +3.46%, gen_l_03 |
-| SL | 17 | +3.49%, gen_sl_06 | +112.60%, fo4_inverters_sl | -22.80%, gen_sl_14 | +4.11%, gen_sl_06 |
-| mixed | 7 | +2.86%, gen_mix_03 | +111.34%, fo4_mixed_inverters | -23.47%, gen_mix_04 | +3.10%, gen_mix_03 |
+| L | 17 | +2.96%, gen_l_03 | +117.20%, fo4_inverters_l | -28.38%, gen_l_02 | +3.48%, gen_l_03 |
+| SL | 17 | +3.50%, gen_sl_06 | +112.60%, fo4_inverters_sl | -23.06%, gen_sl_14 | +4.11%, gen_sl_06 |
+| mixed | 7 | +2.80%, gen_mix_03 | +111.34%, fo4_mixed_inverters | -23.53%, gen_mix_04 | +3.07%, gen_mix_03 |
 
 ## Stage errors
 
@@ -30,16 +30,16 @@ A path's error is the sum of its stage errors, so a path can pass its gate while
 
 | class | figure | stages | largest | where | median | past 10% |
 |---|---|---|---|---|---|---|
-| buffering | OpenSTA, project Liberty | 116 | +19.87% | light_xnor_maj_slow stage 2 | +0.97% | 1 (1%) |
-| buffering | OpenSTA, shipped Liberty | 116 | +96.24% | light_xnor_maj_slow stage 2 | +25.53% | 94 (81%) |
-| buffering | OpenSTA, linear library | 98 | -60.73% | buffer_chain stage 5 | -15.94% | 62 (63%) |
+| buffering | OpenSTA, project Liberty | 116 | +19.87% | light_xnor_maj_slow stage 2 | +0.98% | 1 (1%) |
+| buffering | OpenSTA, shipped Liberty | 116 | +96.24% | light_xnor_maj_slow stage 2 | +25.68% | 95 (82%) |
+| buffering | OpenSTA, linear library | 98 | -60.73% | buffer_chain stage 5 | -15.68% | 62 (63%) |
 | buffering | effort model | 98 | +18.21% | light_xnor_maj_slow stage 2 | +1.18% | 2 (2%) |
-| inverting | OpenSTA, project Liberty | 341 | +27.52% | light_oai_aoi_slow stage 3 | +1.34% | 25 (7%) |
-| inverting | OpenSTA, shipped Liberty | 341 | +147.93% | light_inverters_slow stage 5 | +34.35% | 269 (79%) |
-| inverting | OpenSTA, linear library | 315 | +137.21% | light_inverters_fast stage 2 | -14.35% | 235 (75%) |
-| inverting | effort model | 315 | +26.87% | light_oai_aoi_slow stage 3 | +1.94% | 35 (11%) |
-| parity | OpenSTA, project Liberty | 104 | +17.99% | xnor_fanout_four stage 1 | +1.09% | 8 (8%) |
-| parity | OpenSTA, shipped Liberty | 104 | +175.89% | fa_sum_slow_edge stage 1 | +51.04% | 92 (88%) |
+| inverting | OpenSTA, project Liberty | 341 | +27.52% | light_oai_aoi_slow stage 3 | +1.41% | 26 (8%) |
+| inverting | OpenSTA, shipped Liberty | 341 | +147.93% | light_inverters_slow stage 5 | +34.87% | 275 (81%) |
+| inverting | OpenSTA, linear library | 315 | +137.21% | light_inverters_fast stage 2 | -14.16% | 236 (75%) |
+| inverting | effort model | 315 | +26.87% | light_oai_aoi_slow stage 3 | +1.90% | 37 (12%) |
+| parity | OpenSTA, project Liberty | 104 | +17.99% | xnor_fanout_four stage 1 | +1.08% | 8 (8%) |
+| parity | OpenSTA, shipped Liberty | 104 | +175.89% | fa_sum_slow_edge stage 1 | +51.09% | 92 (88%) |
 | parity | OpenSTA, linear library | 83 | -72.77% | light_xnor_maj_slow stage 1 | -9.46% | 47 (57%) |
 | parity | effort model | 83 | +17.35% | xnor_fanout_four stage 1 | +1.34% | 8 (10%) |
 
@@ -50,20 +50,21 @@ A path's error is the sum of its stage errors, so a path can pass its gate while
 | fo4_edge_160 | OpenSTA, project Liberty | +2.21% | +11.06% | 3 (INVx1_ASAP7_75t_R rise) |
 | fo4_edge_80 | OpenSTA, project Liberty | +4.01% | +14.21% | 2 (INVx1_ASAP7_75t_R rise) |
 | fo4_slow_edge | OpenSTA, project Liberty | +2.53% | +12.22% | 3 (INVx1_ASAP7_75t_R fall) |
-| gen_08 | OpenSTA, project Liberty | +2.99% | +11.21% | 5 (XNOR2xp5_ASAP7_75t_R fall) |
-| gen_09 | OpenSTA, project Liberty | +3.33% | +12.84% | 7 (AOI22xp5_ASAP7_75t_R fall) |
-| gen_11 | OpenSTA, project Liberty | +1.91% | +12.22% | 2 (AOI22xp5_ASAP7_75t_R rise) |
-| gen_16 | OpenSTA, project Liberty | +2.51% | +14.78% | 4 (OAI21xp5_ASAP7_75t_R rise) |
-| gen_19 | OpenSTA, project Liberty | +3.04% | +11.46% | 2 (AOI22xp5_ASAP7_75t_R rise) |
-| gen_l_02 | OpenSTA, project Liberty | +1.80% | +14.76% | 4 (XNOR2xp5_ASAP7_75t_L rise) |
-| gen_l_03 | OpenSTA, project Liberty | +3.02% | +11.19% | 5 (AOI22xp5_ASAP7_75t_L rise) |
-| gen_l_04 | OpenSTA, project Liberty | +2.55% | +11.35% | 6 (AOI22xp5_ASAP7_75t_L fall) |
-| gen_l_12 | OpenSTA, project Liberty | +2.00% | +18.48% | 4 (AOI22xp5_ASAP7_75t_L rise) |
-| gen_mix_04 | OpenSTA, project Liberty | +2.59% | +22.80% | 7 (AOI22xp5_ASAP7_75t_L rise) |
-| gen_sl_01 | OpenSTA, project Liberty | +2.74% | +11.04% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
-| gen_sl_03 | OpenSTA, project Liberty | +2.32% | +19.21% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
-| gen_sl_05 | OpenSTA, project Liberty | +2.35% | +11.35% | 7 (AOI22xp5_ASAP7_75t_SL rise) |
-| gen_sl_06 | OpenSTA, project Liberty | +3.49% | +17.76% | 7 (OAI21xp5_ASAP7_75t_SL rise) |
+| gen_08 | OpenSTA, project Liberty | +2.87% | +11.13% | 5 (XNOR2xp5_ASAP7_75t_R fall) |
+| gen_09 | OpenSTA, project Liberty | +3.31% | +12.92% | 7 (AOI22xp5_ASAP7_75t_R fall) |
+| gen_11 | OpenSTA, project Liberty | +1.89% | +12.33% | 2 (AOI22xp5_ASAP7_75t_R rise) |
+| gen_16 | OpenSTA, project Liberty | +2.44% | +14.68% | 4 (OAI21xp5_ASAP7_75t_R rise) |
+| gen_19 | OpenSTA, project Liberty | +3.03% | +11.41% | 2 (AOI22xp5_ASAP7_75t_R rise) |
+| gen_l_02 | OpenSTA, project Liberty | +1.81% | +14.74% | 4 (XNOR2xp5_ASAP7_75t_L rise) |
+| gen_l_03 | OpenSTA, project Liberty | +2.96% | +11.09% | 5 (AOI22xp5_ASAP7_75t_L rise) |
+| gen_l_04 | OpenSTA, project Liberty | +2.55% | +11.27% | 6 (AOI22xp5_ASAP7_75t_L fall) |
+| gen_l_12 | OpenSTA, project Liberty | +2.04% | +18.20% | 4 (AOI22xp5_ASAP7_75t_L rise) |
+| gen_mix_04 | OpenSTA, project Liberty | +2.67% | +22.94% | 7 (AOI22xp5_ASAP7_75t_L rise) |
+| gen_sl_01 | OpenSTA, project Liberty | +2.78% | +11.33% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
+| gen_sl_02 | OpenSTA, project Liberty | +1.95% | +10.25% | 4 (OAI21xp5_ASAP7_75t_SL rise) |
+| gen_sl_03 | OpenSTA, project Liberty | +2.31% | +19.23% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
+| gen_sl_05 | OpenSTA, project Liberty | +2.36% | +11.06% | 7 (AOI22xp5_ASAP7_75t_SL rise) |
+| gen_sl_06 | OpenSTA, project Liberty | +3.50% | +17.74% | 7 (OAI21xp5_ASAP7_75t_SL rise) |
 | light_oai_aoi_slow | OpenSTA, project Liberty | +8.76% | +27.52% | 3 (OAI21xp5_ASAP7_75t_R fall) |
 | light_xnor_maj_slow | OpenSTA, project Liberty | +4.20% | +19.87% | 2 (MAJx2_ASAP7_75t_R rise) |
 | waveform_inverting | OpenSTA, project Liberty | +5.74% | +15.73% | 2 (OAI21xp5_ASAP7_75t_R rise) |
@@ -74,22 +75,24 @@ A path's error is the sum of its stage errors, so a path can pass its gate while
 | fa_ripple_carry | effort model | +7.29% | +17.67% | 4 (INVx1_ASAP7_75t_R rise) |
 | fo4_edge_80 | effort model | +4.55% | +14.09% | 2 (INVx1_ASAP7_75t_R rise) |
 | fo4_slow_edge | effort model | +2.77% | +13.07% | 2 (INVx1_ASAP7_75t_R rise) |
-| gen_01 | effort model | +3.82% | +11.33% | 5 (AOI22xp5_ASAP7_75t_R fall) |
-| gen_03 | effort model | +2.75% | +10.30% | 7 (AOI22xp5_ASAP7_75t_R rise) |
-| gen_09 | effort model | +3.50% | +11.62% | 7 (AOI22xp5_ASAP7_75t_R fall) |
-| gen_11 | effort model | +2.68% | +12.08% | 2 (AOI22xp5_ASAP7_75t_R rise) |
-| gen_16 | effort model | +3.22% | +15.12% | 4 (OAI21xp5_ASAP7_75t_R rise) |
-| gen_18 | effort model | +2.27% | +12.18% | 5 (OAI21xp5_ASAP7_75t_R fall) |
-| gen_19 | effort model | +3.63% | +11.55% | 2 (AOI22xp5_ASAP7_75t_R rise) |
-| gen_l_02 | effort model | +2.14% | +15.83% | 4 (XNOR2xp5_ASAP7_75t_L rise) |
-| gen_l_03 | effort model | +3.46% | +12.20% | 5 (AOI22xp5_ASAP7_75t_L rise) |
-| gen_l_04 | effort model | +2.92% | +11.10% | 6 (AOI22xp5_ASAP7_75t_L fall) |
-| gen_l_11 | effort model | +2.11% | +10.75% | 3 (MAJx2_ASAP7_75t_L fall) |
-| gen_l_12 | effort model | +2.64% | +19.80% | 4 (AOI22xp5_ASAP7_75t_L rise) |
-| gen_mix_04 | effort model | +2.73% | +23.07% | 7 (AOI22xp5_ASAP7_75t_L rise) |
-| gen_sl_01 | effort model | +3.22% | +12.48% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
-| gen_sl_03 | effort model | +2.77% | +18.68% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
-| gen_sl_06 | effort model | +4.11% | +16.30% | 7 (OAI21xp5_ASAP7_75t_SL rise) |
+| gen_01 | effort model | +3.81% | +11.31% | 5 (AOI22xp5_ASAP7_75t_R fall) |
+| gen_03 | effort model | +2.67% | +10.04% | 7 (AOI22xp5_ASAP7_75t_R rise) |
+| gen_09 | effort model | +3.48% | +11.67% | 7 (AOI22xp5_ASAP7_75t_R fall) |
+| gen_11 | effort model | +2.68% | +12.17% | 2 (AOI22xp5_ASAP7_75t_R rise) |
+| gen_16 | effort model | +3.19% | +15.04% | 4 (OAI21xp5_ASAP7_75t_R rise) |
+| gen_18 | effort model | +2.21% | +12.10% | 5 (OAI21xp5_ASAP7_75t_R fall) |
+| gen_19 | effort model | +3.61% | +11.59% | 2 (AOI22xp5_ASAP7_75t_R rise) |
+| gen_l_02 | effort model | +2.17% | +15.72% | 4 (XNOR2xp5_ASAP7_75t_L rise) |
+| gen_l_03 | effort model | +3.48% | +12.34% | 5 (AOI22xp5_ASAP7_75t_L rise) |
+| gen_l_04 | effort model | +2.90% | +11.06% | 6 (AOI22xp5_ASAP7_75t_L fall) |
+| gen_l_11 | effort model | +2.11% | +10.78% | 3 (MAJx2_ASAP7_75t_L fall) |
+| gen_l_12 | effort model | +2.62% | +18.98% | 4 (AOI22xp5_ASAP7_75t_L rise) |
+| gen_l_13 | effort model | +3.45% | +10.05% | 5 (AOI22xp5_ASAP7_75t_L rise) |
+| gen_mix_04 | effort model | +2.81% | +23.18% | 7 (AOI22xp5_ASAP7_75t_L rise) |
+| gen_sl_01 | effort model | +3.25% | +12.40% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
+| gen_sl_02 | effort model | +2.31% | +10.29% | 4 (OAI21xp5_ASAP7_75t_SL rise) |
+| gen_sl_03 | effort model | +2.77% | +18.74% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
+| gen_sl_06 | effort model | +4.11% | +16.34% | 7 (OAI21xp5_ASAP7_75t_SL rise) |
 | light_inverters_fast | effort model | -6.49% | -12.60% | 5 (INVx1_ASAP7_75t_R fall) |
 | light_inverters_slow | effort model | -1.33% | -12.99% | 6 (INVx1_ASAP7_75t_R fall) |
 | light_oai_aoi_slow | effort model | +9.67% | +26.87% | 3 (OAI21xp5_ASAP7_75t_R fall) |
@@ -150,60 +153,60 @@ The waveform effect is the change in a stage's delay when the stage is run alone
 | fo4_inverters_sl | SL | inverting | 6 | 10 ps rise | 36.39 | 36.28 | -0.30 | 77.37 | +112.60 | 42.74 | +17.46 | 36.56 | +0.46 | 15.00% | - |
 | fo4_mixed_inverters | L R SL | inverting | 6 | 10 ps fall | 43.96 | 43.24 | -1.64 | 92.90 | +111.34 | 49.45 | +12.49 | 43.62 | -0.76 | 15.00% | - |
 | fo4_slow_edge | R | inverting | 6 | 320 ps rise | 88.40 | 90.63 | +2.53 | 169.87 | +92.16 | 56.24 | -36.38 | 90.85 | +2.77 | 15.00% | - |
-| gen_01 | R | inverting parity | 8 | 5 ps rise | 824.17 | 852.13 | +3.39 | 897.77 | +8.93 | 571.17 | -30.70 | 855.62 | +3.82 | 15.00% | - |
-| gen_02 | R | buffering inverting | 6 | 320 ps fall | 637.84 | 652.13 | +2.24 | 721.95 | +13.19 | 450.45 | -29.38 | 653.83 | +2.51 | 15.00% | - |
-| gen_03 | R | buffering inverting | 8 | 22.2 ps rise | 403.44 | 410.92 | +1.86 | 474.08 | +17.51 | 314.01 | -22.17 | 414.53 | +2.75 | 15.00% | - |
-| gen_04 | R | buffering inverting | 4 | 12.6 ps fall | 179.05 | 182.93 | +2.17 | 221.52 | +23.72 | 152.70 | -14.72 | 184.74 | +3.18 | 15.00% | - |
-| gen_05 | R | buffering inverting parity | 4 | 69.8 ps rise | 304.51 | 306.63 | +0.70 | 345.96 | +13.61 | 222.04 | -27.08 | 308.17 | +1.20 | 15.00% | - |
-| gen_06 | R | buffering inverting | 5 | 39.3 ps fall | 374.02 | 381.98 | +2.13 | 420.49 | +12.42 | 287.99 | -23.00 | 383.84 | +2.63 | 15.00% | - |
-| gen_07 | R | buffering inverting parity | 8 | 55.5 ps rise | 398.99 | 403.73 | +1.19 | 497.06 | +24.58 | 293.23 | -26.51 | 408.88 | +2.48 | 15.00% | - |
-| gen_08 | R | buffering inverting parity | 6 | 52.8 ps fall | 383.41 | 394.88 | +2.99 | 465.79 | +21.49 | 277.45 | -27.64 | 396.48 | +3.41 | 15.00% | - |
-| gen_09 | R | buffering inverting parity | 7 | 67.6 ps rise | 365.87 | 378.04 | +3.33 | 466.00 | +27.37 | 284.97 | -22.11 | 378.67 | +3.50 | 15.00% | - |
-| gen_10 | R | buffering inverting parity | 7 | 66.2 ps fall | 466.32 | 468.63 | +0.50 | 571.15 | +22.48 | 398.29 | -14.59 | 469.91 | +0.77 | 15.00% | - |
-| gen_11 | R | buffering inverting parity | 8 | 64.3 ps rise | 216.93 | 221.06 | +1.91 | 300.10 | +38.34 | 174.45 | -19.58 | 222.75 | +2.68 | 15.00% | - |
-| gen_12 | R | buffering inverting parity | 4 | 22.1 ps fall | 167.09 | 168.07 | +0.59 | 195.81 | +17.19 | 151.79 | -9.16 | 169.58 | +1.49 | 15.00% | - |
-| gen_13 | R | buffering inverting parity | 7 | 18.7 ps rise | 259.20 | 266.23 | +2.71 | 343.65 | +32.58 | 223.94 | -13.60 | 267.60 | +3.24 | 15.00% | - |
-| gen_14 | R | buffering inverting parity | 5 | 42.7 ps fall | 313.11 | 319.34 | +1.99 | 372.45 | +18.95 | 245.14 | -21.71 | 321.46 | +2.67 | 15.00% | - |
-| gen_15 | R | buffering inverting parity | 5 | 7 ps rise | 330.35 | 331.21 | +0.26 | 375.48 | +13.66 | 245.66 | -25.63 | 334.49 | +1.25 | 15.00% | - |
-| gen_16 | R | inverting parity | 8 | 38.5 ps fall | 530.52 | 543.82 | +2.51 | 620.08 | +16.88 | 407.33 | -23.22 | 547.62 | +3.22 | 15.00% | - |
-| gen_17 | R | inverting parity | 4 | 25.5 ps rise | 227.09 | 233.71 | +2.91 | 274.36 | +20.82 | 183.00 | -19.42 | 235.14 | +3.55 | 15.00% | - |
-| gen_18 | R | buffering inverting parity | 8 | 241.5 ps fall | 536.32 | 546.20 | +1.84 | 619.00 | +15.42 | 356.74 | -33.48 | 548.49 | +2.27 | 15.00% | - |
-| gen_19 | R | inverting | 6 | 256.5 ps rise | 270.74 | 278.97 | +3.04 | 350.53 | +29.47 | 170.43 | -37.05 | 280.57 | +3.63 | 15.00% | - |
-| gen_20 | R | buffering inverting parity | 6 | 311.7 ps fall | 378.75 | 385.37 | +1.75 | 492.26 | +29.97 | 284.10 | -24.99 | 386.06 | +1.93 | 15.00% | - |
-| gen_l_01 | L | inverting parity | 4 | 5 ps rise | 385.16 | 389.67 | +1.17 | 401.22 | +4.17 | 326.76 | -15.16 | 389.44 | +1.11 | 15.00% | - |
-| gen_l_02 | L | buffering inverting parity | 8 | 320 ps fall | 433.06 | 440.87 | +1.80 | 504.40 | +16.47 | 310.52 | -28.30 | 442.31 | +2.14 | 15.00% | - |
-| gen_l_03 | L | buffering inverting | 6 | 31 ps rise | 411.95 | 424.37 | +3.02 | 457.22 | +10.99 | 321.52 | -21.95 | 426.21 | +3.46 | 15.00% | - |
-| gen_l_04 | L | buffering inverting | 6 | 99.5 ps fall | 370.72 | 380.17 | +2.55 | 426.78 | +15.12 | 283.62 | -23.49 | 381.55 | +2.92 | 15.00% | - |
-| gen_l_05 | L | buffering inverting | 6 | 53.4 ps rise | 413.36 | 415.03 | +0.40 | 457.29 | +10.63 | 343.80 | -16.83 | 417.69 | +1.05 | 15.00% | - |
-| gen_l_06 | L | buffering inverting | 4 | 250 ps fall | 212.93 | 215.69 | +1.30 | 243.40 | +14.31 | 163.65 | -23.14 | 217.14 | +1.98 | 15.00% | - |
-| gen_l_07 | L | buffering inverting parity | 8 | 66.1 ps rise | 328.35 | 330.97 | +0.80 | 399.74 | +21.74 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_L/A/B |
-| gen_l_08 | L | buffering inverting parity | 8 | 72 ps fall | 449.60 | 453.79 | +0.93 | 541.00 | +20.33 | 349.20 | -22.33 | 458.11 | +1.89 | 15.00% | - |
-| gen_l_09 | L | buffering inverting parity | 6 | 10.5 ps rise | 208.00 | 211.47 | +1.67 | 271.26 | +30.42 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_L/A/B |
-| gen_l_10 | L | buffering inverting | 8 | 95.3 ps fall | 353.52 | 361.67 | +2.31 | 421.57 | +19.25 | 304.16 | -13.96 | 364.28 | +3.04 | 15.00% | - |
-| gen_l_11 | L | buffering inverting | 8 | 275.5 ps rise | 543.53 | 553.41 | +1.82 | 618.65 | +13.82 | 449.42 | -17.31 | 555.02 | +2.11 | 15.00% | - |
-| gen_l_12 | L | buffering inverting parity | 8 | 11.6 ps fall | 262.47 | 267.72 | +2.00 | 326.82 | +24.52 | 225.96 | -13.91 | 269.39 | +2.64 | 15.00% | - |
-| gen_l_13 | L | buffering inverting | 6 | 105 ps rise | 581.39 | 596.89 | +2.67 | 628.14 | +8.04 | 445.08 | -23.44 | 601.22 | +3.41 | 15.00% | - |
-| gen_l_14 | L | buffering inverting | 5 | 204.5 ps fall | 353.73 | 353.75 | +0.01 | 399.79 | +13.02 | 268.86 | -23.99 | 356.72 | +0.85 | 15.00% | - |
-| gen_mix_01 | L R SL | buffering inverting parity | 8 | 5 ps rise | 747.48 | 766.00 | +2.48 | 815.34 | +9.08 | 616.09 | -17.58 | 770.33 | +3.06 | 15.00% | - |
-| gen_mix_02 | L R SL | buffering inverting parity | 4 | 320 ps fall | 371.57 | 374.87 | +0.89 | 419.24 | +12.83 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_SL/B/!A |
-| gen_mix_03 | L R SL | buffering inverting parity | 8 | 16.2 ps rise | 659.22 | 678.08 | +2.86 | 716.55 | +8.70 | 528.31 | -19.86 | 679.65 | +3.10 | 15.00% | - |
-| gen_mix_04 | L R SL | buffering inverting | 8 | 68.1 ps fall | 668.51 | 685.80 | +2.59 | 763.78 | +14.25 | 511.60 | -23.47 | 686.76 | +2.73 | 15.00% | - |
-| gen_mix_05 | L R SL | buffering inverting | 5 | 91.2 ps rise | 509.42 | 513.06 | +0.72 | 559.53 | +9.84 | 396.61 | -22.14 | 515.55 | +1.20 | 15.00% | - |
-| gen_mix_06 | L R SL | inverting | 4 | 11.5 ps fall | 223.82 | 225.05 | +0.55 | 266.40 | +19.02 | 173.10 | -22.66 | 226.63 | +1.26 | 15.00% | - |
-| gen_sl_01 | SL | inverting parity | 7 | 5 ps rise | 409.08 | 420.28 | +2.74 | 465.22 | +13.72 | 343.80 | -15.96 | 422.27 | +3.22 | 15.00% | - |
-| gen_sl_02 | SL | buffering inverting | 6 | 320 ps fall | 505.81 | 515.49 | +1.92 | 544.21 | +7.59 | 400.37 | -20.84 | 517.36 | +2.28 | 15.00% | - |
-| gen_sl_03 | SL | buffering inverting parity | 4 | 10 ps rise | 195.00 | 199.52 | +2.32 | 226.64 | +16.23 | 171.41 | -12.10 | 200.40 | +2.77 | 15.00% | - |
-| gen_sl_04 | SL | buffering inverting parity | 4 | 11 ps fall | 182.00 | 183.86 | +1.02 | 208.11 | +14.34 | 158.83 | -12.73 | 183.99 | +1.09 | 15.00% | - |
-| gen_sl_05 | SL | buffering inverting parity | 7 | 204.6 ps rise | 238.02 | 243.63 | +2.35 | 286.21 | +20.25 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_SL/B/!A |
-| gen_sl_06 | SL | buffering inverting parity | 7 | 142.1 ps fall | 356.75 | 369.22 | +3.49 | 416.81 | +16.84 | 276.73 | -22.43 | 371.39 | +4.11 | 15.00% | - |
-| gen_sl_07 | SL | buffering inverting parity | 7 | 276.6 ps rise | 505.07 | 513.72 | +1.71 | 577.88 | +14.42 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_SL/B/!A |
-| gen_sl_08 | SL | buffering inverting parity | 8 | 18.2 ps fall | 295.37 | 295.45 | +0.03 | 358.04 | +21.21 | blocked | blocked | blocked | blocked | blocked | plan:models:MAJx2_ASAP7_75t_SL/B/A*!C |
-| gen_sl_09 | SL | buffering inverting | 8 | 20.8 ps rise | 297.15 | 301.20 | +1.37 | 349.83 | +17.73 | blocked | blocked | blocked | blocked | blocked | plan:models:MAJx2_ASAP7_75t_SL/B/A*!C |
-| gen_sl_10 | SL | buffering inverting parity | 5 | 49.4 ps fall | 204.50 | 205.98 | +0.72 | 249.03 | +21.78 | blocked | blocked | blocked | blocked | blocked | plan:models:MAJx2_ASAP7_75t_SL/B/A*!C |
-| gen_sl_11 | SL | buffering inverting parity | 4 | 12.3 ps rise | 162.54 | 163.56 | +0.63 | 194.56 | +19.70 | 156.27 | -3.86 | 164.06 | +0.94 | 15.00% | - |
-| gen_sl_12 | SL | buffering inverting | 5 | 42 ps fall | 271.21 | 271.49 | +0.10 | 306.32 | +12.95 | 254.50 | -6.16 | 272.27 | +0.39 | 15.00% | - |
-| gen_sl_13 | SL | buffering inverting | 7 | 156 ps rise | 261.83 | 264.09 | +0.86 | 303.96 | +16.09 | 225.12 | -14.02 | 266.99 | +1.97 | 15.00% | - |
-| gen_sl_14 | SL | inverting parity | 8 | 155.2 ps fall | 503.15 | 512.25 | +1.81 | 564.89 | +12.27 | 388.42 | -22.80 | 513.71 | +2.10 | 15.00% | - |
+| gen_01 | R | inverting parity | 8 | 5 ps rise | 786.49 | 812.53 | +3.31 | 860.51 | +9.41 | 546.55 | -30.51 | 816.49 | +3.81 | 15.00% | - |
+| gen_02 | R | buffering inverting | 6 | 320 ps fall | 614.85 | 629.30 | +2.35 | 699.99 | +13.85 | 433.05 | -29.57 | 630.64 | +2.57 | 15.00% | - |
+| gen_03 | R | buffering inverting | 8 | 22.2 ps rise | 380.39 | 387.08 | +1.76 | 451.58 | +18.71 | 297.27 | -21.85 | 390.54 | +2.67 | 15.00% | - |
+| gen_04 | R | buffering inverting | 4 | 12.6 ps fall | 170.76 | 174.70 | +2.30 | 213.29 | +24.91 | 145.70 | -14.68 | 176.35 | +3.27 | 15.00% | - |
+| gen_05 | R | buffering inverting parity | 4 | 69.8 ps rise | 286.50 | 289.08 | +0.90 | 328.76 | +14.75 | 208.05 | -27.38 | 290.20 | +1.29 | 15.00% | - |
+| gen_06 | R | buffering inverting | 5 | 39.3 ps fall | 367.27 | 375.08 | +2.13 | 413.93 | +12.70 | 282.92 | -22.97 | 376.94 | +2.63 | 15.00% | - |
+| gen_07 | R | buffering inverting parity | 8 | 55.5 ps rise | 384.40 | 389.17 | +1.24 | 482.33 | +25.48 | 282.75 | -26.44 | 394.04 | +2.51 | 15.00% | - |
+| gen_08 | R | buffering inverting parity | 6 | 52.8 ps fall | 373.84 | 384.58 | +2.87 | 456.62 | +22.14 | 271.19 | -27.46 | 386.41 | +3.36 | 15.00% | - |
+| gen_09 | R | buffering inverting parity | 7 | 67.6 ps rise | 360.78 | 372.72 | +3.31 | 460.91 | +27.75 | 281.14 | -22.07 | 373.35 | +3.48 | 15.00% | - |
+| gen_10 | R | buffering inverting parity | 7 | 66.2 ps fall | 463.70 | 466.02 | +0.50 | 568.55 | +22.61 | 395.92 | -14.62 | 467.32 | +0.78 | 15.00% | - |
+| gen_11 | R | buffering inverting parity | 8 | 64.3 ps rise | 214.34 | 218.40 | +1.89 | 297.47 | +38.78 | 172.58 | -19.49 | 220.09 | +2.68 | 15.00% | - |
+| gen_12 | R | buffering inverting parity | 4 | 22.1 ps fall | 163.91 | 164.89 | +0.60 | 192.73 | +17.59 | 148.87 | -9.17 | 166.36 | +1.50 | 15.00% | - |
+| gen_13 | R | buffering inverting parity | 7 | 18.7 ps rise | 251.48 | 258.42 | +2.76 | 336.22 | +33.69 | 218.30 | -13.19 | 259.59 | +3.22 | 15.00% | - |
+| gen_14 | R | buffering inverting parity | 5 | 42.7 ps fall | 298.79 | 304.63 | +1.95 | 358.28 | +19.91 | 233.48 | -21.86 | 306.98 | +2.74 | 15.00% | - |
+| gen_15 | R | buffering inverting parity | 5 | 7 ps rise | 313.91 | 314.53 | +0.20 | 359.29 | +14.46 | 235.15 | -25.09 | 317.86 | +1.26 | 15.00% | - |
+| gen_16 | R | inverting parity | 8 | 38.5 ps fall | 513.12 | 525.66 | +2.44 | 602.43 | +17.41 | 393.79 | -23.26 | 529.51 | +3.19 | 15.00% | - |
+| gen_17 | R | inverting parity | 4 | 25.5 ps rise | 218.59 | 224.97 | +2.92 | 265.82 | +21.60 | 176.07 | -19.45 | 226.33 | +3.54 | 15.00% | - |
+| gen_18 | R | buffering inverting parity | 8 | 241.5 ps fall | 521.16 | 530.35 | +1.76 | 603.54 | +15.81 | 345.76 | -33.65 | 532.66 | +2.21 | 15.00% | - |
+| gen_19 | R | inverting | 6 | 256.5 ps rise | 263.84 | 271.84 | +3.03 | 343.48 | +30.19 | 165.68 | -37.20 | 273.36 | +3.61 | 15.00% | - |
+| gen_20 | R | buffering inverting parity | 6 | 311.7 ps fall | 368.00 | 374.43 | +1.75 | 481.44 | +30.83 | 275.56 | -25.12 | 375.16 | +1.95 | 15.00% | - |
+| gen_l_01 | L | inverting parity | 4 | 5 ps rise | 371.13 | 375.79 | +1.26 | 387.81 | +4.50 | 314.57 | -15.24 | 375.36 | +1.14 | 15.00% | - |
+| gen_l_02 | L | buffering inverting parity | 8 | 320 ps fall | 425.43 | 433.15 | +1.81 | 496.78 | +16.77 | 304.70 | -28.38 | 434.66 | +2.17 | 15.00% | - |
+| gen_l_03 | L | buffering inverting | 6 | 31 ps rise | 399.77 | 411.61 | +2.96 | 445.01 | +11.32 | 312.52 | -21.82 | 413.67 | +3.48 | 15.00% | - |
+| gen_l_04 | L | buffering inverting | 6 | 99.5 ps fall | 364.62 | 373.91 | +2.55 | 420.80 | +15.41 | 278.94 | -23.50 | 375.19 | +2.90 | 15.00% | - |
+| gen_l_05 | L | buffering inverting | 6 | 53.4 ps rise | 400.87 | 402.26 | +0.35 | 445.19 | +11.05 | 332.81 | -16.98 | 405.08 | +1.05 | 15.00% | - |
+| gen_l_06 | L | buffering inverting | 4 | 250 ps fall | 209.31 | 212.07 | +1.32 | 239.93 | +14.63 | 160.78 | -23.19 | 213.43 | +1.97 | 15.00% | - |
+| gen_l_07 | L | buffering inverting parity | 8 | 66.1 ps rise | 318.69 | 321.08 | +0.75 | 389.86 | +22.33 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_L/A/B |
+| gen_l_08 | L | buffering inverting parity | 8 | 72 ps fall | 416.79 | 420.19 | +0.82 | 508.33 | +21.96 | 323.12 | -22.47 | 424.54 | +1.86 | 15.00% | - |
+| gen_l_09 | L | buffering inverting parity | 6 | 10.5 ps rise | 205.91 | 209.32 | +1.66 | 269.21 | +30.74 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_L/A/B |
+| gen_l_10 | L | buffering inverting | 8 | 95.3 ps fall | 349.31 | 357.39 | +2.31 | 417.29 | +19.46 | 300.57 | -13.95 | 359.94 | +3.05 | 15.00% | - |
+| gen_l_11 | L | buffering inverting | 8 | 275.5 ps rise | 535.69 | 545.32 | +1.80 | 610.98 | +14.05 | 442.94 | -17.32 | 547.00 | +2.11 | 15.00% | - |
+| gen_l_12 | L | buffering inverting parity | 8 | 11.6 ps fall | 251.57 | 256.70 | +2.04 | 316.20 | +25.69 | 216.24 | -14.04 | 258.17 | +2.62 | 15.00% | - |
+| gen_l_13 | L | buffering inverting | 6 | 105 ps rise | 560.00 | 575.22 | +2.72 | 607.77 | +8.53 | 427.41 | -23.68 | 579.31 | +3.45 | 15.00% | - |
+| gen_l_14 | L | buffering inverting | 5 | 204.5 ps fall | 346.77 | 346.77 | +0.00 | 393.09 | +13.36 | 263.44 | -24.03 | 349.78 | +0.87 | 15.00% | - |
+| gen_mix_01 | L R SL | buffering inverting parity | 8 | 5 ps rise | 722.04 | 740.17 | +2.51 | 790.14 | +9.43 | 595.58 | -17.51 | 744.22 | +3.07 | 15.00% | - |
+| gen_mix_02 | L R SL | buffering inverting parity | 4 | 320 ps fall | 363.28 | 366.67 | +0.93 | 411.32 | +13.23 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_SL/B/!A |
+| gen_mix_03 | L R SL | buffering inverting parity | 8 | 16.2 ps rise | 631.06 | 648.73 | +2.80 | 688.80 | +9.15 | 507.24 | -19.62 | 650.45 | +3.07 | 15.00% | - |
+| gen_mix_04 | L R SL | buffering inverting | 8 | 68.1 ps fall | 655.45 | 672.93 | +2.67 | 751.66 | +14.68 | 501.23 | -23.53 | 673.84 | +2.81 | 15.00% | - |
+| gen_mix_05 | L R SL | buffering inverting | 5 | 91.2 ps rise | 477.62 | 481.07 | +0.72 | 529.04 | +10.77 | 373.02 | -21.90 | 483.38 | +1.21 | 15.00% | - |
+| gen_mix_06 | L R SL | inverting | 4 | 11.5 ps fall | 212.06 | 213.25 | +0.56 | 254.89 | +20.20 | 164.74 | -22.31 | 214.53 | +1.16 | 15.00% | - |
+| gen_sl_01 | SL | inverting parity | 7 | 5 ps rise | 389.44 | 400.28 | +2.78 | 445.50 | +14.40 | 327.71 | -15.85 | 402.08 | +3.25 | 15.00% | - |
+| gen_sl_02 | SL | buffering inverting | 6 | 320 ps fall | 492.11 | 501.69 | +1.95 | 530.77 | +7.86 | 388.23 | -21.11 | 503.46 | +2.31 | 15.00% | - |
+| gen_sl_03 | SL | buffering inverting parity | 4 | 10 ps rise | 193.87 | 198.35 | +2.31 | 225.51 | +16.32 | 170.47 | -12.07 | 199.24 | +2.77 | 15.00% | - |
+| gen_sl_04 | SL | buffering inverting parity | 4 | 11 ps fall | 177.88 | 179.72 | +1.04 | 203.99 | +14.68 | 155.33 | -12.67 | 179.79 | +1.07 | 15.00% | - |
+| gen_sl_05 | SL | buffering inverting parity | 7 | 204.6 ps rise | 234.13 | 239.64 | +2.36 | 282.34 | +20.59 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_SL/B/!A |
+| gen_sl_06 | SL | buffering inverting parity | 7 | 142.1 ps fall | 350.72 | 363.00 | +3.50 | 410.71 | +17.10 | 271.85 | -22.49 | 365.15 | +4.11 | 15.00% | - |
+| gen_sl_07 | SL | buffering inverting parity | 7 | 276.6 ps rise | 495.22 | 503.33 | +1.64 | 568.03 | +14.70 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_SL/B/!A |
+| gen_sl_08 | SL | buffering inverting parity | 8 | 18.2 ps fall | 283.11 | 283.27 | +0.06 | 346.13 | +22.26 | blocked | blocked | blocked | blocked | blocked | plan:models:MAJx2_ASAP7_75t_SL/B/A*!C |
+| gen_sl_09 | SL | buffering inverting | 8 | 20.8 ps rise | 291.32 | 295.40 | +1.40 | 344.15 | +18.13 | blocked | blocked | blocked | blocked | blocked | plan:models:MAJx2_ASAP7_75t_SL/B/A*!C |
+| gen_sl_10 | SL | buffering inverting parity | 5 | 49.4 ps fall | 199.43 | 200.82 | +0.70 | 243.99 | +22.34 | blocked | blocked | blocked | blocked | blocked | plan:models:MAJx2_ASAP7_75t_SL/B/A*!C |
+| gen_sl_11 | SL | buffering inverting parity | 4 | 12.3 ps rise | 160.81 | 161.81 | +0.62 | 192.88 | +19.94 | 154.67 | -3.82 | 162.32 | +0.94 | 15.00% | - |
+| gen_sl_12 | SL | buffering inverting | 5 | 42 ps fall | 270.16 | 270.43 | +0.10 | 305.27 | +13.00 | 253.51 | -6.16 | 271.22 | +0.39 | 15.00% | - |
+| gen_sl_13 | SL | buffering inverting | 7 | 156 ps rise | 249.55 | 252.05 | +1.00 | 292.18 | +17.08 | 213.97 | -14.26 | 254.70 | +2.06 | 15.00% | - |
+| gen_sl_14 | SL | inverting parity | 8 | 155.2 ps fall | 483.05 | 491.82 | +1.82 | 545.07 | +12.84 | 371.66 | -23.06 | 493.06 | +2.07 | 15.00% | - |
 | light_inverters_fast | R | inverting | 6 | 5 ps rise | 18.01 | 17.89 | -0.71 | 40.41 | +124.34 | 39.54 | +119.48 | 16.84 | -6.49 | 15.00% | - |
 | light_inverters_slow | R | inverting | 6 | 320 ps fall | 41.37 | 41.20 | -0.43 | 81.77 | +97.62 | 39.54 | -4.44 | 40.82 | -1.33 | 15.00% | - |
 | light_oai_aoi_fast | R | inverting | 6 | 5 ps fall | 39.89 | 40.17 | +0.71 | 62.46 | +56.58 | 52.04 | +30.48 | 40.09 | +0.50 | 15.00% | - |
