@@ -45,7 +45,7 @@ First review
      - high
      - 59 sample arcs at up to 2.55 s a run is 55 minutes on two cores before refinement.
      - Per-section cache keys, stop time from the measured transition, reference slew on the slew axis, and a sample chosen from cost.
-     - CI prints the minutes of each step. With the slew top at 1490 ps that FAx1 sets, the sample of five R cells (17 arcs) took 27.1 minutes to characterise and 40.8 minutes in all on two cores (2026-12-21, at commit 960e4e5). FAx1 alone took 96.0 minutes on two cores, and with AOI22xp5 the characterise step took 38.3 minutes, so both are signed off by ``make signoff`` instead (``doc/reports/signoff_full_tt.md``). Open for the L and SL flavours.
+     - CI prints the minutes of each step. With the slew top at 1490 ps that FAx1 sets, the sample of five R cells (17 arcs) took 27.1 minutes to characterise and 40.8 minutes in all on two cores (2026-12-21, at commit 960e4e5). FAx1 alone took 96.0 minutes on two cores, and with AOI22xp5 the characterise step took 38.3 minutes, so both are signed off by ``make signoff`` instead (``doc/reports/signoff_full_tt.md``). For the L and SL flavours, INVx1_L and INVx1_SL joined the sample, because each flavour's standard load and tau come from its INVx1, and ``make signoff`` on the full configuration signs off the other twelve L and SL cells (2026-12-21, every TT cell passed ``logic``, ``liberty``, ``arcs`` and ``reference``).
    * - 6
      - One configuration cannot judge both the CI sample and the full library.
      - high
