@@ -217,7 +217,7 @@ def test_share_is_ngspice_seconds_over_workers_and_wall():
     for seconds in (2.0, 4.0):
         tally.add(seconds)
     tally.pool(2)
-    # By hand: 6 s of ngspice in 4 s of two workers is 75%
+    # 6 s of ngspice in 4 s of two workers is 75%
     assert tally.share(4.0) == pytest.approx(0.75)
     assert tally.line(4.0).endswith("on 2 workers, 75.0% of the workers' time")
 
@@ -229,7 +229,7 @@ def test_share_since_a_mark_leaves_the_runs_before_it():
     runs, seconds, _ = tally.mark()
     assert tally.line(10.0, (runs, seconds, 0.0)) == "ngspice ran no script in 0.2 min"
     tally.add(20.0)
-    # By hand: 20 s of ngspice in 10 s of four workers is 50%
+    # 20 s of ngspice in 10 s of four workers is 50%
     assert tally.share(10.0, (runs, seconds)) == pytest.approx(0.5)
     assert tally.line(10.0, (runs, seconds, 0.0)).startswith("ngspice ran 1 script for 0.3 core-min")
 

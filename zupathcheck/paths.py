@@ -535,8 +535,8 @@ def path_bounds(results, playback_rows, calibration=None, outside=()):
 
     A calibration case through a left-out arc is blocked like any path and passed over, because the
     paths that the bound gates are unblocked too. So is one through a cell that the build does not
-    characterise (outside), because none of the paths it gates were run either. A class on an unblocked
-    path without an unblocked calibration result has no bound, and a bound past the limit stops the run.
+    characterise (outside), which the build cannot run. A class on an unblocked path without an
+    unblocked calibration result has no bound, and a bound past the limit stops the run.
     """
     calibration = CALIBRATION if calibration is None else calibration
     by_name = {result["case"]: result for result in results}
