@@ -11,8 +11,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from zupathcheck import kit  # noqa: E402
 
-# Each set: its file prefix, seed, count and the flavours its stages are drawn from. The sets of
-# one flavour enter every arc on both edges; a mixed case holds every flavour along its chain.
+# Each set gives its file prefix, seed, count and the flavours its stages are drawn from. A set of
+# one flavour enters every arc on both edges, and a mixed case holds every flavour along its chain.
 SETS = (("gen_", 20261220, 20, ("R",)),
         ("gen_l_", 20261221, 14, ("L",)),
         ("gen_sl_", 20261222, 14, ("SL",)),
