@@ -90,10 +90,37 @@ class ProofResult:
     seconds: float
 
 
-def nldm_libraries():
-    """Return every NLDM library under build/lib, leaving out generic_cmos ones."""
+# The cells that the mapping needs of a library: an inverter, and OAI21xp5 to tie as a NAND
+MAPPING_KINDS = ("INVx1", "OAI21xp5")
+LIBRARY_NAME = re.compile(r"zupathcheck_asap7_(R|L|SL)_(tt|ff|ss)\.lib")
+
+
+def build_cells():
+    """The cells that the build characterises: make test passes them, and the whole library otherwise."""
+    sys.path.insert(0, str(ROOT))
+    from zupathcheck import characterise
+
+    return os.environ.get("BUILD_CELLS", "").split() or characterise.whole_library()
+
+
+def outside_cells(library):
+    """The cells that the mapping needs of this library and the build does not characterise."""
+    match = LIBRARY_NAME.fullmatch(library.name)
+    assert match, f"{library.name} is not a zupathcheck library name"
+    scope = build_cells()
+    return [f"{kind}_ASAP7_75t_{match.group(1)}" for kind in MAPPING_KINDS
+            if f"{kind}_ASAP7_75t_{match.group(1)}" not in scope]
+
+
+def all_nldm_libraries():
     found = sorted(LIBRARY_ROOT.glob("*/*.lib"))
     return [path for path in found if not path.name.endswith("_linear.lib")]
+
+
+def nldm_libraries():
+    """Every NLDM library under build/lib that holds the cells the mapping needs, leaving out generic_cmos
+    ones and those of a flavour whose cells this build does not characterise (the CI sample's L and SL)."""
+    return [path for path in all_nldm_libraries() if not outside_cells(path)]
 
 
 def map_design(library, out_dir, time_limit=TIME_LIMIT):
@@ -410,6 +437,22 @@ def write_library(path, cell_names, garble=False):
         text = text.replace("      capacitance : 0.6;\n    }\n", "      capacitance : 0.6;\n", 1)
     Path(path).write_text(text)
     return Path(path)
+
+
+def test_libraries_outside_the_mapping_are_named():
+    for library in all_nldm_libraries():
+        missing = outside_cells(library)
+        if missing:
+            print(f"{library.name}: not mapped, because this build does not characterise {', '.join(missing)}")
+    assert nldm_libraries(), "no built library holds the cells the mapping needs"
+
+
+@pytest.mark.parametrize("scope, missing", [("INVx1_ASAP7_75t_L OAI21xp5_ASAP7_75t_L", []),
+                                            ("INVx1_ASAP7_75t_L", ["OAI21xp5_ASAP7_75t_L"])],
+                         ids=["whole", "inverter-alone"])
+def test_library_without_the_mapping_cells_in_the_build_is_left_out(monkeypatch, scope, missing):
+    monkeypatch.setenv("BUILD_CELLS", scope)
+    assert outside_cells(Path("zupathcheck_asap7_L_tt.lib")) == missing
 
 
 @each_built_library
