@@ -81,10 +81,37 @@ def test_side_level_other_than_zero_or_one_is_rejected():
         cases.parse_case(text, "probe")
 
 
-@pytest.mark.parametrize("fanout, count", [("", 0), (", ".join([ONE] * 5), 5)])
+@pytest.mark.parametrize("fanout, count", [("", 0), (", ".join([ONE] * 6), 6)])
 def test_fanout_past_the_limits_is_rejected(fanout, count):
     with pytest.raises(cases.PathError, match=f"case probe stage 4: {count} input pins"):
         cases.parse_case(case_text(4, last_fanout=fanout), "probe")
+
+
+SIDE = '{{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {{}}, drives = [{drives}]}}'
+
+
+@pytest.mark.parametrize("count", [0, 6])
+def test_fanout_cell_driving_pins_past_the_limits_is_rejected(count):
+    side = SIDE.format(drives=", ".join([ONE] * count))
+    with pytest.raises(cases.PathError, match=f"INVx1_ASAP7_75t_R drives {count} input pins"):
+        cases.parse_case(case_text(4, last_fanout=side), "probe")
+
+
+@pytest.mark.parametrize("drives, message", [
+    ('drives = "A"', "drives must be a list of tables"),
+    ("drives = [3]", "entry 3 is not a table"),
+    (f"drives = [{ONE[:-1]}, drives = [{ONE}]}}]", "unknown \\['drives'\\] keys"),
+])
+def test_garbled_drives_are_rejected(drives, message):
+    side = '{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, ' + drives + '}'
+    with pytest.raises(cases.PathError, match=message):
+        cases.parse_case(case_text(4, last_fanout=side), "probe")
+
+
+def test_fanout_cell_driving_pins_is_read():
+    case = cases.parse_case(case_text(4, last_fanout=SIDE.format(drives=", ".join([ONE] * 5))), "probe")
+    assert [len(load.drives) for load in case.stages[-1].fanout] == [5]
+    assert case.cells == ["INVx1_ASAP7_75t_R"]
 
 
 def test_missing_case_file_fails(tmp_path):
@@ -131,11 +158,21 @@ def test_unknown_cell_is_rejected_with_its_stage(cells):
 
 @pytest.mark.parametrize("old, new, message", [
     ('input = "A"', 'input = "Z"', "INVx1_ASAP7_75t_R has no input Z"),
-    ("input_slew_ps = 20.0", "input_slew_ps = 4.99", "input slew 4.99 ps is below"),
 ])
 def test_case_past_the_kit_is_rejected_with_its_stage(cells, old, new, message):
     with pytest.raises(cases.PathError, match=f"case probe stage 1: {message}"):
         checked(cells, replaced(case_text(4), old, new))
+
+
+@pytest.mark.parametrize("step, rejected", [(-0.01, True), (0.0, False)])
+def test_input_slew_below_the_first_slew_index_is_rejected(cells, step, rejected):
+    first = cells.first_slew("INVx1_ASAP7_75t_R")
+    text = replaced(case_text(4), "input_slew_ps = 20.0", f"input_slew_ps = {first + step:.6g}")
+    if rejected:
+        with pytest.raises(cases.PathError, match=f"case probe stage 1: input slew {first + step:g} ps is below"):
+            checked(cells, text)
+    else:
+        checked(cells, text)
 
 
 def test_side_state_that_does_not_sensitise_is_rejected(cells):
@@ -376,6 +413,37 @@ def test_deck_and_netlist_carry_the_case_loads(cells):
         assert f"cw{number} n{number} 0 1f" in deck
         assert f"set_load 1 [get_nets n{number}]" in constraints
     assert "cf4_0_y f4_0_y 0 0.99f" in deck and "set_load 0.99 [get_nets f4_0_y]" in constraints
+
+
+def test_fanout_cell_drives_real_pins_with_open_outputs(cells):
+    plan = checked(cells, case_text(4, last_fanout=SIDE.format(drives=f"{ONE}, {ONE}")))
+    cells.standard_loads = {"R": 0.99}
+    deck = "\n".join(pathdeck.circuit_lines(plan, cells))
+    netlist = timing.verilog_text(plan, cells)
+    constraints = timing.constraints_text(plan, cells, 1e-12, 1e-15)
+    print(deck, netlist, constraints, sep="\n")
+    assert "xf4_0 n4 vdd vss f4_0_y INVx1_ASAP7_75t_R" in deck
+    for place in (0, 1):
+        assert f"INVx1_ASAP7_75t_R g4_0_{place} (.A(f4_0_y), .Y(g4_0_{place}_y));" in netlist
+        assert f"xg4_0_{place} f4_0_y vdd vss g4_0_{place}_y INVx1_ASAP7_75t_R" in deck
+    assert "cf4_0_y" not in deck and "f4_0_y]" not in constraints
+
+
+def test_fanout_cell_with_two_outputs_cannot_drive_pins(cells):
+    adder = '{cell = "FAx1_ASAP7_75t_R", pin = "A", sides = {B = 1, CI = 0}, drives = [' + ONE + ']}'
+    full = paths.Cells(BUILD, "tt").load(["INVx1_ASAP7_75t_R", "FAx1_ASAP7_75t_R"])
+    with pytest.raises(cases.PathError, match="drives needs a cell with one output"):
+        checked(full, case_text(4, last_fanout=adder))
+
+
+@pytest.mark.parametrize("pin, refused", [(9.21, False), (9.22, True)])
+def test_fanout_cell_load_past_its_max_capacitance_is_refused(cells, pin, refused):
+    # Five pins on the fanout inverter against its 46.08 fF
+    text = case_text(4, last_fanout=SIDE.format(drives=", ".join([ONE] * 5)))
+    found = breaks(cells, text, caps={("INVx1_ASAP7_75t_R", "A"): pin})
+    print(found)
+    assert any("on fanout INVx1_ASAP7_75t_R Y is past its max_capacitance 46.08 fF" in line
+               for line in found) == refused
 
 
 MIXED = {1: "R", 2: "L", 3: "SL", 4: "R"}

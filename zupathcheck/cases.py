@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASE_FOLDER = ROOT / "tests" / "cases"
 STAGES = (4, 8)
-FANOUT = (1, 4)
+FANOUT = (1, 5)
 EDGES = ("rise", "fall")
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
@@ -23,6 +23,8 @@ class Load:
     cell: str
     pin: str
     sides: dict
+    # Pins on the fanout cell's own output, each cell's output open; none for one standard load
+    drives: tuple = ()
 
 
 @dataclass
@@ -48,8 +50,9 @@ class Case:
 
     @property
     def cells(self):
-        return sorted({stage.cell for stage in self.stages} | {load.cell for stage in self.stages
-                                                               for load in stage.fanout})
+        return sorted({stage.cell for stage in self.stages}
+                      | {load.cell for stage in self.stages for load in stage.fanout}
+                      | {pin.cell for stage in self.stages for load in stage.fanout for pin in load.drives})
 
 
 def _number(value, where):
@@ -72,6 +75,21 @@ def _keys(table, needed, optional, where):
     unknown = [key for key in table if key not in needed + optional]
     if missing or unknown:
         raise PathError(f"{where}: missing {missing} or unknown {unknown} keys")
+
+
+def _load(entry, where, nested):
+    if not isinstance(entry, dict):
+        raise PathError(f"{where} entry {entry!r} is not a table")
+    _keys(entry, ["cell", "pin", "sides"], ["drives"] if nested else [], where)
+    drives = ()
+    if "drives" in entry:
+        if not isinstance(entry["drives"], list):
+            raise PathError(f"{where}: drives must be a list of tables")
+        drives = tuple(_load(pin, f"{where} {entry['cell']} drives", nested=False) for pin in entry["drives"])
+        if not FANOUT[0] <= len(drives) <= FANOUT[1]:
+            raise PathError(f"{where}: {entry['cell']} drives {len(drives)} input pins, a fanout cell drives "
+                            f"{FANOUT[0]} to {FANOUT[1]}")
+    return Load(str(entry["cell"]), str(entry["pin"]), _sides(entry["sides"], where), drives)
 
 
 def parse_case(text, name):
@@ -106,10 +124,7 @@ def parse_case(text, name):
         if not isinstance(table["fanout"], list):
             raise PathError(f"{here}: fanout must be a list of tables")
         for entry in table["fanout"]:
-            if not isinstance(entry, dict):
-                raise PathError(f"{here}: fanout entry {entry!r} is not a table")
-            _keys(entry, ["cell", "pin", "sides"], [], f"{here} fanout")
-            fanout.append(Load(str(entry["cell"]), str(entry["pin"]), _sides(entry["sides"], f"{here} fanout")))
+            fanout.append(_load(entry, f"{here} fanout", nested=True))
         pins = len(fanout) + (number < len(data["stage"]))
         if not FANOUT[0] <= pins <= FANOUT[1]:
             raise PathError(f"{here}: {pins} input pins on the output, a stage drives {FANOUT[0]} to {FANOUT[1]}")

@@ -33,6 +33,11 @@ def fanout_node(number, index, pin):
     return f"f{number}_{index}_{pin.lower()}"
 
 
+def open_node(number, index, place, pin):
+    """The open output of a pin that fanout cell index of stage number drives."""
+    return f"g{number}_{index}_{place}_{pin.lower()}"
+
+
 def side_node(number, pin):
     return f"n{number}_{pin.lower()}"
 
@@ -49,7 +54,8 @@ def netlist_path(build, cells, names):
 
 
 def circuit_lines(plan, cells, first=1):
-    """Every stage from first on, its fanout and its loads; each fanout output carries one standard load."""
+    """Every stage from first on, its fanout and its loads. A fanout output carries the pins it drives, each
+    with its output open, or else one standard load."""
     case = plan.case
     lines = []
     for number in range(first, len(case.stages) + 1):
@@ -69,9 +75,17 @@ def circuit_lines(plan, cells, first=1):
             standard = cells.standard_loads[flow.flavour_of(load.cell)]
             for pin in cells.logics[load.cell].outputs:
                 connect[pin] = fanout_node(number, index, pin)
-                lines.append(f"cf{number}_{index}_{pin.lower()} {fanout_node(number, index, pin)} 0 "
-                             f"{standard:.6g}f")
+                if not load.drives:
+                    lines.append(f"cf{number}_{index}_{pin.lower()} {fanout_node(number, index, pin)} 0 "
+                                 f"{standard:.6g}f")
             lines.append(f"xf{number}_{index} {_nodes(cells.subckt(load.cell), connect)} {load.cell}")
+            output = fanout_node(number, index, cells.logics[load.cell].outputs[0])
+            for place, pin in enumerate(load.drives):
+                connect = {name: ("vdd" if level else "vss") for name, level in pin.sides.items()}
+                connect[pin.pin] = output
+                for name in cells.logics[pin.cell].outputs:
+                    connect[name] = open_node(number, index, place, name)
+                lines.append(f"xg{number}_{index}_{place} {_nodes(cells.subckt(pin.cell), connect)} {pin.cell}")
     return lines
 
 

@@ -76,6 +76,17 @@ class Cells:
         ctx = self.context(cell)
         return kit.cell_grid(ctx.flow_home, ctx.flavour, self.corner, cell)
 
+    def first_slew(self, cell):
+        """The first slew index in ps of the project's tables of the cell's flavour, else the kit's."""
+        path = flow.axes_path(flow.AXES_FOLDER, self.corner, flow.flavour_of(cell))
+        if path.is_file():
+            try:
+                return float(json.loads(path.read_text())["first_slew"])
+            except (ValueError, KeyError, TypeError) as error:
+                raise PathError(f"{path} is not readable: {error}") from None
+        slews, _ = self.grid(cell)
+        return float(slews[0])
+
     def max_transition(self, cell):
         ctx = self.context(cell)
         return kit.max_transition(ctx.flow_home, ctx.flavour, self.corner) * ctx.facts.time_scale / flow.PICO
@@ -124,7 +135,9 @@ def check_case(case, cells):
     edge = case.input_edge
     for number, stage in enumerate(case.stages, 1):
         where = f"case {case.name} stage {number}"
-        for name in [stage.cell] + [load.cell for load in stage.fanout]:
+        names = [stage.cell] + [load.cell for load in stage.fanout]
+        names += [pin.cell for load in stage.fanout for pin in load.drives]
+        for name in names:
             if name in cells.missing:
                 raise PathError(f"{where}: {name} is not a kit cell: {cells.missing[name]}")
         outputs = cells.logics[stage.cell].outputs
@@ -138,10 +151,13 @@ def check_case(case, cells):
         arc = _arc(cells, stage.cell, stage.input, stage.sides, output, where)
         for load in stage.fanout:
             _arc(cells, load.cell, load.pin, load.sides, "", f"{where} fanout {load.cell}")
-        slews, _ = cells.grid(stage.cell)
-        if number == 1 and not slews[0] <= case.input_slew_ps:
+            if load.drives and len(cells.logics[load.cell].outputs) != 1:
+                raise PathError(f"{where} fanout {load.cell}: drives needs a cell with one output")
+            for pin in load.drives:
+                _arc(cells, pin.cell, pin.pin, pin.sides, "", f"{where} fanout {load.cell} drives {pin.cell}")
+        if number == 1 and not cells.first_slew(stage.cell) <= case.input_slew_ps:
             raise PathError(f"{where}: input slew {case.input_slew_ps:g} ps is below {stage.cell}'s first slew "
-                            f"index {slews[0]:g}")
+                            f"index {cells.first_slew(stage.cell):g}")
         for pin, value in sorted(stage.loads_ff.items()):
             if value < 0:
                 raise PathError(f"{where}: load {value:g} fF on {pin} is negative")
@@ -194,6 +210,15 @@ def rule_breaks(plan, cells, pin_caps, first_load, written):
         if timed and load < first_load[stage.cell]:
             found.append(f"stage {number}: load {load:.4g} fF is below the first load index of {stage.cell}, "
                          f"{first_load[stage.cell]:g} fF, so no table holds it")
+        for load in stage.fanout:
+            if not load.drives:
+                continue
+            output = cells.logics[load.cell].outputs[0]
+            own = sum(pin_caps[(pin.cell, pin.pin)] for pin in load.drives)
+            limit = cells.max_capacitance(load.cell, output)
+            if own > limit:
+                found.append(f"stage {number}: load {own:.4g} fF on fanout {load.cell} {output} is past its "
+                             f"max_capacitance {limit:g} fF")
         for pin, value in sorted(stage.loads_ff.items()):
             limit = cells.max_capacitance(stage.cell, pin)
             if value > limit:
@@ -379,6 +404,9 @@ def run(build, corner, cases, pending_path=PENDING, second=SECOND, built=None):
     caps = {(cell, pin): cells.shipped_capacitance(cell, pin) for plan in plans for number in
             range(1, len(plan.case.stages) + 1) for cell, pin in stage_pins(plan.case, number)
             if cell not in views.records}
+    caps.update({(pin.cell, pin.pin): cells.shipped_capacitance(pin.cell, pin.pin) for plan in plans
+                 for stage in plan.case.stages for load in stage.fanout for pin in load.drives
+                 if pin.cell not in views.records})
     caps.update({(cell, entry["name"]): max(pin_capacitance(views, cell, entry["name"], edge) for edge in EDGES)
                  for cell in views.records for entry in views.records[cell]["inputs"]})
 

@@ -11,7 +11,7 @@ from pathlib import Path
 from . import characterise as flow
 from .cache import file_digest
 from .cases import PathError
-from .pathdeck import fanout_node, side_node, stage_node
+from .pathdeck import fanout_node, open_node, side_node, stage_node
 
 ROOT = Path(__file__).resolve().parent.parent
 STA_SCRIPT = ROOT / "sta" / "path_arrival.tcl"
@@ -41,13 +41,21 @@ def verilog_text(plan, cells):
                 connect[pin] = fanout_node(number, index, pin)
             ports = ", ".join(f".{pin}({net})" for pin, net in connect.items())
             lines.append(f"  {load.cell} f{number}_{index} ({ports});")
+            for place, pin in enumerate(load.drives):
+                connect = {name: f"1'b{level}" for name, level in pin.sides.items()}
+                connect[pin.pin] = fanout_node(number, index, cells.logics[load.cell].outputs[0])
+                for name in cells.logics[pin.cell].outputs:
+                    wires.append(open_node(number, index, place, name))
+                    connect[name] = open_node(number, index, place, name)
+                ports = ", ".join(f".{name}({net})" for name, net in connect.items())
+                lines.append(f"  {pin.cell} g{number}_{index}_{place} ({ports});")
     return (f"// Path case {case.name}, written by zupathcheck\n"
             f"module {module} ({stage_node(0)});\n  input {stage_node(0)};\n  wire {', '.join(wires)};\n"
             + "\n".join(lines) + "\nendmodule\n")
 
 
 def constraints_text(plan, cells, time_scale, cap_scale, tied_states=True):
-    """Input transition, wire loads and fanout output loads in library units, the pins to report and,
+    """Input transition, wire loads and the standard load of each fanout output that drives no pins, in library units, the pins to report and,
     with tied_states, each stage's when arc of its tied state, in the project's own when strings."""
     case = plan.case
     lines = [f"set_input_transition {case.input_slew_ps * flow.PICO / time_scale:.6g} "
@@ -57,6 +65,8 @@ def constraints_text(plan, cells, time_scale, cap_scale, tied_states=True):
         for pin, value in sorted(stage.loads_ff.items()):
             lines.append(f"set_load {value * flow.FEMTO / cap_scale:.6g} [get_nets {side_node(number, pin)}]")
         for index, load in enumerate(stage.fanout):
+            if load.drives:
+                continue
             standard = cells.standard_loads[flow.flavour_of(load.cell)]
             for pin in cells.logics[load.cell].outputs:
                 lines.append(f"set_load {standard * flow.FEMTO / cap_scale:.6g} "

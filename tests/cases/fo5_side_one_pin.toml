@@ -1,0 +1,60 @@
+# Eight INVx1 at fanout five with no wire from the first slew, each side inverter driving one INVx1 pin
+name = "fo5_side_one_pin"
+input_slew_ps = 2.2
+input_edge = "fall"
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}]
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+input = "A"
+sides = {}
+wire_ff = 0.0
+fanout = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}, {cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}, drives = [{cell = "INVx1_ASAP7_75t_R", pin = "A", sides = {}}]}]
