@@ -121,27 +121,29 @@ def charge_row(rise, fall, rise_swing, fall_swing):
     return (rise, fall, rise_swing, fall_swing, 0.0, VDD)
 
 
-def test_rise_charge_to_threshold():
-    found = flow.charge_capacitance(charge_row(-0.35e-15, 0.35e-15, -0.7e-15, 0.7e-15), TH)
+def test_rise_charge_to_the_far_slew_threshold():
+    # 0.63 V up to the 90% point of a 0.7 V rise
+    found = flow.charge_capacitance(charge_row(-0.63e-15, 0.63e-15, -0.7e-15, 0.7e-15), TH)
     assert found["rise"] == pytest.approx(1e-15, rel=1e-12)
 
 
 def test_fall_charge_sign():
-    found = flow.charge_capacitance(charge_row(-0.35e-15, 0.42e-15, -0.7e-15, 0.7e-15), TH)
-    assert found["fall"] == pytest.approx(0.42e-15 / 0.35, rel=1e-12)
+    found = flow.charge_capacitance(charge_row(-0.63e-15, 0.756e-15, -0.7e-15, 0.7e-15), TH)
+    assert found["fall"] == pytest.approx(1.2e-15, rel=1e-12)
 
 
 def test_whole_swing_divides_by_vdd():
-    found = flow.charge_capacitance(charge_row(-0.35e-15, 0.35e-15, -0.84e-15, 0.91e-15), TH)
+    found = flow.charge_capacitance(charge_row(-0.63e-15, 0.63e-15, -0.84e-15, 0.91e-15), TH)
     assert found["rise_swing"] == pytest.approx(1.2e-15, rel=1e-12)
     assert found["fall_swing"] == pytest.approx(1.3e-15, rel=1e-12)
 
 
-def test_uneven_thresholds_use_the_swing_to_each_threshold():
+def test_uneven_slew_thresholds_use_the_swing_to_each_far_threshold():
+    # The delay thresholds play no part; a rise ends at 80% and a fall at 30% of the supply
     th = Thresholds(vdd=VDD, input_rise=0.4, input_fall=0.3, output_rise=0.5, output_fall=0.5,
-                    slew_low_rise=0.1, slew_high_rise=0.9, slew_low_fall=0.1, slew_high_fall=0.9, derate=1.0,
+                    slew_low_rise=0.2, slew_high_rise=0.8, slew_low_fall=0.3, slew_high_fall=0.7, derate=1.0,
                     drive=None)
-    found = flow.charge_capacitance(charge_row(-0.28e-15, 0.49e-15, -0.7e-15, 0.7e-15), th)
+    found = flow.charge_capacitance(charge_row(-0.56e-15, 0.49e-15, -0.7e-15, 0.7e-15), th)
     assert found["rise"] == pytest.approx(1e-15, rel=1e-12)
     assert found["fall"] == pytest.approx(1e-15, rel=1e-12)
 

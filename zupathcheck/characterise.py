@@ -161,12 +161,12 @@ def solve_reference(simulate, start, runs=REFERENCE_RUNS, tolerance=REFERENCE_TO
 
 
 def charge_capacitance(row, th, fields=decks.CHARGE_FIELDS):
-    """Pin capacitance from charge: to the delay threshold, and over the whole swing, in farads."""
+    """Pin capacitance from charge: to the far slew threshold, and over the whole swing, in farads."""
     values = dict(zip(fields, row))
     vdd = th.vdd
     return {
-        "rise": -values["charge_rise"] / (vdd * th.input_rise),
-        "fall": values["charge_fall"] / (vdd * (1 - th.input_fall)),
+        "rise": -values["charge_rise"] / (vdd * th.far_share("rise")),
+        "fall": values["charge_fall"] / (vdd * th.far_share("fall")),
         "rise_swing": -values["charge_rise_swing"] / vdd,
         "fall_swing": values["charge_fall_swing"] / vdd,
     }
@@ -292,7 +292,7 @@ def pin_capacitance(ctx, cells, logics, ref):
 
 
 def largest_side_states(cell, measured, standard_load_ff):
-    """Per pin and input edge, the side state that draws the most charge to the delay threshold.
+    """Per pin and input edge, the side state that draws the most charge to the far slew threshold.
 
     measured: (arc, capacitances in farads from charge_capacitance) per side state.
     """

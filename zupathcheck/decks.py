@@ -92,6 +92,13 @@ class Thresholds:
     def input_crossing(self, edge, slew):
         return self.drive.crossing(edge, slew, self.input_share(edge))
 
+    # Share of the swing travelled when an input edge crosses its far slew threshold
+    def far_share(self, edge):
+        return self.slew_high_rise if edge == "rise" else 1 - self.slew_low_fall
+
+    def far_crossing(self, edge, slew):
+        return self.drive.crossing(edge, slew, self.far_share(edge))
+
 
 @dataclass
 class Bench:
@@ -444,10 +451,10 @@ def charge_fields(outputs):
 
 
 def charge_run(source, output, input_edge, slew, th, window, tstep, tmax, rails, supply="vdd"):
-    """Control lines of one run whose charge from the start of the edge to the input's delay threshold,
+    """Control lines of one run whose charge from the start of the edge to the input's far slew threshold,
     and to the stop time, is left in the variables charge_<run> and swing_<run>."""
     run = RUNS[input_edge]
-    threshold = EDGE_START + th.input_crossing(input_edge, slew)
+    threshold = EDGE_START + th.far_crossing(input_edge, slew)
     lines = rail_lines(th, rails)
     lines += edge_run(th, input_edge, slew, f"{window:.6g}", tstep, tmax, supply)
     lines += start_meas(rails)
