@@ -85,24 +85,31 @@ def test_quarter_check_needs_both_edges():
 
 
 def fanout_problems(fanout, pins, flavour, slew_ps):
+    """The fanout check: each chosen pin and edge run with light and standard side copies, the light run's
+    two stages within the bound, and the standard run of INVx1 at the reference slew."""
     problems = []
     inverter = f"INVx1_ASAP7_75t_{flavour}"
+    runs = {(row["cell"], row["pin"], row["edge"], row["condition"]) for row in fanout}
     edges = {row["edge"] for row in fanout if row["cell"] == inverter}
     if edges != {"rise", "fall"}:
         problems.append(f"{inverter}: fanout runs for {sorted(edges)}, expected rise and fall")
+    for cell, pin, edge, _ in runs:
+        for condition in ("light", "standard"):
+            if (cell, pin, edge, condition) not in runs:
+                problems.append(f"{cell} {pin} {edge}: no fanout run with {condition} side copies")
     for row in fanout:
         error = float(row["error_pct"])
-        print(f"{row['cell']} {row['pin']} {row['edge']}: real {row['real_ps']} ps, "
-              f"capacitor {row['capacitor_ps']} ps ({error:+.2f}%)")
-        if not abs(error) <= FANOUT_PCT:
+        print(f"{row['cell']} {row['pin']} {row['edge']} {row['condition']}: driver {row['real_ps']} ps real, "
+              f"{row['capacitor_ps']} ps capacitor, with the next stage {error:+.2f}%")
+        if row["condition"] == "light" and not abs(error) <= FANOUT_PCT:
             problems.append(f"{row['cell']} {row['pin']} {row['edge']}: written capacitance "
-                            f"{error:+.2f}% off real fanout")
+                            f"{error:+.2f}% off real fanout with light side copies")
     covered = {(row["cell"], row["pin"], row["edge"]) for row in fanout}
     for row in pins:
         if float(row["ratio"]) > SWING_RATIO and (row["cell"], row["pin"], row["edge"]) not in covered:
             problems.append(f"{row['cell']} {row['pin']} {row['edge']}: whole-swing ratio {row['ratio']} "
                             f"has no fanout run")
-    slews = [float(row["real_slew_ps"]) for row in fanout if row["cell"] == inverter]
+    slews = [float(row["real_slew_ps"]) for row in fanout if row["cell"] == inverter and row["condition"] == "standard"]
     if len(slews) == 2:
         mean = sum(slews) / 2
         if not abs(mean - slew_ps) <= slew_ps * REFERENCE_SLEW_PCT / 100:
@@ -120,28 +127,42 @@ def test_written_capacitance_drives_like_real_fanout():
     assert not problems, "; ".join(problems)
 
 
-def fanout_row(cell, edge, error, slew="10"):
-    return {"cell": cell, "pin": "A", "edge": edge, "error_pct": str(error), "real_ps": "8", "capacitor_ps": "8",
-            "real_slew_ps": slew}
+def fanout_row(cell, edge, error, slew="10", condition="light"):
+    return {"cell": cell, "pin": "A", "edge": edge, "condition": condition, "error_pct": str(error), "real_ps": "8",
+            "capacitor_ps": "8", "real_slew_ps": slew}
+
+
+def inverter_rows(rise=0.0, fall=0.0, standard=0.0, slews=("10", "10")):
+    return [fanout_row("INVx1_ASAP7_75t_R", "rise", rise), fanout_row("INVx1_ASAP7_75t_R", "fall", fall),
+            fanout_row("INVx1_ASAP7_75t_R", "rise", standard, slews[0], "standard"),
+            fanout_row("INVx1_ASAP7_75t_R", "fall", standard, slews[1], "standard")]
 
 
 @pytest.mark.parametrize("error, ok", [(2.99, True), (-2.99, True), (3.01, False), (-3.01, False)])
 def test_fanout_check_limits(error, ok):
-    fanout = [fanout_row("INVx1_ASAP7_75t_R", "rise", error), fanout_row("INVx1_ASAP7_75t_R", "fall", 0.0)]
-    assert (not fanout_problems(fanout, [], "R", 10.0)) == ok
+    assert (not fanout_problems(inverter_rows(rise=error), [], "R", 10.0)) == ok
+    assert (not fanout_problems(inverter_rows(fall=error), [], "R", 10.0)) == ok
+
+
+def test_fanout_check_reports_the_standard_side_copies_without_a_bound():
+    assert not fanout_problems(inverter_rows(standard=5.0), [], "R", 10.0)
 
 
 def test_fanout_check_needs_a_run_for_each_high_ratio_pin():
-    fanout = [fanout_row("INVx1_ASAP7_75t_R", "rise", 0), fanout_row("INVx1_ASAP7_75t_R", "fall", 0)]
     pins = [{"cell": "OAI21xp5_ASAP7_75t_R", "pin": "A", "edge": "fall", "ratio": "1.36"}]
-    assert fanout_problems(fanout, pins, "R", 10.0)
-    assert fanout_problems(fanout[:1], [], "R", 10.0)
+    assert fanout_problems(inverter_rows(), pins, "R", 10.0)
+    assert fanout_problems(inverter_rows()[:1] + inverter_rows()[2:], [], "R", 10.0)
+
+
+def test_fanout_check_needs_both_side_loads():
+    assert fanout_problems(inverter_rows()[:3], [], "R", 10.0)
+    assert fanout_problems(inverter_rows()[:2] + inverter_rows()[3:], [], "R", 10.0)
 
 
 def test_fanout_check_compares_reference_slew():
-    fanout = [fanout_row("INVx1_ASAP7_75t_R", "rise", 0, "12"), fanout_row("INVx1_ASAP7_75t_R", "fall", 0, "8.19")]
-    assert not fanout_problems(fanout, [], "R", 10.1)
-    assert fanout_problems(fanout, [], "R", 9.9)
+    rows = inverter_rows(slews=("12", "8.19"))
+    assert not fanout_problems(rows, [], "R", 10.1)
+    assert fanout_problems(rows, [], "R", 9.9)
 
 
 # Verilog path delays

@@ -253,3 +253,15 @@ def test_every_results_row_ends_in_the_marker(builder, monkeypatch):
     print(f"{builder}: {len(echoes)} results rows")
     assert len(echoes) == rows
     assert all(line.endswith(f',{decks.ROW_END}" >> results.csv') for line in echoes), echoes
+
+
+def test_followed_arc_measures_the_next_stage_from_the_arc_output():
+    arc = Arc(BENCH.cell, "A", "SN", (("B", 1), ("CI", 0)), "positive_unate", STARTS)
+    text = decks.arc_section("0", BENCH, arc, [(20e-12, 1e-15)], 1e-12, 1e-12, follow=("fan0_y", "negative_unate"))
+    plain = decks.arc_section("0", BENCH, arc, [(20e-12, 1e-15)], 1e-12, 1e-12)
+    # SN rises on the first run, so the next stage's output falls from SN's threshold
+    assert "meas tran next_in when v(sn)=0.35 rise=1 from=0" in text
+    assert "meas tran next_out when v(fan0_y)=0.35 fall=last from=0 to=$tes" in text
+    assert "meas tran next_in when v(sn)=0.35 fall=1 from=0" in text
+    assert text.splitlines()[-1].endswith(',$next_first,$next_second,end" >> results.csv')
+    assert "next" not in plain

@@ -2,6 +2,7 @@
 
 import json
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -93,3 +94,28 @@ def test_fanout_runs_for_pins_past_the_swing_ratio(ratio, chosen):
     pins = {("A", "rise"): {"ratio": ratio}}
     assert bool(fanout.chosen_pins("OAI21xp5_ASAP7_75t_R", pins)) == chosen
     assert fanout.chosen_pins("INVx1_ASAP7_75t_R", pins)
+
+
+@pytest.mark.parametrize("error, missed", [(3.0, False), (3.01, True), (-3.01, True)])
+def test_fanout_miss_is_a_light_run_past_the_bound(error, missed):
+    light = {"gated": "yes", "error_pct": error}
+    standard = {"gated": "no", "error_pct": error}
+    assert fanout.misses([light, standard]) == ([light] if missed else [])
+    assert fanout.misses([standard, light]) == ([light] if missed else [])
+
+
+def test_fanout_copies_load_the_next_stage_alone_on_its_arc_output():
+    bench = SimpleNamespace(cell="FAx1_ASAP7_75t_R", inputs=["A", "B", "CI"], outputs=["CON", "SN"],
+                            ports=["A", "B", "CI", "VDD", "VSS", "CON", "SN"])
+    arc = SimpleNamespace(pin="A", output="SN", levels={"B": 1, "CI": 0})
+    lines = fanout.load_lines(bench, arc, 2)
+    print("\n".join(lines))
+    assert "cfan0_sn fan0_sn 0 'cstd'" in lines and not any(line.startswith("cfan0_con") for line in lines)
+    assert "cfan1_con fan1_con 0 'cside'" in lines and "cfan1_sn fan1_sn 0 'cside'" in lines
+    assert "xfan0 y vdd vss vdd vss fan0_con fan0_sn FAx1_ASAP7_75t_R" in lines
+
+
+@pytest.mark.parametrize("sense, edge, run", [("negative_unate", "fall", "first"), ("negative_unate", "rise", "second"),
+                                              ("positive_unate", "rise", "first"), ("positive_unate", "fall", "second")])
+def test_fanout_driver_run_makes_the_edge(sense, edge, run):
+    assert fanout.driver_run(SimpleNamespace(sense=sense), edge) == run

@@ -707,10 +707,13 @@ def characterise(build, corner, cells, kit_grid=False, axes_folder=AXES_FOLDER):
     logics = truth_tables(ctx, sorted(set(cells) | {ctx.reference_cell}))
     pins = pin_capacitance(ctx, cells, logics, ref)
     write_pins(ctx, pins)
-    for cell in cells:
-        write_rows(fanout.check(ctx, logics, {cell: pins[cell]}, ref),
-                   ctx.build / "report" / "fanout" / f"{cell}.csv", fanout.COLUMNS)
     states, axes = characterise_arcs(ctx, cells, logics, ref, pins, kit_grid, kept)
+
+    # Check the written capacitance against real fanout, whose side copies go down to the first load index
+    light = {cell: min(state.loads[0] for state in states[cell]) * ctx.facts.cap_scale for cell in cells}
+    for cell in cells:
+        write_rows(fanout.check(ctx, logics, {cell: pins[cell]}, ref, light),
+                   ctx.build / "report" / "fanout" / f"{cell}.csv", fanout.COLUMNS)
     if kept:
         print(f"{flavour} {corner} axes of the whole library from {axes_path(axes_folder, corner, flavour)}: "
               f"load axes start at {axes.first_load:g} and slew axes at {axes.first_slew:g}")

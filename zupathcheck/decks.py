@@ -362,12 +362,18 @@ def start_values(run, outputs):
     return [f"$supply_{run}"] + [f"$start_{node(output)}_{run}" for output in outputs]
 
 
-def arc_section(sid, bench, arc, points, tstep, tmax):
+# Delay of the next stage, measured where arc_section follows the arc's output into one
+NEXT_FIELDS = ("next_first", "next_second")
+
+
+def arc_section(sid, bench, arc, points, tstep, tmax, follow=None):
     """Delay and slew of both output edges of one arc at every (slew, load) point, in the order given.
 
     Each output edge is a run of its own from the DC operating point, with the pin at the edge's start
     level. Its window after the edge follows the edge measured at the point before it, scaled by the
-    load ratio, so a small point is not simulated over a large point's time.
+    load ratio, so a small point is not simulated over a large point's time. With follow, the (net, sense)
+    of a next stage that the arc's output drives, each run also measures that stage's delay, and the row
+    ends with NEXT_FIELDS.
     """
     th = bench.thresholds
     load = f"cl_{node(arc.output)}"
@@ -409,12 +415,18 @@ def arc_section(sid, bench, arc, points, tstep, tmax):
                       "let est = delay + 2*slew"]
             lines += keep(run, ["delay", "slew", "settled", "supply", "est"]
                           + [f"start_{node(output)}" for output in bench.outputs])
+            if follow:
+                net, sense = follow
+                next_edge = dict(zip(INPUT_EDGES, output_edges(sense)))[output_edge]
+                lines += delay_meas("next", arc.output, net, output_edge, next_edge, th, 0, "$tes")
+                lines += keep(run, ["next"])
             # Keep the row's estimate too, for the first point of the next row
             if row_start is None or slew != row_start[0]:
                 lines.append(f'set estrow_{run} = "$&est"')
         lines.append(results_echo(sid, index, ["$delay_first", "$slew_first", "$delay_second", "$slew_second",
                                                "$settled_first", "$settled_second"]
-                                  + start_values("first", bench.outputs) + start_values("second", bench.outputs)))
+                                  + start_values("first", bench.outputs) + start_values("second", bench.outputs)
+                                  + (["$next_first", "$next_second"] if follow else [])))
         if row_start is None or slew != row_start[0]:
             row_start = (slew, cap)
         previous = (slew, cap)
