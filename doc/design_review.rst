@@ -39,7 +39,7 @@ First review
      - high
      - INVx1_R driving four INVx1_R: a 4 x 0.326 fF load is 14% to 15% slow against ngspice.
      - Charge integrated up to the input's delay threshold; the whole-swing value and its ratio are reported per pin.
-     - ``build/report/fanout.csv`` and ``tests/test_build.py``: INVx1 driving four real INVx1 against four times the written 0.2478 fF gives -0.30% (rise) and -0.16% (fall) with the kit's driver edge (build of 2026-12-20). Every pin edge above a whole-swing ratio of 1.35 (nine of them on OAI21xp5, AOI22xp5 and MAJx2) is backed the same way within 1.03%. The path case ``fo4_inverters`` (six INVx1 at fanout four) gives -1.65% on the project's Liberty against ngspice, and the eight-stage chains of the path runner review's finding 10 give -2.08% to -2.91% (``make report``, 2026-12-20). With ramp tables ``fo4_inverters`` gave -9.63%.
+     - ``tests/test_build.py`` on ``build/report/fanout.csv``: INVx1 into four real pins, the next stage behind them, agrees within 3% with light side copies except on the rising edge (-3.54% to -4.21%, listed). Three side-loaded chains (``fo4_side_one_pin``, 2026-12-22) stand unmet.
    * - 5
      - The CI characterisation budget does not fit on two cores.
      - high

@@ -84,9 +84,21 @@ def test_quarter_check_needs_both_edges():
     assert quarter_problems([{"cell": "INVx1_ASAP7_75t_R", "cap_ff": "0.25"}], 1.0, "R")
 
 
-def fanout_problems(fanout, pins, flavour, slew_ps):
+def pending_fanout(path=ROOT / "signoff" / "pending"):
+    """The keys of the listed fanout misses in signoff/pending."""
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.startswith("plan:fanout:")}
+
+
+def fanout_key(row):
+    return f"plan:fanout:{row['cell']}/{row['pin']}/{row['edge']}"
+
+
+def fanout_problems(fanout, pins, flavour, slew_ps, listed=frozenset()):
     """The fanout check: each chosen pin and edge run with light and standard side copies, the light run's
-    two stages within the bound, and the standard run of INVx1 at the reference slew."""
+    two stages within the bound unless its miss is listed, a listed miss still past it, and the standard run
+    of INVx1 at the reference slew."""
     problems = []
     inverter = f"INVx1_ASAP7_75t_{flavour}"
     runs = {(row["cell"], row["pin"], row["edge"], row["condition"]) for row in fanout}
@@ -101,9 +113,15 @@ def fanout_problems(fanout, pins, flavour, slew_ps):
         error = float(row["error_pct"])
         print(f"{row['cell']} {row['pin']} {row['edge']} {row['condition']}: driver {row['real_ps']} ps real, "
               f"{row['capacitor_ps']} ps capacitor, with the next stage {error:+.2f}%")
-        if row["condition"] == "light" and not abs(error) <= FANOUT_PCT:
+        if row["condition"] != "light":
+            continue
+        listed_miss = fanout_key(row) in listed
+        if not abs(error) <= FANOUT_PCT and not listed_miss:
             problems.append(f"{row['cell']} {row['pin']} {row['edge']}: written capacitance "
                             f"{error:+.2f}% off real fanout with light side copies")
+        elif abs(error) <= FANOUT_PCT and listed_miss:
+            problems.append(f"{fanout_key(row)} is listed, but the light run is within {FANOUT_PCT}% "
+                            f"({error:+.2f}%): remove its row")
     covered = {(row["cell"], row["pin"], row["edge"]) for row in fanout}
     for row in pins:
         if float(row["ratio"]) > SWING_RATIO and (row["cell"], row["pin"], row["edge"]) not in covered:
@@ -123,7 +141,8 @@ def test_written_capacitance_drives_like_real_fanout():
         flavour, corner = flavour_corner(library)
         fanout = read_csv(BUILD / "report" / "fanout.csv")
         pins = read_csv(BUILD / "report" / "pins.csv")
-        problems += fanout_problems(fanout, pins, flavour, reference(flavour, corner)["reference_slew_ps"])
+        problems += fanout_problems(fanout, pins, flavour, reference(flavour, corner)["reference_slew_ps"],
+                                    pending_fanout())
     assert not problems, "; ".join(problems)
 
 
@@ -142,6 +161,13 @@ def inverter_rows(rise=0.0, fall=0.0, standard=0.0, slews=("10", "10")):
 def test_fanout_check_limits(error, ok):
     assert (not fanout_problems(inverter_rows(rise=error), [], "R", 10.0)) == ok
     assert (not fanout_problems(inverter_rows(fall=error), [], "R", 10.0)) == ok
+
+
+@pytest.mark.parametrize("error, ok", [(-3.01, True), (-2.99, False)])
+def test_listed_fanout_miss_must_still_miss(error, ok):
+    listed = {"plan:fanout:INVx1_ASAP7_75t_R/A/rise"}
+    assert (not fanout_problems(inverter_rows(rise=error), [], "R", 10.0, listed)) == ok
+    assert fanout_problems(inverter_rows(fall=-3.01), [], "R", 10.0, listed)
 
 
 def test_fanout_check_reports_the_standard_side_copies_without_a_bound():

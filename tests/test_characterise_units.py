@@ -84,7 +84,9 @@ A1_HIGH = Arc("OAI21xp5_ASAP7_75t_R", "B", "Y", (("A1", 1), ("A2", 1)), "negativ
 
 
 def caps(rise_ff, fall_ff, rise_swing_ff, fall_swing_ff):
+    """Written values, with a far window 10% over them."""
     return {"rise": rise_ff * 1e-15, "fall": fall_ff * 1e-15,
+            "rise_far": rise_ff * 1.1e-15, "fall_far": fall_ff * 1.1e-15,
             "rise_swing": rise_swing_ff * 1e-15, "fall_swing": fall_swing_ff * 1e-15}
 
 
@@ -117,40 +119,52 @@ def test_non_positive_capacitance_is_refused(bad):
 
 # Charge to capacitance
 
-def charge_row(rise, fall, rise_swing, fall_swing):
-    return (rise, fall, rise_swing, fall_swing, 0.0, VDD)
+def charge_row(rise, fall, rise_swing, fall_swing, rise_far=None, fall_far=None):
+    """Charges to the delay threshold, over the whole swing and to the far slew threshold; the far window
+    defaults to the delay window's capacitance (0.9 / 0.5 of its charge)."""
+    rise_far = rise * 1.8 if rise_far is None else rise_far
+    fall_far = fall * 1.8 if fall_far is None else fall_far
+    return (rise, fall, rise_swing, fall_swing, rise_far, fall_far, 0.0, VDD)
 
 
-def test_rise_charge_to_the_far_slew_threshold():
-    # 0.63 V up to the 90% point of a 0.7 V rise
-    found = flow.charge_capacitance(charge_row(-0.63e-15, 0.63e-15, -0.7e-15, 0.7e-15), TH)
+def test_each_window_divides_by_its_own_step():
+    # 0.35 V to the delay threshold, 0.63 V to the far slew threshold, 0.7 V over the whole swing
+    found = flow.charge_capacitance(charge_row(-0.35e-15, 0.42e-15, -0.84e-15, 0.91e-15, -0.756e-15, 0.819e-15), TH)
     assert found["rise"] == pytest.approx(1e-15, rel=1e-12)
-
-
-def test_fall_charge_sign():
-    found = flow.charge_capacitance(charge_row(-0.63e-15, 0.756e-15, -0.7e-15, 0.7e-15), TH)
     assert found["fall"] == pytest.approx(1.2e-15, rel=1e-12)
-
-
-def test_whole_swing_divides_by_vdd():
-    found = flow.charge_capacitance(charge_row(-0.63e-15, 0.63e-15, -0.84e-15, 0.91e-15), TH)
+    assert found["rise_far"] == pytest.approx(1.2e-15, rel=1e-12)
+    assert found["fall_far"] == pytest.approx(1.3e-15, rel=1e-12)
     assert found["rise_swing"] == pytest.approx(1.2e-15, rel=1e-12)
     assert found["fall_swing"] == pytest.approx(1.3e-15, rel=1e-12)
 
 
-def test_uneven_slew_thresholds_use_the_swing_to_each_far_threshold():
-    # The delay thresholds play no part; a rise ends at 80% and a fall at 30% of the supply
+def test_written_value_is_the_delay_window_whatever_the_far_window():
+    for far in (0.9, 1.3):
+        row = charge_row(-0.35e-15, 0.35e-15, -0.7e-15, 0.7e-15, -0.63e-15 * far, 0.63e-15 * far)
+        found = flow.charge_capacitance(row, TH)
+        assert found["rise"] == pytest.approx(1e-15, rel=1e-12)
+        assert found["fall"] == pytest.approx(1e-15, rel=1e-12)
+        assert found["rise_far"] == pytest.approx(far * 1e-15, rel=1e-12)
+
+
+def test_fall_charge_sign():
+    found = flow.charge_capacitance(charge_row(-0.35e-15, 0.42e-15, -0.7e-15, 0.7e-15), TH)
+    assert found["fall"] == pytest.approx(0.42e-15 / 0.35, rel=1e-12)
+
+
+def test_uneven_thresholds_use_the_swing_to_each_threshold():
+    # Delay thresholds of 40% and 30%, and far slew thresholds of 80% on a rise and 30% on a fall
     th = Thresholds(vdd=VDD, input_rise=0.4, input_fall=0.3, output_rise=0.5, output_fall=0.5,
                     slew_low_rise=0.2, slew_high_rise=0.8, slew_low_fall=0.3, slew_high_fall=0.7, derate=1.0,
                     drive=None)
-    found = flow.charge_capacitance(charge_row(-0.56e-15, 0.49e-15, -0.7e-15, 0.7e-15), th)
-    assert found["rise"] == pytest.approx(1e-15, rel=1e-12)
-    assert found["fall"] == pytest.approx(1e-15, rel=1e-12)
+    found = flow.charge_capacitance(charge_row(-0.28e-15, 0.49e-15, -0.7e-15, 0.7e-15, -0.56e-15, 0.49e-15), th)
+    for name in ("rise", "fall", "rise_far", "fall_far"):
+        assert found[name] == pytest.approx(1e-15, rel=1e-12), name
 
 
 def test_short_charge_row_is_refused():
     with pytest.raises(KeyError):
-        flow.charge_capacitance((-0.35e-15, 0.35e-15, -0.7e-15), TH)
+        flow.charge_capacitance((-0.35e-15, 0.35e-15, -0.7e-15, 0.7e-15, -0.63e-15), TH)
 
 
 # Settle checks

@@ -104,15 +104,16 @@ def test_falling_edge_travels_the_same_shares():
     assert [time for time, _ in points] == pytest.approx([1e-10, 1.01e-10, 1.05e-10, 1.11e-10, 1.16e-10])
 
 
-def test_charge_window_ends_at_the_far_slew_threshold():
+def test_charge_windows_end_at_the_delay_threshold_the_far_slew_threshold_and_the_stop():
     text = decks.pincap_section("0", BENCH, ARC, 10e-12, 1e-15, 1e-10, 1e-12, 1e-12)
     # Each edge starts at 5 ps in its own run, crosses half the swing 5 ps later and 90% of it 11 ps later.
     # Each integral starts one step before its edge.
     assert THRESHOLDS.far_crossing("rise", 10e-12) == pytest.approx(11e-12)
     assert THRESHOLDS.far_crossing("fall", 10e-12) == pytest.approx(11e-12)
-    assert text.count("integ i(va) from=4e-12 to=1.6e-11") == 2
-    assert "to=1e-11" not in text
-    assert text.count("integ i(va) from=4e-12 to=$tes") == 2
+    assert text.count("meas tran charge integ i(va) from=4e-12 to=1e-11") == 2
+    assert text.count("meas tran far integ i(va) from=4e-12 to=1.6e-11") == 2
+    assert text.count("meas tran swing integ i(va) from=4e-12 to=$tes") == 2
+    assert len(decks.charge_values(BENCH.outputs)) == len(decks.charge_fields(BENCH.outputs))
 
 
 # The generated source against the shipped PreDriver20.5 rows, worked out from the table: at 30 ps the row is

@@ -387,6 +387,9 @@ def test_pin_of_a_cell_left_out_counts_at_its_shipped_capacitance():
 @pytest.mark.parametrize("text, message", [
     ('refused = ""\n', "refused must give the rule"),
     ("refused = 1\n", "refused must give the rule"),
+    ('unmet = ""\n', "unmet must give the gate"),
+    ("unmet = 1\n", "unmet must give the gate"),
+    ('refused = "max_capacitance"\nunmet = "project gate"\n', "cannot be unmet too"),
 ])
 def test_mark_without_a_reason_is_rejected(text, message):
     with pytest.raises(cases.PathError, match=message):
@@ -655,6 +658,30 @@ def test_path_blocked_by_a_model_keeps_the_project_gate():
     both = f"{row} zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present"
     assert paths.liberty_rows(both) == ["zupathcheck:liberty:FAx1_ASAP7_75t_R/tt/present"]
     assert paths.misses([result("both", None, None, None, both)]) == []
+
+
+def test_case_written_as_failing_is_no_miss_while_it_misses_with_its_row():
+    marked = {**result("side", -12.06, -12.0), "unmet": "project gate"}
+    assert paths.misses([marked], pending={"plan:paths:side"}) == []
+    assert paths.misses([marked], pending=set()) == [("side", "unmet", -12.06, 10.0)]
+
+
+@pytest.mark.parametrize("project, effort", [(10.0, 0.0), (-9.99, 14.99)])
+def test_case_written_as_failing_that_meets_every_gate_is_a_miss(project, effort):
+    marked = {**result("side", project, effort), "unmet": "project gate"}
+    assert paths.misses([marked], pending={"plan:paths:side"}) == [("side", "unmet", 0.0, 0.0)]
+
+
+def test_case_written_as_failing_stays_out_of_the_gate_table():
+    figures = {"shipped_pct": 50.0, "linear_pct": 60.0}
+    marked = {**result("side", -12.06, -12.0), **figures, "unmet": "project gate"}
+    kept = {**result("kept", 3.0, 4.0), **figures, "unmet": ""}
+    lines = report.gate_lines([marked, kept], {})
+    print("\n".join(lines + report.unmet_lines([marked, kept])))
+    assert "| kept | +3.00% | pass |" in lines[2] and not any("side" in line for line in lines)
+    assert any(line.startswith("| side | project gate | -12.06% | -12.00% | plan:paths:side |")
+               for line in report.unmet_lines([marked, kept]))
+    assert report.unmet_lines([kept]) == ["No case is written as failing.", ""]
 
 
 @pytest.mark.parametrize("first, second", [(-9.0, 4.0), (4.0, -9.0)])

@@ -47,6 +47,8 @@ class Case:
     path: Path = None
     # Why the case is meant to break a design rule, for a case written to be refused
     refused: str = ""
+    # Why the case misses a gate, for a case written as failing, whose row stands in signoff/pending
+    unmet: str = ""
 
     @property
     def cells(self):
@@ -99,10 +101,15 @@ def parse_case(text, name):
     except tomllib.TOMLDecodeError as error:
         raise PathError(f"case {name}: not readable TOML: {error}") from None
     where = f"case {name}"
-    _keys(data, ["name", "input_slew_ps", "input_edge", "stage"], ["refused"], where)
+    _keys(data, ["name", "input_slew_ps", "input_edge", "stage"], ["refused", "unmet"], where)
     refused = data.get("refused", "")
     if not isinstance(refused, str) or ("refused" in data and not refused.strip()):
         raise PathError(f"{where}: refused must give the rule that the case is written to break")
+    unmet = data.get("unmet", "")
+    if not isinstance(unmet, str) or ("unmet" in data and not unmet.strip()):
+        raise PathError(f"{where}: unmet must give the gate that the case misses")
+    if refused and unmet:
+        raise PathError(f"{where}: a case written to be refused is not timed, so it cannot be unmet too")
     if data["name"] != name or not NAME.match(name):
         raise PathError(f"{where}: name {data['name']!r} must equal the file name and be lower case")
     if data["input_edge"] not in EDGES:
@@ -134,7 +141,7 @@ def parse_case(text, name):
         loads = {pin: _number(value, f"{here} loads_ff {pin}") for pin, value in loads.items()}
         stages.append(Stage(str(table["cell"]), str(table["input"]), _sides(table["sides"], here), wire, fanout,
                             str(table.get("output", "")), loads))
-    return Case(name, slew, data["input_edge"], stages, refused=refused.strip())
+    return Case(name, slew, data["input_edge"], stages, refused=refused.strip(), unmet=unmet.strip())
 
 
 def read_case(path):

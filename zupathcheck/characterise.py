@@ -161,15 +161,22 @@ def solve_reference(simulate, start, runs=REFERENCE_RUNS, tolerance=REFERENCE_TO
 
 
 def charge_capacitance(row, th, fields=decks.CHARGE_FIELDS):
-    """Pin capacitance from charge: to the far slew threshold, and over the whole swing, in farads."""
+    """Pin capacitance from charge, in farads, per input edge.
+
+    Each window's charge is divided by the voltage step it covers: to the delay threshold (the written
+    value), to the far slew threshold and over the whole swing.
+    """
     values = dict(zip(fields, row))
     vdd = th.vdd
-    return {
-        "rise": -values["charge_rise"] / (vdd * th.far_share("rise")),
-        "fall": values["charge_fall"] / (vdd * th.far_share("fall")),
+    found = {
+        "rise": -values["charge_rise"] / (vdd * th.input_rise),
+        "fall": values["charge_fall"] / (vdd * (1 - th.input_fall)),
+        "rise_far": -values["charge_rise_far"] / (vdd * th.far_share("rise")),
+        "fall_far": values["charge_fall_far"] / (vdd * th.far_share("fall")),
         "rise_swing": -values["charge_rise_swing"] / vdd,
         "fall_swing": values["charge_fall_swing"] / vdd,
     }
+    return found
 
 
 def check_settled(row, fields, first_high, label, vdd):
@@ -292,7 +299,7 @@ def pin_capacitance(ctx, cells, logics, ref):
 
 
 def largest_side_states(cell, measured, standard_load_ff):
-    """Per pin and input edge, the side state that draws the most charge to the far slew threshold.
+    """Per pin and input edge, the side state that draws the most charge to the delay threshold.
 
     measured: (arc, capacitances in farads from charge_capacitance) per side state.
     """
@@ -308,6 +315,7 @@ def largest_side_states(cell, measured, standard_load_ff):
                 pins[(arc.pin, edge)] = {"cell": cell, "pin": arc.pin, "edge": edge,
                                          "side_state": arc.when or "-", "cap_ff": value,
                                          "cap_std_loads": value / standard_load_ff,
+                                         "far_window_ff": caps[edge + "_far"] / FEMTO,
                                          "whole_swing_ff": swing, "ratio": swing / value}
     return pins
 
@@ -655,7 +663,8 @@ def midpoints_path(build, corner, cell):
     return Path(build) / "midpoints" / corner / f"{cell}.json"
 
 
-PIN_COLUMNS = ("cell", "pin", "edge", "side_state", "cap_ff", "cap_std_loads", "whole_swing_ff", "ratio")
+PIN_COLUMNS = ("cell", "pin", "edge", "side_state", "cap_ff", "cap_std_loads", "far_window_ff", "whole_swing_ff",
+               "ratio")
 
 
 def write_rows(rows, path, columns):

@@ -454,8 +454,8 @@ def truth_section(sid, bench):
 
 # Charge into an input
 
-CHARGE_FIELDS = ("charge_rise", "charge_fall", "charge_rise_swing", "charge_fall_swing",
-                 "settled_first", "settled_second")
+CHARGE_FIELDS = ("charge_rise", "charge_fall", "charge_rise_swing", "charge_fall_swing", "charge_rise_far",
+                 "charge_fall_far", "settled_first", "settled_second")
 
 
 def charge_fields(outputs):
@@ -463,22 +463,27 @@ def charge_fields(outputs):
 
 
 def charge_run(source, output, input_edge, slew, th, window, tstep, tmax, rails, supply="vdd"):
-    """Control lines of one run whose charge from the start of the edge to the input's far slew threshold,
-    and to the stop time, is left in the variables charge_<run> and swing_<run>."""
+    """Control lines of one run whose charge from the start of the edge to the input's delay threshold, to
+    its far slew threshold and to the stop time is left in the variables charge_<run>, far_<run> and
+    swing_<run>."""
     run = RUNS[input_edge]
-    threshold = EDGE_START + th.far_crossing(input_edge, slew)
+    threshold = EDGE_START + th.input_crossing(input_edge, slew)
+    far = EDGE_START + th.far_crossing(input_edge, slew)
+    start = EDGE_START - CHARGE_LEAD
     lines = rail_lines(th, rails)
     lines += edge_run(th, input_edge, slew, f"{window:.6g}", tstep, tmax, supply)
     lines += start_meas(rails)
-    lines += [f"meas tran charge integ i({source}) from={EDGE_START - CHARGE_LEAD:.9g} to={threshold:.9g}",
-              f"meas tran swing integ i({source}) from={EDGE_START - CHARGE_LEAD:.9g} to=$tes",
+    lines += [f"meas tran charge integ i({source}) from={start:.9g} to={threshold:.9g}",
+              f"meas tran far integ i({source}) from={start:.9g} to={far:.9g}",
+              f"meas tran swing integ i({source}) from={start:.9g} to=$tes",
               f"meas tran settled find v({node(output)}) at=$tes"]
-    return lines + keep(run, ["charge", "swing", "settled", "supply"] + [f"start_{node(net)}" for net in rails])
+    return lines + keep(run, ["charge", "far", "swing", "settled", "supply"]
+                        + [f"start_{node(net)}" for net in rails])
 
 
 def charge_values(outputs):
-    return (["$charge_first", "$charge_second", "$swing_first", "$swing_second", "$settled_first",
-             "$settled_second"] + start_values("first", outputs) + start_values("second", outputs))
+    return (["$charge_first", "$charge_second", "$swing_first", "$swing_second", "$far_first", "$far_second",
+             "$settled_first", "$settled_second"] + start_values("first", outputs) + start_values("second", outputs))
 
 
 def pincap_section(sid, bench, arc, slew, cstd, window, tstep, tmax):

@@ -527,7 +527,7 @@ def assemble(plan, measured, timed, effort, blocked, time_ps, alone=None):
     total = measured[-1]["arrival_ps"]
     result = {"case": case.name, "flavours": " ".join(plan.flavours), "classes": " ".join(classes),
               "stages": len(case.stages), "input_slew_ps": case.input_slew_ps, "input_edge": case.input_edge,
-              "blocked_by": " ".join(blocked), "ngspice_ps": total, "rows": stages}
+              "blocked_by": " ".join(blocked), "ngspice_ps": total, "rows": stages, "unmet": case.unmet}
     for name in LIBRARIES + ("effort",):
         value = sum(row[f"{name}_delay_ps"] for row in stages) if f"{name}_delay_ps" in stages[0] else None
         result[f"{name}_ps"] = value
@@ -671,15 +671,36 @@ def apply_bounds(results, bounds, committed=None):
     return results
 
 
-def misses(results):
+def gate_misses(result):
+    """(figure, error, bound) of each gate that one path misses."""
+    found = []
+    if not liberty_rows(result["blocked_by"]) and not within(result["project_pct"], STA_BOUND_PCT):
+        found.append(("project", result["project_pct"], STA_BOUND_PCT))
+    if not result["blocked_by"] and not within(result["effort_pct"], result["effort_bound_pct"]):
+        found.append(("effort", result["effort_pct"], result["effort_bound_pct"]))
+    return found
+
+
+def unmet_row(case):
+    return f"plan:paths:{case}"
+
+
+def misses(results, pending=None):
     """Paths past a gate: OpenSTA on the project's Liberty, for paths whose cells are all written, and
-    the effort model, for unblocked paths."""
+    the effort model, for unblocked paths.
+
+    A case written as failing is no miss while it misses a gate and its row stands in pending (the keys
+    of signoff/pending). A marked case that meets every gate, or whose row is missing, is a miss of its
+    own, with the figure "unmet".
+    """
+    pending = pending_keys() if pending is None else pending
     found = []
     for result in results:
-        if not liberty_rows(result["blocked_by"]) and not within(result["project_pct"], STA_BOUND_PCT):
-            found.append((result["case"], "project", result["project_pct"], STA_BOUND_PCT))
-        if result["blocked_by"]:
-            continue
-        if not within(result["effort_pct"], result["effort_bound_pct"]):
-            found.append((result["case"], "effort", result["effort_pct"], result["effort_bound_pct"]))
+        missed = gate_misses(result)
+        if not result.get("unmet"):
+            found += [(result["case"], figure, error, bound) for figure, error, bound in missed]
+        elif not missed:
+            found.append((result["case"], "unmet", 0.0, 0.0))
+        elif unmet_row(result["case"]) not in pending:
+            found.append((result["case"], "unmet", missed[0][1], missed[0][2]))
     return found

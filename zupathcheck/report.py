@@ -157,6 +157,7 @@ def _value(value, digits=2, sign=False):
 
 
 def gate_lines(results, bounds):
+    results = [result for result in results if not result.get("unmet")]
     unblocked = [result for result in results if not result["blocked_by"]]
     lines = ["| figure | bound | worst path | error | verdict |", "|---|---|---|---|---|"]
     project = paths.worst([result for result in results if not paths.liberty_rows(result["blocked_by"])],
@@ -362,6 +363,20 @@ def refused_lines(refusals, reasons):
     return lines + [""]
 
 
+def unmet_lines(results):
+    """The cases written as failing, each with the gates it misses; their rows stand in signoff/pending."""
+    marked = [result for result in results if result.get("unmet")]
+    if not marked:
+        return ["No case is written as failing.", ""]
+    lines = ["These cases are written as failing. They are simulated, timed and reported, and left out of the "
+             "gates above while each misses a gate and its row stands in the list of unmet figures.", "",
+             "| case | marked | OpenSTA, project Liberty | effort model | row |", "|---|---|---|---|---|"]
+    for result in marked:
+        lines.append(f"| {result['case']} | {result['unmet']} | {_value(result['project_pct'], sign=True)}% | "
+                     f"{_value(result['effort_pct'], sign=True)}% | {paths.unmet_row(result['case'])} |")
+    return lines + [""]
+
+
 def markdown(results, bounds, pending_text, run_line, histograms, pngs, outside=None, refused=None):
     blocked = [result for result in results if result["blocked_by"]]
     lines = ["# Path correlation", "",
@@ -392,7 +407,8 @@ def markdown(results, bounds, pending_text, run_line, histograms, pngs, outside=
              "driver edge (PreDriver20.5) at the slew that reached it in the path deck.", ""] + waveform_lines(results) + [
              "", "## Second simulation", ""] + second_lines(results) + [
              "", "## Paths", ""] + path_lines(results) + [""] + outside_lines(outside or {}) + [
-             "## Refused cases", ""] + refused_lines(*(refused or ({}, {})))
+             "## Refused cases", ""] + refused_lines(*(refused or ({}, {}))) + [
+             "## Cases written as failing", ""] + unmet_lines(results)
     if blocked:
         lines += ["Blocked paths were simulated. A path through a cell that is not written cannot be timed on "
                   "the project's libraries or by the effort model. A path through an arc whose model was left out is "

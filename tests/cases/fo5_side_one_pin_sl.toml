@@ -1,4 +1,4 @@
-# Eight INVx1 at fanout five with no wire from the first slew, each side inverter driving one INVx1 pin
+# Eight INVx1 at fanout five with no wire from a 2.0 ps fall, each side inverter driving one INVx1 pin
 name = "fo5_side_one_pin_sl"
 input_slew_ps = 2.0
 input_edge = "fall"

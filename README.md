@@ -120,25 +120,26 @@ In the build of 2026-12-21 (`make lib`), the R flavour at TT settled after four 
 
 ### Pin capacitance
 
-Pin capacitance is the charge drawn from the input source from the start of the edge to the input's delay threshold, divided by the voltage step to that threshold. It is measured on the rising and on the falling edge, at the reference slew, with each output loaded by one standard load (both of FAx1's), in every side state that sensitises the pin. The largest side state is written as `rise_capacitance` and `fall_capacitance`, and their larger value as `capacitance`. The charge after the threshold is left out, because that Miller charge does not slow the driver's delay. The charge over the whole swing is reported beside it. Output pins carry no capacitance. Each integral starts 1 ps before its edge, where the input is still flat. In the reference runs ngspice's `integ` left out the edge's first segment at some slews when `from` fell on the edge's own breakpoint, and the standard load jumped by 0.55% between slews 0.02 ps apart, which kept the iteration from settling.
+Pin capacitance is the charge drawn from the input source from the start of the edge to the input's delay threshold, divided by the voltage step to that threshold. It is measured on the rising and on the falling edge, at the reference slew, with each output loaded by one standard load (both of FAx1's), in every side state that sensitises the pin. The largest side state is written as `rise_capacitance` and `fall_capacitance`, and their larger value as `capacitance`. The same runs integrate the charge up to the input's far slew threshold (90% of the swing on either edge) and over the whole swing, and `build/report/pins.csv` gives both beside the written value. Output pins carry no capacitance. Each integral starts 1 ps before its edge, where the input is still flat. In the reference runs ngspice's `integ` left out the edge's first segment at some slews when `from` fell on the edge's own breakpoint, and the standard load jumped by 0.55% between slews 0.02 ps apart, which kept the iteration from settling.
 
-A second simulation checks the written value: INVx1 driving four real copies of the pin (side inputs tied, outputs loaded by one standard load) against the same INVx1 driving four times the written capacitance. The delays must agree within 3%. This runs for INVx1 and for every pin whose whole-swing ratio is above 1.35. The build of 2026-12-21 gave:
+The charge after the delay threshold does not slow the driver's delay, but it does lengthen the driver's edge. A receiving cell that drives little switches within its driver's edge and draws its Miller charge before the far slew threshold, and a capacitor of the written value gives a shorter edge than such a cell does. The written value holds the chains whose fanout cells carry one standard load, and it reads chains whose side inverters drive one pin each up to 12% fast (see Paths). Those cases stand in `signoff/pending`.
 
-| pin | edge | capacitance | whole swing | ratio | four real pins | capacitor | error |
-|---|---|---|---|---|---|---|---|
-| INVx1 A | rise | 0.2462 fF | 0.3257 fF | 1.32 | 9.653 ps | 9.633 ps | -0.21% |
-| INVx1 A | fall | 0.2482 fF | 0.3257 fF | 1.31 | 8.744 ps | 8.733 ps | -0.12% |
-| OAI21xp5 A1 (!A2 * B) | fall | 0.2361 fF | 0.3243 fF | 1.37 | 8.512 ps | 8.533 ps | +0.25% |
-| OAI21xp5 A2 (!A1 * B) | rise | 0.2377 fF | 0.3257 fF | 1.37 | 9.482 ps | 9.478 ps | -0.04% |
-| OAI21xp5 A2 (!A1 * B) | fall | 0.2389 fF | 0.3256 fF | 1.36 | 8.564 ps | 8.580 ps | +0.19% |
-| AOI22xp5 B1 (!A1 * !A2 * B2) | rise | 0.2360 fF | 0.3240 fF | 1.37 | 9.455 ps | 9.447 ps | -0.08% |
-| AOI22xp5 B2 (!A1 * !A2 * B1) | rise | 0.2404 fF | 0.3256 fF | 1.35 | 9.536 ps | 9.528 ps | -0.08% |
-| AOI22xp5 B2 (!A1 * !A2 * B1) | fall | 0.2409 fF | 0.3257 fF | 1.35 | 8.602 ps | 8.613 ps | +0.12% |
-| MAJx2 A (!B * C) | rise | 0.2357 fF | 0.3257 fF | 1.38 | 9.447 ps | 9.443 ps | -0.04% |
-| MAJx2 A (B * !C) | fall | 0.2379 fF | 0.3257 fF | 1.37 | 8.542 ps | 8.563 ps | +0.25% |
-| MAJx2 B (A * !C) | rise | 0.4561 fF | 0.6164 fF | 1.35 | 13.249 ps | 13.131 ps | -0.89% |
+A second simulation checks the written value with the next stage behind it. INVx1 drives four real copies of the pin (side inputs tied), one of them the next stage on one standard load. The other three carry one standard load, or the lightest legal load, the first load index of the pin's cell. The same INVx1 then drives four times the written capacitance, and the next stage is run alone from the kit's edge at the slew that the capacitor gave, into one standard load. The delay of both stages together must agree within 3% with light side copies. This runs for INVx1 and for every pin whose whole-swing ratio is above 1.35. The build of 2026-12-22 (`make lib`) gave, with light side copies:
 
-INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. The same fanout run also checks the reference slew through a different deck: INVx1 into four real inputs gives a mean of 12.07 ps against 12.12 ps.
+| pin | edge | capacitance | side copies | driver, real | driver, capacitor | both stages, real | both stages, capacitor | error |
+|---|---|---|---|---|---|---|---|---|
+| INVx1_R A | rise | 0.2462 fF | 0.23 fF | 9.609 ps | 9.633 ps | 18.668 ps | 18.006 ps | -3.54% |
+| INVx1_R A | fall | 0.2482 fF | 0.23 fF | 8.716 ps | 8.733 ps | 17.539 ps | 17.248 ps | -1.66% |
+| INVx1_L A | rise | 0.2666 fF | 0.25 fF | 8.228 ps | 8.135 ps | 15.587 ps | 15.012 ps | -3.69% |
+| INVx1_L A | fall | 0.2708 fF | 0.25 fF | 7.220 ps | 7.192 ps | 14.701 ps | 14.547 ps | -1.05% |
+| INVx1_SL A | rise | 0.2902 fF | 0.26 fF | 7.363 ps | 7.138 ps | 13.682 ps | 13.107 ps | -4.21% |
+| INVx1_SL A | fall | 0.2938 fF | 0.26 fF | 6.283 ps | 6.203 ps | 12.934 ps | 12.772 ps | -1.25% |
+
+The 21 light runs of OAI21xp5, AOI22xp5 and MAJx2 pins lie between -2.80% (AOI22xp5_R B1 rise) and +2.36% (MAJx2_SL A fall).
+
+With standard side copies both stages together read -1.88% to +2.92%, and that run is reported without a bound. The driver's delay alone reads -3.06% to +1.12% against four real pins. The real edge into light side copies runs up to 9.5 ps longer than the capacitor's (14.89 ps against 10.99 ps for INVx1_R's rise), and the next stage then switches later than it does from the kit's edge at the capacitor's slew. The rising edge of INVx1 misses the 3% in every flavour, and the three rows stand in `signoff/pending`.
+
+INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. The fanout run with standard side copies also checks the reference slew through a different deck: INVx1_R into four real inputs gives a mean of 12.07 ps against 12.12 ps, INVx1_L 12.05 ps against 12.01 ps and INVx1_SL 12.04 ps against 12.02 ps.
 
 ### Grid
 
@@ -240,14 +241,18 @@ A path case is a TOML file in `tests/cases/` that names a chain of 4 to 8 stages
 |---|---|
 | `name` | the case name, equal to the file name |
 | `refused` | only in a case written to break a design rule: the rule it breaks |
+| `unmet` | only in a case written as failing: the gate it misses and why |
 | `input_slew_ps`, `input_edge` | the slew and edge of the kit's driver waveform at the path input, at least the first cell's first slew index |
 | `stage.cell`, `stage.input` | the cell and the input the path enters |
 | `stage.sides` | the value of every other input, which must sensitise the entered input |
 | `stage.wire_ff` | a lumped wire capacitance on the stage output |
 | `stage.fanout` | cells hung on the stage output, each with its pin and a sensitising side state |
+| `stage.fanout.drives` | the pins that a fanout cell's own output drives (1 to 5), each a cell with its pin and side state and with its output open |
 | `stage.output`, `stage.loads_ff` | for a cell with two outputs (FAx1), the output the path takes and the load on the other, which the deck and the OpenSTA constraints both carry |
 
-Each stage output carries 1 to 4 input pins, where the next stage counts as one. A case must keep the library's design rules, as a flow would have repaired it:
+A fanout cell's output carries one standard load of its flavour in the deck and in OpenSTA, the load on which pin capacitance is measured. A fanout entry with `drives` carries those real pins instead, and OpenSTA adds up their written capacitances. The cases `fo4_side_one_pin` and `fo5_side_one_pin` hang such side inverters, each driving one INVx1 pin, on eight INVx1_R at fanout four and five from a 2.2 ps fall, and `fo5_side_one_pin_l` and `fo5_side_one_pin_sl` do the same in L and SL from 2.1 and 2.0 ps, the first slew of each flavour. A side inverter that drives one pin switches within its driver's edge. On the project's Liberty they read -10.02%, -12.06%, -10.64% and -9.38% (`make report`, 2026-12-22), so the first three are written as failing and stand in `signoff/pending` (see Pin capacitance). A case written as failing is simulated, timed and reported, and is left out of the gates while it misses one and its row `plan:paths:<case>` stands in the list. The run fails when such a case meets every gate or its row is missing.
+
+Each stage output carries 1 to 5 input pins, where the next stage counts as one. A case must keep the library's design rules, as a flow would have repaired it:
 
 | rule | checked |
 |---|---|
@@ -273,7 +278,7 @@ The largest load index is not a usable stage load. From a 5 ps edge at `max_capa
 | `fa_sum_slow_edge` | 1 | 23.04 fF | 14.45 fF | SN's rise at 401.8 ps in OpenSTA, the edge the path does not carry |
 | `fa_sum_slow_edge` | 3 | 46.08 fF | 11.42 fF | `max_capacitance`, 591.8 ps in ngspice |
 
-Six cases run through FAx1. They enter CON from A, B and CI and SN from A, B and CI, drive CON into two to four pins with SN open (`fa_carry_fanout_sn_open`) and loaded with 1.44 and 4.0 fF (`fa_carry_fanout_sn_loaded`), chain SN into the next adder (`fa_sum_chain`), ripple a carry from CI to CON through inverters with one pin's load on SN (`fa_ripple_carry`), and drive 14.45, 11.52 and 11.42 fF from a 320 ps edge (`fa_sum_slow_edge`). `fa_sum_con_loaded` loads CON with 1 and 2 fF where CON holds (B to SN with A and CI low, A to SN with B and CI high), where 2 fF moves SN by -1% (`tests/test_full_adder.py`). Where CON switches, SN follows it, and the SN tables, which hold CON open, cannot see a load on CON. One FAx1 CI pin (0.686 fF) on CON slows A to SN (B = 1, CI = 0) at 20 ps and 1 fF from 24.43 ps to 32.09 ps (+31.4%), so such a case is refused (`refused_sum_with_loaded_carry`). The kit's shipped SIMPLE library times this with SN arcs whose `related_pin` is CON. The project does not characterise those yet, and the row `plan:paths:FAx1_ASAP7_75t_R/SN_with_CON_loaded` stands in `signoff/pending`. Each output of a fanout cell carries one standard load of its flavour in both the deck and OpenSTA, which is how pin capacitance was measured.
+Six cases run through FAx1. They enter CON from A, B and CI and SN from A, B and CI, drive CON into two to four pins with SN open (`fa_carry_fanout_sn_open`) and loaded with 1.44 and 4.0 fF (`fa_carry_fanout_sn_loaded`), chain SN into the next adder (`fa_sum_chain`), ripple a carry from CI to CON through inverters with one pin's load on SN (`fa_ripple_carry`), and drive 14.45, 11.52 and 11.42 fF from a 320 ps edge (`fa_sum_slow_edge`). `fa_sum_con_loaded` loads CON with 1 and 2 fF where CON holds (B to SN with A and CI low, A to SN with B and CI high), where 2 fF moves SN by -1% (`tests/test_full_adder.py`). Where CON switches, SN follows it, and the SN tables, which hold CON open, cannot see a load on CON. One FAx1 CI pin (0.686 fF) on CON slows A to SN (B = 1, CI = 0) at 20 ps and 1 fF from 24.43 ps to 32.09 ps (+31.4%), so such a case is refused (`refused_sum_with_loaded_carry`). The kit's shipped SIMPLE library times this with SN arcs whose `related_pin` is CON. The project does not characterise those yet, and the row `plan:paths:FAx1_ASAP7_75t_R/SN_with_CON_loaded` stands in `signoff/pending`.
 
 The deck (`decks/path.sp`) instantiates every stage and fanout cell from the converted kit netlists, ties side inputs to the rails and drives the input with the kit's driver edge. One transient runs for the edge plus 400 ps a stage and 1 ns more, with the same steps. If any stage output has not reached its final rail within 2% by then, the transient is run again at twice the time, at most three times, because an FAx1 stage can take much longer (A to SN with 46 fF on both outputs, 1134 ps). The arrival at each stage output is measured from the input's delay threshold, with the output slew, and each output must start and end within 2% of its rails.
 
@@ -371,20 +376,20 @@ The L and SL models, played back in the same run. The slew column gives the wors
 
 Before BUFx8 and MAJx2 had a load point inside their first interval (see Grid), BUFx8's delay model missed by 1.43 ps (+13.30%) in L and 1.10 ps (+11.64%) in SL at the midpoint of that interval, within its own 2 ps but past its class's margin, and R's buffering slews reached +4.86% (MAJx2 A at 4.073 fF).
 
-`make report` on that build (2026-12-21) ran all 96 path cases at TT, refused the three marked ones and timed the other 93. Both gates passed. A short copy of that report is `doc/reports/correlation_tt.md`. 52 cases are in R, 17 in L, 17 in SL and 7 mix flavours along their chain. CI runs the 51 cases whose cells are all in its sample and names the others in its report. 10 paths are blocked for the linear library and the effort model by a model row of `signoff/pending`, among them `xnor_chain_l` and `xnor_chain_sl`, so the parity bound is measured on R cases alone.
+`make report` on that build (2026-12-22) ran all 100 path cases at TT, refused the three marked ones and timed the other 97. Both gates passed on every case but the three written as failing (see Pin capacitance). A short copy of that report is `doc/reports/correlation_tt.md`. 54 cases are in R, 18 in L, 18 in SL and 7 mix flavours along their chain. CI runs the 51 cases whose cells are all in its sample and names the others in its report. 10 paths are blocked for the linear library and the effort model by a model row of `signoff/pending`, among them `xnor_chain_l` and `xnor_chain_sl`, so the parity bound is measured on R cases alone.
 
 | flavour | timed paths | OpenSTA, project Liberty | OpenSTA, shipped Liberty | effort model |
 |---|---|---|---|---|
-| R | 52 | +8.76%, `light_oai_aoi_slow` | +126.69%, `fo4_eight_5_rise` | +9.67%, `light_oai_aoi_slow` |
-| L | 17 | +2.96%, `gen_l_03` | +117.20%, `fo4_inverters_l` | +3.48%, `gen_l_03` |
-| SL | 17 | +3.50%, `gen_sl_06` | +112.60%, `fo4_inverters_sl` | +4.11%, `gen_sl_06` |
+| R | 54 | -12.06%, `fo5_side_one_pin` (written as failing); +8.76%, `light_oai_aoi_slow` among the gated | +126.69%, `fo4_eight_5_rise` | -12.01%, `fo5_side_one_pin`; +9.67%, `light_oai_aoi_slow` among the gated |
+| L | 18 | -10.64%, `fo5_side_one_pin_l` (written as failing); +2.96%, `gen_l_03` among the gated | +117.20%, `fo4_inverters_l` | -10.36%, `fo5_side_one_pin_l`; +3.48%, `gen_l_03` among the gated |
+| SL | 18 | -9.38%, `fo5_side_one_pin_sl` | +112.60%, `fo4_inverters_sl` | -9.55%, `fo5_side_one_pin_sl` |
 | mixed | 7 | +2.80%, `gen_mix_03` | +111.34%, `fo4_mixed_inverters` | +3.07%, `gen_mix_03` |
 
-The L and SL cases are the generated ones (14 a flavour, from seeds of their own, each set entering every arc of its six cell kinds on both edges, with every pin counted at the larger of its written and shipped capacitance, so that a case keeps `max_capacitance` on either Liberty and in a build that does not write the cell) and INVx1, BUFx8 and XNOR2xp5 chains in each flavour. The mixed cases are six generated ones, whose stages take the three flavours in a drawn order, and `fo4_mixed_inverters`. None of them holds a light stage or FAx1, which is where the R paths stray most.
+The L and SL cases are the generated ones (14 a flavour, from seeds of their own, each set entering every arc of its six cell kinds on both edges, with every pin counted at the larger of its written and shipped capacitance, so that a case keeps `max_capacitance` on either Liberty and in a build that does not write the cell) and INVx1, BUFx8 and XNOR2xp5 chains in each flavour, with the side-loaded INVx1 chain at fanout five. The mixed cases are six generated ones, whose stages take the three flavours in a drawn order, and `fo4_mixed_inverters`. None of them holds a light stage or FAx1, which is where the R paths stray most.
 
 | figure | paths with inverting stages | paths with buffering stages | paths with parity stages |
 |---|---|---|---|
-| OpenSTA, project Liberty (gate 10%) | +8.76%, `light_oai_aoi_slow` | +4.20%, `light_xnor_maj_slow` | +7.00%, `xnor_fanout_two` |
+| OpenSTA, project Liberty (gate 10%) | +8.76%, `light_oai_aoi_slow`, and -12.06% on `fo5_side_one_pin`, written as failing | +4.20%, `light_xnor_maj_slow` | +7.00%, `xnor_fanout_two` |
 | effort model (gate: largest class bound) | +9.67%, `light_oai_aoi_slow` (bound 15%) | +4.56%, `light_xnor_maj_slow` (bound 10%, a mixed path) | +8.07%, `xnor_fanout_two` (bound 10%) |
 | OpenSTA, shipped Liberty | +126.69%, `fo4_eight_5_rise` | +98.20%, `light_xnor_maj_fast` | +112.66%, `xnor_fanout_four` |
 | OpenSTA, linear library | +119.48%, `light_inverters_fast` | +34.94%, `light_xnor_maj_fast` | -35.50%, `xnor_slow_edge` |
@@ -421,8 +426,8 @@ The stage errors per arc class, over the three flavours:
 
 | class | figure | largest stage error | median | past 10% |
 |---|---|---|---|---|
-| inverting | OpenSTA, project Liberty | +27.52%, `light_oai_aoi_slow` stage 3 | +1.41% | 26 of 341 |
-| inverting | effort model | +26.87%, `light_oai_aoi_slow` stage 3 | +1.90% | 37 of 315 |
+| inverting | OpenSTA, project Liberty | +27.52%, `light_oai_aoi_slow` stage 3 | +0.75% | 45 of 373 |
+| inverting | effort model | +26.87%, `light_oai_aoi_slow` stage 3 | +1.26% | 54 of 347 |
 | buffering | OpenSTA, project Liberty | +19.87%, `light_xnor_maj_slow` stage 2 | +0.98% | 1 of 116 |
 | buffering | effort model | +18.21%, `light_xnor_maj_slow` stage 2 | +1.18% | 2 of 98 |
 | parity | OpenSTA, project Liberty | +17.99%, `xnor_fanout_four` stage 1 | +1.08% | 8 of 104 |

@@ -1,12 +1,12 @@
 # Path correlation
 
-Generated on 2026-12-21 by `python -m zupathcheck report` (make report) at TT from 93 of the 96 cases in tests/cases (3 refused for a design rule) at commit 05f7b7c, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
+Generated on 2026-12-22 by `python -m zupathcheck report` (make report) at TT from 97 of the 100 cases in tests/cases (3 refused for a design rule) at commit e49b109, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
 
 ## Gates
 
 | figure | bound | worst path | error | verdict |
 |---|---|---|---|---|
-| OpenSTA, project Liberty | 10% | light_oai_aoi_slow | +8.76% | pass |
+| OpenSTA, project Liberty | 10% | fo5_side_one_pin_sl | -9.38% | pass |
 | effort model, paths with buffering stages | 10% (largest class bound) | light_xnor_maj_slow | +4.56% | pass |
 | effort model, paths with inverting stages | 15% (largest class bound) | light_oai_aoi_slow | +9.67% | pass |
 | effort model, paths with parity stages | 10% (largest class bound) | xnor_fanout_two | +8.07% | pass |
@@ -19,10 +19,10 @@ The worst path of each figure among the paths of one flavour, and among the path
 
 | flavour | paths | OpenSTA, project Liberty | OpenSTA, shipped Liberty | OpenSTA, linear library | effort model |
 |---|---|---|---|---|---|
-| R | 52 | +8.76%, light_oai_aoi_slow | +126.69%, fo4_eight_5_rise | +119.48%, light_inverters_fast | +9.67%, light_oai_aoi_slow |
-| L | 17 | +2.96%, gen_l_03 | +117.20%, fo4_inverters_l | -28.38%, gen_l_02 | +3.48%, gen_l_03 |
-| SL | 17 | +3.50%, gen_sl_06 | +112.60%, fo4_inverters_sl | -23.06%, gen_sl_14 | +4.11%, gen_sl_06 |
-| mixed | 7 | +2.80%, gen_mix_03 | +111.34%, fo4_mixed_inverters | -23.53%, gen_mix_04 | +3.07%, gen_mix_03 |
+| R | 54 | -12.06%, fo5_side_one_pin | +126.69%, fo4_eight_5_rise | +119.48%, light_inverters_fast | -12.01%, fo5_side_one_pin |
+| L | 18 | -10.64%, fo5_side_one_pin_l | +117.20%, fo4_inverters_l | -28.38%, gen_l_02 | -10.36%, fo5_side_one_pin_l |
+| SL | 18 | -9.38%, fo5_side_one_pin_sl | +112.60%, fo4_inverters_sl | -23.06%, gen_sl_14 | -9.55%, fo5_side_one_pin_sl |
+| mixed | 7 | +2.80%, gen_mix_03 | +111.34%, fo4_mixed_inverters | -23.53%, gen_mix_04 | +3.08%, gen_mix_01 |
 
 ## Stage errors
 
@@ -34,10 +34,10 @@ A path's error is the sum of its stage errors, so a path can pass its gate while
 | buffering | OpenSTA, shipped Liberty | 116 | +96.24% | light_xnor_maj_slow stage 2 | +25.68% | 95 (82%) |
 | buffering | OpenSTA, linear library | 98 | -60.73% | buffer_chain stage 5 | -15.68% | 62 (63%) |
 | buffering | effort model | 98 | +18.21% | light_xnor_maj_slow stage 2 | +1.18% | 2 (2%) |
-| inverting | OpenSTA, project Liberty | 341 | +27.52% | light_oai_aoi_slow stage 3 | +1.41% | 26 (8%) |
-| inverting | OpenSTA, shipped Liberty | 341 | +147.93% | light_inverters_slow stage 5 | +34.87% | 275 (81%) |
-| inverting | OpenSTA, linear library | 315 | +137.21% | light_inverters_fast stage 2 | -14.16% | 236 (75%) |
-| inverting | effort model | 315 | +26.87% | light_oai_aoi_slow stage 3 | +1.90% | 37 (12%) |
+| inverting | OpenSTA, project Liberty | 373 | +27.52% | light_oai_aoi_slow stage 3 | +0.75% | 45 (12%) |
+| inverting | OpenSTA, shipped Liberty | 373 | +147.93% | light_inverters_slow stage 5 | +42.53% | 307 (82%) |
+| inverting | OpenSTA, linear library | 347 | +137.21% | light_inverters_fast stage 2 | -10.67% | 244 (70%) |
+| inverting | effort model | 347 | +26.87% | light_oai_aoi_slow stage 3 | +1.26% | 54 (16%) |
 | parity | OpenSTA, project Liberty | 104 | +17.99% | xnor_fanout_four stage 1 | +1.08% | 8 (8%) |
 | parity | OpenSTA, shipped Liberty | 104 | +175.89% | fa_sum_slow_edge stage 1 | +51.09% | 92 (88%) |
 | parity | OpenSTA, linear library | 83 | -72.77% | light_xnor_maj_slow stage 1 | -9.46% | 47 (57%) |
@@ -50,6 +50,7 @@ A path's error is the sum of its stage errors, so a path can pass its gate while
 | fo4_edge_160 | OpenSTA, project Liberty | +2.21% | +11.06% | 3 (INVx1_ASAP7_75t_R rise) |
 | fo4_edge_80 | OpenSTA, project Liberty | +4.01% | +14.21% | 2 (INVx1_ASAP7_75t_R rise) |
 | fo4_slow_edge | OpenSTA, project Liberty | +2.53% | +12.22% | 3 (INVx1_ASAP7_75t_R fall) |
+| fo5_side_one_pin_sl | OpenSTA, project Liberty | -9.38% | -12.28% | 2 (INVx1_ASAP7_75t_SL fall) |
 | gen_08 | OpenSTA, project Liberty | +2.87% | +11.13% | 5 (XNOR2xp5_ASAP7_75t_R fall) |
 | gen_09 | OpenSTA, project Liberty | +3.31% | +12.92% | 7 (AOI22xp5_ASAP7_75t_R fall) |
 | gen_11 | OpenSTA, project Liberty | +1.89% | +12.33% | 2 (AOI22xp5_ASAP7_75t_R rise) |
@@ -75,6 +76,7 @@ A path's error is the sum of its stage errors, so a path can pass its gate while
 | fa_ripple_carry | effort model | +7.29% | +17.67% | 4 (INVx1_ASAP7_75t_R rise) |
 | fo4_edge_80 | effort model | +4.55% | +14.09% | 2 (INVx1_ASAP7_75t_R rise) |
 | fo4_slow_edge | effort model | +2.77% | +13.07% | 2 (INVx1_ASAP7_75t_R rise) |
+| fo5_side_one_pin_sl | effort model | -9.55% | -12.97% | 2 (INVx1_ASAP7_75t_SL fall) |
 | gen_01 | effort model | +3.81% | +11.31% | 5 (AOI22xp5_ASAP7_75t_R fall) |
 | gen_03 | effort model | +2.67% | +10.04% | 7 (AOI22xp5_ASAP7_75t_R rise) |
 | gen_09 | effort model | +3.48% | +11.67% | 7 (AOI22xp5_ASAP7_75t_R fall) |
@@ -89,8 +91,8 @@ A path's error is the sum of its stage errors, so a path can pass its gate while
 | gen_l_12 | effort model | +2.62% | +18.98% | 4 (AOI22xp5_ASAP7_75t_L rise) |
 | gen_l_13 | effort model | +3.45% | +10.05% | 5 (AOI22xp5_ASAP7_75t_L rise) |
 | gen_mix_04 | effort model | +2.81% | +23.18% | 7 (AOI22xp5_ASAP7_75t_L rise) |
-| gen_sl_01 | effort model | +3.25% | +12.40% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
-| gen_sl_02 | effort model | +2.31% | +10.29% | 4 (OAI21xp5_ASAP7_75t_SL rise) |
+| gen_sl_01 | effort model | +3.24% | +12.40% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
+| gen_sl_02 | effort model | +2.30% | +10.29% | 4 (OAI21xp5_ASAP7_75t_SL rise) |
 | gen_sl_03 | effort model | +2.77% | +18.74% | 4 (AOI22xp5_ASAP7_75t_SL rise) |
 | gen_sl_06 | effort model | +4.11% | +16.34% | 7 (OAI21xp5_ASAP7_75t_SL rise) |
 | light_inverters_fast | effort model | -6.49% | -12.60% | 5 (INVx1_ASAP7_75t_R fall) |
@@ -133,14 +135,14 @@ The waveform effect is the change in a stage's delay when the stage is run alone
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | aoi22_states | R | inverting | 5 | 20 ps rise | 102.08 | 104.81 | +2.67 | 128.60 | +25.98 | 85.14 | -16.60 | 105.56 | +3.41 | 15.00% | - |
 | buffer_chain | R | buffering | 5 | 40 ps rise | 406.28 | 413.03 | +1.66 | 475.01 | +16.92 | 321.92 | -20.76 | 414.60 | +2.05 | 4.00% | - |
-| buffer_chain_l | L | buffering | 5 | 40 ps rise | 310.79 | 314.19 | +1.09 | 364.31 | +17.22 | 266.36 | -14.29 | 315.09 | +1.38 | 4.00% | - |
+| buffer_chain_l | L | buffering | 5 | 40 ps rise | 310.79 | 314.19 | +1.09 | 364.31 | +17.22 | 266.35 | -14.30 | 315.05 | +1.37 | 4.00% | - |
 | buffer_chain_sl | SL | buffering | 5 | 40 ps rise | 260.06 | 262.38 | +0.89 | 305.84 | +17.60 | 231.98 | -10.80 | 262.76 | +1.04 | 4.00% | - |
 | fa_carry_fanout_sn_loaded | R | inverting | 5 | 80 ps fall | 117.82 | 123.12 | +4.50 | 177.15 | +50.36 | 83.16 | -29.42 | 123.82 | +5.10 | 15.00% | - |
 | fa_carry_fanout_sn_open | R | inverting | 5 | 20 ps rise | 96.48 | 97.06 | +0.60 | 158.02 | +63.78 | 79.09 | -18.02 | 97.62 | +1.18 | 15.00% | - |
 | fa_ripple_carry | R | inverting | 6 | 40 ps rise | 81.49 | 87.95 | +7.92 | 133.54 | +63.87 | 71.21 | -12.61 | 87.44 | +7.29 | 15.00% | - |
-| fa_sum_chain | R | parity | 5 | 20 ps rise | 162.01 | 164.25 | +1.39 | 327.43 | +102.11 | 138.28 | -14.65 | 165.31 | +2.04 | 10.00% | - |
+| fa_sum_chain | R | parity | 5 | 20 ps rise | 162.01 | 164.25 | +1.39 | 327.43 | +102.11 | 138.28 | -14.65 | 165.32 | +2.04 | 10.00% | - |
 | fa_sum_con_loaded | R | inverting parity | 4 | 20 ps rise | 67.92 | 70.53 | +3.85 | 101.88 | +50.01 | 62.66 | -7.73 | 70.76 | +4.19 | 15.00% | - |
-| fa_sum_slow_edge | R | inverting parity | 4 | 320 ps fall | 452.02 | 471.92 | +4.40 | 758.32 | +67.76 | 300.17 | -33.59 | 472.00 | +4.42 | 15.00% | - |
+| fa_sum_slow_edge | R | inverting parity | 4 | 320 ps fall | 452.02 | 471.92 | +4.40 | 758.32 | +67.76 | 300.17 | -33.59 | 471.99 | +4.42 | 15.00% | - |
 | fo4_edge_160 | R | inverting | 4 | 160 ps fall | 62.43 | 63.81 | +2.21 | 117.23 | +87.79 | 37.49 | -39.94 | 64.27 | +2.95 | 15.00% | - |
 | fo4_edge_80 | R | inverting | 4 | 80 ps rise | 48.42 | 50.37 | +4.01 | 95.09 | +96.38 | 37.49 | -22.57 | 50.62 | +4.55 | 15.00% | - |
 | fo4_eight_10_fall | R | inverting | 8 | 10 ps fall | 67.79 | 66.33 | -2.16 | 150.94 | +122.67 | 74.98 | +10.61 | 66.59 | -1.77 | 15.00% | - |
@@ -151,8 +153,12 @@ The waveform effect is the change in a stage's delay when the stage is run alone
 | fo4_inverters | R | inverting | 6 | 10 ps rise | 49.95 | 49.17 | -1.58 | 110.44 | +121.08 | 56.24 | +12.58 | 49.39 | -1.14 | 15.00% | - |
 | fo4_inverters_l | L | inverting | 6 | 10 ps rise | 41.40 | 41.01 | -0.94 | 89.92 | +117.20 | 48.29 | +16.64 | 41.51 | +0.28 | 15.00% | - |
 | fo4_inverters_sl | SL | inverting | 6 | 10 ps rise | 36.39 | 36.28 | -0.30 | 77.37 | +112.60 | 42.74 | +17.46 | 36.56 | +0.46 | 15.00% | - |
-| fo4_mixed_inverters | L R SL | inverting | 6 | 10 ps fall | 43.96 | 43.24 | -1.64 | 92.90 | +111.34 | 49.45 | +12.49 | 43.62 | -0.76 | 15.00% | - |
+| fo4_mixed_inverters | L R SL | inverting | 6 | 10 ps fall | 43.96 | 43.24 | -1.64 | 92.90 | +111.34 | 49.45 | +12.48 | 43.62 | -0.76 | 15.00% | - |
+| fo4_side_one_pin | R | inverting | 8 | 2.2 ps fall | 69.92 | 62.91 | -10.02 | 148.05 | +111.76 | 74.98 | +7.25 | 62.75 | -10.25 | 15.00% | - |
 | fo4_slow_edge | R | inverting | 6 | 320 ps rise | 88.40 | 90.63 | +2.53 | 169.87 | +92.16 | 56.24 | -36.38 | 90.85 | +2.77 | 15.00% | - |
+| fo5_side_one_pin | R | inverting | 8 | 2.2 ps fall | 86.53 | 76.09 | -12.06 | 180.17 | +108.22 | 82.41 | -4.76 | 76.13 | -12.01 | 15.00% | - |
+| fo5_side_one_pin_l | L | inverting | 8 | 2.1 ps fall | 71.33 | 63.74 | -10.64 | 144.45 | +102.50 | 71.05 | -0.40 | 63.95 | -10.36 | 15.00% | - |
+| fo5_side_one_pin_sl | SL | inverting | 8 | 2 ps fall | 62.57 | 56.70 | -9.38 | 123.27 | +97.01 | 63.35 | +1.26 | 56.59 | -9.55 | 15.00% | - |
 | gen_01 | R | inverting parity | 8 | 5 ps rise | 786.49 | 812.53 | +3.31 | 860.51 | +9.41 | 546.55 | -30.51 | 816.49 | +3.81 | 15.00% | - |
 | gen_02 | R | buffering inverting | 6 | 320 ps fall | 614.85 | 629.30 | +2.35 | 699.99 | +13.85 | 433.05 | -29.57 | 630.64 | +2.57 | 15.00% | - |
 | gen_03 | R | buffering inverting | 8 | 22.2 ps rise | 380.39 | 387.08 | +1.76 | 451.58 | +18.71 | 297.27 | -21.85 | 390.54 | +2.67 | 15.00% | - |
@@ -173,28 +179,28 @@ The waveform effect is the change in a stage's delay when the stage is run alone
 | gen_18 | R | buffering inverting parity | 8 | 241.5 ps fall | 521.16 | 530.35 | +1.76 | 603.54 | +15.81 | 345.76 | -33.65 | 532.66 | +2.21 | 15.00% | - |
 | gen_19 | R | inverting | 6 | 256.5 ps rise | 263.84 | 271.84 | +3.03 | 343.48 | +30.19 | 165.68 | -37.20 | 273.36 | +3.61 | 15.00% | - |
 | gen_20 | R | buffering inverting parity | 6 | 311.7 ps fall | 368.00 | 374.43 | +1.75 | 481.44 | +30.83 | 275.56 | -25.12 | 375.16 | +1.95 | 15.00% | - |
-| gen_l_01 | L | inverting parity | 4 | 5 ps rise | 371.13 | 375.79 | +1.26 | 387.81 | +4.50 | 314.57 | -15.24 | 375.36 | +1.14 | 15.00% | - |
+| gen_l_01 | L | inverting parity | 4 | 5 ps rise | 371.13 | 375.79 | +1.26 | 387.81 | +4.50 | 314.56 | -15.24 | 375.38 | +1.14 | 15.00% | - |
 | gen_l_02 | L | buffering inverting parity | 8 | 320 ps fall | 425.43 | 433.15 | +1.81 | 496.78 | +16.77 | 304.70 | -28.38 | 434.66 | +2.17 | 15.00% | - |
 | gen_l_03 | L | buffering inverting | 6 | 31 ps rise | 399.77 | 411.61 | +2.96 | 445.01 | +11.32 | 312.52 | -21.82 | 413.67 | +3.48 | 15.00% | - |
 | gen_l_04 | L | buffering inverting | 6 | 99.5 ps fall | 364.62 | 373.91 | +2.55 | 420.80 | +15.41 | 278.94 | -23.50 | 375.19 | +2.90 | 15.00% | - |
-| gen_l_05 | L | buffering inverting | 6 | 53.4 ps rise | 400.87 | 402.26 | +0.35 | 445.19 | +11.05 | 332.81 | -16.98 | 405.08 | +1.05 | 15.00% | - |
+| gen_l_05 | L | buffering inverting | 6 | 53.4 ps rise | 400.87 | 402.26 | +0.35 | 445.19 | +11.05 | 332.80 | -16.98 | 405.06 | +1.04 | 15.00% | - |
 | gen_l_06 | L | buffering inverting | 4 | 250 ps fall | 209.31 | 212.07 | +1.32 | 239.93 | +14.63 | 160.78 | -23.19 | 213.43 | +1.97 | 15.00% | - |
 | gen_l_07 | L | buffering inverting parity | 8 | 66.1 ps rise | 318.69 | 321.08 | +0.75 | 389.86 | +22.33 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_L/A/B |
 | gen_l_08 | L | buffering inverting parity | 8 | 72 ps fall | 416.79 | 420.19 | +0.82 | 508.33 | +21.96 | 323.12 | -22.47 | 424.54 | +1.86 | 15.00% | - |
 | gen_l_09 | L | buffering inverting parity | 6 | 10.5 ps rise | 205.91 | 209.32 | +1.66 | 269.21 | +30.74 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_L/A/B |
-| gen_l_10 | L | buffering inverting | 8 | 95.3 ps fall | 349.31 | 357.39 | +2.31 | 417.29 | +19.46 | 300.57 | -13.95 | 359.94 | +3.05 | 15.00% | - |
+| gen_l_10 | L | buffering inverting | 8 | 95.3 ps fall | 349.31 | 357.39 | +2.31 | 417.29 | +19.46 | 300.57 | -13.95 | 359.94 | +3.04 | 15.00% | - |
 | gen_l_11 | L | buffering inverting | 8 | 275.5 ps rise | 535.69 | 545.32 | +1.80 | 610.98 | +14.05 | 442.94 | -17.32 | 547.00 | +2.11 | 15.00% | - |
 | gen_l_12 | L | buffering inverting parity | 8 | 11.6 ps fall | 251.57 | 256.70 | +2.04 | 316.20 | +25.69 | 216.24 | -14.04 | 258.17 | +2.62 | 15.00% | - |
 | gen_l_13 | L | buffering inverting | 6 | 105 ps rise | 560.00 | 575.22 | +2.72 | 607.77 | +8.53 | 427.41 | -23.68 | 579.31 | +3.45 | 15.00% | - |
 | gen_l_14 | L | buffering inverting | 5 | 204.5 ps fall | 346.77 | 346.77 | +0.00 | 393.09 | +13.36 | 263.44 | -24.03 | 349.78 | +0.87 | 15.00% | - |
-| gen_mix_01 | L R SL | buffering inverting parity | 8 | 5 ps rise | 722.04 | 740.17 | +2.51 | 790.14 | +9.43 | 595.58 | -17.51 | 744.22 | +3.07 | 15.00% | - |
+| gen_mix_01 | L R SL | buffering inverting parity | 8 | 5 ps rise | 722.04 | 740.17 | +2.51 | 790.14 | +9.43 | 595.58 | -17.51 | 744.25 | +3.08 | 15.00% | - |
 | gen_mix_02 | L R SL | buffering inverting parity | 4 | 320 ps fall | 363.28 | 366.67 | +0.93 | 411.32 | +13.23 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_SL/B/!A |
-| gen_mix_03 | L R SL | buffering inverting parity | 8 | 16.2 ps rise | 631.06 | 648.73 | +2.80 | 688.80 | +9.15 | 507.24 | -19.62 | 650.45 | +3.07 | 15.00% | - |
+| gen_mix_03 | L R SL | buffering inverting parity | 8 | 16.2 ps rise | 631.06 | 648.73 | +2.80 | 688.80 | +9.15 | 507.24 | -19.62 | 650.44 | +3.07 | 15.00% | - |
 | gen_mix_04 | L R SL | buffering inverting | 8 | 68.1 ps fall | 655.45 | 672.93 | +2.67 | 751.66 | +14.68 | 501.23 | -23.53 | 673.84 | +2.81 | 15.00% | - |
-| gen_mix_05 | L R SL | buffering inverting | 5 | 91.2 ps rise | 477.62 | 481.07 | +0.72 | 529.04 | +10.77 | 373.02 | -21.90 | 483.38 | +1.21 | 15.00% | - |
+| gen_mix_05 | L R SL | buffering inverting | 5 | 91.2 ps rise | 477.62 | 481.07 | +0.72 | 529.04 | +10.77 | 373.03 | -21.90 | 483.39 | +1.21 | 15.00% | - |
 | gen_mix_06 | L R SL | inverting | 4 | 11.5 ps fall | 212.06 | 213.25 | +0.56 | 254.89 | +20.20 | 164.74 | -22.31 | 214.53 | +1.16 | 15.00% | - |
-| gen_sl_01 | SL | inverting parity | 7 | 5 ps rise | 389.44 | 400.28 | +2.78 | 445.50 | +14.40 | 327.71 | -15.85 | 402.08 | +3.25 | 15.00% | - |
-| gen_sl_02 | SL | buffering inverting | 6 | 320 ps fall | 492.11 | 501.69 | +1.95 | 530.77 | +7.86 | 388.23 | -21.11 | 503.46 | +2.31 | 15.00% | - |
+| gen_sl_01 | SL | inverting parity | 7 | 5 ps rise | 389.44 | 400.28 | +2.78 | 445.50 | +14.40 | 327.72 | -15.85 | 402.05 | +3.24 | 15.00% | - |
+| gen_sl_02 | SL | buffering inverting | 6 | 320 ps fall | 492.11 | 501.69 | +1.95 | 530.77 | +7.86 | 388.24 | -21.11 | 503.43 | +2.30 | 15.00% | - |
 | gen_sl_03 | SL | buffering inverting parity | 4 | 10 ps rise | 193.87 | 198.35 | +2.31 | 225.51 | +16.32 | 170.47 | -12.07 | 199.24 | +2.77 | 15.00% | - |
 | gen_sl_04 | SL | buffering inverting parity | 4 | 11 ps fall | 177.88 | 179.72 | +1.04 | 203.99 | +14.68 | 155.33 | -12.67 | 179.79 | +1.07 | 15.00% | - |
 | gen_sl_05 | SL | buffering inverting parity | 7 | 204.6 ps rise | 234.13 | 239.64 | +2.36 | 282.34 | +20.59 | blocked | blocked | blocked | blocked | blocked | plan:models:XNOR2xp5_ASAP7_75t_SL/B/!A |
@@ -203,10 +209,10 @@ The waveform effect is the change in a stage's delay when the stage is run alone
 | gen_sl_08 | SL | buffering inverting parity | 8 | 18.2 ps fall | 283.11 | 283.27 | +0.06 | 346.13 | +22.26 | blocked | blocked | blocked | blocked | blocked | plan:models:MAJx2_ASAP7_75t_SL/B/A*!C |
 | gen_sl_09 | SL | buffering inverting | 8 | 20.8 ps rise | 291.32 | 295.40 | +1.40 | 344.15 | +18.13 | blocked | blocked | blocked | blocked | blocked | plan:models:MAJx2_ASAP7_75t_SL/B/A*!C |
 | gen_sl_10 | SL | buffering inverting parity | 5 | 49.4 ps fall | 199.43 | 200.82 | +0.70 | 243.99 | +22.34 | blocked | blocked | blocked | blocked | blocked | plan:models:MAJx2_ASAP7_75t_SL/B/A*!C |
-| gen_sl_11 | SL | buffering inverting parity | 4 | 12.3 ps rise | 160.81 | 161.81 | +0.62 | 192.88 | +19.94 | 154.67 | -3.82 | 162.32 | +0.94 | 15.00% | - |
-| gen_sl_12 | SL | buffering inverting | 5 | 42 ps fall | 270.16 | 270.43 | +0.10 | 305.27 | +13.00 | 253.51 | -6.16 | 271.22 | +0.39 | 15.00% | - |
-| gen_sl_13 | SL | buffering inverting | 7 | 156 ps rise | 249.55 | 252.05 | +1.00 | 292.18 | +17.08 | 213.97 | -14.26 | 254.70 | +2.06 | 15.00% | - |
-| gen_sl_14 | SL | inverting parity | 8 | 155.2 ps fall | 483.05 | 491.82 | +1.82 | 545.07 | +12.84 | 371.66 | -23.06 | 493.06 | +2.07 | 15.00% | - |
+| gen_sl_11 | SL | buffering inverting parity | 4 | 12.3 ps rise | 160.81 | 161.81 | +0.62 | 192.88 | +19.94 | 154.67 | -3.82 | 162.31 | +0.93 | 15.00% | - |
+| gen_sl_12 | SL | buffering inverting | 5 | 42 ps fall | 270.16 | 270.43 | +0.10 | 305.27 | +13.00 | 253.52 | -6.16 | 271.24 | +0.40 | 15.00% | - |
+| gen_sl_13 | SL | buffering inverting | 7 | 156 ps rise | 249.55 | 252.05 | +1.00 | 292.18 | +17.08 | 213.97 | -14.26 | 254.62 | +2.03 | 15.00% | - |
+| gen_sl_14 | SL | inverting parity | 8 | 155.2 ps fall | 483.05 | 491.82 | +1.82 | 545.07 | +12.84 | 371.65 | -23.06 | 493.08 | +2.07 | 15.00% | - |
 | light_inverters_fast | R | inverting | 6 | 5 ps rise | 18.01 | 17.89 | -0.71 | 40.41 | +124.34 | 39.54 | +119.48 | 16.84 | -6.49 | 15.00% | - |
 | light_inverters_slow | R | inverting | 6 | 320 ps fall | 41.37 | 41.20 | -0.43 | 81.77 | +97.62 | 39.54 | -4.44 | 40.82 | -1.33 | 15.00% | - |
 | light_oai_aoi_fast | R | inverting | 6 | 5 ps fall | 39.89 | 40.17 | +0.71 | 62.46 | +56.58 | 52.04 | +30.48 | 40.09 | +0.50 | 15.00% | - |
@@ -234,6 +240,16 @@ These cases break a design rule (`max_transition`, `max_capacitance`, or a load 
 | refused_load_past_max_capacitance | stage 2 carries 46.08 fF of wire and one INVx1 pin, past INVx1's 46.08 fF max_capacitance | stage 2: load 46.33 fF on Y is past the max_capacitance 46.08 fF of INVx1_ASAP7_75t_R Y |
 | refused_slew_past_max_transition | stage 1's output edge is past the 320 ps max_transition of the pins it drives | stage 1: output slew 393.3 ps in ngspice is past the max_transition 320 ps of the pins on Y<br>OpenSTA: s1/Y at 393.66 is past its max_transition 320<br>OpenSTA: s2/A at 393.66 is past its max_transition 320 |
 | refused_sum_with_loaded_carry | SN follows CON inside the cell on this arc, and the SN tables hold CON open, so a load on CON is not timed | stage 2: CON switches on A->SN[B=1,CI=0] and carries 0.686 fF, but CON drives SN's stage inside FAx1_ASAP7_75t_R and the SN tables hold it open |
+
+## Cases written as failing
+
+These cases are written as failing. They are simulated, timed and reported, and left out of the gates above while each misses a gate and its row stands in the list of unmet figures.
+
+| case | marked | OpenSTA, project Liberty | effort model | row |
+|---|---|---|---|---|
+| fo4_side_one_pin | the project's Liberty reads it more than 10% fast, because each side inverter's Miller charge lengthens its driver's edge beyond the one that a capacitor of the written value gives | -10.02% | -10.25% | plan:paths:fo4_side_one_pin |
+| fo5_side_one_pin | the project's Liberty reads it more than 10% fast, because each side inverter's Miller charge lengthens its driver's edge beyond the one that a capacitor of the written value gives | -12.06% | -12.01% | plan:paths:fo5_side_one_pin |
+| fo5_side_one_pin_l | the project's Liberty reads it more than 10% fast, because each side inverter's Miller charge lengthens its driver's edge beyond the one that a capacitor of the written value gives | -10.64% | -10.36% | plan:paths:fo5_side_one_pin_l |
 
 Blocked paths were simulated. A path through a cell that is not written cannot be timed on the project's libraries or by the effort model. A path through an arc whose model was left out is timed and gated on the project's Liberty, and only the linear library and the effort model wait for its row in the list of unmet figures to be closed.
 
