@@ -92,7 +92,7 @@ class ProofResult:
 
 # The cells that the mapping needs of a library: an inverter, and OAI21xp5 to tie as a NAND
 MAPPING_KINDS = ("INVx1", "OAI21xp5")
-LIBRARY_NAME = re.compile(r"zupathcheck_asap7_(R|L|SL)_(tt|ff|ss)\.lib")
+LIBRARY_NAME = re.compile(r"zupathcheck_asap7_(R|L|SL)_(tt|ff|ss)(_linear)?\.lib")
 
 
 def build_cells():
@@ -112,15 +112,14 @@ def outside_cells(library):
             if f"{kind}_ASAP7_75t_{match.group(1)}" not in scope]
 
 
-def all_nldm_libraries():
-    found = sorted(LIBRARY_ROOT.glob("*/*.lib"))
-    return [path for path in found if not path.name.endswith("_linear.lib")]
+def all_libraries():
+    return sorted(LIBRARY_ROOT.glob("*/*.lib"))
 
 
-def nldm_libraries():
-    """Every NLDM library under build/lib that holds the cells the mapping needs, leaving out generic_cmos
-    ones and those of a flavour whose cells this build does not characterise (the CI sample's L and SL)."""
-    return [path for path in all_nldm_libraries() if not outside_cells(path)]
+def built_libraries():
+    """Every library under build/lib, NLDM and linear, that holds the cells the mapping needs, leaving out
+    those of a flavour whose cells this build does not characterise (the CI sample's L and SL)."""
+    return [path for path in all_libraries() if not outside_cells(path)]
 
 
 def map_design(library, out_dir, time_limit=TIME_LIMIT):
@@ -354,20 +353,20 @@ def report_proof(result, problems):
 # Run a test once per built library, and once as a failure when there is none
 each_built_library = pytest.mark.parametrize(
     "library",
-    nldm_libraries() or [None],
+    built_libraries() or [None],
     ids=lambda path: f"{path.parent.name}/{path.name}" if path else "no-library",
 )
 
 
 def require_library(library):
     if library is None:
-        pytest.fail(f"no NLDM library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
+        pytest.fail(f"no library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
 
 
 def first_library():
-    libraries = nldm_libraries()
+    libraries = built_libraries()
     if not libraries:
-        pytest.fail(f"no NLDM library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
+        pytest.fail(f"no library under {LIBRARY_ROOT.relative_to(ROOT)}/*/, run make first")
     return libraries[0]
 
 
@@ -440,11 +439,21 @@ def write_library(path, cell_names, garble=False):
 
 
 def test_libraries_outside_the_mapping_are_named():
-    for library in all_nldm_libraries():
+    for library in all_libraries():
         missing = outside_cells(library)
         if missing:
             print(f"{library.name}: not mapped, because this build does not characterise {', '.join(missing)}")
-    assert nldm_libraries(), "no built library holds the cells the mapping needs"
+    assert built_libraries(), "no built library holds the cells the mapping needs"
+
+
+def test_each_nldm_library_is_mapped_with_its_linear_library():
+    built = built_libraries()
+    nldm = [path for path in built if not path.stem.endswith("_linear")]
+    assert nldm, "no built NLDM library holds the cells the mapping needs"
+    for path in nldm:
+        linear = path.with_name(path.stem + "_linear.lib")
+        print(f"{path.name} and {linear.name}")
+        assert linear in built, f"{linear.name} is not mapped"
 
 
 @pytest.mark.parametrize("scope, missing", [("INVx1_ASAP7_75t_L OAI21xp5_ASAP7_75t_L", []),
