@@ -14,7 +14,9 @@ with open(Path(sys.argv[1]) / "report" / "paths.csv", newline="") as handle:
     ran = {row["case"] for row in csv.DictReader(handle)}
 results, _ = paths.run(sys.argv[1], "tt", [case for case in cases.read_cases() if case.name in ran], second=())
 print(f"{len(results)} cases timed")
-past = [r for r in results if not r["blocked_by"] and not paths.within(r["project_pct"], paths.STA_BOUND_PCT)]
+# The cases written as failing miss the gate in either copy, so only the others are counted
+past = [r for r in results if not r["blocked_by"] and not r["unmet"]
+        and not paths.within(r["project_pct"], paths.STA_BOUND_PCT)]
 for r in past:
     print(f"{r['case']} {r['project_pct']:+.2f}%")
 print(len(past))
@@ -35,7 +37,7 @@ def judges(request):
             pytest.fail(f"build/{needed} is missing: run make report first")
 
     def start(tmp_path, patch):
-        copy = patched_copy(tmp_path, ("zupathcheck", "decks", "sta", "signoff", "tests/cases"), patch)
+        copy = patched_copy(tmp_path, ("zupathcheck", "decks", "sta", "signoff", "axes", "tests/cases"), patch)
 
         # Share the built views and the results cache, and keep the runs apart
         build = tmp_path / "build"
