@@ -11,17 +11,26 @@ out_dir=$2
 synth_dir=$(dirname "$0")
 design=$synth_dir/small.v
 mapping_library=$out_dir/$(basename "$library" .lib)_abc.lib
+tables_library=$out_dir/$(basename "$library" .lib)_tables.lib
 techmap=$out_dir/tied_nand_map.v
 
 mkdir -p "$out_dir"
 echo "map.sh: mapping $design onto $library"
 
+# Give ABC lookup tables of a linear library, whose reader needs them
+abc_source=$library
+rm -f "$tables_library"
+if grep -Eq '^[[:space:]]*delay_model[[:space:]]*:[[:space:]]*generic_cmos' "$library"; then
+    "${PYTHON:-python3}" "$synth_dir/linear_tables.py" "$library" "$tables_library"
+    abc_source=$tables_library
+fi
+
 # Add a tied OAI21 as a NAND2 for ABC
-"${PYTHON:-python3}" "$synth_dir/tied_nand.py" "$library" "$mapping_library" "$techmap"
+"${PYTHON:-python3}" "$synth_dir/tied_nand.py" "$abc_source" "$mapping_library" "$techmap"
 
 # Pick the library for ABC
 # Name the tied cells before the techmap, which keeps each name on its OAI21 instance.
-abc_library=$library
+abc_library=$abc_source
 replace=""
 if [ -f "$techmap" ]; then
     abc_library=$mapping_library

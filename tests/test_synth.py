@@ -1,5 +1,6 @@
 # Mapping tests for the small design
 
+import importlib.util
 import os
 import re
 import signal
@@ -481,6 +482,87 @@ def test_mapping_onto_made_up_library(tmp_path):
     report(result, problems)
     assert problems == []
     assert set(netlist_cells(result.netlist)) <= set(MADE_UP_CELLS)
+
+
+LINEAR_TABLES_SCRIPT = ROOT / "synth" / "linear_tables.py"
+LINEAR = {"intrinsic_rise": 5.0, "rise_resistance": 2.0, "slope_rise": 0.25,
+          "intrinsic_fall": 4.0, "fall_resistance": 1.5, "slope_fall": 0.125}
+
+
+def linear_tables():
+    """synth/linear_tables.py as a module."""
+    spec = importlib.util.spec_from_file_location("linear_tables", LINEAR_TABLES_SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_linear_library(path, cell_names, drop=(), header=True):
+    """Write a small made-up generic_cmos library holding the named cells, without the attributes in drop."""
+    lines = ["library (made_up_R_tt_linear) {", "  delay_model : generic_cmos;", '  time_unit : "1ps";',
+             "  capacitive_load_unit (1, ff);", '  voltage_unit : "1V";', '  current_unit : "1mA";',
+             '  pulling_resistance_unit : "1kohm";', "  nom_voltage : 0.7;", "  nom_temperature : 25;",
+             "  nom_process : 1;"]
+    if header:
+        lines.append("  default_max_transition : 320;")
+    for name in cell_names:
+        inputs, functions, area = MADE_UP_CELLS[name]
+        lines += [f"  cell ({name}) {{", f"    area : {area};"]
+        for pin in inputs:
+            lines += [f"    pin ({pin}) {{", "      direction : input;", "      capacitance : 0.6;", "    }"]
+        for output, function in functions.items():
+            lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
+                      "      max_capacitance : 10;"]
+            for pin in inputs:
+                lines += ["      timing () {", f'        related_pin : "{pin}";']
+                lines += [f"        {key} : {value:g};" for key, value in LINEAR.items() if key not in drop]
+                lines.append("      }")
+            lines.append("    }")
+        lines.append("  }")
+    lines.append("}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def test_linear_tables_hold_the_linear_delay_at_every_corner(tmp_path):
+    text = write_linear_library(tmp_path / "made_up_R_tt_linear.lib", ["INVx1_ASAP7_75t_R"]).read_text()
+    converted = linear_tables().convert(text)
+    print(converted)
+    assert "delay_model : table_lookup;" in converted and "generic_cmos" not in converted
+    assert not any(name in converted for name in LINEAR)
+    # 5 + 2 C + 0.25 S and 4 + 1.5 C + 0.125 S at slews 0 and 320 ps and loads 0 and 10 fF
+    for name, values in (("cell_rise", '"5, 25", "85, 105"'), ("rise_transition", '"5, 25", "85, 105"'),
+                         ("cell_fall", '"4, 19", "44, 59"'), ("fall_transition", '"4, 19", "44, 59"')):
+        group = re.search(rf"{name} \(linear_2x2\) \{{(.*?)\}}", converted, re.DOTALL).group(1)
+        assert 'index_1 ("0, 320");' in group and 'index_2 ("0, 10");' in group
+        assert f"values ({values});" in group, name
+
+
+@pytest.mark.parametrize("drop, header, message", [(("slope_fall",), True, "timing group without slope_fall"),
+                                                   ((), False, "no default_max_transition")])
+def test_garbled_linear_library_is_refused(tmp_path, drop, header, message):
+    library = write_linear_library(tmp_path / "made_up_R_tt_linear.lib", ["INVx1_ASAP7_75t_R"], drop, header)
+    with pytest.raises(ValueError, match=message):
+        linear_tables().convert(library.read_text())
+    result = map_design(library, tmp_path / "out")
+    print(result.output)
+    assert result.returncode not in (0, None) and result.netlist is None
+
+
+def test_library_that_is_not_linear_is_refused_by_the_conversion(tmp_path):
+    library = write_library(tmp_path / "made_up_R_tt.lib", MADE_UP_CELLS)
+    with pytest.raises(ValueError, match="not a generic_cmos library"):
+        linear_tables().convert(library.read_text())
+
+
+def test_mapping_onto_made_up_linear_library(tmp_path):
+    library = write_linear_library(tmp_path / "made_up_R_tt_linear.lib", MADE_UP_CELLS)
+    result = map_design(library, tmp_path / "out")
+    problems = check_mapping(result, library)
+    report(result, problems)
+    assert problems == []
+    assert set(netlist_cells(result.netlist)) <= set(MADE_UP_CELLS)
+    assert (tmp_path / "out" / "made_up_R_tt_linear_tables.lib").is_file()
 
 
 def test_two_output_cell_is_left_out_of_the_mapping_library(tmp_path):

@@ -181,7 +181,7 @@ Each cell is written to `build/cells/<corner>/<cell>.lib` with `area` from the k
 
 `build/verilog/<cell>.v` holds the tutorial's interface module (section 6) with a continuous assignment of the function and a `specify` block. Each path delay is the arc's `cell_rise` and `cell_fall` at the reference slew and one standard load, with the point moved to the nearest index edge where it lies outside the table. `tests/test_build.py` checks each path delay against the tables.
 
-Yosys maps the small design in `synth/` onto every written library with `abc -liberty` (see `synth/README.md`). ABC needs a two-input cell, which the libraries do not hold yet, so the mapping library adds a NAND made of OAI21xp5 with A1 and A2 tied, and techmap turns it back into OAI21xp5 before the netlist is checked. `synth/prove.sh` then proves the mapped netlist equal to `synth/small.v` with a Yosys miter and a SAT proof over every input, taking each cell's function from its module in `build/verilog/`.
+Yosys maps the small design in `synth/` onto every written library, the three NLDM libraries and the three linear ones, with `abc -liberty` (see `synth/README.md`). ABC's Liberty reader needs lookup tables, so a linear library reaches ABC as a copy in which each timing group's `intrinsic_rise`, `rise_resistance` and `slope_rise` (and their fall twins) become a 2 x 2 table over slews up to `default_max_transition` and loads up to the pin's `max_capacitance`, which holds the linear form exactly. Yosys reads the linear library itself, and the netlist is checked against its cells. ABC needs a two-input cell, which the libraries do not hold yet, so the mapping library adds a NAND made of OAI21xp5 with A1 and A2 tied, and techmap turns it back into OAI21xp5 before the netlist is checked. `synth/prove.sh` then proves the mapped netlist equal to `synth/small.v` with a Yosys miter and a SAT proof over every input, taking each cell's function from its module in `build/verilog/`.
 
 ### Linear and effort models
 

@@ -10,16 +10,17 @@ You map the design onto one Liberty file with `map.sh`, giving the library and a
 synth/map.sh build/lib/tt/zupathcheck_asap7_R_tt.lib build/synth/tt/zupathcheck_asap7_R_tt
 ```
 
-The script first writes a mapping library for ABC (see below). Yosys then runs `read_liberty -lib` on the written library, `synth`, `abc -liberty` on the mapping library, a `techmap` that turns the extra cell back into its OAI21 cell, `opt_clean`, `check -assert` and `stat -liberty` on the written library. These files are left in the output folder:
+The script first writes a mapping library for ABC (see below). For a linear library (`delay_model : generic_cmos`, the `_linear.lib` files), whose timing groups hold `intrinsic_rise`, `rise_resistance` and `slope_rise` and their fall twins but no lookup tables, `linear_tables.py` first writes a table copy, because ABC's Liberty reader stops on a library without templates ("Templates are not defined", "Table cannot be found"). Each timing group gets `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables of 2 x 2 values over slews 0 to `default_max_transition` and loads 0 to the pin's `max_capacitance`. The values are intrinsic + resistance x load + slope x slew, which a bilinear table holds exactly. The linear form gives no output slew, so each transition table repeats its delay. The mapping library is made from that copy, and everything else reads the linear library itself. Yosys then runs `read_liberty -lib` on the written library, `synth`, `abc -liberty` on the mapping library, a `techmap` that turns the extra cell back into its OAI21 cell, `opt_clean`, `check -assert` and `stat -liberty` on the written library. These files are left in the output folder:
 
 | File | Contents |
 | --- | --- |
 | `small_mapped.v` | mapped netlist from `write_verilog -noattr -noexpr` |
 | `yosys.log` | full Yosys log, including the ABC output and the cell statistics |
 | `<library>_abc.lib` | mapping library, the written library plus the tied NAND2 cell and without FAx1, because ABC maps onto single-output cells only and warns about every other |
+| `<library>_tables.lib` | for a linear library only, its table copy for ABC |
 | `tied_nand_map.v` | techmap module that replaces the tied NAND2 cell |
 
-`tied_nand.py` is run with `$PYTHON`, or with `python3` when that is unset, and needs only the standard library.
+`tied_nand.py` and `linear_tables.py` are run with `$PYTHON`, or with `python3` when that is unset, and need only the standard library.
 
 Yosys is run with `TMPDIR=/tmp`, because ABC hangs when its temporary folder has a long path and TERM is unset or dumb.
 
@@ -27,7 +28,7 @@ The script turns off the on-disk SCL cache of `abc -liberty` with `libcache -scl
 
 ## Checking every library
 
-`tests/test_synth.py` maps the design onto every NLDM library under `build/lib/*/` (files ending in `_linear.lib` are skipped) and fails unless:
+`tests/test_synth.py` maps the design onto every library under `build/lib/*/`, NLDM and linear, that holds the INVx1 and OAI21xp5 the build characterises, requires each NLDM library's linear twin among them, and fails unless:
 
 - Yosys exits with status 0 within 20 s,
 - the netlist instantiates at least one cell, and only cells that the written library defines,
