@@ -1,6 +1,6 @@
 # Path correlation
 
-Generated on 2026-12-22 by `python -m zupathcheck report` (make report) at TT from 97 of the 100 cases in tests/cases (3 refused for a design rule) at commit e49b109, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
+Generated on 2026-12-22 by `python -m zupathcheck report` (make report) at TT from 97 of the 100 cases in tests/cases (3 refused for a design rule) at commit 0cdfc86, with ngspice-45 : Circuit level simulation program and OpenSTA 3.1.0. Each path was simulated in ngspice at transistor level and timed by OpenSTA on three libraries. The effort model predicted it stage by stage from the case's input slew. Errors are against ngspice, and a stage's delay is the difference of the arrivals at its input and output.
 
 ## Gates
 
