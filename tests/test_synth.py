@@ -475,13 +475,16 @@ def test_mapping_onto_built_library(library):
     assert not problems, "\n".join(problems)
 
 
-def test_mapping_onto_made_up_library(tmp_path):
-    library = write_library(tmp_path / "made_up_R_tt.lib", MADE_UP_CELLS)
-    result = map_design(library, tmp_path / "out")
+def assert_made_up_library_maps(library, out_dir):
+    result = map_design(library, out_dir)
     problems = check_mapping(result, library)
     report(result, problems)
     assert problems == []
     assert set(netlist_cells(result.netlist)) <= set(MADE_UP_CELLS)
+
+
+def test_mapping_onto_made_up_library(tmp_path):
+    assert_made_up_library_maps(write_library(tmp_path / "made_up_R_tt.lib", MADE_UP_CELLS), tmp_path / "out")
 
 
 LINEAR_TABLES_SCRIPT = ROOT / "synth" / "linear_tables.py"
@@ -557,11 +560,7 @@ def test_library_that_is_not_linear_is_refused_by_the_conversion(tmp_path):
 
 def test_mapping_onto_made_up_linear_library(tmp_path):
     library = write_linear_library(tmp_path / "made_up_R_tt_linear.lib", MADE_UP_CELLS)
-    result = map_design(library, tmp_path / "out")
-    problems = check_mapping(result, library)
-    report(result, problems)
-    assert problems == []
-    assert set(netlist_cells(result.netlist)) <= set(MADE_UP_CELLS)
+    assert_made_up_library_maps(library, tmp_path / "out")
     assert (tmp_path / "out" / "made_up_R_tt_linear_tables.lib").is_file()
 
 
