@@ -168,7 +168,7 @@ def charge_capacitance(row, th, fields=decks.CHARGE_FIELDS):
     """
     values = dict(zip(fields, row))
     vdd = th.vdd
-    found = {
+    return {
         "rise": -values["charge_rise"] / (vdd * th.input_rise),
         "fall": values["charge_fall"] / (vdd * (1 - th.input_fall)),
         "rise_far": -values["charge_rise_far"] / (vdd * th.far_share("rise")),
@@ -176,7 +176,6 @@ def charge_capacitance(row, th, fields=decks.CHARGE_FIELDS):
         "rise_swing": -values["charge_rise_swing"] / vdd,
         "fall_swing": values["charge_fall_swing"] / vdd,
     }
-    return found
 
 
 def check_settled(row, fields, first_high, label, vdd):
