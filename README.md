@@ -465,26 +465,26 @@ The MAJx2 fault lengthens `MM10` from 20 nm to 40 nm in the converted netlist th
 
 ## Tests
 
-`make test` runs the unit tests (kit reader, each flavour's own header facts and CDL, logic, grid, cache, results parsing and the ngspice share, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner, design-rule refusals and gates, a case whose stages and loads mix the three flavours, the generator's load limit and its committed cases against the built tables, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built. The two judges of each planted-fault module (patched and unpatched copies) start together, and the unpatched path judge reads the OpenSTA logs that `make report` kept, so only the patched constraints are timed again.
+`make test` runs the unit tests (kit reader, each flavour's own header facts and CDL, logic, grid, cache, results parsing and the ngspice share, Liberty read-back, reference iteration, Verilog, model fits, playback bounds, pending list) and the tests on the built views (INVx1 at a quarter standard load, fanout against written capacitance, Verilog path delays, Yosys mapping onto the NLDM and linear libraries, the models and their playback gate, the linear library in OpenSTA, the second simulations of the model figures, the path cases, runner, design-rule refusals and gates, a case whose stages and loads mix the three flavours, the generator's load limit and its committed cases against the built tables, the report's figures against a table lookup, the effort formula and the stage CSV, the Yosys proof of the mapped design, and the Liberty samples in `doc/samples/` against the built cells). A check that cannot run fails. The tests that read `build/` fail when nothing is built. The two judges of each planted-fault module (patched and unpatched copies) start together, and the unpatched path judge reads the OpenSTA logs that `make report` kept, so only the patched constraints are timed again.
 
-Three test cases are listed misses, reported as `xfailed`, which do not fail `make test`. Two stand in `signoff/pending`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +5.84% of the path against a 3% limit (see Paths), and one FAx1 CI pin on CON slows SN by 31.4% where CON switches (`tests/test_full_adder.py`). The third compares MAJx2's edge from the operating point with a run that starts it 3 ns after its rising edge, within 0.1%. It misses by 1.2% because the cell's inner nodes are still settling after 3 ns, so the miss lies in that reference run and not in the deck, and the same comparison 100 ns after the rising edge passes within 0.07% (see Decks). The slope term of OAI21xp5 B (!A1 * A2) fall lands within 0.2% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
+The light fanout runs of INVx1's rising edge in R, L and SL miss the fanout check, and each stands in `signoff/pending` as `plan:fanout:<cell>/<pin>/<edge>`. The fanout test passes over a listed miss and fails when a listed run comes within its 3% or an unlisted one misses. Three test cases are listed misses, reported as `xfailed`, which do not fail `make test`. Two stand in `signoff/pending`: the stages of `waveform_inverting` run alone from the kit's driver edge sum to +5.84% of the path against a 3% limit (see Paths), and one FAx1 CI pin on CON slows SN by 31.4% where CON switches (`tests/test_full_adder.py`). The third compares MAJx2's edge from the operating point with a run that starts it 3 ns after its rising edge, within 0.1%. It misses by 1.2% because the cell's inner nodes are still settling after 3 ns, so the miss lies in that reference run and not in the deck, and the same comparison 100 ns after the rising edge passes within 0.07% (see Decks). The slope term of OAI21xp5 B (!A1 * A2) fall lands within 0.2% of its second simulation, and OpenSTA's slew at OAI21xp5 Y with B entered and A1 = 0, A2 = 1 comes from the tied state's arc, now that the other arcs are disabled.
 
 ## CI
 
-`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the refused cases, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit and against the design rules before simulation, but the report step runs only the cases whose cells are all in the sample and names the others. The sample of `signoff/sample.toml` holds INVx1 in all three flavours, because each flavour's standard load, reference slew and tau come from its INVx1, and one flavour of each other cell but FAx1: BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2 in R. OAI21xp5, XNOR2xp5 and MAJx2 are the targets of the specification's faults, which are R cells. `python -m zupathcheck cost` put the flavours of BUFx8 and AOI22xp5 within 10% of each other (ngspice CPU seconds a point over the kit's index, 2026-12-21: BUFx8 0.269, 0.284 and 0.258 s and AOI22xp5 6.69, 6.12 and 5.52 s in R, L and SL, against 0.165, 0.167 and 0.153 s for INVx1), so both stay in R, where the R path cases need them. In L or SL they would take most R cases out of CI. CI therefore runs 51 of the 96 committed cases: the 48 R cases without FAx1, `fo4_inverters_l`, `fo4_inverters_sl` and `fo4_mixed_inverters`. It refuses `refused_sum_with_loaded_carry` before simulation, as it is marked, and names the others. FAx1 is left out, because its cost does not fit the characterise step's 30 minutes on two cores: the R library took 89.7 core-minutes with no section in the cache, and the six R sample cells about 24 (12.2 minutes on two cores), so FAx1 alone would add about 33 minutes on two cores. `make signoff` signs FAx1 and the other L and SL cells off, and `doc/reports/signoff_full_tt.md` names that run. AOI22xp5 came back into the sample once the tables ended at `max_transition`. With the slew axis up to 1490 ps the six cells had taken 38.3 minutes to characterise on two cores (a clean clone at commit 37b234f), and AOI22xp5 had been left out.
+`.ci/run` installs the system packages it uses, creates the environment, characterises the sample, fits and plays back its models, runs the committed path cases whose cells are all in the sample and writes the correlation report, runs `make test` with an empty HOME, prints `signoff/pending` and runs `signoff run signoff/sample.toml`. It prints the minutes of each step. The models step prints the worst playback error of each arc class, and the report step prints every path's errors, the refused cases, the class bounds and the worst path of each figure. CI sets `SCOPE=SAMPLE`, which builds the cells of `signoff/sample.toml` instead of the whole library. Every committed case is still checked against the kit and against the design rules before simulation, but the report step runs only the cases whose cells are all in the sample and names the others. The sample of `signoff/sample.toml` holds INVx1 in all three flavours, because each flavour's standard load, reference slew and tau come from its INVx1, and one flavour of each other cell but FAx1: BUFx8, OAI21xp5, AOI22xp5, XNOR2xp5 and MAJx2 in R. OAI21xp5, XNOR2xp5 and MAJx2 are the targets of the specification's faults, which are R cells. `python -m zupathcheck cost` put the flavours of BUFx8 and AOI22xp5 within 10% of each other (ngspice CPU seconds a point over the kit's index, 2026-12-21: BUFx8 0.269, 0.284 and 0.258 s and AOI22xp5 6.69, 6.12 and 5.52 s in R, L and SL, against 0.165, 0.167 and 0.153 s for INVx1), so both stay in R, where the R path cases need them. In L or SL they would take most R cases out of CI. CI therefore runs 55 of the 100 committed cases: the 50 R cases without FAx1, `fo4_inverters_l`, `fo4_inverters_sl`, `fo5_side_one_pin_l`, `fo5_side_one_pin_sl` and `fo4_mixed_inverters`. It refuses `refused_sum_with_loaded_carry` before simulation, as it is marked, and names the others. FAx1 is left out, because its cost does not fit the characterise step's 30 minutes on two cores: the R library took 89.7 core-minutes with no section in the cache, and the six R sample cells about 24 (12.2 minutes on two cores), so FAx1 alone would add about 33 minutes on two cores. `make signoff` signs FAx1 and the other L and SL cells off, and `doc/reports/signoff_full_tt.md` names that run. AOI22xp5 came back into the sample once the tables ended at `max_transition`. With the slew axis up to 1490 ps the six cells had taken 38.3 minutes to characterise on two cores (a clean clone at commit 37b234f), and AOI22xp5 had been left out.
 
-A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21, at commit b284fd3, with the eight-cell sample) took 45.9 minutes up to its tests. Other builds ran on the other six cores of the machine for most of it. That run failed in `tests/test_synth.py`, which mapped the small design onto the L and SL libraries of the sample, which hold INVx1 alone. The mapping now runs on the libraries whose INVx1 and OAI21xp5 the build characterises and names the others, and the tests and the signoff step were run again in the same clone at commit 7d1a05e, on the same two cores. The run stopped before it printed its step minutes, so the table gives the minutes that each command of a step printed, and the rest of the wall time for the first two steps:
+A run on a clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-22, at commit 2fe09ab, with no other build on the machine) passed in 25.8 minutes. Its 838 tests passed with 3 listed misses, and `signoff run signoff/sample.toml` ended in SIGNOFF PASS, with a kit median of 3.71% over the eight sample cells. The minutes of each step, as `.ci/run` printed them:
 
-| step | two cores at b284fd3 | plan's budget | two cores at e5efb6b, six R cells |
-|---|---|---|---|
-| install and environment | 1.9 | | 0.7 |
-| characterise sample (eight cells, 31 arcs) | 26.3 | 30 | 12.2 |
-| fits and playback | 1.1 | 5 | 0.7 |
-| paths and report (51 of 96 cases) | 9.9 | 5 | 4.9 |
-| tests (again at 7d1a05e) | 6.6 | 2 for the unit tests | 3.5 |
-| unmet figures | 0.0 | | 0.0 |
-| signoff sample, with all four faults (at 7d1a05e) | 5.1 | 15 | 3.0 |
+| step | two cores at 2fe09ab | plan's budget |
+|---|---|---|
+| install and environment | 0.7 | |
+| characterise sample (eight cells, 31 arcs) | 12.6 | 30 |
+| fits and playback | 0.6 | 5 |
+| paths and report (55 of 100 cases) | 5.0 | 5 |
+| tests | 3.9 | 2 for the unit tests |
+| unmet figures | 0.0 | |
+| signoff sample, with all four faults | 3.0 | 15 |
 
-At 7d1a05e the 798 tests passed with 3 listed misses, and `signoff run signoff/sample.toml` ended in SIGNOFF PASS, with a kit median of 3.71% over the eight sample cells. The steps add up to about 52 minutes on two cores, inside CI's 60. The characterise step grew with INVx1 in L and SL (0.6 minutes each, and their reference iterations) and with the load point that BUFx8 and MAJx2 gained in their first interval. The paths step is past the plan's 5 minutes. Its 51 cases were all simulated anew, because the regenerated R cases changed their loads, and `fo4_mixed_inverters` and the two L and SL inverter chains hold six stages at fanout four each.
+An earlier run at commit b284fd3 took 26.3 minutes to characterise and 9.9 for paths and report on the same two cores, while other builds ran on the other six cores of the machine for most of it.
 
 A second run the same way at commit 77a0299 took 30.2 minutes: 15.1 to characterise, 6.6 for paths and report, past the plan's 5 minutes, and 4.3 for the tests, with the same 771 tests passed and SIGNOFF PASS. The path decks run at the same 0.5 ps step as the arc decks. The playback runs no ngspice of its own now, because every playback point is a midpoint of the grid run. Both judges of each planted-fault module run at once, and the unpatched path judge reads the OpenSTA logs that the report step kept. Most of the pytest time is the fault judges, which refit the sample's arcs and time its cases on a patched copy.
