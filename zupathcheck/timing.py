@@ -55,8 +55,9 @@ def verilog_text(plan, cells):
 
 
 def constraints_text(plan, cells, time_scale, cap_scale, tied_states=True):
-    """Input transition, wire loads and the standard load of each fanout output that drives no pins, in library units, the pins to report and,
-    with tied_states, each stage's when arc of its tied state, in the project's own when strings."""
+    """Input transition, wire loads and the standard load of each fanout output that drives no pins, in
+    library units, the pins to report and, with tied_states, each stage's when arc of its tied state, in
+    the project's own when strings."""
     case = plan.case
     lines = [f"set_input_transition {case.input_slew_ps * flow.PICO / time_scale:.6g} "
              f"[get_ports {stage_node(0)}]"]
