@@ -1,6 +1,6 @@
 # Sign-off of the full configuration at TT
 
-`make signoff` (`signoff run signoff/zupathcheck.toml`, signoff 1.6c) ran on 2026-12-21 on the build of the whole library of three flavours at TT. `make lib` had built it from an empty cache the same day, starting at commit 5701a29, with one output edge a tran from the DC operating point and a 0.5 ps step, and with the axes of `axes/tt/R.json`, `L.json` and `SL.json`. `make lib` at commit 20e4235 then ran BUFx8 and MAJx2 again in every flavour with the midpoint of their first load interval on the load axis, and `make signoff` ran on that build. The verdict was SIGNOFF OPEN. The only items that failed are the FF and SS corners, which have no library yet and stand in `signoff/pending`.
+`make signoff` (`signoff run signoff/zupathcheck.toml`, signoff 1.6c) ran on 2026-12-21 on the build of the whole library of three flavours at TT. `make lib` had built it from an empty cache the same day, starting at commit 5701a29, with one output edge a tran from the DC operating point and a 0.5 ps step, and with the axes of `axes/tt/R.json`, `L.json` and `SL.json`. `make lib` at commit 20e4235 then ran BUFx8 and MAJx2 again in every flavour with the midpoint of their first load interval on the load axis, and `make signoff` ran on that build. The verdict was SIGNOFF OPEN. The only items that failed are the FF and SS corners, which have no library yet and stand in `signoff/pending`. `make signoff` ran again on 2026-12-22 on the whole library rebuilt at commit 39e780c, whose decks also integrate the charge to the far slew threshold, and gave the same verdict, the same item counts and a kit median of 5.61%.
 
 | check | result | FAx1 in R, L and SL |
 |---|---|---|
