@@ -97,8 +97,8 @@ def fanout_key(row):
 
 def fanout_problems(fanout, pins, flavour, slew_ps, listed=frozenset()):
     """The fanout check: each chosen pin and edge run with light and standard side copies, the light run's
-    two stages within the bound unless its miss is listed, a listed miss still past it, and the standard run
-    of INVx1 at the reference slew."""
+    two stages within the bound unless its miss is listed, a listed miss still past it, the driver's delay
+    of the standard run within the bound, and the standard run of INVx1 at the reference slew."""
     problems = []
     inverter = f"INVx1_ASAP7_75t_{flavour}"
     runs = {(row["cell"], row["pin"], row["edge"], row["condition"]) for row in fanout}
@@ -113,7 +113,11 @@ def fanout_problems(fanout, pins, flavour, slew_ps, listed=frozenset()):
         error = float(row["error_pct"])
         print(f"{row['cell']} {row['pin']} {row['edge']} {row['condition']}: driver {row['real_ps']} ps real, "
               f"{row['capacitor_ps']} ps capacitor, with the next stage {error:+.2f}%")
-        if row["condition"] != "light":
+        if row["condition"] == "standard":
+            driver = float(row["driver_error_pct"])
+            if not abs(driver) <= FANOUT_PCT:
+                problems.append(f"{row['cell']} {row['pin']} {row['edge']}: the driver's delay into the written "
+                                f"capacitance is {driver:+.2f}% off real fanout with standard side copies")
             continue
         listed_miss = fanout_key(row) in listed
         if not abs(error) <= FANOUT_PCT and not listed_miss:
@@ -146,15 +150,20 @@ def test_written_capacitance_drives_like_real_fanout():
     assert not problems, "; ".join(problems)
 
 
-def fanout_row(cell, edge, error, slew="10", condition="light"):
+def fanout_row(cell, edge, error, slew="10", condition="light", driver=0.0):
     return {"cell": cell, "pin": "A", "edge": edge, "condition": condition, "error_pct": str(error), "real_ps": "8",
-            "capacitor_ps": "8", "real_slew_ps": slew}
+            "capacitor_ps": "8", "real_slew_ps": slew, "driver_error_pct": str(driver)}
 
 
-def inverter_rows(rise=0.0, fall=0.0, standard=0.0, slews=("10", "10")):
+def inverter_rows(rise=0.0, fall=0.0, standard=0.0, slews=("10", "10"), driver=0.0):
     return [fanout_row("INVx1_ASAP7_75t_R", "rise", rise), fanout_row("INVx1_ASAP7_75t_R", "fall", fall),
-            fanout_row("INVx1_ASAP7_75t_R", "rise", standard, slews[0], "standard"),
+            fanout_row("INVx1_ASAP7_75t_R", "rise", standard, slews[0], "standard", driver),
             fanout_row("INVx1_ASAP7_75t_R", "fall", standard, slews[1], "standard")]
+
+
+@pytest.mark.parametrize("driver, ok", [(2.99, True), (-2.99, True), (3.01, False), (-3.01, False)])
+def test_fanout_check_bounds_the_drivers_delay_with_standard_side_copies(driver, ok):
+    assert (not fanout_problems(inverter_rows(driver=driver), [], "R", 10.0)) == ok
 
 
 @pytest.mark.parametrize("error, ok", [(2.99, True), (-2.99, True), (3.01, False), (-3.01, False)])

@@ -137,7 +137,7 @@ A second simulation checks the written value with the next stage behind it. INVx
 
 The 21 light runs of OAI21xp5, AOI22xp5 and MAJx2 pins lie between -2.80% (AOI22xp5_R B1 rise) and +2.36% (MAJx2_SL A fall).
 
-With standard side copies both stages together read -1.88% to +2.92%, and that run is reported without a bound. The driver's delay alone reads -3.06% to +1.12% against four real pins. The real edge into light side copies runs up to 9.5 ps longer than the capacitor's (14.89 ps against 10.99 ps for INVx1_R's rise), and the next stage then switches later than it does from the kit's edge at the capacitor's slew. The rising edge of INVx1 misses the 3% in every flavour, and the three rows stand in `signoff/pending`.
+With standard side copies the driver's delay must also agree within 3%, and its worst is -0.89% (MAJx2_R B rise). Both stages together read -1.88% to +2.92% there, which is reported without a bound. With light side copies the driver's delay alone reads -3.06% to +1.12%. The real edge into light side copies runs up to 9.5 ps longer than the capacitor's (14.89 ps against 10.99 ps for INVx1_R's rise), and the next stage then switches later than it does from the kit's edge at the capacitor's slew. The rising edge of INVx1 misses the 3% in every flavour, and the three rows stand in `signoff/pending`.
 
 INVx1's pin is 0.2500 standard loads, and `make test` requires 0.25 within 2%. The fanout run with standard side copies also checks the reference slew through a different deck: INVx1_R into four real inputs gives a mean of 12.07 ps against 12.12 ps, INVx1_L 12.05 ps against 12.01 ps and INVx1_SL 12.04 ps against 12.02 ps.
 
