@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from tied_nand import group_end
+
 DELAY_MODEL = re.compile(r"^(\s*delay_model\s*:\s*)generic_cmos(\s*;)", re.MULTILINE)
 DEFAULT_MAX_TRANSITION = re.compile(r"^\s*default_max_transition\s*:\s*([-+.\deE]+)\s*;", re.MULTILINE)
 PIN_HEAD = re.compile(r"^(\s*)pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", re.MULTILINE)
@@ -13,19 +15,6 @@ LINEAR = re.compile(r"^\s*(intrinsic_rise|rise_resistance|slope_rise|intrinsic_f
                     r"\s*:\s*([-+.\deE]+)\s*;\s*\n", re.MULTILINE)
 TEMPLATE = "linear_2x2"
 EDGES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
-
-
-def group_end(text, start):
-    """The index just past the brace that closes the group opened at or after start."""
-    depth = 0
-    for index in range(text.index("{", start), len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return index + 1
-    raise ValueError(f"unbalanced braces after offset {start}")
 
 
 def number(text):
@@ -50,11 +39,12 @@ def tables(indent, linear, slew, load):
         for input_slew in (0.0, slew):
             rows.append(", ".join(number(intrinsic + resistance * output_load + slope * input_slew)
                                   for output_load in (0.0, load)))
+        quoted = [f'"{row}"' for row in rows]
         for name in names:
             lines += [f"{indent}  {name} ({TEMPLATE}) {{",
                       f'{indent}    index_1 ("0, {number(slew)}");',
                       f'{indent}    index_2 ("0, {number(load)}");',
-                      f"{indent}    values ({', '.join(f'{chr(34)}{row}{chr(34)}' for row in rows)});",
+                      f"{indent}    values ({', '.join(quoted)});",
                       f"{indent}  }}"]
     return "\n".join(lines) + "\n"
 

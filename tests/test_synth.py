@@ -493,7 +493,9 @@ LINEAR = {"intrinsic_rise": 5.0, "rise_resistance": 2.0, "slope_rise": 0.25,
 
 
 def linear_tables():
-    """synth/linear_tables.py as a module."""
+    """synth/linear_tables.py as a module, with synth/ on the path for tied_nand.py, as when it runs."""
+    if str(LINEAR_TABLES_SCRIPT.parent) not in sys.path:
+        sys.path.insert(0, str(LINEAR_TABLES_SCRIPT.parent))
     spec = importlib.util.spec_from_file_location("linear_tables", LINEAR_TABLES_SCRIPT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
