@@ -98,10 +98,11 @@ def check(ctx, logics, pins, ref, light_loads):
     step = len(CONDITIONS) + 1
 
     # Run each next stage alone from the kit's edge at the slew of its capacitor run
-    follow_jobs = []
+    follow_jobs, capacitors = [], []
     for number, (row, arc, _) in enumerate(plans):
         lumped = flow.arc_values(results[step * number + len(CONDITIONS)][0][0], driver_arc, ctx.thresholds,
                                  flow.PICO)
+        capacitors.append(lumped)
         bench = ctx.bench(row["cell"])
         cell_params, cell_sources = decks.input_sources(bench)
         cell_load_params, cell_wire = decks.output_loads(bench)
@@ -115,9 +116,7 @@ def check(ctx, logics, pins, ref, light_loads):
     alone_results = run_jobs(follow_jobs, ctx.build)
 
     found = []
-    for number, (row, arc, sides) in enumerate(plans):
-        lumped = flow.arc_values(results[step * number + len(CONDITIONS)][0][0], driver_arc, ctx.thresholds,
-                                 flow.PICO)
+    for number, ((row, arc, sides), lumped) in enumerate(zip(plans, capacitors)):
         alone = dict(zip(decks.ARC_FIELDS, alone_results[number][0][0]))
         capacitor_next = alone[f"delay_{decks.RUNS[row['edge']]}"] / flow.PICO
         # The loads' input edge is the driver's output edge
