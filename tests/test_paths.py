@@ -662,14 +662,21 @@ def test_path_blocked_by_a_model_keeps_the_project_gate():
 
 def test_case_written_as_failing_is_no_miss_while_it_misses_with_its_row():
     marked = {**result("side", -12.06, -12.0), "unmet": "project gate"}
-    assert paths.misses([marked], pending={"plan:paths:side"}) == []
-    assert paths.misses([marked], pending=set()) == [("side", "unmet", -12.06, 10.0)]
+    assert paths.misses([marked]) == []
+    assert paths.unmet_problems([marked], pending={"plan:paths:side"}) == []
+    assert paths.unmet_problems([marked], pending=set()) == [
+        "side is written as failing (project -12.06% against 10.00%) and plan:paths:side is not in signoff/pending"]
 
 
 @pytest.mark.parametrize("project, effort", [(10.0, 0.0), (-9.99, 14.99)])
 def test_case_written_as_failing_that_meets_every_gate_is_a_miss(project, effort):
     marked = {**result("side", project, effort), "unmet": "project gate"}
-    assert paths.misses([marked], pending={"plan:paths:side"}) == [("side", "unmet", 0.0, 0.0)]
+    assert paths.unmet_problems([marked], pending={"plan:paths:side"}) == [
+        "side is written as failing and meets every gate: remove its unmet mark and its pending row"]
+
+
+def test_unmarked_case_is_no_unmet_problem():
+    assert paths.unmet_problems([{**result("past", -12.06, 0.0), "unmet": ""}], pending=set()) == []
 
 
 def test_case_written_as_failing_stays_out_of_the_gate_table():

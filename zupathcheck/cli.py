@@ -267,18 +267,10 @@ def command_report(args):
             figures = ", ".join(f"{figure} {error:+.2f}% against {bound:.2f}%"
                                 for figure, error, bound in paths.gate_misses(result))
             print(f"unmet, as marked ({result['unmet']}): {result['case']}: {figures or 'meets every gate'}")
-    missed = paths.misses(results)
-    if missed:
-        raise PathError("paths past their gate: " + "; ".join(miss_line(*miss) for miss in missed))
-
-
-def miss_line(case, figure, error, bound):
-    if figure != "unmet":
-        return f"{case} {figure} {error:+.2f}% against {bound:.2f}%"
-    if not bound:
-        return f"{case} is written as failing and meets every gate: remove its unmet mark and its pending row"
-    return (f"{case} is written as failing ({error:+.2f}% against {bound:.2f}%) and {paths.unmet_row(case)} is not "
-            f"in signoff/pending")
+    problems = [f"{case} {figure} {error:+.2f}% against {bound:.2f}%"
+                for case, figure, error, bound in paths.misses(results)] + paths.unmet_problems(results)
+    if problems:
+        raise PathError("paths past their gate: " + "; ".join(problems))
 
 
 def command_build(args):

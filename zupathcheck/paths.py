@@ -685,22 +685,27 @@ def unmet_row(case):
     return f"plan:paths:{case}"
 
 
-def misses(results, pending=None):
+def misses(results):
     """Paths past a gate: OpenSTA on the project's Liberty, for paths whose cells are all written, and
-    the effort model, for unblocked paths.
+    the effort model, for unblocked paths. A case written as failing is judged by unmet_problems."""
+    return [(result["case"], figure, error, bound) for result in results if not result.get("unmet")
+            for figure, error, bound in gate_misses(result)]
 
-    A case written as failing is no miss while it misses a gate and its row stands in pending (the keys
-    of signoff/pending). A marked case that meets every gate, or whose row is missing, is a miss of its
-    own, with the figure "unmet".
-    """
+
+def unmet_problems(results, pending=None):
+    """The cases written as failing that meet every gate, or whose row is missing from pending (the keys
+    of signoff/pending), one line each."""
     pending = pending_keys() if pending is None else pending
-    found = []
+    problems = []
     for result in results:
-        missed = gate_misses(result)
         if not result.get("unmet"):
-            found += [(result["case"], figure, error, bound) for figure, error, bound in missed]
-        elif not missed:
-            found.append((result["case"], "unmet", 0.0, 0.0))
+            continue
+        missed = gate_misses(result)
+        if not missed:
+            problems.append(f"{result['case']} is written as failing and meets every gate: remove its unmet mark "
+                            f"and its pending row")
         elif unmet_row(result["case"]) not in pending:
-            found.append((result["case"], "unmet", missed[0][1], missed[0][2]))
-    return found
+            figure, error, bound = missed[0]
+            problems.append(f"{result['case']} is written as failing ({figure} {error:+.2f}% against {bound:.2f}%) "
+                            f"and {unmet_row(result['case'])} is not in signoff/pending")
+    return problems
