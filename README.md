@@ -122,7 +122,7 @@ In the build of 2026-12-21 (`make lib`), the R flavour at TT settled after four 
 
 Pin capacitance is the charge drawn from the input source from the start of the edge to the input's delay threshold, divided by the voltage step to that threshold. It is measured on the rising and on the falling edge, at the reference slew, with each output loaded by one standard load (both of FAx1's), in every side state that sensitises the pin. The largest side state is written as `rise_capacitance` and `fall_capacitance`, and their larger value as `capacitance`. The same runs integrate the charge up to the input's far slew threshold (90% of the swing on either edge) and over the whole swing, and `build/report/pins.csv` gives both beside the written value. Output pins carry no capacitance. Each integral starts 1 ps before its edge, where the input is still flat. In the reference runs ngspice's `integ` left out the edge's first segment at some slews when `from` fell on the edge's own breakpoint, and the standard load jumped by 0.55% between slews 0.02 ps apart, which kept the iteration from settling.
 
-The charge after the delay threshold does not slow the driver's delay, but it does lengthen the driver's edge. A receiving cell that drives little switches within its driver's edge and draws its Miller charge before the far slew threshold, and a capacitor of the written value gives a shorter edge than such a cell does. The written value holds the chains whose fanout cells carry one standard load, and it reads chains whose side inverters drive one pin each up to 12% fast (see Paths). Those cases stand in `signoff/pending`.
+The charge after the delay threshold does not slow the driver's delay, but it does lengthen the driver's edge. A receiving cell that drives little switches within its driver's edge and draws its Miller charge before the far slew threshold, and a capacitor of the written value gives a shorter edge than such a cell does. The written value holds the chains whose fanout cells carry one standard load. It reads chains whose side inverters drive one pin each fast: in R past the 10% gate from fanout four, by 12% at fanout five (see Paths), and by more at larger fanout, so that such a chain fails the gate at every fanout from four on. The failing cases stand in `signoff/pending`.
 
 A second simulation checks the written value with the next stage behind it. INVx1 drives four real copies of the pin (side inputs tied), one of them the next stage on one standard load. The other three carry one standard load, or the lightest legal load, the first load index of the pin's cell. The same INVx1 then drives four times the written capacitance, and the next stage is run alone from the kit's edge at the slew that the capacitor gave, into one standard load. The delay of both stages together must agree within 3% with light side copies. This runs for INVx1 and for every pin whose whole-swing ratio is above 1.35. The build of 2026-12-22 (`make lib`) gave, with light side copies:
 
