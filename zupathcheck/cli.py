@@ -264,11 +264,10 @@ def command_report(args):
     print(f"wrote {path} in {(time.time() - started) / 60:.1f} min")
     for result in results:
         if result["unmet"]:
-            figures = ", ".join(f"{figure} {error:+.2f}% against {bound:.2f}%"
-                                for figure, error, bound in paths.gate_misses(result))
+            figures = ", ".join(paths.miss_text(*miss) for miss in paths.gate_misses(result))
             print(f"unmet, as marked ({result['unmet']}): {result['case']}: {figures or 'meets every gate'}")
-    problems = [f"{case} {figure} {error:+.2f}% against {bound:.2f}%"
-                for case, figure, error, bound in paths.misses(results)] + paths.unmet_problems(results)
+    problems = [f"{case} {paths.miss_text(*miss)}" for case, *miss in paths.misses(results)] \
+        + paths.unmet_problems(results)
     if problems:
         raise PathError("paths past their gate: " + "; ".join(problems))
 

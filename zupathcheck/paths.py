@@ -681,6 +681,10 @@ def gate_misses(result):
     return found
 
 
+def miss_text(figure, error, bound):
+    return f"{figure} {error:+.2f}% against {bound:.2f}%"
+
+
 def unmet_row(case):
     return f"plan:paths:{case}"
 
@@ -705,7 +709,6 @@ def unmet_problems(results, pending=None):
             problems.append(f"{result['case']} is written as failing and meets every gate: remove its unmet mark "
                             f"and its pending row")
         elif unmet_row(result["case"]) not in pending:
-            figure, error, bound = missed[0]
-            problems.append(f"{result['case']} is written as failing ({figure} {error:+.2f}% against {bound:.2f}%) "
+            problems.append(f"{result['case']} is written as failing ({miss_text(*missed[0])}) "
                             f"and {unmet_row(result['case'])} is not in signoff/pending")
     return problems
